@@ -1,0 +1,138 @@
+"""Running gerbera-clock's command benches: the corner from signoff, decks written here, ngspice in batch.
+
+signoff runs a command bench once a corner (and `at` point) with SIGNOFF_DIR, SIGNOFF_HEADER (models,
+temperature, vdd, corner params) and SIGNOFF_NETLIST (the leaf cells) in the environment. The benches
+include both in every deck they write, include the level files (gc_ring, gc_monitor, gerbera_top)
+from spice/, run ngspice with one thread in SIGNOFF_DIR, and fail loudly when a run did not finish.
+
+For design work the same scripts run outside signoff: `--stand-in` puts behavioural blocks from
+spice/behavioural/ in place of the named leaves (the loop was first closed that way).
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from measure.wave import WaveError, check_time  # noqa: E402
+
+LEVELS = ("gc_ring", "gc_monitor", "gerbera_top")
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK / "asap7/models/osdi/bsimcmg.osdi"
+ERROR = re.compile(r"(?i)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)")
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run to its end, or a figure that could not be measured."""
+
+
+def arguments(description, extra=None):
+    """The corner comes from signoff's environment; flags serve design runs outside signoff."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="leaf cells (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--levels", default=str(ROOT / "spice"), help="folder of the level files (default spice/)")
+    parser.add_argument("--stand-in", default="", help="comma-separated leaves to replace by spice/behavioural/ stand-ins")
+    if extra:
+        extra(parser)
+    args = parser.parse_args()
+    for name in ("dir", "header", "netlist"):
+        if not getattr(args, name):
+            parser.error(f"--{name} is not given and SIGNOFF_{name.upper()} is not set")
+    return args
+
+
+class Runner:
+    """Writes and runs decks in one folder, each with the corner's header, the cells and the levels."""
+
+    def __init__(self, args):
+        self.dir = Path(args.dir).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.header = Path(args.header).resolve()
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or _param(self.header, "vdd"))
+        self.cells = self._cells(Path(args.netlist).resolve(), [n for n in args.stand_in.split(",") if n])
+        (self.dir / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {OSDI}\n")
+        self.levels = Path(args.levels).resolve()
+        self.count = 0
+
+    def _cells(self, netlist, stand_in):
+        if not stand_in:
+            return netlist
+        text = netlist.read_text()
+        for name in stand_in:
+            beh = ROOT / "spice/behavioural" / f"{name}.sp"
+            if not beh.exists():
+                raise BenchError(f"no behavioural stand-in {beh}")
+            text, found = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+            if not found:
+                raise BenchError(f"{name} is not in {netlist}")
+            text += "\n" + beh.read_text()
+        path = self.dir / "cells_stand_in.spice"
+        path.write_text(text)
+        return path
+
+    def deck(self, name, body, stop, levels=LEVELS):
+        """Run `body` (sources, instances, .tran/.control) and return the log; stop is the end time (s)."""
+        self.count += 1
+        includes = "".join(f".include {self.levels / level}.sp\n" for level in levels)
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(f"* gerbera-clock {name}\n.include {self.header}\n.include {self.cells}\n{includes}"
+                        f".options method=trap rshunt=1e12\n{body}\n.end\n")
+        log = self.dir / f"{name}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
+        if done.returncode or bad:
+            raise BenchError(f"{deck.name}: ngspice {'exit ' + str(done.returncode) if done.returncode else bad[0]}; see {log}")
+        if stop is not None:
+            reached = re.findall(r"(?m)^gc_end_time\s*=\s*(\S+)", text)
+            if not reached or float(reached[-1]) < stop * (1 - 1e-6):
+                raise BenchError(f"{deck.name}: the transient stopped before {stop:g} s; see {log}")
+        return text
+
+    def table(self, name, names):
+        """The vectors a deck wrote with `set wr_singlescale` and `wrdata NAME.txt ...`: (t, {name: values})."""
+        path = self.dir / f"{name}.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as err:
+            raise BenchError(f"{path}: {err}") from err
+        if data.shape[0] < 10 or data.shape[1] != len(names) + 1:
+            raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} vectors")
+        # ngspice writes a breakpoint's time twice (before and after the source's corner): keep the later
+        data = data[np.append(np.diff(data[:, 0]) != 0, True)]
+        try:
+            t = check_time(data[:, 0])
+        except WaveError as err:
+            raise BenchError(f"{path}: {err}") from err
+        return t, {key: data[:, k + 1] for k, key in enumerate(names)}
+
+
+def end_check():
+    """ngspice control lines that print the time the transient reached, for Runner.deck to compare."""
+    return "let gc_t_end = time[length(time)-1]\necho \"gc_end_time = $&gc_t_end\""
+
+
+def _param(header, name):
+    match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", header.read_text())
+    if not match:
+        raise BenchError(f"{header} has no .param {name}")
+    return float(match[1])
+
+
+def figure(name, value, unit=""):
+    """Print one figure as signoff reads it: 'name = number'."""
+    if value != value:  # NaN
+        raise BenchError(f"{name} could not be measured")
+    print(f"{name} = {value:.6g}", flush=True)

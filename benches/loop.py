@@ -1,0 +1,250 @@
+"""loop bench: gerbera_top in closed loop at one reference frequency, PLL mode then MDLL mode.
+
+Cost (tt, first cut): band sweep 16 x 1.0 ns, control sweep 2 x 1.2 ns, start-phase run 6 ns,
+closed loop 8 REF periods of PLL mode + 16 of MDLL mode (48 ns at 500 MHz); max step 1 ps, trap;
+one run a corner and reference frequency.
+
+The bench finds its own start, as the logic would, from short runs of the same circuit (D9):
+ 1. band: FORCE ties VCTL to VMID; the band code steps 0..15, and the band whose ring frequency is
+    nearest 8 fref is taken (the nearer-of-two rule of the band search);
+ 2. control voltage: with the pump off, VCTL is driven to VMID -/+ 40 mV; the straight line through
+    the two ring frequencies gives the VCTL for 8 fref; out of the control window, the next band;
+ 3. start phase: the closed-loop circuit from the same start (.ic on the filter at that VCTL), with
+    the pump off, records when the gated feedback edge FBG reaches the PFD; the reference is then
+    delayed so that its REFG edge meets it.
+Then the closed loop starts from that VCTL and phase (.ic on the filter) in PLL mode, the pump enabled
+just after the first reference edge (as the logic enables it on entering acquisition), hands over to
+MDLL mode (INJ_EN high), and is measured over its last 8 reference periods:
+  align_ps            worst |t(ring edge at mux B) - t(REF edge at mux A)| at stage 1 (the row; D2)
+  align_pfd_ps        the same at the PFD pins (REFG, FBG)
+  ring_cycles_per_ref ring cycles between reference edges (8 when locked; D1)
+  inj_period_diff_ps  worst |injected ring period - mean of the other seven| (D1)
+  spur_dbc            worst sideband at f_out +- k fref, k = 1..7, of CLKOUT's edges
+  halfrate_spur_dbc   k = 8 (f_out +- f_out/2)
+  power_mw            mean VDD power of the whole IP
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gcsim  # noqa: E402
+from gcsim import BenchError, end_check, figure  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+try:
+    from measure import spur as spur_x  # noqa: E402
+except ImportError:  # TEMPORARY while measure/spur.py is written
+    spur_x = None
+
+BANDS = 16
+WINDOW = 0.22          # control window: WINDOW to VDD - WINDOW (charge-pump compliance)
+SWEEP_DWELL = 1.0e-9   # band sweep: time on each band
+SWEEP_STEP = 40e-3     # control sweep: VMID -/+ this
+N_PLL, N_MDLL, N_MEAS = 8, 16, 8
+RST_RELEASE = 100e-12
+TRIM_MID = 16          # doubler trim code before calibration
+
+
+def top_deck(run, *, ref_delay, fref, band, vctl=None, force=False, cp_en=True, inj_at=None, stop, save, ic_vctl=None):
+    """Sources, gerbera_top and its 15 fF clock-driver load; band is a code or a list of (time, code)."""
+    vdd = run.vdd
+    per = 1.0 / fref
+    lines = [
+        "vdd VDD 0 {vdd}",
+        f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
+        f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
+    ]
+    if isinstance(band, int):
+        band = [(0.0, band)]
+    for bit in range(4):
+        points = []
+        for k, (time, code) in enumerate(band):
+            level = vdd if code >> bit & 1 else 0.0
+            if k:
+                points.append(f"{time:.6e} {points[-1].split()[1]}")
+                points.append(f"{time + 10e-12:.6e} {level}")
+            else:
+                points.append(f"0 {level}")
+        lines.append(f"vb{bit} B{bit} 0 pwl({' '.join(points)})")
+    for bit in range(5):
+        lines.append(f"vt{bit} T{bit} 0 {vdd if TRIM_MID >> bit & 1 else 0}")
+    lines.append(f"vinj INJ_EN 0 pwl(0 0 {inj_at:.6e} 0 {inj_at + 20e-12:.6e} {{vdd}})" if inj_at else "vinj INJ_EN 0 0")
+    if cp_en is True:
+        lines.append("vcpen CP_EN 0 {vdd}")
+    elif cp_en:  # the time the pump is enabled
+        lines.append(f"vcpen CP_EN 0 pwl(0 0 {cp_en:.6e} 0 {cp_en + 20e-12:.6e} {{vdd}})")
+    else:
+        lines.append("vcpen CP_EN 0 0")
+    lines.append(f"vforce FORCE 0 {'{vdd}' if force else 0}")
+    lines += ["vsample SAMPLE 0 0", "vswap SWAP 0 0", "vcmpck CMPCK 0 0"] + [f"vd{k} D{k} 0 0" for k in range(7)]
+    if vctl is not None:
+        lines.append(f"vctl VCTL 0 {vctl}")
+    lines.append("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
+                 "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
+    lines.append("cload CLKOUT 0 15f")
+    ic = ["v(xtop.xring.o1p)={vdd}", "v(xtop.xring.o1n)=0"]
+    if ic_vctl is not None:
+        ic += [f"v(VCTL)={ic_vctl:.6f}", f"v(xtop.xlpf.vz)={ic_vctl:.6f}"]
+    lines.append(".ic " + " ".join(ic))
+    names = " ".join(save)
+    lines += [f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "run", end_check(),
+              f"wrdata DECKNAME.txt {names}", ".endc"]
+    return "\n".join(lines), save
+
+
+def run_top(run, name, stop, **kw):
+    body, save = top_deck(run, stop=stop, **kw)
+    run.deck(name, body.replace("DECKNAME", name), stop)
+    return run.table(name, save)
+
+
+def diff_cross(t, a, b, direction="rise"):
+    return crossings(t, a - b, 0.0, direction)
+
+
+def ring_freq(t, w, t0, t1):
+    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1]."""
+    both = diff_cross(t, w["v(xtop.xring.o1p)"], w["v(xtop.xring.o1n)"], "both")
+    both = both[(both >= t0) & (both <= t1)]
+    if both.size < 4:
+        raise BenchError(f"ring does not oscillate between {t0:g} and {t1:g} s ({both.size} crossings)")
+    return (both.size - 1) / (both[-1] - both[0]) / 2
+
+
+def nearest_after(edges, t, limit):
+    later = edges[(edges >= t - limit) & (edges <= t + limit)]
+    if not later.size:
+        raise BenchError(f"no edge within {limit:g} s of {t:g} s")
+    return later[np.argmin(np.abs(later - t))]
+
+
+def main():
+    args = gcsim.arguments(__doc__.split("\n")[0], lambda p: p.add_argument("--fref", type=float, default=None))
+    fref = args.fref or float(os.environ.get("SIGNOFF_FREF", "nan"))
+    if not fref == fref:
+        raise SystemExit("loop: no reference frequency (SIGNOFF_FREF or --fref)")
+    run = gcsim.Runner(args)
+    vdd, per = run.vdd, 1.0 / fref
+    target = 8 * fref
+    ring = ["v(xtop.xring.o1p)", "v(xtop.xring.o1n)"]
+
+    # 1. band at VMID
+    start = 0.6e-9
+    steps = [(0.0 if k == 0 else start + k * SWEEP_DWELL, k) for k in range(BANDS)]
+    stop = start + BANDS * SWEEP_DWELL
+    t, w = run_top(run, "band_sweep", stop, ref_delay=1e-9, fref=fref, band=steps, force=True, cp_en=False, save=ring)
+    fb = np.array([ring_freq(t, w, start + k * SWEEP_DWELL + 0.35 * SWEEP_DWELL, start + (k + 1) * SWEEP_DWELL)
+                   for k in range(BANDS)])
+    for k, f in enumerate(fb):
+        print(f"band_{k}_vmid_ghz = {f / 1e9:.4f}", file=sys.stderr)
+    band = int(np.argmin(np.abs(fb - target)))
+    figure("band", band)
+
+    # 2. control voltage for 8 fref, moving band while it lies outside the window
+    vmid = vdd / 2
+    for _ in range(3):
+        lo, hi = vmid - SWEEP_STEP, vmid + SWEEP_STEP
+        stop = 2.6e-9
+        fs = []
+        for k, v in enumerate((lo, hi)):
+            t, w = run_top(run, f"vctl_{band}_{k}", stop, ref_delay=1e-9, fref=fref, band=band, vctl=v, cp_en=False, save=ring)
+            fs.append(ring_freq(t, w, 1.2e-9, stop))
+        slope = (fs[1] - fs[0]) / (hi - lo)
+        if slope <= 0:
+            raise BenchError(f"ring frequency does not rise with VCTL in band {band}")
+        v0 = lo + (target - fs[0]) / slope
+        if v0 < WINDOW:
+            band = band + 1 if fs[0] < target and band < BANDS - 1 else band - 1 if band else band
+            if band == BANDS or band < 0:
+                break
+        elif v0 > vdd - WINDOW:
+            band = band - 1 if band else band
+        else:
+            break
+    else:
+        raise BenchError("no band holds 8 fref inside the control window")
+    if not WINDOW <= v0 <= vdd - WINDOW:
+        raise BenchError(f"VCTL for 8 fref is {v0:.3f} V, outside the window")
+    figure("kvco_ghz_per_v", slope / 1e9)
+
+    # 3. start phase: the closed-loop circuit itself from the same start, pump off
+    probe = 6e-9
+    save = ring + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
+    t, w = run_top(run, "start_phase", probe, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=save, ic_vctl=v0)
+    f0 = ring_freq(t, w, 2e-9, probe)
+    figure("start_ring_err_pct", (f0 / target - 1) * 100)
+    ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
+    refg_up = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
+    fbg_up = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
+    if ref_up.size < 2 or refg_up.size < 2 or fbg_up.size < 2:
+        raise BenchError("start phase: REF, REFG or FBG has too few edges")
+    d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
+    ref_delay = fbg_up[fbg_up > 0.8e-9][0] - d_ref
+    while ref_delay > 0.8e-9 + per:
+        ref_delay -= per
+    print(f"start: band {band} v0 {v0:.4f} V f0 {f0 / 1e9:.4f} GHz ref_delay {ref_delay * 1e12:.1f} ps", file=sys.stderr)
+
+    # 4. closed loop: PLL mode, then MDLL mode
+    inj_at = ref_delay + N_PLL * per - per / 4
+    stop = ref_delay + (N_PLL + N_MDLL) * per
+    save = ring + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.REFG)",
+                   "v(xtop.FBG)", "v(VCTL)", "v(CLKOUT)", "i(vdd)"]
+    t, w = run_top(run, "closed_loop", stop, ref_delay=ref_delay, fref=fref, band=band, inj_at=inj_at, save=save, ic_vctl=v0,
+                   cp_en=ref_delay + per / 8)
+    meas_from = stop - N_MEAS * per
+    refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
+    fbmux = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
+    refg = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
+    fbg = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
+    stage1 = diff_cross(t, w["v(xtop.xring.o1p)"], w["v(xtop.xring.o1n)"])
+    window = refp[(refp >= meas_from - 1e-12) & (refp < stop - per / 2)]
+    if window.size < N_MEAS - 1:
+        raise BenchError(f"only {window.size} reference edges in the measured span")
+    align = np.array([nearest_after(fbmux, r, per / 16) - r for r in window])
+    align_pfd = np.array([nearest_after(fbg, r, per / 16) - r for r in refg[(refg >= meas_from) & (refg < stop - per / 2)]])
+    cycles = np.array([np.sum((fbmux > a + per / 16) & (fbmux <= b + per / 16)) for a, b in zip(window[:-1], window[1:])])
+    diffs = []
+    for a, b in zip(window[:-1], window[1:]):
+        ups = stage1[(stage1 > a) & (stage1 <= b + 1e-12)]
+        if ups.size >= 9:
+            periods = np.diff(ups[:9])
+            diffs.append(periods[-1] - np.mean(periods[:-1]))  # the period that ends on the next injected edge
+    clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
+    clk = clk[clk >= meas_from]
+    sel = t >= meas_from
+    power = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+
+    figure("align_ps", np.max(np.abs(align)) * 1e12)
+    figure("align_mean_ps", np.mean(align) * 1e12)
+    figure("align_pfd_ps", np.max(np.abs(align_pfd)) * 1e12)
+    figure("ring_cycles_per_ref_min", cycles.min())
+    figure("ring_cycles_per_ref_max", cycles.max())
+    if diffs:
+        figure("inj_period_diff_ps", np.max(np.abs(diffs)) * 1e12)
+    figure("power_mw", power * 1e3)
+    figure("vctl_v", float(np.mean(w["v(VCTL)"][sel])))
+    figure("vctl_drift_mv", float(np.ptp(w["v(VCTL)"][sel])) * 1e3)
+    _lock_trace(run, t, w, refp, fbmux, per)
+    spurs = spur_x.reference_spurs(clk, fref)
+    figure("spur_dbc", spurs.worst_dbc)
+    figure("halfrate_spur_dbc", spurs.halfrate_dbc)
+
+
+def _lock_trace(run, t, w, refp, fbmux, per):
+    """lock_trace.txt: per reference edge, time, VCTL and alignment at the mux (for the lock plot)."""
+    rows = []
+    for r in refp:
+        near = fbmux[np.abs(fbmux - r) <= per / 16]
+        if near.size:
+            rows.append((r, np.interp(r, t, w["v(VCTL)"]), (near[np.argmin(np.abs(near - r))] - r)))
+    np.savetxt(run.dir / "lock_trace.txt", np.array(rows), header="generated by benches/loop.py: time_s vctl_v align_s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as err:
+        sys.exit(f"loop: {err}")
