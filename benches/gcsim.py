@@ -21,12 +21,21 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
+from measure.edges import crossings  # noqa: E402
 from measure.wave import WaveError, check_time  # noqa: E402
 
 LEVELS = ("gc_ring", "gc_monitor", "gerbera_top")
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK / "asap7/models/osdi/bsimcmg.osdi"
 ERROR = re.compile(r"(?i)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)")
+
+
+BANDS = 16
+WINDOW = 0.22          # control window: WINDOW to VDD - WINDOW (charge-pump compliance)
+SWEEP_DWELL = 1.0e-9   # band sweep: time on each band
+SWEEP_START = 0.6e-9   # band sweep: start-up before the first band is measured
+SWEEP_STEP = 40e-3     # control sweep: VMID -/+ this
+P1, N1 = "v(xtop.xring.o1p)", "v(xtop.xring.o1n)"
 
 
 class BenchError(RuntimeError):
@@ -122,6 +131,66 @@ class Runner:
 def end_check():
     """ngspice control lines that print the time the transient reached, for Runner.deck to compare."""
     return "let gc_t_end = time[length(time)-1]\necho \"gc_end_time = $&gc_t_end\""
+
+
+def diff_cross(t, a, b, direction="rise"):
+    """Crossings of the difference a - b through zero."""
+    return crossings(t, a - b, 0.0, direction)
+
+
+def ring_freq(t, w, t0, t1, p=P1, n=N1):
+    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1]."""
+    both = diff_cross(t, w[p], w[n], "both")
+    both = both[(both >= t0) & (both <= t1)]
+    if both.size < 4:
+        raise BenchError(f"ring does not oscillate between {t0:g} and {t1:g} s ({both.size} crossings)")
+    return (both.size - 1) / (both[-1] - both[0]) / 2
+
+
+def nearest(edges, t, limit):
+    """The edge of `edges` nearest t, within limit."""
+    later = edges[(edges >= t - limit) & (edges <= t + limit)]
+    if not later.size:
+        raise BenchError(f"no edge within {limit:g} s of {t:g} s")
+    return later[np.argmin(np.abs(later - t))]
+
+
+def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
+    """The band and control voltage that put the ring at `target` (Hz), as the logic finds them.
+
+    sweep(name, stop, steps) runs the rig with VCTL at VMID and the band code stepping 0..15 (steps:
+    (time, code) pairs); the band nearest the target is taken (the band search's nearer-of-two rule).
+    at_vctl(name, stop, band, v) runs it with VCTL driven to v; the straight line through VMID -/+
+    SWEEP_STEP gives the VCTL for the target, and the band steps while that lies outside the window.
+    Prints each band's frequency at VMID; returns (band, vctl, slope in Hz/V).
+    """
+    steps = [(0.0 if k == 0 else SWEEP_START + k * SWEEP_DWELL, k) for k in range(BANDS)]
+    stop = SWEEP_START + BANDS * SWEEP_DWELL
+    t, w = sweep("band_sweep", stop, steps)
+    fb = np.array([ring_freq(t, w, SWEEP_START + (k + 0.35) * SWEEP_DWELL, SWEEP_START + (k + 1) * SWEEP_DWELL, p, n)
+                   for k in range(BANDS)])
+    for k, f in enumerate(fb):
+        figure(f"band_{k}_vmid_ghz", f / 1e9)
+    band = int(np.argmin(np.abs(fb - target)))
+    vmid, tried = vdd / 2, set()
+    while band not in tried and 0 <= band < BANDS:
+        tried.add(band)
+        lo, hi = vmid - SWEEP_STEP, vmid + SWEEP_STEP
+        fs = []
+        for k, v in enumerate((lo, hi)):
+            t, w = at_vctl(f"vctl_{band}_{k}", 2.6e-9, band, v)
+            fs.append(ring_freq(t, w, 1.2e-9, 2.6e-9, p, n))
+        slope = (fs[1] - fs[0]) / (hi - lo)
+        if slope <= 0:
+            raise BenchError(f"ring frequency does not rise with VCTL in band {band}")
+        v0 = lo + (target - fs[0]) / slope
+        if WINDOW <= v0 <= vdd - WINDOW:
+            figure("band", band)
+            figure("vctl_start_v", v0)
+            figure("kvco_ghz_per_v", slope / 1e9)
+            return band, v0, slope
+        band += 1 if v0 < WINDOW else -1  # a higher code is a slower band
+    raise BenchError(f"no band holds {target / 1e9:.3f} GHz inside the control window {WINDOW}..{vdd - WINDOW:.3f} V")
 
 
 def _param(header, name):

@@ -32,17 +32,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
-from gcsim import BenchError, end_check, figure  # noqa: E402
+from gcsim import BenchError, diff_cross, end_check, figure, nearest, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-try:
-    from measure import spur as spur_x  # noqa: E402
-except ImportError:  # TEMPORARY while measure/spur.py is written
-    spur_x = None
+from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
 
-BANDS = 16
-WINDOW = 0.22          # control window: WINDOW to VDD - WINDOW (charge-pump compliance)
-SWEEP_DWELL = 1.0e-9   # band sweep: time on each band
-SWEEP_STEP = 40e-3     # control sweep: VMID -/+ this
 N_PLL, N_MDLL, N_MEAS = 8, 16, 8
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration
@@ -101,26 +94,6 @@ def run_top(run, name, stop, **kw):
     return run.table(name, save)
 
 
-def diff_cross(t, a, b, direction="rise"):
-    return crossings(t, a - b, 0.0, direction)
-
-
-def ring_freq(t, w, t0, t1):
-    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1]."""
-    both = diff_cross(t, w["v(xtop.xring.o1p)"], w["v(xtop.xring.o1n)"], "both")
-    both = both[(both >= t0) & (both <= t1)]
-    if both.size < 4:
-        raise BenchError(f"ring does not oscillate between {t0:g} and {t1:g} s ({both.size} crossings)")
-    return (both.size - 1) / (both[-1] - both[0]) / 2
-
-
-def nearest_after(edges, t, limit):
-    later = edges[(edges >= t - limit) & (edges <= t + limit)]
-    if not later.size:
-        raise BenchError(f"no edge within {limit:g} s of {t:g} s")
-    return later[np.argmin(np.abs(later - t))]
-
-
 def main():
     args = gcsim.arguments(__doc__.split("\n")[0], lambda p: p.add_argument("--fref", type=float, default=None))
     fref = args.fref or float(os.environ.get("SIGNOFF_FREF", "nan"))
@@ -131,44 +104,14 @@ def main():
     target = 8 * fref
     ring = ["v(xtop.xring.o1p)", "v(xtop.xring.o1n)"]
 
-    # 1. band at VMID
-    start = 0.6e-9
-    steps = [(0.0 if k == 0 else start + k * SWEEP_DWELL, k) for k in range(BANDS)]
-    stop = start + BANDS * SWEEP_DWELL
-    t, w = run_top(run, "band_sweep", stop, ref_delay=1e-9, fref=fref, band=steps, force=True, cp_en=False, save=ring)
-    fb = np.array([ring_freq(t, w, start + k * SWEEP_DWELL + 0.35 * SWEEP_DWELL, start + (k + 1) * SWEEP_DWELL)
-                   for k in range(BANDS)])
-    for k, f in enumerate(fb):
-        print(f"band_{k}_vmid_ghz = {f / 1e9:.4f}", file=sys.stderr)
-    band = int(np.argmin(np.abs(fb - target)))
-    figure("band", band)
+    # 1-2. band at VMID, then the control voltage for 8 fref
+    def sweep(name, stop, steps):
+        return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=steps, force=True, cp_en=False, save=ring)
 
-    # 2. control voltage for 8 fref, moving band while it lies outside the window
-    vmid = vdd / 2
-    for _ in range(3):
-        lo, hi = vmid - SWEEP_STEP, vmid + SWEEP_STEP
-        stop = 2.6e-9
-        fs = []
-        for k, v in enumerate((lo, hi)):
-            t, w = run_top(run, f"vctl_{band}_{k}", stop, ref_delay=1e-9, fref=fref, band=band, vctl=v, cp_en=False, save=ring)
-            fs.append(ring_freq(t, w, 1.2e-9, stop))
-        slope = (fs[1] - fs[0]) / (hi - lo)
-        if slope <= 0:
-            raise BenchError(f"ring frequency does not rise with VCTL in band {band}")
-        v0 = lo + (target - fs[0]) / slope
-        if v0 < WINDOW:
-            band = band + 1 if fs[0] < target and band < BANDS - 1 else band - 1 if band else band
-            if band == BANDS or band < 0:
-                break
-        elif v0 > vdd - WINDOW:
-            band = band - 1 if band else band
-        else:
-            break
-    else:
-        raise BenchError("no band holds 8 fref inside the control window")
-    if not WINDOW <= v0 <= vdd - WINDOW:
-        raise BenchError(f"VCTL for 8 fref is {v0:.3f} V, outside the window")
-    figure("kvco_ghz_per_v", slope / 1e9)
+    def at_vctl(name, stop, band, vctl):
+        return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=band, vctl=vctl, cp_en=False, save=ring)
+
+    band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd)
 
     # 3. start phase: the closed-loop circuit itself from the same start, pump off
     probe = 6e-9
@@ -203,8 +146,8 @@ def main():
     window = refp[(refp >= meas_from - 1e-12) & (refp < stop - per / 2)]
     if window.size < N_MEAS - 1:
         raise BenchError(f"only {window.size} reference edges in the measured span")
-    align = np.array([nearest_after(fbmux, r, per / 16) - r for r in window])
-    align_pfd = np.array([nearest_after(fbg, r, per / 16) - r for r in refg[(refg >= meas_from) & (refg < stop - per / 2)]])
+    align = np.array([nearest(fbmux, r, per / 16) - r for r in window])
+    align_pfd = np.array([nearest(fbg, r, per / 16) - r for r in refg[(refg >= meas_from) & (refg < stop - per / 2)]])
     cycles = np.array([np.sum((fbmux > a + per / 16) & (fbmux <= b + per / 16)) for a, b in zip(window[:-1], window[1:])])
     diffs = []
     for a, b in zip(window[:-1], window[1:]):
@@ -228,7 +171,7 @@ def main():
     figure("vctl_v", float(np.mean(w["v(VCTL)"][sel])))
     figure("vctl_drift_mv", float(np.ptp(w["v(VCTL)"][sel])) * 1e3)
     _lock_trace(run, t, w, refp, fbmux, per)
-    spurs = spur_x.reference_spurs(clk, fref)
+    spurs = ref_spur(whole_ref_periods(clk, fref), fref)
     figure("spur_dbc", spurs.worst_dbc)
     figure("halfrate_spur_dbc", spurs.halfrate_dbc)
 

@@ -1,0 +1,43 @@
+# gerbera-clock. `make signoff` is the main job (the sign-off run); `make test` passes the tests.
+# Both set up what they need first (`make setup`). One bench at one corner: make sim BENCH=loop CORNER=tt
+PYTHON ?= python3
+CONFIG := signoff/gerbera.toml
+BENCH ?= loop
+CORNER ?= tt
+OUT ?= build/signoff/gerbera
+
+.PHONY: setup signoff test pytest sim wire2x plots pending
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "setup: ngspice 45 (with OSDI) is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: the sign-off command 'signoff' is not on PATH"; exit 1; }
+	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "setup: no ASAP7 kit under PDK_ROOT"; exit 1; }
+
+# The main job: every check of the sign-off, at every corner. Its last line is the verdict.
+signoff: setup
+	signoff run $(CONFIG) --out $(OUT)
+
+# The tests: the extractors' tests, then the whole sign-off run; fails on a test failure or SIGNOFF FAIL.
+test: setup pytest
+	signoff run $(CONFIG) --out $(OUT)
+	@echo "== signoff/pending: rows not met yet, each with its figure and reason"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# While designing: one bench at one corner.
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The doubled-wire study (the specification's "report how each margin moves when wire loads double").
+wire2x: setup
+	signoff run $(CONFIG) -D wire_ff=0.30 --out build/signoff/gerbera-wire2x
+
+# Plots for the datasheet, from a finished run in $(OUT) (doc/plots.py says which files it reads).
+plots:
+	$(PYTHON) doc/plots.py $(OUT) doc
+
+pending:
+	@cat signoff/pending

@@ -1,0 +1,134 @@
+"""supply bench: output jitter from a 10 mV peak, 100 MHz sine on VDD, the control voltage held.
+
+Circuit: gc_bias (head bias VBP, which tracks VDD), gc_ring (muxes, cells, taps), gc_div8, gc_doubler
+and gc_outbuf with its 15 fF load; an ideal differential REF into the stage-1 mux A input, INJ_EN
+high, VCTL from an ideal source at the value that puts the ring at 8 fref.
+
+Cost (tt, first cut): band sweep 16 x 1.0 ns, control sweep 2 x 2.6 ns, |s| 2 x 2.6 ns, start phase
+4 ns, ripple run 4 ns + 2 ripple periods (20 ns); max step 1 ps, trap; one run a corner and fref.
+
+Steps: band and VCTL as the logic finds them (gcsim.band_and_vctl, VCTL driven); |s| of the
+free-running ring from VDD -/+ 2 % (VBP from gc_bias follows); the start phase, with injection off,
+finds the replaced edge (the stage-1 B input's rising edge inside WIN) so that REF can be delayed to
+meet it; then injection on, and from 4 ns on the ripple. Prints:
+  pj_pp_ps    peak-to-peak TIE of CLKOUT's rising edges against the ideal 16 fref clock, over two
+              ripple periods (includes every deterministic pattern: injection, I/Q and duty)
+  pj_rms_ps   rms of the same TIE
+  s_ring      (df/f)/(dV/V) of the free-running ring with VCTL held; abs_s_ring its magnitude (D8)
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gcsim  # noqa: E402
+from gcsim import BenchError, diff_cross, end_check, figure, ring_freq  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.jitter import tie_jitter  # noqa: E402
+
+RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 4e-9
+S_STEP = 0.02
+TRIM_MID = 16
+P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
+
+
+def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scale=1.0, stop, save, name):
+    vdd, per = run.vdd, 1.0 / fref
+    supply = (f"vdd VDD 0 sin({vdd * vdd_scale:.6f} {RIPPLE_V} {RIPPLE_F:.6e} {RIPPLE_AT:.6e})" if ripple
+              else f"vdd VDD 0 {vdd * vdd_scale:.6f}")
+    edge = 15e-12
+    lines = [
+        supply,
+        f"vrefp REFP 0 pulse(0 {{vdd}} {ref_delay:.6e} {edge:.3e} {edge:.3e} {per / 2 - edge:.6e} {per:.6e})",
+        f"vrefn REFN 0 pulse({{vdd}} 0 {ref_delay:.6e} {edge:.3e} {edge:.3e} {per / 2 - edge:.6e} {per:.6e})",
+        f"vrstb RSTB 0 pwl(0 0 100p 0 120p {{vdd}})",
+        f"vinj INJ_EN 0 pwl(0 0 {inj_at:.6e} 0 {inj_at + 20e-12:.6e} {{vdd}})" if inj_at else "vinj INJ_EN 0 0",
+        f"vctl VCTL 0 {vctl:.6f}",
+    ]
+    steps = [(0.0, band)] if isinstance(band, int) else band
+    for bit in range(4):
+        points = []
+        for k, (time, code) in enumerate(steps):
+            level = vdd if code >> bit & 1 else 0.0
+            if k:
+                points += [f"{time:.6e} {points[-1].split()[1]}", f"{time + 10e-12:.6e} {level}"]
+            else:
+                points.append(f"0 {level}")
+        lines.append(f"vb{bit} B{bit} 0 pwl({' '.join(points)})")
+    lines += [f"vt{bit} T{bit} 0 {vdd if TRIM_MID >> bit & 1 else 0}" for bit in range(5)]
+    lines += [
+        "xbias RSTB IBN VBP VBC VMID VDD 0 gc_bias",
+        "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
+        "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
+        "xdbl T1P T1N T3P T3N T0 T1 T2 T3 T4 DBL VDD 0 gc_doubler",
+        "xob DBL CLKOUT VDD 0 gc_outbuf",
+        "cload CLKOUT 0 15f",
+        ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
+        f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "run", end_check(),
+        f"wrdata {name}.txt {' '.join(save)}", ".endc",
+    ]
+    run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
+    return run.table(name, save)
+
+
+def main():
+    args = gcsim.arguments(__doc__.split("\n")[0], lambda p: p.add_argument("--fref", type=float, default=None))
+    fref = args.fref or float(os.environ.get("SIGNOFF_FREF", "nan"))
+    if not fref == fref:
+        raise SystemExit("supply: no reference frequency (SIGNOFF_FREF or --fref)")
+    run = gcsim.Runner(args)
+    vdd, per, target = run.vdd, 1.0 / fref, 8 * fref
+    ring = [P1, N1]
+
+    def sweep(name, stop, steps):
+        return rig(run, fref=fref, band=steps, vctl=vdd / 2, ref_delay=1e-9, stop=stop, save=ring, name=name)
+
+    def at_vctl(name, stop, band, vctl):
+        return rig(run, fref=fref, band=band, vctl=vctl, ref_delay=1e-9, stop=stop, save=ring, name=name)
+
+    band, v0, _ = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
+
+    # |s| of the free-running ring, VCTL held, VBP from the bias
+    fs = []
+    for k, scale in enumerate((1 - S_STEP, 1 + S_STEP)):
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=2.6e-9, save=ring, name=f"s_{k}")
+        fs.append(ring_freq(t, w, 1.2e-9, 2.6e-9, P1, N1))
+    s = (fs[1] - fs[0]) / np.mean(fs) / (2 * S_STEP)
+    figure("s_ring", s)
+    figure("abs_s_ring", abs(s))
+
+    # start phase: the replaced edge is the stage-1 B input's (o4n - o4p) rising edge inside WIN
+    probe = 4e-9
+    save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
+    t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=save, name="start_phase")
+    fb = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+    win_up = crossings(t, w["v(WIN)"], vdd / 2, "rise")
+    win_dn = crossings(t, w["v(WIN)"], vdd / 2, "fall")
+    replaced = [e for e in fb if any((a < e) & (e < b) for a, b in zip(win_up, win_dn[win_dn > win_up[0]]))]
+    if not replaced:
+        raise BenchError("start phase: no ring edge inside WIN")
+    ref_delay = replaced[0] - 7.5e-12  # REFP/REFN cross half-way through their 15 ps edge
+    while ref_delay > 0.8e-9 + per:
+        ref_delay -= per
+    if ref_delay < 0.3e-9:
+        ref_delay += per
+
+    # injection on after the first aligned REF edge; ripple from RIPPLE_AT for two ripple periods
+    stop = RIPPLE_AT + 2.05 / RIPPLE_F
+    t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay + per / 2, ripple=True,
+               stop=stop, save=["v(CLKOUT)"], name="ripple")
+    clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
+    clk = clk[clk >= RIPPLE_AT + 0.05 / RIPPLE_F]
+    jit = tie_jitter(clk, period=1.0 / (16 * fref))
+    figure("pj_pp_ps", jit.pkpk_s * 1e12)
+    figure("pj_rms_ps", jit.rms_s * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as err:
+        sys.exit(f"supply: {err}")
