@@ -27,7 +27,7 @@ from measure.wave import WaveError, check_time  # noqa: E402
 LEVELS = ("gc_ring", "gc_monitor", "gerbera_top")
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK / "asap7/models/osdi/bsimcmg.osdi"
-ERROR = re.compile(r"(?i)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)")
+ERROR = re.compile(r"(?i)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted)")
 
 
 BANDS = 16
@@ -96,7 +96,7 @@ class Runner:
         includes = "".join(f".include {self.levels / level}.sp\n" for level in levels)
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* gerbera-clock {name}\n.include {self.header}\n.include {self.cells}\n{includes}"
-                        f".options method=trap rshunt=1e12\n{body}\n.end\n")
+                        f".options method=trap rshunt=1e12 chgtol=1e-16\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)

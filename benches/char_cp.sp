@@ -1,0 +1,128 @@
+char_cp: gc_cp up/down current, mismatch, window, pulse charge, EN/FORCE, power
+* Cost: one op and one 2 mV DC sweep of 16 gc_cp (37 transistors each), then a 1.3 ns transient at
+* 0.25 ps max step, one run a corner: about 27 s at tt, 50 s at ss and ff (signoff sim).
+* IBN: ideal 10 uA into a diode nmos_lvt nfin=2 l=40n, one per pump.
+* Mismatch = (Iup - Idn) / ((Iup + Idn)/2), Iup and Idn from two pumps at the same VCTL (source).
+.options method=trap rshunt=1e12
+.param vtop = {vdd-0.22}
+vdd   VDD   0 {vdd}
+vmid  VMID  0 {vdd/2}
+ven   EN    0 {vdd}
+venl  ENL   0 0
+vfo   FORCE 0 0
+vfoh  FOH   0 {vdd}
+vhi   HI    0 {vdd}
+
+* --- DC: pair k has pump "u" with UP held on and pump "d" with DN held on, both at VCTL = vk
+.subckt ibn_ref IBN VDD
+I1  VDD IBN 10u
+N1  IBN IBN 0 0 nmos_lvt nfin=2 l=40n   $ N: OSDI device in a deck (signoff renames M only in cells)
+.ends
+Xb1u ib1u VDD ibn_ref
+Xb1d ib1d VDD ibn_ref
+Xb2u ib2u VDD ibn_ref
+Xb2d ib2d VDD ibn_ref
+Xb3u ib3u VDD ibn_ref
+Xb3d ib3d VDD ibn_ref
+X1u HI 0 0 HI ib1u EN FORCE VMID v1u VDD 0 gc_cp
+X1d 0 HI HI 0 ib1d EN FORCE VMID v1d VDD 0 gc_cp
+X2u HI 0 0 HI ib2u EN FORCE VMID v2u VDD 0 gc_cp
+X2d 0 HI HI 0 ib2d EN FORCE VMID v2d VDD 0 gc_cp
+X3u HI 0 0 HI ib3u EN FORCE VMID v3u VDD 0 gc_cp
+X3d 0 HI HI 0 ib3d EN FORCE VMID v3d VDD 0 gc_cp
+v1u v1u 0 0.22
+v1d v1d 0 0.22
+v2u v2u 0 0.35
+v2d v2d 0 0.35
+v3u v3u 0 {vtop}
+v3d v3d 0 {vtop}
+* window sweep pair: VCTL of "d" copies the swept source
+Xbsu ibsu VDD ibn_ref
+Xbsd ibsd VDD ibn_ref
+Xsu HI 0 0 HI ibsu EN FORCE VMID vsu VDD 0 gc_cp
+Xsd 0 HI HI 0 ibsd EN FORCE VMID vsd VDD 0 gc_cp
+vsu vsu 0 0.35
+Esd vsdx 0 vsu 0 1
+vsd vsd vsdx 0
+* EN low with UP (resp. DN) held on: leakage into VCTL at both window ends
+Xbl1 ibl1 VDD ibn_ref
+Xbl2 ibl2 VDD ibn_ref
+Xl1 HI 0 0 HI ibl1 ENL FORCE VMID vl1 VDD 0 gc_cp
+Xl2 0 HI HI 0 ibl2 ENL FORCE VMID vl2 VDD 0 gc_cp
+vl1 vl1 0 0.22
+vl2 vl2 0 {vtop}
+* FORCE high with UP held on: VCTL (filter only) must sit at VMID; 1 uA test current gives Ron
+Xbf ibf VDD ibn_ref
+Xf HI 0 0 HI ibf EN FOH VMID vcf VDD 0 gc_cp
+Xlf vcf 0 gc_lpf
+Xbr ibr VDD ibn_ref
+Xr 0 HI 0 HI ibr EN FOH VMID vcr VDD 0 gc_cp
+Ir 0 vcr 1u
+* power and idle current into VCTL (EN high, both off) of one pump at mid window, own supply
+vddp VDDP 0 {vdd}
+Xbp ibp VDD ibn_ref
+Xp 0 HI 0 HI ibp EN FORCE VMID vcp VDDP 0 gc_cp
+vcp vcp 0 {vdd/2}
+
+* --- transient at mid window: A = UP pulse, B = DN pulse, C = both; 20 ps flat + 5 ps edges
+.param tw=20p tr=5p t0=300p
+vp  PU  0 pulse(0 {vdd} {t0} {tr} {tr} {tw} 10n)
+vpb PUB 0 pulse({vdd} 0 {t0} {tr} {tr} {tw} 10n)
+Xbta ibta VDD ibn_ref
+Xbtb ibtb VDD ibn_ref
+Xbtc ibtc VDD ibn_ref
+XtA PU PUB 0 HI ibta EN FORCE VMID vta VDD 0 gc_cp
+XtB 0 HI PU PUB ibtb EN FORCE VMID vtb VDD 0 gc_cp
+XtC PU PUB PU PUB ibtc EN FORCE VMID vtc VDD 0 gc_cp
+vta vta 0 {vdd/2}
+vtb vtb 0 {vdd/2}
+vtc vtc 0 {vdd/2}
+
+.control
+op
+let iup1 = i(v1u)
+let idn1 = -i(v1d)
+let iup2 = i(v2u)
+let idn2 = -i(v2d)
+let iup3 = i(v3u)
+let idn3 = -i(v3d)
+let iup_ua_022 = 1e6*iup1
+let idn_ua_022 = 1e6*idn1
+let mm_pct_022 = 200*(iup1-idn1)/(iup1+idn1)
+let iup_ua_035 = 1e6*iup2
+let idn_ua_035 = 1e6*idn2
+let mm_pct_035 = 200*(iup2-idn2)/(iup2+idn2)
+let iup_ua_top = 1e6*iup3
+let idn_ua_top = 1e6*idn3
+let mm_pct_top = 200*(iup3-idn3)/(iup3+idn3)
+let vtop_v = v(v3u)
+let leak_en_low_na_022 = 1e9*abs(i(vl1))
+let leak_en_low_na_top = 1e9*abs(i(vl2))
+let force_err_mv = 1e3*(v(vcf)-v(VMID))
+let force_ron_kohm = 1e-3*(v(vcr)-v(VMID))/1e-6
+let cp_power_uw = -1e6*i(vddp)*v(VDDP)
+let idle_na = 1e9*i(vcp)
+print iup_ua_022 idn_ua_022 mm_pct_022
+print iup_ua_035 idn_ua_035 mm_pct_035
+print vtop_v iup_ua_top idn_ua_top mm_pct_top
+print idle_na leak_en_low_na_022 leak_en_low_na_top force_err_mv force_ron_kohm cp_power_uw
+* window where |mismatch| <= 3 %: edges from a 2 mV sweep (edge missing -> meas fails, no number)
+dc vsu 0.02 0.70 0.002
+let mmw = 200*(i(vsu)+i(vsd))/(i(vsu)-i(vsd))
+meas dc win_lo_v when mmw=3 fall=1
+meas dc win_hi_v when mmw=-3 fall=1
+let win_lo_margin_mv = 1e3*(0.22 - win_lo_v)
+let win_hi_margin_mv = 1e3*(win_hi_v - v(v3u)[0])
+print win_lo_margin_mv win_hi_margin_mv
+tran 0.25p 1.3n
+meas tran qa integ i(vta) from=100p to=1.3n
+meas tran qb integ i(vtb) from=100p to=1.3n
+meas tran qc integ i(vtc) from=100p to=1.3n
+let q_up_fc = 1e15*qa
+let q_dn_fc = -1e15*qb
+let q_mm_pct = 200*(q_up_fc-q_dn_fc)/(q_up_fc+q_dn_fc)
+let q_both_fc = 1e15*qc
+let q_both_pct = 200*q_both_fc/(q_up_fc+q_dn_fc)
+print q_up_fc q_dn_fc q_mm_pct q_both_fc q_both_pct
+.endc
+.end

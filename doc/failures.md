@@ -41,3 +41,14 @@ at tt unless named, on the working tree of the commit that fixed them.
 - Fix: the start-phase run is the closed-loop circuit itself (filter `.ic` at the start VCTL, pump
   off), so only REF's delay differs from the closed-loop run.
 - Run: dev loop, behavioural stand-ins.
+
+## F5 first swap (charge pump) stopped the band sweep
+- Symptom: with the transistor gc_cp among behavioural stand-ins, the band sweep stopped with
+  "Timestep too small" at 3.0, 8.0 or 8.6 ns, always on a source breakpoint (a REF or band edge),
+  naming the FORCE source or VMID; method=gear, reltol, itl4, gmin and a 1 kΩ series resistor on
+  FORCE did not cure it.
+- Cause: the truncation-error control on charge: ngspice's default chgtol (1e-14 C) is coarse
+  against nodes of a few fF, and the time step collapses at a breakpoint.
+- Fix: `.options chgtol=1e-16` with rshunt in every deck (bench scripts and `[spice] options`).
+- Run: dev loop at 500 MHz, stand-ins for every leaf but gc_cp and gc_lpf: align_ps 0.25 after
+  the fix (all stand-ins: 0.25).
