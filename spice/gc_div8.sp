@@ -1,0 +1,190 @@
+* gc_div8: TSPC divide-by-8 of the ring, with the injection window SEL/SELB and the FB window WIN.
+* Ports: CK CKQ RSTB INJ_EN SEL SELB WIN DIV VDD VSS.
+*  CK  = T4N (stage-4 tap), CKQ = T2N (its rising edge leads CK's by Tr/4).
+*  DIV = CK/8, 50 % duty (to the logic's counter).
+*  WIN = one ring period, CK fall to CK fall around every 8th CK rise (the replaced edge): gates FB.
+*  SEL = CKQ AND G: the CKQ high phase (-Tr/4 .. +Tr/4 around the replaced edge), only while INJ_EN.
+*  G is a flop clocked on CKQ's fall, high for one period around that CKQ pulse, so SEL's edges are
+*  CKQ's own edges (where the mux's inputs agree) and never a runt; INJ_EN is latched only while
+*  the counter is far from the window, so its rise or fall never cuts a window.
+*  RSTB low: the counter goes to state 0000 within 4 CK periods (synchronous, CK running);
+*  G, hence SEL, is held low at once.
+* Budget: 0.4 mW at tt, 4 GHz; works to 6 GHz at ss.
+* Counter: 4-stage Johnson counter of TSPC flops on CK's fall (CKB rise). Each flop inverts, so the
+* ring holds one extra inverter; bits x0 = Q0, x1 = /Q1, x2 = Q2, x3 = /Q3.
+* States Q0..Q3: 0000 1000 1100 1110 1111 0111 0011 0001. WIN = 1100 = NOR(x1, x2);
+* G samples 1000 = x0 AND x1 at CKQ's fall, one half period before WIN opens.
+.subckt gc_div8 CK CKQ RSTB INJ_EN SEL SELB WIN DIV VDD VSS
+* clock inputs: the same inverter on CK and CKQ, and the same NAND2 as gc_pfd's FB gate on CKQ
+* (SEL gate) as on CK (FB gate), so T2N and T4N carry the same load
+MPc1 ckb CK VDD VDD pmos_lvt nfin=3 l=20n $ CKB to 4 flops (about 20 fins)
+MNc1 ckb CK VSS VSS nmos_lvt nfin=3 l=20n $ CKB driver
+MPq1 ckqb CKQ VDD VDD pmos_lvt nfin=3 l=20n $ same as the CK inverter (equal tap loads)
+MNq1 ckqb CKQ VSS VSS nmos_lvt nfin=3 l=20n $ same as the CK inverter
+* reset
+MPr1 rst RSTB VDD VDD pmos_lvt nfin=1 l=20n $ static, slow path
+MNr1 rst RSTB VSS VSS nmos_lvt nfin=1 l=20n $ static, slow path
+* Johnson counter (flops 0, 2 reset to 0 through R; flops 1, 3 reset to 1 through RSTB)
+MPi1 x3b x3 VDD VDD pmos_lvt nfin=1 l=20n $ the ring's extra inverter (Johnson twist)
+MNi1 x3b x3 VSS VSS nmos_lvt nfin=1 l=20n $ the ring's extra inverter
+XF0 x3b rst ckb x0 VDD VSS gc_div8_tspcr $ x0 = Q0
+XF1 x0 RSTB ckb x1 VDD VSS gc_div8_tspcn $ x1 = /Q1
+XF2 x1 rst ckb x2 VDD VSS gc_div8_tspcr $ x2 = Q2
+XF3 x2 RSTB ckb x3 VDD VSS gc_div8_tspcn $ x3 = /Q3
+* DIV = Q3
+MPv1 DIV x3 VDD VDD pmos_lvt nfin=2 l=20n $ buffer to the logic's counter
+MNv1 DIV x3 VSS VSS nmos_lvt nfin=2 l=20n $ buffer
+* WIN = NOR(x1, x2), buffered
+MPw1 nw1 x1 VDD VDD pmos_lvt nfin=2 l=20n $ NOR2 stack
+MPw2 wn x2 nw1 VDD pmos_lvt nfin=2 l=20n $ NOR2 stack
+MNw1 wn x1 VSS VSS nmos_lvt nfin=1 l=20n $ NOR2 pull-down
+MNw2 wn x2 VSS VSS nmos_lvt nfin=1 l=20n $ NOR2 pull-down
+MPw3 wb wn VDD VDD pmos_lvt nfin=1 l=20n $ buffer
+MNw3 wb wn VSS VSS nmos_lvt nfin=1 l=20n $ buffer
+MPw4 WIN wb VDD VDD pmos_lvt nfin=2 l=20n $ drives gc_pfd's FB-gate pin B (2+2 fins)
+MNw4 WIN wb VSS VSS nmos_lvt nfin=2 l=20n $ drives gc_pfd's FB-gate pin B
+* INJ_EN latch: transparent while Q2 = 1 (states 1110 .. 0011), closed from 0001 through 1100
+MPe1 ia INJ_EN VDD VDD pmos_lvt nfin=1 l=20n $ input inverter
+MNe1 ia INJ_EN VSS VSS nmos_lvt nfin=1 l=20n $ input inverter
+MPe2 x2b x2 VDD VDD pmos_lvt nfin=1 l=20n $ latch enable complement
+MNe2 x2b x2 VSS VSS nmos_lvt nfin=1 l=20n $ latch enable complement
+MNe3 ia x2 m VSS nmos_lvt nfin=1 l=20n $ pass gate, open while Q2
+MPe3 ia x2b m VDD pmos_lvt nfin=1 l=20n $ pass gate
+MPe4 enr m VDD VDD pmos_lvt nfin=1 l=20n $ latch forward inverter: enr = latched INJ_EN
+MNe4 enr m VSS VSS nmos_lvt nfin=1 l=20n $ latch forward inverter
+MPe5 ne1 enr VDD VDD pmos_lvt nfin=1 l=20n $ clocked feedback, on while the pass gate is off
+MPe6 m x2 ne1 VDD pmos_lvt nfin=1 l=20n $ clocked feedback
+MNe6 m x2b ne2 VSS nmos_lvt nfin=1 l=20n $ clocked feedback
+MNe5 ne2 enr VSS VSS nmos_lvt nfin=1 l=20n $ clocked feedback
+* G: D = NAND4(x0, x1, enr, RSTB) -> G = x0 x1 enr RSTB sampled at CKQ's fall (flop inverts)
+MPg1 dg x0 VDD VDD pmos_lvt nfin=1 l=20n $ NAND4 pull-up
+MPg2 dg x1 VDD VDD pmos_lvt nfin=1 l=20n $ NAND4 pull-up
+MPg3 dg enr VDD VDD pmos_lvt nfin=1 l=20n $ NAND4 pull-up
+MPg4 dg RSTB VDD VDD pmos_lvt nfin=1 l=20n $ NAND4 pull-up
+MNg1 dg x1 ng1 VSS nmos_lvt nfin=2 l=20n $ NAND4 stack (3/4 period to settle)
+MNg2 ng1 x0 ng2 VSS nmos_lvt nfin=2 l=20n $ NAND4 stack
+MNg3 ng2 enr ng3 VSS nmos_lvt nfin=2 l=20n $ NAND4 stack
+MNg4 ng3 RSTB VSS VSS nmos_lvt nfin=2 l=20n $ NAND4 stack
+XG dg ckqb g VDD VSS gc_div8_tspc $ G flop on CKQ's fall
+MNgr g rst VSS VSS nmos_lvt nfin=1 l=20n $ RSTB low holds G (and so SEL) low at once, also at power-up
+* SEL = CKQ AND G (NAND2 the same size as gc_pfd's FB gate; CKQ on pin A, the top NMOS)
+MPs1 sn CKQ VDD VDD pmos_lvt nfin=2 l=20n $ pin A (CKQ), equal to gc_pfd's FB pin
+MPs2 sn g VDD VDD pmos_lvt nfin=2 l=20n $ pin B (G), static around CKQ's edges
+MNs1 sn CKQ ns1 VSS nmos_lvt nfin=2 l=20n $ pin A at the output
+MNs2 ns1 g VSS VSS nmos_lvt nfin=2 l=20n $ pin B
+MPs3 SEL sn VDD VDD pmos_lvt nfin=3 l=20n $ drives the stage-1 mux select (a few fF)
+MNs3 SEL sn VSS VSS nmos_lvt nfin=3 l=20n $ drives the stage-1 mux select
+MPs4 sb1 sn VDD VDD pmos_lvt nfin=1 l=20n $ SELB pre-inverter
+MNs4 sb1 sn VSS VSS nmos_lvt nfin=1 l=20n $ SELB pre-inverter
+MPs5 SELB sb1 VDD VDD pmos_lvt nfin=3 l=20n $ drives the stage-1 mux select complement
+MNs5 SELB sb1 VSS VSS nmos_lvt nfin=3 l=20n $ drives the stage-1 mux select complement
+Cw_ckb ckb VSS {cwire}
+Cw_ckqb ckqb VSS {cwire}
+Cw_rst rst VSS {cwire}
+Cw_x3b x3b VSS {cwire}
+Cw_x0 x0 VSS {cwire}
+Cw_x1 x1 VSS {cwire}
+Cw_x2 x2 VSS {cwire}
+Cw_x3 x3 VSS {cwire}
+Cw_DIV DIV VSS {cwire}
+Cw_nw1 nw1 VSS {cwire}
+Cw_wn wn VSS {cwire}
+Cw_wb wb VSS {cwire}
+Cw_WIN WIN VSS {cwire}
+Cw_ia ia VSS {cwire}
+Cw_x2b x2b VSS {cwire}
+Cw_m m VSS {cwire}
+Cw_enr enr VSS {cwire}
+Cw_ne1 ne1 VSS {cwire}
+Cw_ne2 ne2 VSS {cwire}
+Cw_dg dg VSS {cwire}
+Cw_ng1 ng1 VSS {cwire}
+Cw_ng2 ng2 VSS {cwire}
+Cw_ng3 ng3 VSS {cwire}
+Cw_g g VSS {cwire}
+Cw_sn sn VSS {cwire}
+Cw_ns1 ns1 VSS {cwire}
+Cw_SEL SEL VSS {cwire}
+Cw_sb1 sb1 VSS {cwire}
+Cw_SELB SELB VSS {cwire}
+.ends gc_div8
+
+* ---- helpers (used by gc_div8 only): TSPC flops, positive edge, output = NOT(D) sampled ----
+* stage 1 (X = /D while CK low), stage 2 (Y precharged on CK low, = D after CK rises),
+* stage 3 (Q = /Y while CK high, held while CK low by a weak keeper). X and Y are dynamic, refreshed
+* each CK period; the keeper makes Q static (no floating output: ngspice's operating point at ff failed
+* with NaN on every node without it, and Q holds at 125 C however slow the clock).
+.subckt gc_div8_tspc D CK Q VDD VSS
+MP1 x1 D VDD VDD pmos_lvt nfin=1 l=20n $ stage 1: half a period to settle
+MP2 X CK x1 VDD pmos_lvt nfin=1 l=20n $ stage 1 clock
+MN3 X D VSS VSS nmos_lvt nfin=1 l=20n $ stage 1
+MP4 Y CK VDD VDD pmos_lvt nfin=1 l=20n $ stage 2 precharge
+MN5 Y X n2 VSS nmos_lvt nfin=2 l=20n $ stage 2 evaluate: strong, Y falls before stage 3 dips Q
+MN6 n2 CK VSS VSS nmos_lvt nfin=2 l=20n $ stage 2 clock
+MP7 Q Y VDD VDD pmos_lvt nfin=2 l=20n $ stage 3 pull-up: Q rise
+MN8 Q CK n3 VSS nmos_lvt nfin=2 l=20n $ stage 3 clock: 2 fins overpower the keeper
+MN9 n3 Y VSS VSS nmos_lvt nfin=2 l=20n $ stage 3
+Cw_x1 x1 VSS {cwire}
+Cw_X X VSS {cwire}
+Cw_Y Y VSS {cwire}
+Cw_n2 n2 VSS {cwire}
+Cw_n3 n3 VSS {cwire}
+MPk1 qk Q VDD VDD pmos_lvt nfin=1 l=20n $ keeper sense inverter
+MNk1 qk Q VSS VSS nmos_lvt nfin=1 l=20n $ keeper sense inverter
+MPk2 Q qk VDD VDD pmos_rvt nfin=1 l=40n $ weak keeper: holds Q while CK is low (leakage at 125 C, defined DC state)
+MNk2 Q qk VSS VSS nmos_rvt nfin=1 l=40n $ weak keeper
+Cw_Q Q VSS {cwire}
+Cw_qk qk VSS {cwire}
+.ends gc_div8_tspc
+* output = NOT(D AND RB): RB low sets the output high
+.subckt gc_div8_tspcn D RB CK Q VDD VSS
+MP1a x1 D VDD VDD pmos_lvt nfin=1 l=20n $ stage 1 NAND pull-up
+MP1b x1 RB VDD VDD pmos_lvt nfin=1 l=20n $ stage 1 NAND pull-up
+MP2 X CK x1 VDD pmos_lvt nfin=1 l=20n $ stage 1 clock
+MN3a X D n1 VSS nmos_lvt nfin=2 l=20n $ stage 1 NAND stack
+MN3b n1 RB VSS VSS nmos_lvt nfin=2 l=20n $ stage 1 NAND stack
+MP4 Y CK VDD VDD pmos_lvt nfin=1 l=20n $ stage 2 precharge
+MN5 Y X n2 VSS nmos_lvt nfin=2 l=20n $ stage 2 evaluate
+MN6 n2 CK VSS VSS nmos_lvt nfin=2 l=20n $ stage 2 clock
+MP7 Q Y VDD VDD pmos_lvt nfin=2 l=20n $ stage 3 pull-up
+MN8 Q CK n3 VSS nmos_lvt nfin=2 l=20n $ stage 3 clock: 2 fins overpower the keeper
+MN9 n3 Y VSS VSS nmos_lvt nfin=2 l=20n $ stage 3
+Cw_x1 x1 VSS {cwire}
+Cw_n1 n1 VSS {cwire}
+Cw_X X VSS {cwire}
+Cw_Y Y VSS {cwire}
+Cw_n2 n2 VSS {cwire}
+Cw_n3 n3 VSS {cwire}
+MPk1 qk Q VDD VDD pmos_lvt nfin=1 l=20n $ keeper sense inverter
+MNk1 qk Q VSS VSS nmos_lvt nfin=1 l=20n $ keeper sense inverter
+MPk2 Q qk VDD VDD pmos_rvt nfin=1 l=40n $ weak keeper: holds Q while CK is low (leakage at 125 C, defined DC state)
+MNk2 Q qk VSS VSS nmos_rvt nfin=1 l=40n $ weak keeper
+Cw_Q Q VSS {cwire}
+Cw_qk qk VSS {cwire}
+.ends gc_div8_tspcn
+* output = NOT(D OR R): R high sets the output low
+.subckt gc_div8_tspcr D R CK Q VDD VSS
+MP1a x1 D VDD VDD pmos_lvt nfin=2 l=20n $ stage 1 NOR stack (3 PMOS in series: 2 fins)
+MP1b x1b R x1 VDD pmos_lvt nfin=2 l=20n $ stage 1 NOR stack
+MP2 X CK x1b VDD pmos_lvt nfin=2 l=20n $ stage 1 clock
+MN3a X D VSS VSS nmos_lvt nfin=1 l=20n $ stage 1 NOR pull-down
+MN3b X R VSS VSS nmos_lvt nfin=1 l=20n $ stage 1 NOR pull-down
+MP4 Y CK VDD VDD pmos_lvt nfin=1 l=20n $ stage 2 precharge
+MN5 Y X n2 VSS nmos_lvt nfin=2 l=20n $ stage 2 evaluate
+MN6 n2 CK VSS VSS nmos_lvt nfin=2 l=20n $ stage 2 clock
+MP7 Q Y VDD VDD pmos_lvt nfin=2 l=20n $ stage 3 pull-up
+MN8 Q CK n3 VSS nmos_lvt nfin=2 l=20n $ stage 3 clock: 2 fins overpower the keeper
+MN9 n3 Y VSS VSS nmos_lvt nfin=2 l=20n $ stage 3
+Cw_x1 x1 VSS {cwire}
+Cw_x1b x1b VSS {cwire}
+Cw_X X VSS {cwire}
+Cw_Y Y VSS {cwire}
+Cw_n2 n2 VSS {cwire}
+Cw_n3 n3 VSS {cwire}
+MPk1 qk Q VDD VDD pmos_lvt nfin=1 l=20n $ keeper sense inverter
+MNk1 qk Q VSS VSS nmos_lvt nfin=1 l=20n $ keeper sense inverter
+MPk2 Q qk VDD VDD pmos_rvt nfin=1 l=40n $ weak keeper: holds Q while CK is low (leakage at 125 C, defined DC state)
+MNk2 Q qk VSS VSS nmos_rvt nfin=1 l=40n $ weak keeper
+Cw_Q Q VSS {cwire}
+Cw_qk qk VSS {cwire}
+.ends gc_div8_tspcr
