@@ -32,9 +32,10 @@ ERROR = re.compile(r"(?i)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(
 
 BANDS = 16
 WINDOW = 0.22          # control window: WINDOW to VDD - WINDOW (charge-pump compliance)
-SWEEP_DWELL = 1.0e-9   # band sweep: time on each band
-SWEEP_START = 0.6e-9   # band sweep: start-up before the first band is measured
+SWEEP_DWELL = 1.2e-9   # band sweep: time on each band
+SWEEP_START = 1.0e-9   # band sweep: start-up before the first band is measured
 SWEEP_STEP = 40e-3     # control sweep: VMID -/+ this
+VCTL_FROM, VCTL_STOP = 1.2e-9, 3.0e-9  # control runs: frequency measured over this span
 P1, N1 = "v(xtop.xring.o1p)", "v(xtop.xring.o1n)"
 
 
@@ -133,6 +134,14 @@ def end_check():
     return "let gc_t_end = time[length(time)-1]\necho \"gc_end_time = $&gc_t_end\""
 
 
+def control(stop, name, save):
+    """The transient and its control block: operating point by a 3 ns pseudo-transient (optran; at
+    ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run, the end-time
+    check and `wrdata NAME.txt` of the saved vectors, one time column."""
+    return "\n".join([f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "optran 0 0 0 10p 3n 0", "run",
+                      end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
+
+
 def diff_cross(t, a, b, direction="rise"):
     """Crossings of the difference a - b through zero."""
     return crossings(t, a - b, 0.0, direction)
@@ -161,7 +170,8 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
     sweep(name, stop, steps) runs the rig with VCTL at VMID and the band code stepping 0..15 (steps:
     (time, code) pairs); the band nearest the target is taken (the band search's nearer-of-two rule).
     at_vctl(name, stop, band, v) runs it with VCTL driven to v; the straight line through VMID -/+
-    SWEEP_STEP gives the VCTL for the target, and the band steps while that lies outside the window.
+    SWEEP_STEP gives the VCTL for the target, one secant step from the nearer end refines it, and the
+    band steps while the VCTL lies outside the window.
     Prints each band's frequency at VMID; returns (band, vctl, slope in Hz/V).
     """
     steps = [(0.0 if k == 0 else SWEEP_START + k * SWEEP_DWELL, k) for k in range(BANDS)]
@@ -178,13 +188,20 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
         lo, hi = vmid - SWEEP_STEP, vmid + SWEEP_STEP
         fs = []
         for k, v in enumerate((lo, hi)):
-            t, w = at_vctl(f"vctl_{band}_{k}", 2.6e-9, band, v)
-            fs.append(ring_freq(t, w, 1.2e-9, 2.6e-9, p, n))
+            t, w = at_vctl(f"vctl_{band}_{k}", VCTL_STOP, band, v)
+            fs.append(ring_freq(t, w, VCTL_FROM, VCTL_STOP, p, n))
         slope = (fs[1] - fs[0]) / (hi - lo)
         if slope <= 0:
             raise BenchError(f"ring frequency does not rise with VCTL in band {band}")
         v0 = lo + (target - fs[0]) / slope
         if WINDOW <= v0 <= vdd - WINDOW:
+            # one secant step from the nearer end: the tuning curve bends across the window
+            t, w = at_vctl(f"vctl_{band}_2", VCTL_STOP, band, v0)
+            f0 = ring_freq(t, w, VCTL_FROM, VCTL_STOP, p, n)
+            near = 0 if abs(v0 - lo) < abs(v0 - hi) else 1
+            slope = (f0 - fs[near]) / (v0 - (lo, hi)[near]) if abs(v0 - (lo, hi)[near]) > 1e-4 else slope
+            if slope > 0:
+                v0 = min(max(v0 + (target - f0) / slope, WINDOW), vdd - WINDOW)
             figure("band", band)
             figure("vctl_start_v", v0)
             figure("kvco_ghz_per_v", slope / 1e9)

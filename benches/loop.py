@@ -1,8 +1,9 @@
 """loop bench: gerbera_top in closed loop at one reference frequency, PLL mode then MDLL mode.
 
-Cost (tt, first cut): band sweep 16 x 1.0 ns, control sweep 2 x 1.2 ns, start-phase run 6 ns,
-closed loop 8 REF periods of PLL mode + 16 of MDLL mode (48 ns at 500 MHz); max step 1 ps, trap;
-one run a corner and reference frequency.
+Cost: band sweep 16 x 1.2 ns + 1 ns, control runs 3 x 3 ns, start-phase run about 7.5 ns, closed loop
+about 3.5 ns + 8 REF periods of PLL mode + 12 of MDLL mode (43.5 ns at 500 MHz): about 80 ns of the
+whole IP a corner and reference frequency; max step 1 ps, trap; each deck's operating point by a
+3 ns pseudo-transient. One run a corner and reference frequency.
 
 The bench finds its own start, as the logic would, from short runs of the same circuit (D9):
  1. band: FORCE ties VCTL to VMID; the band code steps 0..15, and the band whose ring frequency is
@@ -32,11 +33,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
-from gcsim import BenchError, diff_cross, end_check, figure, nearest, ring_freq  # noqa: E402
+from gcsim import BenchError, control, diff_cross, figure, nearest, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
 
-N_PLL, N_MDLL, N_MEAS = 8, 16, 8
+N_PLL, N_MDLL, N_MEAS = 8, 12, 8
+START_AFTER = 2.5e-9   # the first aligned REF edge comes after the bias and pump have settled
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration
 
@@ -82,9 +84,7 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, force=False, cp_en=True, 
     if ic_vctl is not None:
         ic += [f"v(VCTL)={ic_vctl:.6f}", f"v(xtop.xlpf.vz)={ic_vctl:.6f}"]
     lines.append(".ic " + " ".join(ic))
-    names = " ".join(save)
-    lines += [f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "run", end_check(),
-              f"wrdata DECKNAME.txt {names}", ".endc"]
+    lines.append(control(stop, "DECKNAME", save))
     return "\n".join(lines), save
 
 
@@ -114,10 +114,10 @@ def main():
     band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd)
 
     # 3. start phase: the closed-loop circuit itself from the same start, pump off
-    probe = 6e-9
+    probe = START_AFTER + 2 * per + 1e-9
     save = ring + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
     t, w = run_top(run, "start_phase", probe, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=save, ic_vctl=v0)
-    f0 = ring_freq(t, w, 2e-9, probe)
+    f0 = ring_freq(t, w, START_AFTER, probe)
     figure("start_ring_err_pct", (f0 / target - 1) * 100)
     ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
     refg_up = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
@@ -125,8 +125,8 @@ def main():
     if ref_up.size < 2 or refg_up.size < 2 or fbg_up.size < 2:
         raise BenchError("start phase: REF, REFG or FBG has too few edges")
     d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
-    ref_delay = fbg_up[fbg_up > 0.8e-9][0] - d_ref
-    while ref_delay > 0.8e-9 + per:
+    ref_delay = fbg_up[fbg_up > START_AFTER][0] - d_ref
+    while ref_delay > START_AFTER + per:
         ref_delay -= per
     print(f"start: band {band} v0 {v0:.4f} V f0 {f0 / 1e9:.4f} GHz ref_delay {ref_delay * 1e12:.1f} ps", file=sys.stderr)
 

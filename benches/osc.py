@@ -4,8 +4,8 @@ Circuit: gc_bias, gc_ring, and on the taps everything the product hangs there: g
 CKQ = T2N, running, INJ_EN low: PLL mode), gc_pfd (FB = T4N), gc_lockwin, gc_doubler (I = T1,
 Q = T3) with gc_outbuf and its 15 fF load. VCTL from an ideal source.
 
-Cost (tt, first cut): one run of 16 bands x 2 control voltages x 1.0 ns = 32.6 ns; max step 1 ps,
-trap; one run a corner and temperature (signoff's `at`).
+Cost: one run of 1 ns + 16 bands x 2 control voltages x 1.2 ns = 39.4 ns of the ring and its loads;
+max step 1 ps, trap; one run a corner and temperature (signoff's `at`).
 
 Prints, from the ring's stage-1 differential crossings in the last 65 % of each step:
   f_b<k>_lo_ghz, f_b<k>_hi_ghz  band k at the window's low and high end (VDD_low = WINDOW, high = VDD - WINDOW)
@@ -23,10 +23,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
-from gcsim import BANDS, WINDOW, BenchError, end_check, figure, ring_freq  # noqa: E402
+from gcsim import BANDS, WINDOW, BenchError, control, figure, ring_freq  # noqa: E402
 
-STEP = 1.0e-9
-START = 0.6e-9
+STEP = 1.2e-9
+START = 1.0e-9
 TRIM_MID = 16
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
@@ -66,8 +66,7 @@ def main():
         "xob DBL CLKOUT VDD 0 gc_outbuf",
         "cload CLKOUT 0 15f",
         ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
-        f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "run", end_check(),
-        f"wrdata tuning.txt {P1} {N1}", ".endc",
+        control(stop, "tuning", [P1, N1]),
     ]
     run.deck("tuning", "\n".join(lines), stop, levels=("gc_ring",))
     t, w = run.table("tuning", [P1, N1])

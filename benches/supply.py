@@ -4,8 +4,8 @@ Circuit: gc_bias (head bias VBP, which tracks VDD), gc_ring (muxes, cells, taps)
 and gc_outbuf with its 15 fF load; an ideal differential REF into the stage-1 mux A input, INJ_EN
 high, VCTL from an ideal source at the value that puts the ring at 8 fref.
 
-Cost (tt, first cut): band sweep 16 x 1.0 ns, control sweep 2 x 2.6 ns, |s| 2 x 2.6 ns, start phase
-4 ns, ripple run 4 ns + 2 ripple periods (20 ns); max step 1 ps, trap; one run a corner and fref.
+Cost: band sweep 20.2 ns, control runs 3 x 3 ns, |s| 2 x 3 ns, start phase 4 ns, ripple run 4 ns + two
+ripple periods (24.5 ns): about 64 ns of the rig; max step 1 ps, trap; one run a corner and fref.
 
 Steps: band and VCTL as the logic finds them (gcsim.band_and_vctl, VCTL driven); |s| of the
 free-running ring from VDD -/+ 2 % (VBP from gc_bias follows); the start phase, with injection off,
@@ -25,7 +25,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
-from gcsim import BenchError, diff_cross, end_check, figure, ring_freq  # noqa: E402
+from gcsim import BenchError, control, diff_cross, figure, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.jitter import tie_jitter  # noqa: E402
 
@@ -67,8 +67,7 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scal
         "xob DBL CLKOUT VDD 0 gc_outbuf",
         "cload CLKOUT 0 15f",
         ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
-        f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "run", end_check(),
-        f"wrdata {name}.txt {' '.join(save)}", ".endc",
+        control(stop, name, save),
     ]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
     return run.table(name, save)
@@ -94,8 +93,9 @@ def main():
     # |s| of the free-running ring, VCTL held, VBP from the bias
     fs = []
     for k, scale in enumerate((1 - S_STEP, 1 + S_STEP)):
-        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=2.6e-9, save=ring, name=f"s_{k}")
-        fs.append(ring_freq(t, w, 1.2e-9, 2.6e-9, P1, N1))
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=gcsim.VCTL_STOP, save=ring,
+                   name=f"s_{k}")
+        fs.append(ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1))
     s = (fs[1] - fs[0]) / np.mean(fs) / (2 * S_STEP)
     figure("s_ring", s)
     figure("abs_s_ring", abs(s))

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""monitor bench: the duty-cycle monitor reads known inputs within +-1 % (row monitor_accuracy).
+
+Command bench (signoff): includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own decks, works in
+$SIGNOFF_DIR, prints `read_err_pct = <worst |read - true| in %>` and exits non-zero when a
+simulation fails.
+
+Inputs: duty 44, 50, 56 % at 7 and 9 GHz (full-swing pulse, 10 ps edges, duty at the 50 % level).
+Mismatch: seeds 1-6; for each seed every transistor of gc_dcm_cmp gets delvtrand ~ N(0, 15 mV),
+drawn with numpy default_rng(seed) in the order of the cell's device lines and written onto them.
+
+Per input (phase 1, one deck): gc_dcm_avg with a nominal gc_dcm_cmp as its load tracks the clock
+for 14 ns, SAMPLE falls at 14 ns, and the averager's node voltages at 14.5 ns are the held sample.
+Per seed and input (phase 2, one ngspice run): gc_monitor (level, spice/gc_monitor.sp) starts from
+that held sample (.ic, SAMPLE low, clock running) and the control script runs the SAR: 7 bits in
+each order (SWAP 0 then 1), one 0.7 ns transient per trial code with D0..D6 altered between runs,
+CK rising at 0.2 ns, OUT read at 0.7 ns.  Each trial starts from an operating point (ladder at
+its code, held sample by .ic), so the ladder's settling is the char_monitor bench's (lad_settle_*),
+not this one's.  cA, cB are the final codes; an end code (0 or 127) in
+either order makes the read invalid (design review D4), which this bench counts as a failure.
+read = 30 % + (mean(cA, cB) + 1) x 0.3125 %  (gc_dcm_ladder: tap(c) = 30 % + (c + 0.5) x 0.3125 %).
+
+Cost: 6 phase-1 runs of 14.5 ns (~50 transistors) and 36 SAR runs of 14 x 0.7 ns (~180
+transistors) at 1 ps max step, one ngspice run at a time (one thread a signoff worker).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+SEEDS = [1, 2, 3, 4, 5, 6]
+DUTIES = [44.0, 50.0, 56.0]
+FREQS = [7e9, 9e9]
+SIGMA = 0.015
+EDGE = 10e-12
+T_SAMPLE = 14e-9
+T_HOLD = 14.5e-9
+T_STEP = 0.7e-9
+STEP_PCT = 0.3125
+AVG_NODES = ["n1", "n2", "n3"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set (run under signoff)")
+    return value
+
+
+def spiceinit(header_text):
+    """ngspice start-up file for the run folder: the OSDI model next to the header's model files."""
+    m = re.search(r"^\.include\s+(\S+)", header_text, re.M | re.I)
+    if not m:
+        raise BenchError("header has no .include of a model file")
+    osdi = Path(m.group(1)).parent.parent / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise BenchError(f"no OSDI model at {osdi}")
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {osdi}\n")
+
+
+def cmp_with_mismatch(netlist_text, seed):
+    """The cells' netlist with delvtrand written on every device line of gc_dcm_cmp."""
+    rng = np.random.default_rng(seed)
+    out, inside, n = [], False, 0
+    for line in netlist_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt") and low.split()[1] == "gc_dcm_cmp":
+            inside = True
+        elif inside and low.startswith(".ends"):
+            inside = False
+        elif inside and low[:1] in ("m", "n") and not low.startswith("*"):
+            code, sep, comment = line.partition(" $ ")
+            dv = rng.normal(0.0, SIGMA)
+            line = f"{code.rstrip()} delvtrand={dv:.6e}" + (f" $ {comment}" if sep else "")
+            n += 1
+        out.append(line)
+    if n == 0:
+        raise BenchError("no device lines of gc_dcm_cmp found in the netlist")
+    return "\n".join(out) + "\n", n
+
+
+def clock_source(duty, freq, vdd):
+    per = 1.0 / freq
+    pw = duty / 100.0 * per - EDGE  # 50 % crossings: high time = pw + (tr + tf)/2
+    return f"vclk CLK 0 pulse(0 {vdd} 0 {EDGE:.4e} {EDGE:.4e} {pw:.6e} {per:.6e})"
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                              stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+    text = Path(log_path).read_text(errors="replace")
+    if proc.returncode != 0:
+        raise BenchError(f"{deck_path.name}: ngspice exit {proc.returncode}")
+    bad = re.search(r"^\s*Error.*$|Timestep too small|simulation interrupted|aborted", text, re.M)
+    if bad:
+        raise BenchError(f"{deck_path.name}: '{bad.group(0).strip()}' in {log_path}")
+    return text
+
+
+def value(text, name):
+    m = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not m:
+        raise BenchError(f"{name} not printed")
+    return float(m[-1])
+
+
+def phase1(run_dir, header, netlist, vdd, duty, freq):
+    """Track then sample one input; return the averager's held node voltages."""
+    tag = f"p1_d{duty:.0f}_f{freq / 1e9:.0f}"
+    deck = run_dir / f"{tag}.sp"
+    deck.write_text(f"""monitor phase 1: track and hold {duty} % at {freq / 1e9} GHz
+.include {header}
+.include {netlist}
+.options method=trap rshunt=1e12
+vdd VDD 0 {{vdd}}
+{clock_source(duty, freq, vdd)}
+vsmp SAMPLE 0 pwl(0 {{vdd}} {T_SAMPLE:.4e} {{vdd}} {T_SAMPLE + 20e-12:.4e} 0)
+vref VREF 0 {{vdd/2}}
+vsw SWAP 0 0
+vck CK 0 0
+ibc VDD VBC 10u
+NMBC VBC VBC 0 0 nmos_lvt nfin=2 l=40n
+xavg CLK SAMPLE VAVG VDD 0 gc_dcm_avg
+xcmp VAVG VREF SWAP CK OUT VBC VDD 0 gc_dcm_cmp
+.control
+tran 1p {T_HOLD:.4e}
+let tend = time[length(time)-1]
+print tend
+meas tran vtrk avg v(vavg) from={T_SAMPLE - 2e-9:.4e} to={T_SAMPLE:.4e}
+print v(vavg)[length(time)-1] v(xavg.n1)[length(time)-1] v(xavg.n2)[length(time)-1] v(xavg.n3)[length(time)-1]
+.endc
+.end
+""")
+    text = run_ngspice(deck, run_dir / f"{tag}.log")
+    if value(text, "tend") < T_HOLD * (1 - 1e-6):
+        raise BenchError(f"{tag}: transient stopped early")
+    held = {"vavg": value(text, "v(vavg)[length(time)-1]")}
+    for n in AVG_NODES:
+        held[n] = value(text, f"v(xavg.{n})[length(time)-1]")
+    held["vtrk"] = value(text, "vtrk")
+    return held
+
+
+def sar_control():
+    """ngspice control script: 7-bit SAR in each order, one transient per trial code (unrolled)."""
+    lines = ["save out vdd", "let codes = vector(2)", "let code = 0", "let trial = 0", "let bad = 0"]
+    for order in (0, 1):
+        lines += [f"alter vsw dc = {order}", "let const.code = 0"]
+        for bit in range(6, -1, -1):
+            lines.append(f"let const.trial = const.code + {2 ** bit}")
+            for i in range(7):
+                lines.append(f"let b{i} = floor(const.trial/{2 ** i}) - 2*floor(const.trial/{2 ** (i + 1)})")
+                lines.append(f"alter vb{i} dc = $&b{i}")
+            lines += [f"tran 1p {T_STEP:.4e}",
+                      "let last = length(time) - 1",
+                      f"if time[last] < {T_STEP * (1 - 1e-6):.6e}",
+                      "  let const.bad = const.bad + 1",
+                      "end",
+                      "if v(out)[last] > v(vdd)[last]/2",
+                      "  let const.code = const.trial",
+                      "end"]
+        lines.append(f"let const.codes[{order}] = const.code")
+    lines += ["let code_a = const.codes[0]", "let code_b = const.codes[1]", "let steps_bad = const.bad",
+              "print code_a code_b steps_bad"]
+    return "\n".join(lines)
+
+
+def phase2(run_dir, header, vdd, duty, freq, seed, held, netlist_seed):
+    tag = f"p2_s{seed}_d{duty:.0f}_f{freq / 1e9:.0f}"
+    deck = run_dir / f"{tag}.sp"
+    ic = " ".join([f"v(xmon.vavg)={held['vavg']:.9e}"] +
+                  [f"v(xmon.xavg.{n})={held[n]:.9e}" for n in AVG_NODES])
+    bits = "\n".join(f"vb{i} b{i} 0 0\nBD{i} D{i} 0 V = {{vdd}}*v(b{i})" for i in range(7))
+    deck.write_text(f"""monitor phase 2: SAR, seed {seed}, {duty} % at {freq / 1e9} GHz
+.include {header}
+.include {netlist_seed}
+.include {ROOT / 'spice' / 'gc_monitor.sp'}
+.options method=trap rshunt=1e12
+vdd VDD 0 {{vdd}}
+{clock_source(duty, freq, vdd)}
+vsmp SAMPLE 0 0
+vsw sw 0 0
+BSW SWAP 0 V = {{vdd}}*v(sw)
+{bits}
+vck CK 0 pulse(0 {{vdd}} 0.2n 10p 10p 0.3n 1n)
+ibc VDD VBC 10u
+NMBC VBC VBC 0 0 nmos_lvt nfin=2 l=40n
+xmon CLK SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK OUT VBC VDD 0 gc_monitor
+.ic {ic}
+.control
+{sar_control()}
+.endc
+.end
+""")
+    text = run_ngspice(deck, run_dir / f"{tag}.log")
+    if value(text, "steps_bad") != 0:
+        raise BenchError(f"{tag}: a SAR transient stopped early")
+    return int(round(value(text, "code_a"))), int(round(value(text, "code_b")))
+
+
+def main():
+    header = Path(env("SIGNOFF_HEADER"))
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    run_dir = Path(env("SIGNOFF_DIR"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = float(env("SIGNOFF_VDD"))
+    jobs = 1
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(spiceinit(header.read_text()))
+    net_text = netlist.read_text()
+    if not (ROOT / "spice" / "gc_monitor.sp").is_file():
+        raise BenchError("spice/gc_monitor.sp missing")
+
+    inputs = [(d, f) for f in FREQS for d in DUTIES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        held = dict(zip(inputs, pool.map(lambda x: phase1(run_dir, header, netlist, vdd, *x), inputs)))
+    for (d, f), h in held.items():
+        print(f"# corner {corner} input {d:.0f} % {f / 1e9:.0f} GHz: tracked {h['vtrk'] / vdd * 100:.4f} %, "
+              f"held {h['vavg'] / vdd * 100:.4f} % of VDD")
+
+    seed_nets = {}
+    for s in SEEDS:
+        text, n = cmp_with_mismatch(net_text, s)
+        path = run_dir / f"cells_seed{s}.spice"
+        path.write_text(text)
+        seed_nets[s] = path
+    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {n} devices of gc_dcm_cmp, seeds {SEEDS}")
+
+    tasks = [(s, d, f) for s in SEEDS for (d, f) in inputs]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        codes = list(pool.map(lambda x: phase2(run_dir, header, vdd, x[1], x[2], x[0],
+                                               held[(x[1], x[2])], seed_nets[x[0]]), tasks))
+    worst, invalid = 0.0, 0
+    for (s, d, f), (ca, cb) in zip(tasks, codes):
+        ok = 0 < ca < 127 and 0 < cb < 127
+        read = 30.0 + ((ca + cb) / 2.0 + 1.0) * STEP_PCT
+        err = abs(read - d)
+        off_lsb = (ca - cb) / 2.0
+        print(f"# seed {s} duty {d:.0f} % {f / 1e9:.0f} GHz: cA {ca} cB {cb} offset {off_lsb:+.1f} steps "
+              f"read {read:.4f} % err {err:.4f} %{'' if ok else ' INVALID (end code)'}")
+        if not ok:
+            invalid += 1
+        worst = max(worst, err)
+    print(f"monitor_invalid_reads = {invalid}")
+    if invalid:
+        print(f"# {invalid} reads hit an end code: counted as failures (read_err_pct set to 100)")
+        worst = 100.0
+    print(f"read_err_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, subprocess.TimeoutExpired, OSError) as err:
+        print(f"monitor bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
