@@ -34,8 +34,8 @@ BANDS = 16
 WINDOW = 0.22          # control window: WINDOW to VDD - WINDOW (charge-pump compliance)
 SWEEP_DWELL = 1.2e-9   # band sweep: time on each band
 SWEEP_START = 1.0e-9   # band sweep: start-up before the first band is measured
-SWEEP_STEP = 40e-3     # control sweep: VMID -/+ this
-VCTL_FROM, VCTL_STOP = 1.2e-9, 3.0e-9  # control runs: frequency measured over this span
+VCTL_POINTS = 7        # control run: VCTL levels across the window, SWEEP_DWELL each
+VCTL_FROM, VCTL_STOP = 1.2e-9, 3.0e-9  # single-level runs: frequency measured over this span
 P1, N1 = "v(xtop.xring.o1p)", "v(xtop.xring.o1n)"
 
 
@@ -135,10 +135,10 @@ def end_check():
 
 
 def control(stop, name, save):
-    """The transient and its control block: operating point by a 3 ns pseudo-transient (optran; at
+    """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
     ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run, the end-time
     check and `wrdata NAME.txt` of the saved vectors, one time column."""
-    return "\n".join([f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "optran 0 0 0 10p 3n 0", "run",
+    return "\n".join([f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run",
                       end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
 
 
@@ -151,7 +151,7 @@ def ring_freq(t, w, t0, t1, p=P1, n=N1):
     """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1]."""
     both = diff_cross(t, w[p], w[n], "both")
     both = both[(both >= t0) & (both <= t1)]
-    if both.size < 4:
+    if both.size < 3:
         raise BenchError(f"ring does not oscillate between {t0:g} and {t1:g} s ({both.size} crossings)")
     return (both.size - 1) / (both[-1] - both[0]) / 2
 
@@ -164,49 +164,72 @@ def nearest(edges, t, limit):
     return later[np.argmin(np.abs(later - t))]
 
 
+def pwl(steps, edge=10e-12):
+    """PWL source text of (time, level) steps, each step an edge of `edge` seconds."""
+    out = []
+    for k, (time, level) in enumerate(steps):
+        if k:
+            out += [f"{time:.6e} {out[-1].split()[1]}", f"{time + edge:.6e} {level:.6f}"]
+        else:
+            out.append(f"0 {level:.6f}")
+    return "pwl(" + " ".join(out) + ")"
+
+
+def sources(vdd, band, vctl=None, trim=16):
+    """Sources of the band bits B0..B3 (a code, or (time, code) steps), the trim bits T0..T4 (a code)
+    and, unless None, VCTL (a level, or (time, level) steps)."""
+    steps = [(0.0, band)] if isinstance(band, (int, np.integer)) else band
+    lines = [f"vb{bit} B{bit} 0 {pwl([(t, vdd if int(code) >> bit & 1 else 0.0) for t, code in steps])}" for bit in range(4)]
+    lines += [f"vt{bit} T{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(5)]
+    if vctl is not None:
+        lines.append(f"vctl VCTL 0 {vctl:.6f}" if isinstance(vctl, float) else f"vctl VCTL 0 {pwl(vctl)}")
+    return lines
+
+
+def staircase(values, start, dwell):
+    """(time, value) steps: the first value from 0, the k-th from start + k * dwell."""
+    return [(0.0 if k == 0 else start + k * dwell, v) for k, v in enumerate(values)]
+
+
 def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
     """The band and control voltage that put the ring at `target` (Hz), as the logic finds them.
 
     sweep(name, stop, steps) runs the rig with VCTL at VMID and the band code stepping 0..15 (steps:
     (time, code) pairs); the band nearest the target is taken (the band search's nearer-of-two rule).
-    at_vctl(name, stop, band, v) runs it with VCTL driven to v; the straight line through VMID -/+
-    SWEEP_STEP gives the VCTL for the target, one secant step from the nearer end refines it, and the
-    band steps while the VCTL lies outside the window.
-    Prints each band's frequency at VMID; returns (band, vctl, slope in Hz/V).
+    at_vctl(name, stop, band, steps) runs it in one band with VCTL stepping across the control window
+    (VCTL_POINTS levels); the tuning curve, linear between its points, gives the VCTL for the target.
+    The band steps while the target lies outside the band's window. Prints each band's frequency at
+    VMID; returns (band, vctl, local slope in Hz/V).
     """
-    steps = [(0.0 if k == 0 else SWEEP_START + k * SWEEP_DWELL, k) for k in range(BANDS)]
     stop = SWEEP_START + BANDS * SWEEP_DWELL
-    t, w = sweep("band_sweep", stop, steps)
-    fb = np.array([ring_freq(t, w, SWEEP_START + (k + 0.35) * SWEEP_DWELL, SWEEP_START + (k + 1) * SWEEP_DWELL, p, n)
+    t, w = sweep("band_sweep", stop, staircase(range(BANDS), SWEEP_START, SWEEP_DWELL))
+    fb = np.array([ring_freq(t, w, SWEEP_START + (k + 0.3) * SWEEP_DWELL, SWEEP_START + (k + 1) * SWEEP_DWELL, p, n)
                    for k in range(BANDS)])
     for k, f in enumerate(fb):
         figure(f"band_{k}_vmid_ghz", f / 1e9)
     band = int(np.argmin(np.abs(fb - target)))
-    vmid, tried = vdd / 2, set()
+    levels = np.linspace(WINDOW, vdd - WINDOW, VCTL_POINTS)
+    tried = set()
     while band not in tried and 0 <= band < BANDS:
         tried.add(band)
-        lo, hi = vmid - SWEEP_STEP, vmid + SWEEP_STEP
-        fs = []
-        for k, v in enumerate((lo, hi)):
-            t, w = at_vctl(f"vctl_{band}_{k}", VCTL_STOP, band, v)
-            fs.append(ring_freq(t, w, VCTL_FROM, VCTL_STOP, p, n))
-        slope = (fs[1] - fs[0]) / (hi - lo)
-        if slope <= 0:
-            raise BenchError(f"ring frequency does not rise with VCTL in band {band}")
-        v0 = lo + (target - fs[0]) / slope
-        if WINDOW <= v0 <= vdd - WINDOW:
-            # one secant step from the nearer end: the tuning curve bends across the window
-            t, w = at_vctl(f"vctl_{band}_2", VCTL_STOP, band, v0)
-            f0 = ring_freq(t, w, VCTL_FROM, VCTL_STOP, p, n)
-            near = 0 if abs(v0 - lo) < abs(v0 - hi) else 1
-            slope = (f0 - fs[near]) / (v0 - (lo, hi)[near]) if abs(v0 - (lo, hi)[near]) > 1e-4 else slope
-            if slope > 0:
-                v0 = min(max(v0 + (target - f0) / slope, WINDOW), vdd - WINDOW)
+        stop = SWEEP_START + VCTL_POINTS * SWEEP_DWELL
+        t, w = at_vctl(f"vctl_{band}", stop, band, staircase(levels, SWEEP_START, SWEEP_DWELL))
+        f = np.array([ring_freq(t, w, SWEEP_START + (k + 0.3) * SWEEP_DWELL, SWEEP_START + (k + 1) * SWEEP_DWELL, p, n)
+                      for k in range(VCTL_POINTS)])
+        if np.any(np.diff(f) <= 0):
+            raise BenchError(f"band {band}: ring frequency does not rise with VCTL ({np.round(f / 1e9, 3)} GHz)")
+        if target < f[0]:
+            band += 1  # too fast at the window's low end: a slower band (higher code)
+        elif target > f[-1]:
+            band -= 1
+        else:
+            v0 = float(np.interp(target, f, levels))
+            k = min(int(np.searchsorted(f, target)), VCTL_POINTS - 1)
+            slope = (f[k] - f[k - 1]) / (levels[k] - levels[k - 1])
             figure("band", band)
             figure("vctl_start_v", v0)
             figure("kvco_ghz_per_v", slope / 1e9)
             return band, v0, slope
-        band += 1 if v0 < WINDOW else -1  # a higher code is a slower band
     raise BenchError(f"no band holds {target / 1e9:.3f} GHz inside the control window {WINDOW}..{vdd - WINDOW:.3f} V")
 
 

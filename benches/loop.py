@@ -3,7 +3,7 @@
 Cost: band sweep 16 x 1.2 ns + 1 ns, control runs 3 x 3 ns, start-phase run about 7.5 ns, closed loop
 about 3.5 ns + 8 REF periods of PLL mode + 12 of MDLL mode (43.5 ns at 500 MHz): about 80 ns of the
 whole IP a corner and reference frequency; max step 1 ps, trap; each deck's operating point by a
-3 ns pseudo-transient. One run a corner and reference frequency.
+2 ns pseudo-transient. One run a corner and reference frequency.
 
 The bench finds its own start, as the logic would, from short runs of the same circuit (D9):
  1. band: FORCE ties VCTL to VMID; the band code steps 0..15, and the band whose ring frequency is
@@ -33,6 +33,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
+from measure.wave import WaveError  # noqa: E402
 from gcsim import BenchError, control, diff_cross, figure, nearest, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
@@ -52,20 +53,7 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, force=False, cp_en=True, 
         f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
         f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
     ]
-    if isinstance(band, int):
-        band = [(0.0, band)]
-    for bit in range(4):
-        points = []
-        for k, (time, code) in enumerate(band):
-            level = vdd if code >> bit & 1 else 0.0
-            if k:
-                points.append(f"{time:.6e} {points[-1].split()[1]}")
-                points.append(f"{time + 10e-12:.6e} {level}")
-            else:
-                points.append(f"0 {level}")
-        lines.append(f"vb{bit} B{bit} 0 pwl({' '.join(points)})")
-    for bit in range(5):
-        lines.append(f"vt{bit} T{bit} 0 {vdd if TRIM_MID >> bit & 1 else 0}")
+    lines += gcsim.sources(vdd, band, vctl, TRIM_MID)
     lines.append(f"vinj INJ_EN 0 pwl(0 0 {inj_at:.6e} 0 {inj_at + 20e-12:.6e} {{vdd}})" if inj_at else "vinj INJ_EN 0 0")
     if cp_en is True:
         lines.append("vcpen CP_EN 0 {vdd}")
@@ -75,13 +63,19 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, force=False, cp_en=True, 
         lines.append("vcpen CP_EN 0 0")
     lines.append(f"vforce FORCE 0 {'{vdd}' if force else 0}")
     lines += ["vsample SAMPLE 0 0", "vswap SWAP 0 0", "vcmpck CMPCK 0 0"] + [f"vd{k} D{k} 0 0" for k in range(7)]
-    if vctl is not None:
-        lines.append(f"vctl VCTL 0 {vctl}")
     lines.append("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
                  "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
     lines.append("cload CLKOUT 0 15f")
-    ic = ["v(xtop.xring.o1p)={vdd}", "v(xtop.xring.o1n)=0"]
-    if ic_vctl is not None:
+    # Start values: the ring's kick, and the slow nodes that the 2 ns pseudo-transient of the
+    # operating point cannot settle (the filter's 10 pF, VMID's 100 k divider, the pump's replica
+    # and dump nodes, which its amplifiers hold at VCTL).
+    if vctl is not None:
+        ic_vctl = vctl if isinstance(vctl, float) else vctl[0][1]
+    elif ic_vctl is None:
+        ic_vctl = vdd / 2
+    ic = ["v(xtop.xring.o1p)={vdd}", "v(xtop.xring.o1n)=0", f"v(xtop.VMID)={vdd / 2:.6f}"]
+    ic += [f"v({node})={ic_vctl:.6f}" for node in ("xtop.xcp.rep", "xtop.xcp.dump")]
+    if vctl is None:
         ic += [f"v(VCTL)={ic_vctl:.6f}", f"v(xtop.xlpf.vz)={ic_vctl:.6f}"]
     lines.append(".ic " + " ".join(ic))
     lines.append(control(stop, "DECKNAME", save))
@@ -108,8 +102,8 @@ def main():
     def sweep(name, stop, steps):
         return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=steps, force=True, cp_en=False, save=ring)
 
-    def at_vctl(name, stop, band, vctl):
-        return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=band, vctl=vctl, cp_en=False, save=ring)
+    def at_vctl(name, stop, band, steps):
+        return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=band, vctl=steps, cp_en=False, save=ring)
 
     band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd)
 
@@ -189,5 +183,5 @@ def _lock_trace(run, t, w, refp, fbmux, per):
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as err:
+    except (BenchError, WaveError) as err:
         sys.exit(f"loop: {err}")

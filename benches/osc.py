@@ -23,6 +23,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
+from measure.wave import WaveError  # noqa: E402
 from gcsim import BANDS, WINDOW, BenchError, control, figure, ring_freq  # noqa: E402
 
 STEP = 1.2e-9
@@ -31,32 +32,18 @@ TRIM_MID = 16
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
 
-def pwl(points):
-    """PWL text of (time, level) steps with 10 ps edges."""
-    out = []
-    for k, (time, level) in enumerate(points):
-        if k:
-            out += [f"{time:.6e} {out[-1].split()[1]}", f"{time + 10e-12:.6e} {level:.6f}"]
-        else:
-            out.append(f"0 {level:.6f}")
-    return "pwl(" + " ".join(out) + ")"
-
-
 def main():
     args = gcsim.arguments(__doc__.split("\n")[0])
     run = gcsim.Runner(args)
     vdd = run.vdd
     lo, hi = WINDOW, vdd - WINDOW
     steps = [(b, v) for b in range(BANDS) for v in (lo, hi)]
-    times = [0.0 if k == 0 else START + k * STEP for k in range(len(steps))]
+    times = [t for t, _ in gcsim.staircase(steps, START, STEP)]
     stop = START + len(steps) * STEP
-    lines = ["vdd VDD 0 {vdd}", "vrstb RSTB 0 pwl(0 0 100p 0 120p {vdd})", "vinj INJ_EN 0 0", "vrefg REFG 0 0",
-             f"vctl VCTL 0 {pwl([(t, v) for t, (_, v) in zip(times, steps)])}"]
-    for bit in range(4):
-        lines.append(f"vb{bit} B{bit} 0 {pwl([(t, vdd if b >> bit & 1 else 0.0) for t, (b, _) in zip(times, steps)])}")
-    lines += [f"vt{bit} T{bit} 0 {vdd if TRIM_MID >> bit & 1 else 0}" for bit in range(5)]
+    lines = ["vdd VDD 0 {vdd}", "vrstb RSTB 0 pwl(0 0 100p 0 120p {vdd})", "vinj INJ_EN 0 0", "vrefg REFG 0 0"]
+    lines += gcsim.sources(vdd, [(t, b) for t, (b, _) in zip(times, steps)], [(t, v) for t, (_, v) in zip(times, steps)], TRIM_MID)
     lines += [
-        "xbias RSTB IBN VBP VBC VMID VDD 0 gc_bias",
+        "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
         "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
         "vrefp REFP 0 0", "vrefn REFN 0 {vdd}",
         "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
@@ -100,5 +87,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as err:
+    except (BenchError, WaveError) as err:
         sys.exit(f"osc: {err}")

@@ -25,11 +25,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
+from measure.wave import WaveError  # noqa: E402
 from gcsim import BenchError, control, diff_cross, figure, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.jitter import tie_jitter  # noqa: E402
 
-RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 4e-9
+RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 6e-9
+START_AFTER = 2.5e-9   # the first REF edge that is aligned comes after the start-up
 S_STEP = 0.02
 TRIM_MID = 16
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
@@ -46,21 +48,10 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scal
         f"vrefn REFN 0 pulse({{vdd}} 0 {ref_delay:.6e} {edge:.3e} {edge:.3e} {per / 2 - edge:.6e} {per:.6e})",
         f"vrstb RSTB 0 pwl(0 0 100p 0 120p {{vdd}})",
         f"vinj INJ_EN 0 pwl(0 0 {inj_at:.6e} 0 {inj_at + 20e-12:.6e} {{vdd}})" if inj_at else "vinj INJ_EN 0 0",
-        f"vctl VCTL 0 {vctl:.6f}",
     ]
-    steps = [(0.0, band)] if isinstance(band, int) else band
-    for bit in range(4):
-        points = []
-        for k, (time, code) in enumerate(steps):
-            level = vdd if code >> bit & 1 else 0.0
-            if k:
-                points += [f"{time:.6e} {points[-1].split()[1]}", f"{time + 10e-12:.6e} {level}"]
-            else:
-                points.append(f"0 {level}")
-        lines.append(f"vb{bit} B{bit} 0 pwl({' '.join(points)})")
-    lines += [f"vt{bit} T{bit} 0 {vdd if TRIM_MID >> bit & 1 else 0}" for bit in range(5)]
+    lines += gcsim.sources(vdd, band, vctl, TRIM_MID)
     lines += [
-        "xbias RSTB IBN VBP VBC VMID VDD 0 gc_bias",
+        "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
         "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
         "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
         "xdbl T1P T1N T3P T3N T0 T1 T2 T3 T4 DBL VDD 0 gc_doubler",
@@ -85,8 +76,8 @@ def main():
     def sweep(name, stop, steps):
         return rig(run, fref=fref, band=steps, vctl=vdd / 2, ref_delay=1e-9, stop=stop, save=ring, name=name)
 
-    def at_vctl(name, stop, band, vctl):
-        return rig(run, fref=fref, band=band, vctl=vctl, ref_delay=1e-9, stop=stop, save=ring, name=name)
+    def at_vctl(name, stop, band, steps):
+        return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name)
 
     band, v0, _ = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
 
@@ -101,20 +92,18 @@ def main():
     figure("abs_s_ring", abs(s))
 
     # start phase: the replaced edge is the stage-1 B input's (o4n - o4p) rising edge inside WIN
-    probe = 4e-9
+    probe = START_AFTER + 2 * per + 0.5e-9
     save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
     t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=save, name="start_phase")
     fb = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
     win_up = crossings(t, w["v(WIN)"], vdd / 2, "rise")
     win_dn = crossings(t, w["v(WIN)"], vdd / 2, "fall")
-    replaced = [e for e in fb if any((a < e) & (e < b) for a, b in zip(win_up, win_dn[win_dn > win_up[0]]))]
+    replaced = [e for e in fb if e > START_AFTER and any((a < e) & (e < b) for a, b in zip(win_up, win_dn[win_dn > win_up[0]]))]
     if not replaced:
         raise BenchError("start phase: no ring edge inside WIN")
     ref_delay = replaced[0] - 7.5e-12  # REFP/REFN cross half-way through their 15 ps edge
-    while ref_delay > 0.8e-9 + per:
+    while ref_delay > START_AFTER + per:
         ref_delay -= per
-    if ref_delay < 0.3e-9:
-        ref_delay += per
 
     # injection on after the first aligned REF edge; ripple from RIPPLE_AT for two ripple periods
     stop = RIPPLE_AT + 2.05 / RIPPLE_F
@@ -130,5 +119,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as err:
+    except (BenchError, WaveError) as err:
         sys.exit(f"supply: {err}")

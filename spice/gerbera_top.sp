@@ -5,8 +5,8 @@
 * for test and for the benches.
 .subckt gerbera_top REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6
 + SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD VSS
-* bias: on while the IP is out of reset
-xbias RSTB IBN VBP VBC VMID VDD VSS gc_bias
+* bias: always on (the IP has no power-down mode yet; gc_bias's EN is kept for one)
+xbias VDD IBN VBP VBC VMID VDD VSS gc_bias
 * reference: REFP/REFN to the stage-1 mux A input, REFG through the FB-path replica to PFD and window
 xref REF REFP REFN REFG VDD VSS gc_refbuf
 * ring: 4 x (mux, cell, tap); T1 = I and T3 = Q to the doubler, T4N = CK and FB, T2N = CKQ

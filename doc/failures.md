@@ -52,3 +52,87 @@ at tt unless named, on the working tree of the commit that fixed them.
 - Fix: `.options chgtol=1e-16` with rshunt in every deck (bench scripts and `[spice] options`).
 - Run: dev loop at 500 MHz, stand-ins for every leaf but gc_cp and gc_lpf: align_ps 0.25 after
   the fix (all stand-ins: 0.25).
+
+## F6 band 0 and 1 read slow in the first all-transistor band sweep
+- Symptom: supply bench at tt, 437.5 MHz: band 0 read 4.90 GHz at VMID and band 1 5.67 GHz; the
+  chosen band's control voltage then came out at the window's top and the ripple run lost edges.
+- Cause: gc_bias was enabled by RSTB, released 100 ps into each run, and VBP takes 3.2 ns to settle;
+  the first bands were measured while the ring's head current was still rising.
+- Fix: the bias is always on (EN tied to VDD in gerbera_top and in the bench rigs; no power-down
+  mode is specified yet); RSTB resets only the divider.
+- Run: signoff sim supply at tt, fref 437.5 MHz (uncommitted tree before this fix).
+
+## F7 no operating point at ff for the whole IP
+- Symptom: every deck with gc_div8, gc_pfd or gc_lockwin at ff: gmin stepping, source stepping
+  and the default pseudo-transient failed ("trouble with node xtop.xbias.enb"); after the bias
+  was tied on, a pseudo-transient at 10 ps steps failed at tt as well.
+- Cause: the TSPC divider's dynamic nodes and the kit flops' internal nodes have no DC path in
+  some states, and a ring has no stable DC point.
+- Fix: `optran 0 0 0 1p 2n 0` in every bench deck: the operating point is the end of a 2 ns
+  pseudo-transient at 1 ps steps; it converged at tt, ss and ff.
+- Run: band_sweep deck of the loop bench at tt, ss and ff (uncommitted tree).
+
+## Block design failures (block decks, plain ngspice or `signoff sim` of a `char_*` deck)
+
+Runs named below were design runs of the block's characterisation deck or a scratch deck, before
+the block's first commit; the deck in `benches/` is the one that shows the fix.
+
+### Ring and bias (char_ring)
+- **Ring dead at the bottom of the window.** With only the VCTL tail the ring stopped at VCTL =
+  0.22 V and one band spanned 2:1. Cause: the tail is below threshold there. Fix: a fixed NMOS
+  floor (gate on VDD, 12 fins, l = 40 nm) in parallel with the VCTL tail.
+- **|s| = 2.9 with a fixed head bias.** Holding VBP constant makes the head current follow
+  VDD − VBP. Fix: gc_bias makes VBP rise faster than VDD (a PMOS diode fed by a sink minus an
+  injector whose current grows with VDD); |s| 0.23 at tt, band 7, mid window.
+- **The first bias held |s| only at tt** (−0.04 tt, −1.14 ff 125 °C, +0.92 ss −40 °C): the injector
+  runs below threshold, so its share moves with process and temperature. Partial fix: injector 3
+  fins, sink 3.5 units (|s| 0.54 ss 125 °C, −0.42 ff −40 °C); open, see signoff/pending.
+- **Band only 16 % wide at ff 125 °C** with a 16-fin floor, which dominated the tail current.
+  Fix: floor cut to 12 fins (26 %).
+- **char_ring measure failed at ss**: at 2.7 GHz the 8th rise fell after the stop time. Fix: a
+  4 ns run, rises 3 to 7.
+
+### Charge pump (char_cp)
+- **Mismatch −5.0 % at the window top at ss**: the replica amplifier's output sat near its tail
+  node, its input device went into triode, and the PMOS switch dropped 74 mV. Fix: a 16-fin,
+  lower-density PMOS source (its gate 45 mV higher) and slvt switches.
+- **Mismatch 3.4 % at the window bottom at ss**: the replica loop left 25 mV of error. Fix: an
+  8:1 diode at the PMOS gate and an 8-fin amplifier pair (1.6 %).
+- **No operating point at ff** ("Timestep too small", singular matrix): switching the amplifiers
+  off with EN left the dump, source and replica nodes floating. Fix: EN and FORCE switch only the
+  main source gates.
+- **EN-low leak of 207 nA at ss** through an slvt PMOS source. Fix: lvt source, 37 nA.
+
+### Divider, reference buffer, PFD, lock window (char_div8, char_pfd, char_lockwin)
+- **Kit flop netlists gave NaN on every node**: the kit's 1e-5 Ω parasitic resistors. Fix: raised
+  to 0.01 Ω in the copies (each file says so).
+- **No operating point at ff for any deck with a kit flop or the TSPC divider** (dynamic nodes
+  float in the DC state): the block decks start from `uic`; the bench scripts find the operating
+  point by a 2 ns pseudo-transient at 1 ps steps (`optran`), which gmin and source stepping could not (F7).
+- **PFD pulses of 90–100 ps at zero skew** (kit clock-to-QN 55 ps, reset-to-QN 70 ps): with a 3 %
+  pump mismatch that is 2.7 ps of static error. Fix: a Muller C-element starts the reset and ends
+  both output pulses; two swapped stacks (one left a 1.4 ps offset). Minimum pulse 30.6 ps at tt.
+- **char_pfd read a 20 ps offset**: REFG came from an ideal source while FB passed the gate. Fix:
+  REFG through a twin PFD's FB gate.
+- **Lock window 21 ps at ff** (3 rvt + 1 lvt inverters): the flop's timing spreads 2.6× over the
+  corners. Fix: 6 slvt stages (35 / 48 / 27 ps at tt / ss / ff).
+- **Reference buffer offset 4.9 ps** between REFP and REFN crossings. Fix: split inverter and pass
+  gate sized to match (−0.78 ps tt); a cross-coupled pair, tried first, made it erratic.
+- **SEL fired while RSTB was low** at power-up. Fix: the SEL flop is pulled low by reset.
+
+### Doubler and buffer (char_doubler)
+- **Single-ended resistive XNOR gave 37–39 % duty**, moving ±6 % with R. Fix: two nodes XA/XB
+  sensed by inverters with cross-coupled keepers; slvt 6-fin stacks.
+- **Keepers twice the drivers latched the sense stage.** Fix: keepers equal to the drivers.
+- **Trim step depended on the tap's drive** (range fell from ±5 % to ±1.2 % when the tap grew).
+  Fix: 4 kΩ in series inside the doubler before the trim caps.
+- **0.15 fF wire load on each trim switch node** made the bits far from binary (steps 0.14–1.75 %).
+  Fix: caps sized against that load (steps 0.24–0.48 % at tt); the error returns at doubled wire.
+
+### Monitor (char_monitor, monitor)
+- **Comparator hysteresis of 2–3 mV**: the NAND SR latch loaded the StrongARM outputs by state.
+  Fix: equal inverters, then a NOR latch (±0.5 mV).
+- **Sample-switch charge injection −0.14 % VDD.** Fix: 1-fin transmission gate (−0.04 %).
+- **Ladder settled in 3.6 ns** (640 kΩ fine string). Fix: 160 kΩ, 8-fin coarse trees: 1.04 ns.
+- **An in-run SAR with ngspice stop/resume did not work** (`stop when` fired on every resume).
+  Fix: one short transient per trial code from the held sample.
