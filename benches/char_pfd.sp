@@ -1,13 +1,14 @@
 char_pfd: gc_pfd transfer (UP-DN width vs skew), minimum pulse, power, WIN gating
-* Cost: 8.6 ns simulated at 1 ps max step, one run (about 1.5 min at tt). Power: the device under test (VDDP) only.
+* Cost: 8.6 ns simulated at 1 ps max step, one run (about 30 s at tt, signoff sim). Power: the device under test (VDDP) only.
 * Sweep: 13 cycles of 0.4 ns, FB rise = REF rise + s0 (s0 in ps below); FB a 125 ps pulse (gated T4N), WIN high.
 * The skew judged is s, measured at the flop clock pins (REFG and FBG), since REFG comes from gc_refbuf through the replica gate.
 * Then 1 cycle at 500 MHz with FB a 4 GHz clock and WIN a 250 ps window (power), then one cycle with WIN low.
 * Loads: 1 fF on UP UPB DN DNB (charge-pump switch gates), 1 fF on FBG and REFG (lock window).
 .include /work/main/spice/gc_pfd.sp
 .options method=trap rshunt=1e12
-* uic: the kit flop netlist (.sp, with parasitics) can fail the ngspice operating point; the run starts
-* from 0 V (power-up) and the first 2 cycles are not judged.
+* uic: ngspice's plain operating point of the kit flops' latch loops fails (tt, ff: timestep too small)
+* or stops at a mid-rail latch state (ss); the run starts from 0 V (power-up) instead and the first
+* 2 cycles are not judged (the whole-IP decks use optran and need no uic).
 VDD VDD 0 {vdd}
 VREF REF 0 pwl(0.000000n 0 0.200000n 0 0.210000n {vdd} 0.410000n {vdd} 0.420000n 0 0.600000n 0 0.610000n {vdd} 0.810000n {vdd} 0.820000n 0 1.000000n 0 1.010000n {vdd} 1.210000n {vdd} 1.220000n 0 1.400000n 0 1.410000n {vdd} 1.610000n {vdd} 1.620000n 0 1.800000n 0 1.810000n {vdd} 2.010000n {vdd} 2.020000n 0 2.200000n 0 2.210000n {vdd} 2.410000n {vdd} 2.420000n 0 2.600000n 0 2.610000n {vdd} 2.810000n {vdd} 2.820000n 0 3.000000n 0 3.010000n {vdd} 3.210000n {vdd} 3.220000n 0 3.400000n 0 3.410000n {vdd} 3.610000n {vdd} 3.620000n 0 3.800000n 0 3.810000n {vdd} 4.010000n {vdd} 4.020000n 0 4.200000n 0 4.210000n {vdd} 4.410000n {vdd} 4.420000n 0 4.600000n 0 4.610000n {vdd} 4.810000n {vdd} 4.820000n 0 5.000000n 0 5.010000n {vdd} 5.210000n {vdd} 5.220000n 0 5.400000n 0 5.410000n {vdd} 6.410000n {vdd} 6.420000n 0 7.400000n 0 7.410000n {vdd} 8.410000n {vdd} 8.420000n 0)
 * REF side gate: a second gc_pfd used only for its FB gate (WIN high), as gc_refbuf's replica gate does,

@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,6 +75,7 @@ class Runner:
             f"osdi {OSDI}\n")
         self.levels = Path(args.levels).resolve()
         self.count = 0
+        self.seconds = {}  # deck name: (wall seconds, simulated seconds)
 
     def _cells(self, netlist, stand_in):
         if not stand_in:
@@ -91,16 +93,19 @@ class Runner:
         path.write_text(text)
         return path
 
-    def deck(self, name, body, stop, levels=LEVELS):
-        """Run `body` (sources, instances, .tran/.control) and return the log; stop is the end time (s)."""
+    def deck(self, name, body, stop, levels=LEVELS, header=None):
+        """Run `body` (sources, instances, .tran/.control) and return the log; stop is the end time (s).
+        header: another corner header in place of the run's (a bench that checks a second condition)."""
         self.count += 1
         includes = "".join(f".include {self.levels / level}.sp\n" for level in levels)
         deck = self.dir / f"{name}.sp"
-        deck.write_text(f"* gerbera-clock {name}\n.include {self.header}\n.include {self.cells}\n{includes}"
+        deck.write_text(f"* gerbera-clock {name}\n.include {header or self.header}\n.include {self.cells}\n{includes}"
                         f".options method=trap rshunt=1e12 chgtol=1e-16\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
+        began = time.monotonic()
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+        self.seconds[name] = (time.monotonic() - began, stop)
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
         if done.returncode or bad:
@@ -110,6 +115,11 @@ class Runner:
             if not reached or float(reached[-1]) < stop * (1 - 1e-6):
                 raise BenchError(f"{deck.name}: the transient stopped before {stop:g} s; see {log}")
         return text
+
+    def cost(self):
+        """Print the run's cost: wall seconds of all its ngspice runs and the simulated ns (D9)."""
+        figure("cost_wall_s", sum(wall for wall, _ in self.seconds.values()))
+        figure("cost_sim_ns", sum(stop or 0 for _, stop in self.seconds.values()) * 1e9)
 
     def table(self, name, names):
         """The vectors a deck wrote with `set wr_singlescale` and `wrdata NAME.txt ...`: (t, {name: values})."""
@@ -227,7 +237,7 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
             k = min(int(np.searchsorted(f, target)), VCTL_POINTS - 1)
             slope = (f[k] - f[k - 1]) / (levels[k] - levels[k - 1])
             figure("band", band)
-            figure("vctl_start_v", v0)
+            figure("vctl_curve_v", v0)
             figure("kvco_ghz_per_v", slope / 1e9)
             return band, v0, slope
     raise BenchError(f"no band holds {target / 1e9:.3f} GHz inside the control window {WINDOW}..{vdd - WINDOW:.3f} V")

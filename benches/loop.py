@@ -1,18 +1,21 @@
 """loop bench: gerbera_top in closed loop at one reference frequency, PLL mode then MDLL mode.
 
-Cost: band sweep 16 x 1.2 ns + 1 ns, control runs 3 x 3 ns, start-phase run about 7.5 ns, closed loop
-about 3.5 ns + 8 REF periods of PLL mode + 12 of MDLL mode (43.5 ns at 500 MHz): about 80 ns of the
-whole IP a corner and reference frequency; max step 1 ps, trap; each deck's operating point by a
+Cost: band sweep 16 x 1.2 ns + 1 ns of the ring alone; of the whole IP: control run 7 x 1.2 ns + 1 ns,
+start-phase run about 7.5 ns, closed loop about 3.5 ns + 8 REF periods of PLL mode + 12 of MDLL mode
+(43.5 ns at 500 MHz): about 60 ns of the whole IP a corner and reference frequency; max step 1 ps, trap; each deck's operating point by a
 2 ns pseudo-transient. One run a corner and reference frequency.
 
 The bench finds its own start, as the logic would, from short runs of the same circuit (D9):
- 1. band: FORCE ties VCTL to VMID; the band code steps 0..15, and the band whose ring frequency is
-    nearest 8 fref is taken (the nearer-of-two rule of the band search);
- 2. control voltage: with the pump off, VCTL is driven to VMID -/+ 40 mV; the straight line through
-    the two ring frequencies gives the VCTL for 8 fref; out of the control window, the next band;
+ 1. band: the ring alone (gc_ring and gc_bias) with VCTL at VMID; the band code steps 0..15, and the
+    band whose ring frequency is nearest 8 fref is tried first (the band search's nearer-of-two rule);
+ 2. control voltage: the whole IP with the pump off and VCTL driven in 7 steps across the control
+    window; the tuning curve gives the VCTL for 8 fref; outside the window, the next band;
  3. start phase: the closed-loop circuit from the same start (.ic on the filter at that VCTL), with
     the pump off, records when the gated feedback edge FBG reaches the PFD; the reference is then
-    delayed so that its REFG edge meets it.
+    delayed so that its REFG edge meets it. The ring frequency of that run refines the VCTL (a
+    secant step, up to three runs) until the ring is within 0.02 % of 8 fref: the MDLL's integral
+    path moves the period by under 1 % of an error a cycle, so the bench starts where the loop would
+    have settled and shows that it stays there.
 Then the closed loop starts from that VCTL and phase (.ic on the filter) in PLL mode, the pump enabled
 just after the first reference edge (as the logic enables it on entering acquisition), hands over to
 MDLL mode (INJ_EN high), and is measured over its last 8 reference periods:
@@ -40,11 +43,12 @@ from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
 
 N_PLL, N_MDLL, N_MEAS = 8, 12, 8
 START_AFTER = 2.5e-9   # the first aligned REF edge comes after the bias and pump have settled
+START_TRIES, START_TOL = 3, 2e-4  # start-phase runs: refine VCTL until the ring is within 0.02 % of 8 fref
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration
 
 
-def top_deck(run, *, ref_delay, fref, band, vctl=None, force=False, cp_en=True, inj_at=None, stop, save, ic_vctl=None):
+def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, stop, save, ic_vctl=None):
     """Sources, gerbera_top and its 15 fF clock-driver load; band is a code or a list of (time, code)."""
     vdd = run.vdd
     per = 1.0 / fref
@@ -61,7 +65,7 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, force=False, cp_en=True, 
         lines.append(f"vcpen CP_EN 0 pwl(0 0 {cp_en:.6e} 0 {cp_en + 20e-12:.6e} {{vdd}})")
     else:
         lines.append("vcpen CP_EN 0 0")
-    lines.append(f"vforce FORCE 0 {'{vdd}' if force else 0}")
+    lines.append("vforce FORCE 0 0")
     lines += ["vsample SAMPLE 0 0", "vswap SWAP 0 0", "vcmpck CMPCK 0 0"] + [f"vd{k} D{k} 0 0" for k in range(7)]
     lines.append("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
                  "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
@@ -100,19 +104,35 @@ def main():
 
     # 1-2. band at VMID, then the control voltage for 8 fref
     def sweep(name, stop, steps):
-        return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=steps, force=True, cp_en=False, save=ring)
+        # The band sweep runs the ring alone (its taps isolate it from what hangs on them): it only
+        # picks the band to try first; the control run on the whole IP decides.
+        lines = ["vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}"]
+        lines += gcsim.sources(vdd, steps, vdd / 2, TRIM_MID)
+        lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
+                  "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
+                  ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, ["v(xring.o1p)", "v(xring.o1n)"])]
+        run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
+        t, w = run.table(name, ["v(xring.o1p)", "v(xring.o1n)"])
+        return t, {ring[0]: w["v(xring.o1p)"], ring[1]: w["v(xring.o1n)"]}
 
     def at_vctl(name, stop, band, steps):
         return run_top(run, name, stop, ref_delay=1e-9, fref=fref, band=band, vctl=steps, cp_en=False, save=ring)
 
     band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd)
 
-    # 3. start phase: the closed-loop circuit itself from the same start, pump off
+    # 3. start phase: the closed-loop circuit itself from the same start, pump off; the VCTL is
+    # refined from the ring frequency it gives (the tuning curve is straight only between its points)
     probe = START_AFTER + 2 * per + 1e-9
     save = ring + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
-    t, w = run_top(run, "start_phase", probe, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=save, ic_vctl=v0)
-    f0 = ring_freq(t, w, START_AFTER, probe)
+    for k in range(START_TRIES):
+        t, w = run_top(run, f"start_phase_{k}", probe, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=save,
+                       ic_vctl=v0)
+        f0 = ring_freq(t, w, START_AFTER, probe)
+        if abs(f0 / target - 1) <= START_TOL or k == START_TRIES - 1:
+            break
+        v0 += (target - f0) / slope
     figure("start_ring_err_pct", (f0 / target - 1) * 100)
+    figure("vctl_start_v", v0)
     ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
     refg_up = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
     fbg_up = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
@@ -145,9 +165,9 @@ def main():
     cycles = np.array([np.sum((fbmux > a + per / 16) & (fbmux <= b + per / 16)) for a, b in zip(window[:-1], window[1:])])
     diffs = []
     for a, b in zip(window[:-1], window[1:]):
-        ups = stage1[(stage1 > a) & (stage1 <= b + 1e-12)]
-        if ups.size >= 9:
-            periods = np.diff(ups[:9])
+        ups = stage1[(stage1 > a - per / 16) & (stage1 <= b + per / 16)]
+        if ups.size == 9:
+            periods = np.diff(ups)
             diffs.append(periods[-1] - np.mean(periods[:-1]))  # the period that ends on the next injected edge
     clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
     clk = clk[clk >= meas_from]
@@ -159,12 +179,16 @@ def main():
     figure("align_pfd_ps", np.max(np.abs(align_pfd)) * 1e12)
     figure("ring_cycles_per_ref_min", cycles.min())
     figure("ring_cycles_per_ref_max", cycles.max())
-    if diffs:
-        figure("inj_period_diff_ps", np.max(np.abs(diffs)) * 1e12)
+    if not diffs:
+        raise BenchError("no reference period holds exactly 8 ring periods at stage 1")
+    figure("inj_period_diff_ps", np.max(np.abs(diffs)) * 1e12)
     figure("power_mw", power * 1e3)
     figure("vctl_v", float(np.mean(w["v(VCTL)"][sel])))
     figure("vctl_drift_mv", float(np.ptp(w["v(VCTL)"][sel])) * 1e3)
     _lock_trace(run, t, w, refp, fbmux, per)
+    wall, sim = run.seconds["closed_loop"]
+    figure("cost_whole_ip_s_per_20ns", wall / sim * 20e-9)
+    run.cost()
     spurs = ref_spur(whole_ref_periods(clk, fref), fref)
     figure("spur_dbc", spurs.worst_dbc)
     figure("halfrate_spur_dbc", spurs.halfrate_dbc)

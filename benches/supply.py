@@ -2,9 +2,10 @@
 
 Circuit: gc_bias (head bias VBP, which tracks VDD), gc_ring (muxes, cells, taps), gc_div8, gc_doubler
 and gc_outbuf with its 15 fF load; an ideal differential REF into the stage-1 mux A input, INJ_EN
-high, VCTL from an ideal source at the value that puts the ring at 8 fref.
+high, VCTL from an ideal source at the value that puts the free-running ring within 0.02 % of
+8 fref (its lock value).
 
-Cost: band sweep 20.2 ns, control runs 3 x 3 ns, |s| 2 x 3 ns, start phase 4 ns, ripple run 4 ns + two
+Cost: band sweep 20.2 ns, control run 9.4 ns, lock-value runs up to 3 x 3 ns, |s| 2 x 3 ns, start phase 4 ns, ripple run 4 ns + two
 ripple periods (24.5 ns): about 64 ns of the rig; max step 1 ps, trap; one run a corner and fref.
 
 Steps: band and VCTL as the logic finds them (gcsim.band_and_vctl, VCTL driven); |s| of the
@@ -79,7 +80,16 @@ def main():
     def at_vctl(name, stop, band, steps):
         return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name)
 
-    band, v0, _ = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
+    band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
+    # the held VCTL is the lock value: refine it until the free-running ring is within 0.02 % of 8 fref
+    for k in range(3):
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=gcsim.VCTL_STOP, save=ring, name=f"lock_{k}")
+        f0 = ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1)
+        if abs(f0 / target - 1) <= 2e-4:
+            break
+        v0 += (target - f0) / slope
+    figure("ring_err_pct", (f0 / target - 1) * 100)
+    figure("vctl_lock_v", v0)
 
     # |s| of the free-running ring, VCTL held, VBP from the bias
     fs = []
@@ -114,6 +124,7 @@ def main():
     jit = tie_jitter(clk, period=1.0 / (16 * fref))
     figure("pj_pp_ps", jit.pkpk_s * 1e12)
     figure("pj_rms_ps", jit.rms_s * 1e12)
+    run.cost()
 
 
 if __name__ == "__main__":
