@@ -136,3 +136,12 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
 - **Ladder settled in 3.6 ns** (640 kΩ fine string). Fix: 160 kΩ, 8-fin coarse trees: 1.04 ns.
 - **An in-run SAR with ngspice stop/resume did not work** (`stop when` fired on every resume).
   Fix: one short transient per trial code from the held sample.
+
+### Kit flops: extracted netlists replaced by schematic ones (char_pfd, char_lockwin)
+- **Whole-loop runs dominated by the flops' parasitics**: the extracted kit flops in gc_pfd and
+  gc_lockwin carried 3,850 of the whole IP's 4,251 R/C elements. Fix: the kit's schematic netlists
+  of the same cells, with {cwire} on their internal nets as on every local net (whole IP: 499 R/C).
+- **Lock window at its 25 ps floor at ff** after the swap (faster flop sampling). Fix: the last
+  driver of each delay line from 2 to 4 fins: 28 / 35 / 47 ps at ff / tt / ss.
+- **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
+  stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
