@@ -44,20 +44,23 @@ class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a figure that could not be measured."""
 
 
-def arguments(description, extra=None):
-    """The corner comes from signoff's environment; flags serve design runs outside signoff."""
+def arguments(description, fref=False):
+    """The corner comes from signoff's environment; flags serve design runs outside signoff.
+    fref: the bench runs at a reference frequency, signoff's `at` point (SIGNOFF_FREF) or --fref."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="leaf cells (default $SIGNOFF_NETLIST)")
     parser.add_argument("--levels", default=str(ROOT / "spice"), help="folder of the level files (default spice/)")
     parser.add_argument("--stand-in", default="", help="comma-separated leaves to replace by spice/behavioural/ stand-ins")
-    if extra:
-        extra(parser)
+    if fref:
+        parser.add_argument("--fref", type=float, default=os.environ.get("SIGNOFF_FREF"), help="Hz (default $SIGNOFF_FREF)")
     args = parser.parse_args()
-    for name in ("dir", "header", "netlist"):
+    for name in ("dir", "header", "netlist") + (("fref",) if fref else ()):
         if not getattr(args, name):
             parser.error(f"--{name} is not given and SIGNOFF_{name.upper()} is not set")
+    if fref:
+        args.fref = float(args.fref)
     return args
 
 
@@ -158,10 +161,11 @@ def diff_cross(t, a, b, direction="rise"):
 
 
 def ring_freq(t, w, t0, t1, p=P1, n=N1):
-    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1]."""
+    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1].
+    Two crossings (half a period) are the least: a slow band at ss runs at 1.3 GHz."""
     both = diff_cross(t, w[p], w[n], "both")
     both = both[(both >= t0) & (both <= t1)]
-    if both.size < 3:
+    if both.size < 2:
         raise BenchError(f"ring does not oscillate between {t0:g} and {t1:g} s ({both.size} crossings)")
     return (both.size - 1) / (both[-1] - both[0]) / 2
 

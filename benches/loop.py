@@ -28,7 +28,6 @@ MDLL mode (INJ_EN high), and is measured over its last 8 reference periods:
   power_mw            mean VDD power of the whole IP
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -93,10 +92,8 @@ def run_top(run, name, stop, **kw):
 
 
 def main():
-    args = gcsim.arguments(__doc__.split("\n")[0], lambda p: p.add_argument("--fref", type=float, default=None))
-    fref = args.fref or float(os.environ.get("SIGNOFF_FREF", "nan"))
-    if not fref == fref:
-        raise SystemExit("loop: no reference frequency (SIGNOFF_FREF or --fref)")
+    args = gcsim.arguments(__doc__.split("\n")[0], fref=True)
+    fref = args.fref
     run = gcsim.Runner(args)
     vdd, per = run.vdd, 1.0 / fref
     target = 8 * fref

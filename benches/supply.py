@@ -18,7 +18,6 @@ meet it; then injection on, and from 4 ns on the ripple. Prints:
   s_ring      (df/f)/(dV/V) of the free-running ring with VCTL held; abs_s_ring its magnitude (D8)
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -66,10 +65,8 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scal
 
 
 def main():
-    args = gcsim.arguments(__doc__.split("\n")[0], lambda p: p.add_argument("--fref", type=float, default=None))
-    fref = args.fref or float(os.environ.get("SIGNOFF_FREF", "nan"))
-    if not fref == fref:
-        raise SystemExit("supply: no reference frequency (SIGNOFF_FREF or --fref)")
+    args = gcsim.arguments(__doc__.split("\n")[0], fref=True)
+    fref = args.fref
     run = gcsim.Runner(args)
     vdd, per, target = run.vdd, 1.0 / fref, 8 * fref
     ring = [P1, N1]

@@ -8,7 +8,7 @@
 * bias: always on (the IP has no power-down mode yet; gc_bias's EN is kept for one)
 xbias VDD IBN VBP VBC VMID VDD VSS gc_bias
 * reference: REFP/REFN to the stage-1 mux A input, REFG through the FB-path replica to PFD and window
-xref REF REFP REFN REFG VDD VSS gc_refbuf
+xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD VSS gc_refbuf
 * ring: 4 x (mux, cell, tap); T1 = I and T3 = Q to the doubler, T4N = CK and FB, T2N = CKQ
 xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD VSS gc_ring
 xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD VSS gc_div8

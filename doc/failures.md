@@ -72,6 +72,19 @@ at tt unless named, on the working tree of the commit that fixed them.
   pseudo-transient at 1 ps steps; it converged at tt, ss and ff.
 - Run: band_sweep deck of the loop bench at tt, ss and ff (uncommitted tree).
 
+## F8 MDLL mode held the ring's own edge 5.9 ps off REF
+- Symptom: loop bench at tt, 500 MHz, with the transistor ring (swap s10-s12 in doc/bringup.md):
+  PLL mode aligned the mux inputs to −0.5 ps in 8 reference periods; at the hand-over to MDLL the
+  error jumped to −10 ps and stayed at −5.9 ps (align_ps 5.9, VCTL drift 0.4 mV over 8 periods).
+- Cause: the mux's delay depends on its input's slew. REFP/REFN came from a tap (sharp edges), the
+  ring's own edge from a starved cell (slow edges), so the injected edge started the next eight
+  periods 5.9 ps earlier than the ring's own edge would have. MDLL mode's lock point is then 0.3 %
+  away from PLL mode's, and the integral path, 8 K_T Icp / C1 = 0.8 % of an error a cycle, needs
+  hundreds of reference periods to move there.
+- Fix: REFP/REFN come out of a replica of the ring's delay cell, biased by the same VCTL, VBP and
+  band, so the injected edge has the ring's own slew (gc_refbuf gained the ports VCTL VBP B0..B3).
+- Run: the loop bench at tt, 500 MHz, before and after (doc/bringup.md).
+
 ## Block design failures (block decks, plain ngspice or `signoff sim` of a `char_*` deck)
 
 Runs named below were design runs of the block's characterisation deck or a scratch deck, before
