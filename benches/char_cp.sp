@@ -24,12 +24,12 @@ Xb2u ib2u VDD ibn_ref
 Xb2d ib2d VDD ibn_ref
 Xb3u ib3u VDD ibn_ref
 Xb3d ib3d VDD ibn_ref
-X1u HI 0 0 HI ib1u EN FORCE VMID v1u VDD 0 gc_cp
-X1d 0 HI HI 0 ib1d EN FORCE VMID v1d VDD 0 gc_cp
-X2u HI 0 0 HI ib2u EN FORCE VMID v2u VDD 0 gc_cp
-X2d 0 HI HI 0 ib2d EN FORCE VMID v2d VDD 0 gc_cp
-X3u HI 0 0 HI ib3u EN FORCE VMID v3u VDD 0 gc_cp
-X3d 0 HI HI 0 ib3d EN FORCE VMID v3d VDD 0 gc_cp
+X1u HI 0 0 HI ib1u EN FORCE 0 VMID v1u v1u VDD 0 gc_cp
+X1d 0 HI HI 0 ib1d EN FORCE 0 VMID v1d v1d VDD 0 gc_cp
+X2u HI 0 0 HI ib2u EN FORCE 0 VMID v2u v2u VDD 0 gc_cp
+X2d 0 HI HI 0 ib2d EN FORCE 0 VMID v2d v2d VDD 0 gc_cp
+X3u HI 0 0 HI ib3u EN FORCE 0 VMID v3u v3u VDD 0 gc_cp
+X3d 0 HI HI 0 ib3d EN FORCE 0 VMID v3d v3d VDD 0 gc_cp
 v1u v1u 0 0.22
 v1d v1d 0 0.22
 v2u v2u 0 0.35
@@ -39,29 +39,29 @@ v3d v3d 0 {vtop}
 * window sweep pair: VCTL of "d" copies the swept source
 Xbsu ibsu VDD ibn_ref
 Xbsd ibsd VDD ibn_ref
-Xsu HI 0 0 HI ibsu EN FORCE VMID vsu VDD 0 gc_cp
-Xsd 0 HI HI 0 ibsd EN FORCE VMID vsd VDD 0 gc_cp
+Xsu HI 0 0 HI ibsu EN FORCE 0 VMID vsu vsu VDD 0 gc_cp
+Xsd 0 HI HI 0 ibsd EN FORCE 0 VMID vsd vsd VDD 0 gc_cp
 vsu vsu 0 0.35
 Esd vsdx 0 vsu 0 1
 vsd vsd vsdx 0
 * EN low with UP (resp. DN) held on: leakage into VCTL at both window ends
 Xbl1 ibl1 VDD ibn_ref
 Xbl2 ibl2 VDD ibn_ref
-Xl1 HI 0 0 HI ibl1 ENL FORCE VMID vl1 VDD 0 gc_cp
-Xl2 0 HI HI 0 ibl2 ENL FORCE VMID vl2 VDD 0 gc_cp
+Xl1 HI 0 0 HI ibl1 ENL FORCE 0 VMID vl1 vl1 VDD 0 gc_cp
+Xl2 0 HI HI 0 ibl2 ENL FORCE 0 VMID vl2 vl2 VDD 0 gc_cp
 vl1 vl1 0 0.22
 vl2 vl2 0 {vtop}
 * FORCE high with UP held on: VCTL (filter only) must sit at VMID; 1 uA test current gives Ron
 Xbf ibf VDD ibn_ref
-Xf HI 0 0 HI ibf EN FOH VMID vcf VDD 0 gc_cp
-Xlf vcf 0 gc_lpf
+Xf HI 0 0 HI ibf EN FOH 0 VMID vcf vcf VDD 0 gc_cp
+Xlf vcf vzf 0 gc_lpf
 Xbr ibr VDD ibn_ref
-Xr 0 HI 0 HI ibr EN FOH VMID vcr VDD 0 gc_cp
+Xr 0 HI 0 HI ibr EN FOH 0 VMID vcr vcr VDD 0 gc_cp
 Ir 0 vcr 1u
 * power and idle current into VCTL (EN high, both off) of one pump at mid window, own supply
 vddp VDDP 0 {vdd}
 Xbp ibp VDD ibn_ref
-Xp 0 HI 0 HI ibp EN FORCE VMID vcp VDDP 0 gc_cp
+Xp 0 HI 0 HI ibp EN FORCE 0 VMID vcp vcp VDDP 0 gc_cp
 vcp vcp 0 {vdd/2}
 
 * --- transient at mid window: A = UP pulse, B = DN pulse, C = both; 20 ps flat + 5 ps edges
@@ -71,9 +71,9 @@ vpb PUB 0 pulse({vdd} 0 {t0} {tr} {tr} {tw} 10n)
 Xbta ibta VDD ibn_ref
 Xbtb ibtb VDD ibn_ref
 Xbtc ibtc VDD ibn_ref
-XtA PU PUB 0 HI ibta EN FORCE VMID vta VDD 0 gc_cp
-XtB 0 HI PU PUB ibtb EN FORCE VMID vtb VDD 0 gc_cp
-XtC PU PUB PU PUB ibtc EN FORCE VMID vtc VDD 0 gc_cp
+XtA PU PUB 0 HI ibta EN FORCE 0 VMID vta vta VDD 0 gc_cp
+XtB 0 HI PU PUB ibtb EN FORCE 0 VMID vtb vtb VDD 0 gc_cp
+XtC PU PUB PU PUB ibtc EN FORCE 0 VMID vtc vtc VDD 0 gc_cp
 vta vta 0 {vdd/2}
 vtb vtb 0 {vdd/2}
 vtc vtc 0 {vdd/2}

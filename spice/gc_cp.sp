@@ -5,8 +5,10 @@
 * OTA2, which trims the PMOS source gate `pctl` so Iup = Idn at the present VCTL.
 * EN low or FORCE high: main sources off (nsw to VSS, psw to VDD); OTAs and replica stay on.
 * FORCE high ties VCTL to VMID (band search). Budget: about 40 uA from VDD at tt (28 uW).
-* Ports: UP UPB DN DNB IBN EN FORCE VMID VCTL VDD VSS
-.subckt gc_cp UP UPB DN DNB IBN EN FORCE VMID VCTL VDD VSS
+* INJ_EN high (MDLL mode): a transmission gate shorts the filter's R (VCTL to VZ, C1's node), so the
+* pump's charge reaches C1 without R's kick (design review R10).
+* Ports: UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
+.subckt gc_cp UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
 * enable: only the main sources are gated; OTAs and replica stay biased from IBN, so every
 * internal net keeps a DC path (dump = rep = VCTL) and Iup is already trimmed when the pump starts
 MIE1  enb    EN     VSS VSS nmos_lvt nfin=1 l=20n  $ inverter, static
@@ -24,6 +26,11 @@ MPO2  psw    forceb VDD VDD pmos_lvt nfin=1 l=20n  $ FORCE high: source off
 * FORCE switch: transmission gate, VMID is mid-rail so both halves conduct
 MFN   VCTL   FORCE  VMID VSS nmos_lvt nfin=2 l=20n $ ~2 kohm with PMOS; small vs filter R
 MFP   VCTL   forceb VMID VDD pmos_lvt nfin=2 l=20n $ pairs with MFN
+* MDLL mode: R bypass (transmission gate VCTL-VZ while INJ_EN)
+MIJ1  injb   INJ_EN VSS VSS nmos_lvt nfin=1 l=20n  $ inverter, static
+MIJ2  injb   INJ_EN VDD VDD pmos_lvt nfin=1 l=20n  $ inverter, static
+MBN   VCTL   INJ_EN VZ  VSS nmos_lvt nfin=8 l=20n  $ ~0.5 kohm with the PMOS: << R (4k), so C1 and C2 act as one integrator
+MBP   VCTL   injb   VZ  VDD pmos_lvt nfin=8 l=20n  $ pairs with MBN
 * current sources
 MSN   nsrc   nsw    VSS VSS nmos_lvt nfin=4 l=40n  $ 2 units of IBN = 20 uA; l=40n as IBN diode
 MSP   psrc   psw    VDD VDD pmos_lvt nfin=16 l=40n $ 8x pctl diode = 20 uA; 16 fins: low Vsd,sat, pctl high for OTA2; lvt: off leak 1/6 of slvt
@@ -75,4 +82,5 @@ Cw_a2m    a2m    VSS {cwire}
 Cw_a1t    a1t    VSS {cwire}
 Cw_a1m    a1m    VSS {cwire}
 Cw_vctl   VCTL   VSS {cwire}
+Cw_injb   injb   VSS {cwire}
 .ends gc_cp

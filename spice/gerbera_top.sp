@@ -15,8 +15,8 @@ xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD VSS gc_div8
 xpfd REFG T4N WIN UP UPB DN DNB FBG VDD VSS gc_pfd
 * T2P and T4P drive nothing: every stage has its tap, so the ring core sees one load on every
 * output whatever hangs on the tap outputs.
-xcp UP UPB DN DNB IBN CP_EN FORCE VMID VCTL VDD VSS gc_cp
-xlpf VCTL VSS gc_lpf
+xcp UP UPB DN DNB IBN CP_EN FORCE INJ_EN VMID VCTL VZ VDD VSS gc_cp
+xlpf VCTL VZ VSS gc_lpf
 xlw REFG FBG INWIN VDD VSS gc_lockwin
 xdbl T1P T1N T3P T3N T0 T1 T2 T3 T4 DBL VDD VSS gc_doubler
 xob DBL CLKOUT VDD VSS gc_outbuf
