@@ -3,7 +3,6 @@ char_lockwin: lock-window width of gc_lockwin, skew swept one pair a cycle
 * skew s = t(FB rise) - t(REF rise); cycle k has REF at 0.2 ns + k*0.4 ns; INWIN read 280 ps after REF.
 * Window = largest |s| accepted with every smaller |s| on that side accepted (1 ps steps).
 * Inputs: ideal 10 ps ramps; REFG high 200 ps, FBG a 110 ps pulse (FB gated by WIN, about Tr/2).
-.include /work/main/spice/gc_lockwin.sp
 .options method=trap rshunt=1e12
 * uic: ngspice's plain operating point of the kit flops' latch loops fails (tt, ff: timestep too small)
 * or stops at a mid-rail latch state (ss); the run starts from 0 V (power-up) instead and the first
