@@ -1,0 +1,64 @@
+"""The loop's parameters: one record of the blocks as measured at a corner.
+
+`TYPICAL` holds round typical (tt) values from the blocks' design runs (the datasheet's block table:
+char_ring, char_cp, char_lockwin, gc_lpf's sizing), for use before a corner is measured (the logic's
+cocotb bench). The model bench (benches/model.py) measures every field at its corner and builds its own
+record with `replace(TYPICAL, ...)`; the figures it prints come from that record, never from TYPICAL.
+
+Units are SI: s, Hz, V, A, ohm, F. Band 0 is the fastest, band 15 the slowest.
+"""
+
+from dataclasses import dataclass, field, replace  # noqa: F401  (replace re-exported for callers)
+
+import numpy as np
+
+BANDS = 16
+DIVIDE = 8          # ring periods per reference period
+
+
+def _bands(f_band7=3.72e9, step=1.087):
+    """Ring frequency at v0 for each band: a geometric band step (band 0 fastest)."""
+    return tuple(f_band7 * step ** (7 - b) for b in range(BANDS))
+
+
+@dataclass(frozen=True)
+class Params:
+    # ring: f(band, V) = f_v0[band] * exp(ka[band] (V - v0)); K_T = dT/dV of one ring period
+    f_v0: tuple = field(default_factory=_bands)       # Hz at V = v0, per band
+    ka: tuple = (1.43,) * BANDS                        # 1/V, d ln f / dV per band (span 45 % over the window)
+    v0: float = 0.35                                   # V, the window's middle at tt (VDD/2)
+    window: tuple = (0.22, 0.48)                       # V, the pump's compliance (mismatch <= 3 %)
+    vdd: float = 0.70
+    # pump and filter
+    icp_pll: float = 20e-6                             # A, PLL mode (two IBN units)
+    icp_mdll: float = 20e-6                            # A, MDLL mode (today the same pump; branch cp raises it)
+    mismatch: float = 0.0034                           # (Iup - Idn)/Icp, worst over the window (char_cp tt)
+    t_on: float = 32e-12                               # s, the PFD's minimum pulse (both pumps on)
+    r: float = 4e3                                     # ohm
+    c1: float = 10e-12                                 # F
+    c2: float = 0.5e-12                                # F
+    r_mdll: float = 4e3 * 500 / (4e3 + 500)            # ohm, R with the MDLL bypass gate across it (~0.5 k)
+    # FORCE: VCTL to VMID through the gate and VMID's source impedance
+    vmid: float = 0.35                                 # V
+    tau_force: float = 0.59e-6                         # s (100k/100k divider on 10.5 pF: review R13)
+    # injection and phase detection
+    beta: float = 1.0                                  # injection strength: share of the error a injection removes
+    delta: float = 0.0                                 # s, the injected path's static offset
+    lockwin: float = 35e-12                            # s, effective lock window each side (char_lockwin tt)
+    # supply and noise
+    s: float = 0.23                                    # |s| = (df/f)/(dV/V) with VCTL held (gc_bias tt)
+    sigma_white: float = 0.05e-12                      # s rms, white jitter of one ring half-cycle
+    sigma_flicker: float = 0.0                         # s rms, flicker part of one half-cycle (at 1 MHz)
+    # monitor
+    cmp_offset: float = 0.0                            # V, comparator input offset (positive: INP side)
+
+    def with_corner_spread(self, rs, cs):
+        """The same record with R scaled by rs and both capacitors by cs."""
+        return replace(self, r=self.r * rs, c1=self.c1 * cs, c2=self.c2 * cs, r_mdll=self.r_mdll * rs)
+
+    @property
+    def f_array(self):
+        return np.asarray(self.f_v0, float)
+
+
+TYPICAL = Params()

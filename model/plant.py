@@ -1,0 +1,251 @@
+"""The phase-domain plant that the logic drives: ring, divider, pump and filter, lock window, monitor.
+
+One call of `Plant.cycle` is one reference period, the window [tr - Tref/2, tr + Tref/2) around REF edge
+tr. Inside it the ring advances its phase at f(band, VCTL) (times ripple, if any), every ring edge
+clocks the divider, the divider's window WIN picks the ring's FB edge, the tri-state PFD turns the REF
+and FB edges into pump charge, and the charge moves the filter at the instant the pulse ends. In MDLL
+mode (INJ_EN) the FB edge is also the replaced edge: the ring's phase restarts at
+beta (tr + delta) + (1 - beta) e, e the ring's own edge (SEL is open +-Tr/4 around it).
+
+    plant = Plant(TYPICAL, fref=500e6, vctl=0.35)
+    out = plant.cycle(band=7, inj_en=0, cp_en=1, force=0, rstb=1)
+    out.div_rises, out.inwin, out.err, out.vctl
+
+    Monitor(TYPICAL).cmp(duty=0.5, code=64, swap=0)   # the comparator's decision
+
+Sign conventions: err = FB - REF (s); positive = ring late; UP then raises VCTL, which speeds the ring.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.params import BANDS, DIVIDE, TYPICAL, Params
+
+
+# ---- ring -------------------------------------------------------------------------------------------
+
+def ring_freq(p: Params, band, v):
+    """f(band, V) = f_v0[band] exp(ka[band] (V - v0))  (Hz)."""
+    b = int(band)
+    if not 0 <= b < BANDS:
+        raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+    return p.f_v0[b] * math.exp(p.ka[b] * (v - p.v0))
+
+
+def ring_period(p: Params, band, v):
+    return 1.0 / ring_freq(p, band, v)
+
+
+def k_t(p: Params, band, v):
+    """K_T = dT/dV of one ring period (s/V, negative: a higher VCTL gives a shorter period)."""
+    return -p.ka[int(band)] * ring_period(p, band, v)
+
+
+# ---- divider: gc_div8's Johnson counter ---------------------------------------------------------------
+
+class Divider:
+    """gc_div8's four-flop Johnson counter Q0..Q3, clocked once a ring period.
+
+    Legal cycle 0000 1000 1100 1110 1111 0111 0011 0001; DIV = Q3; WIN = Q1 AND NOT Q2 (NOR(x1, x2) of
+    the netlist), open for the ring edge that is FB and, in MDLL mode, the replaced edge. RSTB low puts
+    the counter in 0000 (the netlist takes up to 4 CK periods; here at the next edge). An illegal
+    state stays in the illegal cycle, as the plain twisted ring of the netlist does (review R17).
+    """
+
+    LEGAL = ((0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0), (1, 1, 1, 1), (0, 1, 1, 1), (0, 0, 1, 1), (0, 0, 0, 1))
+
+    def __init__(self, state=(0, 0, 0, 0)):
+        self.q = tuple(int(bool(x)) for x in state)
+
+    @property
+    def legal(self):
+        return self.q in self.LEGAL
+
+    @property
+    def win(self):
+        return bool(self.q[1] and not self.q[2])
+
+    @property
+    def div(self):
+        return self.q[3]
+
+    def clock(self, rstb=1):
+        """One ring edge. Returns (fb, div_rise): this edge is FB (WIN open); DIV rose at it."""
+        fb = self.win
+        old = self.div
+        self.q = (0, 0, 0, 0) if not rstb else (1 - self.q[3], self.q[0], self.q[1], self.q[2])
+        return fb, (self.div == 1 and old == 0)
+
+
+# ---- filter -----------------------------------------------------------------------------------------
+
+class Filter:
+    """R + C1 in series from VCTL to VSS (C1's node VZ), C2 from VCTL to VSS; r is R, or R with the MDLL
+    bypass across it. FORCE pulls both nodes to VMID with tau_force."""
+
+    def __init__(self, p: Params, vctl):
+        self.p, self.vctl, self.vz = p, float(vctl), float(vctl)
+
+    def charge(self, q):
+        """Pump charge q (C) into the VCTL node."""
+        self.vctl += q / self.p.c2
+
+    def relax(self, dt, r, force=False):
+        """Let the filter settle for dt; returns the mean VCTL over dt."""
+        p = self.p
+        if dt <= 0:
+            return self.vctl
+        if force:
+            x = math.exp(-dt / p.tau_force)
+            d0, z0 = self.vctl - p.vmid, self.vz - p.vmid
+            mean = p.vmid + d0 * p.tau_force / dt * (1 - x)
+            self.vctl, self.vz = p.vmid + d0 * x, p.vmid + z0 * x
+            return mean
+        c = p.c1 + p.c2
+        vavg = (p.c1 * self.vz + p.c2 * self.vctl) / c
+        tau = r * p.c1 * p.c2 / c
+        d0 = self.vctl - self.vz
+        x = math.exp(-dt / tau)
+        d = d0 * x
+        mean = vavg + (p.c1 / c) * d0 * tau / dt * (1 - x)
+        self.vctl, self.vz = vavg + p.c1 / c * d, vavg - p.c2 / c * d
+        return mean
+
+
+# ---- lock window and monitor ------------------------------------------------------------------------
+
+def inwin(p: Params, err):
+    """gc_lockwin: INWIN after a REF/FB pair whose skew lies inside the effective window."""
+    return err is not None and abs(err) < p.lockwin
+
+
+class Monitor:
+    """gc_dcm_*: the averager gives duty x VDD; the ladder gives 30 % + 40 % code/127 of VDD (7 bits);
+    the comparator decides INP - INN + offset > 0, with SWAP exchanging its inputs.
+
+    swap 0: INP = average, INN = ladder; swap 1: INP = ladder, INN = average. So a SAR that keeps a
+    code while `above(..)` is true reads cA = D + off in order 0 and cB = D - off in order 1; an end
+    code (0 or 127) in either order marks the read invalid (D4)."""
+
+    CODES = 128
+
+    def __init__(self, p: Params = TYPICAL):
+        self.p = p
+
+    def ladder(self, code):
+        if not 0 <= code < self.CODES:
+            raise ValueError(f"ladder code {code} outside 0..127")
+        return self.p.vdd * (0.30 + 0.40 * code / (self.CODES - 1))
+
+    def cmp(self, duty, code, swap):
+        """CMP as the comparator drives it (1 or 0)."""
+        avg, lad = duty * self.p.vdd, self.ladder(code)
+        inp, inn = (lad, avg) if swap else (avg, lad)
+        return int(inp - inn + self.p.cmp_offset > 0)
+
+    def above(self, duty, code, swap):
+        """The average reads above the ladder tap in this order (CMP, inverted when swapped)."""
+        return self.cmp(duty, code, swap) ^ int(bool(swap))
+
+
+# ---- the plant, one reference period a call ---------------------------------------------------------
+
+@dataclass
+class Cycle:
+    tref: float          # this REF edge (s)
+    div_rises: list      # DIV rising edges in this window (s)
+    fb: object           # FB edge in this window (s) or None
+    err: object          # FB - REF (s) or None when no FB edge fell in the window
+    inwin: bool          # gc_lockwin's flag after this pair
+    injected: bool       # the REF edge replaced the ring's edge
+    vctl: float          # VCTL at the window's end (V)
+    charge: float        # pump charge of this window (C)
+
+
+class Plant:
+    """Ring + divider + PFD + pump + filter, advanced one reference period a call.
+
+    p: Params; fref (Hz); vctl: start VCTL; phase: the ring's first edge after t = 0 (s);
+    ripple: (amplitude V, frequency Hz) on VDD, the ring moving by s x ripple / VDD."""
+
+    def __init__(self, p: Params = TYPICAL, fref=500e6, vctl=None, phase=0.0, divider=(1, 1, 0, 0), ripple=(0.0, 0.0)):
+        self.p, self.fref, self.T = p, float(fref), 1.0 / float(fref)
+        self.filter = Filter(p, p.vmid if vctl is None else vctl)
+        self.div = Divider(divider)
+        self.k = 0
+        self.t = -self.T / 2          # the time the ring's phase refers to
+        self.phi = 0.0                # ring cycles since the last edge at self.t (0 <= phi < 1)
+        self.next_edge = phase        # time of the ring's next edge
+        self.pfd, self.since = 0, 0.0  # PFD state: +1 UP, -1 DN, 0 idle; since when
+        self.ripple = ripple
+        self.inwin = False
+
+    def _f(self, band, v, t):
+        amp, fr = self.ripple
+        return ring_freq(self.p, band, v) * (1 + self.p.s * amp * math.sin(2 * math.pi * fr * t) / self.p.vdd)
+
+    def cycle(self, band, inj_en=0, cp_en=1, force=0, rstb=1):
+        p, f = self.p, self.filter
+        tr = self.k * self.T
+        end = tr + self.T / 2
+        r = p.r_mdll if inj_en else p.r
+        icp = p.icp_mdll if inj_en else p.icp_pll
+        pump = bool(cp_en) and not force
+        out = Cycle(tr, [], None, None, self.inwin, False, f.vctl, 0.0)
+        ref_done = False
+        t = self.t
+        v = f.vctl
+
+        def settle(t_to):
+            nonlocal t, v
+            v = f.relax(t_to - t, r, bool(force))
+            t = t_to
+
+        def pulse_end(now, sign):
+            q = sign * icp * (now - self.since) + p.mismatch * icp * p.t_on
+            if pump:
+                f.charge(q)
+                out.charge += q
+            self.pfd = 0
+
+        def pfd_event(now, is_ref):
+            if self.pfd == 0:
+                self.pfd, self.since = (1 if is_ref else -1), now
+            elif self.pfd == (-1 if is_ref else 1):
+                pulse_end(now, self.pfd)
+
+        while True:
+            edge = self.next_edge
+            nxt = min(edge, tr if not ref_done else math.inf, end)
+            settle(nxt)
+            if nxt == edge and edge < end:
+                fb, rise = self.div.clock(rstb)
+                if rise:
+                    out.div_rises.append(edge)
+                new_edge = edge
+                if fb:
+                    out.fb, out.err = edge, edge - tr
+                    pfd_event(edge, False)
+                    if inj_en and abs(edge - tr) < ring_period(p, band, v) / 4:
+                        new_edge = p.beta * (tr + p.delta) + (1 - p.beta) * edge
+                        out.injected = True
+                self.next_edge = new_edge + 1.0 / self._f(band, f.vctl, new_edge)
+                continue
+            if not ref_done and nxt == tr:
+                ref_done = True
+                pfd_event(tr, True)
+                continue
+            break
+        if self.pfd:      # a pulse still on at the window's end: its charge so far
+            q = self.pfd * icp * (end - self.since)
+            if pump:
+                f.charge(q)
+                out.charge += q
+            self.since = end
+        self.t = end
+        self.k += 1
+        self.inwin = inwin(p, out.err) if out.err is not None else self.inwin
+        out.inwin, out.vctl = self.inwin, f.vctl
+        return out
