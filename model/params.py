@@ -48,7 +48,8 @@ class Params:
     # supply and noise
     s: float = 0.23                                    # |s| = (df/f)/(dV/V) with VCTL held (gc_bias tt)
     sigma_white: float = 0.05e-12                      # s rms, white jitter of one ring half-cycle
-    sigma_flicker: float = 0.0                         # s rms, flicker part of one half-cycle (at 1 MHz)
+    flicker_a: float = 0.0                             # s^2/Hz at 1 MHz: one-sided PSD of a half-cycle's flicker deviation
+    temp_k: float = 298.15                             # K, for the filter's kT/C
     # monitor
     cmp_offset: float = 0.0                            # V, comparator input offset (positive: INP side)
 

@@ -89,8 +89,8 @@ class Filter:
         self.p, self.vctl, self.vz = p, float(vctl), float(vctl)
 
     def charge(self, q):
-        """Pump charge q (C) into the VCTL node."""
-        self.vctl += q / self.p.c2
+        """Pump charge q (C) into the VCTL node; the pump cannot drive VCTL beyond its rails."""
+        self.vctl = min(max(self.vctl + q / self.p.c2, 0.0), self.p.vdd)
 
     def relax(self, dt, r, force=False):
         """Let the filter settle for dt; returns the mean VCTL over dt."""

@@ -1,0 +1,137 @@
+"""The loop's equations, as the plan writes them.
+
+PLL mode (INJ_EN low):  L(s) = Icp Z(s) K_vco / (8 s),  Z = (R + 1/(s C1)) || 1/(s C2),  K_vco in Hz/V.
+MDLL mode, per reference cycle k:  e[k] = 8 T(V[k]) - Tref + delta,  T(V) = T0 + K_T (V - V0), so
+    e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1],  g = 8 |K_T| Icp_M / (C1 + C2),
+    g_p / g = R C1 (1 - exp(-Tref / tau)) / Tref,  tau = R C1 C2 / (C1 + C2),
+R being whatever resistance remains between the pump and C1 in MDLL mode (R with the bypass across it).
+The MDLL loop gain is L(z) = ((g + g_p) - g_p z^-1) / (z - 1); its crossover is where |L(e^{jwT})| = 1.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model.params import BANDS, DIVIDE, Params
+from model.plant import k_t, ring_freq
+
+
+def z_filter(p: Params, s, r=None):
+    r = p.r if r is None else r
+    z1 = r + 1 / (s * p.c1)
+    z2 = 1 / (s * p.c2)
+    return z1 * z2 / (z1 + z2)
+
+
+def kvco(p: Params, band, v):
+    """df/dV of the ring (Hz/V)."""
+    return p.ka[int(band)] * ring_freq(p, band, v)
+
+
+def pll_gain(p: Params, band, v, f):
+    s = 2j * math.pi * np.asarray(f, float)
+    return p.icp_pll * z_filter(p, s) * kvco(p, band, v) / (DIVIDE * s)
+
+
+def pll_crossover(p: Params, band, v):
+    """(crossover Hz, phase margin deg) of L(s) in PLL mode."""
+    mag = lambda f: abs(pll_gain(p, band, v, f)) - 1.0  # noqa: E731
+    fc = brentq(mag, 1e3, 1e11, xtol=1.0)
+    pm = 180.0 + math.degrees(np.angle(pll_gain(p, band, v, fc)))
+    return fc, pm
+
+
+def mdll_g(p: Params, band, v):
+    """(g, g_p): the integral and R-kick gains a reference cycle in MDLL mode."""
+    g = DIVIDE * abs(k_t(p, band, v)) * p.icp_mdll / (p.c1 + p.c2)
+    return g, g * kick_ratio(p, p.r_mdll, 1.0 / _fref(p, band, v))
+
+
+def _fref(p, band, v):
+    return ring_freq(p, band, v) / DIVIDE
+
+
+def kick_ratio(p: Params, r, tref):
+    if r <= 0:
+        return 0.0
+    tau = r * p.c1 * p.c2 / (p.c1 + p.c2)
+    return r * p.c1 * (1 - math.exp(-tref / tau)) / tref
+
+
+def mdll_roots(g, g_p):
+    """Roots of z^2 - (1 - g - g_p) z - g_p: the error recursion's modes (stable when all |z| < 1)."""
+    return np.roots([1.0, -(1.0 - g - g_p), -g_p])
+
+
+def mdll_crossover(g, g_p, fref):
+    """Crossover (Hz) of L(z) = ((g + g_p) - g_p z^-1)/(z - 1) at the reference rate."""
+    def mag(f):
+        z = np.exp(2j * math.pi * f / fref)
+        return abs(((g + g_p) - g_p / z) / (z - 1)) - 1.0
+    lo, hi = 1.0, fref / 2
+    if mag(hi) > 0:
+        return fref / 2   # the gain never falls to 1 below Nyquist: reported as fref/2
+    return brentq(mag, lo, hi, xtol=1.0)
+
+
+def vctl_for(p: Params, band, f_ring):
+    """The control voltage that puts `band` at f_ring, or None outside the window."""
+    v = p.v0 + math.log(f_ring / p.f_v0[int(band)]) / p.ka[int(band)]
+    return v if p.window[0] <= v <= p.window[1] else None
+
+
+def bands_holding(p: Params, f_ring):
+    return [(b, v) for b in range(BANDS) for v in [vctl_for(p, b, f_ring)] if v is not None]
+
+
+def bandwidth(p: Params, frefs, spread=(0.8, 1.0, 1.2)):
+    """Worst crossover over fref, every band that holds 8 fref in its window, R and C spread and both
+    modes. Returns (worst Hz, rows): rows of (mode, fref, band, v, rs, cs, fc, extra), extra the phase
+    margin (PLL) or the MDLL roots."""
+    rows = []
+    for fref in frefs:
+        for band, v in bands_holding(p, DIVIDE * fref):
+            for rs in spread:
+                for cs in spread:
+                    q = p.with_corner_spread(rs, cs)
+                    fc, pm = pll_crossover(q, band, v)
+                    rows.append(("pll", fref, band, v, rs, cs, fc, pm))
+                    g, g_p = mdll_g(q, band, v)
+                    g_p = g * kick_ratio(q, q.r_mdll, 1.0 / fref)
+                    rows.append(("mdll", fref, band, v, rs, cs, mdll_crossover(g, g_p, fref), (g, g_p, mdll_roots(g, g_p))))
+    if not rows:
+        raise ValueError("no band holds any of the reference frequencies inside the control window")
+    return max(r[6] for r in rows), rows
+
+
+def mdll_step(p: Params, band, v, fref, delta, cycles):
+    """The MDLL loop's answer to a reference phase step: REF later by delta from comparison 0, the loop
+    in lock before it. Returns (e, dv): the FB-REF error at comparisons 0..cycles-1 and the VCTL change
+    (integrator, C1 + C2) just before the next comparison. With u the integrator's change,
+        u[k] = u[k-1] + (g / 8|K_T|) e[k],
+        e[k+1] = (1 - beta) e[k] - 8 |K_T| u[k] - g_p e[k],   e[0] = -delta,
+    which for beta = 1 is the recursion e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1]."""
+    g, _ = mdll_g(p, band, v)
+    g_p = g * kick_ratio(p, p.r_mdll, 1.0 / fref)
+    kt8 = DIVIDE * abs(k_t(p, band, v))
+    e = np.zeros(cycles)
+    dv = np.zeros(cycles)
+    e[0] = -delta
+    u = 0.0
+    for k in range(cycles):
+        u += g / kt8 * e[k]
+        dv[k] = u
+        if k + 1 < cycles:
+            e[k + 1] = (1 - p.beta) * e[k] - kt8 * u - g_p * e[k]
+    return e, dv
+
+
+def step_error(de, dv, e_mod, dv_mod):
+    """D11's comparison: the worst |model - transistors| over the cycles, for the FB-REF error and for VCTL,
+    each as a % of the transistor series' own peak. Returns {'e': %, 'v': %}."""
+    de, dv, e_mod, dv_mod = (np.asarray(a, float) for a in (de, dv, e_mod, dv_mod))
+    pe, pv = np.max(np.abs(de)), np.max(np.abs(dv))
+    if not (pe > 0 and pv > 0):
+        raise ValueError("a step series without a peak")
+    return dict(e=float(np.max(np.abs(e_mod - de)) / pe * 100), v=float(np.max(np.abs(dv_mod - dv)) / pv * 100))

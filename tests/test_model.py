@@ -1,0 +1,103 @@
+"""The phase-domain model's parts against what their equations and the RTL's rules say."""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import coldstart, loop, noise
+from model.params import TYPICAL
+from model.plant import Divider, Monitor, Plant, k_t, ring_freq
+
+
+def test_mdll_roots_of_the_plan():
+    # architecture, Loop: raising Icp alone to g = 0.10 with g_p/g ~ 13 gives roots 0.96 and -1.36
+    roots = sorted(loop.mdll_roots(0.10, 1.3).real)
+    assert roots[0] == pytest.approx(-1.36, abs=0.01)
+    assert roots[1] == pytest.approx(0.96, abs=0.01)
+
+
+def test_kick_ratio_is_rc1_over_tref_when_tau_is_short():
+    p = TYPICAL
+    assert loop.kick_ratio(p, 500, 2e-9) == pytest.approx(500 * p.c1 / 2e-9, rel=0.01)
+    assert loop.kick_ratio(p, 4e3, 2e-9) == pytest.approx(13, abs=0.5)    # the plan's figure for R = 4 k
+    assert loop.kick_ratio(p, 0.0, 2e-9) == 0.0
+
+
+def test_mdll_step_follows_the_recursion():
+    p = replace(TYPICAL, icp_mdll=0.3e-3, r_mdll=0.0)
+    band, v = 8, 0.45
+    e, _ = loop.mdll_step(p, band, v, 500e6, 31e-12, 12)
+    g, _ = loop.mdll_g(p, band, v)
+    assert e[0] == pytest.approx(-31e-12)
+    assert np.allclose(e[2:], (1 - g) * e[1:-1], atol=1e-18)
+
+
+def test_pll_crossover_near_the_design():
+    # gc_lpf's sizing: about 10 MHz and 60 degrees at tt with Kvco ~ 6 GHz/V
+    fc, pm = loop.pll_crossover(TYPICAL, 7, 0.35)
+    assert 5e6 < fc < 15e6
+    assert 45 < pm < 75
+
+
+def test_ring_band_order_and_gain_sign():
+    f = [ring_freq(TYPICAL, b, 0.35) for b in range(16)]
+    assert all(a > b for a, b in zip(f, f[1:]))          # band 0 fastest
+    assert k_t(TYPICAL, 7, 0.35) < 0                      # a higher VCTL shortens the period
+
+
+def test_divider_divides_by_8_and_resets():
+    d = Divider((0, 0, 0, 0))
+    fb = rises = 0
+    for _ in range(64):
+        a, b = d.clock()
+        fb += a
+        rises += b
+    assert (fb, rises) == (8, 8)
+    bad = Divider((0, 1, 0, 0))
+    assert not bad.legal
+    wins = sum(bad.clock()[0] for _ in range(8))
+    assert wins == 3                                       # review R17: the plain twisted ring
+    bad.clock(rstb=0)
+    assert bad.legal
+
+
+def test_monitor_orders_cancel_the_offset():
+    m = Monitor(replace(TYPICAL, cmp_offset=0.02))
+    def sar(duty, swap):
+        code = 0
+        for bit in range(6, -1, -1):
+            trial = code | (1 << bit)
+            if m.above(duty, trial, swap):
+                code = trial
+        return code
+    a, b = sar(0.53, 0), sar(0.53, 1)
+    assert a > b                                          # cA = D + off, cB = D - off
+    duty = 0.30 + 0.40 * ((a + b) / 2 + 0.5) / 127
+    assert duty == pytest.approx(0.53, abs=0.005)
+
+
+def test_plant_pll_then_mdll_locks():
+    p = replace(TYPICAL, icp_mdll=0.3e-3)
+    pl = Plant(p, 500e6, vctl=0.35)
+    band = min(loop.bands_holding(p, 4e9), key=lambda bv: abs(bv[1] - p.v0))[0]
+    for k in range(300):
+        out = pl.cycle(band, inj_en=k >= 250, cp_en=1)
+    assert out.injected and out.inwin and abs(out.err) < 1e-12
+    assert len(out.div_rises) == 1
+
+
+def test_cold_start_locks_at_the_range_ends():
+    p = replace(TYPICAL, icp_mdll=0.3e-3, tau_force=10e-9)
+    for fref in (437.5e6, 562.5e6):
+        st = coldstart.cold_start(p, fref)
+        assert st.locked and st.lock_s < 1.5e-6
+
+
+def test_noise_integration_white_only():
+    # white half-cycle jitter with the loop reset every 16 half-cycles: rms TIE grows as a random walk
+    # within a reference period; 1-250 MHz keeps part of it
+    p = replace(TYPICAL, sigma_white=0.1e-12, flicker_a=0.0, icp_mdll=0.3e-3)
+    r = noise.rj(p, 500e6, cycles=2048)
+    assert 0.05e-12 < r["white"] < 0.4e-12
+    assert r["flicker"] == pytest.approx(0.0, abs=1e-16)
