@@ -111,7 +111,7 @@ module gc_logic
     .trim, .done(trim_done), .invalid(trim_invalid), .best_sum, .best_valid
   );
 
-  logic                freq_ok, freq_valid, duty_ok, duty_valid_q;
+  logic                freq_ok, freq_valid, duty_ok, duty_done_q, duty_valid_q;
   logic [CNT_BITS-1:0] freq_q;
   logic [DCM_BITS:0]   duty_q;
 
@@ -120,14 +120,14 @@ module gc_logic
     .clk, .rst_n(rst_q), .clear(entry && in_search),
     .freq_done(cnt_done && state == S_LOCKED), .freq_count(cnt_value),
     .duty_done(trim_done), .duty_sum(best_sum), .duty_valid(best_valid),
-    .freq_ok, .freq_valid, .freq_q, .duty_ok, .duty_valid_q, .duty_q
+    .freq_ok, .freq_valid, .freq_q, .duty_ok, .duty_done_q, .duty_valid_q, .duty_q
   );
 
   gc_regs u_regs (
     .clk, .rst_n(rst_q), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .en, .hold, .preset, .preset_band, .restart,
     .state, .tries, .lol, .band, .trim, .trim_invalid,
-    .freq_ok, .freq_valid, .duty_ok, .duty_valid(duty_valid_q), .duty_sum(duty_q), .freq_count(freq_q)
+    .freq_ok, .freq_valid, .duty_ok, .duty_done(duty_done_q), .duty_valid(duty_valid_q), .duty_sum(duty_q), .freq_count(freq_q)
   );
 
   // cnt_busy is for debug visibility only

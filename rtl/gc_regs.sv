@@ -26,6 +26,7 @@ module gc_regs
   input  logic                freq_ok,
   input  logic                freq_valid,
   input  logic                duty_ok,
+  input  logic                duty_done,
   input  logic                duty_valid,
   input  logic [DCM_BITS:0]   duty_sum,
   input  logic [CNT_BITS-1:0] freq_count
@@ -71,7 +72,7 @@ module gc_regs
       A_STATUS:   rdata = {5'd0, trim_invalid, tries, lol_sticky, error, ready, locked, state};
       A_BAND:     rdata = {4'd0, band, 4'd0, preset_band};
       A_TRIM:     rdata = {11'd0, trim};
-      A_SELFTEST: rdata = {12'd0, duty_valid, freq_valid, duty_ok, freq_ok};
+      A_SELFTEST: rdata = {11'd0, duty_done, duty_valid, freq_valid, duty_ok, freq_ok};
       A_DUTY:     rdata = {7'd0, duty_valid, duty_sum};
       A_FREQ:     rdata = {6'd0, freq_count};
       default:    rdata = 16'd0;

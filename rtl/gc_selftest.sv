@@ -16,6 +16,7 @@ module gc_selftest
   output logic                freq_valid,
   output logic [CNT_BITS-1:0] freq_q,
   output logic                duty_ok,
+  output logic                duty_done_q,  // a duty read finished (valid or not)
   output logic                duty_valid_q,
   output logic [DCM_BITS:0]   duty_q
 );
@@ -30,12 +31,14 @@ module gc_selftest
       freq_valid   <= 1'b0;
       freq_q       <= '0;
       duty_ok      <= 1'b0;
+      duty_done_q  <= 1'b0;
       duty_valid_q <= 1'b0;
       duty_q       <= '0;
     end else if (clear) begin
       freq_ok      <= 1'b0;
       freq_valid   <= 1'b0;
       duty_ok      <= 1'b0;
+      duty_done_q  <= 1'b0;
       duty_valid_q <= 1'b0;
     end else begin
       if (freq_done) begin
@@ -45,6 +48,7 @@ module gc_selftest
       end
       if (duty_done) begin
         duty_q       <= duty_sum;
+        duty_done_q  <= 1'b1;
         duty_valid_q <= duty_valid;
         duty_ok      <= duty_valid && (duty_sum >= DLO) && (duty_sum <= DHI);
       end

@@ -40,6 +40,8 @@ module gc_seq
   logic [TBITS-1:0] t;
   logic             started;      // the state's job was started
   logic             timeout;
+  logic             last_try;
+  assign last_try = (tries == 2'(MAX_TRIES - 1));
 
   always_comb begin
     case (state)
@@ -61,9 +63,11 @@ module gc_seq
         S_BIAS:        if (!hold && t >= TBITS'(BIAS_SETTLE - 1)) nxt = S_BAND_SEARCH;
         S_BAND_SEARCH: if (bs_done) nxt = S_PLL_ACQ;
         S_PLL_ACQ:     if (aligned) nxt = S_MDLL_ACQ;
-                       else if (timeout) nxt = (tries == 2'(MAX_TRIES - 1)) ? S_ERROR : S_BAND_SEARCH;
+                       else if (timeout && last_try) nxt = S_ERROR;
+                       else if (timeout) nxt = S_BAND_SEARCH;
         S_MDLL_ACQ:    if (aligned) nxt = S_LOCKED;
-                       else if (timeout) nxt = (tries == 2'(MAX_TRIES - 1)) ? S_ERROR : S_BAND_SEARCH;
+                       else if (timeout && last_try) nxt = S_ERROR;
+                       else if (timeout) nxt = S_BAND_SEARCH;
         S_LOCKED:      if (lol) nxt = S_BAND_SEARCH; else if (st_done) nxt = S_TRIM;
         S_TRIM:        if (lol) nxt = S_BAND_SEARCH; else if (trim_done) nxt = S_READY;
         S_READY:       if (lol) nxt = S_BAND_SEARCH;
