@@ -1,12 +1,12 @@
 // gc_lock_det: INWIN runs (D7). ALIGNED after LOCK_COUNT INWIN cycles in a row; LOL (one cycle) after
-// LOL_MISSES misses in a row, counted only while ARM (LOCKED, TRIM, READY). CLEAR (every state entry)
-// empties both counters, so no run carries over from one state to the next.
+// LOL_MISSES misses in a row, counted only while ARM (LOCKED, TRIM, READY). CLEAR (the edge of every
+// state change) empties both counters, so no run carries over from one state to the next.
 module gc_lock_det
   import gc_pkg::*;
 (
   input  logic clk,
   input  logic rst_n,
-  input  logic clear,     // one cycle on every sequencer state entry
+  input  logic clear,     // the sequencer's state changes at this edge
   input  logic inwin,     // INWIN, already synchronised to REF
   input  logic arm,       // LOL armed
   output logic aligned,

@@ -56,7 +56,7 @@ module gc_logic
   end
 
   state_t              state;
-  logic                entry, lol_arm, aligned, lol;
+  logic                change, to_search, lol_arm, aligned, lol;
   logic                bs_start, bs_done, st_start, trim_start, trim_done;
   logic [1:0]          tries;
   logic                en, hold, preset, restart;
@@ -78,7 +78,7 @@ module gc_logic
   gc_seq u_seq (
     .clk, .rst_n(rst_q), .en, .hold, .restart, .aligned, .lol,
     .bs_done, .st_done(cnt_done && state == S_LOCKED), .trim_done,
-    .state, .entry, .force_o, .cp_en, .inj_en, .rstb, .lol_arm,
+    .state, .change, .to_search, .force_o, .cp_en, .inj_en, .rstb, .lol_arm,
     .bs_start, .st_start, .trim_start, .tries
   );
 
@@ -89,7 +89,7 @@ module gc_logic
   );
 
   gc_lock_det u_ld (
-    .clk, .rst_n(rst_q), .clear(entry), .inwin(inwin_s), .arm(lol_arm), .aligned, .lol
+    .clk, .rst_n(rst_q), .clear(change), .inwin(inwin_s), .arm(lol_arm), .aligned, .lol
   );
 
   logic                rd_start, rd_done, rd_valid;
@@ -117,7 +117,7 @@ module gc_logic
 
   // Self-test results are cleared when a calibration starts (BAND_SEARCH entry).
   gc_selftest u_st (
-    .clk, .rst_n(rst_q), .clear(entry && in_search),
+    .clk, .rst_n(rst_q), .clear(to_search),
     .freq_done(cnt_done && state == S_LOCKED), .freq_count(cnt_value),
     .duty_done(trim_done), .duty_sum(best_sum), .duty_valid(best_valid),
     .freq_ok, .freq_valid, .freq_q, .duty_ok, .duty_done_q, .duty_valid_q, .duty_q

@@ -23,7 +23,8 @@ module gc_seq
   input  logic       st_done,     // frequency self-test count done
   input  logic       trim_done,
   output state_t     state,
-  output logic       entry,       // one cycle on every state entry (clears gc_lock_det)
+  output logic       change,      // the state changes at this edge (clears gc_lock_det with it)
+  output logic       to_search,   // ... and the next state is BAND_SEARCH
   output logic       force_o,
   output logic       cp_en,
   output logic       inj_en,
@@ -80,7 +81,6 @@ module gc_seq
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= S_RESET;
-      entry      <= 1'b1;
       t          <= '0;
       started    <= 1'b0;
       tries      <= '0;
@@ -89,7 +89,6 @@ module gc_seq
       trim_start <= 1'b0;
     end else begin
       state      <= nxt;
-      entry      <= (nxt != state);
       bs_start   <= 1'b0;
       st_start   <= 1'b0;
       trim_start <= 1'b0;
@@ -118,6 +117,11 @@ module gc_seq
       end
     end
   end
+
+  // The lock detector's counters are cleared at the same edge that changes the state, so no run
+  // or miss count of the old state is seen in the new one (D7).
+  assign change    = (nxt != state);
+  assign to_search = change && (nxt == S_BAND_SEARCH);
 
   // Outputs decoded from the state register (and the BAND_SEARCH timer for RSTB), registered below.
   logic force_d, cp_en_d, inj_en_d, rstb_d;

@@ -67,7 +67,7 @@ async def cold_start(dut, case, fref, divider=(0, 0, 0, 0), duty0=0.53, seed=1):
     n = await r.run(COLD_CAP, until=ready_or_error)
     g = await regs(r)
     locked_at = r.first("LOCKED")
-    lock_us = None if locked_at is None else locked_at * r.T * 1e-6
+    lock_us = None if locked_at is None else (locked_at - r.reset_cycles) * r.T * 1e-6   # from reset release
     c(g["state"] == "READY", f"READY within {COLD_CAP} periods (state {g['state']} after {n})")
     c(g["error"] == 0 and g["lol"] == 0 and g["tries"] == 0, f"no error, LOL or hop (STATUS {g['status']:#06x})")
     bs = r.entries("BAND_SEARCH")
@@ -83,8 +83,33 @@ async def cold_start(dut, case, fref, divider=(0, 0, 0, 0), duty0=0.53, seed=1):
     c((st >> 1) & 1 == 1, f"DUTY_OK after trim (DUTY_CODE {g['duty'] & 0xFF}, trim {g['trim']})")
     best = min(abs(r.duty(k) - 0.5) for k in range(32))
     c(abs(r.duty(g["trim"]) - 0.5) <= best + 0.4 / 128, f"trim {g['trim']} within a ladder step of the best code (D10)")
+    # hand-over: INJ_EN rose after a run of LOCK_COUNT INWIN (seen through the two-flop synchroniser),
+    # and the first injections found the ring's own edge inside the lock window (D6)
+    e = r.first("MDLL_ACQ")
+    run = 0
+    if e is not None:
+        for j in range(1, 6):
+            k, n_run = e - j, 0
+            while k >= 0 and r.trace[k][4] == 1:
+                n_run, k = n_run + 1, k - 1
+            run = max(run, n_run)
+    c(e is not None and run >= PKG.LOCK_COUNT, f"MDLL_ACQ entered after {run} INWIN in a row (>= {PKG.LOCK_COUNT})")
+    lk = r.first("LOCKED")
+    c(e is not None and lk is not None and lk - e >= PKG.LOCK_COUNT,
+      f"MDLL_ACQ lasted {None if lk is None or e is None else lk - e} periods (>= {PKG.LOCK_COUNT}: its own run, D7)")
+    pe = r.first("PLL_ACQ")
+    c(pe is not None and e is not None and e - pe >= PKG.LOCK_COUNT,
+      f"PLL_ACQ lasted {None if pe is None or e is None else e - pe} periods (>= {PKG.LOCK_COUNT})")
+    errs = [abs(x[7]) for x in r.trace[e:e + 8] if x[7] is not None] if e is not None else []
+    first_err_ps = max(errs) * 1e12 if errs else None
+    c(first_err_ps is not None and first_err_ps < r.p.lockwin * 1e12,
+      f"first injections: |FB - REF| {first_err_ps} ps < lock window {r.p.lockwin * 1e12:.0f} ps")
+    tail = [abs(x[7]) for x in r.trace[-8:] if x[7] is not None]
+    end_err_ps = max(tail) * 1e12 if tail else None
+    states = {st: r.first(st) for st in ("BAND_SEARCH", "PLL_ACQ", "MDLL_ACQ", "LOCKED", "TRIM")}
     fig(case, fref=fref, band=g["band"], trim=g["trim"], duty_code=g["duty"] & 0xFF, freq_count=g["freq"] & 0x3FF,
-        lock_us=lock_us, ready_cycles=n, vctl=v)
+        lock_us=lock_us, ready_cycles=n, vctl=v, first_inj_err_ps=first_err_ps, end_err_ps=end_err_ps,
+        entries=states)
     return c, r
 
 

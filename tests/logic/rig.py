@@ -95,7 +95,8 @@ class Rig:
         await Timer(1, "ns")
         self.now = 1000
         self.t0 = self.now
-        for _ in range(4):
+        self.reset_cycles = 4
+        for _ in range(self.reset_cycles):
             await self.cycle(reset=True)
         d.rst_n.value = 1
 
