@@ -6,11 +6,13 @@ package gc_pkg;
 
   // ---- band search (gc_band_search, D6) ----
   // Count window: DIV edges over W REF cycles; DIV = ring/8, so a band that holds 8 fref counts W.
-  // Basis: 16 bands over a 2.2:1 span step ~5.4 % at VMID; one count of W = 40 is 2.5 %, under half a
-  // step, so the nearer-of-two choice errs by at most one band where both bands hold the target
-  // (overlap >= 40 %). The search takes 4 counts: 4 x (40 + BAND_SETTLE + ~8 handshake) = 208 REF
-  // cycles = 0.48 us at 437.5 MHz, inside the plan's 0.5 us band-search budget.
-  localparam int W = 40;
+  // Basis: one count of W = 32 is 3.1 %, under half a band step (plan: 16 bands over >= 2.2:1 at
+  // VMID, steps >= 5.4 %; the model's typical step is 8.7 %), so the nearer-of-two choice errs only
+  // between two bands about equally near 8 fref, both of which hold it (overlap >= 40 %). Time: RSTB
+  // and FORCE settle (34) + 4 counts x (BAND_SETTLE 4 + W 32 + handshake ~8) = ~210 REF cycles,
+  // 0.48 us at 437.5 MHz, inside the plan's 0.5 us band-search budget (W = 40 took 240 cycles,
+  // 0.55 us: logic bench, cold_437, commit 20a0297).
+  localparam int W = 32;
   localparam int BANDS = 16;           // band 0 is the fastest, 15 the slowest
   localparam int BAND_SETTLE = 4;      // REF cycles after a band change before a count (switched caps)
 
@@ -19,8 +21,9 @@ package gc_pkg;
   // 5 tau = 50 ns = 28.1 REF cycles at 562.5 MHz (the shortest REF period), so 32 cycles are >= 5 tau
   // at every fref (56.9-73.1 ns). Recount when the measured tau of gc_bias/gc_cp/gc_lpf changes.
   localparam int FORCE_SETTLE = 32;
-  // Bias start-up before the band search: the plan's bias budget is 0.07 us; 40 cycles >= 71 ns.
-  localparam int BIAS_SETTLE = 40;
+  // Bias start-up before the band search: gc_bias settles < 50 ns; 30 cycles are >= 53 ns at
+  // 562.5 MHz and 69 ns at 437.5 MHz, inside the plan's 0.07 us bias budget.
+  localparam int BIAS_SETTLE = 30;
   // RSTB low on every entry to BAND_SEARCH (R17): gc_div8 returns to 0000 within 4 ring periods,
   // less than one REF cycle; 2 REF cycles leave margin.
   localparam int RSTB_CYCLES = 2;
@@ -71,7 +74,7 @@ package gc_pkg;
   localparam int TRIM_DWELL = 8;
 
   // ---- counter widths ----
-  localparam int CNT_BITS = 10;        // counts up to 1023 (W_ST + 3 % = 264; W x 2.4 = 96)
+  localparam int CNT_BITS = 10;        // counts up to 1023 (W_ST + 3 % = 264; W x 2.4 = 77)
 
   // Sequencer states (STATUS[3:0]).
   typedef enum logic [3:0] {
