@@ -11,6 +11,7 @@ module gc_band_search
 (
   input  logic                clk,
   input  logic                rst_n,
+  input  logic                clear,       // abandon a search (sequencer left BAND_SEARCH)
   input  logic                start,
   input  logic [1:0]          try_n,
   input  logic                preset,
@@ -73,7 +74,8 @@ module gc_band_search
     end else begin
       cnt_start <= 1'b0;
       done      <= 1'b0;
-      case (bst)
+      if (clear) bst <= B_IDLE;
+      else case (bst)
         B_IDLE: if (start) begin
           b      <= '0;
           have_s <= 1'b0;

@@ -7,6 +7,7 @@ module gc_freq_count
 (
   input  logic                clk,        // REF
   input  logic                rst_n,      // REF-domain reset, asynchronous assert
+  input  logic                abort,      // drop a window or a wait in progress (no DONE for it)
   input  logic                start,      // one REF cycle: open a window
   input  logic [CNT_BITS-1:0] len,        // window length in REF cycles (>= 1)
   input  logic                div,        // DIV = ring / 8, the counted clock
@@ -45,7 +46,12 @@ module gc_freq_count
       tgl_s1 <= tgl_div;
       tgl_s2 <= tgl_s1;
       done   <= 1'b0;
-      case (cst)
+      if (abort) begin
+        // the DIV side closes its window and toggles a few DIV cycles later; IDLE and WIN follow
+        // the toggle into tgl_seen, so that late handshake is never taken for a new count
+        win_ref <= 1'b0;
+        cst     <= C_IDLE;
+      end else case (cst)
         C_IDLE: begin
           tgl_seen <= tgl_s2;
           if (start) begin

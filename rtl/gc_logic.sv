@@ -71,7 +71,7 @@ module gc_logic
   assign cnt_len   = in_search ? CNT_BITS'(W) : CNT_BITS'(W_ST);
 
   gc_freq_count u_cnt (
-    .clk, .rst_n(rst_q), .start(cnt_start), .len(cnt_len), .div,
+    .clk, .rst_n(rst_q), .abort(change), .start(cnt_start), .len(cnt_len), .div,
     .busy(cnt_busy), .done(cnt_done), .count(cnt_value)
   );
 
@@ -83,7 +83,7 @@ module gc_logic
   );
 
   gc_band_search u_bs (
-    .clk, .rst_n(rst_q), .start(bs_start), .try_n(tries), .preset, .preset_band,
+    .clk, .rst_n(rst_q), .clear(!in_search), .start(bs_start), .try_n(tries), .preset, .preset_band,
     .cnt_start(bs_cnt_start), .cnt_done(cnt_done && in_search), .cnt_value,
     .band, .done(bs_done)
   );

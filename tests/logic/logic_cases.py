@@ -321,3 +321,39 @@ async def band_preset_and_hold(dut):
     g = await regs(r)
     c(g["state"] == "READY" and g["band"] == near[0], f"READY on the preset band {near[0]} ({g['state']}, {g['band']})")
     c.done()
+
+
+@cocotb.test()
+async def lol_during_selftest(dut):
+    """A loss of lock while LOCKED's W_ST count runs: the re-search must count afresh (not take the
+    self-test's window as its first probe) and come back to READY on the right band."""
+    c = Checks(dut, "lol_during_selftest")
+    r = Rig(dut, 500e6, seed=14)
+    await r.start()
+    await r.run(COLD_CAP, until=lambda x: x.state == "LOCKED")
+    k0 = r.k
+    r.inwin_force = lambda x: 0 if k0 + 20 <= x.k < k0 + 20 + PKG.LOL_MISSES + 4 else None
+    await r.run(COLD_CAP, until=lambda x: x.k > k0 + 40 and ready_or_error(x))
+    g = await regs(r)
+    near = bands_near(r.p, 500e6, r.p.vmid)
+    c(g["state"] == "READY", f"READY again (state {g['state']})")
+    c(len(r.entries("BAND_SEARCH")) == 2 and g["tries"] == 0, f"one re-search, no hop ({len(r.entries('BAND_SEARCH')) - 1}, tries {g['tries']})")
+    c(g["band"] in near, f"band {g['band']} in {near}")
+    c.done()
+
+
+@cocotb.test()
+async def restart_during_search(dut):
+    """CTRL.RESTART in the middle of a band search: the next calibration runs to READY."""
+    c = Checks(dut, "restart_during_search")
+    r = Rig(dut, 500e6, seed=15)
+    await r.start()
+    await r.run(COLD_CAP, until=lambda x: x.state == "BAND_SEARCH")
+    await r.run(60)
+    c(r.state == "BAND_SEARCH", f"still counting ({r.state})")
+    r.write(A_CTRL, 0b1001)          # EN, RESTART
+    await r.run(COLD_CAP, until=ready_or_error)
+    g = await regs(r)
+    c(g["state"] == "READY", f"READY (state {g['state']})")
+    c(g["band"] in bands_near(r.p, 500e6, r.p.vmid), f"band {g['band']}")
+    c.done()
