@@ -158,3 +158,46 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
   driver of each delay line from 2 to 4 fins: 28 / 35 / 47 ps at ff / tt / ss.
 - **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
   stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
+
+## Logic (rtl/, logic bench)
+
+Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerbera.toml logic --corner tt`).
+
+- **MDLL_ACQ ended after one reference period** (cold_500: MDLL_ACQ entered at period 374, LOCKED at
+  375; every cold start alike). Cause: gc_lock_det was cleared by a registered entry pulse, one cycle
+  after the state changed, so PLL_ACQ's full ALIGNED run was read in MDLL_ACQ's first cycle and LOCKED
+  never waited for a run of its own (D7's clearing defeated by one cycle). No case checked how long a
+  state lasted. Fix: the counters clear at the edge that changes the state; the cold-start cases check
+  that PLL_ACQ and MDLL_ACQ each last >= LOCK_COUNT periods. Shown by the RTL of 0ae1de7 with the new
+  check (6 cases failed); fixed in 527b656 (MDLL_ACQ 33 periods).
+- **A loss of lock during the self-test count gave the re-search a stale count** (lol_during_selftest:
+  band 9 where 6 holds 8 fref). Cause: the one counter, shared by the band search and the self-test,
+  kept its W_ST window across LOCKED -> BAND_SEARCH, and the search took its 256 counts for its first
+  probe. Fix: the counter drops a window on every state change and gc_band_search clears outside
+  BAND_SEARCH (6e2b859; the RTL of 51fecf9 failed the new case).
+- **Band search took 0.55 us at 437.5 MHz** with W = 40 (240 periods, cold_437, 20a0297), over the
+  plan's 0.5 us. Cause: the budget counted the four counts but not the RSTB pulse and FORCE settle (34
+  periods). Fix: W = 32 (one count 3.1 %, under half a band step) and BIAS_SETTLE 30: 208 periods,
+  0.475 us (51fecf9).
+- **With the first landing's FORCE time constant the band search picks a band too fast** (R13 as the
+  logic sees it): with the model's TYPICAL tau_force = 0.59 us instead of the bias design target 10 ns,
+  six cold-start cases chose bands 2-3 steps fast (437.5 MHz: band 5 for 8) and locked at VCTL
+  0.17-0.20 V, below the 0.22 V window (logic bench with TYPICAL, 0ae1de7). The logic's FORCE_SETTLE
+  (32 periods) assumes gc_bias settles FORCE with tau <= 10 ns; the bench uses that target until the
+  model carries gc_bias's measured tau (signoff/pending: logic_force_tau).
+- **Icarus refused the sequencer** ("This assignment requires an explicit cast": an enum assigned from
+  a ternary of two enum constants in gc_seq); Verilator had accepted it, so the reset test did not
+  build. Fix: if/else.
+- **Yosys (slang) refused gc_freq_count** (a signal used before its declaration), which Verilator lint
+  had passed. Fix: declarations first.
+- **An invalid duty read looked like no read** (monitor_stuck_high/low: SELFTEST had DUTY_OK and
+  DUTY_VALID only). Fix: SELFTEST.DUTY_DONE.
+- **Bench: a register write in the reset release was lost** (band_preset_and_hold): the release passes
+  a two-flop synchroniser, and with CTRL.EN reset to 1 the sequencer leaves BIAS after 30 periods, so
+  HOLD is set together with RESTART. Fix in the bench (writes from the fourth period) and in
+  doc/registers.md.
+- **Planted fault, D7's slip** (tests/faults/logic_lol_in_acq.patch: LOL armed in PLL_ACQ and MDLL_ACQ):
+  acquisition's own misses (the first 50-100 PLL periods) fire LOL, the sequencer loops through
+  BAND_SEARCH (31-32 searches in 8,000 periods) and never locks: `signoff run --only faults` on the
+  RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 6e2b859 and the
+  bench run there: 17 of 25 cases failed.
