@@ -28,6 +28,7 @@ class Start:
     tries: int
     states: list         # (cycle, state name) at each entry
     counts: list         # (band, count) of each probe
+    vctl: float          # VCTL at the end (V)
 
 
 def _count(plant, band, cycles, force, rstb=1):
@@ -113,8 +114,8 @@ def cold_start(p, fref, ripple=(0.0, 0.0), phase=0.3e-9, max_cycles=4000):
                 break
         if ok:
             states.append((cyc, "LOCKED"))
-            return Start(True, cyc / fref, band, tries, states, counts)
+            return Start(True, cyc / fref, band, tries, states, counts, plant.filter.vctl)
         tries += 1
         if tries >= PKG.MAX_TRIES or cyc > max_cycles:
             states.append((cyc, "ERROR"))
-            return Start(False, cyc / fref, band, tries, states, counts)
+            return Start(False, cyc / fref, band, tries, states, counts, plant.filter.vctl)

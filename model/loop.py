@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model.params import BANDS, DIVIDE, Params
-from model.plant import k_t, ring_freq
+from model.plant import dlnf_dv, k_t, ring_freq
 
 
 def z_filter(p: Params, s, r=None):
@@ -26,7 +26,7 @@ def z_filter(p: Params, s, r=None):
 
 def kvco(p: Params, band, v):
     """df/dV of the ring (Hz/V)."""
-    return p.ka[int(band)] * ring_freq(p, band, v)
+    return dlnf_dv(p, band, v) * ring_freq(p, band, v)
 
 
 def pll_gain(p: Params, band, v, f):
@@ -77,8 +77,12 @@ def mdll_crossover(g, g_p, fref):
 
 def vctl_for(p: Params, band, f_ring):
     """The control voltage that puts `band` at f_ring, or None outside the window."""
-    v = p.v0 + math.log(f_ring / p.f_v0[int(band)]) / p.ka[int(band)]
-    return v if p.window[0] <= v <= p.window[1] else None
+    b = int(band)
+    grid = np.linspace(p.window[0], p.window[1], 261)
+    f = np.array([ring_freq(p, b, x) for x in grid])
+    if not f[0] <= f_ring <= f[-1]:
+        return None
+    return float(np.interp(f_ring, f, grid))
 
 
 def bands_holding(p: Params, f_ring):

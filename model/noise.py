@@ -18,7 +18,7 @@ import numpy as np
 
 from model import loop
 from model.params import DIVIDE, Params
-from model.plant import k_t, ring_freq
+from model.plant import dlnf_dv, k_t
 
 K_BOLTZMANN = 1.380649e-23
 HALF = 2 * DIVIDE          # ring half-cycles a reference period
@@ -79,7 +79,7 @@ def tie(p: Params, fref, sources=SOURCES, cycles=8192, seed=1, band=None, v=None
         vn = np.zeros(n)
         for i in range(1, n):
             vn[i] = a * vn[i - 1] + math.sqrt(1 - a * a) * sig * z[i]
-        dev += t_half * p.ka[band] * vn       # a higher VCTL shortens the half-cycle; sign is immaterial
+        dev += t_half * dlnf_dv(p, band, v) * vn       # a higher VCTL shortens the half-cycle; sign is immaterial
     g, _ = loop.mdll_g(p, band, v)
     g_p = g * loop.kick_ratio(p, p.r_mdll, 1 / fref)
     kt8 = DIVIDE * abs(k_t(p, band, v))

@@ -23,9 +23,11 @@ def _bands(f_band7=3.72e9, step=1.087):
 
 @dataclass(frozen=True)
 class Params:
-    # ring: f(band, V) = f_v0[band] * exp(ka[band] (V - v0)); K_T = dT/dV of one ring period
+    # ring: f(band, V) = f_v0[band] exp(phi(V)), phi the tuning curve's shape (one for every band: the
+    # bands scale the load), monotone cubic through (curve_v, curve_lnf) with phi(v0) = 0; K_T = dT/dV
     f_v0: tuple = field(default_factory=_bands)       # Hz at V = v0, per band
-    ka: tuple = (1.43,) * BANDS                        # 1/V, d ln f / dV per band (span 45 % over the window)
+    curve_v: tuple = (0.22, 0.35, 0.48)                # V
+    curve_lnf: tuple = (-0.186, 0.0, 0.186)            # ln(f / f(v0)) (span 45 % over the window)
     v0: float = 0.35                                   # V, the window's middle at tt (VDD/2)
     window: tuple = (0.22, 0.48)                       # V, the pump's compliance (mismatch <= 3 %)
     vdd: float = 0.70

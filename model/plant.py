@@ -18,20 +18,47 @@ Sign conventions: err = FB - REF (s); positive = ring late; UP then raises VCTL,
 
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from model.params import BANDS, DIVIDE, TYPICAL, Params
 
 
 # ---- ring -------------------------------------------------------------------------------------------
 
+@lru_cache(maxsize=64)
+def _shape(curve_v, curve_lnf):
+    """phi(V) and phi'(V): monotone cubic (PCHIP) through the measured points, straight beyond the ends."""
+    pc = PchipInterpolator(np.asarray(curve_v), np.asarray(curve_lnf), extrapolate=False)
+    d = pc.derivative()
+    lo, hi = curve_v[0], curve_v[-1]
+    s_lo, s_hi = float(d(lo)), float(d(hi))
+
+    def phi(v):
+        if v < lo:
+            return curve_lnf[0] + s_lo * (v - lo)
+        if v > hi:
+            return curve_lnf[-1] + s_hi * (v - hi)
+        return float(pc(v))
+
+    def dphi(v):
+        return s_lo if v < lo else s_hi if v > hi else float(d(v))
+    return phi, dphi
+
+
 def ring_freq(p: Params, band, v):
-    """f(band, V) = f_v0[band] exp(ka[band] (V - v0))  (Hz)."""
+    """f(band, V) = f_v0[band] exp(phi(V))  (Hz)."""
     b = int(band)
     if not 0 <= b < BANDS:
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
-    return p.f_v0[b] * math.exp(p.ka[b] * (v - p.v0))
+    return p.f_v0[b] * math.exp(_shape(p.curve_v, p.curve_lnf)[0](v))
+
+
+def dlnf_dv(p: Params, band, v):
+    """d ln f / dV (1/V)."""
+    return _shape(p.curve_v, p.curve_lnf)[1](v)
 
 
 def ring_period(p: Params, band, v):
@@ -40,7 +67,7 @@ def ring_period(p: Params, band, v):
 
 def k_t(p: Params, band, v):
     """K_T = dT/dV of one ring period (s/V, negative: a higher VCTL gives a shorter period)."""
-    return -p.ka[int(band)] * ring_period(p, band, v)
+    return -dlnf_dv(p, band, v) * ring_period(p, band, v)
 
 
 # ---- divider: gc_div8's Johnson counter ---------------------------------------------------------------
