@@ -38,3 +38,21 @@ MDLL_ACQ → LOCKED → TRIM → READY, with no register access.
 SELFTEST, DUTY_CODE and FREQ_COUNT are cleared when a calibration enters BAND_SEARCH. The timing
 constants behind the fields (W_ST, FREQ_TOL, LOL_MISSES, MAX_TRIES, the duty tolerance) are in
 rtl/gc_pkg.sv, their one source.
+
+## Sequencer timing
+
+Constants from rtl/gc_pkg.sv (REF periods; 1.78-2.29 ns). Figures measured by the logic bench
+(`signoff sim signoff/gerbera.toml logic --corner tt`, commit 6e2b859's RTL, the model's typical plant with
+FORCE tau = 10 ns): cold start from VCTL = 0 V to LOCKED.
+
+| step | constant | periods | at 437.5 MHz | measured (cold_437 / cold_500 / cold_562) |
+|---|---|---|---|---|
+| reset release, RESET | two-flop synchroniser, 1 | 3 | 7 ns | |
+| BIAS (gc_bias settles < 50 ns) | BIAS_SETTLE | 30 | 69 ns | |
+| BAND_SEARCH: RSTB low, FORCE settle (>= 5 tau at tau <= 10 ns) | RSTB_CYCLES + FORCE_SETTLE | 2 + 32 | 78 ns | |
+| BAND_SEARCH: 4 counts of W, BAND_SETTLE each, handshake ~7 | W = 32, BAND_SETTLE = 4 | ~174 | | whole search 208 / 209 / 210 periods (0.475 / 0.418 / 0.373 us) |
+| PLL_ACQ until LOCK_COUNT INWIN in a row | LOCK_COUNT = 32, PLL_TIMEOUT = 512 | >= 32 | | 88 / 86 / 86 periods |
+| MDLL_ACQ until LOCK_COUNT INWIN in a row | LOCK_COUNT = 32, MDLL_TIMEOUT = 256 | >= 32 | | 33 periods each |
+| to LOCKED from reset release | | | | 0.83 / 0.72 / 0.64 us |
+| LOCKED: frequency self-test | W_ST = 256 | ~264 | | |
+| TRIM: one duty read = SAMPLE + 2 x 7 SAR steps of 5 periods | DCM_SAMPLE = 8, TRIM_DWELL = 8 between reads | 79 a read | | |
