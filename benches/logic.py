@@ -124,7 +124,7 @@ def cocotb_run(sim, top, module, sources, names, tag):
 LOGIC_CASES = ["cold_437", "cold_500", "cold_562", "boundary_5_6", "boundary_7_8", "divider_illegal_start",
                "divider_upset_in_ready", "no_band_holds_8fref", "monitor_stuck_high", "monitor_stuck_low",
                "misses_in_acquisition", "lol_in_ready", "trim_end_low", "trim_end_high", "band_preset_and_hold",
-               "lol_during_selftest", "restart_during_search"]
+               "lol_during_selftest", "restart_during_search", "monitor_offset_cancels", "monitor_offset_clips"]
 SELFTEST_CASES = ["freq_ok_at_8fref", "freq_low_3pct", "freq_high_3pct", "freq_within_1p5pct", "freq_div_dead"]
 RESET_CASES = ["reset_no_x_or_z"]
 

@@ -357,3 +357,35 @@ async def restart_during_search(dut):
     c(g["state"] == "READY", f"READY (state {g['state']})")
     c(g["band"] in bands_near(r.p, 500e6, r.p.vmid), f"band {g['band']}")
     c.done()
+
+
+async def monitor_offset(dut, case, offset, duty0):
+    c = Checks(dut, case)
+    r = Rig(dut, 500e6, params=replace(PARAMS, cmp_offset=offset), duty0=duty0, seed=16)
+    await r.start()
+    await r.run(COLD_CAP, until=ready_or_error)
+    g = await regs(r)
+    c(g["state"] == "READY", f"READY (state {g['state']})")
+    return c, r, g
+
+
+@cocotb.test()
+async def monitor_offset_cancels(dut):
+    """D4: a comparator offset of 20 mV (about 9 ladder codes) cancels in the two-order mean: the trim
+    lands within a ladder step of the best code and DUTY_OK holds."""
+    c, r, g = await monitor_offset(dut, "monitor_offset_cancels", 0.020, 0.5335)
+    best = min(abs(r.duty(k) - 0.5) for k in range(32))
+    c(g["trim_invalid"] == 0 and abs(r.duty(g["trim"]) - 0.5) <= best + 0.4 / 128,
+      f"trim {g['trim']} ({r.duty(g['trim']) * 100:.2f} %) within a ladder step of the best")
+    c((g["selftest"] >> 1) & 1 == 1, f"DUTY_OK (DUTY_CODE {g['duty'] & 0xFF})")
+    c.done()
+
+
+@cocotb.test()
+async def monitor_offset_clips(dut):
+    """D4: an offset of 150 mV clips one comparator order at the ladder's end: the read is invalid
+    (TRIM_INVALID, DUTY_OK false), never a silently wrong duty."""
+    c, r, g = await monitor_offset(dut, "monitor_offset_clips", 0.150, 0.5335)
+    c(g["trim_invalid"] == 1, "STATUS.TRIM_INVALID set")
+    c((g["selftest"] >> 1) & 1 == 0 and (g["duty"] >> 8) & 1 == 0, "DUTY_OK false, DUTY_CODE invalid")
+    c.done()
