@@ -199,5 +199,5 @@ Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerber
 - **Planted fault, D7's slip** (tests/faults/logic_lol_in_acq.patch: LOL armed in PLL_ACQ and MDLL_ACQ):
   acquisition's own misses (the first 50-100 PLL periods) fire LOL, the sequencer loops through
   BAND_SEARCH (31-32 searches in 8,000 periods) and never locks: `signoff run --only faults` on the
-  RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 6e2b859 and the
-  bench run there: 17 of 25 cases failed.
+  RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 5cd9659 and
+  `signoff sim ... logic --corner tt` run there: logic_bench missed, 19 of 27 cases failed.
