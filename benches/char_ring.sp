@@ -1,15 +1,18 @@
-char_ring: gc_ring with gc_bias, band 7, VCTL 0.30 / 0.35 / 0.40 V, 0.5 fF on each tap
+char_ring: gc_ring with gc_bias, band 7, VCTL 0.30 / 0.35 / 0.40 V, 0.5 fF on each tap; supply sensitivity
 * Ring of four gc_inj_mux -> gc_delay_cell -> gc_tap stages, head bias VBP from gc_bias.
 * Stage-1 mux passes REF (a step) for the first 40 ps to start the ring, then the ring runs free.
 * Each tap output carries 0.5 fF until gc_div8, gc_pfd and gc_doubler exist.
-* Cost: 3 runs x 4 ns, 1 ps max step, ~140 transistors (~30 s a corner). Periods: rises 3 to 7 of o4n-o4p.
+* Cost: 5 runs x 4 ns, 1 ps max step, ~170 transistors (~60 s a corner). Periods: rises 3 to 7 of o4n-o4p.
 * Prints freq_ghz (VCTL 0.35), freq_lo_ghz (0.30), freq_hi_ghz (0.40), kvco_ghz_per_v,
-* kt_ps_per_v (ring period slope), stage_ps (mux+cell at 0.35), power_mw (ring, taps incl.), vbp_v.
+* kt_ps_per_v (ring period slope), stage_ps (mux+cell at 0.35), power_mw (ring, taps incl.), vbp_v,
+* s_ring = (df/f)/(dV/V) at VCTL 0.35 from VDD -/+ 2 % on the ring and gc_bias together (VCTL held; design
+* review D8, R6: |s| <= 0.3), abs_s_ring its magnitude.
 .include ../spice/gc_ring.sp
 .options method=trap rshunt=1e12
-VR VDD 0 {vdd}
-VB VDDB 0 {vdd}
-VEN EN 0 {vdd}
+.param vsc=1
+VR VDD 0 {vdd*vsc}
+VB VDDB 0 {vdd*vsc}
+VEN EN 0 {vdd*vsc}
 XB EN IBN VBP VBC VMID VDDB 0 gc_bias
 VSEL SEL 0 pwl(0 {vdd} 40p {vdd} 45p 0)
 VSELB SELB 0 pwl(0 0 40p 0 45p {vdd})
@@ -50,6 +53,20 @@ run
 let vd4 = v(xring.o4n)-v(xring.o4p)
 meas tran thi trig vd4 val=0 rise=3 targ vd4 val=0 rise=7
 set s_thi = $&thi
+alterparam vsc=0.98
+reset
+alter vctl dc=0.35
+run
+let vd4 = v(xring.o4n)-v(xring.o4p)
+meas tran tslo trig vd4 val=0 rise=3 targ vd4 val=0 rise=7
+set s_tslo = $&tslo
+alterparam vsc=1.02
+reset
+alter vctl dc=0.35
+run
+let vd4 = v(xring.o4n)-v(xring.o4p)
+meas tran tshi trig vd4 val=0 rise=3 targ vd4 val=0 rise=7
+set s_tshi = $&tshi
 let freq_ghz = 4e-9/$s_tmid
 let freq_lo_ghz = 4e-9/$s_tlo
 let freq_hi_ghz = 4e-9/$s_thi
@@ -58,6 +75,8 @@ let kt_ps_per_v = ($s_thi - $s_tlo)/4*1e12/0.1
 let stage_ps = $s_tmid/32*1e12
 let power_mw = $s_pavg*1e3
 let vbp_v = $s_vbp
-print freq_ghz freq_lo_ghz freq_hi_ghz kvco_ghz_per_v kt_ps_per_v stage_ps power_mw vbp_v
+let s_ring = ($s_tslo - $s_tshi) / $s_tmid / 0.04
+let abs_s_ring = abs(s_ring)
+print freq_ghz freq_lo_ghz freq_hi_ghz kvco_ghz_per_v kt_ps_per_v stage_ps power_mw vbp_v s_ring abs_s_ring
 .endc
 .end

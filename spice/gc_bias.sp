@@ -1,12 +1,17 @@
 * gc_bias: reference currents, supply-compensated ring head bias, VMID.
 * IBN: gate=drain of a diode nmos_lvt nfin=2 l=40n carrying 10 uA at tt (mirror unit for gc_cp).
 * VBC: a second such diode (10 uA) for the monitor comparator.
-* VBP: head bias of the ring. A PMOS diode whose current is a fixed sink minus an injector that grows
-*      with VDD, so VDD-VBP falls as VDD rises (dVBP/dVDD 1.10 at tt, 1.00 ss 125 C, 1.21 ff -40 C):
-*      this cancels most of the starved ring's supply push (design review D8). Ring |s| with VCTL
-*      held, band 7 mid window: 0.23 tt, 0.54 ss, 0.42 ff (the injector is subthreshold, so its
-*      share moves with process and temperature; target 0.3 met at tt only).
-* VMID = VDD/2 (divider). EN low: IBN and VBC to VSS, VBP to VDD.
+* VBP: head bias of the ring (design review D8, R6). A PMOS diode (a 1-fin replica of the heads) whose
+*      current is a supply-independent sink minus an injector that grows with VDD, so VDD-VBP falls as VDD
+*      rises and the head current drops by about (dI/I)/(dV/V) = -1.2, which cancels the ring's own supply
+*      push at a held VCTL (+0.3..+0.55 over the corners with a constant head current). The sink is a
+*      Vgs/R reference (MRN1 across R5, self-biased through MRN2 and the PMOS mirror), the injector a
+*      mirror of (VDD - Vsg)/R6; R5 and R6 are the same kind, so the resistor spread cancels in their
+*      ratio, and both currents are strong-inversion or resistor-set, so the compensation holds its
+*      size over process and temperature (the first design's subthreshold injector did not: ring |s|
+*      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C).
+* VMID = VDD/2 from a divider through a class-AB follower pair (design review R13).
+* EN low: IBN and VBC to VSS, VBP to VDD, the VBP reference and injector off.
 * Ports: EN IBN VBP VBC VMID VDD VSS.  Budget: <= 0.1 mW, settles < 50 ns.
 .subckt gc_bias EN IBN VBP VBC VMID VDD VSS
 MIE ENB EN VSS VSS nmos_lvt nfin=1 l=20n   $ EN inverter, logic only
@@ -19,18 +24,60 @@ MSB rb ENB VDD VDD pmos_lvt nfin=4 l=20n   $ enable switch of the VBC reference
 R2 rb VBC {31k*rscale}                     $ 10 uA at tt into the VBC diode
 MD2 VBC VBC VSS VSS nmos_lvt nfin=2 l=40n  $ VBC diode, same unit as IBN
 MO2 VBC ENB VSS VSS nmos_lvt nfin=1 l=20n  $ EN low: VBC to VSS
-MPD VBP VBP VDD VDD pmos_lvt nfin=3 l=20n   $ VBP diode: 3 fins set VDD-VBP ~0.40 V at tt; heads are 4 x 80 fins
-MNS VBP IBN VSS VSS nmos_lvt nfin=7 l=40n  $ sink, 3.5 units of IBN (~35 uA at tt)
-MPI VBP IBN VDD VDD pmos_lvt nfin=3 l=20n   $ injector: gate at IBN, current rises steeply with VDD, so the diode current and VDD-VBP fall
+* VBP reference: I = Vgs(MRN1)/R5, about 2 uA at tt, nearly independent of VDD
+MRN1 X A VSS VSS nmos_lvt nfin=4 l=40n     $ reference device: its Vgs (about 0.25 V) sits across R5
+R5 A VSS {120k*rscale}                     $ sets the reference current; same kind as R6 (ratio holds over spread)
+MRN2 pg X A VSS nmos_slvt nfin=16 l=20n    $ closes the loop; slvt, 16 fins: low Vgs keeps X near 0.42 V, MRP2 in saturation
+MRP1 pg pg VDD VDD pmos_lvt nfin=1 l=40n   $ PMOS mirror diode
+MRP2 X pg VDD VDD pmos_lvt nfin=1 l=40n    $ mirror output into MRN1
+CX X VSS {5f*cscale}                       $ compensation: without it the reference loop oscillates (A 0.17-0.28 V at ff); 5 fF settles it within 2.6 ns at ss
+MRPO pg EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: mirror off
+MRXO X ENB VSS VSS nmos_lvt nfin=1 l=20n   $ EN low: X to VSS (a DC path)
+MSU1 sb X VDD VDD pmos_rvt nfin=1 l=40n    $ start-up: while X is low (no current), sb high pulls pg down
+MSU2 sb X VSS VSS nmos_lvt nfin=2 l=20n    $ start-up inverter, low threshold: off once X is up
+MSU3 pg sb su VSS nmos_lvt nfin=1 l=40n    $ start-up pull-down on pg
+MSU4 su EN VSS VSS nmos_lvt nfin=1 l=20n   $ start-up only while EN
+MNS VBP A VSS VSS nmos_lvt nfin=60 l=40n   $ sink: 15 x the reference device (~31 uA at tt); sets the diode current 9 uA and so the compensation: 64 fins gave ring |s| +0.28 tt, +0.36 ss
+* injector: (VDD - Vsg)/R6 mirrored 2:1 into VBP, grows with VDD (relative slope ~2)
+MPB pi pi VDD VDD pmos_lvt nfin=2 l=20n    $ injector diode
+R6 pi rbx {32k*rscale}                     $ sets the injector current, ~11 uA at tt; the compensation's size is R5/R6
+MRB rbx EN VSS VSS nmos_lvt nfin=4 l=20n   $ EN low: injector branch off
+MPI VBP pi VDD VDD pmos_lvt nfin=4 l=20n   $ injector: 2 x the diode branch (~22 uA at tt)
+MPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n  $ VBP diode, 1 fin at ~11 uA: VDD-VBP ~0.44 V at tt; heads are 4 x 80 fins
 MPO VBP EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: VBP to VDD (heads off)
-CD VBP VDD {100f*cscale}                  $ decap to VDD: holds VBP against head kickback, pole > 1 GHz
-R3 VDD VMID {100k*rscale}                  $ VMID divider, 3.5 uA; whole bias ~40 uW at tt
-R4 VMID VSS {100k*rscale}
+CD VBP VDD {20f*cscale}                   $ decap to VDD against head kickback; 20 fF (not 100): VBP settles in ~2 ns at ss (the 100 fF of the
+*                                            first design took 4 ns, and the supply bench measured the ring before that: failure F9)
+* VMID buffer (design review R13): FORCE pulls the loop filter (C1 10 pF, C2 0.5 pF) to VMID, so VMID needs a
+* low source impedance. Class-AB source-follower pair (NMOS up, PMOS down) biased by replica diodes
+* around the divider node vref: at rest both followers carry K x the replica current, VMID = vref; a
+* large error turns one follower hard on (no slew limit), near VMID Rout = 1/(gm_n + gm_p).
+R3 VDD vref {50k*rscale}                    $ divider, 7 uA: 25 kohm absorbs the replica chain's source/sink mismatch
+R4 vref VSS {50k*rscale}
+MBPN pb IBN VSS VSS nmos_lvt nfin=1 l=40n   $ half unit (5 uA) from IBN into the PMOS reference diode
+MBPD pb pb VDD VDD pmos_lvt nfin=1 l=40n    $ PMOS reference diode
+MBPS gn pb VDD VDD pmos_lvt nfin=1 l=40n    $ 5 uA into the replica chain; l=40n as the diode
+MBNR gn gn vref VSS nmos_slvt nfin=8 l=20n  $ NMOS replica diode: gn = vref + Vgs; slvt, 8 fins: low Vgs leaves the source 0.19 V
+MBPR gp gp vref VDD pmos_slvt nfin=8 l=20n  $ PMOS replica diode: gp = vref - Vsg
+MBNS gp IBN VSS VSS nmos_lvt nfin=1 l=40n   $ 5 uA out of the replica chain
+MBNO VDD gn VMID VSS nmos_slvt nfin=80 l=20n $ output follower up, 10 x replica: 50 uA at rest, Rout ~0.5 kohm at tt
+MBPO VSS gp VMID VDD pmos_slvt nfin=80 l=20n $ output follower down, 10 x replica
+RMD VMID vref 100k                          $ DC path for VMID while EN is low (followers off); no current at rest
 Cw_ENB ENB VSS {cwire}
 Cw_ra ra VSS {cwire}
 Cw_rb rb VSS {cwire}
 Cw_IBN IBN VSS {cwire}
 Cw_VBC VBC VSS {cwire}
 Cw_VBP VBP VSS {cwire}
+Cw_rbx rbx VSS {cwire}
+Cw_pi pi VSS {cwire}
+Cw_su su VSS {cwire}
+Cw_sb sb VSS {cwire}
+Cw_pg pg VSS {cwire}
+Cw_A A VSS {cwire}
+Cw_X X VSS {cwire}
 Cw_VMID VMID VSS {cwire}
+Cw_vref vref VSS {cwire}
+Cw_pb pb VSS {cwire}
+Cw_gn gn VSS {cwire}
+Cw_gp gp VSS {cwire}
 .ends

@@ -4,7 +4,7 @@
 * source collapses between pulses. A replica branch (half size, switches on) is forced to VCTL by
 * OTA2, which trims the PMOS source gate `pctl` so Iup = Idn at the present VCTL.
 * EN low or FORCE high: main sources off (nsw to VSS, psw to VDD); OTAs and replica stay on.
-* FORCE high ties VCTL to VMID (band search). Budget: about 40 uA from VDD at tt (28 uW).
+* FORCE high ties VCTL and C1's node VZ to VMID (band search). Budget: about 40 uA from VDD at tt (28 uW).
 * INJ_EN high (MDLL mode): a transmission gate shorts the filter's R (VCTL to VZ, C1's node), so the
 * pump's charge reaches C1 without R's kick (design review R10).
 * Ports: UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
@@ -23,9 +23,13 @@ MPP1  pctl   enb    psx VDD pmos_lvt nfin=2 l=20n  $ psw = pctl when EN high and
 MPP2  psx    FORCE  psw VDD pmos_lvt nfin=2 l=20n  $ series with EN pass; 2 fins: low R to MSP gate
 MPO1  psw    EN     VDD VDD pmos_lvt nfin=1 l=20n  $ EN low: source off
 MPO2  psw    forceb VDD VDD pmos_lvt nfin=1 l=20n  $ FORCE high: source off
-* FORCE switch: transmission gate, VMID is mid-rail so both halves conduct
-MFN   VCTL   FORCE  VMID VSS nmos_lvt nfin=2 l=20n $ ~2 kohm with PMOS; small vs filter R
-MFP   VCTL   forceb VMID VDD pmos_lvt nfin=2 l=20n $ pairs with MFN
+* FORCE switch: transmission gates from VMID to VCTL and to C1's node VZ (design review R13), so the 10 pF
+* of C1 charges from VMID's buffer directly, not through the filter's 4 kohm (40 ns). VMID is mid-rail,
+* where each half has only VDD/2 of drive: lvt (off-leak onto the filter 1/6 of slvt), many fins.
+MFN   VCTL   FORCE  VMID VSS nmos_lvt nfin=8 l=20n  $ VCTL side (C2 0.5 pF): 8 fins, well under the buffer's Rout
+MFP   VCTL   forceb VMID VDD pmos_lvt nfin=8 l=20n  $ pairs with MFN
+MFZN  VZ     FORCE  VMID VSS nmos_lvt nfin=32 l=20n $ C1 side (10 pF): 32 fins, ~0.2 kohm at mid-rail: tau on C1 set by VMID's buffer
+MFZP  VZ     forceb VMID VDD pmos_lvt nfin=32 l=20n $ pairs with MFZN
 * MDLL mode: R bypass (transmission gate VCTL-VZ while INJ_EN)
 MIJ1  injb   INJ_EN VSS VSS nmos_lvt nfin=1 l=20n  $ inverter, static
 MIJ2  injb   INJ_EN VDD VDD pmos_lvt nfin=1 l=20n  $ inverter, static
