@@ -1,6 +1,9 @@
-char_cp: gc_cp up/down current, mismatch, window, pulse charge, EN/FORCE, power
-* Cost: one op and one 2 mV DC sweep of 16 gc_cp (37 transistors each), then a 1.3 ns transient at
-* 0.25 ps max step, one run a corner: about 27 s at tt, 50 s at ss and ff (signoff sim).
+char_cp: gc_cp: PLL-mode up/down current, mismatch, window, pulse charge; EN/FORCE; R bypass; power
+* PLL mode (INJ_EN low): the 20 uA pump into VCTL; DC currents with UP or DN held on, window sweep,
+* pulse charge. MDLL mode (INJ_EN high), DC parts here: R bypass (VCTL - VZ under 1 uA), power, EN-low
+* leakage into VZ; the MDLL pump's pulse charges are in char_cp_mdll.
+* Cost: op and a 2 mV DC sweep of 22 gc_cp, then a 1.3 ns transient at 0.25 ps max step, one run a
+* corner.
 * IBN: ideal 10 uA into a diode nmos_lvt nfin=2 l=40n, one per pump.
 * Mismatch = (Iup - Idn) / ((Iup + Idn)/2), Iup and Idn from two pumps at the same VCTL (source).
 .options method=trap rshunt=1e12
@@ -12,6 +15,7 @@ venl  ENL   0 0
 vfo   FORCE 0 0
 vfoh  FOH   0 {vdd}
 vhi   HI    0 {vdd}
+vinj  INJ   0 {vdd}
 
 * --- DC: pair k has pump "u" with UP held on and pump "d" with DN held on, both at VCTL = vk
 .subckt ibn_ref IBN VDD
@@ -78,6 +82,34 @@ vta vta 0 {vdd/2}
 vtb vtb 0 {vdd/2}
 vtc vtc 0 {vdd/2}
 
+* R bypass: INJ_EN high, VZ held, 1 uA into VCTL (filter R in place), at three levels
+Xbb1 ibb1 VDD ibn_ref
+Xbb2 ibb2 VDD ibn_ref
+Xbb3 ibb3 VDD ibn_ref
+Xy1 0 HI 0 HI ibb1 EN FORCE INJ VMID vy1 vz1 VDD 0 gc_cp
+Xy2 0 HI 0 HI ibb2 EN FORCE INJ VMID vy2 vz2 VDD 0 gc_cp
+Xy3 0 HI 0 HI ibb3 EN FORCE INJ VMID vy3 vz3 VDD 0 gc_cp
+Ry1 vy1 vz1 {4k*rscale}
+Ry2 vy2 vz2 {4k*rscale}
+Ry3 vy3 vz3 {4k*rscale}
+Iy1 0 vy1 1u
+Iy2 0 vy2 1u
+Iy3 0 vy3 1u
+vz1 vz1 0 0.22
+vz2 vz2 0 0.35
+vz3 vz3 0 {vtop}
+* MDLL-mode power (EN high, INJ_EN high, no pulses) and EN-low leakage into VZ with UP held on
+vddq VDDQ 0 {vdd}
+Xbq ibq VDD ibn_ref
+Xq 0 HI 0 HI ibq EN FORCE INJ VMID vcq vcq VDDQ 0 gc_cp
+vcq vcq 0 {vdd/2}
+Xbk1 ibk1 VDD ibn_ref
+Xbk2 ibk2 VDD ibn_ref
+Xk1 HI 0 0 HI ibk1 ENL FORCE INJ VMID vk1 vk1 VDD 0 gc_cp
+Xk2 0 HI HI 0 ibk2 ENL FORCE INJ VMID vk2 vk2 VDD 0 gc_cp
+vk1 vk1 0 0.22
+vk2 vk2 0 {vtop}
+
 .control
 op
 let iup1 = i(v1u)
@@ -101,11 +133,19 @@ let leak_en_low_na_top = 1e9*abs(i(vl2))
 let force_err_mv = 1e3*(v(vcf)-v(VMID))
 let force_ron_kohm = 1e-3*(v(vcr)-v(VMID))/1e-6
 let cp_power_uw = -1e6*i(vddp)*v(VDDP)
+let cp_power_mdll_uw = -1e6*i(vddq)*v(VDDQ)
+let rbyp_ohm_022 = (v(vy1)-v(vz1))/1e-6
+let rbyp_ohm_035 = (v(vy2)-v(vz2))/1e-6
+let rbyp_ohm_top = (v(vy3)-v(vz3))/1e-6
+let leak_mdll_en_low_na_022 = 1e9*abs(i(vk1))
+let leak_mdll_en_low_na_top = 1e9*abs(i(vk2))
+let idle_mdll_na = 1e9*i(vcq)
 let idle_na = 1e9*i(vcp)
 print iup_ua_022 idn_ua_022 mm_pct_022
 print iup_ua_035 idn_ua_035 mm_pct_035
 print vtop_v iup_ua_top idn_ua_top mm_pct_top
 print idle_na leak_en_low_na_022 leak_en_low_na_top force_err_mv force_ron_kohm cp_power_uw
+print cp_power_mdll_uw idle_mdll_na leak_mdll_en_low_na_022 leak_mdll_en_low_na_top rbyp_ohm_022 rbyp_ohm_035 rbyp_ohm_top
 * window where |mismatch| <= 3 %: edges from a 2 mV sweep (edge missing -> meas fails, no number)
 dc vsu 0.02 0.70 0.002
 let mmw = 200*(i(vsu)+i(vsd))/(i(vsu)-i(vsd))

@@ -4,9 +4,16 @@
 * source collapses between pulses. A replica branch (half size, switches on) is forced to VCTL by
 * OTA2, which trims the PMOS source gate `pctl` so Iup = Idn at the present VCTL.
 * EN low or FORCE high: main sources off (nsw to VSS, psw to VDD); OTAs and replica stay on.
-* FORCE high ties VCTL to VMID (band search). Budget: about 40 uA from VDD at tt (28 uW).
-* INJ_EN high (MDLL mode): a transmission gate shorts the filter's R (VCTL to VZ, C1's node), so the
-* pump's charge reaches C1 without R's kick (design review R10).
+* FORCE high ties VCTL to VMID (band search).
+* MDLL pump (second pump, 30 IBN units = 300 uA at tt): its output `om` goes to VZ (C1's node) while
+* INJ_EN is high, so its charge reaches C1 without R's kick (design review R10); a transmission gate
+* also shorts R, so VCTL follows VZ. While INJ_EN is low `om` goes to the pump's own dump node and no
+* charge leaves the pump; the PLL pump is off while INJ_EN is high. Up/down balance (review R12):
+* the MDLL pump's own source and sink meet at its dump node `dm` whenever no pulse is on; OTA3 holds
+* dm at VZ by trimming the PMOS source gate, so Iup = Idn of the very devices that pulse, with no
+* replica: device offsets move dm by the OTA's offset only, which changes the currents through the
+* sources' output conductance (about 1 % for 25 mV), not through their thresholds.
+* Budget at tt: PLL pump about 40 uA, MDLL pump about 320 uA from VDD while EN (0.25 mW).
 * Ports: UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
 .subckt gc_cp UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
 * enable: only the main sources are gated; OTAs and replica stay biased from IBN, so every
@@ -32,8 +39,13 @@ MIJ2  injb   INJ_EN VDD VDD pmos_lvt nfin=1 l=20n  $ inverter, static
 MBN   VCTL   INJ_EN VZ  VSS nmos_lvt nfin=8 l=20n  $ ~0.5 kohm with the PMOS: << R (4k), so C1 and C2 act as one integrator
 MBP   VCTL   injb   VZ  VDD pmos_lvt nfin=8 l=20n  $ pairs with MBN
 * current sources
-MSN   nsrc   nsw    VSS VSS nmos_lvt nfin=4 l=40n  $ 2 units of IBN = 20 uA; l=40n as IBN diode
-MSP   psrc   psw    VDD VDD pmos_lvt nfin=16 l=40n $ 8x pctl diode = 20 uA; 16 fins: low Vsd,sat, pctl high for OTA2; lvt: off leak 1/6 of slvt
+* PLL pump off while INJ_EN (MDLL mode): one more pass and pull on each source gate
+MNP3  nsw    injb   nswp VSS nmos_lvt nfin=1 l=20n $ nswp = nsw while INJ_EN low
+MNO3  nswp   INJ_EN VSS VSS nmos_lvt nfin=1 l=20n  $ INJ_EN high: PLL sink off
+MPP3  psw    INJ_EN pswp VDD pmos_lvt nfin=2 l=20n $ pswp = psw while INJ_EN low
+MPO3  pswp   injb   VDD VDD pmos_lvt nfin=1 l=20n  $ INJ_EN high: PLL source off
+MSN   nsrc   nswp   VSS VSS nmos_lvt nfin=4 l=40n  $ 2 units of IBN = 20 uA; l=40n as IBN diode
+MSP   psrc   pswp   VDD VDD pmos_lvt nfin=16 l=40n $ 8x pctl diode = 20 uA; 16 fins: low Vsd,sat, pctl high for OTA2; lvt: off leak 1/6 of slvt
 * steering switches (on-drop matched by the replica switches)
 MDN   VCTL   DN     nsrc VSS nmos_slvt nfin=4 l=20n $ DN high: sink from VCTL; slvt, 4 fins: small drop at high VCTL
 MDD   dump   DNB    nsrc VSS nmos_slvt nfin=4 l=20n $ DN low: sink from dump
@@ -62,6 +74,54 @@ MA1N  dump   dump   a1t VSS nmos_slvt nfin=2 l=40n $ pair, gate = output (unity 
 MA1L  a1m    a1m    VDD VDD pmos_lvt nfin=2 l=40n  $ mirror load
 MA1M  dump   a1m    VDD VDD pmos_lvt nfin=2 l=40n  $ mirror output
 Cdump dump   VSS    {100f*cscale}                 $ holds dump while one source is on (20uA*25ps -> 5 mV); tau = C/gm about 1.4 ns
+* ---- MDLL pump: 300 uA into VZ while INJ_EN, balanced at its own dump node dm ----
+* local drivers: the PFD's 2-fin outputs cannot drive the large switches, and INJ_EN gates them here
+* (no series mode switch, so no drop in the current's path): INJ_EN low holds the switches to VZ off
+* and the dump switches on, so the sources then only feed each other through dm. Each turn-on edge
+* passes a two-device stack (NAND pull-down, NOR pull-up) and each turn-off edge a single device.
+MGU1  gu     UP     xgu VSS nmos_lvt nfin=8 l=20n  $ gu = NAND(UP, INJ_EN): up switch to VZ on while UP
+MGU3  xgu    INJ_EN VSS VSS nmos_lvt nfin=8 l=20n  $ stack
+MGU2  gu     UP     VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
+MGU4  gu     INJ_EN VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
+MGV2  gub    UPB    xgv VDD pmos_lvt nfin=8 l=20n  $ gub = NOR(UPB, not INJ_EN): dump switch on while UP low
+MGV4  xgv    injb   VDD VDD pmos_lvt nfin=8 l=20n  $ stack
+MGV1  gub    UPB    VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
+MGV3  gub    injb   VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
+MGD2  gd     DNB    xgd VDD pmos_lvt nfin=8 l=20n  $ gd = NOR(DNB, not INJ_EN): down switch from VZ on while DN
+MGD4  xgd    injb   VDD VDD pmos_lvt nfin=8 l=20n  $ stack
+MGD1  gd     DNB    VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
+MGD3  gd     injb   VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
+MGE1  gdb    DN     xge VSS nmos_lvt nfin=8 l=20n  $ gdb = NAND(DN, INJ_EN): dump switch on while DN low
+MGE3  xge    INJ_EN VSS VSS nmos_lvt nfin=8 l=20n  $ stack
+MGE2  gdb    DN     VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
+MGE4  gdb    INJ_EN VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
+* sources
+MMN   nsm    nsw    VSS VSS nmos_lvt nfin=60 l=40n $ 30 units of IBN = 300 uA: g = 8 K_T I / (C1 + C2) ~ 0.11 at tt
+MMP   psm    pbm    VDD VDD pmos_lvt nfin=128 l=40n $ 32x the pbm diode; 128 fins: low Vsd,sat at VZ = VDD - 0.22
+* steering switches (slvt, about 100 ohm on at 300 uA)
+MWU   VZ     gu     psm VDD pmos_slvt nfin=64 l=20n $ UP high: source into VZ
+MWUD  dm     gub    psm VDD pmos_slvt nfin=64 l=20n $ UP low: source into dm
+MWD   VZ     gd     nsm VSS nmos_slvt nfin=48 l=20n $ DN high: sink from VZ
+MWDD  dm     gdb    nsm VSS nmos_slvt nfin=48 l=20n $ DN low: sink from dm
+* PMOS source gate: a diode 1/16 of MMP carries a base sink minus OTA3's correction
+MBS   pbm    nsw    VSS VSS nmos_lvt nfin=2 l=40n  $ base 1 unit = 10 uA (diode needs ~9 uA): OTA3 trims +-20 uA
+MBD   pbm    pbm    VDD VDD pmos_lvt nfin=4 l=40n  $ diode, 1/32 of MMP: low-impedance gate, loop gain x32
+MBO1  pbm    EN     VDD VDD pmos_lvt nfin=2 l=20n  $ EN low: source off
+MBO2  pbm    forceb VDD VDD pmos_lvt nfin=2 l=20n  $ FORCE high: source off
+* OTA3: dm vs VZ -> current into pbm (dm high -> pbm up -> less Iup). The pair's loads are ideal
+* resistors (no mismatch) with a gain of about 6, so the second stage's offsets count 1/6 at the input
+* and the offset that sets dm - VZ is the pair's own (about 21 mV sigma for 15 mV a device).
+MA3T  a3t    IBN    VSS VSS nmos_lvt nfin=4 l=40n  $ tail 20 uA
+MA3P  a3m    dm     a3t VSS nmos_slvt nfin=16 l=20n $ slvt, 16 fins: low Vgs, tail keeps its current at VZ = 0.22
+MA3N  a3n    VZ     a3t VSS nmos_slvt nfin=16 l=20n $ pair
+RA3L  VDD    a3m    {30k*rscale}                  $ 10 uA x 30k: drains at VDD - 0.3 V (second stage on), the pair keeps 0.1 V at VZ = VDD - 0.22
+RA3K  VDD    a3n    {30k*rscale}                  $ equal load
+MA3M  pbm    a3m    VDD VDD pmos_slvt nfin=4 l=40n $ second stage, slvt: some uA at Vsg 0.2 V; dm side, sourced into pbm
+MA3J  a3q    a3n    VDD VDD pmos_slvt nfin=4 l=40n $ VZ side, into the NMOS mirror
+MA3Q  a3q    a3q    VSS VSS nmos_lvt nfin=2 l=40n  $ NMOS diode
+MA3R  pbm    a3q    VSS VSS nmos_lvt nfin=2 l=40n  $ VZ side, sunk from pbm
+Cdm   dm     VSS    {5p*cscale}                   $ balance loop pole: UGF about 32 gm / C ~ 100-200 MHz; 300 uA x 30 ps moves dm 1.8 mV
+Rdm   dm     VMID   {1meg*rscale}                 $ DC path for dm when the sources are off; to VMID, not VZ: no leak into the filter (0.13 uA at the window ends, 0.04 % of I)
 * wire load on every local net
 Cw_enb    enb    VSS {cwire}
 Cw_forceb forceb VSS {cwire}
@@ -83,4 +143,22 @@ Cw_a1t    a1t    VSS {cwire}
 Cw_a1m    a1m    VSS {cwire}
 Cw_vctl   VCTL   VSS {cwire}
 Cw_injb   injb   VSS {cwire}
+Cw_nswp    nswp   VSS {cwire}
+Cw_pswp    pswp   VSS {cwire}
+Cw_gu      gu     VSS {cwire}
+Cw_gub     gub    VSS {cwire}
+Cw_gd      gd     VSS {cwire}
+Cw_gdb     gdb    VSS {cwire}
+Cw_xgu     xgu    VSS {cwire}
+Cw_xgv     xgv    VSS {cwire}
+Cw_xgd     xgd    VSS {cwire}
+Cw_xge     xge    VSS {cwire}
+Cw_nsm     nsm    VSS {cwire}
+Cw_psm     psm    VSS {cwire}
+Cw_dm      dm     VSS {cwire}
+Cw_pbm     pbm    VSS {cwire}
+Cw_a3t     a3t    VSS {cwire}
+Cw_a3m     a3m    VSS {cwire}
+Cw_a3n     a3n    VSS {cwire}
+Cw_a3q     a3q    VSS {cwire}
 .ends gc_cp

@@ -158,3 +158,31 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
   driver of each delay line from 2 to 4 fins: 28 / 35 / 47 ps at ff / tt / ss.
 - **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
   stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
+
+### Charge pump, MDLL mode (char_cp_mdll, cp_mismatch; branch cp)
+Design of the 300 uA MDLL pump into VZ (design review R1, R10, R12). Runs: plain ngspice decks of
+one gc_cp with ideal 30 ps and 130 ps UP/DN pulses at VZ = 0.22 / 0.35 / 0.48 V (the pulse part of
+char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
+- **Balance loop could not hold the dump node at the window ends** (dm 23 mV above VZ at 0.22 V,
+  38 mV below at 0.48 V): a mirror-loaded OTA with its output on the source's gate node (0.28 V)
+  put the VZ-side input device in triode at high VZ, and its 5 uA tail starved at low VZ. Fix: tail
+  20 uA, 16-fin slvt pair, outputs through a second stage (dm within 2 mV at 0.35 V).
+- **Single pulses 10-15 % off while pairs balanced**: one transmission gate (the INJ_EN mode switch)
+  carried both currents to VZ, while in idle the two currents cancelled in the dump path's gate, so a
+  single pulse saw a 65 mV drop that idle did not; with a source near triode at the window top that
+  moved its current. Fix: no series mode switch at all; INJ_EN gates the switch drivers (NAND/NOR),
+  so each current passes one switch in both states (psm - dm 40-60 mV).
+- **Long single pulses read Iup 10 % above Idn**: a 2 pF dump node let the balance loop (UGF about
+  700 MHz) raise Iup within a 130 ps UP pulse. Fix: 5 pF (dm moves 1.8 mV in a 30 ps pulse); the
+  130 ps figures still carry about 5 % of it, so char_cp_mdll reads mismatch from 30 ps pulses.
+- **Up/down balance under delvtrand far from 3 %** (cp_mismatch, tt, seeds 1-8): the balance
+  holds Iup = Idn at dm, and dm sits at VZ plus the balance amplifier's offset (seed 4: +54 mV with
+  the eight-device mirror-loaded OTA, about 42 mV sigma). A 25 mV offset moves the 30 ps pair's
+  charge by 1.05 fC (3.5 ps, offset forced by a source in series with the OTA input): the sources'
+  and switches' node capacitance charges to VZ instead of dm (about 24 fF), and the sources' output
+  conductance (gds 225 uS at 300 uA, no better at l = 80 or 120 nm in this kit) adds the rest. Fix in
+  part: ideal-resistor loads on the OTA's pair (gain about 6), so the offset is mostly the pair's own
+  (21 mV sigma); tried and not kept: cascoded sources (3.5 -> 2.7 ps per 25 mV, 20 % less current,
+  less headroom at the window ends). Still open (figures in cp_mismatch): a balance that does not
+  rest on an amplifier's offset needs a trim set by the logic (early/late sampler, design review
+  R12) or an offset-cancelled amplifier.
