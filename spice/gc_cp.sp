@@ -5,15 +5,17 @@
 * OTA2, which trims the PMOS source gate `pctl` so Iup = Idn at the present VCTL.
 * EN low or FORCE high: main sources off (nsw to VSS, psw to VDD); OTAs and replica stay on.
 * FORCE high ties VCTL to VMID (band search).
-* MDLL pump (second pump, 30 IBN units = 300 uA at tt): its output `om` goes to VZ (C1's node) while
-* INJ_EN is high, so its charge reaches C1 without R's kick (design review R10); a transmission gate
-* also shorts R, so VCTL follows VZ. While INJ_EN is low `om` goes to the pump's own dump node and no
-* charge leaves the pump; the PLL pump is off while INJ_EN is high. Up/down balance (review R12):
-* the MDLL pump's own source and sink meet at its dump node `dm` whenever no pulse is on; OTA3 holds
-* dm at VZ by trimming the PMOS source gate, so Iup = Idn of the very devices that pulse, with no
-* replica: device offsets move dm by the OTA's offset only, which changes the currents through the
-* sources' output conductance (about 1 % for 25 mV), not through their thresholds.
-* Budget at tt: PLL pump about 40 uA, MDLL pump about 320 uA from VDD while EN (0.25 mW).
+* MDLL pump (second pump, 30 IBN units = 300 uA at tt): while INJ_EN and EN are high its UP/DN
+* switches take VZ (C1's node), so its charge reaches C1 without R's kick (design review R10); a
+* transmission gate also shorts R, so VCTL follows VZ (tau = Rbyp C1 C2/(C1+C2), about 0.4 ns). While
+* INJ_EN is low the switches to VZ stay off and its source and sink only feed each other through its
+* dump node dm; the PLL pump is off while INJ_EN is high. Loop gain: see gc_lpf.
+* Up/down balance (review R12): the MDLL pump's own source and sink meet at dm whenever no pulse is
+* on; OTA3 holds dm at VZ by trimming the PMOS source's gate, so Iup = Idn of the very devices that
+* pulse, with no replica. Device offsets then act only through OTA3's offset (dm - VZ, about 21 mV
+* sigma for 15 mV a device): a 25 mV offset moves a 30 ps up+down pair's charge by about 1 fC
+* (3.5 ps; the switch-side nodes' capacitance and the sources' output conductance), see cp_mismatch.
+* Budget at tt: PLL pump about 40 uA, MDLL pump about 330 uA from VDD while EN (char_cp: 264 uW).
 * Ports: UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
 .subckt gc_cp UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS
 * enable: only the main sources are gated; OTAs and replica stay biased from IBN, so every
@@ -79,22 +81,28 @@ Cdump dump   VSS    {100f*cscale}                 $ holds dump while one source 
 * (no series mode switch, so no drop in the current's path): INJ_EN low holds the switches to VZ off
 * and the dump switches on, so the sources then only feed each other through dm. Each turn-on edge
 * passes a two-device stack (NAND pull-down, NOR pull-up) and each turn-off edge a single device.
-MGU1  gu     UP     xgu VSS nmos_lvt nfin=8 l=20n  $ gu = NAND(UP, INJ_EN): up switch to VZ on while UP
-MGU3  xgu    INJ_EN VSS VSS nmos_lvt nfin=8 l=20n  $ stack
+MJN1  injmb  INJ_EN xjm VSS nmos_lvt nfin=1 l=20n  $ injmb = NAND(INJ_EN, EN): the MDLL pump acts only while EN
+MJN2  xjm    EN     VSS VSS nmos_lvt nfin=1 l=20n  $ stack
+MJP1  injmb  INJ_EN VDD VDD pmos_lvt nfin=1 l=20n  $ pull-up
+MJP2  injmb  EN     VDD VDD pmos_lvt nfin=1 l=20n  $ pull-up
+MJI1  injm   injmb  VSS VSS nmos_lvt nfin=2 l=20n  $ injm = INJ_EN and EN, drives the four gates below
+MJI2  injm   injmb  VDD VDD pmos_lvt nfin=2 l=20n  $ pairs with MJI1
+MGU1  gu     UP     xgu VSS nmos_lvt nfin=8 l=20n  $ gu = NAND(UP, injm): up switch to VZ on while UP
+MGU3  xgu    injm   VSS VSS nmos_lvt nfin=8 l=20n  $ stack
 MGU2  gu     UP     VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
-MGU4  gu     INJ_EN VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
-MGV2  gub    UPB    xgv VDD pmos_lvt nfin=8 l=20n  $ gub = NOR(UPB, not INJ_EN): dump switch on while UP low
-MGV4  xgv    injb   VDD VDD pmos_lvt nfin=8 l=20n  $ stack
+MGU4  gu     injm   VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
+MGV2  gub    UPB    xgv VDD pmos_lvt nfin=8 l=20n  $ gub = NOR(UPB, injmb): dump switch on while UP low
+MGV4  xgv    injmb  VDD VDD pmos_lvt nfin=8 l=20n  $ stack
 MGV1  gub    UPB    VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
-MGV3  gub    injb   VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
-MGD2  gd     DNB    xgd VDD pmos_lvt nfin=8 l=20n  $ gd = NOR(DNB, not INJ_EN): down switch from VZ on while DN
-MGD4  xgd    injb   VDD VDD pmos_lvt nfin=8 l=20n  $ stack
+MGV3  gub    injmb  VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
+MGD2  gd     DNB    xgd VDD pmos_lvt nfin=8 l=20n  $ gd = NOR(DNB, injmb): down switch from VZ on while DN
+MGD4  xgd    injmb  VDD VDD pmos_lvt nfin=8 l=20n  $ stack
 MGD1  gd     DNB    VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
-MGD3  gd     injb   VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
-MGE1  gdb    DN     xge VSS nmos_lvt nfin=8 l=20n  $ gdb = NAND(DN, INJ_EN): dump switch on while DN low
-MGE3  xge    INJ_EN VSS VSS nmos_lvt nfin=8 l=20n  $ stack
+MGD3  gd     injmb  VSS VSS nmos_lvt nfin=4 l=20n  $ pull-down
+MGE1  gdb    DN     xge VSS nmos_lvt nfin=8 l=20n  $ gdb = NAND(DN, injm): dump switch on while DN low
+MGE3  xge    injm   VSS VSS nmos_lvt nfin=8 l=20n  $ stack
 MGE2  gdb    DN     VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
-MGE4  gdb    INJ_EN VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
+MGE4  gdb    injm   VDD VDD pmos_lvt nfin=4 l=20n  $ pull-up
 * sources
 MMN   nsm    nsw    VSS VSS nmos_lvt nfin=60 l=40n $ 30 units of IBN = 300 uA: g = 8 K_T I / (C1 + C2) ~ 0.11 at tt
 MMP   psm    pbm    VDD VDD pmos_lvt nfin=128 l=40n $ 32x the pbm diode; 128 fins: low Vsd,sat at VZ = VDD - 0.22
@@ -121,7 +129,7 @@ MA3J  a3q    a3n    VDD VDD pmos_slvt nfin=4 l=40n $ VZ side, into the NMOS mirr
 MA3Q  a3q    a3q    VSS VSS nmos_lvt nfin=2 l=40n  $ NMOS diode
 MA3R  pbm    a3q    VSS VSS nmos_lvt nfin=2 l=40n  $ VZ side, sunk from pbm
 Cdm   dm     VSS    {5p*cscale}                   $ balance loop pole: UGF about 32 gm / C ~ 100-200 MHz; 300 uA x 30 ps moves dm 1.8 mV
-Rdm   dm     VMID   {1meg*rscale}                 $ DC path for dm when the sources are off; to VMID, not VZ: no leak into the filter (0.13 uA at the window ends, 0.04 % of I)
+Rdm   dm     VMID   {100k*rscale}                 $ DC path for dm, to VMID, not VZ: no leak into the filter; holds dm (and the off sources' leak) with EN low; the balance takes its 1.3 uA at the window ends (0.4 % of I, idle only)
 * wire load on every local net
 Cw_enb    enb    VSS {cwire}
 Cw_forceb forceb VSS {cwire}
@@ -149,6 +157,9 @@ Cw_gu      gu     VSS {cwire}
 Cw_gub     gub    VSS {cwire}
 Cw_gd      gd     VSS {cwire}
 Cw_gdb     gdb    VSS {cwire}
+Cw_injm    injm   VSS {cwire}
+Cw_injmb   injmb  VSS {cwire}
+Cw_xjm     xjm    VSS {cwire}
 Cw_xgu     xgu    VSS {cwire}
 Cw_xgv     xgv    VSS {cwire}
 Cw_xgd     xgd    VSS {cwire}
