@@ -186,3 +186,12 @@ char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
   less headroom at the window ends). Still open (figures in cp_mismatch): a balance that does not
   rest on an amplifier's offset needs a trim set by the logic (early/late sampler, design review
   R12) or an offset-cancelled amplifier.
+- **PLL-mode window margin at its low end fell from 72 to 31 mV, and 7 nA idle into VCTL**
+  (char_cp, tt, before 821603e): the dump node's DC path, 100 k from dm to VZ, carried dm - VZ into
+  the filter, and below the window the balance amplifier leaves its range. Fix: the path goes to VMID
+  (char_cp tt at 821603e: margins 71.6 / 71.2 mV, idle -0.03 nA).
+- **EN-low leak 394 nA into VCTL at ss** (char_cp, ss, 821603e; 37 nA before the MDLL pump): with
+  the MDLL sources off, their leak lifted dm through 1 M to VMID towards VDD and on through the off
+  64-fin switch; in MDLL mode with EN low the switches to VZ were still driven. Fix: injm = INJ_EN and
+  EN drives the switch gates; dm's path 100 k to VMID: 35 nA in both modes (plain ngspice op, ss,
+  bef0921).
