@@ -9,8 +9,15 @@
 *      mirror of (VDD - Vsg)/R6; R5 and R6 are the same kind, so the resistor spread cancels in their
 *      ratio, and both currents are strong-inversion or resistor-set, so the compensation holds its
 *      size over process and temperature (the first design's subthreshold injector did not: ring |s|
-*      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C).
-* VMID = VDD/2 from a divider through a class-AB follower pair (design review R13).
+*      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C). Measured (char_ring, band 7, VCTL 0.35 V): s_ring +0.078 tt,
+*      +0.163 ss, -0.178 ff; supply bench |s| 0.079 tt 437.5 MHz (band 9), 0.126 ss 437.5 MHz (band 4),
+*      0.145 ss 562.5 MHz (band 1; a design run of the bench script with the netlist signoff wrote).
+*      VBP settles to 1 mV in 1.9 / 3.4 / 1.3 ns from EN at tt / ss / ff (char_force). Figures here are
+*      from runs of the circuit of commit 43cae4f (signoff sim unless named otherwise).
+* VMID = VDD/2 from a divider through a class-AB follower pair (design review R13): VMID - VDD/2 = -9.0 /
+*      -13.7 / -5.2 mV at tt / ss / ff (replica-chain mismatch into the divider); FORCE settles VCTL and VZ
+*      to VMID +-5 mV in 18.3 / 32.3 / 9.8 ns, time constant <= 6.7 / 12.5 / 3.3 ns (char_force).
+*      Power at rest 91.6 / 68.9 / 129.8 uW at tt / ss / ff (budget 0.1 mW at tt).
 * EN low: IBN and VBC to VSS, VBP to VDD, the VBP reference and injector off.
 * Ports: EN IBN VBP VBC VMID VDD VSS.  Budget: <= 0.1 mW, settles < 50 ns.
 .subckt gc_bias EN IBN VBP VBC VMID VDD VSS

@@ -4,7 +4,7 @@
 * source collapses between pulses. A replica branch (half size, switches on) is forced to VCTL by
 * OTA2, which trims the PMOS source gate `pctl` so Iup = Idn at the present VCTL.
 * EN low or FORCE high: main sources off (nsw to VSS, psw to VDD); OTAs and replica stay on.
-* FORCE high ties VCTL and C1's node VZ to VMID (band search). Budget: about 40 uA from VDD at tt (28 uW).
+* FORCE high ties VCTL to VMID (band search). Budget: about 40 uA from VDD at tt (28 uW).
 * INJ_EN high (MDLL mode): a transmission gate shorts the filter's R (VCTL to VZ, C1's node), so the
 * pump's charge reaches C1 without R's kick (design review R10).
 * Ports: UP UPB DN DNB IBN EN FORCE INJ_EN VMID VCTL VZ VDD VSS

@@ -158,3 +158,94 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
   driver of each delay line from 2 to 4 fins: 28 / 35 / 47 ps at ff / tt / ss.
 - **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
   stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
+
+## Bias, VMID and the FORCE switch (design review R6, R13)
+
+Runs named "scratch" were plain ngspice decks of the named blocks at the corner headers that signoff
+writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of the commit named.
+
+### F9 supply bench at ss lost an output pulse under the ripple (R6)
+- Symptom: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` on commit ef1ca5a:
+  CLKOUT period 211.9 ps after 9.88 ns against a median of 138.8 ps, so no pj_pp_ps; abs_s_ring 0.579.
+- Reading the waveforms (the bench's ripple deck re-run to 12.5 ns with stage 1, the stage-1 mux
+  output, SEL, REFP/REFN, the mux B input o4n−o4p, VDD and VBP saved): every injection stretches one
+  stage-1 half-period, not only the one at 9.9 ns: 187.9 ps at 5.44 ns (before the ripple starts at
+  6 ns), 201.0 ps at 7.73 ns, 210.6 ps at 10.01 ns, against 137.7–138.6 ps between injections. The
+  ring's own edge (mux B) led REF by 62, 76, 85 and 70 ps at the four injections: the free-running
+  ring ran about 3 % faster than 8·fref, although the bench's lock-value runs had put it 0.13 % slow.
+  Between injections the stage-1 half-period fell from 143.0 ps at 2 ns to 137.7 ps at 9 ns, while
+  VBP fell from 0.344 V at 0.5 ns to 0.2896 V at 5 ns.
+- Cause: gc_bias's VBP settled slowly (about 4 ns to 1 mV at ss: a 3-fin diode at 19 µA into a
+  100 fF decap and the heads' gates). The operating point (the bench's 2 ns `optran`) left VBP 54 mV
+  high, and the bench reads the free-running ring at 1.2–3.0 ns, while the head current was still
+  rising: the "lock" VCTL it held was that of a slower ring. Settled, the ring ran 3 % fast, so each
+  injection had to absorb 62–85 ps of phase, about Tr/4, where SEL at ss is only half open (design
+  review R11); the stretched stage-1 half-period (210 ps) gave a 212 ps CLKOUT period in the
+  doubler's XOR: the lost pulse. The ripple (|s| 0.58) moved the lead by about ±10 ps and pushed the
+  injection at 9.9 ns past the window. The |s| of that run was itself read during VBP's settling.
+- Fix (in gc_bias): VBP's decap 100 → 20 fF, and a new VBP generator whose reference settles in
+  ≤ 2.6 ns from a cold start at ss (F10); VBP to 1 mV in 1.9 ns at tt (char_force, commit 43cae4f).
+  The ring's supply push is held by the new compensation (F11).
+- Run (after the fix, the circuit of commit 43cae4f): `signoff sim ... supply --corner ss --at
+  fref=437.5e6`: no lost edge, pj_pp_ps 18.19 (was: no value), abs_s_ring 0.126, the ring's
+  half-period 143 → 137.7 ps drift gone (VBP 0.268 V at 0.5 ns, 0.2702 V from 2.5 ns, in a re-run of
+  the ss 562.5 MHz ripple deck). At ss 562.5 MHz the output keeps every edge but misses the limit: F13.
+
+### F10 VBP reference oscillated (scratch, tt/ss/ff)
+- Symptom: the first Vgs/R reference for VBP's sink (MRN1 across R5, self-biased through MRN2 and a
+  PMOS mirror) never settled: node A swung 0.17–0.28 V and VBP 0.31–0.37 V at ff for 600 ns
+  (char_force's bias copy, settle_vbp_ns = 600 at every corner).
+- Causes and fixes: (1) the loop's positive path (X → MRN2 → pg → MRP2 → X) had no dominant pole:
+  5 fF from X to VSS settles it at every corner (20 fF did too, slower). (2) With MRN1 at lvt 1 fin
+  and l = 40 nm its Vgs (0.37 V) plus MRN2's left MRP2 in triode (X at 0.67 V): MRN1 4 fins, MRN2
+  slvt 16 fins put X at about 0.42 V. (3) A start-up inverter of lvt devices leaked into pg at
+  125 °C: its PMOS is rvt, l = 40 nm.
+- Run: scratch decks of gc_bias alone with EN stepped at 1 ns, 20 fF on VBP: VBP to 1 mV in 1.7 /
+  2.6 / 1.2 ns from EN at tt / ss / ff with CD = 20 fF and CX = 5 fF.
+
+### F11 ring |s| held at tt only by the first VBP bias (R6, D8)
+- Symptom: ring |s| = (df/f)/(dV/V) with VCTL held, band 7, VCTL 0.35 V (scratch ring decks like
+  char_ring, VDD ±2 % on ring and bias): +0.23 tt, +0.54 ss 125 °C, −0.36 ff −40 °C.
+- Cause: VBP's diode current was a sink of 3.5 IBN units, IBN = (VDD − Vgs)/R1, minus an injector
+  whose gate sat on IBN. The sink itself grows with VDD ((dI/I)/(dV/V) ≈ −1.9 on the diode
+  current), and the injector runs below threshold, so the net relative slope of the diode current
+  was +0.32 tt, −0.26 ss, +1.26 ff (operating points at VDD ±2 %): the opposite of the need, which a
+  run with an ideal current source for the diode showed to be about +1.4 tt, +1.8 ss, +0.8 ff for
+  s = 0 (|s| ≤ 0.3 for +0.8 … +1.6 at all three). No choice of injector type, fins or gate (lvt,
+  rvt, slvt; gate on IBN or VSS; sink 2–5 units) gave the right trend.
+- Fix: a sink that does not depend on VDD (a Vgs/R reference, 15:1 mirror) minus an injector that
+  does, set by a resistor ((VDD − Vsg)/R6 mirrored 2:1); R5 and R6 are of one kind, so the resistor
+  spread cancels. Diode-current slope +1.57 tt, +1.55 ss, +1.73 ff. Ring |s| (scratch, commit
+  43cae4f's gc_bias): band 7 at 0.35 V +0.07 tt, +0.17 ss, −0.19 ff; band 3 at 0.33 V +0.11, +0.17,
+  −0.13; band 12 at 0.30 V +0.36, +0.32, +0.19 (the slow bands at the bottom of the window push
+  harder; see the supply bench figures below for the bands the loop uses).
+- Run (the circuit of commit 43cae4f): char_ring s_ring +0.078 tt, +0.163 ss, −0.178 ff (band 7,
+  0.35 V); supply bench abs_s_ring 0.079 at tt 437.5 MHz (band 9), 0.126 at ss 437.5 MHz (band 4),
+  0.145 at ss 562.5 MHz (band 1, a design run of benches/supply.py on the netlist signoff wrote).
+
+### F12 FORCE took 0.6 µs to pull the filter to VMID (R13)
+- Symptom: design review R13: VMID from a 100 k/100 k divider, FORCE's transmission gate on VCTL
+  only: τ ≈ 0.59 µs at tt, 0.84 µs at ss on the 10.5 pF filter, and C1 behind the filter's 4 kΩ.
+- Fix: VMID from a class-AB follower pair (slvt NMOS up, PMOS down, 80 fins each, 50 µA at rest)
+  biased by replica diodes around a 50 k/50 k divider; FORCE's gates on VCTL (8 fins) and on C1's
+  node VZ (32 fins). Measured in char_force (commit 43cae4f, tt): VCTL within 5 mV of VMID 11.0 ns
+  after FORCE from 0 V and 8.5 ns from 0.48 V, VZ 18.3 / 15.9 ns; τ 5.3–6.7 ns.
+- Run: char_force at every corner (figures in the report of this branch's last commit).
+
+### F13 supply bench at ss 562.5 MHz: 86.6 ps pk-pk, every edge present (R6, R11)
+- Symptom: design run of benches/supply.py at ss, 562.5 MHz, on the netlist of commit 43cae4f:
+  pj_pp_ps 86.58, pj_rms_ps 23.2, abs_s_ring 0.145, no lost edge. CLKOUT's periods repeat 110.7 ps
+  with a 105 / 125 ps pair once a reference period, and the TIE walks by 5–14 ps a reference period.
+- Reading the waveforms (ripple deck re-run to 12.5 ns, stage-1, SEL, REF, mux B saved): before the
+  first injection the ring's half-period is 111.1 ps (its lock value holds: VBP settled). At every
+  injection SEL's half-supply point comes 0–5 ps after REF's edge instead of Tr/4 = 56 ps before it,
+  and falls 91 ps later; the stage-1 half-periods around it are 109.6 and 123.3 ps. The mux is
+  half-switched while the edge passes, so the injection does not set the phase to REF: it adds about
+  12 ps of delay each reference period, and the ring's own edge walks from 0 to +15 ps behind REF
+  over four injections, with the ripple's ±3 ps a period on top.
+- Cause: SEL's timing at ss, 4.5 GHz (design review R11: gc_div8 drives the 256 mux fins from
+  3-fin inverters; its window opens too late at ss). Not in this branch's blocks.
+- Fix: open (gc_div8's SEL driver and window phase, another branch). The ring's own supply push
+  accounts for little of it: the plan's 59.8 ps × |s| at 437.5 MHz scales with the reference period
+  to 46.5 ps × 0.145 = 6.7 ps at 562.5 MHz; the rest is the injection.
+- Run: the design run named in the symptom; to be re-run with `signoff sim` on the merged divider.
