@@ -230,7 +230,11 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   biased by replica diodes around a 50 k/50 k divider; FORCE's gates on VCTL (8 fins) and on C1's
   node VZ (32 fins). Measured in char_force (commit 43cae4f, tt): VCTL within 5 mV of VMID 11.0 ns
   after FORCE from 0 V and 8.5 ns from 0.48 V, VZ 18.3 / 15.9 ns; τ 5.3–6.7 ns.
-- Run: char_force at every corner (figures in the report of this branch's last commit).
+- Run: char_force (the circuit of commit 43cae4f): settling to ±5 mV from 0 V / 0.48 V, VCTL and
+  VZ: tt 11.0 / 8.5 and 18.3 / 15.9 ns; ss 19.5 / 17.9 and 32.3 / 30.8 ns; ff 5.9 / 3.6 and 9.8 /
+  7.6 ns. τ of the last approach: tt 5.3–6.7, ss 10.4–12.5, ff 2.2–3.3 ns (the logic's settle count
+  must cover 5 × 12.5 = 63 ns). VCTL − VMID at 50 ns: −0.42 / +0.39 mV at ss, under 0.02 mV at tt
+  and ff. VMID − VDD/2: −9.0 / −13.7 / −5.2 mV. gc_bias at rest: 91.6 µW tt, 68.9 µW ss, 129.8 µW ff.
 
 ### F13 supply bench at ss 562.5 MHz: 86.6 ps pk-pk, every edge present (R6, R11)
 - Symptom: design run of benches/supply.py at ss, 562.5 MHz, on the netlist of commit 43cae4f:
