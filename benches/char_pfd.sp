@@ -4,7 +4,6 @@ char_pfd: gc_pfd transfer (UP-DN width vs skew), minimum pulse, power, WIN gatin
 * The skew judged is s, measured at the flop clock pins (REFG and FBG), since REFG comes from gc_refbuf through the replica gate.
 * Then 1 cycle at 500 MHz with FB a 4 GHz clock and WIN a 250 ps window (power), then one cycle with WIN low.
 * Loads: 1 fF on UP UPB DN DNB (charge-pump switch gates), 1 fF on FBG and REFG (lock window).
-.include /work/main/spice/gc_pfd.sp
 .options method=trap rshunt=1e12
 * uic: ngspice's plain operating point of the kit flops' latch loops fails (tt, ff: timestep too small)
 * or stops at a mid-rail latch state (ss); the run starts from 0 V (power-up) instead and the first

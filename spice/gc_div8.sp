@@ -3,10 +3,21 @@
 *  CK  = T4N (stage-4 tap), CKQ = T2N (its rising edge leads CK's by Tr/4).
 *  DIV = CK/8, 50 % duty (to the logic's counter).
 *  WIN = one ring period, CK fall to CK fall around every 8th CK rise (the replaced edge): gates FB.
-*  SEL = CKQ AND G: the CKQ high phase (-Tr/4 .. +Tr/4 around the replaced edge), only while INJ_EN.
-*  G is a flop clocked on CKQ's fall, high for one period around that CKQ pulse, so SEL's edges are
-*  CKQ's own edges (where the mux's inputs agree) and never a runt; INJ_EN is latched only while
-*  the counter is far from the window, so its rise or fall never cuts a window.
+*  SEL/SELB = the window around the replaced edge, half-supply points near -Tr/4 and +Tr/4, only while
+*  INJ_EN, driven for their real load: eight 64-fin gates of each polarity in the stage-1 gc_inj_mux
+*  (its A and B gates and their dummies: 512 fins, about 40-50 fF), through matched three-stage
+*  tapers (SEL and SELB cross within 4 ps).
+*  The window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at 4 GHz, tt (window-phase inverter
+*  with a gate load, the NAND with G, the taper): CKQ's own phase (-Tr/4 .. +Tr/4) through any matched
+*  path that drives this load put SEL 30-38 ps late, which left the opening within a few ps of the
+*  replaced edge at 4.5 GHz. The half-supply points move with the corner (the path's delay) and with
+*  Tr (the delay is fixed, the phase is -Tr/2): in design runs of char_div8's circuit (ideal ring
+*  clocks) -62/+55 ps at tt 4 GHz, -28/+69 ps at ss 4.5 GHz, -93/+46 ps at ff 3.5 GHz, against
+*  -/+Tr/4 = 62.5, 55.6, 71.4 ps: inside the span where the mux's inputs agree at every point, not on
+*  -/+Tr/4 (a blend of CK's and CKQ's phases, tried to halve the delay, switched as one or the other).
+*  G is a flop clocked on CKQ's fall, high for one period around the window, so SEL's edges are the
+*  window phase's edges (where the mux's inputs agree) and never a runt; INJ_EN is latched only while the
+*  counter is far from the window, so its rise or fall never cuts a window.
 *  RSTB low: the counter goes to state 0000 within 4 CK periods (synchronous, CK running);
 *  G, hence SEL, is held low at once.
 * Budget: 0.4 mW at tt, 4 GHz; works to 6 GHz at ss.
@@ -14,13 +25,28 @@
 * ring holds one extra inverter; bits x0 = Q0, x1 = /Q1, x2 = Q2, x3 = /Q3.
 * States Q0..Q3: 0000 1000 1100 1110 1111 0111 0011 0001. WIN = 1100 = NOR(x1, x2);
 * G samples 1000 = x0 AND x1 at CKQ's fall, one half period before WIN opens.
+* Self-correcting (design review R17): flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) in place of Q1+ = Q0. On
+* the eight legal states this is the same; each of the eight illegal states (a plain twisted ring's second
+* cycle, which opens WIN three times in eight) reaches the legal cycle within 5 CK periods.
 .subckt gc_div8 CK CKQ RSTB INJ_EN SEL SELB WIN DIV VDD VSS
-* clock inputs: the same inverter on CK and CKQ, and the same NAND2 as gc_pfd's FB gate on CKQ
-* (SEL gate) as on CK (FB gate), so T2N and T4N carry the same load
+* clock inputs. T4N (CK) and T2N (CKQ) carry equal loads: each drives a 3-fin inverter, the window-phase
+* inverter (or its twin), and a 2-fin NAND pin (on CK: gc_pfd's FB gate; on CKQ: its dummy twin below)
 MPc1 ckb CK VDD VDD pmos_lvt nfin=3 l=20n $ CKB to 4 flops (about 20 fins)
 MNc1 ckb CK VSS VSS nmos_lvt nfin=3 l=20n $ CKB driver
-MPq1 ckqb CKQ VDD VDD pmos_lvt nfin=3 l=20n $ same as the CK inverter (equal tap loads)
+MPq1 ckqb CKQ VDD VDD pmos_lvt nfin=3 l=20n $ same as the CK inverter (equal tap loads); G clock
 MNq1 ckqb CKQ VSS VSS nmos_lvt nfin=3 l=20n $ same as the CK inverter
+MPqd1 qd1 CKQ VDD VDD pmos_lvt nfin=2 l=20n $ dummy twin of gc_pfd's FB-gate pin A (load on CKQ only)
+MNqd1 qd1 CKQ qd2 VSS nmos_lvt nfin=2 l=20n $ dummy twin: NAND2 top NMOS
+MNqd2 qd2 VDD VSS VSS nmos_lvt nfin=2 l=20n $ dummy twin: pin B on
+MPqd3 qd3 CKQ VDD VDD pmos_lvt nfin=1 l=20n $ dummy twin of the window-phase inverter (load on CKQ only)
+MNqd3 qd3 CKQ VSS VSS nmos_lvt nfin=2 l=20n $ dummy twin of the window-phase inverter
+MNqd4 VSS qd3 VSS VSS nmos_lvt nfin=40 l=20n $ dummy twin of its gate load (equal Miller load on CKQ)
+* window phase: bw = CK's low phase (-Tr/2 .. 0 around the replaced edge), delayed by this inverter and
+* its gate load, the NAND and the three-stage taper by about Tr/4 at 4 GHz, so that SEL's half-supply points
+* fall near -Tr/4 and +Tr/4 (CKQ's own edges are too late: from CKQ, the path put SEL 30-38 ps late)
+MPb2 bw CK VDD VDD pmos_lvt nfin=1 l=20n $ window phase inverter: pull-up sets SEL's opening delay
+MNb2 bw CK VSS VSS nmos_lvt nfin=2 l=20n $ pull-down sets SEL's closing delay
+MNcb VSS bw VSS VSS nmos_lvt nfin=40 l=20n $ gate load: delay of the window phase (with the devices above: about Tr/4 from CK to SEL, tt); a device, so it tracks the path, not the passives
 * reset
 MPr1 rst RSTB VDD VDD pmos_lvt nfin=1 l=20n $ static, slow path
 MNr1 rst RSTB VSS VSS nmos_lvt nfin=1 l=20n $ static, slow path
@@ -28,7 +54,7 @@ MNr1 rst RSTB VSS VSS nmos_lvt nfin=1 l=20n $ static, slow path
 MPi1 x3b x3 VDD VDD pmos_lvt nfin=1 l=20n $ the ring's extra inverter (Johnson twist)
 MNi1 x3b x3 VSS VSS nmos_lvt nfin=1 l=20n $ the ring's extra inverter
 XF0 x3b rst ckb x0 VDD VSS gc_div8_tspcr $ x0 = Q0
-XF1 x0 RSTB ckb x1 VDD VSS gc_div8_tspcn $ x1 = /Q1
+XF1 x0 RSTB x2 x3 ckb x1 VDD VSS gc_div8_tspcc $ x1 = /Q1 = NOT(Q0 AND (Q2 OR /Q3) AND RSTB): self-correcting
 XF2 x1 rst ckb x2 VDD VSS gc_div8_tspcr $ x2 = Q2
 XF3 x2 RSTB ckb x3 VDD VSS gc_div8_tspcn $ x3 = /Q3
 * DIV = Q3
@@ -65,21 +91,33 @@ MNg1 dg x1 ng1 VSS nmos_lvt nfin=2 l=20n $ NAND4 stack (3/4 period to settle)
 MNg2 ng1 x0 ng2 VSS nmos_lvt nfin=2 l=20n $ NAND4 stack
 MNg3 ng2 enr ng3 VSS nmos_lvt nfin=2 l=20n $ NAND4 stack
 MNg4 ng3 RSTB VSS VSS nmos_lvt nfin=2 l=20n $ NAND4 stack
-XG dg ckqb g VDD VSS gc_div8_tspc $ G flop on CKQ's fall
+XG dg ckqb g VDD VSS gc_div8_tspc $ G flop on CKQ's fall: changes at -3Tr/4 and +Tr/4 (+ its delay), outside the window (bw high -Tr/2+d .. d)
 MNgr g rst VSS VSS nmos_lvt nfin=1 l=20n $ RSTB low holds G (and so SEL) low at once, also at power-up
-* SEL = CKQ AND G (NAND2 the same size as gc_pfd's FB gate; CKQ on pin A, the top NMOS)
-MPs1 sn CKQ VDD VDD pmos_lvt nfin=2 l=20n $ pin A (CKQ), equal to gc_pfd's FB pin
-MPs2 sn g VDD VDD pmos_lvt nfin=2 l=20n $ pin B (G), static around CKQ's edges
-MNs1 sn CKQ ns1 VSS nmos_lvt nfin=2 l=20n $ pin A at the output
-MNs2 ns1 g VSS VSS nmos_lvt nfin=2 l=20n $ pin B
-MPs3 SEL sn VDD VDD pmos_lvt nfin=3 l=20n $ drives the stage-1 mux select (a few fF)
-MNs3 SEL sn VSS VSS nmos_lvt nfin=3 l=20n $ drives the stage-1 mux select
-MPs4 sb1 sn VDD VDD pmos_lvt nfin=1 l=20n $ SELB pre-inverter
-MNs4 sb1 sn VSS VSS nmos_lvt nfin=1 l=20n $ SELB pre-inverter
-MPs5 SELB sb1 VDD VDD pmos_lvt nfin=3 l=20n $ drives the stage-1 mux select complement
-MNs5 SELB sb1 VSS VSS nmos_lvt nfin=3 l=20n $ drives the stage-1 mux select complement
+* sn = NAND(bw, G): the window, active low; G is static while bw moves (G changes at -3Tr/4 and +Tr/4 plus its delay)
+MPs1 sn bw VDD VDD pmos_lvt nfin=2 l=20n $ pin A (bw)
+MPs2 sn g VDD VDD pmos_lvt nfin=2 l=20n $ pin B (G), static around bw's edges
+MNs1 sn bw ns1 VSS nmos_lvt nfin=4 l=20n $ pin A at the output
+MNs2 ns1 g VSS VSS nmos_lvt nfin=4 l=20n $ pin B
+* split and taper, three stages each, matched: SEL = inv(inv(inv(sn))), SELB = inv(inv(passgate(sn)));
+* the always-on pass gate stands in for the inverter in delay (as in gc_refbuf's split)
+MPa1 sa sn VDD VDD pmos_lvt nfin=4 l=20n $ SEL path stage 1
+MNa1 sa sn VSS VSS nmos_lvt nfin=4 l=20n $ SEL path stage 1
+MNt1 sn VDD sp VSS nmos_lvt nfin=2 l=20n $ SELB path stage 1: always-on pass gate, in step with MPa1/MNa1
+MPt1 sn VSS sp VDD pmos_lvt nfin=2 l=20n $ pass gate
+MPa2 sa2 sa VDD VDD pmos_lvt nfin=16 l=20n $ SEL path stage 2 (taper x4)
+MNa2 sa2 sa VSS VSS nmos_lvt nfin=16 l=20n $ SEL path stage 2
+MPb2b sp2 sp VDD VDD pmos_lvt nfin=16 l=20n $ SELB path stage 2 (taper x4)
+MNb2b sp2 sp VSS VSS nmos_lvt nfin=16 l=20n $ SELB path stage 2
+MPa3 SEL sa2 VDD VDD pmos_lvt nfin=56 l=20n $ SEL driver: 512 fins of mux gates, 10-90 % edges 8-14 ps
+MNa3 SEL sa2 VSS VSS nmos_lvt nfin=56 l=20n $ SEL driver
+MPb3 SELB sp2 VDD VDD pmos_lvt nfin=56 l=20n $ SELB driver, same load
+MNb3 SELB sp2 VSS VSS nmos_lvt nfin=56 l=20n $ SELB driver
 Cw_ckb ckb VSS {cwire}
 Cw_ckqb ckqb VSS {cwire}
+Cw_qd1 qd1 VSS {cwire}
+Cw_qd2 qd2 VSS {cwire}
+Cw_qd3 qd3 VSS {cwire}
+Cw_bw bw VSS {cwire}
 Cw_rst rst VSS {cwire}
 Cw_x3b x3b VSS {cwire}
 Cw_x0 x0 VSS {cwire}
@@ -104,10 +142,14 @@ Cw_ng3 ng3 VSS {cwire}
 Cw_g g VSS {cwire}
 Cw_sn sn VSS {cwire}
 Cw_ns1 ns1 VSS {cwire}
+Cw_sa sa VSS {cwire}
+Cw_sp sp VSS {cwire}
+Cw_sa2 sa2 VSS {cwire}
+Cw_sp2 sp2 VSS {cwire}
 Cw_SEL SEL VSS {cwire}
-Cw_sb1 sb1 VSS {cwire}
 Cw_SELB SELB VSS {cwire}
 .ends gc_div8
+
 
 * ---- helpers (used by gc_div8 only): TSPC flops, positive edge, output = NOT(D) sampled ----
 * stage 1 (X = /D while CK low), stage 2 (Y precharged on CK low, = D after CK rises),
@@ -188,3 +230,35 @@ MNk2 Q qk VSS VSS nmos_rvt nfin=1 l=40n $ weak keeper
 Cw_Q Q VSS {cwire}
 Cw_qk qk VSS {cwire}
 .ends gc_div8_tspcr
+* output = NOT(D AND RB AND (A OR B)): the self-correcting flop (flop 1); RB low sets the output high
+.subckt gc_div8_tspcc D RB A B CK Q VDD VSS
+MP1a x1 D VDD VDD pmos_lvt nfin=1 l=20n $ stage 1 pull-up: D low
+MP1b x1 RB VDD VDD pmos_lvt nfin=1 l=20n $ stage 1 pull-up: RB low
+MP1c x1c A VDD VDD pmos_lvt nfin=2 l=20n $ stage 1 pull-up: A and B both low (series)
+MP1d x1 B x1c VDD pmos_lvt nfin=2 l=20n $ stage 1 pull-up, series with MP1c
+MP2 X CK x1 VDD pmos_lvt nfin=2 l=20n $ stage 1 clock
+MN3a X D n1 VSS nmos_lvt nfin=2 l=20n $ stage 1 stack: D, then RB, then A or B (three deep: 2 fins)
+MN3b n1 RB n1b VSS nmos_lvt nfin=2 l=20n $ stage 1 stack
+MN3c n1b A VSS VSS nmos_lvt nfin=2 l=20n $ stage 1 stack, A
+MN3d n1b B VSS VSS nmos_lvt nfin=2 l=20n $ stage 1 stack, B in parallel with A
+MP4 Y CK VDD VDD pmos_lvt nfin=1 l=20n $ stage 2 precharge
+MN5 Y X n2 VSS nmos_lvt nfin=2 l=20n $ stage 2 evaluate
+MN6 n2 CK VSS VSS nmos_lvt nfin=2 l=20n $ stage 2 clock
+MP7 Q Y VDD VDD pmos_lvt nfin=2 l=20n $ stage 3 pull-up
+MN8 Q CK n3 VSS nmos_lvt nfin=2 l=20n $ stage 3 clock: 2 fins overpower the keeper
+MN9 n3 Y VSS VSS nmos_lvt nfin=2 l=20n $ stage 3
+Cw_x1 x1 VSS {cwire}
+Cw_x1c x1c VSS {cwire}
+Cw_n1 n1 VSS {cwire}
+Cw_n1b n1b VSS {cwire}
+Cw_X X VSS {cwire}
+Cw_Y Y VSS {cwire}
+Cw_n2 n2 VSS {cwire}
+Cw_n3 n3 VSS {cwire}
+MPk1 qk Q VDD VDD pmos_lvt nfin=1 l=20n $ keeper sense inverter
+MNk1 qk Q VSS VSS nmos_lvt nfin=1 l=20n $ keeper sense inverter
+MPk2 Q qk VDD VDD pmos_rvt nfin=1 l=40n $ weak keeper: holds Q while CK is low
+MNk2 Q qk VSS VSS nmos_rvt nfin=1 l=40n $ weak keeper
+Cw_Q Q VSS {cwire}
+Cw_qk qk VSS {cwire}
+.ends gc_div8_tspcc

@@ -158,3 +158,56 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
   driver of each delay line from 2 to 4 fins: 28 / 35 / 47 ps at ff / tt / ss.
 - **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
   stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
+
+## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
+
+Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
+working tree before the commit that fixed them; "inject" is `signoff sim ... inject` of that tree.
+
+### I1 SEL slow and late on its real load (design review R11)
+- Symptom: char_div8 loaded SEL and SELB with 2 fF; with the real stage-1 mux (256 fins of gate) the
+  review measured a 69 ps (tt) / 95 ps (ss) 10-90 % rise and the half-supply point only 20 / 7 ps
+  before the replaced edge.
+- Cause: 3-fin drivers, and a window taken from CKQ (-Tr/4) through a path of about 30-38 ps.
+- Fix: matched three-stage tapers (inverter / always-on pass gate, then 16 and 56 fins) for SEL and
+  SELB; the window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at tt, 4 GHz (a window-phase
+  inverter with a 40-fin gate load). char_div8 now carries the real mux, cell and tap.
+- Run: dev char_div8 circuit at tt 4 GHz: rise 7.7-9.7 ps, SEL -62/+55 ps; from CKQ through the
+  same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
+
+### I2 Phase blend of CK and CKQ switched as one or the other
+- Symptom: two inverters driving one node from CK and from CKQ (to take the window from -3Tr/8 and halve
+  the path delay) moved SEL's centre from +24 ps (2:2 fins) to -19 ps (2:1) at tt 4 GHz; with 3:2 the
+  opening followed CK alone (-87 / -55 ps at 3.5 / 4.5 GHz) and the closing did not move with Tr.
+- Cause: the inputs' edges (about 10 ps) are far shorter than their spacing (Tr/4): the blend node
+  settles at the fight's level and the next gate's threshold picks one side.
+- Fix: none kept; the window is CK's phase delayed (I1). SEL's points therefore move with the corner
+  (the path's delay, -28/+69 ps at ss 4.5 GHz, -93/+46 ps at ff 3.5 GHz, dev runs) and with Tr, inside
+  the span where the mux inputs agree but not on -/+Tr/4.
+- Run: dev char_div8 circuit, tt, ss, ff, 3.5/4.0/4.5 GHz.
+
+### I3 Twisted-ring counter kept an illegal cycle (design review R17)
+- Symptom: a plain 4-bit Johnson counter has a second cycle of eight illegal states.
+- Cause: Q1+ = Q0 lets 0101/1010 circulate.
+- Fix: flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) (a TSPC flop with the function in its first stage): the
+  same on the legal cycle; every illegal state reaches it within 5 CK periods (checked on all 16 states).
+- Run: dev deck of char_div8's illegal-state dividers at tt: from 0100, 5 CK periods; from 1010, 4.
+- Also: the first illegal-state deck read 0 periods from 0100: with `uic` every flop's precharged
+  node started at 0 V and pulled its output high before the first clock. Fix: `.ic` of those nodes at VDD.
+
+### I4 The injected edge left one short period in eight (design review R3, R4)
+- Symptom: inject at tt, 562.5 MHz with the first landing's gc_refbuf and gc_inj_mux: at the VCTL where
+  the PFD error is zero, the stage-1 periods were 223.1 x7 and 216.5 ps: pattern 5.7 ps (spur about
+  -26 dBc), while the ring's own edge sat 0.97 ps from REF at the mux inputs.
+- Cause: while SEL is high the mux's B gates are off, so the ring's stage-4 output loses the stage-1
+  cell's input load exactly at the edge it replaces and crosses 5.7 ps earlier than it would have;
+  the loop aligns REF with that early edge. A twin of the reference chain loaded as o4 is then
+  (REFG from a lightly loaded copy) moved the PFD's zero by 5.9 ps, but left align at the mux at
+  about 4.6 ps (over the lock row's 3 ps): the fix belongs where the load changes.
+- Fix: gc_inj_mux gives every input a second gate to a dummy of the cell's input load (80-fin NMOS and
+  PMOS gates), on while its own gate is off, so each input sees the same load whatever SEL is; the
+  dummy size leaves 0.0-0.1 ps at tt, ss, ff. gc_refbuf builds REFP/REFN as a replica of stage 4
+  (cell, tap load, mux, cell), and REFG from them through the FB path's replica.
+- Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
+  0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
+  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
