@@ -27,10 +27,15 @@ char_div8: gc_div8 driving its real load (stage-1 gc_inj_mux and delay cell): SE
 .param tq={0.25/fck}
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vdd}
-V4P c4p 0 pulse(0 {vdd} {200p+tq} 15p 15p {0.5/fck-15p} {1/fck})
-V4N c4n 0 pulse({vdd} 0 {200p+tq} 15p 15p {0.5/fck-15p} {1/fck})
-V2P c2p 0 pulse(0 {vdd} 200p 15p 15p {0.5/fck-15p} {1/fck})
-V2N c2n 0 pulse({vdd} 0 200p 15p 15p {0.5/fck-15p} {1/fck})
+V4P c4ps 0 pulse(0 {vdd} {200p+tq} 15p 15p {0.5/fck-15p} {1/fck})
+V4N c4ns 0 pulse({vdd} 0 {200p+tq} 15p 15p {0.5/fck-15p} {1/fck})
+V2P c2ps 0 pulse(0 {vdd} 200p 15p 15p {0.5/fck-15p} {1/fck})
+V2N c2ns 0 pulse({vdd} 0 200p 15p 15p {0.5/fck-15p} {1/fck})
+* 50 ohm source resistance: at ff an ideal edge into the taps stopped the run (timestep too small on T2N)
+R4P c4ps c4p 50
+R4N c4ns c4n 50
+R2P c2ps c2p 50
+R2N c2ns c2n 50
 XT4 c4p c4n T4P T4N VDD 0 gc_tap
 XT2 c2p c2n T2P T2N VDD 0 gc_tap
 * gc_pfd's FB-gate pin on T4N and dummies of it on T4P, T2P (NAND2 2+2 fins, pin B on)
