@@ -109,13 +109,15 @@ def bandwidth(p: Params, frefs, spread=(0.8, 1.0, 1.2)):
     return max(r[6] for r in rows), rows
 
 
-def mdll_step(p: Params, band, v, fref, delta, cycles):
+def mdll_step(p: Params, band, v, fref, delta, cycles, window=None):
     """The MDLL loop's answer to a reference phase step: REF later by delta from comparison 0, the loop
     in lock before it. Returns (e, dv): the FB-REF error at comparisons 0..cycles-1 and the VCTL change
     (integrator, C1 + C2) just before the next comparison. With u the integrator's change,
         u[k] = u[k-1] + (g / 8|K_T|) e[k],
         e[k+1] = (1 - beta) e[k] - 8 |K_T| u[k] - g_p e[k],   e[0] = -delta,
-    which for beta = 1 is the recursion e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1]."""
+    which for beta = 1 is the recursion e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1].
+    window (a, b): dv is VCTL's mean over a..b after the comparison instead, which still holds the tail of
+    the pulse's kick: (Icp e / C2) (C1 / (C1 + C2)) decaying with tau = R C1 C2 / (C1 + C2)."""
     g, _ = mdll_g(p, band, v)
     g_p = g * kick_ratio(p, p.r_mdll, 1.0 / fref)
     kt8 = DIVIDE * abs(k_t(p, band, v))
@@ -123,9 +125,14 @@ def mdll_step(p: Params, band, v, fref, delta, cycles):
     dv = np.zeros(cycles)
     e[0] = -delta
     u = 0.0
+    tail = 0.0
+    if window is not None and p.r_mdll > 0:
+        a, b = window
+        tau = p.r_mdll * p.c1 * p.c2 / (p.c1 + p.c2)
+        tail = p.c1 / (p.c1 + p.c2) / p.c2 * tau / (b - a) * (math.exp(-a / tau) - math.exp(-b / tau))
     for k in range(cycles):
         u += g / kt8 * e[k]
-        dv[k] = u
+        dv[k] = u + tail * p.icp_mdll * e[k]
         if k + 1 < cycles:
             e[k + 1] = (1 - p.beta) * e[k] - kt8 * u - g_p * e[k]
     return e, dv
@@ -139,3 +146,10 @@ def step_error(de, dv, e_mod, dv_mod):
     if not (pe > 0 and pv > 0):
         raise ValueError("a step series without a peak")
     return dict(e=float(np.max(np.abs(e_mod - de)) / pe * 100), v=float(np.max(np.abs(dv_mod - dv)) / pv * 100))
+
+
+def vctl_window(fref):
+    """Where model_check reads VCTL after a comparison: its mean over the last four ring periods before the
+    next one (half a ring period before it), after the pulse's kick has mostly drained into C1."""
+    per, tr = 1.0 / fref, 1.0 / (DIVIDE * fref)
+    return per - 4.5 * tr, per - 0.5 * tr

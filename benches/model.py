@@ -1,0 +1,713 @@
+"""model bench: every block of the loop measured at this corner in short decks of its own, then the
+phase-domain model (model/) built from those figures. `--check` (bench model_check) goes on to the whole
+transistor loop at 500 MHz with a reference phase step and compares it with the model (D11).
+
+Cost a corner (max step 1 ps, trap; at most two ngspice runs at once), simulated time x runs:
+  ring: gc_bias + gc_ring, 1 ns + 16 bands x 1.2 ns at VMID (20.2 ns), then one band at 9 VCTL levels (11.8 ns)
+  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only)
+  beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held, INJ_EN high from 4 ns, REF stepped by Tr/8  1 x 15 ns
+  model only (not --check):
+  FORCE: gc_bias + gc_cp + gc_lpf from 0 V, max step 0.5 ns                                       1 x 1.5 us
+  lock window: gc_lockwin, 41 REF/FB pairs of stepped skew, 1.5 ns apart                          1 x 62.5 ns
+  |s|: the ring with VCTL held, 10 mV 100 MHz on VDD                                               1 x 14 ns
+  ISF: the ring with 20 charge kicks of 0.1 fC on stage 1, one every 3 ring periods, and without   2 x ~19 ns
+  .noise of one stage (mux, cell, tap) at 8 bias points of the cycle, sparse solver (no KLU)       8 x .noise
+model_check (--check) measures only what the step answer uses (ring, pump, filter, beta: the noise,
+FORCE and lock-window decks are left out to keep the run within 20 minutes), then:
+  start phase: gc_bias + gc_refbuf + gc_ring + gc_div8 + gc_pfd, pump off                         1 x 7.5 ns
+  the whole IP (gerbera_top) in MDLL mode from the start phase: ~3 ns + N_PRE = 7 periods, REF stepped
+  later by Tr/8, then the cycles the model needs to bring the error below 5 % of its peak plus 3
+  (MIN_STEP = 5 to N_STEP = 26): 29 to 71 ns at 500 MHz, one run
+The whole IP costs about 15 s of wall time a simulated ns at tt on a loaded machine; each run prints
+cost_wall_s and cost_sim_ns.
+
+Prints (each figure names what it is): the measured blocks, then
+  rj_ps      estimate (model): integrated TIE 1-250 MHz at the output, worst over the reference range,
+             with rj_<source>_ps for each source alone
+  bw_mhz     worst crossover over both modes, fref 437.5-562.5 MHz, every band holding 8 fref, R and C
+             +-20 %; the MDLL roots (with the R term) at the worst point
+  lock_us    cold start with the band search as the RTL does it, worst over a fine fref grid through the
+             band boundaries, also with 10 mV 100 MHz on VDD (second review, case 2)
+  step_err_pct (model_check) worst |model - transistors| of the FB-REF error and of VCTL per cycle, each
+             as a share of its own peak (D11)
+"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gcsim  # noqa: E402
+from gcsim import BenchError, control, diff_cross, figure, ring_freq  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+
+from model import coldstart, loop, noise  # noqa: E402
+from model.params import BANDS, DIVIDE, TYPICAL  # noqa: E402
+
+RING = "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring"
+BIAS = "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias"
+O1 = ("v(xring.o1p)", "v(xring.o1n)")
+CURVE = 9                        # VCTL levels of the tuning curve across the control window (odd: v0 in the middle)
+DWELL, START = gcsim.SWEEP_DWELL, gcsim.SWEEP_START
+KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between kicks, charge (C)
+FREFS = (437.5e6, 500e6, 562.5e6)
+N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
+MIN_STEP = 5                     # model_check: at least this many periods after the step
+WORKERS = 2                     # ngspice runs at once (one in the main thread, one in the pool)
+
+
+def ring_deck(run, name, vctl, band, stop, extra=(), vdd_src=None, save=O1):
+    """gc_bias + gc_ring, stage-1 mux A idle; band a code or (time, code) steps; VCTL a level."""
+    lines = [vdd_src or "vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}"]
+    lines += gcsim.sources(run.vdd, band, float(vctl))
+    lines += [BIAS, RING, *extra, ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, list(save))]
+    run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
+    return run.table(name, list(save))
+
+
+# ---- blocks ---------------------------------------------------------------------------------------
+
+def measure_ring(run):
+    """The ring's frequency in every band with VCTL at VMID (v0 = VDD/2): f_v0 per band."""
+    v0 = run.vdd / 2
+    stop = START + BANDS * DWELL
+    t, w = ring_deck(run, "ring_bands", v0, gcsim.staircase(range(BANDS), START, DWELL), stop)
+    f = [ring_freq(t, w, START + (b + 0.3) * DWELL, START + (b + 1) * DWELL, *O1) for b in range(BANDS)]
+    for b in range(BANDS):
+        figure(f"ring_b{b}_vmid_ghz", f[b] / 1e9)
+    if any(a <= b for a, b in zip(f, f[1:])):
+        raise BenchError("the ring's frequency does not fall from band 0 to band 15")
+    lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
+    return dict(f_v0=tuple(f), v0=v0, window=(lo, hi), vdd=run.vdd, vmid=v0)
+
+
+def measure_curve(run, p, band):
+    """The tuning curve of `band`: VCTL at CURVE levels across the control window (1.2 ns each), the middle
+    one at v0. Every band takes this shape, ln(f / f(v0)) (the bands scale the load capacitance; the
+    window-end ratios of the 16 bands agree within about 1 % at tt); the model interpolates it (PCHIP)."""
+    levels = np.linspace(p.window[0], p.window[1], CURVE)
+    stop = START + len(levels) * DWELL
+    lines = ["vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}"]
+    lines += gcsim.sources(run.vdd, band, gcsim.staircase(levels, START, DWELL))
+    lines += [BIAS, RING, ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, "ring_curve", list(O1))]
+    run.deck("ring_curve", "\n".join(lines), stop, levels=("gc_ring",))
+    t, w = run.table("ring_curve", list(O1))
+    f = np.array([ring_freq(t, w, START + (k + 0.3) * DWELL, START + (k + 1) * DWELL, *O1) for k in range(len(levels))])
+    if np.any(np.diff(f) <= 0):
+        raise BenchError(f"band {band}: the ring's frequency does not rise with VCTL")
+    mid = CURVE // 2
+    for k, lv in enumerate(levels):
+        figure(f"curve_b{band}_{lv:.4f}v_ghz", f[k] / 1e9)
+    f_v0 = list(p.f_v0)
+    figure("curve_vs_sweep_pct", (f[mid] / f_v0[band] - 1) * 100)
+    f_v0[band] = float(f[mid])
+    return dict(f_v0=tuple(f_v0), curve_v=tuple(float(x) for x in levels), curve_lnf=tuple(float(x) for x in np.log(f / f[mid])))
+
+
+def measure_pump(run):
+    """Pump currents with UP (resp. DN) held on, INJ_EN low and high, VCTL = VZ from a source at 7 levels.
+    The current into both nodes counts (MDLL mode may reach C1's node VZ directly)."""
+    lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
+    levels = np.linspace(lo, hi, 7)
+    lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}"]
+    names = []
+    for mode in (0, 1):
+        for kind in ("up", "dn"):
+            n = f"{kind}{mode}"
+            names.append(n)
+            up, upb, dn, dnb = ("HI", "0", "0", "HI") if kind == "up" else ("0", "HI", "HI", "0")
+            inj = "HI" if mode else "0"
+            lines += [f"xb{n} VDD ib{n} vbp{n} vbc{n} vm{n} VDD 0 gc_bias",
+                      f"xcp{n} {up} {upb} {dn} {dnb} ib{n} HI 0 {inj} VMIDX vc{n} vz{n} VDD 0 gc_cp",
+                      f"vc{n} vc{n} 0 {levels[0]}", f"vz{n} vz{n} 0 {levels[0]}"]
+    mid = len(levels) // 2
+    lines += ["xbbyp VDD ibbyp vbpbyp vbcbyp vmbyp VDD 0 gc_bias",
+              "xcpbyp 0 HI 0 HI ibbyp HI 0 HI VMIDX vcbyp vzbyp VDD 0 gc_cp",
+              f"vcbyp vcbyp 0 {levels[mid]:.5f}", f"vzbyp vzbyp 0 {levels[mid] - 0.01:.5f}"]
+    ctl = [".control", "set noaskquit"]
+    for k, v in enumerate(levels):
+        ctl += [f"alter vc{n} dc = {v:.5f}" for n in names] + [f"alter vz{n} dc = {v:.5f}" for n in names]
+        ctl += ["op"] + [f"let i_{n}_{k} = i(vc{n}) + i(vz{n})" for n in names]
+        ctl += [f"echo \"pump_{n}_{k} = $&i_{n}_{k}\"" for n in names]
+        if k == mid:
+            ctl += ["let i_byp = -i(vcbyp)", "echo \"pump_byp = $&i_byp\"",
+                    "let i_vc_up1 = i(vcup1)", "echo \"pump_vc_up1 = $&i_vc_up1\""]
+    ctl += ["echo \"gc_end_time = 0\"", ".endc"]
+    text = run.deck("pump_dc", "\n".join(lines + ctl), None)
+    vals = {}
+    for n in names:
+        vals[n] = np.array([_echo(text, f"pump_{n}_{k}") for k in range(len(levels))])
+    out = {}
+    for mode, label in ((0, "pll"), (1, "mdll")):
+        iup, idn = vals[f"up{mode}"], -vals[f"dn{mode}"]
+        mid = len(levels) // 2
+        icp = (iup[mid] + idn[mid]) / 2
+        mis = np.max(np.abs(iup - idn) / ((iup + idn) / 2))
+        figure(f"icp_{label}_ua", icp * 1e6)
+        figure(f"icp_{label}_mismatch_pct", mis * 100)
+        out[label] = (icp, mis, iup, idn)
+    r_sw = 0.01 / _echo(text, "pump_byp")
+    share = _echo(text, "pump_vc_up1") / vals["up1"][mid]
+    figure("bypass_kohm", r_sw / 1e3)
+    figure("mdll_share_into_vctl", share)
+    return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1], r_sw=r_sw,
+                share=share), levels, out
+
+
+def measure_force(run):
+    """FORCE from VCTL = VZ = 0 V: gc_bias + gc_cp + gc_lpf; tau from the decay of VCTL - VMID."""
+    stop = 1.5e-6
+    lines = ["vdd VDD 0 {vdd}", "vhi HI 0 {vdd}", BIAS,
+             "xcp 0 HI 0 HI IBN 0 HI 0 VMID VCTL VZ VDD 0 gc_cp", "xlpf VCTL VZ 0 gc_lpf",
+             ".ic v(VCTL)=0 v(VZ)=0 v(xcp.rep)=0 v(xcp.dump)=0",
+             f".tran 0.5n {stop:.3e} 0 0.5n", ".control", "set wr_singlescale", "run", gcsim.end_check(),
+             "wrdata force.txt v(VCTL) v(VMID)", ".endc"]
+    run.deck("force", "\n".join(lines), stop)
+    t, w = run.table("force", ["v(VCTL)", "v(VMID)"])
+    d = np.abs(w["v(VMID)"] - w["v(VCTL)"])
+    inside = np.nonzero(d > 5e-3)[0]
+    t5 = t[inside[-1]] if inside.size else 0.0
+    if inside.size and inside[-1] == len(t) - 1:
+        t5 = math.inf
+    sel = (d > 2e-3) & (d < 0.8 * d[0]) & (t > 20e-9)
+    if np.count_nonzero(sel) < 5:
+        tau = t5 / math.log(max(d[0], 6e-3) / 5e-3) if math.isfinite(t5) and t5 > 0 else 1e-9
+    else:
+        tau = -1.0 / np.polyfit(t[sel], np.log(d[sel]), 1)[0]
+    figure("force_tau_ns", tau * 1e9)
+    figure("force_settle_5mv_ns", t5 * 1e9 if math.isfinite(t5) else stop * 1e9 * 10)
+    figure("vmid_v", float(w["v(VMID)"][-1]))
+    return dict(tau_force=float(tau), vmid=float(w["v(VMID)"][-1]))
+
+
+def measure_lockwin(run):
+    """gc_lockwin alone: REF/FB pairs every 1.5 ns, skew FB - REF stepping by 3 ps over +-60 ps; INWIN
+    read before each next pair. The window each side is the largest skew still accepted."""
+    per = 1.5e-9
+    skews = np.concatenate([np.arange(0, 61e-12, 3e-12), -np.arange(3e-12, 61e-12, 3e-12)])
+    t0 = 1e-9
+    ref, fb = [], []
+    for k, s in enumerate(skews):
+        a = t0 + k * per
+        ref.append(a)
+        fb.append(a + s)
+    stop = t0 + len(skews) * per
+
+    def pulses(times, width=0.5e-9):
+        pts = [(0.0, 0.0)]
+        for t in times:
+            pts += [(t - 5e-12, 0.0), (t + 5e-12, 1.0), (t + width, 1.0), (t + width + 10e-12, 0.0)]
+        return "pwl(" + " ".join(f"{a:.6e} {b * run.vdd:.4f}" for a, b in pts) + ")"
+
+    lines = ["vdd VDD 0 {vdd}", f"vrg REFG 0 {pulses(ref)}", f"vfg FBG 0 {pulses(fb)}",
+             "xlw REFG FBG INWIN VDD 0 gc_lockwin", control(stop, "lockwin", ["v(INWIN)"])]
+    run.deck("lockwin", "\n".join(lines), stop)
+    t, w = run.table("lockwin", ["v(INWIN)"])
+    ok = np.array([np.interp(r + per - 0.1e-9, t, w["v(INWIN)"]) > run.vdd / 2 for r in ref])
+    pos = skews[(skews >= 0)][np.cumprod(ok[skews >= 0]).astype(bool)]
+    neg = skews[(skews < 0)][np.cumprod(ok[skews < 0]).astype(bool)]
+    win = min(pos.max() if pos.size else 0.0, -neg.min() if neg.size else 0.0)
+    figure("lockwin_ps", win * 1e12)
+    return dict(lockwin=float(win))
+
+
+def measure_s(run, band, v):
+    """|s| = (df/f)/(dV/V) of the ring with VCTL held, from the 100 MHz part of its period under 10 mV."""
+    stop = 14e-9
+    t, w = ring_deck(run, "supply_s", v, band, stop,
+                     vdd_src="vdd VDD 0 sin({vdd} 0.01 100e6 2e-9)")
+    edges = diff_cross(t, w[O1[0]], w[O1[1]], "rise")
+    edges = edges[edges > 2e-9]
+    per = np.diff(edges)
+    tm = edges[:-1] + per / 2
+    basis = np.column_stack([np.ones_like(tm), np.sin(2 * np.pi * 1e8 * (tm - 2e-9)), np.cos(2 * np.pi * 1e8 * (tm - 2e-9))])
+    c = np.linalg.lstsq(basis, 1.0 / per, rcond=None)[0]
+    s = math.hypot(c[1], c[2]) / c[0] / (0.01 / run.vdd)
+    figure("supply_s", s)
+    return dict(s=float(s))
+
+
+def measure_isf(run, pool, band, v):
+    """Charge kicks of KICK_Q on stage 1's output o1p, one every KICK_EVERY ring periods at a phase that
+    steps by 1/KICKS of a period; each kick's shift of the following edges is the ISF in s/C (h).
+    Also the node voltages of stage 1 at 8 points of an unkicked period (the noise decks' bias points)."""
+    f = TYPICAL_RING[0](band, v)
+    per = 1.0 / f
+    first = 3e-9
+    kt = [first + k * KICK_EVERY * per + (k / KICKS) * per for k in range(KICKS)]
+    width = 2e-12
+    pts = ["0 0"]
+    for t in kt:
+        pts += [f"{t:.6e} 0", f"{t + width / 2:.6e} {2 * KICK_Q / width:.6e}", f"{t + width:.6e} 0"]
+    stop = kt[-1] + 3 * per
+    nodes = ["v(xring.m1p)", "v(xring.m1n)", "v(xring.o1p)", "v(xring.o1n)", "v(VBP)", "v(xring.o4p)", "v(xring.o4n)"]
+    clean_job = pool.submit(ring_deck, run, "isf_clean", v, band, stop, (), None, O1)
+    t, w = ring_deck(run, "isf", v, band, stop, extra=[f"ikick 0 xring.o1p pwl({' '.join(pts)})"], save=nodes)
+    t0, w0 = clean_job.result()
+    edges = diff_cross(t, w["v(xring.o1p)"], w["v(xring.o1n)"], "rise")
+    ref = diff_cross(t0, w0[O1[0]], w0[O1[1]], "rise")
+    n = min(edges.size, ref.size)
+    edges, ref = edges[:n], ref[:n]
+    shift = edges - ref                       # the kicks' accumulated phase shift, edge by edge
+    if np.max(np.abs(shift)) > per / 4:
+        raise BenchError("ISF: the kicked ring lost step with the clean one")
+    clean = ref[(ref > 1.5e-9) & (ref < first)]
+    period = float(np.mean(np.diff(clean[-4:])))
+    h, phase = [], []
+    for t_k in kt:
+        before = (edges < t_k) & (edges > t_k - 1.5 * period)
+        after = (edges > t_k + 1.2 * period) & (edges < t_k + (KICK_EVERY - 0.1) * period)
+        if not before.any() or not after.any():
+            raise BenchError("ISF: too few edges around a kick")
+        h.append(float(np.mean(shift[after]) - shift[before][-1]) / KICK_Q)
+        phase.append(((t_k - edges[before][-1]) / period) % 1.0)   # from the last rising crossing, in periods
+    order = np.argsort(phase)
+    h, phase = np.array(h)[order], np.array(phase)[order]
+    figure("isf_rms_ps_per_fc", float(np.sqrt(np.mean(h ** 2))) * 1e-15 * 1e12)
+    figure("isf_dc_ps_per_fc", float(np.mean(h)) * 1e-15 * 1e12)
+    # bias points: 8 instants of the period before the first kick
+    base = clean[-2]
+    inst = base + np.arange(8) / 8 * period   # the clean run and the kicked one agree before the first kick
+    bias = [{n: float(np.interp(x, t, w[n])) for n in nodes} for x in inst]
+    return dict(h=h, phase=phase, period=period, bias=bias)
+
+
+def measure_beta(run, pool, band, v, fref):
+    """Injection strength, as the step answer uses it: gc_bias + gc_refbuf + gc_ring + gc_div8 at held VCTL,
+    REF at the ring's own rate / 8 (from the fit), INJ_EN high from 4 ns, REF stepped later by Tr/8 at its
+    fifth edge. At the stage-1 mux, the own edge (B input) against REF (A input): before the step e_ss,
+    at the step e_0, one period later e_1; beta = 1 - (e_1 - e_ss)/(e_0 - e_ss). delta, the injected path's
+    offset, from e_ss = (8T - Tref + delta)/beta, T the ring's period before INJ_EN."""
+    f_ring = TYPICAL_RING[0](band, v)
+    per = DIVIDE / f_ring
+    step = 1.0 / f_ring / 8
+    k_step, n = 5, 8
+    stop = 1e-9 + (n - 0.25) * per
+    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, 1e-9, per, n, k_step, step)}",
+             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})"]
+    lines += gcsim.sources(run.vdd, band, float(v))
+    lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
+              "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
+              ".ic v(xring.o1p)={vdd} v(xring.o1n)=0"]
+    save = ["v(REFP)", "v(REFN)", "v(xring.o4p)", "v(xring.o4n)", "v(xring.o1p)", "v(xring.o1n)"]
+    lines.append(control(stop, "beta", save))
+    run.deck("beta", "\n".join(lines), stop, levels=("gc_ring",))
+    t, w = run.table("beta", save)
+    f_free = ring_freq(t, w, 1.5e-9, 3.8e-9, *O1)
+    refa = diff_cross(t, w["v(REFP)"], w["v(REFN)"])
+    own = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+    errs = {}
+    for k in range(n):
+        r = 1e-9 + k * per + (step if k >= k_step else 0.0)
+        ra = refa[np.abs(refa - r) < per / 4]
+        if not ra.size:
+            continue
+        near = own[np.abs(own - ra[0]) < per / DIVIDE / 2]
+        if near.size:
+            errs[k] = near[np.argmin(np.abs(near - ra[0]))] - ra[0]
+    need = (k_step - 2, k_step - 1, k_step, k_step + 1)
+    if any(k not in errs for k in need):
+        raise BenchError(f"beta: the ring's own edge is not near REF at every cycle around the step ({sorted(errs)})")
+    for k in sorted(errs):
+        print(f"beta deck: cycle {k - k_step}: own - REF {errs[k] * 1e12:8.3f} ps", flush=True)
+    e_ss = (errs[k_step - 2] + errs[k_step - 1]) / 2
+    beta = 1 - (errs[k_step + 1] - e_ss) / (errs[k_step] - e_ss)
+    delta = beta * e_ss - (DIVIDE / f_free - per)
+    figure("beta", beta)
+    figure("inj_delta_ps", delta * 1e12)
+    return dict(beta=float(beta), delta=float(delta))
+
+
+def measure_noise(run, isf, band, v):
+    """.noise (sparse solver) of one stage (mux + delay cell, its tap) at the 8 bias points of the ISF run:
+    inputs and outputs held at their voltages, the output noise current read through a 1-ohm CCVS. Gives
+    the white (1 GHz) and flicker (1 MHz, excess over white) current noise of the node, cycle-averaged
+    with the ISF's weight; and of the pump with both sources on (the PFD's reset pulse)."""
+    lines = ["vdd VDD 0 {vdd}", f"vvbp VBP 0 {isf['bias'][0]['v(VBP)']:.5f}", "vdum DUM 0 0 ac 1"]
+    lines += gcsim.sources(run.vdd, band, float(v))
+    lines.insert(0, ".options sparse")   # KLU breaks .noise (kit notes)
+    for k, b in enumerate(isf["bias"]):
+        lines += [f"vip{k} ip{k} 0 {b['v(xring.o4n)']:.5f}", f"vin{k} in{k} 0 {b['v(xring.o4p)']:.5f}",
+                  f"xm{k} 0 VDD ip{k} in{k} 0 VDD mp{k} mn{k} VDD 0 gc_inj_mux",
+                  f"xc{k} mp{k} mn{k} op{k} on{k} VCTL VBP B0 B1 B2 B3 VDD 0 gc_delay_cell",
+                  f"xt{k} op{k} on{k} tp{k} tn{k} VDD 0 gc_tap",
+                  f"vpp{k} op{k} hp{k} 0", f"vhp{k} hp{k} 0 {b['v(xring.o1p)']:.5f}",
+                  f"vpn{k} on{k} hn{k} 0", f"vhn{k} hn{k} 0 {b['v(xring.o1n)']:.5f}",
+                  f"hno{k} no{k} 0 vpp{k} 1"]
+    ctl = [".control", "set noaskquit"]
+    for k in range(len(isf["bias"])):
+        ctl += [f"noise v(no{k}) vdum dec 2 1e6 1e9", "setplot noise1" if k == 0 else f"setplot noise{2 * k + 1}",
+                f"let s_{k}_lo = onoise_spectrum[0]^2", f"let s_{k}_hi = onoise_spectrum[length(onoise_spectrum)-1]^2",
+                f"echo \"noise_{k}_lo = $&s_{k}_lo\"", f"echo \"noise_{k}_hi = $&s_{k}_hi\"", "setplot const"]
+    ctl += ["echo \"gc_end_time = 0\"", ".endc"]
+    text = run.deck("noise_cell", "\n".join(lines + ctl), None)
+    lo = np.array([_echo(text, f"noise_{k}_lo") for k in range(len(isf["bias"]))])
+    hi = np.array([_echo(text, f"noise_{k}_hi") for k in range(len(isf["bias"]))])
+    figure("cell_noise_white_pa2_per_hz", float(np.mean(hi)) * 1e24)
+    figure("cell_noise_1mhz_pa2_per_hz", float(np.mean(lo)) * 1e24)
+    return dict(s_white=hi, s_1m=lo)
+
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _spice_number(text):
+    import re
+    m = re.fullmatch(r"(?i)([-+0-9.e]+?)(meg|[fpnumkg])?", text.strip())
+    if not m:
+        raise BenchError(f"not a SPICE number: {text}")
+    return float(m[1]) * _SUFFIX.get((m[2] or "").lower(), 1.0)
+
+
+def filter_values(netlist, header):
+    """R, C1, C2 of gc_lpf as the netlist writes them ({value*rscale}, {value*cscale}) at this corner."""
+    import re
+    text = Path(netlist).read_text()
+    sub = re.search(r"(?ims)^\.subckt\s+gc_lpf\b.*?^\.ends", text)
+    if not sub:
+        raise BenchError("the netlist has no gc_lpf")
+    hdr = Path(header).read_text()
+    scale = {k: float(re.search(rf"(?m)^\.param\s+{k}\s*=\s*(\S+)", hdr)[1]) for k in ("rscale", "cscale")}
+    vals = {}
+    for name in ("R1", "C1", "C2"):
+        m = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{([^*}}]+)\*(rscale|cscale)\}}", sub[0])
+        if not m:
+            raise BenchError(f"gc_lpf: {name} is not written {{value*scale}}")
+        vals[name] = _spice_number(m[1]) * scale[m[2].lower()]
+    figure("filter_r_kohm", vals["R1"] / 1e3)
+    figure("filter_c1_pf", vals["C1"] * 1e12)
+    figure("filter_c2_pf", vals["C2"] * 1e12)
+    return dict(r=vals["R1"], c1=vals["C1"], c2=vals["C2"])
+
+
+def corner_temp(header):
+    import re
+    m = re.search(r"(?m)^\.temp\s+(\S+)", Path(header).read_text())
+    if not m:
+        raise BenchError("the corner header has no .temp")
+    return float(m[1]) + 273.15
+
+
+def _echo(text, name):
+    import re
+    m = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not m:
+        raise BenchError(f"the log has no {name}")
+    return float(m[-1])
+
+
+# TYPICAL_RING[0](band, v): the ring's frequency from this corner's fit, set once measured
+TYPICAL_RING = [None]
+
+
+def main():
+    check = "--check" in sys.argv
+    if check:
+        sys.argv.remove("--check")
+    serial = "--serial" in sys.argv    # one ngspice run at a time (a design run beside other jobs)
+    if serial:
+        sys.argv.remove("--serial")
+    args = gcsim.arguments(__doc__.split("\n")[0])
+    run = gcsim.Runner(args)
+    pool = ThreadPoolExecutor(WORKERS - 1)   # the main thread runs its own decks beside the pool's one
+    if serial:
+        import threading
+        lock, deck = threading.Lock(), run.deck
+
+        def one_at_a_time(*a, **kw):
+            with lock:
+                return deck(*a, **kw)
+        run.deck = one_at_a_time
+
+    jobs = [pool.submit(measure_pump, run)]
+    if not check:
+        jobs += [pool.submit(measure_force, run), pool.submit(measure_lockwin, run)]
+    p = replace(TYPICAL, **measure_ring(run), **filter_values(args.netlist, run.header), temp_k=corner_temp(run.header))
+    # the band of 500 MHz: nearest 4 GHz at VMID; its tuning curve gives every band's shape
+    band = int(np.argmin(np.abs(np.array(p.f_v0) - DIVIDE * 500e6)))
+    p = replace(p, **measure_curve(run, p, band))
+    held = loop.bands_holding(p, DIVIDE * 500e6)
+    if not held:
+        raise BenchError("no band holds 4 GHz inside the control window")
+    band, v = min(held, key=lambda bv: abs(bv[1] - p.v0))
+    figure("band_500mhz", band)
+    figure("vctl_500mhz_v", v)
+    pump, pump_levels, pump_all = jobs[0].result()
+    r_sw, share = pump.pop("r_sw"), pump.pop("share")
+    # the resistance the MDLL pump's charge meets before C1 (R with the bypass across it), times the share
+    # of that charge that enters at VCTL rather than C1's node: its kick is Q R_eff (model.loop)
+    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw))
+    TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)
+    if not check:
+        p = replace(p, **jobs[1].result(), **jobs[2].result())
+        isf = measure_isf(run, pool, band, v)
+        p = replace(p, **measure_s(run, band, v))
+    p = replace(p, **measure_beta(run, pool, band, v, 500e6))
+    if check:
+        report_params(p, check=True)
+        run_check(run, p, band, v)
+        run.cost()
+        return
+    nz = measure_noise(run, isf, band, v)
+    p = noise.with_ring_noise(p, isf, nz)
+    figure("sigma_white_half_fs", p.sigma_white * 1e15)
+    figure("flicker_a_s2_per_hz", p.flicker_a)
+    report_params(p)
+    model_figures(run, p)
+    run.cost()
+
+
+def _ring(p, band, v):
+    from model.plant import ring_freq as rf
+    return rf(p, band, v)
+
+
+def model_figures(run, p):
+    """bw_mhz, rj_ps and lock_us from the record p of this corner's blocks."""
+    # bandwidth, both modes, over fref, bands, R and C spread
+    bw, rows = loop.bandwidth(p, np.linspace(FREFS[0], FREFS[-1], 11))
+    worst = max(rows, key=lambda r: r[6])
+    pll = max((r for r in rows if r[0] == "pll"), key=lambda r: r[6])
+    mdll = max((r for r in rows if r[0] == "mdll"), key=lambda r: r[6])
+    figure("bw_pll_mhz", pll[6] / 1e6)
+    figure("bw_pll_pm_deg", min(r[7] for r in rows if r[0] == "pll"))
+    figure("bw_mdll_mhz", mdll[6] / 1e6)
+    g, g_p, roots = mdll[7]
+    figure("mdll_g", g)
+    figure("mdll_g_p", g_p)
+    for k, z in enumerate(sorted(roots, key=lambda z: -abs(z))):
+        figure(f"mdll_root{k}_re", z.real)
+        figure(f"mdll_root{k}_im", z.imag)
+    figure("mdll_root_max_abs", max(abs(r[7][2]).max() for r in rows if r[0] == "mdll"))
+    print(f"bw worst: {worst[0]} mode, fref {worst[1] / 1e6:.1f} MHz, band {worst[2]}, R x{worst[4]}, C x{worst[5]}", flush=True)
+    figure("bw_mhz", bw / 1e6)
+
+    # random jitter (estimate), worst over the reference range
+    rj = {}
+    for fref in FREFS:
+        rj[fref] = noise.rj(p, fref)
+        for src, val in rj[fref].items():
+            figure(f"rj_{src}_{fref / 1e6:.1f}mhz_ps", val * 1e12)
+    worst_f = max(rj, key=lambda f: rj[f]["total"])
+    for src, val in rj[worst_f].items():
+        figure(f"rj_{src}_ps", val * 1e12)
+    print(f"rj_ps is an estimate from .noise and the ISF (model), worst at fref {worst_f / 1e6:.1f} MHz", flush=True)
+    write_phase_noise(run.dir / "phase_noise.txt", p, 500e6)
+    figure("rj_ps", rj[worst_f]["total"] * 1e12)
+
+    # cold start over a fine fref grid through the band boundaries, without and with 10 mV 100 MHz on VDD.
+    # A point counts as locked only when the sequencer reaches LOCKED with VCTL inside the control window
+    # (the pump's compliance): the model's pump has no compliance limit of its own.
+    grid = np.union1d(np.linspace(FREFS[0], FREFS[-1], 26), _band_edges(p))
+    worst_lock = 0.0
+    for ripple in ((0.0, 0.0), (0.01, 100e6)):
+        tag = "ripple" if ripple[0] else "clean"
+        times, outside, vmin, vmax = [], 0, np.inf, -np.inf
+        for fref in grid:
+            st = coldstart.cold_start(p, fref, ripple=ripple)
+            inside = p.window[0] <= st.vctl <= p.window[1]
+            outside += st.locked and not inside
+            vmin, vmax = min(vmin, st.vctl), max(vmax, st.vctl)
+            times.append(st.lock_s if st.locked and inside else math.inf)
+        times = np.array(times)
+        ok = np.isfinite(times)
+        figure(f"lock_{tag}_worst_us", float(np.max(times[ok])) * 1e6 if ok.any() else 0.0)
+        figure(f"lock_{tag}_points_not_locked", int(np.sum(~ok)))
+        figure(f"lock_{tag}_locked_outside_window", outside)
+        figure(f"lock_{tag}_vctl_min_v", vmin)
+        figure(f"lock_{tag}_vctl_max_v", vmax)
+        worst_lock = max(worst_lock, float(np.max(times)))
+    figure("lock_points", 2 * len(grid))
+    if not math.isfinite(worst_lock):
+        print("lock_us: some points did not lock inside the control window; printed as 1000 us (no lock)", flush=True)
+    figure("lock_us", worst_lock * 1e6 if math.isfinite(worst_lock) else 1000.0)
+
+
+def _band_edges(p):
+    """Reference frequencies where a band's window ends (8 fref at a window end), inside the range."""
+    out = []
+    for b in range(BANDS):
+        for vv in p.window:
+            fr = _ring(p, b, vv) / DIVIDE
+            if FREFS[0] <= fr <= FREFS[-1]:
+                out += [fr * 0.999, fr * 1.001]
+    return np.array(out)
+
+
+def write_phase_noise(path, p, fref):
+    """TIE PSD by source at fref, for model/plot_phase_noise.py (doc/phase_noise.png)."""
+    cols = []
+    for src in noise.SOURCES + ("total",):
+        f, psd = noise.spectrum(p, fref, noise.SOURCES if src == "total" else (src,))
+        cols.append(psd)
+    data = np.column_stack([f] + cols)
+    data = data[(f > 0) & (f <= 4e9)]
+    np.savetxt(path, data, fmt="%.6e",
+               header=f"fref {fref:.6g} columns f {' '.join(noise.SOURCES)} total", comments="# ")
+
+
+def report_params(p, check=False):
+    """The record's parameters; with check, only those model_check measured (the step answer's)."""
+    figure("param_icp_pll_ua", p.icp_pll * 1e6)
+    figure("param_icp_mdll_ua", p.icp_mdll * 1e6)
+    figure("param_mismatch_pct", p.mismatch * 100)
+    figure("param_r_kohm", p.r / 1e3)
+    figure("param_c1_pf", p.c1 * 1e12)
+    figure("param_c2_pf", p.c2 * 1e12)
+    figure("param_r_mdll_kohm", p.r_mdll / 1e3)
+    figure("param_beta", p.beta)
+    figure("param_delta_ps", p.delta * 1e12)
+    if check:
+        return
+    figure("param_lockwin_ps", p.lockwin * 1e12)
+    figure("param_s", p.s)
+    figure("param_tau_force_ns", p.tau_force * 1e9)
+
+
+# ---- model_check: the whole transistor loop against the model (D11) ----------------------------------
+
+TOP = ("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
+       "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
+
+
+def start_phase(run, band, v, fref):
+    """When the gated FB edge reaches the PFD, from gc_bias + gc_refbuf + gc_ring + gc_div8 + gc_pfd with
+    VCTL held at v and the divider released at 0.1 ns; returns (REF delay that puts REFG on FBG, REF-to-REFG
+    delay)."""
+    per = 1.0 / fref
+    stop = 2.5e-9 + 2 * per + 1e-9
+    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 pulse(0 {{vdd}} 1n 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
+             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", "vinj INJ_EN 0 0"]
+    lines += gcsim.sources(run.vdd, band, float(v))
+    lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
+              "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
+              "xpfd REFG T4N WIN UP UPB DN DNB FBG VDD 0 gc_pfd", ".ic v(xring.o1p)={vdd} v(xring.o1n)=0"]
+    save = ["v(REF)", "v(REFG)", "v(FBG)"]
+    lines.append(control(stop, "probe", save))
+    run.deck("probe", "\n".join(lines), stop, levels=("gc_ring",))
+    t, w = run.table("probe", save)
+    ref = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
+    refg = crossings(t, w["v(REFG)"], run.vdd / 2, "rise")
+    fbg = crossings(t, w["v(FBG)"], run.vdd / 2, "rise")
+    fbg = fbg[fbg > 2.5e-9]
+    if ref.size < 1 or refg.size < 1 or fbg.size < 1:
+        raise BenchError("probe: REF, REFG or FBG has no edge")
+    d_ref = refg[0] - ref[0]
+    delay = fbg[0] - d_ref
+    while delay > 2.5e-9 + per:
+        delay -= per
+    return delay, d_ref
+
+
+def ref_pwl(vdd, delay, per, n, step_at, step):
+    """REF edges at delay + k per, later by `step` from edge step_at on; 20 ps edges, half-period high."""
+    pts = ["0 0"]
+    for k in range(n):
+        t = delay + k * per + (step if k >= step_at else 0.0)
+        pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + per / 2 - 10e-12:.6e} {vdd:.4f}",
+                f"{t + per / 2 + 10e-12:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def run_check(run, p, band, v):
+    fref = 500e6
+    per = 1.0 / fref
+    delta = 1.0 / (DIVIDE * fref) / 8          # Tr/8
+    # run until the error is below 5 % of its peak: the length the model gives, 3 cycles more, 8 to N_STEP
+    e_pred, _ = loop.mdll_step(p, band, v, fref, delta, N_STEP)
+    big = np.nonzero(np.abs(e_pred) >= 0.05 * np.max(np.abs(e_pred)))[0]
+    n_step = int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
+    figure("step_cycles_run", n_step)
+    delay, d_ref = start_phase(run, band, v, fref)
+    n = N_PRE + n_step + 1
+    stop = delay + (n - 0.5) * per
+    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n + 1, N_PRE, delta)}",
+             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})",
+             f"vinj INJ_EN 0 pwl(0 0 {delay - per / 2:.6e} 0 {delay - per / 2 + 20e-12:.6e} {{vdd}})",
+             f"vcpen CP_EN 0 pwl(0 0 {delay + per / 8:.6e} 0 {delay + per / 8 + 20e-12:.6e} {{vdd}})",
+             "vforce FORCE 0 0", "vsample SAMPLE 0 0", "vswap SWAP 0 0", "vcmpck CMPCK 0 0"]
+    lines += [f"vd{k} D{k} 0 0" for k in range(7)]
+    lines += gcsim.sources(run.vdd, band, None, 16)
+    lines += [TOP, "cload CLKOUT 0 15f",
+              f".ic v(xtop.xring.o1p)={{vdd}} v(xtop.xring.o1n)=0 v(xtop.VMID)={run.vdd / 2:.5f} v(VCTL)={v:.5f} "
+              f"v(xtop.VZ)={v:.5f} v(xtop.xcp.rep)={v:.5f} v(xtop.xcp.dump)={v:.5f}"]
+    save = ["v(xtop.REFG)", "v(xtop.FBG)", "v(VCTL)"]
+    lines.append(control(stop, "step", save))
+    run.deck("step", "\n".join(lines), stop)
+    t, w = run.table("step", save)
+    refg = crossings(t, w["v(xtop.REFG)"], run.vdd / 2, "rise")
+    fbg = crossings(t, w["v(xtop.FBG)"], run.vdd / 2, "rise")
+    refg = refg[refg < stop - per / 4]
+    if refg.size < n - 1:
+        raise BenchError(f"step: {refg.size} REFG edges of {n}")
+    err, vctl = [], []
+    for k, r in enumerate(refg):
+        near = fbg[np.abs(fbg - r) < per / 2]
+        if not near.size:
+            raise BenchError(f"step: no FBG edge near REFG edge {k}")
+        err.append(near[np.argmin(np.abs(near - r))] - r)
+        # VCTL carries the ring's ripple (tens of uV): its mean over the last four ring periods before the
+        # next comparison, after the pump pulse's kick has drained into C1
+        a, b = (r + x for x in loop.vctl_window(fref))
+        if b < t[-1]:
+            sel = (t >= a) & (t <= b)
+            vctl.append(float(np.trapezoid(w["v(VCTL)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])))
+        else:
+            vctl.append(np.nan)
+    err, vctl = np.array(err), np.array(vctl)
+    k0 = N_PRE
+    # the loop before the step is settled in phase (the injection takes 1 - beta of the start's error a
+    # cycle) but its integrator may still drift (the static error integrated at g a cycle): the last
+    # three cycles before the step give a line that is taken off both series
+    kk = np.arange(k0 - 3, k0)
+    line_e = np.polyfit(kk, err[kk], 1)
+    line_v = np.polyfit(kk, vctl[kk], 1)
+    ks = np.arange(k0, len(err))
+    de = err[k0:] - np.polyval(line_e, ks)
+    dv = vctl[k0:] - np.polyval(line_v, ks)
+    base_e, base_v = float(np.polyval(line_e, k0)), float(np.polyval(line_v, k0))
+    for k in range(k0):
+        print(f"before the step, cycle {k - k0}: err_tr {err[k] * 1e12:8.3f} ps  vctl_tr {vctl[k] * 1e3:9.4f} mV", flush=True)
+    m = min(len(de), np.count_nonzero(np.isfinite(dv)))
+    de, dv = de[:m], dv[:m]
+    v_lock = base_v
+    e_mod, dv_mod = loop.mdll_step(p, band, v_lock, fref, delta, m, window=loop.vctl_window(fref))
+    result = loop.step_error(de, dv, e_mod, dv_mod)
+    write_series(run.dir / "step_series.txt", p, band, v_lock, fref, delta, de, dv, e_mod, dv_mod,
+                 loop.vctl_window(fref))
+    for k in range(m):
+        print(f"step cycle {k}: err_tr {de[k] * 1e12:8.3f} ps  err_model {e_mod[k] * 1e12:8.3f} ps  "
+              f"vctl_tr {dv[k] * 1e3:8.4f} mV  vctl_model {dv_mod[k] * 1e3:8.4f} mV", flush=True)
+    figure("step_delta_ps", delta * 1e12)
+    figure("step_base_err_ps", base_e * 1e12)
+    figure("step_base_drift_uv_per_cycle", line_v[0] * 1e6)
+    figure("step_vctl_v", v_lock)
+    figure("step_err_e_pct", result["e"])
+    figure("step_err_v_pct", result["v"])
+    small = np.nonzero(np.abs(de) >= 0.05 * np.max(np.abs(de)))[0]
+    figure("step_cycles_to_5pct", int(small[-1]) + 1 if small.size else 0)
+    figure("step_settled_5pct", int(small.size == 0 or small[-1] + 1 < m))
+    figure("step_err_pct", max(result["e"], result["v"]))
+
+
+def write_series(path, p, band, v, fref, delta, de, dv, e_mod, dv_mod, window):
+    """The compared series and the parameters the model used, for tests/make_step_case.py."""
+    head = [f"band {band}", f"vctl {v:.9g}", f"fref {fref:.9g}", f"delta {delta:.9g}",
+            f"window {window[0]:.9g},{window[1]:.9g}"]
+    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "beta", "v0")]
+    head += [f"f_v0_band {p.f_v0[band]:.9g}", "curve_v " + ",".join(f"{x:.9g}" for x in p.curve_v),
+             "curve_lnf " + ",".join(f"{x:.9g}" for x in p.curve_lnf)]
+    rows = "\n".join(f"{k} {a:.6e} {b:.6e} {c:.6e} {d:.6e}" for k, (a, b, c, d) in enumerate(zip(de, dv, e_mod, dv_mod)))
+    Path(path).write_text("# " + "\n# ".join(head) + "\n# cycle err_tr_s vctl_tr_v err_model_s vctl_model_v\n" + rows + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as err:
+        print(f"model bench: {err}", file=sys.stderr)
+        sys.exit(1)
