@@ -4,8 +4,8 @@ transistor loop at 500 MHz with a reference phase step and compares it with the 
 
 Cost a corner (max step 1 ps, trap; at most two ngspice runs at once), simulated time x runs:
   ring: gc_bias + gc_ring, 1 ns + 16 bands x 1.2 ns at VMID (20.2 ns), then one band at 9 VCTL levels (11.8 ns)
-  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only)
-  beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held, INJ_EN high from 4 ns, REF stepped by Tr/8  1 x 15 ns
+  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only); 6 gc_cp with 60 ps UP then DN pulses  1 x 18 ns
+  beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held, INJ_EN high from 4 ns, REF stepped by Tr/8  1 x 20.5 ns
   model only (not --check):
   FORCE: gc_bias + gc_cp + gc_lpf from 0 V, max step 0.5 ns                                       1 x 1.5 us
   lock window: gc_lockwin, 41 REF/FB pairs of stepped skew, 1.5 ns apart                          1 x 62.5 ns
@@ -57,6 +57,7 @@ KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between 
 FREFS = (437.5e6, 500e6, 562.5e6)
 N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
 MIN_STEP = 5                     # model_check: at least this many periods after the step
+PULSE_W = 60e-12                 # pump pulses: the width of each UP or DN pulse
 WORKERS = 2                     # ngspice runs at once (one in the main thread, one in the pool)
 
 
@@ -108,6 +109,61 @@ def measure_curve(run, p, band):
     return dict(f_v0=tuple(f_v0), curve_v=tuple(float(x) for x in levels), curve_lnf=tuple(float(x) for x in np.log(f / f[mid])))
 
 
+def measure_pump_pulses(run):
+    """Pump current as the loop uses it: UP pulses, then DN pulses, of PULSE_W each, 2 ns apart, into VCTL
+    and VZ held by sources at the window's ends and middle, INJ_EN low (PLL pump) and high (MDLL pump);
+    the charge of each pulse over its width is the current (a held UP would let the MDLL pump's balance
+    loop trim it). Mismatch = (Qup - Qdn) / mean at each level, worst over the levels."""
+    lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
+    levels = (lo, run.vdd / 2, hi)
+    n, gap, t0 = 4, 2e-9, 2e-9
+    ups = [t0 + k * gap for k in range(n)]
+    dns = [t0 + (n + k) * gap for k in range(n)]
+    stop = t0 + 2 * n * gap
+
+    def pulses(times, on):
+        lv = (run.vdd, 0.0) if on else (0.0, run.vdd)
+        pts = [f"0 {lv[1]:.4f}"]
+        for t in times:
+            pts += [f"{t:.6e} {lv[1]:.4f}", f"{t + 5e-12:.6e} {lv[0]:.4f}", f"{t + 5e-12 + PULSE_W:.6e} {lv[0]:.4f}",
+                    f"{t + 10e-12 + PULSE_W:.6e} {lv[1]:.4f}"]
+        return "pwl(" + " ".join(pts) + ")"
+
+    lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}",
+             f"vup UP 0 {pulses(ups, True)}", f"vupb UPB 0 {pulses(ups, False)}",
+             f"vdn DN 0 {pulses(dns, True)}", f"vdnb DNB 0 {pulses(dns, False)}"]
+    save = []
+    for mode in (0, 1):
+        for k, lv in enumerate(levels):
+            n_ = f"m{mode}l{k}"
+            lines += [f"xb{n_} VDD ib{n_} vbp{n_} vbc{n_} vm{n_} VDD 0 gc_bias",
+                      f"xcp{n_} UP UPB DN DNB ib{n_} HI 0 {'HI' if mode else '0'} VMIDX vc{n_} vz{n_} VDD 0 gc_cp",
+                      f"vc{n_} vc{n_} 0 {lv:.5f}", f"vz{n_} vz{n_} 0 {lv:.5f}"]
+            save += [f"i(vc{n_})", f"i(vz{n_})"]
+    lines.append(control(stop, "pump", save))
+    run.deck("pump", "\n".join(lines), stop)
+    t, w = run.table("pump", save)
+    out = {}
+    for mode, label in ((0, "pll"), (1, "mdll")):
+        iups, idns = [], []
+        for k in range(len(levels)):
+            i = w[f"i(vcm{mode}l{k})"] + w[f"i(vzm{mode}l{k})"]     # into the sources: the pump's output
+            base = np.interp(ups[0] - 0.5e-9, t, i)
+
+            def charge(t1):
+                sel = (t >= t1 - 20e-12) & (t <= t1 + PULSE_W + 0.5e-9)
+                return float(np.trapezoid(i[sel] - base, t[sel]))
+            iups.append(np.mean([charge(x) for x in ups[1:]]) / (PULSE_W + 5e-12))
+            idns.append(-np.mean([charge(x) for x in dns[1:]]) / (PULSE_W + 5e-12))
+        iups, idns = np.array(iups), np.array(idns)
+        icp = float((iups[1] + idns[1]) / 2)
+        mis = float(np.max(np.abs(iups - idns) / ((iups + idns) / 2)))
+        figure(f"icp_{label}_ua", icp * 1e6)
+        figure(f"icp_{label}_mismatch_pct", mis * 100)
+        out[label] = (icp, mis)
+    return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1])
+
+
 def measure_pump(run):
     """Pump currents with UP (resp. DN) held on, INJ_EN low and high, VCTL = VZ from a source at 7 levels.
     The current into both nodes counts (MDLL mode may reach C1's node VZ directly)."""
@@ -147,8 +203,8 @@ def measure_pump(run):
         mid = len(levels) // 2
         icp = (iup[mid] + idn[mid]) / 2
         mis = np.max(np.abs(iup - idn) / ((iup + idn) / 2))
-        figure(f"icp_{label}_ua", icp * 1e6)
-        figure(f"icp_{label}_mismatch_pct", mis * 100)
+        figure(f"icp_{label}_dc_ua", icp * 1e6)
+        figure(f"icp_{label}_dc_mismatch_pct", mis * 100)
         out[label] = (icp, mis, iup, idn)
     r_sw = 0.01 / _echo(text, "pump_byp")
     share = _echo(text, "pump_vc_up1") / vals["up1"][mid]
@@ -279,13 +335,13 @@ def measure_isf(run, pool, band, v):
 def measure_beta(run, pool, band, v, fref):
     """Injection strength, as the step answer uses it: gc_bias + gc_refbuf + gc_ring + gc_div8 at held VCTL,
     REF at the ring's own rate / 8 (from the fit), INJ_EN high from 4 ns, REF stepped later by Tr/8 at its
-    fifth edge. At the stage-1 mux, the own edge (B input) against REF (A input): before the step e_ss,
+    eighth edge. At the stage-1 mux, the own edge (B input) against REF (A input): before the step e_ss,
     at the step e_0, one period later e_1; beta = 1 - (e_1 - e_ss)/(e_0 - e_ss). delta, the injected path's
     offset, from e_ss = (8T - Tref + delta)/beta, T the ring's period before INJ_EN."""
     f_ring = TYPICAL_RING[0](band, v)
     per = DIVIDE / f_ring
     step = 1.0 / f_ring / 8
-    k_step, n = 5, 8
+    k_step, n = 7, 10          # INJ_EN from 4 ns: cycles 2..6 settle the injection before the step
     stop = 1e-9 + (n - 0.25) * per
     lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, 1e-9, per, n, k_step, step)}",
              "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})"]
@@ -438,6 +494,7 @@ def main():
     figure("vctl_500mhz_v", v)
     pump, pump_levels, pump_all = jobs[0].result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
+    pump.update(measure_pump_pulses(run))
     # the resistance the MDLL pump's charge meets before C1 (R with the bypass across it), times the share
     # of that charge that enters at VCTL rather than C1's node: its kick is Q R_eff (model.loop)
     p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw))
