@@ -201,6 +201,7 @@ Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerber
   BAND_SEARCH (31-32 searches in 8,000 periods) and never locks: `signoff run --only faults` on the
   RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 5cd9659 and
   `signoff sim ... logic --corner tt` run there: logic_bench missed, 19 of 27 cases failed.
+
 ### Charge pump, MDLL mode (char_cp_mdll, cp_mismatch; branch cp)
 Design of the 300 uA MDLL pump into VZ (design review R1, R10, R12). Runs: plain ngspice decks of
 one gc_cp with ideal 30 ps and 130 ps UP/DN pulses at VZ = 0.22 / 0.35 / 0.48 V (the pulse part of
