@@ -35,9 +35,9 @@ sim:
 wire2x: setup
 	signoff run $(CONFIG) -D wire_ff=0.30 --out build/signoff/gerbera-wire2x
 
-# Plots for the datasheet, from a finished run in $(OUT) (doc/plots.py says which files it reads).
+# Plots for the datasheet, from a finished run in $(OUT) made from commit $(COMMIT) (doc/plots.py says which files it reads).
 plots:
-	$(PYTHON) doc/plots.py $(OUT) doc
+	$(PYTHON) doc/plots.py --commit "$(COMMIT)" $(OUT) doc
 
 pending:
 	@cat signoff/pending

@@ -80,7 +80,7 @@ class Runner:
         self.count = 0
         self.seconds = {}  # deck name: (wall seconds, simulated seconds)
 
-    def _cells(self, netlist, stand_in):
+    def _cells(self, netlist, stand_in, tag="stand_in"):
         if not stand_in:
             return netlist
         text = netlist.read_text()
@@ -92,17 +92,23 @@ class Runner:
             if not found:
                 raise BenchError(f"{name} is not in {netlist}")
             text += "\n" + beh.read_text()
-        path = self.dir / "cells_stand_in.spice"
+        path = self.dir / f"cells_{tag}.spice"
         path.write_text(text)
         return path
 
-    def deck(self, name, body, stop, levels=LEVELS, header=None):
+    def cells_with(self, stand_in, tag):
+        """The run's cells with the named leaves replaced by their spice/behavioural/ stand-ins (a file)."""
+        return self._cells(Path(self.cells), stand_in, tag)
+
+    def deck(self, name, body, stop, levels=LEVELS, header=None, cells=None, include=()):
         """Run `body` (sources, instances, .tran/.control) and return the log; stop is the end time (s).
-        header: another corner header in place of the run's (a bench that checks a second condition)."""
+        header: another corner header in place of the run's (a bench that checks a second condition);
+        cells: another cells file (cells_with); include: further files to include after the levels."""
         self.count += 1
         includes = "".join(f".include {self.levels / level}.sp\n" for level in levels)
+        includes += "".join(f".include {Path(path).resolve()}\n" for path in include)
         deck = self.dir / f"{name}.sp"
-        deck.write_text(f"* gerbera-clock {name}\n.include {header or self.header}\n.include {self.cells}\n{includes}"
+        deck.write_text(f"* gerbera-clock {name}\n.include {header or self.header}\n.include {cells or self.cells}\n{includes}"
                         f".options method=trap rshunt=1e12 chgtol=1e-16\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
         began = time.monotonic()
@@ -113,10 +119,8 @@ class Runner:
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
         if done.returncode or bad:
             raise BenchError(f"{deck.name}: ngspice {'exit ' + str(done.returncode) if done.returncode else bad[0]}; see {log}")
-        if stop is not None:
-            reached = re.findall(r"(?m)^gc_end_time\s*=\s*(\S+)", text)
-            if not reached or float(reached[-1]) < stop * (1 - 1e-6):
-                raise BenchError(f"{deck.name}: the transient stopped before {stop:g} s; see {log}")
+        if stop is not None and not end_reached(text, stop, max_step(body)):
+            raise BenchError(f"{deck.name}: the transient stopped before {stop:g} s; see {log}")
         return text
 
     def cost(self):
@@ -145,6 +149,30 @@ class Runner:
 def end_check():
     """ngspice control lines that print the time the transient reached, for Runner.deck to compare."""
     return "let gc_t_end = time[length(time)-1]\necho \"gc_end_time = $&gc_t_end\""
+
+
+def max_step(body):
+    """The max step of a deck body's .tran line (or its control block's first tran): the fourth argument, else the step."""
+    match = re.search(r"(?im)^\.?tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+)[ \t]+(\S+))?", body)
+    if not match:
+        raise BenchError("the deck has no .tran line")
+    return spice_number(match[4] or match[1])
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1p, 2.5n, 1e-12)."""
+    match = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*", text.strip())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+
+
+def end_reached(log, stop, step):
+    """Whether the transient reached its stop: the echoed end time (6 printed digits, design review R5)
+    within one time step of the stop. A missing echo is a run that did not reach its end."""
+    reached = re.findall(r"(?m)^gc_end_time\s*=\s*(\S+)", log)
+    return bool(reached) and float(reached[-1]) >= stop - step
 
 
 def control(stop, name, save):
@@ -205,7 +233,7 @@ def staircase(values, start, dwell):
     return [(0.0 if k == 0 else start + k * dwell, v) for k, v in enumerate(values)]
 
 
-def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
+def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None):
     """The band and control voltage that put the ring at `target` (Hz), as the logic finds them.
 
     sweep(name, stop, steps) runs the rig with VCTL at VMID and the band code stepping 0..15 (steps:
@@ -213,7 +241,8 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
     at_vctl(name, stop, band, steps) runs it in one band with VCTL stepping across the control window
     (VCTL_POINTS levels); the tuning curve, linear between its points, gives the VCTL for the target.
     The band steps while the target lies outside the band's window. Prints each band's frequency at
-    VMID; returns (band, vctl, local slope in Hz/V).
+    VMID; returns (band, vctl, local slope in Hz/V). curve: a dict that receives the band's tuning curve
+    (levels in V, f in Hz) and each band's frequency at VMID (vmid_hz).
     """
     stop = SWEEP_START + BANDS * SWEEP_DWELL
     t, w = sweep("band_sweep", stop, staircase(range(BANDS), SWEEP_START, SWEEP_DWELL))
@@ -243,6 +272,8 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1):
             figure("band", band)
             figure("vctl_curve_v", v0)
             figure("kvco_ghz_per_v", slope / 1e9)
+            if curve is not None:
+                curve.update(levels=levels, f=f, vmid_hz=fb)
             return band, v0, slope
     raise BenchError(f"no band holds {target / 1e9:.3f} GHz inside the control window {WINDOW}..{vdd - WINDOW:.3f} V")
 

@@ -21,19 +21,21 @@ either order makes the read invalid (design review D4), which this bench counts 
 read = 30 % + (mean(cA, cB) + 1) x 0.3125 %  (gc_dcm_ladder: tap(c) = 30 % + (c + 0.5) x 0.3125 %).
 
 Cost: 6 phase-1 runs of 14.5 ns (~50 transistors) and 36 SAR runs of 14 x 0.7 ns (~180
-transistors) at 1 ps max step, one ngspice run at a time (one thread a signoff worker).
+transistors) at 1 ps max step, one ngspice run at a time (one thread a signoff worker); printed as
+cost_wall_s and cost_sim_ns. Every deck is written and run by the benches' one runner (gcsim.Runner:
+the corner's header, the cells, the options, .spiceinit, the error and end-time checks).
 """
 
 import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gcsim  # noqa: E402
+from gcsim import ROOT, BenchError  # noqa: E402
 SEEDS = [1, 2, 3, 4, 5, 6]
 DUTIES = [44.0, 50.0, 56.0]
 FREQS = [7e9, 9e9]
@@ -42,31 +44,9 @@ EDGE = 10e-12
 T_SAMPLE = 14e-9
 T_HOLD = 14.5e-9
 T_STEP = 0.7e-9
+SAR_MAX_STEP = 1e-12
 STEP_PCT = 0.3125
 AVG_NODES = ["n1", "n2", "n3"]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set (run under signoff)")
-    return value
-
-
-def spiceinit(header_text):
-    """ngspice start-up file for the run folder: the OSDI model next to the header's model files."""
-    m = re.search(r"^\.include\s+(\S+)", header_text, re.M | re.I)
-    if not m:
-        raise BenchError("header has no .include of a model file")
-    osdi = Path(m.group(1)).parent.parent / "osdi" / "bsimcmg.osdi"
-    if not osdi.is_file():
-        raise BenchError(f"no OSDI model at {osdi}")
-    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-            f"osdi {osdi}\n")
 
 
 def cmp_with_mismatch(netlist_text, seed):
@@ -96,19 +76,6 @@ def clock_source(duty, freq, vdd):
     return f"vclk CLK 0 pulse(0 {vdd} 0 {EDGE:.4e} {EDGE:.4e} {pw:.6e} {per:.6e})"
 
 
-def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT, timeout=1800)
-    text = Path(log_path).read_text(errors="replace")
-    if proc.returncode != 0:
-        raise BenchError(f"{deck_path.name}: ngspice exit {proc.returncode}")
-    bad = re.search(r"^\s*Error.*$|Timestep too small|simulation interrupted|aborted", text, re.M)
-    if bad:
-        raise BenchError(f"{deck_path.name}: '{bad.group(0).strip()}' in {log_path}")
-    return text
-
-
 def value(text, name):
     m = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
     if not m:
@@ -116,14 +83,11 @@ def value(text, name):
     return float(m[-1])
 
 
-def phase1(run_dir, header, netlist, vdd, duty, freq):
+def phase1(run, duty, freq):
     """Track then sample one input; return the averager's held node voltages."""
+    vdd = run.vdd
     tag = f"p1_d{duty:.0f}_f{freq / 1e9:.0f}"
-    deck = run_dir / f"{tag}.sp"
-    deck.write_text(f"""monitor phase 1: track and hold {duty} % at {freq / 1e9} GHz
-.include {header}
-.include {netlist}
-.options method=trap rshunt=1e12
+    text = run.deck(tag, f"""* monitor phase 1: track and hold {duty} % at {freq / 1e9} GHz
 vdd VDD 0 {{vdd}}
 {clock_source(duty, freq, vdd)}
 vsmp SAMPLE 0 pwl(0 {{vdd}} {T_SAMPLE:.4e} {{vdd}} {T_SAMPLE + 20e-12:.4e} 0)
@@ -136,16 +100,10 @@ xavg CLK SAMPLE VAVG VDD 0 gc_dcm_avg
 xcmp VAVG VREF SWAP CK OUT VBC VDD 0 gc_dcm_cmp
 .control
 tran 1p {T_HOLD:.4e}
-let tend = time[length(time)-1]
-print tend
+{gcsim.end_check()}
 meas tran vtrk avg v(vavg) from={T_SAMPLE - 2e-9:.4e} to={T_SAMPLE:.4e}
 print v(vavg)[length(time)-1] v(xavg.n1)[length(time)-1] v(xavg.n2)[length(time)-1] v(xavg.n3)[length(time)-1]
-.endc
-.end
-""")
-    text = run_ngspice(deck, run_dir / f"{tag}.log")
-    if value(text, "tend") < T_HOLD * (1 - 1e-6):
-        raise BenchError(f"{tag}: transient stopped early")
+.endc""", T_HOLD, levels=())
     held = {"vavg": value(text, "v(vavg)[length(time)-1]")}
     for n in AVG_NODES:
         held[n] = value(text, f"v(xavg.{n})[length(time)-1]")
@@ -163,9 +121,9 @@ def sar_control():
             for i in range(7):
                 lines.append(f"let b{i} = floor(const.trial/{2 ** i}) - 2*floor(const.trial/{2 ** (i + 1)})")
                 lines.append(f"alter vb{i} dc = $&b{i}")
-            lines += [f"tran 1p {T_STEP:.4e}",
+            lines += [f"tran 1p {T_STEP:.4e} 0 {SAR_MAX_STEP:.0e}",
                       "let last = length(time) - 1",
-                      f"if time[last] < {T_STEP * (1 - 1e-6):.6e}",
+                      f"if time[last] < {T_STEP - SAR_MAX_STEP:.6e}",  # within one time step (design review R5)
                       "  let const.bad = const.bad + 1",
                       "end",
                       "if v(out)[last] > v(vdd)[last]/2",
@@ -177,17 +135,13 @@ def sar_control():
     return "\n".join(lines)
 
 
-def phase2(run_dir, header, vdd, duty, freq, seed, held, netlist_seed):
+def phase2(run, duty, freq, seed, held, netlist_seed):
+    vdd = run.vdd
     tag = f"p2_s{seed}_d{duty:.0f}_f{freq / 1e9:.0f}"
-    deck = run_dir / f"{tag}.sp"
     ic = " ".join([f"v(xmon.vavg)={held['vavg']:.9e}"] +
                   [f"v(xmon.xavg.{n})={held[n]:.9e}" for n in AVG_NODES])
     bits = "\n".join(f"vb{i} b{i} 0 0\nBD{i} D{i} 0 V = {{vdd}}*v(b{i})" for i in range(7))
-    deck.write_text(f"""monitor phase 2: SAR, seed {seed}, {duty} % at {freq / 1e9} GHz
-.include {header}
-.include {netlist_seed}
-.include {ROOT / 'spice' / 'gc_monitor.sp'}
-.options method=trap rshunt=1e12
+    text = run.deck(tag, f"""* monitor phase 2: SAR, seed {seed}, {duty} % at {freq / 1e9} GHz
 vdd VDD 0 {{vdd}}
 {clock_source(duty, freq, vdd)}
 vsmp SAMPLE 0 0
@@ -201,31 +155,24 @@ xmon CLK SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK OUT VBC VDD 0 gc_monitor
 .ic {ic}
 .control
 {sar_control()}
-.endc
-.end
-""")
-    text = run_ngspice(deck, run_dir / f"{tag}.log")
+.endc""", None, levels=("gc_monitor",), cells=netlist_seed)
+    run.seconds[tag] = (run.seconds[tag][0], 14 * T_STEP)  # its 14 SAR transients, checked by steps_bad
     if value(text, "steps_bad") != 0:
         raise BenchError(f"{tag}: a SAR transient stopped early")
     return int(round(value(text, "code_a"))), int(round(value(text, "code_b")))
 
 
 def main():
-    header = Path(env("SIGNOFF_HEADER"))
-    netlist = Path(env("SIGNOFF_NETLIST"))
-    run_dir = Path(env("SIGNOFF_DIR"))
+    args = gcsim.arguments(__doc__.split("\n")[0])
+    run = gcsim.Runner(args)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    vdd = float(env("SIGNOFF_VDD"))
-    jobs = 1
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(spiceinit(header.read_text()))
-    net_text = netlist.read_text()
+    vdd = run.vdd
+    net_text = Path(run.cells).read_text()
     if not (ROOT / "spice" / "gc_monitor.sp").is_file():
         raise BenchError("spice/gc_monitor.sp missing")
 
     inputs = [(d, f) for f in FREQS for d in DUTIES]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        held = dict(zip(inputs, pool.map(lambda x: phase1(run_dir, header, netlist, vdd, *x), inputs)))
+    held = {x: phase1(run, *x) for x in inputs}
     for (d, f), h in held.items():
         print(f"# corner {corner} input {d:.0f} % {f / 1e9:.0f} GHz: tracked {h['vtrk'] / vdd * 100:.4f} %, "
               f"held {h['vavg'] / vdd * 100:.4f} % of VDD")
@@ -233,15 +180,13 @@ def main():
     seed_nets = {}
     for s in SEEDS:
         text, n = cmp_with_mismatch(net_text, s)
-        path = run_dir / f"cells_seed{s}.spice"
+        path = run.dir / f"cells_seed{s}.spice"
         path.write_text(text)
         seed_nets[s] = path
     print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {n} devices of gc_dcm_cmp, seeds {SEEDS}")
 
     tasks = [(s, d, f) for s in SEEDS for (d, f) in inputs]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = list(pool.map(lambda x: phase2(run_dir, header, vdd, x[1], x[2], x[0],
-                                               held[(x[1], x[2])], seed_nets[x[0]]), tasks))
+    codes = [phase2(run, d, f, s, held[(d, f)], seed_nets[s]) for s, d, f in tasks]
     worst, invalid = 0.0, 0
     for (s, d, f), (ca, cb) in zip(tasks, codes):
         ok = 0 < ca < 127 and 0 < cb < 127
@@ -258,12 +203,13 @@ def main():
         print(f"# {invalid} reads hit an end code: counted as failures (read_err_pct set to 100)")
         worst = 100.0
     print(f"read_err_pct = {worst:.4f}")
+    run.cost()
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, subprocess.TimeoutExpired, OSError) as err:
+    except (BenchError, OSError) as err:
         print(f"monitor bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -158,3 +158,47 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
   driver of each delay line from 2 to 4 fins: 28 / 35 / 47 ps at ff / tt / ss.
 - **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
   stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
+
+## Loop bench and runner (branch loop: settling run, whole-IP run, one runner)
+
+Runs named "dev" were design runs of `benches/loop.py` outside signoff (the corner's header and cells
+taken from a `signoff sim` run folder), or profiling decks cut from the settling run's deck, at the
+corner named, on the uncommitted tree before the commit that carries the fix.
+
+### L1 the XSPICE divider stand-in made the settling run 2.7 times slower
+- Symptom: 3 ns of the settling circuit (transistor bias, reference buffer, PFD, pump, filter and lock
+  window around the behavioural ring) took 35.5 s with the XSPICE gc_div8 stand-in and 13.4 s with
+  SEL, SELB and WIN from sources; setting `xtrtol=7` alone gave 29.7 s. At that rate the settling run
+  (80 reference periods) would not fit a run.
+- Cause: the stand-in's adc bridges turn every ring edge (8 a reference period on CK and CKQ) into
+  digital events, each of which cuts the time step and re-solves; XSPICE also lowers trtol to 1.
+- Fix: an analog behavioural gc_div8 stand-in (latches as 1 fF states driven by B-sources, no XSPICE);
+  the hand-over counter stays XSPICE (events only at REF and INWIN edges) with `xtrtol=7`
+  (13.0 s for the same 3 ns with the counter and no divider).
+- Run: dev profiling decks of the settling circuit at ss, 562.5 MHz.
+
+### L2 the analog divider stand-in did not parse
+- Symptom: "device already exists, bail out" on `b.xdiv.bsel`.
+- Cause: internal node and element names equal to ports in another case (`sel` and `SEL`, `Bsel` and
+  `BSEL`): ngspice names are case-blind (the same fault as F2).
+- Fix: internal nodes prefixed `l`, output sources named `Bout_*`.
+- Run: dev profiling deck at ss, 562.5 MHz.
+
+### L3 the runner's new end check read the step from the control block
+- Symptom: tests/test_gcsim.py failed for a deck whose `.tran` line has two arguments: "not a SPICE
+  number: run".
+- Cause: the pattern for the optional third and fourth `.tran` arguments matched across the newline
+  into `.control` and `run`.
+- Fix: the arguments are separated by blanks or tabs only.
+- Run: `python3 -m pytest tests/test_gcsim.py`.
+
+### L4 PLL pull-in from VMID is slow against a run's length
+- Symptom: dev settling run at tt, 500 MHz, 10 reference periods from the preset (band 6, VCTL at
+  VMID 0.350 V, REF Tr/4 ahead): the PFD-pin error grew 62, 102, 128, 147 ... 192 ps while VCTL rose
+  from 0.3506 to 0.3572 V against the 0.3599 V that gives 8 fref.
+- Cause: at VMID the ring is 1.25 % slow; the 20 uA pump on the 10.5 pF filter moves VCTL about
+  0.7 mV a period at these errors, so the pull-in takes some 30 periods before the lock window's 32 in
+  a row can start.
+- Fix: none in the circuit here (the pump is the cp branch's); the settling run is 80 reference
+  periods long so that it covers pull-in, the 32-cycle count and MDLL settling, and prints its length.
+- Run: dev loop at tt, 500 MHz, N_SETTLE = 10.
