@@ -49,14 +49,14 @@ def lock(runs, out, _commit):
     ax[0].plot(cycle, vctl * 1e3, ".-", ms=3)
     ax[0].set_ylabel("VCTL (mV)")
     ax[1].plot(cycle, pfd * 1e12, ".-", ms=3, label="FBG - REFG at the PFD")
-    ax[1].plot(cycle, align * 1e12, ".-", ms=3, label="own edge - REF at the mux")
+    ax[1].plot(cycle, align * 1e12, ".-", ms=3, label="own edge - REF at the mux (nearest edge, wraps at Tr/2)")
     ax[1].axhline(3, color="grey", lw=0.8, ls="--")
     ax[1].axhline(-3, color="grey", lw=0.8, ls="--")
     if np.any(inj > 0.5):
         k = cycle[np.argmax(inj > 0.5)]
         for a in ax:
             a.axvline(k, color="k", lw=0.8)
-        ax[0].annotate("INJ_EN (MDLL)", (k, ax[0].get_ylim()[1]), fontsize=7, va="top", ha="left")
+        ax[0].annotate("INJ_EN rises (MDLL) ", (k, ax[0].get_ylim()[1]), fontsize=7, va="top", ha="right")
     ax[1].set_ylabel("phase error (ps)")
     ax[1].set_xlabel("reference period from the first REF edge (PLL mode from the preset)")
     ax[1].legend(fontsize=7)

@@ -197,8 +197,43 @@ corner named, on the uncommitted tree before the commit that carries the fix.
   VMID 0.350 V, REF Tr/4 ahead): the PFD-pin error grew 62, 102, 128, 147 ... 192 ps while VCTL rose
   from 0.3506 to 0.3572 V against the 0.3599 V that gives 8 fref.
 - Cause: at VMID the ring is 1.25 % slow; the 20 uA pump on the 10.5 pF filter moves VCTL about
-  0.7 mV a period at these errors, so the pull-in takes some 30 periods before the lock window's 32 in
-  a row can start.
+  0.7 mV a period at these errors. In the 80-period run (commit 7a25fc4, tt, 500 MHz) the PFD-pin
+  error peaked at 196 ps in period 10 and the logic's count ended in period 71.
 - Fix: none in the circuit here (the pump is the cp branch's); the settling run is 80 reference
-  periods long so that it covers pull-in, the 32-cycle count and MDLL settling, and prints its length.
-- Run: dev loop at tt, 500 MHz, N_SETTLE = 10.
+  periods long (fixed), which leaves 9 periods of MDLL mode at tt, 500 MHz and none at ss (L5).
+- Run: dev loop at tt, 500 MHz, N_SETTLE = 10; then the signoff run named above.
+
+### L5 no hand-over within the settling run at ss, 562.5 MHz
+- Symptom: settling run, 80 reference periods from the preset (band 1, VCTL at VMID 0.3325 V against
+  0.3443 V for 8 fref, REF Tr/4 ahead): INJ_EN never rose; the PFD-pin error peaked at 255 ps in
+  period 10 and fell only to 12.4 ps by period 78 (settle_align_ps 21.3, settle_settled 0).
+- Cause: PLL mode's closed-loop decay at ss is about 5 % a period (time constant near 20 periods,
+  36 ns): the 47 ps lock window is reached near period 57, so the logic's 32 in a row would end near
+  period 89. The pull-in from VMID (3.5 % frequency error at ss) dominates the run.
+- Fix: open. Either PLL mode's gain (pump and filter, the cp branch) or a longer settling run (about
+  110 periods, some 200 ns: about 22 minutes at the measured 6.7 s a ns, over the 20-minute cap).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
+
+### L6 settle_g measures the injection's transient, not the MDLL integral
+- Symptom: settling run at tt, 500 MHz: after the hand-over (period 71) the PFD-pin error read
+  -3.99, -0.39, -2.13, -1.26, -1.70, -1.50, -1.61, -1.57 ps; the one-pole fit gave settle_g = 1.487.
+- Cause: the error's departure from its end value alternates and halves each period (ratio about
+  -0.49): a transient of the injection itself, not traced further (a candidate: the behavioural
+  stages' state carries part of a period's history into the next edge's delay). The MDLL
+  integral (g = 8 K_T Icp / (C1 + C2), about 0.0077 with today's 20 uA pump) moves the error by under
+  0.1 ps in the 9 periods left, so a one-pole fit over them cannot see it.
+- Fix: open. g must be fitted as the slow term beside the alternating one (two poles), over a run
+  long enough for the slow term to move; with the cp branch's MDLL pump (g 0.08-0.14) the slow term
+  is visible within 10 periods.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`, commit 7a25fc4.
+
+### L7 correction_right_sign is judged over the hand-over transient
+- Symptom: whole-IP run at ss, 562.5 MHz: correction_right_sign 0 (VCTL +0.089 mV over the measured
+  span, mean PFD-pin error -1.15 ps).
+- Cause: the measured span starts two periods after INJ_EN rose; its first periods carry the
+  injection's transient (PFD-pin error +8.2, -8.2, -1.9 ps), which sets the mean's sign, while the
+  later periods read +0.09 to +0.32 ps with VCTL rising 4-5 uV a period: the right sign there
+  (read from the run's waveform, whole_ip.txt).
+- Fix: open. Judge the sign over the periods after the transient, and start the measured span later
+  (12 reference periods in the run).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
