@@ -238,6 +238,139 @@ char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
   64-fin switch; in MDLL mode with EN low the switches to VZ were still driven. Fix: injm = INJ_EN and
   EN drives the switch gates; dm's path 100 k to VMID: 35 nA in both modes (plain ngspice op, ss,
   bef0921).
+
+## Loop bench and runner (branch loop: settling run, whole-IP run, one runner)
+
+Runs named "dev" were design runs of `benches/loop.py` outside signoff (the corner's header and cells
+taken from a `signoff sim` run folder), or profiling decks cut from the settling run's deck, at the
+corner named, on the uncommitted tree before the commit that carries the fix.
+
+### L1 the XSPICE divider stand-in made the settling run 2.7 times slower
+- Symptom: 3 ns of the settling circuit (transistor bias, reference buffer, PFD, pump, filter and lock
+  window around the behavioural ring) took 35.5 s with the XSPICE gc_div8 stand-in and 13.4 s with
+  SEL, SELB and WIN from sources; setting `xtrtol=7` alone gave 29.7 s. At that rate the settling run
+  (80 reference periods) would not fit a run.
+- Cause: the stand-in's adc bridges turn every ring edge (8 a reference period on CK and CKQ) into
+  digital events, each of which cuts the time step and re-solves; XSPICE also lowers trtol to 1.
+- Fix: an analog behavioural gc_div8 stand-in (latches as 1 fF states driven by B-sources, no XSPICE);
+  the hand-over counter stays XSPICE (events only at REF and INWIN edges) with `xtrtol=7`
+  (13.0 s for the same 3 ns with the counter and no divider).
+- Run: dev profiling decks of the settling circuit at ss, 562.5 MHz.
+
+### L2 the analog divider stand-in did not parse
+- Symptom: "device already exists, bail out" on `b.xdiv.bsel`.
+- Cause: internal node and element names equal to ports in another case (`sel` and `SEL`, `Bsel` and
+  `BSEL`): ngspice names are case-blind (the same fault as F2).
+- Fix: internal nodes prefixed `l`, output sources named `Bout_*`.
+- Run: dev profiling deck at ss, 562.5 MHz.
+
+### L3 the runner's new end check read the step from the control block
+- Symptom: tests/test_gcsim.py failed for a deck whose `.tran` line has two arguments: "not a SPICE
+  number: run".
+- Cause: the pattern for the optional third and fourth `.tran` arguments matched across the newline
+  into `.control` and `run`.
+- Fix: the arguments are separated by blanks or tabs only.
+- Run: `python3 -m pytest tests/test_gcsim.py`.
+
+### L4 PLL pull-in from VMID is slow against a run's length
+- Symptom: dev settling run at tt, 500 MHz, 10 reference periods from the preset (band 6, VCTL at
+  VMID 0.350 V, REF Tr/4 ahead): the PFD-pin error grew 62, 102, 128, 147 ... 192 ps while VCTL rose
+  from 0.3506 to 0.3572 V against the 0.3599 V that gives 8 fref.
+- Cause: at VMID the ring is 1.25 % slow; the 20 uA pump on the 10.5 pF filter moves VCTL about
+  0.7 mV a period at these errors. In the 80-period run (commit 7a25fc4, tt, 500 MHz) the PFD-pin
+  error peaked at 196 ps in period 10 and the logic's count ended in period 71.
+- Fix: none in the circuit here (the pump is the cp branch's); the settling run is 80 reference
+  periods long (fixed), which leaves 9 periods of MDLL mode at tt, 500 MHz and none at ss (L5).
+- Run: dev loop at tt, 500 MHz, N_SETTLE = 10; then the signoff run named above.
+
+### L5 no hand-over within the settling run at ss, 562.5 MHz
+- Symptom: settling run, 80 reference periods from the preset (band 1, VCTL at VMID 0.3325 V against
+  0.3443 V for 8 fref, REF Tr/4 ahead): INJ_EN never rose; the PFD-pin error peaked at 255 ps in
+  period 10 and fell only to 12.4 ps by period 78 (settle_align_ps 21.3, settle_settled 0).
+- Cause: PLL mode's closed-loop decay at ss is about 5 % a period (time constant near 20 periods,
+  36 ns): the 47 ps lock window is reached near period 57, so the logic's 32 in a row would end near
+  period 89. The pull-in from VMID (3.5 % frequency error at ss) dominates the run.
+- Fix: open. Either PLL mode's gain (pump and filter, the cp branch) or a longer settling run (about
+  110 periods, some 200 ns: about 22 minutes at the measured 6.7 s a ns, over the 20-minute cap).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
+
+### L6 settle_g measures the injection's transient, not the MDLL integral
+- Symptom: settling run at tt, 500 MHz: after the hand-over (period 71) the PFD-pin error read
+  -3.99, -0.39, -2.13, -1.26, -1.70, -1.50, -1.61, -1.57 ps; the one-pole fit gave settle_g = 1.487.
+- Cause: the error's departure from its end value alternates and halves each period (ratio about
+  -0.49): a transient of the injection itself, not traced further (a candidate: the behavioural
+  stages' state carries part of a period's history into the next edge's delay). The MDLL
+  integral (g = 8 K_T Icp / (C1 + C2), about 0.0077 with today's 20 uA pump) moves the error by under
+  0.1 ps in the 9 periods left, so a one-pole fit over them cannot see it.
+- Fix: open. g must be fitted as the slow term beside the alternating one (two poles), over a run
+  long enough for the slow term to move; with the cp branch's MDLL pump (g 0.08-0.14) the slow term
+  is visible within 10 periods.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`, commit 7a25fc4.
+
+### L7 correction_right_sign is judged over the hand-over transient
+- Symptom: whole-IP run at ss, 562.5 MHz: correction_right_sign 0 (VCTL +0.089 mV over the measured
+  span, mean PFD-pin error -1.15 ps).
+- Cause: the measured span starts two periods after INJ_EN rose; its first periods carry the
+  injection's transient (PFD-pin error +8.2, -8.2, -1.9 ps), which sets the mean's sign, while the
+  later periods read +0.09 to +0.32 ps with VCTL rising 4-5 uV a period: the right sign there
+  (read from the run's waveform, whole_ip.txt).
+- Fix: open. Judge the sign over the periods after the transient, and start the measured span later
+  (12 reference periods in the run).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
+
+## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
+
+Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
+working tree before the commit that fixed them; "inject" is `signoff sim ... inject` of that tree.
+
+### I1 SEL slow and late on its real load (design review R11)
+- Symptom: char_div8 loaded SEL and SELB with 2 fF; with the real stage-1 mux (256 fins of gate) the
+  review measured a 69 ps (tt) / 95 ps (ss) 10-90 % rise and the half-supply point only 20 / 7 ps
+  before the replaced edge.
+- Cause: 3-fin drivers, and a window taken from CKQ (-Tr/4) through a path of about 30-38 ps.
+- Fix: matched three-stage tapers (inverter / always-on pass gate, then 16 and 56 fins) for SEL and
+  SELB; the window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at tt, 4 GHz (a window-phase
+  inverter with a 40-fin gate load). char_div8 now carries the real mux, cell and tap.
+- Run: dev char_div8 circuit at tt 4 GHz: rise 7.7-9.7 ps, SEL -62/+55 ps; from CKQ through the
+  same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
+
+### I2 Phase blend of CK and CKQ switched as one or the other
+- Symptom: two inverters driving one node from CK and from CKQ (to take the window from -3Tr/8 and halve
+  the path delay) moved SEL's centre from +24 ps (2:2 fins) to -19 ps (2:1) at tt 4 GHz; with 3:2 the
+  opening followed CK alone (-87 / -55 ps at 3.5 / 4.5 GHz) and the closing did not move with Tr.
+- Cause: the inputs' edges (about 10 ps) are far shorter than their spacing (Tr/4): the blend node
+  settles at the fight's level and the next gate's threshold picks one side.
+- Fix: none kept; the window is CK's phase delayed (I1). SEL's points therefore move with the corner
+  (the path's delay, -28/+69 ps at ss 4.5 GHz, -93/+46 ps at ff 3.5 GHz, dev runs) and with Tr, inside
+  the span where the mux inputs agree but not on -/+Tr/4.
+- Run: dev char_div8 circuit, tt, ss, ff, 3.5/4.0/4.5 GHz.
+
+### I3 Twisted-ring counter kept an illegal cycle (design review R17)
+- Symptom: a plain 4-bit Johnson counter has a second cycle of eight illegal states.
+- Cause: Q1+ = Q0 lets 0101/1010 circulate.
+- Fix: flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) (a TSPC flop with the function in its first stage): the
+  same on the legal cycle; every illegal state reaches it within 5 CK periods (checked on all 16 states).
+- Run: dev deck of char_div8's illegal-state dividers at tt: from 0100, 5 CK periods; from 1010, 4.
+- Also: the first illegal-state deck read 0 periods from 0100: with `uic` every flop's precharged
+  node started at 0 V and pulled its output high before the first clock. Fix: `.ic` of those nodes at VDD.
+
+### I4 The injected edge left one short period in eight (design review R3, R4)
+- Symptom: inject at tt, 562.5 MHz with the first landing's gc_refbuf and gc_inj_mux: at the VCTL where
+  the PFD error is zero, the stage-1 periods were 223.1 x7 and 216.5 ps: pattern 5.7 ps (spur about
+  -26 dBc), while the ring's own edge sat 0.97 ps from REF at the mux inputs.
+- Cause: while SEL is high the mux's B gates are off, so the ring's stage-4 output loses the stage-1
+  cell's input load exactly at the edge it replaces and crosses 5.7 ps earlier than it would have;
+  the loop aligns REF with that early edge. A twin of the reference chain loaded as o4 is then
+  (REFG from a lightly loaded copy) moved the PFD's zero by 5.9 ps, but left align at the mux at
+  about 4.6 ps (over the lock row's 3 ps): the fix belongs where the load changes.
+- Fix: gc_inj_mux gives every input a second gate to a dummy of the cell's input load (80-fin NMOS and
+  PMOS gates), on while its own gate is off, so each input sees the same load whatever SEL is; the
+  dummy size leaves 0.0-0.1 ps at tt, ss, ff. gc_refbuf builds REFP/REFN as a replica of stage 4
+  (cell, tap load, mux, cell), and REFG from them through the FB path's replica.
+- Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
+  0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
+  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
+
 ## Bias, VMID and the FORCE switch (design review R6, R13)
 
 Runs named "scratch" were plain ngspice decks of the named blocks at the corner headers that signoff
