@@ -195,3 +195,16 @@ char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
   64-fin switch; in MDLL mode with EN low the switches to VZ were still driven. Fix: injm = INJ_EN and
   EN drives the switch gates; dm's path 100 k to VMID: 35 nA in both modes (plain ngspice op, ss,
   bef0921).
+- **One die in eight breaks the balance at the window bottom** (cp_mismatch, tt, bef0921, seed 3,
+  VZ = 0.22 V: single-pulse mismatch -81 %, 30 ps pair -8.9 fC = -29 ps): dm settles at 0.088 V
+  instead of 0.22 V. With this seed's offsets the sink outruns the source by more than OTA3's
+  second stage can correct (about 3 uA on the 10 uA diode, with the input pair's tail starved to a
+  32 mV drop), so dm runs down until the sink enters triode. Tried, not kept: the second stage 4x
+  wider (dm 0.161 V, pair -10 ps, and the nominal pair at 0.48 V worse, +0.78 fC). Open: a wider
+  correction range at low VZ (a PMOS-input balance amplifier for the lower half of the window, or
+  a sink trimmed as well as the source).
+- **Single-pulse mismatch tilts with VZ, +6 to +8 % nominal at the top of the window** (char_cp_mdll,
+  tt, bef0921): at VZ = 0.48 V the NMOS switch from VZ has 0.26 V of gate drive and conducts only near
+  the top of its gate edge, while the PMOS switch conducts early; at 0.22 V the reverse. A faster NOR
+  pull-up (16-fin stacks) moved both ends the same way (-4.3 % at 0.22 V, +5.2 % at 0.48 V; plain
+  ngspice, tt) and was not kept. Open.
