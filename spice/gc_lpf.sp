@@ -19,7 +19,7 @@
 *   holds 4.5 GHz (3.5 GHz) g is 0.18 (0.23) and the crossover 16.3 MHz at both range ends.
 * PLL mode, same figures (Icp from char_cp at VCTL 0.35 V: 19.6 / 19.2 / 19.8 uA at the decks' 10 uA,
 * scaled by IBN; Kvco band 7 6.35 / 3.30 / 9.57 GHz/V): crossover 10.1 MHz, margin 61.6 deg at tt;
-* ss 5.0 MHz, 56 deg; ff 16.6 MHz, 62 deg. Both modes stay under 30 MHz at the worst point estimated.
+* ss 5.0 MHz, 56 deg; ff 16.8 MHz, 62 deg. Both modes stay under 30 MHz at the worst point estimated.
 .subckt gc_lpf VCTL VZ VSS
 R1    VCTL VZ  {4k*rscale}     $ sets the PLL-mode crossover (~10 MHz at tt, under the 15 MHz design aim)
 C1    VZ   VSS {10p*cscale}    $ zero at wc/2.4 for phase margin
