@@ -195,8 +195,9 @@ char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
   64-fin switch; in MDLL mode with EN low the switches to VZ were still driven. Fix: injm = INJ_EN and
   EN drives the switch gates; dm's path 100 k to VMID: 35 nA in both modes (plain ngspice op, ss,
   bef0921).
-- **One die in eight breaks the balance at the window bottom** (cp_mismatch, tt, bef0921, seed 3,
-  VZ = 0.22 V: single-pulse mismatch -81 %, 30 ps pair -8.9 fC = -29 ps): dm settles at 0.088 V
+- **Dies break the balance at the window bottom** (cp_mismatch, bef0921, VZ = 0.22 V: tt seed 3,
+  30 ps pair -8.9 fC = -29 ps; ff seeds 1, 3, 7 at -26, -55, -31 ps and seed 5 at -16 ps; ss none,
+  worst -6.2 ps). Seed 3 at tt (plain ngspice op of its netlist): dm settles at 0.088 V
   instead of 0.22 V. With this seed's offsets the sink outruns the source by more than OTA3's
   second stage can correct (about 3 uA on the 10 uA diode, with the input pair's tail starved to a
   32 mV drop), so dm runs down until the sink enters triode. Tried, not kept: the second stage 4x
