@@ -517,3 +517,17 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
 - Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
   0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
   crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
+- **Dies break the balance at the window bottom** (cp_mismatch, bef0921, VZ = 0.22 V: tt seed 3,
+  30 ps pair -8.9 fC = -29 ps; ff seeds 1, 3, 7 at -26, -55, -31 ps and seed 5 at -16 ps; ss none,
+  worst -6.2 ps). Seed 3 at tt (plain ngspice op of its netlist): dm settles at 0.088 V
+  instead of 0.22 V. With this seed's offsets the sink outruns the source by more than OTA3's
+  second stage can correct (about 3 uA on the 10 uA diode, with the input pair's tail starved to a
+  32 mV drop), so dm runs down until the sink enters triode. Tried, not kept: the second stage 4x
+  wider (dm 0.161 V, pair -10 ps, and the nominal pair at 0.48 V worse, +0.78 fC). Open: a wider
+  correction range at low VZ (a PMOS-input balance amplifier for the lower half of the window, or
+  a sink trimmed as well as the source).
+- **Single-pulse mismatch tilts with VZ, +6 to +8 % nominal at the top of the window** (char_cp_mdll,
+  tt, bef0921): at VZ = 0.48 V the NMOS switch from VZ has 0.26 V of gate drive and conducts only near
+  the top of its gate edge, while the PMOS switch conducts early; at 0.22 V the reverse. A faster NOR
+  pull-up (16-fin stacks) moved both ends the same way (-4.3 % at 0.22 V, +5.2 % at 0.48 V; plain
+  ngspice, tt) and was not kept. Open.
