@@ -253,3 +253,22 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   accounts for little of it: the plan's 59.8 ps × |s| at 437.5 MHz scales with the reference period
   to 46.5 ps × 0.145 = 6.7 ps at 562.5 MHz; the rest is the injection.
 - Run: the design run named in the symptom; to be re-run with `signoff sim` on the merged divider.
+
+### F14 the new VBP compensation does not hold at the other temperature ends (R6, open)
+- Symptom: char_ring (band 7, VCTL 0.35 V) on the circuit of commit 43cae4f, at the osc bench's
+  other temperature ends (`--at temp=`): s_ring +3.13 at ff 125 °C (VBP 0.359 V), +2.37 at ss −40 °C
+  (VBP 0.206 V), −0.37 at tt 125 °C; at tt −40 °C char_ring stopped ("Transient op failed, timestep
+  too small": no operating point). The first design, in scratch ring decks of the same kind, read
+  +0.93 at ss −40 °C and −0.35 at ff 125 °C. The osc bench at ff −40 °C (same commit): band_drift
+  −5.64 % (first design −2.45 %); ring_fmin 2.887, ring_fmax 9.008 GHz, band_overlap 86.1 % met.
+- Cause: the diode current is the difference of two currents with opposite temperature slopes: the
+  sink Vgs/R5 falls with temperature, the injector (VDD − Vsg)/R6 rises. Hot, the difference (about
+  9 µA of 31 at tt) collapses and its relative supply slope grows without bound (ff 125 °C: VBP falls
+  as VDD rises); cold at ss, MRN1's Vgs (0.28 V) plus MRN2's put X at 0.49–0.54 V, MRP2 leaves
+  saturation at VDD 0.652 V and the reference current itself follows VDD. Scratch operating points
+  with MRN2 at 32 fins and a 2-fin PMOS mirror made ss −40 °C monotonic but did not help ff 125 °C.
+- Fix: open. A compensation whose two currents share one temperature law (both resistor-set, with
+  the sink from a reference that does not follow VDD, or a replica of the ring's own push), and a
+  reference with headroom at ss −40 °C; then the supply bench at the six corner-temperature points.
+- Run: `signoff sim signoff/gerbera.toml char_ring --corner ff --at temp=125` (and ss −40, tt 125,
+  tt −40); `signoff sim signoff/gerbera.toml osc --corner ff --at temp=-40`.
