@@ -15,7 +15,7 @@
 *      VBP settles to 1 mV in 1.9 / 3.4 / 1.3 ns from EN at tt / ss / ff (char_force). Figures here are
 *      from runs of the circuit of commit 43cae4f (signoff sim unless named otherwise).
 *      NOT held at the other temperature ends (char_ring, same commit): s_ring +3.13 ff 125 C, +2.37 ss
-*      -40 C, -0.37 tt 125 C; no operating point for char_ring at tt -40 C (doc/failures.md, F14).
+*      -40 C, -0.37 tt 125 C; no operating point for char_ring at tt -40 C (design failures, F14).
 * VMID = VDD/2 from a divider through a class-AB follower pair (design review R13): VMID - VDD/2 = -9.0 /
 *      -13.7 / -5.2 mV at tt / ss / ff (replica-chain mismatch into the divider); FORCE settles VCTL and VZ
 *      to VMID +-5 mV in 18.3 / 32.3 / 9.8 ns, time constant <= 6.7 / 12.5 / 3.3 ns (char_force).
