@@ -2,13 +2,13 @@
 * IBN: gate=drain of a diode nmos_lvt nfin=2 l=40n carrying 10 uA at tt (mirror unit for gc_cp).
 * VBC: a second such diode (10 uA) for the monitor comparator.
 * VBP: head bias of the ring (design review D8, R6). A PMOS diode (a 1-fin replica of the heads) whose
-*      current is a supply-independent sink minus an injector that grows with VDD, so VDD-VBP falls as VDD
-*      rises and the head current drops by about (dI/I)/(dV/V) = -1.2, which cancels the ring's own supply
-*      push at a held VCTL (+0.3..+0.55 over the corners with a constant head current). The sink is a
+*      current is a nearly supply-independent sink minus an injector that grows with VDD, so VDD-VBP falls as VDD
+*      rises and the diode current drops by (dI/I)/(dV/V) = -1.55..-1.73 over the corners, which cancels the
+*      ring's own supply push at a held VCTL (+0.29..+0.54 over the corners with a constant head current). The sink is a
 *      Vgs/R reference (MRN1 across R5, self-biased through MRN2 and the PMOS mirror), the injector a
 *      mirror of (VDD - Vsg)/R6; R5 and R6 are the same kind, so the resistor spread cancels in their
 *      ratio, and both currents are strong-inversion or resistor-set, so the compensation holds its
-*      size over process and temperature (the first design's subthreshold injector did not: ring |s|
+*      size over the three corners (the first design's subthreshold injector did not: ring |s|
 *      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C). Measured (char_ring, band 7, VCTL 0.35 V): s_ring +0.078 tt,
 *      +0.163 ss, -0.178 ff; supply bench |s| 0.079 tt 437.5 MHz (band 9), 0.126 ss 437.5 MHz (band 4),
 *      0.145 ss 562.5 MHz (band 1; a design run of the bench script with the netlist signoff wrote),
