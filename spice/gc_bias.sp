@@ -12,7 +12,7 @@
 *      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C). Measured (char_ring, band 7, VCTL 0.35 V): s_ring +0.078 tt,
 *      +0.163 ss, -0.178 ff; supply bench |s| 0.079 tt 437.5 MHz (band 9), 0.126 ss 437.5 MHz (band 4),
 *      0.145 ss 562.5 MHz (band 1; a design run of the bench script with the netlist signoff wrote),
-*      0.078 ff 437.5 MHz (band 15), 0.261 ff 562.5 MHz (band 12).
+*      0.078 ff 437.5 MHz (band 15), 0.261 ff 562.5 MHz (band 12), 0.021 tt 562.5 MHz (band 5).
 *      VBP settles to 1 mV in 1.9 / 3.4 / 1.3 ns from EN at tt / ss / ff (char_force). Figures here are
 *      from runs of the circuit of commit 43cae4f (signoff sim unless named otherwise).
 *      NOT held at the other temperature ends (char_ring, same commit): s_ring +3.13 ff 125 C, +2.37 ss

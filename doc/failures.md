@@ -222,9 +222,10 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run (the circuit of commit 43cae4f): char_ring s_ring +0.078 tt, +0.163 ss, −0.178 ff (band 7,
   0.35 V); supply bench abs_s_ring 0.079 at tt 437.5 MHz (band 9), 0.126 at ss 437.5 MHz (band 4),
   0.145 at ss 562.5 MHz (band 1, a design run of benches/supply.py on the netlist signoff wrote),
-  0.078 at ff 437.5 MHz (band 15), 0.261 at ff 562.5 MHz (band 12). pj_pp_ps: tt 437.5 MHz 9.47,
-  ss 437.5 MHz 18.19, ff 437.5 MHz 6.72, ff 562.5 MHz 11.86 (first design: 15.7, no value, 11.9,
-  16.9); ss 562.5 MHz 86.6 (F13).
+  0.078 at ff 437.5 MHz (band 15), 0.261 at ff 562.5 MHz (band 12), 0.021 at tt 562.5 MHz (band 5).
+  pj_pp_ps: tt 437.5 MHz 9.47, tt 562.5 MHz 8.60,
+  ss 437.5 MHz 18.19, ff 437.5 MHz 6.72, ff 562.5 MHz 11.86 (first design: 15.7, 11.6, no value,
+  11.9, 16.9); ss 562.5 MHz 86.6 (F13).
 
 ### F12 FORCE took 0.6 µs to pull the filter to VMID (R13)
 - Symptom: design review R13: VMID from a 100 k/100 k divider, FORCE's transmission gate on VCTL
