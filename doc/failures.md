@@ -265,6 +265,8 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   too small": no operating point). The first design, in scratch ring decks of the same kind, read
   +0.93 at ss −40 °C and −0.35 at ff 125 °C. The osc bench at ff −40 °C (same commit): band_drift
   −5.64 % (first design −2.45 %); ring_fmin 2.887, ring_fmax 9.008 GHz, band_overlap 86.1 % met.
+  At ss 125 °C (osc, same commit) every osc row is met: ring_fmin 1.360, ring_fmax 5.794 GHz,
+  band_overlap 66.2 %, band_drift +3.83 % (first design −2.38 %).
 - Cause: the diode current is the difference of two currents with opposite temperature slopes: the
   sink Vgs/R5 falls with temperature, the injector (VDD − Vsg)/R6 rises. Hot, the difference (about
   9 µA of 31 at tt) collapses and its relative supply slope grows without bound (ff 125 °C: VBP falls
