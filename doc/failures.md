@@ -433,7 +433,11 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   harder; see the supply bench figures below for the bands the loop uses).
 - Run (the circuit of commit 43cae4f): char_ring s_ring +0.078 tt, +0.163 ss, −0.178 ff (band 7,
   0.35 V); supply bench abs_s_ring 0.079 at tt 437.5 MHz (band 9), 0.126 at ss 437.5 MHz (band 4),
-  0.145 at ss 562.5 MHz (band 1, a design run of benches/supply.py on the netlist signoff wrote).
+  0.145 at ss 562.5 MHz (band 1, a design run of benches/supply.py on the netlist signoff wrote),
+  0.078 at ff 437.5 MHz (band 15), 0.261 at ff 562.5 MHz (band 12), 0.021 at tt 562.5 MHz (band 5).
+  pj_pp_ps: tt 437.5 MHz 9.47, tt 562.5 MHz 8.60,
+  ss 437.5 MHz 18.19, ff 437.5 MHz 6.72, ff 562.5 MHz 11.86 (first design: 15.7, 11.6, no value,
+  11.9, 16.9); ss 562.5 MHz 86.6 (F13).
 
 ### F12 FORCE took 0.6 µs to pull the filter to VMID (R13)
 - Symptom: design review R13: VMID from a 100 k/100 k divider, FORCE's transmission gate on VCTL
@@ -531,3 +535,24 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
   the top of its gate edge, while the PMOS switch conducts early; at 0.22 V the reverse. A faster NOR
   pull-up (16-fin stacks) moved both ends the same way (-4.3 % at 0.22 V, +5.2 % at 0.48 V; plain
   ngspice, tt) and was not kept. Open.
+
+### F14 the new VBP compensation does not hold at the other temperature ends (R6, open)
+- Symptom: char_ring (band 7, VCTL 0.35 V) on the circuit of commit 43cae4f, at the osc bench's
+  other temperature ends (`--at temp=`): s_ring +3.13 at ff 125 °C (VBP 0.359 V), +2.37 at ss −40 °C
+  (VBP 0.206 V), −0.37 at tt 125 °C; at tt −40 °C char_ring stopped ("Transient op failed, timestep
+  too small": no operating point). The first design, in scratch ring decks of the same kind, read
+  +0.93 at ss −40 °C and −0.35 at ff 125 °C. The osc bench at ff −40 °C (same commit): band_drift
+  −5.64 % (first design −2.45 %); ring_fmin 2.887, ring_fmax 9.008 GHz, band_overlap 86.1 % met.
+  At ss 125 °C (osc, same commit) every osc row is met: ring_fmin 1.360, ring_fmax 5.794 GHz,
+  band_overlap 66.2 %, band_drift +3.83 % (first design −2.38 %).
+- Cause: the diode current is the difference of two currents with opposite temperature slopes: the
+  sink Vgs/R5 falls with temperature, the injector (VDD − Vsg)/R6 rises. Hot, the difference (about
+  9 µA of 31 at tt) collapses and its relative supply slope grows without bound (ff 125 °C: VBP falls
+  as VDD rises); cold at ss, MRN1's Vgs (0.28 V) plus MRN2's put X at 0.49–0.54 V, MRP2 leaves
+  saturation at VDD 0.652 V and the reference current itself follows VDD. Scratch operating points
+  with MRN2 at 32 fins and a 2-fin PMOS mirror made ss −40 °C monotonic but did not help ff 125 °C.
+- Fix: open. A compensation whose two currents share one temperature law (both resistor-set, with
+  the sink from a reference that does not follow VDD, or a replica of the ring's own push), and a
+  reference with headroom at ss −40 °C; then the supply bench at the six corner-temperature points.
+- Run: `signoff sim signoff/gerbera.toml char_ring --corner ff --at temp=125` (and ss −40, tt 125,
+  tt −40); `signoff sim signoff/gerbera.toml osc --corner ff --at temp=-40`.
