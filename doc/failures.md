@@ -229,3 +229,45 @@ char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
   less headroom at the window ends). Still open (figures in cp_mismatch): a balance that does not
   rest on an amplifier's offset needs a trim set by the logic (early/late sampler, design review
   R12) or an offset-cancelled amplifier.
+
+## Phase-domain model and its benches (model, model_check; branch sys)
+
+Design runs of `benches/model.py` at tt on branch sys (commits 0800ef6 to dd0bd1c and their working
+trees), with the corner header that signoff writes for tt and the cells' netlist as signoff writes it.
+
+- **The ring's tuning curve is not exponential.** Symptom: the first model bench fitted
+  f = f0 exp(ka (V - v0)) per band at three VCTL levels and put band 5 at 4.00 GHz at 0.3575 V, where
+  the ring ran at 4.26 GHz; the injection deck, whose REF was set from that fit, saw the ring wait for
+  REF at every injection (a 350 ps period among 235 ps ones). Cause: the curve is S-shaped, 9 GHz/V
+  near 0.3 V and 1.2 GHz/V near 0.46 V (band 6 at tt: 2.98, 3.38, 3.94, 4.22, 4.32 GHz at 0.22,
+  0.285, 0.35, 0.415, 0.48 V); a quadratic in ln f still missed it by 3.5 %. Fix: one shape for every
+  band, a monotone cubic through nine measured points of the 500 MHz band, scaled per band by the
+  sweep at VMID (the window-end ratios of the 16 bands agree within about 1 %).
+- **The ISF read the ring's start-up drift as sensitivity.** Symptom: the ISF came out almost all
+  DC (rms 6.69, mean -6.64 ps/fC; the run before, with overlapping windows, 0.77 / -0.18), and rj
+  3.3 ps. Cause: each kick's shift was taken against a period measured in the first 3 ns, while the
+  ring's period still fell by about 0.3 ps a period there (VBP settling); 1-2 periods of that per
+  kick looked like a constant sensitivity. Fix: a second, unkicked run of the same deck; the shift is
+  kicked edge minus clean edge, edge by edge.
+- **Injection strength from a frequency offset disagreed with the step.** Symptom: beta = 0.81 from
+  two held-VCTL runs with REF 0.4 % off each side (e = (8T - Tref + delta)/beta), while the whole
+  loop's step answer left 0.8 ps of 31.25 the next cycle (beta about 1): the model's FB-REF error
+  then missed by 17.6 % of its peak. Cause: the two-frequency fit takes any error-dependent change of
+  the injected period (R3's pattern) as injection strength. Fix: the injection deck itself steps REF
+  by Tr/8 and reads beta = 1 - (e1 - ess)/(e0 - ess), the quantity the step answer uses.
+- **VCTL read at one instant carried the ring's ripple and the pump's kick.** Symptom: model_check's
+  VCTL series disagreed by 37-49 % of its peak. Cause: VCTL ripples by +-50-100 uV at the ring's rate
+  (the tails of all cells hang on it), as large as the step's 60 uV; and the kick of each pulse
+  (Q/C2 through the 1 kohm bypass, tau about 0.4 ns) has not fully drained at the reading. Fix: the
+  mean over the last four ring periods before the next comparison, and the model's VCTL over the same
+  window with the kick's tail (model.loop.mdll_step); the loop's slow drift before the step (the
+  start's static error integrated, about 2.5 uV a cycle) is taken off as a line through the last three
+  cycles before the step, with seven cycles before it so that the start's transient has died.
+- **The pump's current came out negative** in the first run (-19.8 uA): ngspice's i(V) is positive
+  into the source's + node, which is where UP's current goes. Fix: Iup = i(vc) + i(vz).
+- **A held UP misreads the MDLL pump** (merged cp, dd0bd1c): DC with UP held read 643 uA and 110 %
+  mismatch, because the pump's balance loop trims its source while one side stays on. Fix: the model
+  takes both pumps' currents from 60 ps UP and DN pulses (296 uA MDLL, 20.6 uA PLL at tt); the DC
+  sweep stays as a figure. The PLL pump's single pulses read 13 % apart where its DC currents match
+  within 0.34 %; the cause is not established (the charge its switches inject at each edge would show
+  so in isolated short pulses), and the model's static term uses the MDLL pump's 4.5 %.
