@@ -696,8 +696,16 @@ def run_check(run, p, band, v):
     lines.append(control(stop, "step", save))
     run.deck("step", "\n".join(lines), stop)
     t, w = run.table("step", save)
-    refg = crossings(t, w["v(xtop.REFG)"], run.vdd / 2, "rise")
-    fbg = crossings(t, w["v(xtop.FBG)"], run.vdd / 2, "rise")
+    evaluate_step(run.dir, t, w, run.vdd, p, band, fref, delta, n, stop)
+
+
+def evaluate_step(folder, t, w, vdd, p, band, fref, delta, n, stop):
+    """The per-cycle FB-REF error at the PFD pins and VCTL of the whole-IP run, against the model's
+    answer from the same state (model.loop.mdll_response: the loop's own settling and the step's answer
+    together); prints the series and step_err_pct, writes step_series.txt."""
+    per = 1.0 / fref
+    refg = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
+    fbg = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
     refg = refg[refg < stop - per / 4]
     if refg.size < n - 1:
         raise BenchError(f"step: {refg.size} REFG edges of {n}")
@@ -708,7 +716,7 @@ def run_check(run, p, band, v):
             raise BenchError(f"step: no FBG edge near REFG edge {k}")
         err.append(near[np.argmin(np.abs(near - r))] - r)
         # VCTL carries the ring's ripple (tens of uV): its mean over the last four ring periods before the
-        # next comparison, after the pump pulse's kick has drained into C1
+        # next comparison (model.loop.vctl_window), where the model reads it too
         a, b = (r + x for x in loop.vctl_window(fref))
         if b < t[-1]:
             sel = (t >= a) & (t <= b)
@@ -717,49 +725,38 @@ def run_check(run, p, band, v):
             vctl.append(np.nan)
     err, vctl = np.array(err), np.array(vctl)
     k0 = N_PRE
-    # the loop before the step is settled in phase (the injection takes 1 - beta of the start's error a
-    # cycle) but its integrator may still drift (the static error integrated at g a cycle): the last
-    # three cycles before the step give a line that is taken off both series
-    kk = np.arange(k0 - 3, k0)
-    line_e = np.polyfit(kk, err[kk], 1)
-    line_v = np.polyfit(kk, vctl[kk], 1)
-    ks = np.arange(k0, len(err))
-    de = err[k0:] - np.polyval(line_e, ks)
-    dv = vctl[k0:] - np.polyval(line_v, ks)
-    base_e, base_v = float(np.polyval(line_e, k0)), float(np.polyval(line_v, k0))
+    m = min(len(err) - k0, int(np.count_nonzero(np.isfinite(vctl[k0:]))))
+    de = err[k0:k0 + m]
+    dv = vctl[k0:k0 + m] - vctl[k0 - 1]
+    v_lock = vctl[k0 - 1]
+    e_mod, dv_mod = loop.mdll_response(p, band, v_lock, fref, delta, m, err[k0 - 1], window=loop.vctl_window(fref))
+    result = loop.step_error(de, dv, e_mod, dv_mod)
+    write_series(Path(folder) / "step_series.txt", p, band, v_lock, fref, delta, err[k0 - 1], de, dv, e_mod, dv_mod,
+                 loop.vctl_window(fref))
     for k in range(k0):
         print(f"before the step, cycle {k - k0}: err_tr {err[k] * 1e12:8.3f} ps  vctl_tr {vctl[k] * 1e3:9.4f} mV", flush=True)
-    m = min(len(de), np.count_nonzero(np.isfinite(dv)))
-    de, dv = de[:m], dv[:m]
-    v_lock = base_v
-    e_mod, dv_mod = loop.mdll_step(p, band, v_lock, fref, delta, m, window=loop.vctl_window(fref))
-    result = loop.step_error(de, dv, e_mod, dv_mod)
-    write_series(run.dir / "step_series.txt", p, band, v_lock, fref, delta, de, dv, e_mod, dv_mod,
-                 loop.vctl_window(fref))
     for k in range(m):
         print(f"step cycle {k}: err_tr {de[k] * 1e12:8.3f} ps  err_model {e_mod[k] * 1e12:8.3f} ps  "
               f"vctl_tr {dv[k] * 1e3:8.4f} mV  vctl_model {dv_mod[k] * 1e3:8.4f} mV", flush=True)
     figure("step_delta_ps", delta * 1e12)
-    figure("step_base_err_ps", base_e * 1e12)
-    figure("step_base_drift_uv_per_cycle", line_v[0] * 1e6)
+    figure("step_prev_err_ps", err[k0 - 1] * 1e12)
     figure("step_vctl_v", v_lock)
     figure("step_err_e_pct", result["e"])
     figure("step_err_v_pct", result["v"])
-    small = np.nonzero(np.abs(de) >= 0.05 * np.max(np.abs(de)))[0]
-    figure("step_cycles_to_5pct", int(small[-1]) + 1 if small.size else 0)
-    figure("step_settled_5pct", int(small.size == 0 or small[-1] + 1 < m))
+    big = np.nonzero(np.abs(de - de[-1]) >= 0.05 * np.max(np.abs(de)))[0]
+    figure("step_cycles_to_5pct", int(big[-1]) + 1 if big.size else 0)
     figure("step_err_pct", max(result["e"], result["v"]))
 
 
-def write_series(path, p, band, v, fref, delta, de, dv, e_mod, dv_mod, window):
+def write_series(path, p, band, v, fref, delta, e_prev, de, dv, e_mod, dv_mod, window):
     """The compared series and the parameters the model used, for tests/make_step_case.py."""
-    head = [f"band {band}", f"vctl {v:.9g}", f"fref {fref:.9g}", f"delta {delta:.9g}",
+    head = [f"band {band}", f"vctl {v:.9g}", f"fref {fref:.9g}", f"delta {delta:.9g}", f"e_prev {e_prev:.9g}",
             f"window {window[0]:.9g},{window[1]:.9g}"]
-    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "beta", "v0")]
+    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "beta", "v0", "mismatch", "t_on")]
     head += [f"f_v0_band {p.f_v0[band]:.9g}", "curve_v " + ",".join(f"{x:.9g}" for x in p.curve_v),
              "curve_lnf " + ",".join(f"{x:.9g}" for x in p.curve_lnf)]
     rows = "\n".join(f"{k} {a:.6e} {b:.6e} {c:.6e} {d:.6e}" for k, (a, b, c, d) in enumerate(zip(de, dv, e_mod, dv_mod)))
-    Path(path).write_text("# " + "\n# ".join(head) + "\n# cycle err_tr_s vctl_tr_v err_model_s vctl_model_v\n" + rows + "\n")
+    Path(path).write_text("# " + "\n# ".join(head) + "\n# cycle err_tr_s dvctl_tr_v err_model_s dvctl_model_v\n" + rows + "\n")
 
 
 if __name__ == "__main__":

@@ -153,3 +153,33 @@ def vctl_window(fref):
     next one (half a ring period before it), after the pulse's kick has mostly drained into C1."""
     per, tr = 1.0 / fref, 1.0 / (DIVIDE * fref)
     return per - 4.5 * tr, per - 0.5 * tr
+
+
+def mdll_response(p: Params, band, v, fref, delta, cycles, e_prev, window=None):
+    """The MDLL loop from the state it was in at comparison -1 (error e_prev, settling toward lock), with REF
+    stepped later by delta from comparison 0: the free response and the step's answer together, as the
+    transistor loop shows them. Lock is where the pump's net charge is zero, e_lock = -mismatch t_on; the
+    integrator's offset from lock at comparison -1 follows from e_prev as the injection leaves it
+    (beta ~ 1): x[-2] = -(e_prev - e_lock)/(8|K_T|), x[-1] = x[-2] + (g/(8|K_T|)) (e_prev - e_lock).
+    Returns (e, dv): the FB-REF error at comparisons 0.., and VCTL (over `window`) less its value after -1."""
+    g, _ = mdll_g(p, band, v)
+    g_p = g * kick_ratio(p, p.r_mdll, 1.0 / fref)
+    kt8 = DIVIDE * abs(k_t(p, band, v))
+    e_lock = -p.mismatch * p.t_on
+    tail = 0.0
+    if window is not None and p.r_mdll > 0:
+        a, b = window
+        tau = p.r_mdll * p.c1 * p.c2 / (p.c1 + p.c2)
+        tail = p.c1 / (p.c1 + p.c2) / p.c2 * tau / (b - a) * (math.exp(-a / tau) - math.exp(-b / tau))
+    ep = e_prev - e_lock
+    x = -ep / kt8 + g / kt8 * ep                  # integrator offset from lock after comparison -1
+    v_prev = x + tail * p.icp_mdll * ep
+    e = np.zeros(cycles)
+    dv = np.zeros(cycles)
+    e_k = (1 - p.beta) * ep - kt8 * x - g_p * ep - delta
+    for k in range(cycles):
+        e[k] = e_k + e_lock
+        x += g / kt8 * e_k
+        dv[k] = x + tail * p.icp_mdll * e_k - v_prev
+        e_k = (1 - p.beta) * e_k - kt8 * x - g_p * e_k
+    return e, dv
