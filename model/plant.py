@@ -149,7 +149,8 @@ def inwin(p: Params, err):
 
 
 class Monitor:
-    """gc_dcm_*: the averager gives duty x VDD; the ladder gives 30 % + 40 % code/127 of VDD (7 bits);
+    """gc_dcm_*: the averager gives duty x VDD; the ladder gives VDD (0.30 + 0.40 (code + 0.5)/128) (7 bits,
+    gc_dcm_ladder's taps);
     the comparator decides INP - INN + offset > 0, with SWAP exchanging its inputs.
 
     swap 0: INP = average, INN = ladder; swap 1: INP = ladder, INN = average. So a SAR that keeps a
@@ -164,7 +165,7 @@ class Monitor:
     def ladder(self, code):
         if not 0 <= code < self.CODES:
             raise ValueError(f"ladder code {code} outside 0..127")
-        return self.p.vdd * (0.30 + 0.40 * code / (self.CODES - 1))
+        return self.p.vdd * (0.30 + 0.40 * (code + 0.5) / self.CODES)
 
     def cmp(self, duty, code, swap):
         """CMP as the comparator drives it (1 or 0)."""

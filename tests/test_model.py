@@ -73,7 +73,7 @@ def test_monitor_orders_cancel_the_offset():
         return code
     a, b = sar(0.53, 0), sar(0.53, 1)
     assert a > b                                          # cA = D + off, cB = D - off
-    duty = 0.30 + 0.40 * ((a + b) / 2 + 0.5) / 127
+    duty = 0.30 + 0.40 * ((a + b) / 2 + 1.0) / 128       # a SAR code reads the tap just below the input
     assert duty == pytest.approx(0.53, abs=0.005)
 
 
