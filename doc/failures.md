@@ -260,9 +260,16 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   (the tails of all cells hang on it), as large as the step's 60 uV; and the kick of each pulse
   (Q/C2 through the 1 kohm bypass, tau about 0.4 ns) has not fully drained at the reading. Fix: the
   mean over the last four ring periods before the next comparison, and the model's VCTL over the same
-  window with the kick's tail (model.loop.mdll_step); the loop's slow drift before the step (the
-  start's static error integrated, about 2.5 uV a cycle) is taken off as a line through the last three
-  cycles before the step, with seven cycles before it so that the start's transient has died.
+  window with the kick's tail (model.loop.mdll_step).
+- **A straight line through the cycles before the step misread the loop's own settling.** Symptom:
+  with the merged 296 uA MDLL pump (g about 0.1), model_check at tt (dd0bd1c) read step_err_pct 129 %
+  (VCTL) and 15.5 % (error): the line through the last three cycles before the step (VCTL falling
+  0.21, 0.19, 0.16 mV a cycle) ran on as 1.9 mV of false drift over the eleven cycles after it.
+  Cause: seven MDLL cycles from the start do not settle a loop that removes 10 % a cycle; its own
+  settling decays geometrically, not along a line. Fix: the model answers from the loop's state in the
+  cycle before the step (its error there, the integrator's offset that this error implies, lock where
+  the pump's net charge is zero), so its settling and the step come out together
+  (model.loop.mdll_response): 8.6 % (error) and 18.9 % (VCTL) from the same run's waveform.
 - **The pump's current came out negative** in the first run (-19.8 uA): ngspice's i(V) is positive
   into the source's + node, which is where UP's current goes. Fix: Iup = i(vc) + i(vz).
 - **A held UP misreads the MDLL pump** (merged cp, dd0bd1c): DC with UP held read 643 uA and 110 %
