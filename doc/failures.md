@@ -252,7 +252,7 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - **Injection strength from a frequency offset disagreed with the step.** Symptom: beta = 0.81 from
   two held-VCTL runs with REF 0.4 % off each side (e = (8T - Tref + delta)/beta), while the whole
   loop's step answer left 0.8 ps of 31.25 the next cycle (beta about 1): the model's FB-REF error
-  then missed by 17.6 % of its peak. Cause: the two-frequency fit takes any error-dependent change of
+  then missed by 17.6 % of its peak. Likely cause (not isolated): the two-frequency fit takes any error-dependent change of
   the injected period (R3's pattern) as injection strength. Fix: the injection deck itself steps REF
   by Tr/8 and reads beta = 1 - (e1 - ess)/(e0 - ess), the quantity the step answer uses.
 - **VCTL read at one instant carried the ring's ripple and the pump's kick.** Symptom: model_check's
