@@ -22,7 +22,7 @@ Steps, at one corner and reference frequency:
   selb_skew_ps |SELB's half-supply crossing - SEL's| at both edges
   vctl_lock_v, lock_search_runs, and the per-run (VCTL, e) on stderr
 
-Cost: band sweep 13.8 ns of the ring alone; control run 5 ns, start phase about 5 ns, MDLL runs
+Cost: band sweep 20.2 ns of the ring alone; control run 7 ns, start phase about 5 ns, MDLL runs
 about 2.5 ns + 3.5 reference periods each (at most SECANT_RUNS): 30-50 ns of the rig; max step 1 ps,
 trap; each deck's operating point by a 2 ns pseudo-transient. Measured: 894 s at tt, 562.5 MHz (three
 MDLL runs) with 6-8 runs sharing the machine's 8 cores, before the dwell was cut from 1.2 to 0.8 ns.
@@ -42,8 +42,7 @@ from gcsim import BenchError, control, diff_cross, figure, nearest  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 
 START_AFTER = 2.5e-9   # the first aligned REF edge comes after the bias has settled
-SWEEP_DWELL = 0.8e-9   # band search: time on each band or VCTL level (its last 70 % measured: two
-VCTL_POINTS = 5        # half periods of the slowest band at ss); VCTL levels across the window
+VCTL_POINTS = 5        # control run: VCTL levels across the window (the MDLL runs refine the VCTL)
 N_INJ = 3              # reference periods of an MDLL run after injection starts (the error repeats
                        # from the second injection on: each injection restarts the ring on REF)
 SECANT_RUNS = 5
@@ -110,15 +109,16 @@ def point(run, fref, tag):
     def at_vctl(name, stop, band, steps):
         return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name + tag)
 
-    # the band search's figures are named by point; its dwell is shortened for this bench only (the MDLL
-    # runs below refine the VCTL, so the tuning curve only has to bracket it)
-    saved = gcsim.figure, gcsim.SWEEP_DWELL, gcsim.VCTL_POINTS
+    # the band search's figures are named by point; its control run has fewer VCTL levels for this bench
+    # only (the MDLL runs below refine the VCTL, so the tuning curve only has to bracket it). The band
+    # dwell stays gcsim's: at 0.8 ns the slowest band at ss gave one crossing (inject, ss, 562.5 MHz).
+    saved = gcsim.figure, gcsim.VCTL_POINTS
     gcsim.figure = lambda name, value, unit="": saved[0](name + tag, value)
-    gcsim.SWEEP_DWELL, gcsim.VCTL_POINTS = SWEEP_DWELL, VCTL_POINTS
+    gcsim.VCTL_POINTS = VCTL_POINTS
     try:
         band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
     finally:
-        gcsim.figure, gcsim.SWEEP_DWELL, gcsim.VCTL_POINTS = saved
+        gcsim.figure, gcsim.VCTL_POINTS = saved
 
     # start phase: the replaced edge, injection off
     probe = START_AFTER + 2 * per + 0.5e-9

@@ -11,10 +11,11 @@
 *  with a gate load, the NAND with G, the taper): CKQ's own phase (-Tr/4 .. +Tr/4) through any matched
 *  path that drives this load put SEL 30-38 ps late, which left the opening within a few ps of the
 *  replaced edge at 4.5 GHz. The half-supply points move with the corner (the path's delay) and with
-*  Tr (the delay is fixed, the phase is -Tr/2): in design runs of char_div8's circuit (ideal ring
-*  clocks) -62/+55 ps at tt 4 GHz, -28/+69 ps at ss 4.5 GHz, -93/+46 ps at ff 3.5 GHz, against
-*  -/+Tr/4 = 62.5, 55.6, 71.4 ps: inside the span where the mux's inputs agree at every point, not on
-*  -/+Tr/4 (a blend of CK's and CKQ's phases, tried to halve the delay, switched as one or the other).
+*  Tr (the delay is fixed, the phase is -Tr/2). char_div8 (real mux load, ideal ring clocks) at 3.5 / 4 /
+*  4.5 GHz: tt -80/+55, -62/+55, -48/+55 ps; ss -60/+70, -42/+70, -28/+69 ps; ff -93/+46, -75/+46,
+*  -61/+45 ps, against -/+Tr/4 = 71.4, 62.5, 55.6 ps: not on -/+Tr/4; the least room is the opening at
+*  ss 4.5 GHz, 28 ps before the replaced edge with a 13.5 ps 10-90 % rise (a blend of CK's and CKQ's
+*  phases, tried to halve the delay, switched as one or the other: doc/failures.md, I2).
 *  G is a flop clocked on CKQ's fall, high for one period around the window, so SEL's edges are the
 *  window phase's edges (where the mux's inputs agree) and never a runt; INJ_EN is latched only while the
 *  counter is far from the window, so its rise or fall never cuts a window.

@@ -172,8 +172,9 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
 - Fix: matched three-stage tapers (inverter / always-on pass gate, then 16 and 56 fins) for SEL and
   SELB; the window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at tt, 4 GHz (a window-phase
   inverter with a 40-fin gate load). char_div8 now carries the real mux, cell and tap.
-- Run: dev char_div8 circuit at tt 4 GHz: rise 7.7-9.7 ps, SEL -62/+55 ps; from CKQ through the
-  same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
+- Run: char_div8 at tt (commit 86b593b's tree): SEL 10-90 % rise 9.7 ps, fall 8.4 ps, half-supply
+  points -62/+55 ps at 4 GHz (ss 13.5/11.2 ps, -42/+70 ps). Dev deck of the same circuit with the
+  window from CKQ through the same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
 
 ### I2 Phase blend of CK and CKQ switched as one or the other
 - Symptom: two inverters driving one node from CK and from CKQ (to take the window from -3Tr/8 and halve
@@ -182,8 +183,8 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
 - Cause: the inputs' edges (about 10 ps) are far shorter than their spacing (Tr/4): the blend node
   settles at the fight's level and the next gate's threshold picks one side.
 - Fix: none kept; the window is CK's phase delayed (I1). SEL's points therefore move with the corner
-  (the path's delay, -28/+69 ps at ss 4.5 GHz, -93/+46 ps at ff 3.5 GHz, dev runs) and with Tr, inside
-  the span where the mux inputs agree but not on -/+Tr/4.
+  (the path's delay) and with Tr, and are not on -/+Tr/4: char_div8 -28/+69 ps at ss 4.5 GHz
+  (86b593b), -93/+46 ps at ff 3.5 GHz (aebfac9), against -/+55.6 and -/+71.4 ps. Open.
 - Run: dev char_div8 circuit, tt, ss, ff, 3.5/4.0/4.5 GHz.
 
 ### I3 Twisted-ring counter kept an illegal cycle (design review R17)
@@ -191,7 +192,8 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
 - Cause: Q1+ = Q0 lets 0101/1010 circulate.
 - Fix: flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) (a TSPC flop with the function in its first stage): the
   same on the legal cycle; every illegal state reaches it within 5 CK periods (checked on all 16 states).
-- Run: dev deck of char_div8's illegal-state dividers at tt: from 0100, 5 CK periods; from 1010, 4.
+- Run: char_div8 at tt and ss (86b593b) and ff (aebfac9): from 0100, 5 CK periods; from 1010, 4;
+  both then divide by 8 (DIV period 2000 ps at 4 GHz).
 - Also: the first illegal-state deck read 0 periods from 0100: with `uic` every flop's precharged
   node started at 0 V and pulled its output high before the first clock. Fix: `.ic` of those nodes at VDD.
 
@@ -210,4 +212,25 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
   (cell, tap load, mux, cell), and REFG from them through the FB path's replica.
 - Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
   0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
-  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
+  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff
+  -0.05). After the fix, inject at tt 562.5 MHz (86b593b's circuits): pattern 2.38 ps, align 1.10 ps,
+  PFD residual 0.02 ps; stage-1 periods 222.73 222.72 222.63 221.80 222.75 222.70 222.60 219.84 ps.
+- Still open: the period that ends on the injected edge is 2.9 ps short and the fourth 0.9 ps short
+  (REF's fall). Not yet found; suspected, not shown: the replica cells switching on REF's edges kick
+  the shared head bias VBP (the fourth-period dip was 0.3 ps with the first landing's single replica
+  cell). The dummies slow the ring 2-5 % in a band at VMID (band 0 6.32 to 6.02 GHz, band 4 4.50 to
+  4.35 GHz, band 15 2.51 to 2.46 GHz at tt: inject's band sweep before and after).
+
+### I5 char_div8 stopped at ff
+- Symptom: "Timestep too small ... node t2n" at 0.46 ns at ff, with the second pair of taps on the
+  ideal 15 ps clock sources.
+- Cause: ideal source edges into the taps at ff (as F1).
+- Fix: 50 ohm in series with each clock source.
+- Run: signoff sim char_div8 at ff, before and after (aebfac9).
+
+### I6 inject's band sweep at 0.8 ns a band missed the slowest band at ss
+- Symptom: "ring does not oscillate ... (1 crossings)" in the band sweep at ss, 562.5 MHz.
+- Cause: a dwell cut from 1.2 to 0.8 ns to shorten the run leaves 0.56 ns measured, under one period
+  of the slowest band at ss.
+- Fix: gcsim's 1.2 ns dwell kept; only the control run has fewer VCTL levels (5).
+- Run: signoff sim inject at ss, 562.5 MHz, on aebfac9.
