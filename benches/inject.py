@@ -18,6 +18,8 @@ Steps, at one corner and reference frequency:
                rising) of one reference period: the injection pattern that sets the reference spur
   align_ps     |t(ring's own edge at the mux B input, o4n - o4p) - t(REFP - REFN)| at the replaced edge
   align_pfd_ps |e| at the PFD pins, the residual of the search
+  lock_search_converged  1 when |e| <= E_TOL at the end of the search, else 0 (then no figure here is
+               the lock point's); mdll_settle_ps: |change of e over the last period| of the last run
   sel_open_ps, sel_close_ps  SEL's half-supply points against the replaced edge (o4n - o4p rising)
   selb_skew_ps |SELB's half-supply crossing - SEL's| at both edges
   vctl_lock_v, lock_search_runs, and the per-run (VCTL, e) on stderr
@@ -75,6 +77,15 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, stop, save, name):
 
 
 DEFAULT_FREF = 562.5e6
+
+
+def pfd_errors(t, w, vdd, per, stop):
+    """PFD error t(FBG) - t(REFG) at the last reference edge before `stop` and at the one before it."""
+    refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
+    fbg = crossings(t, w["v(FBG)"], vdd / 2, "rise")
+    last = refg[refg > stop - per][0]
+    prev = refg[refg < last - per / 2][-1]
+    return nearest(fbg, last, per / 8) - last, nearest(fbg, prev, per / 8) - prev
 
 
 def main():
@@ -147,14 +158,13 @@ def point(run, fref, tag):
     def mdll(k, v):
         t, w = rig(run, fref=fref, band=band, vctl=float(v), ref_delay=ref_delay, inj_at=inj_at, stop=stop, save=save,
                    name=f"mdll_{k}{tag}")
-        refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
-        fbg = crossings(t, w["v(FBG)"], vdd / 2, "rise")
-        last = refg[refg > stop - per][0]
-        e = nearest(fbg, last, per / 8) - last
-        print(f"inject: run {k} vctl {v:.6f} V pfd error {e * 1e12:+.3f} ps", file=sys.stderr)
+        e, e_prev = pfd_errors(t, w, vdd, per, stop)
+        settle.append(e - e_prev)
+        print(f"inject: run {k} vctl {v:.6f} V pfd error {e * 1e12:+.3f} ps (one period earlier "
+              f"{e_prev * 1e12:+.3f} ps)", file=sys.stderr)
         return e, t, w
 
-    vs, es = [v0], []
+    vs, es, settle = [v0], [], []
     e, t, w = mdll(0, v0)
     es.append(e)
     while abs(es[-1]) > E_TOL and len(vs) < SECANT_RUNS:
@@ -165,6 +175,10 @@ def point(run, fref, tag):
         vs.append(v)
         e, t, w = mdll(len(vs) - 1, v)
         es.append(e)
+    # a search that ends outside E_TOL, or a run whose error still moves from one period to the next,
+    # has not found the lock point: the figures below are then not the lock point's, and say so
+    fig("lock_search_converged", float(abs(es[-1]) <= E_TOL))
+    fig("mdll_settle_ps", abs(settle[-1]) * 1e12)
     fig("lock_search_runs", len(vs))
     fig("vctl_lock_v", vs[-1])
 

@@ -214,7 +214,9 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
   0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
   crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff
   -0.05). After the fix, inject at tt 562.5 MHz (86b593b's circuits): pattern 2.38 ps, align 1.10 ps,
-  PFD residual 0.02 ps; stage-1 periods 222.73 222.72 222.63 221.80 222.75 222.70 222.60 219.84 ps.
+  PFD residual 0.02 ps; stage-1 periods 222.73 222.72 222.63 221.80 222.75 222.70 222.60 219.84 ps;
+  at tt 437.5 MHz (aebfac9's circuits, inject.py of aebfac9 run outside signoff): pattern 1.48 ps,
+  align 0.57 ps, periods 286.13 286.08 285.97 285.14 286.16 286.05 285.95 284.23 ps.
 - Still open: the period that ends on the injected edge is 2.9 ps short and the fourth 0.9 ps short
   (REF's fall). Not yet found; suspected, not shown: the replica cells switching on REF's edges kick
   the shared head bias VBP (the fourth-period dip was 0.3 ps with the first landing's single replica
@@ -234,3 +236,20 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
   of the slowest band at ss.
 - Fix: gcsim's 1.2 ns dwell kept; only the control run has fewer VCTL levels (5).
 - Run: signoff sim inject at ss, 562.5 MHz, on aebfac9.
+
+### I7 ss, 562.5 MHz: the select opens late in the ring and MDLL runs do not settle (open)
+- Symptom: inject at ss, 562.5 MHz (aebfac9 with ea7b9aa's inject.py): with VCTL held the PFD error
+  fell 65, 40, 20, 2 ps over four reference periods instead of repeating, so the secant search ended
+  after five runs at +1.96 ps; the last period read a pattern of 11.8 ps (stage-1 periods 222.75
+  223.35 223.31 223.01 223.33 223.32 223.29 209.72 ps), align 2.0 ps. SEL opened only 14.5 ps before
+  the replaced edge (closed +70.5 ps); char_div8 with ideal clocks had -28 ps there.
+- Cause: not established. The window comes late at ss 4.5 GHz (I2): in the ring the tap's edge
+  follows the slower ss ring node, which adds to the path's delay; an opening 14.5 ps ahead leaves
+  the ring's own edge partly through mux B before SEL switches, so each injection only pulls the
+  phase part of the way (a decay of about half the error a period fits that, not shown).
+- Fix: none yet. A shorter window-phase delay (gate load under 40 fins) moves every corner's window
+  earlier, so ff's closing (+46 ps at 3.5-4.5 GHz) comes nearer the replaced edge; not tried. The
+  inject bench now prints lock_search_converged and mdll_settle_ps, so a run that did not find the
+  lock point says so instead of printing a pattern from an unsettled run.
+- Run: signoff sim inject at ss, 562.5 MHz (search runs 0-4: 0.3007 V -30.5 ps, 0.2922 V +19.7 ps,
+  0.2956 V -12.3 ps, 0.2943 V -5.8 ps, 0.2932 V +2.0 ps).
