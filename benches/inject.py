@@ -18,11 +18,13 @@ Steps, at one corner and reference frequency:
                rising) of one reference period: the injection pattern that sets the reference spur
   align_ps     |t(ring's own edge at the mux B input, o4n - o4p) - t(REFP - REFN)| at the replaced edge
   align_pfd_ps |e| at the PFD pins, the residual of the search
+  lock_search_converged  1 when |e| <= E_TOL at the end of the search, else 0 (then no figure here is
+               the lock point's); mdll_settle_ps: |change of e over the last period| of the last run
   sel_open_ps, sel_close_ps  SEL's half-supply points against the replaced edge (o4n - o4p rising)
   selb_skew_ps |SELB's half-supply crossing - SEL's| at both edges
   vctl_lock_v, lock_search_runs, and the per-run (VCTL, e) on stderr
 
-Cost: band sweep 13.8 ns of the ring alone; control run 5 ns, start phase about 5 ns, MDLL runs
+Cost: band sweep 20.2 ns of the ring alone; control run 7 ns, start phase about 5 ns, MDLL runs
 about 2.5 ns + 3.5 reference periods each (at most SECANT_RUNS): 30-50 ns of the rig; max step 1 ps,
 trap; each deck's operating point by a 2 ns pseudo-transient. Measured: 894 s at tt, 562.5 MHz (three
 MDLL runs) with 6-8 runs sharing the machine's 8 cores, before the dwell was cut from 1.2 to 0.8 ns.
@@ -42,8 +44,7 @@ from gcsim import BenchError, control, diff_cross, figure, nearest  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 
 START_AFTER = 2.5e-9   # the first aligned REF edge comes after the bias has settled
-SWEEP_DWELL = 0.8e-9   # band search: time on each band or VCTL level (its last 70 % measured: two
-VCTL_POINTS = 5        # half periods of the slowest band at ss); VCTL levels across the window
+VCTL_POINTS = 5        # control run: VCTL levels across the window (the MDLL runs refine the VCTL)
 N_INJ = 3              # reference periods of an MDLL run after injection starts (the error repeats
                        # from the second injection on: each injection restarts the ring on REF)
 SECANT_RUNS = 5
@@ -78,6 +79,15 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, stop, save, name):
 DEFAULT_FREF = 562.5e6
 
 
+def pfd_errors(t, w, vdd, per, stop):
+    """PFD error t(FBG) - t(REFG) at the last reference edge before `stop` and at the one before it."""
+    refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
+    fbg = crossings(t, w["v(FBG)"], vdd / 2, "rise")
+    last = refg[refg > stop - per][0]
+    prev = refg[refg < last - per / 2][-1]
+    return nearest(fbg, last, per / 8) - last, nearest(fbg, prev, per / 8) - prev
+
+
 def main():
     """At signoff's `at` point (SIGNOFF_FREF or --fref), or else at DEFAULT_FREF."""
     import os
@@ -110,15 +120,16 @@ def point(run, fref, tag):
     def at_vctl(name, stop, band, steps):
         return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name + tag)
 
-    # the band search's figures are named by point; its dwell is shortened for this bench only (the MDLL
-    # runs below refine the VCTL, so the tuning curve only has to bracket it)
-    saved = gcsim.figure, gcsim.SWEEP_DWELL, gcsim.VCTL_POINTS
+    # the band search's figures are named by point; its control run has fewer VCTL levels for this bench
+    # only (the MDLL runs below refine the VCTL, so the tuning curve only has to bracket it). The band
+    # dwell stays gcsim's: at 0.8 ns the slowest band at ss gave one crossing (inject, ss, 562.5 MHz).
+    saved = gcsim.figure, gcsim.VCTL_POINTS
     gcsim.figure = lambda name, value, unit="": saved[0](name + tag, value)
-    gcsim.SWEEP_DWELL, gcsim.VCTL_POINTS = SWEEP_DWELL, VCTL_POINTS
+    gcsim.VCTL_POINTS = VCTL_POINTS
     try:
         band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
     finally:
-        gcsim.figure, gcsim.SWEEP_DWELL, gcsim.VCTL_POINTS = saved
+        gcsim.figure, gcsim.VCTL_POINTS = saved
 
     # start phase: the replaced edge, injection off
     probe = START_AFTER + 2 * per + 0.5e-9
@@ -147,14 +158,13 @@ def point(run, fref, tag):
     def mdll(k, v):
         t, w = rig(run, fref=fref, band=band, vctl=float(v), ref_delay=ref_delay, inj_at=inj_at, stop=stop, save=save,
                    name=f"mdll_{k}{tag}")
-        refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
-        fbg = crossings(t, w["v(FBG)"], vdd / 2, "rise")
-        last = refg[refg > stop - per][0]
-        e = nearest(fbg, last, per / 8) - last
-        print(f"inject: run {k} vctl {v:.6f} V pfd error {e * 1e12:+.3f} ps", file=sys.stderr)
+        e, e_prev = pfd_errors(t, w, vdd, per, stop)
+        settle.append(e - e_prev)
+        print(f"inject: run {k} vctl {v:.6f} V pfd error {e * 1e12:+.3f} ps (one period earlier "
+              f"{e_prev * 1e12:+.3f} ps)", file=sys.stderr)
         return e, t, w
 
-    vs, es = [v0], []
+    vs, es, settle = [v0], [], []
     e, t, w = mdll(0, v0)
     es.append(e)
     while abs(es[-1]) > E_TOL and len(vs) < SECANT_RUNS:
@@ -165,6 +175,10 @@ def point(run, fref, tag):
         vs.append(v)
         e, t, w = mdll(len(vs) - 1, v)
         es.append(e)
+    # a search that ends outside E_TOL, or a run whose error still moves from one period to the next,
+    # has not found the lock point: the figures below are then not the lock point's, and say so
+    fig("lock_search_converged", float(abs(es[-1]) <= E_TOL))
+    fig("mdll_settle_ps", abs(settle[-1]) * 1e12)
     fig("lock_search_runs", len(vs))
     fig("vctl_lock_v", vs[-1])
 
