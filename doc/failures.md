@@ -262,7 +262,9 @@ corner named, on the uncommitted tree before the commit that carries the fix.
 - Fix: open. g must be fitted as the slow term beside the alternating one (two poles), over a run
   long enough for the slow term to move; with the cp branch's MDLL pump (g 0.08-0.14) the slow term
   is visible within 10 periods.
-- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`, commit 7a25fc4.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`, commit 7a25fc4. The same
+  at commit 5b28ddb (cp, inj and bias branches merged; MDLL pump): -3.92, +1.61, -0.80, +0.53, +0.02,
+  +0.36, +0.31, +0.44 ps, settle_g 1.344 (ratio -0.34), settled one period after the hand-over.
 
 ### L7 correction_right_sign is judged over the hand-over transient
 - Symptom: whole-IP run at ss, 562.5 MHz: correction_right_sign 0 (VCTL +0.089 mV over the measured
@@ -422,3 +424,14 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   accounts for little of it: the plan's 59.8 ps × |s| at 437.5 MHz scales with the reference period
   to 46.5 ps × 0.145 = 6.7 ps at 562.5 MHz; the rest is the injection.
 - Run: the design run named in the symptom; to be re-run with `signoff sim` on the merged divider.
+
+### L8 the loop bench exceeds the 20-minute cap
+- Symptom: one run of the bench took 2,264 s at tt, 500 MHz and 1,977 s at ss, 562.5 MHz (cost_wall_s,
+  commit 7a25fc4), on a machine with a load average of 8-14: the settling run 1,384 s (164 ns) at tt
+  and 983 s (146 ns) at ss; the whole IP 428 s (tt) and 604 s (ss) a 20 ns.
+- Cause: the settling run keeps six blocks on transistors (about 250 devices, 2 ms a Newton
+  iteration, three iterations a 1 ps step), so it costs half the whole IP a ns, not a tenth; and
+  80 periods are needed for pull-in from VMID, the 32-period count and MDLL settling (L4, L5).
+- Fix: open. A faster PLL pull-in (cp branch) shortens the settling run; an unloaded machine is
+  about 1.5-2 times faster; the whole-IP part (fit 4.6 ns, start 4.8 ns, run 24.5 ns) is fixed.
+- Run: the two signoff runs named in L5 and L6.
