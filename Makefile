@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 OUT ?= build/signoff/gerbera
 
-.PHONY: setup signoff test pytest sim wire2x plots pending
+.PHONY: setup signoff test pytest sim wire2x plots pending rig
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,3 +41,12 @@ plots:
 
 pending:
 	@cat signoff/pending
+
+# A design rig that no row reads (signoff/rigs.toml.in), at one corner and reference frequency:
+#   make rig RIG=inject CORNER=ss FREF=562.5e6
+RIG ?= inject
+FREF ?= 500e6
+rig:
+	@mkdir -p build
+	cat $(CONFIG) signoff/rigs.toml.in > build/gerbera-rigs.toml
+	signoff sim build/gerbera-rigs.toml $(RIG) --corner $(CORNER) --at fref=$(FREF)

@@ -24,7 +24,7 @@ the error at the mux inputs (the ring's own edge at mux B minus REF at mux A) an
                              change over those 8 periods; settle_settled = 1 when <= 3 ps and <= 0.5 ps
 Run 2, the whole IP on transistors (gerbera_top, unprefixed figures): started in MDLL lock at the settling
 run's VCTL, with the reference delayed so that its REFG edge meets FBG (from a short run of the same
-circuit with the pump off, doc/failures.md F4), INJ_EN rising before the second reference edge, 10
+circuit with the pump off, doc/failures.md F4), INJ_EN rising before the second reference edge, 16
 reference periods in all; measured over the last 8:
   align_ps            worst |t(ring's own edge at mux B) - t(REF at mux A)| at stage 1 (the row; D2)
   align_pfd_ps        the same at the PFD pins (REFG, FBG)
@@ -43,7 +43,7 @@ each level, and the tap's) fitted to those in three runs of the model alone.
 
 Cost, a corner and reference frequency (max step 1 ps, trap; every deck's operating point a 2 ns
 pseudo-transient): ring alone 20.2 + 9.4 ns; whole IP 4.6 ns (local curve) + about 4.8 ns (start phase)
-+ 2.5 ns + 10 reference periods (run 2; 22.5 ns at 500 MHz); behavioural ring alone 3 x 13 ns; the
++ 2.5 ns + 16 reference periods (run 2; 34.5 ns at 500 MHz); behavioural ring alone 3 x 13 ns; the
 settling run 2.5 ns + N_SETTLE = 80 reference periods (160 ns at 500 MHz) of the transistor bias,
 reference buffer, PFD, pump, filter and lock window around the behavioural ring and divider. Printed:
 cost_wall_s and cost_sim_ns (all runs), settle_cost_wall_s, and cost_whole_ip_s_per_20ns (run 2).
@@ -65,7 +65,8 @@ from measure.edges import crossings  # noqa: E402
 from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
 
 N_SETTLE = 80          # settling run: reference periods (fixed; the run never stops early)
-N_RUN2, N_MEAS = 10, 8  # whole IP: reference periods, of which the last N_MEAS are measured
+N_RUN2, N_MEAS = 16, 8  # whole IP: reference periods, of which the last N_MEAS are measured (10 left the
+                        # whole IP still settling onto its own lock point at tt 500 MHz: doc/failures.md L9)
 START_AFTER = 2.5e-9   # the first REF edge comes after the bias and pump have settled
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration

@@ -33,16 +33,16 @@ class Params:
     vdd: float = 0.70
     # pump and filter
     icp_pll: float = 20e-6                             # A, PLL mode (two IBN units)
-    icp_mdll: float = 20e-6                            # A, MDLL mode (today the same pump; branch cp raises it)
+    icp_mdll: float = 296e-6                           # A, MDLL mode pump (model bench tt, from 60 ps pulses, commit aae5b96)
     mismatch: float = 0.0034                           # (Iup - Idn)/Icp, worst over the window (char_cp tt)
     t_on: float = 32e-12                               # s, the PFD's minimum pulse (both pumps on)
     r: float = 4e3                                     # ohm
     c1: float = 10e-12                                 # F
     c2: float = 0.5e-12                                # F
-    r_mdll: float = 4e3 * 500 / (4e3 + 500)            # ohm, R with the MDLL bypass gate across it (~0.5 k)
+    r_mdll: float = 4e3 * 980 / (4e3 + 980)            # ohm, R with the MDLL bypass gate across it (0.98 k: model bench tt)
     # FORCE: VCTL to VMID through the gate and VMID's source impedance
     vmid: float = 0.35                                 # V
-    tau_force: float = 0.59e-6                         # s (100k/100k divider on 10.5 pF: review R13)
+    tau_force: float = 6.7e-9                          # s, FORCE to VMID (char_force tt: 5.3-6.7 ns; 0.59 us before review R13)
     # injection and phase detection
     beta: float = 1.0                                  # injection strength: share of the error a injection removes
     delta: float = 0.0                                 # s, the injected path's static offset

@@ -17,10 +17,11 @@ package gc_pkg;
   localparam int BAND_SETTLE = 4;      // REF cycles after a band change before a count (switched caps)
 
   // ---- FORCE settle (gc_seq, R13) ----
-  // FORCE ties VCTL to VMID; the bias block is designed to settle it within 50 ns (tau <= 10 ns).
-  // 5 tau = 50 ns = 28.1 REF cycles at 562.5 MHz (the shortest REF period), so 32 cycles are >= 5 tau
-  // at every fref (56.9-73.1 ns). Recount when the measured tau of gc_bias/gc_cp/gc_lpf changes.
-  localparam int FORCE_SETTLE = 32;
+  // FORCE ties VCTL and C1's node to VMID (gc_bias's VMID buffer, gc_cp's FORCE gates). Measured time
+  // constant (char_force): 5.3-6.7 ns tt, 10.4-12.5 ns ss, 2.2-3.3 ns ff. 5 tau at ss = 62.5 ns =
+  // 35.2 REF cycles at 562.5 MHz (the shortest REF period), so 40 cycles are >= 5 measured tau at every
+  // fref and corner (71.1-91.4 ns).
+  localparam int FORCE_SETTLE = 40;
   // Bias start-up before the band search: gc_bias settles < 50 ns; 30 cycles are >= 53 ns at
   // 562.5 MHz and 69 ns at 437.5 MHz, inside the plan's 0.07 us bias budget.
   localparam int BIAS_SETTLE = 30;

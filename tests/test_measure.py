@@ -44,7 +44,8 @@ def dbc(f0, amp):
 
 def test_generator_reproduces_cases():
     built = mc.build()
-    on_disk = sorted(f for f in os.listdir(CASES) if f.endswith(".txt"))
+    # step_*.txt are the model comparison's cases, written by tests/make_step_case.py
+    on_disk = sorted(f for f in os.listdir(CASES) if f.endswith(".txt") and not f.startswith("step_"))
     assert on_disk == sorted(built), "tests/cases differs from the generator's list"
     for name, text in built.items():
         with open(os.path.join(CASES, name), "rb") as fh:

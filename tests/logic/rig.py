@@ -23,9 +23,9 @@ from model.params import TYPICAL
 from model.pkg import PKG
 from model.plant import Monitor, Plant, ring_freq
 
-# FORCE settles the filter with tau <= 10 ns: the plan's bias design target (architecture, gc_bias;
-# review R13). TYPICAL still holds the first landing's 0.59 us divider until the bias is measured.
-PARAMS = replace(TYPICAL, tau_force=10e-9)
+# FORCE settles the filter with the slowest measured time constant: char_force at ss, 10.4-12.5 ns
+# (VMID buffer and FORCE gates on VCTL and VZ, review R13); TYPICAL holds tt's 6.7 ns.
+PARAMS = replace(TYPICAL, tau_force=12.5e-9)
 TRIM_STEP = 0.005          # duty per trim code (plan: +-8 % in <= 0.5 % steps)
 
 STATES = ["RESET", "BIAS", "BAND_SEARCH", "PLL_ACQ", "MDLL_ACQ", "LOCKED", "TRIM", "READY", "ERROR"]
