@@ -13,6 +13,7 @@ setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice 45 (with OSDI) is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: the sign-off command 'signoff' is not on PATH"; exit 1; }
 	@test -f "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" || { echo "setup: no ASAP7 kit under PDK_ROOT"; exit 1; }
+	@for tool in verilator iverilog yosys; do command -v $$tool >/dev/null || { echo "setup: $$tool (the logic bench) is not on PATH"; exit 1; }; done
 
 # The main job: every check of the sign-off, at every corner. Its last line is the verdict.
 signoff: setup

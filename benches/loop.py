@@ -420,7 +420,8 @@ def settle_report(run, t, w, rows, per, ref_delay, vdd, corner, fref):
             figure("settle_g", 1 - a)
         else:
             figure("settle_g_measurable", 0)
-            print(f"settle: the PFD-pin error after the hand-over spans {np.ptp(after) * 1e12:.3f} ps over "
+            span = np.ptp(after) if after.size else 0.0  # a hand-over in the run's last period leaves none
+            print(f"settle: the PFD-pin error after the hand-over spans {span * 1e12:.3f} ps over "
                   f"{after.size} periods: no decay to measure g from", file=sys.stderr)
     else:
         figure("settle_handover_cycle", -1)  # INJ_EN never rose: the run stays in PLL mode

@@ -4,8 +4,8 @@ Circuit: gc_bias, gc_ring, and on the taps everything the product hangs there: g
 CKQ = T2N, running, INJ_EN low: PLL mode), gc_pfd (FB = T4N), gc_lockwin, gc_doubler (I = T1,
 Q = T3) with gc_outbuf and its 15 fF load. VCTL from an ideal source.
 
-Cost: two runs (this corner, and the drift check's) of 1 ns + 16 bands x 2 control voltages x 1.2 ns
-= 39.4 ns each of the ring and its loads;
+Cost: the corner's run, 1 ns + 16 bands x 2 control voltages x 1.2 ns = 39.4 ns of the ring and its
+loads, and the drift check's of the (at most three) chosen bands, 1 ns + 6 x 1.2 ns = 8.2 ns;
 max step 1 ps, trap; one run a corner and temperature (signoff's `at`).
 
 Prints, from the ring's stage-1 differential crossings in the last 65 % of each step:
@@ -39,10 +39,11 @@ VDD_NOMINAL = 0.70      # the specification's supply; +-5 % are its ends
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
 
-def tuning(run, name, vdd, header=None):
-    """Every band at both window ends: f[band, 0 = low end, 1 = high end] in Hz, at supply vdd."""
+def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS))):
+    """The given bands (default every band) at both window ends: f[band, 0 = low end, 1 = high end] in Hz,
+    at supply vdd; bands not run are NaN."""
     lo, hi = WINDOW, vdd - WINDOW
-    steps = [(b, v) for b in range(BANDS) for v in (lo, hi)]
+    steps = [(b, v) for b in bands for v in (lo, hi)]
     times = [t for t, _ in gcsim.staircase(steps, START, STEP)]
     stop = START + len(steps) * STEP
     lines = [f"vdd VDD 0 {vdd:.6f}", f"vrstb RSTB 0 pwl(0 0 100p 0 120p {vdd:.6f})", "vinj INJ_EN 0 0", "vrefg REFG 0 0"]
@@ -62,10 +63,11 @@ def tuning(run, name, vdd, header=None):
     ]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",), header=header)
     t, w = run.table(name, [P1, N1])
-    f = np.empty((BANDS, 2))
+    f = np.full((BANDS, 2), np.nan)
     for k, (b, v) in enumerate(steps):
         f[b, int(v == hi)] = ring_freq(t, w, START + (k + 0.35) * STEP, START + (k + 1) * STEP, P1, N1)
-    if np.any(f[:, 1] <= f[:, 0]):
+    run_bands = list(bands)
+    if np.any(f[run_bands, 1] <= f[run_bands, 0]):
         raise BenchError(f"{name}: a band's frequency does not rise across the control window")
     return f
 
@@ -120,12 +122,15 @@ def drift(run, f, vdd):
     text = re.sub(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={other_vdd:.6f}", text)
     header = run.dir / "header_drift.spice"
     header.write_text(text)
-    g = tuning(run, "drift", other_vdd, header=header)
-    margins = []
+    chosen = {}
     for ghz in (3.5, 4.0, 4.5):
-        b = chosen_band(f, ghz * 1e9, vdd)
-        if b is None:
+        chosen[ghz] = chosen_band(f, ghz * 1e9, vdd)
+        if chosen[ghz] is None:
             raise BenchError(f"{ghz} GHz lies in no band at this corner")
+    # only the chosen bands are run again (at most three, 8.2 ns against 39.4 ns for all sixteen)
+    g = tuning(run, "drift", other_vdd, header=header, bands=tuple(sorted(set(chosen.values()))))
+    margins = []
+    for ghz, b in chosen.items():
         margins.append(min(g[b, 1] - ghz * 1e9, ghz * 1e9 - g[b, 0]) / (ghz * 1e9) * 100)
         figure(f"drift_{int(ghz * 10)}_band", b)
     figure("drift_margin_pct", min(margins))

@@ -5,28 +5,36 @@ FinFET, BSIM-CMG) that turns a 437.5–562.5 MHz reference into a 7–9 GHz cloc
 lanes. A four-stage current-starved differential ring runs at 8·fref; every eighth ring edge is
 replaced by the reference (the injection resets the ring's accumulated jitter, which is what rejects
 the shared rail's ripple); a quadrature-mixing doubler gives 2× the ring frequency. A charge-pump
-loop trims the ring's delay so that its own edge meets the reference. Pre-layout, 0.7 V ±5 %,
-−40 to 125 °C. Hand-written SPICE, measurement in Python.
+loop trims the ring's delay so that its own edge meets the reference: in PLL mode a 20 µA pump into
+a series-RC filter, in MDLL mode a 300 µA pump straight into the integrating capacitor. SystemVerilog
+logic runs it (start-up, band search, PLL→MDLL hand-over, lock and loss of lock, duty trim, self-test,
+registers), and a phase-domain model in NumPy and SciPy predicts its jitter, bandwidth and cold
+start from blocks measured at each corner. Pre-layout, 0.7 V ±5 %, −40 to 125 °C. Hand-written
+SPICE, measurement and model in Python.
 
 ## Block diagram
 
 ```
- REF ─▶ gc_refbuf ─┬─ REFP/REFN ──────────────────────────▶ mux A (stage 1)
-                   └─ REFG (FB-gate replica) ─┬──▶ gc_pfd ─UP/DN─▶ gc_cp ─▶ gc_lpf ─┐ VCTL
- FB = stage-4 tap ───────── AND WIN ─ FBG ────┼──▶                                  │
-                                              └─▶ gc_lockwin ─ INWIN ─▶ logic       │
- ┌──────────────────────── gc_ring ─────────────────────────────────────────────────▼─┐
- │ 4 × [gc_inj_mux → gc_delay_cell (band bank B[3:0], tail VCTL, head VBP) → gc_tap]    │
- └─┬ T4N ───────────┬ T2N ─────────┬ T1 = I, T3 = Q ──────────────────────────────────┘
+ REF ─▶ gc_refbuf ─┬─ REFP/REFN (replica of stage 4) ─────────────────────▶ mux A (stage 1)
+                   └─ REFG (FB-path replica) ─┬──▶ gc_pfd ─UP/DN─▶ gc_cp ─┬─ PLL pump ─▶ VCTL ┐
+ FB = stage-4 tap ───────── AND WIN ─ FBG ────┼──▶                        └─ MDLL pump ─▶ VZ  │ gc_lpf
+                                              └─▶ gc_lockwin ─ INWIN ─▶ gc_logic (rtl/)       │ R, C1 (VZ), C2
+ ┌──────────────────────── gc_ring ─────────────────────────────────────────────────────────▼─┐
+ │ 4 × [gc_inj_mux (with input-load dummies) → gc_delay_cell (band bank B[3:0], tail VCTL,     │
+ │       head VBP) → gc_tap]                                                                    │
+ └─┬ T4N ───────────┬ T2N ─────────┬ T1 = I, T3 = Q ──────────────────────────────────────────┘
    ▼                ▼              ▼
- gc_div8 (CK = T4N, CKQ = T2N): SEL (−Tr/4..+Tr/4 around the replaced edge, INJ_EN),
- WIN (one period, gates FB), DIV       gc_doubler (TRIM[4:0]) ─▶ gc_outbuf ─▶ CLKOUT (15 fF)
- gc_bias: IBN (pump), VBP (supply-tracking ring head bias), VBC, VMID      gc_monitor ◀─┘
+ gc_div8 (CK = T4N; self-correcting): SEL/SELB tapered for the mux load (INJ_EN), WIN (gates FB), DIV
+                    gc_doubler (TRIM[4:0]) ─▶ gc_outbuf ─▶ CLKOUT (15 fF) ─▶ gc_monitor
+ gc_bias: IBN (pumps), VBP (supply-compensated ring head bias), VBC, VMID (class-AB follower)
+ gc_logic: gc_seq, gc_band_search, gc_freq_count, gc_lock_det, gc_dcm_read, gc_qtrim, gc_selftest,
+           gc_regs; constants in gc_pkg (BAND, TRIM, INJ_EN, CP_EN, FORCE, RSTB, DCM_* ◀─ INWIN, CMP, DIV)
 ```
 
 PLL mode (INJ_EN low) pulls frequency and phase; MDLL mode (INJ_EN high) injects REF in place of
-the ring's eighth edge while the loop trims the period. Blocks, ports and budgets: the plan
-(architecture); one subcircuit a file in `spice/`; levels `gc_ring`, `gc_monitor`, `gerbera_top`.
+the ring's eighth edge while the MDLL pump trims the period, with the filter's R shorted. Blocks,
+ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; levels `gc_ring`,
+`gc_monitor`, `gerbera_top`; one SystemVerilog module a file in `rtl/`; the model in `model/`.
 
 ## Results
 
@@ -83,17 +91,22 @@ MDLL mode from 20.8 ns; loop bench, tt, 500 MHz), `doc/tuning_curves.png` (osc b
 Two commands do all the set-up on a fresh machine of this project's kind and then run:
 
     make signoff     # the main job: the whole sign-off run (every bench at every corner)
-    make test        # the tests: the extractors' tests (pytest), then the whole sign-off run
+    make test        # the tests: pytest (extractors, runner, model), then the whole sign-off run
 
 `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing (benches that take a
 reference frequency want `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`).
-`make wire2x` is the doubled-wire study, `make plots` redraws the datasheet's plots from a run.
+`make rig RIG=inject CORNER=ss FREF=562.5e6` runs a design rig that no row reads (the injection
+pattern at the MDLL lock point; `signoff/rigs.toml.in`), kept out of the sign-off run for its cost.
+`make -C rtl lint synth` lints the logic (Verilator, `-Wall`) and synthesises it with Yosys
+(`read_slang`), failing on a latch. `make wire2x` is the doubled-wire study, `make plots` redraws the
+datasheet's plots from a run.
 
 The project needs these tools, which are on the machine and are not installed by `make`:
-`signoff` (the project's sign-off command), ngspice 45 with OSDI, and the ASAP7 kit under
-`$PDK_ROOT`. `make setup` installs the pinned Python packages (`requirements.txt`) and fails if any
-of the three is missing. **Only `SIGNOFF PASS` on the last line of `signoff run` is signed off**;
-`SIGNOFF OPEN` means every failure is on the pending list, `signoff/pending`, which CI prints.
+`signoff` (the project's sign-off command), ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
+and for the logic Verilator 5, Icarus Verilog and Yosys with `read_slang`. `make setup` installs the
+pinned Python packages (`requirements.txt`: numpy, scipy, matplotlib, pytest, cocotb) and fails if
+any of those tools is missing. **Only `SIGNOFF PASS` on the last line of `signoff run` is signed
+off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Benches and their cost
 
@@ -116,12 +129,20 @@ loop bench may take up to 45 min a run (`minutes = 45`) on a loaded machine.
 ## Files
 
 - `spice/` leaf subcircuits (one a file), levels, and `spice/behavioural/` stand-ins with the same
-  ports (used to close the loop before the transistors; never listed as cells).
-- `benches/` command benches (`loop.py`, `osc.py`, `supply.py`, `monitor.py`, on `gcsim.py`) and
-  block characterisation decks (`char_*.sp`).
-- `measure/` extractors: edge times, duty, spur, jitter; `tests/` their tests and the generator of
-  `tests/cases/`.
+  ports (the loop bench's settling run uses the fitted ring and divider; never listed as cells).
+- `rtl/` the logic, one module a file, `gc_pkg.sv` the one source of its timing constants; its
+  Makefile lints and synthesises it.
+- `model/` the phase-domain model: `params.py` (one record of measured parameters a corner),
+  `plant.py` (the blocks a reference period at a time, which the logic bench drives), `loop.py`
+  (loop equations, roots, crossovers, step response), `noise.py`, `coldstart.py` (the RTL's band
+  search), `pkg.py` (reads `rtl/gc_pkg.sv`).
+- `benches/` command benches (`loop.py`, `osc.py`, `supply.py`, `monitor.py`, `model.py`,
+  `logic.py`, `cp_mismatch.py`, `inject.py`, on the one runner `gcsim.py`) and block
+  characterisation decks (`char_*.sp`).
+- `measure/` extractors: edge times, duty, spur, jitter; `tests/` their tests, the runner's and the
+  model's tests, the generators of `tests/cases/`, the logic's cocotb cases (`tests/logic/`), and the
+  planted faults (`tests/faults/`, each a patch whose first lines say it is a deliberate test bug).
 - `signoff/gerbera.toml` configuration, `signoff/gerbera.limits.toml` the locked limits (an equal
-  copy), `signoff/pending` what is not met or not built yet.
-- `doc/` datasheet, review table (`review.md`), design failures (`failures.md`), the second review's
-  cases (`design_review.rst`), plots and their generator.
+  copy), `signoff/pending` what is not met or not built yet, `signoff/rigs.toml.in` the design rigs.
+- `doc/` datasheet, register map (`registers.md`), review table (`review.md`), design failures
+  (`failures.md`), the second review's cases (`design_review.rst`), plots and their generators.

@@ -26,17 +26,26 @@ built, with the figure.
 | VCTL | analog | control voltage (test) |
 
 gc_refbuf's ports grew VCTL VBP B0..B3 against the plan's table (its REF drive is a replica of the
-ring's delay cell: doc/failures.md, F8).
+ring's stage 4: doc/failures.md, F8 and I4). gc_cp's ports grew INJ_EN and VZ (C1's node, which the MDLL
+pump charges without R) and gc_lpf's VZ, as the plan allows. The logic's register map, reset values and
+access are in `doc/registers.md`.
 
-## Loop (as designed, tt)
+## Loop (as designed and as measured)
 
-- Icp 20 µA (two units of the 10 µA IBN reference). Filter R 4 kΩ, C1 10 pF, C2 0.5 pF (ideal,
-  ±20 %). Ring gain at tt, band 7 mid window: Kvco 6.1 GHz/V, ring period slope 484 ps/V
-  (char_ring, tt, design run before 682579c); the loop bench measured 5.1 GHz/V at its band (6).
-- PLL mode: crossover about 10 MHz at tt, zero 4 MHz, C2 pole 84 MHz, phase margin about 60°
-  (hand calculation from those figures; the model bench that sweeps corners and spread is not built).
-- MDLL mode: the integral path moves the period by 8 K_T Icp / C1 ≈ 0.8 % of the error a cycle
-  (about 0.6 MHz); the injection, not the loop, holds the phase.
+- PLL mode (INJ_EN low): Icp 20 µA (two units of the 10 µA IBN reference) into R 4 kΩ, C1 10 pF,
+  C2 0.5 pF (ideal, ±20 %). Crossover 10.1 MHz with 61.6° margin at tt, 5.0 MHz / 56° at ss,
+  16.8 MHz / 62° at ff (gc_lpf header: char_cp currents and char_ring's K_T, design runs, branch cp,
+  bef0921). At the model's worst point (562.5 MHz, band 3, R +20 %, C −20 %) the margin is 24.5°
+  (model bench tt, aae5b96; plan ≥ 55°: pending `pll_margin_spread`).
+- MDLL mode (INJ_EN high): a second pump of 300 µA (30 IBN units) charges C1's node VZ directly, a gate
+  shorts R (0.70–0.95 kΩ tt), and the PLL pump is off, so R's kick is gone (review R10). Per reference
+  cycle g = 8 K_T I_M / (C1 + C2): 0.116 tt, 0.069 ss, 0.164 ff (K_T 485 / 479 / 401 ps/V, char_ring band
+  7); roots 0.881 and 0.025 at tt; crossover g·fref/2π 8.1–10.4 MHz tt. Its up/down balance is held at
+  its own dump node by a resistor-loaded amplifier, not by a replica (review R12; cp_mismatch).
+- FORCE ties VCTL and VZ to VMID (class-AB follower in gc_bias): settled to ±5 mV in 11.0 ns tt,
+  19.5 ns ss, 5.9 ns ff (char_force, 43cae4f). The logic waits FORCE_SETTLE = 40 REF cycles (≥ 5
+  measured time constants at every corner) before its first count.
+- Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
 
 ## Blocks (characterisation decks; design runs before the block's commit, tt unless named)
 
@@ -45,11 +54,18 @@ ring's delay cell: doc/failures.md, F8).
 | ring (char_ring, 682579c) | stage (mux + cell), band 7, VCTL 0.35 V | 33.6 ps (3.72 GHz) |
 | | ring power (cells, muxes, taps) | 0.79 mW tt, 0.56 ss, 1.14 ff |
 | | band span over the window | 43–46 % tt, 26–59 % over corners |
-| gc_bias | |s| of the ring, VCTL held, band 7 mid window | 0.23 tt, 0.54 ss 125 °C, 0.42 ff −40 °C |
-| gc_cp (char_cp, 2a8eb0d) | Iup/Idn mismatch over 0.22 V..VDD−0.22 V | ≤ 0.34 % tt, ≤ 1.05 % ss, ≤ 0.20 % ff |
+| gc_bias (char_ring, 43cae4f) | |s| of the ring, VCTL held, band 7, 0.35 V | 0.078 tt, 0.163 ss 125 °C, 0.178 ff −40 °C; not held at the other temperature ends (+3.13 ff 125 °C, F14) |
+| | bias power | 91.6 µW tt, 68.9 ss, 129.8 ff |
+| gc_cp (char_cp, bef0921) | PLL Iup/Idn mismatch over 0.22 V..VDD−0.22 V | ≤ 0.34 % tt, ≤ 0.99 % ss, ≤ 0.20 % ff |
+| gc_cp MDLL pump (char_cp_mdll, bef0921) | Iup / Idn at 0.35 V | 332 / 296 µA tt, 301 / 292 ss, 324 / 299 ff |
+| | static offset of a 30 ps up+down pair over the window | −1.18 … +1.94 ps tt |
+| | pair offset over seeds 1–8 at 0.35 V (cp_mismatch) | −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff |
+| | gc_cp power | 264 µW tt |
 | | window where mismatch ≤ 3 % | 0.148–0.551 V tt, 0.174–0.477 ss, 0.137–0.609 ff |
-| gc_div8 (char_div8, aef42bd) | SEL around the replaced CK edge, 4 GHz | −45 / +76 ps tt |
-| | power at 4 GHz | 0.013 mW |
+| gc_div8 (char_div8 on a real gc_inj_mux load, ea7b9aa / 86b593b / aebfac9) | SEL half-supply points around the replaced CK edge, 4 GHz | −61.9 / +55.2 ps tt, −42.1 / +69.9 ss, −74.8 / +45.5 ff (target ±62.5) |
+| | SEL 10–90 % rise | 9.75 ps tt, 13.5 ss, 7.6 ff |
+| | from an illegal state to the legal cycle | 4–5 CK periods at tt, ss, ff |
+| | power at 4 GHz | 0.037 mW tt |
 | gc_pfd (char_pfd, 63be4e7) | minimum pulse, offset | 31.9 ps, 0.07 ps tt; 42.3 ps ss; 25.5 ps ff |
 | gc_lockwin (char_lockwin, 63be4e7) | effective window | 35 ps tt, 47 ss, 28 ff |
 | gc_doubler + gc_outbuf (char_doubler, aef42bd) | duty at mid code, 3.5–4.5 GHz | 50.20–50.25 % tt |
@@ -60,5 +76,7 @@ ring's delay cell: doc/failures.md, F8).
 
 ## Plots
 
-- `lock_transient.png`: VCTL and the ring's own edge against REF at the mux, loop bench, tt, 500 MHz.
+- `lock_transient.png`: the loop bench's settling run (VCTL and the per-cycle error from the preset start through PLL pull-in,
+  the hand-over and MDLL settling), tt, 500 MHz; its title names the run.
+- `phase_noise.png`: phase noise by source, model bench, tt (title names the run).
 - `tuning_curves.png`: the 16 bands at both window ends, osc bench, tt, −40 and 125 °C.

@@ -159,50 +159,7 @@ the block's first commit; the deck in `benches/` is the one that shows the fix.
 - **PFD minimum pulse 20.0 ps at ff**, at the pump's turn-on (faster flop reset). Fix: reset delay
   stage at l = 40 nm: 25.5 / 31.9 / 42.3 ps at ff / tt / ss.
 
-## Logic (rtl/, logic bench)
-
-Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerbera.toml logic --corner tt`).
-
-- **MDLL_ACQ ended after one reference period** (cold_500: MDLL_ACQ entered at period 374, LOCKED at
-  375; every cold start alike). Cause: gc_lock_det was cleared by a registered entry pulse, one cycle
-  after the state changed, so PLL_ACQ's full ALIGNED run was read in MDLL_ACQ's first cycle and LOCKED
-  never waited for a run of its own (D7's clearing defeated by one cycle). No case checked how long a
-  state lasted. Fix: the counters clear at the edge that changes the state; the cold-start cases check
-  that PLL_ACQ and MDLL_ACQ each last >= LOCK_COUNT periods. Shown by the RTL of 0ae1de7 with the new
-  check (6 cases failed); fixed in 527b656 (MDLL_ACQ 33 periods).
-- **A loss of lock during the self-test count gave the re-search a stale count** (lol_during_selftest:
-  band 9 where 6 holds 8 fref). Cause: the one counter, shared by the band search and the self-test,
-  kept its W_ST window across LOCKED -> BAND_SEARCH, and the search took its 256 counts for its first
-  probe. Fix: the counter drops a window on every state change and gc_band_search clears outside
-  BAND_SEARCH (6e2b859; the RTL of 51fecf9 failed the new case).
-- **Band search took 0.55 us at 437.5 MHz** with W = 40 (240 periods, cold_437, 20a0297), over the
-  plan's 0.5 us. Cause: the budget counted the four counts but not the RSTB pulse and FORCE settle (34
-  periods). Fix: W = 32 (one count 3.1 %, under half a band step) and BIAS_SETTLE 30: 208 periods,
-  0.475 us (51fecf9).
-- **With the first landing's FORCE time constant the band search picks a band too fast** (R13 as the
-  logic sees it): with the model's TYPICAL tau_force = 0.59 us instead of the bias design target 10 ns,
-  six cold-start cases chose bands 2-3 steps fast (437.5 MHz: band 5 for 8) and locked at VCTL
-  0.17-0.20 V, below the 0.22 V window (logic bench with TYPICAL, 0ae1de7). The logic's FORCE_SETTLE
-  (32 periods) assumes gc_bias settles FORCE with tau <= 10 ns; the bench uses that target until the
-  model carries gc_bias's measured tau (signoff/pending: logic_force_tau).
-- **Icarus refused the sequencer** ("This assignment requires an explicit cast": an enum assigned from
-  a ternary of two enum constants in gc_seq); Verilator had accepted it, so the reset test did not
-  build. Fix: if/else.
-- **Yosys (slang) refused gc_freq_count** (a signal used before its declaration), which Verilator lint
-  had passed. Fix: declarations first.
-- **An invalid duty read looked like no read** (monitor_stuck_high/low: SELFTEST had DUTY_OK and
-  DUTY_VALID only). Fix: SELFTEST.DUTY_DONE.
-- **Bench: a register write in the reset release was lost** (band_preset_and_hold): the release passes
-  a two-flop synchroniser, and with CTRL.EN reset to 1 the sequencer leaves BIAS after 30 periods, so
-  HOLD is set together with RESTART. Fix in the bench (writes from the fourth period) and in
-  doc/registers.md.
-- **Planted fault, D7's slip** (tests/faults/logic_lol_in_acq.patch: LOL armed in PLL_ACQ and MDLL_ACQ):
-  acquisition's own misses (the first 50-100 PLL periods) fire LOL, the sequencer loops through
-  BAND_SEARCH (31-32 searches in 8,000 periods) and never locks: `signoff run --only faults` on the
-  RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 5cd9659 and
-  `signoff sim ... logic --corner tt` run there: logic_bench missed, 19 of 27 cases failed.
-
-### Charge pump, MDLL mode (char_cp_mdll, cp_mismatch; branch cp)
+## Charge pump, MDLL mode (char_cp_mdll, cp_mismatch; branch cp)
 Design of the 300 uA MDLL pump into VZ (design review R1, R10, R12). Runs: plain ngspice decks of
 one gc_cp with ideal 30 ps and 130 ps UP/DN pulses at VZ = 0.22 / 0.35 / 0.48 V (the pulse part of
 char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
@@ -239,141 +196,20 @@ char_cp_mdll), at tt unless named; cp_mismatch for the seeds.
   EN drives the switch gates; dm's path 100 k to VMID: 35 nA in both modes (plain ngspice op, ss,
   bef0921).
 
-## Loop bench and runner (branch loop: settling run, whole-IP run, one runner)
-
-Runs named "dev" were design runs of `benches/loop.py` outside signoff (the corner's header and cells
-taken from a `signoff sim` run folder), or profiling decks cut from the settling run's deck, at the
-corner named, on the uncommitted tree before the commit that carries the fix.
-
-### L1 the XSPICE divider stand-in made the settling run 2.7 times slower
-- Symptom: 3 ns of the settling circuit (transistor bias, reference buffer, PFD, pump, filter and lock
-  window around the behavioural ring) took 35.5 s with the XSPICE gc_div8 stand-in and 13.4 s with
-  SEL, SELB and WIN from sources; setting `xtrtol=7` alone gave 29.7 s. At that rate the settling run
-  (80 reference periods) would not fit a run.
-- Cause: the stand-in's adc bridges turn every ring edge (8 a reference period on CK and CKQ) into
-  digital events, each of which cuts the time step and re-solves; XSPICE also lowers trtol to 1.
-- Fix: an analog behavioural gc_div8 stand-in (latches as 1 fF states driven by B-sources, no XSPICE);
-  the hand-over counter stays XSPICE (events only at REF and INWIN edges) with `xtrtol=7`
-  (13.0 s for the same 3 ns with the counter and no divider).
-- Run: dev profiling decks of the settling circuit at ss, 562.5 MHz.
-
-### L2 the analog divider stand-in did not parse
-- Symptom: "device already exists, bail out" on `b.xdiv.bsel`.
-- Cause: internal node and element names equal to ports in another case (`sel` and `SEL`, `Bsel` and
-  `BSEL`): ngspice names are case-blind (the same fault as F2).
-- Fix: internal nodes prefixed `l`, output sources named `Bout_*`.
-- Run: dev profiling deck at ss, 562.5 MHz.
-
-### L3 the runner's new end check read the step from the control block
-- Symptom: tests/test_gcsim.py failed for a deck whose `.tran` line has two arguments: "not a SPICE
-  number: run".
-- Cause: the pattern for the optional third and fourth `.tran` arguments matched across the newline
-  into `.control` and `run`.
-- Fix: the arguments are separated by blanks or tabs only.
-- Run: `python3 -m pytest tests/test_gcsim.py`.
-
-### L4 PLL pull-in from VMID is slow against a run's length
-- Symptom: dev settling run at tt, 500 MHz, 10 reference periods from the preset (band 6, VCTL at
-  VMID 0.350 V, REF Tr/4 ahead): the PFD-pin error grew 62, 102, 128, 147 ... 192 ps while VCTL rose
-  from 0.3506 to 0.3572 V against the 0.3599 V that gives 8 fref.
-- Cause: at VMID the ring is 1.25 % slow; the 20 uA pump on the 10.5 pF filter moves VCTL about
-  0.7 mV a period at these errors. In the 80-period run (commit 7a25fc4, tt, 500 MHz) the PFD-pin
-  error peaked at 196 ps in period 10 and the logic's count ended in period 71.
-- Fix: none in the circuit here (the pump is the cp branch's); the settling run is 80 reference
-  periods long (fixed), which leaves 9 periods of MDLL mode at tt, 500 MHz and none at ss (L5).
-- Run: dev loop at tt, 500 MHz, N_SETTLE = 10; then the signoff run named above.
-
-### L5 no hand-over within the settling run at ss, 562.5 MHz
-- Symptom: settling run, 80 reference periods from the preset (band 1, VCTL at VMID 0.3325 V against
-  0.3443 V for 8 fref, REF Tr/4 ahead): INJ_EN never rose; the PFD-pin error peaked at 255 ps in
-  period 10 and fell only to 12.4 ps by period 78 (settle_align_ps 21.3, settle_settled 0).
-- Cause: PLL mode's closed-loop decay at ss is about 5 % a period (time constant near 20 periods,
-  36 ns): the 47 ps lock window is reached near period 57, so the logic's 32 in a row would end near
-  period 89. The pull-in from VMID (3.5 % frequency error at ss) dominates the run.
-- Fix: open. Either PLL mode's gain (pump and filter, the cp branch) or a longer settling run (about
-  110 periods, some 200 ns: about 22 minutes at the measured 6.7 s a ns, over the 20-minute cap).
-- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
-
-### L6 settle_g measures the injection's transient, not the MDLL integral
-- Symptom: settling run at tt, 500 MHz: after the hand-over (period 71) the PFD-pin error read
-  -3.99, -0.39, -2.13, -1.26, -1.70, -1.50, -1.61, -1.57 ps; the one-pole fit gave settle_g = 1.487.
-- Cause: the error's departure from its end value alternates and halves each period (ratio about
-  -0.49): a transient of the injection itself, not traced further (a candidate: the behavioural
-  stages' state carries part of a period's history into the next edge's delay). The MDLL
-  integral (g = 8 K_T Icp / (C1 + C2), about 0.0077 with today's 20 uA pump) moves the error by under
-  0.1 ps in the 9 periods left, so a one-pole fit over them cannot see it.
-- Fix: open. g must be fitted as the slow term beside the alternating one (two poles), over a run
-  long enough for the slow term to move; with the cp branch's MDLL pump (g 0.08-0.14) the slow term
-  is visible within 10 periods.
-- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`, commit 7a25fc4. The same
-  at commit 5b28ddb (cp, inj and bias branches merged; MDLL pump): -3.92, +1.61, -0.80, +0.53, +0.02,
-  +0.36, +0.31, +0.44 ps, settle_g 1.344 (ratio -0.34), settled one period after the hand-over.
-
-### L7 correction_right_sign is judged over the hand-over transient
-- Symptom: whole-IP run at ss, 562.5 MHz: correction_right_sign 0 (VCTL +0.089 mV over the measured
-  span, mean PFD-pin error -1.15 ps).
-- Cause: the measured span starts two periods after INJ_EN rose; its first periods carry the
-  injection's transient (PFD-pin error +8.2, -8.2, -1.9 ps), which sets the mean's sign, while the
-  later periods read +0.09 to +0.32 ps with VCTL rising 4-5 uV a period: the right sign there
-  (read from the run's waveform, whole_ip.txt).
-- Fix: open. Judge the sign over the periods after the transient, and start the measured span later
-  (12 reference periods in the run).
-- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
-
-## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
-
-Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
-working tree before the commit that fixed them; "inject" is `signoff sim ... inject` of that tree.
-
-### I1 SEL slow and late on its real load (design review R11)
-- Symptom: char_div8 loaded SEL and SELB with 2 fF; with the real stage-1 mux (256 fins of gate) the
-  review measured a 69 ps (tt) / 95 ps (ss) 10-90 % rise and the half-supply point only 20 / 7 ps
-  before the replaced edge.
-- Cause: 3-fin drivers, and a window taken from CKQ (-Tr/4) through a path of about 30-38 ps.
-- Fix: matched three-stage tapers (inverter / always-on pass gate, then 16 and 56 fins) for SEL and
-  SELB; the window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at tt, 4 GHz (a window-phase
-  inverter with a 40-fin gate load). char_div8 now carries the real mux, cell and tap.
-- Run: char_div8 at tt (commit 86b593b's tree): SEL 10-90 % rise 9.7 ps, fall 8.4 ps, half-supply
-  points -62/+55 ps at 4 GHz (ss 13.5/11.2 ps, -42/+70 ps). Dev deck of the same circuit with the
-  window from CKQ through the same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
-
-### I2 Phase blend of CK and CKQ switched as one or the other
-- Symptom: two inverters driving one node from CK and from CKQ (to take the window from -3Tr/8 and halve
-  the path delay) moved SEL's centre from +24 ps (2:2 fins) to -19 ps (2:1) at tt 4 GHz; with 3:2 the
-  opening followed CK alone (-87 / -55 ps at 3.5 / 4.5 GHz) and the closing did not move with Tr.
-- Cause: the inputs' edges (about 10 ps) are far shorter than their spacing (Tr/4): the blend node
-  settles at the fight's level and the next gate's threshold picks one side.
-- Fix: none kept; the window is CK's phase delayed (I1). SEL's points therefore move with the corner
-  (the path's delay) and with Tr, and are not on -/+Tr/4: char_div8 -28/+69 ps at ss 4.5 GHz
-  (86b593b), -93/+46 ps at ff 3.5 GHz (aebfac9), against -/+55.6 and -/+71.4 ps. Open.
-- Run: dev char_div8 circuit, tt, ss, ff, 3.5/4.0/4.5 GHz.
-
-### I3 Twisted-ring counter kept an illegal cycle (design review R17)
-- Symptom: a plain 4-bit Johnson counter has a second cycle of eight illegal states.
-- Cause: Q1+ = Q0 lets 0101/1010 circulate.
-- Fix: flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) (a TSPC flop with the function in its first stage): the
-  same on the legal cycle; every illegal state reaches it within 5 CK periods (checked on all 16 states).
-- Run: char_div8 at tt and ss (86b593b) and ff (aebfac9): from 0100, 5 CK periods; from 1010, 4;
-  both then divide by 8 (DIV period 2000 ps at 4 GHz).
-- Also: the first illegal-state deck read 0 periods from 0100: with `uic` every flop's precharged
-  node started at 0 V and pulled its output high before the first clock. Fix: `.ic` of those nodes at VDD.
-
-### I4 The injected edge left one short period in eight (design review R3, R4)
-- Symptom: inject at tt, 562.5 MHz with the first landing's gc_refbuf and gc_inj_mux: at the VCTL where
-  the PFD error is zero, the stage-1 periods were 223.1 x7 and 216.5 ps: pattern 5.7 ps (spur about
-  -26 dBc), while the ring's own edge sat 0.97 ps from REF at the mux inputs.
-- Cause: while SEL is high the mux's B gates are off, so the ring's stage-4 output loses the stage-1
-  cell's input load exactly at the edge it replaces and crosses 5.7 ps earlier than it would have;
-  the loop aligns REF with that early edge. A twin of the reference chain loaded as o4 is then
-  (REFG from a lightly loaded copy) moved the PFD's zero by 5.9 ps, but left align at the mux at
-  about 4.6 ps (over the lock row's 3 ps): the fix belongs where the load changes.
-- Fix: gc_inj_mux gives every input a second gate to a dummy of the cell's input load (80-fin NMOS and
-  PMOS gates), on while its own gate is off, so each input sees the same load whatever SEL is; the
-  dummy size leaves 0.0-0.1 ps at tt, ss, ff. gc_refbuf builds REFP/REFN as a replica of stage 4
-  (cell, tap load, mux, cell), and REFG from them through the FB path's replica.
-- Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
-  0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
-  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
+- **Dies break the balance at the window bottom** (cp_mismatch, bef0921, VZ = 0.22 V: tt seed 3,
+  30 ps pair -8.9 fC = -29 ps; ff seeds 1, 3, 7 at -26, -55, -31 ps and seed 5 at -16 ps; ss none,
+  worst -6.2 ps). Seed 3 at tt (plain ngspice op of its netlist): dm settles at 0.088 V
+  instead of 0.22 V. With this seed's offsets the sink outruns the source by more than OTA3's
+  second stage can correct (about 3 uA on the 10 uA diode, with the input pair's tail starved to a
+  32 mV drop), so dm runs down until the sink enters triode. Tried, not kept: the second stage 4x
+  wider (dm 0.161 V, pair -10 ps, and the nominal pair at 0.48 V worse, +0.78 fC). Open: a wider
+  correction range at low VZ (a PMOS-input balance amplifier for the lower half of the window, or
+  a sink trimmed as well as the source).
+- **Single-pulse mismatch tilts with VZ, +6 to +8 % nominal at the top of the window** (char_cp_mdll,
+  tt, bef0921): at VZ = 0.48 V the NMOS switch from VZ has 0.26 V of gate drive and conducts only near
+  the top of its gate edge, while the PMOS switch conducts early; at 0.22 V the reverse. A faster NOR
+  pull-up (16-fin stacks) moved both ends the same way (-4.3 % at 0.22 V, +5.2 % at 0.48 V; plain
+  ngspice, tt) and was not kept. Open.
 
 ## Bias, VMID and the FORCE switch (design review R6, R13)
 
@@ -473,72 +309,6 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   accounts for little of it: the plan's 59.8 ps × |s| at 437.5 MHz scales with the reference period
   to 46.5 ps × 0.145 = 6.7 ps at 562.5 MHz; the rest is the injection.
 - Run: the design run named in the symptom; to be re-run with `signoff sim` on the merged divider.
-## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
-
-Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
-working tree before the commit that fixed them; "inject" is `signoff sim ... inject` of that tree.
-
-### I1 SEL slow and late on its real load (design review R11)
-- Symptom: char_div8 loaded SEL and SELB with 2 fF; with the real stage-1 mux (256 fins of gate) the
-  review measured a 69 ps (tt) / 95 ps (ss) 10-90 % rise and the half-supply point only 20 / 7 ps
-  before the replaced edge.
-- Cause: 3-fin drivers, and a window taken from CKQ (-Tr/4) through a path of about 30-38 ps.
-- Fix: matched three-stage tapers (inverter / always-on pass gate, then 16 and 56 fins) for SEL and
-  SELB; the window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at tt, 4 GHz (a window-phase
-  inverter with a 40-fin gate load). char_div8 now carries the real mux, cell and tap.
-- Run: dev char_div8 circuit at tt 4 GHz: rise 7.7-9.7 ps, SEL -62/+55 ps; from CKQ through the
-  same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
-
-### I2 Phase blend of CK and CKQ switched as one or the other
-- Symptom: two inverters driving one node from CK and from CKQ (to take the window from -3Tr/8 and halve
-  the path delay) moved SEL's centre from +24 ps (2:2 fins) to -19 ps (2:1) at tt 4 GHz; with 3:2 the
-  opening followed CK alone (-87 / -55 ps at 3.5 / 4.5 GHz) and the closing did not move with Tr.
-- Cause: the inputs' edges (about 10 ps) are far shorter than their spacing (Tr/4): the blend node
-  settles at the fight's level and the next gate's threshold picks one side.
-- Fix: none kept; the window is CK's phase delayed (I1). SEL's points therefore move with the corner
-  (the path's delay, -28/+69 ps at ss 4.5 GHz, -93/+46 ps at ff 3.5 GHz, dev runs) and with Tr, inside
-  the span where the mux inputs agree but not on -/+Tr/4.
-- Run: dev char_div8 circuit, tt, ss, ff, 3.5/4.0/4.5 GHz.
-
-### I3 Twisted-ring counter kept an illegal cycle (design review R17)
-- Symptom: a plain 4-bit Johnson counter has a second cycle of eight illegal states.
-- Cause: Q1+ = Q0 lets 0101/1010 circulate.
-- Fix: flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) (a TSPC flop with the function in its first stage): the
-  same on the legal cycle; every illegal state reaches it within 5 CK periods (checked on all 16 states).
-- Run: dev deck of char_div8's illegal-state dividers at tt: from 0100, 5 CK periods; from 1010, 4.
-- Also: the first illegal-state deck read 0 periods from 0100: with `uic` every flop's precharged
-  node started at 0 V and pulled its output high before the first clock. Fix: `.ic` of those nodes at VDD.
-
-### I4 The injected edge left one short period in eight (design review R3, R4)
-- Symptom: inject at tt, 562.5 MHz with the first landing's gc_refbuf and gc_inj_mux: at the VCTL where
-  the PFD error is zero, the stage-1 periods were 223.1 x7 and 216.5 ps: pattern 5.7 ps (spur about
-  -26 dBc), while the ring's own edge sat 0.97 ps from REF at the mux inputs.
-- Cause: while SEL is high the mux's B gates are off, so the ring's stage-4 output loses the stage-1
-  cell's input load exactly at the edge it replaces and crosses 5.7 ps earlier than it would have;
-  the loop aligns REF with that early edge. A twin of the reference chain loaded as o4 is then
-  (REFG from a lightly loaded copy) moved the PFD's zero by 5.9 ps, but left align at the mux at
-  about 4.6 ps (over the lock row's 3 ps): the fix belongs where the load changes.
-- Fix: gc_inj_mux gives every input a second gate to a dummy of the cell's input load (80-fin NMOS and
-  PMOS gates), on while its own gate is off, so each input sees the same load whatever SEL is; the
-  dummy size leaves 0.0-0.1 ps at tt, ss, ff. gc_refbuf builds REFP/REFN as a replica of stage 4
-  (cell, tap load, mux, cell), and REFG from them through the FB path's replica.
-- Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
-  0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
-  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
-- **Dies break the balance at the window bottom** (cp_mismatch, bef0921, VZ = 0.22 V: tt seed 3,
-  30 ps pair -8.9 fC = -29 ps; ff seeds 1, 3, 7 at -26, -55, -31 ps and seed 5 at -16 ps; ss none,
-  worst -6.2 ps). Seed 3 at tt (plain ngspice op of its netlist): dm settles at 0.088 V
-  instead of 0.22 V. With this seed's offsets the sink outruns the source by more than OTA3's
-  second stage can correct (about 3 uA on the 10 uA diode, with the input pair's tail starved to a
-  32 mV drop), so dm runs down until the sink enters triode. Tried, not kept: the second stage 4x
-  wider (dm 0.161 V, pair -10 ps, and the nominal pair at 0.48 V worse, +0.78 fC). Open: a wider
-  correction range at low VZ (a PMOS-input balance amplifier for the lower half of the window, or
-  a sink trimmed as well as the source).
-- **Single-pulse mismatch tilts with VZ, +6 to +8 % nominal at the top of the window** (char_cp_mdll,
-  tt, bef0921): at VZ = 0.48 V the NMOS switch from VZ has 0.26 V of gate drive and conducts only near
-  the top of its gate edge, while the PMOS switch conducts early; at 0.22 V the reverse. A faster NOR
-  pull-up (16-fin stacks) moved both ends the same way (-4.3 % at 0.22 V, +5.2 % at 0.48 V; plain
-  ngspice, tt) and was not kept. Open.
 
 ### F14 the new VBP compensation does not hold at the other temperature ends (R6, open)
 - Symptom: char_ring (band 7, VCTL 0.35 V) on the circuit of commit 43cae4f, at the osc bench's
@@ -560,6 +330,238 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
   reference with headroom at ss −40 °C; then the supply bench at the six corner-temperature points.
 - Run: `signoff sim signoff/gerbera.toml char_ring --corner ff --at temp=125` (and ss −40, tt 125,
   tt −40); `signoff sim signoff/gerbera.toml osc --corner ff --at temp=-40`.
+
+## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
+
+Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
+working tree before the commit that fixed them; "inject" is `signoff sim ... inject` of that tree.
+
+### I1 SEL slow and late on its real load (design review R11)
+- Symptom: char_div8 loaded SEL and SELB with 2 fF; with the real stage-1 mux (256 fins of gate) the
+  review measured a 69 ps (tt) / 95 ps (ss) 10-90 % rise and the half-supply point only 20 / 7 ps
+  before the replaced edge.
+- Cause: 3-fin drivers, and a window taken from CKQ (-Tr/4) through a path of about 30-38 ps.
+- Fix: matched three-stage tapers (inverter / always-on pass gate, then 16 and 56 fins) for SEL and
+  SELB; the window is CK's low phase (-Tr/2 .. 0) delayed by about Tr/4 at tt, 4 GHz (a window-phase
+  inverter with a 40-fin gate load). char_div8 now carries the real mux, cell and tap.
+- Run: char_div8 at tt (commit 86b593b's tree): SEL 10-90 % rise 9.7 ps, fall 8.4 ps, half-supply
+  points -62/+55 ps at 4 GHz (ss 13.5/11.2 ps, -42/+70 ps). Dev deck of the same circuit with the
+  window from CKQ through the same taper: -26/+87 ps at tt 4.5 GHz, -17/+91 ps at ss 4.5 GHz.
+
+### I2 Phase blend of CK and CKQ switched as one or the other
+- Symptom: two inverters driving one node from CK and from CKQ (to take the window from -3Tr/8 and halve
+  the path delay) moved SEL's centre from +24 ps (2:2 fins) to -19 ps (2:1) at tt 4 GHz; with 3:2 the
+  opening followed CK alone (-87 / -55 ps at 3.5 / 4.5 GHz) and the closing did not move with Tr.
+- Cause: the inputs' edges (about 10 ps) are far shorter than their spacing (Tr/4): the blend node
+  settles at the fight's level and the next gate's threshold picks one side.
+- Fix: none kept; the window is CK's phase delayed (I1). SEL's points therefore move with the corner
+  (the path's delay) and with Tr, and are not on -/+Tr/4: char_div8 -28/+69 ps at ss 4.5 GHz
+  (86b593b), -93/+46 ps at ff 3.5 GHz (aebfac9), against -/+55.6 and -/+71.4 ps. Open.
+- Run: dev char_div8 circuit, tt, ss, ff, 3.5/4.0/4.5 GHz.
+
+### I3 Twisted-ring counter kept an illegal cycle (design review R17)
+- Symptom: a plain 4-bit Johnson counter has a second cycle of eight illegal states.
+- Cause: Q1+ = Q0 lets 0101/1010 circulate.
+- Fix: flop 1 takes Q1+ = Q0 AND (Q2 OR /Q3) (a TSPC flop with the function in its first stage): the
+  same on the legal cycle; every illegal state reaches it within 5 CK periods (checked on all 16 states).
+- Run: char_div8 at tt and ss (86b593b) and ff (aebfac9): from 0100, 5 CK periods; from 1010, 4;
+  both then divide by 8 (DIV period 2000 ps at 4 GHz).
+- Also: the first illegal-state deck read 0 periods from 0100: with `uic` every flop's precharged
+  node started at 0 V and pulled its output high before the first clock. Fix: `.ic` of those nodes at VDD.
+
+### I4 The injected edge left one short period in eight (design review R3, R4)
+- Symptom: inject at tt, 562.5 MHz with the first landing's gc_refbuf and gc_inj_mux: at the VCTL where
+  the PFD error is zero, the stage-1 periods were 223.1 x7 and 216.5 ps: pattern 5.7 ps (spur about
+  -26 dBc), while the ring's own edge sat 0.97 ps from REF at the mux inputs.
+- Cause: while SEL is high the mux's B gates are off, so the ring's stage-4 output loses the stage-1
+  cell's input load exactly at the edge it replaces and crosses 5.7 ps earlier than it would have;
+  the loop aligns REF with that early edge. A twin of the reference chain loaded as o4 is then
+  (REFG from a lightly loaded copy) moved the PFD's zero by 5.9 ps, but left align at the mux at
+  about 4.6 ps (over the lock row's 3 ps): the fix belongs where the load changes.
+- Fix: gc_inj_mux gives every input a second gate to a dummy of the cell's input load (80-fin NMOS and
+  PMOS gates), on while its own gate is off, so each input sees the same load whatever SEL is; the
+  dummy size leaves 0.0-0.1 ps at tt, ss, ff. gc_refbuf builds REFP/REFN as a replica of stage 4
+  (cell, tap load, mux, cell), and REFG from them through the FB path's replica.
+- Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
+  0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
+  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
+
+### I5 char_div8 stopped at ff
+- Symptom: "Timestep too small ... node t2n" at 0.46 ns at ff, with the second pair of taps on the
+  ideal 15 ps clock sources.
+- Cause: ideal source edges into the taps at ff (as F1).
+- Fix: 50 ohm in series with each clock source.
+- Run: signoff sim char_div8 at ff, before and after (aebfac9).
+
+### I6 inject's band sweep at 0.8 ns a band missed the slowest band at ss
+- Symptom: "ring does not oscillate ... (1 crossings)" in the band sweep at ss, 562.5 MHz.
+- Cause: a dwell cut from 1.2 to 0.8 ns to shorten the run leaves 0.56 ns measured, under one period
+  of the slowest band at ss.
+- Fix: gcsim's 1.2 ns dwell kept; only the control run has fewer VCTL levels (5).
+- Run: signoff sim inject at ss, 562.5 MHz, on aebfac9.
+
+### I7 ss, 562.5 MHz: the select opens late in the ring and MDLL runs do not settle (open)
+- Symptom: inject at ss, 562.5 MHz (aebfac9 with ea7b9aa's inject.py): with VCTL held the PFD error
+  fell 65, 40, 20, 2 ps over four reference periods instead of repeating, so the secant search ended
+  after five runs at +1.96 ps; the last period read a pattern of 11.8 ps (stage-1 periods 222.75
+  223.35 223.31 223.01 223.33 223.32 223.29 209.72 ps), align 2.0 ps. SEL opened only 14.5 ps before
+  the replaced edge (closed +70.5 ps); char_div8 with ideal clocks had -28 ps there.
+- Cause: not established. The window comes late at ss 4.5 GHz (I2): in the ring the tap's edge
+  follows the slower ss ring node, which adds to the path's delay; an opening 14.5 ps ahead leaves
+  the ring's own edge partly through mux B before SEL switches, so each injection only pulls the
+  phase part of the way (a decay of about half the error a period fits that, not shown).
+- Fix: none yet. A shorter window-phase delay (gate load under 40 fins) moves every corner's window
+  earlier, so ff's closing (+46 ps at 3.5-4.5 GHz) comes nearer the replaced edge; not tried. The
+  inject bench now prints lock_search_converged and mdll_settle_ps, so a run that did not find the
+  lock point says so instead of printing a pattern from an unsettled run.
+- Run: signoff sim inject at ss, 562.5 MHz (search runs 0-4: 0.3007 V -30.5 ps, 0.2922 V +19.7 ps,
+  0.2956 V -12.3 ps, 0.2943 V -5.8 ps, 0.2932 V +2.0 ps).
+
+## Loop bench and runner (branch loop: settling run, whole-IP run, one runner)
+
+Runs named "dev" were design runs of `benches/loop.py` outside signoff (the corner's header and cells
+taken from a `signoff sim` run folder), or profiling decks cut from the settling run's deck, at the
+corner named, on the uncommitted tree before the commit that carries the fix.
+
+### L1 the XSPICE divider stand-in made the settling run 2.7 times slower
+- Symptom: 3 ns of the settling circuit (transistor bias, reference buffer, PFD, pump, filter and lock
+  window around the behavioural ring) took 35.5 s with the XSPICE gc_div8 stand-in and 13.4 s with
+  SEL, SELB and WIN from sources; setting `xtrtol=7` alone gave 29.7 s. At that rate the settling run
+  (80 reference periods) would not fit a run.
+- Cause: the stand-in's adc bridges turn every ring edge (8 a reference period on CK and CKQ) into
+  digital events, each of which cuts the time step and re-solves; XSPICE also lowers trtol to 1.
+- Fix: an analog behavioural gc_div8 stand-in (latches as 1 fF states driven by B-sources, no XSPICE);
+  the hand-over counter stays XSPICE (events only at REF and INWIN edges) with `xtrtol=7`
+  (13.0 s for the same 3 ns with the counter and no divider).
+- Run: dev profiling decks of the settling circuit at ss, 562.5 MHz.
+
+### L2 the analog divider stand-in did not parse
+- Symptom: "device already exists, bail out" on `b.xdiv.bsel`.
+- Cause: internal node and element names equal to ports in another case (`sel` and `SEL`, `Bsel` and
+  `BSEL`): ngspice names are case-blind (the same fault as F2).
+- Fix: internal nodes prefixed `l`, output sources named `Bout_*`.
+- Run: dev profiling deck at ss, 562.5 MHz.
+
+### L3 the runner's new end check read the step from the control block
+- Symptom: tests/test_gcsim.py failed for a deck whose `.tran` line has two arguments: "not a SPICE
+  number: run".
+- Cause: the pattern for the optional third and fourth `.tran` arguments matched across the newline
+  into `.control` and `run`.
+- Fix: the arguments are separated by blanks or tabs only.
+- Run: `python3 -m pytest tests/test_gcsim.py`.
+
+### L4 PLL pull-in from VMID is slow against a run's length
+- Symptom: dev settling run at tt, 500 MHz, 10 reference periods from the preset (band 6, VCTL at
+  VMID 0.350 V, REF Tr/4 ahead): the PFD-pin error grew 62, 102, 128, 147 ... 192 ps while VCTL rose
+  from 0.3506 to 0.3572 V against the 0.3599 V that gives 8 fref.
+- Cause: at VMID the ring is 1.25 % slow; the 20 uA pump on the 10.5 pF filter moves VCTL about
+  0.7 mV a period at these errors. In the 80-period run (commit 7a25fc4, tt, 500 MHz) the PFD-pin
+  error peaked at 196 ps in period 10 and the logic's count ended in period 71.
+- Fix: none in the circuit here (the pump is the cp branch's); the settling run is 80 reference
+  periods long (fixed), which leaves 9 periods of MDLL mode at tt, 500 MHz and none at ss (L5).
+- Run: dev loop at tt, 500 MHz, N_SETTLE = 10; then the signoff run named above.
+
+### L5 no hand-over within the settling run at ss, 562.5 MHz
+- Symptom: settling run, 80 reference periods from the preset (band 1, VCTL at VMID 0.3325 V against
+  0.3443 V for 8 fref, REF Tr/4 ahead): INJ_EN never rose; the PFD-pin error peaked at 255 ps in
+  period 10 and fell only to 12.4 ps by period 78 (settle_align_ps 21.3, settle_settled 0).
+- Cause: PLL mode's closed-loop decay at ss is about 5 % a period (time constant near 20 periods,
+  36 ns): the 47 ps lock window is reached near period 57, so the logic's 32 in a row would end near
+  period 89. The pull-in from VMID (3.5 % frequency error at ss) dominates the run.
+- Fix: open. Either PLL mode's gain (pump and filter, the cp branch) or a longer settling run (about
+  110 periods, some 200 ns: about 22 minutes at the measured 6.7 s a ns, over the 20-minute cap).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
+
+### L6 settle_g measures the injection's transient, not the MDLL integral
+- Symptom: settling run at tt, 500 MHz: after the hand-over (period 71) the PFD-pin error read
+  -3.99, -0.39, -2.13, -1.26, -1.70, -1.50, -1.61, -1.57 ps; the one-pole fit gave settle_g = 1.487.
+- Cause: the error's departure from its end value alternates and halves each period (ratio about
+  -0.49): a transient of the injection itself, not traced further (a candidate: the behavioural
+  stages' state carries part of a period's history into the next edge's delay). The MDLL
+  integral (g = 8 K_T Icp / (C1 + C2), about 0.0077 with today's 20 uA pump) moves the error by under
+  0.1 ps in the 9 periods left, so a one-pole fit over them cannot see it.
+- Fix: open. g must be fitted as the slow term beside the alternating one (two poles), over a run
+  long enough for the slow term to move; with the cp branch's MDLL pump (g 0.08-0.14) the slow term
+  is visible within 10 periods.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`, commit 7a25fc4. The same
+  at commit 5b28ddb (cp, inj and bias branches merged; MDLL pump): -3.92, +1.61, -0.80, +0.53, +0.02,
+  +0.36, +0.31, +0.44 ps, settle_g 1.344 (ratio -0.34), settled one period after the hand-over.
+
+### L7 correction_right_sign is judged over the hand-over transient
+- Symptom: whole-IP run at ss, 562.5 MHz: correction_right_sign 0 (VCTL +0.089 mV over the measured
+  span, mean PFD-pin error -1.15 ps).
+- Cause: the measured span starts two periods after INJ_EN rose; its first periods carry the
+  injection's transient (PFD-pin error +8.2, -8.2, -1.9 ps), which sets the mean's sign, while the
+  later periods read +0.09 to +0.32 ps with VCTL rising 4-5 uV a period: the right sign there
+  (read from the run's waveform, whole_ip.txt).
+- Fix: open. Judge the sign over the periods after the transient, and start the measured span later
+  (12 reference periods in the run).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6`, commit 7a25fc4.
+
+### L8 the loop bench exceeds the 20-minute cap
+- Symptom: one run of the bench took 2,264 s at tt, 500 MHz and 1,977 s at ss, 562.5 MHz (cost_wall_s,
+  commit 7a25fc4), on a machine with a load average of 8-14: the settling run 1,384 s (164 ns) at tt
+  and 983 s (146 ns) at ss; the whole IP 428 s (tt) and 604 s (ss) a 20 ns.
+- Cause: the settling run keeps six blocks on transistors (about 250 devices, 2 ms a Newton
+  iteration, three iterations a 1 ps step), so it costs half the whole IP a ns, not a tenth; and
+  80 periods are needed for pull-in from VMID, the 32-period count and MDLL settling (L4, L5).
+- Fix: open. A faster PLL pull-in (cp branch) shortens the settling run; an unloaded machine is
+  about 1.5-2 times faster; the whole-IP part (fit 4.6 ns, start 4.8 ns, run 24.5 ns) is fixed.
+- Run: the two signoff runs named in L5 and L6.
+
+### L9 the whole-IP run ended while the loop still settled onto its own lock point
+- Symptom: loop at tt, 500 MHz on the merged blocks (commit 5b28ddb, branch loop): the settling run
+  settled (align 0.64 ps, drift 0.26 ps), but the whole-IP run's error over its last 8 of 10 periods
+  read -1.19, -5.19, -4.38, -3.59, -2.91, -2.32, -1.82, -1.37 ps: align_ps 5.19 ps, lock_typical
+  missed.
+- Cause: run 2 starts at run 1's VCTL, and the whole IP's MDLL lock point lies a little off the
+  behavioural ring's (the fit's residual); the MDLL loop (g about 0.12 at tt) removes that in
+  10-15 periods, so 10 periods judge the settling, not the lock.
+- Fix: run 2 is 16 reference periods (last 8 measured). Cost +6 ns of the whole IP a run.
+- Run: the sign-off run of the integration commit (README, results).
+
+## Logic (rtl/, logic bench)
+
+Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerbera.toml logic --corner tt`).
+
+- **MDLL_ACQ ended after one reference period** (cold_500: MDLL_ACQ entered at period 374, LOCKED at
+  375; every cold start alike). Cause: gc_lock_det was cleared by a registered entry pulse, one cycle
+  after the state changed, so PLL_ACQ's full ALIGNED run was read in MDLL_ACQ's first cycle and LOCKED
+  never waited for a run of its own (D7's clearing defeated by one cycle). No case checked how long a
+  state lasted. Fix: the counters clear at the edge that changes the state; the cold-start cases check
+  that PLL_ACQ and MDLL_ACQ each last >= LOCK_COUNT periods. Shown by the RTL of 0ae1de7 with the new
+  check (6 cases failed); fixed in 527b656 (MDLL_ACQ 33 periods).
+- **A loss of lock during the self-test count gave the re-search a stale count** (lol_during_selftest:
+  band 9 where 6 holds 8 fref). Cause: the one counter, shared by the band search and the self-test,
+  kept its W_ST window across LOCKED -> BAND_SEARCH, and the search took its 256 counts for its first
+  probe. Fix: the counter drops a window on every state change and gc_band_search clears outside
+  BAND_SEARCH (6e2b859; the RTL of 51fecf9 failed the new case).
+- **Band search took 0.55 us at 437.5 MHz** with W = 40 (240 periods, cold_437, 20a0297), over the
+  plan's 0.5 us. Cause: the budget counted the four counts but not the RSTB pulse and FORCE settle (34
+  periods). Fix: W = 32 (one count 3.1 %, under half a band step) and BIAS_SETTLE 30: 208 periods,
+  0.475 us (51fecf9).
+- **With the first landing's FORCE time constant the band search picks a band too fast** (R13 as the
+  logic sees it): with the model's TYPICAL tau_force = 0.59 us instead of the bias design target 10 ns,
+  six cold-start cases chose bands 2-3 steps fast (437.5 MHz: band 5 for 8) and locked at VCTL
+  0.17-0.20 V, below the 0.22 V window (logic bench with TYPICAL, 0ae1de7). The logic's FORCE_SETTLE
+  (32 periods) assumes gc_bias settles FORCE with tau <= 10 ns; the bench uses that target until the
+  model carries gc_bias's measured tau (signoff/pending: logic_force_tau).
+- **Icarus refused the sequencer** ("This assignment requires an explicit cast": an enum assigned from
+  a ternary of two enum constants in gc_seq); Verilator had accepted it, so the reset test did not
+  build. Fix: if/else.
+- **Yosys (slang) refused gc_freq_count** (a signal used before its declaration), which Verilator lint
+  had passed. Fix: declarations first.
+- **An invalid duty read looked like no read** (monitor_stuck_high/low: SELFTEST had DUTY_OK and
+  DUTY_VALID only). Fix: SELFTEST.DUTY_DONE.
+- **Bench: a register write in the reset release was lost** (band_preset_and_hold): the release passes
+  a two-flop synchroniser, and with CTRL.EN reset to 1 the sequencer leaves BIAS after 30 periods, so
+  HOLD is set together with RESTART. Fix in the bench (writes from the fourth period) and in
+  doc/registers.md.
+- **Planted fault, D7's slip** (tests/faults/logic_lol_in_acq.patch: LOL armed in PLL_ACQ and MDLL_ACQ):
+  acquisition's own misses (the first 50-100 PLL periods) fire LOL, the sequencer loops through
+  BAND_SEARCH (31-32 searches in 8,000 periods) and never locks: `signoff run --only faults` on the
+  RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 5cd9659 and
+  `signoff sim ... logic --corner tt` run there: logic_bench missed, 19 of 27 cases failed.
 
 ## Phase-domain model and its benches (model, model_check; branch sys)
 
@@ -619,45 +621,3 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   the shared head bias VBP (the fourth-period dip was 0.3 ps with the first landing's single replica
   cell). The dummies slow the ring 2-5 % in a band at VMID (band 0 6.32 to 6.02 GHz, band 4 4.50 to
   4.35 GHz, band 15 2.51 to 2.46 GHz at tt: inject's band sweep before and after).
-
-### I5 char_div8 stopped at ff
-- Symptom: "Timestep too small ... node t2n" at 0.46 ns at ff, with the second pair of taps on the
-  ideal 15 ps clock sources.
-- Cause: ideal source edges into the taps at ff (as F1).
-- Fix: 50 ohm in series with each clock source.
-- Run: signoff sim char_div8 at ff, before and after (aebfac9).
-
-### I6 inject's band sweep at 0.8 ns a band missed the slowest band at ss
-- Symptom: "ring does not oscillate ... (1 crossings)" in the band sweep at ss, 562.5 MHz.
-- Cause: a dwell cut from 1.2 to 0.8 ns to shorten the run leaves 0.56 ns measured, under one period
-  of the slowest band at ss.
-- Fix: gcsim's 1.2 ns dwell kept; only the control run has fewer VCTL levels (5).
-- Run: signoff sim inject at ss, 562.5 MHz, on aebfac9.
-
-### I7 ss, 562.5 MHz: the select opens late in the ring and MDLL runs do not settle (open)
-- Symptom: inject at ss, 562.5 MHz (aebfac9 with ea7b9aa's inject.py): with VCTL held the PFD error
-  fell 65, 40, 20, 2 ps over four reference periods instead of repeating, so the secant search ended
-  after five runs at +1.96 ps; the last period read a pattern of 11.8 ps (stage-1 periods 222.75
-  223.35 223.31 223.01 223.33 223.32 223.29 209.72 ps), align 2.0 ps. SEL opened only 14.5 ps before
-  the replaced edge (closed +70.5 ps); char_div8 with ideal clocks had -28 ps there.
-- Cause: not established. The window comes late at ss 4.5 GHz (I2): in the ring the tap's edge
-  follows the slower ss ring node, which adds to the path's delay; an opening 14.5 ps ahead leaves
-  the ring's own edge partly through mux B before SEL switches, so each injection only pulls the
-  phase part of the way (a decay of about half the error a period fits that, not shown).
-- Fix: none yet. A shorter window-phase delay (gate load under 40 fins) moves every corner's window
-  earlier, so ff's closing (+46 ps at 3.5-4.5 GHz) comes nearer the replaced edge; not tried. The
-  inject bench now prints lock_search_converged and mdll_settle_ps, so a run that did not find the
-  lock point says so instead of printing a pattern from an unsettled run.
-- Run: signoff sim inject at ss, 562.5 MHz (search runs 0-4: 0.3007 V -30.5 ps, 0.2922 V +19.7 ps,
-  0.2956 V -12.3 ps, 0.2943 V -5.8 ps, 0.2932 V +2.0 ps).
-
-### L8 the loop bench exceeds the 20-minute cap
-- Symptom: one run of the bench took 2,264 s at tt, 500 MHz and 1,977 s at ss, 562.5 MHz (cost_wall_s,
-  commit 7a25fc4), on a machine with a load average of 8-14: the settling run 1,384 s (164 ns) at tt
-  and 983 s (146 ns) at ss; the whole IP 428 s (tt) and 604 s (ss) a 20 ns.
-- Cause: the settling run keeps six blocks on transistors (about 250 devices, 2 ms a Newton
-  iteration, three iterations a 1 ps step), so it costs half the whole IP a ns, not a tenth; and
-  80 periods are needed for pull-in from VMID, the 32-period count and MDLL settling (L4, L5).
-- Fix: open. A faster PLL pull-in (cp branch) shortens the settling run; an unloaded machine is
-  about 1.5-2 times faster; the whole-IP part (fit 4.6 ns, start 4.8 ns, run 24.5 ns) is fixed.
-- Run: the two signoff runs named in L5 and L6.

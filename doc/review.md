@@ -18,3 +18,30 @@ sign-off run recorded in the README's results table). "Not built" rows wait for 
 | D10 | 16 codes cannot give ±8 % in ≤ 0.75 % steps; a fixed delay step grows 9/7 from 7 to 9 GHz | gc_doubler: 5-bit trim by switched capacitance behind 4 kΩ on the Q side; `char_doubler` prints duty at codes 0, 16, 31 at 3.5 and 4.5 GHz | char_doubler (design run before aef42bd): code 0 / 31 move duty −4.95 / +4.84 % at 3.5 GHz and −6.40 / +6.20 % at 4.5 GHz (tt); steps 0.24–0.48 %. The step is an RC delay, not a share of Tr, so the range is short of ±8 % (duty_trimmed pending) |
 | D11 | a 20 % band on the output step misses a 2× gain error | model_check | not built (model issue); `gerbera:spec:model_agrees` and `fault_model_icp_double` in signoff/pending |
 | D12 | 35 MHz worst case leaves no margin for Icp and −40 °C | gc_lpf sized for about 10 MHz PLL-mode crossover at tt from the measured ring gain | model bench not built: `gerbera:spec:loop_bw` in signoff/pending; hand calculation from the measured ring gain: PLL-mode crossover about 10 MHz at tt, MDLL-mode about 0.6 MHz (gc_lpf header) |
+
+## Review of the first landing (R1–R9) and of the revised plan (R10–R17)
+
+Figures name their run. "Design run" is a `signoff sim` of the bench on the helper branch named
+(cp, bias, inj, loop, sys) before the merge into this issue's integration commit; "sign-off run" is
+the whole run of the integration commit (README, results), whose figures replace the design runs
+where both exist.
+
+| # | finding (short) | where it is tested | what it printed |
+|---|---|---|---|
+| R1 | MDLL gain g = 0.0077 a cycle | gc_cp: a second, 300 µA pump into C1's node VZ while INJ_EN (the PLL pump off); `char_cp_mdll` measures its pulses, the gc_lpf header derives g = 8 K_T I_M/(C1+C2) from them and char_ring's K_T; the model bench prints the MDLL roots; the loop bench prints `settle_g` | char_cp_mdll / char_ring design runs (branch cp, bef0921): g 0.116 tt, 0.069 ss, 0.164 ff; roots 0.881/0.025 tt, 0.929/0.024 ss, 0.833/0.020 ff; MDLL crossover 8.1–10.4 MHz tt, 4.8–6.2 ss, 11.4–14.7 ff. Model bench tt (aae5b96): worst MDLL crossover 16.5 MHz (g 0.212 at its worst point), bw_mhz 24.1. g at ss is under the 0.08 aim (tt is the design point, R16). `settle_g` does not measure g (L6, pending `loop_settle_g`) |
+| R2 | the loop bench started where lock would be | loop bench run 1 (settling run: behavioural ring and divider fitted at the corner, transistor bias, reference buffer, PFD, pump, filter, lock window; preset band, VCTL at VMID, REF Tr/4 ahead; hand-over after LOCK_COUNT = 32 INWIN cycles from rtl/gc_pkg.sv), then run 2 (whole IP, 16 periods) | loop design run tt 500 MHz on the merged blocks (5b28ddb): hand-over at period 69, settled one period later, align 0.64 ps, drift 0.26 ps. ss 562.5 MHz (7a25fc4, old pump): no hand-over in 80 periods (L5). Every point: sign-off run |
+| R3 | the period after each injection 11.5 ps long at ss | loop bench `pattern_ps` (worst stage-1 period against the mean of the eight); the rig `inject` (make rig) at the PFD-zero VCTL | inject design runs: tt 562.5 MHz 5.69 ps before, 2.34 ps after (mux dummies, stage-4 replica: I4); tt 437.5 MHz 1.48 ps; ss 562.5 MHz 11.8 ps, not settled (I7, open). loop whole-IP run tt 500 MHz (5b28ddb) 3.20 ps. Every point: sign-off run |
+| R4 | aligned at the PFD is not aligned at stage 1 | gc_refbuf: REFP/REFN are a replica of stage 4 (cell, tap load, mux, cell); gc_inj_mux dummies keep each input's load when its gate is off; loop bench prints align at the mux and at the PFD pins | inject tt 562.5 MHz: align at the mux 1.05 ps with the PFD error at 0.03 ps; the mux-B load step that made one period short: 5.71 ps before, 0.00/0.08/−0.05 ps tt/ss/ff after (dev deck, I4) |
+| R5 | end check to 6 printed digits | gcsim.end_reached: the end within one `.tran` max step; tests/test_gcsim.py | pytest: the rounded-low case that the old comparison refused passes, a run stopped one step short and a missing echo fail (8 tests, in CI) |
+| R6 | lost pulse and |s| 0.58 at ss | gc_bias: VBP from a Vgs/R reference sink minus a resistor-set injector, settled in 1.3–3.4 ns; supply bench prints `s_ring` and `pj_pp_ps`; char_ring prints `abs_s_ring` | root cause: VBP settled in about 4 ns, so the bench held the VCTL of a slower ring and every injection absorbed Tr/4 (F9). char_ring (43cae4f): |s| 0.078 tt, 0.163 ss, 0.178 ff. Supply design runs: 9.5/8.6 ps tt, 18.2/86.6 ps ss, 6.7/11.9 ps ff at 437.5/562.5 MHz; ss 562.5 MHz misses (SEL timing, F13). |s| at the other temperature ends is not held (+3.13 ff 125 °C: F14, pending) |
+| R7 | plots and char decks carry machine paths | doc/plots.py titles name bench, corner, point and commit; char_div8, char_pfd, char_lockwin include no file (signoff supplies the cells) | read: `grep -rn /work` over benches/, doc/, spice/ finds nothing |
+| R8 | monitor.py had its own runner | benches/monitor.py runs every deck through gcsim.Runner | monitor design run tt (7a25fc4 tree): read_err_pct 0.156 % through the shared runner |
+| R9 | the trim spans ±5 % at 3.5 GHz | the doubler bench (next issue) | not built: duty rows pending |
+| R10 | R's kick makes a larger pump oscillate | the MDLL pump charges VZ directly and a gate shorts R while INJ_EN (R bypass 0.70–0.95 kΩ tt); the model holds the remaining R term (g_p) | model bench tt (aae5b96): g_p 6e-7 of g, MDLL roots 0.788 and about 0, largest |root| at any point 0.987; settling run tt: per-cycle error after the hand-over −3.92, +1.61, −0.80, +0.53, +0.02 ps (the alternation is the injection's transient, L6) |
+| R11 | SEL driven by 3-fin inverters into 256 fins | gc_div8: three-stage matched tapers into the real load (512 fins with the mux dummies), window from CK's low phase delayed about Tr/4; char_div8 loads SEL with a real gc_inj_mux and stage-1 cell at 3.5, 4, 4.5 and 6 GHz; the loop bench prints `sel_open_ps`, `sel_close_ps` | char_div8 (ea7b9aa/86b593b/aebfac9): SEL 10–90 % rise 9.75 ps tt, 13.5 ps ss, 7.6 ps ff (was 69/95 ps); half-supply points at 4 GHz −61.9/+55.2 ps tt, −42.1/+69.9 ss, −74.8/+45.5 ff against ±62.5; at ss 4.5 GHz −28.2 ps against −55.6 (pending `r11_sel_points`) |
+| R12 | pump balance rests on thresholds (−70 … +78 %) | MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); `cp_mismatch` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device | cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending `r12_window_bottom`) |
+| R13 | VMID 100 k/100 k: FORCE τ 0.59 µs | gc_bias: class-AB VMID follower; gc_cp: FORCE gates on VCTL and on VZ; `char_force` (gc_bias, gc_cp, gc_lpf, from 0 V and 0.48 V); gc_pkg FORCE_SETTLE = 40 REF cycles ≥ 5 measured τ | char_force (43cae4f): to ±5 mV in 11.0/8.5 ns tt, 19.5/17.9 ns ss, 5.9/3.6 ns ff; τ 5.3–6.7 ns tt, 10.4–12.5 ns ss, 2.2–3.3 ns ff; VCTL − VMID at 0.1 µs ±0.008 mV ss |
+| R14 | an honest loop bench cannot fit the run caps | two runs a point (R2); model_check the full transistor settle | cost: loop 33–39 min a run, model_check about 25 min at tt, on a loaded machine, over the 20-minute cap (pending `cost_loop`, `cost_model_check`); whole sign-off run: README |
+| R15 | a flow fault of 10× period is never caught | the flow issue | not built (flow rows pending) |
+| R16 | g = 0.19 at tt fails 30 MHz at ff | g at tt 0.116 | model bench tt: worst bandwidth 24.1 MHz over both modes, fref and R, C ±20 % (PLL mode at 562.5 MHz, R +20 %, C −20 %); every corner: sign-off run |
+| R17 | the divider keeps an illegal cycle; re-search never pulses RSTB | gc_div8 flop 1 computes Q0·(Q2 + /Q3) (all 16 states checked); char_div8 starts two dividers in illegal states; gc_seq pulses RSTB on every BAND_SEARCH entry; logic bench case with the divider stand-in started illegal | char_div8: from 0100 the legal cycle in 5 CK periods, from 1010 in 4, at tt, ss and ff; logic bench (f0f6577 tree): the illegal-start and upset-in-READY cases pass (27 of 27 cases) |
