@@ -520,6 +520,27 @@ corner named, on the uncommitted tree before the commit that carries the fix.
 - Fix: run 2 is 16 reference periods (last 8 measured). Cost +6 ns of the whole IP a run.
 - Run: the sign-off run of the integration commit (README, results).
 
+### L10 a hand-over in the settling run's last period stopped the bench
+- Symptom: the sign-off run of f0f6577 (clean clone, CI script): loop at tt, 562.5 MHz ended with a
+  Python ValueError (np.ptp of an empty array) after settle_handover_cycle = 79 of 80, so run 2 never
+  ran and the tt 562.5 MHz rows (power, lock, ref_spur) had no value.
+- Cause: PLL pull-in from the VMID preset took 47 periods before the 32-period count; the report
+  took the span of the errors after the hand-over without checking that there were any.
+- Fix: a span of zero periods is reported as such (db2b114). The slow pull-in itself (L4, L5) is
+  open: the settling run's 80 periods leave little room after the hand-over at 562.5 MHz.
+- Run: the sign-off run named; `signoff sim ... loop --corner tt --at fref=562.5e6` on db2b114.
+
+### L11 the sign-off run does not fit its time (cost)
+- Symptom: the sign-off run of f0f6577 on a clean clone took about two hours on 8 cores (README), over
+  the plan's 90 minutes and near CI's 120: nine loop runs of 33-55 min each (the settling run 21-28 min,
+  the whole IP 25 s a simulated ns), osc 20 min a point, model_check last in the queue.
+- Cause: the work is about 800 core-minutes; the loop bench alone 450.
+- Fix (part): osc's drift check runs only the (at most three) chosen bands (8.2 ns against 39.4 ns;
+  ff -40 C: drift margin -7.80 % against -7.86 % with all sixteen, signoff sim on db2b114); the
+  pump-mirror fault is aimed at char_cp (about a minute a corner) in place of the model bench
+  (about 15). Open: the loop bench's cost (pending cost_loop). A 2 ps max step in the settling run
+  stopped with "Timestep too small" at 45.9 ns (plain ngspice, tt 500 MHz deck of f0f6577): not kept.
+
 ## Logic (rtl/, logic bench)
 
 Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerbera.toml logic --corner tt`).
@@ -621,3 +642,32 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   the shared head bias VBP (the fourth-period dip was 0.3 ps with the first landing's single replica
   cell). The dummies slow the ring 2-5 % in a band at VMID (band 0 6.32 to 6.02 GHz, band 4 4.50 to
   4.35 GHz, band 15 2.51 to 2.46 GHz at tt: inject's band sweep before and after).
+
+### M8 the model bench's injection strength and offset on the merged injection path (open)
+- Symptom: sign-off run of f0f6577 (clean clone), model at tt and ss: param_beta -1.15 and
+  param_delta_ps 34.7 (tt; ss 44.9), where the design run on aae5b96 read 0.991 and 0.80 ps; with
+  beta < 0 the noise recursion's error e = (1 - beta) own grows each cycle, overflowed, and
+  rj_white_437.5mhz_ps could not be measured, so the bench stopped (rj, cold_lock, loop_bw void).
+- Cause: not isolated. The beta deck (gc_bias, gc_refbuf, gc_ring, gc_div8, VCTL held, REF stepped
+  by Tr/8) was written against the first injection path; the merge brought gc_refbuf's stage-4
+  replica (REFP/REFN now pass a replica cell, tap load, mux and cell, one stage later than before)
+  and the mux dummies (I4), and the deck's reading of which REF edge the ring answers is suspected.
+- Fix: open (signoff/pending rj, loop_bw, cold_lock, model_agrees).
+- Run: the sign-off run named (model/tt, model/ss command.log).
+
+### M9 no operating point for the model bench's pump deck at ff (open)
+- Symptom: sign-off run of f0f6577: model and model_check at ff stopped on pump_dc.sp, "Transient op
+  failed, timestep too small ... trouble with node xbup0.enb".
+- Cause: the deck's pumps carry the final MDLL pump (EN-gated switch drivers, bef0921, merged after
+  the model helper's last merge of branch cp); the deck's DC start (5 pumps, UP held) has no
+  operating point at ff with it. Not isolated further.
+- Fix: open.
+- Run: the sign-off run named (model/ff/pump_dc.log).
+
+### L12 the whole-IP run at ff, 437.5 MHz did not finish in the bench's 60 minutes (open)
+- Symptom: sign-off run of f0f6577: loop at ff, 437.5 MHz settled (settle_align 0.40 ps) but its
+  whole-IP deck wrote nothing after 16:46 and the bench was stopped at its 60-minute time-out.
+- Cause: not isolated (the other ff points ran: 500 MHz 55 min, 562.5 MHz 59.8 min).
+- Fix: open; lock and ref_spur are pending.
+- Run: the sign-off run named (loop/ff_fref_437500000.0).
+

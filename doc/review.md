@@ -19,6 +19,17 @@ sign-off run recorded in the README's results table). "Not built" rows wait for 
 | D11 | a 20 % band on the output step misses a 2× gain error | model_check | not built (model issue); `gerbera:spec:model_agrees` and `fault_model_icp_double` in signoff/pending |
 | D12 | 35 MHz worst case leaves no margin for Icp and −40 °C | gc_lpf sized for about 10 MHz PLL-mode crossover at tt from the measured ring gain | model bench not built: `gerbera:spec:loop_bw` in signoff/pending; hand calculation from the measured ring gain: PLL-mode crossover about 10 MHz at tt, MDLL-mode about 0.6 MHz (gc_lpf header) |
 
+Figures of the D rows above are the first landing's (481b69c). The sign-off run of this issue
+(f0f6577, clean clone) printed for them: D1 eight ring cycles per reference period at every loop
+point that ran, stage-1 period pattern 0.95–3.75 ps (`pattern_ps`, which replaces the one-period
+`inj_period_diff_ps`); D2 align at the mux 1.16 / 1.82 ps at tt 437.5 / 500 MHz, 3.1–10.5 ps at ss;
+D3 osc fmin 1.34–2.82 GHz, fmax 5.52–8.61 GHz, overlap ≥ 68.0 % at the six points; D5, D6, D7, D10
+the logic bench's cases (27 of 27 pass: FREQ_OK at 8·fref and at ±3 %, cold starts at the range
+ends and band boundaries, LOL only once armed, trim end codes); D8 supply |s| 0.030–0.23 at the
+judged corners, pk-pk 5.1–17.6 ps; D9 the README's cost table; D11 and D12 the model benches
+stopped on the merged blocks (doc/failures.md M8, M9): design runs at tt gave bw 24.1 MHz and
+step_err 18.9 %, and the D11 pytest rejects the model with its Icp doubled (about 71 %).
+
 ## Review of the first landing (R1–R9) and of the revised plan (R10–R17)
 
 Figures name their run. "Design run" is a `signoff sim` of the bench on the helper branch named
