@@ -375,6 +375,9 @@ def measure_beta(run, pool, band, v, fref):
     delta = beta * e_ss - (DIVIDE / f_free - per)
     figure("beta", beta)
     figure("inj_delta_ps", delta * 1e12)
+    if not 0 < beta < 2:  # e[k+1] = (1 - beta) e[k]: an injection outside 0..2 would not hold the phase at all
+        raise BenchError(f"beta = {beta:.3g} is no injection strength (0 < beta < 2): the measurement is not valid "
+                         "on this injection path (doc/failures.md M8)")
     return dict(beta=float(beta), delta=float(delta))
 
 

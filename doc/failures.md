@@ -652,7 +652,9 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   by Tr/8) was written against the first injection path; the merge brought gc_refbuf's stage-4
   replica (REFP/REFN now pass a replica cell, tap load, mux and cell, one stage later than before)
   and the mux dummies (I4), and the deck's reading of which REF edge the ring answers is suspected.
-- Fix: open (signoff/pending rj, loop_bw, cold_lock, model_agrees).
+- Fix: open (signoff/pending rj, loop_bw, cold_lock, model_agrees). The bench now stops as soon as
+  it measures a beta outside 0..2, so model_check no longer spends its 25-minute whole-IP step run on
+  a model that cannot answer.
 - Run: the sign-off run named (model/tt, model/ss command.log).
 
 ### M9 no operating point for the model bench's pump deck at ff (open)
