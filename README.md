@@ -52,17 +52,17 @@ the loop bench at tt, 562.5 MHz stopped on a Python error in its report (L10, fi
 | ring_fmax | ≥ 4.5 GHz | 5.52 | ss 125 °C | met, 6 of 6 |
 | band_overlap | ≥ 10 % | 68.0 | ss 125 °C | met, 6 of 6 |
 | lock_typical | ≤ 3 ps | 1.82 | tt 500 MHz | met |
-| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps); tt 1.16 / 1.82 ps; ff 500 MHz 1.77, 562.5 MHz 1.60 ps; ff 437.5 MHz no value (L12); tt 562.5 MHz * |
-| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff (−29.69 at 500 MHz); tt −36.2 / −36.6, ss −36.9 to −46.3 dBc |
+| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps); tt 1.16 / 1.82 ps; ff 500 MHz 1.77, 562.5 MHz 1.60 ps; ff 437.5 MHz no value (L12); tt 562.5 MHz 2.37 ps * |
+| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff (−29.69 at 500 MHz); tt −36.2 / −36.6 / −38.1 * dBc, ss −36.9 to −46.3 dBc |
 | halfrate_spur (stretch) | ≤ −30 dBc | −47.7 | ff 500 MHz | met where run |
-| power | ≤ 12 mW | POWER_TT562 | tt 562.5 MHz * | POWER_STATUS |
+| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz * | met (and the stretch) |
 | supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 (ss 562.5 MHz 11.2 ps: was no value) |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 |
 | rj, rj_stretch | ≤ 3 (2.5) ps | — | — | the model bench stopped at every corner (M8, M9); design run tt 0.154 ps |
 | loop_bw | ≤ 40 MHz | (23.6) | tt | void: printed before the model bench stopped (tt 23.6, ss 20.7 MHz) |
 | cold_lock | ≤ 1.5 µs | — | — | the model bench stopped (M8, M9); design run tt 0.805 µs |
-| model_agrees | ≤ 20 % | STEP_ERR | | STEP_STATUS |
+| model_agrees | ≤ 20 % | — | — | model_check stops at ff (M9) and, from 3517521, at tt and ss on its β check (M8); design run tt 18.9 % |
 | logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, 1,332 cells and 251 flops with no latch |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 |
