@@ -344,14 +344,8 @@ def main():
     save = ["v(REF)", "v(REFG)", "v(FBG)"]
     t, w = run_settle(run, "settle_phase", probe_stop, cells, handover, fref=fref, band=band, ref_delay=1e-9,
                       cp_en=False, save=save, model=model, inj=False)
-    ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
-    refg_up = crossings(t, w["v(REFG)"], vdd / 2, "rise")
-    fbg_up = crossings(t, w["v(FBG)"], vdd / 2, "rise")
-    fbg_up = fbg_up[fbg_up > START_AFTER]
-    if ref_up.size < 1 or refg_up.size < 1 or fbg_up.size < 1:
-        raise BenchError("settling start phase: REF, REFG or FBG has no edge")
-    d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
-    ref_delay = fbg_up[0] - d_ref - tr / 4     # REF a quarter ring period ahead of the feedback edge
+    ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(REFG)", "v(FBG)", "settling start phase") - tr / 4
+    # REF a quarter ring period ahead of the feedback edge
     while ref_delay > START_AFTER + per:
         ref_delay -= per
     while ref_delay < START_AFTER - per / 2:
@@ -373,14 +367,7 @@ def main():
     save = RING + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
     t, w = run_top(run, "start_phase", probe_stop, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=save,
                    ic_vctl=v_set)
-    ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
-    refg_up = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
-    fbg_up = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
-    fbg_up = fbg_up[fbg_up > START_AFTER]
-    if ref_up.size < 1 or refg_up.size < 1 or fbg_up.size < 1:
-        raise BenchError("start phase: REF, REFG or FBG has no edge")
-    d_ref = refg_up[0] - (ref_up[0] - 10e-12)
-    ref_delay = fbg_up[0] - d_ref
+    ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(xtop.REFG)", "v(xtop.FBG)", "start phase")
     while ref_delay > START_AFTER + per:
         ref_delay -= per
     inj_at = ref_delay + per - per / 4
@@ -394,6 +381,20 @@ def main():
     figure("cost_whole_ip_s_per_20ns", wall / sim * 20e-9)
     run.cost()
 
+
+
+def meeting_delay(t, w, vdd, ref, refg, fbg, what):
+    """From a start-phase run (REF's pulse delayed by 1 ns, the pump off): the REF delay that puts REFG's
+    first rising edge on FBG's first one after START_AFTER. REF's pulse starts 10 ps before its
+    half-supply crossing (20 ps rise)."""
+    ref_up = crossings(t, w[ref], vdd / 2, "rise")
+    refg_up = crossings(t, w[refg], vdd / 2, "rise")
+    fbg_up = crossings(t, w[fbg], vdd / 2, "rise")
+    fbg_up = fbg_up[fbg_up > START_AFTER]
+    if ref_up.size < 1 or refg_up.size < 1 or fbg_up.size < 1:
+        raise BenchError(f"{what}: REF, REFG or FBG has no edge")
+    d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
+    return fbg_up[0] - d_ref
 
 def settle_report(run, t, w, rows, per, ref_delay, vdd, corner, fref):
     """Figures of the settling run, and settle_trace.txt for the lock plot."""
