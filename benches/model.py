@@ -2,10 +2,12 @@
 phase-domain model (model/) built from those figures. `--check` (bench model_check) goes on to the whole
 transistor loop at 500 MHz with a reference phase step and compares it with the model (D11).
 
-Cost a corner (max step 1 ps, trap; at most two ngspice runs at once), simulated time x runs:
+Cost a corner (max step 1 ps, trap; at most three ngspice runs at once), simulated time x runs:
   ring: gc_bias + gc_ring, 1 ns + 16 bands x 1.2 ns at VMID (20.2 ns), then one band at 9 VCTL levels (11.8 ns)
-  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only); 6 gc_cp with 60 ps UP then DN pulses  1 x 18 ns
-  beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held, INJ_EN high from 4 ns, REF stepped by Tr/8  1 x 20.5 ns
+  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only); 6 gc_cp with UP and DN pairs of t_on,
+        then with UP, then DN, 20 ps longer                                                   1 x 20 ns
+  beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held; a probe with INJ_EN low finds the replaced
+        edge (1 x 5.5 ns), then REF placed on it, INJ_EN high from 4 ns, REF stepped by Tr/8      1 x 21 ns
   model only (not --check):
   FORCE: gc_bias + gc_cp + gc_lpf from 0 V, max step 0.5 ns                                       1 x 1.5 us
   lock window: gc_lockwin, 41 REF/FB pairs of stepped skew, 1.5 ns apart                          1 x 62.5 ns
@@ -57,8 +59,8 @@ KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between 
 FREFS = (437.5e6, 500e6, 562.5e6)
 N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
 MIN_STEP = 5                     # model_check: at least this many periods after the step
-PULSE_W = 60e-12                 # pump pulses: the width of each UP or DN pulse
-WORKERS = 2                     # ngspice runs at once (one in the main thread, one in the pool)
+PULSE_DW = 20e-12                # pump deck: the longer pulse of a pair exceeds t_on by this (an error's width)
+WORKERS = 3                     # ngspice runs at once (one in the main thread, two in the pool)
 
 
 def ring_deck(run, name, vctl, band, stop, extra=(), vdd_src=None, save=O1):
@@ -109,29 +111,38 @@ def measure_curve(run, p, band):
     return dict(f_v0=tuple(f_v0), curve_v=tuple(float(x) for x in levels), curve_lnf=tuple(float(x) for x in np.log(f / f[mid])))
 
 
-def measure_pump_pulses(run):
-    """Pump current as the loop uses it: UP pulses, then DN pulses, of PULSE_W each, 2 ns apart, into VCTL
-    and VZ held by sources at the window's ends and middle, INJ_EN low (PLL pump) and high (MDLL pump);
-    the charge of each pulse over its width is the current (a held UP would let the MDLL pump's balance
-    loop trim it). Mismatch = (Qup - Qdn) / mean at each level, worst over the levels."""
+def measure_pump_pulses(run, v):
+    """Pump current and lock point as the loop uses them. At lock every cycle turns UP and DN on together
+    for the PFD's minimum pulse t_on, and an error e makes one of them e longer. So, into VCTL and VZ held
+    by sources at the window's ends and middle, INJ_EN low (PLL pump) and high (MDLL pump), 2 ns apart:
+    pairs of UP and DN for t_on; then UP for t_on + PULSE_DW with DN for t_on; then the reverse. The
+    pair's net charge Q_pair sets the lock point, e_lock = -Q_pair / Icp; the extra charge of the longer
+    pulse over PULSE_DW is the current the error meets (Icp_up, Icp_dn), switches already on. The model
+    takes Icp = (Icp_up + Icp_dn) / 2 and its signed mismatch Q_pair / (Icp t_on), between the levels at the
+    loop's VCTL v. (Isolated pulses read the switches' edge charge as current and as mismatch, which a
+    pair cancels: doc/failures.md M10.)"""
     lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
     levels = (lo, run.vdd / 2, hi)
-    n, gap, t0 = 4, 2e-9, 2e-9
-    ups = [t0 + k * gap for k in range(n)]
-    dns = [t0 + (n + k) * gap for k in range(n)]
-    stop = t0 + 2 * n * gap
+    t_on = TYPICAL.t_on
+    n, gap, t0 = 3, 2e-9, 2e-9
+    pairs = [t0 + k * gap for k in range(n)]
+    up_long = [t0 + (n + k) * gap for k in range(n)]
+    dn_long = [t0 + (2 * n + k) * gap for k in range(n)]
+    stop = t0 + 3 * n * gap
 
     def pulses(times, on):
         lv = (run.vdd, 0.0) if on else (0.0, run.vdd)
         pts = [f"0 {lv[1]:.4f}"]
-        for t in times:
-            pts += [f"{t:.6e} {lv[1]:.4f}", f"{t + 5e-12:.6e} {lv[0]:.4f}", f"{t + 5e-12 + PULSE_W:.6e} {lv[0]:.4f}",
-                    f"{t + 10e-12 + PULSE_W:.6e} {lv[1]:.4f}"]
+        for t, w_ in times:
+            pts += [f"{t:.6e} {lv[1]:.4f}", f"{t + 5e-12:.6e} {lv[0]:.4f}", f"{t + 5e-12 + w_:.6e} {lv[0]:.4f}",
+                    f"{t + 10e-12 + w_:.6e} {lv[1]:.4f}"]
         return "pwl(" + " ".join(pts) + ")"
 
+    up_t = [(t, t_on) for t in pairs] + [(t, t_on + PULSE_DW) for t in up_long] + [(t, t_on) for t in dn_long]
+    dn_t = [(t, t_on) for t in pairs] + [(t, t_on) for t in up_long] + [(t, t_on + PULSE_DW) for t in dn_long]
     lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}",
-             f"vup UP 0 {pulses(ups, True)}", f"vupb UPB 0 {pulses(ups, False)}",
-             f"vdn DN 0 {pulses(dns, True)}", f"vdnb DNB 0 {pulses(dns, False)}"]
+             f"vup UP 0 {pulses(up_t, True)}", f"vupb UPB 0 {pulses(up_t, False)}",
+             f"vdn DN 0 {pulses(dn_t, True)}", f"vdnb DNB 0 {pulses(dn_t, False)}"]
     save = []
     for mode in (0, 1):
         for k, lv in enumerate(levels):
@@ -145,21 +156,32 @@ def measure_pump_pulses(run):
     t, w = run.table("pump", save)
     out = {}
     for mode, label in ((0, "pll"), (1, "mdll")):
-        iups, idns = [], []
+        iup, idn, qpair = [], [], []
         for k in range(len(levels)):
             i = w[f"i(vcm{mode}l{k})"] + w[f"i(vzm{mode}l{k})"]     # into the sources: the pump's output
-            base = np.interp(ups[0] - 0.5e-9, t, i)
+            base = np.interp(pairs[0] - 0.5e-9, t, i)
 
-            def charge(t1):
-                sel = (t >= t1 - 20e-12) & (t <= t1 + PULSE_W + 0.5e-9)
-                return float(np.trapezoid(i[sel] - base, t[sel]))
-            iups.append(np.mean([charge(x) for x in ups[1:]]) / (PULSE_W + 5e-12))
-            idns.append(-np.mean([charge(x) for x in dns[1:]]) / (PULSE_W + 5e-12))
-        iups, idns = np.array(iups), np.array(idns)
-        icp = float((iups[1] + idns[1]) / 2)
-        mis = float(np.max(np.abs(iups - idns) / ((iups + idns) / 2)))
+            def charge(times):   # the mean net charge of a train, its first pulse left out
+                q = []
+                for t1 in times[1:]:
+                    sel = (t >= t1 - 20e-12) & (t <= t1 + t_on + PULSE_DW + 0.5e-9)
+                    q.append(float(np.trapezoid(i[sel] - base, t[sel])))
+                return np.mean(q)
+            q0 = charge(pairs)
+            qpair.append(q0)
+            iup.append((charge(up_long) - q0) / PULSE_DW)
+            idn.append(-(charge(dn_long) - q0) / PULSE_DW)
+        iup, idn, qpair = np.array(iup), np.array(idn), np.array(qpair)
+        icp_lv = (iup + idn) / 2
+        for k, lv in enumerate(levels):
+            figure(f"icp_{label}_up_{lv:.3f}v_ua", iup[k] * 1e6)
+            figure(f"icp_{label}_dn_{lv:.3f}v_ua", idn[k] * 1e6)
+            figure(f"pair_offset_{label}_{lv:.3f}v_ps", -qpair[k] / icp_lv[k] * 1e12)
+        icp = float(np.interp(v, levels, icp_lv))
+        mis = float(np.interp(v, levels, qpair / (icp_lv * t_on)))
         figure(f"icp_{label}_ua", icp * 1e6)
-        figure(f"icp_{label}_mismatch_pct", mis * 100)
+        figure(f"icp_{label}_up_dn_mismatch_pct", float(np.max(np.abs(iup - idn) / icp_lv)) * 100)
+        figure(f"pair_mismatch_{label}_at_vctl_pct", mis * 100)
         out[label] = (icp, mis)
     return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1])
 
@@ -169,7 +191,10 @@ def measure_pump(run):
     The current into both nodes counts (MDLL mode may reach C1's node VZ directly)."""
     lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
     levels = np.linspace(lo, hi, 7)
-    lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}"]
+    # every VCTL and VZ source hangs from one level LEV (0 V sources read the currents), swept by one DC
+    # sweep: each level starts from the one before it (a fresh operating point at each level found none
+    # at ff, -40 C, VDD/2: doc/failures.md M9)
+    lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}", f"vlev LEV 0 {levels[0]:.5f}"]
     names = []
     for mode in (0, 1):
         for kind in ("up", "dn"):
@@ -179,21 +204,23 @@ def measure_pump(run):
             inj = "HI" if mode else "0"
             lines += [f"xb{n} VDD ib{n} vbp{n} vbc{n} vm{n} VDD 0 gc_bias",
                       f"xcp{n} {up} {upb} {dn} {dnb} ib{n} HI 0 {inj} VMIDX vc{n} vz{n} VDD 0 gc_cp",
-                      f"vc{n} vc{n} 0 {levels[0]}", f"vz{n} vz{n} 0 {levels[0]}"]
+                      f"vc{n} vc{n} LEV 0", f"vz{n} vz{n} LEV 0"]
     mid = len(levels) // 2
     lines += ["xbbyp VDD ibbyp vbpbyp vbcbyp vmbyp VDD 0 gc_bias",
               "xcpbyp 0 HI 0 HI ibbyp HI 0 HI VMIDX vcbyp vzbyp VDD 0 gc_cp",
               f"vcbyp vcbyp 0 {levels[mid]:.5f}", f"vzbyp vzbyp 0 {levels[mid] - 0.01:.5f}"]
-    ctl = [".control", "set noaskquit"]
-    for k, v in enumerate(levels):
-        ctl += [f"alter vc{n} dc = {v:.5f}" for n in names] + [f"alter vz{n} dc = {v:.5f}" for n in names]
-        ctl += ["op"] + [f"let i_{n}_{k} = i(vc{n}) + i(vz{n})" for n in names]
-        ctl += [f"echo \"pump_{n}_{k} = $&i_{n}_{k}\"" for n in names]
-        if k == mid:
-            ctl += ["let i_byp = -i(vcbyp)", "echo \"pump_byp = $&i_byp\"",
-                    "let i_vc_up1 = i(vcup1)", "echo \"pump_vc_up1 = $&i_vc_up1\""]
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    ctl = [".control", "set noaskquit", f"dc vlev {levels[0]:.6f} {levels[-1] + step / 4:.6f} {step:.6f}",
+           "let npts = length(v(LEV))", "echo \"pump_points = $&npts\""]
+    ctl += [f"let i_{n} = i(vc{n}) + i(vz{n})" for n in names]
+    for k in range(len(levels)):
+        ctl += [f"let p_{n} = i_{n}[{k}]" for n in names] + [f"echo \"pump_{n}_{k} = $&p_{n}\"" for n in names]
+    ctl += [f"let i_byp = -i(vcbyp)[{mid}]", "echo \"pump_byp = $&i_byp\"",
+            f"let i_vc_up1 = i(vcup1)[{mid}]", "echo \"pump_vc_up1 = $&i_vc_up1\""]
     ctl += ["echo \"gc_end_time = 0\"", ".endc"]
     text = run.deck("pump_dc", "\n".join(lines + ctl), None)
+    if int(_echo(text, "pump_points")) != len(levels):
+        raise BenchError(f"pump_dc: the sweep has {_echo(text, 'pump_points'):.0f} levels, not {len(levels)}")
     vals = {}
     for n in names:
         vals[n] = np.array([_echo(text, f"pump_{n}_{k}") for k in range(len(levels))])
@@ -207,7 +234,9 @@ def measure_pump(run):
         figure(f"icp_{label}_dc_mismatch_pct", mis * 100)
         out[label] = (icp, mis, iup, idn)
     r_sw = 0.01 / _echo(text, "pump_byp")
-    share = _echo(text, "pump_vc_up1") / vals["up1"][mid]
+    # the share of the MDLL pump's current that enters at VCTL; |share| of 1e-9 or less (-2e-9 at ff) is
+    # the operating point's own precision (gmin currents against 0.4 mA): zero, not a negative resistance
+    share = max(_echo(text, "pump_vc_up1") / vals["up1"][mid], 0.0)
     figure("bypass_kohm", r_sw / 1e3)
     figure("mdll_share_into_vctl", share)
     return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1], r_sw=r_sw,
@@ -342,23 +371,49 @@ def measure_beta(run, pool, band, v, fref):
     per = DIVIDE / f_ring
     step = 1.0 / f_ring / 8
     k_step, n = 7, 10          # INJ_EN from 4 ns: cycles 2..6 settle the injection before the step
-    stop = 1e-9 + (n - 0.25) * per
-    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, 1e-9, per, n, k_step, step)}",
-             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})"]
-    lines += gcsim.sources(run.vdd, band, float(v))
-    lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
-              "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
-              ".ic v(xring.o1p)={vdd} v(xring.o1n)=0"]
+
+    def deck(name, delay, inj, stop, save):
+        lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n, k_step, step)}",
+                 "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", inj]
+        lines += gcsim.sources(run.vdd, band, float(v))
+        lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
+                  "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
+                  ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, save)]
+        run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
+        return run.table(name, save)
+
+    # Probe, injection off: where the divider puts the replaced edge (the own edge inside WIN) and REF's
+    # delay to the mux's A input. REF must reach the mux inside SEL's window, as the PLL mode leaves it:
+    # a REF edge outside the window injects a level, not an edge, and the ring slips each cycle.
+    probe_stop = 1e-9 + 2.25 * per
+    save = ["v(REF)", "v(REFP)", "v(REFN)", "v(WIN)", "v(xring.o4p)", "v(xring.o4n)"]
+    t, w = deck("beta_probe", 1e-9, "vinj INJ_EN 0 0", probe_stop, save)
+    ref_up = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
+    refa = diff_cross(t, w["v(REFP)"], w["v(REFN)"])
+    win_up = crossings(t, w["v(WIN)"], run.vdd / 2, "rise")
+    win_dn = crossings(t, w["v(WIN)"], run.vdd / 2, "fall")
+    own = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+    refa = refa[refa > ref_up[0]] if ref_up.size else refa
+    win_up = win_up[win_up > 2e-9]   # the counter is legal within 4 CK periods of RSTB
+    if not ref_up.size or not refa.size or not win_up.size or not (win_dn > win_up[0]).any():
+        raise BenchError("beta probe: REF, the mux's A input or WIN has no edge")
+    w0, w1 = win_up[0], win_dn[win_dn > win_up[0]][0]
+    inside = own[(own > w0) & (own < w1)]
+    if inside.size != 1:
+        raise BenchError(f"beta probe: {inside.size} own edges inside WIN ({w0 * 1e9:.4f}..{w1 * 1e9:.4f} ns)")
+    d_ref = refa[0] - ref_up[0]
+    delay = 1e-9 + (inside[0] - d_ref - 1e-9) % per
+    figure("beta_ref_delay_ns", delay * 1e9)
+
+    stop = delay + (n - 0.25) * per
     save = ["v(REFP)", "v(REFN)", "v(xring.o4p)", "v(xring.o4n)", "v(xring.o1p)", "v(xring.o1n)"]
-    lines.append(control(stop, "beta", save))
-    run.deck("beta", "\n".join(lines), stop, levels=("gc_ring",))
-    t, w = run.table("beta", save)
+    t, w = deck("beta", delay, "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})", stop, save)
     f_free = ring_freq(t, w, 1.5e-9, 3.8e-9, *O1)
     refa = diff_cross(t, w["v(REFP)"], w["v(REFN)"])
     own = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
     errs = {}
     for k in range(n):
-        r = 1e-9 + k * per + (step if k >= k_step else 0.0)
+        r = delay + k * per + (step if k >= k_step else 0.0)
         ra = refa[np.abs(refa - r) < per / 4]
         if not ra.size:
             continue
@@ -495,23 +550,25 @@ def main():
     band, v = min(held, key=lambda bv: abs(bv[1] - p.v0))
     figure("band_500mhz", band)
     figure("vctl_500mhz_v", v)
+    TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)   # the ring's fit only: the decks below read nothing else
+    pulses = pool.submit(measure_pump_pulses, run, v)
+    phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
+    if not check:
+        isf = measure_isf(run, pool, band, v)
+        s = measure_s(run, band, v)
+    beta = measure_beta(run, pool, band, v, 500e6)
     pump, pump_levels, pump_all = jobs[0].result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
-    pump.update(measure_pump_pulses(run))
+    pump.update(pulses.result())
     # the resistance the MDLL pump's charge meets before C1 (R with the bypass across it), times the share
     # of that charge that enters at VCTL rather than C1's node: its kick is Q R_eff (model.loop)
-    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw))
-    TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)
-    if not check:
-        p = replace(p, **jobs[1].result(), **jobs[2].result())
-        isf = measure_isf(run, pool, band, v)
-        p = replace(p, **measure_s(run, band, v))
-    p = replace(p, **measure_beta(run, pool, band, v, 500e6))
+    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), **beta)
     if check:
         report_params(p, check=True)
-        run_check(run, p, band, v)
+        run_check(run, p, band, v, phase.result())
         run.cost()
         return
+    p = replace(p, **jobs[1].result(), **jobs[2].result(), **s)
     nz = measure_noise(run, isf, band, v)
     p = noise.with_ring_noise(p, isf, nz)
     figure("sigma_white_half_fs", p.sigma_white * 1e15)
@@ -673,7 +730,7 @@ def ref_pwl(vdd, delay, per, n, step_at, step):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def run_check(run, p, band, v):
+def run_check(run, p, band, v, phase):
     fref = 500e6
     per = 1.0 / fref
     delta = 1.0 / (DIVIDE * fref) / 8          # Tr/8
@@ -682,7 +739,7 @@ def run_check(run, p, band, v):
     big = np.nonzero(np.abs(e_pred) >= 0.05 * np.max(np.abs(e_pred)))[0]
     n_step = int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
     figure("step_cycles_run", n_step)
-    delay, d_ref = start_phase(run, band, v, fref)
+    delay, d_ref = phase                       # start_phase(run, band, v, 500 MHz), run beside the blocks
     n = N_PRE + n_step + 1
     stop = delay + (n - 0.5) * per
     lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n + 1, N_PRE, delta)}",

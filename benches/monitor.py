@@ -21,7 +21,7 @@ either order makes the read invalid (design review D4), which this bench counts 
 read = 30 % + (mean(cA, cB) + 1) x 0.3125 %  (gc_dcm_ladder: tap(c) = 30 % + (c + 0.5) x 0.3125 %).
 
 Cost: 6 phase-1 runs of 14.5 ns (~50 transistors) and 36 SAR runs of 14 x 0.7 ns (~180
-transistors) at 1 ps max step, one ngspice run at a time (one thread a signoff worker); printed as
+transistors) at 1 ps max step (the SAR runs at 2 ps), one ngspice run at a time (one thread a signoff worker); printed as
 cost_wall_s and cost_sim_ns. Every deck is written and run by the benches' one runner (gcsim.Runner:
 the corner's header, the cells, the options, .spiceinit, the error and end-time checks).
 """
@@ -44,7 +44,7 @@ EDGE = 10e-12
 T_SAMPLE = 14e-9
 T_HOLD = 14.5e-9
 T_STEP = 0.7e-9
-SAR_MAX_STEP = 1e-12
+SAR_MAX_STEP = 2e-12     # SAR transients: the latch decides a half-step input long before the 0.7 ns end (tt codes equal to 1 ps: doc/failures.md L13)
 STEP_PCT = 0.3125
 AVG_NODES = ["n1", "n2", "n3"]
 

@@ -34,7 +34,7 @@ class Params:
     # pump and filter
     icp_pll: float = 20e-6                             # A, PLL mode (two IBN units)
     icp_mdll: float = 296e-6                           # A, MDLL mode pump (model bench tt, from 60 ps pulses, commit aae5b96)
-    mismatch: float = 0.0034                           # (Iup - Idn)/Icp, worst over the window (char_cp tt)
+    mismatch: float = 0.0034                           # signed Q_pair/(Icp t_on) of the MDLL pump at the loop's VCTL (model bench); e_lock = -mismatch t_on
     t_on: float = 32e-12                               # s, the PFD's minimum pulse (both pumps on)
     r: float = 4e3                                     # ohm
     c1: float = 10e-12                                 # F

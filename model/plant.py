@@ -132,9 +132,9 @@ class Filter:
             return mean
         c = p.c1 + p.c2
         vavg = (p.c1 * self.vz + p.c2 * self.vctl) / c
-        tau = r * p.c1 * p.c2 / c
+        tau = max(r, 0.0) * p.c1 * p.c2 / c
         d0 = self.vctl - self.vz
-        x = math.exp(-dt / tau)
+        x = math.exp(-dt / tau) if dt < 700 * tau else 0.0   # R shorted (MDLL pump into C1): C1 and C2 share at once
         d = d0 * x
         mean = vavg + (p.c1 / c) * d0 * tau / dt * (1 - x)
         self.vctl, self.vz = vavg + p.c1 / c * d, vavg - p.c2 / c * d

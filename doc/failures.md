@@ -385,6 +385,15 @@ working tree before the commit that fixed them; "inject" is `signoff sim ... inj
 - Run: inject at tt 562.5 MHz (first landing's mux and gc_refbuf, new gc_div8): pattern 5.69 ps, align
   0.97 ps; dev deck of a driver cell, the mux and a stage-1 cell at tt, band 4, 4.5 GHz: B input's
   crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff -0.05).
+- Result after the fix: inject at tt 562.5 MHz (86b593b's circuits): pattern 2.38 ps, align 1.10 ps,
+  PFD residual 0.02 ps; stage-1 periods 222.73 222.72 222.63 221.80 222.75 222.70 222.60 219.84 ps;
+  at tt 437.5 MHz (aebfac9's circuits, inject.py of aebfac9 run outside signoff): pattern 1.48 ps,
+  align 0.57 ps, periods 286.13 286.08 285.97 285.14 286.16 286.05 285.95 284.23 ps.
+- Still open: the period that ends on the injected edge is 2.9 ps short and the fourth 0.9 ps short
+  (REF's fall). Not yet found; suspected, not shown: the replica cells switching on REF's edges kick
+  the shared head bias VBP (the fourth-period dip was 0.3 ps with the first landing's single replica
+  cell). The dummies slow the ring 2-5 % in a band at VMID (band 0 6.32 to 6.02 GHz, band 4 4.50 to
+  4.35 GHz, band 15 2.51 to 2.46 GHz at tt: inject's band sweep before and after).
 
 ### I5 char_div8 stopped at ff
 - Symptom: "Timestep too small ... node t2n" at 0.46 ns at ff, with the second pair of taps on the
@@ -632,39 +641,67 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   sweep stays as a figure. The PLL pump's single pulses read 13 % apart where its DC currents match
   within 0.34 %; the cause is not established (the charge its switches inject at each edge would show
   so in isolated short pulses), and the model's static term uses the MDLL pump's 4.5 %.
-  crossing with SEL low minus SEL high 5.71 ps without the dummy, 0.00 ps with 80 fins (ss 0.08, ff
-  -0.05). After the fix, inject at tt 562.5 MHz (86b593b's circuits): pattern 2.38 ps, align 1.10 ps,
-  PFD residual 0.02 ps; stage-1 periods 222.73 222.72 222.63 221.80 222.75 222.70 222.60 219.84 ps;
-  at tt 437.5 MHz (aebfac9's circuits, inject.py of aebfac9 run outside signoff): pattern 1.48 ps,
-  align 0.57 ps, periods 286.13 286.08 285.97 285.14 286.16 286.05 285.95 284.23 ps.
-- Still open: the period that ends on the injected edge is 2.9 ps short and the fourth 0.9 ps short
-  (REF's fall). Not yet found; suspected, not shown: the replica cells switching on REF's edges kick
-  the shared head bias VBP (the fourth-period dip was 0.3 ps with the first landing's single replica
-  cell). The dummies slow the ring 2-5 % in a band at VMID (band 0 6.32 to 6.02 GHz, band 4 4.50 to
-  4.35 GHz, band 15 2.51 to 2.46 GHz at tt: inject's band sweep before and after).
 
-### M8 the model bench's injection strength and offset on the merged injection path (open)
+### M8 the model bench's injection strength and offset on the merged injection path
 - Symptom: sign-off run of f0f6577 (clean clone), model at tt and ss: param_beta -1.15 and
   param_delta_ps 34.7 (tt; ss 44.9), where the design run on aae5b96 read 0.991 and 0.80 ps; with
   beta < 0 the noise recursion's error e = (1 - beta) own grows each cycle, overflowed, and
   rj_white_437.5mhz_ps could not be measured, so the bench stopped (rj, cold_lock, loop_bw void).
-- Cause: not isolated. The beta deck (gc_bias, gc_refbuf, gc_ring, gc_div8, VCTL held, REF stepped
-  by Tr/8) was written against the first injection path; the merge brought gc_refbuf's stage-4
-  replica (REFP/REFN now pass a replica cell, tap load, mux and cell, one stage later than before)
-  and the mux dummies (I4), and the deck's reading of which REF edge the ring answers is suspected.
-- Fix: open (signoff/pending rj, loop_bw, cold_lock, model_agrees). The bench now stops as soon as
-  it measures a beta outside 0..2, so model_check no longer spends its 25-minute whole-IP step run on
-  a model that cannot answer.
-- Run: the sign-off run named (model/tt, model/ss command.log).
+- Cause: the beta deck put REF's first edge at 1 ns whatever the divider did. The self-correcting
+  counter (R17) and the stage-4 replica in gc_refbuf moved the replaced edge, so REF reached the mux
+  outside SEL's window: the mux then passed REF's level, not its edge, and the ring slipped about
+  50 ps a reference period once INJ_EN rose (the run's own - REF errors: +1.6 ps a period before
+  INJ_EN, then -107, -57, -7, +12, +62, +113 ps). The deck measured a ring that never injected.
+- Fix: a probe run of the same deck with INJ_EN low finds the replaced edge (the own edge inside WIN)
+  and REF's delay to the mux input, and REF is placed to meet it, as the PLL mode leaves it in the
+  loop. Design runs (`signoff sim ... model --corner tt/ff`, working tree on 4991218): beta 0.996,
+  delta 0.79 ps at tt; 0.932, 1.87 ps at ff.
+- Run: the sign-off run named (model/tt, model/ss command.log); the design runs named.
 
-### M9 no operating point for the model bench's pump deck at ff (open)
+### M9 no operating point for the model bench's pump deck at ff
 - Symptom: sign-off run of f0f6577: model and model_check at ff stopped on pump_dc.sp, "Transient op
   failed, timestep too small ... trouble with node xbup0.enb".
-- Cause: the deck's pumps carry the final MDLL pump (EN-gated switch drivers, bef0921, merged after
-  the model helper's last merge of branch cp); the deck's DC start (5 pumps, UP held) has no
-  operating point at ff with it. Not isolated further.
-- Fix: open.
-- Run: the sign-off run named (model/ff/pump_dc.log).
+- Cause: the deck found each level's operating point afresh (alter, then op, seven times); at ff,
+  -40 C the fourth level (VDD/2) had none from a cold start, while the levels on either side did.
+- Fix: one DC sweep of a common level LEV that every VCTL and VZ source hangs from, so each level
+  starts from the one before. A second fault showed behind it: the MDLL pump's share into VCTL read
+  -2e-9 (zero within the operating point's precision), which made the model's MDLL resistance
+  negative and its filter's exp overflow; the share is now held at zero or above and the model's
+  filter takes R = 0 as C1 and C2 sharing at once. Design run at ff (same working tree): the model
+  bench ran through, rj 0.138 ps, bw 30.5 MHz, lock_us 0.764.
+- Run: the sign-off run named (model/ff/pump_dc.log); the design run named.
+
+### M10 model_check at ff: the model's lock point from single pulses (step_err 42.6 %)
+- Symptom: model_check at ff (design run, working tree on 4991218 with the M8 and M9 fixes):
+  step_err_pct 42.6 (VCTL; the error 10.9 %). The transistor loop's VCTL decayed to its lock value
+  (-1.65 mV to -0.22 mV over ten cycles after the step) while the model's crossed zero and ran to
+  +0.48 mV; the loop's error before the step was +0.61 ps, the model's lock point -2.7 ps.
+- Cause: the model placed the MDLL loop's lock at e_lock = -mismatch t_on with the mismatch of
+  isolated 60 ps UP and DN pulses, taken as the worst magnitude over three levels (8.4 % at ff, and
+  always of one sign). An isolated pulse carries its switches' edge charge, which a simultaneous UP and
+  DN pair, as every cycle at lock has, largely cancels; and the worst magnitude has no sign to place a
+  lock point. Offline, the same run's waveforms against the model with mismatch 0 read 3.7 % (error)
+  and 10.3 % (VCTL); with the signed single-pulse value at the loop's VCTL (6.8 %), 9.3 / 36.5 %.
+- Fix: the pump deck drives what the loop drives: UP and DN together for t_on, then one of them 20 ps
+  longer. The pair's net charge over Icp t_on, signed and taken between the levels at the loop's VCTL,
+  is the model's mismatch (MDLL pump: +0.41 % tt, +4.19 % ss, -0.57 % ff; pair offsets -0.16, -1.35,
+  +0.19 ps); the longer pulse's extra charge over 20 ps is Icp (MDLL 294 / 222 / 406 uA, against 296 /
+  222 / 419 from isolated pulses). The same deck shows the PLL pump's UP switch far from on at the
+  end of a 32 ps pair: its extra current 12.4 uA against DN's 27.3 uA at tt, and below zero at ss
+  (pending `pll_pump_incremental`).
+- Run: the design run named (model_check/ff command.log, step_series.txt); the offline re-evaluation
+  of its step_series.txt with loop.mdll_response.
+
+### L13 the monitor bench took 25 minutes a corner (cost)
+- Symptom: sign-off run of f0f6577: monitor 1,467-1,533 s a corner, 36 SAR runs of 14 transients
+  each at a 1 ps max step (about 40 s a run).
+- Cause: the step was the ring decks' (a ring edge needs it), not the SAR's: each trial's latch
+  resolves an input of at least half a ladder step within about 0.1 ns of CK and is read at 0.7 ns.
+- Fix: the SAR transients run at a 2 ps max step. At tt every one of the 72 codes is the same as at 1 ps
+  (seeds 1-6, 44/50/56 %, 7/9 GHz; read_err_pct 0.1562 % both) and the run took 873 s against 1,533 s
+  (design run, working tree on 4991218, beside other runs); at ss and ff too every code is the same
+  (read_err_pct 0.1562 % and 0.25 %), 735 s and 809 s against 1,467 s and 1,529 s.
+- Run: `signoff sim signoff/gerbera.toml monitor --corner tt/ss/ff`, against the sign-off run of f0f6577.
 
 ### L12 the whole-IP run at ff, 437.5 MHz did not finish in the bench's 60 minutes (open)
 - Symptom: sign-off run of f0f6577: loop at ff, 437.5 MHz settled (settle_align 0.40 ps) but its
