@@ -59,15 +59,19 @@ the loop bench at tt, 562.5 MHz stopped on a Python error in its report (L10, fi
 | supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 (ss 562.5 MHz 11.2 ps: was no value) |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 |
-| rj, rj_stretch | ≤ 3 (2.5) ps | — | — | the model bench stopped at every corner (M8, M9); design run tt 0.154 ps |
-| loop_bw | ≤ 40 MHz | (23.6) | tt | void: printed before the model bench stopped (tt 23.6, ss 20.7 MHz) |
-| cold_lock | ≤ 1.5 µs | — | — | the model bench stopped (M8, M9); design run tt 0.805 µs |
-| model_agrees | ≤ 20 % | — | — | model_check stops at ff (M9) and, from 3517521, at tt and ss on its β check (M8); design run tt 18.9 % |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.216 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff) † |
+| loop_bw | ≤ 40 MHz | 29.5 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (22.8 tt, 18.3 ss) † |
+| cold_lock | ≤ 1.5 µs | 0.845 | ss | met, 3 of 3 (0.830 tt, 0.767 ff) † |
+| model_agrees | ≤ 20 % | 21.07 | ss | missed at ss; met at tt 14.1 % and ff 10.7 % † |
 | logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, 1,332 cells and 251 flops with no latch |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 |
 | band_drift (project) | ≥ 0 % | −7.86 | ff −40 °C | missed at 4 of 6 points (next issue) |
 | pll_icp (project) * | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (char_cp) |
+
+† from `signoff sim` runs of e01037b at each corner (model and model_check design runs, run beside
+one another on this machine), which fixed the model bench's injection deck (M8), its pump decks (M9,
+M10) and the model's filter at R = 0; the sign-off run of f0f6577 had no value for these rows.
 
 Figures the rows do not judge, same run: whole-IP power 1.02–2.17 mW over the loop points (ff
 highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); ring |s| 0.073–0.12
@@ -112,9 +116,9 @@ Each bench states its simulated time in its header and prints `cost_wall_s` and 
 | loop | 9 (3 corners × 3 fref) | fits 30 ns ring + 4.6 ns whole IP; settling run 80 periods (146–183 ns) of the transistor bias, reference buffer, PFD, pumps, filter and lock window around the fitted ring and divider; whole IP 2.5 ns + 16 periods | 2,908–3,585 s; ff 437.5 MHz stopped at the 60-minute time-out | settling run 21–28 min; whole IP about 25 s a simulated ns (`cost_whole_ip_s_per_20ns` 504 s at tt) |
 | osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check (39.4 ns in f0f6577, 8.2 ns from db2b114) | 1,170–1,262 s (1,061 s for ff −40 °C on db2b114) | |
 | supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 872–1,244 s | |
-| monitor | 3 | 6 × 14.5 ns + 36 SAR runs | 1,467–1,533 s | |
-| model | 3 | 1.5 µs of a small FORCE deck + about 180 ns of blocks | stopped early at every corner (M8, M9) | |
-| model_check | 3 | the blocks + the whole IP 3 ns + 7 + up to 26 periods | about 25–30 min at tt and ss; ff stopped early | |
+| monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step from e01037b, L13) | 1,467–1,533 s; 735–873 s on e01037b (design runs) | the same 72 codes at every corner |
+| model | 3 | 1.5 µs of a small FORCE deck + about 190 ns of blocks, three decks at once | 1,076–1,117 s (design runs of e01037b) | stopped early in f0f6577 (M8, M9) |
+| model_check | 3 | the blocks + the whole IP 3 ns + 7 + 6 to 11 + 1 periods | 2,010 s tt, 1,735 s ss, 2,163 s ff (design runs of e01037b, 9–14 ngspice runs at once on 8 cores) | |
 | logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | 26–50 s | |
 | char_lockwin, char_cp | 3 each | short decks | under 2 min | rows `lockwin_window`, `pll_icp` |
 

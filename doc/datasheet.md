@@ -47,6 +47,22 @@ access are in `doc/registers.md`.
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
 
+## Model (phase-domain, from the blocks measured at each corner; model bench design runs of e01037b)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rj, 1–250 MHz, worst over fref (estimate) | 0.160 ps | 0.216 ps | 0.138 ps |
+| of which white / flicker / filter | 0.149 / 0.0015 / 0.064 ps | 0.211 / 0.0005 / 0.059 ps | 0.113 / 0.0002 / 0.082 ps |
+| worst crossover, both modes, fref and R, C ±20 % | 22.8 MHz (PLL) | 18.3 MHz (PLL) | 29.5 MHz (MDLL) |
+| PLL margin at that point | 23.9° | 35.4° | 22.9° |
+| MDLL g at its worst point; largest |root| anywhere | 0.216; 0.988 | 0.100; 0.984 | 0.421; 0.978 |
+| cold start to lock, worst over the fine fref grid, with and without ripple | 0.830 µs | 0.845 µs | 0.767 µs |
+| injection strength β, injected-path offset δ | 0.996, 0.79 ps | 1.010, −1.40 ps | 0.932, 1.87 ps |
+| MDLL pump Icp (20 ps beyond a t_on pair), pair mismatch at the loop's VCTL | 294 µA, +0.41 % | 222 µA, +4.19 % | 406 µA, −0.57 % |
+| model against the transistor loop, Tr/8 step (model_check) | 14.1 % | 21.07 % (missed) | 10.7 % |
+
+The flicker term is in doubt (pending `rj_flicker_suspect`); the model's t_on is 32 ps at every corner.
+
 ## Blocks (characterisation decks; design runs before the block's commit, tt unless named)
 
 | block | figure | value |
