@@ -38,13 +38,11 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of commit f0f6577
-(`.ci/run` on a clean clone with an empty HOME, 2026-12-20; figures read from each run's
-`command.log`); rows marked * come from `signoff sim` runs of commit db2b114, which changed the loop
-bench's report (L10), osc's drift check (L11) and added `pll_icp`. That run ended `SIGNOFF FAIL`:
-the loop bench at tt, 562.5 MHz stopped on a Python error in its report (L10, fixed in db2b114), so
-`power` had no value; its other failures are the pending rows below. Status words are the rows';
-`signoff/pending` gives each miss its figure and reason.
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of commit b6c472b
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-20, 6,483 s on this machine's 8 cores; figures
+read from the run's `spec/table.md` and each bench's `command.log`). The run ended `SIGNOFF OPEN`:
+every failure is on the pending list. Status words are the rows'; `signoff/pending` gives each miss
+its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -52,30 +50,33 @@ the loop bench at tt, 562.5 MHz stopped on a Python error in its report (L10, fi
 | ring_fmax | ≥ 4.5 GHz | 5.52 | ss 125 °C | met, 6 of 6 |
 | band_overlap | ≥ 10 % | 68.0 | ss 125 °C | met, 6 of 6 |
 | lock_typical | ≤ 3 ps | 1.82 | tt 500 MHz | met |
-| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps); tt 1.16 / 1.82 ps; ff 500 MHz 1.77, 562.5 MHz 1.60 ps; ff 437.5 MHz no value (L12); tt 562.5 MHz 2.37 ps * |
-| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff (−29.69 at 500 MHz); tt −36.2 / −36.6 / −38.1 * dBc, ss −36.9 to −46.3 dBc |
-| halfrate_spur (stretch) | ≤ −30 dBc | −47.7 | ff 500 MHz | met where run |
-| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz * | met (and the stretch) |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 (ss 562.5 MHz 11.2 ps: was no value) |
+| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps at 437.5 / 500 / 562.5 MHz); tt 1.16 / 1.82 / 2.37 ps; ff 1.19 / 1.77 / 1.60 ps |
+| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff 500 and 562.5 MHz (−29.69, −29.02; 437.5 MHz −33.1); tt −36.2 / −36.6 / −38.1 dBc, ss −46.3 / −41.1 / −36.9 dBc |
+| halfrate_spur (stretch) | ≤ −30 dBc | −46.8 | ff 562.5 MHz | met, 9 of 9 |
+| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met (and the stretch) |
+| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
-| monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.216 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff) † |
-| loop_bw | ≤ 40 MHz | 29.5 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (22.8 tt, 18.3 ss) † |
-| cold_lock | ≤ 1.5 µs | 0.845 | ss | met, 3 of 3 (0.830 tt, 0.767 ff) † |
-| model_agrees | ≤ 20 % | 21.07 | ss | missed at ss; met at tt 14.1 % and ff 10.7 % † |
-| logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, 1,332 cells and 251 flops with no latch |
+| monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 (0.156 % tt and ss) |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.216 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff) |
+| loop_bw | ≤ 40 MHz | 29.5 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (22.8 tt, 18.3 ss) |
+| cold_lock | ≤ 1.5 µs | 0.845 | ss | met, 3 of 3 (0.830 tt, 0.767 ff) |
+| model_agrees | ≤ 20 % | 21.07 | ss | missed at ss; met at tt 14.1 % and ff 10.7 % |
+| logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 |
-| band_drift (project) | ≥ 0 % | −7.86 | ff −40 °C | missed at 4 of 6 points (next issue) |
-| pll_icp (project) * | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (char_cp) |
+| band_drift (project) | ≥ 0 % | −7.80 | ff −40 °C | missed at 4 of 6 points (tt −40 °C −3.80, ss −40 °C −1.81, ss 125 °C −0.50 %; next issue) |
+| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (char_cp) |
 
-† from `signoff sim` runs of e01037b at each corner (model and model_check design runs, run beside
-one another on this machine), which fixed the model bench's injection deck (M8), its pump decks (M9,
-M10) and the model's filter at R = 0; the sign-off run of f0f6577 had no value for these rows.
+The model rows (rj, loop_bw, cold_lock, model_agrees) had no value in the sign-off run of f0f6577
+(doc/failures.md M8, M9); e01037b repaired the model bench, and the sign-off run of b6c472b printed
+the same figures as the design runs of e01037b.
 
 Figures the rows do not judge, same run: whole-IP power 1.02–2.17 mW over the loop points (ff
-highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); ring |s| 0.073–0.12
-tt, 0.096–0.20 ss, 0.030–0.23 ff (supply bench); supply pk-pk 5.1–17.6 ps. The MDLL loop gain from
+highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); SEL's half-supply
+points against the replaced edge in the whole IP, opening −44.5 / −21.2 / −55.0 ps and closing +54.0 /
++59.3 / +47.4 ps at 562.5 MHz tt / ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.073–0.12 tt, 0.096–0.20
+ss, 0.030–0.23 ff (supply bench); supply pk-pk 5.1–17.6 ps. The settling run handed over at period
+69–79 at tt, 35–71 at ss (none in 80 periods at 437.5 MHz) and 41–64 at ff. The MDLL loop gain from
 measured currents: 0.116 tt, 0.069 ss, 0.164 ff (gc_lpf header, branch cp design runs).
 
 Plots: `doc/lock_transient.png` (the loop bench's settling run: PLL pull-in from the preset,
@@ -109,22 +110,24 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 ## Benches and their cost
 
 Each bench states its simulated time in its header and prints `cost_wall_s` and `cost_sim_ns`
-(D9). Measured in the sign-off run of f0f6577 on this machine (8 cores, 8 runs at once):
+(D9). Measured in the sign-off run of b6c472b on this machine (8 cores, 8 runs at once):
 
 | bench | runs | simulated a run | wall a run | note |
 |---|---|---|---|---|
-| loop | 9 (3 corners × 3 fref) | fits 30 ns ring + 4.6 ns whole IP; settling run 80 periods (146–183 ns) of the transistor bias, reference buffer, PFD, pumps, filter and lock window around the fitted ring and divider; whole IP 2.5 ns + 16 periods | 2,908–3,585 s; ff 437.5 MHz stopped at the 60-minute time-out | settling run 21–28 min; whole IP about 25 s a simulated ns (`cost_whole_ip_s_per_20ns` 504 s at tt) |
-| osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check (39.4 ns in f0f6577, 8.2 ns from db2b114) | 1,170–1,262 s (1,061 s for ff −40 °C on db2b114) | |
-| supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 872–1,244 s | |
-| monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step from e01037b, L13) | 1,467–1,533 s; 735–873 s on e01037b (design runs) | the same 72 codes at every corner |
-| model | 3 | 1.5 µs of a small FORCE deck + about 190 ns of blocks, three decks at once | 1,076–1,117 s (design runs of e01037b) | stopped early in f0f6577 (M8, M9) |
-| model_check | 3 | the blocks + the whole IP 3 ns + 7 + 6 to 11 + 1 periods | 2,010 s tt, 1,735 s ss, 2,163 s ff (design runs of e01037b, 9–14 ngspice runs at once on 8 cores) | |
-| logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | 26–50 s | |
-| char_lockwin, char_cp | 3 each | short decks | under 2 min | rows `lockwin_window`, `pll_icp` |
+| loop | 9 (3 corners × 3 fref) | fits 30 ns ring + 4.6 ns whole IP; settling run 80 periods (146–183 ns) of the transistor bias, reference buffer, PFD, pumps, filter and lock window around the fitted ring and divider; whole IP 2.5 ns + 16 periods | 2,490–3,186 s | settling run 20–31 min; whole IP about 25 s a simulated ns; time-out 75 min |
+| osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check of the chosen bands, 8.2 ns | 786–873 s | |
+| supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 690–944 s | |
+| monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step, L13) | 796–993 s | 1,467–1,533 s at 1 ps (f0f6577), the same 72 codes |
+| model | 3 | 1.5 µs of a small FORCE deck + about 190 ns of blocks, three decks at once | 1,200–1,297 s | |
+| model_check | 3 | the blocks + the whole IP 3 ns + 7 + 6 to 11 + 1 periods | 1,634–1,870 s | |
+| logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | under a minute | |
+| char_lockwin, char_cp | 3 each | short decks | under 2 min | rows `lockwin_window`, `pll_icp`; the two planted faults rerun logic and char_cp (305 s) |
 
-The whole sign-off run of f0f6577 took about two hours on 8 cores, over the plan's 90 minutes
-(pending `cost_loop`, `cost_model_check`; doc/failures.md L8, L11): the nine loop runs alone are about
-450 core-minutes. db2b114 cuts osc's drift check and the pump-mirror fault's rerun (about 20 minutes).
+The whole `.ci/run` of b6c472b took 6,483 s (108 min) on a clean clone, of which the sign-off run's
+spec part 6,173 s: over the plan's 90 minutes (pending `cost_loop`, `cost_model_check`;
+doc/failures.md L8, L11, L13), under CI's 120. The nine loop runs alone are about 420 core-minutes;
+the last of them (ff 562.5 MHz, started when the first two ended) and the three model_check runs end
+the run.
 
 ## Files
 

@@ -47,7 +47,7 @@ access are in `doc/registers.md`.
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
 
-## Model (phase-domain, from the blocks measured at each corner; model bench design runs of e01037b)
+## Model (phase-domain, from the blocks measured at each corner; model bench design runs of e01037b, the same figures in the sign-off run of b6c472b)
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -28,7 +28,7 @@ the logic bench's cases (27 of 27 pass: FREQ_OK at 8·fref and at ±3 %, cold st
 ends and band boundaries, LOL only once armed, trim end codes); D8 supply |s| 0.030–0.23 at the
 judged corners, pk-pk 5.1–17.6 ps; D9 the README's cost table; D11 and D12 the model benches
 stopped on the merged blocks (doc/failures.md M8, M9). After their repair (e01037b, design runs at
-each corner): D11 model_check step_err 14.1 % tt, 21.07 % ss (missed; pending `model_agrees`), 10.7 % ff,
+each corner; the sign-off run of b6c472b printed the same figures): D11 model_check step_err 14.1 % tt, 21.07 % ss (missed; pending `model_agrees`), 10.7 % ff,
 and the D11 pytest rejects the model with its Icp doubled (about 71 %); D12 worst crossover over both
 modes, fref and R, C ±20 %: 22.8 MHz tt, 18.3 ss, 29.5 ff (≤ 40), PLL margin there 23.9° / 35.4° /
 22.9° (pending `pll_margin_spread`).
@@ -55,7 +55,7 @@ where both exist.
 | R11 | SEL driven by 3-fin inverters into 256 fins | gc_div8: three-stage matched tapers into the real load (512 fins with the mux dummies), window from CK's low phase delayed about Tr/4; char_div8 loads SEL with a real gc_inj_mux and stage-1 cell at 3.5, 4, 4.5 and 6 GHz; the loop bench prints `sel_open_ps`, `sel_close_ps` | char_div8 (ea7b9aa/86b593b/aebfac9): SEL 10–90 % rise 9.75 ps tt, 13.5 ps ss, 7.6 ps ff (was 69/95 ps); half-supply points at 4 GHz −61.9/+55.2 ps tt, −42.1/+69.9 ss, −74.8/+45.5 ff against ±62.5; at ss 4.5 GHz −28.2 ps against −55.6 (pending `r11_sel_points`) |
 | R12 | pump balance rests on thresholds (−70 … +78 %) | MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); `cp_mismatch` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device | cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending `r12_window_bottom`) |
 | R13 | VMID 100 k/100 k: FORCE τ 0.59 µs | gc_bias: class-AB VMID follower; gc_cp: FORCE gates on VCTL and on VZ; `char_force` (gc_bias, gc_cp, gc_lpf, from 0 V and 0.48 V); gc_pkg FORCE_SETTLE = 40 REF cycles ≥ 5 measured τ | char_force (43cae4f): to ±5 mV in 11.0/8.5 ns tt, 19.5/17.9 ns ss, 5.9/3.6 ns ff; τ 5.3–6.7 ns tt, 10.4–12.5 ns ss, 2.2–3.3 ns ff; VCTL − VMID at 0.1 µs ±0.008 mV ss |
-| R14 | an honest loop bench cannot fit the run caps | two runs a point (R2); model_check the full transistor settle | cost: loop 48–60 min a run (sign-off run of f0f6577), model_check 29–36 min a corner (design runs of e01037b beside other runs), over the 20-minute cap (pending `cost_loop`, `cost_model_check`); whole sign-off run: README |
+| R14 | an honest loop bench cannot fit the run caps | two runs a point (R2); model_check the full transistor settle | cost: loop 41–53 min a run, model_check 27–31 min a corner, the whole `.ci/run` 108 min (sign-off run of b6c472b, clean clone), over the 20-minute cap and the 90-minute plan (pending `cost_loop`, `cost_model_check`); the monitor halved by a 2 ps SAR step with every code unchanged (L13) |
 | R15 | a flow fault of 10× period is never caught | the flow issue | not built (flow rows pending) |
 | R16 | g = 0.19 at tt fails 30 MHz at ff | g at tt 0.116 | model bench (e01037b, design runs): worst bandwidth over both modes, fref and R, C ±20 %: 22.8 MHz tt (PLL mode, 550 MHz, R +20 %, C −20 %), 18.3 ss, 29.5 ff (MDLL mode, 437.5 MHz, R, C −20 %), under 30 MHz at every corner |
 | R17 | the divider keeps an illegal cycle; re-search never pulses RSTB | gc_div8 flop 1 computes Q0·(Q2 + /Q3) (all 16 states checked); char_div8 starts two dividers in illegal states; gc_seq pulses RSTB on every BAND_SEARCH entry; logic bench case with the divider stand-in started illegal | char_div8: from 0100 the legal cycle in 5 CK periods, from 1010 in 4, at tt, ss and ff; logic bench (f0f6577 tree): the illegal-start and upset-in-READY cases pass (27 of 27 cases) |
