@@ -707,6 +707,7 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Symptom: sign-off run of f0f6577: loop at ff, 437.5 MHz settled (settle_align 0.40 ps) but its
   whole-IP deck wrote nothing after 16:46 and the bench was stopped at its 60-minute time-out.
 - Cause: not isolated (the other ff points ran: 500 MHz 55 min, 562.5 MHz 59.8 min).
-- Fix: open; lock and ref_spur are pending.
-- Run: the sign-off run named (loop/ff_fref_437500000.0).
+- Fix: open, not reproduced: in the sign-off run of b6c472b (time-out 75 min) the same point ran
+  through in 3,020 s (align 1.19 ps, spur -33.1 dBc), so the cause of the earlier stall is not known.
+- Run: the sign-off run named (loop/ff_fref_437500000.0); the sign-off run of b6c472b.
 
