@@ -198,6 +198,18 @@ def ring_freq(t, w, t0, t1, p=P1, n=N1):
     return (both.size - 1) / (both[-1] - both[0]) / 2
 
 
+def replaced_edges(t, w, vdd, after):
+    """The ring's replaced edges in a run with the divider: the stage-1 mux B input's (o4n - o4p) rising
+    crossings that fall inside a WIN pulse, later than `after` (the injection's REF must meet one)."""
+    own = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+    win_up = crossings(t, w["v(WIN)"], vdd / 2, "rise")
+    win_dn = crossings(t, w["v(WIN)"], vdd / 2, "fall")
+    if not win_up.size:
+        return np.array([])
+    pulses = list(zip(win_up, win_dn[win_dn > win_up[0]]))
+    return np.array([e for e in own if e > after and any(a < e < b for a, b in pulses)])
+
+
 def nearest(edges, t, limit):
     """The edge of `edges` nearest t, within limit."""
     later = edges[(edges >= t - limit) & (edges <= t + limit)]

@@ -135,11 +135,8 @@ def point(run, fref, tag):
     probe = START_AFTER + 2 * per + 0.5e-9
     save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)", "v(REF)", "v(REFP)", "v(REFN)"]
     t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=save, name="start_phase" + tag)
-    fb = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
-    win_up = crossings(t, w["v(WIN)"], vdd / 2, "rise")
-    win_dn = crossings(t, w["v(WIN)"], vdd / 2, "fall")
-    replaced = [e for e in fb if e > START_AFTER and any((a < e) & (e < b) for a, b in zip(win_up, win_dn[win_dn > win_up[0]]))]
-    if not replaced:
+    replaced = gcsim.replaced_edges(t, w, vdd, START_AFTER)
+    if not replaced.size:
         raise BenchError("start phase: no ring edge inside WIN")
     ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
     refp_up = diff_cross(t, w["v(REFP)"], w["v(REFN)"])

@@ -361,7 +361,7 @@ def measure_isf(run, pool, band, v):
     return dict(h=h, phase=phase, period=period, bias=bias)
 
 
-def measure_beta(run, pool, band, v, fref):
+def measure_beta(run, band, v, fref):
     """Injection strength, as the step answer uses it: gc_bias + gc_refbuf + gc_ring + gc_div8 at held VCTL,
     REF at the ring's own rate / 8 (from the fit), INJ_EN high from 4 ns, REF stepped later by Tr/8 at its
     eighth edge. At the stage-1 mux, the own edge (B input) against REF (A input): before the step e_ss,
@@ -390,19 +390,12 @@ def measure_beta(run, pool, band, v, fref):
     t, w = deck("beta_probe", 1e-9, "vinj INJ_EN 0 0", probe_stop, save)
     ref_up = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
     refa = diff_cross(t, w["v(REFP)"], w["v(REFN)"])
-    win_up = crossings(t, w["v(WIN)"], run.vdd / 2, "rise")
-    win_dn = crossings(t, w["v(WIN)"], run.vdd / 2, "fall")
-    own = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
     refa = refa[refa > ref_up[0]] if ref_up.size else refa
-    win_up = win_up[win_up > 2e-9]   # the counter is legal within 4 CK periods of RSTB
-    if not ref_up.size or not refa.size or not win_up.size or not (win_dn > win_up[0]).any():
-        raise BenchError("beta probe: REF, the mux's A input or WIN has no edge")
-    w0, w1 = win_up[0], win_dn[win_dn > win_up[0]][0]
-    inside = own[(own > w0) & (own < w1)]
-    if inside.size != 1:
-        raise BenchError(f"beta probe: {inside.size} own edges inside WIN ({w0 * 1e9:.4f}..{w1 * 1e9:.4f} ns)")
+    replaced = gcsim.replaced_edges(t, w, run.vdd, 2e-9)   # the counter is legal within 4 CK periods of RSTB
+    if not ref_up.size or not refa.size or not replaced.size:
+        raise BenchError("beta probe: REF, the mux's A input or a replaced edge (own edge inside WIN) is missing")
     d_ref = refa[0] - ref_up[0]
-    delay = 1e-9 + (inside[0] - d_ref - 1e-9) % per
+    delay = 1e-9 + (replaced[0] - d_ref - 1e-9) % per
     figure("beta_ref_delay_ns", delay * 1e9)
 
     stop = delay + (n - 0.25) * per
@@ -556,7 +549,7 @@ def main():
     if not check:
         isf = measure_isf(run, pool, band, v)
         s = measure_s(run, band, v)
-    beta = measure_beta(run, pool, band, v, 500e6)
+    beta = measure_beta(run, band, v, 500e6)
     pump, pump_levels, pump_all = jobs[0].result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
     pump.update(pulses.result())

@@ -26,7 +26,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
 from measure.wave import WaveError  # noqa: E402
-from gcsim import BenchError, control, diff_cross, figure, ring_freq  # noqa: E402
+from gcsim import BenchError, control, figure, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.jitter import tie_jitter  # noqa: E402
 
@@ -102,11 +102,8 @@ def main():
     probe = START_AFTER + 2 * per + 0.5e-9
     save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
     t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=save, name="start_phase")
-    fb = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
-    win_up = crossings(t, w["v(WIN)"], vdd / 2, "rise")
-    win_dn = crossings(t, w["v(WIN)"], vdd / 2, "fall")
-    replaced = [e for e in fb if e > START_AFTER and any((a < e) & (e < b) for a, b in zip(win_up, win_dn[win_dn > win_up[0]]))]
-    if not replaced:
+    replaced = gcsim.replaced_edges(t, w, vdd, START_AFTER)
+    if not replaced.size:
         raise BenchError("start phase: no ring edge inside WIN")
     ref_delay = replaced[0] - 7.5e-12  # REFP/REFN cross half-way through their 15 ps edge
     while ref_delay > START_AFTER + per:

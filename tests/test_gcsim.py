@@ -53,3 +53,21 @@ def test_max_step_read_from_the_deck(line, step):
 def test_deck_without_tran_fails():
     with pytest.raises(gcsim.BenchError):
         gcsim.max_step("vdd VDD 0 0.7")
+
+
+def test_replaced_edges_inside_win_only():
+    """The replaced edge is the mux B input's rising crossing inside a WIN pulse, after `after` (the
+    start-phase search of supply, inject and the model bench's beta probe)."""
+    import numpy as np
+    t = np.linspace(0.0, 10e-9, 100001)
+    vdd = 0.7
+    per = 250e-12                                   # ring period; o4n - o4p rises at k per + 100 ps
+    ph = 2 * np.pi * (t - 100e-12) / per
+    o4n, o4p = 0.35 + 0.3 * np.sin(ph), 0.35 - 0.3 * np.sin(ph)
+    win = np.zeros_like(t)                          # one ring period around every 8th edge (2 ns apart)
+    for c in (1.1e-9, 3.1e-9, 5.1e-9, 7.1e-9):
+        win[(t > c - per / 2) & (t < c + per / 2)] = vdd
+    w = {"v(xring.o4n)": o4n, "v(xring.o4p)": o4p, "v(WIN)": win}
+    got = gcsim.replaced_edges(t, w, vdd, 2e-9)
+    assert np.allclose(got, [3.1e-9, 5.1e-9, 7.1e-9], atol=2e-13)
+    assert gcsim.replaced_edges(t, {**w, "v(WIN)": np.zeros_like(t)}, vdd, 0.0).size == 0
