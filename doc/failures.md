@@ -549,6 +549,11 @@ corner named, on the uncommitted tree before the commit that carries the fix.
   pump-mirror fault is aimed at char_cp (about a minute a corner) in place of the model bench
   (about 15). Open: the loop bench's cost (pending cost_loop). A 2 ps max step in the settling run
   stopped with "Timestep too small" at 45.9 ns (plain ngspice, tt 500 MHz deck of f0f6577): not kept.
+  Further trials on the same deck, cut to 70 ns and run side by side (this session): gear at 2 ps
+  1.28 times faster and gear at 5 ps 1.47 times, but VCTL moved by 1.1-1.6 mV (2 ps) and 5.5-6.6 mV
+  (5 ps) against trap at 1 ps at 10-69 ns, so neither is kept; 3 ps gear stopped at 43.7 ns; KLU in place
+  of the sparse solver (303 s against 303 s for 30 ns) and saving only the written vectors (430 s
+  against 423 s) gave nothing. The cost is the devices' evaluation at each 1 ps step (about 8.8 ms).
 
 ## Logic (rtl/, logic bench)
 
@@ -689,6 +694,9 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   222 / 419 from isolated pulses). The same deck shows the PLL pump's UP switch far from on at the
   end of a 32 ps pair: its extra current 12.4 uA against DN's 27.3 uA at tt, and below zero at ss
   (pending `pll_pump_incremental`).
+- Result: model_check 14.1 % tt, 21.07 % ss, 10.7 % ff (design runs of e01037b; the sign-off run of
+  b6c472b the same). ss still misses: there the transistor VCTL moves about 1.4 times the model's a
+  cycle, and the step run ends with the error at 8.7 % of its peak (pending `model_agrees`).
 - Run: the design run named (model_check/ff command.log, step_series.txt); the offline re-evaluation
   of its step_series.txt with loop.mdll_response.
 
