@@ -550,7 +550,7 @@ corner named, on the uncommitted tree before the commit that carries the fix.
   (about 15). Open: the loop bench's cost (pending cost_loop). A 2 ps max step in the settling run
   stopped with "Timestep too small" at 45.9 ns (plain ngspice, tt 500 MHz deck of f0f6577): not kept.
   Further trials on the same deck, cut to 70 ns and run side by side (this session): gear at 2 ps
-  1.28 times faster and gear at 5 ps 1.47 times, but VCTL moved by 1.1-1.6 mV (2 ps) and 5.5-6.6 mV
+  1.28 times faster and gear at 5 ps 1.47 times, but VCTL moved by 1.1-1.6 mV (2 ps) and 5.5-7.9 mV
   (5 ps) against trap at 1 ps at 10-69 ns, so neither is kept; 3 ps gear stopped at 43.7 ns; KLU in place
   of the sparse solver (303 s against 303 s for 30 ns) and saving only the written vectors (430 s
   against 423 s) gave nothing. The cost is the devices' evaluation at each 1 ps step (about 8.8 ms).
