@@ -4,8 +4,10 @@ transistor loop at 500 MHz with a reference phase step and compares it with the 
 
 Cost a corner (max step 1 ps, trap; at most three ngspice runs at once), simulated time x runs:
   ring: gc_bias + gc_ring, 1 ns + 16 bands x 1.2 ns at VMID (20.2 ns), then one band at 9 VCTL levels (11.8 ns)
-  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only); 6 gc_cp with UP and DN pairs of t_on,
-        then with UP, then DN, 20 ps longer                                                   1 x 20 ns
+  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only); gc_pfd making pairs of UP and DN at
+        FB = REF, then with REF, then FB 20 ps ahead (its REF through a second gc_pfd's gate, gc_lockwin
+        and a gc_cp as load)                                                                   1 x 19 ns
+        6 gc_cp driven by those recorded pulses                                               1 x 20 ns
   beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held; a probe with INJ_EN low finds the replaced
         edge (1 x 5.5 ns), then REF placed on it, INJ_EN high from 4 ns, REF stepped by Tr/8      1 x 21 ns
   model only (not --check):
@@ -59,7 +61,7 @@ KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between 
 FREFS = (437.5e6, 500e6, 562.5e6)
 N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
 MIN_STEP = 5                     # model_check: at least this many periods after the step
-PULSE_DW = 20e-12                # pump deck: the longer pulse of a pair exceeds t_on by this (an error's width)
+PULSE_DW = 20e-12                # pump deck: the error (REF or FB ahead) of the trains beside the pairs
 WORKERS = 3                     # ngspice runs at once (one in the main thread, two in the pool)
 
 
@@ -111,38 +113,122 @@ def measure_curve(run, p, band):
     return dict(f_v0=tuple(f_v0), curve_v=tuple(float(x) for x in levels), curve_lnf=tuple(float(x) for x in np.log(f / f[mid])))
 
 
-def measure_pump_pulses(run, v):
+def pulse_schedule():
+    """The pump deck's REF edges and FB skews: 3 pairs (FB = REF), 3 with REF PULSE_DW ahead, 3 with FB
+    ahead, 2 ns apart; and the three trains, each without its first pulse (which meets the pump's state
+    from before)."""
+    n, gap, t0 = 3, 2e-9, 2e-9
+    times = [t0 + k * gap for k in range(3 * n)]
+    skews = [0.0] * n + [PULSE_DW] * n + [-PULSE_DW] * n
+    return times, skews, {"pair": slice(1, n), "up": slice(n + 1, 2 * n), "dn": slice(2 * n + 1, 3 * n)}
+
+
+def measure_pfd(run, save_to="pfd_pulses"):
+    """The PFD's own UP/UPB/DN/DNB pulses, as the loop's pump receives them: gc_pfd with WIN high, its REFG
+    from a second gc_pfd's FB gate (as gc_refbuf's replica gate makes it), gc_lockwin on REFG and FBG, and
+    a gc_cp (with its gc_bias, VCTL and VZ held at VDD/2) as the load on UP..DNB. REF rises at each edge of
+    pulse_schedule(); FB, a Tr/2 pulse, rises at the same time plus its skew. Returns the run's (t, waves),
+    the pin error e = t(FBG) - t(REFG) of each pulse, and UP's and DN's half-supply widths."""
+    vdd = run.vdd
+    times, skews, _ = pulse_schedule()
+    half = 1.0 / (DIVIDE * 500e6) / 2
+
+    def train(starts, width):
+        pts = ["0 0"]
+        for t in starts:
+            pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + width - 10e-12:.6e} {vdd:.4f}",
+                    f"{t + width + 10e-12:.6e} 0"]
+        return "pwl(" + " ".join(pts) + ")"
+    stop = times[-1] + 1e-9
+    lines = ["vdd VDD 0 {vdd}", "vhi HI 0 {vdd}", "vmidx VMIDX 0 {vdd/2}",
+             f"vref REF 0 {train(times, 0.5e-9)}", f"vfb FB 0 {train([t + s for t, s in zip(times, skews)], half)}",
+             "xr VDD REF HI ru rub rd rdb REFG VDD 0 gc_pfd",
+             "xpfd REFG FB HI UP UPB DN DNB FBG VDD 0 gc_pfd",
+             "xlw REFG FBG INWIN VDD 0 gc_lockwin",
+             "xb VDD IBN VBP VBC VMID VDD 0 gc_bias",
+             "xcp UP UPB DN DNB IBN HI 0 HI VMIDX VC VZ VDD 0 gc_cp",
+             "vc VC 0 {vdd/2}", "vz VZ 0 {vdd/2}"]
+    names = ["v(REFG)", "v(FBG)", "v(UP)", "v(UPB)", "v(DN)", "v(DNB)"]
+    lines.append(control(stop, save_to, names))
+    run.deck(save_to, "\n".join(lines), stop)
+    t, w = run.table(save_to, names)
+    refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
+    fbg = crossings(t, w["v(FBG)"], vdd / 2, "rise")
+    err, w_up, w_dn = [], [], []
+    for t1 in times:
+        r = refg[(refg > t1) & (refg < t1 + 0.3e-9)]
+        f = fbg[(fbg > t1 - 0.1e-9) & (fbg < t1 + 0.4e-9)]
+        if not r.size or not f.size:
+            raise BenchError(f"{save_to}: no REFG or FBG edge after the REF edge at {t1:g} s")
+        err.append(f[0] - r[0])
+        for key, out in (("v(UP)", w_up), ("v(DN)", w_dn)):
+            sel = (t > t1) & (t < t1 + 0.6e-9)
+            up = crossings(t[sel], w[key][sel], vdd / 2, "rise")
+            dn = crossings(t[sel], w[key][sel], vdd / 2, "fall")
+            if not up.size or not dn.size or dn[-1] <= up[0]:
+                raise BenchError(f"{save_to}: no {key} pulse after the REF edge at {t1:g} s")
+            out.append(dn[-1] - up[0])
+    return t, w, np.array(err), np.array(w_up), np.array(w_dn)
+
+
+REPLAY_TOL = 0.5e-3   # V: a replayed wave's corners follow the recorded one within this
+
+
+def corners(t, x, tol):
+    """Indices of a polyline through (t, x) that stays within tol of every sample (Douglas-Peucker)."""
+    keep = np.zeros(t.size, bool)
+    keep[[0, -1]] = True
+    stack = [(0, t.size - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        line = x[a] + (x[b] - x[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        k = int(np.argmax(np.abs(x[a + 1:b] - line)))
+        if abs(x[a + 1 + k] - line[k]) > tol:
+            keep[a + 1 + k] = True
+            stack += [(a, a + 1 + k), (a + 1 + k, b)]
+    return np.nonzero(keep)[0]
+
+
+def replay(t, x, times):
+    """A PWL source that replays a recorded wave near each pulse (REF edge - 0.1 ns to + 0.7 ns) through
+    its corners (REPLAY_TOL: every sample a corner would make a breakpoint a picosecond), and the level it
+    held before the first."""
+    pts = [f"0 {x[0]:.5f}"]
+    for t1 in times:
+        sel = np.nonzero((t >= t1 - 0.1e-9) & (t <= t1 + 0.7e-9))[0]
+        idx = sel[corners(t[sel], x[sel], REPLAY_TOL)]
+        pts += [f"{a:.6e} {b:.5f}" for a, b in zip(t[idx], x[idx])]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def measure_pump_pulses(run, v, pfd):
     """Pump current and lock point as the loop uses them. At lock every cycle turns UP and DN on together
-    for the PFD's minimum pulse t_on, and an error e makes one of them e longer. So, into VCTL and VZ held
-    by sources at the window's ends and middle, INJ_EN low (PLL pump) and high (MDLL pump), 2 ns apart:
-    pairs of UP and DN for t_on; then UP for t_on + PULSE_DW with DN for t_on; then the reverse. The
-    pair's net charge Q_pair sets the lock point, e_lock = -Q_pair / Icp; the extra charge of the longer
-    pulse over PULSE_DW is the current the error meets (Icp_up, Icp_dn), switches already on. The model
-    takes Icp = (Icp_up + Icp_dn) / 2 and its signed mismatch Q_pair / (Icp t_on), between the levels at the
-    loop's VCTL v. (Isolated pulses read the switches' edge charge as current and as mismatch, which a
-    pair cancels: doc/failures.md M10.)"""
+    for the PFD's minimum pulse t_on, and an error e makes one of them e longer. So the PFD itself makes the
+    pulses (measure_pfd: pairs at FB = REF; then REF PULSE_DW ahead; then FB ahead, 2 ns apart), and the
+    recorded UP, UPB, DN and DNB drive, from sources (replay), gc_cp into VCTL and VZ held at the window's ends and
+    middle, INJ_EN low (PLL pump) and high (MDLL pump). A train's mean net charge Q (its first pulse left
+    out) at its mean pin error e gives Icp_up = (Q_up - Q_pair)/(e_up - e_pair) and Icp_dn alike, switches
+    already on; Icp = (Icp_up + Icp_dn) / 2; the net charge at e = 0, Q0 = Q_pair - Icp e_pair, sets the
+    lock point e_lock = -Q0 / Icp and the signed mismatch Q0 / (Icp t_on), between the levels at the loop's
+    VCTL v; t_on is the pairs' shorter half-supply width. (Isolated pulses read the switches' edge charge as
+    current and as mismatch, which a pair cancels: doc/failures.md M10; pulses of a fixed 32 ps with 5 ps
+    edges missed the PFD's own width, 42 ps at ss: M11.)"""
     lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
     levels = (lo, run.vdd / 2, hi)
-    t_on = TYPICAL.t_on
-    n, gap, t0 = 3, 2e-9, 2e-9
-    pairs = [t0 + k * gap for k in range(n)]
-    up_long = [t0 + (n + k) * gap for k in range(n)]
-    dn_long = [t0 + (2 * n + k) * gap for k in range(n)]
-    stop = t0 + 3 * n * gap
-
-    def pulses(times, on):
-        lv = (run.vdd, 0.0) if on else (0.0, run.vdd)
-        pts = [f"0 {lv[1]:.4f}"]
-        for t, w_ in times:
-            pts += [f"{t:.6e} {lv[1]:.4f}", f"{t + 5e-12:.6e} {lv[0]:.4f}", f"{t + 5e-12 + w_:.6e} {lv[0]:.4f}",
-                    f"{t + 10e-12 + w_:.6e} {lv[1]:.4f}"]
-        return "pwl(" + " ".join(pts) + ")"
-
-    up_t = [(t, t_on) for t in pairs] + [(t, t_on + PULSE_DW) for t in up_long] + [(t, t_on) for t in dn_long]
-    dn_t = [(t, t_on) for t in pairs] + [(t, t_on) for t in up_long] + [(t, t_on + PULSE_DW) for t in dn_long]
-    lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}",
-             f"vup UP 0 {pulses(up_t, True)}", f"vupb UPB 0 {pulses(up_t, False)}",
-             f"vdn DN 0 {pulses(dn_t, True)}", f"vdnb DNB 0 {pulses(dn_t, False)}"]
+    times, _, trains = pulse_schedule()
+    gap = times[1] - times[0]
+    tp, wp, err, w_up, w_dn = pfd.result()      # measure_pfd, run beside the ring decks
+    e = {k: float(np.mean(err[sl])) for k, sl in trains.items()}
+    t_on = float(np.mean(np.minimum(w_up, w_dn)[trains["pair"]]))
+    figure("pfd_t_on_ps", t_on * 1e12)
+    for k in trains:
+        figure(f"pfd_err_{k}_ps", e[k] * 1e12)
+    stop = times[-1] + gap
+    lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}"]
+    lines += [f"v{name.lower()} {name} 0 {replay(tp, wp[f'v({name})'], times)}"
+              for name in ("UP", "UPB", "DN", "DNB")]
     save = []
     for mode in (0, 1):
         for k, lv in enumerate(levels):
@@ -156,34 +242,36 @@ def measure_pump_pulses(run, v):
     t, w = run.table("pump", save)
     out = {}
     for mode, label in ((0, "pll"), (1, "mdll")):
-        iup, idn, qpair = [], [], []
+        iup, idn, q0s = [], [], []
         for k in range(len(levels)):
             i = w[f"i(vcm{mode}l{k})"] + w[f"i(vzm{mode}l{k})"]     # into the sources: the pump's output
-            base = np.interp(pairs[0] - 0.5e-9, t, i)
+            base = np.interp(times[0] - 0.5e-9, t, i)
 
-            def charge(times):   # the mean net charge of a train, its first pulse left out
+            def charge(sl):   # the mean net charge of a train's pulses
                 q = []
-                for t1 in times[1:]:
-                    sel = (t >= t1 - 20e-12) & (t <= t1 + t_on + PULSE_DW + 0.5e-9)
+                for t1 in times[sl]:
+                    sel = (t >= t1 - 20e-12) & (t <= t1 + 0.75e-9)
                     q.append(float(np.trapezoid(i[sel] - base, t[sel])))
                 return np.mean(q)
-            q0 = charge(pairs)
-            qpair.append(q0)
-            iup.append((charge(up_long) - q0) / PULSE_DW)
-            idn.append(-(charge(dn_long) - q0) / PULSE_DW)
-        iup, idn, qpair = np.array(iup), np.array(idn), np.array(qpair)
+            q = {key: charge(sl) for key, sl in trains.items()}
+            i_up = (q["up"] - q["pair"]) / (e["up"] - e["pair"])
+            i_dn = (q["dn"] - q["pair"]) / (e["dn"] - e["pair"])
+            iup.append(i_up)
+            idn.append(i_dn)
+            q0s.append(q["pair"] - (i_up + i_dn) / 2 * e["pair"])
+        iup, idn, q0s = np.array(iup), np.array(idn), np.array(q0s)
         icp_lv = (iup + idn) / 2
         for k, lv in enumerate(levels):
             figure(f"icp_{label}_up_{lv:.3f}v_ua", iup[k] * 1e6)
             figure(f"icp_{label}_dn_{lv:.3f}v_ua", idn[k] * 1e6)
-            figure(f"pair_offset_{label}_{lv:.3f}v_ps", -qpair[k] / icp_lv[k] * 1e12)
+            figure(f"pair_offset_{label}_{lv:.3f}v_ps", -q0s[k] / icp_lv[k] * 1e12)
         icp = float(np.interp(v, levels, icp_lv))
-        mis = float(np.interp(v, levels, qpair / (icp_lv * t_on)))
+        mis = float(np.interp(v, levels, q0s / (icp_lv * t_on)))
         figure(f"icp_{label}_ua", icp * 1e6)
         figure(f"icp_{label}_up_dn_mismatch_pct", float(np.max(np.abs(iup - idn) / icp_lv)) * 100)
         figure(f"pair_mismatch_{label}_at_vctl_pct", mis * 100)
         out[label] = (icp, mis)
-    return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1])
+    return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1], t_on=t_on)
 
 
 def measure_pump(run):
@@ -433,7 +521,9 @@ def measure_noise(run, isf, band, v):
     """.noise (sparse solver) of one stage (mux + delay cell, its tap) at the 8 bias points of the ISF run:
     inputs and outputs held at their voltages, the output noise current read through a 1-ohm CCVS. Gives
     the white (1 GHz) and flicker (1 MHz, excess over white) current noise of the node, cycle-averaged
-    with the ISF's weight; and of the pump with both sources on (the PFD's reset pulse)."""
+    with the ISF's weight; and of the pump with both sources on (the PFD's reset pulse). The sweep starts at
+    1 kHz, so that the flicker's slope and its corner (where the excess equals white, as 1 MHz x excess /
+    white for a 1/f excess) are printed beside it."""
     lines = ["vdd VDD 0 {vdd}", f"vvbp VBP 0 {isf['bias'][0]['v(VBP)']:.5f}", "vdum DUM 0 0 ac 1"]
     lines += gcsim.sources(run.vdd, band, float(v))
     lines.insert(0, ".options sparse")   # KLU breaks .noise (kit notes)
@@ -447,15 +537,22 @@ def measure_noise(run, isf, band, v):
                   f"hno{k} no{k} 0 vpp{k} 1"]
     ctl = [".control", "set noaskquit"]
     for k in range(len(isf["bias"])):
-        ctl += [f"noise v(no{k}) vdum dec 2 1e6 1e9", "setplot noise1" if k == 0 else f"setplot noise{2 * k + 1}",
-                f"let s_{k}_lo = onoise_spectrum[0]^2", f"let s_{k}_hi = onoise_spectrum[length(onoise_spectrum)-1]^2",
+        ctl += [f"noise v(no{k}) vdum dec 1 1e3 1e9", "setplot noise1" if k == 0 else f"setplot noise{2 * k + 1}",
+                f"let s_{k}_1k = onoise_spectrum[0]^2", f"let s_{k}_lo = onoise_spectrum[3]^2",
+                f"let s_{k}_hi = onoise_spectrum[length(onoise_spectrum)-1]^2", f"echo \"noise_{k}_1k = $&s_{k}_1k\"",
                 f"echo \"noise_{k}_lo = $&s_{k}_lo\"", f"echo \"noise_{k}_hi = $&s_{k}_hi\"", "setplot const"]
     ctl += ["echo \"gc_end_time = 0\"", ".endc"]
     text = run.deck("noise_cell", "\n".join(lines + ctl), None)
     lo = np.array([_echo(text, f"noise_{k}_lo") for k in range(len(isf["bias"]))])
     hi = np.array([_echo(text, f"noise_{k}_hi") for k in range(len(isf["bias"]))])
+    k1 = np.array([_echo(text, f"noise_{k}_1k") for k in range(len(isf["bias"]))])
     figure("cell_noise_white_pa2_per_hz", float(np.mean(hi)) * 1e24)
     figure("cell_noise_1mhz_pa2_per_hz", float(np.mean(lo)) * 1e24)
+    figure("cell_noise_1khz_pa2_per_hz", float(np.mean(k1)) * 1e24)
+    # the excess over white falls as 1/f (slope 1 a decade) when .noise reads the devices' flicker; the
+    # model takes the excess at 1 MHz and scales it as 1 MHz / f
+    figure("cell_flicker_slope_per_decade", float(np.log10(np.mean(k1 - hi) / np.mean(lo - hi)) / 3))
+    figure("cell_flicker_corner_mhz", float(np.mean(lo - hi) / np.mean(hi)))
     return dict(s_white=hi, s_1m=lo)
 
 
@@ -531,6 +628,7 @@ def main():
         run.deck = one_at_a_time
 
     jobs = [pool.submit(measure_pump, run)]
+    pfd = pool.submit(measure_pfd, run)
     if not check:
         jobs += [pool.submit(measure_force, run), pool.submit(measure_lockwin, run)]
     p = replace(TYPICAL, **measure_ring(run), **filter_values(args.netlist, run.header), temp_k=corner_temp(run.header))
@@ -544,7 +642,7 @@ def main():
     figure("band_500mhz", band)
     figure("vctl_500mhz_v", v)
     TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)   # the ring's fit only: the decks below read nothing else
-    pulses = pool.submit(measure_pump_pulses, run, v)
+    pulses = pool.submit(measure_pump_pulses, run, v, pfd)
     phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
     if not check:
         isf = measure_isf(run, pool, band, v)
@@ -665,6 +763,7 @@ def report_params(p, check=False):
     figure("param_icp_pll_ua", p.icp_pll * 1e6)
     figure("param_icp_mdll_ua", p.icp_mdll * 1e6)
     figure("param_mismatch_pct", p.mismatch * 100)
+    figure("param_t_on_ps", p.t_on * 1e12)
     figure("param_r_kohm", p.r / 1e3)
     figure("param_c1_pf", p.c1 * 1e12)
     figure("param_c2_pf", p.c2 * 1e12)
