@@ -57,19 +57,20 @@ its figure and reason.
 | supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 (0.156 % tt and ss) |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.216 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff) |
-| loop_bw | ≤ 40 MHz | 29.5 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (22.8 tt, 18.3 ss) |
-| cold_lock | ≤ 1.5 µs | 0.845 | ss | met, 3 of 3 (0.830 tt, 0.767 ff) |
-| model_agrees | ≤ 20 % | 21.07 | ss | missed at ss; met at tt 14.1 % and ff 10.7 % |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.217 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff; design runs of 8f0ec2e) |
+| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (23.9 tt, 19.3 ss; design runs of 8f0ec2e) |
+| cold_lock | ≤ 1.5 µs | 0.837 | ss | met, 3 of 3 (0.827 tt, 0.767 ff; design runs of 8f0ec2e) |
+| model_agrees | ≤ 20 % | 12.4 | tt | met, 3 of 3 (9.52 ss, 6.26 ff; design runs of 8f0ec2e; 21.07 % at ss in the b6c472b run, doc/failures.md M11) |
 | logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 |
 | band_drift (project) | ≥ 0 % | −7.80 | ff −40 °C | missed at 4 of 6 points (tt −40 °C −3.80, ss −40 °C −1.81, ss 125 °C −0.50 %; next issue) |
 | pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (char_cp) |
 
-The model rows (rj, loop_bw, cold_lock, model_agrees) had no value in the sign-off run of f0f6577
-(doc/failures.md M8, M9); e01037b repaired the model bench, and the sign-off run of b6c472b printed
-the same figures as the design runs of e01037b.
+The model rows (rj, loop_bw, cold_lock, model_agrees) come from design runs of 8f0ec2e (`signoff sim`
+of model and model_check at each corner), whose pump deck is driven by the PFD's own pulses
+(doc/failures.md M11); the other rows are from the b6c472b run, whose benches 8f0ec2e does not change.
+The model rows had no value in the sign-off run of f0f6577 (M8, M9); e01037b repaired the model bench.
 
 Figures the rows do not judge, same run: whole-IP power 1.02–2.17 mW over the loop points (ff
 highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); SEL's half-supply
@@ -81,8 +82,9 @@ measured currents: 0.116 tt, 0.069 ss, 0.164 ff (gc_lpf header, branch cp design
 
 Plots: `doc/lock_transient.png` (the loop bench's settling run: PLL pull-in from the preset,
 hand-over at period 69, MDLL settled; tt, 500 MHz, design run 5b28ddb), `doc/phase_noise.png`
-(model bench, tt, dd0bd1c: an estimate, and its flicker term is in doubt: pending
-`rj_flicker_suspect`), `doc/tuning_curves.png` (osc bench, tt, first landing). Datasheet:
+(model bench, tt, design run of 8f0ec2e: an estimate; the flicker term lies about 35–40 dB below white over 1–250 MHz
+because the stage's flicker corner is at 0.3–0.6 MHz and the ISF's mean is 1/15–1/24 of its rms,
+doc/failures.md M12), `doc/tuning_curves.png` (osc bench, tt, first landing). Datasheet:
 `doc/datasheet.md`; register map: `doc/registers.md`.
 
 ## Commands

@@ -47,21 +47,25 @@ access are in `doc/registers.md`.
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
 
-## Model (phase-domain, from the blocks measured at each corner; model bench design runs of e01037b, the same figures in the sign-off run of b6c472b)
+## Model (phase-domain, from the blocks measured at each corner; model and model_check design runs of 8f0ec2e)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj, 1–250 MHz, worst over fref (estimate) | 0.160 ps | 0.216 ps | 0.138 ps |
-| of which white / flicker / filter | 0.149 / 0.0015 / 0.064 ps | 0.211 / 0.0005 / 0.059 ps | 0.113 / 0.0002 / 0.082 ps |
-| worst crossover, both modes, fref and R, C ±20 % | 22.8 MHz (PLL) | 18.3 MHz (PLL) | 29.5 MHz (MDLL) |
-| PLL margin at that point | 23.9° | 35.4° | 22.9° |
-| MDLL g at its worst point; largest |root| anywhere | 0.216; 0.988 | 0.100; 0.984 | 0.421; 0.978 |
-| cold start to lock, worst over the fine fref grid, with and without ripple | 0.830 µs | 0.845 µs | 0.767 µs |
+| rj, 1–250 MHz, worst over fref (estimate) | 0.160 ps | 0.217 ps | 0.138 ps |
+| of which white / flicker / filter | 0.149 / 0.0014 / 0.064 ps | 0.211 / 0.0005 / 0.059 ps | 0.114 / 0.0002 / 0.083 ps |
+| worst crossover, both modes, fref and R, C ±20 % | 23.9 MHz (PLL) | 19.3 MHz (PLL) | 32.3 MHz (MDLL) |
+| PLL margin at PLL mode's worst crossover | 24.5° | 36.4° | 23.3° |
+| MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.987 | 0.109; 0.983 | 0.460; 0.975 |
+| cold start to lock, worst over the fine fref grid, with and without ripple | 0.827 µs | 0.837 µs | 0.767 µs |
 | injection strength β, injected-path offset δ | 0.996, 0.79 ps | 1.010, −1.40 ps | 0.932, 1.87 ps |
-| MDLL pump Icp (20 ps beyond a t_on pair), pair mismatch at the loop's VCTL | 294 µA, +0.41 % | 222 µA, +4.19 % | 406 µA, −0.57 % |
-| model against the transistor loop, Tr/8 step (model_check) | 14.1 % | 21.07 % (missed) | 10.7 % |
+| the PFD's own pulse t_on (shorter of UP and DN at FB = REF) | 33.2 ps | 44.7 ps | 26.3 ps |
+| MDLL pump Icp (the PFD's pulses, 20 ps error either side), pair mismatch at the loop's VCTL | 317 µA, −4.88 % | 242 µA, −2.52 % | 444 µA, −5.53 % |
+| model against the transistor loop, Tr/8 step (model_check) | 12.4 % | 9.52 % | 6.26 % |
+| stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
-The flicker term is in doubt (pending `rj_flicker_suspect`); the model's t_on is 32 ps at every corner.
+The flicker term is small because the stage's corner lies below 1 MHz and the ISF's mean is 1/15–1/24
+of its rms (doc/failures.md M12). Before 8f0ec2e the pump deck used ideal 32 ps pulses at every corner,
+and model_check read 21.07 % at ss (M11).
 
 ## Blocks (characterisation decks; design runs before the block's commit, tt unless named)
 

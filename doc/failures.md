@@ -700,6 +700,52 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Run: the design run named (model_check/ff command.log, step_series.txt); the offline re-evaluation
   of its step_series.txt with loop.mdll_response.
 
+### M11 model_check at ss: the pump deck's pulses were not the PFD's (step_err 21.07 %)
+- Symptom: model_check at ss, sign-off run of b6c472b: step_err_pct 21.07 (VCTL; the error 2.39 %).
+  After the step the transistor loop's VCTL fell 0.09 mV a cycle at an error of about -4 ps, the
+  model's 0.055 mV. A straight line through the transistor cycles gives a lock point near -0.4 ps
+  and a gain 1.6 times the model's (offline, from that run's printed series).
+- Cause: the model bench's pump deck drove the pumps with ideal pulses of 32 ps plus 5 ps edges at
+  every corner. The PFD's own reset pulse is 33.2 ps at tt, 44.7 ps at ss and 26.3 ps at ff (the new
+  pfd deck, half-supply width of the shorter of UP and DN). Its edges are the kit gates' edges, not
+  5 ps. So the deck placed the switches elsewhere on their turn-on, both for the current that an
+  error meets and for the pair's net charge that sets the lock point.
+- Fix (8f0ec2e): a short deck records gc_pfd's UP, UPB, DN and DNB. REFG comes through a second
+  gc_pfd's gate, as gc_refbuf's replica makes it. gc_lockwin loads REFG and FBG, and a gc_cp loads
+  the outputs. The deck makes three trains: pairs at FB = REF, then REF 20 ps ahead, then FB 20 ps
+  ahead. The pump deck replays those waves into the six pumps from sources. A polyline within
+  0.5 mV of the recording carries them, since a corner at every sample would put a breakpoint at
+  every picosecond. Icp now comes from each train's charge against its measured pin error: the
+  pair's pin error is -0.6 to -0.9 ps, not zero. The lock point is the net charge at zero error
+  over Icp. t_on is measured.
+- Result (design runs of 8f0ec2e, `signoff sim` of model and model_check at each corner):
+  - MDLL Icp: 317 / 242 / 444 uA at tt / ss / ff. Before: 294 / 222 / 406 uA.
+  - Pair mismatch at the loop's VCTL: -4.88 / -2.52 / -5.53 %. Before: +0.41 / +4.19 / -0.57 %.
+  - step_err_pct: 12.39 / 9.52 / 6.26 %. Before: 14.1 / 21.07 / 10.7 %.
+  - rj: 0.160 / 0.217 / 0.138 ps. loop_bw: 23.9 / 19.3 / 32.3 MHz. At ff the worst point is MDLL
+    mode, where it was 29.5 MHz. cold_lock: 0.827 / 0.837 / 0.767 us.
+  - The offline re-evaluation of the b6c472b series with the new Icp and mismatch alone had given
+    12.2 / 10.6 / 6.2 %.
+  - tests/cases/step_ss.txt and step_ff.txt are recorded from these runs (tests/make_step_case.py).
+    The pytest also rejects the model with its Icp doubled on them.
+- Run: the design runs named (model_check/<corner> command.log and step_series.txt, model/<corner>
+  command.log).
+
+### M12 the flicker term of rj looked too small (checked; pending `rj_flicker_suspect` closed)
+- Symptom: the model bench's rj_flicker was about 1 % of rj_white (0.0015 against 0.149 ps at tt,
+  e01037b). The kit notes say flicker sets a ring's noise.
+- Check (8f0ec2e): the stage's `.noise` now runs from 1 kHz.
+  - The excess over white falls at 1.000 / 1.002 / 1.000 decades a decade at tt / ss / ff (1/f).
+    So ngspice reads the devices' flicker through the OSDI model.
+  - Its corner (excess equal to white, over the cycle's 8 bias points) is at 0.42 / 0.27 / 0.57 MHz,
+    below the 1–250 MHz band that rj integrates.
+  - The ISF's mean is 1/16 of its rms at tt (0.021 against 0.339 ps/fC), 1/15 at ss and 1/24 at ff.
+    That mean up-converts the flicker in this differential ring.
+  - So the term is small for these two reasons, not from a misread. The kit notes' remark holds for
+    close-in noise below the corner.
+- Run: model bench design runs of 8f0ec2e (cell_flicker_slope_per_decade, cell_flicker_corner_mhz,
+  isf_dc_ps_per_fc, isf_rms_ps_per_fc in command.log).
+
 ### L13 the monitor bench took 25 minutes a corner (cost)
 - Symptom: sign-off run of f0f6577: monitor 1,467-1,533 s a corner, 36 SAR runs of 14 transients
   each at a 1 ps max step (about 40 s a run).

@@ -28,10 +28,12 @@ the logic bench's cases (27 of 27 pass: FREQ_OK at 8·fref and at ±3 %, cold st
 ends and band boundaries, LOL only once armed, trim end codes); D8 supply |s| 0.030–0.23 at the
 judged corners, pk-pk 5.1–17.6 ps; D9 the README's cost table; D11 and D12 the model benches
 stopped on the merged blocks (doc/failures.md M8, M9). After their repair (e01037b, design runs at
-each corner; the sign-off run of b6c472b printed the same figures): D11 model_check step_err 14.1 % tt, 21.07 % ss (missed; pending `model_agrees`), 10.7 % ff,
-and the D11 pytest rejects the model with its Icp doubled (about 71 %); D12 worst crossover over both
-modes, fref and R, C ±20 %: 22.8 MHz tt, 18.3 ss, 29.5 ff (≤ 40), PLL margin there 23.9° / 35.4° /
-22.9° (pending `pll_margin_spread`).
+each corner; the sign-off run of b6c472b printed the same figures): D11 model_check step_err 14.1 % tt,
+21.07 % ss (missed), 10.7 % ff. With the pump deck driven by the PFD's own pulses (8f0ec2e, M11;
+design runs of model and model_check at each corner): D11 step_err 12.4 % tt, 9.52 % ss, 6.26 % ff
+(met), and the D11 pytest rejects the model with its Icp doubled on the tt, ss and ff cases; D12
+worst crossover over both modes, fref and R, C ±20 %: 23.9 MHz tt, 19.3 ss, 32.3 ff (≤ 40), PLL
+margin at PLL mode's worst point 24.5° / 36.4° / 23.3° (pending `pll_margin_spread`).
 
 ## Review of the first landing (R1–R9) and of the revised plan (R10–R17)
 
