@@ -35,8 +35,10 @@ access are in `doc/registers.md`.
 - PLL mode (INJ_EN low): Icp 20 µA (two units of the 10 µA IBN reference) into R 4 kΩ, C1 10 pF,
   C2 0.5 pF (ideal, ±20 %). Crossover 10.1 MHz with 61.6° margin at tt, 5.0 MHz / 56° at ss,
   16.8 MHz / 62° at ff (gc_lpf header: char_cp currents and char_ring's K_T, design runs, branch cp,
-  bef0921). At the model's worst point (562.5 MHz, band 3, R +20 %, C −20 %) the margin is 24.5°
-  (model bench tt, aae5b96; plan ≥ 55°: pending `pll_margin_spread`).
+  bef0921). Over fref, every band holding 8·fref and R, C ±20 %, the least margin is 24.5° at tt
+  (500 MHz, band 8 at VCTL 0.477 V, R and C −20 %: the ring's gain is lowest there and the 3.0 MHz
+  crossover falls near the filter's zero; model bench design run of 8f0ec2e; plan ≥ 55°: pending
+  `pll_margin_spread`).
 - MDLL mode (INJ_EN high): a second pump of 300 µA (30 IBN units) charges C1's node VZ directly, a gate
   shorts R (0.70–0.95 kΩ tt), and the PLL pump is off, so R's kick is gone (review R10). Per reference
   cycle g = 8 K_T I_M / (C1 + C2): 0.116 tt, 0.069 ss, 0.164 ff (K_T 485 / 479 / 401 ps/V, char_ring band
@@ -54,7 +56,7 @@ access are in `doc/registers.md`.
 | rj, 1–250 MHz, worst over fref (estimate) | 0.160 ps | 0.217 ps | 0.138 ps |
 | of which white / flicker / filter | 0.149 / 0.0014 / 0.064 ps | 0.211 / 0.0005 / 0.059 ps | 0.114 / 0.0002 / 0.083 ps |
 | worst crossover, both modes, fref and R, C ±20 % | 23.9 MHz (PLL) | 19.3 MHz (PLL) | 32.3 MHz (MDLL) |
-| PLL margin at PLL mode's worst crossover | 24.5° | 36.4° | 23.3° |
+| PLL margin, least over fref, bands and R, C ±20 % (where the crossover is lowest, near the zero) | 24.5° | 36.4° | 23.3° |
 | MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.987 | 0.109; 0.983 | 0.460; 0.975 |
 | cold start to lock, worst over the fine fref grid, with and without ripple | 0.827 µs | 0.837 µs | 0.767 µs |
 | injection strength β, injected-path offset δ | 0.996, 0.79 ps | 1.010, −1.40 ps | 0.932, 1.87 ps |

@@ -33,7 +33,8 @@ each corner; the sign-off run of b6c472b printed the same figures): D11 model_ch
 design runs of model and model_check at each corner): D11 step_err 12.4 % tt, 9.52 % ss, 6.26 % ff
 (met), and the D11 pytest rejects the model with its Icp doubled on the tt, ss and ff cases; D12
 worst crossover over both modes, fref and R, C ±20 %: 23.9 MHz tt, 19.3 ss, 32.3 ff (≤ 40), PLL
-margin at PLL mode's worst point 24.5° / 36.4° / 23.3° (pending `pll_margin_spread`).
+margin, least over those points, 24.5° / 36.4° / 23.3°, where the crossover is lowest, near the filter's zero
+(pending `pll_margin_spread`).
 
 ## Review of the first landing (R1–R9) and of the revised plan (R10–R17)
 
