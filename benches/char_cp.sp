@@ -2,8 +2,9 @@ char_cp: gc_cp: PLL-mode up/down current, mismatch, window, pulse charge; EN/FOR
 * PLL mode (INJ_EN low): the 20 uA pump into VCTL; DC currents with UP or DN held on, window sweep,
 * pulse charge. MDLL mode (INJ_EN high), DC parts here: R bypass (VCTL - VZ under 1 uA), power, EN-low
 * leakage into VZ; the MDLL pump's pulse charges are in char_cp_mdll.
-* Cost: op and a 2 mV DC sweep of 22 gc_cp, then a 1.3 ns transient at 0.25 ps max step, one run a
-* corner.
+* Cost: op and a 2 mV DC sweep of 22 gc_cp, then a 1.3 ns transient at 1 ps max step, one run a
+* corner (tt, one run alone: op 17 s, DC sweep 30 s, transient about 50 s; at 0.25 ps the transient took
+* 195 s and four fifths of the run, for pulse charges within 1 % of the 1 ps ones: doc/failures.md L14).
 * IBN: ideal 10 uA into a diode nmos_lvt nfin=2 l=40n, one per pump.
 * Mismatch = (Iup - Idn) / ((Iup + Idn)/2), Iup and Idn from two pumps at the same VCTL (source).
 .options method=trap rshunt=1e12
@@ -154,7 +155,7 @@ meas dc win_hi_v when mmw=-3 fall=1
 let win_lo_margin_mv = 1e3*(0.22 - win_lo_v)
 let win_hi_margin_mv = 1e3*(win_hi_v - v(v3u)[0])
 print win_lo_margin_mv win_hi_margin_mv
-tran 0.25p 1.3n
+tran 1p 1.3n
 meas tran qa integ i(vta) from=100p to=1.3n
 meas tran qb integ i(vtb) from=100p to=1.3n
 meas tran qc integ i(vtc) from=100p to=1.3n

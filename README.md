@@ -38,11 +38,11 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of commit b6c472b
-(`.ci/run` on a clean clone with an empty HOME, 2026-12-20, 6,483 s on this machine's 8 cores; figures
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of commit 953c221
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 7,010 s on this machine's 8 cores; figures
 read from the run's `spec/table.md` and each bench's `command.log`). The run ended `SIGNOFF OPEN`:
-every failure is on the pending list. Status words are the rows'; `signoff/pending` gives each miss
-its figure and reason.
+every failure is on the pending list; the spec passed 14 of 22 items and both planted faults were
+caught. Status words are the rows'; `signoff/pending` gives each miss its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -57,20 +57,20 @@ its figure and reason.
 | supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 (0.156 % tt and ss) |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.217 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff; design runs of 8f0ec2e) |
-| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (23.9 tt, 19.3 ss; design runs of 8f0ec2e) |
-| cold_lock | ≤ 1.5 µs | 0.837 | ss | met, 3 of 3 (0.827 tt, 0.767 ff; design runs of 8f0ec2e) |
-| model_agrees | ≤ 20 % | 12.4 | tt | met, 3 of 3 (9.52 ss, 6.26 ff; design runs of 8f0ec2e; 21.07 % at ss in the b6c472b run, doc/failures.md M11) |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.217 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff) |
+| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (23.9 tt, 19.3 ss) |
+| cold_lock | ≤ 1.5 µs | 0.837 | ss | met, 3 of 3 (0.827 tt, 0.767 ff) |
+| model_agrees | ≤ 20 % | 12.4 | tt | met, 3 of 3 (9.52 ss, 6.26 ff; 21.07 % at ss in the sign-off run of b6c472b, before the pump deck took the PFD's own pulses: doc/failures.md M11) |
 | logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 |
 | band_drift (project) | ≥ 0 % | −7.80 | ff −40 °C | missed at 4 of 6 points (tt −40 °C −3.80, ss −40 °C −1.81, ss 125 °C −0.50 %; next issue) |
 | pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (char_cp) |
 
-The model rows (rj, loop_bw, cold_lock, model_agrees) come from design runs of 8f0ec2e (`signoff sim`
-of model and model_check at each corner), whose pump deck is driven by the PFD's own pulses
-(doc/failures.md M11); the other rows are from the b6c472b run, whose benches 8f0ec2e does not change.
-The model rows had no value in the sign-off run of f0f6577 (M8, M9); e01037b repaired the model bench.
+The model rows (rj, loop_bw, cold_lock, model_agrees) printed the same figures as the design runs of
+8f0ec2e, whose pump deck is driven by the PFD's own pulses (doc/failures.md M11); every other row
+printed what the sign-off run of b6c472b printed. The model rows had no value in the sign-off run of
+f0f6577 (M8, M9); e01037b repaired the model bench.
 
 Figures the rows do not judge, same run: whole-IP power 1.02–2.17 mW over the loop points (ff
 highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); SEL's half-supply
@@ -112,24 +112,33 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 ## Benches and their cost
 
 Each bench states its simulated time in its header and prints `cost_wall_s` and `cost_sim_ns`
-(D9). Measured in the sign-off run of b6c472b on this machine (8 cores, 8 runs at once):
+(D9). Measured in the sign-off run of 953c221 on this machine (8 cores, 8 runs at once; the model
+benches run up to three decks each beside them):
 
 | bench | runs | simulated a run | wall a run | note |
 |---|---|---|---|---|
-| loop | 9 (3 corners × 3 fref) | fits 30 ns ring + 4.6 ns whole IP; settling run 80 periods (146–183 ns) of the transistor bias, reference buffer, PFD, pumps, filter and lock window around the fitted ring and divider; whole IP 2.5 ns + 16 periods | 2,490–3,186 s | settling run 20–31 min; whole IP about 25 s a simulated ns; time-out 75 min |
-| osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check of the chosen bands, 8.2 ns | 786–873 s | |
-| supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 690–944 s | |
-| monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step, L13) | 796–993 s | 1,467–1,533 s at 1 ps (f0f6577), the same 72 codes |
-| model | 3 | 1.5 µs of a small FORCE deck + about 190 ns of blocks, three decks at once | 1,200–1,297 s | |
-| model_check | 3 | the blocks + the whole IP 3 ns + 7 + 6 to 11 + 1 periods | 1,634–1,870 s | |
-| logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | under a minute | |
-| char_lockwin, char_cp | 3 each | short decks | under 2 min | rows `lockwin_window`, `pll_icp`; the two planted faults rerun logic and char_cp (305 s) |
+| loop | 9 (3 corners × 3 fref) | fits 30 ns ring + 4.6 ns whole IP; settling run 80 periods (146–183 ns) of the transistor bias, reference buffer, PFD, pumps, filter and lock window around the fitted ring and divider; whole IP 2.5 ns + 16 periods | 2,307–3,273 s | settling run 18–25 min; whole IP 22–34 s a simulated ns; time-out 75 min |
+| osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check of the chosen bands, 8.2 ns | 696–773 s | |
+| supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 684–1,089 s | |
+| monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step, L13) | 930–1,075 s | 1,467–1,533 s at 1 ps (f0f6577), the same 72 codes |
+| model | 3 | 1.5 µs of a small FORCE deck + about 210 ns of blocks, three decks at once | 1,623–2,267 s | 1,200–1,297 s in the run of b6c472b, before the PFD deck (M11) |
+| model_check | 3 | the blocks + the whole IP 3 ns + 7 + 8 to 11 + 1 periods | 2,757–2,976 s | 1,634–1,870 s in the run of b6c472b |
+| logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | about a minute | |
+| char_lockwin, char_cp | 3 each | short decks | 2 min; char_cp 7–10 min | rows `lockwin_window`, `pll_icp`; the two planted faults rerun logic and char_cp (430 s); char_cp's transient at 1 ps since, see below |
 
-The whole `.ci/run` of b6c472b took 6,483 s (108 min) on a clean clone, of which the sign-off run's
-spec part 6,173 s: over the plan's 90 minutes (pending `cost_loop`, `cost_model_check`;
-doc/failures.md L8, L11, L13), under CI's 120. The nine loop runs alone are about 420 core-minutes;
-the last of them (ff 562.5 MHz, started when the first two ended) and the three model_check runs end
-the run.
+The whole `.ci/run` of 953c221 took 7,010 s (117 min) on a clean clone, of which the sign-off run's
+spec part 6,571 s and the faults 430 s: over the plan's 90 minutes (pending `cost_loop`,
+`cost_model_check`; doc/failures.md L8, L11, L13, L14), under CI's 120 with little room. The same
+decks ran slower late in that run than in the run of b6c472b (6,483 s): the last loop run 54 against
+47 min, model_check's unchanged step run at ff 17.3 against 14.0 min, and the char_cp runs of the
+planted fault, alone on the machine, 3.8–7.2 against 3.0–5.1 min. The pump deck that 8f0ec2e added to
+the model benches and their third deck from the start add to the load. After that run char_cp's
+transient went from a 0.25 ps to a 1 ps max step (L14): 4.0 against 1.7 min at tt alone, the same
+`pll_icp` at every corner (`signoff sim` of char_cp at tt, ss and ff). The planted cp fault reruns
+char_cp: `signoff run --only faults` ran its three char_cp runs in 1.2–3.2 min against 3.8–7.2
+(stopped after them, in the clean spec run that command starts). No whole `.ci/run` was made of that
+commit. The nine loop runs alone are about 410 core-minutes; the last of
+them (ff 562.5 MHz, started when the first loop run ended) and the three model_check runs end the run.
 
 ## Files
 

@@ -554,6 +554,10 @@ corner named, on the uncommitted tree before the commit that carries the fix.
   (5 ps) against trap at 1 ps at 10-69 ns, so neither is kept; 3 ps gear stopped at 43.7 ns; KLU in place
   of the sparse solver (303 s against 303 s for 30 ns) and saving only the written vectors (430 s
   against 423 s) gave nothing. The cost is the devices' evaluation at each 1 ps step (about 8.8 ms).
+  Tolerance trials (2026-12-21, the tt 500 MHz settling deck of b6c472b cut to 12 ns, ngspice with
+  `rusage`): 3.18 Newton iterations a time point, nine tenths of the time in device loading;
+  abstol 1e-10 with vntol 1e-5 saved 10 %, reltol 2e-3 8 %, chgtol 1e-15 6 %, each at about the
+  same iterations a time point (3.12-3.19). Not taken: too little for the accuracy given up.
 
 ## Logic (rtl/, logic bench)
 
@@ -756,6 +760,34 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   (design run, working tree on 4991218, beside other runs); at ss and ff too every code is the same
   (read_err_pct 0.1562 % and 0.25 %), 735 s and 809 s against 1,467 s and 1,529 s.
 - Run: `signoff sim signoff/gerbera.toml monitor --corner tt/ss/ff`, against the sign-off run of f0f6577.
+
+### L14 the sign-off run of 953c221 took 7,010 s (cost)
+- Symptom: `.ci/run` of 953c221 on a clean clone took 7,010 s, against 6,483 s for b6c472b and CI's
+  7,200 s cut. Identical decks ran slower late in the run:
+  - model_check's step run at ff: 17.3 against 14.0 min.
+  - The char_cp runs of the planted cp fault, which run alone after the spec: 3.8–7.2 against
+    3.0–5.1 min.
+  - The last loop run: 54 against 47 min.
+- Cause, in part: 8f0ec2e added to each model bench a PFD deck from the start (a third deck at once)
+  and a pump deck that takes more steps (23,200 against 20,150 time points). The rest is this
+  machine's speed late in that run, which the faults' lone runs show. The largest avoidable cost
+  found: char_cp, which the faults rerun at three corners after the spec, spent four fifths of its
+  time on a 1.3 ns transient at a 0.25 ps max step.
+  - That transient gives pulse charges that no row judges.
+  - A run of char_cp at tt, alone on the machine: op 17 s, DC sweep 30 s, transient 195 s.
+- Fix: char_cp's transient at a 1 ps max step, the plan's rule for transients.
+  - Its run at tt alone: 1.7 min against 4.0 min.
+  - The pulse charges moved by less than 1 %: q_up 0.477 against 0.480 fC; pair mismatch −1.59 %
+    against −1.46 %.
+  - `pll_icp` is the same at each corner: 19.63 / 19.21 / 19.80 uA (`signoff sim` of char_cp at tt,
+    ss and ff).
+  - `signoff run --only faults` on that commit ran the cp fault's three char_cp runs in 1.2–3.2 min,
+    against 3.8–7.2 min in the run of 953c221. Each read Iup 58–76 uA at 0.35 V, outside pll_icp's
+    10–40 uA.
+  - That command then began a clean spec run of its own. It was stopped there, so it printed no
+    verdict.
+- Run: the sign-off run of 953c221 (its build folder's file times and each bench's command.log); the
+  char_cp runs named.
 
 ### L12 the whole-IP run at ff, 437.5 MHz did not finish in the bench's 60 minutes (open)
 - Symptom: sign-off run of f0f6577: loop at ff, 437.5 MHz settled (settle_align 0.40 ps) but its
