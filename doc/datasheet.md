@@ -49,7 +49,7 @@ access are in `doc/registers.md`.
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
 
-## Model (phase-domain, from the blocks measured at each corner; model and model_check design runs of 8f0ec2e)
+## Model (phase-domain, from the blocks measured at each corner; model and model_check design runs of 8f0ec2e, the same figures in the sign-off run of 953c221)
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -30,7 +30,7 @@ judged corners, pk-pk 5.1–17.6 ps; D9 the README's cost table; D11 and D12 the
 stopped on the merged blocks (doc/failures.md M8, M9). After their repair (e01037b, design runs at
 each corner; the sign-off run of b6c472b printed the same figures): D11 model_check step_err 14.1 % tt,
 21.07 % ss (missed), 10.7 % ff. With the pump deck driven by the PFD's own pulses (8f0ec2e, M11;
-design runs of model and model_check at each corner): D11 step_err 12.4 % tt, 9.52 % ss, 6.26 % ff
+design runs of model and model_check at each corner; the sign-off run of 953c221 the same): D11 step_err 12.4 % tt, 9.52 % ss, 6.26 % ff
 (met), and the D11 pytest rejects the model with its Icp doubled on the tt, ss and ff cases; D12
 worst crossover over both modes, fref and R, C ±20 %: 23.9 MHz tt, 19.3 ss, 32.3 ff (≤ 40), PLL
 margin, least over those points, 24.5° / 36.4° / 23.3°, where the crossover is lowest, near the filter's zero
