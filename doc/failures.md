@@ -750,6 +750,29 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Run: model bench design runs of 8f0ec2e (cell_flicker_slope_per_decade, cell_flicker_corner_mhz,
   isf_dc_ps_per_fc, isf_rms_ps_per_fc in command.log).
 
+### M13 where the model's PLL margin and MDLL crossover miss the plan (open)
+- Symptom: the docs said PLL mode's least margin lay at the highest crossover, "550 MHz, band 3,
+  R +20 %, C −20 %". That is the point of the highest crossover. The bench's `bw_pll_pm_deg` is the
+  least margin over every point.
+  - Since 8f0ec2e, the MDLL crossover at ff is 32.3 MHz (g 0.460, 437.5 MHz, band 14, R and C
+    −20 %). That is over the 30 MHz aim of review R1 and R16; it was 29.5 MHz before.
+- Cause: the least PLL margin lies where the crossover is lowest: at the slow end of a band, with R
+  and C −20 %.
+  - tt: 24.5° at 3.0 MHz. ss: 36.4° at 3.4 MHz. ff: 23.3° at 4.4 MHz.
+  - There the crossover falls near or below the filter's zero, which is 4.0 MHz nominal and 6.2 MHz
+    at −20 %.
+  - The ring's K_vco varies 4.8:1 to 10.3:1 over the control window. C1/C2 = 20 holds ≥ 55° only
+    over a 7:1 range of crossover.
+  - At ff, the model's MDLL Icp from the PFD's own pulses is 444 µA, against 406 µA before (M11).
+    That raised the crossover.
+- Fix: none in the circuit yet. The docs now place the least margin correctly.
+  - An offline study used the model of these runs at all three corners. It tried 48 filters: R 4–12
+    kΩ, C1 10 or 15 pF, C2 0.5, 0.2 or 0.1 pF, PLL pump 10 or 20 µA.
+  - None gives ≥ 55° with the crossover ≤ 40 MHz. The best gives 57.1° at 42.5 MHz.
+  - So the tuning curve's gain spread has to narrow.
+- Run: model bench design runs of 8f0ec2e (the same figures in the sign-off run of 953c221);
+  pending `pll_margin_spread`, `r16_mdll_bw_ff`.
+
 ### L13 the monitor bench took 25 minutes a corner (cost)
 - Symptom: sign-off run of f0f6577: monitor 1,467-1,533 s a corner, 36 SAR runs of 14 transients
   each at a 1 ps max step (about 40 s a run).

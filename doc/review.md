@@ -45,7 +45,7 @@ where both exist.
 
 | # | finding (short) | where it is tested | what it printed |
 |---|---|---|---|
-| R1 | MDLL gain g = 0.0077 a cycle | gc_cp: a second, 300 µA pump into C1's node VZ while INJ_EN (the PLL pump off); `char_cp_mdll` measures its pulses, the gc_lpf header derives g = 8 K_T I_M/(C1+C2) from them and char_ring's K_T; the model bench prints the MDLL roots; the loop bench prints `settle_g` | char_cp_mdll / char_ring design runs (branch cp, bef0921): g 0.116 tt, 0.069 ss, 0.164 ff; roots 0.881/0.025 tt, 0.929/0.024 ss, 0.833/0.020 ff; MDLL crossover 8.1–10.4 MHz tt, 4.8–6.2 ss, 11.4–14.7 ff. Model bench (e01037b, design runs): worst MDLL crossover 16.4 MHz tt (g 0.216, roots 0.784 and about 0), 8.5 ss (g 0.100, root 0.900), 29.5 ff (g 0.421, root 0.579); largest |root| at any point 0.988 / 0.984 / 0.978. g at ss is under the 0.08 aim (tt is the design point, R16). `settle_g` does not measure g (L6, pending `loop_settle_g`) |
+| R1 | MDLL gain g = 0.0077 a cycle | gc_cp: a second, 300 µA pump into C1's node VZ while INJ_EN (the PLL pump off); `char_cp_mdll` measures its pulses, the gc_lpf header derives g = 8 K_T I_M/(C1+C2) from them and char_ring's K_T; the model bench prints the MDLL roots; the loop bench prints `settle_g` | char_cp_mdll / char_ring design runs (branch cp, bef0921): g 0.116 tt, 0.069 ss, 0.164 ff; roots 0.881/0.025 tt, 0.929/0.024 ss, 0.833/0.020 ff; MDLL crossover 8.1–10.4 MHz tt, 4.8–6.2 ss, 11.4–14.7 ff. Model bench (e01037b, design runs): worst MDLL crossover 16.4 MHz tt (g 0.216, roots 0.784 and about 0), 8.5 ss (g 0.100, root 0.900), 29.5 ff (g 0.421, root 0.579); largest |root| at any point 0.988 / 0.984 / 0.978. g at ss is under the 0.08 aim (tt is the design point, R16). `settle_g` does not measure g (L6, pending `loop_settle_g`) Sign-off run of 953c221 (the pump deck driven by the PFD's own pulses, M11): MDLL Icp 317 / 242 / 444 µA, worst MDLL crossover 17.7 MHz tt (g 0.233), 9.3 ss (g 0.109), 32.3 ff (g 0.460, 437.5 MHz, band 14, R, C −20 %): over the 30 MHz aim at ff (row loop_bw ≤ 40 met; pending `r16_mdll_bw_ff`); PLL margin at least 24.5° / 36.4° / 23.3° against ≥ 55° (pending `pll_margin_spread`) |
 | R2 | the loop bench started where lock would be | loop bench run 1 (settling run: behavioural ring and divider fitted at the corner, transistor bias, reference buffer, PFD, pump, filter, lock window; preset band, VCTL at VMID, REF Tr/4 ahead; hand-over after LOCK_COUNT = 32 INWIN cycles from rtl/gc_pkg.sv), then run 2 (whole IP, 16 periods) | loop design run tt 500 MHz on the merged blocks (5b28ddb): hand-over at period 69, settled one period later, align 0.64 ps, drift 0.26 ps. ss 562.5 MHz (7a25fc4, old pump): no hand-over in 80 periods (L5). Every point: sign-off run |
 | R3 | the period after each injection 11.5 ps long at ss | loop bench `pattern_ps` (worst stage-1 period against the mean of the eight); the rig `inject` (make rig) at the PFD-zero VCTL | inject design runs: tt 562.5 MHz 5.69 ps before, 2.34 ps after (mux dummies, stage-4 replica: I4); tt 437.5 MHz 1.48 ps; ss 562.5 MHz 11.8 ps, not settled (I7, open). loop whole-IP run tt 500 MHz (5b28ddb) 3.20 ps. Every point: sign-off run |
 | R4 | aligned at the PFD is not aligned at stage 1 | gc_refbuf: REFP/REFN are a replica of stage 4 (cell, tap load, mux, cell); gc_inj_mux dummies keep each input's load when its gate is off; loop bench prints align at the mux and at the PFD pins | inject tt 562.5 MHz: align at the mux 1.05 ps with the PFD error at 0.03 ps; the mux-B load step that made one period short: 5.71 ps before, 0.00/0.08/−0.05 ps tt/ss/ff after (dev deck, I4) |
@@ -58,7 +58,7 @@ where both exist.
 | R11 | SEL driven by 3-fin inverters into 256 fins | gc_div8: three-stage matched tapers into the real load (512 fins with the mux dummies), window from CK's low phase delayed about Tr/4; char_div8 loads SEL with a real gc_inj_mux and stage-1 cell at 3.5, 4, 4.5 and 6 GHz; the loop bench prints `sel_open_ps`, `sel_close_ps` | char_div8 (ea7b9aa/86b593b/aebfac9): SEL 10–90 % rise 9.75 ps tt, 13.5 ps ss, 7.6 ps ff (was 69/95 ps); half-supply points at 4 GHz −61.9/+55.2 ps tt, −42.1/+69.9 ss, −74.8/+45.5 ff against ±62.5; at ss 4.5 GHz −28.2 ps against −55.6 (pending `r11_sel_points`) |
 | R12 | pump balance rests on thresholds (−70 … +78 %) | MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); `cp_mismatch` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device | cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending `r12_window_bottom`) |
 | R13 | VMID 100 k/100 k: FORCE τ 0.59 µs | gc_bias: class-AB VMID follower; gc_cp: FORCE gates on VCTL and on VZ; `char_force` (gc_bias, gc_cp, gc_lpf, from 0 V and 0.48 V); gc_pkg FORCE_SETTLE = 40 REF cycles ≥ 5 measured τ | char_force (43cae4f): to ±5 mV in 11.0/8.5 ns tt, 19.5/17.9 ns ss, 5.9/3.6 ns ff; τ 5.3–6.7 ns tt, 10.4–12.5 ns ss, 2.2–3.3 ns ff; VCTL − VMID at 0.1 µs ±0.008 mV ss |
-| R14 | an honest loop bench cannot fit the run caps | two runs a point (R2); model_check the full transistor settle | cost: loop 41–53 min a run, model_check 27–31 min a corner, the whole `.ci/run` 108 min (sign-off run of b6c472b, clean clone), over the 20-minute cap and the 90-minute plan (pending `cost_loop`, `cost_model_check`); the monitor halved by a 2 ps SAR step with every code unchanged (L13) |
+| R14 | an honest loop bench cannot fit the run caps | two runs a point (R2); model_check the full transistor settle | cost: loop 41–53 min a run, model_check 27–31 min a corner, the whole `.ci/run` 108 min (sign-off run of b6c472b, clean clone), over the 20-minute cap and the 90-minute plan (pending `cost_loop`, `cost_model_check`); the monitor halved by a 2 ps SAR step with every code unchanged (L13); sign-off run of 953c221: loop 38–55 min a run, model_check 46–50 min, `.ci/run` 7,010 s (L14); char_cp's transient at 1 ps (fd5a2b9) takes the faults' char_cp runs from 3.8–7.2 to 1.2–3.2 min |
 | R15 | a flow fault of 10× period is never caught | the flow issue | not built (flow rows pending) |
-| R16 | g = 0.19 at tt fails 30 MHz at ff | g at tt 0.116 | model bench (e01037b, design runs): worst bandwidth over both modes, fref and R, C ±20 %: 22.8 MHz tt (PLL mode, 550 MHz, R +20 %, C −20 %), 18.3 ss, 29.5 ff (MDLL mode, 437.5 MHz, R, C −20 %), under 30 MHz at every corner |
+| R16 | g = 0.19 at tt fails 30 MHz at ff | g at tt 0.116 | model bench (e01037b, design runs): worst bandwidth over both modes, fref and R, C ±20 %: 22.8 MHz tt (PLL mode, 550 MHz, R +20 %, C −20 %), 18.3 ss, 29.5 ff (MDLL mode, 437.5 MHz, R, C −20 %), under 30 MHz at every corner; sign-off run of 953c221 (the model's pump from the PFD's own pulses, M11): 23.9 MHz tt (PLL mode), 19.3 ss, 32.3 ff (MDLL mode, g 0.460): ff now over the 30 MHz aim (pending `r16_mdll_bw_ff`) |
 | R17 | the divider keeps an illegal cycle; re-search never pulses RSTB | gc_div8 flop 1 computes Q0·(Q2 + /Q3) (all 16 states checked); char_div8 starts two dividers in illegal states; gc_seq pulses RSTB on every BAND_SEARCH entry; logic bench case with the divider stand-in started illegal | char_div8: from 0100 the legal cycle in 5 CK periods, from 1010 in 4, at tt, ss and ff; logic bench (f0f6577 tree): the illegal-start and upset-in-READY cases pass (27 of 27 cases) |
