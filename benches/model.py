@@ -1,43 +1,8 @@
-"""model bench: every block of the loop measured at this corner in short decks of its own, then the
-phase-domain model (model/) built from those figures. `--check` (bench model_check) goes on to the whole
-transistor loop at 500 MHz with a reference phase step and compares it with the model (D11).
-
-Cost a corner (max step 1 ps, trap; at most three ngspice runs at once), simulated time x runs:
-  ring: gc_bias + gc_ring, 1 ns + 16 bands x 1.2 ns at VMID (20.2 ns), then one band at 9 VCTL levels (11.8 ns)
-  pump: 5 gc_cp with their gc_bias, DC at 7 VCTL levels (op only); gc_pfd making pairs of UP and DN at
-        FB = REF, then with REF, then FB 20 ps ahead (its REF through a second gc_pfd's gate, gc_lockwin
-        and a gc_cp as load)                                                                   1 x 19 ns
-        6 gc_cp driven by those recorded pulses                                               1 x 20 ns
-  beta: gc_bias + gc_refbuf + gc_ring + gc_div8, VCTL held; a probe with INJ_EN low finds the replaced
-        edge (1 x 5.5 ns), then REF placed on it, INJ_EN high from 4 ns, REF stepped by Tr/8      1 x 21 ns
-  model only (not --check):
-  FORCE: gc_bias + gc_cp + gc_lpf from 0 V, max step 0.5 ns                                       1 x 1.5 us
-  lock window: gc_lockwin, 41 REF/FB pairs of stepped skew, 1.5 ns apart                          1 x 62.5 ns
-  |s|: the ring with VCTL held, 10 mV 100 MHz on VDD                                               1 x 14 ns
-  ISF: the ring with 20 charge kicks of 0.1 fC on stage 1, one every 3 ring periods, and without   2 x ~19 ns
-  .noise of one stage (mux, cell, tap) at 8 bias points of the cycle, sparse solver (no KLU)       8 x .noise
-model_check (--check) measures only what the step answer uses (ring, pump, filter, beta: the noise,
-FORCE and lock-window decks are left out to keep the run within 20 minutes), then:
-  start phase: gc_bias + gc_refbuf + gc_ring + gc_div8 + gc_pfd, pump off                         1 x 7.5 ns
-  the whole IP (gerbera_top) in MDLL mode from the start phase: ~3 ns + N_PRE = 7 periods, REF stepped
-  later by Tr/8, then the cycles the model needs to bring the error below 5 % of its peak plus 3
-  (MIN_STEP = 5 to N_STEP = 26): 29 to 71 ns at 500 MHz, one run
-The whole IP costs about 15 s of wall time a simulated ns at tt on a loaded machine; each run prints
-cost_wall_s and cost_sim_ns.
-
-Prints (each figure names what it is): the measured blocks, then
-  rj_ps      estimate (model): integrated TIE 1-250 MHz at the output, worst over the reference range,
-             with rj_<source>_ps for each source alone
-  bw_mhz     worst crossover over both modes, fref 437.5-562.5 MHz, every band holding 8 fref, R and C
-             +-20 %; the MDLL roots (with the R term) at the worst point
-  lock_us    cold start with the band search as the RTL does it, worst over a fine fref grid through the
-             band boundaries, also with 10 mV 100 MHz on VDD (second review, case 2)
-  step_err_pct (model_check) worst |model - transistors| of the FB-REF error and of VCTL per cycle, each
-             as a share of its own peak (D11)
-"""
+"""Phase-domain model bench"""
 
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -62,26 +27,56 @@ FREFS = (437.5e6, 500e6, 562.5e6)
 N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
 MIN_STEP = 5                     # model_check: at least this many periods after the step
 PULSE_DW = 20e-12                # pump deck: the error (REF or FB ahead) of the trains beside the pairs
-WORKERS = 3                     # ngspice runs at once (one in the main thread, two in the pool)
+WORKERS = 3                      # ngspice runs at once
+FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
+BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
+SLOW_FMAX = 5.5e9                # bands 8-15 at VMID
+CURVE_FMAX = 6.0e9               # the window top of the 500 MHz band
+FORCE_STOP = 200e-9              # FORCE: about 15 tau of the slowest corner's decay
 
 
-def ring_deck(run, name, vctl, band, stop, extra=(), vdd_src=None, save=O1):
+def tran(stop, name, save, step=1e-12):
+    """gcsim.control with a max step of its own (frequency-only decks)."""
+    if step == 1e-12:
+        return control(stop, name, save)
+    return "\n".join([f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".control", "set wr_singlescale",
+                      "optran 0 0 0 1p 2n 0", "run", gcsim.end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
+
+
+def check_fmax(name, f, fmax):
+    """Fail a frequency-only deck whose ring ran faster than its step allows."""
+    if max(f) > fmax:
+        raise BenchError(f"{name}: the ring ran at {max(f) / 1e9:.3f} GHz, over the {fmax / 1e9:.1f} GHz its step "
+                         f"({1e12 / (FREQ_STEPS * fmax):.2f} ps) is set for")
+
+
+def ring_deck(run, name, vctl, band, stop, extra=(), vdd_src=None, save=O1, step=1e-12):
     """gc_bias + gc_ring, stage-1 mux A idle; band a code or (time, code) steps; VCTL a level."""
     lines = [vdd_src or "vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}"]
     lines += gcsim.sources(run.vdd, band, float(vctl))
-    lines += [BIAS, RING, *extra, ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, list(save))]
+    lines += [BIAS, RING, *extra, ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", tran(stop, name, list(save), step)]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
     return run.table(name, list(save))
 
 
 # ---- blocks ---------------------------------------------------------------------------------------
 
-def measure_ring(run):
-    """The ring's frequency in every band with VCTL at VMID (v0 = VDD/2): f_v0 per band."""
+def ring_bands(run, name, bands, fmax):
+    """The ring's frequency in `bands` with VCTL at VMID (v0 = VDD/2), at a step for fmax."""
+    stop = START + len(bands) * DWELL
+    t, w = ring_deck(run, name, run.vdd / 2, gcsim.staircase(bands, START, DWELL), stop, step=1 / (FREQ_STEPS * fmax))
+    f = [ring_freq(t, w, START + (k + 0.3) * DWELL, START + (k + 1) * DWELL, *O1) for k in range(len(bands))]
+    check_fmax(name, f, fmax)
+    return f
+
+
+def measure_ring(run, pool):
+    """f_v0 per band: the fast and the slow half of the bands in two decks side by side."""
     v0 = run.vdd / 2
-    stop = START + BANDS * DWELL
-    t, w = ring_deck(run, "ring_bands", v0, gcsim.staircase(range(BANDS), START, DWELL), stop)
-    f = [ring_freq(t, w, START + (b + 0.3) * DWELL, START + (b + 1) * DWELL, *O1) for b in range(BANDS)]
+    half = BANDS // 2
+    fast = pool.submit(ring_bands, run, "ring_bands_fast", list(range(half)), BANDS_FMAX)
+    slow = pool.submit(ring_bands, run, "ring_bands_slow", list(range(half, BANDS)), SLOW_FMAX)
+    f = fast.result() + slow.result()
     for b in range(BANDS):
         figure(f"ring_b{b}_vmid_ghz", f[b] / 1e9)
     if any(a <= b for a, b in zip(f, f[1:])):
@@ -98,10 +93,12 @@ def measure_curve(run, p, band):
     stop = START + len(levels) * DWELL
     lines = ["vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}"]
     lines += gcsim.sources(run.vdd, band, gcsim.staircase(levels, START, DWELL))
-    lines += [BIAS, RING, ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, "ring_curve", list(O1))]
+    lines += [BIAS, RING, ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
+              tran(stop, "ring_curve", list(O1), 1 / (FREQ_STEPS * CURVE_FMAX))]
     run.deck("ring_curve", "\n".join(lines), stop, levels=("gc_ring",))
     t, w = run.table("ring_curve", list(O1))
     f = np.array([ring_freq(t, w, START + (k + 0.3) * DWELL, START + (k + 1) * DWELL, *O1) for k in range(len(levels))])
+    check_fmax("ring_curve", f, CURVE_FMAX)
     if np.any(np.diff(f) <= 0):
         raise BenchError(f"band {band}: the ring's frequency does not rise with VCTL")
     mid = CURVE // 2
@@ -207,16 +204,13 @@ def measure_pump_pulses(run, v, pfd):
     """Pump current and lock point as the loop uses them. At lock every cycle turns UP and DN on together
     for the PFD's minimum pulse t_on, and an error e makes one of them e longer. So the PFD itself makes the
     pulses (measure_pfd: pairs at FB = REF; then REF PULSE_DW ahead; then FB ahead, 2 ns apart), and the
-    recorded UP, UPB, DN and DNB drive, from sources (replay), gc_cp into VCTL and VZ held at the window's ends and
-    middle, INJ_EN low (PLL pump) and high (MDLL pump). A train's mean net charge Q (its first pulse left
+    recorded UP, UPB, DN and DNB drive, from sources (replay), two gc_cp into VCTL and VZ held at the loop's
+    VCTL v, INJ_EN low (PLL pump) and high (MDLL pump). A train's mean net charge Q (its first pulse left
     out) at its mean pin error e gives Icp_up = (Q_up - Q_pair)/(e_up - e_pair) and Icp_dn alike, switches
     already on; Icp = (Icp_up + Icp_dn) / 2; the net charge at e = 0, Q0 = Q_pair - Icp e_pair, sets the
-    lock point e_lock = -Q0 / Icp and the signed mismatch Q0 / (Icp t_on), between the levels at the loop's
-    VCTL v; t_on is the pairs' shorter half-supply width. (Isolated pulses read the switches' edge charge as
+    lock point e_lock = -Q0 / Icp and the signed mismatch Q0 / (Icp t_on); t_on is the pairs' shorter half-supply width. (Isolated pulses read the switches' edge charge as
     current and as mismatch, which a pair cancels: doc/failures.md M10; pulses of a fixed 32 ps with 5 ps
     edges missed the PFD's own width, 42 ps at ss: M11.)"""
-    lo, hi = TYPICAL.window[0], run.vdd - TYPICAL.window[0]
-    levels = (lo, run.vdd / 2, hi)
     times, _, trains = pulse_schedule()
     gap = times[1] - times[0]
     tp, wp, err, w_up, w_dn = pfd.result()      # measure_pfd, run beside the ring decks
@@ -229,48 +223,40 @@ def measure_pump_pulses(run, v, pfd):
     lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}"]
     lines += [f"v{name.lower()} {name} 0 {replay(tp, wp[f'v({name})'], times)}"
               for name in ("UP", "UPB", "DN", "DNB")]
+    # one PLL pump and one MDLL pump, both held at the loop's VCTL
     save = []
     for mode in (0, 1):
-        for k, lv in enumerate(levels):
-            n_ = f"m{mode}l{k}"
-            lines += [f"xb{n_} VDD ib{n_} vbp{n_} vbc{n_} vm{n_} VDD 0 gc_bias",
-                      f"xcp{n_} UP UPB DN DNB ib{n_} HI 0 {'HI' if mode else '0'} VMIDX vc{n_} vz{n_} VDD 0 gc_cp",
-                      f"vc{n_} vc{n_} 0 {lv:.5f}", f"vz{n_} vz{n_} 0 {lv:.5f}"]
-            save += [f"i(vc{n_})", f"i(vz{n_})"]
+        n_ = f"m{mode}"
+        lines += [f"xb{n_} VDD ib{n_} vbp{n_} vbc{n_} vm{n_} VDD 0 gc_bias",
+                  f"xcp{n_} UP UPB DN DNB ib{n_} HI 0 {'HI' if mode else '0'} VMIDX vc{n_} vz{n_} VDD 0 gc_cp",
+                  f"vc{n_} vc{n_} 0 {v:.5f}", f"vz{n_} vz{n_} 0 {v:.5f}"]
+        save += [f"i(vc{n_})", f"i(vz{n_})"]
     lines.append(control(stop, "pump", save))
     run.deck("pump", "\n".join(lines), stop)
     t, w = run.table("pump", save)
     out = {}
     for mode, label in ((0, "pll"), (1, "mdll")):
-        iup, idn, q0s = [], [], []
-        for k in range(len(levels)):
-            i = w[f"i(vcm{mode}l{k})"] + w[f"i(vzm{mode}l{k})"]     # into the sources: the pump's output
-            base = np.interp(times[0] - 0.5e-9, t, i)
+        i = w[f"i(vcm{mode})"] + w[f"i(vzm{mode})"]     # into the sources: the pump's output
+        base = np.interp(times[0] - 0.5e-9, t, i)
 
-            def charge(sl):   # the mean net charge of a train's pulses
-                q = []
-                for t1 in times[sl]:
-                    sel = (t >= t1 - 20e-12) & (t <= t1 + 0.75e-9)
-                    q.append(float(np.trapezoid(i[sel] - base, t[sel])))
-                return np.mean(q)
-            q = {key: charge(sl) for key, sl in trains.items()}
-            i_up = (q["up"] - q["pair"]) / (e["up"] - e["pair"])
-            i_dn = (q["dn"] - q["pair"]) / (e["dn"] - e["pair"])
-            iup.append(i_up)
-            idn.append(i_dn)
-            q0s.append(q["pair"] - (i_up + i_dn) / 2 * e["pair"])
-        iup, idn, q0s = np.array(iup), np.array(idn), np.array(q0s)
-        icp_lv = (iup + idn) / 2
-        for k, lv in enumerate(levels):
-            figure(f"icp_{label}_up_{lv:.3f}v_ua", iup[k] * 1e6)
-            figure(f"icp_{label}_dn_{lv:.3f}v_ua", idn[k] * 1e6)
-            figure(f"pair_offset_{label}_{lv:.3f}v_ps", -q0s[k] / icp_lv[k] * 1e12)
-        icp = float(np.interp(v, levels, icp_lv))
-        mis = float(np.interp(v, levels, q0s / (icp_lv * t_on)))
+        def charge(sl):   # the mean net charge of a train's pulses
+            q = []
+            for t1 in times[sl]:
+                sel = (t >= t1 - 20e-12) & (t <= t1 + 0.75e-9)
+                q.append(float(np.trapezoid(i[sel] - base, t[sel])))
+            return np.mean(q)
+        q = {key: charge(sl) for key, sl in trains.items()}
+        i_up = (q["up"] - q["pair"]) / (e["up"] - e["pair"])
+        i_dn = (q["dn"] - q["pair"]) / (e["dn"] - e["pair"])
+        icp = (i_up + i_dn) / 2
+        q0 = q["pair"] - icp * e["pair"]
+        figure(f"icp_{label}_up_ua", i_up * 1e6)
+        figure(f"icp_{label}_dn_ua", i_dn * 1e6)
+        figure(f"pair_offset_{label}_ps", -q0 / icp * 1e12)
         figure(f"icp_{label}_ua", icp * 1e6)
-        figure(f"icp_{label}_up_dn_mismatch_pct", float(np.max(np.abs(iup - idn) / icp_lv)) * 100)
-        figure(f"pair_mismatch_{label}_at_vctl_pct", mis * 100)
-        out[label] = (icp, mis)
+        figure(f"icp_{label}_up_dn_mismatch_pct", abs(i_up - i_dn) / icp * 100)
+        figure(f"pair_mismatch_{label}_at_vctl_pct", q0 / (icp * t_on) * 100)
+        out[label] = (float(icp), float(q0 / (icp * t_on)))
     return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1], t_on=t_on)
 
 
@@ -333,11 +319,11 @@ def measure_pump(run):
 
 def measure_force(run):
     """FORCE from VCTL = VZ = 0 V: gc_bias + gc_cp + gc_lpf; tau from the decay of VCTL - VMID."""
-    stop = 1.5e-6
+    stop = FORCE_STOP
     lines = ["vdd VDD 0 {vdd}", "vhi HI 0 {vdd}", BIAS,
              "xcp 0 HI 0 HI IBN 0 HI 0 VMID VCTL VZ VDD 0 gc_cp", "xlpf VCTL VZ 0 gc_lpf",
              ".ic v(VCTL)=0 v(VZ)=0 v(xcp.rep)=0 v(xcp.dump)=0",
-             f".tran 0.5n {stop:.3e} 0 0.5n", ".control", "set wr_singlescale", "run", gcsim.end_check(),
+             f".tran 0.2n {stop:.3e} 0 0.2n", ".control", "set wr_singlescale", "run", gcsim.end_check(),
              "wrdata force.txt v(VCTL) v(VMID)", ".endc"]
     run.deck("force", "\n".join(lines), stop)
     t, w = run.table("force", ["v(VCTL)", "v(VMID)"])
@@ -345,22 +331,22 @@ def measure_force(run):
     inside = np.nonzero(d > 5e-3)[0]
     t5 = t[inside[-1]] if inside.size else 0.0
     if inside.size and inside[-1] == len(t) - 1:
-        t5 = math.inf
+        raise BenchError(f"force: VCTL is not within 5 mV of VMID after {stop * 1e9:.0f} ns")
     sel = (d > 2e-3) & (d < 0.8 * d[0]) & (t > 20e-9)
     if np.count_nonzero(sel) < 5:
         tau = t5 / math.log(max(d[0], 6e-3) / 5e-3) if math.isfinite(t5) and t5 > 0 else 1e-9
     else:
         tau = -1.0 / np.polyfit(t[sel], np.log(d[sel]), 1)[0]
     figure("force_tau_ns", tau * 1e9)
-    figure("force_settle_5mv_ns", t5 * 1e9 if math.isfinite(t5) else stop * 1e9 * 10)
+    figure("force_settle_5mv_ns", t5 * 1e9)
     figure("vmid_v", float(w["v(VMID)"][-1]))
     return dict(tau_force=float(tau), vmid=float(w["v(VMID)"][-1]))
 
 
 def measure_lockwin(run):
-    """gc_lockwin alone: REF/FB pairs every 1.5 ns, skew FB - REF stepping by 3 ps over +-60 ps; INWIN
+    """gc_lockwin alone: REF/FB pairs every 1 ns, skew FB - REF stepping by 3 ps over +-60 ps; INWIN
     read before each next pair. The window each side is the largest skew still accepted."""
-    per = 1.5e-9
+    per = 1.0e-9
     skews = np.concatenate([np.arange(0, 61e-12, 3e-12), -np.arange(3e-12, 61e-12, 3e-12)])
     t0 = 1e-9
     ref, fb = [], []
@@ -390,7 +376,7 @@ def measure_lockwin(run):
 
 def measure_s(run, band, v):
     """|s| = (df/f)/(dV/V) of the ring with VCTL held, from the 100 MHz part of its period under 10 mV."""
-    stop = 14e-9
+    stop = 12.5e-9
     t, w = ring_deck(run, "supply_s", v, band, stop,
                      vdd_src="vdd VDD 0 sin({vdd} 0.01 100e6 2e-9)")
     edges = diff_cross(t, w[O1[0]], w[O1[1]], "rise")
@@ -404,21 +390,29 @@ def measure_s(run, band, v):
     return dict(s=float(s))
 
 
-def measure_isf(run, pool, band, v):
+def isf_kicks(band, v):
+    """The kicks' times, the ring's period from the fit, the first kick and the deck's stop."""
+    per = 1.0 / TYPICAL_RING[0](band, v)
+    first = 3e-9
+    kt = [first + k * KICK_EVERY * per + (k / KICKS) * per for k in range(KICKS)]
+    return kt, per, first, kt[-1] + 3 * per
+
+
+def isf_clean(run, band, v):
+    """The ring without kicks, the ISF's reference."""
+    return ring_deck(run, "isf_clean", v, band, isf_kicks(band, v)[3])
+
+
+def measure_isf(run, clean_job, band, v):
     """Charge kicks of KICK_Q on stage 1's output o1p, one every KICK_EVERY ring periods at a phase that
     steps by 1/KICKS of a period; each kick's shift of the following edges is the ISF in s/C (h).
     Also the node voltages of stage 1 at 8 points of an unkicked period (the noise decks' bias points)."""
-    f = TYPICAL_RING[0](band, v)
-    per = 1.0 / f
-    first = 3e-9
-    kt = [first + k * KICK_EVERY * per + (k / KICKS) * per for k in range(KICKS)]
+    kt, per, first, stop = isf_kicks(band, v)
     width = 2e-12
     pts = ["0 0"]
     for t in kt:
         pts += [f"{t:.6e} 0", f"{t + width / 2:.6e} {2 * KICK_Q / width:.6e}", f"{t + width:.6e} 0"]
-    stop = kt[-1] + 3 * per
     nodes = ["v(xring.m1p)", "v(xring.m1n)", "v(xring.o1p)", "v(xring.o1n)", "v(VBP)", "v(xring.o4p)", "v(xring.o4n)"]
-    clean_job = pool.submit(ring_deck, run, "isf_clean", v, band, stop, (), None, O1)
     t, w = ring_deck(run, "isf", v, band, stop, extra=[f"ikick 0 xring.o1p pwl({' '.join(pts)})"], save=nodes)
     t0, w0 = clean_job.result()
     edges = diff_cross(t, w["v(xring.o1p)"], w["v(xring.o1n)"], "rise")
@@ -451,14 +445,15 @@ def measure_isf(run, pool, band, v):
 
 def measure_beta(run, band, v, fref):
     """Injection strength, as the step answer uses it: gc_bias + gc_refbuf + gc_ring + gc_div8 at held VCTL,
-    REF at the ring's own rate / 8 (from the fit), INJ_EN high from 4 ns, REF stepped later by Tr/8 at its
-    eighth edge. At the stage-1 mux, the own edge (B input) against REF (A input): before the step e_ss,
-    at the step e_0, one period later e_1; beta = 1 - (e_1 - e_ss)/(e_0 - e_ss). delta, the injected path's
-    offset, from e_ss = (8T - Tref + delta)/beta, T the ring's period before INJ_EN."""
+    REF at the ring's own rate / 8 (from the fit), INJ_EN high from 4 ns, REF stepped later by Tr/8 two edges
+    after the first that INJ_EN meets. At the stage-1 mux, the own edge (B input) against REF (A input):
+    before the step e_ss, at the step e_0, one period later e_1; beta = 1 - (e_1 - e_ss)/(e_0 - e_ss).
+    delta, the injected path's offset, from e_ss = (8T - Tref + delta)/beta, T the ring's period before
+    INJ_EN."""
     f_ring = TYPICAL_RING[0](band, v)
     per = DIVIDE / f_ring
     step = 1.0 / f_ring / 8
-    k_step, n = 7, 10          # INJ_EN from 4 ns: cycles 2..6 settle the injection before the step
+    k_step, n = 10, 10
 
     def deck(name, delay, inj, stop, save):
         lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n, k_step, step)}",
@@ -473,7 +468,7 @@ def measure_beta(run, band, v, fref):
     # Probe, injection off: where the divider puts the replaced edge (the own edge inside WIN) and REF's
     # delay to the mux's A input. REF must reach the mux inside SEL's window, as the PLL mode leaves it:
     # a REF edge outside the window injects a level, not an edge, and the ring slips each cycle.
-    probe_stop = 1e-9 + 2.25 * per
+    probe_stop = 2e-9 + 1.1 * per
     save = ["v(REF)", "v(REFP)", "v(REFN)", "v(WIN)", "v(xring.o4p)", "v(xring.o4n)"]
     t, w = deck("beta_probe", 1e-9, "vinj INJ_EN 0 0", probe_stop, save)
     ref_up = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
@@ -486,6 +481,10 @@ def measure_beta(run, band, v, fref):
     delay = 1e-9 + (replaced[0] - d_ref - 1e-9) % per
     figure("beta_ref_delay_ns", delay * 1e9)
 
+    # the first injected cycle pulls the ring within the cycle (beta 0.93-1.01 at the three corners), so the
+    # next one is the steady state and the one after it takes the step
+    first = int(math.ceil((4e-9 + per / 4 - delay) / per))
+    k_step, n = first + 2, first + 4
     stop = delay + (n - 0.25) * per
     save = ["v(REFP)", "v(REFN)", "v(xring.o4p)", "v(xring.o4n)", "v(xring.o1p)", "v(xring.o1n)"]
     t, w = deck("beta", delay, "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})", stop, save)
@@ -501,12 +500,12 @@ def measure_beta(run, band, v, fref):
         near = own[np.abs(own - ra[0]) < per / DIVIDE / 2]
         if near.size:
             errs[k] = near[np.argmin(np.abs(near - ra[0]))] - ra[0]
-    need = (k_step - 2, k_step - 1, k_step, k_step + 1)
+    need = (k_step - 1, k_step, k_step + 1)
     if any(k not in errs for k in need):
         raise BenchError(f"beta: the ring's own edge is not near REF at every cycle around the step ({sorted(errs)})")
     for k in sorted(errs):
         print(f"beta deck: cycle {k - k_step}: own - REF {errs[k] * 1e12:8.3f} ps", flush=True)
-    e_ss = (errs[k_step - 2] + errs[k_step - 1]) / 2
+    e_ss = errs[k_step - 1]
     beta = 1 - (errs[k_step + 1] - e_ss) / (errs[k_step] - e_ss)
     delta = beta * e_ss - (DIVIDE / f_free - per)
     figure("beta", beta)
@@ -608,16 +607,25 @@ def _echo(text, name):
 TYPICAL_RING = [None]
 
 
+def report_costs(run, began):
+    """Each deck's wall time, then the run's cost."""
+    for name, (wall, stop) in run.seconds.items():
+        print(f"deck {name}: wall {wall:7.1f} s, simulated {(stop or 0) * 1e9:8.1f} ns", flush=True)
+    figure("bench_elapsed_s", time.monotonic() - began)
+    run.cost()
+
+
 def main():
+    began = time.monotonic()
     check = "--check" in sys.argv
     if check:
         sys.argv.remove("--check")
     serial = "--serial" in sys.argv    # one ngspice run at a time (a design run beside other jobs)
     if serial:
         sys.argv.remove("--serial")
-    args = gcsim.arguments(__doc__.split("\n")[0])
+    args = gcsim.arguments("model bench: the loop's blocks at this corner, then the phase-domain model")
     run = gcsim.Runner(args)
-    pool = ThreadPoolExecutor(WORKERS - 1)   # the main thread runs its own decks beside the pool's one
+    pool = ThreadPoolExecutor(WORKERS)
     if serial:
         import threading
         lock, deck = threading.Lock(), run.deck
@@ -627,27 +635,26 @@ def main():
                 return deck(*a, **kw)
         run.deck = one_at_a_time
 
-    jobs = [pool.submit(measure_pump, run)]
+    # the PFD's pulses beside the ring's sweep and curve
     pfd = pool.submit(measure_pfd, run)
-    if not check:
-        jobs += [pool.submit(measure_force, run), pool.submit(measure_lockwin, run)]
-    p = replace(TYPICAL, **measure_ring(run), **filter_values(args.netlist, run.header), temp_k=corner_temp(run.header))
-    # the band of 500 MHz: nearest 4 GHz at VMID; its tuning curve gives every band's shape
-    band = int(np.argmin(np.abs(np.array(p.f_v0) - DIVIDE * 500e6)))
-    p = replace(p, **measure_curve(run, p, band))
-    held = loop.bands_holding(p, DIVIDE * 500e6)
-    if not held:
-        raise BenchError("no band holds 4 GHz inside the control window")
-    band, v = min(held, key=lambda bv: abs(bv[1] - p.v0))
-    figure("band_500mhz", band)
-    figure("vctl_500mhz_v", v)
+    p, band, v = measure_ring_and_curve(run, args, pool)
     TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)   # the ring's fit only: the decks below read nothing else
-    pulses = pool.submit(measure_pump_pulses, run, v, pfd)
-    phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
+
+    # blocks at the loop's band and VCTL, longest first, then those that need no ring figure
+    beta_job = pool.submit(measure_beta, run, band, v, 500e6)
     if not check:
-        isf = measure_isf(run, pool, band, v)
-        s = measure_s(run, band, v)
-    beta = measure_beta(run, band, v, 500e6)
+        clean = pool.submit(isf_clean, run, band, v)
+        isf_job = pool.submit(measure_isf, run, clean, band, v)
+    phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
+    s_job = None if check else pool.submit(measure_s, run, band, v)
+    jobs = [pool.submit(measure_pump, run)]
+    if not check:
+        jobs += [pool.submit(measure_lockwin, run), pool.submit(measure_force, run)]
+    pulses = pool.submit(measure_pump_pulses, run, v, pfd)
+    if not check:
+        isf = isf_job.result()
+        noise_job = pool.submit(measure_noise, run, isf, band, v)
+    beta = beta_job.result()
     pump, pump_levels, pump_all = jobs[0].result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
     pump.update(pulses.result())
@@ -657,16 +664,33 @@ def main():
     if check:
         report_params(p, check=True)
         run_check(run, p, band, v, phase.result())
-        run.cost()
+        report_costs(run, began)
         return
-    p = replace(p, **jobs[1].result(), **jobs[2].result(), **s)
-    nz = measure_noise(run, isf, band, v)
+    p = replace(p, **jobs[1].result(), **jobs[2].result(), **s_job.result())
+    nz = noise_job.result()
     p = noise.with_ring_noise(p, isf, nz)
     figure("sigma_white_half_fs", p.sigma_white * 1e15)
     figure("flicker_a_s2_per_hz", p.flicker_a)
     report_params(p)
     model_figures(run, p)
-    run.cost()
+    report_costs(run, began)
+
+
+def measure_ring_and_curve(run, args, pool):
+    """The ring's bands and the tuning curve of the band of 500 MHz: the record, that band and its VCTL."""
+    p = replace(TYPICAL, **measure_ring(run, pool), **filter_values(args.netlist, run.header),
+                temp_k=corner_temp(run.header))
+
+    # the band nearest 4 GHz at VMID, whose tuning curve gives every band's shape
+    band = int(np.argmin(np.abs(np.array(p.f_v0) - DIVIDE * 500e6)))
+    p = replace(p, **pool.submit(measure_curve, run, p, band).result())
+    held = loop.bands_holding(p, DIVIDE * 500e6)
+    if not held:
+        raise BenchError("no band holds 4 GHz inside the control window")
+    band, v = min(held, key=lambda bv: abs(bv[1] - p.v0))
+    figure("band_500mhz", band)
+    figure("vctl_500mhz_v", v)
+    return p, band, v
 
 
 def _ring(p, band, v):
@@ -693,6 +717,8 @@ def model_figures(run, p):
     figure("mdll_root_max_abs", max(abs(r[7][2]).max() for r in rows if r[0] == "mdll"))
     print(f"bw worst: {worst[0]} mode, fref {worst[1] / 1e6:.1f} MHz, band {worst[2]}, R x{worst[4]}, C x{worst[5]}", flush=True)
     figure("bw_mhz", bw / 1e6)
+    grid = np.union1d(np.linspace(FREFS[0], FREFS[-1], 26), _band_edges(p))
+    mode_margins(p, grid)
 
     # random jitter (estimate), worst over the reference range
     rj = {}
@@ -733,6 +759,34 @@ def model_figures(run, p):
     if not math.isfinite(worst_lock):
         print("lock_us: some points did not lock inside the control window; printed as 1000 us (no lock)", flush=True)
     figure("lock_us", worst_lock * 1e6 if math.isfinite(worst_lock) else 1000.0)
+
+
+def mode_margins(p, grid):
+    """PLL mode at every band the logic can run it in, MDLL mode over the whole control window."""
+    picks = {fref: coldstart.search_bands(p, fref) for fref in grid}
+    rows = loop.pll_margins(p, grid, picks)
+    if not any(r[0] == "pick" for r in rows):
+        raise BenchError("PLL margin: the search's pick holds 8 fref at no point of the grid")
+    for kind in ("pick", "hop", "preset"):
+        some = [r for r in rows if r[0] == kind]
+        if not some:
+            print(f"pll margin: no {kind} band holds 8 fref", flush=True)
+            continue
+        low = min(some, key=lambda r: r[7])
+        figure(f"pll_margin_{kind}_deg", low[7])
+        figure(f"pll_crossover_{kind}_max_mhz", max(r[6] for r in some) / 1e6)
+        print(f"pll margin, {kind} bands: least at fref {low[1] / 1e6:.2f} MHz, band {low[2]}, VCTL {low[3]:.3f} V, "
+              f"R x{low[4]}, C x{low[5]}, crossover {low[6] / 1e6:.2f} MHz", flush=True)
+    missed = sum(b not in dict(loop.bands_holding(p, DIVIDE * f)) for f in grid for b in picks[f][1:])
+    figure("pll_hop_bands_not_holding", missed)
+    figure("pll_margin_deg", min(r[7] for r in rows))
+
+    mdll = loop.mdll_window(p, FREFS)
+    worst = max(mdll, key=lambda r: r[5])
+    figure("mdll_window_bw_mhz", worst[5] / 1e6)
+    figure("mdll_window_root_max_abs", max(r[8] for r in mdll))
+    print(f"mdll window worst: fref {worst[0] / 1e6:.1f} MHz, band {worst[1]}, VCTL {worst[2]:.3f} V, R x{worst[3]}, "
+          f"C x{worst[4]}, g {worst[6]:.3f}, g_p {worst[7]:.3f}", flush=True)
 
 
 def _band_edges(p):

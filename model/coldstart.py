@@ -41,6 +41,13 @@ def _count(plant, band, cycles, force, rstb=1):
 
 def band_search(plant, try_n, counts):
     """gc_band_search from its start pulse: returns (band, REF cycles used)."""
+    picks, used = search(plant, counts)
+    return picks[min(try_n, 2)], used
+
+
+def search(plant, counts):
+    """The search's bands in the order the tries take them (the nearer bracketing band, the other one, the
+    band beyond the nearer one) and the REF cycles used."""
     used = 0
     band, b, k = 8, 0, 3
     have_s = have_f = False
@@ -74,7 +81,20 @@ def band_search(plant, try_n, counts):
     else:
         beyond = other - 1 if nearer == 15 else nearer + 1
     plant.cycle(band, inj_en=0, cp_en=0, force=1)
-    return (nearer, other, beyond)[min(try_n, 2)], used + 1
+    return (nearer, other, beyond), used + 1
+
+
+def search_bands(p, fref, phase=0.3e-9):
+    """The bands the logic can run PLL mode in after a cold start at fref: the search's pick, then the two
+    bands that a PLL or MDLL timeout hops to."""
+    plant = Plant(p, fref, vctl=0.0, phase=phase, divider=(0, 1, 0, 0))
+    plant.filter.vz = 0.0
+    plant.cycle(8, inj_en=0, cp_en=0, force=0, rstb=0)
+    for _ in range(PKG.BIAS_SETTLE + PKG.RSTB_CYCLES):
+        plant.cycle(8, inj_en=0, cp_en=0, force=1, rstb=0)
+    for _ in range(PKG.FORCE_SETTLE):
+        plant.cycle(8, inj_en=0, cp_en=0, force=1, rstb=1)
+    return search(plant, [])[0]
 
 
 def cold_start(p, fref, ripple=(0.0, 0.0), phase=0.3e-9, max_cycles=4000):

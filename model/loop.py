@@ -183,3 +183,42 @@ def mdll_response(p: Params, band, v, fref, delta, cycles, e_prev, window=None):
         dv[k] = x + tail * p.icp_mdll * e_k - v_prev
         e_k = (1 - p.beta) * e_k - kt8 * x - g_p * e_k
     return e, dv
+
+
+def pll_margins(p: Params, frefs, picks, spread=(0.8, 1.0, 1.2), steps=5):
+    """PLL mode's phase margin where the logic can run it: at each fref, the bands in picks[fref] (the
+    search's pick first, then the bands a timeout hops to) and every other band that holds 8 fref (a
+    preset band), over the pull-in from VMID to the lock point and R, C spread. Rows of (kind, fref, band,
+    v, rs, cs, fc, pm), kind "pick", "hop" or "preset"; a picked or hop band that cannot hold 8 fref never
+    reaches lock and gives no row."""
+    rows = []
+    for fref in frefs:
+        held = dict(bands_holding(p, DIVIDE * fref))
+        order = list(picks[fref]) + [b for b in held if b not in picks[fref]]
+        for k, band in enumerate(dict.fromkeys(order)):
+            if band not in held:
+                continue
+            kind = "pick" if k == 0 else "hop" if band in picks[fref] else "preset"
+            for v in np.linspace(p.vmid, held[band], steps):
+                for rs in spread:
+                    for cs in spread:
+                        fc, pm = pll_crossover(p.with_corner_spread(rs, cs), band, v)
+                        rows.append((kind, fref, band, float(v), rs, cs, fc, pm))
+    return rows
+
+
+def mdll_window(p: Params, frefs, spread=(0.8, 1.0, 1.2), levels=11):
+    """MDLL mode over the whole control window of every band (drift after lock moves VCTL anywhere in it):
+    rows of (fref, band, v, rs, cs, fc, g, g_p, largest |root|)."""
+    rows = []
+    for band in range(BANDS):
+        for v in np.linspace(p.window[0], p.window[1], levels):
+            for rs in spread:
+                for cs in spread:
+                    q = p.with_corner_spread(rs, cs)
+                    g = mdll_g(q, band, v)[0]
+                    for fref in frefs:
+                        g_p = g * kick_ratio(q, q.r_mdll, 1.0 / fref)
+                        root = float(np.max(np.abs(mdll_roots(g, g_p))))
+                        rows.append((fref, band, float(v), rs, cs, mdll_crossover(g, g_p, fref), g, g_p, root))
+    return rows

@@ -101,3 +101,32 @@ def test_noise_integration_white_only():
     r = noise.rj(p, 500e6, cycles=2048)
     assert 0.05e-12 < r["white"] < 0.4e-12
     assert r["flicker"] == pytest.approx(0.0, abs=1e-16)
+
+
+def test_search_bands_bracket_8_fref():
+    p = replace(TYPICAL, icp_mdll=0.3e-3, tau_force=10e-9)
+    pick, other, beyond = coldstart.search_bands(p, 500e6)
+    held = dict(loop.bands_holding(p, 4e9))
+    assert pick in held
+    assert abs(pick - other) == 1 and len({pick, other, beyond}) == 3
+    assert coldstart.cold_start(p, 500e6).band == pick
+
+
+def test_pll_margins_follow_the_pull_in():
+    p = replace(TYPICAL, icp_mdll=0.3e-3, tau_force=10e-9)
+    picks = {500e6: coldstart.search_bands(p, 500e6)}
+    rows = loop.pll_margins(p, [500e6], picks, spread=(1.0,))
+    held = dict(loop.bands_holding(p, 4e9))
+    assert {r[2] for r in rows} == set(held)
+    pick = [r for r in rows if r[0] == "pick"]
+    assert {r[2] for r in pick} == {picks[500e6][0]}
+    lock = held[picks[500e6][0]]
+    assert min(r[3] for r in pick) == pytest.approx(min(p.vmid, lock))
+    assert max(r[3] for r in pick) == pytest.approx(max(p.vmid, lock))
+
+
+def test_mdll_window_covers_every_band():
+    rows = loop.mdll_window(TYPICAL, [500e6], spread=(1.0,), levels=3)
+    assert {r[1] for r in rows} == set(range(16))
+    assert all(r[2] in (TYPICAL.window[0], TYPICAL.window[1]) or abs(r[2] - sum(TYPICAL.window) / 2) < 1e-12
+               for r in rows)
