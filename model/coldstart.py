@@ -1,16 +1,4 @@
-"""Cold start: the sequencer and the band search as rtl/gc_seq.sv and rtl/gc_band_search.sv do them,
-one REF cycle a step, on the plant (model/plant.py), with the timing constants of rtl/gc_pkg.sv.
-
-RESET (1 cycle) -> BIAS (FORCE on, RSTB low, BIAS_SETTLE cycles) -> BAND_SEARCH (RSTB low RSTB_CYCLES,
-then FORCE_SETTLE cycles before the first count; binary search MSB first for the slowest band whose DIV
-count over W REF cycles is still >= W, BAND_SETTLE cycles after each band change, then the nearer of
-the two bracketing counts) -> PLL_ACQ (pump on, until LOCK_COUNT INWIN in a row, or PLL_TIMEOUT) ->
-MDLL_ACQ (INJ_EN high, until LOCK_COUNT in a row, or MDLL_TIMEOUT) -> LOCKED. A timeout re-enters the
-band search with the next try (the other bracketing band, then the band beyond the nearer one); the
-third ends in ERROR. The counter's handshake (gc_freq_count: two flops each way) is taken as
-COUNT_LATENCY REF cycles after each window, and each state's registered outputs as one cycle late.
-The ring starts cold: VCTL and C1's node at 0 V.
-"""
+"""Cold start with the RTL's band search"""
 
 from dataclasses import dataclass
 
@@ -98,7 +86,18 @@ def search_bands(p, fref, phase=0.3e-9):
 
 
 def cold_start(p, fref, ripple=(0.0, 0.0), phase=0.3e-9, max_cycles=4000):
-    """Run the start-up from cold; returns a Start."""
+    """Run the start-up from cold, one REF cycle a step, as rtl/gc_seq.sv and rtl/gc_band_search.sv do it
+    with the timing constants of rtl/gc_pkg.sv; returns a Start.
+
+    RESET (1 cycle), BIAS (FORCE on, RSTB low, BIAS_SETTLE cycles), BAND_SEARCH (RSTB low RSTB_CYCLES,
+    then FORCE_SETTLE cycles before the first count; binary search MSB first for the slowest band whose
+    DIV count over W REF cycles is still >= W, BAND_SETTLE cycles after each band change, then the nearer
+    of the two bracketing counts), PLL_ACQ (pump on, until LOCK_COUNT INWIN in a row, or PLL_TIMEOUT),
+    MDLL_ACQ (INJ_EN high, until LOCK_COUNT in a row, or MDLL_TIMEOUT), LOCKED. A timeout re-enters the
+    band search with the next try (the other bracketing band, then the band beyond the nearer one); the
+    third ends in ERROR. The counter's handshake (gc_freq_count: two flops each way) is taken as
+    COUNT_LATENCY REF cycles after each window, and each state's registered outputs as one cycle late.
+    The ring starts cold: VCTL and C1's node at 0 V."""
     plant = Plant(p, fref, vctl=0.0, phase=phase, divider=(0, 1, 0, 0), ripple=ripple)
     plant.filter.vz = 0.0
     cyc, states, counts, tries, band = 0, [], [], 0, 8
