@@ -773,6 +773,78 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Run: model bench design runs of 8f0ec2e (the same figures in the sign-off run of 953c221);
   pending `pll_margin_spread`, `r16_mdll_bw_ff`.
 
+### M14 the model bench took 27–38 minutes a corner (cost; review R18, R32)
+- Symptom: the sign-off run of 953c221 took 1,623–2,267 s a corner for the model bench, against a
+  budget of 8 minutes. A design run at tt with every deck's wall time printed (the decks of 9c3416b
+  with FORCE already at 200 ns and two pumps) took 954 s with the machine half full.
+- Cause: one thread ran the ring sweep, the tuning curve, the ISF, |s|, the beta probe and the beta
+  deck one after another (853 s of the 954), while the pool's two workers idled. The beta deck ran
+  ten reference periods (421 s for 22 ns of gc_refbuf, gc_ring and gc_div8 at 1 ps) where beta needs
+  the cycle before the step, the step and the cycle after it. The FORCE deck ran 1.5 µs against a
+  tau of 3.2 ns, and the pump deck drove six pumps where the model reads the pair at the loop's VCTL.
+- Fix: every deck runs on a pool of three workers, and the main thread only waits.
+  - The ring's bands run in two decks side by side (bands 0–7 and 8–15), and the PFD deck beside them.
+    The beta chain and the two ISF decks start as soon as the tuning curve is known.
+  - The beta deck stops one period after the cycle that follows the step. INJ_EN still rises at 4 ns,
+    and the step comes two REF edges after the first one that INJ_EN meets. The probe stops 1.1
+    periods after 2 ns.
+  - FORCE runs 200 ns at a 0.2 ns max step and fails when VCTL is not within 5 mV of VMID by then.
+  - Two pumps (PLL and MDLL) are driven by the PFD's pulses, held at the loop's VCTL. Before, six
+    pumps sat at the window's ends and middle, and the figures were interpolated to that VCTL.
+  - The lock-window deck places its pairs 1 ns apart instead of 1.5 ns. |s| runs 12.5 ns, which is
+    one ripple period after the 2 ns start.
+  - The frequency-only decks (bands, tuning curve) take 80 steps a cycle of their fastest band, not
+    1 ps. A deck fails when its ring runs faster than its step allows.
+- Three tries failed on the way:
+  - A 2.5 ps step over all 16 bands (63 steps a cycle of band 0 at 6.37 GHz) read band 0 0.14 % slow
+    against a 1 ps run of the same deck. Trap's phase error grows as the square of step times
+    frequency, so 50 steps a cycle cannot hold 0.1 %. At 80 steps a cycle (1.47 ps for bands 0–7,
+    2.27 ps for bands 8–15) the worst band is 0.039 % off the 1 ps run (band 9, tt).
+  - Two pulses a train in the PFD and pump decks (12 ns instead of 19 and 20) moved the PLL pump's
+    Icp from 20.90 to 21.70 µA, its pair offset from −6.4 to −15.5 ps and loop_bw from 23.89 to 24.76
+    MHz at tt. The PLL pump does not repeat from its first to its second pulse. The three-pulse trains
+    from 2 ns are kept. The 13 ns pump deck of that try also stopped at its stop time with "Timestep
+    too small" (tt).
+  - Taking the free-running period from the probe moved delta from 0.85 to 0.03 ps at tt. The ring's
+    period over the probe's span differs from the one before INJ_EN in the beta deck, so the
+    period is read there again as before.
+- Result (design runs, `signoff sim signoff/gerbera.toml model`, commit e9e2f43, the machine loaded
+  with 8–9 ngspice runs of three workers on 8 cores):
+
+  | corner | elapsed | decks' sum (cost_wall_s) | longest chain |
+  |---|---|---|---|
+  | tt | 809 s | 2,008 s | PFD 342 s, then the pump 183 s |
+  | ss | 717 s | 1,862 s | beta probe 144 s, then the beta deck 348 s |
+  | ff | 753 s | 1,907 s | beta probe 153 s, then the beta deck 365 s |
+
+  The rows of these runs are rj 0.163 / 0.214 / 0.144 ps, loop_bw 23.94 / 19.34 / 32.33 MHz and
+  cold_lock 0.791 / 0.830 / 0.766 µs at tt / ss / ff. The sign-off run of 953c221 read 0.160 / 0.217 /
+  0.138 ps, 23.9 / 19.3 / 32.3 MHz and 0.827 / 0.837 / 0.767 µs. beta reads 0.976 / 1.009 / 0.942
+  (0.991 / 1.010 / 0.932 in the step cases of tests/cases/).
+
+  The beta chain (probe 144 s, deck 325 s) and the PFD chain (342 s and 183 s) are each about 8
+  minutes on this machine, so the budget of 8 minutes is not met with the machine this full (pending
+  `cost_model`).
+- The bench's decks after this change, as simulated time, max step and count (model_check runs the ring,
+  pump, PFD and beta decks, then its own):
+
+  | deck | circuit | simulated | max step |
+  |---|---|---|---|
+  | ring_bands_fast, ring_bands_slow | gc_bias, gc_ring, 8 bands each at VMID | 2 × 10.6 ns | 1.47 / 2.27 ps |
+  | ring_curve | the 500 MHz band at 9 VCTL levels | 11.8 ns | 2.08 ps |
+  | pfd_pulses | two gc_pfd, gc_lockwin, gc_cp, gc_bias | 19 ns | 1 ps |
+  | pump | two gc_cp with their gc_bias, the recorded pulses | 20 ns | 1 ps |
+  | pump_dc | four gc_cp, DC sweep at 7 levels | op | — |
+  | beta_probe, beta | gc_bias, gc_refbuf, gc_ring, gc_div8 | 4.2 ns + 12–14 ns | 1 ps |
+  | force | gc_bias, gc_cp, gc_lpf | 200 ns | 0.2 ns |
+  | lockwin | gc_lockwin, 41 pairs | 42 ns | 1 ps |
+  | supply_s | the ring, 10 mV at 100 MHz on VDD | 12.5 ns | 1 ps |
+  | isf, isf_clean | the ring with and without 20 kicks | 2 × 18.2 ns | 1 ps |
+  | noise_cell | one stage at 8 bias points | .noise | — |
+
+- Run: the design runs named (model/<corner> command.log, `deck NAME: wall` lines); the 1 ps comparison
+  deck was the bench's ring_bands.sp at tt with its max step set to 1 ps, run beside the bench.
+
 ### L13 the monitor bench took 25 minutes a corner (cost)
 - Symptom: sign-off run of f0f6577: monitor 1,467-1,533 s a corner, 36 SAR runs of 14 transients
   each at a 1 ps max step (about 40 s a run).
