@@ -121,7 +121,7 @@ benches run up to three decks each beside them):
 | osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check of the chosen bands, 8.2 ns | 696–773 s | |
 | supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 684–1,089 s | |
 | monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step, L13) | 930–1,075 s | 1,467–1,533 s at 1 ps (f0f6577), the same 72 codes |
-| model | 3 | 1.5 µs of a small FORCE deck + about 210 ns of blocks, three decks at once | 1,623–2,267 s | 1,200–1,297 s in the run of b6c472b, before the PFD deck (M11); the decks on three workers, about 190 ns of blocks and 200 ns of FORCE, took 717–809 s in the design runs of e9e2f43 (M14) |
+| model | 3 | 1.5 µs of a small FORCE deck + about 210 ns of blocks, three decks at once | 1,623–2,267 s | 1,200–1,297 s in the run of b6c472b, before the PFD deck (M11); the decks on three workers, about 190 ns of blocks and 200 ns of FORCE, took 717–809 s in the design runs of e9e2f43, ff on a9834a1 with the same bench (M14) |
 | model_check | 3 | the blocks + the whole IP 3 ns + 7 + 8 to 11 + 1 periods | 2,757–2,976 s | 1,634–1,870 s in the run of b6c472b |
 | logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | about a minute | |
 | char_lockwin, char_cp | 3 each | short decks | 2 min; char_cp 7–10 min | rows `lockwin_window`, `pll_icp`; the two planted faults rerun logic and char_cp (430 s); char_cp's transient at 1 ps since, see below |

@@ -808,8 +808,8 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   - Taking the free-running period from the probe moved delta from 0.85 to 0.03 ps at tt. The ring's
     period over the probe's span differs from the one before INJ_EN in the beta deck, so the
     period is read there again as before.
-- Result (design runs, `signoff sim signoff/gerbera.toml model`, commit e9e2f43, the machine loaded
-  with 8–9 ngspice runs of three workers on 8 cores):
+- Result (design runs, `signoff sim signoff/gerbera.toml model`, commit e9e2f43, ff on a9834a1 with
+  the same bench, the machine loaded with 8–9 ngspice runs of three workers on 8 cores):
 
   | corner | elapsed | decks' sum (cost_wall_s) | longest chain |
   |---|---|---|---|
