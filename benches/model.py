@@ -208,9 +208,10 @@ def measure_pump_pulses(run, v, pfd):
     VCTL v, INJ_EN low (PLL pump) and high (MDLL pump). A train's mean net charge Q (its first pulse left
     out) at its mean pin error e gives Icp_up = (Q_up - Q_pair)/(e_up - e_pair) and Icp_dn alike, switches
     already on; Icp = (Icp_up + Icp_dn) / 2; the net charge at e = 0, Q0 = Q_pair - Icp e_pair, sets the
-    lock point e_lock = -Q0 / Icp and the signed mismatch Q0 / (Icp t_on); t_on is the pairs' shorter half-supply width. (Isolated pulses read the switches' edge charge as
-    current and as mismatch, which a pair cancels: doc/failures.md M10; pulses of a fixed 32 ps with 5 ps
-    edges missed the PFD's own width, 42 ps at ss: M11.)"""
+    lock point e_lock = -Q0 / Icp and the signed mismatch Q0 / (Icp t_on); t_on is the pairs' shorter
+    half-supply width. (Isolated pulses read the switches' edge charge as current and as mismatch, which a
+    pair cancels: doc/failures.md M10; pulses of a fixed 32 ps with 5 ps edges missed the PFD's own width,
+    42 ps at ss: M11.)"""
     times, _, trains = pulse_schedule()
     gap = times[1] - times[0]
     tp, wp, err, w_up, w_dn = pfd.result()      # measure_pfd, run beside the ring decks
