@@ -140,7 +140,9 @@ char_cp: `signoff run --only faults` ran its three char_cp runs in 1.2–3.2 min
 commit. The nine loop runs alone are about 410 core-minutes; the last of
 them (ff 562.5 MHz, started when the first loop run ended) and the three model_check runs end the run.
 The cp fault is now aimed at `loop_bw`, so the faults rerun the model bench at every corner (12–14 min
-a run in the design runs named in doc/failures.md M14) instead of char_cp.
+a run in the design runs named in doc/failures.md M14) instead of char_cp. On a copy with the patch,
+the model bench read a PLL pump of 77.6 / 57.7 / 107.1 µA and loop_bw 70.6 / 51.7 / 88.0 MHz at tt / ss /
+ff, missed at each corner (`signoff sim` of the bench of e9e2f43, 643 / 559 / 623 s).
 
 ## Files
 
