@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 OUT ?= build/signoff/gerbera
 
-.PHONY: setup signoff test pytest sim wire2x plots pending rig
+.PHONY: setup signoff test pytest sim wire2x plots pending rig char
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,3 +51,23 @@ rig:
 	@mkdir -p build
 	cat $(CONFIG) signoff/rigs.toml.in > build/gerbera-rigs.toml
 	signoff sim build/gerbera-rigs.toml $(RIG) --corner $(CORNER) --at fref=$(FREF)
+
+# The characterisation decks that no row reads (signoff/char.toml.in), at tt, ss and ff, two runs at
+# once, then their figures into doc/characterisation.md: make char
+CHAR_BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/char.toml.in)
+CHAR_CORNERS := tt ss ff
+CHAR_OUT ?= build/char
+CHAR_RUNS := $(foreach bench,$(CHAR_BENCHES),$(foreach corner,$(CHAR_CORNERS),$(CHAR_OUT)/$(bench).$(corner).log))
+char:
+	@mkdir -p $(CHAR_OUT)
+	cat $(CONFIG) signoff/char.toml.in > $(CHAR_OUT)/gerbera-char.toml
+	rm -f $(CHAR_RUNS)
+	git describe --always --dirty > $(CHAR_OUT)/commit
+	$(MAKE) -j2 $(CHAR_RUNS)
+	$(PYTHON) doc/characterisation.py $(CHAR_OUT) doc/characterisation.md
+
+$(CHAR_OUT)/%.log:
+	@echo "char: $(basename $*) at $(subst .,,$(suffix $*))"
+	signoff sim $(CHAR_OUT)/gerbera-char.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(CHAR_OUT)/$* > $@.part 2>&1; \
+	echo "signoff_exit = $$?" >> $@.part
+	mv $@.part $@
