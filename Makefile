@@ -52,18 +52,24 @@ rig:
 	cat $(CONFIG) signoff/rigs.toml.in > build/gerbera-rigs.toml
 	signoff sim build/gerbera-rigs.toml $(RIG) --corner $(CORNER) --at fref=$(FREF)
 
-# The characterisation decks that no row reads (signoff/char.toml.in), at tt, ss and ff, two runs at
-# once, then their figures into doc/characterisation.md: make char
+# The characterisation decks that no row reads (signoff/char.toml.in), at tt, ss and ff, then their
+# figures into doc/characterisation.md: make char
+# cp_mismatch runs two ngspice processes of its own, so its runs go one at a time after the decks, which
+# run CHAR_JOBS at once.
 CHAR_BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/char.toml.in)
 CHAR_CORNERS := tt ss ff
 CHAR_OUT ?= build/char
-CHAR_RUNS := $(foreach bench,$(CHAR_BENCHES),$(foreach corner,$(CHAR_CORNERS),$(CHAR_OUT)/$(bench).$(corner).log))
+CHAR_JOBS ?= 2
+char_runs = $(foreach bench,$(1),$(foreach corner,$(CHAR_CORNERS),$(CHAR_OUT)/$(bench).$(corner).log))
+CHAR_DECK_RUNS := $(call char_runs,$(filter-out cp_mismatch,$(CHAR_BENCHES)))
+CHAR_PAIR_RUNS := $(call char_runs,$(filter cp_mismatch,$(CHAR_BENCHES)))
 char:
 	@mkdir -p $(CHAR_OUT)
 	cat $(CONFIG) signoff/char.toml.in > $(CHAR_OUT)/gerbera-char.toml
-	rm -f $(CHAR_RUNS)
+	rm -f $(CHAR_DECK_RUNS) $(CHAR_PAIR_RUNS)
 	git describe --always --dirty > $(CHAR_OUT)/commit
-	$(MAKE) -j2 $(CHAR_RUNS)
+	$(MAKE) -j$(CHAR_JOBS) $(CHAR_DECK_RUNS)
+	$(MAKE) -j1 $(CHAR_PAIR_RUNS)
 	$(PYTHON) doc/characterisation.py $(CHAR_OUT) doc/characterisation.md
 
 $(CHAR_OUT)/%.log:
