@@ -175,11 +175,11 @@ def end_reached(log, stop, step):
     return bool(reached) and float(reached[-1]) >= stop - step
 
 
-def control(stop, name, save):
+def control(stop, name, save, step=1e-12):
     """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
-    ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run, the end-time
-    check and `wrdata NAME.txt` of the saved vectors, one time column."""
-    return "\n".join([f".tran 1p {stop:.6e} 0 1p", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run",
+    ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run at max step `step`,
+    the end-time check and `wrdata NAME.txt` of the saved vectors, one time column."""
+    return "\n".join([f".tran {step:.4g} {stop:.6e} 0 {step:.4g}", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run",
                       end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
 
 
@@ -245,7 +245,7 @@ def staircase(values, start, dwell):
     return [(0.0 if k == 0 else start + k * dwell, v) for k, v in enumerate(values)]
 
 
-def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None):
+def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None, band_dwell=None):
     """The band and control voltage that put the ring at `target` (Hz), as the logic finds them.
 
     sweep(name, stop, steps) runs the rig with VCTL at VMID and the band code stepping 0..15 (steps:
@@ -254,12 +254,15 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None):
     (VCTL_POINTS levels); the tuning curve, linear between its points, gives the VCTL for the target.
     The band steps while the target lies outside the band's window. Prints each band's frequency at
     VMID; returns (band, vctl, local slope in Hz/V). curve: a dict that receives the band's tuning curve
-    (levels in V, f in Hz) and each band's frequency at VMID (vmid_hz).
+    (levels in V, f in Hz) and each band's frequency at VMID (vmid_hz). band_dwell: (settle, window) in
+    seconds for each band code of the sweep, in place of SWEEP_DWELL with its first 30 % left to settle.
     """
-    stop = SWEEP_START + BANDS * SWEEP_DWELL
-    t, w = sweep("band_sweep", stop, staircase(range(BANDS), SWEEP_START, SWEEP_DWELL))
-    fb = np.array([ring_freq(t, w, SWEEP_START + (k + 0.3) * SWEEP_DWELL, SWEEP_START + (k + 1) * SWEEP_DWELL, p, n)
-                   for k in range(BANDS)])
+    if band_dwell is None:
+        band_dwell = [(0.3 * SWEEP_DWELL, 0.7 * SWEEP_DWELL)] * BANDS
+    ends = SWEEP_START + np.cumsum([settle + window for settle, window in band_dwell])
+    begins = np.concatenate([[SWEEP_START], ends[:-1]])
+    t, w = sweep("band_sweep", float(ends[-1]), [(0.0 if k == 0 else float(begins[k]), k) for k in range(BANDS)])
+    fb = np.array([ring_freq(t, w, begins[k] + band_dwell[k][0], ends[k], p, n) for k in range(BANDS)])
     for k, f in enumerate(fb):
         figure(f"band_{k}_vmid_ghz", f / 1e9)
     band = int(np.argmin(np.abs(fb - target)))

@@ -1,24 +1,4 @@
-"""osc bench: the ring's tuning range with all its real loads, every band at both ends of the window.
-
-Circuit: gc_bias, gc_ring, and on the taps everything the product hangs there: gc_div8 (CK = T4N,
-CKQ = T2N, running, INJ_EN low: PLL mode), gc_pfd (FB = T4N), gc_lockwin, gc_doubler (I = T1,
-Q = T3) with gc_outbuf and its 15 fF load. VCTL from an ideal source.
-
-Cost: the corner's run, 1 ns + 16 bands x 2 control voltages x 1.2 ns = 39.4 ns of the ring and its
-loads, and the drift check's of the (at most three) chosen bands, 1 ns + 6 x 1.2 ns = 8.2 ns;
-max step 1 ps, trap; one run a corner and temperature (signoff's `at`).
-
-Prints, from the ring's stage-1 differential crossings in the last 65 % of each step:
-  f_b<k>_lo_ghz, f_b<k>_hi_ghz  band k at the window's low and high end (VDD_low = WINDOW, high = VDD - WINDOW)
-  fmin_ghz      slowest band at the low end;  fmax_ghz  fastest band at the high end
-  overlap_pct   least overlap of adjacent bands, as a share of the narrower band's span
-  span_min_pct  least band span (f_hi / f_lo - 1)
-  vctl_3g5_v, vctl_4g5_v  VCTL for 3.5 and 4.5 GHz in the band that holds each nearest its
-                window's middle (straight line between the window ends)
-  drift_margin_pct  second review, case 1: the bands chosen here for 3.5, 4.0 and 4.5 GHz, run again
-                at the other temperature end and the other supply end (a second tuning run), keep
-                each target this far inside their window (least of the three, % of the target)
-"""
+"""Oscillator bench"""
 
 import os
 import re
@@ -32,22 +12,40 @@ import gcsim  # noqa: E402
 from measure.wave import WaveError  # noqa: E402
 from gcsim import BANDS, WINDOW, BenchError, control, figure, ring_freq  # noqa: E402
 
-STEP = 1.2e-9
 START = 1.0e-9
+BAND_SETTLE = 0.25e-9
+VCTL_SETTLE = 1.2e-9
+WINDOW_BAND0 = 0.3e-9
+PERIOD_GROWTH = 0.13    # the slowest corner's period grows about 13 % a band code (ss 125 C: 253 to 749 ps)
+MAX_STEP = 2e-12
+STEPS_PER_CYCLE = 50
 TRIM_MID = 16
 VDD_NOMINAL = 0.70      # the specification's supply; +-5 % are its ends
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
 
-def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS))):
+def schedule(bands, lo, hi, start):
+    """Levels (band, VCTL) with their (settled from, end) times: every band at the window's low end,
+    then every band in reverse at its high end, so VCTL steps once."""
+    levels = [(b, lo) for b in bands] + [(b, hi) for b in reversed(bands)]
+    spans, t = [], start
+    for k, (b, v) in enumerate(levels):
+        settle = VCTL_SETTLE if k == len(bands) else BAND_SETTLE
+        end = t + settle + WINDOW_BAND0 * (1 + PERIOD_GROWTH * b)
+        spans.append((t, t + settle, end))
+        t = end
+    return levels, spans
+
+
+def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS)), step=MAX_STEP):
     """The given bands (default every band) at both window ends: f[band, 0 = low end, 1 = high end] in Hz,
     at supply vdd; bands not run are NaN."""
     lo, hi = WINDOW, vdd - WINDOW
-    steps = [(b, v) for b in bands for v in (lo, hi)]
-    times = [t for t, _ in gcsim.staircase(steps, START, STEP)]
-    stop = START + len(steps) * STEP
+    levels, spans = schedule(bands, lo, hi, START)
+    stop = spans[-1][2]
+    times = [0.0] + [began for began, _, _ in spans[1:]]
     lines = [f"vdd VDD 0 {vdd:.6f}", f"vrstb RSTB 0 pwl(0 0 100p 0 120p {vdd:.6f})", "vinj INJ_EN 0 0", "vrefg REFG 0 0"]
-    lines += gcsim.sources(vdd, [(t, b) for t, (b, _) in zip(times, steps)], [(t, v) for t, (_, v) in zip(times, steps)], TRIM_MID)
+    lines += gcsim.sources(vdd, [(t, b) for t, (b, _) in zip(times, levels)], [(t, v) for t, (_, v) in zip(times, levels)], TRIM_MID)
     lines += [
         "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
         "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
@@ -59,16 +57,21 @@ def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS))):
         "xob DBL CLKOUT VDD 0 gc_outbuf",
         "cload CLKOUT 0 15f",
         f".ic v(xring.o1p)={vdd:.6f} v(xring.o1n)=0",
-        control(stop, name, [P1, N1]),
+        control(stop, name, [P1, N1], step),
     ]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",), header=header)
     t, w = run.table(name, [P1, N1])
     f = np.full((BANDS, 2), np.nan)
-    for k, (b, v) in enumerate(steps):
-        f[b, int(v == hi)] = ring_freq(t, w, START + (k + 0.35) * STEP, START + (k + 1) * STEP, P1, N1)
+    for (b, v), (_, settled, end) in zip(levels, spans):
+        f[b, int(v == hi)] = ring_freq(t, w, settled, end, P1, N1)
     run_bands = list(bands)
     if np.any(f[run_bands, 1] <= f[run_bands, 0]):
         raise BenchError(f"{name}: a band's frequency does not rise across the control window")
+
+    # check the step against the fastest band
+    fastest = np.nanmax(f)
+    if fastest * step * STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{name}: {fastest / 1e9:.3f} GHz gets fewer than {STEPS_PER_CYCLE} steps a cycle at {step:g} s")
     return f
 
 
