@@ -1,22 +1,4 @@
-"""supply bench: output jitter from a 10 mV peak, 100 MHz sine on VDD, the control voltage held.
-
-Circuit: gc_bias (head bias VBP, which tracks VDD), gc_ring (muxes, cells, taps), gc_div8, gc_doubler
-and gc_outbuf with its 15 fF load; an ideal differential REF into the stage-1 mux A input, INJ_EN
-high, VCTL from an ideal source at the value that puts the free-running ring within 0.02 % of
-8 fref (its lock value).
-
-Cost: band sweep 20.2 ns, control run 9.4 ns, lock-value runs up to 3 x 3 ns, |s| 2 x 3 ns, start phase 4 ns, ripple run 4 ns + two
-ripple periods (24.5 ns): about 64 ns of the rig; max step 1 ps, trap; one run a corner and fref.
-
-Steps: band and VCTL as the logic finds them (gcsim.band_and_vctl, VCTL driven); |s| of the
-free-running ring from VDD -/+ 2 % (VBP from gc_bias follows); the start phase, with injection off,
-finds the replaced edge (the stage-1 B input's rising edge inside WIN) so that REF can be delayed to
-meet it; then injection on, and from 4 ns on the ripple. Prints:
-  pj_pp_ps    peak-to-peak TIE of CLKOUT's rising edges against the ideal 16 fref clock, over two
-              ripple periods (includes every deterministic pattern: injection, I/Q and duty)
-  pj_rms_ps   rms of the same TIE
-  s_ring      (df/f)/(dV/V) of the free-running ring with VCTL held; abs_s_ring its magnitude (D8)
-"""
+"""Supply jitter bench"""
 
 import sys
 from pathlib import Path
@@ -34,10 +16,15 @@ RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 6e-9
 START_AFTER = 2.5e-9   # the first REF edge that is aligned comes after the start-up
 S_STEP = 0.02
 TRIM_MID = 16
+FREQ_STEP = 2e-12       # band sweep and control run only: they measure frequency, the rest measures time
+STEPS_PER_CYCLE = 50
+BAND_SETTLE = 0.25e-9
+WINDOW_BAND0 = 0.3e-9
+PERIOD_GROWTH = 0.13    # the slowest corner's period grows about 13 % a band code (ss 125 C)
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
 
-def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scale=1.0, stop, save, name):
+def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scale=1.0, stop, save, name, step=1e-12):
     vdd, per = run.vdd, 1.0 / fref
     supply = (f"vdd VDD 0 sin({vdd * vdd_scale:.6f} {RIPPLE_V} {RIPPLE_F:.6e} {RIPPLE_AT:.6e})" if ripple
               else f"vdd VDD 0 {vdd * vdd_scale:.6f}")
@@ -58,7 +45,7 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scal
         "xob DBL CLKOUT VDD 0 gc_outbuf",
         "cload CLKOUT 0 15f",
         ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
-        control(stop, name, save),
+        control(stop, name, save, step),
     ]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
     return run.table(name, save)
@@ -72,12 +59,19 @@ def main():
     ring = [P1, N1]
 
     def sweep(name, stop, steps):
-        return rig(run, fref=fref, band=steps, vctl=vdd / 2, ref_delay=1e-9, stop=stop, save=ring, name=name)
+        return rig(run, fref=fref, band=steps, vctl=vdd / 2, ref_delay=1e-9, stop=stop, save=ring, name=name, step=FREQ_STEP)
 
     def at_vctl(name, stop, band, steps):
-        return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name)
+        return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name, step=FREQ_STEP)
 
-    band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1)
+    dwell = [(BAND_SETTLE, WINDOW_BAND0 * (1 + PERIOD_GROWTH * b)) for b in range(gcsim.BANDS)]
+    curve = {}
+    band, v0, slope = gcsim.band_and_vctl(sweep, at_vctl, target, vdd, P1, N1, curve=curve, band_dwell=dwell)
+
+    # check the frequency decks' step against their fastest band
+    fastest = max(curve["vmid_hz"].max(), curve["f"].max())
+    if fastest * FREQ_STEP * STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{fastest / 1e9:.3f} GHz gets fewer than {STEPS_PER_CYCLE} steps a cycle at {FREQ_STEP:g} s")
     # the held VCTL is the lock value: refine it until the free-running ring is within 0.02 % of 8 fref
     for k in range(3):
         t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=gcsim.VCTL_STOP, save=ring, name=f"lock_{k}")
@@ -99,7 +93,8 @@ def main():
     figure("abs_s_ring", abs(s))
 
     # start phase: the replaced edge is the stage-1 B input's (o4n - o4p) rising edge inside WIN
-    probe = START_AFTER + 2 * per + 0.5e-9
+    # stop once the first WIN pulse after START_AFTER has closed
+    probe = START_AFTER + per + 0.3e-9
     save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
     t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=save, name="start_phase")
     replaced = gcsim.replaced_edges(t, w, vdd, START_AFTER)
