@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""monitor bench: the duty-cycle monitor reads known inputs within +-1 % (row monitor_accuracy).
-
-Command bench (signoff): includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own decks, works in
-$SIGNOFF_DIR, prints `read_err_pct = <worst |read - true| in %>` and exits non-zero when a
-simulation fails.
-
-Inputs: duty 44, 50, 56 % at 7 and 9 GHz (full-swing pulse, 10 ps edges, duty at the 50 % level).
-Mismatch: seeds 1-6; for each seed every transistor of gc_dcm_cmp gets delvtrand ~ N(0, 15 mV),
-drawn with numpy default_rng(seed) in the order of the cell's device lines and written onto them.
-
-Per input (phase 1, one deck): gc_dcm_avg with a nominal gc_dcm_cmp as its load tracks the clock
-for 14 ns, SAMPLE falls at 14 ns, and the averager's node voltages at 14.5 ns are the held sample.
-Per seed and input (phase 2, one ngspice run): gc_monitor (level, spice/gc_monitor.sp) starts from
-that held sample (.ic, SAMPLE low, clock running) and the control script runs the SAR: 7 bits in
-each order (SWAP 0 then 1), one 0.7 ns transient per trial code with D0..D6 altered between runs,
-CK rising at 0.2 ns, OUT read at 0.7 ns.  Each trial starts from an operating point (ladder at
-its code, held sample by .ic), so the ladder's settling is the char_monitor bench's (lad_settle_*),
-not this one's.  cA, cB are the final codes; an end code (0 or 127) in
-either order makes the read invalid (design review D4), which this bench counts as a failure.
-read = 30 % + (mean(cA, cB) + 1) x 0.3125 %  (gc_dcm_ladder: tap(c) = 30 % + (c + 0.5) x 0.3125 %).
-
-Cost: 6 phase-1 runs of 14.5 ns (~50 transistors) and 36 SAR runs of 14 x 0.7 ns (~180
-transistors) at 1 ps max step (the SAR runs at 2 ps), one ngspice run at a time (one thread a signoff worker); printed as
-cost_wall_s and cost_sim_ns. Every deck is written and run by the benches' one runner (gcsim.Runner:
-the corner's header, the cells, the options, .spiceinit, the error and end-time checks).
-"""
+"""Duty-cycle monitor bench"""
 
 import os
 import re
@@ -41,10 +16,12 @@ DUTIES = [44.0, 50.0, 56.0]
 FREQS = [7e9, 9e9]
 SIGMA = 0.015
 EDGE = 10e-12
-T_SAMPLE = 14e-9
-T_HOLD = 14.5e-9
-T_STEP = 0.7e-9
-SAR_MAX_STEP = 2e-12     # SAR transients: the latch decides a half-step input long before the 0.7 ns end (tt codes equal to 1 ps: doc/failures.md L13)
+T_SAMPLE = 7e-9        # from the input's mean level the averager's slowest mode (2.1 ns at ss) leaves 0.2 mV
+T_HOLD = 7.5e-9
+T_STEP = 0.35e-9        # OUT is read at the end of CK's 0.3 ns high phase
+CK_AT = 0.05e-9
+CK_HIGH = 0.3e-9
+SAR_MAX_STEP = 2e-12     # the latch decides a half-step input well within the trial (codes equal to 1 ps: doc/failures.md L13)
 STEP_PCT = 0.3125
 AVG_NODES = ["n1", "n2", "n3"]
 
@@ -83,6 +60,12 @@ def value(text, name):
     return float(m[-1])
 
 
+def average_ic(duty, vdd):
+    """The averager's nodes started at the input's mean level."""
+    level = duty / 100.0 * vdd
+    return ".ic " + " ".join(f"v(xavg.{n})={level:.6f}" for n in AVG_NODES) + f" v(vavg)={level:.6f}"
+
+
 def phase1(run, duty, freq):
     """Track then sample one input; return the averager's held node voltages."""
     vdd = run.vdd
@@ -98,6 +81,7 @@ ibc VDD VBC 10u
 NMBC VBC VBC 0 0 nmos_lvt nfin=2 l=40n
 xavg CLK SAMPLE VAVG VDD 0 gc_dcm_avg
 xcmp VAVG VREF SWAP CK OUT VBC VDD 0 gc_dcm_cmp
+{average_ic(duty, vdd)}
 .control
 tran 1p {T_HOLD:.4e}
 {gcsim.end_check()}
@@ -148,7 +132,7 @@ vsmp SAMPLE 0 0
 vsw sw 0 0
 BSW SWAP 0 V = {{vdd}}*v(sw)
 {bits}
-vck CK 0 pulse(0 {{vdd}} 0.2n 10p 10p 0.3n 1n)
+vck CK 0 pulse(0 {{vdd}} {CK_AT:.4e} 10p 10p {CK_HIGH:.4e} 1n)
 ibc VDD VBC 10u
 NMBC VBC VBC 0 0 nmos_lvt nfin=2 l=40n
 xmon CLK SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK OUT VBC VDD 0 gc_monitor
