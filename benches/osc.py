@@ -13,6 +13,8 @@ from measure.wave import WaveError  # noqa: E402
 from gcsim import BANDS, WINDOW, BenchError, control, figure, ring_freq  # noqa: E402
 
 START = 1.0e-9
+# After a VCTL step the period drifts for over a nanosecond, after a band step for 0.2-0.3 ns, so VCTL
+# steps once per run.
 BAND_SETTLE = 0.25e-9
 VCTL_SETTLE = 1.2e-9
 WINDOW_BAND0 = 0.3e-9
