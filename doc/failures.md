@@ -820,3 +820,84 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   through in 3,020 s (align 1.19 ps, spur -33.1 dBc), so the cause of the earlier stall is not known.
 - Run: the sign-off run named (loop/ff_fref_437500000.0); the sign-off run of b6c472b.
 
+
+## Bench cost: osc, supply, monitor (issue "The sign-off within its time")
+
+Runs named "here" were `signoff sim` runs on this machine beside two other helpers' runs (load 4 to 6
+on 8 cores). The sign-off run of 953c221 had 8 runs at once, yet ran osc at ss 125 °C in 773 s
+against 1,069 s here, so a wall time here is about 1.4 times that run's.
+
+### C1 osc: every frequency after a VCTL step was read while the ring still drifted
+- Symptom: with the tuning run reordered (every band at the low end, then every band at the high end),
+  every high-end frequency at ss 125 °C read 0.47–0.82 % below the run of 9c3416b and most low-end ones
+  0.04–0.29 % above it.
+- Cause: after VCTL steps, the ring's period keeps moving for more than a nanosecond (ss 125 °C, band 0
+  after a step to the high end: 180.3, 180.5, 180.7, 181.1, 181.3 ps over five periods). The old
+  order stepped VCTL across the whole window between every two levels and measured from 0.42 ns after
+  the step, so each high-end figure was read fast and each low-end one slow. A band step alone upsets
+  only the next 0.2–0.3 ns.
+- Fix: VCTL steps once. The first reordered run gave 0.15 ns after a band step, and band 8 and band 12
+  at the low end (four and three band bits switching) read 0.67 % and 0.55 % slow, since the half
+  period that began 0.2 ns after the step was still 1.6 % long. Now 0.25 ns after a band step, 1.2 ns
+  after the VCTL step, and a window that holds at least two crossings of the slowest band at ss 125 °C.
+- Result: at ss 125 °C (0.15 ns) fmin 1.340 against 1.336 GHz, fmax 5.491 against 5.521 GHz,
+  overlap 67.7 against 68.0 %, drift_margin_pct −0.47 against −0.50 %. At ff −40 °C (fca051b) fmin
+  2.824, fmax 8.593 GHz, overlap 86.8 % and drift_margin_pct −8.13 %, against −7.80 % in the sign-off
+  runs of b6c472b and 953c221.
+- Run: `signoff sim ... osc --corner ss --at temp=125` on 9c3416b and on the working tree before
+  fca051b with 0.15 ns (tuning_curves.txt compared band by band); `signoff sim ... osc --corner ff
+  --at temp=-40` on fca051b.
+
+### C2 osc: a 2 ps max step reads the fastest band 0.15 % slow
+- Symptom: the reordered tuning deck (0.15 ns after a band step) at ff −40 °C, run once at a 1 ps and once at a 2 ps max step
+  (same deck otherwise): every band within 0.1 % except band 0 at the high end, 8.60 GHz, 0.149 % slow
+  (58 steps a cycle), and band 1 at the high end, 8.08 GHz, 0.100 % slow. The mean over the 32 levels
+  is 0.041 % slow. The 2 ps run took 514 s against 840 s.
+- Cause: trap integration shortens a cycle's phase by about (2π/N)²/12 at N steps a cycle.
+- Fix: none; 2 ps is kept, which gives at least 50 steps a cycle up to 10 GHz, and the bench fails if
+  a band runs faster. No row reads a figure that close to its limit (ring_fmax 5.49 GHz at ss 125 °C
+  against 4.5 GHz).
+- Run: design runs of osc.tuning on the cells and ff −40 °C header that signoff wrote (build/exp).
+
+### C3 monitor: the 14 ns tracking run left the held sample 0.5–0.6 mV short at ss
+- Symptom: phase 1 at ss (56 % at 7 GHz and 44 % at 9 GHz), tracking from 0 V, held 10 mV short at 8 ns
+  and still moving at 14 ns; started at the input's mean level (`.ic` on the averager's nodes), it held
+  0.97 / 0.75 mV (6 ns) and 0.74 / 0.58 mV (8 ns) above the 14 ns run.
+- Cause: the averager's slowest mode has a time constant of 2.1 ns at ss (fitted to the four runs of
+  each input). Extrapolated, the 14 ns run from 0 V held 0.60 / 0.47 mV (a quarter of a ladder step)
+  below the settled level, and the runs from the mean level 0.37 / 0.28 mV (6 ns) and 0.14 / 0.11 mV
+  (8 ns) above it.
+- Fix: phase 1 starts the averager at the input's mean level and samples at 7 ns (about 0.2 mV at ss,
+  less at tt and ff where the mode is faster). The monitor's own settling from a cold start is
+  char_monitor's `avg_settle_ns`.
+- Run: design runs of monitor.phase1 on the cells and ss header that signoff wrote (build/exp), on the
+  working tree before 3a483bb.
+
+### C4 monitor: each SAR trial spent half its time before CK and after the decision
+- Symptom: a SAR run of 14 trials took 41–45 s here (ss, seed 1, 56 % at 7 GHz and 44 % at 9 GHz).
+- Cause: CK rose 0.2 ns into each 0.7 ns trial, stayed high 0.3 ns and OUT was read 0.19 ns after
+  CK fell, so 0.4 ns of every trial decided nothing. Each trial also finds its own operating point
+  (about a third of its iterations), which the trial length does not change.
+- Fix: CK rises at 0.05 ns and OUT is read at 0.35 ns, at the end of CK's 0.3 ns high phase, which is
+  as long as the StrongARM had before CK fell in the old trial. Run back to back with the old trial,
+  0.35 ns trials (CK at 0.1 ns) took 26–27 s against 41–45 s, with the same codes (90/75 and 51/36).
+  Later, at a lighter load, the final timing took 16–17 s at 2 ps and 13–14 s at a 4 ps max step, all
+  with the same codes. 4 ps is not taken without the 72 codes compared at every corner.
+- Result: monitor at ss 557 s of ngspice here; read_err_pct 0.25 % against 0.156 % (sign-off run of
+  953c221). The worst read is seed 4 at 56 % (cA 82, cB 84, read 56.25 %); the held sample now sits
+  about 0.6 mV higher (C3). Whether the trial timing moved any code as well was not separated.
+- Run: design runs of monitor.phase2 (build/exp); `signoff sim signoff/gerbera.toml monitor --corner ss`
+  on 3a483bb's code.
+
+### C5 supply: over its 10-minute budget at ss after the change (open)
+- Symptom: supply at ss 437.5 MHz took 1,208 s of ngspice here (20.2 min wall), about 14 min in the
+  sign-off run's terms, against 10.
+- Cause: the band sweep and control run now run at 2 ps (349 s), but the ripple run (the jitter
+  figure, 435 s), the two lock runs that hold the ring within 0.02 % of 8 fref (160 s) and the two
+  |s| runs (152 s) keep a 1 ps step, and each of the eight decks pays about 2 ns of transient for its
+  operating point.
+- Fix: open (signoff/pending, `cost_supply`). At ss 562.5 MHz the run took 1,075 s (18.1 min wall),
+  pj_pp_ps 11.22 and s_ring 0.096; at 437.5 MHz pj_pp_ps 17.63 (17.6 in the sign-off run of 953c221)
+  and s_ring 0.205.
+- Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--at fref=562.5e6`
+  on 9a37824's code; the deck times from the run folders' file times.

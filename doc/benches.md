@@ -1,0 +1,110 @@
+# Oscillator, supply and monitor benches
+
+These three command benches run in the sign-off run through `benches/gcsim.py`, which writes each
+deck with the corner's header, the cells and the options, runs ngspice with one thread and checks
+that every transient reached its end. You can run one of them at one point while you work:
+
+    signoff sim signoff/gerbera.toml osc --corner ss --at temp=125 --out build/sim-osc
+    signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6 --out build/sim-supply
+    signoff sim signoff/gerbera.toml monitor --corner ss --out build/sim-monitor
+
+Every run prints `cost_wall_s` (the wall seconds of its ngspice runs) and `cost_sim_ns`.
+
+## Time steps
+
+Trap integration is used everywhere. A deck whose figure is a time (an edge, a jitter, a held
+voltage) runs at a 1 ps max step. A deck that only measures frequency (the band sweeps and tuning
+curves of osc and supply) runs at 2 ps, which is at least 50 steps a cycle of the fastest band at
+every corner (8.6 GHz at ff, −40 °C). The bench stops with an error if a measured band is faster than
+that. Against a 1 ps run of the same tuning deck at ff, −40 °C, every band reads within 0.1 % except
+the fastest (8.60 GHz, 0.149 % slow); the mean is 0.041 % slow (doc/failures.md C2). The monitor's SAR
+trials run at 2 ps, since a trial's figure is a decision, not an edge time (L13). Every deck finds its operating point by a 2 ns pseudo-transient at 1 ps steps (optran), because
+the kit's flops and the TSPC divider defeat gmin and source stepping at ff.
+
+## osc
+
+The ring (gc_bias, gc_ring) carries every real load on its taps: gc_div8 running in PLL mode, gc_pfd,
+gc_lockwin, and gc_doubler with gc_outbuf into 15 fF. VCTL comes from an ideal source. The tuning run
+steps every band at the window's low end (0.22 V), then every band in reverse order at its high end
+(VDD − 0.22 V), so VCTL steps only once. After a VCTL step the ring's period drifts by up to 0.5 %
+over the next nanosecond, while a band step upsets only the next 0.2–0.3 ns. Each band therefore gets
+0.25 ns to settle and a measuring window of 0.3 ns × (1 + 0.13 k) for band code k, which holds at least
+two crossings of the slowest band at ss, 125 °C. The first high-end level gets 1.2 ns to settle.
+The drift check runs the chosen bands (at most three) the same way at the other temperature and
+supply end.
+
+| figure | meaning |
+|---|---|
+| f_b*k*_lo_ghz, f_b*k*_hi_ghz | band k at the window's low and high end |
+| fmin_ghz, fmax_ghz | slowest band at the low end, fastest band at the high end |
+| overlap_pct | least overlap of adjacent bands, as a share of the narrower band's span |
+| span_min_pct | least band span (f_hi / f_lo − 1) |
+| vctl_3g5_v, vctl_4g5_v | VCTL for 3.5 and 4.5 GHz in the band that holds each nearest its window's middle |
+| drift_margin_pct | least margin of 3.5, 4.0 and 4.5 GHz inside the chosen bands' windows after the drift to the other temperature and supply end (a second tuning run of the chosen bands only) |
+
+## supply
+
+The rig contains gc_bias, gc_ring, gc_div8, gc_doubler and gc_outbuf with its 15 fF load, an ideal
+differential REF into the stage-1 mux and VCTL held at its lock value. The band is chosen from a
+sweep at VMID and the VCTL from a 7-level tuning curve in that band, both at the 2 ps step. The lock
+value is then refined at 1 ps until the free-running ring is within 0.02 % of 8 fref, so the coarse
+curve only sets the starting point. The ring's supply sensitivity comes from two free-running runs at
+VDD − 2 % and + 2 %. A start-phase run with injection off finds the first replaced edge after 2.5 ns
+and stops once its WIN pulse has closed, so that REF can be placed on that edge. The ripple run adds 10 mV at 100 MHz on VDD from 6 ns on for two ripple periods.
+
+| figure | meaning |
+|---|---|
+| pj_pp_ps, pj_rms_ps | TIE of CLKOUT's rising edges against the ideal 16 fref clock over two ripple periods |
+| s_ring, abs_s_ring | (df/f)/(dV/V) of the free-running ring with VCTL held |
+| band, vctl_lock_v, ring_err_pct | the chosen band, the lock value and the ring's remaining error |
+
+## monitor
+
+Phase 1 tracks each input (44, 50 and 56 % at 7 and 9 GHz) with gc_dcm_avg loaded by a nominal
+gc_dcm_cmp, drops SAMPLE at 7 ns and reads the held node voltages 0.5 ns later. The averager starts at
+the input's mean level, because from 0 V its slowest mode (2.1 ns at ss) leaves the sample short for
+longer than the run (doc/failures.md C3); its settling from a cold start is char_monitor's
+`avg_settle_ns`. Phase 2 starts gc_monitor from that held sample for each of seeds 1–6 (delvtrand
+N(0, 15 mV) on every gc_dcm_cmp device) and runs the 7-bit SAR in both comparator orders, one 0.35 ns
+transient per trial code at a 2 ps max step. Each trial starts from its own operating point, CK rises
+at 0.05 ns and OUT is read at the end of CK's 0.3 ns high phase. The read is
+30 % + (mean(cA, cB) + 1) × 0.3125 %, and an end code (0 or 127) in either order counts as a failure.
+
+| figure | meaning |
+|---|---|
+| read_err_pct | worst \|read − true duty\| over every seed and input |
+| monitor_invalid_reads | reads that hit an end code |
+
+## Cost
+
+The budgets are the wall minutes of one run at its slowest point with the machine full: osc 8,
+supply 10 and monitor 8. The figures below are `signoff sim` runs on this machine beside two other
+helpers' runs, before and after the changes of this issue. The sign-off run of 953c221 (8 runs at once)
+ran osc at ss 125 °C in 773 s against 1,069 s here, so a time here is about 1.4 times that run's.
+
+| bench | point | simulated a run | ngspice wall (cost_wall_s) | run |
+|---|---|---|---|---|
+| osc | ss 125 °C | 39.4 ns + drift 8.2 ns at 1 ps | 1,069 s (tuning 811, drift 258) | 9c3416b |
+| osc | ss 125 °C | 26.9 ns + drift 5.6 ns at 2 ps, 0.15 ns band settling | 468 s (tuning 373, drift 95) | working tree before fca051b |
+| osc | ff −40 °C | 28.9 ns + drift 8.1 ns at 2 ps | 703 s (tuning 531, drift 172) | fca051b |
+| supply | ss 437.5 MHz | band sweep 14.5 ns and control run 9.4 ns at 2 ps; two lock runs, two \|s\| runs of 3 ns, start phase 5.1 ns and ripple run 26.5 ns at 1 ps | 1,208 s | 9a37824 |
+| supply | ss 562.5 MHz | as above, start phase 4.6 ns | 1,075 s | 9a37824 |
+| monitor | ss | 6 × 7.5 ns at 1 ps, 36 × 14 trials of 0.35 ns at 2 ps | 557 s | 3a483bb |
+
+In the sign-off run of 953c221 the same benches took 696–773 s (osc), 684–1,089 s (supply) and
+930–1,075 s (monitor) a run. Each deck also pays for its operating point, a 2 ns pseudo-transient at
+1 ps, which costs about as much as 2 ns of its transient.
+
+The supply run at ss 437.5 MHz spent its time as follows: band sweep 209 s, control run 140 s, two lock
+runs 160 s, two |s| runs 152 s, start phase 113 s and ripple run 435 s. The ripple run and the 1 ps
+lock and |s| runs, which keep their 1 ps step, are 62 % of it, so the bench stays over its
+budget (signoff/pending, `cost_supply`). At ss 562.5 MHz the same decks took 158, 101, 128, 151, 90 and
+459 s.
+
+| bench | point | figures of the run after the change |
+|---|---|---|
+| osc | ss 125 °C (0.15 ns band settling) | fmin 1.340, fmax 5.491 GHz, overlap 67.7 %, drift_margin_pct −0.47 % |
+| osc | ff −40 °C | fmin 2.824, fmax 8.593 GHz, overlap 86.8 %, drift_margin_pct −8.13 % |
+| supply | ss 437.5 MHz | pj_pp_ps 17.63, pj_rms_ps 3.87, s_ring 0.205, band 3, ring_err_pct −0.0037 |
+| supply | ss 562.5 MHz | pj_pp_ps 11.22, pj_rms_ps 2.49, s_ring 0.096, band 1, ring_err_pct −0.0155 |
+| monitor | ss | read_err_pct 0.25, no invalid read |
