@@ -24,7 +24,8 @@ def run_result(out, bench, corner):
     """(figures, problem): the figures of one run, or why there are none."""
     summary = out / f"{bench}.{corner}.log"
     if not summary.exists():
-        return {}, "not run"
+        partial = summary.with_name(summary.name + ".part")
+        return {}, f"stopped before it finished ({partial})" if partial.exists() else "not run"
     status = re.findall(r"(?m)^signoff_exit = (\d+)", summary.read_text(errors="replace"))
     if not status or status[-1] != "0":
         return {}, f"failed (signoff sim exit {status[-1] if status else 'unknown'}, {summary})"
