@@ -820,3 +820,38 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   through in 3,020 s (align 1.19 ps, spur -33.1 dBc), so the cause of the earlier stall is not known.
 - Run: the sign-off run named (loop/ff_fref_437500000.0); the sign-off run of b6c472b.
 
+### L15 the settling run at 1 ps could not fit 8 minutes (cost; design review R19, R27)
+- Symptom: the settling run took 18-25 min (80 reference periods, 146-183 ns) at a 1 ps max step, set
+  by the behavioural ring's four stages oscillating at the ring rate; at ss it was not settled in 80
+  periods (L5).
+- Fix: a phase-domain stand-in (spice/behavioural/gc_ring.sp and gc_div8.sp). The ring is one phase
+  that turns once a reference period at the fitted f(VCTL)/8; FB (T4N), WIN and SEL are functions of
+  it with one edge each a reference period; REF pulls the phase to its own edge, clipped to SEL's
+  half-supply points as the whole IP's lock-point runs measure them, so a REF edge earlier than SEL's
+  opening is pulled only to the opening (design review R29). The run's length comes from the pump,
+  filter, curve and lock window measured at the corner (`settle_est_*`), not a fixed count.
+- Two failures on the way, dev decks at tt, 500 MHz:
+  - At a 10 ps max step the run stopped with "timestep too small" at the first FB or WIN edge on the
+    transistor PFD, at every step size down to 1e-23 s. The edges came from ideal B-sources. With
+    2 k and 2 fF on T4N, T2N and WIN and trtol 3 it runs; trtol 7 still stopped there, and chgtol
+    1e-15 or 1e-14 stopped earlier. trtol 1 also ran, with 30 % more time points.
+  - The stand-in's timer ramped to 1,000 ps while REF was high and was reset with a 20 ps time
+    constant, so the solver took 1-2 ps steps for 200 ps after every REF fall. The timer now stops at
+    100 ps and resets with 100 ps.
+- Check against 1 ps, same deck, 20 ns cut (tt, 500 MHz, VCTL from the fitted lock level, REF a
+  quarter ring period ahead, INJ_EN from the fifth period): the error at the mux of every REF edge
+  within 0.6 ps of the 1 ps run, at the PFD pins within 0.81 ps, VCTL within 0.059 mV. Wall 99 s
+  against 275 s at 1 ps (3,684 against 20,218 time points), beside other runs.
+- Run: dev decks on the working tree after 9c3416b, the tt corner's header and cells.
+
+### L16 frequency-only decks at 50 steps a cycle read 0.14 % slow
+- Symptom: the band sweep at 2.5 ps (63 steps a cycle of band 0, 6.37 GHz at tt) read band 0 0.14 %
+  below the 1 ps run (band 6 0.06 %); the tuning curve at 3.8 ps (50 steps a cycle at 1.3 times band
+  6's VMID frequency) read 0.14 % low at the window's top.
+- Cause: the trapezoidal rule's phase error, which grows with the square of the step.
+- Fix: the ring-alone decks at a 2 ps max step. The tuning curve then reads within 0.035 % of the
+  1 ps run (46 s against 79 s). The whole IP at VMID, which also places REF for the lock-point and
+  whole-IP runs, takes 50 steps a cycle of the output (2.4 ps at 500 MHz).
+- Run: dev decks of band_sweep and vctl_6 at tt, 500 MHz against the 1 ps decks of the loop bench on
+  9c3416b.
+
