@@ -117,7 +117,7 @@ benches run up to three decks each beside them):
 
 | bench | runs | simulated a run | wall a run | note |
 |---|---|---|---|---|
-| loop | 9 (3 corners × 3 fref) | fits 30 ns ring + 4.6 ns whole IP; settling run 80 periods (146–183 ns) of the transistor bias, reference buffer, PFD, pumps, filter and lock window around the fitted ring and divider; whole IP 2.5 ns + 16 periods | 2,307–3,273 s | settling run 18–25 min; whole IP 22–34 s a simulated ns; time-out 75 min |
+| loop | 9 (3 corners × 3 fref) | fits: ring alone 30 ns at a 2 ps max step, whole IP at VMID about 4 ns, pump pairs 10.5 ns, lock window 62.5 ns; two whole-IP lock-point runs of about 9 ns side by side; then the settling run (phase-domain ring and divider at a 10 ps max step, its length from the corner's measured pump, filter, curve and lock window: 88 periods at tt 500 MHz) beside the whole IP from its lock point, about 1.5 ns + 10 periods | 2,307–3,273 s | settling run 18–25 min and whole IP 22–34 s a simulated ns in that run; the design runs of this bench are in doc/failures.md (L15–L18); time-out 75 min |
 | osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check of the chosen bands, 8.2 ns | 696–773 s | |
 | supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 684–1,089 s | |
 | monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step, L13) | 930–1,075 s | 1,467–1,533 s at 1 ps (f0f6577), the same 72 codes |

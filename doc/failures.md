@@ -855,3 +855,68 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Run: dev decks of band_sweep and vctl_6 at tt, 500 MHz against the 1 ps decks of the loop bench on
   9c3416b.
 
+### L17 the whole-IP run leaves its lock point when the pump is enabled (open)
+- Symptom: loop at tt, 500 MHz, run 2 started at the lock point that the two held-VCTL runs gave
+  (0.3449 V; pair offset 1.61 ps; errors +8.15 ps at 0.3433 V and -16.45 ps at 0.3493 V, each steady
+  from the first period after the first injection). Its PFD-pin error read -0.45 ps at the first REF
+  edge and +1.11 ps at the second, then -4.16, -5.44, -4.64 ... -1.71 ps: not settled in 10 periods
+  (align 5.07 ps, drift 3.37 ps). The earlier run 2 from the settling run's VCTL had the same shape
+  (L9).
+- The same at ss, 562.5 MHz: the held-VCTL runs read -5.44 ps at 0.3358 V and -20.82 ps at 0.3418 V
+  (the second with REF earlier than SEL's opening, -13.8 ps, where the pull is partial, so the line
+  between them is not the MDLL's own), the pump's pair offset -7.59 ps, lock point 0.3366 V. Run 2 read
+  -8.4 to -11.0 ps over its last 8 periods (mean -9.69 ps, VCTL falling 0.87 mV): align 11.0 ps, drift
+  1.0 ps, not settled.
+- Cause: VCTL held at 0.3450 V until the second REF edge, the first with the pump enabled (CP_EN rises
+  Tref/8 after the first), and then stepped by about +1.3 mV in one period, while that edge's error
+  (+1.11 ps against the pair offset 1.61 ps) asks for almost no charge. So the pump's first pulses after
+  CP_EN rises carry about 13 fC of their own, likely the charge its source nodes held while disabled
+  (not isolated). The MDLL loop then removes it at about 0.2 a period.
+- Fix: open. The pump must be enabled before the run's first measured comparison without a long PFD
+  pulse (the PFD holds DN from the FBG edge before the first REF edge), or that first pulse's charge
+  measured and left out of the start level. The settling run does not show it: its pump runs from the
+  first REF edge, 64 periods before the hand-over. A trial deck (run 2's deck with CP_EN high from
+  t = 0 and REF from the first FBG edge, 0.6 ns) is not usable: VCTL left the operating point at 416 mV
+  and the first REF edge met FBG 107 ps off.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` on the working tree of
+  f405e40 before the pump-pair deck (whole_ip.txt, lock_point_0.txt, lock_point_1.txt).
+
+### L19 settle_g reads noise where the PLL hands over already in lock
+- Symptom: settle_g 0.206 (tt, 500 MHz) and 0.272 (ss, 562.5 MHz) against 0.144 and 0.046 from the
+  measured K_T, MDLL pump current and filter (`settle_est_g`).
+- Cause: in both runs the PLL had pulled the error to within about 1 ps of the MDLL's own lock point
+  before the hand-over (ss: settled from period 78, hand-over at 82), so after the injection's
+  transient the PFD-pin error moves by 0.2-0.8 ps over the rest of the run; a one-pole fit of that
+  reads its noise.
+- Fix: open (pending loop_settle_g). The fit now leaves out the two periods of the injection's
+  transient; a measurable g needs an error that the MDLL loop has to remove, for example a hand-over
+  with an error near the lock window.
+- Run: the two design runs of L18.
+
+### L18 the loop bench against its 25-minute budget (cost)
+- Budget (plan, Sign-off cost): 25 min a run at its slowest point with the machine full, fits 3, settling
+  run 8, whole IP 14.
+- Arithmetic of a run: ring alone 20.2 + 8.4 ns at a 2 ps max step; whole IP at VMID in the chosen band
+  LOCK_START + Tref + 0.3 ns (3.8-4.1 ns) at 50 steps a cycle of the output; pump pairs 10.5 ns and lock
+  window 62.5 ns of small decks beside them; two lock-point runs of the whole IP side by side, each
+  about 1.5 ns + Tref + 3 Tref + 0.3 ns (8-9.7 ns); the settling run of N periods (its estimate plus
+  20 % and 8 measured; 88 at tt 500 MHz, 100 at ss 562.5 MHz) beside run 2 of about 1.5 ns + Tref +
+  10 Tref (22-27 ns).
+- Measured, design runs with the machine full (load average 8-9 on 8 cores, the other sessions'
+  runs), wall time:
+
+  | part | tt 500 MHz | ss 562.5 MHz | budget |
+  |---|---|---|---|
+  | fits | 962 s (model bench's pump decks, 14 min; 331 s with the pump-pair deck) | 331 s | 180 s |
+  | lock-point runs (2 at once) | 442 s | 500 s | |
+  | run 2, beside the settling run | 843 s | 782 s | |
+  | whole IP (lock point + run 2) | 1,285 s | 1,282 s | 840 s |
+  | settling run (with its start-phase probe) | 601 s for 180 ns | 586 s for 181 ns | 480 s |
+  | the bench, start to end | 41.5 min | 26.9 min | 25 min |
+
+- The whole IP ran at 50-55 s of wall time a simulated ns in these runs (22-34 s in the sign-off run
+  of 953c221), so its part is over the budget by that factor; the settling run ran 3.3 s a ns, 5.6
+  times faster than the 1 ps run on the same machine (L15) but, at its needed length, over 8 min.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` (working tree of f405e40
+  before the pump-pair deck) and `--corner ss --at fref=562.5e6` (f405e40).
+
