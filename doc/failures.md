@@ -914,6 +914,10 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   | settling run (with its start-phase probe) | 601 s for 180 ns | 586 s for 181 ns | 480 s |
   | the bench, start to end | 41.5 min | 26.9 min | 25 min |
 
+- ss 437.5 MHz (f405e40) was stopped before its settling run and run 2 ended, at the session's end:
+  fits 272 s, lock-point runs 463 s (+5.60 ps at 0.3094 V, -21.75 ps at 0.3154 V, lock point 0.3122 V,
+  SEL -54.5 / +72.7 ps); its settling run's estimate was a hand-over at period 86, g 0.092 and 16
+  MDLL periods, so 132 periods (302 ns, about 17 min at 3.3 s a ns).
 - The whole IP ran at 50-55 s of wall time a simulated ns in these runs (22-34 s in the sign-off run
   of 953c221), so its part is over the budget by that factor; the settling run ran 3.3 s a ns, 5.6
   times faster than the 1 ps run on the same machine (L15) but, at its needed length, over 8 min.
