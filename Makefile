@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 OUT ?= build/signoff/gerbera
 
-.PHONY: setup signoff test pytest sim wire2x plots pending rig char
+.PHONY: setup signoff test pytest sim wire2x plots pending rig char crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,5 +69,31 @@ char:
 $(CHAR_OUT)/%.log:
 	@echo "char: $(basename $*) at $(subst .,,$(suffix $*))"
 	signoff sim $(CHAR_OUT)/gerbera-char.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(CHAR_OUT)/$* > $@.part 2>&1; \
+	echo "signoff_exit = $$?" >> $@.part
+	mv $@.part $@
+
+# The corners' crossings (signoff/crossings.toml.in): each block's shortest bench once at each crossing,
+# three runs at once, then every figure into doc/crossings.md: make crossings
+CROSS_BENCHES := osc monitor char_ring char_cp char_cp_mdll char_div8 char_pfd char_lockwin char_doubler char_monitor char_force
+CROSS_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSS_OUT ?= build/crossings
+CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),$(CROSS_OUT)/$(bench).$(corner).log))
+temp_ss_cold := -40
+temp_ff_hot_low := 125
+temp_ss_rc_low := 125
+temp_ff_rc_high := -40
+crossings:
+	@mkdir -p $(CROSS_OUT)
+	cat $(CONFIG) signoff/char.toml.in signoff/crossings.toml.in > $(CROSS_OUT)/gerbera-crossings.toml
+	rm -f $(CROSS_RUNS)
+	git describe --always --dirty > $(CROSS_OUT)/commit
+	$(MAKE) -j3 $(CROSS_RUNS)
+	$(PYTHON) doc/crossings.py $(CROSS_OUT) doc/crossings.md
+
+# osc judges its rows at both temperature ends; at a crossing it runs at the crossing's own temperature
+$(CROSS_OUT)/%.log:
+	@echo "crossings: $(basename $*) at $(subst .,,$(suffix $*))"
+	signoff sim $(CROSS_OUT)/gerbera-crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  $(if $(filter osc,$(basename $*)),--at temp=$(temp_$(subst .,,$(suffix $*)))) --out $(CROSS_OUT)/$* > $@.part 2>&1; \
 	echo "signoff_exit = $$?" >> $@.part
 	mv $@.part $@
