@@ -22,21 +22,20 @@ def benches():
 
 
 def run_result(out, bench, corner):
-    """(figures, problem): the figures of one run, or why there are none."""
+    """(figures, missed rows, problem): the figures of one run and the rows it missed, or why there are none.
+    signoff sim exits 1 when a row misses, so a run with figures counts whatever its exit."""
     summary = out / f"{bench}.{corner}.log"
     if not summary.exists():
-        return {}, "not run"
-    status = re.findall(r"(?m)^signoff_exit = (\d+)", summary.read_text(errors="replace"))
-    if not status or status[-1] != "0":
-        return {}, f"failed (signoff sim exit {status[-1] if status else 'unknown'}, {summary})"
+        return {}, [], "not run"
+    text = summary.read_text(errors="replace")
+    status = re.findall(r"(?m)^signoff_exit = (\d+)", text)
+    missed = re.findall(r"(?m)^row (\w+), missed on the schematic: (.*)$", text)
     logs = sorted((out / f"{bench}.{corner}" / "spec" / bench).glob("**/command.log"))
     logs += sorted((out / f"{bench}.{corner}" / "spec" / bench).glob("**/run.log"))
-    if not logs:
-        return {}, f"no log under {out / f'{bench}.{corner}'}"
-    values = figures(logs[0])
+    values = figures(logs[0]) if logs else {}
     if not values:
-        return {}, f"no figure printed ({logs[0]})"
-    return values, ""
+        return {}, missed, f"no figure printed (signoff sim exit {status[-1] if status else 'unknown'}, {summary})"
+    return values, missed, ""
 
 
 def main():
@@ -53,12 +52,14 @@ def main():
         print(f"crossings: reading {bench}", flush=True)
         results = {corner: run_result(out, bench, corner) for corner in CORNERS}
         lines += [f"## {bench}", "", f"Runs: {bench} at the four crossings, commit {commit}.", ""]
-        for corner, (_, problem) in results.items():
+        for corner, (_, missed, problem) in results.items():
             if problem:
                 missing.append(f"{bench} {corner}: {problem}")
                 lines.append(f"The run at {corner} gave no figures: {problem}.")
+            for row, what in missed:
+                lines.append(f"- Row {row} missed at {corner}: {what}.")
         names = []
-        for values, _ in results.values():
+        for values, _, _ in results.values():
             names += [name for name in values if name not in names]
         if names:
             lines += ["", "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
