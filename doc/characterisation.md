@@ -374,7 +374,7 @@ Runs: char_force at tt, ss and ff, commit fca051b.
 
 Runs: cp_mismatch at tt, ss and ff, commit fca051b.
 
-The run at ff gave no figures: stopped before it finished (build/char/cp_mismatch.ff.log.part), at the deadline of the issue that first ran `make char`; the ff figures wait for the next `make char`.
+The run at ff gave no figures: stopped before it finished (build/char/cp_mismatch.ff.log.part).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
