@@ -39,6 +39,20 @@ def run_result(out, bench, corner):
     return values, ""
 
 
+def figure_table(values):
+    """Markdown rows of every figure over the corners of {corner: {figure: value}}, in first-seen order."""
+    names = []
+    for figures_at in values.values():
+        names += [name for name in figures_at if name not in names]
+    if not names:
+        return []
+    lines = ["", "| figure | " + " | ".join(values) + " |", "|---|" + "---|" * len(values)]
+    for name in names:
+        cells = [f"{figures_at[name]:.6g}" if name in figures_at else "—" for figures_at in values.values()]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main():
     out, target = Path(sys.argv[1]), Path(sys.argv[2])
     commit = (out / "commit").read_text().strip()
@@ -61,14 +75,7 @@ def main():
             if problem:
                 missing.append(f"{bench} {corner}: {problem}")
                 lines.append(f"The run at {corner} gave no figures: {problem}.")
-        names = []
-        for values, _ in results.values():
-            names += [name for name in values if name not in names]
-        if names:
-            lines += ["", "| figure | tt | ss | ff |", "|---|---|---|---|"]
-            for name in names:
-                cells = [f"{results[c][0][name]:.6g}" if name in results[c][0] else "—" for c in CORNERS]
-                lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines += figure_table({corner: values for corner, (values, _) in results.items()})
         lines.append("")
     target.write_text("\n".join(lines))
     print(f"characterisation: wrote {target}")

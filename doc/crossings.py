@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from characterisation import figures  # noqa: E402
+from characterisation import figure_table, figures  # noqa: E402
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,14 +58,7 @@ def main():
                 lines.append(f"The run at {corner} gave no figures: {problem}.")
             for row, what in missed:
                 lines.append(f"- Row {row} missed at {corner}: {what}.")
-        names = []
-        for values, _, _ in results.values():
-            names += [name for name in values if name not in names]
-        if names:
-            lines += ["", "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-            for name in names:
-                cells = [f"{results[c][0][name]:.6g}" if name in results[c][0] else "—" for c in CORNERS]
-                lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines += figure_table({corner: values for corner, (values, _, _) in results.items()})
         lines.append("")
     target.write_text("\n".join(lines))
     print(f"crossings: wrote {target}")

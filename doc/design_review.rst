@@ -1,12 +1,318 @@
+Design review
+=============
+
+The plan was reviewed before any design work and again after each landing. Each finding below
+is a case that breaks the plan or the landed design, with its severity, the fix (or the reason for
+none), where it is tested, and what that test printed. Figures name their run: bench, corner,
+point and commit. A "design run" is a ``signoff sim`` of one bench on a work branch; a "sign-off run"
+is the whole ``.ci/run`` of the commit named. Severity is high where the finding breaks a row of
+the specification, medium where it breaks a budget of the plan, and low where it breaks neither.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, and where it is tested
+     - what the test printed
+
+   * - D1
+     - SEL a whole period wide leaves a runt or a late edge at each injection
+     - high
+     - gc_div8: SEL from −Tr/4 to +Tr/4 around the replaced edge, edges taken from CKQ, INJ_EN latched away from the window; WIN one period for FB. ``char_div8`` measures the windows; the loop bench prints ``ring_cycles_per_ref_min/max`` (= 8) and ``inj_period_diff_ps`` (≤ 2 ps)
+     - loop, tt, 500 MHz (481b69c): 8 ring cycles per reference period; injected period against the others 2.00 ps (ff 500 MHz 0.12 ps): at the 2 ps target. char_div8: SEL −45/+76 ps around the replaced edge at tt, no runt
+
+   * - D2
+     - the PFD aligns its own pins, not the mux inputs
+     - high
+     - gc_refbuf: REFG through a replica of a tap and of the PFD's FB gate; the loop bench prints ``align_ps`` at the stage-1 mux A/B inputs (the lock rows) and ``align_pfd_ps`` at the PFD pins
+     - loop, tt, 500 MHz (481b69c): align at the mux 0.33 ps, at the PFD pins 0.76 ps. The first transistor loop held the mux 5.9 ps off while the PFD read the same: the injected edge's slew (failures F8); fixed by a replica delay cell in gc_refbuf. Residual at other points: lock row in signoff/pending
+
+   * - D3
+     - ring range short once the mux and the real loads are in
+     - high
+     - osc bench: every band at both window ends with all tap loads, at −40 and 125 °C at each corner; prints ``fmin_ghz``, ``fmax_ghz``, ``overlap_pct``, ``vctl_3g5_v``, ``vctl_4g5_v``
+     - osc, 6 points (481b69c): fmin 1.32–2.80 GHz (≤ 3.5), fmax 5.41–8.35 GHz (≥ 4.5), overlap ≥ 66.5 % (≥ 10; plan 40); VCTL for 3.5 / 4.5 GHz 0.360 / 0.354 V at tt 125 °C
+
+   * - D4
+     - a 40–60 % ladder clips one input order
+     - medium
+     - gc_dcm_ladder 30–70 % at 7 bits; monitor bench reads 44/50/56 % at 7 and 9 GHz, seeds 1–6, and fails an end code
+     - monitor, seeds 1–6 (481b69c): read error 0.156 % tt, 0.156 % ss, 0.25 % ff (≤ 1 %); no read hit an end code; the planted fault (a patch that reads one order only) is not built: ``fault_monitor_one_order`` in signoff/pending. Sign-off run of b6c472b (SAR transients at a 2 ps step, L13): the same 0.156 / 0.156 / 0.25 %, every code as at 1 ps
+
+   * - D5
+     - FREQ_OK compared with 8·W
+     - medium
+     - logic (gc_selftest)
+     - not built (logic issue); ``rtl_gc_selftest`` in signoff/pending
+
+   * - D6
+     - band search returns one side; 44 % of each gap unreachable at 10 % overlap
+     - high
+     - overlap measured by osc (``overlap_pct``); the loop bench tries the band nearest 8·fref and steps bands while the VCTL for 8·fref lies outside the window; RTL and model not built
+     - osc overlap ≥ 66.5 % at every point; the loop bench stepped no band at tt (band 6 at 500 MHz); logic bench and model cold lock: ``rtl_gc_band_search``, ``gerbera:spec:cold_lock`` in signoff/pending
+
+   * - D7
+     - LOL during acquisition; lock window below the sampler's setup
+     - medium
+     - gc_lockwin τ from six slvt stages; ``char_lockwin`` prints the effective window per corner; the project's row ``lockwin_window`` holds it in 25–55 ps (second review, case 2)
+     - char_lockwin (481b69c): 35 ps tt, 47 ps ss, 28 ps ff; LOL arming is logic, not built (``rtl_gc_lock_det``)
+
+   * - D8
+     - a starved ring's delay goes as C·VDD/I: \|s\| ≈ 1
+     - high
+     - gc_bias makes VBP rise faster than VDD; the supply bench prints ``s_ring`` of the free-running ring (VCTL held) and ``pj_pp_ps`` under the 10 mV 100 MHz ripple
+     - supply (481b69c): s_ring 0.22 at tt (437.5 MHz), 0.58 at ss; pj_pp 15.7 / 11.6 ps at tt, 11.9 / 16.9 ps at ff (≤ 45); at ss the output lost a pulse under ripple (signoff/pending). \|s\| ≤ 0.3 holds at tt only (char_ring design runs: 0.54 ss 125 °C, 0.42 ff −40 °C)
+
+   * - D9
+     - run time never budgeted
+     - medium
+     - each bench states simulated time × step × runs in its header and prints cost_wall_s, cost_sim_ns; the README's bench cost table is measured
+     - loop, tt, 500 MHz (481b69c): 20 ns of the whole IP in closed loop 294 s on a loaded machine; loop runs 1,110–1,774 s each
+
+   * - D10
+     - 16 codes cannot give ±8 % in ≤ 0.75 % steps; a fixed delay step grows 9/7 from 7 to 9 GHz
+     - high
+     - gc_doubler: 5-bit trim by switched capacitance behind 4 kΩ on the Q side; ``char_doubler`` prints duty at codes 0, 16, 31 at 3.5 and 4.5 GHz
+     - char_doubler (design run before aef42bd): code 0 / 31 move duty −4.95 / +4.84 % at 3.5 GHz and −6.40 / +6.20 % at 4.5 GHz (tt); steps 0.24–0.48 %. The step is an RC delay, not a share of Tr, so the range is short of ±8 % (duty_trimmed pending)
+
+   * - D11
+     - a 20 % band on the output step misses a 2× gain error
+     - medium
+     - model_check
+     - not built (model issue); ``gerbera:spec:model_agrees`` and ``fault_model_icp_double`` in signoff/pending
+
+   * - D12
+     - 35 MHz worst case leaves no margin for Icp and −40 °C
+     - medium
+     - gc_lpf sized for about 10 MHz PLL-mode crossover at tt from the measured ring gain
+     - model bench not built: ``gerbera:spec:loop_bw`` in signoff/pending; hand calculation from the measured ring gain: PLL-mode crossover about 10 MHz at tt, MDLL-mode about 0.6 MHz (gc_lpf header)
+
+   * - R1
+     - MDLL gain g = 0.0077 a cycle
+     - high
+     - gc_cp: a second, 300 µA pump into C1's node VZ while INJ_EN (the PLL pump off); ``char_cp_mdll`` measures its pulses, the gc_lpf header derives g = 8 K_T I_M/(C1+C2) from them and char_ring's K_T; the model bench prints the MDLL roots; the loop bench prints ``settle_g``
+     - char_cp_mdll / char_ring design runs (branch cp, bef0921): g 0.116 tt, 0.069 ss, 0.164 ff; roots 0.881/0.025 tt, 0.929/0.024 ss, 0.833/0.020 ff; MDLL crossover 8.1–10.4 MHz tt, 4.8–6.2 ss, 11.4–14.7 ff. Model bench (e01037b, design runs): worst MDLL crossover 16.4 MHz tt (g 0.216, roots 0.784 and about 0), 8.5 ss (g 0.100, root 0.900), 29.5 ff (g 0.421, root 0.579); largest \|root\| at any point 0.988 / 0.984 / 0.978. g at ss is under the 0.08 aim (tt is the design point, R16). ``settle_g`` does not measure g (L6, pending ``loop_settle_g``) Sign-off run of 953c221 (the pump deck driven by the PFD's own pulses, M11): MDLL Icp 317 / 242 / 444 µA, worst MDLL crossover 17.7 MHz tt (g 0.233), 9.3 ss (g 0.109), 32.3 ff (g 0.460, 437.5 MHz, band 14, R, C −20 %): over the 30 MHz aim at ff (row loop_bw ≤ 40 met; pending ``r16_mdll_bw_ff``); PLL margin at least 24.5° / 36.4° / 23.3° against ≥ 55° (pending ``pll_margin_spread``)
+
+   * - R2
+     - the loop bench started where lock would be
+     - high
+     - loop bench run 1 (settling run: behavioural ring and divider fitted at the corner, transistor bias, reference buffer, PFD, pump, filter, lock window; preset band, VCTL at VMID, REF Tr/4 ahead; hand-over after LOCK_COUNT = 32 INWIN cycles from rtl/gc_pkg.sv), then run 2 (whole IP, 16 periods)
+     - loop design run tt 500 MHz on the merged blocks (5b28ddb): hand-over at period 69, settled one period later, align 0.64 ps, drift 0.26 ps. ss 562.5 MHz (7a25fc4, old pump): no hand-over in 80 periods (L5). Every point: sign-off run
+
+   * - R3
+     - the period after each injection 11.5 ps long at ss
+     - high
+     - loop bench ``pattern_ps`` (worst stage-1 period against the mean of the eight); the rig ``inject`` (make rig) at the PFD-zero VCTL
+     - inject design runs: tt 562.5 MHz 5.69 ps before, 2.34 ps after (mux dummies, stage-4 replica: I4); tt 437.5 MHz 1.48 ps; ss 562.5 MHz 11.8 ps, not settled (I7, open). loop whole-IP run tt 500 MHz (5b28ddb) 3.20 ps. Every point: sign-off run
+
+   * - R4
+     - aligned at the PFD is not aligned at stage 1
+     - high
+     - gc_refbuf: REFP/REFN are a replica of stage 4 (cell, tap load, mux, cell); gc_inj_mux dummies keep each input's load when its gate is off; loop bench prints align at the mux and at the PFD pins
+     - inject tt 562.5 MHz: align at the mux 1.05 ps with the PFD error at 0.03 ps; the mux-B load step that made one period short: 5.71 ps before, 0.00/0.08/−0.05 ps tt/ss/ff after (dev deck, I4)
+
+   * - R5
+     - end check to 6 printed digits
+     - low
+     - gcsim.end_reached: the end within one ``.tran`` max step; tests/test_gcsim.py
+     - pytest: the rounded-low case that the old comparison refused passes, a run stopped one step short and a missing echo fail (8 tests, in CI)
+
+   * - R6
+     - lost pulse and \|s\| 0.58 at ss
+     - high
+     - gc_bias: VBP from a Vgs/R reference sink minus a resistor-set injector, settled in 1.3–3.4 ns; supply bench prints ``s_ring`` and ``pj_pp_ps``; char_ring prints ``abs_s_ring``
+     - root cause: VBP settled in about 4 ns, so the bench held the VCTL of a slower ring and every injection absorbed Tr/4 (F9). char_ring (43cae4f): \|s\| 0.078 tt, 0.163 ss, 0.178 ff. Supply design runs: 9.5/8.6 ps tt, 18.2/86.6 ps ss, 6.7/11.9 ps ff at 437.5/562.5 MHz; ss 562.5 MHz misses (SEL timing, F13). \|s\| at the other temperature ends is not held (+3.13 ff 125 °C: F14, pending)
+
+   * - R7
+     - plots and char decks carry machine paths
+     - low
+     - doc/plots.py titles name bench, corner, point and commit; char_div8, char_pfd, char_lockwin include no file (signoff supplies the cells)
+     - read: ``grep -rn /work`` over benches/, doc/, spice/ finds nothing
+
+   * - R8
+     - monitor.py had its own runner
+     - low
+     - benches/monitor.py runs every deck through gcsim.Runner
+     - monitor design run tt (7a25fc4 tree): read_err_pct 0.156 % through the shared runner
+
+   * - R9
+     - the trim spans ±5 % at 3.5 GHz
+     - high
+     - the doubler bench (next issue)
+     - not built: duty rows pending
+
+   * - R10
+     - R's kick makes a larger pump oscillate
+     - high
+     - the MDLL pump charges VZ directly and a gate shorts R while INJ_EN (R bypass 0.70–0.95 kΩ tt); the model holds the remaining R term (g_p)
+     - model bench tt (aae5b96): g_p 6e-7 of g, MDLL roots 0.788 and about 0, largest \|root\| at any point 0.987; settling run tt: per-cycle error after the hand-over −3.92, +1.61, −0.80, +0.53, +0.02 ps (the alternation is the injection's transient, L6)
+
+   * - R11
+     - SEL driven by 3-fin inverters into 256 fins
+     - high
+     - gc_div8: three-stage matched tapers into the real load (512 fins with the mux dummies), window from CK's low phase delayed about Tr/4; char_div8 loads SEL with a real gc_inj_mux and stage-1 cell at 3.5, 4, 4.5 and 6 GHz; the loop bench prints ``sel_open_ps``, ``sel_close_ps``
+     - char_div8 (ea7b9aa/86b593b/aebfac9): SEL 10–90 % rise 9.75 ps tt, 13.5 ps ss, 7.6 ps ff (was 69/95 ps); half-supply points at 4 GHz −61.9/+55.2 ps tt, −42.1/+69.9 ss, −74.8/+45.5 ff against ±62.5; at ss 4.5 GHz −28.2 ps against −55.6 (pending ``r11_sel_points``)
+
+   * - R12
+     - pump balance rests on thresholds (−70 … +78 %)
+     - medium
+     - MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); ``cp_mismatch`` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device
+     - cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending ``r12_window_bottom``)
+
+   * - R13
+     - VMID 100 k/100 k: FORCE τ 0.59 µs
+     - medium
+     - gc_bias: class-AB VMID follower; gc_cp: FORCE gates on VCTL and on VZ; ``char_force`` (gc_bias, gc_cp, gc_lpf, from 0 V and 0.48 V); gc_pkg FORCE_SETTLE = 40 REF cycles ≥ 5 measured τ
+     - char_force (43cae4f): to ±5 mV in 11.0/8.5 ns tt, 19.5/17.9 ns ss, 5.9/3.6 ns ff; τ 5.3–6.7 ns tt, 10.4–12.5 ns ss, 2.2–3.3 ns ff; VCTL − VMID at 0.1 µs ±0.008 mV ss
+
+   * - R14
+     - an honest loop bench cannot fit the run caps
+     - high
+     - two runs a point (R2); model_check the full transistor settle
+     - cost: loop 41–53 min a run, model_check 27–31 min a corner, the whole ``.ci/run`` 108 min (sign-off run of b6c472b, clean clone), over the 20-minute cap and the 90-minute plan (pending ``cost_loop``, ``cost_model_check``); the monitor halved by a 2 ps SAR step with every code unchanged (L13); sign-off run of 953c221: loop 38–55 min a run, model_check 46–50 min, ``.ci/run`` 7,010 s (L14); char_cp's transient at 1 ps (fd5a2b9) takes the faults' char_cp runs from 3.8–7.2 to 1.2–3.2 min
+
+   * - R15
+     - a flow fault of 10× period is never caught
+     - medium
+     - the flow issue
+     - not built (flow rows pending)
+
+   * - R16
+     - g = 0.19 at tt fails 30 MHz at ff
+     - medium
+     - g at tt 0.116
+     - model bench (e01037b, design runs): worst bandwidth over both modes, fref and R, C ±20 %: 22.8 MHz tt (PLL mode, 550 MHz, R +20 %, C −20 %), 18.3 ss, 29.5 ff (MDLL mode, 437.5 MHz, R, C −20 %), under 30 MHz at every corner; sign-off run of 953c221 (the model's pump from the PFD's own pulses, M11): 23.9 MHz tt (PLL mode), 19.3 ss, 32.3 ff (MDLL mode, g 0.460): ff now over the 30 MHz aim (pending ``r16_mdll_bw_ff``)
+
+   * - R17
+     - the divider keeps an illegal cycle; re-search never pulses RSTB
+     - medium
+     - gc_div8 flop 1 computes Q0·(Q2 + /Q3) (all 16 states checked); char_div8 starts two dividers in illegal states; gc_seq pulses RSTB on every BAND_SEARCH entry; logic bench case with the divider stand-in started illegal
+     - char_div8: from 0100 the legal cycle in 5 CK periods, from 1010 in 4, at tt, ss and ff; logic bench (f0f6577 tree): the illegal-start and upset-in-READY cases pass (27 of 27 cases)
+
+   * - R18
+     - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
+     - high
+     - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
+     - Sign-off run of 2b92edb (clean clone, the phase-domain loop bench): osc 10–14 min a run, loop 52–60 min, supply up to 20 min at a load of 14–18; see the README's cost table. The model bench took 717–809 s a corner in design runs of e9e2f43 (8 min not met, pending ``cost_model``). Characterisation decks that no row reads run in ``make char`` (doc/characterisation.md, fca051b). The whole ``.ci/run`` stays over 70 min (pending ``cost_loop``, ``cost_model_check``, ``cost_supply``, ``cost_osc``)
+
+   * - R19
+     - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes
+     - high
+     - the settling run lasts as long as the corner's measured PLL decay and MDLL gain need; the whole-IP run starts at its own lock point. Tested by the loop bench at all nine points
+     - Phase-domain settling run (f405e40) in the sign-off run of 2b92edb: settled at every point where it ran (``settle_settled`` 1 at seven points, hand-over at period 37–95 with the length computed from the corner's pump, filter, curve and lock window); set back in d3f9445 for its cost (failures L20, pending ``r19_r28_loop_runs``)
+
+   * - R20
+     - no planted circuit fault moves a row of the model (cp_mirror_x4 fails pll_icp, a char_cp row)
+     - medium
+     - a circuit fault aimed at loop_bw, a patch of gc_cp whose PLL mirror is four times its size. Tested by the fault's own runs in the sign-off run
+     - On a patched copy the model bench's loop_bw read 70.6 / 51.7 / 88.0 MHz tt / ss / ff (design runs of e9e2f43). The sign-off run aims the fault at ``pll_icp`` (char_cp), because rerunning the model bench at every corner does not fit the run's time yet (pending ``r20_fault_loop_bw``)
+
+   * - R21
+     - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
+     - high
+     - PLL mode judged at every band the logic can run it in (the search's pick, the two hop bands, preset bands holding 8·fref); MDLL mode over the whole window. Tested by the model bench
+     - Model bench design runs of e9e2f43: least PLL margin at the search's pick 54.1° / 55.7° / 47.9° tt / ss / ff, at a band a timeout hops to 45.1° / 31.2° / 42.4°, at a preset band 23.7° / 58.9° / 17.6°; MDLL crossover over the whole window 35.0 / 28.4 / 43.4 MHz (pending ``pll_margin_spread``, ``r21_mdll_window``)
+
+   * - R22
+     - the corners' crossings were never run (slow and cold, fast and hot at low supply, passives against transistors)
+     - medium
+     - ``make crossings`` runs each block's shortest bench there once. Tested by doc/crossings.md
+     - ``make crossings`` (0a6af07): doc/crossings.md. osc's ring rows, monitor_accuracy (≤ 0.25 %) and lockwin_window (28–47 ps) met at the four crossings; the ring's \|s\| 2.38 at ss −40 °C 0.665 V, 0.68 at ss with R, C −20 % and 1.07 at ff with R, C +20 %; char_cp at ss −40 °C did not finish in 30 min; band_drift −1.81 % at ss −40 °C; char_doubler, char_monitor and char_force not run there (pending ``r22_crossings``)
+
+   * - R23
+     - gc_refbuf's replica cells share VCTL and VBP with the ring, so REF's edges kick the ring's heads (the ff spur)
+     - medium
+     - a head bias of the replica's own; after the specification is built. Tested by the inject rig; loop pattern_ps and spur at ff
+     - not built yet (after the specification is built)
+
+   * - R24
+     - SEL's window is a fixed delay, not a share of Tr: it opens 28 ps before the replaced edge at ss 4.5 GHz against 55.6
+     - high
+     - take the window from a ring phase; after the specification is built. Tested by char_div8 at 3.5 and 4.5 GHz; loop sel_open_ps
+     - not built yet; SEL opened 22.5 ps before the replaced edge at ss 562.5 MHz in the design run of f405e40 (pending ``r11_sel_points``)
+
+   * - R25
+     - the model's rj counts the ring and the filter only (the reference and output paths are left out)
+     - medium
+     - count them, or show from ``.noise`` that they are small; after the specification is built. Tested by the model bench's breakdown by source
+     - not built yet
+
+   * - R26
+     - source files open with long summaries of ports, steps and measured figures, which go stale
+     - low
+     - a title of a few words; figures in the datasheet or doc/, file by file as each is touched. Tested by reading
+     - osc.py, supply.py, monitor.py, model.py and model/coldstart.py now open with a title; their cost arithmetic is in doc/benches.md and doc/failures.md (M14). loop.py keeps its long header with the bench of 9c3416b
+
+   * - R27
+     - 15 min a loop run cannot hold with 1 ps steps on the six transistor blocks
+     - high
+     - loop 25 min (fits 3, settling run 8, whole IP 14); longer steps only where the deck has no ring-rate signal, checked against 1 ps on a cut. Tested by each run's printed cost
+     - Phase-domain settling run at a 10 ps max step: within 0.6 ps (mux) and 0.81 ps (PFD) of a 1 ps run of the same deck on a 20 ns cut, 99 s against 275 s (failures L15); 1,001–1,621 s a run in the sign-off run of 2b92edb against 18–25 min at 1 ps, but the whole bench saved no time (L20)
+
+   * - R28
+     - run 2 started at the free-running curve's VCTL misses the MDLL lock point by the injected path's offset (12 ps at ss 562.5 MHz)
+     - high
+     - start at the MDLL lock point found with the injection on and the pump off at two VCTL levels, interpolated to the pump's pair offset. Tested by loop run 2 at every point
+     - Run 2 from the MDLL lock point (two held-VCTL runs, interpolated to the pump's pair offset), 16 periods, sign-off run of 2b92edb: align 1.58 / 1.76 ps tt 500 / 562.5 MHz, 1.43 / 1.43 ps ff 500 / 562.5 MHz, 6.08 / 7.53 / 8.99 ps ss; settled at ff 500 and 562.5 MHz only (L17, L20); set back in d3f9445
+
+   * - R29
+     - one β and a run started in lock hide the ss hand-over: SEL opens 21 ps before the replaced edge, so a REF edge 21–47 ps early is pulled part of the way
+     - high
+     - the injection's pull measured at both signs up to the lock window, held by the stand-in and the model; model_check steps REF early by the lock window. Tested by model_check; the model bench's pull at both signs
+     - not built in the model (pending ``r29_pull_both_signs``); the phase-domain stand-in of f405e40 clips the pull at SEL's measured opening
+
+   * - R30
+     - model_check cannot fit 15 min: its step run alone is 35–41 ns
+     - medium
+     - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
+     - model_check at tt (design run on the merged model bench of 93bf3fd): step_err 14.3 %, 47 min at a load of 14–18; the step still starts where it did and steps REF late by Tr/8 (pending ``cost_model_check``, ``r29_pull_both_signs``)
+
+   * - R31
+     - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %
+     - high
+     - R21 revised: every band the logic can run PLL mode in; under 55° it stays pending for a circuit fix. Tested by the model bench
+     - as R21
+
+   * - R32
+     - the faults' reruns add about 52 core-minutes; a doubled PLL mirror leaves ss under 40 MHz; the doubler bench needs over 10 min
+     - low
+     - the cost table counts decks and faults; the pump fault quadruples the mirror; the doubler bench's budget is 15 min. Tested by the sign-off's fault runs
+     - The README's cost table counts the model benches' three decks; the pump fault stays on char_cp (R20)
+
+
+Later runs of the D rows
+------------------------
+
+Figures of the D rows above are the first landing's (481b69c). The sign-off run of this issue
+(f0f6577, clean clone) printed for them: D1 eight ring cycles per reference period at every loop
+point that ran, stage-1 period pattern 0.95–3.75 ps (``pattern_ps``, which replaces the one-period
+``inj_period_diff_ps``); D2 align at the mux 1.16 / 1.82 ps at tt 437.5 / 500 MHz, 3.1–10.5 ps at ss;
+D3 osc fmin 1.34–2.82 GHz, fmax 5.52–8.61 GHz, overlap ≥ 68.0 % at the six points; D5, D6, D7, D10
+the logic bench's cases (27 of 27 pass: FREQ_OK at 8·fref and at ±3 %, cold starts at the range
+ends and band boundaries, LOL only once armed, trim end codes); D8 supply \|s\| 0.030–0.23 at the
+judged corners, pk-pk 5.1–17.6 ps; D9 the README's cost table; D11 and D12 the model benches
+stopped on the merged blocks (doc/failures.md M8, M9). After their repair (e01037b, design runs at
+each corner; the sign-off run of b6c472b printed the same figures): D11 model_check step_err 14.1 % tt,
+21.07 % ss (missed), 10.7 % ff. With the pump deck driven by the PFD's own pulses (8f0ec2e, M11;
+design runs of model and model_check at each corner; the sign-off run of 953c221 the same): D11 step_err 12.4 % tt, 9.52 % ss, 6.26 % ff
+(met), and the D11 pytest rejects the model with its Icp doubled on the tt, ss and ff cases; D12
+worst crossover over both modes, fref and R, C ±20 %: 23.9 MHz tt, 19.3 ss, 32.3 ff (≤ 40), PLL
+margin, least over those points, 24.5° / 36.4° / 23.3°, where the crossover is lowest, near the filter's zero
+(pending ``pll_margin_spread``).
+
+
 Second review of the plan: cases
-================================
+--------------------------------
 
 Cases raised by a second reading of the plan and the specification (nothing was simulated by the
 review). Each entry says, in the project's words, what the case is, whether it held for the plan,
 and where the project now checks it.
 
 Case 1 -- band margin for drift after lock
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan picks a band once, at start-up, with 8·fref in the middle 60 % of the band's control
 window. Nothing re-selects a band after lock, so all temperature and supply drift after lock must
@@ -21,7 +327,7 @@ band chosen at one extreme against the other. Listed in ``signoff/pending`` as
 temperature and supply end).
 
 Case 2 -- lock window smaller than the ripple allows
----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 437.5 MHz in MDLL mode a 10 mV, 100 MHz ripple within budget moves the FB edge by ±9 ps, and the
 static error adds 2.5 ps; a 10 ps effective window then misses near each ripple peak, 32 aligned

@@ -38,45 +38,55 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of commit 953c221
-(`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 7,010 s on this machine's 8 cores; figures
-read from the run's `spec/table.md` and each bench's `command.log`). The run ended `SIGNOFF OPEN`:
-every failure is on the pending list; the spec passed 14 of 22 items and both planted faults were
-caught. Status words are the rows'; `signoff/pending` gives each miss its figure and reason.
+Sign-off rows, worst over every point each row is judged at. This commit runs two sets of benches
+that were each measured in a clean-clone sign-off run (`.ci/run` with an empty HOME on this
+machine's 8 cores), and the table takes each row from the run of its bench:
+
+- The loop rows (lock_typical, lock, ref_spur, halfrate_spur, power) come from the sign-off run of
+  953c221. Its loop bench is the one this commit runs.
+- The other rows come from the sign-off run of 2b92edb, which ran this commit's osc, supply,
+  monitor, model, model_check, logic, char_cp and char_lockwin benches. Its loop bench, the
+  phase-domain one, was set back after that run (doc/failures.md L20).
+- Where that run had not printed a row when this was written, the figure comes from a `signoff sim`
+  design run of this commit's bench (e9e2f43 for the model bench, 93bf3fd for model_check at tt).
+  The status column names each figure's run.
+
+No `.ci/run` of this commit was measured, because the run of 2b92edb was still going when this was
+written. Status words are the rows', and `signoff/pending` gives each miss its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ring_fmin | ≤ 3.5 GHz | 2.82 | ff −40 °C | met, 6 of 6 |
-| ring_fmax | ≥ 4.5 GHz | 5.52 | ss 125 °C | met, 6 of 6 |
-| band_overlap | ≥ 10 % | 68.0 | ss 125 °C | met, 6 of 6 |
-| lock_typical | ≤ 3 ps | 1.82 | tt 500 MHz | met |
-| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps at 437.5 / 500 / 562.5 MHz); tt 1.16 / 1.82 / 2.37 ps; ff 1.19 / 1.77 / 1.60 ps |
-| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff 500 and 562.5 MHz (−29.69, −29.02; 437.5 MHz −33.1); tt −36.2 / −36.6 / −38.1 dBc, ss −46.3 / −41.1 / −36.9 dBc |
-| halfrate_spur (stretch) | ≤ −30 dBc | −46.8 | ff 562.5 MHz | met, 9 of 9 |
-| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met (and the stretch) |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6 |
+| ring_fmin | ≤ 3.5 GHz | 2.82 | ff −40 °C | met, 6 of 6 (2b92edb) |
+| ring_fmax | ≥ 4.5 GHz | 5.49 | ss 125 °C | met, 6 of 6 (2b92edb) |
+| band_overlap | ≥ 10 % | 67.7 | ss 125 °C | met, 6 of 6 (2b92edb) |
+| lock_typical | ≤ 3 ps | 1.82 | tt 500 MHz | met (953c221) |
+| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps at 437.5 / 500 / 562.5 MHz); tt 1.16 / 1.82 / 2.37 ps; ff 1.19 / 1.77 / 1.60 ps (953c221) |
+| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff 500 and 562.5 MHz (−29.69, −29.02; 437.5 MHz −33.1); tt −36.2 / −36.6 / −38.1 dBc, ss −46.3 / −41.1 / −36.9 dBc (953c221) |
+| halfrate_spur (stretch) | ≤ −30 dBc | −46.8 | ff 562.5 MHz | met, 9 of 9 (953c221) |
+| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch (953c221) |
+| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met at 5 of 6 points: 7.57 / 11.2 / 5.10 / 11.0 ps at tt 562.5, ss 562.5, ff 437.5 and ff 562.5 MHz; tt 437.5 MHz stopped at the default time-out, 45 min now (2b92edb, L20) |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
-| monitor_accuracy | ≤ 1 % | 0.25 | ff | met, 3 of 3 (0.156 % tt and ss) |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.217 | ss, fref 437.5 MHz | met, 3 of 3 (an estimate: 0.160 tt, 0.138 ff) |
-| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode, 437.5 MHz, R, C −20 %) | met, 3 of 3 (23.9 tt, 19.3 ss) |
-| cold_lock | ≤ 1.5 µs | 0.837 | ss | met, 3 of 3 (0.827 tt, 0.767 ff) |
-| model_agrees | ≤ 20 % | 12.4 | tt | met, 3 of 3 (9.52 ss, 6.26 ff; 21.07 % at ss in the sign-off run of b6c472b, before the pump deck took the PFD's own pulses: doc/failures.md M11) |
-| logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch |
+| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt (2b92edb) |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt (tt, ss: 2b92edb); 0.144 ff (design run of e9e2f43) |
+| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss (2b92edb); ff design run of e9e2f43 |
+| cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt (tt, ss: 2b92edb); 0.766 ff (design run of e9e2f43) |
+| model_agrees | ≤ 20 % | 14.3 | tt | met at tt (design run on 93bf3fd); ss 9.52 and ff 6.26 % with the model bench of 953c221 |
+| logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch (2b92edb) |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
-| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 |
-| band_drift (project) | ≥ 0 % | −7.80 | ff −40 °C | missed at 4 of 6 points (tt −40 °C −3.80, ss −40 °C −1.81, ss 125 °C −0.50 %; next issue) |
-| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (char_cp) |
+| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (2b92edb) |
+| band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (2b92edb; next issue) |
+| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (953c221) |
 
-The model rows (rj, loop_bw, cold_lock, model_agrees) printed the same figures as the design runs of
-8f0ec2e, whose pump deck is driven by the PFD's own pulses (doc/failures.md M11); every other row
-printed what the sign-off run of b6c472b printed. The model rows had no value in the sign-off run of
-f0f6577 (M8, M9); e01037b repaired the model bench.
+The phase-domain loop bench read these figures in the sign-off run of 2b92edb. align was 1.58 /
+1.76 ps at tt 500 / 562.5 MHz, 1.43 / 1.43 ps at ff 500 / 562.5 MHz, and 6.08 / 7.53 / 8.99 ps at ss.
+The spur was −36.3 / −37.0 dBc at tt, −29.8 / −29.1 dBc at ff and −34.5 / −33.6 / −31.8 dBc at ss. Both
+437.5 MHz runs at tt and ff stopped (L20).
 
-Figures the rows do not judge, same run: whole-IP power 1.02–2.17 mW over the loop points (ff
+Figures the rows do not judge, from the loop bench of the sign-off run of 953c221: whole-IP power 1.02–2.17 mW over the loop points (ff
 highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); SEL's half-supply
 points against the replaced edge in the whole IP, opening −44.5 / −21.2 / −55.0 ps and closing +54.0 /
 +59.3 / +47.4 ps at 562.5 MHz tt / ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.073–0.12 tt, 0.096–0.20
-ss, 0.030–0.23 ff (supply bench); supply pk-pk 5.1–17.6 ps. The settling run handed over at period
+ss, 0.030–0.23 ff (supply bench, the same in the run of 2b92edb); supply pk-pk 5.1–17.6 ps. The settling run handed over at period
 69–79 at tt, 35–71 at ss (none in 80 periods at 437.5 MHz) and 41–64 at ff. The MDLL loop gain from
 measured currents: 0.116 tt, 0.069 ss, 0.164 ff (gc_lpf header, branch cp design runs).
 
@@ -101,6 +111,10 @@ pattern at the MDLL lock point; `signoff/rigs.toml.in`), kept out of the sign-of
 `make char` runs the characterisation decks that no row reads (`signoff/char.toml.in`) at tt, ss and
 ff, two runs at once, and writes every figure they print, with its run, to `doc/characterisation.md`
 (generated by `doc/characterisation.py`). It takes about an hour.
+`make crossings` runs each block's shortest bench once where the specification's ranges cross (ss
+devices cold, ff devices hot at low supply, and the passives at the opposite end to the transistors;
+`signoff/crossings.toml.in`), three runs at once, and writes every figure to `doc/crossings.md`
+(generated by `doc/crossings.py`).
 `make -C rtl lint synth` lints the logic (Verilator, `-Wall`) and synthesises it with Yosys
 (`read_slang`), failing on a latch. `make wire2x` is the doubled-wire study, `make plots` redraws the
 datasheet's plots from a run.
@@ -114,38 +128,34 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 
 ## Benches and their cost
 
-Each bench states its simulated time in its header and prints `cost_wall_s` and `cost_sim_ns`
-(D9). Measured in the sign-off run of 953c221 on this machine (8 cores, 8 runs at once; the model
-benches run up to three decks each beside them):
+Each bench prints `cost_wall_s`, and its decks and their steps are described in doc/benches.md and
+doc/failures.md. The table gives the wall time of one run with the machine full. "Before" is the
+sign-off run of 953c221 (8 runs at once). "After" is the sign-off run of 2b92edb, where the machine
+ran at a load of 14–18 for its first hour because each phase-domain loop run kept two decks going, or
+the design run named.
 
-| bench | runs | simulated a run | wall a run | note |
-|---|---|---|---|---|
-| loop | 9 (3 corners × 3 fref) | fits: ring alone 30 ns at a 2 ps max step, whole IP at VMID about 4 ns, pump pairs 10.5 ns, lock window 62.5 ns; two whole-IP lock-point runs of about 9 ns side by side; then the settling run (phase-domain ring and divider at a 10 ps max step, its length from the corner's measured pump, filter, curve and lock window: 88 periods at tt 500 MHz) beside the whole IP from its lock point, about 1.5 ns + 10 periods | 2,307–3,273 s | settling run 18–25 min and whole IP 22–34 s a simulated ns in that run; the design runs of this bench are in doc/failures.md (L15–L18); time-out 75 min |
-| osc | 6 (3 corners × 2 temperatures) | 39.4 ns + the drift check of the chosen bands, 8.2 ns | 696–773 s | since fca051b 28.9 ns + at most 8.1 ns at 2 ps: 703 s at ff −40 °C in a `signoff sim` beside other runs (doc/benches.md) |
-| supply | 6 (3 corners × 2 fref) | about 70 ns of the ring rig | 684–1,089 s | since 9a37824 the band sweep and control run at 2 ps: 1,208 s at ss 437.5 MHz in a `signoff sim` beside other runs, over budget (doc/benches.md) |
-| monitor | 3 | 6 × 14.5 ns + 36 SAR runs (the SAR transients at a 2 ps max step, L13) | 930–1,075 s | 1,467–1,533 s at 1 ps (f0f6577), the same 72 codes; since 3a483bb 6 × 7.5 ns and 0.35 ns SAR trials: 557 s at ss in a `signoff sim` beside other runs (doc/benches.md) |
-| model | 3 | 1.5 µs of a small FORCE deck + about 210 ns of blocks, three decks at once | 1,623–2,267 s | 1,200–1,297 s in the run of b6c472b, before the PFD deck (M11); the decks on three workers, about 190 ns of blocks and 200 ns of FORCE, took 717–809 s in the design runs of e9e2f43, ff on a9834a1 with the same bench (M14) |
-| model_check | 3 | the blocks + the whole IP 3 ns + 7 + 8 to 11 + 1 periods | 2,757–2,976 s | 1,634–1,870 s in the run of b6c472b |
-| logic | 1 | lint, synthesis, 27 cocotb and Icarus cases | about a minute | |
-| char_lockwin, char_cp | 3 each | short decks | 2 min; char_cp 7–10 min | rows `lockwin_window`, `pll_icp`; the two planted faults rerun logic and char_cp (430 s); char_cp's transient at 1 ps since, see below |
+| bench | runs | budget a run | before | after | note |
+|---|---|---|---|---|---|
+| loop | 9 | 25 min | 38–55 min | 52–60 min (phase-domain bench; 2 of 9 stopped) | this commit runs the bench of 953c221 again (L20); pending `cost_loop` |
+| osc | 6 | 8 min | 12–13 min | 10–14 min | ring-alone decks at a 2 ps step, one VCTL step (C1, C2); pending `cost_osc` |
+| supply | 6 | 10 min | 11–18 min | 17–20 min (one stopped at 30) | band sweep and control run at 2 ps; pending `cost_supply` |
+| monitor | 3 | 8 min | 16–18 min | 12–13 min | averager preset, 0.35 ns SAR trials (C3, C4) |
+| model | 3 | 8 min | 27–38 min | 12–13.5 min (design runs of e9e2f43) | decks on three workers, FORCE 200 ns (M14); pending `cost_model` |
+| model_check | 3 | 25 min | 46–50 min | 47 min at tt (design run on 93bf3fd, load 14–18) | pending `cost_model_check` |
+| logic | 1 | 1 min | about 1 min | unchanged | |
+| char_cp, char_lockwin | 3 each | 3 min | 2–10 min | unchanged | rows `pll_icp`, `lockwin_window` |
 
-The whole `.ci/run` of 953c221 took 7,010 s (117 min) on a clean clone, of which the sign-off run's
-spec part 6,571 s and the faults 430 s: over the plan's 90 minutes (pending `cost_loop`,
-`cost_model_check`; doc/failures.md L8, L11, L13, L14), under CI's 120 with little room. The same
-decks ran slower late in that run than in the run of b6c472b (6,483 s): the last loop run 54 against
-47 min, model_check's unchanged step run at ff 17.3 against 14.0 min, and the char_cp runs of the
-planted fault, alone on the machine, 3.8–7.2 against 3.0–5.1 min. The pump deck that 8f0ec2e added to
-the model benches and their third deck from the start add to the load. After that run char_cp's
-transient went from a 0.25 ps to a 1 ps max step (L14): 4.0 against 1.7 min at tt alone, the same
-`pll_icp` at every corner (`signoff sim` of char_cp at tt, ss and ff). The planted cp fault reruns
-char_cp: `signoff run --only faults` ran its three char_cp runs in 1.2–3.2 min against 3.8–7.2
-(stopped after them, in the clean spec run that command starts). No whole `.ci/run` was made of that
-commit. The nine loop runs alone are about 410 core-minutes; the last of
-them (ff 562.5 MHz, started when the first loop run ended) and the three model_check runs end the run.
-The cp fault is now aimed at `loop_bw`, so the faults rerun the model bench at every corner (12–14 min
-a run in the design runs named in doc/failures.md M14) instead of char_cp. On a copy with the patch,
-the model bench read a PLL pump of 77.6 / 57.7 / 107.1 µA and loop_bw 70.6 / 51.7 / 88.0 MHz at tt / ss /
-ff, missed at each corner (`signoff sim` of the bench of e9e2f43, 643 / 559 / 623 s).
+The characterisation decks that no row reads are in `make char`, outside the sign-off run. The
+planted pump fault reruns char_cp at every corner and the logic fault reruns the logic bench.
+
+The whole `.ci/run` of 953c221 took 7,010 s, and the last three landings took 6,685–6,847 s in CI.
+The loop bench sets that time. Its nine runs of 38–55 min do not fit eight cores at once, so the
+ninth starts only when the first run ends, and the three model_check runs come after it. The
+phase-domain loop bench (f405e40) ran its settling run at a 10 ps step in 17–27 min on a machine
+loaded twice over, against 18–25 min at a 1 ps step with the machine full. Its lock-point runs added 18 ns of the whole IP at 1 ps,
+so it saved no time, and it is set back (L20). The whole-IP transient at 1 ps, 22–34 s a simulated ns,
+is what every loop and model_check run spends most on (L11). No `.ci/run` time was measured for this
+commit. The sign-off run of 2b92edb had not ended after FIXME_MIN min.
 
 ## Files
 
@@ -165,7 +175,9 @@ ff, missed at each corner (`signoff sim` of the bench of e9e2f43, 643 / 559 / 62
   planted faults (`tests/faults/`, each a patch whose first lines say it is a deliberate test bug).
 - `signoff/gerbera.toml` configuration, `signoff/gerbera.limits.toml` the locked limits (an equal
   copy), `signoff/pending` what is not met or not built yet, `signoff/rigs.toml.in` the design rigs,
-  `signoff/char.toml.in` the characterisation decks that no row reads.
-- `doc/` datasheet, register map (`registers.md`), review table (`review.md`), the osc, supply and
-  monitor benches and their cost (`benches.md`), the characterisation record (`characterisation.md`),
-  design failures (`failures.md`), the second review's cases (`design_review.rst`), plots and their generators.
+  `signoff/char.toml.in` the characterisation decks that no row reads, `signoff/crossings.toml.in` the
+  corners' crossings.
+- `doc/` datasheet, register map (`registers.md`), design review table with the second review's cases
+  (`design_review.rst`), the osc, supply and monitor benches and their cost (`benches.md`), the
+  characterisation and crossings records (`characterisation.md`, `crossings.md`), design failures
+  (`failures.md`), plots and their generators.

@@ -57,6 +57,8 @@ access are in `doc/registers.md`.
 | of which white / flicker / filter | 0.149 / 0.0014 / 0.064 ps | 0.211 / 0.0005 / 0.059 ps | 0.114 / 0.0002 / 0.083 ps |
 | worst crossover, both modes, fref and R, C ±20 % | 23.9 MHz (PLL) | 19.3 MHz (PLL) | 32.3 MHz (MDLL) |
 | PLL margin, least over fref, bands and R, C ±20 % (where the crossover is lowest, near the zero) | 24.5° | 36.4° | 23.3° |
+| PLL margin where the logic runs PLL mode: the search's pick / a hop band / a preset band (design runs of e9e2f43) | 54.1° / 45.1° / 23.7° | 55.7° / 31.2° / 58.9° | 47.9° / 42.4° / 17.6° |
+| MDLL crossover over the whole control window (drift after lock; design runs of e9e2f43) | 35.0 MHz | 28.4 MHz | 43.4 MHz |
 | MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.987 | 0.109; 0.983 | 0.460; 0.975 |
 | cold start to lock, worst over the fine fref grid, with and without ripple | 0.827 µs | 0.837 µs | 0.767 µs |
 | injection strength β, injected-path offset δ | 0.996, 0.79 ps | 1.010, −1.40 ps | 0.932, 1.87 ps |
@@ -70,6 +72,9 @@ of its rms (doc/failures.md M12). Before 8f0ec2e the pump deck used ideal 32 ps 
 and model_check read 21.07 % at ss (M11).
 
 ## Blocks (characterisation decks; design runs before the block's commit, tt unless named)
+
+The figures below are the design runs that each block was sized from. `make char` runs the same decks
+at tt, ss and ff, and doc/characterisation.md lists every figure they printed in its run of fca051b.
 
 | block | figure | value |
 |---|---|---|

@@ -1034,6 +1034,9 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   and the first REF edge met FBG 107 ps off.
 - Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` on the working tree of
   f405e40 before the pump-pair deck (whole_ip.txt, lock_point_0.txt, lock_point_1.txt).
+- Taken for the sign-off run (2b92edb): run 2 lasts 16 periods, as it did before the lock-point start
+  (L9), so its last 8 follow the pump's disturbance after it has decayed by about 0.2 a period for 8
+  periods. This costs 6 periods of the whole IP (about 12 ns at 500 MHz) and does not remove the cause.
 
 ### L19 settle_g reads noise where the PLL hands over already in lock
 - Symptom: settle_g 0.206 (tt, 500 MHz) and 0.272 (ss, 562.5 MHz) against 0.144 and 0.046 from the
@@ -1078,3 +1081,25 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` (working tree of f405e40
   before the pump-pair deck) and `--corner ss --at fref=562.5e6` (f405e40).
 
+
+### L20 the phase-domain loop bench in a whole sign-off run: no time saved, two points stopped
+- Symptom: in the sign-off run of 2b92edb (clean clone, the bench of f405e40 with run 2 of 16 periods)
+  the nine loop runs took 52-60 min each where they finished, with the machine at a load of 14-18 on 8
+  cores, against 38-55 min for the bench of 9c3416b in the sign-off run of 953c221. Its settling runs
+  took 1,001-1,621 s. At tt 437.5 MHz the bench stopped ("lock_point_0: 3 injected reference edges,
+  fewer than 4"), and at ff 437.5 MHz the whole-IP fit in band 15 stopped with "Timestep too small" on
+  gc_bias's enable node at 1.08 ns. Where it finished, run 2 was settled at ff 500 and 562.5 MHz only
+  (drift 0.02 and 0.05 ps). Align was 1.58 / 1.76 ps at tt 500 / 562.5 MHz, 1.43 / 1.43 ps at ff and
+  6.08 / 7.53 / 8.99 ps at ss.
+- Cause: each run keeps two ngspice decks going at once (the two lock-point runs, then the settling
+  run beside run 2), so eight runs loaded the machine twice over. The lock-point runs add about 18 ns
+  of the whole IP at 1 ps to what the settling run saves. The lock-point runs at 437.5 MHz end before
+  a fourth injected edge. The fit deck at 50 steps a cycle has no fallback when its operating point
+  fails.
+- Fix: the loop bench is set back to the bench of 9c3416b in d3f9445, and the phase-domain bench stays
+  in the history (f405e40, 43800b8, 5c6c2bf) for the next attempt. It is not retried here because a
+  whole sign-off run takes about two hours.
+- Run: the sign-off run of 2b92edb (`.ci/run` on a clean clone with an empty HOME).
+- Also in that run: the supply bench at tt 437.5 MHz was stopped by its default 30-minute time-out in
+  its ripple run (it started at 13:02 beside the loop runs; the other supply runs took 17-20 min). The
+  supply and model benches now have a 45-minute time-out, which changes no check.
