@@ -155,7 +155,7 @@ phase-domain loop bench (f405e40) ran its settling run at a 10 ps step in 17–2
 loaded twice over, against 18–25 min at a 1 ps step with the machine full. Its lock-point runs added 18 ns of the whole IP at 1 ps,
 so it saved no time, and it is set back (L20). The whole-IP transient at 1 ps, 22–34 s a simulated ns,
 is what every loop and model_check run spends most on (L11). No `.ci/run` time was measured for this
-commit. The sign-off run of 2b92edb had not ended after FIXME_MIN min.
+commit. The sign-off run of 2b92edb was still in its model_check runs after 95 minutes.
 
 ## Files
 
