@@ -214,7 +214,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
      - high
      - PLL mode judged at every band the logic can run it in (the search's pick, the two hop bands, preset bands holding 8·fref); MDLL mode over the whole window. Tested by the model bench
-     - Model bench design runs of e9e2f43: least PLL margin at the search's pick 54.1° / 55.7° / 47.9° tt / ss / ff, at a band a timeout hops to 45.1° / 31.2° / 42.4°, at a preset band 23.7° / 58.9° / 17.6°; MDLL crossover over the whole window 35.0 / 28.4 / 43.4 MHz (pending ``pll_margin_spread``, ``r21_mdll_window``)
+     - Model bench in the sign-off run of 2b92edb (the same figures in the design runs of e9e2f43): least PLL margin at the search's pick 54.1° / 55.7° / 47.9° tt / ss / ff, at a band a timeout hops to 45.1° / 31.2° / 42.4°, at a preset band 23.7° / 58.9° / 17.6°; MDLL crossover over the whole window 35.0 / 28.4 / 43.4 MHz (pending ``pll_margin_spread``, ``r21_mdll_window``)
 
    * - R22
      - the corners' crossings were never run (slow and cold, fast and hot at low supply, passives against transistors)

@@ -48,7 +48,7 @@ machine's 8 cores), and the table takes each row from the run of its bench:
   monitor, model, model_check, logic, char_cp and char_lockwin benches. Its loop bench, the
   phase-domain one, was set back after that run (doc/failures.md L20).
 - Where that run had not printed a row when this was written, the figure comes from a `signoff sim`
-  design run of this commit's bench (e9e2f43 for the model bench, 93bf3fd for model_check at tt).
+  design run of this commit's bench (93bf3fd for model_check at tt).
   The status column names each figure's run.
 
 No `.ci/run` of this commit was measured, because the run of 2b92edb was still going when this was
@@ -67,15 +67,15 @@ written. Status words are the rows', and `signoff/pending` gives each miss its f
 | supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met at 5 of 6 points: 7.57 / 11.2 / 5.10 / 11.0 ps at tt 562.5, ss 562.5, ff 437.5 and ff 562.5 MHz; tt 437.5 MHz stopped at the default time-out, 45 min now (2b92edb, L20) |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt (2b92edb) |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt (tt, ss: 2b92edb); 0.144 ff (design run of e9e2f43) |
-| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss (2b92edb); ff design run of e9e2f43 |
-| cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt (tt, ss: 2b92edb); 0.766 ff (design run of e9e2f43) |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff (2b92edb) |
+| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss (2b92edb) |
+| cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff (2b92edb) |
 | model_agrees | ≤ 20 % | 14.3 | tt | met at tt (design run on 93bf3fd); ss 9.52 and ff 6.26 % with the model bench of 953c221 |
 | logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch (2b92edb) |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (2b92edb) |
 | band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (2b92edb; next issue) |
-| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (953c221) |
+| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (2b92edb) |
 
 The phase-domain loop bench read these figures in the sign-off run of 2b92edb. align was 1.58 /
 1.76 ps at tt 500 / 562.5 MHz, 1.43 / 1.43 ps at ff 500 / 562.5 MHz, and 6.08 / 7.53 / 8.99 ps at ss.
@@ -140,7 +140,7 @@ the design run named.
 | osc | 6 | 8 min | 12–13 min | 10–14 min | ring-alone decks at a 2 ps step, one VCTL step (C1, C2); pending `cost_osc` |
 | supply | 6 | 10 min | 11–18 min | 17–20 min (one stopped at 30) | band sweep and control run at 2 ps; pending `cost_supply` |
 | monitor | 3 | 8 min | 16–18 min | 12–13 min | averager preset, 0.35 ns SAR trials (C3, C4) |
-| model | 3 | 8 min | 27–38 min | 12–13.5 min (design runs of e9e2f43) | decks on three workers, FORCE 200 ns (M14); pending `cost_model` |
+| model | 3 | 8 min | 27–38 min | 11–15 min | decks on three workers, FORCE 200 ns (M14); pending `cost_model` |
 | model_check | 3 | 25 min | 46–50 min | 47 min at tt (design run on 93bf3fd, load 14–18) | pending `cost_model_check` |
 | logic | 1 | 1 min | about 1 min | unchanged | |
 | char_cp, char_lockwin | 3 each | 3 min | 2–10 min | unchanged | rows `pll_icp`, `lockwin_window` |
