@@ -268,7 +268,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - model_check cannot fit 15 min: its step run alone is 35–41 ns
      - medium
      - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
-     - model_check at tt (design run on the merged model bench of 93bf3fd): step_err 14.3 %, 47 min at a load of 14–18; the step still starts where it did and steps REF late by Tr/8 (pending ``cost_model_check``, ``r29_pull_both_signs``)
+     - model_check in the sign-off run of 2b92edb: step_err 14.26 / 9.13 / 6.99 % tt / ss / ff, 34–38.5 min a corner; the step still starts where it did and steps REF late by Tr/8 (pending ``cost_model_check``, ``r29_pull_both_signs``)
 
    * - R31
      - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %

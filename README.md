@@ -47,12 +47,9 @@ machine's 8 cores), and the table takes each row from the run of its bench:
 - The other rows come from the sign-off run of 2b92edb, which ran this commit's osc, supply,
   monitor, model, model_check, logic, char_cp and char_lockwin benches. Its loop bench, the
   phase-domain one, was set back after that run (doc/failures.md L20).
-- Where that run had not printed a row when this was written, the figure comes from a `signoff sim`
-  design run of this commit's bench (93bf3fd for model_check at tt).
-  The status column names each figure's run.
 
-No `.ci/run` of this commit was measured, because the run of 2b92edb was still going when this was
-written. Status words are the rows', and `signoff/pending` gives each miss its figure and reason.
+No `.ci/run` of this commit was measured. The run of 2b92edb took 7,392 s for its spec part alone, and
+it ended with an error: its supply run at tt 437.5 MHz hit the default 30-minute time-out (L20). Status words are the rows', and `signoff/pending` gives each miss its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -70,7 +67,7 @@ written. Status words are the rows', and `signoff/pending` gives each miss its f
 | rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff (2b92edb) |
 | loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss (2b92edb) |
 | cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff (2b92edb) |
-| model_agrees | ≤ 20 % | 14.3 | tt | met at tt (design run on 93bf3fd); ss 9.52 and ff 6.26 % with the model bench of 953c221 |
+| model_agrees | ≤ 20 % | 14.3 | tt | met, 3 of 3: 9.13 ss, 6.99 ff (2b92edb) |
 | logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch (2b92edb) |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (2b92edb) |
@@ -141,7 +138,7 @@ the design run named.
 | supply | 6 | 10 min | 11–18 min | 17–20 min (one stopped at 30) | band sweep and control run at 2 ps; pending `cost_supply` |
 | monitor | 3 | 8 min | 16–18 min | 12–13 min | averager preset, 0.35 ns SAR trials (C3, C4) |
 | model | 3 | 8 min | 27–38 min | 11–15 min | decks on three workers, FORCE 200 ns (M14); pending `cost_model` |
-| model_check | 3 | 25 min | 46–50 min | 47 min at tt (design run on 93bf3fd, load 14–18) | pending `cost_model_check` |
+| model_check | 3 | 25 min | 46–50 min | 34–38.5 min | pending `cost_model_check` |
 | logic | 1 | 1 min | about 1 min | unchanged | |
 | char_cp, char_lockwin | 3 each | 3 min | 2–10 min | unchanged | rows `pll_icp`, `lockwin_window` |
 
@@ -155,7 +152,8 @@ phase-domain loop bench (f405e40) ran its settling run at a 10 ps step in 17–2
 loaded twice over, against 18–25 min at a 1 ps step with the machine full. Its lock-point runs added 18 ns of the whole IP at 1 ps,
 so it saved no time, and it is set back (L20). The whole-IP transient at 1 ps, 22–34 s a simulated ns,
 is what every loop and model_check run spends most on (L11). No `.ci/run` time was measured for this
-commit. The sign-off run of 2b92edb was still in its model_check runs after 95 minutes.
+commit. The spec part of the sign-off run of 2b92edb took 7,392 s, and its model_check runs started only
+after 84 minutes.
 
 ## Files
 
