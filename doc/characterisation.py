@@ -53,6 +53,15 @@ def figure_table(values):
     return lines
 
 
+def write_record(target, lines, missing, tag):
+    """Write the record and name every run that gave no figures; 1 when any did."""
+    target.write_text("\n".join(lines))
+    print(f"{tag}: wrote {target}")
+    for item in missing:
+        print(f"{tag}: MISSING {item}")
+    return 1 if missing else 0
+
+
 def main():
     out, target = Path(sys.argv[1]), Path(sys.argv[2])
     commit = (out / "commit").read_text().strip()
@@ -77,11 +86,7 @@ def main():
                 lines.append(f"The run at {corner} gave no figures: {problem}.")
         lines += figure_table({corner: values for corner, (values, _) in results.items()})
         lines.append("")
-    target.write_text("\n".join(lines))
-    print(f"characterisation: wrote {target}")
-    for item in missing:
-        print(f"characterisation: MISSING {item}")
-    return 1 if missing else 0
+    return write_record(target, lines, missing, "characterisation")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from characterisation import figure_table, figures  # noqa: E402
+from characterisation import figure_table, figures, write_record  # noqa: E402
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,11 +60,7 @@ def main():
                 lines.append(f"- Row {row} missed at {corner}: {what}.")
         lines += figure_table({corner: values for corner, (values, _, _) in results.items()})
         lines.append("")
-    target.write_text("\n".join(lines))
-    print(f"crossings: wrote {target}")
-    for item in missing:
-        print(f"crossings: MISSING {item}")
-    return 1 if missing else 0
+    return write_record(target, lines, missing, "crossings")
 
 
 if __name__ == "__main__":

@@ -220,7 +220,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the corners' crossings were never run (slow and cold, fast and hot at low supply, passives against transistors)
      - medium
      - ``make crossings`` runs each block's shortest bench there once. Tested by doc/crossings.md
-     - ``make crossings`` (0a6af07): doc/crossings.md. osc's ring rows, monitor_accuracy (≤ 0.25 %) and lockwin_window (28–47 ps) met at the four crossings; the ring's \|s\| 2.38 at ss −40 °C 0.665 V, 0.68 at ss with R, C −20 % and 1.07 at ff with R, C +20 %; char_cp at ss −40 °C did not finish in 30 min; band_drift −1.81 % at ss −40 °C; char_doubler, char_monitor and char_force not run there (pending ``r22_crossings``)
+     - ``make crossings`` (0a6af07): doc/crossings.md. osc's ring rows, monitor_accuracy (≤ 0.25 %) and lockwin_window (28–47 ps) met at the four crossings; the ring's \|s\| 2.38 at ss −40 °C 0.665 V, 0.68 at ss with R, C −20 % and 1.07 at ff with R, C +20 %; char_cp at ss −40 °C did not finish in 30 min; band_drift −1.81 % at ss −40 °C; char_doubler's mid-code duty 49.7–51.6 % with its trim reaching only 46.1–54.7 % at ff 125 °C 0.665 V; char_force not run there, char_monitor not at ff with R, C +20 % (pending ``r22_crossings``)
 
    * - R23
      - gc_refbuf's replica cells share VCTL and VBP with the ring, so REF's edges kick the ring's heads (the ff spur)
