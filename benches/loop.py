@@ -1,58 +1,12 @@
-"""loop bench: the specification's two runs at one corner and reference frequency (design review R2, R14).
+"""Loop bench: settling run and whole-IP lock run"""
 
-Run 1, the settling run (figures settle_*): the ring and the divider behavioural (spice/behavioural/
-gc_ring.sp, gc_div8.sp, same ports), fitted by this bench at this corner to short transistor runs of the
-ring; gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors. It starts from preset
-codes, as the logic leaves them after its band search: the band the search picks (the band nearest
-8 fref at VMID, stepped while 8 fref lies outside its control window, as the search's timeout does)
-and VCTL at VMID, with the reference edge a quarter ring period (Tr/4) ahead of the feedback edge. PLL
-mode pulls frequency and phase; the hand-over is the logic's (spice/behavioural/gc_handover.sp): INJ_EN
-rises after LOCK_COUNT reference cycles in a row with INWIN high (LOCK_COUNT from rtl/gc_pkg.sv when the
-branch has it, else 32; printed as settle_lock_count, and settle_lock_count_from_pkg says which); then
-MDLL mode settles. The run has a fixed length and never stops early; it prints, per reference period,
-the error at the mux inputs (the ring's own edge at mux B minus REF at mux A) and at the PFD pins, and
-  settle_handover_cycle      reference period at which INJ_EN rose (counted from the first REF edge)
-  settle_err_after_<k>_ps    the PFD-pin error k = 0..7 periods after the hand-over (a sign change from
-                             cycle to cycle shows R's kick, design review R10)
-  settle_g                   MDLL gain a cycle, from the decay of that error after the hand-over
-                             (least squares of e[k+1] - e_inf = (1 - g)(e[k] - e_inf)); settle_g_measurable
-                             is 0 when the error never left +-0.3 ps (no decay to measure), and g is not printed
-  settle_cycles              reference periods from the first REF edge until |align| <= 3 ps holds to the end
-                             (the run's length when it never does)
-  settle_vctl_v              mean VCTL over the last 8 periods
-  settle_align_ps            worst |align| over the last 8 periods; settle_drift_ps: the least-squares line's
-                             change over those 8 periods; settle_settled = 1 when <= 3 ps and <= 0.5 ps
-Run 2, the whole IP on transistors (gerbera_top, unprefixed figures): started in MDLL lock at the settling
-run's VCTL, with the reference delayed so that its REFG edge meets FBG (from a short run of the same
-circuit with the pump off, doc/failures.md F4), INJ_EN rising before the second reference edge, 16
-reference periods in all; measured over the last 8:
-  align_ps            worst |t(ring's own edge at mux B) - t(REF at mux A)| at stage 1 (the row; D2)
-  align_pfd_ps        the same at the PFD pins (REFG, FBG)
-  ring_cycles_per_ref_min/_max   ring cycles between reference edges (8; D1)
-  pattern_ps          worst |stage-1 period - mean of the eight| in a reference period (R3)
-  sel_open_ps, sel_close_ps      SEL's half-supply crossings against the replaced edge (REF at mux A), worst
-                      over the periods (the latest opening, the earliest close), and quarter_ring_ps = Tr/4 (R11)
-  spur_dbc, halfrate_spur_dbc    sidebands of CLKOUT at f_out +- k fref, k = 1..7, and k = 8
-  power_mw            mean VDD power of the whole IP; vctl_v; vctl_drift_mv (VCTL's last period minus its first,
-                      signed); correction_right_sign: 1 when that change has the sign that reduces the mean
-                      PFD-pin error (REF ahead raises VCTL, the faster ring), 0 otherwise
-Fitting runs (figures fit_*): the band sweep and a 7-level tuning curve of the ring alone (gc_ring with
-gc_bias, transistors); a 3-level curve of the whole IP (pump off) at +-15 mV around the curve's VCTL for
-8 fref, which also gives the tap delay (o4n to T4N); the behavioural ring's table (its time constant at
-each level, and the tap's) fitted to those in three runs of the model alone.
-
-Cost, a corner and reference frequency (max step 1 ps, trap; every deck's operating point a 2 ns
-pseudo-transient): ring alone 20.2 + 9.4 ns; whole IP 4.6 ns (local curve) + about 4.8 ns (start phase)
-+ 2.5 ns + 16 reference periods (run 2; 34.5 ns at 500 MHz); behavioural ring alone 3 x 13 ns; the
-settling run 2.5 ns + N_SETTLE = 80 reference periods (160 ns at 500 MHz) of the transistor bias,
-reference buffer, PFD, pump, filter and lock window around the behavioural ring and divider. Printed:
-cost_wall_s and cost_sim_ns (all runs), settle_cost_wall_s, and cost_whole_ip_s_per_20ns (run 2).
-"""
-
+import importlib.util
 import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,16 +17,27 @@ from measure.wave import WaveError  # noqa: E402
 from gcsim import BenchError, ROOT, control, diff_cross, figure, nearest, ring_freq  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
+sys.path.insert(0, str(ROOT))
+import model.params  # noqa: E402,F401  (the package, before benches/model.py can shadow it)
 
-N_SETTLE = 80          # settling run: reference periods (fixed; the run never stops early)
-N_RUN2, N_MEAS = 16, 8  # whole IP: reference periods, of which the last N_MEAS are measured (10 left the
-                        # whole IP still settling onto its own lock point at tt 500 MHz: doc/failures.md L9)
-START_AFTER = 2.5e-9   # the first REF edge comes after the bias and pump have settled
+# Simulated time a run, max step in brackets: ring alone about 29 ns (2 ps), whole IP at VMID about 4 ns
+# (50 steps a cycle), one lock-point run of 1.5 ns + (2 N_LOCK + 1) Tref (1 ps), run 2 of 1.5 ns +
+# (N_RUN2 + 1) Tref (1 ps) beside the settling run of its estimated length (10 ps).
+N_RUN2, N_MEAS = 11, 8  # whole IP from its lock point: reference periods, of which the last N_MEAS are measured
+N_HOLD = 3             # run 2: periods with VCTL held at the lock point while the pump's first pulses pass (L17)
+G_HOLD = 0.1           # run 2: the hold's conductance (S): 0.3 mA of MDLL pump moves VCTL by 3 mV, 5 ps with C2
+START_AFTER = 2.5e-9   # settling run: the first REF edge comes after the bias and pump have settled
+LOCK_START = 1.5e-9    # whole IP (lock-point runs and run 2): the first REF edge comes after this
+N_LOCK = 3             # lock-point run: reference edges at each VCTL level; the last two of each are averaged
+LOCK_DV = 0.003        # lock-point runs: VCTL levels v_est -+ LOCK_DV
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration
-LOCAL_DV = 0.015       # whole-IP local tuning curve: VCTL levels v0 - DV, v0, v0 + DV
-FIT_ROUNDS = 3         # runs of the behavioural ring to fit its table
+FIT_STEP = 2e-12       # ring-alone band sweep and tuning curve: max step (frequency only)
+FIT_STEPS = 50         # whole IP at VMID: max step a cycle of its output (frequency and the start phase)
+SETTLE_STEP = 10e-12   # settling run: max step (the phase-domain ring has no ring-rate node)
+SETTLE_MARGIN = 1.2    # settling run: length over the estimate of its hand-over and MDLL settling
 SETTLED_PS, DRIFT_PS = 3.0, 0.5
+G_SKIP = 2             # settle_g: periods after the hand-over left out (the injection's transient)
 G_MIN_SPAN = 0.3e-12   # below this error span after the hand-over, no decay is measurable
 LOCK_COUNT_DEFAULT = 32
 RING = ["v(xtop.xring.o1p)", "v(xtop.xring.o1n)"]
@@ -122,8 +87,20 @@ def commit():
         return "unknown"
 
 
-def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, stop, save, ic_vctl=None):
-    """Sources, gerbera_top and its 15 fF clock-driver load; band is a code or a list of (time, code)."""
+def model_bench():
+    """benches/model.py as a module (its block decks), with its figures printed under fit_."""
+    spec = importlib.util.spec_from_file_location("gc_model_bench", Path(__file__).resolve().parent / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.figure = lambda name, value, unit="": figure("fit_" + name, value)
+    return module
+
+
+def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, stop, save, ic_vctl=None, step=1e-12,
+             hold=None):
+    """Sources, gerbera_top and its 15 fF clock-driver load; band is a code or a list of (time, code).
+    hold: (level, release time): a G_HOLD conductance from VCTL to that level, faded out over 50 ps from
+    the release time (a bench element: it holds the start point while the pump's first pulses pass)."""
     vdd = run.vdd
     per = 1.0 / fref
     lines = [
@@ -139,6 +116,10 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, 
     lines.append("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
                  "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
     lines.append("cload CLKOUT 0 15f")
+    if hold is not None:
+        level, release = hold
+        lines += [f"vhctl HCTL 0 pwl(0 1 {release:.6e} 1 {release + 50e-12:.6e} 0)",
+                  f"bhold VCTL 0 I = {G_HOLD:g}*v(HCTL)*(v(VCTL)-{level:.6f})"]
     # Start values: the ring's kick, and the slow nodes that the 2 ns pseudo-transient of the
     # operating point cannot settle (the filter's 10 pF, VMID's 100 k divider, the pump's replica
     # and dump nodes, which its amplifiers hold at VCTL).
@@ -151,7 +132,7 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, 
     if vctl is None:
         ic += [f"v(VCTL)={ic_vctl:.6f}", f"v(xtop.VZ)={ic_vctl:.6f}"]
     lines.append(".ic " + " ".join(ic))
-    lines.append(control(stop, "DECKNAME", save))
+    lines.append(control(stop, "DECKNAME", save, step))
     return "\n".join(lines), save
 
 
@@ -169,14 +150,14 @@ def run_top(run, name, stop, **kw):
     return run.table(name, save)
 
 
-def ring_rig(run, name, stop, band, vctl):
+def ring_rig(run, name, stop, band, vctl, step=1e-12):
     """The ring alone (gc_ring and gc_bias on transistors, mux A idle); band and vctl: codes/levels or steps."""
     vdd = run.vdd
     lines = ["vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}"]
     lines += gcsim.sources(vdd, band, vctl, TRIM_MID)
     lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
               "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
-              ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, ["v(xring.o1p)", "v(xring.o1n)"])]
+              ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, ["v(xring.o1p)", "v(xring.o1n)"], step)]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
     t, w = run.table(name, ["v(xring.o1p)", "v(xring.o1n)"])
     return t, {RING[0]: w["v(xring.o1p)"], RING[1]: w["v(xring.o1n)"]}
@@ -203,53 +184,193 @@ def tap_delay(t, w, vdd, t0, t1, o4p, o4n, t4n):
     return float(np.mean(delays))
 
 
-def fit_model(run, levels, f_target, d_tap, vdd):
-    """The behavioural ring's table: time constant at each VCTL level and the tap's, fitted in FIT_ROUNDS
-    runs of the model alone so that its frequency at every level and its tap delay at the middle local
-    level match the transistor ring's. Returns (tau per level, tap tau, worst frequency error, tap error)."""
-    tau = 1.0 / (5.6 * f_target)
-    tap_tau = d_tap / 0.7
-    mid = int(np.argmin(np.abs(levels - levels[len(levels) // 2])))
-    probe = ["v(xring.o4p)", "v(xring.o4n)", "v(xring.o1p)", "v(xring.o1n)", "v(t4n)"]
-    for k in range(FIT_ROUNDS):
-        name = f"fit_model_{k}"
-        stop = gcsim.SWEEP_START + len(levels) * gcsim.SWEEP_DWELL
-        lines = ["vdd VDD 0 {vdd}", "vrefp REFP 0 0", "vrefn REFN 0 {vdd}", "vsel SEL 0 0", "vselb SELB 0 {vdd}",
-                 f"vctl VCTL 0 {gcsim.pwl(gcsim.staircase(levels, gcsim.SWEEP_START, gcsim.SWEEP_DWELL))}",
-                 model_params(levels, tau, tap_tau),
-                 "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
-                 ".ic v(xring.x1)=1 v(xring.x2)=-1", control(stop, name, probe)]
-        run.deck(name, "\n".join(lines), stop, levels=(), include=[ROOT / "spice/behavioural/gc_ring.sp"])
-        t, w = run.table(name, probe)
-        f = staircase_freqs(t, w, len(levels), "v(xring.o1p)", "v(xring.o1n)")
-        s, d = gcsim.SWEEP_START, gcsim.SWEEP_DWELL
-        d_model = tap_delay(t, w, vdd, s + (mid + 0.3) * d, s + (mid + 1) * d, "v(xring.o4p)", "v(xring.o4n)", "v(t4n)")
-        f_err = float(np.max(np.abs(f / f_target - 1)))
-        tap_err = d_model - d_tap
-        if k < FIT_ROUNDS - 1:
-            tau = tau * f / f_target
-            tap_tau = tap_tau * d_tap / d_model
-    return tau, tap_tau, f_err, tap_err
+def edge_errors(per, refp, own, refg, fbg):
+    """Per REF edge at mux A: (time, error at the mux, error at the PFD pins). The mux error is the nearest own
+    edge within per/16; the PFD error the nearest FBG to the REFG edge within half a reference period."""
+    rows = []
+    for r in refp:
+        near = own[np.abs(own - r) <= per / 16]
+        g = refg[(refg > r - per / 2) & (refg <= r + per / 2)]
+        if not near.size or not g.size:
+            continue
+        g = g[np.argmin(np.abs(g - r))]
+        fb = fbg[np.abs(fbg - g) <= per / 2]
+        if not fb.size:
+            continue
+        rows.append((r, near[np.argmin(np.abs(near - r))] - r, fb[np.argmin(np.abs(fb - g))] - g))
+    return np.array(rows).reshape(-1, 3)
 
 
-def model_params(levels, tau, tap_tau):
-    """The deck lines that set the behavioural ring's table (gc_ring_tau) and tap time constant."""
-    pairs = ", ".join(f"{v:.6f}, {x:.6e}" for v, x in zip(levels, tau))
-    return f".func gc_ring_tau(v) {{pwl(v, {pairs})}}\n.param gc_tap_tau={tap_tau:.6e}"
+def meeting_delay(t, w, vdd, ref, refg, fbg, after):
+    """From a run with REF's pulse delayed by some time and no injection: the REF delay that puts REFG's
+    rising edge on FBG's first one after `after`, and that FBG edge. REF's pulse starts 10 ps before its
+    half-supply crossing (20 ps rise)."""
+    ref_up = crossings(t, w[ref], vdd / 2, "rise")
+    refg_up = crossings(t, w[refg], vdd / 2, "rise")
+    fbg_up = crossings(t, w[fbg], vdd / 2, "rise")
+    fbg_up = fbg_up[fbg_up > after]
+    if ref_up.size < 1 or refg_up.size < 1 or fbg_up.size < 1:
+        raise BenchError(f"start phase: REF, REFG or FBG has no edge after {after:g} s")
+    d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
+    return fbg_up[0] - d_ref, fbg_up[0]
 
 
-def settle_deck(run, *, fref, band, ref_delay, cp_en, stop, save, model, handover, inj=True):
+def predicted_delay(delay, fb_edge, f_probe, f_level):
+    """The REF delay that meets the same FBG edge in a run held at another VCTL from the start: that edge is
+    a fixed count of ring cycles, so its time scales with the ring's period."""
+    return delay + fb_edge * (f_probe / f_level - 1.0)
+
+
+def fit_g(err, skip=G_SKIP, min_span=G_MIN_SPAN):
+    """MDLL gain a cycle from the PFD-pin errors after the hand-over: least squares of
+    e[k+1] - e_inf = (1 - g)(e[k] - e_inf) over the periods from `skip` on. None when the error spans less
+    than min_span there (no decay to measure)."""
+    e = np.asarray(err, dtype=float)[skip:]
+    if e.size < 4 or not np.all(np.isfinite(e)):
+        raise BenchError(f"settle_g: {e.size} errors after the transient, or not all finite")
+    if np.ptp(e) < min_span:
+        return None
+    a, _ = np.polyfit(e[:-1], e[1:], 1)
+    return 1.0 - float(a)
+
+
+PAIR_SKEW = 20e-12     # pump pairs: FB late (UP longer) or early (DN longer) by this beside the pairs
+
+
+def pump_pairs(run, v):
+    """The PLL and MDLL pumps as the loop drives them, VCTL and VZ held at v: gc_pfd (its REFG through a
+    second gc_pfd's gate, gc_lockwin on its outputs) makes UP and DN pairs at FB = REF, then with FB late and
+    early by PAIR_SKEW, three of each 1 ns apart, into one gc_cp with INJ_EN low and one with it high. Each
+    train's mean net charge (its first pulse left out) at its mean pin error e gives Icp_up and Icp_dn from
+    the pairs, and the pair offset, the error at which a pair's net charge is zero (as benches/model.py
+    reads its pump deck, at one level and without the replay)."""
+    vdd = run.vdd
+    n, gap, t0 = 3, 1e-9, 1.5e-9
+    times = [t0 + k * gap for k in range(3 * n)]
+    skews = [0.0] * n + [PAIR_SKEW] * n + [-PAIR_SKEW] * n
+    trains = {"pair": slice(1, n), "up": slice(n + 1, 2 * n), "dn": slice(2 * n + 1, 3 * n)}
+
+    def train(starts, width):
+        pts = ["0 0"]
+        for t in starts:
+            pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + width - 10e-12:.6e} {vdd:.4f}",
+                    f"{t + width + 10e-12:.6e} 0"]
+        return "pwl(" + " ".join(pts) + ")"
+    stop = times[-1] + gap
+    lines = ["vdd VDD 0 {vdd}", "vhi HI 0 {vdd}", "vmidx VMIDX 0 {vdd/2}",
+             f"vref REF 0 {train(times, 0.5e-9)}", f"vfb FB 0 {train([t + s for t, s in zip(times, skews)], 125e-12)}",
+             "xr VDD REF HI ru rub rd rdb REFG VDD 0 gc_pfd",
+             "xpfd REFG FB HI UP UPB DN DNB FBG VDD 0 gc_pfd",
+             "xlw REFG FBG INWIN VDD 0 gc_lockwin"]
+    for mode in (0, 1):
+        lines += [f"xb{mode} VDD ib{mode} vbp{mode} vbc{mode} vm{mode} VDD 0 gc_bias",
+                  f"xcp{mode} UP UPB DN DNB ib{mode} HI 0 {'HI' if mode else '0'} VMIDX vc{mode} vz{mode} VDD 0 gc_cp",
+                  f"vc{mode} vc{mode} 0 {v:.5f}", f"vz{mode} vz{mode} 0 {v:.5f}"]
+    save = ["v(REFG)", "v(FBG)", "i(vc0)", "i(vz0)", "i(vc1)", "i(vz1)"]
+    lines.append(control(stop, "pump_pairs", save))
+    run.deck("pump_pairs", "\n".join(lines), stop)
+    t, w = run.table("pump_pairs", save)
+    refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
+    fbg = crossings(t, w["v(FBG)"], vdd / 2, "rise")
+    err = []
+    for t1 in times:
+        r = refg[(refg > t1) & (refg < t1 + 0.3e-9)]
+        f = fbg[(fbg > t1 - 0.1e-9) & (fbg < t1 + 0.4e-9)]
+        if not r.size or not f.size:
+            raise BenchError(f"pump_pairs: no REFG or FBG edge after the REF edge at {t1:g} s")
+        err.append(f[0] - r[0])
+    err = np.array(err)
+    e = {k: float(np.mean(err[sl])) for k, sl in trains.items()}
+    out = {}
+    for mode, label in ((0, "pll"), (1, "mdll")):
+        icp, offset = pair_offset(t, w[f"i(vc{mode})"] + w[f"i(vz{mode})"], times, trains, e)  # the pump's output
+        out[f"icp_{label}"], out[f"offset_{label}"] = icp, offset
+        figure(f"fit_icp_{label}_ua", icp * 1e6)
+        figure(f"fit_pair_offset_{label}_ps", offset * 1e12)
+    figure("fit_pfd_err_pair_ps", e["pair"] * 1e12)
+    return out
+
+
+def pair_offset(t, i, times, trains, e):
+    """Pump current and pair offset from its output current i(t): each train's mean net charge over
+    [edge - 20 ps, edge + 0.75 ns] less the current 0.5 ns before the first edge, against the train's mean
+    pin error e[train]. Icp = mean of (Q_up - Q_pair)/(e_up - e_pair) and (Q_dn - Q_pair)/(e_dn - e_pair);
+    the offset is the error at which a pair's net charge is zero, -(Q_pair - Icp e_pair)/Icp."""
+    base = np.interp(times[0] - 0.5e-9, t, i)
+    q = {}
+    for key, sl in trains.items():
+        spans = [(t >= a - 20e-12) & (t <= a + 0.75e-9) for a in times[sl]]
+        if not spans or any(np.count_nonzero(m) < 3 for m in spans):
+            raise BenchError(f"pump pairs: the {key} train has a pulse with no samples")
+        q[key] = np.mean([np.trapezoid(i[m] - base, t[m]) for m in spans])
+    i_up = (q["up"] - q["pair"]) / (e["up"] - e["pair"])
+    i_dn = (q["dn"] - q["pair"]) / (e["dn"] - e["pair"])
+    icp = (i_up + i_dn) / 2
+    if not icp > 0:
+        raise BenchError(f"pump pairs: pump current {icp * 1e6:.3g} uA from the trains")
+    return float(icp), float(-(q["pair"] - icp * e["pair"]) / icp)
+
+
+def pll_handover(f_of_v, fref, v0, e0, icp, r, c1, c2, window, count, limit=4000, sub=40):
+    """PLL mode from the preset, a reference period at a time: the pump's charge Icp e on C2 at each edge,
+    C2 and C1 sharing through R, the ring's phase over the period from f(VCTL). Returns the period at which
+    `count` samples in a row inside the lock window complete, the error then, and C1's node (VCTL's mean)."""
+    per = 1.0 / fref
+    vc = vz = v0
+    e, run_len, dt = e0, 0, per / sub
+    for k in range(limit):
+        vc += icp * e / c2  # e > 0: FB late, UP
+        cycles = 0.0
+        for _ in range(sub):
+            i = (vc - vz) / r
+            vc -= i * dt / c2
+            vz += i * dt / c1
+            cycles += f_of_v(vc) * dt
+        e += (8.0 - cycles) / f_of_v(vc)
+        run_len = run_len + 1 if abs(e) < window else 0
+        if run_len >= count:
+            return k + 1, e, vz
+    raise BenchError(f"settling length: PLL mode does not reach {count} periods in the lock window within {limit}")
+
+
+def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count):
+    """Reference periods the settling run needs: PLL pull-in to the hand-over (pll_handover), then the MDLL
+    loop (g = 8 K_T Icp_M / (C1 + C2)) from the frequency error it is handed until |e| and its drift over
+    N_MEAS periods are half their limits, times SETTLE_MARGIN, then N_MEAS measured periods."""
+    per = 1.0 / fref
+    k_ho, _, v_ho = pll_handover(f_of_v, fref, v0, e0, pump["icp_pll"], filt["r"], filt["c1"], filt["c2"], window, count)
+    f = f_of_v(v_ho)
+    k_t = dfdv(v_ho) / f ** 2
+    g = 8 * k_t * pump["icp_mdll"] / (filt["c1"] + filt["c2"])
+    if not 0 < g < 1:
+        raise BenchError(f"settling length: MDLL gain {g:.4f} a cycle from the measured pump and curve")
+    e_mdll = abs(8 / f - per)
+    tol = min(SETTLED_PS / 2, DRIFT_PS / (2 * N_MEAS * g)) * 1e-12
+    n_mdll = int(np.ceil(np.log(max(e_mdll, tol) / tol) / -np.log(1 - g)))
+    n = int(np.ceil(SETTLE_MARGIN * (k_ho + 1 + n_mdll))) + N_MEAS
+    return n, dict(k_ho=k_ho, v_ho=v_ho, f_ho=f, g=g, e_mdll=e_mdll, n_mdll=n_mdll)
+
+
+def ring_params(levels, f_fit, tap_delay, sel_open, sel_close):
+    """The deck lines that set the phase-domain ring's curve, tap delay and SEL's points."""
+    pairs = ", ".join(f"{v:.6f}, {f:.6e}" for v, f in zip(levels, f_fit))
+    return (f".func gc_ring_freq(v) {{pwl(v, {pairs})}}\n"
+            f".param gc_tap_delay={tap_delay:.4e} gc_sel_open={sel_open:.4e} gc_sel_close={sel_close:.4e}")
+
+
+def settle_deck(run, *, fref, band, ref_delay, cp_en, stop, save, ring_lines, inj=True, step=SETTLE_STEP, v_start=None):
     """The settling circuit: transistor bias, reference buffer, PFD, pump, filter and lock window around
-    the behavioural ring and divider, the logic's hand-over driving INJ_EN (inj=False: INJ_EN low)."""
+    the phase-domain ring and divider, the logic's hand-over driving INJ_EN (inj=False: INJ_EN low; a time:
+    INJ_EN rises then). It starts from VCTL at VMID (the preset) unless v_start is given."""
     vdd = run.vdd
     per = 1.0 / fref
     lines = ["vdd VDD 0 {vdd}",
              f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
              f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
-             _cp_en(cp_en), "vforce FORCE 0 0", model,
-             # XSPICE (the hand-over's counter) lowers trtol from 7 to 1 for the whole circuit; its events
-             # come only at REF and INWIN edges, so the analog default is kept
-             ".options xtrtol=7"]
+             _cp_en(cp_en), "vforce FORCE 0 0", ring_lines,
+             # trtol 3: at the default 7 the run stopped at the phase-domain ring's FB and WIN edges with
+             # "timestep too small"; xtrtol is the value used once the hand-over's XSPICE counter is in
+             ".options trtol=3 xtrtol=3"]
     lines += gcsim.sources(vdd, band, None, TRIM_MID)
     lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
               "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf",
@@ -259,146 +380,208 @@ def settle_deck(run, *, fref, band, ref_delay, cp_en, stop, save, model, handove
               "xcp UP UPB DN DNB IBN CP_EN FORCE INJ_EN VMID VCTL VZ VDD 0 gc_cp",
               "xlpf VCTL VZ 0 gc_lpf",
               "xlw REFG FBG INWIN VDD 0 gc_lockwin",
-              "xho REF INWIN RSTB INJ_EN VDD 0 gc_handover" if inj else "vinj INJ_EN 0 0"]
-    v0 = vdd / 2  # the preset: VCTL at VMID
-    ic = ["v(xring.x1)=1", "v(xring.x2)=-1", f"v(VMID)={v0:.6f}", f"v(VCTL)={v0:.6f}", f"v(VZ)={v0:.6f}"]
+              _inj_source(inj)]
+    v0 = vdd / 2 if v_start is None else v_start
+    ic = ["v(xring.x)=1", "v(xring.y)=0", "v(xring.jmp)=0", "v(xring.tm)=0", f"v(VMID)={vdd / 2:.6f}", f"v(VCTL)={v0:.6f}",
+          f"v(VZ)={v0:.6f}"]
     ic += [f"v({node})={v0:.6f}" for node in ("xcp.rep", "xcp.dump")]
     lines.append(".ic " + " ".join(ic))
-    lines.append(control(stop, "DECKNAME", save))
+    lines.append(control(stop, "DECKNAME", save, step))
     return "\n".join(lines)
 
 
+def _inj_source(inj):
+    if inj is True:
+        return "xho REF INWIN RSTB INJ_EN VDD 0 gc_handover"
+    if inj:
+        return f"vinj INJ_EN 0 pwl(0 0 {inj:.6e} 0 {inj + 20e-12:.6e} {{vdd}})"
+    return "vinj INJ_EN 0 0"
+
+
 def run_settle(run, name, stop, cells, handover, **kw):
-    body = settle_deck(run, stop=stop, handover=handover, **kw).replace("DECKNAME", name)
+    body = settle_deck(run, stop=stop, **kw).replace("DECKNAME", name)
     run.deck(name, body, stop, levels=(), cells=cells, include=[ROOT / "spice/behavioural/gc_ring.sp", handover])
     return run.table(name, kw["save"])
 
 
-def edge_errors(t, w, vdd, per, refp_n, own_pn, refg, fbg):
-    """Per REF edge at mux A: (time, error at the mux, error at the PFD pins). The mux error is the nearest own
-    edge within half a ring period; the PFD error the nearest FBG within half a reference period."""
-    refp = diff_cross(t, w[refp_n[0]], w[refp_n[1]])
-    own = diff_cross(t, w[own_pn[0]], w[own_pn[1]])
-    rg = crossings(t, w[refg], vdd / 2, "rise")
-    fg = crossings(t, w[fbg], vdd / 2, "rise")
-    rows = []
-    for r in refp:
-        near = own[np.abs(own - r) <= per / 16]
-        g = rg[(rg > r - per / 2) & (rg <= r + per / 2)]
-        if not near.size or not g.size:
-            continue
-        g = g[np.argmin(np.abs(g - r))]
-        fb = fg[np.abs(fg - g) <= per / 2]
-        if not fb.size:
-            continue
-        rows.append((r, near[np.argmin(np.abs(near - r))] - r, fb[np.argmin(np.abs(fb - g))] - g))
-    return np.array(rows)
+def lock_point_run(run, name, levels, delay, fref, band):
+    """The whole IP with the pump off and the injection on from the first REF edge (placed on the replaced
+    edge), VCTL held at levels[0] for N_LOCK reference edges and at levels[1] (stepped in mid-period) for N_LOCK
+    more. Per level: the PFD-pin error of its last two edges (the first after the injection or the step is
+    its transient), SEL's half-supply points against the own edge at mux B, and the tap's delay."""
+    vdd, per = run.vdd, 1.0 / fref
+    t_step = delay + (N_LOCK - 0.5) * per
+    stop = delay + (2 * N_LOCK - 1) * per + 0.3e-9
+    save = ["v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.t4n)", "v(xtop.REFG)",
+            "v(xtop.FBG)", "v(xtop.SEL)"]
+    t, w = run_top(run, name, stop, ref_delay=delay, fref=fref, band=band,
+                   vctl=[(0.0, float(levels[0])), (t_step, float(levels[1]))], cp_en=False, inj_at=delay - per / 2,
+                   save=save)
+    refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
+    own = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
+    rows = edge_errors(per, refp, own, crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise"),
+                       crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise"))
+    index = np.rint((rows[:, 0] - delay) / per).astype(int)   # the REF edge each row belongs to (0 = the first)
+    sel_up = crossings(t, w["v(xtop.SEL)"], vdd / 2, "rise")
+    sel_dn = crossings(t, w["v(xtop.SEL)"], vdd / 2, "fall")
+    out = dict(err_pfd=[], e_ss=[], sel_open=[], sel_close=[], d_tap=[])
+    for lv in range(2):
+        want = [lv * N_LOCK + N_LOCK - 2, lv * N_LOCK + N_LOCK - 1]
+        got = [int(np.nonzero(index == k)[0][0]) for k in want if np.any(index == k)]
+        if len(got) < 2:
+            raise BenchError(f"{name}: level {lv} has {len(got)} of its REF edges {want} with an own edge and an FBG "
+                             f"edge near them (edges found: {index.tolist()})")
+        first = rows[index == lv * N_LOCK, 2]
+        out["err_pfd"].append(float(first[0]) if first.size else float("nan"))
+        out["e_ss"].append(float(np.mean(rows[got, 2])))
+        replaced = [nearest(own, r, per / 16) for r in rows[got, 0]]
+        out["sel_open"] += [nearest(sel_up, e, per / 8) - e for e in replaced]
+        out["sel_close"] += [nearest(sel_dn, e, per / 8) - e for e in replaced]
+        end = t_step if lv == 0 else stop
+        out["d_tap"].append(tap_delay(t, w, vdd, rows[got[0], 0], end, "v(xtop.xring.o4p)", "v(xtop.xring.o4n)",
+                                      "v(xtop.t4n)"))
+    return dict(err_first=out["err_pfd"], e_ss=out["e_ss"], sel_open=float(np.mean(out["sel_open"])),
+                sel_close=float(np.mean(out["sel_close"])), d_tap=float(np.mean(out["d_tap"])))
 
 
 def main():
-    args = gcsim.arguments(__doc__.split("\n")[0], fref=True)
+    args = gcsim.arguments("loop bench", fref=True)
     fref = args.fref
     run = gcsim.Runner(args)
     vdd, per = run.vdd, 1.0 / fref
     target = 8 * fref
     tr = per / 8
     corner = os.environ.get("SIGNOFF_CORNER", "dev")
+    blocks = model_bench()
+    pool = ThreadPoolExecutor(max_workers=2)
+    began = time.monotonic()
 
-    # ---- fitting: band and tuning curve of the ring alone, then the whole IP around the target ----
-    curve = {}
-    band, v0, slope = gcsim.band_and_vctl(lambda name, stop, steps: ring_rig(run, name, stop, steps, vdd / 2),
-                                          lambda name, stop, b, steps: ring_rig(run, name, stop, b, steps),
+    # ---- fits: pump pairs and lock window beside the ring's band and tuning curve and the whole IP at VMID ----
+    def pump_and_window():
+        return pump_pairs(run, vdd / 2), blocks.measure_lockwin(run)["lockwin"]
+    side = pool.submit(pump_and_window)
+    filt = blocks.filter_values(run.cells, run.header)
+
+    curve, vmid_hz, ip_runs = {}, [], {}
+    probe_end = LOCK_START + per + 0.3e-9
+
+    def fit_ip(b):
+        """The whole IP in band b, VCTL held at VMID, pump and injection off: its frequency against the ring
+        alone's, and the FBG edges that place REF in the runs below (the start-phase probe)."""
+        probe = RING + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
+        try:
+            return run_top(run, f"fit_ip_{b}", probe_end, ref_delay=1e-9, fref=fref, band=b, cp_en=False, save=probe,
+                           vctl=vdd / 2, step=1.0 / (FIT_STEPS * 2 * target * 1.05))
+        except BenchError as err:  # ff 437.5 MHz, band 15: "Timestep too small" at the coarse step (L20)
+            print(f"fit_ip_{b}: {err}; run again at a 1 ps max step", file=sys.stderr)
+            figure(f"fit_ip_{b}_at_1ps", 1)
+            return run_top(run, f"fit_ip_{b}_1ps", probe_end, ref_delay=1e-9, fref=fref, band=b, cp_en=False,
+                           save=probe, vctl=vdd / 2)
+
+    def sweep(name, stop, steps):
+        t, w = ring_rig(run, name, stop, steps, vdd / 2, FIT_STEP)
+        s, d = gcsim.SWEEP_START, gcsim.SWEEP_DWELL
+        vmid_hz.extend(ring_freq(t, w, s + (k + 0.3) * d, s + (k + 1) * d) for k in range(gcsim.BANDS))
+        b = int(np.argmin(np.abs(np.array(vmid_hz) - target)))  # the band that band_and_vctl tries first
+        ip_runs[b] = pool.submit(fit_ip, b)
+        return t, w
+
+    band, v0, slope = gcsim.band_and_vctl(sweep, lambda name, stop, b, steps: ring_rig(run, name, stop, b, steps, FIT_STEP),
                                           target, vdd, curve=curve)
-    local = v0 + LOCAL_DV * np.array([-1.0, 0.0, 1.0])
-    stop = gcsim.SWEEP_START + local.size * gcsim.SWEEP_DWELL
-    probe = RING + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.t4n)"]
-    t, w = run_top(run, "fit_local_ip", stop, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=probe,
-                   vctl=gcsim.staircase([float(v) for v in local], gcsim.SWEEP_START, gcsim.SWEEP_DWELL))
-    f_local = staircase_freqs(t, w, local.size)
-    s, d = gcsim.SWEEP_START, gcsim.SWEEP_DWELL
-    d_tap = tap_delay(t, w, vdd, s + 1.3 * d, s + 2 * d, "v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.t4n)")
-    ratio = f_local[1] / np.interp(local[1], curve["levels"], curve["f"])
-    keep = np.abs(curve["levels"] - v0) > 2 * LOCAL_DV
-    levels = np.concatenate([curve["levels"][keep], local])
-    f_fit = np.concatenate([curve["f"][keep] * ratio, f_local])
-    order = np.argsort(levels)
-    levels, f_fit = levels[order], f_fit[order]
-    if np.any(np.diff(f_fit) <= 0):
-        raise BenchError(f"fitted tuning curve not rising: {np.round(f_fit / 1e9, 4)} GHz at {np.round(levels, 4)} V")
-    v_target = float(np.interp(target, f_fit, levels))
-    figure("fit_ip_over_ring_alone", ratio)
-    figure("fit_vctl_for_8fref_v", v_target)
-    figure("fit_tap_delay_ps", d_tap * 1e12)
-    tau, tap_tau, f_err, tap_err = fit_model(run, levels, f_fit, d_tap, vdd)
-    figure("fit_model_freq_err_pct", f_err * 100)
-    figure("fit_model_tap_err_ps", tap_err * 1e12)
-    model = model_params(levels, tau, tap_tau)
+    if band not in ip_runs:
+        ip_runs[band] = pool.submit(fit_ip, band)
+    t, w = ip_runs[band].result()
+    f_probe = ring_freq(t, w, 1.2e-9, probe_end)
+    ratio = f_probe / np.interp(vdd / 2, curve["levels"], curve["f"])
+    levels, f_fit = curve["levels"], curve["f"] * ratio
+    v_est = float(np.interp(target, f_fit, levels))
 
-    # ---- run 1: settling, from the preset (band, VCTL at VMID) and a phase error of Tr/4 ----
+    def f_of_v(v):
+        return float(np.interp(v, levels, f_fit))
+
+    def dfdv(v):
+        k = int(np.clip(np.searchsorted(levels, v), 1, levels.size - 1))
+        return float((f_fit[k] - f_fit[k - 1]) / (levels[k] - levels[k - 1]))
+    figure("fit_ip_over_ring_alone", ratio)
+    figure("fit_vctl_for_8fref_v", v_est)
+    figure("fit_kvco_local_ghz_per_v", dfdv(v_est) / 1e9)
+    lock_probe = meeting_delay(t, w, vdd, "v(REF)", "v(xtop.REFG)", "v(xtop.FBG)", LOCK_START)
+    pump, window = side.result()
+    figure("cost_fits_wall_s", time.monotonic() - began)
+
+    # ---- the whole IP's MDLL lock point: injection on, pump off, VCTL held at two levels ----
+    began = time.monotonic()
+    e_lock = pump["offset_mdll"]
+    held = (v_est - LOCK_DV, v_est + LOCK_DV)
+    point = lock_point_run(run, "lock_point", held, predicted_delay(*lock_probe, f_probe, f_of_v(held[0])), fref, band)
+    for k, lv in enumerate(held):
+        figure(f"lock_point_{k}_vctl_v", lv)
+        figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
+        figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
+    (e1, e2) = point["e_ss"]
+    if abs(e2 - e1) < 0.2e-12:
+        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps between the two levels")
+    v_lock = held[0] + (e_lock - e1) * (held[1] - held[0]) / (e2 - e1)
+    sel_open, sel_close, d_tap = point["sel_open"], point["sel_close"], point["d_tap"]
+    figure("lock_point_vctl_v", v_lock)
+    figure("lock_point_sel_open_ps", sel_open * 1e12)
+    figure("lock_point_sel_close_ps", sel_close * 1e12)
+    figure("lock_point_tap_delay_ps", d_tap * 1e12)
+    lock_wall = time.monotonic() - began
+    figure("cost_lock_point_wall_s", lock_wall)
+
+    # ---- run 2 (whole IP from its lock point) beside run 1 (settling) ----
+    ref2 = predicted_delay(*lock_probe, f_probe, f_of_v(v_lock))
+    stop2 = ref2 + N_RUN2 * per
+    save2 = RING + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.REFG)",
+                    "v(xtop.FBG)", "v(xtop.SEL)", "v(VCTL)", "v(CLKOUT)", "i(vdd)"]
+    whole = pool.submit(run_top, run, "whole_ip", stop2, ref_delay=ref2, fref=fref, band=band, inj_at=ref2 - per / 2,
+                        save=save2, ic_vctl=v_lock, cp_en=ref2 + per / 8, hold=(v_lock, ref2 + (N_HOLD - 0.5) * per))
+    figure("run2_hold_periods", N_HOLD)
+
     count, from_pkg = lock_count()
     figure("settle_lock_count", count)
     figure("settle_lock_count_from_pkg", from_pkg)
+    n_settle, est = settle_length(f_of_v, dfdv, fref, vdd / 2, tr / 4, pump, filt, window, count)
+    figure("settle_est_handover_cycle", est["k_ho"])
+    figure("settle_est_g", est["g"])
+    figure("settle_est_mdll_cycles", est["n_mdll"])
     handover = handover_file(run, count)
     cells = run.cells_with(["gc_div8"], "settle")
+    ring_lines = ring_params(levels, f_fit, d_tap, sel_open, sel_close)
     probe_stop = START_AFTER + per + 0.5e-9
     save = ["v(REF)", "v(REFG)", "v(FBG)"]
     t, w = run_settle(run, "settle_phase", probe_stop, cells, handover, fref=fref, band=band, ref_delay=1e-9,
-                      cp_en=False, save=save, model=model, inj=False)
-    ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(REFG)", "v(FBG)", "settling start phase") - tr / 4
+                      cp_en=False, save=save, ring_lines=ring_lines, inj=False)
+    ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(REFG)", "v(FBG)", START_AFTER)[0] - tr / 4
     # REF a quarter ring period ahead of the feedback edge
     while ref_delay > START_AFTER + per:
         ref_delay -= per
     while ref_delay < START_AFTER - per / 2:
         ref_delay += per
     figure("settle_start_phase_ps", tr / 4 * 1e12)
-    stop = ref_delay + N_SETTLE * per
-    save = ["v(REFP)", "v(REFN)", "v(xring.o4p)", "v(xring.o4n)", "v(REFG)", "v(FBG)", "v(VCTL)", "v(INJ_EN)",
-            "v(INWIN)"]
+    stop = ref_delay + n_settle * per
+    save = ["v(REFP)", "v(REFN)", "v(xring.pu)", "v(REFG)", "v(FBG)", "v(VCTL)", "v(INJ_EN)", "v(INWIN)"]
     t, w = run_settle(run, "settle", stop, cells, handover, fref=fref, band=band, ref_delay=ref_delay,
-                      cp_en=ref_delay + per / 8, save=save, model=model)
-    figure("settle_cost_wall_s", run.seconds["settle"][0])
+                      cp_en=ref_delay + per / 8, save=save, ring_lines=ring_lines)
+    figure("settle_cost_wall_s", run.seconds["settle"][0] + run.seconds["settle_phase"][0])
     figure("settle_cost_sim_ns", run.seconds["settle"][1] * 1e9)
-    rows = edge_errors(t, w, vdd, per, ("v(REFP)", "v(REFN)"), ("v(xring.o4n)", "v(xring.o4p)"), "v(REFG)", "v(FBG)")
-    settle_report(run, t, w, rows, per, ref_delay, vdd, corner, fref)
+    rows = edge_errors(per, diff_cross(t, w["v(REFP)"], w["v(REFN)"]), crossings(t, w["v(xring.pu)"], 0.0, "rise"),
+                       crossings(t, w["v(REFG)"], vdd / 2, "rise"), crossings(t, w["v(FBG)"], vdd / 2, "rise"))
+    settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref)
 
-    # ---- run 2: the whole IP on transistors, started in MDLL lock at the settled VCTL ----
-    v_set = float(np.mean(w["v(VCTL)"][t >= stop - N_MEAS * per]))
-    probe_stop = START_AFTER + per + 0.3e-9
-    save = RING + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
-    t, w = run_top(run, "start_phase", probe_stop, ref_delay=1e-9, fref=fref, band=band, cp_en=False, save=save,
-                   ic_vctl=v_set)
-    ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(xtop.REFG)", "v(xtop.FBG)", "start phase")
-    while ref_delay > START_AFTER + per:
-        ref_delay -= per
-    inj_at = ref_delay + per - per / 4
-    stop = ref_delay + N_RUN2 * per
-    save = RING + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.REFG)",
-                   "v(xtop.FBG)", "v(xtop.SEL)", "v(VCTL)", "v(CLKOUT)", "i(vdd)"]
-    t, w = run_top(run, "whole_ip", stop, ref_delay=ref_delay, fref=fref, band=band, inj_at=inj_at, save=save,
-                   ic_vctl=v_set, cp_en=ref_delay + per / 8)
-    whole_ip_report(run, t, w, per, stop, vdd, fref)
+    t, w = whole.result()
+    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock)
     wall, sim = run.seconds["whole_ip"]
+    figure("cost_run2_wall_s", wall)
+    figure("cost_whole_ip_wall_s", lock_wall + wall)
     figure("cost_whole_ip_s_per_20ns", wall / sim * 20e-9)
     run.cost()
 
 
-
-def meeting_delay(t, w, vdd, ref, refg, fbg, what):
-    """From a start-phase run (REF's pulse delayed by 1 ns, the pump off): the REF delay that puts REFG's
-    first rising edge on FBG's first one after START_AFTER. REF's pulse starts 10 ps before its
-    half-supply crossing (20 ps rise)."""
-    ref_up = crossings(t, w[ref], vdd / 2, "rise")
-    refg_up = crossings(t, w[refg], vdd / 2, "rise")
-    fbg_up = crossings(t, w[fbg], vdd / 2, "rise")
-    fbg_up = fbg_up[fbg_up > START_AFTER]
-    if ref_up.size < 1 or refg_up.size < 1 or fbg_up.size < 1:
-        raise BenchError(f"{what}: REF, REFG or FBG has no edge")
-    d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
-    return fbg_up[0] - d_ref
-
-def settle_report(run, t, w, rows, per, ref_delay, vdd, corner, fref):
+def settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref):
     """Figures of the settling run, and settle_trace.txt for the lock plot."""
-    if rows.shape[0] < N_SETTLE // 2:
+    if rows.shape[0] < n_settle // 2:
         raise BenchError(f"settling run: only {rows.shape[0]} reference edges with a ring edge near them")
     r, align, pfd = rows[:, 0], rows[:, 1], rows[:, 2]
     cycle = np.rint((r - r[0]) / per).astype(int)
@@ -408,27 +591,26 @@ def settle_report(run, t, w, rows, per, ref_delay, vdd, corner, fref):
     header = (f"generated by benches/loop.py, settling run: corner {corner}, fref {fref:.6g} Hz, commit {commit()}\n"
               "time_s vctl_v align_mux_s err_pfd_s inj_en")
     np.savetxt(run.dir / "settle_trace.txt", np.column_stack([r, vctl, align, pfd, inj_state]), header=header)
-    figure("settle_reference_periods", N_SETTLE)
+    figure("settle_reference_periods", n_settle)
     if inj.size:
         k0 = int(np.searchsorted(r, inj[0]))  # first REF edge after INJ_EN rose
         figure("settle_handover_cycle", cycle[min(k0, cycle.size - 1)])
         after = pfd[k0:]
         for k, e in enumerate(after[:8]):
             figure(f"settle_err_after_{k}_ps", e * 1e12)
-        if after.size >= 6 and np.ptp(after) >= G_MIN_SPAN:
-            a, b = np.polyfit(after[:-1], after[1:], 1)
-            figure("settle_g_measurable", 1)
-            figure("settle_g", 1 - a)
+        g = fit_g(after) if after.size >= G_SKIP + 4 else None
+        figure("settle_g_measurable", int(g is not None))
+        if g is not None:
+            figure("settle_g", g)
         else:
-            figure("settle_g_measurable", 0)
-            span = np.ptp(after) if after.size else 0.0  # a hand-over in the run's last period leaves none
-            print(f"settle: the PFD-pin error after the hand-over spans {span * 1e12:.3f} ps over "
-                  f"{after.size} periods: no decay to measure g from", file=sys.stderr)
+            span = np.ptp(after[G_SKIP:]) if after.size > G_SKIP else 0.0
+            print(f"settle: the PFD-pin error after the hand-over's transient spans {span * 1e12:.3f} ps over "
+                  f"{max(after.size - G_SKIP, 0)} periods: no decay to measure g from", file=sys.stderr)
     else:
         figure("settle_handover_cycle", -1)  # INJ_EN never rose: the run stays in PLL mode
         figure("settle_g_measurable", 0)
     bad = np.nonzero(np.abs(align) > SETTLED_PS * 1e-12)[0]
-    settle = cycle[bad[-1] + 1] if bad.size and bad[-1] + 1 < cycle.size else (0 if not bad.size else N_SETTLE)
+    settle = cycle[bad[-1] + 1] if bad.size and bad[-1] + 1 < cycle.size else (0 if not bad.size else n_settle)
     figure("settle_cycles", settle)
     if inj.size:
         figure("settle_cycles_after_handover", settle - cycle[min(k0, cycle.size - 1)])
@@ -442,7 +624,7 @@ def settle_report(run, t, w, rows, per, ref_delay, vdd, corner, fref):
     figure("settle_settled", int(np.max(np.abs(tail)) <= SETTLED_PS * 1e-12 and abs(drift) <= DRIFT_PS * 1e-12))
 
 
-def whole_ip_report(run, t, w, per, stop, vdd, fref):
+def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock):
     meas_from = stop - N_MEAS * per
     refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
     fbmux = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
@@ -473,13 +655,19 @@ def whole_ip_report(run, t, w, per, stop, vdd, fref):
     first = (t >= meas_from) & (t < meas_from + per)
     lastp = t >= stop - per
     dv = float(np.mean(w["v(VCTL)"][lastp]) - np.mean(w["v(VCTL)"][first]))
+    drift = np.polyfit(window - window[0], align, 1)[0] * (window.size - 1) * per if window.size >= 2 else np.nan
+    worst = np.max(np.abs(align))
 
-    figure("align_ps", np.max(np.abs(align)) * 1e12)
+    figure("align_ps", worst * 1e12)
     figure("align_mean_ps", np.mean(align) * 1e12)
+    figure("align_drift_ps", abs(drift) * 1e12)
+    figure("settled", int(worst <= SETTLED_PS * 1e-12 and abs(drift) <= DRIFT_PS * 1e-12))
     figure("align_pfd_ps", np.max(np.abs(align_pfd)) * 1e12)
     figure("align_pfd_mean_ps", np.mean(align_pfd) * 1e12)
     for k, a in enumerate(align):
         figure(f"align_{k}_ps", a * 1e12)
+    for k, a in enumerate(align_pfd):
+        figure(f"align_pfd_{k}_ps", a * 1e12)
     figure("ring_cycles_per_ref_min", cycles.min())
     figure("ring_cycles_per_ref_max", cycles.max())
     if not pattern:
@@ -493,7 +681,8 @@ def whole_ip_report(run, t, w, per, stop, vdd, fref):
     figure("power_mw", power * 1e3)
     figure("vctl_v", float(np.mean(w["v(VCTL)"][sel])))
     figure("vctl_drift_mv", dv * 1e3)
-    figure("correction_right_sign", int(np.sign(dv) == np.sign(np.mean(align_pfd)) and dv != 0))
+    # the pump's net charge is zero at the pair offset, so the correction is judged against it
+    figure("correction_right_sign", int(np.sign(dv) == np.sign(np.mean(align_pfd) - e_lock) and dv != 0))
     spurs = ref_spur(whole_ref_periods(clk, fref), fref)
     figure("spur_dbc", spurs.worst_dbc)
     figure("halfrate_spur_dbc", spurs.halfrate_dbc)

@@ -1,49 +1,55 @@
-* Behavioural stand-in for gc_ring (same ports), for the loop bench's settling run; never a cell.
-* Not the ring: a fitted model of it, so that a run of a few hundred reference periods fits the
-* run-time cap while the other blocks stay transistors (design review R14).
-* Four first-order stages in a ring: stage k's state x<k> relaxes toward the sign of its input with
-* the time constant tau = gc_ring_tau(VCTL) in seconds, a .func that the deck defines from the
-* transistor ring's tuning curve in its band (a settling run keeps its band, so B0..B3 and VBP are
-* not read). By time scaling the period is proportional to tau; the bench fits the table on this
-* model itself. Stage k drives o<k>p/o<k>n (the transistor ring's node names, for the benches' probes).
-* Stage 1's input is the mux: REFP-REFN while SEL, else o4n-o4p, both through the same crossing
-* detector, so the injected edge leaves stage 1 as the own edge would (no A/B offset).
-* Taps: one more first-order stage on every output, time constant gc_tap_tau (a .param of the deck),
-* fitted so that o4n -> T4N takes the transistor tap's delay; T<k>N follows o<k>n as in gc_tap.
+* Phase-domain stand-in for gc_ring (same ports), loop bench settling run
+*
+* The ring is one phase, held as a unit vector (x, y) that turns once a reference period (eight ring
+* cycles) at 2 pi gc_ring_freq(VCTL) / 8, so no node moves at the ring's rate and the solver's steps
+* are set by the reference period. The deck defines .func gc_ring_freq(v) (Hz, the fitted curve) and
+* the parameters gc_tap_delay (o4n to T4N, s), gc_sel_open and
+* gc_sel_close (SEL's half-supply points against the replaced edge, s).
+*
+* pu is the own phase in ring cycles, -4..4 around the replaced edge: it crosses 0 rising when the own
+* edge reaches mux B. T4N (CK and FB) is high for half a ring cycle from the tap's edge; T2N (CKQ)
+* carries the injection's gate for the divider stand-in, 0.45 ring cycles either side of the own
+* edge, wider than SEL so that a REF edge outside SEL's points still meets the clip. The other taps
+* are held low.
+*
+* Injection: in the first gc_inj_gate seconds after REFP rises, with SEL high, the phase turns so that
+* the replaced edge moves to REF's edge, clipped to SEL's opening and closing (an early REF waits for
+* SEL to open, a late one is cut off by its close). jmp holds the turn made at this edge; pu leaves it
+* out until REF falls, so the FB edge of the same period stays the own one.
 .subckt gc_ring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD VSS
-Btau tau VSS V = gc_ring_tau(v(VCTL))
-Bs s VSS V = 0.5*(1+tanh(30*(v(SEL)-v(SELB))/v(VDD,VSS)))
-Bx1 VSS x1 I = (tanh(8*(v(s)*(v(REFP)-v(REFN)) + (1-v(s))*(v(o4n)-v(o4p)))/v(VDD,VSS)) - v(x1))*1e-15/v(tau)
-Bx2 VSS x2 I = (tanh(8*(v(o1p)-v(o1n))/v(VDD,VSS)) - v(x2))*1e-15/v(tau)
-Bx3 VSS x3 I = (tanh(8*(v(o2p)-v(o2n))/v(VDD,VSS)) - v(x3))*1e-15/v(tau)
-Bx4 VSS x4 I = (tanh(8*(v(o3p)-v(o3n))/v(VDD,VSS)) - v(x4))*1e-15/v(tau)
-Cx1 x1 VSS 1f
-Cx2 x2 VSS 1f
-Cx3 x3 VSS 1f
-Cx4 x4 VSS 1f
-Bo1p o1p VSS V = v(VDD,VSS)/2*(1+tanh(4*v(x1)))
-Bo1n o1n VSS V = v(VDD,VSS)/2*(1-tanh(4*v(x1)))
-Bo2p o2p VSS V = v(VDD,VSS)/2*(1+tanh(4*v(x2)))
-Bo2n o2n VSS V = v(VDD,VSS)/2*(1-tanh(4*v(x2)))
-Bo3p o3p VSS V = v(VDD,VSS)/2*(1+tanh(4*v(x3)))
-Bo3n o3n VSS V = v(VDD,VSS)/2*(1-tanh(4*v(x3)))
-Bo4p o4p VSS V = v(VDD,VSS)/2*(1+tanh(4*v(x4)))
-Bo4n o4n VSS V = v(VDD,VSS)/2*(1-tanh(4*v(x4)))
-* taps
-By1 VSS y1 I = (tanh(8*(v(o1p)-v(o1n))/v(VDD,VSS)) - v(y1))*1e-15/gc_tap_tau
-By2 VSS y2 I = (tanh(8*(v(o2p)-v(o2n))/v(VDD,VSS)) - v(y2))*1e-15/gc_tap_tau
-By3 VSS y3 I = (tanh(8*(v(o3p)-v(o3n))/v(VDD,VSS)) - v(y3))*1e-15/gc_tap_tau
-By4 VSS y4 I = (tanh(8*(v(o4p)-v(o4n))/v(VDD,VSS)) - v(y4))*1e-15/gc_tap_tau
-Cy1 y1 VSS 1f
-Cy2 y2 VSS 1f
-Cy3 y3 VSS 1f
-Cy4 y4 VSS 1f
-Bt1p T1P VSS V = v(VDD,VSS)/2*(1+tanh(4*v(y1)))
-Bt1n T1N VSS V = v(VDD,VSS)/2*(1-tanh(4*v(y1)))
-Bt2p T2P VSS V = v(VDD,VSS)/2*(1+tanh(4*v(y2)))
-Bt2n T2N VSS V = v(VDD,VSS)/2*(1-tanh(4*v(y2)))
-Bt3p T3P VSS V = v(VDD,VSS)/2*(1+tanh(4*v(y3)))
-Bt3n T3N VSS V = v(VDD,VSS)/2*(1-tanh(4*v(y3)))
-Bt4p T4P VSS V = v(VDD,VSS)/2*(1+tanh(4*v(y4)))
-Bt4n T4N VSS V = v(VDD,VSS)/2*(1-tanh(4*v(y4)))
+.param gc_inj_gate=50e-12 gc_inj_tau=5e-12 gc_timer_reset=100e-12 gc_edge=3e-12 gc_amp_rate=2e8
+.param gc_out_lead={gc_tap_delay-4e-12}
+Bfr fr VSS V = gc_ring_freq(v(VCTL))
+* REF at mux A, and a timer (ps) that runs while REF is high, up to 100 ps
+Bqa qa VSS V = 0.5*(1+tanh(50*(v(REFP)-v(REFN))/v(VDD,VSS)))
+Btm VSS tm I = 1e-15*(v(qa)*1e12*0.5*(1+tanh((100-v(tm))/5)) - (1-v(qa))*v(tm)/gc_timer_reset)
+Ctm tm VSS 1f
+Bsl sl VSS V = 0.5*(1+tanh(30*(v(SEL)-v(SELB))/v(VDD,VSS)))
+Bgt gt VSS V = v(qa)*v(sl)*0.5*(1+tanh((gc_inj_gate*1e12-v(tm))/5))
+* phase: own phase at REF's edge, the clipped pull, and its rate (cycles/s)
+Bpp pp VSS V = 2.5464790894703255*atan(v(y)/(sqrt(v(x)*v(x)+v(y)*v(y))+v(x)+1e-9))
+Bpu pu VSS V = v(pp)-v(jmp)
+Bjt jt VSS V = -max(v(fr)*gc_sel_open, min(v(fr)*gc_sel_close, v(pu)-v(fr)*v(tm)*1e-12))
+Bpl pl VSS V = v(gt)*(v(jt)-v(jmp))/gc_inj_tau
+Bjm VSS jmp I = 1e-15*(v(pl) - (1-v(qa))*v(jmp)/gc_timer_reset)
+Cjm jmp VSS 1f
+* the phase vector, radius held at 1
+Bx VSS x I = 1e-15*(-0.7853981633974483*(v(fr)+v(pl))*v(y) + gc_amp_rate*(1-v(x)*v(x)-v(y)*v(y))*v(x))
+By VSS y I = 1e-15*(0.7853981633974483*(v(fr)+v(pl))*v(x) + gc_amp_rate*(1-v(x)*v(x)-v(y)*v(y))*v(y))
+Cx x VSS 1f
+Cy y VSS 1f
+* outputs, each through 2 k and 2 fF (4 ps): an ideal source's edge on the transistor PFD's gates left
+* the solver without a solution at any step; the FB edge leads by that 4 ps so that it meets the tap's delay
+Bt4n lt4n VSS V = v(VDD,VSS)*0.25*(1+tanh((v(pu)-v(fr)*gc_out_lead)/(v(fr)*gc_edge)))*(1+tanh((v(fr)*gc_out_lead+0.5-v(pu))/(v(fr)*gc_edge)))
+Rt4n lt4n T4N 2k
+Ct4n T4N VSS 2f
+Bt2n lt2n VSS V = v(VDD,VSS)*0.25*(1+tanh((v(pu)+0.45)/(v(fr)*gc_edge)))*(1+tanh((0.45-v(pu))/(v(fr)*gc_edge)))
+Rt2n lt2n T2N 2k
+Ct2n T2N VSS 2f
+Bt4p T4P VSS V = v(VDD,VSS)-v(T4N,VSS)
+Bt2p T2P VSS V = v(VDD,VSS)-v(T2N,VSS)
+Bt1p T1P VSS V = 0
+Bt1n T1N VSS V = 0
+Bt3p T3P VSS V = 0
+Bt3n T3N VSS V = 0
 .ends gc_ring
