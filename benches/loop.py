@@ -21,19 +21,19 @@ sys.path.insert(0, str(ROOT))
 import model.params  # noqa: E402,F401  (the package, before benches/model.py can shadow it)
 
 # Simulated time a run, max step in brackets: ring alone about 29 ns (2 ps), whole IP at VMID about 4 ns
-# (50 steps a cycle), one lock-point run of 1.5 ns + (2 N_LOCK + 1) Tref (1 ps), run 2 of 1.5 ns +
+# (50 steps a cycle), one lock-point run of about 1.5 ns + 2 N_LOCK Tref (1 ps), run 2 of about 1.5 ns +
 # (N_RUN2 + 1) Tref (1 ps) beside the settling run of its estimated length (10 ps).
 N_RUN2, N_MEAS = 11, 8  # whole IP from its lock point: reference periods, of which the last N_MEAS are measured
 N_HOLD = 3             # run 2: periods with VCTL held at the lock point while the pump's first pulses pass (L17)
 G_HOLD = 0.1           # run 2: the hold's conductance (S): 0.3 mA of MDLL pump moves VCTL by 3 mV, 5 ps with C2
 START_AFTER = 2.5e-9   # settling run: the first REF edge comes after the bias and pump have settled
 LOCK_START = 1.5e-9    # whole IP (lock-point runs and run 2): the first REF edge comes after this
-N_LOCK = 3             # lock-point run: reference edges at each VCTL level; the last two of each are averaged
-LOCK_DV = 0.003        # lock-point runs: VCTL levels v_est -+ LOCK_DV
+N_LOCK = 2             # lock-point run: reference edges at each VCTL level; the last one is measured
+LOCK_DV = 0.003        # lock-point run: VCTL levels v_est -+ LOCK_DV
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration
 FIT_STEP = 2e-12       # ring-alone band sweep and tuning curve: max step (frequency only)
-FIT_STEPS = 50         # whole IP at VMID: max step a cycle of its output (frequency and the start phase)
+LEVEL_AT = 0.3e-9      # whole IP: VCTL leaves VMID here, once the divider's first count after reset is decided
 SETTLE_STEP = 10e-12   # settling run: max step (the phase-domain ring has no ring-rate node)
 SETTLE_MARGIN = 1.2    # settling run: length over the estimate of its hand-over and MDLL settling
 SETTLED_PS, DRIFT_PS = 3.0, 0.5
@@ -97,10 +97,11 @@ def model_bench():
 
 
 def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, stop, save, ic_vctl=None, step=1e-12,
-             hold=None):
+             hold=None, hold_c1=None):
     """Sources, gerbera_top and its 15 fF clock-driver load; band is a code or a list of (time, code).
-    hold: (level, release time): a G_HOLD conductance from VCTL to that level, faded out over 50 ps from
-    the release time (a bench element: it holds the start point while the pump's first pulses pass)."""
+    hold: (level steps, release time): a G_HOLD conductance from VCTL and from C1's node to the level
+    ((time, level) steps), faded out over 50 ps from the release time (a bench element: it holds the start point while the pump's first
+    pulses pass). hold_c1: (time, level) steps of an ideal source on C1's node (xtop.VZ) beside VCTL's."""
     vdd = run.vdd
     per = 1.0 / fref
     lines = [
@@ -116,10 +117,14 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, 
     lines.append("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
                  "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
     lines.append("cload CLKOUT 0 15f")
+    if hold_c1 is not None:
+        lines.append(f"vhz xtop.VZ 0 {gcsim.pwl(hold_c1)}")
     if hold is not None:
         level, release = hold
-        lines += [f"vhctl HCTL 0 pwl(0 1 {release:.6e} 1 {release + 50e-12:.6e} 0)",
-                  f"bhold VCTL 0 I = {G_HOLD:g}*v(HCTL)*(v(VCTL)-{level:.6f})"]
+        # Hold C1's node as well, because the MDLL pump charges C1 directly.
+        lines += [f"vhctl HCTL 0 pwl(0 1 {release:.6e} 1 {release + 50e-12:.6e} 0)", f"vhlvl HLVL 0 {gcsim.pwl(level)}",
+                  f"bhold VCTL 0 I = {G_HOLD:g}*v(HCTL)*(v(VCTL)-v(HLVL))",
+                  f"bholdz xtop.VZ 0 I = {G_HOLD:g}*v(HCTL)*(v(xtop.VZ)-v(HLVL))"]
     # Start values: the ring's kick, and the slow nodes that the 2 ns pseudo-transient of the
     # operating point cannot settle (the filter's 10 pF, VMID's 100 k divider, the pump's replica
     # and dump nodes, which its amplifiers hold at VCTL).
@@ -215,10 +220,10 @@ def meeting_delay(t, w, vdd, ref, refg, fbg, after):
     return fbg_up[0] - d_ref, fbg_up[0]
 
 
-def predicted_delay(delay, fb_edge, f_probe, f_level):
-    """The REF delay that meets the same FBG edge in a run held at another VCTL from the start: that edge is
-    a fixed count of ring cycles, so its time scales with the ring's period."""
-    return delay + fb_edge * (f_probe / f_level - 1.0)
+def predicted_delay(delay, fb_edge, f_probe, f_level, since=0.0):
+    """The REF delay that meets the same FBG edge in a run whose VCTL moves to another level at `since`: the
+    ring cycles from then to that edge are the same, so that span scales with the ring's period."""
+    return delay + (fb_edge - since) * (f_probe / f_level - 1.0)
 
 
 def fit_g(err, skip=G_SKIP, min_span=G_MIN_SPAN):
@@ -404,44 +409,73 @@ def run_settle(run, name, stop, cells, handover, **kw):
     return run.table(name, kw["save"])
 
 
+class StartPhaseMiss(BenchError):
+    """The first REF edge missed SEL's window by about a ring cycle: shift is the move that meets it."""
+
+    def __init__(self, shift):
+        super().__init__(f"the first REF edge lies {shift * 1e12:.1f} ps from the edge that SEL selects")
+        self.shift = shift
+
+
+def replaced_shift(refp, own, sel_up, sel_dn, delay, per):
+    """The own edge inside SEL's first window after `delay` less the REF edge at mux A nearest it."""
+    ups = sel_up[sel_up > delay - per / 2]
+    if not ups.size:
+        raise BenchError("no SEL window after the first REF edge")
+    downs = sel_dn[sel_dn > ups[0]]
+    inside = own[(own >= ups[0]) & (own <= (downs[0] if downs.size else ups[0] + per / 8))]
+    if not inside.size or not refp.size:
+        raise BenchError("no own edge inside SEL's first window")
+    return float(inside[0] - refp[np.argmin(np.abs(refp - inside[0]))])
+
+
 def lock_point_run(run, name, levels, delay, fref, band):
-    """The whole IP with the pump off and the injection on from the first REF edge (placed on the replaced
-    edge), VCTL held at levels[0] for N_LOCK reference edges and at levels[1] (stepped in mid-period) for N_LOCK
-    more. Per level: the PFD-pin error of its last two edges (the first after the injection or the step is
-    its transient), SEL's half-supply points against the own edge at mux B, and the tap's delay."""
+    """The whole IP with the injection on from the first REF edge (placed on the replaced edge) and the pump
+    enabled with it, VCTL and C1's node held by ideal sources: at VMID until LEVEL_AT (as in the fit), then at
+    levels[0] for N_LOCK reference edges and at levels[1] (stepped in mid-period) for N_LOCK more. Per level,
+    from its last edge: the pump's net charge over that reference period (what the two sources take in), the
+    PFD-pin error, SEL's half-supply points against the own edge at mux B, and the tap's delay."""
     vdd, per = run.vdd, 1.0 / fref
     t_step = delay + (N_LOCK - 0.5) * per
-    stop = delay + (2 * N_LOCK - 1) * per + 0.3e-9
+    stop = delay + (2 * N_LOCK - 0.5) * per + 0.05e-9
     save = ["v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.t4n)", "v(xtop.REFG)",
-            "v(xtop.FBG)", "v(xtop.SEL)"]
-    t, w = run_top(run, name, stop, ref_delay=delay, fref=fref, band=band,
-                   vctl=[(0.0, float(levels[0])), (t_step, float(levels[1]))], cp_en=False, inj_at=delay - per / 2,
-                   save=save)
+            "v(xtop.FBG)", "v(xtop.SEL)", "i(vctl)", "i(vhz)"]
+    steps = [(0.0, vdd / 2), (LEVEL_AT, float(levels[0])), (t_step, float(levels[1]))]
+    t, w = run_top(run, name, stop, ref_delay=delay, fref=fref, band=band, vctl=steps, cp_en=delay - per / 2,
+                   inj_at=delay - per / 2, save=save, hold_c1=steps)
     refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
     own = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
     rows = edge_errors(per, refp, own, crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise"),
                        crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise"))
-    index = np.rint((rows[:, 0] - delay) / per).astype(int)   # the REF edge each row belongs to (0 = the first)
     sel_up = crossings(t, w["v(xtop.SEL)"], vdd / 2, "rise")
     sel_dn = crossings(t, w["v(xtop.SEL)"], vdd / 2, "fall")
-    out = dict(err_pfd=[], e_ss=[], sel_open=[], sel_close=[], d_tap=[])
+    shift = replaced_shift(refp, own, sel_up, sel_dn, delay, per)
+    if abs(shift) > per / 32:
+        raise StartPhaseMiss(shift)
+    index = np.rint((rows[:, 0] - delay) / per).astype(int)   # the REF edge each row belongs to (0 = the first)
+    current = w["i(vctl)"] + w["i(vhz)"]
+    out = dict(err_first=[], e_ss=[], charge=[], sel_open=[], sel_close=[], d_tap=[])
     for lv in range(2):
-        want = [lv * N_LOCK + N_LOCK - 2, lv * N_LOCK + N_LOCK - 1]
-        got = [int(np.nonzero(index == k)[0][0]) for k in want if np.any(index == k)]
-        if len(got) < 2:
-            raise BenchError(f"{name}: level {lv} has {len(got)} of its REF edges {want} with an own edge and an FBG "
-                             f"edge near them (edges found: {index.tolist()})")
+        k = (lv + 1) * N_LOCK - 1
+        if not np.any(index == k):
+            raise BenchError(f"{name}: REF edge {k} has no own edge and FBG edge near it (edges found: {index.tolist()})")
+        row = rows[int(np.nonzero(index == k)[0][0])]
         first = rows[index == lv * N_LOCK, 2]
-        out["err_pfd"].append(float(first[0]) if first.size else float("nan"))
-        out["e_ss"].append(float(np.mean(rows[got, 2])))
-        replaced = [nearest(own, r, per / 16) for r in rows[got, 0]]
-        out["sel_open"] += [nearest(sel_up, e, per / 8) - e for e in replaced]
-        out["sel_close"] += [nearest(sel_dn, e, per / 8) - e for e in replaced]
+        out["err_first"].append(float(first[0]) if first.size else float("nan"))
+        out["e_ss"].append(float(row[2]))
+        # the charge from half a period before the edge; 20 ps short of the step before level 1
+        lo, hi = delay + (k - 0.5) * per, delay + (k + 0.5) * per - (20e-12 if lv == 0 else 0.0)
+        span = (t >= lo) & (t <= hi)
+        out["charge"].append(float(np.trapezoid(current[span], t[span])))
+        replaced = nearest(own, row[0], per / 16)
+        out["sel_open"].append(nearest(sel_up, replaced, per / 8) - replaced)
+        out["sel_close"].append(nearest(sel_dn, replaced, per / 8) - replaced)
         end = t_step if lv == 0 else stop
-        out["d_tap"].append(tap_delay(t, w, vdd, rows[got[0], 0], end, "v(xtop.xring.o4p)", "v(xtop.xring.o4n)",
+        out["d_tap"].append(tap_delay(t, w, vdd, row[0] - per / 2, end, "v(xtop.xring.o4p)", "v(xtop.xring.o4n)",
                                       "v(xtop.t4n)"))
-    return dict(err_first=out["err_pfd"], e_ss=out["e_ss"], sel_open=float(np.mean(out["sel_open"])),
-                sel_close=float(np.mean(out["sel_close"])), d_tap=float(np.mean(out["d_tap"])))
+    return dict(err_first=out["err_first"], e_ss=out["e_ss"], charge=out["charge"],
+                sel_open=float(np.mean(out["sel_open"])), sel_close=float(np.mean(out["sel_close"])),
+                d_tap=float(np.mean(out["d_tap"])))
 
 
 def main():
@@ -468,15 +502,10 @@ def main():
     def fit_ip(b):
         """The whole IP in band b, VCTL held at VMID, pump and injection off: its frequency against the ring
         alone's, and the FBG edges that place REF in the runs below (the start-phase probe)."""
+        # Run it at 1 ps like the lock-point run, so that the divider's first count after reset is the same.
         probe = RING + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
-        try:
-            return run_top(run, f"fit_ip_{b}", probe_end, ref_delay=1e-9, fref=fref, band=b, cp_en=False, save=probe,
-                           vctl=vdd / 2, step=1.0 / (FIT_STEPS * 2 * target * 1.05))
-        except BenchError as err:  # ff 437.5 MHz, band 15: "Timestep too small" at the coarse step (L20)
-            print(f"fit_ip_{b}: {err}; run again at a 1 ps max step", file=sys.stderr)
-            figure(f"fit_ip_{b}_at_1ps", 1)
-            return run_top(run, f"fit_ip_{b}_1ps", probe_end, ref_delay=1e-9, fref=fref, band=b, cp_en=False,
-                           save=probe, vctl=vdd / 2)
+        return run_top(run, f"fit_ip_{b}", probe_end, ref_delay=1e-9, fref=fref, band=b, cp_en=False, save=probe,
+                       vctl=vdd / 2)
 
     def sweep(name, stop, steps):
         t, w = ring_rig(run, name, stop, steps, vdd / 2, FIT_STEP)
@@ -509,19 +538,33 @@ def main():
     pump, window = side.result()
     figure("cost_fits_wall_s", time.monotonic() - began)
 
-    # ---- the whole IP's MDLL lock point: injection on, pump off, VCTL held at two levels ----
+    # ---- the whole IP's MDLL lock point: injection and pump on, VCTL held at two levels ----
     began = time.monotonic()
-    e_lock = pump["offset_mdll"]
     held = (v_est - LOCK_DV, v_est + LOCK_DV)
-    point = lock_point_run(run, "lock_point", held, predicted_delay(*lock_probe, f_probe, f_of_v(held[0])), fref, band)
+    # The divider's count after reset can differ by one ring edge from the fit's, so REF misses SEL there.
+    lock_delay = predicted_delay(*lock_probe, f_probe, f_of_v(held[0]), LEVEL_AT)
+    try:
+        point = lock_point_run(run, "lock_point", held, lock_delay, fref, band)
+    except StartPhaseMiss as miss:
+        print(f"lock_point: {miss}; run again with REF moved by that", file=sys.stderr)
+        figure("lock_point_moved_ps", miss.shift * 1e12)
+        lock_delay += miss.shift
+        point = lock_point_run(run, "lock_point_moved", held, lock_delay, fref, band)
     for k, lv in enumerate(held):
         figure(f"lock_point_{k}_vctl_v", lv)
-        figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
+        if np.isfinite(point["err_first"][k]):
+            figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
         figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
-    (e1, e2) = point["e_ss"]
-    if abs(e2 - e1) < 0.2e-12:
-        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps between the two levels")
-    v_lock = held[0] + (e_lock - e1) * (held[1] - held[0]) / (e2 - e1)
+        figure(f"lock_point_{k}_charge_fc", point["charge"][k] * 1e15)
+    (q1, q2), (e1, e2) = point["charge"], point["e_ss"]
+    if abs(e2 - e1) < 0.2e-12 or q1 == q2:
+        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps and the charge "
+                         f"{abs(q2 - q1) * 1e15:.3f} fC between the two levels")
+    # interpolate to the level where the pump's net charge a period is zero
+    v_lock = held[0] - q1 * (held[1] - held[0]) / (q2 - q1)
+    e_lock = e1 - q1 * (e2 - e1) / (q2 - q1)
+    figure("lock_point_err_ps", e_lock * 1e12)
+    figure("pair_offset_mdll_ps", pump["offset_mdll"] * 1e12)
     sel_open, sel_close, d_tap = point["sel_open"], point["sel_close"], point["d_tap"]
     figure("lock_point_vctl_v", v_lock)
     figure("lock_point_sel_open_ps", sel_open * 1e12)
@@ -531,12 +574,13 @@ def main():
     figure("cost_lock_point_wall_s", lock_wall)
 
     # ---- run 2 (whole IP from its lock point) beside run 1 (settling) ----
-    ref2 = predicted_delay(*lock_probe, f_probe, f_of_v(v_lock))
+    ref2 = predicted_delay(lock_delay, lock_delay, f_of_v(held[0]), f_of_v(v_lock), LEVEL_AT)
     stop2 = ref2 + N_RUN2 * per
     save2 = RING + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.REFG)",
                     "v(xtop.FBG)", "v(xtop.SEL)", "v(VCTL)", "v(CLKOUT)", "i(vdd)"]
     whole = pool.submit(run_top, run, "whole_ip", stop2, ref_delay=ref2, fref=fref, band=band, inj_at=ref2 - per / 2,
-                        save=save2, ic_vctl=v_lock, cp_en=ref2 + per / 8, hold=(v_lock, ref2 + (N_HOLD - 0.5) * per))
+                        save=save2, ic_vctl=vdd / 2, cp_en=ref2 + per / 8,
+                        hold=([(0.0, vdd / 2), (LEVEL_AT, v_lock)], ref2 + (N_HOLD - 0.5) * per))
     figure("run2_hold_periods", N_HOLD)
 
     count, from_pkg = lock_count()
