@@ -23,8 +23,8 @@ import model.params  # noqa: E402,F401  (the package, before benches/model.py ca
 # Simulated time a run, max step in brackets: ring alone about 29 ns (2 ps), whole IP at VMID about 4 ns
 # (50 steps a cycle), one lock-point run of about 1.5 ns + 2 N_LOCK Tref (1 ps), run 2 of about 1.5 ns +
 # (N_RUN2 + 1) Tref (1 ps) beside the settling run of its estimated length (10 ps).
-N_RUN2, N_MEAS = 11, 8  # whole IP from its lock point: reference periods, of which the last N_MEAS are measured
-N_HOLD = 3             # run 2: periods with VCTL held at the lock point while the pump's first pulses pass (L17)
+N_RUN2, N_MEAS = 10, 8  # whole IP from its lock point: reference periods, of which the last N_MEAS are measured
+N_HOLD = 2             # run 2: periods with VCTL held at the lock point while the pump's first pulses pass (L17)
 G_HOLD = 0.1           # run 2: the hold's conductance (S): 0.3 mA of MDLL pump moves VCTL by 3 mV, 5 ps with C2
 START_AFTER = 2.5e-9   # settling run: the first REF edge comes after the bias and pump have settled
 LOCK_START = 1.5e-9    # whole IP (lock-point runs and run 2): the first REF edge comes after this
@@ -579,7 +579,7 @@ def main():
     save2 = RING + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.REFG)",
                     "v(xtop.FBG)", "v(xtop.SEL)", "v(VCTL)", "v(CLKOUT)", "i(vdd)"]
     whole = pool.submit(run_top, run, "whole_ip", stop2, ref_delay=ref2, fref=fref, band=band, inj_at=ref2 - per / 2,
-                        save=save2, ic_vctl=vdd / 2, cp_en=ref2 + per / 8,
+                        save=save2, ic_vctl=vdd / 2, cp_en=ref2 - per / 2,
                         hold=([(0.0, vdd / 2), (LEVEL_AT, v_lock)], ref2 + (N_HOLD - 0.5) * per))
     figure("run2_hold_periods", N_HOLD)
 

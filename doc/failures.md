@@ -1103,3 +1103,36 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Also in that run: the supply bench at tt 437.5 MHz was stopped by its default 30-minute time-out in
   its ripple run (it started at 13:02 beside the loop runs; the other supply runs took 17-20 min). The
   supply and model benches now have a 45-minute time-out, which changes no check.
+
+### L21 the lock-point run missed SEL's window at 437.5 MHz
+- Symptom: at tt and ff 437.5 MHz the first REF edge of the lock-point run came 270 ps and 172 ps from
+  the own edge that SEL selected, so the injection never acted (tt: SEL high 5.07-5.21 ns, REF at mux A
+  5.42 ns, FBG 270 ps before REFG). The sign-off run of 2b92edb stopped at tt 437.5 MHz for the same
+  reason ("3 injected reference edges, fewer than 4").
+- Cause: REF is placed from the whole-IP fit at VMID, scaled to the held level's frequency from t = 0.
+  The divider's first FB edge after reset came one ring edge earlier in the held run (0.58 ns against
+  0.82 ns in the fit at tt), because the ring's first edges race the reset release and the held level
+  moved them. At ff the fit ran 28 mV away from the held level, and the scaling from t = 0 left 160 ps.
+- Fix: every whole-IP deck holds VCTL at VMID until 0.3 ns, after the reset's race is decided, and the
+  fit runs at 1 ps like the others, so all decks share the same first count. REF is scaled from 0.3 ns
+  only. A run whose first REF edge still misses SEL's window is run once more with REF moved by the
+  miss (`lock_point_moved_ps`).
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=437.5e6` and `--corner ff` on
+  4dd2513 (lock_point.txt).
+
+### L22 run 2 left its lock point when the hold was released
+- Symptom: run 2 held VCTL at the lock point through its first three periods. At tt 500 MHz VCTL rose
+  by 1.5 mV in the period after the release, and the PFD-pin error went from +1.9 ps to -3.2 ps and
+  decayed at about 0.15 a period (align 2.83 ps, drift 0.60 ps, not settled). With C1's node held as
+  well the jump fell to 0.4 mV, but at ss 562.5 MHz the error still moved from -7.4 ps toward -5.2 ps
+  over the measured periods, with VCTL falling 0.13 mV a period (align 7.52 ps, drift 2.34 ps).
+- Cause: the MDLL pump charges C1 directly, so a hold on VCTL alone left the charge of the pump's
+  first pulses on C1. The lock point itself was interpolated to the pump's pair offset from a separate
+  deck. That offset leaves out the pump's static current between pulses, about 0.8 uA at ss, which
+  moves the real lock point by about 4 ps.
+- Fix: the lock-point run enables the pump and holds VCTL and C1's node with ideal sources. The level
+  where the charge the two sources take in over a reference period is zero is the lock point, and
+  the pair offset is printed beside it. Run 2 holds both nodes there through two periods with a 0.1 S
+  conductance.
+- Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` and `--corner ss --at
+  fref=562.5e6` on 4dd2513 and its working tree (whole_ip.txt).
