@@ -230,6 +230,15 @@ def pwl(steps, edge=10e-12):
     return "pwl(" + " ".join(out) + ")"
 
 
+def pulse_train(vdd, starts, width):
+    """PWL text of full-swing pulses with 20 ps edges, each `width` long between its half-supply points."""
+    pts = ["0 0"]
+    for t in starts:
+        pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + width - 10e-12:.6e} {vdd:.4f}",
+                f"{t + width + 10e-12:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
 def sources(vdd, band, vctl=None, trim=16):
     """Sources of the band bits B0..B3 (a code, or (time, code) steps), the trim bits T0..T4 (a code)
     and, unless None, VCTL (a level, or (time, level) steps)."""

@@ -255,15 +255,10 @@ def pump_pairs(run, v):
     skews = [0.0] * n + [PAIR_SKEW] * n + [-PAIR_SKEW] * n
     trains = {"pair": slice(1, n), "up": slice(n + 1, 2 * n), "dn": slice(2 * n + 1, 3 * n)}
 
-    def train(starts, width):
-        pts = ["0 0"]
-        for t in starts:
-            pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + width - 10e-12:.6e} {vdd:.4f}",
-                    f"{t + width + 10e-12:.6e} 0"]
-        return "pwl(" + " ".join(pts) + ")"
     stop = times[-1] + gap
     lines = ["vdd VDD 0 {vdd}", "vhi HI 0 {vdd}", "vmidx VMIDX 0 {vdd/2}",
-             f"vref REF 0 {train(times, 0.5e-9)}", f"vfb FB 0 {train([t + s for t, s in zip(times, skews)], 125e-12)}",
+             f"vref REF 0 {gcsim.pulse_train(vdd, times, 0.5e-9)}",
+             f"vfb FB 0 {gcsim.pulse_train(vdd, [t + s for t, s in zip(times, skews)], 125e-12)}",
              "xr VDD REF HI ru rub rd rdb REFG VDD 0 gc_pfd",
              "xpfd REFG FB HI UP UPB DN DNB FBG VDD 0 gc_pfd",
              "xlw REFG FBG INWIN VDD 0 gc_lockwin"]

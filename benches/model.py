@@ -26,6 +26,7 @@ KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between 
 FREFS = (437.5e6, 500e6, 562.5e6)
 N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
 MIN_STEP = 5                     # model_check: at least this many periods after the step
+STEP_MARGIN = 4                  # model_check: periods beyond what the model with typical pump and injection asks
 PULSE_DW = 20e-12                # pump deck: the error (REF or FB ahead) of the trains beside the pairs
 WORKERS = 3                      # ngspice runs at once
 FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
@@ -130,15 +131,10 @@ def measure_pfd(run, save_to="pfd_pulses"):
     times, skews, _ = pulse_schedule()
     half = 1.0 / (DIVIDE * 500e6) / 2
 
-    def train(starts, width):
-        pts = ["0 0"]
-        for t in starts:
-            pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + width - 10e-12:.6e} {vdd:.4f}",
-                    f"{t + width + 10e-12:.6e} 0"]
-        return "pwl(" + " ".join(pts) + ")"
     stop = times[-1] + 1e-9
     lines = ["vdd VDD 0 {vdd}", "vhi HI 0 {vdd}", "vmidx VMIDX 0 {vdd/2}",
-             f"vref REF 0 {train(times, 0.5e-9)}", f"vfb FB 0 {train([t + s for t, s in zip(times, skews)], half)}",
+             f"vref REF 0 {gcsim.pulse_train(vdd, times, 0.5e-9)}",
+             f"vfb FB 0 {gcsim.pulse_train(vdd, [t + s for t, s in zip(times, skews)], half)}",
              "xr VDD REF HI ru rub rd rdb REFG VDD 0 gc_pfd",
              "xpfd REFG FB HI UP UPB DN DNB FBG VDD 0 gc_pfd",
              "xlw REFG FBG INWIN VDD 0 gc_lockwin",
@@ -647,6 +643,9 @@ def main():
         clean = pool.submit(isf_clean, run, band, v)
         isf_job = pool.submit(measure_isf, run, clean, band, v)
     phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
+    # Start the step run once its start phase is known, beside the block decks: its length comes from
+    # the model with this corner's ring and filter and the typical pump and injection, plus STEP_MARGIN.
+    step_job = pool.submit(step_run, run, p, band, v, phase) if check else None
     s_job = None if check else pool.submit(measure_s, run, band, v)
     jobs = [pool.submit(measure_pump, run)]
     if not check:
@@ -664,7 +663,7 @@ def main():
     p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), **beta)
     if check:
         report_params(p, check=True)
-        run_check(run, p, band, v, phase.result())
+        run_check(run, p, band, v, step_job.result())
         report_costs(run, began)
         return
     p = replace(p, **jobs[1].result(), **jobs[2].result(), **s_job.result())
@@ -877,16 +876,20 @@ def ref_pwl(vdd, delay, per, n, step_at, step):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def run_check(run, p, band, v, phase):
+def step_cycles(p, band, v, fref, delta):
+    """Periods after the step until the model's error stays below 5 % of its peak, 3 more, MIN_STEP to N_STEP."""
+    e_pred, _ = loop.mdll_step(p, band, v, fref, delta, N_STEP)
+    big = np.nonzero(np.abs(e_pred) >= 0.05 * np.max(np.abs(e_pred)))[0]
+    return int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
+
+
+def step_run(run, p, band, v, phase):
+    """The whole IP at 500 MHz from the start phase, REF later by Tr/8 from period N_PRE on."""
     fref = 500e6
     per = 1.0 / fref
     delta = 1.0 / (DIVIDE * fref) / 8          # Tr/8
-    # run until the error is below 5 % of its peak: the length the model gives, 3 cycles more, 8 to N_STEP
-    e_pred, _ = loop.mdll_step(p, band, v, fref, delta, N_STEP)
-    big = np.nonzero(np.abs(e_pred) >= 0.05 * np.max(np.abs(e_pred)))[0]
-    n_step = int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
-    figure("step_cycles_run", n_step)
-    delay, d_ref = phase                       # start_phase(run, band, v, 500 MHz), run beside the blocks
+    n_step = min(N_STEP, step_cycles(p, band, v, fref, delta) + STEP_MARGIN)
+    delay, d_ref = phase.result()              # start_phase(run, band, v, 500 MHz), run beside the blocks
     n = N_PRE + n_step + 1
     stop = delay + (n - 0.5) * per
     lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n + 1, N_PRE, delta)}",
@@ -903,7 +906,18 @@ def run_check(run, p, band, v, phase):
     lines.append(control(stop, "step", save))
     run.deck("step", "\n".join(lines), stop)
     t, w = run.table("step", save)
-    evaluate_step(run.dir, t, w, run.vdd, p, band, fref, delta, n, stop)
+    return dict(t=t, w=w, n=n, stop=stop, delta=delta, n_step=n_step, fref=fref)
+
+
+def run_check(run, p, band, v, step):
+    """The step run against the model with every block measured at this corner."""
+    figure("step_cycles_run", step["n_step"])
+    needed = step_cycles(p, band, v, step["fref"], step["delta"])
+    figure("step_cycles_model", needed)
+    if needed > step["n_step"]:
+        print(f"step: the model with the measured blocks settles in {needed} periods, longer than the run's "
+              f"{step['n_step']}; step_cycles_to_5pct says whether the transistor loop settled within it", file=sys.stderr)
+    evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, step["fref"], step["delta"], step["n"], step["stop"])
 
 
 def evaluate_step(folder, t, w, vdd, p, band, fref, delta, n, stop):

@@ -196,19 +196,19 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
      - high
      - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
-     - Sign-off run of 2b92edb (clean clone, the phase-domain loop bench): osc 10–14 min a run, loop 52–60 min, supply up to 20 min at a load of 14–18; see the README's cost table. The model bench took 717–809 s a corner in design runs of e9e2f43 (8 min not met, pending ``cost_model``). Characterisation decks that no row reads run in ``make char`` (doc/characterisation.md, fca051b). The whole ``.ci/run`` stays over 70 min (pending ``cost_loop``, ``cost_model_check``, ``cost_supply``, ``cost_osc``)
+     - Sign-off run of 7986841 (clean clone): ``.ci/run`` 7,861 s (131 min), spec part 121 min; loop 36–43 min a run, model_check 36–45, model 18, osc 9–13, supply 19–32, monitor 17–24 with the machine at a load of 10–16 while the loop runs went on (README, cost section). Characterisation decks that no row reads run in ``make char`` (doc/characterisation.md, fca051b). The whole ``.ci/run`` stays over 70 min (pending ``cost_ci`` and the bench rows)
 
    * - R19
      - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes
      - high
      - the settling run lasts as long as the corner's measured PLL decay and MDLL gain need; the whole-IP run starts at its own lock point. Tested by the loop bench at all nine points
-     - Phase-domain settling run (f405e40) in the sign-off run of 2b92edb: settled at every point where it ran (``settle_settled`` 1 at seven points, hand-over at period 37–95 with the length computed from the corner's pump, filter, curve and lock window); set back in d3f9445 for its cost (failures L20, pending ``r19_r28_loop_runs``)
+     - Sign-off run of 7986841 (clean clone): the settling run settled at all nine points (``settle_settled`` 1), 70–132 periods long with the hand-over at period 36–95, the length estimated from the corner's pump, filter, curve and lock window; run 2 from the lock point settled at tt and ff (align 1.01 / 1.18 / 1.27 ps tt, 1.10 / 1.35 / 1.31 ps ff at 437.5 / 500 / 562.5 MHz) and at no ss point (align 12.2 / 9.44 / 15.6 ps, drift 3.8–6.6 ps; pending ``gerbera:spec:lock``, ``r28_lock_point_ss``)
 
    * - R20
      - no planted circuit fault moves a row of the model (cp_mirror_x4 fails pll_icp, a char_cp row)
      - medium
      - a circuit fault aimed at loop_bw, a patch of gc_cp whose PLL mirror is four times its size. Tested by the fault's own runs in the sign-off run
-     - On a patched copy the model bench's loop_bw read 70.6 / 51.7 / 88.0 MHz tt / ss / ff (design runs of e9e2f43). The sign-off run aims the fault at ``pll_icp`` (char_cp), because rerunning the model bench at every corner does not fit the run's time yet (pending ``r20_fault_loop_bw``)
+     - On a patched copy the model bench's loop_bw read 70.6 / 51.7 / 88.0 MHz tt / ss / ff (design runs of e9e2f43). The sign-off run of 7986841 aimed the fault at loop_bw and reran the model bench at every corner after its spec part; the submitted commit aims it at ``pll_icp`` again (char_cp), because that run took 579 s for the faults of a .ci/run that is already over the plan's 70 minutes (pending ``r20_fault_loop_bw``)
 
    * - R21
      - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
@@ -244,31 +244,31 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - source files open with long summaries of ports, steps and measured figures, which go stale
      - low
      - a title of a few words; figures in the datasheet or doc/, file by file as each is touched. Tested by reading
-     - osc.py, supply.py, monitor.py, model.py and model/coldstart.py now open with a title; their cost arithmetic is in doc/benches.md and doc/failures.md (M14). loop.py keeps its long header with the bench of 9c3416b
+     - osc.py, supply.py, monitor.py, model.py, model/coldstart.py and loop.py open with a title; their decks, steps and cost are in doc/benches.md and doc/failures.md (M14, L18, L21, L22)
 
    * - R27
      - 15 min a loop run cannot hold with 1 ps steps on the six transistor blocks
      - high
      - loop 25 min (fits 3, settling run 8, whole IP 14); longer steps only where the deck has no ring-rate signal, checked against 1 ps on a cut. Tested by each run's printed cost
-     - Phase-domain settling run at a 10 ps max step: within 0.6 ps (mux) and 0.81 ps (PFD) of a 1 ps run of the same deck on a 20 ns cut, 99 s against 275 s (failures L15); 1,001–1,621 s a run in the sign-off run of 2b92edb against 18–25 min at 1 ps, but the whole bench saved no time (L20)
+     - Sign-off run of 7986841: loop 36–43 min a run at a load of 10–16 (fits 396–519 s, lock-point run 455–676 s, settling run 727–1,370 s at a 10 ps step beside run 2 of 1,186–1,562 s); the whole IP at 1 ps costs about 33 s a simulated ns with the machine idle, so its part alone exceeds 14 min at every point (pending ``cost_loop``). The 10 ps settling run was within 0.6 ps (mux) and 0.81 ps (PFD) of a 1 ps run on a 20 ns cut (L15)
 
    * - R28
      - run 2 started at the free-running curve's VCTL misses the MDLL lock point by the injected path's offset (12 ps at ss 562.5 MHz)
      - high
-     - start at the MDLL lock point found with the injection on and the pump off at two VCTL levels, interpolated to the pump's pair offset. Tested by loop run 2 at every point
-     - Run 2 from the MDLL lock point (two held-VCTL runs, interpolated to the pump's pair offset), 16 periods, sign-off run of 2b92edb: align 1.58 / 1.76 ps tt 500 / 562.5 MHz, 1.43 / 1.43 ps ff 500 / 562.5 MHz, 6.08 / 7.53 / 8.99 ps ss; settled at ff 500 and 562.5 MHz only (L17, L20); set back in d3f9445
+     - start at the whole IP's own MDLL lock point: one whole-IP run with the injection and pump on and VCTL and C1's node held at two levels, interpolated to zero net charge a period (the plan's interpolation to the pump-pair offset left run 2 drifting, L22); run 2 held there through two periods. Tested by loop run 2 at every point
+     - Sign-off run of 7986841: run 2 (10 periods, the last 8 measured) settled at all six tt and ff points (drift 0.08–0.30 ps; PFD-pin error at the lock point 0.66–0.85 ps tt, 0.79–1.39 ps ff against the pair offset 2.17 / 1.63 ps), and at none of the three ss points, where the held run's lock point (−10.4 to −15.7 ps) is not the free loop's (pending ``r28_lock_point_ss``)
 
    * - R29
      - one β and a run started in lock hide the ss hand-over: SEL opens 21 ps before the replaced edge, so a REF edge 21–47 ps early is pulled part of the way
      - high
      - the injection's pull measured at both signs up to the lock window, held by the stand-in and the model; model_check steps REF early by the lock window. Tested by model_check; the model bench's pull at both signs
-     - not built in the model (pending ``r29_pull_both_signs``); the phase-domain stand-in of f405e40 clips the pull at SEL's measured opening
+     - Built on branch wt-mc (a2a6731–1430c7e), not in this commit: pull decks at both signs up to the lock window and a model whose pull is cut off where SEL stops reaching; at ss the pull with REF early is 0.933 with a 36.8 ps cut-off, and one strength would read 26.3 % on the ss step against 15.50 % with the sign-dependent pull (design runs of 95dba6b). Not merged because model_check took 37.1 / 29.2 min at tt / ss there (pending ``r29_pull_both_signs``, ``cost_model_check``)
 
    * - R30
      - model_check cannot fit 15 min: its step run alone is 35–41 ns
      - medium
      - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
-     - model_check in the sign-off run of 2b92edb: step_err 14.26 / 9.13 / 6.99 % tt / ss / ff, 34–38.5 min a corner; the step still starts where it did and steps REF late by Tr/8 (pending ``cost_model_check``, ``r29_pull_both_signs``)
+     - On branch wt-mc (design runs of 95dba6b): the step run starts at the lock point with VCTL and C1's node held, REF 33 / 45 ps early by the lock window, step_err 8.58 % tt and 15.50 % ss, ff not run; 37.1 / 29.2 min a corner against 25. The submitted commit runs model_check as before (REF late by Tr/8): step_err 14.26 / 9.13 / 6.99 % tt / ss / ff, 36–45 min a corner (sign-off run of 7986841)
 
    * - R31
      - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %

@@ -38,54 +38,49 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at. This commit runs two sets of benches
-that were each measured in a clean-clone sign-off run (`.ci/run` with an empty HOME on this
-machine's 8 cores), and the table takes each row from the run of its bench:
-
-- The loop rows (lock_typical, lock, ref_spur, halfrate_spur, power) come from the sign-off run of
-  953c221. Its loop bench is the one this commit runs.
-- The other rows come from the sign-off run of 2b92edb, which ran this commit's osc, supply,
-  monitor, model, model_check, logic, char_cp and char_lockwin benches. Its loop bench, the
-  phase-domain one, was set back after that run (doc/failures.md L20).
-
-No `.ci/run` of this commit was measured. The run of 2b92edb took 7,392 s for its spec part alone, and
-it ended with an error: its supply run at tt 437.5 MHz hit the default 30-minute time-out (L20). Status words are the rows', and `signoff/pending` gives each miss its figure and reason.
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 7986841
+(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). Status words are the
+rows', and `signoff/pending` gives each miss its figure and reason. The commit you have runs the same
+benches, except that the pump fault is aimed at `pll_icp` again and model_check starts its step run
+beside its block decks (see the cost section).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ring_fmin | ≤ 3.5 GHz | 2.82 | ff −40 °C | met, 6 of 6 (2b92edb) |
-| ring_fmax | ≥ 4.5 GHz | 5.49 | ss 125 °C | met, 6 of 6 (2b92edb) |
-| band_overlap | ≥ 10 % | 67.7 | ss 125 °C | met, 6 of 6 (2b92edb) |
-| lock_typical | ≤ 3 ps | 1.82 | tt 500 MHz | met (953c221) |
-| lock | ≤ 3 ps | 10.5 | ss 562.5 MHz | missed at ss (3.12 / 3.83 / 10.5 ps at 437.5 / 500 / 562.5 MHz); tt 1.16 / 1.82 / 2.37 ps; ff 1.19 / 1.77 / 1.60 ps (953c221) |
-| ref_spur | ≤ −30 dBc | −29.02 | ff 562.5 MHz | missed at ff 500 and 562.5 MHz (−29.69, −29.02; 437.5 MHz −33.1); tt −36.2 / −36.6 / −38.1 dBc, ss −46.3 / −41.1 / −36.9 dBc (953c221) |
-| halfrate_spur (stretch) | ≤ −30 dBc | −46.8 | ff 562.5 MHz | met, 9 of 9 (953c221) |
-| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch (953c221) |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met at 5 of 6 points: 7.57 / 11.2 / 5.10 / 11.0 ps at tt 562.5, ss 562.5, ff 437.5 and ff 562.5 MHz; tt 437.5 MHz stopped at the default time-out, 45 min now (2b92edb, L20) |
+| ring_fmin | ≤ 3.5 GHz | 2.82 | ff −40 °C | met, 6 of 6 |
+| ring_fmax | ≥ 4.5 GHz | 5.49 | ss 125 °C | met, 6 of 6 |
+| band_overlap | ≥ 10 % | 67.7 | ss 125 °C | met, 6 of 6 |
+| lock_typical | ≤ 3 ps | 1.18 | tt 500 MHz | met, settled |
+| lock | ≤ 3 ps | 15.6 | ss 562.5 MHz | missed at ss (12.2 / 9.44 / 15.6 ps at 437.5 / 500 / 562.5 MHz, not settled); met and settled at tt (1.01 / 1.18 / 1.27 ps) and ff (1.10 / 1.35 / 1.31 ps) |
+| ref_spur | ≤ −30 dBc | −25.7 | ss 437.5 MHz | missed at ss (−25.7 / −28.6 / −28.8 dBc) and ff 500 and 562.5 MHz (−29.99, −29.28); tt −34.5 / −33.4 / −33.1 dBc, ff 437.5 MHz −33.2 dBc |
+| halfrate_spur (stretch) | ≤ −30 dBc | −47.1 | ff 562.5 MHz | met, 9 of 9 |
+| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
+| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.57 ps tt, 11.2 ps ss 562.5 MHz, 5.10 / 11.0 ps ff |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
-| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt (2b92edb) |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff (2b92edb) |
-| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss (2b92edb) |
-| cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff (2b92edb) |
-| model_agrees | ≤ 20 % | 14.3 | tt | met, 3 of 3: 9.13 ss, 6.99 ff (2b92edb) |
-| logic_bench | 0 | 0 | tt | met: 27 of 27 cases, lint clean, no latch (2b92edb) |
+| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff |
+| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss |
+| cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff |
+| model_agrees | ≤ 20 % | 14.3 | tt | met, 3 of 3: 9.13 ss, 6.99 ff (REF late by Tr/8; the early step of review R29 is on branch wt-mc) |
+| logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
-| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (2b92edb) |
-| band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (2b92edb; next issue) |
-| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff (2b92edb) |
+| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
+| band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (next issue) |
+| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff |
 
-The phase-domain loop bench read these figures in the sign-off run of 2b92edb. align was 1.58 /
-1.76 ps at tt 500 / 562.5 MHz, 1.43 / 1.43 ps at ff 500 / 562.5 MHz, and 6.08 / 7.53 / 8.99 ps at ss.
-The spur was −36.3 / −37.0 dBc at tt, −29.8 / −29.1 dBc at ff and −34.5 / −33.6 / −31.8 dBc at ss. Both
-437.5 MHz runs at tt and ff stopped (L20).
+The loop bench's settling run settled at all nine points. It lasted 70–132 reference periods, the
+length that the corner's measured pump, filter, curve and lock window ask for, and handed over at
+period 36–95. Run 2 starts at the whole IP's own MDLL lock point and settled at every tt and ff point
+(drift 0.08–0.30 ps over its measured 8 periods) and at no ss point (drift 3.8–6.6 ps). At ss the lock
+point from the held run is not the free loop's, so the lock and spur figures there come from a drifting
+run (doc/failures.md L22, pending `r28_lock_point_ss`).
 
-Figures the rows do not judge, from the loop bench of the sign-off run of 953c221: whole-IP power 1.02–2.17 mW over the loop points (ff
-highest); stage-1 period pattern 0.95–3.75 ps (worst ff 500 MHz, the ff spur); SEL's half-supply
-points against the replaced edge in the whole IP, opening −44.5 / −21.2 / −55.0 ps and closing +54.0 /
-+59.3 / +47.4 ps at 562.5 MHz tt / ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.073–0.12 tt, 0.096–0.20
-ss, 0.030–0.23 ff (supply bench, the same in the run of 2b92edb); supply pk-pk 5.1–17.6 ps. The settling run handed over at period
-69–79 at tt, 35–71 at ss (none in 80 periods at 437.5 MHz) and 41–64 at ff. The MDLL loop gain from
-measured currents: 0.116 tt, 0.069 ss, 0.164 ff (gc_lpf header, branch cp design runs).
+Figures the rows do not judge, from the same run: whole-IP power 1.02–2.17 mW over the loop points
+(ff highest); stage-1 period pattern 2.40–3.44 ps at tt and ff and 4.72–8.78 ps at the unsettled ss
+points; SEL's half-supply points against the replaced edge in run 2, opening −43.3 / −25.6 / −55.3 ps
+and closing +57.5 / +54.1 / +47.1 ps at 562.5 MHz tt / ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.073–0.12
+tt, 0.096–0.20 ss, 0.030–0.23 ff (supply bench). The model bench's PLL margin at the search's pick is
+54.1° / 55.7° / 47.9° tt / ss / ff, 45.1° / 31.2° / 42.4° at a band a timeout hops to, and 23.7° / 58.9° /
+17.6° at another band that holds 8·fref, against the plan's 55° (pending `pll_margin_spread`).
 
 Plots: `doc/lock_transient.png` (the loop bench's settling run: PLL pull-in from the preset,
 hand-over at period 69, MDLL settled; tt, 500 MHz, design run 5b28ddb), `doc/phase_noise.png`
@@ -127,33 +122,44 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 
 Each bench prints `cost_wall_s`, and its decks and their steps are described in doc/benches.md and
 doc/failures.md. The table gives the wall time of one run with the machine full. "Before" is the
-sign-off run of 953c221 (8 runs at once). "After" is the sign-off run of 2b92edb, where the machine
-ran at a load of 14–18 for its first hour because each phase-domain loop run kept two decks going, or
-the design run named.
+sign-off run of 953c221 (8 runs at once, the loop bench of 9c3416b). "After" is the sign-off run of
+7986841, where the machine ran at a load of 10–16 while the loop runs went on, because each of them
+runs its settling run beside run 2.
 
 | bench | runs | budget a run | before | after | note |
 |---|---|---|---|---|---|
-| loop | 9 | 25 min | 38–55 min | 52–60 min (phase-domain bench; 2 of 9 stopped) | this commit runs the bench of 953c221 again (L20); pending `cost_loop` |
-| osc | 6 | 8 min | 12–13 min | 10–14 min | ring-alone decks at a 2 ps step, one VCTL step (C1, C2); pending `cost_osc` |
-| supply | 6 | 10 min | 11–18 min | 17–20 min (one stopped at 30) | band sweep and control run at 2 ps; pending `cost_supply` |
-| monitor | 3 | 8 min | 16–18 min | 12–13 min | averager preset, 0.35 ns SAR trials (C3, C4) |
-| model | 3 | 8 min | 27–38 min | 11–15 min | decks on three workers, FORCE 200 ns (M14); pending `cost_model` |
-| model_check | 3 | 25 min | 46–50 min | 34–38.5 min | pending `cost_model_check` |
-| logic | 1 | 1 min | about 1 min | unchanged | |
-| char_cp, char_lockwin | 3 each | 3 min | 2–10 min | unchanged | rows `pll_icp`, `lockwin_window` |
+| loop | 9 | 25 min | 38–55 min | 36–43 min | phase-domain settling run at 10 ps, one lock-point run, run 2 of 10 periods (L18–L22); pending `cost_loop` |
+| osc | 6 | 8 min | 12–13 min | 9–13 min | ring-alone decks at a 2 ps step, one VCTL step (C1, C2); pending `cost_osc` |
+| supply | 6 | 10 min | 11–18 min | 19–32 min | dispatched beside the loop runs' second half; pending `cost_supply` |
+| monitor | 3 | 8 min | 16–18 min | 17–24 min | averager preset, 0.35 ns SAR trials (C3, C4); pending `cost_monitor` |
+| model | 3 | 8 min | 27–38 min | 18 min | decks on three workers (M14); pending `cost_model` |
+| model_check | 3 | 25 min | 46–50 min | 36–45 min | its step run waited for the block decks; this commit starts it beside them; pending `cost_model_check` |
+| logic | 1 | 1 min | about 1 min | 1 min | |
+| char_cp, char_lockwin | 3 each | 3 min | 2–10 min | about 2 min | rows `pll_icp`, `lockwin_window` |
 
-The characterisation decks that no row reads are in `make char`, outside the sign-off run. The
-planted pump fault reruns char_cp at every corner and the logic fault reruns the logic bench.
+The whole `.ci/run` of 7986841 took 7,861 s (131 min). Its spec part took 121 min, and its two
+faults took 579 s, because the pump fault reran the model bench at every corner for `loop_bw`. The
+last three landings took 6,685–6,847 s in CI, and the same run of 953c221 took 7,010 s here, so this
+machine runs about 4 % slower than CI. The commit you have differs from 7986841 in two ways that
+shorten the run. No `.ci/run` of it was measured:
 
-The whole `.ci/run` of 953c221 took 7,010 s, and the last three landings took 6,685–6,847 s in CI.
-The loop bench sets that time. Its nine runs of 38–55 min do not fit eight cores at once, so the
-ninth starts only when the first run ends, and the three model_check runs come after it. The
-phase-domain loop bench (f405e40) ran its settling run at a 10 ps step in 17–27 min on a machine
-loaded twice over, against 18–25 min at a 1 ps step with the machine full. Its lock-point runs added 18 ns of the whole IP at 1 ps,
-so it saved no time, and it is set back (L20). The whole-IP transient at 1 ps, 22–34 s a simulated ns,
-is what every loop and model_check run spends most on (L11). No `.ci/run` time was measured for this
-commit. The spec part of the sign-off run of 2b92edb took 7,392 s, and its model_check runs started only
-after 84 minutes.
+- The pump fault is aimed at `pll_icp` again, which reruns char_cp for about 2 minutes in place of
+  the model bench.
+- model_check starts its step run beside its block decks, once the ring's curve and the start phase
+  are known. In the sign-off run of 7986841 the step run started 16 min into the bench at tt and 13 min
+  at ss and ff. In a design run of the working tree at tt (`signoff sim signoff/gerbera.toml
+  model_check --corner tt`, with two periods of margin in place of four) it started after 5.8 min, the
+  bench took 32.2 min and step_err read 13.70 %. The step run's length comes from the model with the
+  corner's ring and filter and the typical pump and injection, plus four periods. The bench prints
+  `step_cycles_model`, the length that the model with every measured block asks for.
+
+Together these take about 15 minutes off, so the run should take about 116 minutes here, close to
+CI's 120-minute cut.
+
+The run is still over the plan's 70 minutes. The busy part is the nine loop runs (about 45 CPU
+minutes each, of which the whole IP at 1 ps, about 33 s a simulated ns on an idle core, is more than
+half), and the tail is model_check, whose step run of 40 ns of the whole IP is one ngspice run of
+about 23 minutes and starts only when a slot frees after the model runs.
 
 ## Files
 

@@ -1,12 +1,13 @@
-# Oscillator, supply and monitor benches
+# Loop, oscillator, supply and monitor benches
 
-These three command benches run in the sign-off run through `benches/gcsim.py`, which writes each
+These command benches run in the sign-off run through `benches/gcsim.py`, which writes each
 deck with the corner's header, the cells and the options, runs ngspice with one thread and checks
 that every transient reached its end. You can run one of them at one point while you work:
 
     signoff sim signoff/gerbera.toml osc --corner ss --at temp=125 --out build/sim-osc
     signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6 --out build/sim-supply
     signoff sim signoff/gerbera.toml monitor --corner ss --out build/sim-monitor
+    signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6 --out build/sim-loop
 
 Every run prints `cost_wall_s` (the wall seconds of its ngspice runs) and `cost_sim_ns`.
 
@@ -74,6 +75,49 @@ at 0.05 ns and OUT is read at the end of CK's 0.3 ns high phase. The read is
 |---|---|
 | read_err_pct | worst \|read − true duty\| over every seed and input |
 | monitor_invalid_reads | reads that hit an end code |
+
+## loop
+
+The loop bench makes the specification's two runs at one corner and reference frequency. Its decks
+are the following, in the order they run:
+
+| deck | circuit | max step | what it gives |
+|---|---|---|---|
+| band_sweep, vctl_*b* | gc_ring and gc_bias, every band at VMID, then a 7-level tuning curve of the chosen band | 2 ps | the band the search picks and the ring's curve |
+| pump_pairs, lockwin | gc_pfd, both pumps and gc_lockwin (beside the sweep) | 1 ps | Icp of both modes, their pair offset, the lock window |
+| fit_ip_*b* | the whole IP at VMID, pump and injection off | 1 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
+| lock_point | the whole IP, injection on, pump on, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 1 ps | the MDLL lock point, SEL's points and the tap's delay |
+| settle_phase, settle | gc_bias, gc_refbuf, gc_div8, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring (spice/behavioural/gc_ring.sp) and the logic's hand-over counter | 10 ps | run 1: PLL pull-in from the preset, the hand-over and MDLL settling |
+| whole_ip | the whole IP from its lock point (beside run 1) | 1 ps | run 2: the rows' figures |
+
+The lock point is the level where the charge that the two holding sources take in over one
+reference period is zero, interpolated between the two levels. It is read at each level's second
+reference edge, because the first carries the injection's or the step's transient. The plan
+interpolates to the pump's pair offset from the pump-pair deck instead, but that offset leaves out what
+the pump does between its pulses in the whole IP, and run 2 then drifted away from it (doc/failures.md
+L22). Run 2 holds VCTL and C1's node at the lock point with a 0.1 S bench conductance through its first
+two reference periods, while the pump's first pulses after CP_EN pass, and releases them in
+mid-period. Its last eight periods are measured. Every whole-IP deck holds VCTL at VMID until 0.3 ns,
+so the divider's first count after reset is the same in all of them and REF can be placed from the fit
+(L21). A lock-point run whose first REF edge still misses SEL's window is run again once with REF moved
+by the miss.
+
+Run 1 starts from the preset: VCTL at VMID and REF a quarter ring period ahead of the feedback edge.
+Its length is estimated from the measured pump currents, filter, curve and lock window (PLL pull-in
+until LOCK_COUNT periods in a row inside the window, then the MDLL decay at g = 8 K_T Icp / (C1 + C2)),
+times 1.2, plus the eight measured periods. The phase-domain ring turns once a reference period, so
+the reference period is the deck's fastest cycle and a 10 ps max step holds. On a 20 ns cut at tt,
+500 MHz the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps run of the
+same deck (L15).
+
+| figure | meaning |
+|---|---|
+| align_ps, align_drift_ps, settled | run 2: worst \|own edge − REF\| at the stage-1 mux over the last 8 periods, the fitted line's change over them, and 1 when ≤ 3 ps and ≤ 0.5 ps |
+| spur_dbc, halfrate_spur_dbc, power_mw, pattern_ps | run 2: sidebands of CLKOUT, power from VDD, worst stage-1 period against the mean of the eight |
+| sel_open_ps, sel_close_ps | run 2: SEL's half-supply points against the replaced edge |
+| lock_point_vctl_v, lock_point_err_ps, lock_point_*k*_charge_fc | the lock point, the PFD-pin error there, the net charge a period at each level |
+| settle_reference_periods, settle_handover_cycle, settle_cycles, settle_settled | run 1: its length, the hand-over, the period from which \|align\| ≤ 3 ps holds, and 1 when its last 8 periods are settled |
+| cost_fits_wall_s, cost_lock_point_wall_s, settle_cost_wall_s, cost_run2_wall_s | wall seconds of each part |
 
 ## Cost
 

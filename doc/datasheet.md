@@ -6,8 +6,8 @@ load; 0.7 V ±5 %, −40 to 125 °C. All figures are simulations of the schemati
 
 ## Sign-off rows
 
-The table of every row of the specification, worst over the points run, is in the README (generated
-by `doc/results.py` from the sign-off runs it names). `signoff/pending` lists what is not met or not
+The table of every row of the specification, worst over the points run, is in the README, from the
+sign-off run it names. `doc/results.py` prints the worst of each row from run folders. `signoff/pending` lists what is not met or not
 built, with the figure.
 
 ## Interface
@@ -48,6 +48,13 @@ access are in `doc/registers.md`.
   19.5 ns ss, 5.9 ns ff (char_force, 43cae4f). The logic waits FORCE_SETTLE = 40 REF cycles (≥ 5
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
+- Locked (loop bench, sign-off run of 7986841): the own edge at the stage-1 mux within 1.01–1.35 ps
+  of REF at tt and ff over 437.5–562.5 MHz, settled; 9.4–15.6 ps at ss, where run 2 drifts from the held
+  lock point (pending `r28_lock_point_ss`). The PFD-pin error at the MDLL lock point is 0.66–0.85 ps at
+  tt and 0.79–1.39 ps at ff. Whole-IP power 1.43–1.48 mW at tt, 1.02–1.10 mW at ss, 1.95–2.17 mW at ff.
+  From the preset (VCTL at VMID, REF a quarter ring period ahead) the logic's hand-over came at
+  reference period 36–95, and the error at the mux stayed within 3 ps from one period after it at the
+  latest (settling run).
 
 ## Model (phase-domain, from the blocks measured at each corner; model and model_check design runs of 8f0ec2e, the same figures in the sign-off run of 953c221)
 
