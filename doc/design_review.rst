@@ -208,7 +208,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - no planted circuit fault moves a row of the model (cp_mirror_x4 fails pll_icp, a char_cp row)
      - medium
      - a circuit fault aimed at loop_bw, a patch of gc_cp whose PLL mirror is four times its size. Tested by the fault's own runs in the sign-off run
-     - On a patched copy the model bench's loop_bw read 70.6 / 51.7 / 88.0 MHz tt / ss / ff (design runs of e9e2f43). The sign-off run of 7986841 aimed the fault at loop_bw and reran the model bench at every corner after its spec part; the submitted commit aims it at ``pll_icp`` again (char_cp), because that run took 579 s for the faults of a .ci/run that is already over the plan's 70 minutes (pending ``r20_fault_loop_bw``)
+     - Sign-off run of 7986841: the fault aimed at loop_bw failed it at every corner (51.7–88.0 MHz on the patched copy), so it was caught, and the two faults' reruns took 579 s. The submitted commit aims it at ``pll_icp`` (char_cp) again, because that run took 7,861 s against CI's 7,200 s cut (pending ``r20_fault_loop_bw``)
 
    * - R21
      - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
