@@ -152,6 +152,8 @@ shorten the run. No `.ci/run` of it was measured:
   bench took 32.2 min and step_err read 13.70 %. The step run's length comes from the model with the
   corner's ring and filter and the typical pump and injection, plus four periods. The bench prints
   `step_cycles_model`, the length that the model with every measured block asks for.
+  A design run of 1c126a6 at tt (`signoff sim`, machine otherwise light) started the step run after
+  5.7 min, took 26.7 min and read step_err 14.75 % over 13 periods, where the measured model asks for 12.
 
 Together these take about 15 minutes off, so the run should take about 116 minutes here, close to
 CI's 120-minute cut.
