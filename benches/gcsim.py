@@ -175,13 +175,14 @@ def end_reached(log, stop, step):
     return bool(reached) and float(reached[-1]) >= stop - step
 
 
-def control(stop, name, save, step=1e-12):
+def control(stop, name, save, step=1e-12, usage=False):
     """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
     ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run (max step `step`), the
-    end-time check and `wrdata NAME.txt` of the saved vectors, one time column."""
+    end-time check and `wrdata NAME.txt` of the saved vectors, one time column. usage: print ngspice's
+    `rusage all` after the run (CPU seconds and time points in the deck's log)."""
     tmax = "1p" if step == 1e-12 else f"{step:.4e}"
-    return "\n".join([f".tran {tmax} {stop:.6e} 0 {tmax}", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run",
-                      end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
+    return "\n".join([f".tran {tmax} {stop:.6e} 0 {tmax}", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run"]
+                     + (["rusage all"] if usage else []) + [end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
 
 
 def diff_cross(t, a, b, direction="rise"):

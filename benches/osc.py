@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,41 +14,44 @@ from measure.wave import WaveError  # noqa: E402
 from gcsim import BANDS, WINDOW, BenchError, control, figure, ring_freq  # noqa: E402
 
 START = 1.0e-9
-# After a VCTL step the period drifts for over a nanosecond, after a band step for 0.2-0.3 ns, so VCTL
-# steps once per run.
+# After a VCTL step the period drifts for over a nanosecond, after a band step for 0.2-0.3 ns, so the
+# tuning run holds VCTL in each of its two decks and the drift run steps it once.
 BAND_SETTLE = 0.25e-9
 VCTL_SETTLE = 1.2e-9
 WINDOW_BAND0 = 0.3e-9
 PERIOD_GROWTH = 0.13    # the slowest corner's period grows about 13 % a band code (ss 125 C: 253 to 749 ps)
 MAX_STEP = 2e-12
+# Each band runs at most two thirds as fast at the window's low end as at its high end (ff -40 C: 5.73
+# against 8.59 GHz), so the low-end deck takes 3 ps and its fastest band keeps the 58 steps a cycle that
+# the high end's fastest band gets at 2 ps.
+LOW_END_STEP = 3e-12
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
 VDD_NOMINAL = 0.70      # the specification's supply; +-5 % are its ends
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
 
-def schedule(bands, lo, hi, start):
-    """Levels (band, VCTL) with their (settled from, end) times: every band at the window's low end,
-    then every band in reverse at its high end, so VCTL steps once."""
-    levels = [(b, lo) for b in bands] + [(b, hi) for b in reversed(bands)]
+def schedule(levels, start):
+    """(began, settled from, end) of each (band, VCTL) level in turn, the first from time zero."""
     spans, t = [], start
     for k, (b, v) in enumerate(levels):
-        settle = VCTL_SETTLE if k == len(bands) else BAND_SETTLE
+        settle = VCTL_SETTLE if k and v != levels[k - 1][1] else BAND_SETTLE
         end = t + settle + WINDOW_BAND0 * (1 + PERIOD_GROWTH * b)
         spans.append((t, t + settle, end))
         t = end
-    return levels, spans
+    return spans
 
 
-def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS)), step=MAX_STEP):
-    """The given bands (default every band) at both window ends: f[band, 0 = low end, 1 = high end] in Hz,
-    at supply vdd; bands not run are NaN."""
-    lo, hi = WINDOW, vdd - WINDOW
-    levels, spans = schedule(bands, lo, hi, START)
+def levels_deck(run, name, vdd, levels, header, step):
+    """One deck through the given (band, VCTL) levels: the ring frequency of each level in Hz."""
+    spans = schedule(levels, START)
     stop = spans[-1][2]
     times = [0.0] + [began for began, _, _ in spans[1:]]
+    vctl = [(t, v) for t, (_, v) in zip(times, levels)]
+    if len({v for _, v in levels}) == 1:
+        vctl = float(levels[0][1])
     lines = [f"vdd VDD 0 {vdd:.6f}", f"vrstb RSTB 0 pwl(0 0 100p 0 120p {vdd:.6f})", "vinj INJ_EN 0 0", "vrefg REFG 0 0"]
-    lines += gcsim.sources(vdd, [(t, b) for t, (b, _) in zip(times, levels)], [(t, v) for t, (_, v) in zip(times, levels)], TRIM_MID)
+    lines += gcsim.sources(vdd, [(t, b) for t, (b, _) in zip(times, levels)], vctl, TRIM_MID)
     lines += [
         "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
         "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
@@ -59,21 +63,41 @@ def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS)), step=MAX_STEP
         "xob DBL CLKOUT VDD 0 gc_outbuf",
         "cload CLKOUT 0 15f",
         f".ic v(xring.o1p)={vdd:.6f} v(xring.o1n)=0",
-        control(stop, name, [P1, N1], step),
+        control(stop, name, [P1, N1], step, usage=True),
     ]
+    print(f"osc: {name} started, {len(levels)} levels, {stop * 1e9:.2f} ns at {step * 1e12:g} ps", file=sys.stderr, flush=True)
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",), header=header)
     t, w = run.table(name, [P1, N1])
+    f = [ring_freq(t, w, settled, end, P1, N1) for _, settled, end in spans]
+
+    # check the step against the deck's fastest band
+    if max(f) * step * STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{name}: {max(f) / 1e9:.3f} GHz gets fewer than {STEPS_PER_CYCLE} steps a cycle at {step:g} s")
+    print(f"osc: {name} done in {run.seconds[name][0]:.0f} s", file=sys.stderr, flush=True)
+    return f
+
+
+def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS)), side_by_side=True):
+    """The given bands (default every band) at both window ends: f[band, 0 = low end, 1 = high end] in Hz,
+    at supply vdd; bands not run are NaN. The low end runs in band order, the high end in reverse.
+    side_by_side: the two ends as two decks at once with VCTL held in each; otherwise one deck at 2 ps
+    in which VCTL steps once (cheaper for a few bands, since each deck pays for its operating point)."""
+    lo, hi = WINDOW, vdd - WINDOW
+    low = [(b, lo) for b in bands]
+    high = [(b, hi) for b in reversed(bands)]
+    if side_by_side:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            low_run = pool.submit(levels_deck, run, f"{name}_lo", vdd, low, header, LOW_END_STEP)
+            high_run = pool.submit(levels_deck, run, f"{name}_hi", vdd, high, header, MAX_STEP)
+            measured = low_run.result() + high_run.result()
+    else:
+        measured = levels_deck(run, name, vdd, low + high, header, MAX_STEP)
     f = np.full((BANDS, 2), np.nan)
-    for (b, v), (_, settled, end) in zip(levels, spans):
-        f[b, int(v == hi)] = ring_freq(t, w, settled, end, P1, N1)
+    for (b, v), value in zip(low + high, measured):
+        f[b, int(v == hi)] = value
     run_bands = list(bands)
     if np.any(f[run_bands, 1] <= f[run_bands, 0]):
         raise BenchError(f"{name}: a band's frequency does not rise across the control window")
-
-    # check the step against the fastest band
-    fastest = np.nanmax(f)
-    if fastest * step * STEPS_PER_CYCLE > 1:
-        raise BenchError(f"{name}: {fastest / 1e9:.3f} GHz gets fewer than {STEPS_PER_CYCLE} steps a cycle at {step:g} s")
     return f
 
 
@@ -132,8 +156,8 @@ def drift(run, f, vdd):
         chosen[ghz] = chosen_band(f, ghz * 1e9, vdd)
         if chosen[ghz] is None:
             raise BenchError(f"{ghz} GHz lies in no band at this corner")
-    # only the chosen bands are run again (at most three, 8.2 ns against 39.4 ns for all sixteen)
-    g = tuning(run, "drift", other_vdd, header=header, bands=tuple(sorted(set(chosen.values()))))
+    # rerun only the chosen bands (at most three)
+    g = tuning(run, "drift", other_vdd, header=header, bands=tuple(sorted(set(chosen.values()))), side_by_side=False)
     margins = []
     for ghz, b in chosen.items():
         margins.append(min(g[b, 1] - ghz * 1e9, ghz * 1e9 - g[b, 0]) / (ghz * 1e9) * 100)
