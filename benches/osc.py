@@ -21,9 +21,9 @@ VCTL_SETTLE = 1.2e-9
 WINDOW_BAND0 = 0.3e-9
 PERIOD_GROWTH = 0.13    # the slowest corner's period grows about 13 % a band code (ss 125 C: 253 to 749 ps)
 MAX_STEP = 2e-12
-# Each band runs at most two thirds as fast at the window's low end as at its high end (ff -40 C: 5.73
-# against 8.59 GHz), so the low-end deck takes 3 ps and its fastest band keeps the 58 steps a cycle that
-# the high end's fastest band gets at 2 ps.
+# A band runs about two thirds as fast at the window's low end as at its high end (ff -40 C: 5.73
+# against 8.59 GHz), so the low-end deck takes 3 ps and its fastest band gets the same 58 steps a cycle
+# as the high end's fastest band at 2 ps.
 LOW_END_STEP = 3e-12
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16

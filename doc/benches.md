@@ -9,7 +9,8 @@ that every transient reached its end. You can run one of them at one point while
     signoff sim signoff/gerbera.toml monitor --corner ss --out build/sim-monitor
     signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6 --out build/sim-loop
 
-Every run prints `cost_wall_s` (the wall seconds of its ngspice runs) and `cost_sim_ns`.
+Every run prints `cost_wall_s` (the wall seconds of its ngspice runs, added up) and `cost_sim_ns`.
+The osc tuning run's two decks run at once, so its run takes less wall time than `cost_wall_s`.
 
 ## Time steps
 
@@ -18,7 +19,9 @@ voltage) runs at a 1 ps max step. A deck that only measures frequency (the band 
 curves of osc and supply) runs at 2 ps, which is at least 50 steps a cycle of the fastest band at
 every corner (8.6 GHz at ff, −40 °C). The bench stops with an error if a measured band is faster than
 that. Against a 1 ps run of the same tuning deck at ff, −40 °C, every band reads within 0.1 % except
-the fastest (8.60 GHz, 0.149 % slow); the mean is 0.041 % slow (doc/failures.md C2). The monitor's SAR
+the fastest (8.60 GHz, 0.149 % slow); the mean is 0.041 % slow (doc/failures.md C2). The osc tuning
+run's low-end deck takes 3 ps, because a band runs there at about two thirds of its high-end
+frequency, so its fastest band (5.73 GHz at ff, −40 °C) gets the same 58 steps a cycle. The monitor's SAR
 trials run at 2 ps, since a trial's figure is a decision, not an edge time (L13). Every deck finds its operating point by a 2 ns pseudo-transient at 1 ps steps (optran), because
 the kit's flops and the TSPC divider defeat gmin and source stepping at ff.
 
@@ -26,13 +29,17 @@ the kit's flops and the TSPC divider defeat gmin and source stepping at ff.
 
 The ring (gc_bias, gc_ring) carries every real load on its taps: gc_div8 running in PLL mode, gc_pfd,
 gc_lockwin, and gc_doubler with gc_outbuf into 15 fF. VCTL comes from an ideal source. The tuning run
-steps every band at the window's low end (0.22 V), then every band in reverse order at its high end
-(VDD − 0.22 V), so VCTL steps only once. After a VCTL step the ring's period drifts by up to 0.5 %
-over the next nanosecond, while a band step upsets only the next 0.2–0.3 ns. Each band therefore gets
-0.25 ns to settle and a measuring window of 0.3 ns × (1 + 0.13 k) for band code k, which holds at least
-two crossings of the slowest band at ss, 125 °C. The first high-end level gets 1.2 ns to settle.
-The drift check runs the chosen bands (at most three) the same way at the other temperature and
-supply end.
+is two decks that run side by side, each with VCTL held from the start. One steps through the bands
+in code order at the window's low end (0.22 V), and the other in reverse order at its high end
+(VDD − 0.22 V). After a VCTL step the ring's period drifts by up to 0.5 % over the next nanosecond,
+while a band step upsets only the next 0.2–0.3 ns. Each band therefore gets 0.25 ns to settle and a
+measuring window of 0.3 ns × (1 + 0.13 k) for band code k, which holds at least two crossings of the
+slowest band at ss, 125 °C. The first band of each deck is measured from 1.25 ns.
+
+The drift check runs the chosen bands (at most three) at the other temperature and supply end in one
+deck at 2 ps. It steps every chosen band at the low end and then in reverse at the high end, and the
+first high-end level gets 1.2 ns to settle. Two decks would save about 10 s of wall time there but
+cost a second operating point of about 15 s of CPU time, which is most of a three-band deck.
 
 | figure | meaning |
 |---|---|
@@ -131,6 +138,8 @@ ran osc at ss 125 °C in 773 s against 1,069 s here, so a time here is about 1.4
 | osc | ss 125 °C | 39.4 ns + drift 8.2 ns at 1 ps | 1,069 s (tuning 811, drift 258) | 9c3416b |
 | osc | ss 125 °C | 26.9 ns + drift 5.6 ns at 2 ps, 0.15 ns band settling | 468 s (tuning 373, drift 95) | working tree before fca051b |
 | osc | ff −40 °C | 28.9 ns + drift 8.1 ns at 2 ps | 703 s (tuning 531, drift 172) | fca051b |
+| osc | ff −40 °C | as above, load average about 8 | 240 s (tuning 191, drift 49) | a55a53b |
+| osc | ff −40 °C | tuning 14.5 ns at 3 ps and 14.5 ns at 2 ps side by side, drift 8.1 ns at 2 ps, load average about 11 | 297 s (tuning 115 and 130, drift 52), 182 s of wall time | ed51014 |
 | supply | ss 437.5 MHz | band sweep 14.5 ns and control run 9.4 ns at 2 ps; two lock runs, two \|s\| runs of 3 ns, start phase 5.1 ns and ripple run 26.5 ns at 1 ps | 1,208 s | 9a37824 |
 | supply | ss 562.5 MHz | as above, start phase 4.6 ns | 1,075 s | 9a37824 |
 | monitor | ss | 6 × 7.5 ns at 1 ps, 36 × 14 trials of 0.35 ns at 2 ps | 557 s | 3a483bb |

@@ -974,6 +974,27 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--at fref=562.5e6`
   on 9a37824's code; the deck times from the run folders' file times.
 
+### C6 osc: the tuning run was one 28.9 ns deck on one core (cost)
+- Symptom: osc took 9–13 min a run in the sign-off run of 7986841 against its 8-minute budget. A
+  design run at ff −40 °C on a55a53b spent 191 s in the tuning deck and 49 s in the drift deck.
+- Cause: the max step sets the cost. The tuning deck wrote 15,810 time points for 28.9 ns at 2 ps,
+  so almost every point is a full step, and the deck ran on one core. Each deck also pays about 15 s
+  for its operating point (optran), which is most of a three-band drift deck.
+- Fix: the two window ends run as two decks side by side with VCTL held in each, so the 1.2 ns VCTL
+  settle is gone from the tuning run. The low-end deck takes 3 ps, which gives its fastest band
+  (5.73 GHz at ff −40 °C) the 58 steps a cycle that band 0 gets at the high end at 2 ps. The drift run
+  stays one deck at 2 ps, because splitting it saved 4–10 s of wall time for about 25–30 s of CPU.
+  START stays 1 ns. At ss 125 °C the ring's period still rises by 0.15 % over the first nanosecond
+  (252.36 to 252.75 ps), although at ff and tt −40 °C it is steady within 0.02 % from the first period.
+- Result: at ff −40 °C every frequency is within 0.085 % of the a55a53b run. The low-end bands read
+  0.001–0.085 % slower (band 0 the most, the 3 ps step), and the high-end bands −0.007 to +0.021 %.
+  fmin 2.82402 against 2.82423 GHz, fmax 8.59363 against 8.59293 GHz, overlap 86.81 against 86.75 %,
+  and drift_margin_pct −8.13469 % in both runs, since the drift deck is unchanged. At ss 125 °C the
+  frequencies are within 0.042 %. The run's wall time at ff −40 °C went from 240 s to 182 s with the
+  machine at a load average of 11 (tuning decks 115 and 130 s side by side, drift 52 s).
+- Run: `signoff sim signoff/gerbera.toml osc --corner ff --at temp=-40` and `--corner ss --at
+  temp=125` on a55a53b and on ed51014; deck CPU times from ngspice's `rusage` in each deck's log.
+
 ### L15 the settling run at 1 ps could not fit 8 minutes (cost; design review R19, R27)
 - Symptom: the settling run took 18-25 min (80 reference periods, 146-183 ns) at a 1 ps max step, set
   by the behavioural ring's four stages oscillating at the ring rate; at ss it was not settled in 80
