@@ -14,6 +14,9 @@ from measure.wave import WaveError  # noqa: E402
 from gcsim import BANDS, WINDOW, BenchError, control, figure, ring_freq  # noqa: E402
 
 START = 1.0e-9
+# Started at the window's high end, the ring at ss -40 C needs 3 ns to settle (period within 0.1 %),
+# against 1 ns at the low end, so the high-end deck waits longer.
+START_HIGH = 2.75e-9
 # After a VCTL step the period drifts for over a nanosecond, after a band step for 0.2-0.3 ns, so the
 # tuning run holds VCTL in each of its two decks and the drift run steps it once.
 BAND_SETTLE = 0.25e-9
@@ -42,9 +45,9 @@ def schedule(levels, start):
     return spans
 
 
-def levels_deck(run, name, vdd, levels, header, step):
+def levels_deck(run, name, vdd, levels, header, step, start=START):
     """One deck through the given (band, VCTL) levels: the ring frequency of each level in Hz."""
-    spans = schedule(levels, START)
+    spans = schedule(levels, start)
     stop = spans[-1][2]
     times = [0.0] + [began for began, _, _ in spans[1:]]
     vctl = [(t, v) for t, (_, v) in zip(times, levels)]
@@ -88,7 +91,7 @@ def tuning(run, name, vdd, header=None, bands=tuple(range(BANDS)), side_by_side=
     if side_by_side:
         with ThreadPoolExecutor(max_workers=2) as pool:
             low_run = pool.submit(levels_deck, run, f"{name}_lo", vdd, low, header, LOW_END_STEP)
-            high_run = pool.submit(levels_deck, run, f"{name}_hi", vdd, high, header, MAX_STEP)
+            high_run = pool.submit(levels_deck, run, f"{name}_hi", vdd, high, header, MAX_STEP, START_HIGH)
             measured = low_run.result() + high_run.result()
     else:
         measured = levels_deck(run, name, vdd, low + high, header, MAX_STEP)
