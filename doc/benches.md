@@ -34,12 +34,14 @@ in code order at the window's low end (0.22 V), and the other in reverse order a
 (VDD − 0.22 V). After a VCTL step the ring's period drifts by up to 0.5 % over the next nanosecond,
 while a band step upsets only the next 0.2–0.3 ns. Each band therefore gets 0.25 ns to settle and a
 measuring window of 0.3 ns × (1 + 0.13 k) for band code k, which holds at least two crossings of the
-slowest band at ss, 125 °C. The first band of each deck is measured from 1.25 ns.
+slowest band at ss, 125 °C. The low-end deck measures its first band from 1.25 ns and the high-end
+deck from 3.0 ns, because at ss, −40 °C the ring started at the high end takes 3 ns to settle
+within 0.1 %.
 
 The drift check runs the chosen bands (at most three) at the other temperature and supply end in one
 deck at 2 ps. It steps every chosen band at the low end and then in reverse at the high end, and the
-first high-end level gets 1.2 ns to settle. Two decks would save about 10 s of wall time there but
-cost a second operating point of about 15 s of CPU time, which is most of a three-band deck.
+first high-end level gets 1.2 ns to settle. Two decks saved 4–10 s of wall time there in a trial run
+but cost 25–30 s more CPU time, because every deck pays about 15 s for its operating point.
 
 | figure | meaning |
 |---|---|
@@ -139,7 +141,7 @@ ran osc at ss 125 °C in 773 s against 1,069 s here, so a time here is about 1.4
 | osc | ss 125 °C | 26.9 ns + drift 5.6 ns at 2 ps, 0.15 ns band settling | 468 s (tuning 373, drift 95) | working tree before fca051b |
 | osc | ff −40 °C | 28.9 ns + drift 8.1 ns at 2 ps | 703 s (tuning 531, drift 172) | fca051b |
 | osc | ff −40 °C | as above, load average about 8 | 240 s (tuning 191, drift 49) | a55a53b |
-| osc | ff −40 °C | tuning 14.5 ns at 3 ps and 14.5 ns at 2 ps side by side, drift 8.1 ns at 2 ps, load average about 11 | 297 s (tuning 115 and 130, drift 52), 182 s of wall time | ed51014 |
+| osc | ff −40 °C | tuning 14.5 ns at 3 ps beside 16.2 ns at 2 ps, drift 8.1 ns at 2 ps, load average about 6 | 257 s (tuning 91 and 116 side by side, drift 51), 167 s of wall time | e433c54 |
 | supply | ss 437.5 MHz | band sweep 14.5 ns and control run 9.4 ns at 2 ps; two lock runs, two \|s\| runs of 3 ns, start phase 5.1 ns and ripple run 26.5 ns at 1 ps | 1,208 s | 9a37824 |
 | supply | ss 562.5 MHz | as above, start phase 4.6 ns | 1,075 s | 9a37824 |
 | monitor | ss | 6 × 7.5 ns at 1 ps, 36 × 14 trials of 0.35 ns at 2 ps | 557 s | 3a483bb |

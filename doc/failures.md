@@ -979,21 +979,31 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   design run at ff −40 °C on a55a53b spent 191 s in the tuning deck and 49 s in the drift deck.
 - Cause: the max step sets the cost. The tuning deck wrote 15,810 time points for 28.9 ns at 2 ps,
   so almost every point is a full step, and the deck ran on one core. Each deck also pays about 15 s
-  for its operating point (optran), which is most of a three-band drift deck.
+  for its operating point (optran).
 - Fix: the two window ends run as two decks side by side with VCTL held in each, so the 1.2 ns VCTL
   settle is gone from the tuning run. The low-end deck takes 3 ps, which gives its fastest band
   (5.73 GHz at ff −40 °C) the 58 steps a cycle that band 0 gets at the high end at 2 ps. The drift run
-  stays one deck at 2 ps, because splitting it saved 4–10 s of wall time for about 25–30 s of CPU.
-  START stays 1 ns. At ss 125 °C the ring's period still rises by 0.15 % over the first nanosecond
-  (252.36 to 252.75 ps), although at ff and tt −40 °C it is steady within 0.02 % from the first period.
-- Result: at ff −40 °C every frequency is within 0.085 % of the a55a53b run. The low-end bands read
-  0.001–0.085 % slower (band 0 the most, the 3 ps step), and the high-end bands −0.007 to +0.021 %.
-  fmin 2.82402 against 2.82423 GHz, fmax 8.59363 against 8.59293 GHz, overlap 86.81 against 86.75 %,
-  and drift_margin_pct −8.13469 % in both runs, since the drift deck is unchanged. At ss 125 °C the
-  frequencies are within 0.042 %. The run's wall time at ff −40 °C went from 240 s to 182 s with the
-  machine at a load average of 11 (tuning decks 115 and 130 s side by side, drift 52 s).
-- Run: `signoff sim signoff/gerbera.toml osc --corner ff --at temp=-40` and `--corner ss --at
-  temp=125` on a55a53b and on ed51014; deck CPU times from ngspice's `rusage` in each deck's log.
+  stays one deck at 2 ps, because splitting it saved 4–10 s of wall time for 25–30 s more CPU time.
+- The high-end deck measures its first band from 3.0 ns. With 1.25 ns, as at the low end (ed51014),
+  it read band 15 at ss −40 °C at 2.31341 against 2.27067 GHz (+1.88 %, band 14 +0.17 %). Started at
+  the high end, the ring's period there is 2.4 % short at 1.3 ns and comes within 0.1 % of its
+  settled value only at 3.0 ns. A 6 ns run of band 15 alone reads 2.27022 GHz from 3.0 ns and
+  2.2705 GHz settled. At the four other points where ed51014 ran, its band 15 at the high end was
+  within 0.032 % of a55a53b.
+- START stays 1 ns for the low end. At ss 125 °C the ring's period still rises by 0.15 % over the
+  first nanosecond there (252.36 to 252.75 ps), although at ff and tt −40 °C it is steady within
+  0.02 % from the first period.
+- Result (e433c54 against a55a53b, every figure at the six points): every band frequency is within
+  0.085 %. The low end reads 0.001–0.085 % slower at ff −40 °C (band 0 the most, from the 3 ps step)
+  and −0.064 to +0.006 % at the other points. The high end is within −0.060 to +0.029 %. fmin moves by
+  at most 0.013 % and fmax by 0.029 %, overlap_pct by 0.11 and span_min_pct by 0.14 points, and the
+  two VCTL figures by 0.15 mV. drift_margin_pct and the three drift bands are the same at every point,
+  since the drift deck is unchanged. A run took 125–167 s of wall time against 178–240 s (ff −40 °C
+  167 against 240 s) and 184–257 s of ngspice time (cost_wall_s) against 178–240 s, at load averages of 5–11.
+- Run: `signoff sim signoff/gerbera.toml osc` at the six points on a55a53b and e433c54, at all but
+  ff 125 °C on ed51014, and with a split drift run at ff −40 °C and ss 125 °C on the working tree before ed51014; the band 15
+  run was the ss −40 °C high-end deck of ed51014 with the band held; deck CPU times from ngspice's
+  `rusage` in each deck's log.
 
 ### L15 the settling run at 1 ps could not fit 8 minutes (cost; design review R19, R27)
 - Symptom: the settling run took 18-25 min (80 reference periods, 146-183 ns) at a 1 ps max step, set
