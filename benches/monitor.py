@@ -4,6 +4,8 @@
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +26,7 @@ CK_HIGH = 0.3e-9
 SAR_MAX_STEP = 2e-12     # the latch decides a half-step input well within the trial (codes equal to 1 ps: doc/failures.md L13)
 STEP_PCT = 0.3125
 AVG_NODES = ["n1", "n2", "n3"]
+WORKERS = 2             # ngspice runs at once, one thread each
 
 
 def cmp_with_mismatch(netlist_text, seed):
@@ -143,7 +146,9 @@ xmon CLK SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK OUT VBC VDD 0 gc_monitor
     run.seconds[tag] = (run.seconds[tag][0], 14 * T_STEP)  # its 14 SAR transients, checked by steps_bad
     if value(text, "steps_bad") != 0:
         raise BenchError(f"{tag}: a SAR transient stopped early")
-    return int(round(value(text, "code_a"))), int(round(value(text, "code_b")))
+    codes = int(round(value(text, "code_a"))), int(round(value(text, "code_b")))
+    print(f"# {tag} done: cA {codes[0]} cB {codes[1]}", flush=True)
+    return codes
 
 
 def main():
@@ -155,22 +160,33 @@ def main():
     if not (ROOT / "spice" / "gc_monitor.sp").is_file():
         raise BenchError("spice/gc_monitor.sp missing")
 
-    inputs = [(d, f) for f in FREQS for d in DUTIES]
-    held = {x: phase1(run, *x) for x in inputs}
-    for (d, f), h in held.items():
-        print(f"# corner {corner} input {d:.0f} % {f / 1e9:.0f} GHz: tracked {h['vtrk'] / vdd * 100:.4f} %, "
-              f"held {h['vavg'] / vdd * 100:.4f} % of VDD")
+    began = time.monotonic()
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        # track and hold every input
+        inputs = [(d, f) for f in FREQS for d in DUTIES]
+        held = dict(zip(inputs, pool.map(lambda x: phase1(run, *x), inputs)))
+        for (d, f), h in held.items():
+            print(f"# corner {corner} input {d:.0f} % {f / 1e9:.0f} GHz: tracked {h['vtrk'] / vdd * 100:.4f} %, "
+                  f"held {h['vavg'] / vdd * 100:.4f} % of VDD", flush=True)
 
-    seed_nets = {}
-    for s in SEEDS:
-        text, n = cmp_with_mismatch(net_text, s)
-        path = run.dir / f"cells_seed{s}.spice"
-        path.write_text(text)
-        seed_nets[s] = path
-    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {n} devices of gc_dcm_cmp, seeds {SEEDS}")
+        # write one cells file a seed
+        seed_nets = {}
+        for s in SEEDS:
+            text, n = cmp_with_mismatch(net_text, s)
+            path = run.dir / f"cells_seed{s}.spice"
+            path.write_text(text)
+            seed_nets[s] = path
+        print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {n} devices of gc_dcm_cmp, seeds {SEEDS}", flush=True)
 
-    tasks = [(s, d, f) for s in SEEDS for (d, f) in inputs]
-    codes = [phase2(run, d, f, s, held[(d, f)], seed_nets[s]) for s, d, f in tasks]
+        # convert every seed and input
+        tasks = [(s, d, f) for s in SEEDS for (d, f) in inputs]
+        codes = list(pool.map(lambda t: phase2(run, t[1], t[2], t[0], held[t[1:]], seed_nets[t[0]]), tasks))
+    finally:
+        pool.shutdown(cancel_futures=True)
+    print(f"# {len(inputs)} tracking runs and {len(tasks)} SAR runs, {WORKERS} at once, in "
+          f"{time.monotonic() - began:.0f} s")
+
     worst, invalid = 0.0, 0
     for (s, d, f), (ca, cb) in zip(tasks, codes):
         ok = 0 < ca < 127 and 0 < cb < 127
