@@ -76,6 +76,23 @@ at 0.05 ns and OUT is read at the end of CK's 0.3 ns high phase. The read is
 | read_err_pct | worst \|read − true duty\| over every seed and input |
 | monitor_invalid_reads | reads that hit an end code |
 
+The six tracking decks and then the 36 SAR decks run two at a time, each in its own ngspice process
+with one thread. The decks are the same as when they ran one at a time, so every code is too. As each
+SAR deck ends, the bench prints its two codes (at tt, `# p2_s1_d44_f7 done: cA 51 cB 37`), so you
+can follow a run in command.log. Note that `cost_wall_s` adds up the wall time of every ngspice run, which is about
+twice the bench's own time with two runs at once. The bench prints its own time on the line that counts
+the runs.
+
+| corner | one deck at a time (a55a53b) | two at a time (5f84ad4) | read_err_pct | invalid reads |
+|---|---|---|---|---|
+| tt | 326 s | 190 s | 0.1562 | 0 |
+| ss | 282 s | 149 s | 0.25 | 0 |
+| ff | 346 s | 181 s | 0.25 | 0 |
+
+These are `signoff sim signoff/gerbera.toml monitor` runs on this machine beside other helpers' runs
+(load average 5–13 on 8 cores), timed from start to end of the command. Every one of the 72 codes at
+each corner was compared with the one-at-a-time run and none differed.
+
 ## loop
 
 The loop bench makes the specification's two runs at one corner and reference frequency. Its decks

@@ -974,6 +974,25 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--at fref=562.5e6`
   on 9a37824's code; the deck times from the run folders' file times.
 
+### C6 monitor: 17–24 min a run in the sign-off run against an 8-minute budget
+- Symptom: the bench ran its 42 decks one after another and took 17–24 min a run in the last sign-off
+  run. The planned monitor fault reruns it at every corner.
+- Cause: the decks are independent once phase 1 has held its six samples, but they ran in one queue. A
+  SAR deck (ss, seed 1, 44 % at 9 GHz) took 7.2 s of ngspice analysis time (7.18 s of user time), 5.3 s
+  of it in the 14 transients and about 1.9 s in the 14 operating points. In this deck each operating
+  point spends 100 Newton iterations on a direct solve that does not converge, and then dynamic gmin
+  stepping finds it. Parsing the deck and loading the OSDI models took 0.03 s, so fewer ngspice
+  start-ups would not help.
+- Fix: the tracking decks and then the SAR decks run two at a time, one ngspice process and one
+  thread each. The decks are unchanged byte for byte apart from the run folder's path, and all 72
+  codes matched the one-at-a-time run at tt, ss and ff.
+- Not taken: `.options noopiter` (straight to gmin stepping) cut the same deck to 6.1 s of user
+  time and a 4 ps max step cut it to 5.0 s, both with the same codes. Each was tried on that one deck only, and
+  neither is needed for the budget.
+- Run: `signoff sim signoff/gerbera.toml monitor --corner tt|ss|ff` on a55a53b's code (one at a time:
+  326, 282 and 346 s) and on 5f84ad4's code (two at a time: 190, 149 and 181 s), load average 5–13 on
+  8 cores. The single-deck timings are plain `ngspice -b` runs of that deck with `rusage all`.
+
 ### L15 the settling run at 1 ps could not fit 8 minutes (cost; design review R19, R27)
 - Symptom: the settling run took 18-25 min (80 reference periods, 146-183 ns) at a 1 ps max step, set
   by the behavioural ring's four stages oscillating at the ring rate; at ss it was not settled in 80
