@@ -20,9 +20,9 @@ from measure.spur import ref_spur, whole_ref_periods  # noqa: E402
 sys.path.insert(0, str(ROOT))
 import model.params  # noqa: E402,F401  (the package, before benches/model.py can shadow it)
 
-# Simulated time a run, max step in brackets: ring alone about 29 ns (2 ps), whole IP at VMID about 4 ns
-# (50 steps a cycle), one lock-point run of about 1.5 ns + 2 N_LOCK Tref (1 ps), run 2 of about 1.5 ns +
-# (N_RUN2 + 1) Tref (1 ps) beside the settling run of its estimated length (10 ps).
+# Simulated time a run, max step in brackets: ring alone about 29 ns (2 ps), whole IP at VMID about 4 ns,
+# one lock-point run of about 1.5 ns + 2 N_LOCK Tref and run 2 of about 1.5 ns + (N_RUN2 + 1) Tref (all
+# three at WHOLE_STEP), beside the settling run of its estimated length (10 ps).
 N_RUN2, N_MEAS = 10, 8  # whole IP from its lock point: reference periods, of which the last N_MEAS are measured
 N_HOLD = 2             # run 2: periods with VCTL held at the lock point while the pump's first pulses pass (L17)
 G_HOLD = 0.1           # run 2: the hold's conductance (S): 0.3 mA of MDLL pump moves VCTL by 3 mV, 5 ps with C2
@@ -35,6 +35,9 @@ TRIM_MID = 16          # doubler trim code before calibration
 FIT_STEP = 2e-12       # ring-alone band sweep and tuning curve: max step (frequency only)
 LEVEL_AT = 0.3e-9      # whole IP: VCTL leaves VMID here, once the divider's first count after reset is decided
 SETTLE_STEP = 10e-12   # settling run: max step (the phase-domain ring has no ring-rate node)
+# Whole-IP decks take 2 ps, 62 steps a cycle of the 8 GHz CLKOUT: the simulator's own error control sets
+# the step on the edges, and the time points fall to about half of a 1 ps run's (doc/failures.md L23).
+WHOLE_STEP = 2e-12
 SETTLE_MARGIN = 1.2    # settling run: length over the estimate of its hand-over and MDLL settling
 SETTLED_PS, DRIFT_PS = 3.0, 0.5
 G_SKIP = 2             # settle_g: periods after the hand-over left out (the injection's transient)
@@ -96,7 +99,7 @@ def model_bench():
     return module
 
 
-def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, stop, save, ic_vctl=None, step=1e-12,
+def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, stop, save, ic_vctl=None, step=WHOLE_STEP,
              hold=None, hold_c1=None):
     """Sources, gerbera_top and its 15 fF clock-driver load; band is a code or a list of (time, code).
     hold: (level steps, release time): a G_HOLD conductance from VCTL and from C1's node to the level
@@ -497,7 +500,7 @@ def main():
     def fit_ip(b):
         """The whole IP in band b, VCTL held at VMID, pump and injection off: its frequency against the ring
         alone's, and the FBG edges that place REF in the runs below (the start-phase probe)."""
-        # Run it at 1 ps like the lock-point run, so that the divider's first count after reset is the same.
+        # Run it at the lock-point run's step, so that the divider's first count after reset is the same.
         probe = RING + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
         return run_top(run, f"fit_ip_{b}", probe_end, ref_delay=1e-9, fref=fref, band=b, cp_en=False, save=probe,
                        vctl=vdd / 2)

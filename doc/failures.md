@@ -1155,3 +1155,23 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   conductance.
 - Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` and `--corner ss --at
   fref=562.5e6` on 4dd2513 and its working tree (whole_ip.txt).
+
+### L23 the whole-IP decks spent their time at the 1 ps cap (cost)
+- Symptom: the whole IP at 1 ps is the largest part of the loop bench and of model_check. A 3.8 ns
+  deck of the whole IP at VMID (fit_ip, tt 500 MHz) took 3,832 time points, one a picosecond, with
+  3.4 Newton iterations each, so the simulator's own error control never asked for a finer step.
+- Cause: the cap, not the edges, set the step. At 2 ps the same deck took 2,011 time points and 7,641
+  iterations against 12,859, and its frequency read 0.033 % lower (4.03573 against 4.03707 GHz), with
+  the FBG edges 0.3 and 1.0 ps later after 0.6 and 2.6 ns.
+- Fix: every whole-IP deck of the loop bench (fit_ip, the lock-point run, run 2) and model_check's
+  probe and step run take a 2 ps max step, 62 steps a cycle of the 8 GHz CLKOUT. At tt 500 MHz every
+  figure of run 2 moved by less than its own noise: align 1.179 against 1.183 ps, pattern 2.574
+  against 2.571 ps, spur -33.37 against -33.42 dBc, power 1.4697 against 1.4692 mW, SEL's points
+  -56.60 / +57.80 against -56.71 / +57.70 ps, the lock point 0.34528 against 0.34514 V. At ss 562.5
+  MHz the decks ran to their end (no step too small) and printed align 15.77 ps and spur -28.68 dBc,
+  as the 1 ps runs of 7986841 did (15.6 ps, -28.8 dBc). model_check at tt read step_err 15.04 %
+  against 14.75 % at 1 ps (1c126a6).
+- Not taken: a 10 ps step for the operating point's 2 ns pseudo-transient, which failed to converge.
+- Run: plain `ngspice -b` of the fit_ip_6 deck at 1 and 2 ps; `signoff sim signoff/gerbera.toml
+  loop --corner tt --at fref=500e6` on a55a53b and on its working tree with the 2 ps step, the same at
+  ss 562.5 MHz, and `signoff sim ... model_check --corner tt`.
