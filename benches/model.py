@@ -71,12 +71,17 @@ def ring_bands(run, name, bands, fmax):
     return f
 
 
-def measure_ring(run, pool):
-    """f_v0 per band: the fast and the slow half of the bands in two decks side by side."""
-    v0 = run.vdd / 2
+def start_ring(run, pool):
+    """The fast and the slow half of the bands in two decks side by side (futures)."""
     half = BANDS // 2
-    fast = pool.submit(ring_bands, run, "ring_bands_fast", list(range(half)), BANDS_FMAX)
-    slow = pool.submit(ring_bands, run, "ring_bands_slow", list(range(half, BANDS)), SLOW_FMAX)
+    return (pool.submit(ring_bands, run, "ring_bands_fast", list(range(half)), BANDS_FMAX),
+            pool.submit(ring_bands, run, "ring_bands_slow", list(range(half, BANDS)), SLOW_FMAX))
+
+
+def measure_ring(run, pool, started=None):
+    """f_v0 per band from the decks of start_ring (started, or started here)."""
+    v0 = run.vdd / 2
+    fast, slow = started or start_ring(run, pool)
     f = fast.result() + slow.result()
     for b in range(BANDS):
         figure(f"ring_b{b}_vmid_ghz", f[b] / 1e9)
@@ -374,11 +379,12 @@ def measure_lockwin(run):
 def measure_s(run, band, v):
     """|s| = (df/f)/(dV/V) of the ring with VCTL held, from the 100 MHz part of its period under 10 mV."""
     stop = 12.5e-9
-    t, w = ring_deck(run, "supply_s", v, band, stop,
-                     vdd_src="vdd VDD 0 sin({vdd} 0.01 100e6 2e-9)")
+    t, w = ring_deck(run, "supply_s", v, band, stop, vdd_src="vdd VDD 0 sin({vdd} 0.01 100e6 2e-9)",
+                     step=1 / (FREQ_STEPS * CURVE_FMAX))
     edges = diff_cross(t, w[O1[0]], w[O1[1]], "rise")
     edges = edges[edges > 2e-9]
     per = np.diff(edges)
+    check_fmax("supply_s", 1.0 / per, CURVE_FMAX)
     tm = edges[:-1] + per / 2
     basis = np.column_stack([np.ones_like(tm), np.sin(2 * np.pi * 1e8 * (tm - 2e-9)), np.cos(2 * np.pi * 1e8 * (tm - 2e-9))])
     c = np.linalg.lstsq(basis, 1.0 / per, rcond=None)[0]
@@ -482,7 +488,9 @@ def measure_beta(run, band, v, fref):
     # next one is the steady state and the one after it takes the step
     first = int(math.ceil((4e-9 + per / 4 - delay) / per))
     k_step, n = first + 2, first + 4
-    stop = delay + (n - 0.25) * per
+
+    # stop one ring period after the last REF edge reaches the mux
+    stop = delay + (n - 1) * per + step + d_ref + per / DIVIDE
     save = ["v(REFP)", "v(REFN)", "v(xring.o4p)", "v(xring.o4n)", "v(xring.o1p)", "v(xring.o1n)"]
     t, w = deck("beta", delay, "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})", stop, save)
     f_free = ring_freq(t, w, 1.5e-9, 3.8e-9, *O1)
@@ -605,10 +613,12 @@ TYPICAL_RING = [None]
 
 
 def report_costs(run, began):
-    """Each deck's wall time, then the run's cost."""
+    """Each deck's wall and CPU time, then the run's cost."""
     for name, (wall, stop) in run.seconds.items():
-        print(f"deck {name}: wall {wall:7.1f} s, simulated {(stop or 0) * 1e9:8.1f} ns", flush=True)
+        print(f"deck {name}: wall {wall:7.1f} s, cpu {run.cpu[name]:7.1f} s, simulated {(stop or 0) * 1e9:8.1f} ns",
+              flush=True)
     figure("bench_elapsed_s", time.monotonic() - began)
+    figure("cost_cpu_s", sum(run.cpu.values()))
     run.cost()
 
 
@@ -632,15 +642,17 @@ def main():
                 return deck(*a, **kw)
         run.deck = one_at_a_time
 
-    # the PFD's pulses beside the ring's sweep and curve
+    # the PFD's pulses beside the ring's sweep and curve, and the lock window on the worker the slow bands free
     pfd = pool.submit(measure_pfd, run)
-    p, band, v = measure_ring_and_curve(run, args, pool)
+    p, band, v, beside = measure_ring_and_curve(run, args, pool, () if check else (measure_lockwin,))
     TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)   # the ring's fit only: the decks below read nothing else
 
     # blocks at the loop's band and VCTL, longest first, then those that need no ring figure
     beta_job = pool.submit(measure_beta, run, band, v, 500e6)
+    pulses = None
     if not check:
         clean = pool.submit(isf_clean, run, band, v)
+        pulses = pool.submit(measure_pump_pulses, run, v, pfd)
         isf_job = pool.submit(measure_isf, run, clean, band, v)
     phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
     # Start the step run once its start phase is known, beside the block decks: its length comes from
@@ -649,8 +661,8 @@ def main():
     s_job = None if check else pool.submit(measure_s, run, band, v)
     jobs = [pool.submit(measure_pump, run)]
     if not check:
-        jobs += [pool.submit(measure_lockwin, run), pool.submit(measure_force, run)]
-    pulses = pool.submit(measure_pump_pulses, run, v, pfd)
+        jobs += [beside[0], pool.submit(measure_force, run)]
+    pulses = pulses or pool.submit(measure_pump_pulses, run, v, pfd)
     if not check:
         isf = isf_job.result()
         noise_job = pool.submit(measure_noise, run, isf, band, v)
@@ -676,9 +688,12 @@ def main():
     report_costs(run, began)
 
 
-def measure_ring_and_curve(run, args, pool):
-    """The ring's bands and the tuning curve of the band of 500 MHz: the record, that band and its VCTL."""
-    p = replace(TYPICAL, **measure_ring(run, pool), **filter_values(args.netlist, run.header),
+def measure_ring_and_curve(run, args, pool, beside=()):
+    """The ring's bands and the tuning curve of the band of 500 MHz: the record, that band, its VCTL and
+    the futures of `beside` (functions of run, queued behind the ring's two decks)."""
+    ring = start_ring(run, pool)
+    beside = [pool.submit(job, run) for job in beside]
+    p = replace(TYPICAL, **measure_ring(run, pool, ring), **filter_values(args.netlist, run.header),
                 temp_k=corner_temp(run.header))
 
     # the band nearest 4 GHz at VMID, whose tuning curve gives every band's shape
@@ -690,7 +705,7 @@ def measure_ring_and_curve(run, args, pool):
     band, v = min(held, key=lambda bv: abs(bv[1] - p.v0))
     figure("band_500mhz", band)
     figure("vctl_500mhz_v", v)
-    return p, band, v
+    return p, band, v, beside
 
 
 def _ring(p, band, v):
