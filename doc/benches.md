@@ -119,6 +119,55 @@ same deck (L15).
 | settle_reference_periods, settle_handover_cycle, settle_cycles, settle_settled | run 1: its length, the hand-over, the period from which \|align\| ≤ 3 ps holds, and 1 when its last 8 periods are settled |
 | cost_fits_wall_s, cost_lock_point_wall_s, settle_cost_wall_s, cost_run2_wall_s | wall seconds of each part |
 
+## model
+
+The model bench measures each block of the loop at the corner in short decks of its own and then
+runs the phase-domain model (model/) on that record for rj_ps, bw_mhz and lock_us. You can run it at
+one corner while you work:
+
+    signoff sim signoff/gerbera.toml model --corner ss --out build/sim-model
+
+The decks run on three workers. The two band decks and the PFD deck start first, and the lock-window
+deck takes the worker that the slow bands free. Once the tuning curve gives the band and VCTL for
+500 MHz, the beta probe and the beta deck run one after the other on one worker. This chain sets the
+run's length on a quiet machine. The ISF decks, the pump deck, |s|, the DC pump sweep, FORCE and the
+noise deck share the other two workers. model_check (`--check`) runs the band, curve, PFD, pump, probe
+and beta decks with the same functions, then its step run.
+
+| deck | circuit | simulated | max step |
+|---|---|---|---|
+| ring_bands_fast, ring_bands_slow | gc_bias, gc_ring, 8 bands each at VMID | 2 × 10.6 ns | 1.47 / 2.27 ps |
+| ring_curve | the 500 MHz band at 9 VCTL levels | 11.8 ns | 2.08 ps |
+| pfd_pulses | two gc_pfd, gc_lockwin, gc_cp, gc_bias | 19 ns | 1 ps |
+| pump | two gc_cp with their gc_bias, the recorded pulses | 20 ns | 1 ps |
+| pump_dc | four gc_cp, DC sweep at 7 levels | op | — |
+| beta_probe, beta | gc_bias, gc_refbuf, gc_ring, gc_div8 | 4.2 ns + 10.9–12.8 ns | 1 ps |
+| force | gc_bias, gc_cp, gc_lpf | 200 ns | 0.2 ns |
+| lockwin | gc_lockwin, 41 pairs | 42 ns | 1 ps |
+| supply_s | the ring, 10 mV at 100 MHz on VDD | 12.5 ns | 2.08 ps |
+| isf, isf_clean | the ring with and without 20 kicks | 2 × 18.2 ns | 1 ps |
+| noise_cell | one stage at 8 bias points | .noise | — |
+
+The band decks, the curve and supply_s only measure frequency, so they take 80 steps a cycle of the
+fastest frequency they are set for (8.5, 5.5 and 6.0 GHz), and each fails when its ring runs faster.
+The beta deck stops one ring period after its last REF edge reaches the mux.
+
+Every run prints each deck's wall and CPU seconds (`deck NAME: wall ... cpu ...`), bench_elapsed_s,
+cost_cpu_s (the CPU seconds of its ngspice runs), cost_wall_s and cost_sim_ns. The CPU time comes
+from the runner, because ngspice's own "Total analysis time" is wall time. On a loaded machine
+compare cost_cpu_s, since wall times there follow the load. The design runs below were made with
+`signoff sim` beside the other helpers' runs, and the load average was read at each run's end.
+
+| corner | cost_cpu_s | bench_elapsed_s | longest chain (CPU) | run |
+|---|---|---|---|---|
+| tt | 477.6 | 179.6 (load 7–8) | 160 s | 26d3e38 |
+| ss | 497.2 | 207.3 (load 7–9) | 173 s | 26d3e38 |
+| ff | 493.3 | 195.4 (load 7–9) | 167 s | 26d3e38 |
+
+The bench of a55a53b took 517.7 / 527.5 / 503.6 s of CPU at tt / ss / ff. Most of the remaining CPU
+(about 330 s at ss) is in the decks that model_check shares, and those keep their results
+(doc/failures.md M15).
+
 ## Cost
 
 The budgets are the wall minutes of one run at its slowest point with the machine full: osc 8,

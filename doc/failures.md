@@ -845,6 +845,56 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Run: the design runs named (model/<corner> command.log, `deck NAME: wall` lines); the 1 ps comparison
   deck was the bench's ring_bands.sp at tt with its max step set to 1 ps, run beside the bench.
 
+### M15 the model bench's cost measured in CPU seconds (cost; pending `cost_model`)
+- Symptom: the model bench took 18 minutes a corner in the sign-off run of 7986841, with 2,609–2,890 s
+  of ngspice wall time on three workers, against a budget of 8 minutes with the machine full.
+- Cause: design runs of a55a53b with the CPU time of each deck (the runner now reaps ngspice itself for
+  its rusage, because ngspice's own "Total analysis time" and "Total elapsed time" are both wall time)
+  show 517.7 / 527.5 / 503.6 s of CPU at tt / ss / ff. The longest chain (ring_bands_fast,
+  ring_curve, beta_probe, beta) is 173 / 181 / 171 s of it, and the runs took 214 / 210 /
+  224 s with a load average of 4 to 7 on the machine. So on a quiet machine the bench is within
+  its aim of 5 minutes. In the sign-off run its three decks share the cores with the other benches'
+  runs, so there its CPU sum sets its time. Two decks ran longer than their figures need. supply_s ran at 1 ps,
+  although |s| comes from the ring's period modulation, which is a frequency. The beta deck ran 0.75
+  of a reference period past its last REF edge, although the own edge it reads comes within half a
+  ring period of REF's arrival at the mux. One worker also idled from the end of ring_bands_slow until
+  the tuning curve was known, and the pump deck, which waits only for the PFD deck, ran last.
+- Fix:
+  - supply_s runs at 80 steps a cycle of 6.0 GHz (2.08 ps), like the tuning curve, and fails when its
+    ring runs faster. It reads 0.157749 / 0.226508 / 0.208976 against 0.157640 / 0.226445 / 0.209744
+    (+0.069 / +0.028 / −0.366 %). The fit's standard error of |s| from its residuals is 2.1 / 1.6 /
+    1.6 % in both runs, and the mean period reads 0.035 % longer. The deck's CPU time fell from
+    40.1 s to 23.9 s at tt.
+  - The beta deck stops one ring period after the last REF edge reaches the mux (10.9 / 12.8 / 10.9 ns
+    in place of 12.0 / 14.0 / 12.1 ns). beta, inj_delta_ps, the printed cycle errors and every other
+    figure of the decks that model_check shares are unchanged to the printed digits at all three
+    corners. lock_ripple_vctl_min_v and lock_ripple_vctl_max_v moved by at most 2 µV with |s|.
+  - The lock-window deck is queued behind the two band decks, so it takes the worker that
+    ring_bands_slow frees, and the pump deck is queued right behind isf_clean. model_check's decks
+    run in their old order.
+- Tried and not kept: the band deck ring_bands_fast at ff run at 50 and 60 steps a cycle of 8.5 GHz
+  (plain ngspice on the deck that the ff run of a55a53b wrote) read every band within 0.087 % and 0.042 % of
+  the 80-step run and took 25.5 s and 27.0 s of CPU, against 29.2 s and 31.3 s in the two bench
+  runs at ff at 80 steps.
+  model_check shares the band decks, and its results are to stay the same, so the step is kept.
+- Result (design runs of a55a53b with the CPU print added, and of 26d3e38, `signoff sim
+  signoff/gerbera.toml model`; the load average is the one read at each run's end):
+
+  | corner | CPU a55a53b | CPU 26d3e38 | elapsed a55a53b | elapsed 26d3e38 | longest chain, CPU |
+  |---|---|---|---|---|---|
+  | tt | 517.7 s | 477.6 s | 213.9 s (load 5–6) | 179.6 s (load 7–8) | 173 → 160 s |
+  | ss | 527.5 s | 499.7 s, 497.2 s | 210.2 s (load 4–5) | 238.8 s (load 10–12), 207.3 s (load 7–9) | 181 → 175, 173 s |
+  | ff | 503.6 s | 493.3 s | 224.0 s (load 5–7) | 195.4 s (load 7–9) | 171 → 167 s |
+
+  The rows read as before: rj 0.162774 / 0.214275 / 0.144111 ps, loop_bw 23.9357 / 19.3351 / 32.3275
+  MHz and cold_lock 0.791061 / 0.829714 / 0.765685 µs. The same deck's CPU time varies by up to 10 %
+  with the machine's load (beta_probe at tt 38.7 s and 34.5 s), so compare the sums.
+- Open: 330 s of the CPU at ss are decks that model_check shares (bands, curve, PFD, pump, probe, beta).
+  Each transient deck also starts with its 2 ns optran at 1 ps. The bench's decks cut to a 10 ps
+  transient (plain ngspice, the ss decks of a55a53b) took 4.6 s (ring), 10.3 s (beta circuit), 7.0 s
+  (PFD), 3.9 s (pump) and 1.2 s (lock window), about 60 s of every run and 30 s of its longest chain.
+- Run: the design runs named above, and the 50- and 60-step decks beside them.
+
 ### L13 the monitor bench took 25 minutes a corner (cost)
 - Symptom: sign-off run of f0f6577: monitor 1,467-1,533 s a corner, 36 SAR runs of 14 transients
   each at a 1 ps max step (about 40 s a run).
