@@ -129,8 +129,9 @@ class Runner:
         return text
 
     def cost(self):
-        """Print the run's cost: wall seconds of all its ngspice runs and the simulated ns (D9)."""
+        """Print the run's cost: wall and CPU seconds of all its ngspice runs and the simulated ns (D9)."""
         figure("cost_wall_s", sum(wall for wall, _ in self.seconds.values()))
+        figure("cost_cpu_s", sum(self.cpu.values()))
         figure("cost_sim_ns", sum(stop or 0 for _, stop in self.seconds.values()) * 1e9)
 
     def table(self, name, names):

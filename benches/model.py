@@ -619,7 +619,6 @@ def report_costs(run, began):
         print(f"deck {name}: wall {wall:7.1f} s, cpu {run.cpu[name]:7.1f} s, simulated {(stop or 0) * 1e9:8.1f} ns",
               flush=True)
     figure("bench_elapsed_s", time.monotonic() - began)
-    figure("cost_cpu_s", sum(run.cpu.values()))
     run.cost()
 
 
