@@ -79,6 +79,7 @@ class Runner:
         self.levels = Path(args.levels).resolve()
         self.count = 0
         self.seconds = {}  # deck name: (wall seconds, simulated seconds)
+        self.cpu = {}      # deck name: ngspice's user + system seconds
 
     def _cells(self, netlist, stand_in, tag="stand_in"):
         if not stand_in:
@@ -113,8 +114,12 @@ class Runner:
         log = self.dir / f"{name}.log"
         began = time.monotonic()
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            # Reap the child here for its own rusage, because ngspice's timing lines are wall time.
+            _, status, usage = os.wait4(done.pid, 0)
+            done.returncode = os.waitstatus_to_exitcode(status)
         self.seconds[name] = (time.monotonic() - began, stop)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
         if done.returncode or bad:
@@ -124,8 +129,9 @@ class Runner:
         return text
 
     def cost(self):
-        """Print the run's cost: wall seconds of all its ngspice runs and the simulated ns (D9)."""
+        """Print the run's cost: wall and CPU seconds of all its ngspice runs and the simulated ns (D9)."""
         figure("cost_wall_s", sum(wall for wall, _ in self.seconds.values()))
+        figure("cost_cpu_s", sum(self.cpu.values()))
         figure("cost_sim_ns", sum(stop or 0 for _, stop in self.seconds.values()) * 1e9)
 
     def table(self, name, names):
@@ -179,7 +185,7 @@ def control(stop, name, save, step=1e-12, usage=False):
     """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
     ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run (max step `step`), the
     end-time check and `wrdata NAME.txt` of the saved vectors, one time column. usage: print ngspice's
-    `rusage all` after the run (CPU seconds and time points in the deck's log)."""
+    `rusage all` after the run (time points and ngspice's own timings in the deck's log)."""
     tmax = "1p" if step == 1e-12 else f"{step:.4e}"
     return "\n".join([f".tran {tmax} {stop:.6e} 0 {tmax}", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run"]
                      + (["rusage all"] if usage else []) + [end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])

@@ -845,6 +845,56 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 - Run: the design runs named (model/<corner> command.log, `deck NAME: wall` lines); the 1 ps comparison
   deck was the bench's ring_bands.sp at tt with its max step set to 1 ps, run beside the bench.
 
+### M15 the model bench's cost measured in CPU seconds (cost; pending `cost_model`)
+- Symptom: the model bench took 18 minutes a corner in the sign-off run of 7986841, with 2,609–2,890 s
+  of ngspice wall time on three workers, against a budget of 8 minutes with the machine full.
+- Cause: design runs of a55a53b with the CPU time of each deck (the runner now reaps ngspice itself for
+  its rusage, because ngspice's own "Total analysis time" and "Total elapsed time" are both wall time)
+  show 517.7 / 527.5 / 503.6 s of CPU at tt / ss / ff. The longest chain (ring_bands_fast,
+  ring_curve, beta_probe, beta) is 173 / 181 / 171 s of it, and the runs took 214 / 210 /
+  224 s with a load average of 4 to 7 on the machine. So on a quiet machine the bench is within
+  its aim of 5 minutes. In the sign-off run its three decks share the cores with the other benches'
+  runs, so there its CPU sum sets its time. Two decks ran longer than their figures need. supply_s ran at 1 ps,
+  although |s| comes from the ring's period modulation, which is a frequency. The beta deck ran 0.75
+  of a reference period past its last REF edge, although the own edge it reads comes within half a
+  ring period of REF's arrival at the mux. One worker also idled from the end of ring_bands_slow until
+  the tuning curve was known, and the pump deck, which waits only for the PFD deck, ran last.
+- Fix:
+  - supply_s runs at 80 steps a cycle of 6.0 GHz (2.08 ps), like the tuning curve, and fails when its
+    ring runs faster. It reads 0.157749 / 0.226508 / 0.208976 against 0.157640 / 0.226445 / 0.209744
+    (+0.069 / +0.028 / −0.366 %). The fit's standard error of |s| from its residuals is 2.1 / 1.6 /
+    1.6 % in both runs, and the mean period reads 0.035 % longer. The deck's CPU time fell from
+    40.1 s to 23.9 s at tt.
+  - The beta deck stops one ring period after the last REF edge reaches the mux (10.9 / 12.8 / 10.9 ns
+    in place of 12.0 / 14.0 / 12.1 ns). beta, inj_delta_ps, the printed cycle errors and every other
+    figure of the decks that model_check shares are unchanged to the printed digits at all three
+    corners. lock_ripple_vctl_min_v and lock_ripple_vctl_max_v moved by at most 2 µV with |s|.
+  - The lock-window deck is queued behind the two band decks, so it takes the worker that
+    ring_bands_slow frees, and the pump deck is queued right behind isf_clean. model_check's decks
+    run in their old order.
+- Tried and not kept: the band deck ring_bands_fast at ff run at 50 and 60 steps a cycle of 8.5 GHz
+  (plain ngspice on the deck that the ff run of a55a53b wrote) read every band within 0.087 % and 0.042 % of
+  the 80-step run and took 25.5 s and 27.0 s of CPU, against 29.2 s and 31.3 s in the two bench
+  runs at ff at 80 steps.
+  model_check shares the band decks, and its results are to stay the same, so the step is kept.
+- Result (design runs of a55a53b with the CPU print added, and of 26d3e38, `signoff sim
+  signoff/gerbera.toml model`; the load average is the one read at each run's end):
+
+  | corner | CPU a55a53b | CPU 26d3e38 | elapsed a55a53b | elapsed 26d3e38 | longest chain, CPU |
+  |---|---|---|---|---|---|
+  | tt | 517.7 s | 477.6 s | 213.9 s (load 5–6) | 179.6 s (load 7–8) | 173 → 160 s |
+  | ss | 527.5 s | 499.7 s, 497.2 s | 210.2 s (load 4–5) | 238.8 s (load 10–12), 207.3 s (load 7–9) | 181 → 175, 173 s |
+  | ff | 503.6 s | 493.3 s | 224.0 s (load 5–7) | 195.4 s (load 7–9) | 171 → 167 s |
+
+  The rows read as before: rj 0.162774 / 0.214275 / 0.144111 ps, loop_bw 23.9357 / 19.3351 / 32.3275
+  MHz and cold_lock 0.791061 / 0.829714 / 0.765685 µs. The same deck's CPU time varies by up to 10 %
+  with the machine's load (beta_probe at tt 38.7 s and 34.5 s), so compare the sums.
+- Open: 330 s of the CPU at ss are decks that model_check shares (bands, curve, PFD, pump, probe, beta).
+  Each transient deck also starts with its 2 ns optran at 1 ps. The bench's decks cut to a 10 ps
+  transient (plain ngspice, the ss decks of a55a53b) took 4.6 s (ring), 10.3 s (beta circuit), 7.0 s
+  (PFD), 3.9 s (pump) and 1.2 s (lock window), about 60 s of every run and 30 s of its longest chain.
+- Run: the design runs named above, and the 50- and 60-step decks beside them.
+
 ### L13 the monitor bench took 25 minutes a corner (cost)
 - Symptom: sign-off run of f0f6577: monitor 1,467-1,533 s a corner, 36 SAR runs of 14 transients
   each at a 1 ps max step (about 40 s a run).
@@ -974,7 +1024,26 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--at fref=562.5e6`
   on 9a37824's code; the deck times from the run folders' file times.
 
-### C6 osc: the tuning run was one 28.9 ns deck on one core (cost)
+### C6 monitor: 17–24 min a run in the sign-off run against an 8-minute budget
+- Symptom: the bench ran its 42 decks one after another and took 17–24 min a run in the last sign-off
+  run. The planned monitor fault reruns it at every corner.
+- Cause: the decks are independent once phase 1 has held its six samples, but they ran in one queue. A
+  SAR deck (ss, seed 1, 44 % at 9 GHz) took 7.2 s of ngspice analysis time (7.18 s of user time), 5.3 s
+  of it in the 14 transients and about 1.9 s in the 14 operating points. In this deck each operating
+  point spends 100 Newton iterations on a direct solve that does not converge, and then dynamic gmin
+  stepping finds it. Parsing the deck and loading the OSDI models took 0.03 s, so fewer ngspice
+  start-ups would not help.
+- Fix: the tracking decks and then the SAR decks run two at a time, one ngspice process and one
+  thread each. The decks are unchanged byte for byte apart from the run folder's path, and all 72
+  codes matched the one-at-a-time run at tt, ss and ff.
+- Not taken: `.options noopiter` (straight to gmin stepping) cut the same deck to 6.1 s of user
+  time and a 4 ps max step cut it to 5.0 s, both with the same codes. Each was tried on that one deck only, and
+  neither is needed for the budget.
+- Run: `signoff sim signoff/gerbera.toml monitor --corner tt|ss|ff` on a55a53b's code (one at a time:
+  326, 282 and 346 s) and on 5f84ad4's code (two at a time: 190, 149 and 181 s), load average 5–13 on
+  8 cores. The single-deck timings are plain `ngspice -b` runs of that deck with `rusage all`.
+
+### C7 osc: the tuning run was one 28.9 ns deck on one core (cost)
 - Symptom: osc took 9–13 min a run in the sign-off run of 7986841 against its 8-minute budget. A
   design run at ff −40 °C on a55a53b spent 191 s in the tuning deck and 49 s in the drift deck.
 - Cause: the max step sets the cost. The tuning deck wrote 15,810 time points for 28.9 ns at 2 ps,
@@ -983,7 +1052,7 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Fix: the two window ends run as two decks side by side with VCTL held in each, so the 1.2 ns VCTL
   settle is gone from the tuning run. The low-end deck takes 3 ps, which gives its fastest band
   (5.73 GHz at ff −40 °C) the 58 steps a cycle that band 0 gets at the high end at 2 ps. The drift run
-  stays one deck at 2 ps, because splitting it saved 4–10 s of wall time for 25–30 s more CPU time.
+  stays one deck at 2 ps, because splitting it saved 4–10 s of wall time for 25–30 s more ngspice time.
 - The high-end deck measures its first band from 3.0 ns. With 1.25 ns, as at the low end (ed51014),
   it read band 15 at ss −40 °C at 2.31341 against 2.27067 GHz (+1.88 %, band 14 +0.17 %). Started at
   the high end, the ring's period there is 2.4 % short at 1.3 ns and comes within 0.1 % of its
@@ -999,11 +1068,12 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   at most 0.013 % and fmax by 0.029 %, overlap_pct by 0.11 and span_min_pct by 0.14 points, and the
   two VCTL figures by 0.15 mV. drift_margin_pct and the three drift bands are the same at every point,
   since the drift deck is unchanged. A run took 125–167 s of wall time against 178–240 s (ff −40 °C
-  167 against 240 s) and 184–257 s of ngspice time (cost_wall_s) against 178–240 s, at load averages of 5–11.
+  167 against 240 s) and 184–257 s of ngspice time (cost_wall_s) against 178–240 s, at load
+  averages of 5–11.
 - Run: `signoff sim signoff/gerbera.toml osc` at the six points on a55a53b and e433c54, at all but
-  ff 125 °C on ed51014, and with a split drift run at ff −40 °C and ss 125 °C on the working tree before ed51014; the band 15
-  run was the ss −40 °C high-end deck of ed51014 with the band held; deck CPU times from ngspice's
-  `rusage` in each deck's log.
+  ff 125 °C on ed51014, and with a split drift run at ff −40 °C and ss 125 °C on the working tree
+  before ed51014. The band 15 run was the ss −40 °C high-end deck of ed51014 with the band held.
+  Deck times are from ngspice's `rusage` in each deck's log, whose analysis time is wall time.
 
 ### L15 the settling run at 1 ps could not fit 8 minutes (cost; design review R19, R27)
 - Symptom: the settling run took 18-25 min (80 reference periods, 146-183 ns) at a 1 ps max step, set
@@ -1167,3 +1237,23 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   conductance.
 - Run: `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6` and `--corner ss --at
   fref=562.5e6` on 4dd2513 and its working tree (whole_ip.txt).
+
+### L23 the whole-IP decks spent their time at the 1 ps cap (cost)
+- Symptom: the whole IP at 1 ps is the largest part of the loop bench and of model_check. A 3.8 ns
+  deck of the whole IP at VMID (fit_ip, tt 500 MHz) took 3,832 time points, one a picosecond, with
+  3.4 Newton iterations each, so the simulator's own error control never asked for a finer step.
+- Cause: the cap, not the edges, set the step. At 2 ps the same deck took 2,011 time points and 7,641
+  iterations against 12,859, and its frequency read 0.033 % lower (4.03573 against 4.03707 GHz), with
+  the FBG edges 0.3 and 1.0 ps later after 0.6 and 2.6 ns.
+- Fix: every whole-IP deck of the loop bench (fit_ip, the lock-point run, run 2) and model_check's
+  probe and step run take a 2 ps max step, 62 steps a cycle of the 8 GHz CLKOUT. At tt 500 MHz every
+  figure of run 2 moved by less than its own noise: align 1.179 against 1.183 ps, pattern 2.574
+  against 2.571 ps, spur -33.37 against -33.42 dBc, power 1.4697 against 1.4692 mW, SEL's points
+  -56.60 / +57.80 against -56.71 / +57.70 ps, the lock point 0.34528 against 0.34514 V. At ss 562.5
+  MHz the decks ran to their end (no step too small) and printed align 15.77 ps and spur -28.68 dBc,
+  as the 1 ps runs of 7986841 did (15.6 ps, -28.8 dBc). model_check at tt read step_err 15.04 %
+  against 14.75 % at 1 ps (1c126a6).
+- Not taken: a 10 ps step for the operating point's 2 ns pseudo-transient, which failed to converge.
+- Run: plain `ngspice -b` of the fit_ip_6 deck at 1 and 2 ps; `signoff sim signoff/gerbera.toml
+  loop --corner tt --at fref=500e6` on a55a53b and on its working tree with the 2 ps step, the same at
+  ss 562.5 MHz, and `signoff sim ... model_check --corner tt`.
