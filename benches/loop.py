@@ -429,7 +429,7 @@ def replaced_shift(refp, own, sel_up, sel_dn, delay, per):
 
 def lock_point_run(run, name, levels, delay, fref, band):
     """The whole IP with the injection on from the first REF edge (placed on the replaced edge) and the pump
-    enabled with it, VCTL and C1's node held by ideal sources: at VMID until LEVEL_AT (as in the fit), then at
+    enabled from the start, VCTL and C1's node held by ideal sources: at VMID until LEVEL_AT (as in the fit), then at
     levels[0] for N_LOCK reference edges and at levels[1] (stepped in mid-period) for N_LOCK more. Per level,
     from its last edge: the pump's net charge over that reference period (what the two sources take in), the
     PFD-pin error, SEL's half-supply points against the own edge at mux B, and the tap's delay."""
@@ -439,7 +439,9 @@ def lock_point_run(run, name, levels, delay, fref, band):
     save = ["v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.t4n)", "v(xtop.REFG)",
             "v(xtop.FBG)", "v(xtop.SEL)", "i(vctl)", "i(vhz)"]
     steps = [(0.0, vdd / 2), (LEVEL_AT, float(levels[0])), (t_step, float(levels[1]))]
-    t, w = run_top(run, name, stop, ref_delay=delay, fref=fref, band=band, vctl=steps, cp_en=delay - per / 2,
+    # Enable the pump from the start, as the sequencer does in PLL mode: enabled with the injection, the MDLL
+    # pump's balance loop starts from off and its charge drifts for periods (doc/failures.md L24).
+    t, w = run_top(run, name, stop, ref_delay=delay, fref=fref, band=band, vctl=steps, cp_en=True,
                    inj_at=delay - per / 2, save=save, hold_c1=steps)
     refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
     own = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
@@ -577,7 +579,7 @@ def main():
     save2 = RING + ["v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.REFG)",
                     "v(xtop.FBG)", "v(xtop.SEL)", "v(VCTL)", "v(CLKOUT)", "i(vdd)"]
     whole = pool.submit(run_top, run, "whole_ip", stop2, ref_delay=ref2, fref=fref, band=band, inj_at=ref2 - per / 2,
-                        save=save2, ic_vctl=vdd / 2, cp_en=ref2 - per / 2,
+                        save=save2, ic_vctl=vdd / 2, cp_en=True,
                         hold=([(0.0, vdd / 2), (LEVEL_AT, v_lock)], ref2 + (N_HOLD - 0.5) * per))
     figure("run2_hold_periods", N_HOLD)
 

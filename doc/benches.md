@@ -111,19 +111,20 @@ are the following, in the order they run:
 |---|---|---|---|
 | band_sweep, vctl_*b* | gc_ring and gc_bias, every band at VMID, then a 7-level tuning curve of the chosen band | 2 ps | the band the search picks and the ring's curve |
 | pump_pairs, lockwin | gc_pfd, both pumps and gc_lockwin (beside the sweep) | 1 ps | Icp of both modes, their pair offset, the lock window |
-| fit_ip_*b* | the whole IP at VMID, pump and injection off | 1 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
-| lock_point | the whole IP, injection on, pump on, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 1 ps | the MDLL lock point, SEL's points and the tap's delay |
+| fit_ip_*b* | the whole IP at VMID, pump and injection off | 2 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
+| lock_point | the whole IP, injection on, pump on from the start, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 2 ps | the MDLL lock point, SEL's points and the tap's delay |
 | settle_phase, settle | gc_bias, gc_refbuf, gc_div8, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring (spice/behavioural/gc_ring.sp) and the logic's hand-over counter | 10 ps | run 1: PLL pull-in from the preset, the hand-over and MDLL settling |
-| whole_ip | the whole IP from its lock point (beside run 1) | 1 ps | run 2: the rows' figures |
+| whole_ip | the whole IP from its lock point (beside run 1) | 2 ps | run 2: the rows' figures |
 
 The lock point is the level where the charge that the two holding sources take in over one
 reference period is zero, interpolated between the two levels. It is read at each level's second
 reference edge, because the first carries the injection's or the step's transient. The plan
 interpolates to the pump's pair offset from the pump-pair deck instead, but that offset leaves out what
 the pump does between its pulses in the whole IP, and run 2 then drifted away from it (doc/failures.md
-L22). Run 2 holds VCTL and C1's node at the lock point with a 0.1 S bench conductance through its first
-two reference periods, while the pump's first pulses after CP_EN pass, and releases them in
-mid-period. Its last eight periods are measured. Every whole-IP deck holds VCTL at VMID until 0.3 ns,
+L22). Both runs enable the pump from the start, as the sequencer does in PLL mode, because the MDLL
+pump's balance loop needs several reference periods to settle once it is enabled (L24). Run 2 holds
+VCTL and C1's node at the lock point with a 0.1 S bench conductance through its first two reference
+periods and releases them in mid-period. Its last eight periods are measured. Every whole-IP deck holds VCTL at VMID until 0.3 ns,
 so the divider's first count after reset is the same in all of them and REF can be placed from the fit
 (L21). A lock-point run whose first REF edge still misses SEL's window is run again once with REF moved
 by the miss.
@@ -135,6 +136,9 @@ times 1.2, plus the eight measured periods. The phase-domain ring turns once a r
 the reference period is the deck's fastest cycle and a 10 ps max step holds. On a 20 ns cut at tt,
 500 MHz the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps run of the
 same deck (L15).
+
+The whole-IP decks take a 2 ps max step. At 1 ps the cap, not the edges, set the step, and at tt 500
+MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23).
 
 | figure | meaning |
 |---|---|

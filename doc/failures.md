@@ -1257,3 +1257,23 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: plain `ngspice -b` of the fit_ip_6 deck at 1 and 2 ps; `signoff sim signoff/gerbera.toml
   loop --corner tt --at fref=500e6` on a55a53b and on its working tree with the 2 ps step, the same at
   ss 562.5 MHz, and `signoff sim ... model_check --corner tt`.
+
+### L24 the lock point at ss came from a pump that was still starting
+- Symptom: at ss 562.5 MHz run 2 started at the held run's lock point (PFD-pin error -15.8 ps) and
+  drifted by 4.2 ps over its 8 measured periods, with VCTL falling 1.8 mV (not settled,
+  r28_lock_point_ss). Measured at each level's third reference edge in place of the second, the
+  charge at the lower level fell from +11.2 to +2.8 fC and the lock point moved to -10.3 ps, and
+  run 2 still drifted by 2.8 ps.
+- Cause: the bench enabled the pump half a period before the first REF edge, together with the
+  injection. While CP_EN is low the MDLL pump's sources are off, so its balance loop (OTA3 on the
+  pump's dump node) starts from off and its net charge settles over several reference periods. The
+  sequencer enables the pump in PLL mode, long before the hand-over, so the IP never sees that start.
+- Fix: the lock-point run and run 2 enable the pump from the start, while VCTL and C1's node are
+  held. At ss 562.5 MHz the charge at the two levels became -1.35 and -4.99 fC, the lock point 0.33355
+  V (error +0.26 ps), and run 2 settled there (align 1.41 ps, drift 0.19 ps, correction of the right
+  sign). At tt 500 MHz nothing moved (lock point 0.34528 V, align 1.180 ps, spur -33.34 dBc). At the
+  settled ss point the spur reads -19.6 dBc and the stage-1 pattern 10.7 ps, against -28.7 dBc and
+  4.8 ps at the drifting -15 ps point, because SEL opens only 13 ps before the replaced edge there
+  (r11_sel_points, the injection path's repair waits for review R23 and R24).
+- Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6` and `--corner tt --at
+  fref=500e6` on 3262486 with N_LOCK = 3, and with the pump enabled from the start.
