@@ -79,6 +79,7 @@ class Runner:
         self.levels = Path(args.levels).resolve()
         self.count = 0
         self.seconds = {}  # deck name: (wall seconds, simulated seconds)
+        self.cpu = {}      # deck name: ngspice's user + system seconds
 
     def _cells(self, netlist, stand_in, tag="stand_in"):
         if not stand_in:
@@ -113,8 +114,12 @@ class Runner:
         log = self.dir / f"{name}.log"
         began = time.monotonic()
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            # reap the child here to read its own CPU time, which stays exact with decks side by side
+            _, status, usage = os.wait4(done.pid, 0)
+            done.returncode = os.waitstatus_to_exitcode(status)
         self.seconds[name] = (time.monotonic() - began, stop)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
         if done.returncode or bad:

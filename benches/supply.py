@@ -1,6 +1,8 @@
 """Supply jitter bench"""
 
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,13 +50,17 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scal
         control(stop, name, save, step),
     ]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
+    wall, _ = run.seconds[name]
+    print(f"deck {name}: wall {wall:6.1f} s, cpu {run.cpu[name]:6.1f} s, simulated {stop * 1e9:5.2f} ns", flush=True)
     return run.table(name, save)
 
 
 def main():
+    began = time.monotonic()
     args = gcsim.arguments(__doc__.split("\n")[0], fref=True)
     fref = args.fref
     run = gcsim.Runner(args)
+    pool = ThreadPoolExecutor(max_workers=2)
     vdd, per, target = run.vdd, 1.0 / fref, 8 * fref
     ring = [P1, N1]
 
@@ -72,31 +78,24 @@ def main():
     fastest = max(curve["vmid_hz"].max(), curve["f"].max())
     if fastest * FREQ_STEP * STEPS_PER_CYCLE > 1:
         raise BenchError(f"{fastest / 1e9:.3f} GHz gets fewer than {STEPS_PER_CYCLE} steps a cycle at {FREQ_STEP:g} s")
-    # the held VCTL is the lock value: refine it until the free-running ring is within 0.02 % of 8 fref
+
+    # refine the held VCTL until the free-running ring is within 0.02 % of 8 fref
+    # Each lock run doubles as the start-phase deck at its VCTL, so the run that meets the tolerance also
+    # places REF. The lock figure reads 1.2-3 ns only, and the longer stop leaves that span unchanged.
+    probe = START_AFTER + per + 0.3e-9
+    phase_save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
     for k in range(3):
-        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=gcsim.VCTL_STOP, save=ring, name=f"lock_{k}")
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name=f"lock_{k}")
         f0 = ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1)
         if abs(f0 / target - 1) <= 2e-4:
             break
         v0 += (target - f0) / slope
+    else:
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name="start_phase")
     figure("ring_err_pct", (f0 / target - 1) * 100)
     figure("vctl_lock_v", v0)
 
-    # |s| of the free-running ring, VCTL held, VBP from the bias
-    fs = []
-    for k, scale in enumerate((1 - S_STEP, 1 + S_STEP)):
-        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=gcsim.VCTL_STOP, save=ring,
-                   name=f"s_{k}")
-        fs.append(ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1))
-    s = (fs[1] - fs[0]) / np.mean(fs) / (2 * S_STEP)
-    figure("s_ring", s)
-    figure("abs_s_ring", abs(s))
-
-    # start phase: the replaced edge is the stage-1 B input's (o4n - o4p) rising edge inside WIN
-    # stop once the first WIN pulse after START_AFTER has closed
-    probe = START_AFTER + per + 0.3e-9
-    save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
-    t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=save, name="start_phase")
+    # place REF on the stage-1 B input's (o4n - o4p) first replaced edge after START_AFTER
     replaced = gcsim.replaced_edges(t, w, vdd, START_AFTER)
     if not replaced.size:
         raise BenchError("start phase: no ring edge inside WIN")
@@ -104,15 +103,29 @@ def main():
     while ref_delay > START_AFTER + per:
         ref_delay -= per
 
-    # injection on after the first aligned REF edge; ripple from RIPPLE_AT for two ripple periods
+    # run the ripple deck with the two |s| decks beside it
+    # Injection starts after the first aligned REF edge, and the ripple from RIPPLE_AT for two periods.
     stop = RIPPLE_AT + 2.05 / RIPPLE_F
-    t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay + per / 2, ripple=True,
-               stop=stop, save=["v(CLKOUT)"], name="ripple")
+    ripple = pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay + per / 2,
+                         ripple=True, stop=stop, save=["v(CLKOUT)"], name="ripple")
+    free = [pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=gcsim.VCTL_STOP,
+                        save=ring, name=f"s_{k}") for k, scale in enumerate((1 - S_STEP, 1 + S_STEP))]
+
+    # measure |s| of the free-running ring
+    fs = [ring_freq(*job.result(), gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1) for job in free]
+    s = (fs[1] - fs[0]) / np.mean(fs) / (2 * S_STEP)
+    figure("s_ring", s)
+    figure("abs_s_ring", abs(s))
+
+    # measure CLKOUT's TIE under the ripple
+    t, w = ripple.result()
     clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
     clk = clk[clk >= RIPPLE_AT + 0.05 / RIPPLE_F]
     jit = tie_jitter(clk, period=1.0 / (16 * fref))
     figure("pj_pp_ps", jit.pkpk_s * 1e12)
     figure("pj_rms_ps", jit.rms_s * 1e12)
+    pool.shutdown()
+    figure("bench_elapsed_s", time.monotonic() - began)
     run.cost()
 
 
