@@ -26,9 +26,9 @@ PERIOD_GROWTH = 0.13    # the slowest corner's period grows about 13 % a band co
 P1, N1 = "v(xring.o1p)", "v(xring.o1n)"
 
 
-def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=False, vdd_scale=1.0, stop, save, name, step=1e-12):
+def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple_at=None, vdd_scale=1.0, stop, save, name, step=1e-12):
     vdd, per = run.vdd, 1.0 / fref
-    supply = (f"vdd VDD 0 sin({vdd * vdd_scale:.6f} {RIPPLE_V} {RIPPLE_F:.6e} {RIPPLE_AT:.6e})" if ripple
+    supply = (f"vdd VDD 0 sin({vdd * vdd_scale:.6f} {RIPPLE_V} {RIPPLE_F:.6e} {ripple_at:.6e})" if ripple_at
               else f"vdd VDD 0 {vdd * vdd_scale:.6f}")
     edge = 15e-12
     lines = [
@@ -104,10 +104,12 @@ def main():
         ref_delay -= per
 
     # run the ripple deck with the two |s| decks beside it
-    # Injection starts after the first aligned REF edge, and the ripple from RIPPLE_AT for two periods.
-    stop = RIPPLE_AT + 2.05 / RIPPLE_F
-    ripple = pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay + per / 2,
-                         ripple=True, stop=stop, save=["v(CLKOUT)"], name="ripple")
+    # Injection starts at the first aligned REF edge and the ripple one REF period before RIPPLE_AT. The ripple
+    # then meets the same REF edges and injections as a 6 ns start with injection from the second aligned edge.
+    ripple_at = RIPPLE_AT - per
+    stop = ripple_at + 2.05 / RIPPLE_F
+    ripple = pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
+                         ripple_at=ripple_at, stop=stop, save=["v(CLKOUT)"], name="ripple")
     free = [pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=gcsim.VCTL_STOP,
                         save=ring, name=f"s_{k}") for k, scale in enumerate((1 - S_STEP, 1 + S_STEP))]
 
@@ -120,7 +122,7 @@ def main():
     # measure CLKOUT's TIE under the ripple
     t, w = ripple.result()
     clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
-    clk = clk[clk >= RIPPLE_AT + 0.05 / RIPPLE_F]
+    clk = clk[clk >= ripple_at + 0.05 / RIPPLE_F]
     jit = tie_jitter(clk, period=1.0 / (16 * fref))
     figure("pj_pp_ps", jit.pkpk_s * 1e12)
     figure("pj_rms_ps", jit.rms_s * 1e12)
