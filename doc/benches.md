@@ -49,9 +49,16 @@ The rig contains gc_bias, gc_ring, gc_div8, gc_doubler and gc_outbuf with its 15
 differential REF into the stage-1 mux and VCTL held at its lock value. The band is chosen from a
 sweep at VMID and the VCTL from a 7-level tuning curve in that band, both at the 2 ps step. The lock
 value is then refined at 1 ps until the free-running ring is within 0.02 % of 8 fref, so the coarse
-curve only sets the starting point. The ring's supply sensitivity comes from two free-running runs at
-VDD − 2 % and + 2 %. A start-phase run with injection off finds the first replaced edge after 2.5 ns
-and stops once its WIN pulse has closed, so that REF can be placed on that edge. The ripple run adds 10 mV at 100 MHz on VDD from 6 ns on for two ripple periods.
+curve only sets the starting point. Each lock run has injection off and runs on until the WIN pulse
+around the first replaced edge after 2.5 ns has closed, so the run that meets the tolerance also gives
+the edge that REF is placed on. The lock figure is read from 1.2 to 3 ns only, so the longer stop
+does not change it.
+
+In the ripple run injection starts at the first aligned REF edge, and 10 mV at 100 MHz is added on
+VDD for two ripple periods from one reference period before 6 ns. The ripple therefore meets the same
+REF edges as a 6 ns start with injection from the second aligned edge, and the run is one reference
+period shorter. The ring's supply sensitivity comes from two free-running runs at VDD − 2 % and + 2 %,
+which run beside the ripple run on a second ngspice process.
 
 | figure | meaning |
 |---|---|
@@ -152,3 +159,29 @@ budget (signoff/pending, `cost_supply`). At ss 562.5 MHz the same decks took 158
 | supply | ss 437.5 MHz | pj_pp_ps 17.63, pj_rms_ps 3.87, s_ring 0.205, band 3, ring_err_pct −0.0037 |
 | supply | ss 562.5 MHz | pj_pp_ps 11.22, pj_rms_ps 2.49, s_ring 0.096, band 1, ring_err_pct −0.0155 |
 | monitor | ss | read_err_pct 0.25, no invalid read |
+
+### Supply decks side by side
+
+The supply bench now runs its two |s| runs beside the ripple run, and each lock run doubles as the
+start phase (doc/failures.md C6). A run prints `bench_elapsed_s`, its wall time from start to end,
+and each deck's wall and CPU seconds as it finishes. The runs below were made here at a load of 5 to 12
+on 8 cores, and the CPU column is the sum over the run's ngspice processes.
+
+| point | code | decks on the critical path | bench_elapsed_s | ngspice CPU |
+|---|---|---|---|---|
+| ss 437.5 MHz | a55a53b | all eight, one after another | 372 (sum of deck walls) | about 371 (wall, one core a deck) |
+| ss 437.5 MHz | 6dd46be | band sweep 50, control run 37, lock runs 34 and 38, ripple run 135 | 295 | 345 |
+| tt 562.5 MHz | a55a53b | all eight, one after another | 454 (sum of deck walls, load 11) | not recorded for the sweep and control run |
+| tt 562.5 MHz | working tree before 6dd46be (\|s\| at 2 ps) | band sweep 56, control run 44, lock runs 35 and 35, ripple run 146 | 316 | 353 |
+| ff 562.5 MHz | a55a53b | all nine, one after another | 483 (sum of deck walls) | 452 |
+| ff 562.5 MHz | 6dd46be | band sweep 73, control run 45, three lock runs of 35, ripple run 147 | 372 | 424 |
+| tt 437.5 MHz | 6dd46be | band sweep 57, control run 40, lock runs 38 and 38, ripple run 148 | 320 | 374 |
+| ff 437.5 MHz | 6dd46be | band sweep 69, control run 44, lock runs 37 and 39, ripple run 142 | 330 | 384 |
+| ss 562.5 MHz | 6dd46be | band sweep 53, control run 38, lock runs 34 and 34, ripple run 142 | 300 | 350 |
+
+The ripple run is now 24.2 ns at 437.5 MHz and 24.7 ns at 562.5 MHz, and it is about half of the
+critical path. The three points without an old run here gave pj_pp_ps 10.89 (tt 437.5 MHz), 5.10
+(ff 437.5 MHz) and 11.22 (ss 562.5 MHz). Every figure of these runs equals the old run's except pj_pp_ps (17.6276 → 17.6240 at
+ss 437.5 MHz, 7.5688 → 7.5689 at tt 562.5 MHz, unchanged at ff 562.5 MHz), pj_rms_ps (by 0.0011 ps
+at most) and, in the tt 562.5 MHz run with its |s| runs at 2 ps, s_ring (0.07263 → 0.07330). That
+shift is twice the spread from moving the measuring window, so the |s| runs keep 1 ps.

@@ -974,6 +974,49 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--at fref=562.5e6`
   on 9a37824's code; the deck times from the run folders' file times.
 
+### C6 supply: decks waited for each other, and the start phase repeated the last lock run
+- Symptom: supply at ss 437.5 MHz on a55a53b took 372 s of ngspice here at a load of about 6 on 8
+  cores, with the figures of the 1,208 s run of C5 (pj_pp_ps 17.63, s_ring 0.205). Every deck ran
+  after the one before it: band sweep 54 s, control run 39 s, two lock runs 48 s, two |s| runs 49 s,
+  start phase 35 s and ripple run 145 s.
+- Cause: the |s| runs need only the lock value, yet ran before the start phase and the ripple run.
+  The start-phase deck is the last lock deck with a longer stop and three more vectors (lock_1 and
+  start_phase of that run read the same 3,499,869,389.787 Hz over 1.2–3 ns). The ripple run injected
+  from the second aligned REF edge only, so it ran free for one reference period more than REF's
+  placement needs.
+- Fix: every lock run stops at the start phase's probe time and saves its vectors, so the run that
+  meets the 0.02 % tolerance also places REF (a separate start-phase run remains only when three lock
+  runs miss). The two |s| runs run beside the ripple run on a second ngspice process. The ripple run
+  injects from the first aligned REF edge and starts the ripple one reference period before 6 ns,
+  so the REF edges and injections meet the ripple at the same phases as before. The measured span
+  (two ripple periods from 0.5 ns after the ripple starts) and the TIE are unchanged.
+- Result: every figure is unchanged except pj_pp_ps 17.6276 → 17.6240 (ss 437.5 MHz), 7.5688 →
+  7.5689 (tt 562.5 MHz) and 10.9647 → 10.9647 (ff 562.5 MHz), and pj_rms_ps by 0.0011 ps at most.
+  The tt 562.5 MHz run had its |s| runs at 2 ps (see below), so its s_ring is not the committed
+  bench's; the 1 ps |s| decks are the old decks unchanged.
+  A run took 295 s against 372 s at ss 437.5 MHz and 372 s against 483 s at ff 562.5 MHz, and its
+  ngspice time fell from 371 s of wall (the old run kept each deck on a core of its own) to 345 s of
+  CPU, and from 452 to 424 s of CPU. At ff 562.5 MHz three lock runs make it the slowest of these
+  points.
+- Not taken: the |s| runs at 2 ps moved s_ring from 0.20464 to 0.20480 at ss 437.5 MHz, inside the
+  0.0025 by which moving the measuring window moves it, but from 0.07263 to 0.07330 at tt 562.5 MHz,
+  where that spread is 0.0003. Off the critical path they would save only about 8 s of CPU each.
+  A band sweep split into two decks side by side saves about 18 s of wall but costs about 10 s more
+  CPU, which a full machine pays, and the first band of the second deck (band 10 alone from 1 ns)
+  read 0.052 % fast against 0.023 % at most for the others.
+- Caveat: the first injection is at ref_delay, between 2.5 ns and 2.5 ns + Tref, and the measured span
+  starts at 6.5 ns − Tref. At 437.5 MHz a ref_delay above 4.21 ns would put the first injection inside
+  the span, as it would have with the ripple at 6 ns and injection a period later. The points run here
+  had ref_delay 2.88, 2.94 and 3.00 ns (ss, tt, ff at 437.5 MHz) and 4.19, 4.00 and 4.02 ns (ss, tt, ff
+  at 562.5 MHz), so the first injection led the span by 1.33, 1.28, 1.22, 0.53, 0.72 and 0.70 ns. In the ripple run
+  of a55a53b at ss 437.5 MHz, CLKOUT's TIE stayed within 0.25 ps from one ring period after the first
+  injection until the ripple moved it.
+- Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6`, `--corner tt --at
+  fref=562.5e6` and `--corner ff --at fref=562.5e6` on a55a53b and on 6dd46be (tt 562.5 MHz on the
+  working tree before 6dd46be, whose |s| runs were at 2 ps), and the other three points (tt and ff at
+  437.5 MHz, ss at 562.5 MHz) on 6dd46be only. Per-deck CPU from each ngspice child's rusage in the new
+  runs, and from /proc in the old runs at tt and ff.
+
 ### L15 the settling run at 1 ps could not fit 8 minutes (cost; design review R19, R27)
 - Symptom: the settling run took 18-25 min (80 reference periods, 146-183 ns) at a 1 ps max step, set
   by the behavioural ring's four stages oscillating at the ring rate; at ss it was not settled in 80
