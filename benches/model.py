@@ -24,9 +24,10 @@ CURVE = 9                        # VCTL levels of the tuning curve across the co
 DWELL, START = gcsim.SWEEP_DWELL, gcsim.SWEEP_START
 KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between kicks, charge (C)
 FREFS = (437.5e6, 500e6, 562.5e6)
-N_PRE, N_STEP = 7, 26           # model_check: MDLL periods before the step, at most N_STEP after it
+N_PRE, N_STEP = 4, 26           # model_check: MDLL periods before the step, at most N_STEP after it
+HOLD_G = 0.1                     # model_check: the start hold's conductance (S), as in the loop bench's run 2
 MIN_STEP = 5                     # model_check: at least this many periods after the step
-STEP_MARGIN = 4                  # model_check: periods beyond what the model with typical pump and injection asks
+STEP_MARGIN = 2                  # model_check: periods beyond what the model with typical pump and injection asks
 PULSE_DW = 20e-12                # pump deck: the error (REF or FB ahead) of the trains beside the pairs
 WORKERS = 3                      # ngspice runs at once
 FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
@@ -910,8 +911,14 @@ def step_run(run, p, band, v, phase):
     lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n + 1, N_PRE, delta)}",
              "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})",
              f"vinj INJ_EN 0 pwl(0 0 {delay - per / 2:.6e} 0 {delay - per / 2 + 20e-12:.6e} {{vdd}})",
-             f"vcpen CP_EN 0 pwl(0 0 {delay + per / 8:.6e} 0 {delay + per / 8 + 20e-12:.6e} {{vdd}})",
+             "vcpen CP_EN 0 {vdd}",
              "vforce FORCE 0 0", "vsample SAMPLE 0 0", "vswap SWAP 0 0", "vcmpck CMPCK 0 0"]
+    # Enable the pump from the start, as the sequencer does (doc/failures.md L24), and hold VCTL and C1's
+    # node at v until half a period after the first REF edge, so the pulses before it leave no charge.
+    release = delay + per / 2
+    lines += [f"vhctl HCTL 0 pwl(0 1 {release:.6e} 1 {release + 50e-12:.6e} 0)", f"vhlvl HLVL 0 {v:.6f}",
+              f"bhold VCTL 0 I = {HOLD_G:g}*v(HCTL)*(v(VCTL)-v(HLVL))",
+              f"bholdz xtop.VZ 0 I = {HOLD_G:g}*v(HCTL)*(v(xtop.VZ)-v(HLVL))"]
     lines += [f"vd{k} D{k} 0 0" for k in range(7)]
     lines += gcsim.sources(run.vdd, band, None, 16)
     lines += [TOP, "cload CLKOUT 0 15f",

@@ -18,7 +18,10 @@ RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 6e-9
 START_AFTER = 2.5e-9   # the first REF edge that is aligned comes after the start-up
 S_STEP = 0.02
 TRIM_MID = 16
-FREQ_STEP = 2e-12       # band sweep and control run only: they measure frequency, the rest measures time
+FREQ_STEP = 2e-12       # band sweep and control run: they measure frequency
+# Lock runs, start phase and ripple run share one step, so the lock value is the ripple run's own ring's;
+# at 2 ps the simulator's error control sets the step on the edges (doc/failures.md L23, C9).
+TIME_STEP = 2e-12
 STEPS_PER_CYCLE = 50
 BAND_SETTLE = 0.25e-9
 WINDOW_BAND0 = 0.3e-9
@@ -85,13 +88,15 @@ def main():
     probe = START_AFTER + per + 0.3e-9
     phase_save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
     for k in range(3):
-        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name=f"lock_{k}")
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name=f"lock_{k}",
+                   step=TIME_STEP)
         f0 = ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1)
         if abs(f0 / target - 1) <= 2e-4:
             break
         v0 += (target - f0) / slope
     else:
-        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name="start_phase")
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name="start_phase",
+                   step=TIME_STEP)
     figure("ring_err_pct", (f0 / target - 1) * 100)
     figure("vctl_lock_v", v0)
 
@@ -109,7 +114,7 @@ def main():
     ripple_at = RIPPLE_AT - per
     stop = ripple_at + 2.05 / RIPPLE_F
     ripple = pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
-                         ripple_at=ripple_at, stop=stop, save=["v(CLKOUT)"], name="ripple")
+                         ripple_at=ripple_at, stop=stop, save=["v(CLKOUT)"], name="ripple", step=TIME_STEP)
     free = [pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, vdd_scale=scale, stop=gcsim.VCTL_STOP,
                         save=ring, name=f"s_{k}") for k, scale in enumerate((1 - S_STEP, 1 + S_STEP))]
 

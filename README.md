@@ -38,49 +38,53 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of 7986841
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of RUNC
 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). Status words are the
-rows', and `signoff/pending` gives each miss its figure and reason. The commit you have runs the same
-benches, except that the pump fault is aimed at `pll_icp` again and model_check starts its step run
-beside its block decks (see the cost section).
+rows', and `signoff/pending` gives each miss its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | ring_fmin | ≤ 3.5 GHz | 2.82 | ff −40 °C | met, 6 of 6 |
 | ring_fmax | ≥ 4.5 GHz | 5.49 | ss 125 °C | met, 6 of 6 |
-| band_overlap | ≥ 10 % | 67.7 | ss 125 °C | met, 6 of 6 |
+| band_overlap | ≥ 10 % | 67.8 | ss 125 °C | met, 6 of 6 |
 | lock_typical | ≤ 3 ps | 1.18 | tt 500 MHz | met, settled |
-| lock | ≤ 3 ps | 15.6 | ss 562.5 MHz | missed at ss (12.2 / 9.44 / 15.6 ps at 437.5 / 500 / 562.5 MHz, not settled); met and settled at tt (1.01 / 1.18 / 1.27 ps) and ff (1.10 / 1.35 / 1.31 ps) |
-| ref_spur | ≤ −30 dBc | −25.7 | ss 437.5 MHz | missed at ss (−25.7 / −28.6 / −28.8 dBc) and ff 500 and 562.5 MHz (−29.99, −29.28); tt −34.5 / −33.4 / −33.1 dBc, ff 437.5 MHz −33.2 dBc |
-| halfrate_spur (stretch) | ≤ −30 dBc | −47.1 | ff 562.5 MHz | met, 9 of 9 |
+| lock | ≤ 3 ps | 1.41 | ss 562.5 MHz | met and settled at all nine points: tt 1.05 / 1.18 / 1.30, ss 1.30 / 1.24 / 1.41, ff 1.13 / 1.34 / 1.40 ps at 437.5 / 500 / 562.5 MHz |
+| ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.6 dBc) and ff 562.5 MHz (−29.18); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.05) |
+| halfrate_spur (stretch) | ≤ −30 dBc | −37.5 | ss 562.5 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.57 ps tt, 11.2 ps ss 562.5 MHz, 5.10 / 11.0 ps ff |
+| supply_jitter | ≤ 45 ps | SUPW | ss 437.5 MHz | met, 6 of 6: SUPL |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
 | rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff |
 | loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss |
 | cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff |
-| model_agrees | ≤ 20 % | 14.3 | tt | met, 3 of 3: 9.13 ss, 6.99 ff (REF late by Tr/8; the early step of review R29 is on branch wt-mc) |
+| model_agrees | ≤ 20 % | MCW | tt | met, 3 of 3: MCL (REF late by Tr/8; the early step of review R29 is on branch wt-mc) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
 | band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (next issue) |
 | pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff |
 
+Both planted faults were caught. The pump-mirror fault (four times the PLL mirror) moved loop_bw to
+70.6 / 51.7 / 88.0 MHz at tt / ss / ff, and the logic bench counted the LOL slip's failures.
+
 The loop bench's settling run settled at all nine points. It lasted 70–132 reference periods, the
 length that the corner's measured pump, filter, curve and lock window ask for, and handed over at
-period 36–95. Run 2 starts at the whole IP's own MDLL lock point and settled at every tt and ff point
-(drift 0.08–0.30 ps over its measured 8 periods) and at no ss point (drift 3.8–6.6 ps). At ss the lock
-point from the held run is not the free loop's, so the lock and spur figures there come from a drifting
-run (doc/failures.md L22, pending `r28_lock_point_ss`).
+period 36–95. Run 2 starts at the whole IP's own MDLL lock point, found with the pump enabled from the
+start as the sequencer enables it, and settled at all nine points (drift 0.01–0.26 ps over its
+measured 8 periods, doc/failures.md L24). At ss 500 and 562.5 MHz SEL opens only 34 and 13 ps before
+the replaced edge, so the mux switches while the edge passes: the stage-1 period pattern there is
+4.32 and 10.7 ps, and the spur misses (pending `r11_sel_points`).
 
 Figures the rows do not judge, from the same run: whole-IP power 1.02–2.17 mW over the loop points
-(ff highest); stage-1 period pattern 2.40–3.44 ps at tt and ff and 4.72–8.78 ps at the unsettled ss
-points; SEL's half-supply points against the replaced edge in run 2, opening −43.3 / −25.6 / −55.3 ps
-and closing +57.5 / +54.1 / +47.1 ps at 562.5 MHz tt / ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.073–0.12
-tt, 0.096–0.20 ss, 0.030–0.23 ff (supply bench). The model bench's PLL margin at the search's pick is
-54.1° / 55.7° / 47.9° tt / ss / ff, 45.1° / 31.2° / 42.4° at a band a timeout hops to, and 23.7° / 58.9° /
-17.6° at another band that holds 8·fref, against the plan's 55° (pending `pll_margin_spread`).
+(ff highest); stage-1 period pattern 2.44–2.74 ps at tt and ss 437.5 MHz, 3.37–3.44 ps at ff 500 and
+562.5 MHz, 4.32 and 10.7 ps at ss 500 and 562.5 MHz; SEL's half-supply points against the replaced
+edge in run 2, opening −43.1 / −13.1 / −55.0 ps and closing +57.6 / +70.9 / +47.3 ps at 562.5 MHz tt /
+ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.073–0.12 tt, 0.096–0.20 ss, 0.030–0.23 ff (supply bench). The
+model bench's PLL margin at the search's pick is 54.1° / 55.7° / 47.9° tt / ss / ff, 45.1° / 31.2° /
+42.4° at a band a timeout hops to, and 23.7° / 58.9° / 17.6° at another band that holds 8·fref, against
+the plan's 55° (pending `pll_margin_spread`). Its MDLL gain at the worst point is g = 0.233 / 0.109 /
+0.460, with roots 0.767 / 0.891 / 0.540 and a second root at zero.
 
 Plots: `doc/lock_transient.png` (the loop bench's settling run: PLL pull-in from the preset,
 hand-over at period 69, MDLL settled; tt, 500 MHz, design run 5b28ddb), `doc/phase_noise.png`

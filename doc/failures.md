@@ -1320,3 +1320,34 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   (r11_sel_points, the injection path's repair waits for review R23 and R24).
 - Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6` and `--corner tt --at
   fref=500e6` on 3262486 with N_LOCK = 3, and with the pump enabled from the start.
+
+### M18 model_check, the tail of the sign-off run (cost)
+- Symptom: in the sign-off run of 3f25dc0 model_check was dispatched last and took 13.1 / 15.0 min
+  at ss / tt, the last of them alone on the machine for about 9 minutes. Its step run enabled the
+  pump an eighth of a period after the first REF edge, so the MDLL pump's balance loop started from
+  off (L24) while the seven periods before the step went by.
+- Fix: the step run enables the pump from the start and holds VCTL and C1's node at the start value
+  with a 0.1 S conductance until half a period after the first REF edge, as the loop bench's run 2
+  does. The step comes after four periods in place of seven, and the run lasts two periods beyond what
+  the model with the typical pump and injection asks, in place of four. The model still answers from
+  the state before the step, so the loop's own settling is in both.
+- Result: step_err 15.21 / 13.64 / 6.88 % at tt / ss / ff against 15.04 / 8.38 / 6.88 % before. At ss
+  the error before the step is still -4.0 ps, and the model's answer to that settling and to the step
+  together differs more than the step alone did. A run took 519 / 455 / 590 s of wall time with nine
+  ngspice processes on the machine, and 781 / 724 / 862 s of CPU against 1,000 / 925 s at tt / ss in
+  the sign-off run.
+- Run: `signoff sim signoff/gerbera.toml model_check --corner tt|ss|ff` on the working tree after
+  3f25dc0, the three at once.
+
+### C9 supply: the lock runs and the ripple run at the 1 ps cap (cost)
+- Symptom: in the sign-off run of 3f25dc0 a supply run took 480-490 s of CPU, most of it in the ripple
+  run and the lock runs at 1 ps.
+- Fix: the lock runs, the start phase and the ripple run take a 2 ps max step, as the loop bench's
+  whole-IP decks do (L23). They share the step, so the lock value is the ripple run's own ring's. The
+  |s| runs stay at 1 ps (C8).
+- Result: pj_pp_ps 17.619 against 17.624 ps at ss 437.5 MHz and 10.929 against 10.965 ps at ff 562.5
+  MHz, pj_rms_ps 3.865 against 3.870 and 2.263 against 2.277 ps, vctl_lock_v 0.310912 against 0.310789 V
+  at ss. s_ring read 0.2042 against 0.2046 at ss, because its runs sit at the new lock value, within the
+  0.0025 spread of its window.
+- Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--corner ff --at
+  fref=562.5e6` on the working tree after 3f25dc0, beside the three model_check runs.
