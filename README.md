@@ -38,7 +38,7 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of RUNC
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 3f25dc0
 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). Status words are the
 rows', and `signoff/pending` gives each miss its figure and reason.
 
@@ -52,13 +52,13 @@ rows', and `signoff/pending` gives each miss its figure and reason.
 | ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.6 dBc) and ff 562.5 MHz (−29.18); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.05) |
 | halfrate_spur (stretch) | ≤ −30 dBc | −37.5 | ss 562.5 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
-| supply_jitter | ≤ 45 ps | SUPW | ss 437.5 MHz | met, 6 of 6: SUPL |
+| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.57 ps tt, 11.2 ps ss 562.5 MHz, 5.10 / 11.0 ps ff |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
 | rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff |
 | loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss |
 | cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff |
-| model_agrees | ≤ 20 % | MCW | tt | met, 3 of 3: MCL (REF late by Tr/8; the early step of review R29 is on branch wt-mc) |
+| model_agrees | ≤ 20 % | 15.0 | tt | met, 3 of 3: 8.38 ss, 6.88 ff (REF late by Tr/8; the early step of review R29 is on branch wt-mc) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
