@@ -196,19 +196,19 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
      - high
      - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
-     - Sign-off run of 7986841 (clean clone): ``.ci/run`` 7,861 s (131 min), spec part 121 min; loop 36–43 min a run, model_check 36–45, model 18, osc 9–13, supply 19–32, monitor 17–24 with the machine at a load of 10–16 while the loop runs went on (README, cost section). Characterisation decks that no row reads run in ``make char`` (doc/characterisation.md, fca051b). The whole ``.ci/run`` stays over 70 min (pending ``cost_ci`` and the bench rows)
+     - Sign-off run of 3f25dc0 (clean clone, empty HOME): ``.ci/run`` 3,192 s (53 min), spec part 2,932 s, the two faults 253 s; loop 15.0–18.9 min a run, model_check 13.2–15.0, model 9.2–9.8, osc 4.1–5.1, supply 9.0–15.8, monitor 4.6–7.9 (each from its start to its end with the machine full). The sign-off run of CI2RUN: CI2TIME. This machine runs about twice as fast as the one of the last landings, so the README states both (pending ``cost_ci``)
 
    * - R19
      - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes
      - high
      - the settling run lasts as long as the corner's measured PLL decay and MDLL gain need; the whole-IP run starts at its own lock point. Tested by the loop bench at all nine points
-     - Sign-off run of 7986841 (clean clone): the settling run settled at all nine points (``settle_settled`` 1), 70–132 periods long with the hand-over at period 36–95, the length estimated from the corner's pump, filter, curve and lock window; run 2 from the lock point settled at tt and ff (align 1.01 / 1.18 / 1.27 ps tt, 1.10 / 1.35 / 1.31 ps ff at 437.5 / 500 / 562.5 MHz) and at no ss point (align 12.2 / 9.44 / 15.6 ps, drift 3.8–6.6 ps; pending ``gerbera:spec:lock``, ``r28_lock_point_ss``)
+     - Sign-off run of 3f25dc0: the settling run settled at all nine points (``settle_settled`` 1), 70–132 periods long with the hand-over at period 36–95; run 2 from the whole IP's lock point settled at all nine points (drift 0.01–0.26 ps; align 1.05 / 1.18 / 1.30 ps tt, 1.30 / 1.24 / 1.41 ps ss, 1.13 / 1.34 / 1.40 ps ff at 437.5 / 500 / 562.5 MHz), so row lock is met everywhere
 
    * - R20
      - no planted circuit fault moves a row of the model (cp_mirror_x4 fails pll_icp, a char_cp row)
      - medium
      - a circuit fault aimed at loop_bw, a patch of gc_cp whose PLL mirror is four times its size. Tested by the fault's own runs in the sign-off run
-     - Sign-off run of 7986841: the fault aimed at loop_bw failed it at every corner (51.7–88.0 MHz on the patched copy), so it was caught, and the two faults' reruns took 579 s. The submitted commit aims it at ``pll_icp`` (char_cp) again, because that run took 7,861 s against CI's 7,200 s cut (pending ``r20_fault_loop_bw``)
+     - Sign-off run of 3f25dc0: the pump-mirror fault aimed at loop_bw failed it at every corner (70.6 / 51.7 / 88.0 MHz tt / ss / ff on the patched copy), so it was caught; the two faults took 253 s
 
    * - R21
      - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
@@ -250,13 +250,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - 15 min a loop run cannot hold with 1 ps steps on the six transistor blocks
      - high
      - loop 25 min (fits 3, settling run 8, whole IP 14); longer steps only where the deck has no ring-rate signal, checked against 1 ps on a cut. Tested by each run's printed cost
-     - Sign-off run of 7986841: loop 36–43 min a run at a load of 10–16 (fits 396–519 s, lock-point run 455–676 s, settling run 727–1,370 s at a 10 ps step beside run 2 of 1,186–1,562 s); the whole IP at 1 ps costs about 33 s a simulated ns with the machine idle, so its part alone exceeds 14 min at every point (pending ``cost_loop``). The 10 ps settling run was within 0.6 ps (mux) and 0.81 ps (PFD) of a 1 ps run on a 20 ns cut (L15)
+     - Sign-off run of 3f25dc0: loop 15.0–18.9 min a run with the machine full (fits 179–271 s, lock-point run 168–273 s, settling run 447–752 s beside run 2 of 479–623 s), 894–1,226 s of CPU. The whole-IP decks take a 2 ps max step, because at 1 ps the cap and not the edges set the step; run 2's figures at tt 500 MHz moved by at most 0.1 ps and 0.05 dB (L23). The 10 ps settling run was within 0.6 ps (mux) and 0.81 ps (PFD) of a 1 ps run on a 20 ns cut (L15)
 
    * - R28
      - run 2 started at the free-running curve's VCTL misses the MDLL lock point by the injected path's offset (12 ps at ss 562.5 MHz)
      - high
      - start at the whole IP's own MDLL lock point: one whole-IP run with the injection and pump on and VCTL and C1's node held at two levels, interpolated to zero net charge a period (the plan's interpolation to the pump-pair offset left run 2 drifting, L22); run 2 held there through two periods. Tested by loop run 2 at every point
-     - Sign-off run of 7986841: run 2 (10 periods, the last 8 measured) settled at all six tt and ff points (drift 0.08–0.30 ps; PFD-pin error at the lock point 0.66–0.85 ps tt, 0.79–1.39 ps ff against the pair offset 2.17 / 1.63 ps), and at none of the three ss points, where the held run's lock point (−10.4 to −15.7 ps) is not the free loop's (pending ``r28_lock_point_ss``)
+     - Sign-off run of 3f25dc0: run 2 (10 periods, the last 8 measured) settled at all nine points (drift 0.01–0.26 ps, PFD-pin error at the lock point 0.16–1.36 ps). The lock point is found with the pump enabled from the start: enabled together with the injection, the MDLL pump's balance loop started from off and moved the held run's lock point to −10 to −16 ps at ss, where the free loop then drifted (L24)
 
    * - R29
      - one β and a run started in lock hide the ss hand-over: SEL opens 21 ps before the replaced edge, so a REF edge 21–47 ps early is pulled part of the way
@@ -268,7 +268,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - model_check cannot fit 15 min: its step run alone is 35–41 ns
      - medium
      - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
-     - On branch wt-mc (design runs of 95dba6b): the step run starts at the lock point with VCTL and C1's node held, REF 33 / 45 ps early by the lock window, step_err 8.58 % tt and 15.50 % ss, ff not run; 37.1 / 29.2 min a corner against 25. The submitted commit runs model_check as before (REF late by Tr/8): step_err 14.26 / 9.13 / 6.99 % tt / ss / ff, 36–45 min a corner (sign-off run of 7986841)
+     - Not built as planned: the step run does not start at the lock point. It enables the pump from the start and holds VCTL and C1's node through the first REF edge, with the step after four periods (M18); the sign-off run of CI2RUN read step_err CI2MC % tt / ss / ff with REF late by Tr/8, CI2MCT min a corner against 25. The lock-point start with REF early by the lock window is on branch wt-mc (pending ``r29_pull_both_signs``)
 
    * - R31
      - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %
@@ -280,7 +280,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the faults' reruns add about 52 core-minutes; a doubled PLL mirror leaves ss under 40 MHz; the doubler bench needs over 10 min
      - low
      - the cost table counts decks and faults; the pump fault quadruples the mirror; the doubler bench's budget is 15 min. Tested by the sign-off's fault runs
-     - The README's cost table counts the model benches' three decks; the pump fault stays on char_cp (R20)
+     - The pump fault quadruples the mirror and is aimed at loop_bw, so it reruns the model bench at every corner; in the sign-off run of 3f25dc0 the two faults took 253 s
 
 
 Later runs of the D rows

@@ -124,48 +124,27 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 
 ## Benches and their cost
 
-Each bench prints `cost_wall_s`, and its decks and their steps are described in doc/benches.md and
-doc/failures.md. The table gives the wall time of one run with the machine full. "Before" is the
-sign-off run of 953c221 (8 runs at once, the loop bench of 9c3416b). "After" is the sign-off run of
-7986841, where the machine ran at a load of 10–16 while the loop runs went on, because each of them
-runs its settling run beside run 2.
+Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cost_wall_s`, and its
+decks and their steps are described in doc/benches.md and doc/failures.md. The table gives the wall
+time of one run, from its start to its end, with the machine full. "Before" is the sign-off run of
+7986841 on the machine of the last landings. "After" is the sign-off runs of 3f25dc0 and CI2RUN on this
+machine, which runs the same decks about twice as fast (L23).
 
-| bench | runs | budget a run | before | after | note |
-|---|---|---|---|---|---|
-| loop | 9 | 25 min | 38–55 min | 36–43 min | phase-domain settling run at 10 ps, one lock-point run, run 2 of 10 periods (L18–L22); pending `cost_loop` |
-| osc | 6 | 8 min | 12–13 min | 9–13 min | ring-alone decks at a 2 ps step, one VCTL step (C1, C2); pending `cost_osc` |
-| supply | 6 | 10 min | 11–18 min | 19–32 min | dispatched beside the loop runs' second half; pending `cost_supply` |
-| monitor | 3 | 8 min | 16–18 min | 17–24 min | averager preset, 0.35 ns SAR trials (C3, C4); pending `cost_monitor` |
-| model | 3 | 8 min | 27–38 min | 18 min | decks on three workers (M14); pending `cost_model` |
-| model_check | 3 | 25 min | 46–50 min | 36–45 min | its step run waited for the block decks; this commit starts it beside them; pending `cost_model_check` |
-| logic | 1 | 1 min | about 1 min | 1 min | |
-| char_cp, char_lockwin | 3 each | 3 min | 2–10 min | about 2 min | rows `pll_icp`, `lockwin_window` |
+| bench | runs | budget a run | before | after (3f25dc0) | after (CI2RUN) | what changed |
+|---|---|---|---|---|---|---|
+| loop | 9 | 25 min | 36–43 min | 15.0–18.9 min | LOOP2 | whole-IP decks at 2 ps (L23), the pump enabled from the start (L24) |
+| osc | 6 | 8 min | 9–13 min | 4.1–5.1 min | OSC2 | the tuning run's two window ends side by side (C7) |
+| supply | 6 | 10 min | 19–32 min | 9.0–15.8 min | SUP2 | lock runs place REF, decks side by side (C8), lock and ripple runs at 2 ps (C9) |
+| monitor | 3 | 8 min | 17–24 min | 4.6–7.9 min | MON2 | decks two at a time (C6) |
+| model | 3 | 8 min | 18 min | 9.2–9.8 min | MOD2 | decks reordered, beta deck shorter (M15) |
+| model_check | 3 | 25 min | 36–45 min | 13.2–15.0 min | MC2 | whole IP at 2 ps, step run held at its start and four periods shorter (M18) |
+| logic | 1 | 1 min | 1 min | 1.0 min | LOG2 | |
+| char_cp, char_lockwin | 3 each | 3 min | about 2 min | about 1 min | about 1 min | rows `pll_icp`, `lockwin_window` |
 
-The whole `.ci/run` of 7986841 took 7,861 s (131 min). Its spec part took 121 min, and its two
-faults took 579 s, because the pump fault reran the model bench at every corner for `loop_bw`. The
-last three landings took 6,685–6,847 s in CI, and the same run of 953c221 took 7,010 s here, so this
-machine runs about 4 % slower than CI. The commit you have differs from 7986841 in two ways that
-shorten the run. No `.ci/run` of it was measured:
+CITIME
 
-- The pump fault is aimed at `pll_icp` again, which reruns char_cp for about 2 minutes in place of
-  the model bench.
-- model_check starts its step run beside its block decks, once the ring's curve and the start phase
-  are known. In the sign-off run of 7986841 the step run started 16 min into the bench at tt and 13 min
-  at ss and ff. In a design run of the working tree at tt (`signoff sim signoff/gerbera.toml
-  model_check --corner tt`, with two periods of margin in place of four) it started after 5.8 min, the
-  bench took 32.2 min and step_err read 13.70 %. The step run's length comes from the model with the
-  corner's ring and filter and the typical pump and injection, plus four periods. The bench prints
-  `step_cycles_model`, the length that the model with every measured block asks for.
-  A design run of 1c126a6 at tt (`signoff sim`, machine otherwise light) started the step run after
-  5.7 min, took 26.7 min and read step_err 14.75 % over 13 periods, where the measured model asks for 12.
-
-Together these take about 15 minutes off, so the run should take about 116 minutes here, close to
-CI's 120-minute cut.
-
-The run is still over the plan's 70 minutes. The busy part is the nine loop runs (about 45 CPU
-minutes each, of which the whole IP at 1 ps, about 33 s a simulated ns on an idle core, is more than
-half), and the tail is model_check, whose step run of 40 ns of the whole IP is one ngspice run of
-about 23 minutes and starts only when a slot frees after the model runs.
+The pump fault is aimed at `loop_bw` (review R20), so the faults rerun the model bench at every
+corner. They took 253 s in the sign-off run of 3f25dc0.
 
 ## Files
 

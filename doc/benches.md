@@ -105,7 +105,7 @@ the runs.
 | ss | 282 s | 149 s | 0.25 | 0 |
 | ff | 346 s | 181 s | 0.25 | 0 |
 
-These are `signoff sim signoff/gerbera.toml monitor` runs on this machine beside other helpers' runs
+These are `signoff sim signoff/gerbera.toml monitor` runs on this machine beside other design runs
 (load average 5–13 on 8 cores), timed from start to end of the command. Every one of the 72 codes at
 each corner was compared with the one-at-a-time run and none differed.
 
@@ -171,6 +171,13 @@ run's length on a quiet machine. The ISF decks, the pump deck, |s|, the DC pump 
 noise deck share the other two workers. model_check (`--check`) runs the band, curve, PFD, pump, probe
 and beta decks with the same functions, then its step run.
 
+The step run is the whole IP at 500 MHz at a 2 ps max step, started at the probe's start phase with
+VCTL at the curve's value. The pump is enabled from the start, and VCTL and C1's node are held there
+with a 0.1 S conductance until half a period after the first REF edge (doc/failures.md L24, M18). REF
+steps late by Tr/8 after four periods, and the run lasts two periods longer than the model with the
+typical pump and injection needs to settle within 5 %. The model answers from the state before the
+step, so the loop's own settling is in both series.
+
 | deck | circuit | simulated | max step |
 |---|---|---|---|
 | ring_bands_fast, ring_bands_slow | gc_bias, gc_ring, 8 bands each at VMID | 2 × 10.6 ns | 1.47 / 2.27 ps |
@@ -193,7 +200,7 @@ Every run prints each deck's wall and CPU seconds (`deck NAME: wall ... cpu ...`
 cost_cpu_s (the CPU seconds of its ngspice runs), cost_wall_s and cost_sim_ns. The CPU time comes
 from the runner, because ngspice's own "Total analysis time" is wall time. On a loaded machine
 compare cost_cpu_s, since wall times there follow the load. The design runs below were made with
-`signoff sim` beside the other helpers' runs, and the load average was read at each run's end.
+`signoff sim` beside other design runs, and the load average was read at each run's end.
 
 | corner | cost_cpu_s | bench_elapsed_s | longest chain (CPU) | run |
 |---|---|---|---|---|
@@ -209,7 +216,7 @@ The bench of a55a53b took 517.7 / 527.5 / 503.6 s of CPU at tt / ss / ff. Most o
 
 The budgets are the wall minutes of one run at its slowest point with the machine full: osc 8,
 supply 10 and monitor 8. The figures below are `signoff sim` runs on this machine beside two other
-helpers' runs, before and after the changes of this issue. The sign-off run of 953c221 (8 runs at once)
+design runs, before and after the changes of this issue. The sign-off run of 953c221 (8 runs at once)
 ran osc at ss 125 °C in 773 s against 1,069 s here, so a time here is about 1.4 times that run's.
 
 | bench | point | simulated a run | ngspice wall (cost_wall_s) | run |

@@ -48,30 +48,30 @@ access are in `doc/registers.md`.
   19.5 ns ss, 5.9 ns ff (char_force, 43cae4f). The logic waits FORCE_SETTLE = 40 REF cycles (≥ 5
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
-- Locked (loop bench, sign-off run of 7986841): the own edge at the stage-1 mux within 1.01–1.35 ps
-  of REF at tt and ff over 437.5–562.5 MHz, settled; 9.4–15.6 ps at ss, where run 2 drifts from the held
-  lock point (pending `r28_lock_point_ss`). The PFD-pin error at the MDLL lock point is 0.66–0.85 ps at
-  tt and 0.79–1.39 ps at ff. Whole-IP power 1.43–1.48 mW at tt, 1.02–1.10 mW at ss, 1.95–2.17 mW at ff.
-  From the preset (VCTL at VMID, REF a quarter ring period ahead) the logic's hand-over came at
-  reference period 36–95, and the error at the mux stayed within 3 ps from one period after it at the
-  latest (settling run).
+- Locked (loop bench, sign-off run of 3f25dc0): the own edge at the stage-1 mux within 1.05–1.41 ps
+  of REF at every corner over 437.5–562.5 MHz, settled (drift at most 0.26 ps over 8 periods). The
+  PFD-pin error at the MDLL lock point is 0.72–0.83 ps at tt, 0.16–0.51 ps at ss and 0.78–1.36 ps at
+  ff. The reference spur is −33.0 to −34.5 dBc at tt, and −19.6 dBc at its worst (ss 562.5 MHz, where
+  SEL opens only 13 ps before the replaced edge; pending `ref_spur`, `r11_sel_points`). Whole-IP power
+  1.43–1.48 mW at tt, 1.02–1.09 mW at ss, 1.95–2.17 mW at ff. From the preset (VCTL at VMID, REF a
+  quarter ring period ahead) the logic's hand-over came at reference period 36–95, and the error at
+  the mux stayed within 3 ps from one period after it at the latest (settling run).
 
-## Model (phase-domain, from the blocks measured at each corner; model and model_check design runs of 8f0ec2e, the same figures in the sign-off run of 953c221)
+## Model (phase-domain, from the blocks measured at each corner; model bench in the sign-off run of 3f25dc0, model_check in the sign-off run of CI2RUN)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj, 1–250 MHz, worst over fref (estimate) | 0.160 ps | 0.217 ps | 0.138 ps |
-| of which white / flicker / filter | 0.149 / 0.0014 / 0.064 ps | 0.211 / 0.0005 / 0.059 ps | 0.114 / 0.0002 / 0.083 ps |
+| rj, 1–250 MHz, worst over fref (estimate) | 0.163 ps | 0.214 ps | 0.144 ps |
+| of which white / flicker / filter | 0.152 / 0.0003 / 0.065 ps | 0.208 / 0.0004 / 0.059 ps | 0.121 / 0.0008 / 0.082 ps |
 | worst crossover, both modes, fref and R, C ±20 % | 23.9 MHz (PLL) | 19.3 MHz (PLL) | 32.3 MHz (MDLL) |
-| PLL margin, least over fref, bands and R, C ±20 % (where the crossover is lowest, near the zero) | 24.5° | 36.4° | 23.3° |
-| PLL margin where the logic runs PLL mode: the search's pick / a hop band / a preset band (design runs of e9e2f43) | 54.1° / 45.1° / 23.7° | 55.7° / 31.2° / 58.9° | 47.9° / 42.4° / 17.6° |
-| MDLL crossover over the whole control window (drift after lock; design runs of e9e2f43) | 35.0 MHz | 28.4 MHz | 43.4 MHz |
-| MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.987 | 0.109; 0.983 | 0.460; 0.975 |
-| cold start to lock, worst over the fine fref grid, with and without ripple | 0.827 µs | 0.837 µs | 0.767 µs |
-| injection strength β, injected-path offset δ | 0.996, 0.79 ps | 1.010, −1.40 ps | 0.932, 1.87 ps |
+| PLL margin where the logic runs PLL mode: the search's pick / a hop band / a preset band | 54.1° / 45.1° / 23.7° | 55.7° / 31.2° / 58.9° | 47.9° / 42.4° / 17.6° |
+| MDLL crossover over the whole control window (drift after lock) | 35.0 MHz | 28.4 MHz | 43.4 MHz |
+| MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.986 | 0.109; 0.983 | 0.460; 0.976 |
+| cold start to lock, worst over the fine fref grid, with and without ripple | 0.791 µs | 0.830 µs | 0.766 µs |
+| injection strength β, injected-path offset δ | 0.975, 1.37 ps | 1.009, −1.39 ps | 0.942, 1.32 ps |
 | the PFD's own pulse t_on (shorter of UP and DN at FB = REF) | 33.2 ps | 44.7 ps | 26.3 ps |
-| MDLL pump Icp (the PFD's pulses, 20 ps error either side), pair mismatch at the loop's VCTL | 317 µA, −4.88 % | 242 µA, −2.52 % | 444 µA, −5.53 % |
-| model against the transistor loop, Tr/8 step (model_check) | 12.4 % | 9.52 % | 6.26 % |
+| MDLL pump Icp (the PFD's pulses, 20 ps error either side), pair mismatch at the loop's VCTL | 318 µA, −5.02 % | 242 µA, −2.53 % | 444 µA, −5.64 % |
+| model against the transistor loop, Tr/8 step (model_check) | CI2TT | CI2SS | CI2FF |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The flicker term is small because the stage's corner lies below 1 MHz and the ISF's mean is 1/15–1/24

@@ -945,7 +945,7 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
 
 ## Bench cost: osc, supply, monitor (issue "The sign-off within its time")
 
-Runs named "here" were `signoff sim` runs on this machine beside two other helpers' runs (load 4 to 6
+Runs named "here" were `signoff sim` runs on this machine beside two other design runs (load 4 to 6
 on 8 cores). The sign-off run of 953c221 had 8 runs at once, yet ran osc at ss 125 °C in 773 s
 against 1,069 s here, so a wall time here is about 1.4 times that run's.
 
