@@ -196,7 +196,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
      - high
      - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
-     - Sign-off run of 3f25dc0 (clean clone, empty HOME): ``.ci/run`` 3,192 s (53 min), spec part 2,932 s, the two faults 253 s; loop 15.0–18.9 min a run, model_check 13.2–15.0, model 9.2–9.8, osc 4.1–5.1, supply 9.0–15.8, monitor 4.6–7.9 (each from its start to its end with the machine full). The sign-off run of CI2RUN: CI2TIME. This machine runs about twice as fast as the one of the last landings, so the README states both (pending ``cost_ci``)
+     - Sign-off run of 3f25dc0 (clean clone, empty HOME): ``.ci/run`` 3,192 s (53 min), spec part 2,932 s, the two faults 253 s; loop 15.0–18.9 min a run, model_check 13.2–15.0, model 9.2–9.8, osc 4.1–5.1, supply 9.0–15.8, monitor 4.6–7.9 (each from its start to its end with the machine full). The sign-off run of 421a4ac: 3,074 s (51 min), spec part 2,746 s, faults 321 s, with supply 6.3–12.8 min and model_check 9.6–12.6 min. This machine runs about twice as fast as the one of the last landings, so the README states both (pending ``cost_ci``)
 
    * - R19
      - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes
@@ -208,7 +208,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - no planted circuit fault moves a row of the model (cp_mirror_x4 fails pll_icp, a char_cp row)
      - medium
      - a circuit fault aimed at loop_bw, a patch of gc_cp whose PLL mirror is four times its size. Tested by the fault's own runs in the sign-off run
-     - Sign-off run of 3f25dc0: the pump-mirror fault aimed at loop_bw failed it at every corner (70.6 / 51.7 / 88.0 MHz tt / ss / ff on the patched copy), so it was caught; the two faults took 253 s
+     - Sign-off run of 3f25dc0: the pump-mirror fault aimed at loop_bw failed it at every corner (70.6 / 51.7 / 88.0 MHz tt / ss / ff on the patched copy), so it was caught; the two faults took 253 s (321 s in the sign-off run of 421a4ac). The submitted commit aims it at ``pll_icp`` again, because that rerun would take about twice as long on the slower machine CI has run on (pending ``r20_fault_loop_bw``)
 
    * - R21
      - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
@@ -268,7 +268,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - model_check cannot fit 15 min: its step run alone is 35–41 ns
      - medium
      - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
-     - Not built as planned: the step run does not start at the lock point. It enables the pump from the start and holds VCTL and C1's node through the first REF edge, with the step after four periods (M18); the sign-off run of CI2RUN read step_err CI2MC % tt / ss / ff with REF late by Tr/8, CI2MCT min a corner against 25. The lock-point start with REF early by the lock window is on branch wt-mc (pending ``r29_pull_both_signs``)
+     - Not built as planned: the step run does not start at the lock point. It enables the pump from the start and holds VCTL and C1's node through the first REF edge, with the step after four periods (M18); the sign-off run of 421a4ac read step_err 15.2 / 13.6 / 6.88 % tt / ss / ff with REF late by Tr/8, 9.6–12.6 min a corner against 25. The lock-point start with REF early by the lock window is on branch wt-mc (pending ``r29_pull_both_signs``)
 
    * - R31
      - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %
@@ -280,7 +280,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the faults' reruns add about 52 core-minutes; a doubled PLL mirror leaves ss under 40 MHz; the doubler bench needs over 10 min
      - low
      - the cost table counts decks and faults; the pump fault quadruples the mirror; the doubler bench's budget is 15 min. Tested by the sign-off's fault runs
-     - The pump fault quadruples the mirror and is aimed at loop_bw, so it reruns the model bench at every corner; in the sign-off run of 3f25dc0 the two faults took 253 s
+     - The pump fault quadruples the mirror. Aimed at loop_bw it reruns the model bench at every corner, and the two faults took 253 s (3f25dc0) and 321 s (421a4ac); the submitted commit aims it at ``pll_icp`` (R20)
 
 
 Later runs of the D rows

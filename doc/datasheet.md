@@ -57,7 +57,7 @@ access are in `doc/registers.md`.
   quarter ring period ahead) the logic's hand-over came at reference period 36–95, and the error at
   the mux stayed within 3 ps from one period after it at the latest (settling run).
 
-## Model (phase-domain, from the blocks measured at each corner; model bench in the sign-off run of 3f25dc0, model_check in the sign-off run of CI2RUN)
+## Model (phase-domain, from the blocks measured at each corner; model bench in the sign-off run of 3f25dc0, model_check in the sign-off run of 421a4ac)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -71,7 +71,7 @@ access are in `doc/registers.md`.
 | injection strength β, injected-path offset δ | 0.975, 1.37 ps | 1.009, −1.39 ps | 0.942, 1.32 ps |
 | the PFD's own pulse t_on (shorter of UP and DN at FB = REF) | 33.2 ps | 44.7 ps | 26.3 ps |
 | MDLL pump Icp (the PFD's pulses, 20 ps error either side), pair mismatch at the loop's VCTL | 318 µA, −5.02 % | 242 µA, −2.53 % | 444 µA, −5.64 % |
-| model against the transistor loop, Tr/8 step (model_check) | CI2TT | CI2SS | CI2FF |
+| model against the transistor loop, Tr/8 step (model_check) | 15.2 % | 13.6 % | 6.88 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The flicker term is small because the stage's corner lies below 1 MHz and the ISF's mean is 1/15–1/24
