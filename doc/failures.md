@@ -1297,6 +1297,8 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   as the 1 ps runs of 7986841 did (15.6 ps, -28.8 dBc). model_check at tt read step_err 15.04 %
   against 14.75 % at 1 ps (1c126a6).
 - Not taken: a 10 ps step for the operating point's 2 ns pseudo-transient, which failed to converge.
+- In the sign-off runs of 3f25dc0 and 421a4ac a loop run took 15.0–19.5 min with the machine full,
+  against the plan's 25 (36–43 min for 7986841 on the slower machine of the last landings).
 - Run: plain `ngspice -b` of the fit_ip_6 deck at 1 and 2 ps; `signoff sim signoff/gerbera.toml
   loop --corner tt --at fref=500e6` on a55a53b and on its working tree with the 2 ps step, the same at
   ss 562.5 MHz, and `signoff sim ... model_check --corner tt`.
@@ -1317,7 +1319,8 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   sign). At tt 500 MHz nothing moved (lock point 0.34528 V, align 1.180 ps, spur -33.34 dBc). At the
   settled ss point the spur reads -19.6 dBc and the stage-1 pattern 10.7 ps, against -28.7 dBc and
   4.8 ps at the drifting -15 ps point, because SEL opens only 13 ps before the replaced edge there
-  (r11_sel_points, the injection path's repair waits for review R23 and R24).
+  (r11_sel_points, the injection path's repair waits for review R23 and R24). In the sign-off run of
+  421a4ac run 2 settled at all nine points (drift 0.01–0.26 ps) and row lock was met everywhere.
 - Run: `signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6` and `--corner tt --at
   fref=500e6` on 3262486 with N_LOCK = 3, and with the pump enabled from the start.
 
