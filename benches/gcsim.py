@@ -1,13 +1,4 @@
-"""Running gerbera-clock's command benches: the corner from signoff, decks written here, ngspice in batch.
-
-signoff runs a command bench once a corner (and `at` point) with SIGNOFF_DIR, SIGNOFF_HEADER (models,
-temperature, vdd, corner params) and SIGNOFF_NETLIST (the leaf cells) in the environment. The benches
-include both in every deck they write, include the level files (gc_ring, gc_monitor, gerbera_top)
-from spice/, run ngspice with one thread in SIGNOFF_DIR, and fail loudly when a run did not finish.
-
-For design work the same scripts run outside signoff: `--stand-in` puts behavioural blocks from
-spice/behavioural/ in place of the named leaves (the loop was first closed that way).
-"""
+"""Command-bench runner"""
 
 import argparse
 import os

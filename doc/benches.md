@@ -9,7 +9,11 @@ that every transient reached its end. You can run one of them at one point while
     signoff sim signoff/gerbera.toml monitor --corner ss --out build/sim-monitor
     signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6 --out build/sim-loop
 
-Every run prints `cost_wall_s` (the wall seconds of its ngspice runs, added up) and `cost_sim_ns`.
+For design work the same scripts run outside signoff with `--dir`, `--header` and `--netlist`, and
+`--stand-in` puts the behavioural blocks of spice/behavioural/ in place of the named leaves.
+
+Every run prints `cost_wall_s` (the wall seconds of its ngspice runs, added up), `cost_cpu_s` (their
+CPU seconds) and `cost_sim_ns`.
 The osc tuning run's two decks run at once, so its run takes less wall time than `cost_wall_s`.
 
 ## Time steps
