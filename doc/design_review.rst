@@ -196,7 +196,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
      - high
      - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
-     - Sign-off run of 3f25dc0 (clean clone, empty HOME): ``.ci/run`` 3,192 s (53 min), spec part 2,932 s, the two faults 253 s; loop 15.0–18.9 min a run, model_check 13.2–15.0, model 9.2–9.8, osc 4.1–5.1, supply 9.0–15.8, monitor 4.6–7.9 (each from its start to its end with the machine full). The sign-off run of 421a4ac: 3,074 s (51 min), spec part 2,746 s, faults 321 s, with supply 6.3–12.8 min and model_check 9.6–12.6 min. This machine runs about twice as fast as the one of the last landings, so the README states both (pending ``cost_ci``)
+     - Sign-off run of 3f25dc0 (clean clone, empty HOME): ``.ci/run`` 3,192 s (53 min), spec part 2,932 s, the two faults 253 s; loop 15.0–18.9 min a run, model_check 13.2–15.0, model 9.2–9.8, osc 4.1–5.1, supply 9.0–15.8, monitor 4.6–7.9 (each from its start to its end with the machine full). The sign-off run of 421a4ac: 3,074 s (51 min), spec part 2,746 s, faults 321 s, with supply 6.3–12.8 min and model_check 9.6–12.6 min. The sign-off run of b14887a (the pump fault at ``pll_icp``): 3,435 s (57 min), spec part 3,233 s, faults 194 s, its loop decks using about 15 % more CPU than the same decks of 421a4ac. This machine runs about twice as fast as the one of the last landings, so the README states both (pending ``cost_ci``)
 
    * - R19
      - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes

@@ -144,10 +144,13 @@ here against about 183 s there.
 | logic | 1 | 1 min | 1 min | 1.0 min | 0.8 min | |
 | char_cp, char_lockwin | 3 each | 3 min | about 2 min | about 1 min | about 1 min | rows `pll_icp`, `lockwin_window` |
 
-The whole `.ci/run` took 3,074 s (51 min) for 421a4ac on a clean clone here, 2,746 s of it the spec
-part and 321 s the faults with the pump fault at `loop_bw`, and 3,192 s for 3f25dc0. That meets the
-plan's 70 minutes on this machine. On the machine of the last landings, where 7986841 took 7,861 s,
-the same run would take about 2.2 times as long, close to CI's 120-minute cut (pending `cost_ci`).
+The whole `.ci/run` of b14887a, the benches of the commit you have, took 3,435 s (57 min) on a clean
+clone here: 3,233 s for the spec part and 194 s for the faults. 421a4ac took 3,074 s, with 2,746 s for
+the spec part and 321 s for the faults with the pump fault at `loop_bw`. 3f25dc0 took 3,192 s. The
+identical loop decks used about 15 % more CPU in the run of b14887a than in that of 421a4ac, so a run
+here varies by that much. Either way the plan's 70 minutes are met on this machine. On the machine of
+the last landings, where 7986841 took 7,861 s, the same run would take about 2.2 times as long, which
+is 110–125 minutes and at CI's 120-minute cut (pending `cost_ci`).
 
 The pump fault is aimed at `pll_icp`, whose char_cp reruns in about a minute. Aimed at `loop_bw`
 (review R20) it reruns the model bench at every corner and is caught there, and the faults then took
