@@ -68,7 +68,7 @@ rows', and `signoff/pending` gives each miss its figure and reason.
 
 Both planted faults were caught. Aimed at loop_bw, the pump-mirror fault (four times the PLL mirror)
 moved it to 70.6 / 51.7 / 88.0 MHz at tt / ss / ff, and the logic bench counted the LOL slip's
-failures.
+failures. In the run of b14887a the pump fault, aimed at `pll_icp`, was caught there.
 
 The loop bench's settling run settled at all nine points. It lasted 70–132 reference periods, the
 length that the corner's measured pump, filter, curve and lock window ask for, and handed over at
@@ -79,7 +79,7 @@ the replaced edge, so the mux switches while the edge passes: the stage-1 period
 4.32 and 10.7 ps, and the spur misses (pending `r11_sel_points`).
 
 Figures the rows do not judge, from the same run: whole-IP power 1.02–2.17 mW over the loop points
-(ff highest); stage-1 period pattern 2.44–2.74 ps at tt and ss 437.5 MHz, 3.37–3.44 ps at ff 500 and
+(ff highest); stage-1 period pattern 2.44–2.74 ps at tt and at 437.5 MHz, 3.37–3.44 ps at ff 500 and
 562.5 MHz, 4.32 and 10.7 ps at ss 500 and 562.5 MHz; SEL's half-supply points against the replaced
 edge in run 2, opening −43.1 / −13.1 / −55.0 ps and closing +57.6 / +70.9 / +47.3 ps at 562.5 MHz tt /
 ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.072–0.12 tt, 0.095–0.20 ss, 0.029–0.23 ff (supply bench). The
