@@ -29,6 +29,9 @@ SWEEP_START = 1.0e-9   # band sweep: start-up before the first band is measured
 VCTL_POINTS = 7        # control run: VCTL levels across the window, SWEEP_DWELL each
 VCTL_FROM, VCTL_STOP = 1.2e-9, 3.0e-9  # single-level runs: frequency measured over this span
 P1, N1 = "v(xtop.xring.o1p)", "v(xtop.xring.o1n)"
+# Timing decks of the ring with its divider or the whole IP take 2 ps: at 1 ps the cap, not the edges,
+# set every step (doc/failures.md L23).
+TIME_STEP = 2e-12
 
 
 class BenchError(RuntimeError):

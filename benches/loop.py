@@ -35,9 +35,7 @@ TRIM_MID = 16          # doubler trim code before calibration
 FIT_STEP = 2e-12       # ring-alone band sweep and tuning curve: max step (frequency only)
 LEVEL_AT = 0.3e-9      # whole IP: VCTL leaves VMID here, once the divider's first count after reset is decided
 SETTLE_STEP = 10e-12   # settling run: max step (the phase-domain ring has no ring-rate node)
-# Whole-IP decks take 2 ps, 62 steps a cycle of the 8 GHz CLKOUT: the simulator's own error control sets
-# the step on the edges, and the time points fall to about half of a 1 ps run's (doc/failures.md L23).
-WHOLE_STEP = 2e-12
+WHOLE_STEP = gcsim.TIME_STEP  # 62 steps a cycle of the 8 GHz CLKOUT
 SETTLE_MARGIN = 1.2    # settling run: length over the estimate of its hand-over and MDLL settling
 SETTLED_PS, DRIFT_PS = 3.0, 0.5
 G_SKIP = 2             # settle_g: periods after the hand-over left out (the injection's transient)

@@ -34,7 +34,6 @@ FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their 
 BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
 SLOW_FMAX = 5.5e9                # bands 8-15 at VMID
 CURVE_FMAX = 6.0e9               # the window top of the 500 MHz band
-WHOLE_STEP = 2e-12               # model_check: the whole IP's max step, as in the loop bench
 FORCE_STOP = 200e-9              # FORCE: about 15 tau of the slowest corner's decay
 
 
@@ -866,7 +865,7 @@ def start_phase(run, band, v, fref):
               "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
               "xpfd REFG T4N WIN UP UPB DN DNB FBG VDD 0 gc_pfd", ".ic v(xring.o1p)={vdd} v(xring.o1n)=0"]
     save = ["v(REF)", "v(REFG)", "v(FBG)"]
-    lines.append(control(stop, "probe", save, WHOLE_STEP))
+    lines.append(control(stop, "probe", save, gcsim.TIME_STEP))
     run.deck("probe", "\n".join(lines), stop, levels=("gc_ring",))
     t, w = run.table("probe", save)
     ref = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
@@ -925,7 +924,7 @@ def step_run(run, p, band, v, phase):
               f".ic v(xtop.xring.o1p)={{vdd}} v(xtop.xring.o1n)=0 v(xtop.VMID)={run.vdd / 2:.5f} v(VCTL)={v:.5f} "
               f"v(xtop.VZ)={v:.5f} v(xtop.xcp.rep)={v:.5f} v(xtop.xcp.dump)={v:.5f}"]
     save = ["v(xtop.REFG)", "v(xtop.FBG)", "v(VCTL)"]
-    lines.append(control(stop, "step", save, WHOLE_STEP))
+    lines.append(control(stop, "step", save, gcsim.TIME_STEP))
     run.deck("step", "\n".join(lines), stop)
     t, w = run.table("step", save)
     return dict(t=t, w=w, n=n, stop=stop, delta=delta, n_step=n_step, fref=fref)

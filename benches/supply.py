@@ -19,9 +19,8 @@ START_AFTER = 2.5e-9   # the first REF edge that is aligned comes after the star
 S_STEP = 0.02
 TRIM_MID = 16
 FREQ_STEP = 2e-12       # band sweep and control run: they measure frequency
-# Lock runs, start phase and ripple run share one step, so the lock value is the ripple run's own ring's;
-# at 2 ps the simulator's error control sets the step on the edges (doc/failures.md L23, C9).
-TIME_STEP = 2e-12
+# Lock runs, start phase and ripple run share one step, so the lock value is the ripple run's own ring's.
+TIME_STEP = gcsim.TIME_STEP
 STEPS_PER_CYCLE = 50
 BAND_SETTLE = 0.25e-9
 WINDOW_BAND0 = 0.3e-9
