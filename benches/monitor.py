@@ -20,6 +20,7 @@ SIGMA = 0.015
 EDGE = 10e-12
 T_SAMPLE = 7e-9        # from the input's mean level the averager's slowest mode (2.1 ns at ss) leaves 0.2 mV
 T_HOLD = 7.5e-9
+TRACK_STEP = 2e-12      # held sample within 10 uV of the 1 ps run (doc/failures.md C10)
 T_STEP = 0.35e-9        # OUT is read at the end of CK's 0.3 ns high phase
 CK_AT = 0.05e-9
 CK_HIGH = 0.3e-9
@@ -86,7 +87,7 @@ xavg CLK SAMPLE VAVG VDD 0 gc_dcm_avg
 xcmp VAVG VREF SWAP CK OUT VBC VDD 0 gc_dcm_cmp
 {average_ic(duty, vdd)}
 .control
-tran 1p {T_HOLD:.4e}
+tran {TRACK_STEP:.0e} {T_HOLD:.4e} 0 {TRACK_STEP:.0e}
 {gcsim.end_check()}
 meas tran vtrk avg v(vavg) from={T_SAMPLE - 2e-9:.4e} to={T_SAMPLE:.4e}
 print v(vavg)[length(time)-1] v(xavg.n1)[length(time)-1] v(xavg.n2)[length(time)-1] v(xavg.n3)[length(time)-1]
@@ -140,6 +141,9 @@ ibc VDD VBC 10u
 NMBC VBC VBC 0 0 nmos_lvt nfin=2 l=40n
 xmon CLK SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK OUT VBC VDD 0 gc_monitor
 .ic {ic}
+* Go straight to gmin stepping with steps of up to 20x for each trial's operating point, because a direct
+* Newton solve from zero never converges on these devices. Only the output latch's start state can differ.
+.options noopiter gminfactor=20
 .control
 {sar_control()}
 .endc""", None, levels=("gc_monitor",), cells=netlist_seed)
@@ -184,8 +188,10 @@ def main():
         codes = list(pool.map(lambda t: phase2(run, t[1], t[2], t[0], held[t[1:]], seed_nets[t[0]]), tasks))
     finally:
         pool.shutdown(cancel_futures=True)
+    track_cpu = sum(cpu for name, cpu in run.cpu.items() if name.startswith("p1_"))
+    sar_cpu = sum(cpu for name, cpu in run.cpu.items() if name.startswith("p2_"))
     print(f"# {len(inputs)} tracking runs and {len(tasks)} SAR runs, {WORKERS} at once, in "
-          f"{time.monotonic() - began:.0f} s")
+          f"{time.monotonic() - began:.0f} s (CPU {track_cpu:.0f} s tracking, {sar_cpu:.0f} s SAR)")
 
     worst, invalid = 0.0, 0
     for (s, d, f), (ca, cb) in zip(tasks, codes):

@@ -82,13 +82,13 @@ which run beside the ripple run on a second ngspice process.
 ## monitor
 
 Phase 1 tracks each input (44, 50 and 56 % at 7 and 9 GHz) with gc_dcm_avg loaded by a nominal
-gc_dcm_cmp, drops SAMPLE at 7 ns and reads the held node voltages 0.5 ns later. The averager starts at
-the input's mean level, because from 0 V its slowest mode (2.1 ns at ss) leaves the sample short for
-longer than the run (doc/failures.md C3); its settling from a cold start is char_monitor's
-`avg_settle_ns`. Phase 2 starts gc_monitor from that held sample for each of seeds 1–6 (delvtrand
-N(0, 15 mV) on every gc_dcm_cmp device) and runs the 7-bit SAR in both comparator orders, one 0.35 ns
-transient per trial code at a 2 ps max step. Each trial starts from its own operating point, CK rises
-at 0.05 ns and OUT is read at the end of CK's 0.3 ns high phase. The read is
+gc_dcm_cmp, drops SAMPLE at 7 ns and reads the held node voltages 0.5 ns later, at a 2 ps max step.
+The averager starts at the input's mean level, because from 0 V its slowest mode (2.1 ns at ss) leaves
+the sample short for longer than the run (doc/failures.md C3). Its settling from a cold start is
+char_monitor's `avg_settle_ns`. Phase 2 starts gc_monitor from that held sample for each of seeds 1–6
+(delvtrand N(0, 15 mV) on every gc_dcm_cmp device) and runs the 7-bit SAR in both comparator orders,
+one 0.35 ns transient per trial code at a 2 ps max step. Each trial starts from its own operating
+point, CK rises at 0.05 ns and OUT is read at the end of CK's 0.3 ns high phase. The read is
 30 % + (mean(cA, cB) + 1) × 0.3125 %, and an end code (0 or 127) in either order counts as a failure.
 
 | figure | meaning |
@@ -96,22 +96,29 @@ at 0.05 ns and OUT is read at the end of CK's 0.3 ns high phase. The read is
 | read_err_pct | worst \|read − true duty\| over every seed and input |
 | monitor_invalid_reads | reads that hit an end code |
 
+Each trial's operating point is found by dynamic gmin stepping alone, with gmin divided by up to 20
+a step (`.options noopiter gminfactor=20`), because a direct Newton solve from zero never converges on
+the kit's devices. With CK low the comparator's output latch is bistable, so the state it starts a
+trial in follows the solver's path. The StrongARM sets the latch in every trial, and forcing its start
+state either way changed no code (doc/failures.md C10).
+
 The six tracking decks and then the 36 SAR decks run two at a time, each in its own ngspice process
-with one thread. The decks are the same as when they ran one at a time, so every code is too. As each
-SAR deck ends, the bench prints its two codes (at tt, `# p2_s1_d44_f7 done: cA 51 cB 37`), so you
-can follow a run in command.log. Note that `cost_wall_s` adds up the wall time of every ngspice run, which is about
-twice the bench's own time with two runs at once. The bench prints its own time on the line that counts
-the runs.
+with one thread. As each SAR deck ends, the bench prints its two codes (at tt,
+`# p2_s1_d44_f7 done: cA 51 cB 37`), so you can follow a run in command.log. The line that counts the
+runs gives the bench's own time and the CPU time of the tracking and SAR decks. Note that
+`cost_wall_s` adds up the wall time of every ngspice run, which is about twice the bench's own time
+with two runs at once.
 
-| corner | one deck at a time (a55a53b) | two at a time (5f84ad4) | read_err_pct | invalid reads |
-|---|---|---|---|---|
-| tt | 326 s | 190 s | 0.1562 | 0 |
-| ss | 282 s | 149 s | 0.25 | 0 |
-| ff | 346 s | 181 s | 0.25 | 0 |
+| corner | cost_cpu_s before | cost_cpu_s after | wall before | wall after | read_err_pct | invalid reads |
+|---|---|---|---|---|---|---|
+| tt | 369 s | 308 s | 195 s | 162 s | 0.1562 | 0 |
+| ss | 342 s | 294 s | 182 s | 153 s | 0.25 | 0 |
+| ff | 342 s | 298 s | 176 s | 158 s | 0.25 | 0 |
 
-These are `signoff sim signoff/gerbera.toml monitor` runs on this machine beside other design runs
-(load average 5–13 on 8 cores), timed from start to end of the command. Every one of the 72 codes at
-each corner was compared with the one-at-a-time run and none differed.
+"Before" is 44bb20f and "after" is this bench, both `signoff sim signoff/gerbera.toml monitor` runs on
+this machine beside other design runs (load average 6–12 on 8 cores), with the wall time taken from
+start to end of the command. Every one of the 72 codes at each corner is the same in both runs, and
+each held sample moved by at most 0.001 % of VDD.
 
 ## loop
 

@@ -1354,3 +1354,45 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   0.0025 spread of its window.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--corner ff --at
   fref=562.5e6` on the working tree after 3f25dc0, beside the three model_check runs.
+
+### C10 monitor: 342–413 s of CPU a corner against an aim of 250 s (cost, open)
+- Symptom: design runs of 44bb20f took 342 s of CPU at ff (176 s wall), 342 s at ss (182 s) and
+  369–413 s at tt (195–243 s, load average 10–12). One SAR deck (ff, seed 1, 44 % at 9 GHz) took
+  13,964 Newton iterations, 6,793 of them in its 14 operating points and 7,171 in its 3,234 time
+  points. Each tracking deck took 4.3–4.5 s for 8,158 time points.
+- Cause: every operating point first spent 100 direct Newton iterations that never converge and then
+  about 385 in dynamic gmin stepping. From zero, a direct solve fails on any of the kit's devices that
+  a source does not hold (a diode-connected nmos fed by 10 uA alone needs gmin stepping). The tracking
+  decks ran at a 1 ps max step.
+- Fix: the SAR decks skip the direct solve and let gmin stepping divide gmin by up to 20 a step in
+  place of 10 (`.options noopiter gminfactor=20`). On six decks at ff, run side by side with their old
+  versions, the Newton iterations fell by 20 % and the CPU time by 14 %. The tracking decks run at 2 ps
+  (1.9 s a deck), which moved each held sample by at most 0.0010 % of VDD (7 uV at ff). The tracked
+  mean did not move in its fourth decimal.
+- With CK low the comparator's NOR latch is bistable, and the state that the solver leaves it in at a
+  trial's operating point changed in 173, 336 and 362 of the 504 trials at ff, ss and tt. Every other
+  node stayed within 0.31 mV, the largest at the StrongARM's tail node T, which floats while CK is low.
+  The StrongARM sets the latch in every trial. With the latch's start state forced by `.ic` to each of
+  its two states in six ff decks (both orders), every code was unchanged.
+- Result: every one of the 72 codes at tt, ss and ff is the same as in 44bb20f. read_err_pct is
+  0.1562 / 0.25 / 0.25 % and monitor_invalid_reads 0 as before. CPU 308 / 294 / 298–312 s and wall 162
+  / 153 / 158–166 s at tt / ss / ff, so the 250 s aim is not met. What remains is 504 operating points of
+  about 250 iterations each and 504 trials of about 230 time points at 2 ps.
+- Not taken:
+  - A 4 ps max step in the SAR changed codes in 3 of the 36 decks at ff (seed 2 at 50 %, 7 GHz: cA 65
+    to 64; seed 4 at 56 %, both frequencies: cB 82 to 81), and one deck (seed 6 at 50 %, 9 GHz) stopped
+    with "timestep too small" at VBC during the decision. A 3 ps step moved seed 4 at 56 %, 7 GHz too
+    (cB 82 to 81). The 4 ps result of C4 held on one deck only.
+  - The clock into the held averager written as a behavioural source with the pulse's waveform
+    (equal within 2e-15 V at the pulse's own time points) removes the step cut at each clock corner
+    and cut the CPU to 245 / 271 / 253 s at ff / ss / tt (against 298–312 / 294 / 308 s). It moved one code at ss
+    (seed 5 at 50 %, 9 GHz: cB 61 to 60) and one at tt (seed 3 at 44 %, 9 GHz: cA 43 to 42). A 1 ps
+    run of the ss deck reads 61 with either source, so the corners' time points are needed.
+  - A `.nodeset` of a trial's own operating point lets the solve converge in 4 iterations, but one
+    taken from another trial code falls back to gmin stepping or fails, and a trial's own point is not
+    known before it is solved.
+  - gminfactor 15 cost about the same as 20 and 30 cost more, on three decks at ff.
+- Run: `signoff sim signoff/gerbera.toml monitor --corner tt|ss|ff` on 44bb20f and on the working tree
+  on 44bb20f with this change, beside other design runs (load average 6–12 on 8 cores). The 4 ps, 3 ps,
+  behavioural-clock, latch and gminfactor trials are design runs of the same bench or of its decks
+  from those runs.
