@@ -18,8 +18,11 @@ The osc tuning run's two decks run at once, so its run takes less wall time than
 
 ## Time steps
 
-Trap integration is used everywhere. A deck whose figure is a time (an edge, a jitter, a held
-voltage) runs at a 1 ps max step. A deck that only measures frequency (the band sweeps and tuning
+Trap integration is used everywhere. A deck whose figure is a time (an edge, a jitter) runs at a
+1 ps max step. The whole-IP decks of the loop bench, model_check and supply's lock and ripple runs
+take 2 ps (gcsim.TIME_STEP), because at 1 ps the cap and not the edges set every step (L23). The
+monitor's tracking decks run at 2 ps, which moves each held sample by at most 0.001 % of VDD against
+1 ps (C10). A deck that only measures frequency (the band sweeps and tuning
 curves of osc and supply) runs at 2 ps, which is at least 50 steps a cycle of the fastest band at
 every corner (8.6 GHz at ff, −40 °C). The bench stops with an error if a measured band is faster than
 that. Against a 1 ps run of the same tuning deck at ff, −40 °C, every band reads within 0.1 % except
