@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 OUT ?= build/signoff/gerbera
 
-.PHONY: setup signoff test pytest sim wire2x plots pending rig char crossings
+.PHONY: setup signoff test pytest sim wire2x plots pending rig char crossings crossings-first crossings-second
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -79,11 +79,19 @@ $(CHAR_OUT)/%.log:
 	mv $@.part $@
 
 # The corners' crossings (signoff/crossings.toml.in): each block's shortest bench once at each crossing,
-# three runs at once, then every figure into doc/crossings.md: make crossings
+# then every figure into doc/crossings.md: make crossings
+# osc and monitor run two ngspice processes of their own, so their runs go one at a time in one queue and the
+# decks one at a time in another, three processes in all. The decks in CROSS_LATE follow osc and monitor in
+# the first queue to even out the two.
 CROSS_BENCHES := osc monitor char_ring char_cp char_cp_mdll char_div8 char_pfd char_lockwin char_doubler char_monitor char_force
 CROSS_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSS_PAIRS := osc monitor
+CROSS_LATE := char_monitor char_force
 CROSS_OUT ?= build/crossings
-CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),$(CROSS_OUT)/$(bench).$(corner).log))
+cross_runs = $(foreach bench,$(1),$(foreach corner,$(CROSS_CORNERS),$(CROSS_OUT)/$(bench).$(corner).log))
+CROSS_RUNS := $(call cross_runs,$(CROSS_BENCHES))
+CROSS_FIRST_RUNS := $(call cross_runs,$(CROSS_PAIRS) $(CROSS_LATE))
+CROSS_SECOND_RUNS := $(call cross_runs,$(filter-out $(CROSS_PAIRS) $(CROSS_LATE),$(CROSS_BENCHES)))
 temp_ss_cold := -40
 temp_ff_hot_low := 125
 temp_ss_rc_low := 125
@@ -93,8 +101,14 @@ crossings:
 	cat $(CONFIG) signoff/char.toml.in signoff/crossings.toml.in > $(CROSS_OUT)/gerbera-crossings.toml
 	rm -f $(CROSS_RUNS)
 	git describe --always --dirty > $(CROSS_OUT)/commit
-	$(MAKE) -j3 $(CROSS_RUNS)
+	$(MAKE) -j2 crossings-first crossings-second
 	$(PYTHON) doc/crossings.py $(CROSS_OUT) doc/crossings.md
+
+crossings-first:
+	$(MAKE) -j1 $(CROSS_FIRST_RUNS)
+
+crossings-second:
+	$(MAKE) -j1 $(CROSS_SECOND_RUNS)
 
 # osc judges its rows at both temperature ends; at a crossing it runs at the crossing's own temperature
 $(CROSS_OUT)/%.log:
