@@ -277,3 +277,40 @@ critical path. The three points without an old run here gave pj_pp_ps 10.89 (tt 
 ss 437.5 MHz, 7.5688 → 7.5689 at tt 562.5 MHz, unchanged at ff 562.5 MHz), pj_rms_ps (by 0.0011 ps
 at most) and, in the tt 562.5 MHz run with its |s| runs at 2 ps, s_ring (0.07263 → 0.07330). That
 shift is twice the spread from moving the measuring window, so the |s| runs keep 1 ps.
+
+## Characterisation decks and crossings
+
+The decks that no row reads are listed in signoff/char.toml.in and run outside the sign-off run.
+`make char` runs each of them at tt, ss and ff, two at a time, and then cp_mismatch at each corner
+alone, because cp_mismatch runs two ngspice processes of its own. doc/characterisation.py then
+writes every figure to doc/characterisation.md.
+
+`make crossings` runs each block's shortest bench once at the four crossings of
+signoff/crossings.toml.in, and doc/crossings.py writes every figure and every missed row to
+doc/crossings.md. osc and monitor run two ngspice processes each, so they go one at a time in one
+queue, followed by char_monitor and char_force. The other decks go one at a time in a second queue,
+which keeps the run at three ngspice processes. osc runs at the crossing's own temperature.
+
+A run that gives no figure is listed in the generated file with its reason, and the make target
+then fails. The wall times below are from the run folders' file times, with the machine shared by
+other design runs (load average 7 to 12 on 8 cores).
+
+| deck | block | a run in `make char` (44bb20f) | a run in `make crossings` (8807c7a) |
+|---|---|---|---|
+| osc | ring, bias, taps and loads | sign-off bench | 161–222 s (cost_cpu_s 229–294) |
+| monitor | duty-cycle monitor | sign-off bench | 166–245 s (cost_cpu_s 280–377) |
+| char_ring | ring and bias | 58–65 s | 69–111 s |
+| char_cp | PLL-mode pump, FORCE, R bypass | sign-off bench | 70–193 s, and 1,189 s for the failed run at ss_cold (doc/failures.md X1) |
+| char_cp_mdll | MDLL-mode pump | 87–105 s | 94–131 s |
+| char_div8 | divider and select | 206–245 s | 240–287 s |
+| char_pfd | PFD | 36–37 s | 37–43 s |
+| char_lockwin | lock window | sign-off bench | 36–41 s |
+| char_doubler | doubler and output buffer | 257–281 s | 224–237 s |
+| char_monitor | ladder, averager, comparator | 233–407 s | 227–254 s |
+| char_force | FORCE settling, gc_bias | 79–118 s | 79–95 s |
+| cp_mismatch | pump balance over 8 seeds | 99–133 s (ff failed, doc/failures.md X2) | not run there |
+
+`make crossings` on 8807c7a took 61 minutes from start to the record. The first queue ended 12
+minutes before the second, so the four char_doubler runs were started by hand with the same make
+rule in that time, two at once, and the second queue found them done. The longest single run was
+char_cp at ss_cold, which spends about 20 minutes on three failed operating points.

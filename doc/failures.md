@@ -1354,3 +1354,44 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   0.0025 spread of its window.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--corner ff --at
   fref=562.5e6` on the working tree after 3f25dc0, beside the three model_check runs.
+
+## Characterisation and crossings runs (make char, make crossings; design review R22)
+
+### X1 char_cp at ss, −40 °C, 0.665 V: no operating point (open)
+- Symptom: char_cp at the ss_cold crossing printed no figure. Its log shows a singular matrix at the
+  internal nodes of gc_cp's off switches from the first Newton step (NMBP and NMBN between VCTL and VZ,
+  NMFP and NMFZP between VCTL or VZ and VMID). Dynamic gmin, true gmin and source stepping then fail,
+  and ngspice's pseudo-transient fallback (100 ns steps over 10 µs) runs for about 9 minutes before
+  "Transient op failed, timestep too small", after which every node, VDD too, reads NaN. The deck
+  looks for an operating point for its op, its DC sweep and its transient, so the run spends that
+  time more than once.
+- Cause: the operating point of the whole deck does not converge, although the circuit has one. Each
+  of the deck's 22 gc_cp instances converges by dynamic gmin stepping when it is alone in the same
+  deck at the same corner. Some groups of 6 and 9 instances converge and some groups of 3 do not, so
+  no single instance is at fault. The whole deck converges at ss −30 °C and −20 °C (0.665 V). A single
+  gc_cp at −40 °C still hits a singular matrix at NMBP's internal node with spice3 gmin stepping from
+  1.1 S on every diagonal, which points at the device evaluation of these switches rather than at the
+  matrix's conditioning. The count of singular steps for that one instance is 0 at 25 °C, 1 at −20 °C,
+  2 at −30 °C and 6 at −40 °C.
+- Tried on op-only copies of the deck, none of which converged the whole deck: gmin 1e-14, 1e-11 and
+  1e-10, gshunt 1e-12 and 1e-11, pivtol down to 1e-30 with pivrel 1e-5 or 1e-9, KLU, itl1 1000, itl2
+  500, itl6 200, noopiter, gminfactor 2 with or without 40 spice3 steps, 0.4 V nodesets on the 22 bias
+  nodes, and a DC temperature sweep from 25 °C (ngspice restarts each temperature from scratch).
+- Not taken: `gshunt=1e-10` converges, but it moved the deck's idle and leakage currents by 0.3–0.8 nA
+  against 0.002–0.09 nA from the single-instance solutions, and held-off stack nodes by up to 0.585 V.
+  A pseudo-transient with 1 ns steps over 10 µs converged after about 6 minutes, but it ended 55 mV
+  off the DC point at the stack nodes of the MDLL pump's gate drivers (xgd, xgv) and with 25 nA still
+  flowing into VCTL. Neither keeps the figures' meaning. Splitting the op part of char_cp into smaller
+  decks would, but char_cp is a sign-off bench (rows pll_icp and fault cp_mirror_x4), so that is left
+  for its owner.
+- Run: `signoff sim` of char_cp at ss_cold on 44bb20f (/work/runs/cross2-cp-sscold), op-only copies of
+  its deck under /work/runs/cross2-cpdbg, and the crossings run of 8807c7a.
+
+### X2 cp_mismatch at ff (−40 °C): seed 3 has no operating point (open)
+- Symptom: `make char` on 44bb20f ran cp_mismatch at tt and ss, but its ff run stopped at seed 3's DC
+  deck with NaN on every node. The log shows the same singular matrix at NMBP's internal nodes as X1,
+  then failed gmin and source stepping and "Transient op failed, timestep too small".
+- Cause: as in X1, at −40 °C with the seed's delvtrand offsets. The DC decks of seeds 1, 2 and 4–7
+  converged at ff by dynamic gmin stepping, and the bench stops at the first deck that fails.
+- Fix: none yet. The run before (fca051b) had not reached ff either.
+- Run: `make char` on 44bb20f, build/char/cp_mismatch.ff.
