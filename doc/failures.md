@@ -1370,14 +1370,15 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   deck at the same corner. Some groups of 6 and 9 instances converge and some groups of 3 do not, so
   no single instance is at fault. The whole deck converges at ss −30 °C and −20 °C (0.665 V). A single
   gc_cp at −40 °C still hits a singular matrix at NMBP's internal node with spice3 gmin stepping from
-  1.1 S on every diagonal, which points at the device evaluation of these switches rather than at the
+  1.1 S on every diagonal, which suggests that the device evaluation of these switches fails, not the
   matrix's conditioning. The count of singular steps for that one instance is 0 at 25 °C, 1 at −20 °C,
   2 at −30 °C and 6 at −40 °C.
-- Tried on op-only copies of the deck, none of which converged the whole deck: gmin 1e-14, 1e-11 and
-  1e-10, gshunt 1e-12 and 1e-11, pivtol down to 1e-30 with pivrel 1e-5 or 1e-9, KLU, itl1 1000, itl2
-  500, itl6 200, noopiter, gminfactor 2 with or without 40 spice3 steps, 0.4 V nodesets on the 22 bias
-  nodes, and a DC temperature sweep from 25 °C (ngspice restarts each temperature from scratch).
-- Not taken: `gshunt=1e-10` converges, but it moved the deck's idle and leakage currents by 0.3–0.8 nA
+- Tried on op-only copies of the deck, none of which converged the whole deck: gmin 1e-11 and 1e-10
+  (1e-14 on a group of three), gshunt 1e-12 and 1e-11, pivtol down to 1e-30 with pivrel 1e-5 or
+  1e-9, KLU, itl1 1000, itl2 500, itl6 200, noopiter, gminfactor 2 with or without 40 spice3 steps,
+  0.4 V nodesets on the 22 bias nodes, and a DC temperature sweep from 25 °C (ngspice restarts each
+  temperature from scratch).
+- Not taken: `gshunt=1e-10` converges, but it moved the deck's idle and leakage currents to 0.35–0.80 nA
   against 0.002–0.09 nA from the single-instance solutions, and held-off stack nodes by up to 0.585 V.
   A pseudo-transient with 1 ns steps over 10 µs converged after about 6 minutes, but it ended 55 mV
   off the DC point at the stack nodes of the MDLL pump's gate drivers (xgd, xgv) and with 25 nA still
@@ -1385,7 +1386,8 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   decks would, but char_cp is a sign-off bench (rows pll_icp and fault cp_mirror_x4), so that is left
   for its owner.
 - Run: `signoff sim` of char_cp at ss_cold on 44bb20f (/work/runs/cross2-cp-sscold), op-only copies of
-  its deck under /work/runs/cross2-cpdbg, and the crossings run of 8807c7a.
+  its deck under /work/runs/cross2-cpdbg, and the crossings run of 8807c7a (1,189 s for the three
+  failed operating points).
 
 ### X2 cp_mismatch at ff (−40 °C): seed 3 has no operating point (open)
 - Symptom: `make char` on 44bb20f ran cp_mismatch at tt and ss, but its ff run stopped at seed 3's DC
