@@ -1,5 +1,7 @@
 """Phase-domain model bench"""
 
+import functools
+import importlib.util
 import math
 import sys
 import time
@@ -24,10 +26,10 @@ CURVE = 9                        # VCTL levels of the tuning curve across the co
 DWELL, START = gcsim.SWEEP_DWELL, gcsim.SWEEP_START
 KICKS, KICK_EVERY, KICK_Q = 20, 3, 0.1e-15   # ISF: kicks, ring periods between kicks, charge (C)
 FREFS = (437.5e6, 500e6, 562.5e6)
-N_PRE, N_STEP = 4, 26           # model_check: MDLL periods before the step, at most N_STEP after it
-HOLD_G = 0.1                     # model_check: the start hold's conductance (S), as in the loop bench's run 2
+N_STEP = 26                      # model_check: at most this many periods after the step
 MIN_STEP = 5                     # model_check: at least this many periods after the step
 STEP_MARGIN = 2                  # model_check: periods beyond what the model with typical pump and injection asks
+FREF_CHECK = 500e6               # model_check: the step run's reference
 PULSE_DW = 20e-12                # pump deck: the error (REF or FB ahead) of the trains beside the pairs
 WORKERS = 3                      # ngspice runs at once
 FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
@@ -35,6 +37,13 @@ BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
 SLOW_FMAX = 5.5e9                # bands 8-15 at VMID
 CURVE_FMAX = 6.0e9               # the window top of the 500 MHz band
 FORCE_STOP = 200e-9              # FORCE: about 15 tau of the slowest corner's decay
+PULSE_STEP = gcsim.TIME_STEP     # PFD-pulse, pump and injection decks: max step
+ISF_STEP = 2e-12                 # ISF decks: max step
+LOCKWIN_STEP = 2e-12             # lock-window deck: max step
+BETA_INJ_AT = 4e-9               # pull_half: INJ_EN rises here, after the free ring's span that gives delta
+PULL_INJ_AT = 2.5e-9             # pull_full: INJ_EN rises here
+PULL_SIZES = {"pull_half": 0.5, "pull_full": 1.0}   # pull decks: REF steps as a share of the lock window
+PULL_GAP = 3                     # pull decks: reference periods from one step to the next
 
 
 def tran(stop, name, save, step=1e-12):
@@ -148,7 +157,7 @@ def measure_pfd(run, save_to="pfd_pulses"):
              "xcp UP UPB DN DNB IBN HI 0 HI VMIDX VC VZ VDD 0 gc_cp",
              "vc VC 0 {vdd/2}", "vz VZ 0 {vdd/2}"]
     names = ["v(REFG)", "v(FBG)", "v(UP)", "v(UPB)", "v(DN)", "v(DNB)"]
-    lines.append(control(stop, save_to, names))
+    lines.append(control(stop, save_to, names, PULSE_STEP))
     run.deck(save_to, "\n".join(lines), stop)
     t, w = run.table(save_to, names)
     refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
@@ -234,7 +243,7 @@ def measure_pump_pulses(run, v, pfd):
                   f"xcp{n_} UP UPB DN DNB ib{n_} HI 0 {'HI' if mode else '0'} VMIDX vc{n_} vz{n_} VDD 0 gc_cp",
                   f"vc{n_} vc{n_} 0 {v:.5f}", f"vz{n_} vz{n_} 0 {v:.5f}"]
         save += [f"i(vc{n_})", f"i(vz{n_})"]
-    lines.append(control(stop, "pump", save))
+    lines.append(control(stop, "pump", save, PULSE_STEP))
     run.deck("pump", "\n".join(lines), stop)
     t, w = run.table("pump", save)
     out = {}
@@ -346,7 +355,7 @@ def measure_force(run):
     return dict(tau_force=float(tau), vmid=float(w["v(VMID)"][-1]))
 
 
-def measure_lockwin(run):
+def measure_lockwin(run, step=1e-12):
     """gc_lockwin alone: REF/FB pairs every 1 ns, skew FB - REF stepping by 3 ps over +-60 ps; INWIN
     read before each next pair. The window each side is the largest skew still accepted."""
     per = 1.0e-9
@@ -366,7 +375,7 @@ def measure_lockwin(run):
         return "pwl(" + " ".join(f"{a:.6e} {b * run.vdd:.4f}" for a, b in pts) + ")"
 
     lines = ["vdd VDD 0 {vdd}", f"vrg REFG 0 {pulses(ref)}", f"vfg FBG 0 {pulses(fb)}",
-             "xlw REFG FBG INWIN VDD 0 gc_lockwin", control(stop, "lockwin", ["v(INWIN)"])]
+             "xlw REFG FBG INWIN VDD 0 gc_lockwin", control(stop, "lockwin", ["v(INWIN)"], step)]
     run.deck("lockwin", "\n".join(lines), stop)
     t, w = run.table("lockwin", ["v(INWIN)"])
     ok = np.array([np.interp(r + per - 0.1e-9, t, w["v(INWIN)"]) > run.vdd / 2 for r in ref])
@@ -404,7 +413,7 @@ def isf_kicks(band, v):
 
 def isf_clean(run, band, v):
     """The ring without kicks, the ISF's reference."""
-    return ring_deck(run, "isf_clean", v, band, isf_kicks(band, v)[3])
+    return ring_deck(run, "isf_clean", v, band, isf_kicks(band, v)[3], step=ISF_STEP)
 
 
 def measure_isf(run, clean_job, band, v):
@@ -417,7 +426,8 @@ def measure_isf(run, clean_job, band, v):
     for t in kt:
         pts += [f"{t:.6e} 0", f"{t + width / 2:.6e} {2 * KICK_Q / width:.6e}", f"{t + width:.6e} 0"]
     nodes = ["v(xring.m1p)", "v(xring.m1n)", "v(xring.o1p)", "v(xring.o1n)", "v(VBP)", "v(xring.o4p)", "v(xring.o4n)"]
-    t, w = ring_deck(run, "isf", v, band, stop, extra=[f"ikick 0 xring.o1p pwl({' '.join(pts)})"], save=nodes)
+    t, w = ring_deck(run, "isf", v, band, stop, extra=[f"ikick 0 xring.o1p pwl({' '.join(pts)})"], save=nodes,
+                     step=ISF_STEP)
     t0, w0 = clean_job.result()
     edges = diff_cross(t, w["v(xring.o1p)"], w["v(xring.o1n)"], "rise")
     ref = diff_cross(t0, w0[O1[0]], w0[O1[1]], "rise")
@@ -447,79 +457,139 @@ def measure_isf(run, clean_job, band, v):
     return dict(h=h, phase=phase, period=period, bias=bias)
 
 
-def measure_beta(run, band, v, fref):
-    """Injection strength, as the step answer uses it: gc_bias + gc_refbuf + gc_ring + gc_div8 at held VCTL,
-    REF at the ring's own rate / 8 (from the fit), INJ_EN high from 4 ns, REF stepped later by Tr/8 two edges
-    after the first that INJ_EN meets. At the stage-1 mux, the own edge (B input) against REF (A input):
-    before the step e_ss, at the step e_0, one period later e_1; beta = 1 - (e_1 - e_ss)/(e_0 - e_ss).
-    delta, the injected path's offset, from e_ss = (8T - Tref + delta)/beta, T the ring's period before
-    INJ_EN."""
-    f_ring = TYPICAL_RING[0](band, v)
+def injection_deck(run, name, band, v, delay, per, offsets, inj_at, stop, save):
+    """gc_bias + gc_refbuf + gc_ring + gc_div8 at held VCTL, REF edges at delay + k per each moved by its
+    offset, INJ_EN high from inj_at (None: low)."""
+    inj = f"vinj INJ_EN 0 pwl(0 0 {inj_at:.4e} 0 {inj_at + 20e-12:.4e} {{vdd}})" if inj_at else "vinj INJ_EN 0 0"
+    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, offsets)}",
+             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", inj]
+    lines += gcsim.sources(run.vdd, band, float(v))
+    lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
+              "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
+              ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, save, PULSE_STEP)]
+    run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
+    return run.table(name, save)
+
+
+def injection_probe(run, band, v, f_ring):
+    """Injection off, REF from 1 ns at the ring's rate f_ring / 8: the first replaced edge (the own edge inside
+    WIN) and REF's delay to the mux's A input. It runs beside the tuning curve at VMID, and the injection
+    decks scale the replaced edge's time to the ring's period at their VCTL."""
     per = DIVIDE / f_ring
-    step = 1.0 / f_ring / 8
-    k_step, n = 10, 10
-
-    def deck(name, delay, inj, stop, save):
-        lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n, k_step, step)}",
-                 "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", inj]
-        lines += gcsim.sources(run.vdd, band, float(v))
-        lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
-                  "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
-                  ".ic v(xring.o1p)={vdd} v(xring.o1n)=0", control(stop, name, save)]
-        run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
-        return run.table(name, save)
-
-    # Probe, injection off: where the divider puts the replaced edge (the own edge inside WIN) and REF's
-    # delay to the mux's A input. REF must reach the mux inside SEL's window, as the PLL mode leaves it:
-    # a REF edge outside the window injects a level, not an edge, and the ring slips each cycle.
-    probe_stop = 2e-9 + 1.1 * per
     save = ["v(REF)", "v(REFP)", "v(REFN)", "v(WIN)", "v(xring.o4p)", "v(xring.o4n)"]
-    t, w = deck("beta_probe", 1e-9, "vinj INJ_EN 0 0", probe_stop, save)
+    t, w = injection_deck(run, "beta_probe", band, v, 1e-9, per, np.zeros(10), None, 2e-9 + 1.1 * per, save)
     ref_up = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
     refa = diff_cross(t, w["v(REFP)"], w["v(REFN)"])
     refa = refa[refa > ref_up[0]] if ref_up.size else refa
     replaced = gcsim.replaced_edges(t, w, run.vdd, 2e-9)   # the counter is legal within 4 CK periods of RSTB
     if not ref_up.size or not refa.size or not replaced.size:
         raise BenchError("beta probe: REF, the mux's A input or a replaced edge (own edge inside WIN) is missing")
-    d_ref = refa[0] - ref_up[0]
-    delay = 1e-9 + (replaced[0] - d_ref - 1e-9) % per
-    figure("beta_ref_delay_ns", delay * 1e9)
+    return dict(band=band, f_ring=f_ring, replaced=float(replaced[0]), d_ref=float(refa[0] - ref_up[0]))
 
-    # the first injected cycle pulls the ring within the cycle (beta 0.93-1.01 at the three corners), so the
-    # next one is the steady state and the one after it takes the step
-    first = int(math.ceil((4e-9 + per / 4 - delay) / per))
-    k_step, n = first + 2, first + 4
+
+def injection_errors(run, name, band, v, probe, steps, inj_at):
+    """REF at the ring's own rate / 8 at VCTL v, on the replaced edge that the probe found, moved by `steps`
+    ({edge after the first injected one: move from that edge on}). REF must reach the mux inside SEL's
+    window, as the PLL mode leaves it: a REF edge outside the window injects a level, not an edge, and the
+    ring slips each cycle. Returns the own edge (mux B input) less REF (A input) at each REF edge near one,
+    the first injected edge, REF's delay and the run."""
+    f_ring = TYPICAL_RING[0](band, v)
+    per = DIVIDE / f_ring
+    delay = 1e-9 + (probe["replaced"] * probe["f_ring"] / f_ring - probe["d_ref"] - 1e-9) % per
+    # The divider takes INJ_EN up only at a later window: at tt a REF edge 0.53 ns after INJ_EN rose was not
+    # injected, one 2.0 ns after it was. So the first injected edge comes a whole period after INJ_EN.
+    first = int(math.ceil((inj_at + per - delay) / per))
+    edges = {first + k: move for k, move in steps.items()}
+    n = max(edges) + 2
+    offsets = np.zeros(n)
+    for k, move in edges.items():
+        offsets[k:] += move
 
     # stop one ring period after the last REF edge reaches the mux
-    stop = delay + (n - 1) * per + step + d_ref + per / DIVIDE
+    stop = delay + (n - 1) * per + offsets[-1] + probe["d_ref"] + per / DIVIDE
     save = ["v(REFP)", "v(REFN)", "v(xring.o4p)", "v(xring.o4n)", "v(xring.o1p)", "v(xring.o1n)"]
-    t, w = deck("beta", delay, "vinj INJ_EN 0 pwl(0 0 4n 0 4.02n {vdd})", stop, save)
-    f_free = ring_freq(t, w, 1.5e-9, 3.8e-9, *O1)
+    t, w = injection_deck(run, name, band, v, delay, per, offsets, inj_at, stop, save)
     refa = diff_cross(t, w["v(REFP)"], w["v(REFN)"])
     own = diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
     errs = {}
     for k in range(n):
-        r = delay + k * per + (step if k >= k_step else 0.0)
-        ra = refa[np.abs(refa - r) < per / 4]
+        ra = refa[np.abs(refa - (delay + k * per + offsets[k])) < per / 4]
         if not ra.size:
             continue
         near = own[np.abs(own - ra[0]) < per / DIVIDE / 2]
         if near.size:
             errs[k] = near[np.argmin(np.abs(near - ra[0]))] - ra[0]
-    need = (k_step - 1, k_step, k_step + 1)
+    need = [j for k in edges for j in (k - 1, k, k + 1)]
     if any(k not in errs for k in need):
-        raise BenchError(f"beta: the ring's own edge is not near REF at every cycle around the step ({sorted(errs)})")
+        raise BenchError(f"{name}: the ring's own edge is not near REF at every cycle around a step ({sorted(errs)})")
+    return errs, edges, delay, t, w
+
+
+def check_strength(name, beta):
+    if not 0 < beta < 2:  # e[k+1] = (1 - beta) e[k]: an injection outside 0..2 would not hold the phase at all
+        raise BenchError(f"{name} = {beta:.3g} is no injection strength (0 < beta < 2): the measurement is not "
+                         "valid on this injection path (doc/failures.md M8)")
+
+
+def measure_pull(run, band, v, probe_job, lockwin_job, name):
+    """The first injection's pull at both signs: REF early by a share of the lock window, then back (late by
+    as much) PULL_GAP periods later. Returns {sign: (the step's error, the part of it removed one period
+    later)}, each against the error before its step. pull_half goes on to the injection strength as the model
+    bench uses it (beta_step)."""
+    probe, lockwin = probe_job.result(), lockwin_job.result()["lockwin"]
+    size = PULL_SIZES[name] * lockwin
+    steps = {2: -size, 2 + PULL_GAP: size}
+    if name == "pull_half":
+        steps[2 + 2 * PULL_GAP] = 1.0 / TYPICAL_RING[0](band, v) / 8
+    inj_at = BETA_INJ_AT if name == "pull_half" else PULL_INJ_AT
+    errs, edges, delay, t, w = injection_errors(run, name, band, v, probe, steps, inj_at)
+    first = min(edges) - 2
     for k in sorted(errs):
-        print(f"beta deck: cycle {k - k_step}: own - REF {errs[k] * 1e12:8.3f} ps", flush=True)
-    e_ss = errs[k_step - 1]
-    beta = 1 - (errs[k_step + 1] - e_ss) / (errs[k_step] - e_ss)
+        print(f"{name}: cycle {k - first}: own - REF {errs[k] * 1e12:8.3f} ps", flush=True)
+    out = {}
+    for sign, k in zip(("early", "late"), sorted(edges)):
+        e0, e1 = errs[k] - errs[k - 1], errs[k + 1] - errs[k - 1]
+        out[sign] = (e0, e0 - e1)
+        figure(f"{name}_{sign}_err_ps", e0 * 1e12)
+        figure(f"{name}_{sign}_pull_ps", (e0 - e1) * 1e12)
+    if name == "pull_half":
+        figure("beta_ref_delay_ns", delay * 1e9)
+        out["beta"] = beta_step(errs, max(edges), t, w, DIVIDE / TYPICAL_RING[0](band, v))
+    return out
+
+
+def beta_step(errs, k, t, w, per):
+    """Injection strength from REF stepped later by Tr/8 at edge k: the own edge less REF before the step
+    e_ss, at it e_0 and one period later e_1; beta = 1 - (e_1 - e_ss)/(e_0 - e_ss). delta, the injected path's
+    offset, from e_ss = (8T - Tref + delta)/beta, T the ring's period before INJ_EN."""
+    f_free = ring_freq(t, w, 1.5e-9, BETA_INJ_AT - 0.2e-9, *O1)
+    e_ss = errs[k - 1]
+    beta = 1 - (errs[k + 1] - e_ss) / (errs[k] - e_ss)
     delta = beta * e_ss - (DIVIDE / f_free - per)
     figure("beta", beta)
     figure("inj_delta_ps", delta * 1e12)
-    if not 0 < beta < 2:  # e[k+1] = (1 - beta) e[k]: an injection outside 0..2 would not hold the phase at all
-        raise BenchError(f"beta = {beta:.3g} is no injection strength (0 < beta < 2): the measurement is not valid "
-                         "on this injection path (doc/failures.md M8)")
+    check_strength("beta", beta)
     return dict(beta=float(beta), delta=float(delta))
+
+
+def fit_pull(half, full):
+    """Per sign, the strength from the half-window step and the clip from the whole window's: the pull is
+    beta min(|e|, clip), and a clip shows only where the larger step was pulled less than beta times it."""
+    out = {}
+    for sign in ("early", "late"):
+        (a, pa), (b, pb) = half[sign], full[sign]
+        beta = pa / a
+        check_strength(f"beta_{sign}", beta)
+        clip = abs(pb) / beta if abs(pb) < beta * abs(b) else math.inf
+        out[f"beta_{sign}"] = float(beta)
+        out[f"clip_{sign}"] = float(clip)
+        figure(f"beta_{sign}", beta)
+        figure(f"pull_{sign}_at_lockwin", pb / b)
+        figure(f"clip_{sign}_ps", clip * 1e12 if math.isfinite(clip) else 1e3)
+        if not math.isfinite(clip):
+            print(f"pull {sign}: the lock window's step is pulled by beta_{sign} in full, so no clip "
+                  f"(clip_{sign}_ps printed as 1000)", flush=True)
+    return out
 
 
 def measure_noise(run, isf, band, v):
@@ -642,42 +712,45 @@ def main():
                 return deck(*a, **kw)
         run.deck = one_at_a_time
 
-    # the PFD's pulses beside the ring's sweep and curve, and the lock window on the worker the slow bands free
-    pfd = pool.submit(measure_pfd, run)
-    p, band, v, beside = measure_ring_and_curve(run, args, pool, () if check else (measure_lockwin,))
+    # The PFD's pulses beside the ring's sweep and curve, and the lock window on the worker the slow bands
+    # free. model_check queues the PFD deck behind the whole IP's probe, which starts its longest chain.
+    early = {}
+    if not check:
+        early["pfd"] = pool.submit(measure_pfd, run)
+
+    def after_curve(p, band):
+        if check:
+            early["top"] = pool.submit(top_probe, run, band)
+            early["pfd"] = pool.submit(measure_pfd, run)
+        early["probe"] = pool.submit(injection_probe, run, band, p.v0, p.f_v0[band])
+        early["band"] = band
+    lockwin = functools.partial(measure_lockwin, step=LOCKWIN_STEP)
+    p, band, v, (lockwin_job,) = measure_ring_and_curve(run, args, pool, (lockwin,), after_curve)
     TYPICAL_RING[0] = lambda b, vv: _ring(p, b, vv)   # the ring's fit only: the decks below read nothing else
+    if early["band"] != band:
+        early["probe"] = pool.submit(injection_probe, run, band, p.v0, p.f_v0[band])
+        if check:
+            early["top"] = pool.submit(top_probe, run, band)
+    if check:
+        model_check(run, pool, p, band, v, early["pfd"], early, lockwin_job, began)
+        return
 
     # blocks at the loop's band and VCTL, longest first, then those that need no ring figure
-    beta_job = pool.submit(measure_beta, run, band, v, 500e6)
-    pulses = None
-    if not check:
-        clean = pool.submit(isf_clean, run, band, v)
-        pulses = pool.submit(measure_pump_pulses, run, v, pfd)
-        isf_job = pool.submit(measure_isf, run, clean, band, v)
-    phase = pool.submit(start_phase, run, band, v, 500e6) if check else None
-    # Start the step run once its start phase is known, beside the block decks: its length comes from
-    # the model with this corner's ring and filter and the typical pump and injection, plus STEP_MARGIN.
-    step_job = pool.submit(step_run, run, p, band, v, phase) if check else None
-    s_job = None if check else pool.submit(measure_s, run, band, v)
-    jobs = [pool.submit(measure_pump, run)]
-    if not check:
-        jobs += [beside[0], pool.submit(measure_force, run)]
-    pulses = pulses or pool.submit(measure_pump_pulses, run, v, pfd)
-    if not check:
-        isf = isf_job.result()
-        noise_job = pool.submit(measure_noise, run, isf, band, v)
-    beta = beta_job.result()
+    pull_jobs = [pool.submit(measure_pull, run, band, v, early["probe"], lockwin_job, name) for name in PULL_SIZES]
+    clean = pool.submit(isf_clean, run, band, v)
+    pulses = pool.submit(measure_pump_pulses, run, v, early["pfd"])
+    isf_job = pool.submit(measure_isf, run, clean, band, v)
+    s_job = pool.submit(measure_s, run, band, v)
+    jobs = [pool.submit(measure_pump, run), lockwin_job, pool.submit(measure_force, run)]
+    isf = isf_job.result()
+    noise_job = pool.submit(measure_noise, run, isf, band, v)
+    half, full = (job.result() for job in pull_jobs)
     pump, pump_levels, pump_all = jobs[0].result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
     pump.update(pulses.result())
     # the resistance the MDLL pump's charge meets before C1 (R with the bypass across it), times the share
     # of that charge that enters at VCTL rather than C1's node: its kick is Q R_eff (model.loop)
-    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), **beta)
-    if check:
-        report_params(p, check=True)
-        run_check(run, p, band, v, step_job.result())
-        report_costs(run, began)
-        return
+    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), **half["beta"], **fit_pull(half, full))
     p = replace(p, **jobs[1].result(), **jobs[2].result(), **s_job.result())
     nz = noise_job.result()
     p = noise.with_ring_noise(p, isf, nz)
@@ -688,9 +761,10 @@ def main():
     report_costs(run, began)
 
 
-def measure_ring_and_curve(run, args, pool, beside=()):
+def measure_ring_and_curve(run, args, pool, beside=(), after_curve=None):
     """The ring's bands and the tuning curve of the band of 500 MHz: the record, that band, its VCTL and
-    the futures of `beside` (functions of run, queued behind the ring's two decks)."""
+    the futures of `beside` (functions of run, queued behind the ring's two decks). after_curve(p, band)
+    is called with the sweep's record and band once the curve is queued, to queue decks behind it."""
     ring = start_ring(run, pool)
     beside = [pool.submit(job, run) for job in beside]
     p = replace(TYPICAL, **measure_ring(run, pool, ring), **filter_values(args.netlist, run.header),
@@ -698,7 +772,10 @@ def measure_ring_and_curve(run, args, pool, beside=()):
 
     # the band nearest 4 GHz at VMID, whose tuning curve gives every band's shape
     band = int(np.argmin(np.abs(np.array(p.f_v0) - DIVIDE * 500e6)))
-    p = replace(p, **pool.submit(measure_curve, run, p, band).result())
+    curve = pool.submit(measure_curve, run, p, band)
+    if after_curve:
+        after_curve(p, band)
+    p = replace(p, **curve.result())
     held = loop.bands_holding(p, DIVIDE * 500e6)
     if not held:
         raise BenchError("no band holds 4 GHz inside the control window")
@@ -839,53 +916,95 @@ def report_params(p, check=False):
     figure("param_r_mdll_kohm", p.r_mdll / 1e3)
     figure("param_beta", p.beta)
     figure("param_delta_ps", p.delta * 1e12)
+    for sign in ("early", "late"):
+        clip = getattr(p, f"clip_{sign}")
+        figure(f"param_beta_{sign}", getattr(p, f"beta_{sign}"))
+        figure(f"param_clip_{sign}_ps", clip * 1e12 if math.isfinite(clip) else 1e3)
+    figure("param_lockwin_ps", p.lockwin * 1e12)
     if check:
         return
-    figure("param_lockwin_ps", p.lockwin * 1e12)
     figure("param_s", p.s)
     figure("param_tau_force_ns", p.tau_force * 1e9)
 
 
 # ---- model_check: the whole transistor loop against the model (D11) ----------------------------------
 
-TOP = ("xtop REF B0 B1 B2 B3 T0 T1 T2 T3 T4 INJ_EN CP_EN FORCE RSTB SAMPLE D0 D1 D2 D3 D4 D5 D6 "
-       "SWAP CMPCK CLKOUT DIV INWIN CMP VCTL VDD 0 gerbera_top")
+@functools.cache
+def loop_bench():
+    """benches/loop.py as a module: its whole-IP deck, start-phase probe and lock-point run."""
+    spec = importlib.util.spec_from_file_location("gc_loop_bench", Path(__file__).resolve().parent / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def start_phase(run, band, v, fref):
-    """When the gated FB edge reaches the PFD, from gc_bias + gc_refbuf + gc_ring + gc_div8 + gc_pfd with
-    VCTL held at v and the divider released at 0.1 ns; returns (REF delay that puts REFG on FBG, REF-to-REFG
-    delay)."""
-    per = 1.0 / fref
-    stop = 2.5e-9 + 2 * per + 1e-9
-    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 pulse(0 {{vdd}} 1n 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
-             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})", "vinj INJ_EN 0 0"]
-    lines += gcsim.sources(run.vdd, band, float(v))
-    lines += [BIAS, "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf", RING,
-              "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
-              "xpfd REFG T4N WIN UP UPB DN DNB FBG VDD 0 gc_pfd", ".ic v(xring.o1p)={vdd} v(xring.o1n)=0"]
-    save = ["v(REF)", "v(REFG)", "v(FBG)"]
-    lines.append(control(stop, "probe", save, gcsim.TIME_STEP))
-    run.deck("probe", "\n".join(lines), stop, levels=("gc_ring",))
-    t, w = run.table("probe", save)
-    ref = crossings(t, w["v(REF)"], run.vdd / 2, "rise")
-    refg = crossings(t, w["v(REFG)"], run.vdd / 2, "rise")
-    fbg = crossings(t, w["v(FBG)"], run.vdd / 2, "rise")
-    fbg = fbg[fbg > 2.5e-9]
-    if ref.size < 1 or refg.size < 1 or fbg.size < 1:
-        raise BenchError("probe: REF, REFG or FBG has no edge")
-    d_ref = refg[0] - ref[0]
-    delay = fbg[0] - d_ref
-    while delay > 2.5e-9 + per:
-        delay -= per
-    return delay, d_ref
+def n_pre():
+    """Periods before the step: those with VCTL held at the lock point, then one free."""
+    return loop_bench().N_HOLD + 1
 
 
-def ref_pwl(vdd, delay, per, n, step_at, step):
-    """REF edges at delay + k per, later by `step` from edge step_at on; 20 ps edges, half-period high."""
+def top_probe(run, band):
+    """The loop bench's start-phase probe: the whole IP in `band` at VMID, pump and injection off. Returns its
+    ring frequency, the REF delay that puts REFG on the first FBG edge after LOCK_START, and that edge."""
+    lb = loop_bench()
+    end = lb.LOCK_START + 1.0 / FREF_CHECK + 0.3e-9
+    save = lb.RING + ["v(REF)", "v(xtop.REFG)", "v(xtop.FBG)"]
+    t, w = lb.run_top(run, "top_probe", end, ref_delay=1e-9, fref=FREF_CHECK, band=band, cp_en=False, save=save,
+                      vctl=run.vdd / 2)
+    delay, fb_edge = lb.meeting_delay(t, w, run.vdd, "v(REF)", "v(xtop.REFG)", "v(xtop.FBG)", lb.LOCK_START)
+    return dict(band=band, f_top=ring_freq(t, w, 1.2e-9, end, *lb.RING), delay=delay, fb_edge=fb_edge)
+
+
+def lock_point(run, p, band, top_job):
+    """The whole IP's MDLL lock point, found as the loop bench finds it: injection and pump on, VCTL and C1's
+    node held at two levels around the curve's estimate, and the level where the pump's net charge a period
+    is zero. Returns that level and the step run's REF delay."""
+    lb = loop_bench()
+    top = top_job.result()
+    ratio = top["f_top"] / _ring(p, band, run.vdd / 2)
+    v_est = loop.vctl_for(p, band, DIVIDE * FREF_CHECK / ratio)
+    if v_est is None:
+        raise BenchError(f"the whole IP's band {band} does not hold 4 GHz inside the control window")
+    figure("top_over_ring_alone", ratio)
+    figure("lock_point_est_vctl_v", v_est)
+
+    def f_of_v(x):
+        return ratio * _ring(p, band, x)
+
+    held = (v_est - lb.LOCK_DV, v_est + lb.LOCK_DV)
+    delay = lb.predicted_delay(top["delay"], top["fb_edge"], top["f_top"], f_of_v(held[0]), lb.LEVEL_AT)
+    try:
+        point = lb.lock_point_run(run, "lock_point", held, delay, FREF_CHECK, band)
+    except lb.StartPhaseMiss as miss:
+        print(f"lock_point: {miss}; run again with REF moved by that", file=sys.stderr)
+        figure("lock_point_moved_ps", miss.shift * 1e12)
+        delay += miss.shift
+        point = lb.lock_point_run(run, "lock_point_moved", held, delay, FREF_CHECK, band)
+    for k, level in enumerate(held):
+        figure(f"lock_point_{k}_vctl_v", level)
+        if np.isfinite(point["err_first"][k]):
+            figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
+        figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
+        figure(f"lock_point_{k}_charge_fc", point["charge"][k] * 1e15)
+    (q1, q2), (e1, e2) = point["charge"], point["e_ss"]
+    if abs(e2 - e1) < 0.2e-12 or q1 == q2:
+        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps and the charge "
+                         f"{abs(q2 - q1) * 1e15:.3f} fC between the two levels")
+
+    # interpolate to the level where the pump's net charge a period is zero
+    v_lock = held[0] - q1 * (held[1] - held[0]) / (q2 - q1)
+    figure("lock_point_vctl_v", v_lock)
+    figure("lock_point_err_ps", (e1 - q1 * (e2 - e1) / (q2 - q1)) * 1e12)
+    figure("lock_point_sel_open_ps", point["sel_open"] * 1e12)
+    figure("lock_point_sel_close_ps", point["sel_close"] * 1e12)
+    return v_lock, lb.predicted_delay(delay, delay, f_of_v(held[0]), f_of_v(v_lock), lb.LEVEL_AT)
+
+
+def ref_pwl(vdd, delay, per, offsets):
+    """REF edges at delay + k per, each moved by its offset; 20 ps edges, half-period high."""
     pts = ["0 0"]
-    for k in range(n):
-        t = delay + k * per + (step if k >= step_at else 0.0)
+    for k, shift in enumerate(offsets):
+        t = delay + k * per + shift
         pts += [f"{t - 10e-12:.6e} 0", f"{t + 10e-12:.6e} {vdd:.4f}", f"{t + per / 2 - 10e-12:.6e} {vdd:.4f}",
                 f"{t + per / 2 + 10e-12:.6e} 0"]
     return "pwl(" + " ".join(pts) + ")"
@@ -898,47 +1017,66 @@ def step_cycles(p, band, v, fref, delta):
     return int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
 
 
-def step_run(run, p, band, v, phase):
-    """The whole IP at 500 MHz from the start phase, REF later by Tr/8 from period N_PRE on."""
-    fref = 500e6
-    per = 1.0 / fref
-    delta = 1.0 / (DIVIDE * fref) / 8          # Tr/8
-    n_step = min(N_STEP, step_cycles(p, band, v, fref, delta) + STEP_MARGIN)
-    delay, d_ref = phase.result()              # start_phase(run, band, v, 500 MHz), run beside the blocks
-    n = N_PRE + n_step + 1
-    stop = delay + (n - 0.5) * per
-    lines = ["vdd VDD 0 {vdd}", f"vref REF 0 {ref_pwl(run.vdd, delay, per, n + 1, N_PRE, delta)}",
-             "vrstb RSTB 0 pwl(0 0 0.1n 0 0.12n {vdd})",
-             f"vinj INJ_EN 0 pwl(0 0 {delay - per / 2:.6e} 0 {delay - per / 2 + 20e-12:.6e} {{vdd}})",
-             "vcpen CP_EN 0 {vdd}",
-             "vforce FORCE 0 0", "vsample SAMPLE 0 0", "vswap SWAP 0 0", "vcmpck CMPCK 0 0"]
-    # Enable the pump from the start, as the sequencer does (doc/failures.md L24), and hold VCTL and C1's
-    # node at v until half a period after the first REF edge, so the pulses before it leave no charge.
-    release = delay + per / 2
-    lines += [f"vhctl HCTL 0 pwl(0 1 {release:.6e} 1 {release + 50e-12:.6e} 0)", f"vhlvl HLVL 0 {v:.6f}",
-              f"bhold VCTL 0 I = {HOLD_G:g}*v(HCTL)*(v(VCTL)-v(HLVL))",
-              f"bholdz xtop.VZ 0 I = {HOLD_G:g}*v(HCTL)*(v(xtop.VZ)-v(HLVL))"]
-    lines += [f"vd{k} D{k} 0 0" for k in range(7)]
-    lines += gcsim.sources(run.vdd, band, None, 16)
-    lines += [TOP, "cload CLKOUT 0 15f",
-              f".ic v(xtop.xring.o1p)={{vdd}} v(xtop.xring.o1n)=0 v(xtop.VMID)={run.vdd / 2:.5f} v(VCTL)={v:.5f} "
-              f"v(xtop.VZ)={v:.5f} v(xtop.xcp.rep)={v:.5f} v(xtop.xcp.dump)={v:.5f}"]
-    save = ["v(xtop.REFG)", "v(xtop.FBG)", "v(VCTL)"]
-    lines.append(control(stop, "step", save, gcsim.TIME_STEP))
+def step_run(run, p, band, v_lock, ref_delay, delta):
+    """The whole IP from its lock point as the loop bench's run 2 starts it (VCTL and C1's node held there
+    through the pump's first pulses, released in mid-period), then REF moved by delta from edge n_pre() on.
+    The run lasts STEP_MARGIN periods beyond what the model with this corner's ring and filter and the
+    typical pump and injection needs, so that it need not wait for the pump and pull decks."""
+    lb = loop_bench()
+    per = 1.0 / FREF_CHECK
+    n_step = min(N_STEP, step_cycles(p, band, v_lock, FREF_CHECK, delta) + STEP_MARGIN)
+    n = n_pre() + n_step + 1
+    stop = ref_delay + (n - 0.5) * per
+    body, save = lb.top_deck(run, ref_delay=ref_delay, fref=FREF_CHECK, band=band, inj_at=ref_delay - per / 2,
+                             stop=stop, save=["v(xtop.REFG)", "v(xtop.FBG)", "v(VCTL)"], ic_vctl=run.vdd / 2,
+                             cp_en=True, hold=([(0.0, run.vdd / 2), (lb.LEVEL_AT, v_lock)],
+                                               ref_delay + (lb.N_HOLD - 0.5) * per))
+
+    # swap top_deck's periodic REF (its pulse crosses half supply 10 ps after its delay) for the stepped one
+    lines = body.replace("DECKNAME", "step").split("\n")
+    k = [i for i, line in enumerate(lines) if line.startswith("vref REF 0 pulse(")]
+    if len(k) != 1:
+        raise BenchError("step: the whole-IP deck has no periodic REF source to replace")
+    offsets = [delta if j >= n_pre() else 0.0 for j in range(n + 1)]
+    lines[k[0]] = f"vref REF 0 {ref_pwl(run.vdd, ref_delay + 10e-12, per, offsets)}"
     run.deck("step", "\n".join(lines), stop)
     t, w = run.table("step", save)
-    return dict(t=t, w=w, n=n, stop=stop, delta=delta, n_step=n_step, fref=fref)
+    return dict(t=t, w=w, n=n, stop=stop, delta=delta, n_step=n_step, v_lock=v_lock)
 
 
-def run_check(run, p, band, v, step):
-    """The step run against the model with every block measured at this corner."""
+def model_check(run, pool, p, band, v, pfd, early, lockwin_job, began):
+    """The blocks the step answer uses, the whole IP's lock point, and the whole IP's answer to REF stepped
+    early by the lock window against the model's."""
+    # the lock point first, as the step run waits for it, and the blocks beside it
+    lock_job = pool.submit(lock_point, run, p, band, early["top"])
+    pull_jobs = [pool.submit(measure_pull, run, band, v, early["probe"], lockwin_job, name) for name in PULL_SIZES]
+    pump_job = pool.submit(measure_pump, run)
+    pulses_job = pool.submit(measure_pump_pulses, run, v, pfd)
+
+    # REF early by the lock window, the largest error the hand-over admits, where SEL's opening is tightest
+    lockwin = lockwin_job.result()["lockwin"]
+    v_lock, ref_delay = lock_job.result()
+    step_job = pool.submit(step_run, run, p, band, v_lock, ref_delay, -lockwin)
+
+    pump, _, _ = pump_job.result()
+    r_sw, share = pump.pop("r_sw"), pump.pop("share")
+    pump.update(pulses_job.result())
+    half, full = (job.result() for job in pull_jobs)
+    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), lockwin=lockwin, **half["beta"],
+                **fit_pull(half, full))
+    report_params(p, check=True)
+    step = step_job.result()
     figure("step_cycles_run", step["n_step"])
-    needed = step_cycles(p, band, v, step["fref"], step["delta"])
+    needed = step_cycles(p, band, step["v_lock"], FREF_CHECK, step["delta"])
     figure("step_cycles_model", needed)
     if needed > step["n_step"]:
         print(f"step: the model with the measured blocks settles in {needed} periods, longer than the run's "
               f"{step['n_step']}; step_cycles_to_5pct says whether the transistor loop settled within it", file=sys.stderr)
-    evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, step["fref"], step["delta"], step["n"], step["stop"])
+    evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, FREF_CHECK, step["delta"], step["n"], step["stop"])
+    whole = [run.seconds[name] for name in run.seconds if name in ("top_probe", "lock_point", "lock_point_moved", "step")]
+    figure("cost_whole_ip_wall_s", sum(wall for wall, _ in whole))
+    figure("cost_whole_ip_sim_ns", sum(stop for _, stop in whole) * 1e9)
+    report_costs(run, began)
 
 
 def evaluate_step(folder, t, w, vdd, p, band, fref, delta, n, stop):
@@ -966,7 +1104,7 @@ def evaluate_step(folder, t, w, vdd, p, band, fref, delta, n, stop):
         else:
             vctl.append(np.nan)
     err, vctl = np.array(err), np.array(vctl)
-    k0 = N_PRE
+    k0 = n_pre()
     m = min(len(err) - k0, int(np.count_nonzero(np.isfinite(vctl[k0:]))))
     de = err[k0:k0 + m]
     dv = vctl[k0:k0 + m] - vctl[k0 - 1]
@@ -994,7 +1132,8 @@ def write_series(path, p, band, v, fref, delta, e_prev, de, dv, e_mod, dv_mod, w
     """The compared series and the parameters the model used, for tests/make_step_case.py."""
     head = [f"band {band}", f"vctl {v:.9g}", f"fref {fref:.9g}", f"delta {delta:.9g}", f"e_prev {e_prev:.9g}",
             f"window {window[0]:.9g},{window[1]:.9g}"]
-    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "beta", "v0", "mismatch", "t_on")]
+    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "beta", "beta_early", "beta_late",
+                                                 "clip_early", "clip_late", "v0", "mismatch", "t_on")]
     head += [f"f_v0_band {p.f_v0[band]:.9g}", "curve_v " + ",".join(f"{x:.9g}" for x in p.curve_v),
              "curve_lnf " + ",".join(f"{x:.9g}" for x in p.curve_lnf)]
     rows = "\n".join(f"{k} {a:.6e} {b:.6e} {c:.6e} {d:.6e}" for k, (a, b, c, d) in enumerate(zip(de, dv, e_mod, dv_mod)))

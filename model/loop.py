@@ -3,6 +3,10 @@
 PLL mode (INJ_EN low):  L(s) = Icp Z(s) K_vco / (8 s),  Z = (R + 1/(s C1)) || 1/(s C2),  K_vco in Hz/V.
 MDLL mode, per reference cycle k:  e[k] = 8 T(V[k]) - Tref + delta,  T(V) = T0 + K_T (V - V0), so
     e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1],  g = 8 |K_T| Icp_M / (C1 + C2),
+for an injection that removes the whole error. The injection leaves r(e) of an error e:
+    r(e) = e - beta_early min(e, clip_early)   with REF early (e > 0),
+    r(e) = e + beta_late min(-e, clip_late)    with REF late,
+the clip being the largest error that SEL's window lets the mux remove on that side of the replaced edge;
     g_p / g = R C1 (1 - exp(-Tref / tau)) / Tref,  tau = R C1 C2 / (C1 + C2),
 R being whatever resistance remains between the pump and C1 in MDLL mode (R with the bypass across it).
 The MDLL loop gain is L(z) = ((g + g_p) - g_p z^-1) / (z - 1); its crossover is where |L(e^{jwT})| = 1.
@@ -14,7 +18,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model.params import BANDS, DIVIDE, Params
-from model.plant import dlnf_dv, k_t, ring_freq
+from model.plant import dlnf_dv, injection_residual, k_t, ring_freq
 
 
 def z_filter(p: Params, s, r=None):
@@ -111,11 +115,11 @@ def bandwidth(p: Params, frefs, spread=(0.8, 1.0, 1.2)):
 
 def mdll_step(p: Params, band, v, fref, delta, cycles, window=None):
     """The MDLL loop's answer to a reference phase step: REF later by delta from comparison 0, the loop
-    in lock before it. Returns (e, dv): the FB-REF error at comparisons 0..cycles-1 and the VCTL change
-    (integrator, C1 + C2) just before the next comparison. With u the integrator's change,
+    in lock before it (delta < 0: REF earlier). Returns (e, dv): the FB-REF error at comparisons 0..cycles-1
+    and the VCTL change (integrator, C1 + C2) just before the next comparison. With u the integrator's change,
         u[k] = u[k-1] + (g / 8|K_T|) e[k],
-        e[k+1] = (1 - beta) e[k] - 8 |K_T| u[k] - g_p e[k],   e[0] = -delta,
-    which for beta = 1 is the recursion e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1].
+        e[k+1] = r(e[k]) - 8 |K_T| u[k] - g_p e[k],   e[0] = -delta,
+    which for a whole pull, r(e) = 0, is the recursion e[k+1] = (1 - g - g_p) e[k] + g_p e[k-1].
     window (a, b): dv is VCTL's mean over a..b after the comparison instead, which still holds the tail of
     the pulse's kick: (Icp e / C2) (C1 / (C1 + C2)) decaying with tau = R C1 C2 / (C1 + C2)."""
     g, _ = mdll_g(p, band, v)
@@ -134,7 +138,7 @@ def mdll_step(p: Params, band, v, fref, delta, cycles, window=None):
         u += g / kt8 * e[k]
         dv[k] = u + tail * p.icp_mdll * e[k]
         if k + 1 < cycles:
-            e[k + 1] = (1 - p.beta) * e[k] - kt8 * u - g_p * e[k]
+            e[k + 1] = injection_residual(p, e[k]) - kt8 * u - g_p * e[k]
     return e, dv
 
 
@@ -157,10 +161,10 @@ def vctl_window(fref):
 
 def mdll_response(p: Params, band, v, fref, delta, cycles, e_prev, window=None):
     """The MDLL loop from the state it was in at comparison -1 (error e_prev, settling toward lock), with REF
-    stepped later by delta from comparison 0: the free response and the step's answer together, as the
-    transistor loop shows them. Lock is where the pump's net charge is zero, e_lock = -mismatch t_on; the
+    stepped later by delta from comparison 0 (delta < 0: earlier): the free response and the step's answer
+    together, as the transistor loop shows them. Lock is where the pump's net charge is zero, e_lock = -mismatch t_on; the
     integrator's offset from lock at comparison -1 follows from e_prev as the injection leaves it
-    (beta ~ 1): x[-2] = -(e_prev - e_lock)/(8|K_T|), x[-1] = x[-2] + (g/(8|K_T|)) (e_prev - e_lock).
+    (a whole pull): x[-2] = -(e_prev - e_lock)/(8|K_T|), x[-1] = x[-2] + (g/(8|K_T|)) (e_prev - e_lock).
     Returns (e, dv): the FB-REF error at comparisons 0.., and VCTL (over `window`) less its value after -1."""
     g, _ = mdll_g(p, band, v)
     g_p = g * kick_ratio(p, p.r_mdll, 1.0 / fref)
@@ -176,12 +180,12 @@ def mdll_response(p: Params, band, v, fref, delta, cycles, e_prev, window=None):
     v_prev = x + tail * p.icp_mdll * ep
     e = np.zeros(cycles)
     dv = np.zeros(cycles)
-    e_k = (1 - p.beta) * ep - kt8 * x - g_p * ep - delta
+    e_k = injection_residual(p, ep) - kt8 * x - g_p * ep - delta
     for k in range(cycles):
         e[k] = e_k + e_lock
         x += g / kt8 * e_k
         dv[k] = x + tail * p.icp_mdll * e_k - v_prev
-        e_k = (1 - p.beta) * e_k - kt8 * x - g_p * e_k
+        e_k = injection_residual(p, e_k) - kt8 * x - g_p * e_k
     return e, dv
 
 

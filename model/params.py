@@ -8,6 +8,7 @@ record with `replace(TYPICAL, ...)`; the figures it prints come from that record
 Units are SI: s, Hz, V, A, ohm, F. Band 0 is the fastest, band 15 the slowest.
 """
 
+import math
 from dataclasses import dataclass, field, replace  # noqa: F401  (replace re-exported for callers)
 
 import numpy as np
@@ -45,6 +46,12 @@ class Params:
     tau_force: float = 6.7e-9                          # s, FORCE to VMID (char_force tt: 5.3-6.7 ns; 0.59 us before review R13)
     # injection and phase detection
     beta: float = 1.0                                  # injection strength: share of the error a injection removes
+    # pull at each sign: strength with REF early (error > 0) and late (None: beta), and the largest error
+    # SEL's window lets the mux remove before (early) and after (late) the replaced edge
+    beta_early: float | None = None
+    beta_late: float | None = None
+    clip_early: float = math.inf                       # s
+    clip_late: float = math.inf                        # s
     delta: float = 0.0                                 # s, the injected path's static offset
     lockwin: float = 35e-12                            # s, effective lock window each side (char_lockwin tt)
     # supply and noise

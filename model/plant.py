@@ -5,7 +5,8 @@ tr. Inside it the ring advances its phase at f(band, VCTL) (times ripple, if any
 clocks the divider, the divider's window WIN picks the ring's FB edge, the tri-state PFD turns the REF
 and FB edges into pump charge, and the charge moves the filter at the instant the pulse ends. In MDLL
 mode (INJ_EN) the FB edge is also the replaced edge: the ring's phase restarts at
-beta (tr + delta) + (1 - beta) e, e the ring's own edge (SEL is open +-Tr/4 around it).
+tr + delta + r(e - tr - delta), e the ring's own edge (SEL is open +-Tr/4 around it) and r the error that
+the injection leaves (injection_residual: beta of it, at most the clip of its sign).
 
     plant = Plant(TYPICAL, fref=500e6, vctl=0.35)
     out = plant.cycle(band=7, inj_en=0, cp_en=1, force=0, rstb=1)
@@ -24,6 +25,17 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from model.params import BANDS, DIVIDE, TYPICAL, Params
+
+
+# ---- injection --------------------------------------------------------------------------------------
+
+def injection_residual(p: Params, e):
+    """r(e): the error an injection leaves, pulled by the strength of its sign but no further than its clip."""
+    if e >= 0:
+        beta = p.beta if p.beta_early is None else p.beta_early
+        return e - beta * min(e, p.clip_early)
+    beta = p.beta if p.beta_late is None else p.beta_late
+    return e + beta * min(-e, p.clip_late)
 
 
 # ---- ring -------------------------------------------------------------------------------------------
@@ -257,7 +269,7 @@ class Plant:
                     out.fb, out.err = edge, edge - tr
                     pfd_event(edge, False)
                     if inj_en and abs(edge - tr) < ring_period(p, band, v) / 4:
-                        new_edge = p.beta * (tr + p.delta) + (1 - p.beta) * edge
+                        new_edge = tr + p.delta + injection_residual(p, edge - tr - p.delta)
                         out.injected = True
                 self.next_edge = new_edge + 1.0 / self._f(band, f.vctl, new_edge)
                 continue

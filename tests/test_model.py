@@ -33,6 +33,24 @@ def test_mdll_step_follows_the_recursion():
     assert np.allclose(e[2:], (1 - g) * e[1:-1], atol=1e-18)
 
 
+def test_injection_pull_holds_its_sign_and_clip():
+    p = replace(TYPICAL, beta=0.9, beta_early=0.95, beta_late=1.0, clip_early=30e-12)
+    assert loop.injection_residual(p, 20e-12) == pytest.approx(20e-12 * 0.05)
+    assert loop.injection_residual(p, 45e-12) == pytest.approx(45e-12 - 0.95 * 30e-12)
+    assert loop.injection_residual(p, -45e-12) == pytest.approx(0.0, abs=1e-20)
+    assert loop.injection_residual(TYPICAL, -20e-12) == pytest.approx(0.0, abs=1e-20)
+    assert loop.injection_residual(replace(TYPICAL, beta=0.9), 10e-12) == pytest.approx(1e-12)
+
+
+def test_clipped_early_step_leaves_the_rest():
+    whole = replace(TYPICAL, icp_mdll=0.3e-3, r_mdll=0.0)
+    clipped = replace(whole, clip_early=35e-12)
+    e_whole, _ = loop.mdll_step(whole, 8, 0.45, 500e6, -45e-12, 4)
+    e_clip, _ = loop.mdll_step(clipped, 8, 0.45, 500e6, -45e-12, 4)
+    assert e_whole[0] == e_clip[0] == pytest.approx(45e-12)
+    assert e_clip[1] - e_whole[1] == pytest.approx(10e-12, rel=1e-6)
+
+
 def test_pll_crossover_near_the_design():
     # gc_lpf's sizing: about 10 MHz and 60 degrees at tt with Kvco ~ 6 GHz/V
     fc, pm = loop.pll_crossover(TYPICAL, 7, 0.35)

@@ -42,7 +42,8 @@ def step_error(path):
     f_v0[band] = head["f_v0_band"]
     p = replace(TYPICAL, f_v0=tuple(f_v0), curve_v=head["curve_v"], curve_lnf=head["curve_lnf"],
                 icp_mdll=head["icp_mdll"], c1=head["c1"], c2=head["c2"], r_mdll=head["r_mdll"], beta=head["beta"],
-                v0=head["v0"], mismatch=head["mismatch"], t_on=head["t_on"])
+                v0=head["v0"], mismatch=head["mismatch"], t_on=head["t_on"],
+                **{k: head[k] for k in ("beta_early", "beta_late", "clip_early", "clip_late") if k in head})
     e_mod, dv_mod = loop.mdll_response(p, band, head["vctl"], head["fref"], head["delta"], len(de), head["e_prev"],
                                        window=head["window"])
     return loop.step_error(de, dv, e_mod, dv_mod)
