@@ -37,7 +37,7 @@ BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
 SLOW_FMAX = 5.5e9                # bands 8-15 at VMID
 CURVE_FMAX = 6.0e9               # the window top of the 500 MHz band
 FORCE_STOP = 200e-9              # FORCE: about 15 tau of the slowest corner's decay
-PULSE_STEP = gcsim.TIME_STEP     # PFD-pulse, pump and injection decks: max step
+PULSE_STEP = gcsim.TIME_STEP     # PFD-pulse and injection decks: max step (the pump deck keeps 1 ps)
 ISF_STEP = 2e-12                 # ISF decks: max step
 LOCKWIN_STEP = 2e-12             # lock-window deck: max step
 BETA_INJ_AT = 4e-9               # pull_half: INJ_EN rises here, after the free ring's span that gives delta
@@ -243,7 +243,8 @@ def measure_pump_pulses(run, v, pfd):
                   f"xcp{n_} UP UPB DN DNB ib{n_} HI 0 {'HI' if mode else '0'} VMIDX vc{n_} vz{n_} VDD 0 gc_cp",
                   f"vc{n_} vc{n_} 0 {v:.5f}", f"vz{n_} vz{n_} 0 {v:.5f}"]
         save += [f"i(vc{n_})", f"i(vz{n_})"]
-    lines.append(control(stop, "pump", save, PULSE_STEP))
+    # Keep 1 ps here: at 2 ps the ss deck stopped with "Timestep too small" at its last time point.
+    lines.append(control(stop, "pump", save))
     run.deck("pump", "\n".join(lines), stop)
     t, w = run.table("pump", save)
     out = {}
