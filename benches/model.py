@@ -38,7 +38,6 @@ SLOW_FMAX = 5.5e9                # bands 8-15 at VMID
 CURVE_FMAX = 6.0e9               # the window top of the 500 MHz band
 FORCE_STOP = 200e-9              # FORCE: about 15 tau of the slowest corner's decay
 PULSE_STEP = gcsim.TIME_STEP     # PFD-pulse and injection decks: max step (the pump deck keeps 1 ps)
-ISF_STEP = 2e-12                 # ISF decks: max step
 LOCKWIN_STEP = 2e-12             # lock-window deck: max step
 BETA_INJ_AT = 4e-9               # pull_half: INJ_EN rises here, after the free ring's span that gives delta
 PULL_INJ_AT = 2.5e-9             # pull_full: INJ_EN rises here
@@ -414,7 +413,7 @@ def isf_kicks(band, v):
 
 def isf_clean(run, band, v):
     """The ring without kicks, the ISF's reference."""
-    return ring_deck(run, "isf_clean", v, band, isf_kicks(band, v)[3], step=ISF_STEP)
+    return ring_deck(run, "isf_clean", v, band, isf_kicks(band, v)[3])
 
 
 def measure_isf(run, clean_job, band, v):
@@ -427,8 +426,7 @@ def measure_isf(run, clean_job, band, v):
     for t in kt:
         pts += [f"{t:.6e} 0", f"{t + width / 2:.6e} {2 * KICK_Q / width:.6e}", f"{t + width:.6e} 0"]
     nodes = ["v(xring.m1p)", "v(xring.m1n)", "v(xring.o1p)", "v(xring.o1n)", "v(VBP)", "v(xring.o4p)", "v(xring.o4n)"]
-    t, w = ring_deck(run, "isf", v, band, stop, extra=[f"ikick 0 xring.o1p pwl({' '.join(pts)})"], save=nodes,
-                     step=ISF_STEP)
+    t, w = ring_deck(run, "isf", v, band, stop, extra=[f"ikick 0 xring.o1p pwl({' '.join(pts)})"], save=nodes)
     t0, w0 = clean_job.result()
     edges = diff_cross(t, w["v(xring.o1p)"], w["v(xring.o1n)"], "rise")
     ref = diff_cross(t0, w0[O1[0]], w0[O1[1]], "rise")
