@@ -37,7 +37,7 @@ BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
 SLOW_FMAX = 5.5e9                # bands 8-15 at VMID
 CURVE_FMAX = 6.0e9               # the window top of the 500 MHz band
 FORCE_STOP = 200e-9              # FORCE: about 15 tau of the slowest corner's decay
-PULSE_STEP = gcsim.TIME_STEP     # PFD-pulse and injection decks: max step (the pump deck keeps 1 ps)
+PULSE_STEP = gcsim.TIME_STEP     # injection decks: max step
 LOCKWIN_STEP = 2e-12             # lock-window deck: max step
 BETA_INJ_AT = 4e-9               # pull_half: INJ_EN rises here, after the free ring's span that gives delta
 PULL_INJ_AT = 2.5e-9             # pull_full: INJ_EN rises here
@@ -156,7 +156,8 @@ def measure_pfd(run, save_to="pfd_pulses"):
              "xcp UP UPB DN DNB IBN HI 0 HI VMIDX VC VZ VDD 0 gc_cp",
              "vc VC 0 {vdd/2}", "vz VZ 0 {vdd/2}"]
     names = ["v(REFG)", "v(FBG)", "v(UP)", "v(UPB)", "v(DN)", "v(DNB)"]
-    lines.append(control(stop, save_to, names, PULSE_STEP))
+    # Keep 1 ps here: at 2 ps the pump figures at ff moved by up to 5 % (the replay reads these edges).
+    lines.append(control(stop, save_to, names))
     run.deck(save_to, "\n".join(lines), stop)
     t, w = run.table(save_to, names)
     refg = crossings(t, w["v(REFG)"], vdd / 2, "rise")
