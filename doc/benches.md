@@ -169,18 +169,11 @@ one corner while you work:
     signoff sim signoff/gerbera.toml model --corner ss --out build/sim-model
 
 The decks run on three workers. The two band decks and the PFD deck start first, and the lock-window
-deck takes the worker that the slow bands free. Once the tuning curve gives the band and VCTL for
-500 MHz, the beta probe and the beta deck run one after the other on one worker. This chain sets the
-run's length on a quiet machine. The ISF decks, the pump deck, |s|, the DC pump sweep, FORCE and the
-noise deck share the other two workers. model_check (`--check`) runs the band, curve, PFD, pump, probe
-and beta decks with the same functions, then its step run.
-
-The step run is the whole IP at 500 MHz at a 2 ps max step, started at the probe's start phase with
-VCTL at the curve's value. The pump is enabled from the start, and VCTL and C1's node are held there
-with a 0.1 S conductance until half a period after the first REF edge (doc/failures.md L24, M18). REF
-steps late by Tr/8 after four periods, and the run lasts two periods longer than the model with the
-typical pump and injection needs to settle within 5 %. The model answers from the state before the
-step, so the loop's own settling is in both series.
+deck takes the worker that the slow bands free. The beta probe is queued behind the tuning curve and
+runs at VMID, and the injection decks scale the replaced edge it finds to the ring's period at their
+VCTL. Once the curve gives the band and VCTL for 500 MHz, the two pull decks run side by side. The
+ISF decks, the pump deck, |s|, the DC pump sweep, FORCE and the noise deck share the workers after
+them.
 
 | deck | circuit | simulated | max step |
 |---|---|---|---|
@@ -189,32 +182,114 @@ step, so the loop's own settling is in both series.
 | pfd_pulses | two gc_pfd, gc_lockwin, gc_cp, gc_bias | 19 ns | 1 ps |
 | pump | two gc_cp with their gc_bias, the recorded pulses | 20 ns | 1 ps |
 | pump_dc | four gc_cp, DC sweep at 7 levels | op | — |
-| beta_probe, beta | gc_bias, gc_refbuf, gc_ring, gc_div8 | 4.2 ns + 10.9–12.8 ns | 1 ps |
+| beta_probe | gc_bias, gc_refbuf, gc_ring, gc_div8, injection off | 4.2 ns | 2 ps |
+| pull_half, pull_full | the same, injection on, REF stepped | 24.9 ns, 16.9 ns | 2 ps |
 | force | gc_bias, gc_cp, gc_lpf | 200 ns | 0.2 ns |
-| lockwin | gc_lockwin, 41 pairs | 42 ns | 1 ps |
+| lockwin | gc_lockwin, 41 pairs | 42 ns | 2 ps |
 | supply_s | the ring, 10 mV at 100 MHz on VDD | 12.5 ns | 2.08 ps |
 | isf, isf_clean | the ring with and without 20 kicks | 2 × 18.2 ns | 1 ps |
 | noise_cell | one stage at 8 bias points | .noise | — |
 
 The band decks, the curve and supply_s only measure frequency, so they take 80 steps a cycle of the
 fastest frequency they are set for (8.5, 5.5 and 6.0 GHz), and each fails when its ring runs faster.
-The beta deck stops one ring period after its last REF edge reaches the mux.
+The PFD-pulse and pump decks keep 1 ps, because at 2 ps the pump's ss run stopped with "Timestep too
+small" at its last time point and the pump figures at ff moved by up to 5 % (doc/failures.md M22). The
+ISF decks keep 1 ps, because at 2 ps flicker_a read 3.2 times its 1 ps value at ss (M23).
+
+### The injection's pull
+
+The injection pulls the ring's edge onto REF only while SEL is open, and SEL opens closer to the
+replaced edge than it closes (at ss and 500 MHz, 34.5 ps before it and 70.9 ps after it). An error up
+to the lock window passes the hand-over, so the pull is measured at both signs up to the lock window.
+Each pull deck holds VCTL at the curve's value, runs REF at the ring's own rate / 8 and enables the
+injection, then steps REF early by a share of the lock window and, three periods later, back by as
+much (a late step). pull_half steps by half the lock window and then late by Tr/8, which gives beta
+and delta as the model bench has always read them. pull_full steps by the whole lock window.
+
+The first injected edge is the first REF edge a whole period after INJ_EN rises, and the steady state
+is read at the edge after it (doc/failures.md M19). Each step's error e_0 and the error one period later
+e_1 are read against the error just before the step.
+
+| figure | meaning |
+|---|---|
+| pull_half_early_err_ps, pull_half_late_err_ps, pull_full_* | the step's error at the mux (own edge − REF) |
+| pull_half_early_pull_ps, ... | the part of it that the first injection removed, e_0 − e_1 |
+| beta_early, beta_late | pull / error of the half-window steps |
+| pull_early_at_lockwin, pull_late_at_lockwin | pull / error of the lock-window steps |
+| clip_early_ps, clip_late_ps | the largest error the injection removes on that side, lock-window pull / beta of its sign; 1000 where the lock-window step was pulled by beta in full |
+| beta, inj_delta_ps | the Tr/8 late step: 1 − (e_1 − e_ss)/(e_0 − e_ss), and the injected path's offset |
+
+The model's injection leaves r(e) = e − beta_early min(e, clip_early) of an error with REF early (e > 0)
+and r(e) = e + beta_late min(−e, clip_late) with REF late (model.plant.injection_residual). The MDLL
+step and response (model.loop) and the cold start's plant use it. The noise model keeps the one
+strength beta.
+
+### Cost
 
 Every run prints each deck's wall and CPU seconds (`deck NAME: wall ... cpu ...`), bench_elapsed_s,
 cost_cpu_s (the CPU seconds of its ngspice runs), cost_wall_s and cost_sim_ns. The CPU time comes
 from the runner, because ngspice's own "Total analysis time" is wall time. On a loaded machine
-compare cost_cpu_s, since wall times there follow the load. The design runs below were made with
-`signoff sim` beside other design runs, and the load average was read at each run's end.
+compare cost_cpu_s, since wall times there follow the load.
 
-| corner | cost_cpu_s | bench_elapsed_s | longest chain (CPU) | run |
+The runs below were made with `signoff sim` at a load average of 4 to 8, beside other design runs.
+The decks that did not change (pump, isf, isf_clean) took 0–6 % more CPU in the later runs.
+
+| corner | code | cost_cpu_s | bench_elapsed_s | run |
 |---|---|---|---|---|
-| tt | 477.6 | 179.6 (load 7–8) | 160 s | 26d3e38 |
-| ss | 497.2 | 207.3 (load 7–9) | 173 s | 26d3e38 |
-| ff | 493.3 | 195.4 (load 7–9) | 167 s | 26d3e38 |
+| tt | 44bb20f | 489 | 183 | mc2-base-tt |
+| tt | d3dd925 | 605 | 235 | mc2-m5-tt |
+| ss | 44bb20f | 512 | 188 | mc2-base-ss |
+| ss | d3dd925 | 678 | 254 | mc2-m5-ss |
+| ff | 44bb20f | 533 | 217 | mc2-base-ff |
+| ff | d3dd925 | 704 | 269 | mc2-m5-ff |
 
-The bench of a55a53b took 517.7 / 527.5 / 503.6 s of CPU at tt / ss / ff. Most of the remaining CPU
-(about 330 s at ss) is in the decks that model_check shares, and those keep their results
-(doc/failures.md M15).
+The two pull decks take 178 / 230 / 227 s of CPU at tt / ss / ff, where the beta deck they replace took
+79 / 93 / 86 s. The lock-window and beta-probe decks at 2 ps saved 20 s at tt. The longest chain is now
+the band decks, the curve and pull_half (24.9 ns). The bench is therefore slower than before, and its
+budget of 8 minutes in the sign-off is not met (doc/failures.md M24).
+
+## model_check
+
+model_check (`--check`) compares the whole transistor loop's answer to a reference phase step with
+the model's (D11). It runs the band, curve, PFD, pump, lock-window, beta-probe and pull decks of the
+model bench with the same functions, and then three whole-IP decks at 500 MHz and a 2 ps max step,
+one after the other:
+
+| deck | circuit | simulated | what it gives |
+|---|---|---|---|
+| top_probe | the whole IP at VMID, pump and injection off (the loop bench's fit run) | 3.8 ns | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
+| lock_point | the loop bench's lock-point run, VCTL and C1's node held at the curve's estimate ± 3 mV | 9.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
+| step | the whole IP from the lock point, REF early by the lock window | 31.5 ns | the per-cycle error and VCTL |
+
+The step run starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
+node are held at the lock point with a 0.1 S conductance for two reference periods and released in
+mid-period. One period later REF steps early by the lock window, which is the largest error the
+hand-over admits, on the side where SEL's opening is tightest. After the step the run lasts five
+periods longer than the model with the corner's ring and filter and the typical pump and injection
+needs to stay within 5 % of its peak, so that it does not wait for the pump and pull decks. The model answers from the loop's state in the period before the step, with the
+measured pump, filter, curve and the pull at both signs, so the loop's own settling is in both series.
+tests/cases/step_*.txt record the transistor series of these runs (tests/make_step_case.py).
+
+| figure | meaning |
+|---|---|
+| step_err_pct | the larger of step_err_e_pct and step_err_v_pct: the worst \|model − transistors\| over the run, as a % of the transistor series' own peak |
+| step_delta_ps | REF's step (negative: early) |
+| step_prev_err_ps, step_vctl_v | the error and VCTL in the period before the step |
+| step_cycles_run, step_cycles_model, step_cycles_to_5pct | the run's periods after the step, those the model with the measured blocks needs, and those the transistor error took to stay within 5 % of its peak |
+| lock_point_vctl_v, lock_point_err_ps, lock_point_sel_open_ps, lock_point_sel_close_ps | the lock point, the PFD-pin error there and SEL's half-supply points against the replaced edge |
+| cost_whole_ip_wall_s, cost_whole_ip_sim_ns | the three whole-IP decks |
+
+The runs below were made on d3dd925 with `signoff sim` at a load average of 6 to 10, two model_check
+runs or a model_check and a model bench run at a time.
+
+| corner | step_err_pct (error / VCTL) | step_delta_ps | lock point | SEL open / close | bench_elapsed_s | cost_cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 1.87 / 7.66 | −33 | 0.3452 V | −57.8 / 56.9 ps | 816 | 1,255 |
+| ss | 6.46 / 15.71 | −45 | 0.3306 V | −34.5 / 70.9 ps | 604 | 1,075 |
+| ff | 2.74 / 3.87 | −27 | 0.3655 V | −70.2 / 46.5 ps | 934 | 1,404 |
+
+The three whole-IP decks are the run's longest chain, 767 / 564 / 884 s of wall time at tt / ss / ff
+(the step run alone 416 / 321 / 507 s of CPU).
 
 ## Cost
 

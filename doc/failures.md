@@ -1342,6 +1342,108 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml model_check --corner tt|ss|ff` on the working tree after
   3f25dc0, the three at once.
 
+### M19 the beta deck read its steady state before the first injection (tt, ff)
+- Symptom: the model bench on branch mc2 at tt (run mc2-m1-tt, REF placed from a probe at VMID) read
+  beta 0.765 and inj_delta_ps 7.66, where main's deck read 0.975 and 1.37 ps (run mc2-base-tt on
+  44bb20f). In both runs the own edge less REF rose by the same amount at each of the three edges
+  before the step (−0.37, 0.34, 1.11 ps on main, 7.69, 9.08, 10.55 ps on mc2), and after the step the
+  ring sat at 0.34 and 1.02 ps. A ring that is pulled each period does not drift like that.
+- Cause: INJ_EN rises at 4 ns and the deck counted the REF edge 0.53 ns later as the first injected
+  one, but the divider does not inject that edge. So the error read as the steady state e_ss was the
+  free ring's, one period before its first pull, and beta = 1 − (e_1 − e_ss)/(e_0 − e_ss) carried the
+  difference. At ss on main the counted edge was injected (the next error fell from 0.12 to −2.00 ps),
+  and beta read 1.009.
+- Fix: the first injected edge is the first REF edge a whole period after INJ_EN (2.0–2.5 ns with the
+  decks' REF delays). In every pull deck of the runs below the error after that edge was the pulled
+  steady state.
+- Result: beta 0.997 / 1.011 / 0.930 and inj_delta_ps 0.70 / −1.48 / 1.81 at tt / ss / ff, against
+  0.975 / 1.009 / 0.942 and 1.37 / −1.39 / 1.32 before. At ff the Tr/8 step (31.25 ps) lies beyond
+  the late clip (M21), so beta stays below 1 there. rj_ps moved by −0.57 % at tt (0.1628 → 0.1619).
+- Run: `signoff sim signoff/gerbera.toml model --corner tt|ss|ff` on 44bb20f (mc2-base-*) and on
+  d3dd925 (mc2-m5-*).
+
+### M20 model_check from the MDLL lock point, REF early by the lock window (review R29, R30)
+- Symptom: model_check started the whole IP at the curve's VCTL with the start held, stepped REF late
+  by Tr/8 after four periods, and compared the model with one injection strength. A late step is the
+  side that SEL's late close covers, and the held start was not the loop's own lock point.
+- Fix: model_check finds the whole IP's MDLL lock point as the loop bench does (its fit run at VMID and
+  its lock-point run, imported from benches/loop.py), starts the step run there as the loop bench's run
+  2 does, and steps REF early by the corner's lock window one period after the hold is released. The
+  model's injection holds the pull at both signs with its clips (M21).
+- Result: step_err_pct 7.66 / 15.71 / 3.87 at tt / ss / ff (VCTL; the error 1.87 / 6.46 / 2.74 %),
+  against 15.21 / 13.64 / 6.88 in the sign-off run of 421a4ac. The lock point lay at 0.3452 /
+  0.3306 / 0.3655 V, and SEL opened 57.8 / 34.5 / 70.2 ps before the replaced edge and closed 56.9 /
+  70.9 / 46.5 ps after it. At ss the run has 9 periods after the step, where the model with the
+  measured blocks asks 12 (the run's length comes from the typical pump), and the transistor error
+  stays within 5 % of its peak from period 7.
+- Run: `signoff sim signoff/gerbera.toml model_check --corner tt|ss|ff` on d3dd925 (mc2-c4-*), the
+  machine at a load of 6–10. tests/cases/step_*.txt come from these runs. The runs on e2f40fa
+  (mc2-c3-*, the PFD-pulse deck at 2 ps) read 7.79 / 15.81 / 4.85 %.
+
+### M21 one injection strength misses the ss step (review R29)
+- Symptom: with one strength in the model (beta 1.011 from the Tr/8 late step), model_check's ss
+  case reads 29.8 % (error) and 27.1 % (VCTL), and 25.8 % with the mean of both signs' strength. The
+  transistor loop kept 10.3 ps of the 44.5 ps step one period later, which a model with one strength
+  pulls whole.
+- Cause: SEL opens 34.5 ps before the replaced edge at ss and 500 MHz, so an earlier REF edge is pulled
+  only as far as SEL's opening. The pull decks at ss read 18.65 ps of a 20.12 ps early step (beta_early
+  0.927) but only 34.27 ps of a 43.99 ps one, and late steps in full (22.63 of 22.31 ps and 44.70 of
+  44.71 ps). At ff SEL closes 46.5 ps after the edge, and the late lock-window step was pulled 25.60 of
+  26.49 ps.
+- Fix: the model's injection leaves r(e) = e − beta_sign min(|e|, clip_sign) of an error, with each
+  sign's strength from the half-window step and its clip from the lock window's
+  (model.plant.injection_residual): clip_early 36.97 ps at ss, clip_late 25.62 ps at ff. The MDLL step
+  and response and the cold start's plant use it.
+- Result: 15.71 % at ss with both signs and clips, 21.50 % with both signs and no clips. With one
+  strength (beta) tt reads 7.93 % and ff 6.87 %, against 7.66 % and 3.87 % with the pull at both signs.
+- Run: as M20; the other models were evaluated on tests/cases/step_ss.txt (and step_tt, step_ff) with
+  the pull lines changed.
+
+### M22 the PFD-pulse and pump decks at 2 ps (both kept at 1 ps)
+- Symptom: with the pump deck at a 2 ps max step, the model bench and model_check at ss stopped with
+  "Timestep too small; time = 2e-08, timestep = 2.5e-24: trouble with node vcm1#branch", after the
+  deck had reached its stop time. At tt and ff it ran through. The PFD-pulse deck at 2 ps ran at every
+  corner and moved the tt and ss pump figures by 1.3 % or less, but at ff icp_mdll_up_dn_mismatch_pct read
+  2.98 against 2.17 at 1 ps, pair_offset_mdll_ps 1.561 against 1.485, pair_mismatch_mdll_at_vctl_pct
+  −5.94 against −5.64, icp_mdll_ua 442.2 against 444.1 and bw_mhz 32.19 against 32.33.
+- Cause: not isolated. The pump deck with its stop at 19.5 ns stopped in the same way at 19.5 ns, and
+  at a 1.9 ps max step it ran through. The pump deck replays the PFD deck's recorded edges, which are
+  fastest at ff.
+- Fix: both decks keep 1 ps. The beta-probe, pull and lock-window decks take 2 ps (M23).
+- Run: `signoff sim signoff/gerbera.toml model --corner ss` and `model_check --corner ss` on 3738af4
+  (mc2-m2-ss, mc2-c2-ss), the pump deck run alone with ngspice (mc2-pumpexp), and `model --corner ff`
+  on 44bb20f (mc2-base-ff) and 05f0e05 (mc2-m4-ff).
+
+### M23 the ISF decks at 2 ps read the flicker term 3.2 times larger (ss)
+- Symptom: at ss with the ISF decks at 2 ps, flicker_a_s2_per_hz read 2.25e-39 against 7.00e-40 at
+  1 ps, isf_dc_ps_per_fc −0.048 against −0.034, and rj_ps 0.2161 against 0.2142 ps.
+- Likely cause (not isolated): a kick shifts the edges by a fraction of a picosecond, and at 2 ps the
+  interpolated crossings of the kicked and the clean ring can differ by as much.
+- Fix: the ISF decks keep 1 ps. The decks that take 2 ps moved the ss figures as follows against the
+  same code at 1 ps: beta +0.07 %, inj_delta_ps −1.46 → −1.48, beta_early 0.939 → 0.927 (the early
+  half-window pull 19.04 → 18.65 ps), clip_early_ps 36.89 → 36.97, beta_late +0.05 %, clip_late_ps
+  44.02 → 44.06, and lockwin_ps stayed at 27 / 45 / 33 (ff / ss / tt, against main). With the 1 ps
+  pulls the ss step case reads step_err_pct 15.80 against 15.81, and its error part 7.29 against 6.45 %.
+- Run: `signoff sim signoff/gerbera.toml model --corner ss` on 3738af4 with every deck at 1 ps
+  (mc2-ab1ps-ss) and with the ISF, PFD-pulse, beta-probe, pull and lock-window decks at 2 ps (mc2-m3-ss).
+
+### M24 the model bench and model_check after the pull decks (cost; review R30)
+- Symptom: the model bench on d3dd925 took 605 / 678 / 704 s of CPU and 235 / 254 / 269 s of wall time
+  at tt / ss / ff, against 489 / 512 / 533 s and 183 / 188 / 217 s on 44bb20f, at a similar load (the
+  unchanged pump and ISF decks took 0–6 % more CPU). model_check took 1,255 / 1,075 / 1,404 s of CPU
+  and 816 / 604 / 934 s of wall time, against 781 / 724 / 862 s and 519 / 455 / 590 s in the runs of
+  M18.
+- Cause: the two pull decks (24.9 and 16.9 ns at 2 ps) cost 178–230 s of CPU, where the beta deck they
+  replace cost 79–93 s. Of the decks tried at 2 ps, the lock-window deck (31 → 19 s, lockwin_ps
+  unchanged) and the beta probe (35 → 26 s at tt) stay there. The PFD-pulse, pump and ISF decks did not (M22, M23). In
+  model_check the whole IP's fit run (3.8 ns) and lock-point run (9.6 ns) come before the step run, and
+  the three are its longest chain (564–884 s of wall time).
+- Fix: open. The model bench stays over its 8-minute budget (pending `cost_model`). The pull decks run
+  beside each other on the chain after the tuning curve, and one deck with all five steps would save
+  about 20 s of CPU but lengthen the chain by 12 ns.
+- Run: `signoff sim signoff/gerbera.toml model --corner tt|ss|ff` on 44bb20f (mc2-base-*) and d3dd925
+  (mc2-m5-*), and model_check on d3dd925 (mc2-c4-*).
+
 ### C9 supply: the lock runs and the ripple run at the 1 ps cap (cost)
 - Symptom: in the sign-off run of 3f25dc0 a supply run took 480-490 s of CPU, most of it in the ripple
   run and the lock runs at 1 ps.
