@@ -183,7 +183,7 @@ them.
 | pump | two gc_cp with their gc_bias, the recorded pulses | 20 ns | 1 ps |
 | pump_dc | four gc_cp, DC sweep at 7 levels | op | — |
 | beta_probe | gc_bias, gc_refbuf, gc_ring, gc_div8, injection off | 4.2 ns | 2 ps |
-| pull_half, pull_full | the same, injection on, REF stepped | 24.9 ns, 16.9 ns | 2 ps |
+| pull_half, pull_full | the same, injection on, REF stepped | 24.8–24.9 ns, 16.9–18.8 ns | 2 ps |
 | force | gc_bias, gc_cp, gc_lpf | 200 ns | 0.2 ns |
 | lockwin | gc_lockwin, 41 pairs | 42 ns | 2 ps |
 | supply_s | the ring, 10 mV at 100 MHz on VDD | 12.5 ns | 2.08 ps |
@@ -243,8 +243,8 @@ The decks that did not change (pump, isf, isf_clean) took 0–6 % more CPU in th
 | ff | 44bb20f | 533 | 217 | mc2-base-ff |
 | ff | d3dd925 | 704 | 269 | mc2-m5-ff |
 
-The two pull decks take 178 / 230 / 227 s of CPU at tt / ss / ff, where the beta deck they replace took
-79 / 93 / 86 s. The lock-window and beta-probe decks at 2 ps saved 20 s at tt. The longest chain is now
+The two pull decks take 178 / 230 / 227 s of CPU at tt / ss / ff, where the beta deck that pull_half
+took over cost 79 / 93 / 86 s. The lock-window and beta-probe decks at 2 ps saved 20 s at tt. The longest chain is now
 the band decks, the curve and pull_half (24.9 ns). The bench is therefore slower than before, and its
 budget of 8 minutes in the sign-off is not met (doc/failures.md M24).
 
@@ -258,16 +258,17 @@ one after the other:
 | deck | circuit | simulated | what it gives |
 |---|---|---|---|
 | top_probe | the whole IP at VMID, pump and injection off (the loop bench's fit run) | 3.8 ns | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
-| lock_point | the loop bench's lock-point run, VCTL and C1's node held at the curve's estimate ± 3 mV | 9.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
-| step | the whole IP from the lock point, REF early by the lock window | 31.5 ns | the per-cycle error and VCTL |
+| lock_point | the loop bench's lock-point run, VCTL and C1's node held at the curve's estimate ± 3 mV | 9.5–9.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
+| step | the whole IP from the lock point, REF early by the lock window | 27.5–31.5 ns | the per-cycle error and VCTL |
 
 The step run starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
 node are held at the lock point with a 0.1 S conductance for two reference periods and released in
 mid-period. One period later REF steps early by the lock window, which is the largest error the
 hand-over admits, on the side where SEL's opening is tightest. After the step the run lasts five
 periods longer than the model with the corner's ring and filter and the typical pump and injection
-needs to stay within 5 % of its peak, so that it does not wait for the pump and pull decks. The model answers from the loop's state in the period before the step, with the
-measured pump, filter, curve and the pull at both signs, so the loop's own settling is in both series.
+needs to stay within 5 % of its peak, so that it does not wait for the pump and pull decks. The model
+answers from the loop's state in the period before the step, with the measured pump, filter, curve and
+the pull at both signs, so the loop's own settling is in both series.
 tests/cases/step_*.txt record the transistor series of these runs (tests/make_step_case.py).
 
 | figure | meaning |
