@@ -2,12 +2,13 @@ char_cp: gc_cp: PLL-mode up/down current, mismatch, window, pulse charge; EN/FOR
 * PLL mode (INJ_EN low): the 20 uA pump into VCTL; DC currents with UP or DN held on, window sweep,
 * pulse charge. MDLL mode (INJ_EN high), DC parts here: R bypass (VCTL - VZ under 1 uA), power, EN-low
 * leakage into VZ; the MDLL pump's pulse charges are in char_cp_mdll.
-* Cost: op and a 2 mV DC sweep of 22 gc_cp, then a 1.3 ns transient at 1 ps max step, one run a
-* corner (tt, one run alone: op 17 s, DC sweep 30 s, transient about 50 s; at 0.25 ps the transient took
-* 195 s and four fifths of the run, for pulse charges within 1 % of the 1 ps ones: doc/failures.md L14).
+* Cost: a 1.3 ns transient of 22 gc_cp at 1 ps max step, whose first point gives every DC figure, then
+* a 2 mV DC sweep, one run a corner (doc/failures.md L14, C11).
 * IBN: ideal 10 uA into a diode nmos_lvt nfin=2 l=40n, one per pump.
 * Mismatch = (Iup - Idn) / ((Iup + Idn)/2), Iup and Idn from two pumps at the same VCTL (source).
-.options method=trap rshunt=1e12
+* Every operating point here needs gmin stepping (singular matrix at the first iteration). Its factor is
+* 1000, not 10: at ff the same solution took 2,254 iterations in place of 3,191 (tt 534 against 641).
+.options method=trap rshunt=1e12 gminfactor=1000
 .param vtop = {vdd-0.22}
 vdd   VDD   0 {vdd}
 vmid  VMID  0 {vdd/2}
@@ -112,13 +113,23 @@ vk1 vk1 0 0.22
 vk2 vk2 0 {vtop}
 
 .control
-op
-let iup1 = i(v1u)
-let idn1 = -i(v1d)
-let iup2 = i(v2u)
-let idn2 = -i(v2d)
-let iup3 = i(v3u)
-let idn3 = -i(v3d)
+* the transient first: its first point is the operating point of every DC figure
+tran 1p 1.3n
+meas tran qa integ i(vta) from=100p to=1.3n
+meas tran qb integ i(vtb) from=100p to=1.3n
+meas tran qc integ i(vtc) from=100p to=1.3n
+let q_up_fc = 1e15*qa
+let q_dn_fc = -1e15*qb
+let q_mm_pct = 200*(q_up_fc-q_dn_fc)/(q_up_fc+q_dn_fc)
+let q_both_fc = 1e15*qc
+let q_both_pct = 200*q_both_fc/(q_up_fc+q_dn_fc)
+print q_up_fc q_dn_fc q_mm_pct q_both_fc q_both_pct
+let iup1 = i(v1u)[0]
+let idn1 = -i(v1d)[0]
+let iup2 = i(v2u)[0]
+let idn2 = -i(v2d)[0]
+let iup3 = i(v3u)[0]
+let idn3 = -i(v3d)[0]
 let iup_ua_022 = 1e6*iup1
 let idn_ua_022 = 1e6*idn1
 let mm_pct_022 = 200*(iup1-idn1)/(iup1+idn1)
@@ -128,20 +139,20 @@ let mm_pct_035 = 200*(iup2-idn2)/(iup2+idn2)
 let iup_ua_top = 1e6*iup3
 let idn_ua_top = 1e6*idn3
 let mm_pct_top = 200*(iup3-idn3)/(iup3+idn3)
-let vtop_v = v(v3u)
-let leak_en_low_na_022 = 1e9*abs(i(vl1))
-let leak_en_low_na_top = 1e9*abs(i(vl2))
-let force_err_mv = 1e3*(v(vcf)-v(VMID))
-let force_ron_kohm = 1e-3*(v(vcr)-v(VMID))/1e-6
-let cp_power_uw = -1e6*i(vddp)*v(VDDP)
-let cp_power_mdll_uw = -1e6*i(vddq)*v(VDDQ)
-let rbyp_ohm_022 = (v(vy1)-v(vz1))/1e-6
-let rbyp_ohm_035 = (v(vy2)-v(vz2))/1e-6
-let rbyp_ohm_top = (v(vy3)-v(vz3))/1e-6
-let leak_mdll_en_low_na_022 = 1e9*abs(i(vk1))
-let leak_mdll_en_low_na_top = 1e9*abs(i(vk2))
-let idle_mdll_na = 1e9*i(vcq)
-let idle_na = 1e9*i(vcp)
+let vtop_v = v(v3u)[0]
+let leak_en_low_na_022 = 1e9*abs(i(vl1)[0])
+let leak_en_low_na_top = 1e9*abs(i(vl2)[0])
+let force_err_mv = 1e3*(v(vcf)[0]-v(VMID)[0])
+let force_ron_kohm = 1e-3*(v(vcr)[0]-v(VMID)[0])/1e-6
+let cp_power_uw = -1e6*i(vddp)[0]*v(VDDP)[0]
+let cp_power_mdll_uw = -1e6*i(vddq)[0]*v(VDDQ)[0]
+let rbyp_ohm_022 = (v(vy1)[0]-v(vz1)[0])/1e-6
+let rbyp_ohm_035 = (v(vy2)[0]-v(vz2)[0])/1e-6
+let rbyp_ohm_top = (v(vy3)[0]-v(vz3)[0])/1e-6
+let leak_mdll_en_low_na_022 = 1e9*abs(i(vk1)[0])
+let leak_mdll_en_low_na_top = 1e9*abs(i(vk2)[0])
+let idle_mdll_na = 1e9*i(vcq)[0]
+let idle_na = 1e9*i(vcp)[0]
 print iup_ua_022 idn_ua_022 mm_pct_022
 print iup_ua_035 idn_ua_035 mm_pct_035
 print vtop_v iup_ua_top idn_ua_top mm_pct_top
@@ -155,15 +166,5 @@ meas dc win_hi_v when mmw=-3 fall=1
 let win_lo_margin_mv = 1e3*(0.22 - win_lo_v)
 let win_hi_margin_mv = 1e3*(win_hi_v - v(v3u)[0])
 print win_lo_margin_mv win_hi_margin_mv
-tran 1p 1.3n
-meas tran qa integ i(vta) from=100p to=1.3n
-meas tran qb integ i(vtb) from=100p to=1.3n
-meas tran qc integ i(vtc) from=100p to=1.3n
-let q_up_fc = 1e15*qa
-let q_dn_fc = -1e15*qb
-let q_mm_pct = 200*(q_up_fc-q_dn_fc)/(q_up_fc+q_dn_fc)
-let q_both_fc = 1e15*qc
-let q_both_pct = 200*q_both_fc/(q_up_fc+q_dn_fc)
-print q_up_fc q_dn_fc q_mm_pct q_both_fc q_both_pct
 .endc
 .end

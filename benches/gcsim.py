@@ -175,13 +175,15 @@ def end_reached(log, stop, step):
     return bool(reached) and float(reached[-1]) >= stop - step
 
 
-def control(stop, name, save, step=1e-12, usage=False):
+def control(stop, name, save, step=1e-12, usage=False, op_step="1p"):
     """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
     ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run (max step `step`), the
     end-time check and `wrdata NAME.txt` of the saved vectors, one time column. usage: print ngspice's
-    `rusage all` after the run (time points and ngspice's own timings in the deck's log)."""
+    `rusage all` after the run (time points and ngspice's own timings in the deck's log). op_step: the
+    pseudo-transient's step in place of 1p."""
     tmax = "1p" if step == 1e-12 else f"{step:.4e}"
-    return "\n".join([f".tran {tmax} {stop:.6e} 0 {tmax}", ".control", "set wr_singlescale", "optran 0 0 0 1p 2n 0", "run"]
+    return "\n".join([f".tran {tmax} {stop:.6e} 0 {tmax}", ".control", "set wr_singlescale",
+                      f"optran 0 0 0 {op_step} 2n 0", "run"]
                      + (["rusage all"] if usage else []) + [end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
 
 

@@ -15,12 +15,15 @@ from measure.edges import crossings  # noqa: E402
 from measure.jitter import tie_jitter  # noqa: E402
 
 RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 6e-9
-START_AFTER = 2.5e-9   # the first REF edge that is aligned comes after the start-up
+START_AFTER = 2.5e-9   # the ripple keeps its phase to the first aligned REF edge after this
+SETTLED = 2.0e-9       # VBP within 0.02 mV of its end value (ss 437.5 MHz): REF may meet a ring edge from here
 S_STEP = 0.02
 TRIM_MID = 16
 FREQ_STEP = 2e-12       # band sweep and control run: they measure frequency
 # Lock runs, start phase and ripple run share one step, so the lock value is the ripple run's own ring's.
 TIME_STEP = gcsim.TIME_STEP
+# Every deck's operating point, a 2 ns pseudo-transient, takes this step as well. At 1 ps it cost about 5 s
+# more a deck for the same VBP and ring frequency.
 STEPS_PER_CYCLE = 50
 BAND_SETTLE = 0.25e-9
 WINDOW_BAND0 = 0.3e-9
@@ -49,7 +52,7 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple_at=None, vdd_sc
         "xob DBL CLKOUT VDD 0 gc_outbuf",
         "cload CLKOUT 0 15f",
         ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
-        control(stop, name, save, step),
+        control(stop, name, save, step, op_step=f"{TIME_STEP:.4e}"),
     ]
     run.deck(name, "\n".join(lines), stop, levels=("gc_ring",))
     wall, _ = run.seconds[name]
@@ -84,14 +87,27 @@ def main():
     # refine the held VCTL until the free-running ring is within 0.02 % of 8 fref
     # Each lock run doubles as the start-phase deck at its VCTL, so the run that meets the tolerance also
     # places REF. The lock figure reads 1.2-3 ns only, and the longer stop leaves that span unchanged.
-    probe = START_AFTER + per + 0.3e-9
+    # The first correction takes its slope from a parabola through the three curve levels nearest v0, and
+    # later ones from the last two lock runs, because the curve's chord slope (its kvco figure) can be a
+    # quarter low at the lock value and leave a third lock run.
+    probe = SETTLED + per + 0.3e-9
     phase_save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
+    middle = min(max(int(np.argmin(np.abs(curve["levels"] - v0))), 1), gcsim.VCTL_POINTS - 2)
+    near = slice(middle - 1, middle + 2)
+    parabola = np.polyfit(curve["levels"][near], curve["f"][near], 2)
+    local = float(np.polyval(np.polyder(parabola), v0))
+    slope = local if local > 0 else slope
+    tried = []
     for k in range(3):
         t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name=f"lock_{k}",
                    step=TIME_STEP)
         f0 = ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, P1, N1)
         if abs(f0 / target - 1) <= 2e-4:
             break
+        tried.append((v0, f0))
+        if len(tried) > 1:
+            secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            slope = secant if secant > 0 else slope
         v0 += (target - f0) / slope
     else:
         t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save, name="start_phase",
@@ -99,18 +115,22 @@ def main():
     figure("ring_err_pct", (f0 / target - 1) * 100)
     figure("vctl_lock_v", v0)
 
-    # place REF on the stage-1 B input's (o4n - o4p) first replaced edge after START_AFTER
-    replaced = gcsim.replaced_edges(t, w, vdd, START_AFTER)
+    # place REF on the stage-1 B input's (o4n - o4p) first replaced edge after SETTLED
+    replaced = gcsim.replaced_edges(t, w, vdd, SETTLED)
     if not replaced.size:
         raise BenchError("start phase: no ring edge inside WIN")
     ref_delay = replaced[0] - 7.5e-12  # REFP/REFN cross half-way through their 15 ps edge
-    while ref_delay > START_AFTER + per:
+    while ref_delay > SETTLED + per:
         ref_delay -= per
+
+    # An edge before START_AFTER moves the ripple one REF period earlier with it, so the ripple meets REF
+    # and the injections at the phases of a start from the first aligned edge after START_AFTER.
+    early = per if ref_delay + 7.5e-12 <= START_AFTER else 0.0
 
     # run the ripple deck with the two |s| decks beside it
     # Injection starts at the first aligned REF edge and the ripple one REF period before RIPPLE_AT. The ripple
     # then meets the same REF edges and injections as a 6 ns start with injection from the second aligned edge.
-    ripple_at = RIPPLE_AT - per
+    ripple_at = RIPPLE_AT - per - early
     stop = ripple_at + 2.05 / RIPPLE_F
     ripple = pool.submit(rig, run, fref=fref, band=band, vctl=v0, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
                          ripple_at=ripple_at, stop=stop, save=["v(CLKOUT)"], name="ripple", step=TIME_STEP)

@@ -61,17 +61,21 @@ but cost 25–30 s more ngspice time, because every deck pays about 15 s for its
 The rig contains gc_bias, gc_ring, gc_div8, gc_doubler and gc_outbuf with its 15 fF load, an ideal
 differential REF into the stage-1 mux and VCTL held at its lock value. The band is chosen from a
 sweep at VMID and the VCTL from a 7-level tuning curve in that band, both at the 2 ps step. The lock
-value is then refined at 1 ps until the free-running ring is within 0.02 % of 8 fref, so the coarse
-curve only sets the starting point. Each lock run has injection off and runs on until the WIN pulse
-around the first replaced edge after 2.5 ns has closed, so the run that meets the tolerance also gives
-the edge that REF is placed on. The lock figure is read from 1.2 to 3 ns only, so the longer stop
-does not change it.
+value is then refined at the same step until the free-running ring is within 0.02 % of 8 fref, so the
+coarse curve only sets the starting point. The first correction takes its slope from a parabola
+through the three curve levels nearest the start value, and every later one the slope between the
+last two lock runs. Each lock run has injection off and runs on until the WIN pulse around the first
+replaced edge after 2.0 ns has closed, so the run that meets the tolerance also gives the edge that
+REF is placed on. The lock figure is read from 1.2 to 3 ns only, so the longer stop does not change it.
 
 In the ripple run injection starts at the first aligned REF edge, and 10 mV at 100 MHz is added on
 VDD for two ripple periods from one reference period before 6 ns. The ripple therefore meets the same
 REF edges as a 6 ns start with injection from the second aligned edge, and the run is one reference
-period shorter. The ring's supply sensitivity comes from two free-running runs at VDD − 2 % and + 2 %,
-which run beside the ripple run on a second ngspice process.
+period shorter. When REF is placed on an edge before 2.5 ns, the ripple and the measured span start
+one more reference period earlier, so they keep their phase to REF and the injections. The ring's
+supply sensitivity comes from two free-running runs at 1 ps at VDD − 2 % and + 2 %, which run beside
+the ripple run on a second ngspice process. Every deck finds its operating point by the 2 ns
+pseudo-transient at a 2 ps step, which leaves VBP and the lock figure as the 1 ps one does.
 
 | figure | meaning |
 |---|---|

@@ -1354,3 +1354,85 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   0.0025 spread of its window.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--corner ff --at
   fref=562.5e6` on the working tree after 3f25dc0, beside the three model_check runs.
+
+### C10 supply: a third lock run, the 1 ps operating point and the free-running start (cost)
+- Symptom: in the sign-off run of b14887a a supply run took 445-920 s of wall time and 379-558 s of
+  CPU. Its slowest point, ff 562.5 MHz, ran three lock runs where the other points ran two. A design
+  run here at that point took 366 s of CPU and 307 s of wall time.
+- Cause: three parts of the simulated time did not serve a figure.
+  - The first lock correction used the tuning curve's chord slope (5.97 GHz/V at ff 562.5 MHz), while
+    the two lock runs showed 8.18 GHz/V at the lock value, so the second run overshot to −0.025 %.
+  - Every deck's operating point is a 2 ns pseudo-transient at 1 ps (about 12 s of CPU a deck at ff).
+    Its end state is a point on the ring's start-up, not a DC point, so its step does not have to be
+    finer than the 2 ps of the decks that follow it.
+  - REF was placed on a replaced edge after 2.5 ns, yet VBP is within 0.02 mV of its final value at
+    2.0 ns (ss 437.5 MHz, the slowest corner for VBP).
+- Fix: the first lock correction takes its slope from a parabola through the three curve levels
+  nearest the start value, and later ones from the last two lock runs. Every deck runs its
+  pseudo-transient at 2 ps. REF may be placed on a replaced edge from 2.0 ns. When that edge comes
+  before 2.5 ns, the ripple and the measured span move one reference period earlier with it. The
+  ripple therefore meets REF and the injections at the same phases, and the span keeps its two
+  ripple periods. The lock runs stop 0.5 ns earlier.
+- Check of the operating point: the ss 437.5 MHz lock deck of b14887a run to 6 ns with the
+  pseudo-transient at 1 ps and at 2 ps read the same lock frequency (−0.00280 % over 1.2-3 ns) and
+  VBP to 0.01 mV from 0 to 6 ns, and its replaced edges 0.08 ps apart. A 1 ns pseudo-transient at
+  2 ps was not taken, because it left VBP at 0.343 V against 0.269 V and read the lock frequency
+  +0.162 %.
+- Result: ff 562.5 MHz runs two lock runs, and its ripple run is 22.94 ns in place of 24.72 ns. The
+  old and new decks run two at a time on the loaded machine (load 6-9) took ripple 130.3 → 115.4 s,
+  band sweep 76.6 → 78.9 s and 90.3 → 85.3 s (42,487 against 44,179 Newton iterations), tuning run
+  54.9 → 49.7 s, lock run 44.7 → 32.5 s and |s| run 37.8 → 31.9 s of CPU. Summed over the run that
+  is 372.8 against 471.5 s, or about 289 s against the 366 s of the baseline run here, and about
+  240 s of wall time against 307 s.
+- Figures (b14887a's sign-off run, or the baseline run here at ff 562.5 MHz, against the new run):
+  | point | pj_pp_ps | pj_rms_ps | s_ring | vctl_lock_v | ring_err_pct |
+  |---|---|---|---|---|---|
+  | ff 562.5 MHz | 10.9293 → 10.9394 | 2.2628 → 2.2655 | −0.23172 → −0.23168 | 0.369304 → 0.369247 | 0.0092 → −0.0020 |
+  | ss 437.5 MHz | 17.6189 → 17.6203 | 3.8655 → 3.8654 | 0.20422 → 0.20419 | 0.310912 → 0.310916 | −0.0028 → −0.0020 |
+  | tt 562.5 MHz | 7.5317 → 7.5643 | 1.6610 → 1.6704 | 0.07184 → 0.07227 | 0.340185 → 0.340105 | 0.0098 → −0.0092 |
+  | ff 437.5 MHz | 5.1179 → 5.1428 | 1.2338 → 1.2326 | 0.02950 → 0.02953 | 0.324298 → 0.324294 | −0.0164 → −0.0180 |
+
+  The band, vctl_curve_v and kvco_ghz_per_v are unchanged to 0.01 %, and every band's frequency at
+  VMID is within 0.014 %. pj_pp_ps moved by 0.001-0.033 ps, about what the 2 ps step moved it at
+  ff 562.5 MHz (C9). s_ring at tt 562.5 MHz moved by 0.6 % because its runs sit at the new lock value,
+  0.08 mV lower and still inside the 0.02 % tolerance. Its |s| decks rerun with the 1 ps
+  pseudo-transient at that value read 0.07221 against 0.07227.
+- Run: `signoff sim signoff/gerbera.toml supply --corner ff --at fref=562.5e6` on 44bb20f
+  (/work/runs/sup2-base-ff562) and on the working tree after it (sup2-b-ff562), and on that tree
+  `--corner ss --at fref=437.5e6`, `--corner tt --at fref=562.5e6` and `--corner ff --at fref=437.5e6`
+  (sup2-b-ss437, sup2-b-tt562, sup2-b-ff437), at a load of 8 to 12. The deck pairs are the ff
+  562.5 MHz decks of the two runs rerun with plain `ngspice -b` (sup2-exp-pair), and the start-up
+  check the ss 437.5 MHz lock deck of b14887a (sup2-exp-settle).
+
+### C11 char_cp: three operating points of 22 pumps at ff (cost)
+- Symptom: char_cp took 101 / 117 / 245 s at ss / tt / ff in the sign-off run of b14887a. A run at ff
+  here took 15,863 Newton iterations: 3,191 for the operating point, 5,587 for the DC sweep and 7,085
+  for the transient.
+- Cause: the op, the DC sweep's first point and the transient's start each solve all 22 pumps from
+  scratch, and each needs gmin stepping (a singular matrix at the first iteration). At ff that costs
+  about 3,200 iterations an operating point, against 641 at tt and 484 at ss.
+- Fix: the transient runs first, and every DC figure reads its first point, which is the same
+  operating point, so the separate op is gone. Gmin stepping takes a factor of 1000 in place of 10:
+  the ff operating point took 2,254 iterations for the same currents to 7 digits (tt 534, ss 320).
+  The transient, the DC sweep and every measured span are unchanged.
+- Not taken:
+  - A shorter transient (0.85 ns) or an earlier pulse (150 ps). The pulse charges integrate the
+    pump's idle current over the whole 100 ps to 1.3 ns window (0.81 nA at ss), so at ss a 0.85 ns
+    run read q_mm_pct −0.488 against −0.333 and q_both_fc 14 % larger. The earlier pulse moved q_dn_fc
+    by 0.5 % at ff.
+  - The DC sweep over 0.08-0.68 V. Every edge read the same, but its first point's operating point
+    took more iterations than the old one at 0.02 V, so the run was no shorter.
+  - Gmin factors of 1e5 and above. The op alone at ff took 1,423 iterations at 1e5, but the DC sweep's
+    first point then took about 2,000 more than at 1000.
+- Result: at ff the old and the new deck run side by side took 211 and 166 s of wall time (load
+  about 9). The three corners run at once took 92 / 78 / 191 s at tt / ss / ff (load 8 to 10). Every
+  figure at the three corners equals the old run's within 0.45 %, and the idle and leakage currents
+  of a few tens of pA within 0.6 % (idle_na at tt −45.3 against −45.5 pA), about the simulator's
+  1 pA current tolerance. At ff q_mm_pct reads −1.963 against −1.959 % and win_hi_margin_mv 94.169
+  against 94.138.
+- Open: ff stays over the 2 minutes asked for a design run here, so char_cp at ff will still take
+  about 3 minutes with the machine full.
+- Run: `signoff sim signoff/gerbera.toml char_cp --corner ff` on 44bb20f (/work/runs/sup2-cpbase-ff),
+  and `--corner tt|ss|ff` on the working tree after it (sup2-cpg-*), against the runs of b14887a's
+  sign-off at tt and ss; the iteration counts from plain `ngspice -b` runs of the same decks with
+  `rusage all` (sup2-exp-cp, sup2-exp-gf, sup2-exp-gfb).
