@@ -2,7 +2,7 @@ char_cp: gc_cp: PLL-mode up/down current, mismatch, window, pulse charge; EN/FOR
 * PLL mode (INJ_EN low): the 20 uA pump into VCTL; DC currents with UP or DN held on, window sweep,
 * pulse charge. MDLL mode (INJ_EN high), DC parts here: R bypass (VCTL - VZ under 1 uA), power, EN-low
 * leakage into VZ; the MDLL pump's pulse charges are in char_cp_mdll.
-* Cost: a 1.3 ns transient of 22 gc_cp at 1 ps max step, whose first point gives every DC figure, then
+* Cost: a 1.3 ns transient of 20 gc_cp at 1 ps max step, whose first point gives every DC figure, then
 * a 2 mV DC sweep, one run a corner (doc/failures.md L14, C11).
 * IBN: ideal 10 uA into a diode nmos_lvt nfin=2 l=40n, one per pump.
 * Mismatch = (Iup - Idn) / ((Iup + Idn)/2), Iup and Idn from two pumps at the same VCTL (source).
@@ -19,30 +19,24 @@ vfoh  FOH   0 {vdd}
 vhi   HI    0 {vdd}
 vinj  INJ   0 {vdd}
 
-* --- DC: pair k has pump "u" with UP held on and pump "d" with DN held on, both at VCTL = vk
+* --- DC: pair k has pump "u" with UP held on and pump "d" with DN held on, both at VCTL = vk (0.22 V, vtop)
 .subckt ibn_ref IBN VDD
 I1  VDD IBN 10u
 N1  IBN IBN 0 0 nmos_lvt nfin=2 l=40n   $ N: OSDI device in a deck (signoff renames M only in cells)
 .ends
 Xb1u ib1u VDD ibn_ref
 Xb1d ib1d VDD ibn_ref
-Xb2u ib2u VDD ibn_ref
-Xb2d ib2d VDD ibn_ref
 Xb3u ib3u VDD ibn_ref
 Xb3d ib3d VDD ibn_ref
 X1u HI 0 0 HI ib1u EN FORCE 0 VMID v1u v1u VDD 0 gc_cp
 X1d 0 HI HI 0 ib1d EN FORCE 0 VMID v1d v1d VDD 0 gc_cp
-X2u HI 0 0 HI ib2u EN FORCE 0 VMID v2u v2u VDD 0 gc_cp
-X2d 0 HI HI 0 ib2d EN FORCE 0 VMID v2d v2d VDD 0 gc_cp
 X3u HI 0 0 HI ib3u EN FORCE 0 VMID v3u v3u VDD 0 gc_cp
 X3d 0 HI HI 0 ib3d EN FORCE 0 VMID v3d v3d VDD 0 gc_cp
 v1u v1u 0 0.22
 v1d v1d 0 0.22
-v2u v2u 0 0.35
-v2d v2d 0 0.35
 v3u v3u 0 {vtop}
 v3d v3d 0 {vtop}
-* window sweep pair: VCTL of "d" copies the swept source
+* window sweep pair: VCTL of "d" copies the swept source, at 0.35 V the pair of the 0.35 V figures
 Xbsu ibsu VDD ibn_ref
 Xbsd ibsd VDD ibn_ref
 Xsu HI 0 0 HI ibsu EN FORCE 0 VMID vsu vsu VDD 0 gc_cp
@@ -126,8 +120,8 @@ let q_both_pct = 200*q_both_fc/(q_up_fc+q_dn_fc)
 print q_up_fc q_dn_fc q_mm_pct q_both_fc q_both_pct
 let iup1 = i(v1u)[0]
 let idn1 = -i(v1d)[0]
-let iup2 = i(v2u)[0]
-let idn2 = -i(v2d)[0]
+let iup2 = i(vsu)[0]
+let idn2 = -i(vsd)[0]
 let iup3 = i(v3u)[0]
 let idn3 = -i(v3d)[0]
 let iup_ua_022 = 1e6*iup1

@@ -1391,6 +1391,7 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   | ss 437.5 MHz | 17.6189 → 17.6203 | 3.8655 → 3.8654 | 0.20422 → 0.20419 | 0.310912 → 0.310916 | −0.0028 → −0.0020 |
   | tt 562.5 MHz | 7.5317 → 7.5643 | 1.6610 → 1.6704 | 0.07184 → 0.07227 | 0.340185 → 0.340105 | 0.0098 → −0.0092 |
   | ff 437.5 MHz | 5.1179 → 5.1428 | 1.2338 → 1.2326 | 0.02950 → 0.02953 | 0.324298 → 0.324294 | −0.0164 → −0.0180 |
+  | ss 562.5 MHz | 11.2269 → 11.2350 | 2.4871 → 2.4806 | 0.09537 → 0.09530 | 0.337490 → 0.337563 | −0.0122 → −0.0011 |
 
   The band, vctl_curve_v and kvco_ghz_per_v are unchanged to 0.01 %, and every band's frequency at
   VMID is within 0.014 %. pj_pp_ps moved by 0.001-0.033 ps, about what the 2 ps step moved it at
@@ -1399,10 +1400,10 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   pseudo-transient at that value read 0.07221 against 0.07227.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ff --at fref=562.5e6` on 44bb20f
   (/work/runs/sup2-base-ff562) and on the working tree after it (sup2-b-ff562), and on that tree
-  `--corner ss --at fref=437.5e6`, `--corner tt --at fref=562.5e6` and `--corner ff --at fref=437.5e6`
-  (sup2-b-ss437, sup2-b-tt562, sup2-b-ff437), at a load of 8 to 12. The deck pairs are the ff
-  562.5 MHz decks of the two runs rerun with plain `ngspice -b` (sup2-exp-pair), and the start-up
-  check the ss 437.5 MHz lock deck of b14887a (sup2-exp-settle).
+  at ss 437.5, tt 562.5, ff 437.5 and ss 562.5 MHz (sup2-b-ss437, sup2-b-tt562, sup2-b-ff437,
+  sup2-b-ss562), at a load of 7 to 12. The deck pairs are the ff 562.5 MHz decks of
+  the two runs rerun with plain `ngspice -b` (sup2-exp-pair), and the start-up check the ss
+  437.5 MHz lock deck of b14887a (sup2-exp-settle).
 
 ### C11 char_cp: three operating points of 22 pumps at ff (cost)
 - Symptom: char_cp took 101 / 117 / 245 s at ss / tt / ff in the sign-off run of b14887a. A run at ff
@@ -1414,7 +1415,9 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Fix: the transient runs first, and every DC figure reads its first point, which is the same
   operating point, so the separate op is gone. Gmin stepping takes a factor of 1000 in place of 10:
   the ff operating point took 2,254 iterations for the same currents to 7 digits (tt 534, ss 320).
-  The transient, the DC sweep and every measured span are unchanged.
+  The 0.35 V pair is gone as well: the window sweep pair sits at 0.35 V at the operating point, in the
+  same connection, so the 0.35 V figures (pll_icp's iup_ua_035 among them) read that pair. The
+  transient, the DC sweep and every measured span are unchanged.
 - Not taken:
   - A shorter transient (0.85 ns) or an earlier pulse (150 ps). The pulse charges integrate the
     pump's idle current over the whole 100 ps to 1.3 ns window (0.81 nA at ss), so at ss a 0.85 ns
@@ -1424,15 +1427,19 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
     took more iterations than the old one at 0.02 V, so the run was no shorter.
   - Gmin factors of 1e5 and above. The op alone at ff took 1,423 iterations at 1e5, but the DC sweep's
     first point then took about 2,000 more than at 1000.
-- Result: at ff the old and the new deck run side by side took 211 and 166 s of wall time (load
-  about 9). The three corners run at once took 92 / 78 / 191 s at tt / ss / ff (load 8 to 10). Every
-  figure at the three corners equals the old run's within 0.45 %, and the idle and leakage currents
-  of a few tens of pA within 0.6 % (idle_na at tt −45.3 against −45.5 pA), about the simulator's
-  1 pA current tolerance. At ff q_mm_pct reads −1.963 against −1.959 % and win_hi_margin_mv 94.169
-  against 94.138.
-- Open: ff stays over the 2 minutes asked for a design run here, so char_cp at ff will still take
-  about 3 minutes with the machine full.
+- Result: at ff the old deck and the new one with the 0.35 V pair still in, run side by side, took
+  211 and 166 s of wall time (load about 9). Beside that deck, the deck with 20 pumps took 148 s against
+  167 s (load 4 to 8), and tt and ss run together took 71 and 63 s. Every figure at the three corners
+  equals the old run's within 0.5 % (iup_ua_035 19.6289 / 19.21089 / 19.8037 µA at tt / ss / ff as
+  before), except the idle and leakage currents below 50 pA. Those moved by up to 1.1 pA (idle_na at
+  tt −45.3 against −46.4 pA, leak_mdll_en_low_na_022 at ff 5.7 against 6.2 pA), about the
+  simulator's 1 pA current tolerance. At ff q_mm_pct reads −1.963 against −1.959 % and
+  win_hi_margin_mv 94.169 against 94.138.
+- Open: at ff a design run here still takes about 2.5 minutes, over the 2 asked for. Scaled from the
+  245 s of the sign-off run by 148 / 211, a run at ff with the machine full would take about 170 s,
+  just inside the 3-minute budget.
 - Run: `signoff sim signoff/gerbera.toml char_cp --corner ff` on 44bb20f (/work/runs/sup2-cpbase-ff),
-  and `--corner tt|ss|ff` on the working tree after it (sup2-cpg-*), against the runs of b14887a's
-  sign-off at tt and ss; the iteration counts from plain `ngspice -b` runs of the same decks with
-  `rusage all` (sup2-exp-cp, sup2-exp-gf, sup2-exp-gfb).
+  and at tt, ss and ff on the working tree after it, with the 0.35 V pair (sup2-cpg-*, sup2-cph-ff)
+  and without it (sup2-cpi-*), against the runs of b14887a's sign-off at tt and ss. The side-by-side
+  runs and iteration counts are plain `ngspice -b` runs of the same decks, some with `rusage all`
+  (sup2-exp-cpbase, sup2-exp-cp, sup2-exp-gf, sup2-exp-gfb, sup2-exp-x2).
