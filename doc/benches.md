@@ -281,3 +281,20 @@ critical path. The three points without an old run here gave pj_pp_ps 10.89 (tt 
 ss 437.5 MHz, 7.5688 → 7.5689 at tt 562.5 MHz, unchanged at ff 562.5 MHz), pj_rms_ps (by 0.0011 ps
 at most) and, in the tt 562.5 MHz run with its |s| runs at 2 ps, s_ring (0.07263 → 0.07330). That
 shift is twice the spread from moving the measuring window, so the |s| runs keep 1 ps.
+
+### Supply lock runs and operating points
+
+The first lock correction now uses the curve's local slope, every operating point runs at 2 ps, and
+REF may meet a ring edge from 2.0 ns (doc/failures.md C10). The runs below were made here at a load
+of 5 to 12, and the same deck took up to a fifth more CPU at the higher loads (the ripple deck of
+44bb20f at ff 562.5 MHz: 110 s in its run, 130 s in a pair at load 6 to 9). The old and new ff
+562.5 MHz decks run in pairs at equal load summed to 471.5 and 372.8 s of CPU.
+
+| point | decks | bench_elapsed_s | cost_cpu_s | pj_pp_ps |
+|---|---|---|---|---|
+| ff 562.5 MHz, 44bb20f | three lock runs, ripple run 24.72 ns | 307 | 366 | 10.929 |
+| ff 562.5 MHz | two lock runs, ripple run 22.94 ns | 286 (load 7.5), 343 (load 11) | 341, 382 | 10.939 |
+| ff 437.5 MHz | two lock runs, ripple run 24.21 ns | 345 | 411 | 5.143 |
+| ss 437.5 MHz | two lock runs, ripple run 24.21 ns | 252 | 300 | 17.620 |
+| ss 562.5 MHz | two lock runs, ripple run 22.94 ns | 238 | 288 | 11.235 |
+| tt 562.5 MHz | two lock runs, ripple run 22.94 ns | 264 | 309 | 7.564 |
