@@ -30,7 +30,8 @@ the fastest (8.60 GHz, 0.149 % slow); the mean is 0.041 % slow (doc/failures.md 
 run's low-end deck takes 3 ps, because a band runs there at about two thirds of its high-end
 frequency, so its fastest band (5.73 GHz at ff, −40 °C) gets the same 58 steps a cycle. The monitor's SAR
 trials run at 2 ps, since a trial's figure is a decision, not an edge time (L13). Every deck finds its operating point by a 2 ns pseudo-transient at 1 ps steps (optran), because
-the kit's flops and the TSPC divider defeat gmin and source stepping at ff.
+the kit's flops and the TSPC divider defeat gmin and source stepping at ff. The supply bench's decks run it at
+2 ps (C11).
 
 ## osc
 
@@ -64,17 +65,21 @@ but cost 25–30 s more ngspice time, because every deck pays about 15 s for its
 The rig contains gc_bias, gc_ring, gc_div8, gc_doubler and gc_outbuf with its 15 fF load, an ideal
 differential REF into the stage-1 mux and VCTL held at its lock value. The band is chosen from a
 sweep at VMID and the VCTL from a 7-level tuning curve in that band, both at the 2 ps step. The lock
-value is then refined at 1 ps until the free-running ring is within 0.02 % of 8 fref, so the coarse
-curve only sets the starting point. Each lock run has injection off and runs on until the WIN pulse
-around the first replaced edge after 2.5 ns has closed, so the run that meets the tolerance also gives
-the edge that REF is placed on. The lock figure is read from 1.2 to 3 ns only, so the longer stop
-does not change it.
+value is then refined at the same step until the free-running ring is within 0.02 % of 8 fref, so the
+coarse curve only sets the starting point. The first correction takes its slope from a parabola
+through the three curve levels nearest the start value, and every later one the slope between the
+last two lock runs. Each lock run has injection off and runs on until the WIN pulse around the first
+replaced edge after 2.0 ns has closed, so the run that meets the tolerance also gives the edge that
+REF is placed on. The lock figure is read from 1.2 to 3 ns only, so the longer stop does not change it.
 
 In the ripple run injection starts at the first aligned REF edge, and 10 mV at 100 MHz is added on
 VDD for two ripple periods from one reference period before 6 ns. The ripple therefore meets the same
 REF edges as a 6 ns start with injection from the second aligned edge, and the run is one reference
-period shorter. The ring's supply sensitivity comes from two free-running runs at VDD − 2 % and + 2 %,
-which run beside the ripple run on a second ngspice process.
+period shorter. When REF is placed on an edge before 2.5 ns, the ripple and the measured span start
+one more reference period earlier, so they keep their phase to REF and the injections. The ring's
+supply sensitivity comes from two free-running runs at 1 ps at VDD − 2 % and + 2 %, which run beside
+the ripple run on a second ngspice process. Every deck finds its operating point by the 2 ns
+pseudo-transient at a 2 ps step, which leaves VBP and the lock figure as the 1 ps one does.
 
 | figure | meaning |
 |---|---|
@@ -363,6 +368,30 @@ critical path. The three points without an old run here gave pj_pp_ps 10.89 (tt 
 ss 437.5 MHz, 7.5688 → 7.5689 at tt 562.5 MHz, unchanged at ff 562.5 MHz), pj_rms_ps (by 0.0011 ps
 at most) and, in the tt 562.5 MHz run with its |s| runs at 2 ps, s_ring (0.07263 → 0.07330). That
 shift is twice the spread from moving the measuring window, so the |s| runs keep 1 ps.
+
+### Supply lock runs and operating points
+
+The first lock correction now uses the curve's local slope, every operating point runs at 2 ps, and
+REF may meet a ring edge from 2.0 ns (doc/failures.md C11). The runs below were made here at a load
+of 5 to 12, and the same deck took up to a fifth more CPU at the higher loads (the ripple deck of
+44bb20f at ff 562.5 MHz: 110 s in its run, 130 s in a pair at load 6 to 9). The old and new ff
+562.5 MHz decks run in pairs at equal load summed to 471.5 and 372.8 s of CPU.
+
+| point | decks | bench_elapsed_s | cost_cpu_s | pj_pp_ps |
+|---|---|---|---|---|
+| ff 562.5 MHz, 44bb20f | three lock runs, ripple run 24.72 ns | 307 | 366 | 10.929 |
+| ff 562.5 MHz | two lock runs, ripple run 22.94 ns | 286 (load 7.5), 343 (load 11) | 341, 382 | 10.939 |
+| ff 437.5 MHz | two lock runs, ripple run 24.21 ns | 345 | 411 | 5.143 |
+| ss 437.5 MHz | two lock runs, ripple run 24.21 ns | 252 | 300 | 17.620 |
+| ss 562.5 MHz | two lock runs, ripple run 22.94 ns | 238 | 288 | 11.235 |
+| tt 562.5 MHz | two lock runs, ripple run 22.94 ns | 264 | 309 | 7.564 |
+
+## char_cp
+
+char_cp runs its 1.3 ns transient of 20 pumps at a 1 ps max step first, and every DC figure reads
+the transient's first point, which is the operating point. The 2 mV window sweep follows. The 0.35 V
+figures (row pll_icp) come from the window pair at its 0.35 V start. Gmin stepping uses a factor of
+1000, because at ff each operating point of the pumps otherwise took about 3,200 iterations (C12).
 
 ## Characterisation decks and crossings
 
