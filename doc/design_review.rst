@@ -220,7 +220,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the corners' crossings were never run (slow and cold, fast and hot at low supply, passives against transistors)
      - medium
      - ``make crossings`` runs each block's shortest bench there once. Tested by doc/crossings.md
-     - ``make crossings`` (0a6af07): doc/crossings.md. osc's ring rows, monitor_accuracy (≤ 0.25 %) and lockwin_window (28–47 ps) met at the four crossings; the ring's \|s\| 2.38 at ss −40 °C 0.665 V, 0.68 at ss with R, C −20 % and 1.07 at ff with R, C +20 %; char_cp at ss −40 °C did not finish in 30 min; band_drift −1.81 % at ss −40 °C; char_doubler's mid-code duty 49.7–51.6 % with its trim reaching only 46.1–54.7 % at ff 125 °C 0.665 V; char_force not run there, char_monitor not at ff with R, C +20 % (pending ``r22_crossings``)
+     - ``make crossings`` (8807c7a, 43 of 44 runs): doc/crossings.md. osc's ring rows, monitor_accuracy (0.25 % at all four), lockwin_window (28–47 ps) and pll_icp at three crossings (19.21–19.80 µA) are met. band_drift misses at ss −40 °C (−2.36 %). char_cp at ss −40 °C 0.665 V finds no operating point, although each of its 22 pumps converges alone there (X1). The ring's \|s\| is 2.38 at ss −40 °C 0.665 V, 0.68 at ss with R, C −20 % and 1.07 at ff with R, C +20 %, and char_doubler's trim reaches only 46.1–54.7 % at ff 125 °C 0.665 V. ``make char`` (44bb20f): doc/characterisation.md, every figure as in the record of fca051b, with cp_mismatch at ff stopped by one seed's operating point (X2). Pending ``r22_crossings``, ``cp_mismatch_ff``
 
    * - R23
      - gc_refbuf's replica cells share VCTL and VBP with the ring, so REF's edges kick the ring's heads (the ff spur)
@@ -262,13 +262,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - one β and a run started in lock hide the ss hand-over: SEL opens 21 ps before the replaced edge, so a REF edge 21–47 ps early is pulled part of the way
      - high
      - the injection's pull measured at both signs up to the lock window, held by the stand-in and the model; model_check steps REF early by the lock window. Tested by model_check; the model bench's pull at both signs
-     - Built on branch wt-mc (a2a6731–1430c7e), not in this commit: pull decks at both signs up to the lock window and a model whose pull is cut off where SEL stops reaching; at ss the pull with REF early is 0.933 with a 36.8 ps cut-off, and one strength would read 26.3 % on the ss step against 15.50 % with the sign-dependent pull (design runs of 95dba6b). Not merged because model_check took 37.1 / 29.2 min at tt / ss there (pending ``r29_pull_both_signs``, ``cost_model_check``)
+     - Built (M19–M21): two pull decks step REF early and late by half the lock window and by the whole of it. The model's injection leaves r(e) = e − β_sign·min(\|e\|, clip_sign) of an error, with each sign's strength from the half-window step and its clip from the whole-window one. At ss the early half-window pull is 0.927 and the early pull stops at 36.97 ps, where SEL opens 34.5 ps before the replaced edge. At ff the late pull stops at 25.62 ps. The model bench prints both signs at every corner. model_check with REF early by the lock window reads step_err 7.66 / 15.71 / 3.87 % at tt / ss / ff (design runs of d3dd925). With one strength the ss case reads 29.8 %, and with both signs but no clips 21.5 %. The old beta deck had read its steady state before the first injection at tt and ff (M19)
 
    * - R30
      - model_check cannot fit 15 min: its step run alone is 35–41 ns
      - medium
      - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
-     - Not built as planned: the step run does not start at the lock point. It enables the pump from the start and holds VCTL and C1's node through the first REF edge, with the step after four periods (M18); the sign-off run of 421a4ac read step_err 15.2 / 13.6 / 6.88 % tt / ss / ff with REF late by Tr/8, 9.6–12.6 min a corner against 25. The lock-point start with REF early by the lock window is on branch wt-mc (pending ``r29_pull_both_signs``)
+     - model_check finds the whole IP's MDLL lock point with the loop bench's own fit and lock-point runs, starts its step run there as run 2 does, and steps REF early by the corner's lock window one period after the hold is released (M20). The step cases tests/cases/step_tt.txt, step_ss.txt and step_ff.txt were regenerated from the design runs of d3dd925, which took 816 / 604 / 934 s of wall time and 1,255 / 1,075 / 1,404 s of CPU at tt / ss / ff (M24)
 
    * - R31
      - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %
