@@ -196,7 +196,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
      - high
      - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
-     - Sign-off run of 3f25dc0 (clean clone, empty HOME): ``.ci/run`` 3,192 s (53 min), spec part 2,932 s, the two faults 253 s; loop 15.0–18.9 min a run, model_check 13.2–15.0, model 9.2–9.8, osc 4.1–5.1, supply 9.0–15.8, monitor 4.6–7.9 (each from its start to its end with the machine full). The sign-off run of 421a4ac: 3,074 s (51 min), spec part 2,746 s, faults 321 s, with supply 6.3–12.8 min and model_check 9.6–12.6 min. The sign-off run of b14887a (the pump fault at ``pll_icp``): 3,435 s (57 min), spec part 3,233 s, faults 194 s, its loop decks using about 15 % more CPU than the same decks of 421a4ac. This machine runs about twice as fast as the one of the last landings, so the README states both (pending ``cost_ci``)
+     - Sign-off run of c6c3b01 (clean clone, empty HOME, this machine's 8 cores): ``.ci/run`` 3,271 s (55 min), spec part 2,992 s, the two faults 271 s with the pump fault at loop_bw. A run from its start to its end with the machine full: loop 15.8–19.8 min, model_check 13.8–16.3, model 9.4–10.1 (over 8, pending ``cost_model``), osc 5.7–7.6, supply 6.0–10.6 (over 10 at ff 562.5 MHz, pending ``cost_supply``), monitor 4.3–5.2, char_cp 2.2–3.0 (181 s at ff, pending ``cost_char_cp``), char_lockwin 1.5–1.8, logic 0.9. CI ran the landing of 44bb20f in 3,217 s. Earlier runs here: 3f25dc0 3,192 s, 421a4ac 3,074 s, b14887a 3,435 s
 
    * - R19
      - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes
@@ -208,7 +208,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - no planted circuit fault moves a row of the model (cp_mirror_x4 fails pll_icp, a char_cp row)
      - medium
      - a circuit fault aimed at loop_bw, a patch of gc_cp whose PLL mirror is four times its size. Tested by the fault's own runs in the sign-off run
-     - Sign-off run of 3f25dc0: the pump-mirror fault aimed at loop_bw failed it at every corner (70.6 / 51.7 / 88.0 MHz tt / ss / ff on the patched copy), so it was caught; the two faults took 253 s (321 s in the sign-off run of 421a4ac). The submitted commit aims it at ``pll_icp`` again, because that rerun would take about twice as long on the slower machine CI has run on (pending ``r20_fault_loop_bw``)
+     - Sign-off run of c6c3b01: the pump-mirror fault aimed at loop_bw failed it at every corner (70.6 / 51.7 / 88.0 MHz tt / ss / ff on the patched copy), as in the runs of 3f25dc0 and 421a4ac. The two faults took 271 s
 
    * - R21
      - PLL mode's margin is judged near the window's top, where PLL mode never runs after a band search
@@ -268,7 +268,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - model_check cannot fit 15 min: its step run alone is 35–41 ns
      - medium
      - budget 25 min; the step run starts at the MDLL lock point. Tested by model_check's printed cost
-     - model_check finds the whole IP's MDLL lock point with the loop bench's own fit and lock-point runs, starts its step run there as run 2 does, and steps REF early by the corner's lock window one period after the hold is released (M20). The step cases tests/cases/step_tt.txt, step_ss.txt and step_ff.txt were regenerated from the design runs of d3dd925, which took 816 / 604 / 934 s of wall time and 1,255 / 1,075 / 1,404 s of CPU at tt / ss / ff (M24)
+     - model_check finds the whole IP's MDLL lock point with the loop bench's own fit and lock-point runs, starts its step run there as run 2 does, and steps REF early by the corner's lock window one period after the hold is released (M20). The step cases tests/cases/step_tt.txt, step_ss.txt and step_ff.txt were regenerated from the design runs of d3dd925, which took 816 / 604 / 934 s of wall time and 1,255 / 1,075 / 1,404 s of CPU at tt / ss / ff (M24). In the sign-off run of c6c3b01 model_check took 13.8–16.3 min a corner against 25 (1,094–1,268 s of CPU), and step_err read 7.66 / 15.71 / 3.87 %
 
    * - R31
      - judging PLL mode at VMID leaves out hop and preset bands and still misses 55° with R, C −20 %
@@ -280,7 +280,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the faults' reruns add about 52 core-minutes; a doubled PLL mirror leaves ss under 40 MHz; the doubler bench needs over 10 min
      - low
      - the cost table counts decks and faults; the pump fault quadruples the mirror; the doubler bench's budget is 15 min. Tested by the sign-off's fault runs
-     - The pump fault quadruples the mirror. Aimed at loop_bw it reruns the model bench at every corner, and the two faults took 253 s (3f25dc0) and 321 s (421a4ac); the submitted commit aims it at ``pll_icp`` (R20)
+     - The pump fault quadruples the mirror and is aimed at loop_bw, rerunning the model bench at every corner. The two faults took 271 s in the sign-off run of c6c3b01 (R20)
 
 
 Later runs of the D rows
