@@ -38,10 +38,10 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of 421a4ac
-(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). The commit you have runs
-the same benches, with the pump fault aimed at `pll_icp` (see the cost section). Status words are the
-rows', and `signoff/pending` gives each miss its figure and reason.
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of c6c3b01
+(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). The commits after it
+change only documents and `signoff/pending`. Status words are the rows', and `signoff/pending` gives
+each miss its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -50,16 +50,16 @@ rows', and `signoff/pending` gives each miss its figure and reason.
 | band_overlap | ≥ 10 % | 67.8 | ss 125 °C | met, 6 of 6 |
 | lock_typical | ≤ 3 ps | 1.18 | tt 500 MHz | met, settled |
 | lock | ≤ 3 ps | 1.41 | ss 562.5 MHz | met and settled at all nine points: tt 1.05 / 1.18 / 1.30, ss 1.30 / 1.24 / 1.41, ff 1.13 / 1.34 / 1.40 ps at 437.5 / 500 / 562.5 MHz |
-| ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.6 dBc) and ff 562.5 MHz (−29.18); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.05) |
+| ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.64 dBc) and ff 562.5 MHz (−29.18); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.05) |
 | halfrate_spur (stretch) | ≤ −30 dBc | −37.5 | ss 562.5 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.53 ps tt, 11.2 ps ss 562.5 MHz, 5.12 / 10.9 ps ff |
+| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.56 ps tt, 11.2 ps ss 562.5 MHz, 5.14 / 10.9 ps ff |
 | duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.163 tt, 0.144 ff |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.162 tt, 0.145 ff |
 | loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss |
 | cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff |
-| model_agrees | ≤ 20 % | 15.2 | tt | met, 3 of 3: 13.6 ss, 6.88 ff (REF late by Tr/8; the early step of review R29 is on branch wt-mc) |
+| model_agrees | ≤ 20 % | 15.7 | ss | met, 3 of 3: 7.66 tt, 3.87 ff (from the MDLL lock point, REF early by the lock window: 33 / 45 / 27 ps) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
@@ -68,7 +68,12 @@ rows', and `signoff/pending` gives each miss its figure and reason.
 
 Both planted faults were caught. Aimed at loop_bw, the pump-mirror fault (four times the PLL mirror)
 moved it to 70.6 / 51.7 / 88.0 MHz at tt / ss / ff, and the logic bench counted the LOL slip's
-failures. In the run of b14887a the pump fault, aimed at `pll_icp`, was caught there.
+failures (19).
+
+The model's injection pulls an error by a strength that depends on its sign, and no further than
+SEL's window reaches. The model bench measures both signs up to the lock window. At ss the early
+pull is 0.927 and stops at 37.0 ps, because SEL opens only 34.5 ps before the replaced edge. At ff
+the late pull stops at 25.6 ps. With one strength the ss step would read 29.8 % (doc/failures.md M21).
 
 The loop bench's settling run settled at all nine points. It lasted 70–132 reference periods, the
 length that the corner's measured pump, filter, curve and lock window ask for, and handed over at
@@ -130,33 +135,27 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cost_wall_s`, and its
 decks and their steps are described in doc/benches.md and doc/failures.md. The table gives the wall
 time of one run, from its start to its end, with the machine full. "Before" is the sign-off run of
-7986841 on the machine of the last landings. "After" is the sign-off runs of 3f25dc0 and 421a4ac on this
-machine, which runs the same decks about twice as fast: a 3.8 ns deck of the whole IP takes 80 s of CPU
-here against about 183 s there.
+7986841 on the machine of the last landings. The other columns are sign-off runs on this machine,
+which runs the same decks about twice as fast (a 3.8 ns deck of the whole IP takes 80 s of CPU here
+against about 183 s there).
 
-| bench | runs | budget a run | before | after (3f25dc0) | after (421a4ac) | what changed |
-|---|---|---|---|---|---|---|
-| loop | 9 | 25 min | 36–43 min | 15.0–18.9 min | 16.0–19.5 min | whole-IP decks at 2 ps (L23), the pump enabled from the start (L24) |
-| osc | 6 | 8 min | 9–13 min | 4.1–5.1 min | 4.5–6.2 min | the tuning run's two window ends side by side (C7) |
-| supply | 6 | 10 min | 19–32 min | 9.0–15.8 min | 6.3–12.8 min | lock runs place REF, decks side by side (C8), lock and ripple runs at 2 ps (C9) |
-| monitor | 3 | 8 min | 17–24 min | 4.6–7.9 min | 5.0–7.2 min | decks two at a time (C6) |
-| model | 3 | 8 min | 18 min | 9.2–9.8 min | 8.2–8.6 min | decks reordered, beta deck shorter (M15) |
-| model_check | 3 | 25 min | 36–45 min | 13.2–15.0 min | 9.6–12.6 min | whole IP at 2 ps, step run held at its start and four periods shorter (M18) |
-| logic | 1 | 1 min | 1 min | 1.0 min | 0.8 min | |
-| char_cp, char_lockwin | 3 each | 3 min | about 2 min | about 1 min | about 1 min | rows `pll_icp`, `lockwin_window` |
+| bench | runs | budget a run | before | 421a4ac | c6c3b01 | CPU a run, c6c3b01 | what changed |
+|---|---|---|---|---|---|---|---|
+| loop | 9 | 25 min | 36–43 min | 16.0–19.5 min | 15.8–19.8 min | 953–1,246 s | whole-IP decks at 2 ps (L23), the pump enabled from the start (L24) |
+| model_check | 3 | 25 min | 36–45 min | 9.6–12.6 min | 13.8–16.3 min | 1,095–1,268 s | from the MDLL lock point with REF early by the lock window, and the pull decks (M20, M24) |
+| model | 3 | 8 min | 18 min | 8.2–8.6 min | 9.4–10.1 min (over) | 687–729 s | the pull decks at both signs (M24); pending `cost_model` |
+| osc | 6 | 8 min | 9–13 min | 4.5–6.2 min | 5.7–7.6 min | 308–435 s | the tuning run's two window ends side by side (C7) |
+| supply | 6 | 10 min | 19–32 min | 6.3–12.8 min | 6.0–10.6 min (over at ff 562.5 MHz) | 316–383 s | two lock runs, 2 ps operating points, REF from 2.0 ns (C11); pending `cost_supply` |
+| monitor | 3 | 8 min | 17–24 min | 5.0–7.2 min | 4.3–5.2 min | 301–306 s | SAR operating points by gmin stepping, tracking decks at 2 ps (C10) |
+| char_cp | 3 | 3 min | about 2 min | about 1 min | 2.2–3.0 min (181 s at ff) | — | no separate op, gmin factor 1000 (C12); pending `cost_char_cp` |
+| char_lockwin | 3 | 3 min | about 2 min | about 1 min | 1.5–1.8 min | — | row `lockwin_window` |
+| logic | 1 | 1 min | 1 min | 0.8 min | 0.9 min | — | |
 
-The whole `.ci/run` of b14887a, the benches of the commit you have, took 3,435 s (57 min) on a clean
-clone here: 3,233 s for the spec part and 194 s for the faults. 421a4ac took 3,074 s, with 2,746 s for
-the spec part and 321 s for the faults with the pump fault at `loop_bw`. 3f25dc0 took 3,192 s. The
-identical loop decks used about 15 % more CPU in the run of b14887a than in that of 421a4ac, so a run
-here varies by that much. Either way the plan's 70 minutes are met on this machine. On the machine of
-the last landings, where 7986841 took 7,861 s, the same run would take about 2.2 times as long, which
-is 110–125 minutes and at CI's 120-minute cut (pending `cost_ci`).
-
-The pump fault is aimed at `pll_icp`, whose char_cp reruns in about a minute. Aimed at `loop_bw`
-(review R20) it reruns the model bench at every corner and is caught there, and the faults then took
-253 s (3f25dc0) and 321 s (421a4ac). That is about twice as long on the machine of the last landings,
-so it waits until the run is shorter (pending `r20_fault_loop_bw`).
+The whole `.ci/run` of c6c3b01 took 3,271 s (55 min) on a clean clone here: 2,992 s for the spec part
+and 271 s for the two faults, with the pump fault aimed at `loop_bw` (review R20), where it reruns the
+model bench at every corner. CI ran the landing of 44bb20f in 3,217 s. Earlier runs here took 3,074 s
+(421a4ac) and 3,435 s (b14887a), and the same decks vary by up to about 15 % of CPU between runs.
+The plan's 70 minutes before the doubler bench and the flow are met.
 
 ## Files
 
