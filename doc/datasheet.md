@@ -57,21 +57,23 @@ access are in `doc/registers.md`.
   quarter ring period ahead) the logic's hand-over came at reference period 36–95, and the error at
   the mux stayed within 3 ps from one period after it at the latest (settling run).
 
-## Model (phase-domain, from the blocks measured at each corner; model bench in the sign-off run of 3f25dc0, model_check in the sign-off run of 421a4ac)
+## Model (phase-domain, from the blocks measured at each corner; model bench and model_check in the sign-off run of c6c3b01)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj, 1–250 MHz, worst over fref (estimate) | 0.163 ps | 0.214 ps | 0.144 ps |
-| of which white / flicker / filter | 0.152 / 0.0003 / 0.065 ps | 0.208 / 0.0004 / 0.059 ps | 0.121 / 0.0008 / 0.082 ps |
+| rj, 1–250 MHz, worst over fref (estimate) | 0.162 ps | 0.214 ps | 0.145 ps |
+| of which white / flicker / filter | 0.151 / 0.0003 / 0.064 ps | 0.208 / 0.0004 / 0.059 ps | 0.122 / 0.0008 / 0.083 ps |
 | worst crossover, both modes, fref and R, C ±20 % | 23.9 MHz (PLL) | 19.3 MHz (PLL) | 32.3 MHz (MDLL) |
 | PLL margin where the logic runs PLL mode: the search's pick / a hop band / a preset band | 54.1° / 45.1° / 23.7° | 55.7° / 31.2° / 58.9° | 47.9° / 42.4° / 17.6° |
 | MDLL crossover over the whole control window (drift after lock) | 35.0 MHz | 28.4 MHz | 43.4 MHz |
 | MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.986 | 0.109; 0.983 | 0.460; 0.976 |
 | cold start to lock, worst over the fine fref grid, with and without ripple | 0.791 µs | 0.830 µs | 0.766 µs |
-| injection strength β, injected-path offset δ | 0.975, 1.37 ps | 1.009, −1.39 ps | 0.942, 1.32 ps |
+| injection strength β (REF late by Tr/8), injected-path offset δ | 0.997, 0.70 ps | 1.011, −1.48 ps | 0.930, 1.81 ps |
+| pull of an error of half the lock window, REF early / late | 1.009 / 1.010 | 0.927 / 1.015 | 1.009 / 0.999 |
+| where the pull stops, REF early / late (lock window 33 / 45 / 27 ps) | none / 32.2 ps | 37.0 / 44.1 ps | none / 25.6 ps |
 | the PFD's own pulse t_on (shorter of UP and DN at FB = REF) | 33.2 ps | 44.7 ps | 26.3 ps |
 | MDLL pump Icp (the PFD's pulses, 20 ps error either side), pair mismatch at the loop's VCTL | 318 µA, −5.02 % | 242 µA, −2.53 % | 444 µA, −5.64 % |
-| model against the transistor loop, Tr/8 step (model_check) | 15.2 % | 13.6 % | 6.88 % |
+| model against the transistor loop, REF early by the lock window from the MDLL lock point (model_check) | 7.66 % | 15.7 % | 3.87 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The flicker term is small because the stage's corner lies below 1 MHz and the ISF's mean is 1/15–1/24
