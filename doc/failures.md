@@ -1443,6 +1443,8 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   about 20 s of CPU but lengthen the chain by 12 ns.
 - Run: `signoff sim signoff/gerbera.toml model --corner tt|ss|ff` on 44bb20f (mc2-base-*) and d3dd925
   (mc2-m5-*), and model_check on d3dd925 (mc2-c4-*).
+- Sign-off run of c6c3b01: the model bench took 9.4–10.1 min a corner (687–729 s of CPU) and
+  model_check 13.8–16.3 min (1,095–1,268 s of CPU) with the machine full.
 
 ### C9 supply: the lock runs and the ripple run at the 1 ps cap (cost)
 - Symptom: in the sign-off run of 3f25dc0 a supply run took 480-490 s of CPU, most of it in the ripple
@@ -1457,7 +1459,7 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6` and `--corner ff --at
   fref=562.5e6` on the working tree after 3f25dc0, beside the three model_check runs.
 
-### C10 monitor: 342–413 s of CPU a corner against an aim of 250 s (cost, open)
+### C10 monitor: 342–413 s of CPU a corner (cost)
 - Symptom: design runs of 44bb20f took 342 s of CPU at ff (176 s wall), 342 s at ss (182 s) and
   369–413 s at tt (195–243 s, load average 10–12). One SAR deck (ff, seed 1, 44 % at 9 GHz) took
   13,964 Newton iterations, 6,793 of them in its 14 operating points and 7,171 in its 3,234 time
@@ -1498,49 +1500,6 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   on 44bb20f with this change, beside other design runs (load average 6–12 on 8 cores). The 4 ps, 3 ps,
   behavioural-clock, latch and gminfactor trials are design runs of the same bench or of its decks
   from those runs.
-
-## Characterisation and crossings runs (make char, make crossings; design review R22)
-
-### X1 char_cp at ss, −40 °C, 0.665 V: no operating point (open)
-- Symptom: char_cp at the ss_cold crossing printed no figure. Its log shows a singular matrix at the
-  internal nodes of gc_cp's off switches from the first Newton step (NMBP and NMBN between VCTL and VZ,
-  NMFP and NMFZP between VCTL or VZ and VMID). Dynamic gmin, true gmin and source stepping then fail,
-  and ngspice's pseudo-transient fallback (100 ns steps over 10 µs) runs for about 9 minutes before
-  "Transient op failed, timestep too small", after which every node, VDD too, reads NaN. The deck
-  looks for an operating point for its op, its DC sweep and its transient, so the run spends that
-  time more than once.
-- Cause: the operating point of the whole deck does not converge, although the circuit has one. Each
-  of the deck's 22 gc_cp instances converges by dynamic gmin stepping when it is alone in the same
-  deck at the same corner. Some groups of 6 and 9 instances converge and some groups of 3 do not, so
-  no single instance is at fault. The whole deck converges at ss −30 °C and −20 °C (0.665 V). A single
-  gc_cp at −40 °C still hits a singular matrix at NMBP's internal node with spice3 gmin stepping from
-  1.1 S on every diagonal, which suggests that the device evaluation of these switches fails, not the
-  matrix's conditioning. The count of singular steps for that one instance is 0 at 25 °C, 1 at −20 °C,
-  2 at −30 °C and 6 at −40 °C.
-- Tried on op-only copies of the deck, none of which converged the whole deck: gmin 1e-11 and 1e-10
-  (1e-14 on a group of three), gshunt 1e-12 and 1e-11, pivtol down to 1e-30 with pivrel 1e-5 or
-  1e-9, KLU, itl1 1000, itl2 500, itl6 200, noopiter, gminfactor 2 with or without 40 spice3 steps,
-  0.4 V nodesets on the 22 bias nodes, and a DC temperature sweep from 25 °C (ngspice restarts each
-  temperature from scratch).
-- Not taken: `gshunt=1e-10` converges, but it moved the deck's idle and leakage currents to 0.35–0.80 nA
-  against 0.002–0.09 nA from the single-instance solutions, and held-off stack nodes by up to 0.585 V.
-  A pseudo-transient with 1 ns steps over 10 µs converged after about 6 minutes, but it ended 55 mV
-  off the DC point at the stack nodes of the MDLL pump's gate drivers (xgd, xgv) and with 25 nA still
-  flowing into VCTL. Neither keeps the figures' meaning. Splitting the op part of char_cp into smaller
-  decks would, but char_cp is a sign-off bench (rows pll_icp and fault cp_mirror_x4), so that is left
-  for its owner.
-- Run: `signoff sim` of char_cp at ss_cold on 44bb20f (/work/runs/cross2-cp-sscold), op-only copies of
-  its deck under /work/runs/cross2-cpdbg, and the crossings run of 8807c7a (1,189 s for the three
-  failed operating points).
-
-### X2 cp_mismatch at ff (−40 °C): seed 3 has no operating point (open)
-- Symptom: `make char` on 44bb20f ran cp_mismatch at tt and ss, but its ff run stopped at seed 3's DC
-  deck with NaN on every node. The log shows the same singular matrix at NMBP's internal nodes as X1,
-  then failed gmin and source stepping and "Transient op failed, timestep too small".
-- Cause: as in X1, at −40 °C with the seed's delvtrand offsets. The DC decks of seeds 1, 2 and 4–7
-  converged at ff by dynamic gmin stepping, and the bench stops at the first deck that fails.
-- Fix: none yet. The run before (fca051b) had not reached ff either.
-- Run: `make char` on 44bb20f, build/char/cp_mismatch.ff.
 
 ### C11 supply: a third lock run, the 1 ps operating point and the free-running start (cost)
 - Symptom: in the sign-off run of b14887a a supply run took 445-920 s of wall time and 379-558 s of
@@ -1591,6 +1550,9 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   sup2-b-ss562), at a load of 7 to 12. The deck pairs are the ff 562.5 MHz decks of
   the two runs rerun with plain `ngspice -b` (sup2-exp-pair), and the start-up check the ss
   437.5 MHz lock deck of b14887a (sup2-exp-settle).
+- Sign-off run of c6c3b01: 6.0–10.6 min a run with the machine full and 316–383 s of CPU. ff 562.5 MHz
+  took 637 s of wall time for 383 s of CPU beside the model benches, over the 10-minute budget
+  (pending `cost_supply`).
 
 ### C12 char_cp: three operating points of 22 pumps at ff (cost)
 - Symptom: char_cp took 101 / 117 / 245 s at ss / tt / ff in the sign-off run of b14887a. A run at ff
@@ -1630,3 +1592,50 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   and without it (sup2-cpi-*), against the runs of b14887a's sign-off at tt and ss. The side-by-side
   runs and iteration counts are plain `ngspice -b` runs of the same decks, some with `rusage all`
   (sup2-exp-cpbase, sup2-exp-cp, sup2-exp-gf, sup2-exp-gfb, sup2-exp-x2).
+- Sign-off run of c6c3b01: 129 / 146 / 181 s at ss / tt / ff with the machine full, against 101 / 117 /
+  245 s in the run of b14887a and the 3-minute budget (pending `cost_char_cp`).
+
+## Characterisation and crossings runs (make char, make crossings; design review R22)
+- Sign-off run of c6c3b01: 4.3–5.2 min a corner with the machine full and 301–306 s of CPU, within
+  the 8-minute budget (5.6–8.4 min and 401–476 s in the run of b14887a).
+
+### X1 char_cp at ss, −40 °C, 0.665 V: no operating point (open)
+- Symptom: char_cp at the ss_cold crossing printed no figure. Its log shows a singular matrix at the
+  internal nodes of gc_cp's off switches from the first Newton step (NMBP and NMBN between VCTL and VZ,
+  NMFP and NMFZP between VCTL or VZ and VMID). Dynamic gmin, true gmin and source stepping then fail,
+  and ngspice's pseudo-transient fallback (100 ns steps over 10 µs) runs for about 9 minutes before
+  "Transient op failed, timestep too small", after which every node, VDD too, reads NaN. The deck
+  looks for an operating point for its op, its DC sweep and its transient, so the run spends that
+  time more than once.
+- Cause: the operating point of the whole deck does not converge, although the circuit has one. Each
+  of the deck's 22 gc_cp instances converges by dynamic gmin stepping when it is alone in the same
+  deck at the same corner. Some groups of 6 and 9 instances converge and some groups of 3 do not, so
+  no single instance is at fault. The whole deck converges at ss −30 °C and −20 °C (0.665 V). A single
+  gc_cp at −40 °C still hits a singular matrix at NMBP's internal node with spice3 gmin stepping from
+  1.1 S on every diagonal, which suggests that the device evaluation of these switches fails, not the
+  matrix's conditioning. The count of singular steps for that one instance is 0 at 25 °C, 1 at −20 °C,
+  2 at −30 °C and 6 at −40 °C.
+- Tried on op-only copies of the deck, none of which converged the whole deck: gmin 1e-11 and 1e-10
+  (1e-14 on a group of three), gshunt 1e-12 and 1e-11, pivtol down to 1e-30 with pivrel 1e-5 or
+  1e-9, KLU, itl1 1000, itl2 500, itl6 200, noopiter, gminfactor 2 with or without 40 spice3 steps,
+  0.4 V nodesets on the 22 bias nodes, and a DC temperature sweep from 25 °C (ngspice restarts each
+  temperature from scratch).
+- Not taken: `gshunt=1e-10` converges, but it moved the deck's idle and leakage currents to 0.35–0.80 nA
+  against 0.002–0.09 nA from the single-instance solutions, and held-off stack nodes by up to 0.585 V.
+  A pseudo-transient with 1 ns steps over 10 µs converged after about 6 minutes, but it ended 55 mV
+  off the DC point at the stack nodes of the MDLL pump's gate drivers (xgd, xgv) and with 25 nA still
+  flowing into VCTL. Neither keeps the figures' meaning. Splitting the op part of char_cp into smaller
+  decks would, but char_cp is a sign-off bench (rows pll_icp and fault cp_mirror_x4), so that is left
+  for its owner.
+- Run: `signoff sim` of char_cp at ss_cold on 44bb20f (/work/runs/cross2-cp-sscold), op-only copies of
+  its deck under /work/runs/cross2-cpdbg, and the crossings run of 8807c7a (1,189 s for the three
+  failed operating points).
+
+### X2 cp_mismatch at ff (−40 °C): seed 3 has no operating point (open)
+- Symptom: `make char` on 44bb20f ran cp_mismatch at tt and ss, but its ff run stopped at seed 3's DC
+  deck with NaN on every node. The log shows the same singular matrix at NMBP's internal nodes as X1,
+  then failed gmin and source stepping and "Transient op failed, timestep too small".
+- Cause: as in X1, at −40 °C with the seed's delvtrand offsets. The DC decks of seeds 1, 2 and 4–7
+  converged at ff by dynamic gmin stepping, and the bench stops at the first deck that fails.
+- Fix: none yet. The run before (fca051b) had not reached ff either.
+- Run: `make char` on 44bb20f, build/char/cp_mismatch.ff.
