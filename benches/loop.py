@@ -476,6 +476,36 @@ def lock_point_run(run, name, levels, delay, fref, band):
                 d_tap=float(np.mean(out["d_tap"])))
 
 
+def find_lock_point(run, held, delay, fref, band):
+    """The whole IP's MDLL lock point from lock_point_run at the two held levels (run again with REF moved
+    where REF missed SEL): the run's record, the level where the pump's net charge a period is zero, the
+    PFD-pin error there, and the REF delay of the run that was used."""
+    try:
+        point = lock_point_run(run, "lock_point", held, delay, fref, band)
+    except StartPhaseMiss as miss:
+        print(f"lock_point: {miss}; run again with REF moved by that", file=sys.stderr)
+        figure("lock_point_moved_ps", miss.shift * 1e12)
+        delay += miss.shift
+        point = lock_point_run(run, "lock_point_moved", held, delay, fref, band)
+    for k, lv in enumerate(held):
+        figure(f"lock_point_{k}_vctl_v", lv)
+        if np.isfinite(point["err_first"][k]):
+            figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
+        figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
+        figure(f"lock_point_{k}_charge_fc", point["charge"][k] * 1e15)
+    (q1, q2), (e1, e2) = point["charge"], point["e_ss"]
+    if abs(e2 - e1) < 0.2e-12 or q1 == q2:
+        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps and the charge "
+                         f"{abs(q2 - q1) * 1e15:.3f} fC between the two levels")
+
+    # interpolate to the level where the pump's net charge a period is zero
+    v_lock = held[0] - q1 * (held[1] - held[0]) / (q2 - q1)
+    e_lock = e1 - q1 * (e2 - e1) / (q2 - q1)
+    figure("lock_point_vctl_v", v_lock)
+    figure("lock_point_err_ps", e_lock * 1e12)
+    return point, v_lock, e_lock, delay
+
+
 def main():
     args = gcsim.arguments("loop bench", fref=True)
     fref = args.fref
@@ -541,30 +571,9 @@ def main():
     held = (v_est - LOCK_DV, v_est + LOCK_DV)
     # The divider's count after reset can differ by one ring edge from the fit's, so REF misses SEL there.
     lock_delay = predicted_delay(*lock_probe, f_probe, f_of_v(held[0]), LEVEL_AT)
-    try:
-        point = lock_point_run(run, "lock_point", held, lock_delay, fref, band)
-    except StartPhaseMiss as miss:
-        print(f"lock_point: {miss}; run again with REF moved by that", file=sys.stderr)
-        figure("lock_point_moved_ps", miss.shift * 1e12)
-        lock_delay += miss.shift
-        point = lock_point_run(run, "lock_point_moved", held, lock_delay, fref, band)
-    for k, lv in enumerate(held):
-        figure(f"lock_point_{k}_vctl_v", lv)
-        if np.isfinite(point["err_first"][k]):
-            figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
-        figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
-        figure(f"lock_point_{k}_charge_fc", point["charge"][k] * 1e15)
-    (q1, q2), (e1, e2) = point["charge"], point["e_ss"]
-    if abs(e2 - e1) < 0.2e-12 or q1 == q2:
-        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps and the charge "
-                         f"{abs(q2 - q1) * 1e15:.3f} fC between the two levels")
-    # interpolate to the level where the pump's net charge a period is zero
-    v_lock = held[0] - q1 * (held[1] - held[0]) / (q2 - q1)
-    e_lock = e1 - q1 * (e2 - e1) / (q2 - q1)
-    figure("lock_point_err_ps", e_lock * 1e12)
+    point, v_lock, e_lock, lock_delay = find_lock_point(run, held, lock_delay, fref, band)
     figure("pair_offset_mdll_ps", pump["offset_mdll"] * 1e12)
     sel_open, sel_close, d_tap = point["sel_open"], point["sel_close"], point["d_tap"]
-    figure("lock_point_vctl_v", v_lock)
     figure("lock_point_sel_open_ps", sel_open * 1e12)
     figure("lock_point_sel_close_ps", sel_close * 1e12)
     figure("lock_point_tap_delay_ps", d_tap * 1e12)

@@ -973,28 +973,7 @@ def lock_point(run, p, band, top_job):
 
     held = (v_est - lb.LOCK_DV, v_est + lb.LOCK_DV)
     delay = lb.predicted_delay(top["delay"], top["fb_edge"], top["f_top"], f_of_v(held[0]), lb.LEVEL_AT)
-    try:
-        point = lb.lock_point_run(run, "lock_point", held, delay, FREF_CHECK, band)
-    except lb.StartPhaseMiss as miss:
-        print(f"lock_point: {miss}; run again with REF moved by that", file=sys.stderr)
-        figure("lock_point_moved_ps", miss.shift * 1e12)
-        delay += miss.shift
-        point = lb.lock_point_run(run, "lock_point_moved", held, delay, FREF_CHECK, band)
-    for k, level in enumerate(held):
-        figure(f"lock_point_{k}_vctl_v", level)
-        if np.isfinite(point["err_first"][k]):
-            figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
-        figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
-        figure(f"lock_point_{k}_charge_fc", point["charge"][k] * 1e15)
-    (q1, q2), (e1, e2) = point["charge"], point["e_ss"]
-    if abs(e2 - e1) < 0.2e-12 or q1 == q2:
-        raise BenchError(f"lock point: the error moves {abs(e2 - e1) * 1e12:.3f} ps and the charge "
-                         f"{abs(q2 - q1) * 1e15:.3f} fC between the two levels")
-
-    # interpolate to the level where the pump's net charge a period is zero
-    v_lock = held[0] - q1 * (held[1] - held[0]) / (q2 - q1)
-    figure("lock_point_vctl_v", v_lock)
-    figure("lock_point_err_ps", (e1 - q1 * (e2 - e1) / (q2 - q1)) * 1e12)
+    point, v_lock, _, delay = lb.find_lock_point(run, held, delay, FREF_CHECK, band)
     figure("lock_point_sel_open_ps", point["sel_open"] * 1e12)
     figure("lock_point_sel_close_ps", point["sel_close"] * 1e12)
     return v_lock, lb.predicted_delay(delay, delay, f_of_v(held[0]), f_of_v(v_lock), lb.LEVEL_AT)
