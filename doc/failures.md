@@ -1625,11 +1625,12 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   A pseudo-transient with 1 ns steps over 10 µs converged after about 6 minutes, but it ended 55 mV
   off the DC point at the stack nodes of the MDLL pump's gate drivers (xgd, xgv) and with 25 nA still
   flowing into VCTL. Neither keeps the figures' meaning. Splitting the op part of char_cp into smaller
-  decks would, but char_cp is a sign-off bench (rows pll_icp and fault cp_mirror_x4), so that is left
-  for its owner.
+  decks would, and it is the next step. The deck of C12 (no separate op, gmin factor 1000) fails in
+  the same way there: singular matrices from the first Newton step, then a failed pseudo-transient
+  after 397 s.
 - Run: `signoff sim` of char_cp at ss_cold on 44bb20f (/work/runs/cross2-cp-sscold), op-only copies of
-  its deck under /work/runs/cross2-cpdbg, and the crossings run of 8807c7a (1,189 s for the three
-  failed operating points).
+  its deck under /work/runs/cross2-cpdbg, the crossings run of 8807c7a (1,189 s for the three
+  failed operating points), and `signoff sim` of char_cp at ss_cold on c6c3b01 (/work/runs/lead-cp-sscold).
 
 ### X2 cp_mismatch at ff (−40 °C): seed 3 has no operating point (open)
 - Symptom: `make char` on 44bb20f ran cp_mismatch at tt and ss, but its ff run stopped at seed 3's DC
