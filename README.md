@@ -39,8 +39,9 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 ## Results
 
 Sign-off rows, worst over every point each row is judged at, from the sign-off run of c6c3b01
-(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). The commits after it
-change only documents and `signoff/pending`. Status words are the rows', and `signoff/pending` gives
+(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). Its code differs from the
+commit you have only in cdb4e69, which merges two copies of the lock-point search into one, and the
+sign-off run of cdb4e69 printed the same figures. Status words are the rows', and `signoff/pending` gives
 each miss its figure and reason.
 
 | row | limit | worst | where | status |
@@ -155,7 +156,10 @@ The whole `.ci/run` of c6c3b01 took 3,271 s (55 min) on a clean clone here: 2,99
 and 271 s for the two faults, with the pump fault aimed at `loop_bw` (review R20), where it reruns the
 model bench at every corner. CI ran the landing of 44bb20f in 3,217 s. Earlier runs here took 3,074 s
 (421a4ac) and 3,435 s (b14887a), and the same decks vary by up to about 15 % of CPU between runs.
-The plan's 70 minutes before the doubler bench and the flow are met.
+The sign-off run of cdb4e69, with the same decks, took 3,637 s (61 min): 3,332 s for the spec part and
+296 s for the faults, with about 10 % more CPU in every bench. Its char_cp runs took 105–166 s, and
+its model runs 10.3–10.6 min and supply runs 6.4–11.7 min. The plan's 70 minutes before the doubler
+bench and the flow are met in both runs.
 
 ## Files
 
