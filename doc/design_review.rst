@@ -196,7 +196,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the sign-off run took 7,010 s against CI's 7,200 s cut before the doubler bench, the monitor fault and the flow are added
      - high
      - per-bench budgets (loop 25 min, model_check 25, model 8, osc 8, supply 10, monitor 8, char_cp and char_lockwin 3); decks that no row reads leave the sign-off run (``make char``). Tested by the README's cost table and the ``.ci/run`` time from a clean clone
-     - Sign-off run of c6c3b01 (clean clone, empty HOME, this machine's 8 cores): ``.ci/run`` 3,271 s (55 min), spec part 2,992 s, the two faults 271 s with the pump fault at loop_bw. A run from its start to its end with the machine full: loop 15.8–19.8 min, model_check 13.8–16.3, model 9.4–10.1 (over 8, pending ``cost_model``), osc 5.7–7.6, supply 6.0–10.6 (over 10 at ff 562.5 MHz, pending ``cost_supply``), monitor 4.3–5.2, char_cp 2.2–3.0 (181 s at ff, pending ``cost_char_cp``), char_lockwin 1.5–1.8, logic 0.9. CI ran the landing of 44bb20f in 3,217 s. Earlier runs here: 3f25dc0 3,192 s, 421a4ac 3,074 s, b14887a 3,435 s
+     - Sign-off run of c6c3b01 (clean clone, empty HOME, this machine's 8 cores): ``.ci/run`` 3,271 s (55 min), spec part 2,992 s, the two faults 271 s with the pump fault at loop_bw. A run from its start to its end with the machine full: loop 15.8–19.8 min, model_check 13.8–16.3, model 9.4–10.1 (over 8, pending ``cost_model``), osc 5.7–7.6, supply 6.0–10.6 (over 10 at ff 562.5 MHz, pending ``cost_supply``), monitor 4.3–5.2, char_cp 2.2–3.0 (181 s at ff, pending ``cost_char_cp``), char_lockwin 1.5–1.8, logic 0.9. The sign-off run of cdb4e69 (the same decks) took 3,637 s, with the same figures and about 10 % more CPU. CI ran the landing of 44bb20f in 3,217 s. Earlier runs here: 3f25dc0 3,192 s, 421a4ac 3,074 s, b14887a 3,435 s
 
    * - R19
      - the settling run is not settled at ss: at 562.5 MHz the hand-over comes at period 71 of 80, at 437.5 MHz none comes
