@@ -306,6 +306,27 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None, band_dwel
     raise BenchError(f"no band holds {target / 1e9:.3f} GHz inside the control window {WINDOW}..{vdd - WINDOW:.3f} V")
 
 
+def with_mismatch(netlist_text, seed, sigma=0.015, cells=None):
+    """The cells' netlist with delvtrand ~ N(0, sigma) written on every transistor line, drawn in file order
+    from the seed; cells: only inside these subcircuits (all when None). Returns (text, devices)."""
+    rng = np.random.default_rng(seed)
+    out, inside, n = [], cells is None, 0
+    for line in netlist_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            inside = cells is None or low.split()[1] in cells
+        elif low.startswith(".ends"):
+            inside = cells is None
+        elif inside and low[:1] in ("m", "n") and "delvtrand" not in low:
+            code, sep, comment = line.partition(" $ ")
+            line = f"{code.rstrip()} delvtrand={rng.normal(0.0, sigma):.6e}" + (f" $ {comment}" if sep else "")
+            n += 1
+        out.append(line)
+    if n == 0:
+        raise BenchError(f"no transistor lines found in {', '.join(cells) if cells else 'the netlist'}")
+    return "\n".join(out) + "\n", n
+
+
 def _param(header, name):
     match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", header.read_text())
     if not match:

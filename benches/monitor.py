@@ -30,27 +30,6 @@ AVG_NODES = ["n1", "n2", "n3"]
 WORKERS = 2             # ngspice runs at once, one thread each
 
 
-def cmp_with_mismatch(netlist_text, seed):
-    """The cells' netlist with delvtrand written on every device line of gc_dcm_cmp."""
-    rng = np.random.default_rng(seed)
-    out, inside, n = [], False, 0
-    for line in netlist_text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".subckt") and low.split()[1] == "gc_dcm_cmp":
-            inside = True
-        elif inside and low.startswith(".ends"):
-            inside = False
-        elif inside and low[:1] in ("m", "n") and not low.startswith("*"):
-            code, sep, comment = line.partition(" $ ")
-            dv = rng.normal(0.0, SIGMA)
-            line = f"{code.rstrip()} delvtrand={dv:.6e}" + (f" $ {comment}" if sep else "")
-            n += 1
-        out.append(line)
-    if n == 0:
-        raise BenchError("no device lines of gc_dcm_cmp found in the netlist")
-    return "\n".join(out) + "\n", n
-
-
 def clock_source(duty, freq, vdd):
     per = 1.0 / freq
     pw = duty / 100.0 * per - EDGE  # 50 % crossings: high time = pw + (tr + tf)/2
@@ -177,7 +156,7 @@ def main():
         # write one cells file a seed
         seed_nets = {}
         for s in SEEDS:
-            text, n = cmp_with_mismatch(net_text, s)
+            text, n = gcsim.with_mismatch(net_text, s, SIGMA, cells=("gc_dcm_cmp",))
             path = run.dir / f"cells_seed{s}.spice"
             path.write_text(text)
             seed_nets[s] = path
