@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 OUT ?= build/signoff/gerbera
 
-.PHONY: setup signoff test pytest sim wire2x plots pending rig char crossings crossings-first crossings-second
+.PHONY: setup signoff test pytest sim wire2x plots pending rig char crossings crossings-first crossings-second loop-mismatch loop-mismatch-doc
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -117,3 +117,27 @@ $(CROSS_OUT)/%.log:
 	  $(if $(filter osc,$(basename $*)),--at temp=$(temp_$(subst .,,$(suffix $*)))) --out $(CROSS_OUT)/$* > $@.part 2>&1; \
 	echo "signoff_exit = $$?" >> $@.part
 	mv $@.part $@
+
+# The loop bench under mismatch (design review R12): seeds 1-8 of delvtrand N(0, 15 mV) on every transistor at
+# ss 562.5 MHz, one signoff run a seed, one after another (each runs two ngspice processes), then
+# doc/loop_mismatch.md from their logs. Fails when a seed's run fails. A run takes about 20 minutes.
+LOOP_SEEDS ?= 1 2 3 4 5 6 7 8
+LOOP_CORNER ?= ss
+LOOP_FREF ?= 562.5e6
+LOOP_OUT ?= build/loop-mismatch
+loop-mismatch:
+	@mkdir -p $(LOOP_OUT)
+	cat $(CONFIG) signoff/rigs.toml.in > $(LOOP_OUT)/gerbera-rigs.toml
+	git describe --always --dirty > $(LOOP_OUT)/commit
+	@for seed in $(LOOP_SEEDS); do \
+	  echo "loop-mismatch: seed $$seed at $(LOOP_CORNER) $(LOOP_FREF) Hz"; \
+	  rm -f $(LOOP_OUT)/seed$$seed.log; \
+	  LOOP_SEED=$$seed signoff sim $(LOOP_OUT)/gerbera-rigs.toml loop_mismatch --corner $(LOOP_CORNER) \
+	    --at fref=$(LOOP_FREF) --out $(LOOP_OUT)/seed$$seed > $(LOOP_OUT)/seed$$seed.log.part 2>&1; \
+	  echo "signoff_exit = $$?" >> $(LOOP_OUT)/seed$$seed.log.part; \
+	  mv $(LOOP_OUT)/seed$$seed.log.part $(LOOP_OUT)/seed$$seed.log; \
+	done
+	$(MAKE) loop-mismatch-doc
+
+loop-mismatch-doc:
+	$(PYTHON) doc/loop_mismatch.py $(LOOP_OUT) doc/loop_mismatch.md --seeds $(LOOP_SEEDS)
