@@ -39,8 +39,8 @@ the specification, medium where it breaks a budget of the plan, and low where it
    * - D4
      - a 40–60 % ladder clips one input order
      - medium
-     - gc_dcm_ladder 30–70 % at 7 bits; monitor bench reads 44/50/56 % at 7 and 9 GHz, seeds 1–6, and fails an end code
-     - monitor, seeds 1–6 (481b69c): read error 0.156 % tt, 0.156 % ss, 0.25 % ff (≤ 1 %); no read hit an end code; the planted fault (a patch that reads one order only) is not built: ``fault_monitor_one_order`` in signoff/pending. Sign-off run of b6c472b (SAR transients at a 2 ps step, L13): the same 0.156 / 0.156 / 0.25 %, every code as at 1 ps
+     - gc_dcm_ladder 30–70 % at 7 bits; monitor bench reads 44/50/56 % at 7 and 9 GHz, seeds 1–6, and fails an end code; the planted fault ``monitor_swap_mux`` (tests/faults) must fail monitor_accuracy at every corner
+     - monitor, seeds 1–6 (481b69c): read error 0.156 % tt, 0.156 % ss, 0.25 % ff (≤ 1 %); no read hit an end code. Sign-off run of b6c472b (SAR transients at a 2 ps step, L13): the same 0.156 / 0.156 / 0.25 %, every code as at 1 ps. The planted fault ``monitor_swap_mux`` (gc_dcm_cmp's swap select tied to VSS, so both SAR passes read the same order) fails monitor_accuracy at every corner: monitor design runs on the patched copy of 4f6fd5a read 2.5 % tt, 2.5 % ss and 2.44 % ff, with cA = cB in every read, no end code, and seeds 1 and 6 over 1 % at each corner (2.44–2.5 % and 1.5–1.81 %).
 
    * - D5
      - FREQ_OK compared with 8·W
