@@ -76,7 +76,16 @@ def main():
              "The spur is judged against the ref_spur limit of -30 dBc. The period pattern is the worst of the "
              "eight stage-1 ring periods against their mean over a reference period, in the whole IP's run from "
              "its lock point. The pair offsets are the pin errors at which an UP/DN pair of each pump nets no "
-             "charge (pump_pairs in the loop bench, VCTL and VZ at VDD/2).", ""]
+             "charge (pump_pairs in the loop bench, VCTL and VZ at VDD/2).", "",
+             "Note that the draws are written inside the subcircuits, so every instance of a subcircuit carries "
+             "the same draws. Cells placed once (gc_cp, gc_bias, gc_doubler, gc_outbuf) have their own offset on "
+             "every device, which is what the pump's balance needs. Subcircuits placed more than once are alike "
+             "in every place: the four ring stages and the reference buffer's replicas of them (gc_inj_mux, "
+             "gc_delay_cell, gc_tap), the two flip-flops of gc_pfd and of gc_lockwin, and those of gc_div8. So "
+             "these runs hold no stage-to-stage delay mismatch, no replica-to-ring mismatch and no UP/DN flip-flop "
+             "mismatch. ngspice keeps the first of the netlist's two copies of gc_tap, gc_delay_cell and "
+             "gc_inj_mux, so the second copy's draws are unused.",
+             ""]
     if results:
         lines += ["| seed | " + " | ".join(title for _, title, _ in COLUMNS + COSTS) + " |",
                   "|---" * (len(COLUMNS) + len(COSTS) + 1) + "|"]
