@@ -118,9 +118,9 @@ $(CROSS_OUT)/%.log:
 	echo "signoff_exit = $$?" >> $@.part
 	mv $@.part $@
 
-# The loop bench under mismatch (design review R12): seeds 1-8 of delvtrand N(0, 15 mV) on every transistor at
-# ss 562.5 MHz, one signoff run a seed, one after another (each runs two ngspice processes), then
-# doc/loop_mismatch.md from their logs. Fails when a seed's run fails. A run takes about 20 minutes.
+# The loop bench under mismatch (design review R12): the nominal devices, then seeds 1-8 of delvtrand N(0, 15 mV)
+# on every transistor, at ss 562.5 MHz, one signoff run each, one after another (each runs two ngspice
+# processes), then doc/loop_mismatch.md from their logs. Fails when a run fails. A run takes 12-20 minutes.
 LOOP_SEEDS ?= 1 2 3 4 5 6 7 8
 LOOP_CORNER ?= ss
 LOOP_FREF ?= 562.5e6
@@ -129,15 +129,17 @@ loop-mismatch:
 	@mkdir -p $(LOOP_OUT)
 	cat $(CONFIG) signoff/rigs.toml.in > $(LOOP_OUT)/gerbera-rigs.toml
 	git describe --always --dirty > $(LOOP_OUT)/commit
-	@for seed in $(LOOP_SEEDS); do \
-	  echo "loop-mismatch: seed $$seed at $(LOOP_CORNER) $(LOOP_FREF) Hz"; \
-	  rm -f $(LOOP_OUT)/seed$$seed.log; \
+	@for seed in nominal $(LOOP_SEEDS); do \
+	  name=seed$$seed; [ $$seed = nominal ] && name=nominal; \
+	  echo "loop-mismatch: $$name at $(LOOP_CORNER) $(LOOP_FREF) Hz"; \
+	  rm -f $(LOOP_OUT)/$$name.log; \
+	  cp $(LOOP_OUT)/commit $(LOOP_OUT)/$$name.commit; \
 	  LOOP_SEED=$$seed signoff sim $(LOOP_OUT)/gerbera-rigs.toml loop_mismatch --corner $(LOOP_CORNER) \
-	    --at fref=$(LOOP_FREF) --out $(LOOP_OUT)/seed$$seed > $(LOOP_OUT)/seed$$seed.log.part 2>&1; \
-	  echo "signoff_exit = $$?" >> $(LOOP_OUT)/seed$$seed.log.part; \
-	  mv $(LOOP_OUT)/seed$$seed.log.part $(LOOP_OUT)/seed$$seed.log; \
+	    --at fref=$(LOOP_FREF) --out $(LOOP_OUT)/$$name > $(LOOP_OUT)/$$name.log.part 2>&1; \
+	  echo "signoff_exit = $$?" >> $(LOOP_OUT)/$$name.log.part; \
+	  mv $(LOOP_OUT)/$$name.log.part $(LOOP_OUT)/$$name.log; \
 	done
 	$(MAKE) loop-mismatch-doc
 
 loop-mismatch-doc:
-	$(PYTHON) doc/loop_mismatch.py $(LOOP_OUT) doc/loop_mismatch.md --seeds $(LOOP_SEEDS)
+	$(PYTHON) doc/loop_mismatch.py $(LOOP_OUT) doc/loop_mismatch.md --nominal --seeds $(LOOP_SEEDS)

@@ -21,21 +21,27 @@ def setting(name):
 
 
 def main():
-    seed = int(setting("LOOP_SEED"))
+    seed = setting("LOOP_SEED")
     run_dir = Path(setting("SIGNOFF_DIR"))
     header = setting("SIGNOFF_HEADER")
     fref = setting("SIGNOFF_FREF")
+    netlist = Path(setting("SIGNOFF_NETLIST"))
 
-    # write the corner's cells with this seed's draws
-    text, devices = gcsim.with_mismatch(Path(setting("SIGNOFF_NETLIST")).read_text(), seed, SIGMA)
-    cells = run_dir / f"cells_seed{seed}.spice"
-    cells.write_text(text)
-    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistor lines, seed {seed}: {cells}", flush=True)
-    print(f"mismatch_seed = {seed}")
+    # write the corner's cells with this seed's draws (none for the nominal run)
+    if seed == "nominal":
+        cells, devices = netlist, 0
+        print(f"# nominal devices: {cells}", flush=True)
+    else:
+        seed = int(seed)
+        text, devices = gcsim.with_mismatch(netlist.read_text(), seed, SIGMA)
+        cells = run_dir / f"cells_seed{seed}.spice"
+        cells.write_text(text)
+        print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistor lines, seed {seed}: {cells}", flush=True)
+        print(f"mismatch_seed = {seed}")
     print(f"mismatch_devices = {devices}", flush=True)
 
     # run the loop bench on them
-    folder = run_dir / f"seed{seed}"
+    folder = run_dir / ("nominal" if seed == "nominal" else f"seed{seed}")
     command = [sys.executable, str(ROOT / "benches" / "loop.py"), "--netlist", str(cells), "--dir", str(folder),
                "--header", header, "--fref", fref]
     print("# " + " ".join(command), flush=True)

@@ -12,18 +12,20 @@ FIGURES = {"spur_dbc": -27.5, "halfrate_spur_dbc": -41.0, "pattern_ps": 6.1, "fi
 
 
 def seed_run(out, seed, exit_code=0, figures=FIGURES):
-    """One seed's folder as the make target leaves it."""
-    folder = out / f"seed{seed}" / "spec" / "loop_mismatch" / "ss_fref_562500000.0"
+    """One seed's folder as the make target leaves it; seed None is the nominal run."""
+    name = f"seed{seed}" if seed is not None else "nominal"
+    folder = out / name / "spec" / "loop_mismatch" / "ss_fref_562500000.0"
     folder.mkdir(parents=True)
-    text = f"mismatch_seed = {seed}\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
-    (folder / "command.log").write_text(text)
-    (out / f"seed{seed}.log").write_text(f"signoff sim output\nsignoff_exit = {exit_code}\n")
+    (out / "commit").write_text("abc1234\n")
+    draws = f"mismatch_seed = {seed}\nmismatch_devices = 715\n" if seed is not None else "mismatch_devices = 0\n"
+    (folder / "command.log").write_text(draws + "".join(f"{key} = {value}\n" for key, value in figures.items()))
+    (out / f"{name}.log").write_text(f"signoff sim output\nsignoff_exit = {exit_code}\n")
 
 
-def write(out, seeds):
+def write(out, seeds, nominal=False):
     doc = out / "loop_mismatch.md"
-    done = subprocess.run([sys.executable, str(WRITER), str(out), str(doc), "--seeds", *map(str, seeds)],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(WRITER), str(out), str(doc), "--seeds", *map(str, seeds)]
+                          + (["--nominal"] if nominal else []), capture_output=True, text=True)
     return done.returncode, doc.read_text() if doc.exists() else ""
 
 
@@ -33,7 +35,7 @@ def test_finished_seeds_are_written(tmp_path):
     seed_run(tmp_path, 2, figures=dict(FIGURES, spur_dbc=-31.2))
     code, text = write(tmp_path, [1, 2])
     assert code == 0
-    assert "abc1234" in text and "| 1 | -27.50 |" in text and "| 2 | -31.20 |" in text
+    assert "| 1 | abc1234 | -27.50 |" in text and "| 2 | abc1234 | -31.20 |" in text
     assert "misses -30 dBc at seed 1 of the 2 seeds run" in text
     assert "Seeds 3, 4, 5, 6, 7, 8 were not run" in text
 
@@ -59,3 +61,20 @@ def test_unfinished_run_fails(tmp_path):
     code, text = write(tmp_path, [1, 2])
     assert code == 1
     assert "stopped before it finished" in text
+
+
+def test_nominal_row(tmp_path):
+    (tmp_path / "commit").write_text("abc1234\n")
+    seed_run(tmp_path, None, figures=dict(FIGURES, spur_dbc=-19.6))
+    (tmp_path / "nominal.commit").write_text("def5678\n")
+    seed_run(tmp_path, 1)
+    code, text = write(tmp_path, [1], nominal=True)
+    assert code == 0
+    assert "| none | def5678 | -19.60 |" in text and "| 1 | abc1234 | -27.50 |" in text
+
+
+def test_missing_nominal_fails(tmp_path):
+    seed_run(tmp_path, 1)
+    code, text = write(tmp_path, [1], nominal=True)
+    assert code == 1
+    assert "The nominal run has no figures: not run" in text
