@@ -69,7 +69,9 @@ each miss its figure and reason.
 
 Both planted faults were caught. Aimed at loop_bw, the pump-mirror fault (four times the PLL mirror)
 moved it to 70.6 / 51.7 / 88.0 MHz at tt / ss / ff, and the logic bench counted the LOL slip's
-failures (19).
+failures (19). The monitor fault (gc_dcm_cmp's swap select tied to VSS, design review D4) came after
+that run: monitor design runs on its patched copy of 4f6fd5a read 2.5 / 2.5 / 2.44 % at tt / ss / ff
+against monitor_accuracy's 1 %, and no sign-off run has run it yet.
 
 The model's injection pulls an error by a strength that depends on its sign, and no further than
 SEL's window reaches. The model bench measures both signs up to the lock window. At ss the early
