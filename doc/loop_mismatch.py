@@ -14,7 +14,7 @@ COLUMNS = [("spur_dbc", "spur (dBc)", "{:.2f}"), ("halfrate_spur_dbc", "half-rat
            ("fit_pair_offset_pll_ps", "PLL pair offset (ps)", "{:+.2f}"),
            ("fit_icp_mdll_ua", "MDLL Icp (uA)", "{:.0f}"), ("align_ps", "align (ps)", "{:.2f}"),
            ("settled", "settled", "{:.0f}"), ("vctl_v", "VCTL (V)", "{:.3f}"), ("band", "band", "{:.0f}")]
-COSTS = [("cost_wall_s", "ngspice wall (s)", "{:.0f}"), ("cost_cpu_s", "ngspice CPU (s)", "{:.0f}")]
+COSTS = [("cost_wall_s", "ngspice wall, summed over decks (s)", "{:.0f}"), ("cost_cpu_s", "ngspice CPU (s)", "{:.0f}")]
 
 
 def figures(log):
@@ -40,8 +40,10 @@ def seed_result(out, seed):
     values = figures(logs[0])
     missing = [name for name, _, _ in COLUMNS + COSTS if name not in values]
     if not status or status[-1] != "0" or missing:
+        said = re.findall(r"(?m)^loop: (.*)$", logs[0].read_text(errors="replace"))
         return {}, (f"failed (signoff sim exit {status[-1] if status else 'unknown'}"
-                    f"{', no ' + ', '.join(missing) if missing else ''}; {logs[0]})")
+                    f"{', no ' + ', '.join(missing[:3]) + (' ...' if len(missing) > 3 else '') if missing else ''}"
+                    f"{', the loop bench said: ' + said[-1] if said else ''}; {logs[0]})")
     if (values.get("mismatch_seed") != seed) if seed is not None else (values.get("mismatch_devices") != 0):
         return {}, f"the log is of seed {values.get('mismatch_seed')} ({logs[0]})"
     commit = out / f"{name}.commit"
