@@ -120,7 +120,7 @@ $(CROSS_OUT)/%.log:
 
 # The loop bench under mismatch (design review R12): the nominal devices, then seeds 1-8 of delvtrand N(0, 15 mV)
 # on every transistor, at ss 562.5 MHz, one signoff run each, one after another (each runs two ngspice
-# processes), then doc/loop_mismatch.md from their logs. Fails when a run fails. A run takes 12-20 minutes.
+# processes), then doc/loop_mismatch.md from their logs. Fails when a run fails. A run takes 8-10 minutes here.
 LOOP_SEEDS ?= 1 2 3 4 5 6 7 8
 LOOP_CORNER ?= ss
 LOOP_FREF ?= 562.5e6

@@ -159,8 +159,8 @@ the specification, medium where it breaks a budget of the plan, and low where it
    * - R12
      - pump balance rests on thresholds (−70 … +78 %)
      - medium
-     - MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); ``cp_mismatch`` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device
-     - cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending ``r12_window_bottom``)
+     - MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); ``cp_mismatch`` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device; ``make loop-mismatch``: the loop bench at ss 562.5 MHz with seeds 1–8 of delvtrand N(0, 15 mV) on every transistor, and on the nominal devices (doc/loop_mismatch.md)
+     - cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending ``r12_window_bottom``). make loop-mismatch (seeds on 61d625b, nominal on 70b46a0, the same bench and cells): 5 of 8 seeds ran to the end. Spur −39.74 / −39.79 / −22.33 / −21.44 / −28.25 dBc at seeds 1 / 2 / 3 / 7 / 8, missing −30 dBc at 3, 7 and 8, against −19.64 dBc nominal. Stage-1 pattern 1.56 / 1.85 / 7.56 / 8.60 / 4.08 ps (10.66 nominal), MDLL pair offset −17.3 / −23.4 / −9.1 / −4.9 / −17.1 ps (−7.6 nominal), PLL pair offset −23.0 to −36.7 ps (−33.7 nominal). The pattern follows how early SEL opens before the replaced edge (−41.2 to −13.1 ps), not the pump's offset. Run 2 did not settle at seeds 1, 2 and 8. Seeds 4 and 5 stop in the band sweep because gc_bias's VBP moves to 0.517 / 0.475 V (failures LM1), and seed 6 stops in the settling run (LM2). The pump balance trim is not built, and the runs without and with it are still to be compared (pending ``r12_loop_runs``, ``bias_vbp_mismatch``)
 
    * - R13
      - VMID 100 k/100 k: FORCE τ 0.59 µs

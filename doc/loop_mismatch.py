@@ -109,7 +109,7 @@ def main():
         lines.append("")
         if nominal:
             lines += ["Seed none is the same run on the nominal devices.", ""]
-        for name, title in (("spur_dbc", "The spur"), ("halfrate_spur_dbc", "The half-rate spur")):
+        for name, title in (("spur_dbc", "The spur (ref_spur)"), ("halfrate_spur_dbc", "The half-rate spur (a stretch row)")):
             missed = [s for s, v in sorted(results.items()) if v[name] > SPUR_MAX]
             if missed:
                 lines.append(f"{title} misses -30 dBc at seed" + ("s " if len(missed) > 1 else " ")

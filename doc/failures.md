@@ -1640,3 +1640,38 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   converged at ff by dynamic gmin stepping, and the bench stops at the first deck that fails.
 - Fix: none yet. The run before (fca051b) had not reached ff either.
 - Run: `make char` on 44bb20f, build/char/cp_mismatch.ff.
+
+## Loop under mismatch (make loop-mismatch; design review R12)
+The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every transistor line, seeds
+1-8 on 61d625b and the nominal devices on 70b46a0 (the same loop bench, cells and levels), in
+/work/runs/mfault-loopmm; the figures are in doc/loop_mismatch.md.
+
+### LM1 the ring does not run at seeds 4 and 5: gc_bias's VBP (open)
+- Symptom: the band sweep stops the bench with "ring does not oscillate" (seed 4 in band 0, seed 5 in
+  band 2). Seed 4's ring runs in no band at VMID, and seed 5's only at 0.7-1.2 GHz in bands 0, 1 and 5.
+- Cause: the ring's head bias. A plain ngspice transient of gc_bias alone with each seed's cells (EN
+  high, 20 ns) settles VBP at 0.517 V (seed 4) and 0.475 V (seed 5) against 0.270 V nominal, so the
+  heads see only 0.15-0.19 V of gate drive. Over seeds 1-8 VBP spreads from 0.038 to 0.517 V, because
+  it is set by the difference of the Vgs/R sink and the supply injector. VMID spreads from 0.298 to
+  0.374 V (0.319 V nominal). Copies of seed 4's band-sweep deck show it: with gc_bias's draws removed,
+  the ring runs in all 16 bands (4.80 to 1.65 GHz), while with gc_delay_cell's or gc_inj_mux's draws
+  removed, or with each ring stage given its own draws, it still stops.
+- Fix: none yet. The VBP reference needs far less spread under device offsets (larger devices in
+  the sink, injector and mirror, or a reference that does not rest on a difference of two currents),
+  and its supply compensation must then be measured again (D8, F14).
+- Run: make loop-mismatch on 61d625b; gc_bias decks and band-sweep copies in /work/runs/mfault-exp (plain
+  ngspice design runs).
+
+### LM2 the settling run loses the ring at seed 6 (open)
+- Symptom: "settling run: only 60 reference edges with a ring edge near them". The lock point and the
+  whole IP's run 2 ran, but the bench stops before it reports them.
+- Cause: not analysed yet. VBP is 0.269 V at this seed, near nominal.
+- Run: make loop-mismatch on 61d625b, seed 6.
+
+### LM3 run 2 does not settle at seeds 1, 2 and 8 (open)
+- Symptom: align 5.21 / 2.01 / 3.67 ps with drift 1.42 / 2.77 / 0.07 ps over the measured periods
+  (settled 0; the lock row's bars are 3 ps and 0.5 ps). These seeds have the largest MDLL pair offsets (-17.3, -23.4, -17.1 ps against -7.6 ps
+  nominal), and their spur and pattern are those of a loop still moving.
+- Cause: not analysed yet. Run 2 starts at the lock point where the pump's net charge a period is zero
+  (L22, L24), so a large pair offset is already part of the start.
+- Run: make loop-mismatch on 61d625b.
