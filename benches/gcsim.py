@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from contextlib import nullcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,6 +75,7 @@ class Runner:
         self.count = 0
         self.seconds = {}  # deck name: (wall seconds, simulated seconds)
         self.cpu = {}      # deck name: ngspice's user + system seconds
+        self.slots = None  # a semaphore that bounds the ngspice runs at once, for benches that run decks in threads
 
     def _cells(self, netlist, stand_in, tag="stand_in"):
         if not stand_in:
@@ -106,13 +108,13 @@ class Runner:
         deck.write_text(f"* gerbera-clock {name}\n.include {header or self.header}\n.include {cells or self.cells}\n{includes}"
                         f".options method=trap rshunt=1e12 chgtol=1e-16\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
-        began = time.monotonic()
-        with open(log, "w") as out:
+        with self.slots or nullcontext(), open(log, "w") as out:
+            began = time.monotonic()
             done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
             # Reap the child here for its own rusage, because ngspice's timing lines are wall time.
             _, status, usage = os.wait4(done.pid, 0)
             done.returncode = os.waitstatus_to_exitcode(status)
-        self.seconds[name] = (time.monotonic() - began, stop)
+            self.seconds[name] = (time.monotonic() - began, stop)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
@@ -243,11 +245,15 @@ def pulse_train(vdd, starts, width):
 
 
 def sources(vdd, band, vctl=None, trim=16):
-    """Sources of the band bits B0..B3 (a code, or (time, code) steps), the trim bits T0..T4 (a code)
+    """Sources of the band bits B0..B3 and the trim bits T0..T4 (each a code, or (time, code) steps)
     and, unless None, VCTL (a level, or (time, level) steps)."""
     steps = [(0.0, band)] if isinstance(band, (int, np.integer)) else band
     lines = [f"vb{bit} B{bit} 0 {pwl([(t, vdd if int(code) >> bit & 1 else 0.0) for t, code in steps])}" for bit in range(4)]
-    lines += [f"vt{bit} T{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(5)]
+    if isinstance(trim, (int, np.integer)):
+        lines += [f"vt{bit} T{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(5)]
+    else:
+        lines += [f"vt{bit} T{bit} 0 {pwl([(t, vdd if int(code) >> bit & 1 else 0.0) for t, code in trim])}"
+                  for bit in range(5)]
     if vctl is not None:
         lines.append(f"vctl VCTL 0 {vctl:.6f}" if isinstance(vctl, float) else f"vctl VCTL 0 {pwl(vctl)}")
     return lines
@@ -258,7 +264,7 @@ def staircase(values, start, dwell):
     return [(0.0 if k == 0 else start + k * dwell, v) for k, v in enumerate(values)]
 
 
-def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None, band_dwell=None):
+def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None, band_dwell=None, prefix="", band=None):
     """The band and control voltage that put the ring at `target` (Hz), as the logic finds them.
 
     sweep(name, stop, steps) runs the rig with VCTL at VMID and the band code stepping 0..15 (steps:
@@ -269,24 +275,39 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None, band_dwel
     VMID; returns (band, vctl, local slope in Hz/V). curve: a dict that receives the band's tuning curve
     (levels in V, f in Hz) and each band's frequency at VMID (vmid_hz). band_dwell: (settle, window) in
     seconds for each band code of the sweep, in place of SWEEP_DWELL with its first 30 % left to settle.
+    prefix: put before every deck and figure name (a bench that searches more than once). band: start the
+    control-voltage search in this band, with no sweep (vmid_hz then holds the curves' frequencies).
     """
+    levels = np.linspace(WINDOW, vdd - WINDOW, VCTL_POINTS)
+    if band is not None:
+        return _vctl_search(at_vctl, target, levels, band, p, n, curve, prefix, [])
+    band, fb = band_sweep(sweep, target, p, n, band_dwell, prefix)
+    return _vctl_search(at_vctl, target, levels, band, p, n, curve, prefix, fb)
+
+
+def band_sweep(sweep, target, p=P1, n=N1, band_dwell=None, prefix=""):
+    """band_and_vctl's sweep at VMID: the band nearest the target and every band's frequency (Hz)."""
     if band_dwell is None:
         band_dwell = [(0.3 * SWEEP_DWELL, 0.7 * SWEEP_DWELL)] * BANDS
     ends = SWEEP_START + np.cumsum([settle + window for settle, window in band_dwell])
     begins = np.concatenate([[SWEEP_START], ends[:-1]])
-    t, w = sweep("band_sweep", float(ends[-1]), [(0.0 if k == 0 else float(begins[k]), k) for k in range(BANDS)])
+    t, w = sweep(f"{prefix}band_sweep", float(ends[-1]), [(0.0 if k == 0 else float(begins[k]), k) for k in range(BANDS)])
     fb = np.array([ring_freq(t, w, begins[k] + band_dwell[k][0], ends[k], p, n) for k in range(BANDS)])
     for k, f in enumerate(fb):
-        figure(f"band_{k}_vmid_ghz", f / 1e9)
-    band = int(np.argmin(np.abs(fb - target)))
-    levels = np.linspace(WINDOW, vdd - WINDOW, VCTL_POINTS)
-    tried = set()
+        figure(f"{prefix}band_{k}_vmid_ghz", f / 1e9)
+    return int(np.argmin(np.abs(fb - target))), fb
+
+
+def _vctl_search(at_vctl, target, levels, band, p, n, curve, prefix, vmid_hz):
+    """band_and_vctl's tuning curves from `band` on."""
+    tried, seen = set(), []
     while band not in tried and 0 <= band < BANDS:
         tried.add(band)
         stop = SWEEP_START + VCTL_POINTS * SWEEP_DWELL
-        t, w = at_vctl(f"vctl_{band}", stop, band, staircase(levels, SWEEP_START, SWEEP_DWELL))
+        t, w = at_vctl(f"{prefix}vctl_{band}", stop, band, staircase(levels, SWEEP_START, SWEEP_DWELL))
         f = np.array([ring_freq(t, w, SWEEP_START + (k + 0.3) * SWEEP_DWELL, SWEEP_START + (k + 1) * SWEEP_DWELL, p, n)
                       for k in range(VCTL_POINTS)])
+        seen.append(f[VCTL_POINTS // 2])
         if np.any(np.diff(f) <= 0):
             raise BenchError(f"band {band}: ring frequency does not rise with VCTL ({np.round(f / 1e9, 3)} GHz)")
         if target < f[0]:
@@ -297,13 +318,141 @@ def band_and_vctl(sweep, at_vctl, target, vdd, p=P1, n=N1, curve=None, band_dwel
             v0 = float(np.interp(target, f, levels))
             k = min(int(np.searchsorted(f, target)), VCTL_POINTS - 1)
             slope = (f[k] - f[k - 1]) / (levels[k] - levels[k - 1])
-            figure("band", band)
-            figure("vctl_curve_v", v0)
-            figure("kvco_ghz_per_v", slope / 1e9)
+            figure(f"{prefix}band", band)
+            figure(f"{prefix}vctl_curve_v", v0)
+            figure(f"{prefix}kvco_ghz_per_v", slope / 1e9)
             if curve is not None:
-                curve.update(levels=levels, f=f, vmid_hz=fb)
+                curve.update(levels=levels, f=f, vmid_hz=np.asarray(vmid_hz if len(vmid_hz) else seen))
             return band, v0, slope
     raise BenchError(f"no band holds {target / 1e9:.3f} GHz inside the control window {WINDOW}..{vdd - WINDOW:.3f} V")
+
+
+# Held-VCTL rig of the supply and doubler benches: ring + div8 + doubler + outbuf into 15 fF, ideal REF
+RIG_P1, RIG_N1 = "v(xring.o1p)", "v(xring.o1n)"
+RIG_SETTLED = 2.0e-9     # VBP within 0.02 mV of its end value (ss 437.5 MHz): REF may meet a ring edge from here
+RIG_FREQ_STEP = 2e-12    # band sweep and control run: they measure frequency
+RIG_STEPS_PER_CYCLE = 50
+RIG_BAND_SETTLE = 0.25e-9
+RIG_WINDOW_BAND0 = 0.3e-9
+RIG_PERIOD_GROWTH = 0.13  # the slowest corner's period grows about 13 % a band code (ss 125 C)
+
+
+def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=None, vdd_scale=1.0, trim=16, extra=(), stop, save,
+        name, step=1e-12, cells=None):
+    """Run the held-VCTL rig and return (t, {vector: values}). ripple: (amplitude, frequency, start) of a sine on
+    VDD; trim: a code or (time, code) steps; extra: further deck lines (loads on CLKOUT, their sources and .ic);
+    cells: another cells file (a seed's mismatch). Every deck's operating point takes TIME_STEP."""
+    vdd, per = run.vdd, 1.0 / fref
+    supply = (f"vdd VDD 0 sin({vdd * vdd_scale:.6f} {ripple[0]} {ripple[1]:.6e} {ripple[2]:.6e})" if ripple
+              else f"vdd VDD 0 {vdd * vdd_scale:.6f}")
+    edge = 15e-12
+    lines = [
+        supply,
+        f"vrefp REFP 0 pulse(0 {{vdd}} {ref_delay:.6e} {edge:.3e} {edge:.3e} {per / 2 - edge:.6e} {per:.6e})",
+        f"vrefn REFN 0 pulse({{vdd}} 0 {ref_delay:.6e} {edge:.3e} {edge:.3e} {per / 2 - edge:.6e} {per:.6e})",
+        "vrstb RSTB 0 pwl(0 0 100p 0 120p {vdd})",
+        f"vinj INJ_EN 0 pwl(0 0 {inj_at:.6e} 0 {inj_at + 20e-12:.6e} {{vdd}})" if inj_at else "vinj INJ_EN 0 0",
+    ]
+    lines += sources(vdd, band, vctl, trim)
+    lines += [
+        "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
+        "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring",
+        "xdiv T4N T2N RSTB INJ_EN SEL SELB WIN DIV VDD 0 gc_div8",
+        "xdbl T1P T1N T3P T3N T0 T1 T2 T3 T4 DBL VDD 0 gc_doubler",
+        "xob DBL CLKOUT VDD 0 gc_outbuf",
+        "cload CLKOUT 0 15f",
+        *extra,
+        ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
+        control(stop, name, save, step, op_step=f"{TIME_STEP:.4e}"),
+    ]
+    levels = ("gc_ring", "gc_monitor") if any("gc_monitor" in line for line in extra) else ("gc_ring",)
+    run.deck(name, "\n".join(lines), stop, levels=levels, cells=cells)
+    wall, _ = run.seconds[name]
+    print(f"deck {name}: wall {wall:6.1f} s, cpu {run.cpu[name]:6.1f} s, simulated {stop * 1e9:5.2f} ns", flush=True)
+    return run.table(name, save)
+
+
+def _rig_decks(run, fref, cells):
+    """The rig's band sweep and tuning-curve runs, as band_and_vctl calls them."""
+    ring = [RIG_P1, RIG_N1]
+
+    def sweep(name, stop, steps):
+        return rig(run, fref=fref, band=steps, vctl=run.vdd / 2, ref_delay=1e-9, stop=stop, save=ring, name=name,
+                   step=RIG_FREQ_STEP, cells=cells)
+
+    def at_vctl(name, stop, band, steps):
+        return rig(run, fref=fref, band=band, vctl=steps, ref_delay=1e-9, stop=stop, save=ring, name=name,
+                   step=RIG_FREQ_STEP, cells=cells)
+
+    dwell = [(RIG_BAND_SETTLE, RIG_WINDOW_BAND0 * (1 + RIG_PERIOD_GROWTH * b)) for b in range(BANDS)]
+    return sweep, at_vctl, dwell
+
+
+def rig_band(run, fref, cells=None, prefix=""):
+    """The band that the rig's sweep at VMID finds nearest 8 fref."""
+    sweep, _, dwell = _rig_decks(run, fref, cells)
+    return band_sweep(sweep, 8 * fref, RIG_P1, RIG_N1, dwell, prefix)[0]
+
+
+def rig_lock(run, fref, cells=None, prefix="", band=None):
+    """The band and held VCTL that put the rig's free-running ring at 8 fref, and the REF start phase.
+
+    The band and the curve come from band_and_vctl; the held VCTL is refined until the ring is within
+    0.02 % of 8 fref; REF is placed on the first replaced edge after RIG_SETTLED, within one REF period of
+    it. Prints the band figures, ring_err_pct and vctl_lock_v; returns (band, vctl, ref_delay). cells: another
+    cells file (a seed's mismatch); prefix: put before every deck and figure name; band: start the tuning
+    curves in this band, with no sweep."""
+    vdd, per, target = run.vdd, 1.0 / fref, 8 * fref
+    ring = [RIG_P1, RIG_N1]
+    sweep, at_vctl, dwell = _rig_decks(run, fref, cells)
+    curve = {}
+    band, v0, slope = band_and_vctl(sweep, at_vctl, target, vdd, RIG_P1, RIG_N1, curve=curve, band_dwell=dwell,
+                                     prefix=prefix, band=band)
+
+    # check the frequency decks' step against their fastest band
+    fastest = max(curve["vmid_hz"].max(), curve["f"].max())
+    if fastest * RIG_FREQ_STEP * RIG_STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{fastest / 1e9:.3f} GHz gets fewer than {RIG_STEPS_PER_CYCLE} steps a cycle at {RIG_FREQ_STEP:g} s")
+
+    # refine the held VCTL until the free-running ring is within 0.02 % of 8 fref
+    # Each lock run doubles as the start-phase deck at its VCTL, so the run that meets the tolerance also
+    # places REF. The lock figure reads 1.2-3 ns only, and the longer stop leaves that span unchanged.
+    # The first correction takes its slope from a parabola through the three curve levels nearest v0, and
+    # later ones from the last two lock runs, because the curve's chord slope (its kvco figure) can be a
+    # quarter low at the lock value and leave a third lock run.
+    probe = RIG_SETTLED + per + 0.3e-9
+    phase_save = ring + ["v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
+    middle = min(max(int(np.argmin(np.abs(curve["levels"] - v0))), 1), VCTL_POINTS - 2)
+    near = slice(middle - 1, middle + 2)
+    parabola = np.polyfit(curve["levels"][near], curve["f"][near], 2)
+    local = float(np.polyval(np.polyder(parabola), v0))
+    slope = local if local > 0 else slope
+    tried = []
+    for k in range(3):
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save,
+                   name=f"{prefix}lock_{k}", step=TIME_STEP, cells=cells)
+        f0 = ring_freq(t, w, VCTL_FROM, VCTL_STOP, RIG_P1, RIG_N1)
+        if abs(f0 / target - 1) <= 2e-4:
+            break
+        tried.append((v0, f0))
+        if len(tried) > 1:
+            secant = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            slope = secant if secant > 0 else slope
+        v0 += (target - f0) / slope
+    else:
+        t, w = rig(run, fref=fref, band=band, vctl=v0, ref_delay=1e-9, stop=probe, save=phase_save,
+                   name=f"{prefix}start_phase", step=TIME_STEP, cells=cells)
+    figure(f"{prefix}ring_err_pct", (f0 / target - 1) * 100)
+    figure(f"{prefix}vctl_lock_v", v0)
+
+    # place REF on the stage-1 B input's (o4n - o4p) first replaced edge after RIG_SETTLED
+    replaced = replaced_edges(t, w, vdd, RIG_SETTLED)
+    if not replaced.size:
+        raise BenchError("start phase: no ring edge inside WIN")
+    ref_delay = replaced[0] - 7.5e-12  # REFP/REFN cross half-way through their 15 ps edge
+    while ref_delay > RIG_SETTLED + per:
+        ref_delay -= per
+    return band, v0, ref_delay
 
 
 def with_mismatch(netlist_text, seed, sigma=0.015, cells=None):
