@@ -1,4 +1,4 @@
-# Loop, oscillator, supply and monitor benches
+# Loop, oscillator, supply, monitor and doubler benches
 
 These command benches run in the sign-off run through `benches/gcsim.py`, which writes each
 deck with the corner's header, the cells and the options, runs ngspice with one thread and checks
@@ -7,6 +7,7 @@ that every transient reached its end. You can run one of them at one point while
     signoff sim signoff/gerbera.toml osc --corner ss --at temp=125 --out build/sim-osc
     signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6 --out build/sim-supply
     signoff sim signoff/gerbera.toml monitor --corner ss --out build/sim-monitor
+    signoff sim signoff/gerbera.toml doubler --corner ss --at fref=437.5e6 --out build/sim-doubler
     signoff sim signoff/gerbera.toml loop --corner ss --at fref=562.5e6 --out build/sim-loop
 
 For design work the same scripts run outside signoff with `--dir`, `--header` and `--netlist`, and
@@ -127,6 +128,66 @@ with two runs at once.
 this machine beside other design runs (load average 6–12 on 8 cores), with the wall time taken from
 start to end of the command. Every one of the 72 codes at each corner is the same in both runs, and
 each held sample moved by at most 0.001 % of VDD.
+
+## doubler
+
+The doubler bench judges CLKOUT's duty before and after the trim on the supply bench's rig: gc_bias,
+gc_ring, gc_div8, gc_doubler and gc_outbuf into 15 fF, with the whole gc_monitor on CLKOUT as its real
+load (SAMPLE high, the ladder at code 64). REF is ideal, VCTL is held and injection is on from the
+first aligned REF edge. Seeds 1–8 put delvtrand N(0, 15 mV) on every transistor of the cells except
+gc_bias, one cells file a seed. Every deck runs at the 2 ps step (gcsim.TIME_STEP).
+
+Each seed finds its own band and lock value, because the mismatch moves the free-running ring by up
+to 12 % at ss, far beyond what the injection pulls in. The bench sweeps the bands once on the nominal
+netlist. For each seed, tuning curves start in that band and step to a neighbour while 8 fref lies
+outside the control window, lock runs then refine VCTL to 0.02 % as in supply, and REF is placed on the
+seed's first replaced edge. gc_bias is left without mismatch, because a mismatched bias moves VBP and
+every band with it. At ss, 437.5 MHz, seeds 1 and 2 then left the fastest band at 2.98 and 2.43 GHz at
+VMID, so no band could hold 3.5 GHz (doc/failures.md B1).
+
+The curve deck holds TRIM at 16, 0 and 31 in turn. Each code gets 0.5 ns to settle and then one REF
+period, and the duty is measured over the 16 output periods of that period, so the injected cycle is
+counted once. duty_raw_err_pct is the worst |duty − 50 %| at code 16 over the seeds, and the codes 0
+and 31 give the trim's range at both ends (design review D10, R9).
+
+The trim then walks as gc_qtrim does (model.qtrim.walk). The logic bench runs gc_qtrim on Verilator
+against the same function with nine read tables and checks that the RTL reads the same codes in the
+same order and keeps the same code. Each read of the walk is a read deck of the rig at that code,
+which tracks for 8.5 ns, drops SAMPLE and holds for 0.3 ns. The monitor bench's SAR deck then converts
+the held sample in both comparator orders with the seed's mismatch (benches/dcm.py), which gives cA and
+cB. A read is invalid when either code is an end code. The read deck also measures CLKOUT's duty over
+its last whole REF period before the hold, and duty_trim_err_pct is the worst |duty − 50 %| of that
+true duty at the kept code over the seeds.
+
+The RTL waits TRIM_DWELL = 8 REF cycles after each step. Here each read deck starts afresh at its
+code, so it needs no dwell. The averager cannot be started at the curve's level, because ngspice's
+optran operating point ignores `.ic` (doc/failures.md B2). It therefore starts wherever the operating
+point leaves it and tracks for 8.5 ns. At ss, 437.5 MHz a start 38 mV low was within 0.11 mV of its
+10 ns value after 8.5 ns, but at tt some seeds start about 190 mV low, and VAVG still moved by up to
+0.81 mV over the last nanosecond (read_drift_last_ns_mv).
+
+| figure | meaning |
+|---|---|
+| duty_raw_err_pct | worst \|duty − 50 %\| at code 16 over the seeds |
+| duty_trim_err_pct | worst \|duty − 50 %\| at the code the walk keeps, CLKOUT's true duty |
+| trim_span_low_pct, trim_span_high_pct | the smallest reach of codes 0 and 31 from code 16 over the seeds |
+| trim_invalid_walks | walks that an invalid read stopped |
+| read_drift_last_ns_mv | the largest move of VAVG over the last nanosecond of a read deck's tracking |
+| s*k*_band, s*k*_vctl_lock_v, s*k*_ring_err_pct | seed k's band, lock value and the ring's remaining error |
+
+Each seed prints its duty at the three codes, every read with cA, cB, the read duty and the true duty,
+and the walk's codes, the kept code and the duty there. The seeds run in threads that share three
+ngspice processes.
+
+| corner | fref | duty_raw_err_pct | duty_trim_err_pct | trim span | reads | bench_elapsed_s | cost_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 437.5 MHz | 1.860 | 0.860 | −4.65 / +4.56 % | 42 | 1,497 | 4,212 |
+
+The runs were made on 64a4d98 with `signoff sim` at a load average of about 6 on 8 cores. At tt,
+437.5 MHz the read decks took 2,496 s of CPU, the curve decks 591 s, the SAR decks about 320 s and the
+band sweep, tuning curves and lock runs 800 s. The walk read 3 to 9 codes a seed, because a code
+moves the duty by about 0.3 % there and the reads sat 0.3–0.5 % below the true duty. The run is over
+the plan's 15 minutes (doc/failures.md B3).
 
 ## loop
 

@@ -1640,3 +1640,42 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   converged at ff by dynamic gmin stepping, and the bench stops at the first deck that fails.
 - Fix: none yet. The run before (fca051b) had not reached ff either.
 - Run: `make char` on 44bb20f, build/char/cp_mismatch.ff.
+
+## Doubler bench (benches/doubler.py; branch dbl)
+
+### B1 a mismatched gc_bias leaves no band at 8 fref (ss, open)
+- Symptom: in the first doubler runs, with delvtrand N(0, 15 mV) on every transistor of the cells, the
+  seed 1 curve deck at ss, 437.5 MHz ran CLKOUT at 4.4 GHz instead of 7 GHz. Its ring ran at 2.18 GHz
+  at the nominal netlist's band and lock value (3.5 GHz nominal). With mismatch on gc_bias alone the
+  ring ran at 2.01 GHz, and with mismatch on every cell but gc_bias at 3.09 GHz (−12 %). Each seed's
+  own band sweep then found the fastest band at VMID at 2.98 GHz (seed 1) and 2.43 GHz (seed 2),
+  against 5.02 GHz nominal, and several slow bands did not oscillate within their windows.
+- Cause: VBP comes from gc_bias's supply-compensated reference, and 15 mV on its devices moves VBP far
+  enough to slow every band by 40–50 %. The band search cannot make up for that.
+- Fix: none in the circuit yet. The doubler bench leaves gc_bias nominal and puts the mismatch on every
+  other cell. Each seed finds its own band and lock value, because the rest of the mismatch still moves
+  the ring by up to 12 % (signoff/pending, `bias_mismatch_bands`).
+- Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=437.5e6` on the working tree
+  before 64a4d98 (seeds 1–3), and decks of seed 1 run by hand in that folder.
+
+### B2 the read deck's averager ignored its .ic
+- Symptom: a read deck started the averager's nodes with `.ic` at the curve's level (318 mV at ss,
+  437.5 MHz, seed 3), but VAVG started at 275 mV.
+- Cause: every rig deck finds its operating point with `optran`, and ngspice then ignores `.ic`. An RC
+  test deck kept its `.ic` without optran and lost it with optran. With `uic` it kept the `.ic` node but
+  started every other node at 0 V.
+- Fix: the read deck tracks from the operating point for 8.5 ns, where VAVG at ss, 437.5 MHz was within
+  0.11 mV of its 10 ns value. At tt, 437.5 MHz some seeds start about 190 mV low, and VAVG still moved
+  by up to 0.81 mV over the last nanosecond (about 0.12 % of VDD, and the reads there sat 0.3–0.5 %
+  below the true duty).
+- Run: the ss run of B1 (read_s3_c16, TRACK 10 ns) and `signoff sim ... doubler --corner tt
+  --at fref=437.5e6` on 64a4d98.
+
+### B3 doubler: 25 min a run at tt against the plan's 15 (cost, open)
+- Symptom: at tt, 437.5 MHz the run took 1,497 s with its three ngspice processes (4,212 s of CPU).
+- Cause: the walk moves one code a read, and a code moves the duty by about 0.3 % at 437.5 MHz, so the
+  eight walks read 42 codes. Each read deck is 8.8 ns of the whole rig (about 59 s of CPU at tt), which
+  is 2,496 s. The per-seed band and lock search (B1) adds 800 s and the curve decks 591 s.
+- Fix: open (signoff/pending, `cost_doubler`). A read deck that starts the averager at the curve's level
+  (B2) could track for a few nanoseconds instead of 8.5.
+- Run: `signoff sim signoff/gerbera.toml doubler --corner tt --at fref=437.5e6` on 64a4d98.
