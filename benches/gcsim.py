@@ -366,6 +366,9 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=None, vdd_scale
         control(stop, name, save, step, op_step=f"{TIME_STEP:.4e}"),
     ]
     levels = ("gc_ring", "gc_monitor") if any("gc_monitor" in line for line in extra) else ("gc_ring",)
+    # a cells file with its own gc_ring (a seed's per-instance copy) takes the level file's place
+    if cells and re.search(r"(?im)^\.subckt\s+gc_ring\s", Path(cells).read_text()):
+        levels = tuple(level for level in levels if level != "gc_ring")
     run.deck(name, "\n".join(lines), stop, levels=levels, cells=cells)
     wall, _ = run.seconds[name]
     print(f"deck {name}: wall {wall:6.1f} s, cpu {run.cpu[name]:6.1f} s, simulated {stop * 1e9:5.2f} ns", flush=True)
@@ -453,6 +456,49 @@ def rig_lock(run, fref, cells=None, prefix="", band=None):
     while ref_delay > RIG_SETTLED + per:
         ref_delay -= per
     return band, v0, ref_delay
+
+
+def per_instance(netlist_text, tops):
+    """The netlist with every instance inside the subcircuits `tops`, to any depth, given a copy of its cell of
+    its own (CELL__INSTANCE), so that with_mismatch draws each instance apart. Instance names stay as they were."""
+    blocks, order, name = {}, [], None
+    for line in netlist_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            name = low.split()[1]
+            blocks[name] = [line]
+            order.append(name)
+        elif name is not None:
+            blocks[name].append(line)
+            if low.startswith(".ends"):
+                name = None
+    missing = [top for top in tops if top not in blocks]
+    if missing:
+        raise BenchError(f"per_instance: no subcircuit {', '.join(missing)} in the netlist")
+    copies = []
+
+    def rewrite(lines, path):
+        out = [lines[0]]
+        for line in lines[1:]:
+            code, sep, comment = line.partition(" $ ")
+            words = code.split()
+            if words and words[0][:1].lower() == "x":
+                cell = [w for w in words[1:] if "=" not in w][-1]
+                if cell.lower() in blocks:
+                    copy = f"{cell.lower()}__{path}{words[0].lower()}"
+                    body = rewrite(blocks[cell.lower()], f"{path}{words[0].lower()}_")
+                    head = body[0].split()
+                    head[1] = copy
+                    copies.append("\n".join([" ".join(head)] + body[1:]))
+                    words[words.index(cell)] = copy
+                    line = " ".join(words) + (sep + comment if sep else "")
+            out.append(line)
+        return out
+
+    text = []
+    for name in order:
+        text.append("\n".join(rewrite(blocks[name], "") if name in tops else blocks[name]))
+    return "\n".join(text + copies) + "\n"
 
 
 def with_mismatch(netlist_text, seed, sigma=0.015, cells=None):
