@@ -2,26 +2,26 @@
 """Doubler duty bench
 
 Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and the whole
-gc_monitor (SAMPLE high), as supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor
-of the cells except gc_bias. Each seed finds its own band and lock VCTL (tuning curves from the nominal
-band at VMID, then lock runs to 0.02 %) and its REF start phase, because the mismatch moves the ring by
-up to 12 %, far outside the injection's pull. A curve deck then steps TRIM through 16, 0 and 31, each
-code held SETTLE and then one REF period, over which CLKOUT's duty is measured. The trim walk is
-gc_qtrim's (model.qtrim.walk, which the logic bench holds to the RTL). Each read is a read deck of the
-rig at that code, tracking for TRACK and then holding, followed by the monitor bench's SAR deck on the
-held sample. The read deck also measures CLKOUT's duty over its last whole REF period before the hold.
+gc_monitor, as supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's,
+and every ring stage, tap and divider flop gets a copy of its cell of its own, so that each instance
+draws its own offsets (stage-to-stage mismatch is what skews I against Q). Each seed finds its own band
+and lock VCTL (tuning curve from the nominal band at VMID, then lock runs to 0.02 %) and its REF start
+phase, because the mismatch moves the ring by up to 12 %, far outside the injection's pull.
 
-The RTL dwells TRIM_DWELL = 8 REF cycles after a step. Here each read deck starts afresh at its code,
-so no dwell is needed, and the curve deck's 0.5 ns settle covers the doubler's switched caps (behind
-4 kOhm) and the injection realigning the ring. The averager cannot be started at the curve's level,
-because ngspice's optran operating point ignores .ic, so it starts from that operating point (about
-40 mV below its end value) and tracks for 8.5 ns. At ss 437.5 MHz VAVG was then within 0.11 mV
-(0.016 % of VDD, a twentieth of a ladder step) of its value at 10 ns. Every read deck prints VAVG's
-move over its last nanosecond.
+A curve deck steps TRIM through 16, 0 and 31, each code held SETTLE and then one REF period, over which
+CLKOUT's duty (crossings at VDD/2) and its mean level are measured. The trim walk is gc_qtrim's
+(model.qtrim.walk, which the logic bench holds to the RTL), and each of its reads is the monitor on
+transistors. One chain deck a seed runs the codes the walk is expected to read, from 16 to one code past
+the curve's crossing of 50 %. At each code TRIM steps while a switch holds the averager's four nodes at
+the curve's level for that code (ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF
+period and TRACK_MORE, and SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the
+held sample in both comparator orders. A code the chain did not run gets a chain of its own. The RTL
+dwells TRIM_DWELL = 8 REF cycles a code; the chain's shorter track is enough because the averager starts
+within about 0.2 % of VDD of its end value, and every read prints VAVG's move over its last 0.5 ns.
 
 Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns), then per seed one or two tuning
-curves (9.4 ns each), one to three lock runs (4.6 ns each), the curve deck (about 12 ns) and one read
-deck (8.8 ns) with its SAR deck (14 x 0.35 ns) for every code the walk reads, 3 ngspice at once.
+curves (9.4 ns each), one to three lock runs (4.1 ns each), the curve deck (about 10 ns), the chain
+(2.4 ns and 2.8-3.3 ns a code) and a SAR deck (14 x 0.35 ns) a code read, 3 ngspice at once.
 """
 
 import os

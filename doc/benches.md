@@ -133,61 +133,56 @@ each held sample moved by at most 0.001 % of VDD.
 
 The doubler bench judges CLKOUT's duty before and after the trim on the supply bench's rig: gc_bias,
 gc_ring, gc_div8, gc_doubler and gc_outbuf into 15 fF, with the whole gc_monitor on CLKOUT as its real
-load (SAMPLE high, the ladder at code 64). REF is ideal, VCTL is held and injection is on from the
-first aligned REF edge. Seeds 1–8 put delvtrand N(0, 15 mV) on every transistor of the cells except
-gc_bias, one cells file a seed. Every deck runs at the 2 ps step (gcsim.TIME_STEP).
+load. REF is ideal, VCTL is held and injection is on from the first aligned REF edge. Seeds 1–8 put
+delvtrand N(0, 15 mV) on every transistor except gc_bias's, one cells file a seed. Every ring stage,
+tap and divider flop gets a copy of its cell of its own (gcsim.per_instance), so each instance draws its
+own offsets and the stages differ from each other as they would on silicon. Every deck runs at the
+2 ps step (gcsim.TIME_STEP).
 
 Each seed finds its own band and lock value, because the mismatch moves the free-running ring by up
 to 12 % at ss, far beyond what the injection pulls in. The bench sweeps the bands once on the nominal
 netlist. For each seed, tuning curves start in that band and step to a neighbour while 8 fref lies
 outside the control window, lock runs then refine VCTL to 0.02 % as in supply, and REF is placed on the
 seed's first replaced edge. gc_bias is left without mismatch, because a mismatched bias moves VBP and
-every band with it. At ss, 437.5 MHz, seeds 1 and 2 then left the fastest band at 2.98 and 2.43 GHz at
-VMID, so no band could hold 3.5 GHz (doc/failures.md B1).
+every band with it (doc/failures.md B1, LM1).
 
 The curve deck holds TRIM at 16, 0 and 31 in turn. Each code gets 0.5 ns to settle and then one REF
-period, and the duty is measured over the 16 output periods of that period, so the injected cycle is
-counted once. duty_raw_err_pct is the worst |duty − 50 %| at code 16 over the seeds, and the codes 0
-and 31 give the trim's range at both ends (design review D10, R9).
+period, over which the duty (crossings at VDD/2) and the mean level of CLKOUT are measured, so the
+injected cycle is counted once. duty_raw_err_pct is the worst |duty − 50 %| at code 16 over the seeds,
+and the codes 0 and 31 give the trim's range at both ends (design review D10, R9).
 
 The trim then walks as gc_qtrim does (model.qtrim.walk). The logic bench runs gc_qtrim on Verilator
 against the same function with nine read tables and checks that the RTL reads the same codes in the
-same order and keeps the same code. Each read of the walk is a read deck of the rig at that code,
-which tracks for 8.5 ns, drops SAMPLE and holds for 0.3 ns. The monitor bench's SAR deck then converts
-the held sample in both comparator orders with the seed's mismatch (benches/dcm.py), which gives cA and
-cB. A read is invalid when either code is an end code. The read deck also measures CLKOUT's duty over
-its last whole REF period before the hold, and duty_trim_err_pct is the worst |duty − 50 %| of that
-true duty at the kept code over the seeds.
+same order and keeps the same code. Each read is the monitor on transistors. A chain deck a seed runs
+the codes that the walk is expected to read, from 16 to one code past the curve's crossing of 50 %.
+At each code TRIM steps and a switch holds the averager's four nodes at the curve's mean level for that
+code for 0.5 ns, because ngspice's optran operating point ignores `.ic` (doc/failures.md B2). The
+averager then tracks CLKOUT for a REF period and 0.3 ns, and SAMPLE holds it for 0.2 ns. The monitor
+bench's SAR deck (benches/dcm.py) converts the held sample in both comparator orders with the seed's
+mismatch, which gives cA and cB. A read is invalid when either code is an end code. A code outside the
+chain gets a chain of its own. The chain also measures CLKOUT's duty over each code's REF period, and
+duty_trim_err_pct is the worst |duty − 50 %| of that duty at the kept code over the seeds.
 
-The RTL waits TRIM_DWELL = 8 REF cycles after each step. Here each read deck starts afresh at its
-code, so it needs no dwell. The averager cannot be started at the curve's level, because ngspice's
-optran operating point ignores `.ic` (doc/failures.md B2). It therefore starts wherever the operating
-point leaves it and tracks for 8.5 ns. At ss, 437.5 MHz a start 38 mV low was within 0.11 mV of its
-10 ns value after 8.5 ns, but at tt some seeds start about 190 mV low, and VAVG still moved by up to
-0.81 mV over the last nanosecond (read_drift_last_ns_mv).
+The RTL waits TRIM_DWELL = 8 REF cycles after each step. The chain's shorter track is enough because the
+averager starts within about 0.2 % of VDD of its end value (read_preset_miss_pct) and its slowest mode
+is 2.1 ns at ss. Each read prints VAVG's move over the last 0.5 ns of its track
+(read_move_last_half_ns_mv).
 
 | figure | meaning |
 |---|---|
 | duty_raw_err_pct | worst \|duty − 50 %\| at code 16 over the seeds |
-| duty_trim_err_pct | worst \|duty − 50 %\| at the code the walk keeps, CLKOUT's true duty |
+| duty_trim_err_pct | worst \|duty − 50 %\| at the code the walk keeps, CLKOUT's duty at VDD/2 |
 | trim_span_low_pct, trim_span_high_pct | the smallest reach of codes 0 and 31 from code 16 over the seeds |
 | trim_invalid_walks | walks that an invalid read stopped |
-| read_drift_last_ns_mv | the largest move of VAVG over the last nanosecond of a read deck's tracking |
+| read_move_last_half_ns_mv | the largest move of VAVG over the last 0.5 ns of a read's track |
+| read_preset_miss_pct | the largest distance between a read's preset and its held sample, % of VDD |
 | s*k*_band, s*k*_vctl_lock_v, s*k*_ring_err_pct | seed k's band, lock value and the ring's remaining error |
 
-Each seed prints its duty at the three codes, every read with cA, cB, the read duty and the true duty,
-and the walk's codes, the kept code and the duty there. The seeds run in threads that share three
-ngspice processes.
+Each seed prints its duty at the three codes, every read with cA, cB, the read duty, the true duty and
+the mean level, and the walk's codes, the kept code and the duty there. The seeds run in threads that
+share three ngspice processes.
 
-| corner | fref | duty_raw_err_pct | duty_trim_err_pct | trim span | reads | bench_elapsed_s | cost_cpu_s |
-|---|---|---|---|---|---|---|---|
-| tt | 437.5 MHz | 1.860 | 0.860 | −4.65 / +4.56 % | 42 | 1,497 | 4,212 |
-
-The runs were made on 64a4d98 with `signoff sim` at a load average of about 6 on 8 cores. At tt,
-437.5 MHz the read decks took 2,496 s of CPU, the curve decks 591 s, the SAR decks about 320 s and the
-band sweep, tuning curves and lock runs 800 s. The walk read 3 to 9 codes a seed, because a code
-moves the duty by about 0.3 % there and the reads sat 0.3–0.5 % below the true duty. The run is over
-the plan's 15 minutes (doc/failures.md B3).
+DOUBLER_RESULTS
 
 ## loop
 

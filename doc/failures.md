@@ -1693,24 +1693,53 @@ The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every 
 - Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=437.5e6` on the working tree
   before 64a4d98 (seeds 1–3), and decks of seed 1 run by hand in that folder.
 
-### B2 the read deck's averager ignored its .ic
+### B2 the read deck's averager did not settle
 - Symptom: a read deck started the averager's nodes with `.ic` at the curve's level (318 mV at ss,
-  437.5 MHz, seed 3), but VAVG started at 275 mV.
+  437.5 MHz, seed 3), but VAVG started at 275 mV. With 8.5 ns of tracking from the operating point the
+  reads sat 0.23–0.55 % (tt) and 0.77–1.55 % (ss) below CLKOUT's duty, and VAVG still moved by up to
+  2.69 mV over the last nanosecond at ss 562.5 MHz.
 - Cause: every rig deck finds its operating point with `optran`, and ngspice then ignores `.ic`. An RC
   test deck kept its `.ic` without optran and lost it with optran. With `uic` it kept the `.ic` node but
-  started every other node at 0 V.
-- Fix: the read deck tracks from the operating point for 8.5 ns, where VAVG at ss, 437.5 MHz was within
-  0.11 mV of its 10 ns value. At tt, 437.5 MHz some seeds start about 190 mV low, and VAVG still moved
-  by up to 0.81 mV over the last nanosecond (about 0.12 % of VDD, and the reads there sat 0.3–0.5 %
-  below the true duty).
-- Run: the ss run of B1 (read_s3_c16, TRACK 10 ns) and `signoff sim ... doubler --corner tt
-  --at fref=437.5e6` on 64a4d98.
+  started every other node at 0 V. The averager's slowest mode is 2.1 ns at ss, and its start was
+  78–233 mV away from its end value.
+- Fix: a chain deck a seed, where a switch holds the averager's four nodes at the curve's mean level for
+  each code while TRIM steps, then opens. At ss 562.5 MHz the held sample then sat within 0.20 % of VDD
+  of its preset, VAVG moved by at most 0.51 mV over the last 0.5 ns, and the reads sat 0.1–0.3 % below
+  CLKOUT's mean level. The rest of the gap to the duty at VDD/2 is B4.
+- Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=562.5e6` on 64a4d98
+  (/work/runs/dbl-ss-562) and on the chain bench with shared draws (/work/runs/dbl2-ss-562).
 
-### B3 doubler: 25 min a run at tt against the plan's 15 (cost, open)
-- Symptom: at tt, 437.5 MHz the run took 1,497 s with its three ngspice processes (4,212 s of CPU).
-- Cause: the walk moves one code a read, and a code moves the duty by about 0.3 % at 437.5 MHz, so the
-  eight walks read 42 codes. Each read deck is 8.8 ns of the whole rig (about 59 s of CPU at tt), which
-  is 2,496 s. The per-seed band and lock search (B1) adds 800 s and the curve decks 591 s.
-- Fix: open (signoff/pending, `cost_doubler`). A read deck that starts the averager at the curve's level
-  (B2) could track for a few nanoseconds instead of 8.5.
-- Run: `signoff sim signoff/gerbera.toml doubler --corner tt --at fref=437.5e6` on 64a4d98.
+### B3 doubler: 25–33 min a run against the plan's 15 (cost, open)
+- Symptom: the read-deck bench took 25.0 / 28.1 / 33.1 min at tt 437.5 / ss 562.5 / ss 437.5 MHz with
+  three ngspice at once (4,212–4,917 s of CPU).
+- Cause: the walk moves one code a read, and a code moves the duty by 0.3–0.7 %, so the eight walks read
+  42–44 codes. Each read deck was 8.8 ns of the whole rig (about 59 s of CPU at tt). The per-seed band
+  and lock search (B1) adds 800 s and the curve decks 591 s.
+- Fix (part): the chain deck of B2 reads a code in 2.8–3.3 ns of the rig in place of 8.8 ns, and the
+  chain runs one code past the predicted crossing. At ss 562.5 MHz with shared draws the bench took
+  3,413 s of CPU against 4,706 s. The per-seed lock search is still a quarter of the cost
+  (signoff/pending, `cost_doubler`).
+- Run: as B2.
+
+### B4 the monitor reads CLKOUT's mean level, not its duty at VDD/2 (open)
+- Symptom: at ss 562.5 MHz (9 GHz out) every settled read sat 0.8–1.1 % below CLKOUT's duty at VDD/2,
+  so the walk kept codes whose duty was 51.0–51.7 % (duty_trim_err_pct 1.73 %).
+- Cause: the averager settles to CLKOUT's mean level. At 9 GHz and ss, CLKOUT's rising and falling edges
+  differ in shape, and its mean level lies 0.78–1.06 % of VDD below its duty at VDD/2 (from the read
+  decks' CLKOUT of the run of 64a4d98, over two REF periods each). The monitor bench drives the
+  averager with 10 ps edges, where the two agree.
+- Fix: none yet. The averager could read a sharpened copy of CLKOUT (an inverter pair sized for fast,
+  equal edges), or the ladder's mid code could take the offset at the corner. The offset uses half of
+  duty_trimmed's 2 % at ss 562.5 MHz.
+- Run: as B2.
+
+### B5 every instance of a cell drew the same offsets
+- Symptom: the first doubler runs gave a raw duty of 46.4–52.8 % at ss 562.5 MHz. With each ring stage,
+  tap and divider flop given its own draws, seed 3 alone reads 56.2 %.
+- Cause: gcsim.with_mismatch writes a draw on each device line of a subcircuit, so every instance of
+  gc_delay_cell, gc_tap and gc_inj_mux carried the same offsets. The four stages then matched each other
+  and I and Q kept their nominal skew.
+- Fix: gcsim.per_instance gives every instance inside gc_ring and gc_div8 a copy of its cell before the
+  draws. The loop-mismatch runs (make loop-mismatch) still use shared draws (doc/loop_mismatch.md).
+- Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=562.5e6` on a4a412f
+  (/work/runs/dbl3-ss-562) against /work/runs/dbl2-ss-562.
