@@ -3,6 +3,7 @@
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -55,26 +56,104 @@ def lock_count():
     return LOCK_COUNT_DEFAULT, 0
 
 
-def handover_file(run, count):
-    """spice/behavioural/gc_handover.sp with its counter written for `count` samples in a row."""
-    bits = max(1, int(np.ceil(np.log2(count))))
-    lines, carry = ["an0 [hwin hq0b] hn0 h_and", "af0 hn0 hrefb NULL hrst hq0 hq0b h_ff"], "hq0"
-    for i in range(1, bits):  # bit i toggles when all lower bits are 1 (carry); a sample out of the window clears all
-        if i > 1:
-            lines.append(f"ac{i} [{carry} hq{i - 1}] hc{i} h_and")
-            carry = f"hc{i}"
-        lines += [f"ax{i} [hq{i} {carry}] hs{i} h_xor", f"an{i} [hwin hs{i}] hn{i} h_and",
-                  f"af{i} hn{i} hrefb NULL hrst hq{i} hq{i}b h_ff"]
-    pattern = " ".join(f"hq{i}" if (count - 1) >> i & 1 else f"hq{i}b" for i in range(bits))
-    lines.append(f"aeq [{pattern} hwin] heq h_and")
-    lines.append("ado [hinj heq] hnd h_or")
-    lines.append("afd hnd hrefb NULL hrst hinj hinjb h_ff")
-    text = (ROOT / "spice/behavioural/gc_handover.sp").read_text()
-    if "*GC_HANDOVER_COUNTER" not in text:
-        raise BenchError("spice/behavioural/gc_handover.sp has no *GC_HANDOVER_COUNTER line")
-    path = run.dir / "gc_handover.sp"
-    path.write_text(text.replace("*GC_HANDOVER_COUNTER", "\n".join(lines)))
-    return path
+VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
+LOGIC_WRAPPER = Path(__file__).resolve().parent / "gc_logic_cosim.sv"
+# d_cosim's node order, MSB first as the wrapper's vectors: REF, RSTB, INWIN in; the rest out
+LOGIC_IN = ["REF", "RSTB", "INWIN"]
+LOGIC_OUT = ["INJ_EN", "CP_EN", "LFORCE", "LRSTB", "LLOCK", "LS3", "LS2", "LS1", "LS0", "LB3", "LB2", "LB1", "LB0"]
+LOGIC_DELAY = 1e-12    # d_cosim and adc_bridge delays: the XSPICE default of 1 ns would shift every edge
+LOGIC_EDGE = 20e-12    # dac_bridge rise and fall, as the deck's other sources
+# INWIN reaches the lock detector through a two-flop synchroniser and INJ_EN is a flop output
+LOGIC_LATENCY = 3
+LOGIC_START_MAX = 120  # REF periods the logic may take from reset to PLL_ACQ (BIAS, BAND_SEARCH with the preset)
+
+
+def vlnggen():
+    """ngspice's Verilator script: in ngspice's own scripts folder next to its binary, else the usual install."""
+    ngspice = shutil.which("ngspice")
+    places = [Path(ngspice).resolve().parent.parent / "share/ngspice/scripts/vlnggen"] if ngspice else []
+    for path in places + [VLNGGEN]:
+        if path.exists():
+            return path
+    raise BenchError("ngspice's vlnggen script is not found: the logic cannot be built for d_cosim")
+
+
+def logic_sources():
+    """The RTL files of gc_logic in rtl/Makefile's SRC (their compile order), then the bench's wrapper."""
+    text = (ROOT / "rtl" / "Makefile").read_text().replace("\\\n", " ")
+    match = re.search(r"(?m)^SRC\s*:=\s*(.+)$", text)
+    if not match:
+        raise BenchError("rtl/Makefile has no SRC line")
+    return [ROOT / "rtl" / name for name in match[1].split()] + [LOGIC_WRAPPER]
+
+
+def build_logic(run, band):
+    """Verilate gc_logic in its wrapper, BAND.PRESET = band, into a d_cosim library in the run folder."""
+    if not shutil.which("verilator"):
+        raise BenchError("verilator is not on PATH: the logic cannot be built for d_cosim")
+    folder = run.dir / "logic_build"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    began = time.monotonic()
+    command = ["ngspice", "-b", str(vlnggen()), "--", "-Wall", "--top-module", "gc_logic_cosim",
+               f"-GPRESET_BAND={band}"] + [str(path) for path in logic_sources()]
+    with open(folder / "build.log", "w") as log:
+        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "build.log").read_text(errors="replace")
+    # vlnggen names the library after the first *.v source; with SystemVerilog only it is ".so"
+    built = folder / ".so"
+    if done.returncode or "%Error" in text or "%Warning" in text or not built.exists():
+        raise BenchError(f"the logic's d_cosim build failed (exit {done.returncode}); see {folder / 'build.log'}")
+    library = folder / "gc_logic_cosim.so"
+    built.rename(library)
+    figure("logic_build_wall_s", time.monotonic() - began)
+    return library
+
+
+def logic_lines(library):
+    """gc_logic through d_cosim: REF, RSTB and INWIN in through adc_bridge, INJ_EN, CP_EN and the reported
+    bits (LFORCE, LRSTB, LLOCK, LS3-LS0 = STATUS.STATE, LB3-LB0 = BAND) out through dac_bridge."""
+    digital_in = [f"l_{name.lower()}" for name in LOGIC_IN]
+    digital_out = [f"l_{name.lower()}" for name in LOGIC_OUT]
+    return [f".model l_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={LOGIC_DELAY:g} "
+            f"fall_delay={LOGIC_DELAY:g})",
+            f".model l_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g})",
+            f'.model l_logic d_cosim(simulation="{library}" delay={LOGIC_DELAY:g})',
+            f"alogic_in [{' '.join(LOGIC_IN)}] [{' '.join(digital_in)}] l_adc",
+            f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] l_logic",
+            f"alogic_out [{' '.join(digital_out)}] [{' '.join(LOGIC_OUT)}] l_dac"]
+
+
+def logic_word(w, names, at, vdd):
+    """The unsigned number that the reported logic nodes (MSB first) hold at sample index `at`."""
+    return int(sum(int(w[f"v({name})"][at] > vdd / 2) << k for k, name in enumerate(reversed(names))))
+
+
+def logic_start(run, library, fref, band):
+    """The logic alone from reset, INWIN low: the REF edge (0 = the first after RSTB rises) at which it
+    enables the pump and releases FORCE for PLL_ACQ, after BIAS and BAND_SEARCH with the preset band."""
+    vdd, per = run.vdd, 1.0 / fref
+    stop = 1e-9 + (LOGIC_START_MAX + 2) * per
+    save = ["v(REF)", "v(CP_EN)", "v(LFORCE)", "v(INJ_EN)"] + [f"v({name})" for name in LOGIC_OUT[4:]]
+    lines = ["vdd VDD 0 {vdd}",
+             f"vref REF 0 pulse(0 {{vdd}} 1e-9 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
+             f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
+             "vinwin INWIN 0 0"] + logic_lines(library) + [control(stop, "logic_start", save, SETTLE_STEP)]
+    run.deck("logic_start", "\n".join(lines), stop, levels=())
+    t, w = run.table("logic_start", save)
+    ref = crossings(t, w["v(REF)"], vdd / 2, "rise")
+    cp = crossings(t, w["v(CP_EN)"], vdd / 2, "rise")
+    force = crossings(t, w["v(LFORCE)"], vdd / 2, "fall")
+    if not cp.size or not force.size:
+        raise BenchError(f"logic_start: the logic did not reach PLL_ACQ within {LOGIC_START_MAX} REF periods")
+    edge = int(np.count_nonzero(ref < cp[0])) - 1
+    if abs(force[0] - cp[0]) > per / 4 or np.any(w["v(INJ_EN)"] > vdd / 2):
+        raise BenchError("logic_start: FORCE does not fall with CP_EN's rise, or INJ_EN rose with INWIN low")
+    got = logic_word(w, LOGIC_OUT[9:], -1, vdd)
+    if got != band:
+        raise BenchError(f"logic_start: the logic drives band {got}, not the preset {band}")
+    figure("logic_pll_start_edge", edge)
+    return edge
 
 
 def commit():
@@ -221,6 +300,24 @@ def meeting_delay(t, w, vdd, ref, refg, fbg, after):
     return fbg_up[0] - d_ref, fbg_up[0]
 
 
+def pll_start_delay(t, w, vdd, per, edge, lead, after):
+    """From a run of the settling circuit with the pump off (REF's pulse delayed by some time, no injection):
+    the REF delay in [after - per/2, after - per/2 + T_FB) that puts REFG's edge number `edge` (0 = the first)
+    `lead` ahead of an FBG edge. The FBG edges keep the period they have after `after` (VCTL stays at the
+    preset until the logic enables the pump), so the run needs a few of them."""
+    ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
+    refg_up = crossings(t, w["v(REFG)"], vdd / 2, "rise")
+    fbg_up = crossings(t, w["v(FBG)"], vdd / 2, "rise")
+    fbg_up = fbg_up[fbg_up > after]
+    if ref_up.size < 1 or refg_up.size < 1 or fbg_up.size < 3:
+        raise BenchError(f"start phase: REF or REFG has no edge, or FBG fewer than 3 after {after:g} s")
+    d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
+    t_fb = float(np.mean(np.diff(fbg_up)))
+    base = fbg_up[0] - lead - d_ref - edge * per
+    j = int(np.ceil((after - per / 2 - base) / t_fb))
+    return base + j * t_fb, t_fb
+
+
 def predicted_delay(delay, fb_edge, f_probe, f_level, since=0.0):
     """The REF delay that meets the same FBG edge in a run whose VCTL moves to another level at `since`: the
     ring cycles from then to that edge are the same, so that span scales with the ring's period."""
@@ -334,10 +431,12 @@ def pll_handover(f_of_v, fref, v0, e0, icp, r, c1, c2, window, count, limit=4000
     raise BenchError(f"settling length: PLL mode does not reach {count} periods in the lock window within {limit}")
 
 
-def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count):
-    """Reference periods the settling run needs: PLL pull-in to the hand-over (pll_handover), then the MDLL
-    loop (g = 8 K_T Icp_M / (C1 + C2)) from the frequency error it is handed until |e| and its drift over
-    N_MEAS periods are half their limits, times SETTLE_MARGIN, then N_MEAS measured periods."""
+def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count, latency=0):
+    """Reference periods the settling run needs from the start of PLL mode: PLL pull-in to the hand-over
+    (pll_handover) and the logic's latency, then the MDLL loop (g = 8 K_T Icp_M / (C1 + C2)) from the
+    frequency error it is handed until |e| and its drift over N_MEAS periods are half their limits, or
+    until the logic has counted `count` more samples for LOCKED if that is longer, times SETTLE_MARGIN,
+    then N_MEAS measured periods."""
     per = 1.0 / fref
     k_ho, _, v_ho = pll_handover(f_of_v, fref, v0, e0, pump["icp_pll"], filt["r"], filt["c1"], filt["c2"], window, count)
     f = f_of_v(v_ho)
@@ -348,7 +447,8 @@ def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count):
     e_mdll = abs(8 / f - per)
     tol = min(SETTLED_PS / 2, DRIFT_PS / (2 * N_MEAS * g)) * 1e-12
     n_mdll = int(np.ceil(np.log(max(e_mdll, tol) / tol) / -np.log(1 - g)))
-    n = int(np.ceil(SETTLE_MARGIN * (k_ho + 1 + n_mdll))) + N_MEAS
+    n_ho = k_ho + latency + 1
+    n = max(int(np.ceil(SETTLE_MARGIN * (n_ho + n_mdll))) + N_MEAS, int(np.ceil(SETTLE_MARGIN * n_ho)) + count + latency + 1)
     return n, dict(k_ho=k_ho, v_ho=v_ho, f_ho=f, g=g, e_mdll=e_mdll, n_mdll=n_mdll)
 
 
@@ -359,19 +459,22 @@ def ring_params(levels, f_fit, tap_delay, sel_open, sel_close):
             f".param gc_tap_delay={tap_delay:.4e} gc_sel_open={sel_open:.4e} gc_sel_close={sel_close:.4e}")
 
 
-def settle_deck(run, *, fref, band, ref_delay, cp_en, stop, save, ring_lines, inj=True, step=SETTLE_STEP, v_start=None):
+def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=None, cp_en=False, inj=False,
+                step=SETTLE_STEP, v_start=None):
     """The settling circuit: transistor bias, reference buffer, PFD, pump, filter and lock window around
-    the phase-domain ring and divider, the logic's hand-over driving INJ_EN (inj=False: INJ_EN low; a time:
-    INJ_EN rises then). It starts from VCTL at VMID (the preset) unless v_start is given."""
+    the phase-domain ring and divider. logic: gc_logic's d_cosim library, which drives CP_EN and INJ_EN from
+    REF, RSTB and INWIN; without it cp_en and inj set them (False: low; a time: high from then). It starts
+    from VCTL at VMID (the preset) unless v_start is given."""
     vdd = run.vdd
     per = 1.0 / fref
     lines = ["vdd VDD 0 {vdd}",
              f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
              f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
-             _cp_en(cp_en), "vforce FORCE 0 0", ring_lines,
+             "vforce FORCE 0 0", ring_lines,
              # trtol 3: at the default 7 the run stopped at the phase-domain ring's FB and WIN edges with
-             # "timestep too small"; xtrtol is the value used once the hand-over's XSPICE counter is in
+             # "timestep too small"; xtrtol is the value used with the XSPICE bridges of the logic
              ".options trtol=3 xtrtol=3"]
+    lines += logic_lines(logic) if logic else [_cp_en(cp_en), _inj_source(inj)]
     lines += gcsim.sources(vdd, band, None, TRIM_MID)
     lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
               "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf",
@@ -380,8 +483,7 @@ def settle_deck(run, *, fref, band, ref_delay, cp_en, stop, save, ring_lines, in
               "xpfd REFG T4N WIN UP UPB DN DNB FBG VDD 0 gc_pfd",
               "xcp UP UPB DN DNB IBN CP_EN FORCE INJ_EN VMID VCTL VZ VDD 0 gc_cp",
               "xlpf VCTL VZ 0 gc_lpf",
-              "xlw REFG FBG INWIN VDD 0 gc_lockwin",
-              _inj_source(inj)]
+              "xlw REFG FBG INWIN VDD 0 gc_lockwin"]
     v0 = vdd / 2 if v_start is None else v_start
     ic = ["v(xring.x)=1", "v(xring.y)=0", "v(xring.jmp)=0", "v(xring.tm)=0", f"v(VMID)={vdd / 2:.6f}", f"v(VCTL)={v0:.6f}",
           f"v(VZ)={v0:.6f}"]
@@ -392,16 +494,14 @@ def settle_deck(run, *, fref, band, ref_delay, cp_en, stop, save, ring_lines, in
 
 
 def _inj_source(inj):
-    if inj is True:
-        return "xho REF INWIN RSTB INJ_EN VDD 0 gc_handover"
     if inj:
         return f"vinj INJ_EN 0 pwl(0 0 {inj:.6e} 0 {inj + 20e-12:.6e} {{vdd}})"
     return "vinj INJ_EN 0 0"
 
 
-def run_settle(run, name, stop, cells, handover, **kw):
+def run_settle(run, name, stop, cells, **kw):
     body = settle_deck(run, stop=stop, **kw).replace("DECKNAME", name)
-    run.deck(name, body, stop, levels=(), cells=cells, include=[ROOT / "spice/behavioural/gc_ring.sp", handover])
+    run.deck(name, body, stop, levels=(), cells=cells, include=[ROOT / "spice/behavioural/gc_ring.sp"])
     return run.table(name, kw["save"])
 
 
@@ -545,6 +645,11 @@ def main():
 
     band, v0, slope = gcsim.band_and_vctl(sweep, lambda name, stop, b, steps: ring_rig(run, name, stop, b, steps, FIT_STEP),
                                           target, vdd, curve=curve)
+
+    def logic_for_band():
+        library = build_logic(run, band)
+        return library, logic_start(run, library, fref, band)
+    logic = pool.submit(logic_for_band)
     if band not in ip_runs:
         ip_runs[band] = pool.submit(fit_ip, band)
     t, w = ip_runs[band].result()
@@ -593,33 +698,32 @@ def main():
     count, from_pkg = lock_count()
     figure("settle_lock_count", count)
     figure("settle_lock_count_from_pkg", from_pkg)
-    n_settle, est = settle_length(f_of_v, dfdv, fref, vdd / 2, tr / 4, pump, filt, window, count)
-    figure("settle_est_handover_cycle", est["k_ho"])
+    n_settle, est = settle_length(f_of_v, dfdv, fref, vdd / 2, tr / 4, pump, filt, window, count, LOGIC_LATENCY)
+    figure("settle_est_handover_cycle", est["k_ho"] + LOGIC_LATENCY)
     figure("settle_est_g", est["g"])
     figure("settle_est_mdll_cycles", est["n_mdll"])
-    handover = handover_file(run, count)
+    library, start_edge = logic.result()
     cells = run.cells_with(["gc_div8"], "settle")
     ring_lines = ring_params(levels, f_fit, d_tap, sel_open, sel_close)
-    probe_stop = START_AFTER + per + 0.5e-9
+    probe_stop = START_AFTER + 4 * per + 0.5e-9
     save = ["v(REF)", "v(REFG)", "v(FBG)"]
-    t, w = run_settle(run, "settle_phase", probe_stop, cells, handover, fref=fref, band=band, ref_delay=1e-9,
-                      cp_en=False, save=save, ring_lines=ring_lines, inj=False)
-    ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(REFG)", "v(FBG)", START_AFTER)[0] - tr / 4
-    # REF a quarter ring period ahead of the feedback edge
-    while ref_delay > START_AFTER + per:
-        ref_delay -= per
-    while ref_delay < START_AFTER - per / 2:
-        ref_delay += per
+    t, w = run_settle(run, "settle_phase", probe_stop, cells, fref=fref, band=band, ref_delay=1e-9, save=save,
+                      ring_lines=ring_lines)
+    # REF a quarter ring period ahead of the feedback edge where the logic enables the pump
+    ref_delay, t_fb = pll_start_delay(t, w, vdd, per, start_edge, tr / 4, START_AFTER)
     figure("settle_start_phase_ps", tr / 4 * 1e12)
-    stop = ref_delay + n_settle * per
-    save = ["v(REFP)", "v(REFN)", "v(xring.pu)", "v(REFG)", "v(FBG)", "v(VCTL)", "v(INJ_EN)", "v(INWIN)"]
-    t, w = run_settle(run, "settle", stop, cells, handover, fref=fref, band=band, ref_delay=ref_delay,
-                      cp_en=ref_delay + per / 8, save=save, ring_lines=ring_lines)
+    figure("settle_fb_period_ps", t_fb * 1e12)
+    stop = ref_delay + (start_edge + n_settle) * per
+    save = ["v(REFP)", "v(REFN)", "v(xring.pu)", "v(REFG)", "v(FBG)", "v(VCTL)", "v(INJ_EN)", "v(INWIN)", "v(REF)",
+            "v(CP_EN)"] + [f"v({name})" for name in LOGIC_OUT[2:]]
+    t, w = run_settle(run, "settle", stop, cells, fref=fref, band=band, ref_delay=ref_delay, save=save,
+                      ring_lines=ring_lines, logic=library)
     figure("settle_cost_wall_s", run.seconds["settle"][0] + run.seconds["settle_phase"][0])
     figure("settle_cost_sim_ns", run.seconds["settle"][1] * 1e9)
     rows = edge_errors(per, diff_cross(t, w["v(REFP)"], w["v(REFN)"]), crossings(t, w["v(xring.pu)"], 0.0, "rise"),
                        crossings(t, w["v(REFG)"], vdd / 2, "rise"), crossings(t, w["v(FBG)"], vdd / 2, "rise"))
-    settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref)
+    rows, t_pll = logic_report(t, w, rows, per, vdd, band, start_edge)
+    settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t_pll)
 
     t, w = whole.result()
     whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock)
@@ -630,12 +734,39 @@ def main():
     run.cost()
 
 
-def settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref):
-    """Figures of the settling run, and settle_trace.txt for the lock plot."""
+def logic_report(t, w, rows, per, vdd, band, start_edge):
+    """The logic's part of the settling run: the REF edge at which it enabled the pump (PLL_ACQ), the
+    state, LOCK and band it ended in and the period of PLL mode at which LOCK rose. Returns the rows
+    (edge_errors) from the start of PLL mode on, and that REF edge's time."""
+    ref = crossings(t, w["v(REF)"], vdd / 2, "rise")
+    cp = crossings(t, w["v(CP_EN)"], vdd / 2, "rise")
+    if not cp.size:
+        raise BenchError("settling run: the logic never enabled the pump")
+    edge = int(np.count_nonzero(ref < cp[0])) - 1
+    figure("settle_pll_start_edge", edge)
+    if edge != start_edge:
+        print(f"settle: the logic enabled the pump at REF edge {edge}, the logic-alone run at {start_edge}: "
+              "the start phase differs from the aim", file=sys.stderr)
+    t_pll = ref[edge]
+    figure("logic_state", logic_word(w, LOGIC_OUT[5:9], -1, vdd))
+    figure("logic_locked", int(w["v(LLOCK)"][-1] > vdd / 2))
+    figure("logic_band", logic_word(w, LOGIC_OUT[9:], -1, vdd))
+    figure("logic_force_end", int(w["v(LFORCE)"][-1] > vdd / 2))
+    lock = crossings(t, w["v(LLOCK)"], vdd / 2, "rise")
+    figure("logic_locked_cycle", int(np.rint((lock[0] - t_pll) / per)) if lock.size else -1)
+    rows = rows[rows[:, 0] > t_pll - per / 2]
+    if rows.size:
+        figure("settle_start_err_ps", rows[0, 2] * 1e12)
+    return rows, t_pll
+
+
+def settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t0=None):
+    """Figures of the settling run, and settle_trace.txt for the lock plot. Cycles count from t0 (the REF
+    edge that starts PLL mode), else from the first row."""
     if rows.shape[0] < n_settle // 2:
         raise BenchError(f"settling run: only {rows.shape[0]} reference edges with a ring edge near them")
     r, align, pfd = rows[:, 0], rows[:, 1], rows[:, 2]
-    cycle = np.rint((r - r[0]) / per).astype(int)
+    cycle = np.rint((r - (r[0] if t0 is None else t0)) / per).astype(int)
     inj = crossings(t, w["v(INJ_EN)"], vdd / 2, "rise")
     vctl = np.interp(r, t, w["v(VCTL)"])
     inj_state = np.interp(r, t, w["v(INJ_EN)"]) > vdd / 2

@@ -71,8 +71,19 @@ def test_settle_length_adds_mdll_settling_and_the_measured_span():
     n, est = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32)
     # g = 8 K_T Icp_M / (C1 + C2), K_T = (df/dV) / f^2
     assert est["g"] == pytest.approx(8 * 9.5e9 / est["f_ho"] ** 2 * 300e-6 / 10.5e-12, rel=1e-9)
-    assert n == int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1 + est["n_mdll"]))) + loop.N_MEAS
+    assert n == max(int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1 + est["n_mdll"]))) + loop.N_MEAS,
+                    int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1))) + 32 + 1)
     assert n > est["k_ho"] + loop.N_MEAS
+
+
+def test_settle_length_waits_for_the_logic():
+    # the logic's latency delays the hand-over and LOCKED needs the count again in MDLL mode
+    n0, est = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32)
+    n3, _ = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32, latency=3)
+    n_ho = est["k_ho"] + 3 + 1
+    assert n3 == max(int(np.ceil(loop.SETTLE_MARGIN * (n_ho + est["n_mdll"]))) + loop.N_MEAS,
+                     int(np.ceil(loop.SETTLE_MARGIN * n_ho)) + 32 + 3 + 1)
+    assert n3 > n0 and n3 > est["k_ho"] + 3 + 32
 
 
 def test_edge_errors_pairs_each_ref_edge():
