@@ -139,7 +139,8 @@ are the following, in the order they run:
 | pump_pairs, lockwin | gc_pfd, both pumps and gc_lockwin (beside the sweep) | 1 ps | Icp of both modes, their pair offset, the lock window |
 | fit_ip_*b* | the whole IP at VMID, pump and injection off | 2 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the whole IP, injection on, pump on from the start, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 2 ps | the MDLL lock point, SEL's points and the tap's delay |
-| settle_phase, settle | gc_bias, gc_refbuf, gc_div8, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring (spice/behavioural/gc_ring.sp) and the logic's hand-over counter | 10 ps | run 1: PLL pull-in from the preset, the hand-over and MDLL settling |
+| logic_build, logic_start | gc_logic in its bench wrapper, built for d_cosim in the run folder (beside the lock point), then run alone from reset with INWIN low | 10 ps | the REF edge at which the logic enters PLL_ACQ |
+| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp), and in settle gc_logic through d_cosim driving CP_EN and INJ_EN | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
 | whole_ip | the whole IP from its lock point (beside run 1) | 2 ps | run 2: the rows' figures |
 
 The lock point is the level where the charge that the two holding sources take in over one
@@ -155,13 +156,49 @@ so the divider's first count after reset is the same in all of them and REF can 
 (L21). A lock-point run whose first REF edge still misses SEL's window is run again once with REF moved
 by the miss.
 
-Run 1 starts from the preset: VCTL at VMID and REF a quarter ring period ahead of the feedback edge.
-Its length is estimated from the measured pump currents, filter, curve and lock window (PLL pull-in
-until LOCK_COUNT periods in a row inside the window, then the MDLL decay at g = 8 K_T Icp / (C1 + C2)),
-times 1.2, plus the eight measured periods. The phase-domain ring turns once a reference period, so
+Run 1 starts from the preset: VCTL at VMID and REF a quarter ring period ahead of the feedback edge
+at the REF edge where the logic enables the pump. Its length, counted from that edge, is estimated
+from the measured pump currents, filter, curve and lock window (PLL pull-in until LOCK_COUNT periods in
+a row inside the window, then the MDLL decay at g = 8 K_T Icp / (C1 + C2)), with the logic's latency of
+three periods added to the hand-over, times 1.2, plus the eight measured periods. When the logic's
+LOCK_COUNT + 3 periods from the hand-over to LOCKED take longer than the MDLL decay, they set the
+length instead. The phase-domain ring turns once a reference period, so
 the reference period is the deck's fastest cycle and a 10 ps max step holds. On a 20 ns cut at tt,
 500 MHz the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps run of the
 same deck (L15).
+
+### The logic in run 1
+
+Run 1 runs the RTL of the logic, not a model of it. The bench builds gc_logic in a thin wrapper
+(benches/gc_logic_cosim.sv, which is not part of rtl/ and is never synthesised) into a d_cosim
+library in the run folder, `logic_build/gc_logic_cosim.so`, with ngspice's vlnggen script
+(Verilator). It stops with an error when Verilator or vlnggen is missing, or when the build fails or
+reports a warning. The wrapper has one input vector and one output vector, because vlnggen orders
+separate ports its own way. d_cosim takes the nodes of a vector MSB first.
+
+| vector | bits, MSB first | deck nodes |
+|---|---|---|
+| in[2:0] | REF (the logic's clock), RSTB (its rst_n), INWIN | REF, RSTB and INWIN through adc_bridge at VDD/2 |
+| out[12:0] | INJ_EN, CP_EN, FORCE, RSTB, STATUS.LOCK, STATUS.STATE[3:0], BAND[3:0] | INJ_EN and CP_EN drive the divider and the pump; LFORCE, LRSTB, LLOCK, LS3–LS0 and LB3–LB0 are only read |
+
+The adc_bridge and d_cosim delays are set to 1 ps, and the dac_bridge outputs have 20 ps edges like
+the deck's sources, because the XSPICE default of 1 ns would move every edge.
+
+Once the logic's reset synchroniser has released it, the wrapper writes BAND.PRESET with the band that the bench's sweep chose
+and then CTRL with EN and BAND_PRESET, as a host would (doc/registers.md). From there the logic runs
+its own start-up: RESET, BIAS for BIAS_SETTLE cycles, BAND_SEARCH with its RSTB pulse, the FORCE
+settle and the preset band in place of the counts, then PLL_ACQ, where it enables the pump at REF edge
+77 after reset (logic_pll_start_edge). It hands over to MDLL mode after LOCK_COUNT samples in a row of
+the transistor lock window's INWIN, taken at REF's rise through its two-flop synchroniser, and reports
+LOCK after LOCK_COUNT more in MDLL_ACQ. DIV and the monitor's comparator stay low, because the band is
+preset and the run ends before the self-test.
+
+The deck's FORCE stays low and the divider's RSTB is the bench's reset pulse, so VCTL stays at the
+preset while the pump is off and the feedback edges do not move with REF. The logic's FORCE and RSTB
+are read only. This lets settle_phase (pump off, four feedback periods) place REF so that the edge at
+which the logic enables the pump leads the feedback edge by a quarter ring period, the start that run 1
+had with the behavioural hand-over counter it replaces. The 77 periods before PLL mode are part of
+run 1's cost.
 
 The whole-IP decks take a 2 ps max step. At 1 ps the cap, not the edges, set the step, and at tt 500
 MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23).
@@ -172,7 +209,9 @@ MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23)
 | spur_dbc, halfrate_spur_dbc, power_mw, pattern_ps | run 2: sidebands of CLKOUT, power from VDD, worst stage-1 period against the mean of the eight |
 | sel_open_ps, sel_close_ps | run 2: SEL's half-supply points against the replaced edge |
 | lock_point_vctl_v, lock_point_err_ps, lock_point_*k*_charge_fc | the lock point, the PFD-pin error there, the net charge a period at each level |
-| settle_reference_periods, settle_handover_cycle, settle_cycles, settle_settled | run 1: its length, the hand-over, the period from which \|align\| ≤ 3 ps holds, and 1 when its last 8 periods are settled |
+| settle_reference_periods, settle_handover_cycle, settle_cycles, settle_settled | run 1, in periods of PLL mode from the REF edge at which the logic enabled the pump: its length, the hand-over (INJ_EN's rise), the period from which \|align\| ≤ 3 ps holds, and 1 when its last 8 periods are settled |
+| logic_state, logic_locked, logic_band, logic_locked_cycle | run 1: the logic's STATUS.STATE and STATUS.LOCK at the end (5 and 1 in LOCKED), the band it drives, and the period of PLL mode at which LOCK rose (−1 if it did not) |
+| logic_pll_start_edge, settle_pll_start_edge, settle_start_err_ps | the REF edge at which the logic enters PLL_ACQ, alone and in run 1, and the PFD-pin error at that edge in run 1 |
 | cost_fits_wall_s, cost_lock_point_wall_s, settle_cost_wall_s, cost_run2_wall_s | wall seconds of each part |
 
 ## model
