@@ -60,13 +60,12 @@ VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 LOGIC_WRAPPER = Path(__file__).resolve().parent / "gc_logic_cosim.sv"
 # d_cosim's node order, MSB first as the wrapper's vectors: REF, RSTB, INWIN in; the rest out
 LOGIC_IN = ["REF", "RSTB", "INWIN"]
-LOGIC_OUT = ["INJ_EN", "CP_EN", "FORCE", "LRSTB", "LLOCK", "LS3", "LS2", "LS1", "LS0", "LB3", "LB2", "LB1", "LB0"]
+LOGIC_OUT = ["INJ_EN", "CP_EN", "LFORCE", "LRSTB", "LLOCK", "LS3", "LS2", "LS1", "LS0", "LB3", "LB2", "LB1", "LB0"]
 LOGIC_DELAY = 1e-12    # d_cosim and adc_bridge delays: the XSPICE default of 1 ns would shift every edge
 LOGIC_EDGE = 20e-12    # dac_bridge rise and fall, as the deck's other sources
 # INWIN reaches the lock detector through a two-flop synchroniser and INJ_EN is a flop output
 LOGIC_LATENCY = 3
 LOGIC_START_MAX = 120  # REF periods the logic may take from reset to PLL_ACQ (BIAS, BAND_SEARCH with the preset)
-PROBE_SETTLE = 30e-9   # settle_phase: FORCE settles VCTL (tau 2-13 ns) before the feedback period is read
 
 
 def vlnggen():
@@ -112,8 +111,8 @@ def build_logic(run, band):
 
 
 def logic_lines(library):
-    """gc_logic through d_cosim: REF, RSTB and INWIN in through adc_bridge, INJ_EN, CP_EN, FORCE and the
-    reported bits (LRSTB, LLOCK, LS3-LS0 = STATUS.STATE, LB3-LB0 = BAND) out through dac_bridge."""
+    """gc_logic through d_cosim: REF, RSTB and INWIN in through adc_bridge, INJ_EN, CP_EN and the reported
+    bits (LFORCE, LRSTB, LLOCK, LS3-LS0 = STATUS.STATE, LB3-LB0 = BAND) out through dac_bridge."""
     digital_in = [f"l_{name.lower()}" for name in LOGIC_IN]
     digital_out = [f"l_{name.lower()}" for name in LOGIC_OUT]
     return [f".model l_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={LOGIC_DELAY:g} "
@@ -135,7 +134,7 @@ def logic_start(run, library, fref, band):
     enables the pump and releases FORCE for PLL_ACQ, after BIAS and BAND_SEARCH with the preset band."""
     vdd, per = run.vdd, 1.0 / fref
     stop = 1e-9 + (LOGIC_START_MAX + 2) * per
-    save = ["v(REF)", "v(CP_EN)", "v(FORCE)", "v(INJ_EN)"] + [f"v({name})" for name in LOGIC_OUT[4:]]
+    save = ["v(REF)", "v(CP_EN)", "v(LFORCE)", "v(INJ_EN)"] + [f"v({name})" for name in LOGIC_OUT[4:]]
     lines = ["vdd VDD 0 {vdd}",
              f"vref REF 0 pulse(0 {{vdd}} 1e-9 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
              f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
@@ -144,7 +143,7 @@ def logic_start(run, library, fref, band):
     t, w = run.table("logic_start", save)
     ref = crossings(t, w["v(REF)"], vdd / 2, "rise")
     cp = crossings(t, w["v(CP_EN)"], vdd / 2, "rise")
-    force = crossings(t, w["v(FORCE)"], vdd / 2, "fall")
+    force = crossings(t, w["v(LFORCE)"], vdd / 2, "fall")
     if not cp.size or not force.size:
         raise BenchError(f"logic_start: the logic did not reach PLL_ACQ within {LOGIC_START_MAX} REF periods")
     edge = int(np.count_nonzero(ref < cp[0])) - 1
@@ -301,17 +300,17 @@ def meeting_delay(t, w, vdd, ref, refg, fbg, after):
     return fbg_up[0] - d_ref, fbg_up[0]
 
 
-def pll_start_delay(t, w, vdd, per, edge, lead, after, settled):
-    """From a run of the settling circuit with the pump off and FORCE on (REF's pulse delayed by some time,
-    no injection): the REF delay in [after - per/2, after - per/2 + T_FB) that puts REFG's edge number `edge`
-    (0 = the first) `lead` ahead of an FBG edge. The FBG edges keep the period T_FB that they have after
-    `settled` (FORCE holds VCTL at VMID until the logic enables the pump), so the run needs a few of them."""
+def pll_start_delay(t, w, vdd, per, edge, lead, after):
+    """From a run of the settling circuit with the pump off (REF's pulse delayed by some time, no injection):
+    the REF delay in [after - per/2, after - per/2 + T_FB) that puts REFG's edge number `edge` (0 = the first)
+    `lead` ahead of an FBG edge. The FBG edges keep the period T_FB that they have after `after` (VCTL stays
+    at the preset until the logic enables the pump), so the run needs a few of them."""
     ref_up = crossings(t, w["v(REF)"], vdd / 2, "rise")
     refg_up = crossings(t, w["v(REFG)"], vdd / 2, "rise")
     fbg_up = crossings(t, w["v(FBG)"], vdd / 2, "rise")
-    late = fbg_up[fbg_up > settled]
+    late = fbg_up[fbg_up > after]
     if ref_up.size < 1 or refg_up.size < 1 or late.size < 3:
-        raise BenchError(f"start phase: REF or REFG has no edge, or FBG fewer than 3 after {settled:g} s")
+        raise BenchError(f"start phase: REF or REFG has no edge, or FBG fewer than 3 after {after:g} s")
     d_ref = refg_up[0] - (ref_up[0] - 10e-12)  # from the pulse's start (its delay) to REFG's crossing
     t_fb = float(np.mean(np.diff(late)))
     base = late[0] - lead - d_ref - edge * per
@@ -461,24 +460,21 @@ def ring_params(levels, f_fit, tap_delay, sel_open, sel_close):
 
 
 def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=None, cp_en=False, inj=False,
-                force=False, step=SETTLE_STEP, v_start=None):
+                step=SETTLE_STEP, v_start=None):
     """The settling circuit: transistor bias, reference buffer, PFD, pump, filter and lock window around
-    the phase-domain ring and divider. logic: gc_logic's d_cosim library, which drives CP_EN, INJ_EN and
-    FORCE from REF, RSTB and INWIN; without it cp_en and inj set them (False: low; a time: high from then)
-    and force holds FORCE high or low. It starts from VCTL at VMID (the preset) unless v_start is given."""
+    the phase-domain ring and divider. logic: gc_logic's d_cosim library, which drives CP_EN and INJ_EN from
+    REF, RSTB and INWIN; without it cp_en and inj set them (False: low; a time: high from then). It starts
+    from VCTL at VMID (the preset) unless v_start is given."""
     vdd = run.vdd
     per = 1.0 / fref
     lines = ["vdd VDD 0 {vdd}",
              f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
              f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
-             ring_lines,
+             "vforce FORCE 0 0", ring_lines,
              # trtol 3: at the default 7 the run stopped at the phase-domain ring's FB and WIN edges with
              # "timestep too small"; xtrtol is the value used with the XSPICE bridges of the logic
              ".options trtol=3 xtrtol=3"]
-    if logic:
-        lines += logic_lines(logic)
-    else:
-        lines += [_cp_en(cp_en), _inj_source(inj), f"vforce FORCE 0 {'{vdd}' if force else 0}"]
+    lines += logic_lines(logic) if logic else [_cp_en(cp_en), _inj_source(inj)]
     lines += gcsim.sources(vdd, band, None, TRIM_MID)
     lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
               "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf",
@@ -702,22 +698,23 @@ def main():
     count, from_pkg = lock_count()
     figure("settle_lock_count", count)
     figure("settle_lock_count_from_pkg", from_pkg)
-    n_settle, est = settle_length(f_of_v, dfdv, fref, vdd / 2, tr / 4, pump, filt, window, count, LOGIC_LATENCY)
-    figure("settle_est_handover_cycle", est["k_ho"] + LOGIC_LATENCY)
-    figure("settle_est_g", est["g"])
-    figure("settle_est_mdll_cycles", est["n_mdll"])
     library, start_edge = logic.result()
     cells = run.cells_with(["gc_div8"], "settle")
     ring_lines = ring_params(levels, f_fit, d_tap, sel_open, sel_close)
-    # hold VCTL at VMID with FORCE, as the logic does before PLL mode
-    probe_stop = START_AFTER + PROBE_SETTLE + 4 * per + 0.5e-9
-    save = ["v(REF)", "v(REFG)", "v(FBG)"]
+    probe_stop = START_AFTER + 4 * per + 0.5e-9
+    save = ["v(REF)", "v(REFG)", "v(FBG)", "v(VCTL)"]
     t, w = run_settle(run, "settle_phase", probe_stop, cells, fref=fref, band=band, ref_delay=1e-9, save=save,
-                      ring_lines=ring_lines, force=True)
+                      ring_lines=ring_lines)
     # REF a quarter ring period ahead of the feedback edge where the logic enables the pump
-    ref_delay, t_fb = pll_start_delay(t, w, vdd, per, start_edge, tr / 4, START_AFTER, START_AFTER + PROBE_SETTLE)
+    ref_delay, t_fb = pll_start_delay(t, w, vdd, per, start_edge, tr / 4, START_AFTER)
     figure("settle_start_phase_ps", tr / 4 * 1e12)
     figure("settle_fb_period_ps", t_fb * 1e12)
+    v_preset = float(np.mean(w["v(VCTL)"][t >= probe_stop - per]))
+    figure("settle_preset_vctl_v", v_preset)
+    n_settle, est = settle_length(f_of_v, dfdv, fref, v_preset, tr / 4, pump, filt, window, count, LOGIC_LATENCY)
+    figure("settle_est_handover_cycle", est["k_ho"] + LOGIC_LATENCY)
+    figure("settle_est_g", est["g"])
+    figure("settle_est_mdll_cycles", est["n_mdll"])
     stop = ref_delay + (start_edge + n_settle) * per
     save = ["v(REFP)", "v(REFN)", "v(xring.pu)", "v(REFG)", "v(FBG)", "v(VCTL)", "v(INJ_EN)", "v(INWIN)", "v(REF)",
             "v(CP_EN)"] + [f"v({name})" for name in LOGIC_OUT[2:]]
@@ -756,7 +753,7 @@ def logic_report(t, w, rows, per, vdd, band, start_edge):
     figure("logic_state", logic_word(w, LOGIC_OUT[5:9], -1, vdd))
     figure("logic_locked", int(w["v(LLOCK)"][-1] > vdd / 2))
     figure("logic_band", logic_word(w, LOGIC_OUT[9:], -1, vdd))
-    figure("logic_force_end", int(w["v(FORCE)"][-1] > vdd / 2))
+    figure("logic_force_end", int(w["v(LFORCE)"][-1] > vdd / 2))
     lock = crossings(t, w["v(LLOCK)"], vdd / 2, "rise")
     figure("logic_locked_cycle", int(np.rint((lock[0] - t_pll) / per)) if lock.size else -1)
     rows = rows[rows[:, 0] > t_pll - per / 2]

@@ -130,3 +130,28 @@ def test_pair_offset_refuses_a_dead_pump():
         loop.pair_offset(t, np.zeros_like(t), times, trains, e)
     with pytest.raises(BenchError):
         loop.pair_offset(t[:100], np.zeros(100), times, trains, e)
+
+
+def square(t, edges, width, vdd=0.7):
+    """A square wave high for `width` from each rising edge, with 10 ps ramps."""
+    v = np.zeros_like(t)
+    for a in edges:
+        v = np.maximum(v, np.clip((t - a + 5e-12) / 10e-12, 0, 1) * np.clip((a + width - t + 5e-12) / 10e-12, 0, 1))
+    return v * vdd
+
+
+def test_pll_start_delay_leads_the_feedback_edge_at_the_logic_edge():
+    # REF's pulse starts at 1 ns, REFG follows 40 ps after its crossing; FBG runs at a 1990 ps period
+    per, t_fb = 1 / FREF, 1990e-12
+    t = np.arange(0, 12e-9, 1e-12)
+    ref = 1e-9 + 10e-12 + per * np.arange(5)
+    fbg = 2.3e-9 + t_fb * np.arange(5)
+    w = {"v(REF)": square(t, ref, per / 2), "v(REFG)": square(t, ref + 40e-12, per / 2),
+         "v(FBG)": square(t, fbg, 125e-12)}
+    delay, got = loop.pll_start_delay(t, w, 0.7, per, 77, 62.5e-12, 2.5e-9)
+    assert got == pytest.approx(t_fb, abs=0.05e-12)
+    assert 2.5e-9 - per / 2 <= delay < 2.5e-9 - per / 2 + t_fb
+    # REFG's edge 77 then lies 62.5 ps before an FBG edge of the train
+    refg = delay + 10e-12 + 40e-12 + 77 * per
+    late = fbg[-1] + t_fb * np.arange(-200, 200)
+    assert np.min(np.abs(late - 62.5e-12 - refg)) < 0.1e-12

@@ -140,7 +140,7 @@ are the following, in the order they run:
 | fit_ip_*b* | the whole IP at VMID, pump and injection off | 2 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the whole IP, injection on, pump on from the start, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 2 ps | the MDLL lock point, SEL's points and the tap's delay |
 | logic_build, logic_start | gc_logic in its bench wrapper, built for d_cosim in the run folder (beside the lock point), then run alone from reset with INWIN low | 10 ps | the REF edge at which the logic enters PLL_ACQ |
-| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp), and in settle gc_logic through d_cosim driving CP_EN and INJ_EN | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
+| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp), and in settle gc_logic through d_cosim driving CP_EN, INJ_EN and FORCE | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
 | whole_ip | the whole IP from its lock point (beside run 1) | 2 ps | run 2: the rows' figures |
 
 The lock point is the level where the charge that the two holding sources take in over one
@@ -179,7 +179,7 @@ separate ports its own way. d_cosim takes the nodes of a vector MSB first.
 | vector | bits, MSB first | deck nodes |
 |---|---|---|
 | in[2:0] | REF (the logic's clock), RSTB (its rst_n), INWIN | REF, RSTB and INWIN through adc_bridge at VDD/2 |
-| out[12:0] | INJ_EN, CP_EN, FORCE, RSTB, STATUS.LOCK, STATUS.STATE[3:0], BAND[3:0] | INJ_EN and CP_EN drive the divider and the pump; LFORCE, LRSTB, LLOCK, LS3–LS0 and LB3–LB0 are only read |
+| out[12:0] | INJ_EN, CP_EN, FORCE, RSTB, STATUS.LOCK, STATUS.STATE[3:0], BAND[3:0] | INJ_EN, CP_EN and FORCE drive the divider and the pump; LRSTB, LLOCK, LS3–LS0 and LB3–LB0 are only read |
 
 The adc_bridge and d_cosim delays are set to 1 ps, and the dac_bridge outputs have 20 ps edges like
 the deck's sources, because the XSPICE default of 1 ns would move every edge.
@@ -193,12 +193,13 @@ the transistor lock window's INWIN, taken at REF's rise through its two-flop syn
 LOCK after LOCK_COUNT more in MDLL_ACQ. DIV and the monitor's comparator stay low, because the band is
 preset and the run ends before the self-test.
 
-The deck's FORCE stays low and the divider's RSTB is the bench's reset pulse, so VCTL stays at the
-preset while the pump is off and the feedback edges do not move with REF. The logic's FORCE and RSTB
-are read only. This lets settle_phase (pump off, four feedback periods) place REF so that the edge at
-which the logic enables the pump leads the feedback edge by a quarter ring period, the start that run 1
-had with the behavioural hand-over counter it replaces. The 77 periods before PLL mode are part of
-run 1's cost.
+The logic's FORCE drives gc_cp's FORCE gates, so VCTL and C1's node are held at VMID until PLL_ACQ.
+The divider's RSTB stays the bench's reset pulse and the logic's RSTB is only read, because the
+logic's RSTB pulse at BAND_SEARCH entry would restart the divider at a REF edge and the feedback edges
+would then move with REF. This lets settle_phase (pump off, FORCE on, the feedback period read after
+30 ns) place REF so that the edge at which the logic enables the pump leads the feedback edge by a
+quarter ring period, the start that run 1 had with the behavioural hand-over counter it replaces. The
+77 periods before PLL mode are part of run 1's cost.
 
 The whole-IP decks take a 2 ps max step. At 1 ps the cap, not the edges, set the step, and at tt 500
 MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23).
