@@ -140,7 +140,7 @@ are the following, in the order they run:
 | fit_ip_*b* | the whole IP at VMID, pump and injection off | 2 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the whole IP, injection on, pump on from the start, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 2 ps | the MDLL lock point, SEL's points and the tap's delay |
 | logic_build, logic_start | gc_logic in its bench wrapper, built for d_cosim in the run folder (beside the lock point), then run alone from reset with INWIN low | 10 ps | the REF edge at which the logic enters PLL_ACQ |
-| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp), and in settle gc_logic through d_cosim driving CP_EN, INJ_EN and FORCE | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
+| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp), and in settle gc_logic through d_cosim driving CP_EN and INJ_EN | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
 | whole_ip | the whole IP from its lock point (beside run 1) | 2 ps | run 2: the rows' figures |
 
 The lock point is the level where the charge that the two holding sources take in over one
@@ -156,16 +156,16 @@ so the divider's first count after reset is the same in all of them and REF can 
 (L21). A lock-point run whose first REF edge still misses SEL's window is run again once with REF moved
 by the miss.
 
-Run 1 starts from the preset: VCTL at VMID and REF a quarter ring period ahead of the feedback edge
-at the REF edge where the logic enables the pump. Its length, counted from that edge, is estimated
-from the measured pump currents, filter, curve and lock window (PLL pull-in until LOCK_COUNT periods in
-a row inside the window, then the MDLL decay at g = 8 K_T Icp / (C1 + C2)), with the logic's latency of
-three periods added to the hand-over, times 1.2, plus the eight measured periods. When the logic's
-LOCK_COUNT + 3 periods from the hand-over to LOCKED take longer than the MDLL decay, they set the
-length instead. The phase-domain ring turns once a reference period, so
-the reference period is the deck's fastest cycle and a 10 ps max step holds. On a 20 ns cut at tt,
-500 MHz the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps run of the
-same deck (L15).
+Run 1 starts from the preset, VCTL at VDD/2 (VMID's nominal value), with REF a quarter ring period
+ahead of the feedback edge at the REF edge where the logic enables the pump. Its length, counted from
+that edge, is estimated from the measured pump currents, filter, curve and lock window (PLL pull-in
+until LOCK_COUNT periods in a row inside the window, then the MDLL decay at g = 8 K_T Icp / (C1 + C2)),
+with the logic's latency of three periods added to the hand-over, times 1.2, plus the eight measured
+periods. When the logic's LOCK_COUNT + 3 periods from the hand-over to LOCKED take longer than the MDLL
+decay, they set the length instead. The phase-domain ring turns once a reference period, so the
+reference period is the deck's fastest cycle and a 10 ps max step holds. On a 20 ns cut at tt, 500 MHz
+the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps run of the same
+deck (L15).
 
 ### The logic in run 1
 
@@ -179,27 +179,31 @@ separate ports its own way. d_cosim takes the nodes of a vector MSB first.
 | vector | bits, MSB first | deck nodes |
 |---|---|---|
 | in[2:0] | REF (the logic's clock), RSTB (its rst_n), INWIN | REF, RSTB and INWIN through adc_bridge at VDD/2 |
-| out[12:0] | INJ_EN, CP_EN, FORCE, RSTB, STATUS.LOCK, STATUS.STATE[3:0], BAND[3:0] | INJ_EN, CP_EN and FORCE drive the divider and the pump; LRSTB, LLOCK, LS3–LS0 and LB3–LB0 are only read |
+| out[12:0] | INJ_EN, CP_EN, FORCE, RSTB, STATUS.LOCK, STATUS.STATE[3:0], BAND[3:0] | INJ_EN and CP_EN drive the divider and the pump; LFORCE, LRSTB, LLOCK, LS3–LS0 and LB3–LB0 are only read |
 
 The adc_bridge and d_cosim delays are set to 1 ps, and the dac_bridge outputs have 20 ps edges like
 the deck's sources, because the XSPICE default of 1 ns would move every edge.
 
-Once the logic's reset synchroniser has released it, the wrapper writes BAND.PRESET with the band that the bench's sweep chose
-and then CTRL with EN and BAND_PRESET, as a host would (doc/registers.md). From there the logic runs
-its own start-up: RESET, BIAS for BIAS_SETTLE cycles, BAND_SEARCH with its RSTB pulse, the FORCE
-settle and the preset band in place of the counts, then PLL_ACQ, where it enables the pump at REF edge
-77 after reset (logic_pll_start_edge). It hands over to MDLL mode after LOCK_COUNT samples in a row of
-the transistor lock window's INWIN, taken at REF's rise through its two-flop synchroniser, and reports
-LOCK after LOCK_COUNT more in MDLL_ACQ. DIV and the monitor's comparator stay low, because the band is
-preset and the run ends before the self-test.
+Once the logic's reset synchroniser has released it, the wrapper writes BAND.PRESET with the band that
+the bench's sweep chose and then CTRL with EN and BAND_PRESET, as a host would (doc/registers.md). From
+there the logic runs its own start-up: RESET, BIAS for BIAS_SETTLE cycles, BAND_SEARCH with its RSTB
+pulse, the FORCE settle and the preset band in place of the counts, then PLL_ACQ, where it enables the
+pump at REF edge 77 after reset (logic_pll_start_edge). It hands over to MDLL mode after LOCK_COUNT
+samples in a row of the transistor lock window's INWIN, taken at REF's rise through its two-flop
+synchroniser, and reports LOCK after LOCK_COUNT more in MDLL_ACQ. DIV and the monitor's comparator stay
+low, because the band is preset and the run ends before the self-test.
 
-The logic's FORCE drives gc_cp's FORCE gates, so VCTL and C1's node are held at VMID until PLL_ACQ.
-The divider's RSTB stays the bench's reset pulse and the logic's RSTB is only read, because the
-logic's RSTB pulse at BAND_SEARCH entry would restart the divider at a REF edge and the feedback edges
-would then move with REF. This lets settle_phase (pump off, FORCE on, the feedback period read after
-30 ns) place REF so that the edge at which the logic enables the pump leads the feedback edge by a
-quarter ring period, the start that run 1 had with the behavioural hand-over counter it replaces. The
-77 periods before PLL mode are part of run 1's cost.
+The deck's FORCE stays low and the divider's RSTB is the bench's reset pulse. The logic's FORCE and
+RSTB are only read (LFORCE, LRSTB). With the pump off, VCTL keeps the preset while the logic runs BIAS
+and BAND_SEARCH, and the feedback edges do not move with REF, as they would if the logic's RSTB pulse
+at BAND_SEARCH entry restarted the divider at a REF edge. This lets settle_phase (pump off, four
+feedback periods) place REF so that the edge at which the logic enables the pump leads the feedback
+edge by a quarter ring period, the start that run 1 had with the behavioural hand-over counter it
+replaces. The pump's leakage lowers VCTL by about 0.4 mV over the 77 periods at tt, so the feedback
+period grows by up to 1.8 ps and the start lands later than aimed (settle_start_err_ps, the PFD-pin
+error at the first edge of PLL mode). The logic's FORCE would hold VCTL at the bias's VMID, about 7 mV
+below VDD/2 at tt, where the ring runs 1.6 % slow: in a design run with it (tt, 500 MHz, ce1be62) the
+hand-over came at period 98 in place of 70, so run 1 keeps the bench's preset of VDD/2.
 
 The whole-IP decks take a 2 ps max step. At 1 ps the cap, not the edges, set the step, and at tt 500
 MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23).
