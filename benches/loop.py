@@ -471,9 +471,10 @@ def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=Non
              f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
              f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
              "vforce FORCE 0 0", ring_lines,
-             # trtol 3: at the default 7 the run stopped at the phase-domain ring's FB and WIN edges with
-             # "timestep too small"; xtrtol is the value used with the XSPICE bridges of the logic
-             ".options trtol=3 xtrtol=3"]
+             # Lower trtol to 2, because the run stopped with "timestep too small" at the default 7 (at the
+             # phase-domain ring's FB and WIN edges) and at 3 (ff, 437.5 MHz, while the logic holds the pump
+             # off before PLL mode); xtrtol is the same for the logic's bridges.
+             ".options trtol=2 xtrtol=2"]
     lines += logic_lines(logic) if logic else [_cp_en(cp_en), _inj_source(inj)]
     lines += gcsim.sources(vdd, band, None, TRIM_MID)
     lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
