@@ -163,9 +163,10 @@ until LOCK_COUNT periods in a row inside the window, then the MDLL decay at g = 
 with the logic's latency of three periods added to the hand-over, times 1.2, plus the eight measured
 periods. When the logic's LOCK_COUNT + 3 periods from the hand-over to LOCKED take longer than the MDLL
 decay, they set the length instead. The phase-domain ring turns once a reference period, so the
-reference period is the deck's fastest cycle and a 10 ps max step holds. On a 20 ns cut at tt, 500 MHz
-the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps run of the same
-deck (L15).
+reference period is the deck's fastest cycle and a 10 ps max step holds. The deck runs at trtol 2: at 3
+it stopped with "timestep too small" at ff, 437.5 MHz, while the logic held the pump off. On a 20 ns
+cut at tt, 500 MHz the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps
+run of the same deck (L15).
 
 ### The logic in run 1
 
