@@ -38,9 +38,10 @@ class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a figure that could not be measured."""
 
 
-def arguments(description, fref=False):
+def arguments(description, fref=False, flags=None):
     """The corner comes from signoff's environment; flags serve design runs outside signoff.
-    fref: the bench runs at a reference frequency, signoff's `at` point (SIGNOFF_FREF) or --fref."""
+    fref: the bench runs at a reference frequency, signoff's `at` point (SIGNOFF_FREF) or --fref.
+    flags: the bench's own on/off options, name to help text (off unless given)."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (default $SIGNOFF_HEADER)")
@@ -49,6 +50,8 @@ def arguments(description, fref=False):
     parser.add_argument("--stand-in", default="", help="comma-separated leaves to replace by spice/behavioural/ stand-ins")
     if fref:
         parser.add_argument("--fref", type=float, default=os.environ.get("SIGNOFF_FREF"), help="Hz (default $SIGNOFF_FREF)")
+    for name, text in (flags or {}).items():
+        parser.add_argument(f"--{name}", action="store_true", help=text)
     args = parser.parse_args()
     for name in ("dir", "header", "netlist") + (("fref",) if fref else ()):
         if not getattr(args, name):

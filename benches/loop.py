@@ -56,6 +56,28 @@ def lock_count():
     return LOCK_COUNT_DEFAULT, 0
 
 
+def handover_file(run, count):
+    """spice/behavioural/gc_handover.sp with its counter written for `count` samples in a row."""
+    bits = max(1, int(np.ceil(np.log2(count))))
+    lines, carry = ["an0 [hwin hq0b] hn0 h_and", "af0 hn0 hrefb NULL hrst hq0 hq0b h_ff"], "hq0"
+    for i in range(1, bits):  # bit i toggles when all lower bits are 1 (carry); a sample out of the window clears all
+        if i > 1:
+            lines.append(f"ac{i} [{carry} hq{i - 1}] hc{i} h_and")
+            carry = f"hc{i}"
+        lines += [f"ax{i} [hq{i} {carry}] hs{i} h_xor", f"an{i} [hwin hs{i}] hn{i} h_and",
+                  f"af{i} hn{i} hrefb NULL hrst hq{i} hq{i}b h_ff"]
+    pattern = " ".join(f"hq{i}" if (count - 1) >> i & 1 else f"hq{i}b" for i in range(bits))
+    lines.append(f"aeq [{pattern} hwin] heq h_and")
+    lines.append("ado [hinj heq] hnd h_or")
+    lines.append("afd hnd hrefb NULL hrst hinj hinjb h_ff")
+    text = (ROOT / "spice/behavioural/gc_handover.sp").read_text()
+    if "*GC_HANDOVER_COUNTER" not in text:
+        raise BenchError("spice/behavioural/gc_handover.sp has no *GC_HANDOVER_COUNTER line")
+    path = run.dir / "gc_handover.sp"
+    path.write_text(text.replace("*GC_HANDOVER_COUNTER", "\n".join(lines)))
+    return path
+
+
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 LOGIC_WRAPPER = Path(__file__).resolve().parent / "gc_logic_cosim.sv"
 # d_cosim's node order, MSB first as the wrapper's vectors: REF, RSTB, INWIN in; the rest out
@@ -431,12 +453,13 @@ def pll_handover(f_of_v, fref, v0, e0, icp, r, c1, c2, window, count, limit=4000
     raise BenchError(f"settling length: PLL mode does not reach {count} periods in the lock window within {limit}")
 
 
-def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count, latency=0):
+def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count, latency=None):
     """Reference periods the settling run needs from the start of PLL mode: PLL pull-in to the hand-over
     (pll_handover) and the logic's latency, then the MDLL loop (g = 8 K_T Icp_M / (C1 + C2)) from the
     frequency error it is handed until |e| and its drift over N_MEAS periods are half their limits, times
-    SETTLE_MARGIN, then N_MEAS measured periods; or, if longer, the hand-over times SETTLE_MARGIN and then
-    the `count` samples and the latency that the logic takes in MDLL mode to LOCKED."""
+    SETTLE_MARGIN, then N_MEAS measured periods. With the logic in the loop (latency given, not None) the
+    run also needs, if longer, the hand-over times SETTLE_MARGIN and then the `count` samples and the
+    latency that the logic takes in MDLL mode to LOCKED."""
     per = 1.0 / fref
     k_ho, _, v_ho = pll_handover(f_of_v, fref, v0, e0, pump["icp_pll"], filt["r"], filt["c1"], filt["c2"], window, count)
     f = f_of_v(v_ho)
@@ -447,8 +470,10 @@ def settle_length(f_of_v, dfdv, fref, v0, e0, pump, filt, window, count, latency
     e_mdll = abs(8 / f - per)
     tol = min(SETTLED_PS / 2, DRIFT_PS / (2 * N_MEAS * g)) * 1e-12
     n_mdll = int(np.ceil(np.log(max(e_mdll, tol) / tol) / -np.log(1 - g)))
-    n_ho = k_ho + latency + 1
-    n = max(int(np.ceil(SETTLE_MARGIN * (n_ho + n_mdll))) + N_MEAS, int(np.ceil(SETTLE_MARGIN * n_ho)) + count + latency + 1)
+    n_ho = k_ho + (latency or 0) + 1
+    n = int(np.ceil(SETTLE_MARGIN * (n_ho + n_mdll))) + N_MEAS
+    if latency is not None:
+        n = max(n, int(np.ceil(SETTLE_MARGIN * n_ho)) + count + latency + 1)
     return n, dict(k_ho=k_ho, v_ho=v_ho, f_ho=f, g=g, e_mdll=e_mdll, n_mdll=n_mdll)
 
 
@@ -459,23 +484,30 @@ def ring_params(levels, f_fit, tap_delay, sel_open, sel_close):
             f".param gc_tap_delay={tap_delay:.4e} gc_sel_open={sel_open:.4e} gc_sel_close={sel_close:.4e}")
 
 
-def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=None, cp_en=False, inj=False,
+def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=None, cp_en=False, inj=True,
                 step=SETTLE_STEP, v_start=None):
     """The settling circuit: transistor bias, reference buffer, PFD, pump, filter and lock window around
-    the phase-domain ring and divider. logic: gc_logic's d_cosim library, which drives CP_EN and INJ_EN from
-    REF, RSTB and INWIN; without it cp_en and inj set them (False: low; a time: high from then). It starts
+    the phase-domain ring and divider. Its hand-over drives INJ_EN: the counter (inj=True), INJ_EN low
+    (inj=False) or high from a time (inj a time), with cp_en setting CP_EN the same way; or, given logic
+    (gc_logic's d_cosim library), the logic drives CP_EN and INJ_EN from REF, RSTB and INWIN. It starts
     from VCTL at VMID (the preset) unless v_start is given."""
     vdd = run.vdd
     per = 1.0 / fref
     lines = ["vdd VDD 0 {vdd}",
              f"vref REF 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {per / 2 - 20e-12:.6e} {per:.6e})",
-             f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})",
-             "vforce FORCE 0 0", ring_lines,
-             # Lower trtol to 2, because the run stopped with "timestep too small" at the default 7 (at the
-             # phase-domain ring's FB and WIN edges) and at 3 (ff, 437.5 MHz, while the logic holds the pump
-             # off before PLL mode); xtrtol is the same for the logic's bridges.
-             ".options trtol=2 xtrtol=2"]
-    lines += logic_lines(logic) if logic else [_cp_en(cp_en), _inj_source(inj)]
+             f"vrstb RSTB 0 pwl(0 0 {RST_RELEASE:.3e} 0 {RST_RELEASE + 20e-12:.3e} {{vdd}})"]
+    if logic:
+        lines += ["vforce FORCE 0 0", ring_lines,
+                  # Lower trtol to 2, because the run stopped with "timestep too small" at the default 7 (at
+                  # the phase-domain ring's FB and WIN edges) and at 3 (ff, 437.5 MHz, while the logic holds
+                  # the pump off before PLL mode); xtrtol is the same for the logic's bridges.
+                  ".options trtol=2 xtrtol=2"]
+        lines += logic_lines(logic)
+    else:
+        lines += [_cp_en(cp_en), "vforce FORCE 0 0", ring_lines,
+                  # trtol 3: at the default 7 the run stopped at the phase-domain ring's FB and WIN edges with
+                  # "timestep too small"; xtrtol is the value used once the hand-over's XSPICE counter is in
+                  ".options trtol=3 xtrtol=3"]
     lines += gcsim.sources(vdd, band, None, TRIM_MID)
     lines += ["xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
               "xref REF REFP REFN REFG VCTL VBP B0 B1 B2 B3 VDD 0 gc_refbuf",
@@ -485,6 +517,8 @@ def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=Non
               "xcp UP UPB DN DNB IBN CP_EN FORCE INJ_EN VMID VCTL VZ VDD 0 gc_cp",
               "xlpf VCTL VZ 0 gc_lpf",
               "xlw REFG FBG INWIN VDD 0 gc_lockwin"]
+    if not logic:
+        lines.append(_inj_source(inj))
     v0 = vdd / 2 if v_start is None else v_start
     ic = ["v(xring.x)=1", "v(xring.y)=0", "v(xring.jmp)=0", "v(xring.tm)=0", f"v(VMID)={vdd / 2:.6f}", f"v(VCTL)={v0:.6f}",
           f"v(VZ)={v0:.6f}"]
@@ -495,14 +529,18 @@ def settle_deck(run, *, fref, band, ref_delay, stop, save, ring_lines, logic=Non
 
 
 def _inj_source(inj):
+    if inj is True:
+        return "xho REF INWIN RSTB INJ_EN VDD 0 gc_handover"
     if inj:
         return f"vinj INJ_EN 0 pwl(0 0 {inj:.6e} 0 {inj + 20e-12:.6e} {{vdd}})"
     return "vinj INJ_EN 0 0"
 
 
-def run_settle(run, name, stop, cells, **kw):
+def run_settle(run, name, stop, cells, handover=None, **kw):
+    """A settling deck; handover: the counter's file (handover_file), which the deck includes."""
     body = settle_deck(run, stop=stop, **kw).replace("DECKNAME", name)
-    run.deck(name, body, stop, levels=(), cells=cells, include=[ROOT / "spice/behavioural/gc_ring.sp"])
+    include = [ROOT / "spice/behavioural/gc_ring.sp"] + ([handover] if handover else [])
+    run.deck(name, body, stop, levels=(), cells=cells, include=include)
     return run.table(name, kw["save"])
 
 
@@ -608,7 +646,8 @@ def find_lock_point(run, held, delay, fref, band):
 
 
 def main():
-    args = gcsim.arguments("loop bench", fref=True)
+    args = gcsim.arguments("loop bench", fref=True, flags={
+        "logic": "settling run with gc_logic through d_cosim in place of the hand-over counter (the loop_logic rig)"})
     fref = args.fref
     run = gcsim.Runner(args)
     vdd, per = run.vdd, 1.0 / fref
@@ -650,7 +689,8 @@ def main():
     def logic_for_band():
         library = build_logic(run, band)
         return library, logic_start(run, library, fref, band)
-    logic = pool.submit(logic_for_band)
+    if args.logic:
+        logic = pool.submit(logic_for_band)
     if band not in ip_runs:
         ip_runs[band] = pool.submit(fit_ip, band)
     t, w = ip_runs[band].result()
@@ -699,14 +739,60 @@ def main():
     count, from_pkg = lock_count()
     figure("settle_lock_count", count)
     figure("settle_lock_count_from_pkg", from_pkg)
-    library, start_edge = logic.result()
     cells = run.cells_with(["gc_div8"], "settle")
     ring_lines = ring_params(levels, f_fit, d_tap, sel_open, sel_close)
+    if args.logic:
+        t, w, n_settle, start_edge = settle_with_logic(run, logic, cells, ring_lines, fref, band, tr, f_of_v, dfdv,
+                                                       pump, filt, window, count)
+    else:
+        n_settle, est = settle_length(f_of_v, dfdv, fref, vdd / 2, tr / 4, pump, filt, window, count)
+        figure("settle_est_handover_cycle", est["k_ho"])
+        figure("settle_est_g", est["g"])
+        figure("settle_est_mdll_cycles", est["n_mdll"])
+        handover = handover_file(run, count)
+        probe_stop = START_AFTER + per + 0.5e-9
+        save = ["v(REF)", "v(REFG)", "v(FBG)"]
+        t, w = run_settle(run, "settle_phase", probe_stop, cells, handover, fref=fref, band=band, ref_delay=1e-9,
+                          cp_en=False, save=save, ring_lines=ring_lines, inj=False)
+        ref_delay = meeting_delay(t, w, vdd, "v(REF)", "v(REFG)", "v(FBG)", START_AFTER)[0] - tr / 4
+        # REF a quarter ring period ahead of the feedback edge
+        while ref_delay > START_AFTER + per:
+            ref_delay -= per
+        while ref_delay < START_AFTER - per / 2:
+            ref_delay += per
+        figure("settle_start_phase_ps", tr / 4 * 1e12)
+        stop = ref_delay + n_settle * per
+        save = ["v(REFP)", "v(REFN)", "v(xring.pu)", "v(REFG)", "v(FBG)", "v(VCTL)", "v(INJ_EN)", "v(INWIN)"]
+        t, w = run_settle(run, "settle", stop, cells, handover, fref=fref, band=band, ref_delay=ref_delay,
+                          cp_en=ref_delay + per / 8, save=save, ring_lines=ring_lines)
+    figure("settle_cost_wall_s", run.seconds["settle"][0] + run.seconds["settle_phase"][0])
+    figure("settle_cost_sim_ns", run.seconds["settle"][1] * 1e9)
+    rows = edge_errors(per, diff_cross(t, w["v(REFP)"], w["v(REFN)"]), crossings(t, w["v(xring.pu)"], 0.0, "rise"),
+                       crossings(t, w["v(REFG)"], vdd / 2, "rise"), crossings(t, w["v(FBG)"], vdd / 2, "rise"))
+    t_pll = None
+    if args.logic:
+        rows, t_pll = logic_report(t, w, rows, per, vdd, band, start_edge)
+    settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t_pll)
+
+    t, w = whole.result()
+    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock)
+    wall, sim = run.seconds["whole_ip"]
+    figure("cost_run2_wall_s", wall)
+    figure("cost_whole_ip_wall_s", lock_wall + wall)
+    figure("cost_whole_ip_s_per_20ns", wall / sim * 20e-9)
+    run.cost()
+
+
+def settle_with_logic(run, logic, cells, ring_lines, fref, band, tr, f_of_v, dfdv, pump, filt, window, count):
+    """The settling run with gc_logic through d_cosim (logic: the future of its build and logic-alone start),
+    REF placed a quarter ring period ahead of the feedback edge where the logic enables the pump. Returns
+    the run's table, its length in REF periods from PLL mode and the REF edge that starts PLL mode."""
+    vdd, per = run.vdd, 1.0 / fref
+    library, start_edge = logic.result()
     probe_stop = START_AFTER + 4 * per + 0.5e-9
     save = ["v(REF)", "v(REFG)", "v(FBG)", "v(VCTL)"]
     t, w = run_settle(run, "settle_phase", probe_stop, cells, fref=fref, band=band, ref_delay=1e-9, save=save,
-                      ring_lines=ring_lines)
-    # REF a quarter ring period ahead of the feedback edge where the logic enables the pump
+                      ring_lines=ring_lines, inj=False)
     ref_delay, t_fb = pll_start_delay(t, w, vdd, per, start_edge, tr / 4, START_AFTER)
     figure("settle_start_phase_ps", tr / 4 * 1e12)
     figure("settle_fb_period_ps", t_fb * 1e12)
@@ -721,20 +807,7 @@ def main():
             "v(CP_EN)"] + [f"v({name})" for name in LOGIC_OUT[2:]]
     t, w = run_settle(run, "settle", stop, cells, fref=fref, band=band, ref_delay=ref_delay, save=save,
                       ring_lines=ring_lines, logic=library)
-    figure("settle_cost_wall_s", run.seconds["settle"][0] + run.seconds["settle_phase"][0])
-    figure("settle_cost_sim_ns", run.seconds["settle"][1] * 1e9)
-    rows = edge_errors(per, diff_cross(t, w["v(REFP)"], w["v(REFN)"]), crossings(t, w["v(xring.pu)"], 0.0, "rise"),
-                       crossings(t, w["v(REFG)"], vdd / 2, "rise"), crossings(t, w["v(FBG)"], vdd / 2, "rise"))
-    rows, t_pll = logic_report(t, w, rows, per, vdd, band, start_edge)
-    settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t_pll)
-
-    t, w = whole.result()
-    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock)
-    wall, sim = run.seconds["whole_ip"]
-    figure("cost_run2_wall_s", wall)
-    figure("cost_whole_ip_wall_s", lock_wall + wall)
-    figure("cost_whole_ip_s_per_20ns", wall / sim * 20e-9)
-    run.cost()
+    return t, w, n_settle, start_edge
 
 
 def logic_report(t, w, rows, per, vdd, band, start_edge):
