@@ -71,14 +71,15 @@ def test_settle_length_adds_mdll_settling_and_the_measured_span():
     n, est = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32)
     # g = 8 K_T Icp_M / (C1 + C2), K_T = (df/dV) / f^2
     assert est["g"] == pytest.approx(8 * 9.5e9 / est["f_ho"] ** 2 * 300e-6 / 10.5e-12, rel=1e-9)
-    assert n == max(int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1 + est["n_mdll"]))) + loop.N_MEAS,
-                    int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1))) + 32 + 1)
+    assert n == int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1 + est["n_mdll"]))) + loop.N_MEAS
     assert n > est["k_ho"] + loop.N_MEAS
 
 
 def test_settle_length_waits_for_the_logic():
     # the logic's latency delays the hand-over and LOCKED needs the count again in MDLL mode
     n0, est = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32)
+    n_logic, _ = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32, latency=0)
+    assert n_logic == max(n0, int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1))) + 32 + 1)
     n3, _ = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32, latency=3)
     n_ho = est["k_ho"] + 3 + 1
     assert n3 == max(int(np.ceil(loop.SETTLE_MARGIN * (n_ho + est["n_mdll"]))) + loop.N_MEAS,
@@ -155,3 +156,16 @@ def test_pll_start_delay_leads_the_feedback_edge_at_the_logic_edge():
     refg = delay + 10e-12 + 40e-12 + 77 * per
     late = fbg[-1] + t_fb * np.arange(-200, 200)
     assert np.min(np.abs(late - 62.5e-12 - refg)) < 0.1e-12
+
+
+def test_settle_deck_has_the_counter_unless_the_logic_is_given():
+    run = type("Run", (), {"vdd": 0.7})()
+    kw = dict(fref=FREF, band=6, ref_delay=2e-9, stop=10e-9, save=["v(VCTL)"], ring_lines="* ring")
+    counter = loop.settle_deck(run, cp_en=2.25e-9, **kw)
+    assert "xho REF INWIN RSTB INJ_EN VDD 0 gc_handover" in counter
+    assert ".options trtol=3 xtrtol=3" in counter and "d_cosim" not in counter
+    assert "vcpen CP_EN 0 pwl(" in counter
+    logic = loop.settle_deck(run, logic=Path("logic_build/gc_logic_cosim.so"), **kw)
+    assert 'd_cosim(simulation="logic_build/gc_logic_cosim.so"' in logic
+    assert ".options trtol=2 xtrtol=2" in logic
+    assert "gc_handover" not in logic and "vcpen" not in logic and "vinj" not in logic

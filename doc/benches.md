@@ -139,8 +139,7 @@ are the following, in the order they run:
 | pump_pairs, lockwin | gc_pfd, both pumps and gc_lockwin (beside the sweep) | 1 ps | Icp of both modes, their pair offset, the lock window |
 | fit_ip_*b* | the whole IP at VMID, pump and injection off | 2 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the whole IP, injection on, pump on from the start, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 2 ps | the MDLL lock point, SEL's points and the tap's delay |
-| logic_build, logic_start | gc_logic in its bench wrapper, built for d_cosim in the run folder (beside the lock point), then run alone from reset with INWIN low | 10 ps | the REF edge at which the logic enters PLL_ACQ |
-| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp), and in settle gc_logic through d_cosim driving CP_EN and INJ_EN | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
+| settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp) and the hand-over counter (spice/behavioural/gc_handover.sp) | 10 ps | run 1: PLL pull-in from the preset, the hand-over and MDLL settling |
 | whole_ip | the whole IP from its lock point (beside run 1) | 2 ps | run 2: the rows' figures |
 
 The lock point is the level where the charge that the two holding sources take in over one
@@ -156,21 +155,55 @@ so the divider's first count after reset is the same in all of them and REF can 
 (L21). A lock-point run whose first REF edge still misses SEL's window is run again once with REF moved
 by the miss.
 
-Run 1 starts from the preset, VCTL at VDD/2 (VMID's nominal value), with REF a quarter ring period
-ahead of the feedback edge at the REF edge where the logic enables the pump. Its length, counted from
-that edge, is estimated from the measured pump currents, filter, curve and lock window (PLL pull-in
+Run 1 starts from the preset: VCTL at VMID and REF a quarter ring period ahead of the feedback edge.
+The pump is enabled an eighth of a period after the first REF edge, and the hand-over counter raises
+INJ_EN after LOCK_COUNT samples in a row of the transistor lock window's INWIN, taken at REF's fall
+(LOCK_COUNT is read from rtl/gc_pkg.sv). The counter is the sign-off run's hand-over. It stands in for
+gc_lock_det and gc_seq, and the rig loop_logic below runs the RTL in its place.
+
+Run 1's length is estimated from the measured pump currents, filter, curve and lock window (PLL pull-in
 until LOCK_COUNT periods in a row inside the window, then the MDLL decay at g = 8 K_T Icp / (C1 + C2)),
-with the logic's latency of three periods added to the hand-over, times 1.2, plus the eight measured
-periods. When the logic's LOCK_COUNT + 3 periods from the hand-over to LOCKED take longer than the MDLL
-decay, they set the length instead. The phase-domain ring turns once a reference period, so the
-reference period is the deck's fastest cycle and a 10 ps max step holds. The deck runs at trtol 2: at 3
-it stopped with "timestep too small" at ff, 437.5 MHz, while the logic held the pump off. On a 20 ns
+times 1.2, plus the eight measured periods. The phase-domain ring turns once a reference period, so
+the reference period is the deck's fastest cycle and a 10 ps max step holds. The deck runs at trtol 3,
+because at the default 7 it stopped with "timestep too small" at the ring's FB and WIN edges. On a 20 ns
 cut at tt, 500 MHz the error of every REF edge was within 0.6 ps (mux) and 0.81 ps (PFD pins) of a 1 ps
 run of the same deck (L15).
 
-### The logic in run 1
+The whole-IP decks take a 2 ps max step. At 1 ps the cap, not the edges, set the step, and at tt 500
+MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23).
 
-Run 1 runs the RTL of the logic, not a model of it. The bench builds gc_logic in a thin wrapper
+| figure | meaning |
+|---|---|
+| align_ps, align_drift_ps, settled | run 2: worst \|own edge − REF\| at the stage-1 mux over the last 8 periods, the fitted line's change over them, and 1 when ≤ 3 ps and ≤ 0.5 ps |
+| spur_dbc, halfrate_spur_dbc, power_mw, pattern_ps | run 2: sidebands of CLKOUT, power from VDD, worst stage-1 period against the mean of the eight |
+| sel_open_ps, sel_close_ps | run 2: SEL's half-supply points against the replaced edge |
+| lock_point_vctl_v, lock_point_err_ps, lock_point_*k*_charge_fc | the lock point, the PFD-pin error there, the net charge a period at each level |
+| settle_reference_periods, settle_handover_cycle, settle_cycles, settle_settled | run 1: its length, the hand-over, the period from which \|align\| ≤ 3 ps holds, and 1 when its last 8 periods are settled |
+| cost_fits_wall_s, cost_lock_point_wall_s, settle_cost_wall_s, cost_run2_wall_s | wall seconds of each part |
+
+### The logic in run 1 (rig loop_logic)
+
+The rig loop_logic runs the loop bench with `--logic`, which puts gc_logic's RTL in run 1 in place of
+the counter. It is kept out of the sign-off run because it makes run 1 take 2.2 times as long (382
+against 176 ns simulated at tt, 500 MHz, settle_cost_sim_ns of the design runs of 8cd9e0c and
+4f6fd5a), and its run 1 alone took 586–800 s of wall time in the design runs below, over the 8
+minutes that the settling run may take in the sign-off run. You run it at one corner and point with
+`make rig RIG=loop_logic CORNER=tt FREF=500e6`. It adds two decks ahead of run 1, and the other decks
+are those of the loop bench.
+
+| deck | circuit | max step | what it gives |
+|---|---|---|---|
+| logic_build, logic_start | gc_logic in its bench wrapper, built for d_cosim in the run folder (beside the lock point), then run alone from reset with INWIN low | 10 ps | the REF edge at which the logic enters PLL_ACQ |
+| settle_phase, settle | as in the loop bench, with gc_logic through d_cosim driving CP_EN and INJ_EN in settle in place of the counter | 10 ps | run 1: the logic's start-up, PLL pull-in from the preset, the hand-over, MDLL settling and LOCKED |
+
+Run 1 starts from VCTL at VDD/2 (VMID's nominal value), with REF a quarter ring period ahead of the
+feedback edge at the REF edge where the logic enables the pump. Its length, counted from that edge,
+is estimated as in the loop bench with the logic's latency of three periods added to the hand-over.
+When the logic's LOCK_COUNT + 3 periods from the hand-over to LOCKED take longer than the MDLL decay,
+they set the length instead. The deck runs at trtol 2, because at 3 it stopped with "timestep too
+small" at ff, 437.5 MHz, while the logic held the pump off.
+
+The rig runs the RTL of the logic, not a model of it. It builds gc_logic in a thin wrapper
 (benches/gc_logic_cosim.sv, which is not part of rtl/ and is never synthesised) into a d_cosim
 library in the run folder, `logic_build/gc_logic_cosim.so`, with ngspice's vlnggen script
 (Verilator). It stops with an error when Verilator or vlnggen is missing, or when the build fails or
@@ -199,26 +232,31 @@ RSTB are only read (LFORCE, LRSTB). With the pump off, VCTL keeps the preset whi
 and BAND_SEARCH, and the feedback edges do not move with REF, as they would if the logic's RSTB pulse
 at BAND_SEARCH entry restarted the divider at a REF edge. This lets settle_phase (pump off, four
 feedback periods) place REF so that the edge at which the logic enables the pump leads the feedback
-edge by a quarter ring period, the start that run 1 had with the behavioural hand-over counter it
-replaces. The pump's leakage lowers VCTL by about 0.4 mV over the 77 periods at tt, so the feedback
+edge by a quarter ring period, the start that the loop bench's run 1 has with the
+counter. The pump's leakage lowers VCTL by about 0.4 mV over the 77 periods at tt, so the feedback
 period grows by up to 1.8 ps and the start lands later than aimed (settle_start_err_ps, the PFD-pin
 error at the first edge of PLL mode). The logic's FORCE would hold VCTL at the bias's VMID, about 7 mV
 below VDD/2 at tt, where the ring runs 1.6 % slow: in a design run with it (tt, 500 MHz, ce1be62) the
 hand-over came at period 98 in place of 70, so run 1 keeps the bench's preset of VDD/2.
 
-The whole-IP decks take a 2 ps max step. At 1 ps the cap, not the edges, set the step, and at tt 500
-MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23).
+The rig counts run 1's periods (settle_reference_periods, settle_handover_cycle, settle_cycles) from
+the REF edge at which the logic enabled the pump, and settle_handover_cycle is INJ_EN's rise. It adds
+these figures:
 
 | figure | meaning |
 |---|---|
-| align_ps, align_drift_ps, settled | run 2: worst \|own edge − REF\| at the stage-1 mux over the last 8 periods, the fitted line's change over them, and 1 when ≤ 3 ps and ≤ 0.5 ps |
-| spur_dbc, halfrate_spur_dbc, power_mw, pattern_ps | run 2: sidebands of CLKOUT, power from VDD, worst stage-1 period against the mean of the eight |
-| sel_open_ps, sel_close_ps | run 2: SEL's half-supply points against the replaced edge |
-| lock_point_vctl_v, lock_point_err_ps, lock_point_*k*_charge_fc | the lock point, the PFD-pin error there, the net charge a period at each level |
-| settle_reference_periods, settle_handover_cycle, settle_cycles, settle_settled | run 1, in periods of PLL mode from the REF edge at which the logic enabled the pump: its length, the hand-over (INJ_EN's rise), the period from which \|align\| ≤ 3 ps holds, and 1 when its last 8 periods are settled |
 | logic_state, logic_locked, logic_band, logic_locked_cycle | run 1: the logic's STATUS.STATE and STATUS.LOCK at the end (5 and 1 in LOCKED), the band it drives, and the period of PLL mode at which LOCK rose (−1 if it did not) |
 | logic_pll_start_edge, settle_pll_start_edge, settle_start_err_ps | the REF edge at which the logic enters PLL_ACQ, alone and in run 1, and the PFD-pin error at that edge in run 1 |
-| cost_fits_wall_s, cost_lock_point_wall_s, settle_cost_wall_s, cost_run2_wall_s | wall seconds of each part |
+
+In its design runs the logic reached LOCKED (logic_state 5) at all three points:
+
+| corner, fref | commit | pump enabled (REF edge) | hand-over (period) | LOCKED (period) | run 1 simulated |
+|---|---|---|---|---|---|
+| tt, 500 MHz | 8cd9e0c | 77 | 70 | 104 | 382 ns |
+| ss, 562.5 MHz | 8cd9e0c | 77 | 82 | 116 | 349 ns |
+| ff, 437.5 MHz | b09df29 | 77 | 74 | 108 | 440 ns |
+
+The tt and ss runs were made at trtol 3, before the deck was lowered to trtol 2.
 
 ## model
 
