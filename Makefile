@@ -45,6 +45,7 @@ pending:
 
 # A design rig that no row reads (signoff/rigs.toml.in), at one corner and reference frequency:
 #   make rig RIG=inject CORNER=ss FREF=562.5e6
+#   make rig RIG=loop_logic CORNER=tt FREF=500e6
 RIG ?= inject
 FREF ?= 500e6
 rig:
