@@ -75,6 +75,18 @@ def test_settle_length_adds_mdll_settling_and_the_measured_span():
     assert n > est["k_ho"] + loop.N_MEAS
 
 
+def test_settle_length_waits_for_the_logic():
+    # the logic's latency delays the hand-over and LOCKED needs the count again in MDLL mode
+    n0, est = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32)
+    n_logic, _ = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32, latency=0)
+    assert n_logic == max(n0, int(np.ceil(loop.SETTLE_MARGIN * (est["k_ho"] + 1))) + 32 + 1)
+    n3, _ = loop.settle_length(curve, lambda v: 9.5e9, FREF, 0.35, 62.5e-12, PUMP, FILTER, 30e-12, 32, latency=3)
+    n_ho = est["k_ho"] + 3 + 1
+    assert n3 == max(int(np.ceil(loop.SETTLE_MARGIN * (n_ho + est["n_mdll"]))) + loop.N_MEAS,
+                     int(np.ceil(loop.SETTLE_MARGIN * n_ho)) + 32 + 3 + 1)
+    assert n3 > n0 and n3 > est["k_ho"] + 3 + 32
+
+
 def test_edge_errors_pairs_each_ref_edge():
     per = 1 / FREF
     refp = np.array([2e-9, 4e-9, 6e-9])
@@ -119,3 +131,41 @@ def test_pair_offset_refuses_a_dead_pump():
         loop.pair_offset(t, np.zeros_like(t), times, trains, e)
     with pytest.raises(BenchError):
         loop.pair_offset(t[:100], np.zeros(100), times, trains, e)
+
+
+def square(t, edges, width, vdd=0.7):
+    """A square wave high for `width` from each rising edge, with 10 ps ramps."""
+    v = np.zeros_like(t)
+    for a in edges:
+        v = np.maximum(v, np.clip((t - a + 5e-12) / 10e-12, 0, 1) * np.clip((a + width - t + 5e-12) / 10e-12, 0, 1))
+    return v * vdd
+
+
+def test_pll_start_delay_leads_the_feedback_edge_at_the_logic_edge():
+    # REF's pulse starts at 1 ns, REFG follows 40 ps after its crossing; FBG runs at a 1990 ps period
+    per, t_fb = 1 / FREF, 1990e-12
+    t = np.arange(0, 12e-9, 1e-12)
+    ref = 1e-9 + 10e-12 + per * np.arange(5)
+    fbg = 2.3e-9 + t_fb * np.arange(5)
+    w = {"v(REF)": square(t, ref, per / 2), "v(REFG)": square(t, ref + 40e-12, per / 2),
+         "v(FBG)": square(t, fbg, 125e-12)}
+    delay, got = loop.pll_start_delay(t, w, 0.7, per, 77, 62.5e-12, 2.5e-9)
+    assert got == pytest.approx(t_fb, abs=0.05e-12)
+    assert 2.5e-9 - per / 2 <= delay < 2.5e-9 - per / 2 + t_fb
+    # REFG's edge 77 then lies 62.5 ps before an FBG edge of the train
+    refg = delay + 10e-12 + 40e-12 + 77 * per
+    late = fbg[-1] + t_fb * np.arange(-200, 200)
+    assert np.min(np.abs(late - 62.5e-12 - refg)) < 0.1e-12
+
+
+def test_settle_deck_has_the_counter_unless_the_logic_is_given():
+    run = type("Run", (), {"vdd": 0.7})()
+    kw = dict(fref=FREF, band=6, ref_delay=2e-9, stop=10e-9, save=["v(VCTL)"], ring_lines="* ring")
+    counter = loop.settle_deck(run, cp_en=2.25e-9, **kw)
+    assert "xho REF INWIN RSTB INJ_EN VDD 0 gc_handover" in counter
+    assert ".options trtol=3 xtrtol=3" in counter and "d_cosim" not in counter
+    assert "vcpen CP_EN 0 pwl(" in counter
+    logic = loop.settle_deck(run, logic=Path("logic_build/gc_logic_cosim.so"), **kw)
+    assert 'd_cosim(simulation="logic_build/gc_logic_cosim.so"' in logic
+    assert ".options trtol=2 xtrtol=2" in logic
+    assert "gc_handover" not in logic and "vcpen" not in logic and "vinj" not in logic
