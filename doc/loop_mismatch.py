@@ -5,9 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+from characterisation import figures
+
 PLANNED = list(range(1, 9))
 SPUR_MAX = -30.0
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 COLUMNS = [("spur_dbc", "spur (dBc)", "{:.2f}"), ("halfrate_spur_dbc", "half-rate spur (dBc)", "{:.2f}"),
            ("pattern_ps", "period pattern (ps)", "{:.2f}"),
            ("fit_pair_offset_mdll_ps", "MDLL pair offset (ps)", "{:+.2f}"),
@@ -15,15 +16,6 @@ COLUMNS = [("spur_dbc", "spur (dBc)", "{:.2f}"), ("halfrate_spur_dbc", "half-rat
            ("fit_icp_mdll_ua", "MDLL Icp (uA)", "{:.0f}"), ("align_ps", "align (ps)", "{:.2f}"),
            ("settled", "settled", "{:.0f}"), ("vctl_v", "VCTL (V)", "{:.3f}"), ("band", "band", "{:.0f}")]
 COSTS = [("cost_wall_s", "ngspice wall, summed over decks (s)", "{:.0f}"), ("cost_cpu_s", "ngspice CPU (s)", "{:.0f}")]
-
-
-def figures(log):
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match[1]] = float(match[2])
-    return values
 
 
 def seed_result(out, seed):
