@@ -70,13 +70,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - run time never budgeted
      - medium
      - each bench states simulated time × step × runs in its header and prints cost_wall_s, cost_sim_ns; the README's bench cost table is measured
-     - loop, tt, 500 MHz (481b69c): 20 ns of the whole IP in closed loop 294 s on a loaded machine; loop runs 1,110–1,774 s each
+     - loop, tt, 500 MHz (481b69c): 20 ns of the whole IP in closed loop 294 s on a loaded machine; loop runs 1,110–1,774 s each; doubler 39–53 min a run (2,923–4,521 s of CPU) in design runs of a4a412f, over its 15 min (pending ``cost_doubler``)
 
    * - D10
      - 16 codes cannot give ±8 % in ≤ 0.75 % steps; a fixed delay step grows 9/7 from 7 to 9 GHz
      - high
      - gc_doubler: 5-bit trim by switched capacitance behind 4 kΩ on the Q side; ``char_doubler`` prints duty at codes 0, 16, 31 at 3.5 and 4.5 GHz
-     - char_doubler (design run before aef42bd): code 0 / 31 move duty −4.95 / +4.84 % at 3.5 GHz and −6.40 / +6.20 % at 4.5 GHz (tt); steps 0.24–0.48 %. The step is an RC delay, not a share of Tr, so the range is short of ±8 % (duty_trimmed pending)
+     - char_doubler (design run before aef42bd): code 0 / 31 move duty −4.95 / +4.84 % at 3.5 GHz and −6.40 / +6.20 % at 4.5 GHz (tt); steps 0.24–0.48 %. The step is an RC delay, not a share of Tr, so the range is short of ±8 % (duty_trimmed pending); the doubler bench (design runs of a4a412f) prints duty at codes 0, 16 and 31 for eight seeds at both range ends and walks as gc_qtrim, which the logic bench's nine qtrim cases hold to the bench's walk
 
    * - D11
      - a 20 % band on the output step misses a 2× gain error
@@ -141,8 +141,8 @@ the specification, medium where it breaks a budget of the plan, and low where it
    * - R9
      - the trim spans ±5 % at 3.5 GHz
      - high
-     - the doubler bench (next issue)
-     - not built: duty rows pending
+     - the doubler bench prints duty against code at both range ends for every seed; redesign the trim if the raw spread needs more
+     - doubler bench design runs of a4a412f: codes 0 / 31 reach −4.58 / +4.40 % (tt 437.5 MHz), −9.85 / +8.69 % (ss 562.5 MHz) and only −2.63 / +2.40 % (ff 437.5 MHz) from code 16, against raw duty 45.9–56.2 %; at ff three of eight walks end at an end code (kept duty within 1.43 %). The trim does not cover the raw spread at ff (pending ``r9_trim_range``); duty_trimmed is met at all six points (worst 1.69 %, ss 562.5 MHz)
 
    * - R10
      - R's kick makes a larger pump oscillate
@@ -280,7 +280,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the faults' reruns add about 52 core-minutes; a doubled PLL mirror leaves ss under 40 MHz; the doubler bench needs over 10 min
      - low
      - the cost table counts decks and faults; the pump fault quadruples the mirror; the doubler bench's budget is 15 min. Tested by the sign-off's fault runs
-     - The pump fault quadruples the mirror and is aimed at loop_bw, rerunning the model bench at every corner. The two faults took 271 s in the sign-off run of c6c3b01 (R20)
+     - The pump fault quadruples the mirror and is aimed at loop_bw, rerunning the model bench at every corner. The two faults took 271 s in the sign-off run of c6c3b01 (R20). The doubler bench runs its seeds side by side in three ngspice processes and took 39–53 min a run in design runs of a4a412f (B3)
 
 
 Later runs of the D rows

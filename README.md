@@ -55,7 +55,8 @@ each miss its figure and reason.
 | halfrate_spur (stretch) | ≤ −30 dBc | −37.5 | ss 562.5 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
 | supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.56 ps tt, 11.2 ps ss 562.5 MHz, 5.14 / 10.9 ps ff |
-| duty_raw, duty_trimmed | ≤ 6, ≤ 2 % | — | — | not built (the doubler bench, next issue) |
+| duty_raw | ≤ 6 % | 6.21 | ss 562.5 MHz | missed at 1 of 6 (seed 3); 4.63 / 5.09 % tt, 5.05 % ss 437.5 MHz, 4.43 / 5.20 % ff (design runs of a4a412f) |
+| duty_trimmed | ≤ 2 % | 1.69 | ss 562.5 MHz | met, 6 of 6: 0.63 / 0.78 % tt, 1.11 % ss 437.5 MHz, 1.43 / 1.26 % ff (design runs of a4a412f) |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
 | rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.162 tt, 0.145 ff |
 | loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss |
@@ -157,6 +158,7 @@ against about 183 s there).
 | osc | 6 | 8 min | 9–13 min | 4.5–6.2 min | 5.7–7.6 min | 308–435 s | the tuning run's two window ends side by side (C7) |
 | supply | 6 | 10 min | 19–32 min | 6.3–12.8 min | 6.0–10.6 min (over at ff 562.5 MHz) | 316–383 s | two lock runs, 2 ps operating points, REF from 2.0 ns (C11); pending `cost_supply` |
 | monitor | 3 | 8 min | 17–24 min | 5.0–7.2 min | 4.3–5.2 min | 301–306 s | SAR operating points by gmin stepping, tracking decks at 2 ps (C10) |
+| doubler | 6 | 15 min | — | — | 39–53 min in design runs of a4a412f (over) | 2,923–4,521 s | new: a read chain a seed with the averager preset (B3); pending `cost_doubler` |
 | char_cp | 3 | 3 min | about 2 min | about 1 min | 2.2–3.0 min (181 s at ff) | — | no separate op, gmin factor 1000 (C12); pending `cost_char_cp` |
 | char_lockwin | 3 | 3 min | about 2 min | about 1 min | 1.5–1.8 min | — | row `lockwin_window` |
 | logic | 1 | 1 min | 1 min | 0.8 min | 0.9 min | — | |

@@ -182,7 +182,20 @@ Each seed prints its duty at the three codes, every read with cA, cB, the read d
 the mean level, and the walk's codes, the kept code and the duty there. The seeds run in threads that
 share three ngspice processes.
 
-DOUBLER_RESULTS
+| corner | fref | duty_raw_err_pct | duty_trim_err_pct | codes 0 / 31 from 16 | kept at an end code | wall | cost_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 437.5 MHz | 4.63 | 0.63 | −4.58 / +4.40 % | 0 of 8 | 48.4 min | 3,598 |
+| tt | 562.5 MHz | 5.09 | 0.78 | −5.92 / +5.65 % | 0 of 8 | 39.7 min | 3,142 |
+| ss | 437.5 MHz | 5.05 | 1.11 | −7.46 / +6.94 % | 0 of 8 | 39.2 min | 3,165 |
+| ss | 562.5 MHz | 6.21 | 1.69 | −9.85 / +8.69 % | 0 of 8 | 42.9 min | 2,923 |
+| ff | 437.5 MHz | 4.43 | 1.43 | −2.63 / +2.40 % | 3 of 8 | 53.0 min | 4,521 |
+| ff | 562.5 MHz | 5.20 | 1.26 | −3.44 / +3.27 % | 3 of 8 | 51.9 min | 4,154 |
+
+The runs were made on a4a412f with `signoff sim`, all six side by side (three ngspice each, a load
+of 15 to 19 on 8 cores). Seed 3 reads 54.4–56.2 % at code 16 at every point, and duty_raw misses at
+ss 562.5 MHz. At ff the trim reaches less than the raw spread, and three walks end at an end code
+(design review R9). At ss 562.5 MHz the kept codes sit 1.0–1.7 % above 50 %, because the monitor reads
+CLKOUT's mean level (doc/failures.md B4). No walk stopped on an invalid read.
 
 ## loop
 
