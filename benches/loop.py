@@ -772,10 +772,10 @@ def main():
     t_pll = None
     if args.logic:
         rows, t_pll = logic_report(t, w, rows, per, vdd, band, start_edge)
-    settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t_pll)
+    settled_run1 = settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t_pll)
 
     t, w = whole.result()
-    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock)
+    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock, settled_run1)
     wall, sim = run.seconds["whole_ip"]
     figure("cost_run2_wall_s", wall)
     figure("cost_whole_ip_wall_s", lock_wall + wall)
@@ -873,16 +873,37 @@ def settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t0=None):
     if inj.size:
         figure("settle_cycles_after_handover", settle - cycle[min(k0, cycle.size - 1)])
     last = r >= r[-1] - (N_MEAS - 0.5) * per
-    tail = align[last]
-    drift = np.polyfit(r[last] - r[last][0], tail, 1)[0] * (N_MEAS - 1) * per if tail.size >= 2 else np.nan
+    worst, drift, settled = settled_span(r[last], align[last], per)
     figure("settle_vctl_v", float(np.mean(w["v(VCTL)"][t >= r[last][0]])))
-    figure("settle_align_ps", np.max(np.abs(tail)) * 1e12)
+    figure("settle_align_ps", worst * 1e12)
     figure("settle_align_pfd_ps", np.max(np.abs(pfd[last])) * 1e12)
     figure("settle_drift_ps", abs(drift) * 1e12)
-    figure("settle_settled", int(np.max(np.abs(tail)) <= SETTLED_PS * 1e-12 and abs(drift) <= DRIFT_PS * 1e-12))
+    figure("settle_settled", int(settled))
+    return settled
 
 
-def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock):
+def settled_span(times, align, per):
+    """Worst |align| and its drift over the measured span, and whether both are inside their bars."""
+    times, align = np.asarray(times, float), np.asarray(align, float)
+    if align.size < 2 or not np.all(np.isfinite(align)):
+        raise BenchError(f"settled: {align.size} aligned edges in the measured span, or a gap among them")
+    worst = float(np.max(np.abs(align)))
+    drift = float(np.polyfit(times - times[0], align, 1)[0] * (N_MEAS - 1) * per)
+    return worst, drift, worst <= SETTLED_PS * 1e-12 and abs(drift) <= DRIFT_PS * 1e-12
+
+
+def lock_figure(worst, settled_run2, settled_run1):
+    """align_ps, the lock rows' figure, only from runs that have settled; otherwise the reason, and no figure."""
+    figure("align_max_ps", worst * 1e12)
+    if settled_run2 and settled_run1:
+        figure("align_ps", worst * 1e12)
+        return
+    which = " and ".join(name for name, ok in (("run 2", settled_run2), ("the settling run", settled_run1)) if not ok)
+    print(f"lock: {which} did not settle (|align| <= {SETTLED_PS} ps and drift <= {DRIFT_PS} ps over "
+          f"{N_MEAS} periods), so align_ps is not given and the lock rows fail", file=sys.stderr, flush=True)
+
+
+def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock, settled_run1):
     meas_from = stop - N_MEAS * per
     refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
     fbmux = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
@@ -913,13 +934,12 @@ def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock):
     first = (t >= meas_from) & (t < meas_from + per)
     lastp = t >= stop - per
     dv = float(np.mean(w["v(VCTL)"][lastp]) - np.mean(w["v(VCTL)"][first]))
-    drift = np.polyfit(window - window[0], align, 1)[0] * (window.size - 1) * per if window.size >= 2 else np.nan
-    worst = np.max(np.abs(align))
+    worst, drift, settled = settled_span(window, align, per)
 
-    figure("align_ps", worst * 1e12)
+    lock_figure(worst, settled, settled_run1)
     figure("align_mean_ps", np.mean(align) * 1e12)
     figure("align_drift_ps", abs(drift) * 1e12)
-    figure("settled", int(worst <= SETTLED_PS * 1e-12 and abs(drift) <= DRIFT_PS * 1e-12))
+    figure("settled", int(settled))
     figure("align_pfd_ps", np.max(np.abs(align_pfd)) * 1e12)
     figure("align_pfd_mean_ps", np.mean(align_pfd) * 1e12)
     for k, a in enumerate(align):

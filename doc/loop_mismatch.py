@@ -13,7 +13,7 @@ COLUMNS = [("spur_dbc", "spur (dBc)", "{:.2f}"), ("halfrate_spur_dbc", "half-rat
            ("pattern_ps", "period pattern (ps)", "{:.2f}"),
            ("fit_pair_offset_mdll_ps", "MDLL pair offset (ps)", "{:+.2f}"),
            ("fit_pair_offset_pll_ps", "PLL pair offset (ps)", "{:+.2f}"),
-           ("fit_icp_mdll_ua", "MDLL Icp (uA)", "{:.0f}"), ("align_ps", "align (ps)", "{:.2f}"),
+           ("fit_icp_mdll_ua", "MDLL Icp (uA)", "{:.0f}"), ("align_max_ps", "align (ps)", "{:.2f}"),
            ("settled", "settled", "{:.0f}"), ("vctl_v", "VCTL (V)", "{:.3f}"), ("band", "band", "{:.0f}")]
 COSTS = [("cost_wall_s", "ngspice wall, summed over decks (s)", "{:.0f}"), ("cost_cpu_s", "ngspice CPU (s)", "{:.0f}")]
 

@@ -169,3 +169,46 @@ def test_settle_deck_has_the_counter_unless_the_logic_is_given():
     assert 'd_cosim(simulation="logic_build/gc_logic_cosim.so"' in logic
     assert ".options trtol=2 xtrtol=2" in logic
     assert "gc_handover" not in logic and "vcpen" not in logic and "vinj" not in logic
+
+
+def test_settled_span_reads_a_drifting_series():
+    # align within 3 ps but drifting 0.12 ps a period: 0.84 ps over the 8 measured periods
+    per = 1 / 562.5e6
+    times = np.arange(loop.N_MEAS) * per
+    align = 1.34e-12 - 0.12e-12 * np.arange(loop.N_MEAS)
+    worst, drift, settled = loop.settled_span(times, align, per)
+    assert worst == pytest.approx(1.34e-12)
+    assert drift == pytest.approx(-0.84e-12)
+    assert not settled
+
+
+def test_settled_span_passes_a_quiet_series():
+    per = 1 / 500e6
+    times = np.arange(loop.N_MEAS) * per
+    align = 1.2e-12 + 0.02e-12 * (-1) ** np.arange(loop.N_MEAS)
+    worst, drift, settled = loop.settled_span(times, align, per)
+    assert worst == pytest.approx(1.22e-12)
+    assert abs(drift) < 0.05e-12
+    assert settled
+
+
+def test_settled_span_refuses_a_gap():
+    per = 1 / 500e6
+    with pytest.raises(BenchError):
+        loop.settled_span([0.0, per, 2 * per], [1e-12, np.nan, 1e-12], per)
+
+
+def test_lock_figure_only_from_settled_runs(capsys):
+    loop.lock_figure(1.34e-12, False, True)
+    out = capsys.readouterr()
+    assert "align_max_ps = 1.34" in out.out
+    assert "align_ps =" not in out.out.replace("align_max_ps", "")
+    assert "run 2 did not settle" in out.err
+
+    loop.lock_figure(1.34e-12, True, False)
+    out = capsys.readouterr()
+    assert "align_ps =" not in out.out.replace("align_max_ps", "")
+    assert "the settling run did not settle" in out.err
+
+    loop.lock_figure(1.18e-12, True, True)
+    assert "align_ps = 1.18" in capsys.readouterr().out

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WRITER = ROOT / "doc" / "loop_mismatch.py"
 FIGURES = {"spur_dbc": -27.5, "halfrate_spur_dbc": -41.0, "pattern_ps": 6.1, "fit_pair_offset_mdll_ps": -2.4,
-           "fit_pair_offset_pll_ps": 3.3, "fit_icp_mdll_ua": 310.0, "align_ps": 1.1, "settled": 1, "vctl_v": 0.41,
+           "fit_pair_offset_pll_ps": 3.3, "fit_icp_mdll_ua": 310.0, "align_max_ps": 1.1, "settled": 1, "vctl_v": 0.41,
            "band": 12, "cost_wall_s": 1150.0, "cost_cpu_s": 2010.0}
 
 

@@ -243,7 +243,8 @@ MHz run 2's figures at 2 ps were within 0.1 ps and 0.05 dB of the 1 ps run (L23)
 
 | figure | meaning |
 |---|---|
-| align_ps, align_drift_ps, settled | run 2: worst \|own edge − REF\| at the stage-1 mux over the last 8 periods, the fitted line's change over them, and 1 when ≤ 3 ps and ≤ 0.5 ps |
+| align_max_ps, align_drift_ps, settled | run 2: worst \|own edge − REF\| at the stage-1 mux over the last 8 periods, the fitted line's change over them, and 1 when ≤ 3 ps and ≤ 0.5 ps |
+| align_ps | the lock rows' figure: align_max_ps, given only when run 2 and the settling run have both settled. Otherwise the bench says which run did not settle and gives no align_ps, so the lock rows fail (review R39) |
 | spur_dbc, halfrate_spur_dbc, power_mw, pattern_ps | run 2: sidebands of CLKOUT, power from VDD, worst stage-1 period against the mean of the eight |
 | sel_open_ps, sel_close_ps | run 2: SEL's half-supply points against the replaced edge |
 | lock_point_vctl_v, lock_point_err_ps, lock_point_*k*_charge_fc | the lock point, the PFD-pin error there, the net charge a period at each level |
