@@ -892,6 +892,21 @@ def settled_span(times, align, per):
     return worst, drift, worst <= SETTLED_PS * 1e-12 and abs(drift) <= DRIFT_PS * 1e-12
 
 
+def fall_dip(ups, fall):
+    """The stage-1 period that ends at the first edge after REF's fall, less the median of the six periods that
+    end at neither that edge nor the injected edge (ups: the nine stage-1 rises of one REF period, the first and
+    last of them the injected edges)."""
+    periods = np.diff(ups)
+    if periods.size != 8:
+        raise BenchError(f"fall_dip: {ups.size} stage-1 edges in a REF period, not 9")
+    after = int(np.searchsorted(ups, fall))
+    if not 1 <= after <= 7:
+        raise BenchError(f"fall_dip: REF's fall at {fall:g} s lies outside the REF period's inner edges")
+    at_fall = after - 1
+    others = [k for k in range(7) if k != at_fall]
+    return float(periods[at_fall] - np.median(periods[others]))
+
+
 def lock_figure(worst, settled_run2, settled_run1):
     """align_ps, the lock rows' figure, only from runs that have settled; otherwise the reason, and no figure."""
     figure("align_max_ps", worst * 1e12)
@@ -919,12 +934,16 @@ def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock, settled_run1):
     g_edges = refg[(refg >= meas_from) & (refg < stop - per / 2)]
     align_pfd = np.array([nearest(fbg, r, per / 16) - r for r in g_edges])
     cycles = np.array([np.sum((fbmux > a + per / 16) & (fbmux <= b + per / 16)) for a, b in zip(window[:-1], window[1:])])
-    pattern = []
+    ref_fall = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"], "fall")
+    pattern, dips = [], []
     for a, b in zip(window[:-1], window[1:]):
         ups = stage1[(stage1 > a - per / 16) & (stage1 <= b + per / 16)]
         if ups.size == 9:
             periods = np.diff(ups)
             pattern.append(np.max(np.abs(periods - np.mean(periods))))
+            fall = ref_fall[(ref_fall > a) & (ref_fall < b)]
+            if fall.size == 1:
+                dips.append(fall_dip(ups, fall[0]))
     opens = [nearest(sel_up, r, per / 8) - r for r in window if np.any(np.abs(sel_up - r) <= per / 8)]
     closes = [nearest(sel_dn, r, per / 8) - r for r in window if np.any(np.abs(sel_dn - r) <= per / 8)]
     clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
@@ -951,6 +970,9 @@ def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock, settled_run1):
     if not pattern:
         raise BenchError("no reference period holds exactly 8 ring periods at stage 1")
     figure("pattern_ps", np.max(pattern) * 1e12)
+    if len(dips) != len(pattern):
+        raise BenchError(f"REF falls once inside only {len(dips)} of the {len(pattern)} REF periods with 8 ring periods")
+    figure("ref_fall_dip_ps", dips[int(np.argmax(np.abs(dips)))] * 1e12)
     if len(opens) < window.size or len(closes) < window.size:
         raise BenchError(f"SEL crosses half supply near only {min(len(opens), len(closes))} of {window.size} replaced edges")
     figure("sel_open_ps", np.max(opens) * 1e12)

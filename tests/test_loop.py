@@ -212,3 +212,18 @@ def test_lock_figure_only_from_settled_runs(capsys):
 
     loop.lock_figure(1.18e-12, True, True)
     assert "align_ps = 1.18" in capsys.readouterr().out
+
+
+def test_fall_dip_against_the_six_other_periods():
+    # eight 250 ps periods, the one ending after REF's fall 2.3 ps short and the injected one 4.1 ps short
+    periods = np.full(8, 250e-12)
+    periods[3] -= 2.3e-12
+    periods[7] -= 4.1e-12
+    ups = 10e-12 + np.concatenate([[0.0], np.cumsum(periods)])
+    fall = 1e-9  # REF's fall, four ring periods after the injected edge
+    assert loop.fall_dip(ups, fall) == pytest.approx(-2.3e-12)
+
+
+def test_fall_dip_refuses_a_short_period_list():
+    with pytest.raises(BenchError):
+        loop.fall_dip(np.arange(8) * 250e-12, 1e-9)
