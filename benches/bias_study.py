@@ -1,0 +1,133 @@
+"""Head bias study"""
+
+# The ring of four at band 7 with an ideal head bias in place of gc_bias: a 1-fin pmos_lvt diode carrying
+# I0 * (1 + slope * (VDD / VDD0 - 1)). Prints the ring frequency at VCTL 0.35 V and its supply
+# sensitivity s from VDD -/+ 2 % (ring and bias together, VCTL held), or with --shift the frequency
+# with the diode's threshold moved by -/+ 15 mV at VCTL = VDD/2. Not part of the sign-off run.
+# Cost: 3 runs x 3 ns at 1 ps a deck, about 25 s of CPU.
+
+import argparse
+import itertools
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
+# process, supply, temperature, R and C scale
+POINTS = {"tt25": ("TT", 0.70, 25, 1.0), "tt-40": ("TT", 0.70, -40, 1.0), "tt125": ("TT", 0.70, 125, 1.0),
+          "ss125": ("SS", 0.665, 125, 1.2), "ss-40": ("SS", 0.665, -40, 1.2),
+          "ff-40": ("FF", 0.735, -40, 0.8), "ff125": ("FF", 0.735, 125, 0.8)}
+BAND = 7
+
+
+def netlist(cell):
+    """A cell file as signoff writes it: comments dropped, transistors as OSDI instances."""
+    out = []
+    for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
+        code = line.split(" $ ")[0].rstrip()
+        if not code or code.startswith("*"):
+            continue
+        out.append("N" + code if code[:1] in "Mm" else code)
+    return "\n".join(out)
+
+
+def deck(point, current, slope, shift, floor_held):
+    proc, vdd, temp, scale = POINTS[point]
+    cells = "\n".join(netlist(c) for c in ("gc_inj_mux", "gc_delay_cell", "gc_tap", "gc_ring"))
+    if floor_held:
+        # the delay cell's floor gate on a fixed source instead of VDD
+        cells = cells.replace("NMNF T VDD VSS VSS", "NMNF T vfl VSS VSS")
+    vctl = vdd / 2 if shift is not None else 0.35
+    bits = [(BAND >> k) & 1 for k in range(4)]
+    runs = [("n", 1.0)] if shift is not None else [("n", 1.0), ("lo", 0.98), ("hi", 1.02)]
+    control = []
+    for k, (tag, factor) in enumerate(runs):
+        if k:
+            control += [f"alterparam vsc={factor}", "reset"]
+        control += ["run", "let vd4 = v(xring.o4n)-v(xring.o4p)",
+                    f"meas tran t{tag} trig vd4 val=0 rise=3 targ vd4 val=0 rise=7",
+                    f"meas tran vbp{tag} avg v(vbp) from=1n to=3n"]
+    return f"""* head bias study, {point}
+.include {MODELS.format(proc)}
+.option seed=1 method=trap rshunt=1e12 chgtol=1e-16
+.temp {temp}
+.param vdd={vdd} rscale={scale} cscale={scale} cwire=0.15e-15 vsc=1
+.global vfl
+{cells}
+VR VDD 0 {{vdd*vsc}}
+VFL vfl 0 {vdd}
+NMPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n delvtrand={shift or 0}
+BHEAD VBP 0 I={{{current}*(1+{slope}*(v(VDD)/vdd-1))}}
+VSEL SEL 0 pwl(0 {{vdd}} 40p {{vdd}} 45p 0)
+VSELB SELB 0 pwl(0 0 40p 0 45p {{vdd}})
+VRP REFP 0 pwl(0 0 10p 0 15p {{vdd}})
+VRN REFN 0 pwl(0 {{vdd}} 10p {{vdd}} 15p 0)
+VCTL VCTL 0 {vctl}
+VB0 B0 0 {{{bits[0]}*vdd}}
+VB1 B1 0 {{{bits[1]}*vdd}}
+VB2 B2 0 {{{bits[2]}*vdd}}
+VB3 B3 0 {{{bits[3]}*vdd}}
+XRING REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring
+{chr(10).join(f"CL{k}{s} T{k}{s} 0 0.5f" for k in range(1, 5) for s in "PN")}
+.tran 0.5p 3n 0 1p
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def simulate(out, name, text):
+    path = out / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=out, capture_output=True, text=True)
+    (out / f"{name}.log").write_text(result.stdout + result.stderr)
+    values = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+    if "tn" not in values:
+        raise SystemExit(f"bias_study: {name} gave no period (see {path.with_suffix('.log')})")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "bias_study")
+    parser.add_argument("--current", nargs="+", default=["15u"], help="diode currents at nominal VDD")
+    parser.add_argument("--slope", nargs="+", type=float, default=[0.0], help="(dI/I)/(dV/V) of the diode current")
+    parser.add_argument("--points", nargs="+", default=list(POINTS), choices=list(POINTS))
+    parser.add_argument("--shift", action="store_true", help="diode threshold -/+ 15 mV at VCTL = VDD/2")
+    parser.add_argument("--floor-held", action="store_true", help="the delay cell's floor gate held at nominal VDD")
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                         "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    shifts = (-0.015, 0.0, 0.015) if args.shift else (None,)
+    jobs = list(itertools.product(args.current, args.slope, args.points, shifts))
+
+    # two decks at a time
+    def one(job):
+        current, slope, point, shift = job
+        name = f"{point}_{current}_{slope:g}" + (f"_{shift * 1e3:+.0f}mV" if shift is not None else "")
+        name += "_floor" if args.floor_held else ""
+        print(f"bias_study: {name} started", file=sys.stderr, flush=True)
+        return job, simulate(args.out, name, deck(point, current, slope, shift, args.floor_held))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(pool.map(one, jobs))
+
+    # one line a point
+    for current, slope, point in itertools.product(args.current, args.slope, args.points):
+        if args.shift:
+            f = {d: 4e-9 / results[(current, slope, point, d)]["tn"] for d in shifts}
+            print(f"{point} I0 {current} slope {slope:g}: f_ghz {f[0.0]:.4f} shift_minus_pct "
+                  f"{(f[-0.015] / f[0.0] - 1) * 100:+.2f} shift_plus_pct {(f[0.015] / f[0.0] - 1) * 100:+.2f}")
+        else:
+            v = results[(current, slope, point, None)]
+            print(f"{point} I0 {current} slope {slope:g}: f_ghz {4e-9 / v['tn']:.4f} "
+                  f"s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} vbp_v {v['vbpn']:.4f}")
+
+
+if __name__ == "__main__":
+    main()
