@@ -1,10 +1,6 @@
 """Head bias study"""
 
-# The ring of four at band 7 with an ideal head bias in place of gc_bias: a 1-fin pmos_lvt diode carrying
-# I0 * (1 + slope * (VDD / VDD0 - 1)). Prints the ring frequency at VCTL 0.35 V and its supply
-# sensitivity s from VDD -/+ 2 % (ring and bias together, VCTL held), or with --shift the frequency
-# with the diode's threshold moved by -/+ 15 mV at VCTL = VDD/2. Not part of the sign-off run.
-# Cost: 3 runs x 3 ns at 1 ps a deck, about 25 s of CPU.
+# Not part of the sign-off run. Cost: a deck is 3 runs (or 1) x 3 ns at 1 ps, about 25 s of CPU.
 
 import argparse
 import itertools
@@ -23,10 +19,10 @@ POINTS = {"tt25": ("TT", 0.70, 25, 1.0), "tt-40": ("TT", 0.70, -40, 1.0), "tt125
 BAND = 7
 
 
-def netlist(cell):
+def netlist(path):
     """A cell file as signoff writes it: comments dropped, transistors as OSDI instances."""
     out = []
-    for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         code = line.split(" $ ")[0].rstrip()
         if not code or code.startswith("*"):
             continue
@@ -34,13 +30,22 @@ def netlist(cell):
     return "\n".join(out)
 
 
-def deck(point, current, slope, shift, floor_held):
+def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spread_run=False):
     proc, vdd, temp, scale = POINTS[point]
-    cells = "\n".join(netlist(c) for c in ("gc_inj_mux", "gc_delay_cell", "gc_tap", "gc_ring"))
+    if resistor_set:
+        current = f"({current}/{scale})"
+    if bias is not None and spread_run:
+        shift = 0.0
+    cells = "\n".join(netlist(ROOT / "spice" / f"{c}.sp") for c in ("gc_inj_mux", "gc_delay_cell", "gc_tap", "gc_ring"))
     if floor_held:
         # the delay cell's floor gate on a fixed source instead of VDD
         cells = cells.replace("NMNF T VDD VSS VSS", "NMNF T vfl VSS VSS")
     vctl = vdd / 2 if shift is not None else 0.35
+    if bias is None:
+        head = (f"NMPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n delvtrand={shift or 0}\n"
+                f"BHEAD VBP 0 I={{{current}*(1+{slope}*(v(VDD)/vdd-1))}}")
+    else:
+        head = bias + "\nXBIAS VDD IBN VBP VBC VMID VDD 0 gc_bias"
     bits = [(BAND >> k) & 1 for k in range(4)]
     runs = [("n", 1.0)] if shift is not None else [("n", 1.0), ("lo", 0.98), ("hi", 1.02)]
     control = []
@@ -59,8 +64,7 @@ def deck(point, current, slope, shift, floor_held):
 {cells}
 VR VDD 0 {{vdd*vsc}}
 VFL vfl 0 {vdd}
-NMPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n delvtrand={shift or 0}
-BHEAD VBP 0 I={{{current}*(1+{slope}*(v(VDD)/vdd-1))}}
+{head}
 VSEL SEL 0 pwl(0 {{vdd}} 40p {{vdd}} 45p 0)
 VSELB SELB 0 pwl(0 0 40p 0 45p {{vdd}})
 VRP REFP 0 pwl(0 0 10p 0 15p {{vdd}})
@@ -92,17 +96,26 @@ def simulate(out, name, text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="The ring of four at band 7 with an ideal head bias (a 1-fin pmos_lvt "
+                                     "diode carrying I0 * (1 + slope * (VDD / VDD0 - 1))) or a gc_bias file: the ring "
+                                     "frequency and s from VDD -/+ 2 % (ring and bias together, VCTL 0.35 V held), or "
+                                     "the frequency under a diode shift or seeds at VCTL = VDD/2.")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "bias_study")
     parser.add_argument("--current", nargs="+", default=["15u"], help="diode currents at nominal VDD")
     parser.add_argument("--slope", nargs="+", type=float, default=[0.0], help="(dI/I)/(dV/V) of the diode current")
     parser.add_argument("--points", nargs="+", default=list(POINTS), choices=list(POINTS))
     parser.add_argument("--shift", action="store_true", help="diode threshold -/+ 15 mV at VCTL = VDD/2")
+    parser.add_argument("--resistor-set", action="store_true", help="the diode current scales as 1/R over the corners")
+    parser.add_argument("--bias", type=Path, help="a gc_bias file in place of the ideal bias")
+    parser.add_argument("--seeds", type=int, default=0, help="with --bias: seeds 1..N of delvtrand N(0, 15 mV) on gc_bias at VCTL = VDD/2; none: s at VCTL 0.35 V")
     parser.add_argument("--floor-held", action="store_true", help="the delay cell's floor gate held at nominal VDD")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                          "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    if args.bias:
+        spread(args)
+        return
     shifts = (-0.015, 0.0, 0.015) if args.shift else (None,)
     jobs = list(itertools.product(args.current, args.slope, args.points, shifts))
 
@@ -111,8 +124,9 @@ def main():
         current, slope, point, shift = job
         name = f"{point}_{current}_{slope:g}" + (f"_{shift * 1e3:+.0f}mV" if shift is not None else "")
         name += "_floor" if args.floor_held else ""
+        name += "_rset" if args.resistor_set else ""
         print(f"bias_study: {name} started", file=sys.stderr, flush=True)
-        return job, simulate(args.out, name, deck(point, current, slope, shift, args.floor_held))
+        return job, simulate(args.out, name, deck(point, current, slope, shift, args.floor_held, args.resistor_set))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(pool.map(one, jobs))
@@ -127,6 +141,39 @@ def main():
             v = results[(current, slope, point, None)]
             print(f"{point} I0 {current} slope {slope:g}: f_ghz {4e-9 / v['tn']:.4f} "
                   f"s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} vbp_v {v['vbpn']:.4f}")
+
+
+def spread(args):
+    """The ring at band 7 and VCTL = VDD/2 with the given gc_bias, nominal and under seeds 1..N."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gcsim
+    nominal = netlist(args.bias)
+    jobs = list(itertools.product(args.points, range(args.seeds + 1)))
+
+    # two decks at a time
+    def one(job):
+        point, seed = job
+        text = nominal if seed == 0 else gcsim.with_mismatch(nominal, seed, 0.015, cells=["gc_bias"])[0]
+        name = f"{point}_{args.bias.stem}_seed{seed}"
+        print(f"bias_study: {name} started", file=sys.stderr, flush=True)
+        return job, simulate(args.out, name, deck(point, None, 0.0, None, False, False, bias=text, spread_run=args.seeds > 0))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(pool.map(one, jobs))
+
+    # one line a point
+    for point in args.points:
+        f = [4e-9 / results[(point, seed)]["tn"] for seed in range(args.seeds + 1)]
+        moved = [(x / f[0] - 1) * 100 for x in f[1:]]
+        vbp = [results[(point, seed)]["vbpn"] for seed in range(args.seeds + 1)]
+        line = f"{point} {args.bias.name}: f_ghz {f[0]:.4f} vbp_v {vbp[0]:.4f}"
+        if not args.seeds:
+            v = results[(point, 0)]
+            line += f" s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} (VCTL 0.35 V)"
+        if moved:
+            line += (f" spread_pct {min(moved):+.2f} to {max(moved):+.2f} vbp_v {min(vbp[1:]):.4f} to {max(vbp[1:]):.4f}"
+                     f" seeds {' '.join(f'{x:+.1f}' for x in moved)}")
+        print(line)
 
 
 if __name__ == "__main__":
