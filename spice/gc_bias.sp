@@ -1,4 +1,28 @@
-* gc_bias: pump and comparator bias, ring head bias, VMID
+* gc_bias: reference currents, supply-compensated ring head bias, VMID.
+* IBN: gate=drain of a diode nmos_lvt nfin=2 l=40n carrying 10 uA at tt (mirror unit for gc_cp).
+* VBC: a second such diode (10 uA) for the monitor comparator.
+* VBP: head bias of the ring (design review D8, R6). A PMOS diode (a 1-fin replica of the heads) whose
+*      current is a nearly supply-independent sink minus an injector that grows with VDD, so VDD-VBP falls as VDD
+*      rises and the diode current drops by (dI/I)/(dV/V) = -1.55..-1.73 over the corners, which cancels the
+*      ring's own supply push at a held VCTL (+0.29..+0.54 over the corners with a constant head current). The sink is a
+*      Vgs/R reference (MRN1 across R5, self-biased through MRN2 and the PMOS mirror), the injector a
+*      mirror of (VDD - Vsg)/R6; R5 and R6 are the same kind, so the resistor spread cancels in their
+*      ratio, and both currents are strong-inversion or resistor-set, so the compensation holds its
+*      size over the three corners (the first design's subthreshold injector did not: ring |s|
+*      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C). Measured (char_ring, band 7, VCTL 0.35 V): s_ring +0.078 tt,
+*      +0.163 ss, -0.178 ff; supply bench |s| 0.079 tt 437.5 MHz (band 9), 0.126 ss 437.5 MHz (band 4),
+*      0.145 ss 562.5 MHz (band 1; a design run of the bench script with the netlist signoff wrote),
+*      0.078 ff 437.5 MHz (band 15), 0.261 ff 562.5 MHz (band 12), 0.021 tt 562.5 MHz (band 5).
+*      VBP settles to 1 mV in 1.9 / 3.4 / 1.3 ns from EN at tt / ss / ff (char_force). Figures here are
+*      from runs of the circuit of commit 43cae4f (signoff sim unless named otherwise).
+*      NOT held at the other temperature ends (char_ring, same commit): s_ring +3.13 ff 125 C, +2.37 ss
+*      -40 C, -0.37 tt 125 C; no operating point for char_ring at tt -40 C (design failures, F14).
+* VMID = VDD/2 from a divider through a class-AB follower pair (design review R13): VMID - VDD/2 = -9.0 /
+*      -13.7 / -5.2 mV at tt / ss / ff (replica-chain mismatch into the divider); FORCE settles VCTL and VZ
+*      to VMID +-5 mV in 18.3 / 32.3 / 9.8 ns, time constant <= 6.7 / 12.5 / 3.3 ns (char_force).
+*      Power at rest 91.6 / 68.9 / 129.8 uW at tt / ss / ff (budget 0.1 mW at tt).
+* EN low: IBN and VBC to VSS, VBP to VDD, the VBP reference and injector off.
+* Ports: EN IBN VBP VBC VMID VDD VSS.  Budget: <= 0.1 mW, settles < 50 ns.
 .subckt gc_bias EN IBN VBP VBC VMID VDD VSS
 MIE ENB EN VSS VSS nmos_lvt nfin=1 l=20n   $ EN inverter, logic only
 MIP ENB EN VDD VDD pmos_lvt nfin=1 l=20n
@@ -10,28 +34,29 @@ MSB rb ENB VDD VDD pmos_lvt nfin=4 l=20n   $ enable switch of the VBC reference
 R2 rb VBC {31k*rscale}                     $ 10 uA at tt into the VBC diode
 MD2 VBC VBC VSS VSS nmos_lvt nfin=2 l=40n  $ VBC diode, same unit as IBN
 MO2 VBC ENB VSS VSS nmos_lvt nfin=1 l=20n  $ EN low: VBC to VSS
-* Ring head bias: a Vgs/R reference whose mirror diode is a buffered replica of the heads
-MRN1 X A VSS VSS nmos_slvt nfin=4 l=40n    $ reference device, Vgs about 0.29 V across R5 (strong inversion, slvt); l=40n for a flat supply response
-R5 A VSS {10k*rscale}                      $ sets the replica current, 27 uA at tt; scales as 1/R, so the heads are weaker at ss and stronger at ff
-MRN2 W X A VSS nmos_slvt nfin=16 l=20n     $ closes the reference loop; 16 fins keep X low enough that MRP2 stays saturated at ss -40 C
-MPD W VBP VDD VDD pmos_lvt nfin=2 l=20n    $ replica of the heads (lvt, l=20n), 13.5 uA a fin at tt; its gate is VBP, its current the reference's
-MRP2 X VBP VDD VDD pmos_lvt nfin=2 l=40n   $ feeds MRN1 from the same gate, in place of the reference's mirror diode
-MNF VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ source follower: drives the 6 x 80 head fins from W with about 1/gm of source impedance
-RPD VBP rpd {8k*rscale}                    $ the follower's load, about 25 uA
-MPDS rpd EN VSS VSS nmos_lvt nfin=4 l=20n  $ EN low: no current in RPD
-CW W VSS {10f*cscale}                      $ dominant pole of the replica loop
-CX X VSS {5f*cscale}                       $ the reference loop's pole, as in the first design (F10)
-* Ripple feed-forward: VDD's ripple above about 25 MHz enters A, so the replica current falls as VDD rises; at DC no current flows
-RAC VDD cpl {3.6k*rscale}                  $ sets the ripple gain; 3.6 kohm balances ss -40 C against ff -40 C
-CAC cpl A {2p*cscale}                      $ high-pass corner 22 MHz at tt, below the supply bench's 100 MHz
-MWO W EN VDD VDD pmos_lvt nfin=1 l=20n     $ EN low: W to VDD, follower off
-MRXO X ENB VSS VSS nmos_lvt nfin=1 l=20n   $ EN low: X to VSS
-MSU1 sb X VDD VDD pmos_rvt nfin=1 l=40n    $ start-up: while X is low (no current), sb high pulls W down
-MSU2 sb X VSS VSS nmos_lvt nfin=2 l=20n    $ start-up inverter, off once X is up
-MSU3 W sb su VSS nmos_lvt nfin=1 l=40n     $ start-up pull-down on W
+* VBP reference: I = Vgs(MRN1)/R5, about 2 uA at tt, nearly independent of VDD
+MRN1 X A VSS VSS nmos_lvt nfin=4 l=40n     $ reference device: its Vgs (about 0.25 V) sits across R5
+R5 A VSS {120k*rscale}                     $ sets the reference current; same kind as R6 (ratio holds over spread)
+MRN2 pg X A VSS nmos_slvt nfin=16 l=20n    $ closes the loop; slvt, 16 fins: low Vgs keeps X near 0.42 V, MRP2 in saturation
+MRP1 pg pg VDD VDD pmos_lvt nfin=1 l=40n   $ PMOS mirror diode
+MRP2 X pg VDD VDD pmos_lvt nfin=1 l=40n    $ mirror output into MRN1
+CX X VSS {5f*cscale}                       $ compensation: without it the reference loop oscillates (A 0.17-0.28 V at ff); 5 fF settles it within 2.6 ns at ss
+MRPO pg EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: mirror off
+MRXO X ENB VSS VSS nmos_lvt nfin=1 l=20n   $ EN low: X to VSS (a DC path)
+MSU1 sb X VDD VDD pmos_rvt nfin=1 l=40n    $ start-up: while X is low (no current), sb high pulls pg down
+MSU2 sb X VSS VSS nmos_lvt nfin=2 l=20n    $ start-up inverter, low threshold: off once X is up
+MSU3 pg sb su VSS nmos_lvt nfin=1 l=40n    $ start-up pull-down on pg
 MSU4 su EN VSS VSS nmos_lvt nfin=1 l=20n   $ start-up only while EN
+MNS VBP A VSS VSS nmos_lvt nfin=60 l=40n   $ sink: 15 x the reference device (~31 uA at tt); sets the diode current 9 uA and so the compensation: 64 fins gave ring |s| +0.28 tt, +0.36 ss
+* injector: (VDD - Vsg)/R6 mirrored 2:1 into VBP, grows with VDD (relative slope ~2)
+MPB pi pi VDD VDD pmos_lvt nfin=2 l=20n    $ injector diode
+R6 pi rbx {32k*rscale}                     $ sets the injector current, ~11 uA at tt; the compensation's size is R5/R6
+MRB rbx EN VSS VSS nmos_lvt nfin=4 l=20n   $ EN low: injector branch off
+MPI VBP pi VDD VDD pmos_lvt nfin=4 l=20n   $ injector: 2 x the diode branch (~22 uA at tt)
+MPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n  $ VBP diode, 1 fin at ~11 uA: VDD-VBP ~0.44 V at tt; heads are 4 x 80 fins
 MPO VBP EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: VBP to VDD (heads off)
-CD VBP VDD {20f*cscale}                    $ decap to VDD against the heads' kickback
+CD VBP VDD {20f*cscale}                   $ decap to VDD against head kickback; 20 fF (not 100): VBP settles in ~2 ns at ss (the 100 fF of the
+*                                            first design took 4 ns, and the supply bench measured the ring before that: failure F9)
 * VMID buffer (design review R13): FORCE pulls the loop filter (C1 10 pF, C2 0.5 pF) to VMID, so VMID needs a
 * low source impedance. Class-AB source-follower pair (NMOS up, PMOS down) biased by replica diodes
 * around the divider node vref: at rest both followers carry K x the replica current, VMID = vref; a
@@ -53,13 +78,13 @@ Cw_rb rb VSS {cwire}
 Cw_IBN IBN VSS {cwire}
 Cw_VBC VBC VSS {cwire}
 Cw_VBP VBP VSS {cwire}
+Cw_rbx rbx VSS {cwire}
+Cw_pi pi VSS {cwire}
 Cw_su su VSS {cwire}
 Cw_sb sb VSS {cwire}
+Cw_pg pg VSS {cwire}
 Cw_A A VSS {cwire}
 Cw_X X VSS {cwire}
-Cw_W W VSS {cwire}
-Cw_rpd rpd VSS {cwire}
-Cw_cpl cpl VSS {cwire}
 Cw_VMID VMID VSS {cwire}
 Cw_vref vref VSS {cwire}
 Cw_pb pb VSS {cwire}
