@@ -84,13 +84,13 @@ XRING REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VD
 """
 
 
-def simulate(out, name, text):
+def simulate(out, name, text, need_period=True):
     path = out / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=out, capture_output=True, text=True)
     (out / f"{name}.log").write_text(result.stdout + result.stderr)
     values = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
-    if "tn" not in values:
+    if "tn" not in values and need_period:
         raise SystemExit(f"bias_study: {name} gave no period (see {path.with_suffix('.log')})")
     return values
 
@@ -156,23 +156,30 @@ def spread(args):
         text = nominal if seed == 0 else gcsim.with_mismatch(nominal, seed, 0.015, cells=["gc_bias"])[0]
         name = f"{point}_{args.bias.stem}_seed{seed}"
         print(f"bias_study: {name} started", file=sys.stderr, flush=True)
-        return job, simulate(args.out, name, deck(point, None, 0.0, None, False, False, bias=text, spread_run=args.seeds > 0))
+        return job, simulate(args.out, name, deck(point, None, 0.0, None, False, False, bias=text, spread_run=args.seeds > 0),
+                             need_period=seed > 0)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(pool.map(one, jobs))
 
     # one line a point
     for point in args.points:
-        f = [4e-9 / results[(point, seed)]["tn"] for seed in range(args.seeds + 1)]
+        # a seed whose ring makes fewer than 7 rises in 3 ns counts as stopped
+        f = [4e-9 / results[(point, seed)]["tn"] if "tn" in results[(point, seed)] else float("nan")
+             for seed in range(args.seeds + 1)]
         moved = [(x / f[0] - 1) * 100 for x in f[1:]]
+        stopped = [seed for seed, x in enumerate(moved, 1) if x != x]
+        moved_run = [x for x in moved if x == x]
         vbp = [results[(point, seed)]["vbpn"] for seed in range(args.seeds + 1)]
         line = f"{point} {args.bias.name}: f_ghz {f[0]:.4f} vbp_v {vbp[0]:.4f}"
         if not args.seeds:
             v = results[(point, 0)]
             line += f" s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} (VCTL 0.35 V)"
-        if moved:
-            line += (f" spread_pct {min(moved):+.2f} to {max(moved):+.2f} vbp_v {min(vbp[1:]):.4f} to {max(vbp[1:]):.4f}"
-                     f" seeds {' '.join(f'{x:+.1f}' for x in moved)}")
+        if moved_run:
+            line += (f" spread_pct {min(moved_run):+.2f} to {max(moved_run):+.2f} vbp_v {min(vbp[1:]):.4f} to "
+                     f"{max(vbp[1:]):.4f} seeds {' '.join(f'{x:+.1f}' for x in moved)}")
+        if stopped:
+            line += f" stopped_seeds {' '.join(map(str, stopped))}"
         print(line)
 
 
