@@ -157,7 +157,7 @@ def spread(args):
         name = f"{point}_{args.bias.stem}_seed{seed}"
         print(f"bias_study: {name} started", file=sys.stderr, flush=True)
         return job, simulate(args.out, name, deck(point, None, 0.0, None, False, False, bias=text, spread_run=args.seeds > 0),
-                             need_period=seed > 0)
+                             need_period=seed == 0)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(pool.map(one, jobs))
