@@ -168,18 +168,23 @@ def spread(args):
         f = [4e-9 / results[(point, seed)]["tn"] if "tn" in results[(point, seed)] else float("nan")
              for seed in range(args.seeds + 1)]
         moved = [(x / f[0] - 1) * 100 for x in f[1:]]
-        stopped = [seed for seed, x in enumerate(moved, 1) if x != x]
+        # no VBP average: the deck found no operating point
+        failed = [seed for seed in range(1, args.seeds + 1) if "vbpn" not in results[(point, seed)]]
+        stopped = [seed for seed, x in enumerate(moved, 1) if x != x and seed not in failed]
         moved_run = [x for x in moved if x == x]
-        vbp = [results[(point, seed)]["vbpn"] for seed in range(args.seeds + 1)]
+        vbp = [results[(point, seed)].get("vbpn", float("nan")) for seed in range(args.seeds + 1)]
         line = f"{point} {args.bias.name}: f_ghz {f[0]:.4f} vbp_v {vbp[0]:.4f}"
         if not args.seeds:
             v = results[(point, 0)]
             line += f" s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} (VCTL 0.35 V)"
         if moved_run:
-            line += (f" spread_pct {min(moved_run):+.2f} to {max(moved_run):+.2f} vbp_v {min(vbp[1:]):.4f} to "
-                     f"{max(vbp[1:]):.4f} seeds {' '.join(f'{x:+.1f}' for x in moved)}")
+            vbp_run = [x for x in vbp[1:] if x == x]
+            line += (f" spread_pct {min(moved_run):+.2f} to {max(moved_run):+.2f} vbp_v {min(vbp_run):.4f} to "
+                     f"{max(vbp_run):.4f} seeds {' '.join(f'{x:+.1f}' for x in moved)}")
         if stopped:
             line += f" stopped_seeds {' '.join(map(str, stopped))}"
+        if failed:
+            line += f" no_operating_point_seeds {' '.join(map(str, failed))}"
         print(line)
 
 
