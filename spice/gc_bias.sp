@@ -1,28 +1,4 @@
-* gc_bias: reference currents, supply-compensated ring head bias, VMID.
-* IBN: gate=drain of a diode nmos_lvt nfin=2 l=40n carrying 10 uA at tt (mirror unit for gc_cp).
-* VBC: a second such diode (10 uA) for the monitor comparator.
-* VBP: head bias of the ring (design review D8, R6). A PMOS diode (a 1-fin replica of the heads) whose
-*      current is a nearly supply-independent sink minus an injector that grows with VDD, so VDD-VBP falls as VDD
-*      rises and the diode current drops by (dI/I)/(dV/V) = -1.55..-1.73 over the corners, which cancels the
-*      ring's own supply push at a held VCTL (+0.29..+0.54 over the corners with a constant head current). The sink is a
-*      Vgs/R reference (MRN1 across R5, self-biased through MRN2 and the PMOS mirror), the injector a
-*      mirror of (VDD - Vsg)/R6; R5 and R6 are the same kind, so the resistor spread cancels in their
-*      ratio, and both currents are strong-inversion or resistor-set, so the compensation holds its
-*      size over the three corners (the first design's subthreshold injector did not: ring |s|
-*      0.23 tt, 0.58 ss 125 C, -0.42 ff -40 C). Measured (char_ring, band 7, VCTL 0.35 V): s_ring +0.078 tt,
-*      +0.163 ss, -0.178 ff; supply bench |s| 0.079 tt 437.5 MHz (band 9), 0.126 ss 437.5 MHz (band 4),
-*      0.145 ss 562.5 MHz (band 1; a design run of the bench script with the netlist signoff wrote),
-*      0.078 ff 437.5 MHz (band 15), 0.261 ff 562.5 MHz (band 12), 0.021 tt 562.5 MHz (band 5).
-*      VBP settles to 1 mV in 1.9 / 3.4 / 1.3 ns from EN at tt / ss / ff (char_force). Figures here are
-*      from runs of the circuit of commit 43cae4f (signoff sim unless named otherwise).
-*      NOT held at the other temperature ends (char_ring, same commit): s_ring +3.13 ff 125 C, +2.37 ss
-*      -40 C, -0.37 tt 125 C; no operating point for char_ring at tt -40 C (design failures, F14).
-* VMID = VDD/2 from a divider through a class-AB follower pair (design review R13): VMID - VDD/2 = -9.0 /
-*      -13.7 / -5.2 mV at tt / ss / ff (replica-chain mismatch into the divider); FORCE settles VCTL and VZ
-*      to VMID +-5 mV in 18.3 / 32.3 / 9.8 ns, time constant <= 6.7 / 12.5 / 3.3 ns (char_force).
-*      Power at rest 91.6 / 68.9 / 129.8 uW at tt / ss / ff (budget 0.1 mW at tt).
-* EN low: IBN and VBC to VSS, VBP to VDD, the VBP reference and injector off.
-* Ports: EN IBN VBP VBC VMID VDD VSS.  Budget: <= 0.1 mW, settles < 50 ns.
+* gc_bias: pump and comparator bias, ring head bias, VMID
 .subckt gc_bias EN IBN VBP VBC VMID VDD VSS
 MIE ENB EN VSS VSS nmos_lvt nfin=1 l=20n   $ EN inverter, logic only
 MIP ENB EN VDD VDD pmos_lvt nfin=1 l=20n
@@ -34,7 +10,9 @@ MSB rb ENB VDD VDD pmos_lvt nfin=4 l=20n   $ enable switch of the VBC reference
 R2 rb VBC {31k*rscale}                     $ 10 uA at tt into the VBC diode
 MD2 VBC VBC VSS VSS nmos_lvt nfin=2 l=40n  $ VBC diode, same unit as IBN
 MO2 VBC ENB VSS VSS nmos_lvt nfin=1 l=20n  $ EN low: VBC to VSS
-* VBP reference: I = Vgs(MRN1)/R5, about 2 uA at tt, nearly independent of VDD
+* VBP: a 1-fin replica of the heads carrying a nearly supply-independent sink minus an injector that
+* grows with VDD, so the head current falls as VDD rises and cancels the ring's own supply push.
+* The sink: I = Vgs(MRN1)/R5, about 2 uA at tt
 MRN1 X A VSS VSS nmos_lvt nfin=4 l=40n     $ reference device: its Vgs (about 0.25 V) sits across R5
 R5 A VSS {120k*rscale}                     $ sets the reference current; same kind as R6 (ratio holds over spread)
 MRN2 pg X A VSS nmos_slvt nfin=16 l=20n    $ closes the loop; slvt, 16 fins: low Vgs keeps X near 0.42 V, MRP2 in saturation

@@ -331,6 +331,64 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run: `signoff sim signoff/gerbera.toml char_ring --corner ff --at temp=125` (and ss −40, tt 125,
   tt −40); `signoff sim signoff/gerbera.toml osc --corner ff --at temp=-40`.
 
+### F15 the ring's own supply push leaves the head bias too little to work with (R33, R34, open)
+- Symptom: with an ideal head bias, a 1-fin pmos_lvt diode at a fixed 15 µA (`benches/bias_study.py`,
+  the ring of four at band 7, VCTL 0.35 V held), the ring reads s +0.60 to +0.67 at tt, +0.74 (125 °C) and +0.88
+  (−40 °C) at ss and +0.43 (−40 °C) and +0.44 (125 °C) at ff, temperature ends included. So a head bias
+  that holds its current, however well, leaves |s| at two to three times the plan's 0.3.
+- Cause: the starved cell's own push. At a held VCTL and head current the tail and head currents
+  still rise with VDD (DIBL at l = 20 nm, and the floor MNF has its gate on VDD: with that gate held,
+  `--floor-held`, ss −40 °C reads +0.654 against +0.882). The heads set only part of the period, so
+  a head current that falls with VDD cancels the push weakly, and least where the push is largest.
+  An ideal head current that follows 1/R over the corners (12.5 µA at ss, 15 at tt, 18.75 at ff) with
+  (dI/I)/(dV/V) = −2.5 reads +0.21 to +0.24 at tt, +0.37 / +0.49 at ss 125 / −40 °C and +0.03 / +0.08 at
+  ff −40 / 125 °C, and with −3.5 reads +0.05 to +0.07, +0.23 / +0.35 and −0.16 / −0.09. Holding ss −40 °C to 0.3
+  needs a slope near −4.
+- The mismatch side: 15 mV on the diode alone moves the ring at VCTL = VDD/2 by +3.40 / −4.21 % at
+  ff −40 °C with 15 µA and by +1.14 / −1.37 % with 25 µA (+1.41 / −1.66 % and +0.53 / −0.59 % at tt,
+  +0.82 / −0.96 % and +0.31 / −0.34 % at ss −40 °C). ±5 % over 16 seeds needs about 20–25 µA a
+  fin at ff, where the heads' share of the period is largest. A slope S made from a device voltage V
+  (the only reference in this kit, about 0.3 V, drawn with 15 mV like any device) carries that
+  device's offset into the head current multiplied by 1 + |S|: S = −3.5 gives about 4.5 × 5 % = 22 %
+  of head current σ, about 5 % σ of ring frequency at ff. Its temperature drift is multiplied the
+  same way, as in the landed compensation at the other temperature ends (F14).
+- Fix: open. Within gc_bias, a head bias that holds ±5 % over the seeds cannot also hold |s| ≤ 0.3
+  at ss with this ring, as far as these decks and the attempt F16 show. The plan's other ways are a
+  ring whose own push is small (the floor's gate off VDD, a starved cell with less DIBL) or a reference
+  voltage with a few mV of offset and drift, which this kit does not offer.
+- Run: `python3 benches/bias_study.py` (ideal decks; options as named) on 58355e1 (the diode shifts) and
+  38d52bb (the rest).
+
+### F16 a replica head bias with a ripple feed-forward (attempt, reverted)
+- Circuit (commit 7b2e92d, reverted in 6c7cf1d): a Vgs/R reference (MRN1 nmos_slvt, 4 fins, l = 40 nm,
+  across R5 = 10 kΩ) whose mirror diode is a 2-fin pmos_lvt replica of the heads, buffered onto VBP
+  by an nmos_slvt source follower (VBP's source impedance about 1/gm of the follower instead of a
+  diode's), so no current in it is a difference and the replica current follows 1/R. A resistor and
+  capacitor (3.6 kΩ, 2 pF) from VDD into the reference node feed VDD's ripple above about 22 MHz
+  forward, so at 100 MHz the head current falls as VDD rises while DC is untouched.
+- Figures: seeds 1–16 of delvtrand N(0, 15 mV) on gc_bias alone move the ring at band 7 and
+  VCTL = VDD/2 by −5.44 to +2.28 % at ff −40 °C (one seed over 5 %), −3.85 to +1.78 % at tt and
+  −2.70 to +1.28 % at ss 125 °C. The landed bias in the same decks moves it by −34.1 to +25.4 % at
+  ff −40 °C, −24.7 to +19.9 % at tt and −9.5 to +17.8 % at ss 125 °C over the seeds whose ring runs,
+  while 6, 8 and 9 seeds make fewer than 7 rises in 3 ns and 3 more at ff have no operating point
+  (VBP 0.067 to 0.731 V; 694088f). s at band 7, VCTL 0.35 V:
+  +0.737 to +0.815 at tt, +0.853 (125 °C) and +0.982 (−40 °C) at ss, +0.661 (−40 °C) and +0.627
+  (125 °C) at ff, with no collapse at any temperature end. In scratch 100 MHz ripple decks the
+  feed-forward took the ring's response at band 7 from 0.786 to 0.226 at tt (5 kΩ), and from 1.028
+  to 0.481 at ss −40 °C (3 kΩ), while at ff −40 °C the 3 kΩ setting overshot (0.866, 125° from in
+  phase). The supply bench then lost edges at both ss points: ss −40 °C, 437.5 MHz (band 4,
+  s_ring 1.195, a 237.7 ps CLKOUT period against a median of 143.8 ps, nine such) and ss 125 °C,
+  437.5 MHz (band 4, s_ring 0.985, one 221.4 ps period against 143.1 ps), where the landed bias
+  reads pj_pp_ps 18.19 and |s| 0.126.
+- Cause: F15. The feed-forward's gain is the same share of the head current at every corner, but the
+  heads' share of the period at ss is half that at ff, so a gain that holds ss overshoots ff.
+- Fix: reverted, because it loses the supply row at a point the landed bias holds. Its replica loop
+  is the part worth keeping: it meets ±5 % at tt and ss and misses by one seed at ff −40 °C.
+- Run: `python3 benches/bias_study.py --bias <7b2e92d's gc_bias.sp> [--seeds 16]` (48fce41);
+  `signoff sim signoff/gerbera.toml supply --corner ss --at fref=437.5e6 [--at temp=-40]` on 7b2e92d
+  (250.6 and 243.7 s of CPU); the ripple decks were plain ngspice design decks of this branch, not
+  committed.
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
