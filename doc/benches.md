@@ -581,3 +581,15 @@ other design runs (load average 7 to 12 on 8 cores).
 minutes before the second, so the four char_doubler runs were started by hand with the same make
 rule in that time, two at once, and the second queue found them done. The longest single run was
 char_cp at ss_cold, which spends about 20 minutes on three failed operating points.
+
+## Head bias study
+
+`benches/bias_study.py` is a design script outside the sign-off run. It runs the ring of four at band 7
+with its VDD, VCTL and band sources at the seven corner and temperature points (tt at 25, −40 and 125 °C,
+ss and ff at both ends), two plain ngspice decks at a time in `build/bias_study`. The head bias is an
+ideal one (a 1-fin pmos_lvt diode at a current that you set, with a supply slope and, with
+`--resistor-set`, scaled as 1/R) or, with `--bias FILE`, a gc_bias file. It prints the ring frequency
+and s from VDD −/+ 2 % at VCTL 0.35 V, or the frequency at VCTL = VDD/2 under a 15 mV diode shift
+(`--shift`) or under seeds of delvtrand N(0, 15 mV) on gc_bias (`--seeds N`). A seed whose ring makes
+fewer than 7 rises in 3 ns, or whose deck finds no operating point, is listed by number. A deck costs
+about 25 s of CPU (8 s for a single run).
