@@ -18,6 +18,7 @@ from measure.edges import crossings  # noqa: E402
 
 from model import coldstart, loop, noise  # noqa: E402
 from model.params import BANDS, DIVIDE, TYPICAL  # noqa: E402
+from model.plant import pump_charge  # noqa: E402
 
 RING = "xring REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring"
 BIAS = "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias"
@@ -30,7 +31,8 @@ N_STEP = 26                      # model_check: at most this many periods after 
 MIN_STEP = 5                     # model_check: at least this many periods after the step
 STEP_MARGIN = 2                  # model_check: periods beyond what the model with typical pump and injection asks
 FREF_CHECK = 500e6               # model_check: the step run's reference
-PULSE_DW = 20e-12                # pump deck: the error (REF or FB ahead) of the trains beside the pairs
+PULSE_ERRORS = (15e-12, 30e-12, 50e-12)   # pump deck: the trains' errors at each sign, past every lock window
+PFD_GAP, PUMP_GAP = 1e-9, 2e-9   # REF edges of the PFD deck, and of the pump deck that replays them (a period)
 WORKERS = 3                      # ngspice runs at once
 FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
 BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
@@ -125,24 +127,27 @@ def measure_curve(run, p, band):
     return dict(f_v0=tuple(f_v0), curve_v=tuple(float(x) for x in levels), curve_lnf=tuple(float(x) for x in np.log(f / f[mid])))
 
 
-def pulse_schedule():
-    """The pump deck's REF edges and FB skews: 3 pairs (FB = REF), 3 with REF PULSE_DW ahead, 3 with FB
-    ahead, 2 ns apart; and the three trains, each without its first pulse (which meets the pump's state
-    from before)."""
-    n, gap, t0 = 3, 2e-9, 2e-9
-    times = [t0 + k * gap for k in range(3 * n)]
-    skews = [0.0] * n + [PULSE_DW] * n + [-PULSE_DW] * n
-    return times, skews, {"pair": slice(1, n), "up": slice(n + 1, 2 * n), "dn": slice(2 * n + 1, 3 * n)}
+def pulse_schedule(gap):
+    """REF edges `gap` apart and FB skews: 3 pairs (FB = REF), then two pulses at each of PULSE_ERRORS with
+    REF ahead and two with FB ahead; and the trains, each without its first pulse (which meets the pump's
+    state from the train before). The PFD deck takes PFD_GAP, the pump deck a reference period."""
+    skews = [0.0] * 3
+    trains = {"pair": slice(1, 3)}
+    for sign, tag in ((1, "up"), (-1, "dn")):
+        for e in PULSE_ERRORS:
+            trains[f"{tag}{e * 1e12:.0f}"] = slice(len(skews) + 1, len(skews) + 2)
+            skews += [sign * e] * 2
+    return [2e-9 + k * gap for k in range(len(skews))], skews, trains
 
 
 def measure_pfd(run, save_to="pfd_pulses"):
     """The PFD's own UP/UPB/DN/DNB pulses, as the loop's pump receives them: gc_pfd with WIN high, its REFG
     from a second gc_pfd's FB gate (as gc_refbuf's replica gate makes it), gc_lockwin on REFG and FBG, and
     a gc_cp (with its gc_bias, VCTL and VZ held at VDD/2) as the load on UP..DNB. REF rises at each edge of
-    pulse_schedule(); FB, a Tr/2 pulse, rises at the same time plus its skew. Returns the run's (t, waves),
+    pulse_schedule(PFD_GAP); FB, a Tr/2 pulse, rises at the same time plus its skew. Returns the run's (t, waves),
     the pin error e = t(FBG) - t(REFG) of each pulse, and UP's and DN's half-supply widths."""
     vdd = run.vdd
-    times, skews, _ = pulse_schedule()
+    times, skews, _ = pulse_schedule(PFD_GAP)
     half = 1.0 / (DIVIDE * 500e6) / 2
 
     stop = times[-1] + 1e-9
@@ -170,7 +175,7 @@ def measure_pfd(run, save_to="pfd_pulses"):
             raise BenchError(f"{save_to}: no REFG or FBG edge after the REF edge at {t1:g} s")
         err.append(f[0] - r[0])
         for key, out in (("v(UP)", w_up), ("v(DN)", w_dn)):
-            sel = (t > t1) & (t < t1 + 0.6e-9)
+            sel = (t > t1 - 0.1e-9) & (t < t1 + 0.6e-9)
             up = crossings(t[sel], w[key][sel], vdd / 2, "rise")
             dn = crossings(t[sel], w[key][sel], vdd / 2, "fall")
             if not up.size or not dn.size or dn[-1] <= up[0]:
@@ -199,41 +204,44 @@ def corners(t, x, tol):
     return np.nonzero(keep)[0]
 
 
-def replay(t, x, times):
-    """A PWL source that replays a recorded wave near each pulse (REF edge - 0.1 ns to + 0.7 ns) through
-    its corners (REPLAY_TOL: every sample a corner would make a breakpoint a picosecond), and the level it
-    held before the first."""
+def replay(t, x, times, at):
+    """A PWL source that replays a recorded wave near each pulse (REF edge - 0.1 ns to + 0.7 ns), moved from
+    the recorded REF edge `times` to `at`, through its corners (REPLAY_TOL: every sample a corner would make
+    a breakpoint a picosecond), and the level it held before the first."""
     pts = [f"0 {x[0]:.5f}"]
-    for t1 in times:
+    for t1, t2 in zip(times, at):
         sel = np.nonzero((t >= t1 - 0.1e-9) & (t <= t1 + 0.7e-9))[0]
         idx = sel[corners(t[sel], x[sel], REPLAY_TOL)]
-        pts += [f"{a:.6e} {b:.5f}" for a, b in zip(t[idx], x[idx])]
+        pts += [f"{a - t1 + t2:.6e} {b:.5f}" for a, b in zip(t[idx], x[idx])]
     return "pwl(" + " ".join(pts) + ")"
 
 
 def measure_pump_pulses(run, v, pfd):
-    """Pump current and lock point as the loop uses them. At lock every cycle turns UP and DN on together
-    for the PFD's minimum pulse t_on, and an error e makes one of them e longer. So the PFD itself makes the
-    pulses (measure_pfd: pairs at FB = REF; then REF PULSE_DW ahead; then FB ahead, 2 ns apart), and the
-    recorded UP, UPB, DN and DNB drive, from sources (replay), two gc_cp into VCTL and VZ held at the loop's
-    VCTL v, INJ_EN low (PLL pump) and high (MDLL pump). A train's mean net charge Q (its first pulse left
-    out) at its mean pin error e gives Icp_up = (Q_up - Q_pair)/(e_up - e_pair) and Icp_dn alike, switches
-    already on; Icp = (Icp_up + Icp_dn) / 2; the net charge at e = 0, Q0 = Q_pair - Icp e_pair, sets the
-    lock point e_lock = -Q0 / Icp and the signed mismatch Q0 / (Icp t_on); t_on is the pairs' shorter
-    half-supply width. (Isolated pulses read the switches' edge charge as current and as mismatch, which a
-    pair cancels: doc/failures.md M10; pulses of a fixed 32 ps with 5 ps edges missed the PFD's own width,
-    42 ps at ss: M11.)"""
-    times, _, trains = pulse_schedule()
-    gap = times[1] - times[0]
+    """Each pump's net charge a reference period against the PFD's error, as the loop sees it. At lock every
+    cycle turns UP and DN on together for the PFD's minimum pulse t_on, and an error e makes one of them e
+    longer. So the PFD itself makes the pulses (measure_pfd: pairs at FB = REF, then trains with REF and with
+    FB ahead out to PULSE_ERRORS, a reference period apart), and the recorded UP, UPB, DN and DNB drive, from
+    sources (replay), two gc_cp into VCTL and VZ held at the loop's VCTL v, INJ_EN low (PLL pump) and high
+    (MDLL pump). A train's mean net charge over a reference period (its first pulse left out) at its mean pin
+    error is one point of the pump's Q(e); t_on is the pairs' shorter half-supply width. (Isolated pulses
+    read the switches' edge charge as current and as mismatch, which a pair cancels: doc/failures.md M10;
+    pulses of a fixed 32 ps with 5 ps edges missed the PFD's own width, 42 ps at ss: M11; a straight pump
+    at the mean current of +-20 ps missed the 44 ps DN pulse by 25 % at ss: M25.)"""
+    recorded = pulse_schedule(PFD_GAP)[0]
+    times, _, trains = pulse_schedule(PUMP_GAP)
+    gap = PUMP_GAP
     tp, wp, err, w_up, w_dn = pfd.result()      # measure_pfd, run beside the ring decks
     e = {k: float(np.mean(err[sl])) for k, sl in trains.items()}
     t_on = float(np.mean(np.minimum(w_up, w_dn)[trains["pair"]]))
     figure("pfd_t_on_ps", t_on * 1e12)
     for k in trains:
         figure(f"pfd_err_{k}_ps", e[k] * 1e12)
+    order = sorted(trains, key=e.get)
+    if any(e[a] >= e[b] for a, b in zip(order, order[1:])) or e[order[0]] >= 0 or e[order[-1]] <= 0:
+        raise BenchError(f"pump pulses: the trains' pin errors do not straddle zero in order ({e})")
     stop = times[-1] + gap
     lines = ["vdd VDD 0 {vdd}", "vmidx VMIDX 0 {vdd/2}", "vhi HI 0 {vdd}"]
-    lines += [f"v{name.lower()} {name} 0 {replay(tp, wp[f'v({name})'], times)}"
+    lines += [f"v{name.lower()} {name} 0 {replay(tp, wp[f'v({name})'], recorded, times)}"
               for name in ("UP", "UPB", "DN", "DNB")]
     # one PLL pump and one MDLL pump, both held at the loop's VCTL
     save = []
@@ -247,30 +255,48 @@ def measure_pump_pulses(run, v, pfd):
     lines.append(control(stop, "pump", save))
     run.deck("pump", "\n".join(lines), stop)
     t, w = run.table("pump", save)
-    out = {}
+    out = dict(t_on=t_on, charge_e=tuple(e[k] for k in order))
     for mode, label in ((0, "pll"), (1, "mdll")):
         i = w[f"i(vcm{mode})"] + w[f"i(vzm{mode})"]     # into the sources: the pump's output
         base = np.interp(times[0] - 0.5e-9, t, i)
 
-        def charge(sl):   # the mean net charge of a train's pulses
+        # each train's mean net charge over a reference period from 0.1 ns before its REF edges
+        def charge(sl):
             q = []
             for t1 in times[sl]:
-                sel = (t >= t1 - 20e-12) & (t <= t1 + 0.75e-9)
+                sel = (t >= t1 - 0.1e-9) & (t <= t1 + gap - 0.1e-9)
                 q.append(float(np.trapezoid(i[sel] - base, t[sel])))
             return np.mean(q)
         q = {key: charge(sl) for key, sl in trains.items()}
-        i_up = (q["up"] - q["pair"]) / (e["up"] - e["pair"])
-        i_dn = (q["dn"] - q["pair"]) / (e["dn"] - e["pair"])
-        icp = (i_up + i_dn) / 2
-        q0 = q["pair"] - icp * e["pair"]
+        for key in trains:
+            figure(f"charge_{label}_{key}_fc", q[key] * 1e15)
+        out[f"charge_{label}"] = tuple(float(q[k]) for k in order)
+    return out
+
+
+def pump_figures(p):
+    """Each pump's current at both signs out to the lock window (model.loop.sign_current), its lock point and
+    offset; returns the record with Icp the mean of the two signs and the MDLL pump's mismatch Q(0)/(Icp t_on)."""
+    e = p.charge_e
+    if p.lockwin > min(-e[0], e[-1]):
+        raise BenchError(f"pump pulses: the lock window ({p.lockwin * 1e12:.1f} ps) reaches past the measured "
+                         f"errors ({e[0] * 1e12:.1f} to {e[-1] * 1e12:.1f} ps)")
+    icp = {}
+    for mdll, label in ((False, "pll"), (True, "mdll")):
+        i_up, i_dn = (loop.sign_current(p, mdll, sign) for sign in loop.SIGNS)
+        icp[label] = (i_up + i_dn) / 2
+        q0 = pump_charge(p, mdll, 0.0)
         figure(f"icp_{label}_up_ua", i_up * 1e6)
         figure(f"icp_{label}_dn_ua", i_dn * 1e6)
-        figure(f"pair_offset_{label}_ps", -q0 / icp * 1e12)
-        figure(f"icp_{label}_ua", icp * 1e6)
-        figure(f"icp_{label}_up_dn_mismatch_pct", abs(i_up - i_dn) / icp * 100)
-        figure(f"pair_mismatch_{label}_at_vctl_pct", q0 / (icp * t_on) * 100)
-        out[label] = (float(icp), float(q0 / (icp * t_on)))
-    return dict(icp_pll=out["pll"][0], icp_mdll=out["mdll"][0], mismatch=out["mdll"][1], t_on=t_on)
+        figure(f"icp_{label}_ua", icp[label] * 1e6)
+        figure(f"icp_{label}_up_dn_mismatch_pct", abs(i_up - i_dn) / icp[label] * 100)
+        figure(f"pair_offset_{label}_ps", -loop.lock_error(p, mdll) * 1e12)
+        figure(f"pair_mismatch_{label}_at_vctl_pct", q0 / (icp[label] * p.t_on) * 100)
+        for x, q in zip(e, p.charge_mdll if mdll else p.charge_pll):
+            print(f"pump {label}: error {x * 1e12:7.2f} ps, charge {q * 1e15:8.3f} fC, beyond Q(0) "
+                  f"{(q - q0) / (icp[label] * x) * 100:6.1f} % of Icp e", flush=True)
+    q0 = pump_charge(p, True, 0.0)
+    return replace(p, icp_pll=icp["pll"], icp_mdll=icp["mdll"], mismatch=q0 / (icp["mdll"] * p.t_on))
 
 
 def measure_pump(run):
@@ -748,10 +774,10 @@ def main():
     pump, pump_levels, pump_all = jobs[0].result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
     pump.update(pulses.result())
-    # the resistance the MDLL pump's charge meets before C1 (R with the bypass across it), times the share
-    # of that charge that enters at VCTL rather than C1's node: its kick is Q R_eff (model.loop)
-    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), **half["beta"], **fit_pull(half, full))
-    p = replace(p, **jobs[1].result(), **jobs[2].result(), **s_job.result())
+    # R with the bypass across it between VCTL and C1's node, and the share of the MDLL pump's charge that
+    # enters at VCTL rather than C1's node (model.loop.mdll_kick)
+    p = replace(p, **pump, r_mdll=p.r * r_sw / (p.r + r_sw), share_mdll=share, **half["beta"], **fit_pull(half, full))
+    p = pump_figures(replace(p, **jobs[1].result(), **jobs[2].result(), **s_job.result()))
     nz = noise_job.result()
     p = noise.with_ring_noise(p, isf, nz)
     figure("sigma_white_half_fs", p.sigma_white * 1e15)
@@ -807,7 +833,8 @@ def model_figures(run, p):
         figure(f"mdll_root{k}_re", z.real)
         figure(f"mdll_root{k}_im", z.imag)
     figure("mdll_root_max_abs", max(abs(r[7][2]).max() for r in rows if r[0] == "mdll"))
-    print(f"bw worst: {worst[0]} mode, fref {worst[1] / 1e6:.1f} MHz, band {worst[2]}, R x{worst[4]}, C x{worst[5]}", flush=True)
+    print(f"bw worst: {worst[0]} mode, fref {worst[1] / 1e6:.1f} MHz, band {worst[2]}, R x{worst[4]}, C x{worst[5]}, "
+          f"{'UP' if worst[8] > 0 else 'DN'} current", flush=True)
     figure("bw_mhz", bw / 1e6)
     grid = np.union1d(np.linspace(FREFS[0], FREFS[-1], 26), _band_edges(p))
     mode_margins(p, grid)
@@ -868,7 +895,8 @@ def mode_margins(p, grid):
         figure(f"pll_margin_{kind}_deg", low[7])
         figure(f"pll_crossover_{kind}_max_mhz", max(r[6] for r in some) / 1e6)
         print(f"pll margin, {kind} bands: least at fref {low[1] / 1e6:.2f} MHz, band {low[2]}, VCTL {low[3]:.3f} V, "
-              f"R x{low[4]}, C x{low[5]}, crossover {low[6] / 1e6:.2f} MHz", flush=True)
+              f"R x{low[4]}, C x{low[5]}, {'UP' if low[8] > 0 else 'DN'} current, crossover {low[6] / 1e6:.2f} MHz",
+              flush=True)
     missed = sum(b not in dict(loop.bands_holding(p, DIVIDE * f)) for f in grid for b in picks[f][1:])
     figure("pll_hop_bands_not_holding", missed)
     figure("pll_margin_deg", min(r[7] for r in rows))
@@ -878,7 +906,7 @@ def mode_margins(p, grid):
     figure("mdll_window_bw_mhz", worst[5] / 1e6)
     figure("mdll_window_root_max_abs", max(r[8] for r in mdll))
     print(f"mdll window worst: fref {worst[0] / 1e6:.1f} MHz, band {worst[1]}, VCTL {worst[2]:.3f} V, R x{worst[3]}, "
-          f"C x{worst[4]}, g {worst[6]:.3f}, g_p {worst[7]:.3f}", flush=True)
+          f"C x{worst[4]}, g {worst[6]:.3f}, g_p {worst[7]:.3f}, {'UP' if worst[9] > 0 else 'DN'} current", flush=True)
 
 
 def _band_edges(p):
@@ -914,6 +942,7 @@ def report_params(p, check=False):
     figure("param_c1_pf", p.c1 * 1e12)
     figure("param_c2_pf", p.c2 * 1e12)
     figure("param_r_mdll_kohm", p.r_mdll / 1e3)
+    figure("param_share_mdll", p.share_mdll)
     figure("param_beta", p.beta)
     figure("param_delta_ps", p.delta * 1e12)
     for sign in ("early", "late"):
@@ -996,15 +1025,17 @@ def step_cycles(p, band, v, fref, delta):
     return int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
 
 
-def step_run(run, p, band, v_lock, ref_delay, delta):
+def step_run(run, p, band, v_lock, ref_delay, size):
     """The whole IP from its lock point as the loop bench's run 2 starts it (VCTL and C1's node held there
-    through the pump's first pulses, released in mid-period), then REF moved by delta from edge n_pre() on.
-    The run lasts STEP_MARGIN periods beyond what the model with this corner's ring and filter and the
-    typical pump and injection needs, so that it need not wait for the pump and pull decks."""
+    through the pump's first pulses, released in mid-period), then REF early by `size` from edge n_pre() on
+    and, once settled, back (late by as much). Each step lasts STEP_MARGIN periods beyond what the model
+    with this corner's ring and filter and the typical pump and injection needs, so that the run need not
+    wait for the pump and pull decks. Returns the run and STEPS' (first edge, periods, REF's move)."""
     lb = loop_bench()
     per = 1.0 / FREF_CHECK
-    n_step = min(N_STEP, step_cycles(p, band, v_lock, FREF_CHECK, delta) + STEP_MARGIN)
-    n = n_pre() + n_step + 1
+    n_early, n_late = (min(N_STEP, step_cycles(p, band, v_lock, FREF_CHECK, d) + STEP_MARGIN) for d in (-size, size))
+    late = n_pre() + n_early
+    n = late + n_late + 1
     stop = ref_delay + (n - 0.5) * per
     body, save = lb.top_deck(run, ref_delay=ref_delay, fref=FREF_CHECK, band=band, inj_at=ref_delay - per / 2,
                              stop=stop, save=["v(xtop.REFG)", "v(xtop.FBG)", "v(VCTL)"], ic_vctl=run.vdd / 2,
@@ -1016,52 +1047,58 @@ def step_run(run, p, band, v_lock, ref_delay, delta):
     k = [i for i, line in enumerate(lines) if line.startswith("vref REF 0 pulse(")]
     if len(k) != 1:
         raise BenchError("step: the whole-IP deck has no periodic REF source to replace")
-    offsets = [delta if j >= n_pre() else 0.0 for j in range(n + 1)]
+    offsets = [-size if n_pre() <= j < late else 0.0 for j in range(n + 1)]
     lines[k[0]] = f"vref REF 0 {ref_pwl(run.vdd, ref_delay + 10e-12, per, offsets)}"
     run.deck("step", "\n".join(lines), stop)
     t, w = run.table("step", save)
-    return dict(t=t, w=w, n=n, stop=stop, delta=delta, n_step=n_step, v_lock=v_lock)
+    steps = {"early": (n_pre(), n_early, -size), "late": (late, n_late, size)}
+    return dict(t=t, w=w, n=n, stop=stop, steps=steps, v_lock=v_lock)
 
 
 def model_check(run, pool, p, band, v, pfd, early, lockwin_job, began):
     """The blocks the step answer uses, the whole IP's lock point, and the whole IP's answer to REF stepped
-    early by the lock window against the model's."""
+    early by the lock window and then late by it against the model's."""
     # the lock point first, as the step run waits for it, and the blocks beside it
     lock_job = pool.submit(lock_point, run, p, band, early["top"])
     pull_jobs = [pool.submit(measure_pull, run, band, v, early["probe"], lockwin_job, name) for name in PULL_SIZES]
     pump_job = pool.submit(measure_pump, run)
     pulses_job = pool.submit(measure_pump_pulses, run, v, pfd)
 
-    # REF early by the lock window, the largest error the hand-over admits, where SEL's opening is tightest
+    # REF early by the lock window, the largest error the hand-over admits, where SEL's opening is tightest;
+    # then late by it, where the MDLL pump's DN pulse carries the correction
     lockwin = lockwin_job.result()["lockwin"]
     v_lock, ref_delay = lock_job.result()
-    step_job = pool.submit(step_run, run, p, band, v_lock, ref_delay, -lockwin)
+    step_job = pool.submit(step_run, run, p, band, v_lock, ref_delay, lockwin)
 
     pump, _, _ = pump_job.result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
     pump.update(pulses_job.result())
     half, full = (job.result() for job in pull_jobs)
-    p = replace(p, **pump, r_mdll=share * p.r * r_sw / (p.r + r_sw), lockwin=lockwin, **half["beta"],
+    p = replace(p, **pump, r_mdll=p.r * r_sw / (p.r + r_sw), share_mdll=share, lockwin=lockwin, **half["beta"],
                 **fit_pull(half, full))
+    p = pump_figures(p)
     report_params(p, check=True)
     step = step_job.result()
-    figure("step_cycles_run", step["n_step"])
-    needed = step_cycles(p, band, step["v_lock"], FREF_CHECK, step["delta"])
-    figure("step_cycles_model", needed)
-    if needed > step["n_step"]:
-        print(f"step: the model with the measured blocks settles in {needed} periods, longer than the run's "
-              f"{step['n_step']}; step_cycles_to_5pct says whether the transistor loop settled within it", file=sys.stderr)
-    evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, FREF_CHECK, step["delta"], step["n"], step["stop"])
+    for name, (_, periods, delta) in step["steps"].items():
+        figure(f"step_{name}_cycles_run", periods)
+        needed = step_cycles(p, band, step["v_lock"], FREF_CHECK, delta)
+        figure(f"step_{name}_cycles_model", needed)
+        if needed > periods:
+            print(f"step {name}: the model with the measured blocks settles in {needed} periods, longer than the "
+                  f"run's {periods}; step_{name}_cycles_to_5pct says whether the transistor loop settled within it",
+                  file=sys.stderr)
+    evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, FREF_CHECK, step["steps"], step["n"], step["stop"])
     whole = [run.seconds[name] for name in run.seconds if name in ("top_probe", "lock_point", "lock_point_moved", "step")]
     figure("cost_whole_ip_wall_s", sum(wall for wall, _ in whole))
     figure("cost_whole_ip_sim_ns", sum(stop for _, stop in whole) * 1e9)
     report_costs(run, began)
 
 
-def evaluate_step(folder, t, w, vdd, p, band, fref, delta, n, stop):
-    """The per-cycle FB-REF error at the PFD pins and VCTL of the whole-IP run, against the model's
-    answer from the same state (model.loop.mdll_response: the loop's own settling and the step's answer
-    together); prints the series and step_err_pct, writes step_series.txt."""
+def evaluate_step(folder, t, w, vdd, p, band, fref, steps, n, stop):
+    """The per-cycle FB-REF error at the PFD pins and VCTL of the whole-IP run, against the model's answer
+    to each step from the state before it (model.loop.mdll_response: the loop's own settling and the step's
+    answer together); prints the series, each step's error and step_err_pct, the worse of them, and writes
+    step_series_<step>.txt."""
     per = 1.0 / fref
     refg = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
     fbg = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
@@ -1083,38 +1120,46 @@ def evaluate_step(folder, t, w, vdd, p, band, fref, delta, n, stop):
         else:
             vctl.append(np.nan)
     err, vctl = np.array(err), np.array(vctl)
-    k0 = n_pre()
-    m = min(len(err) - k0, int(np.count_nonzero(np.isfinite(vctl[k0:]))))
-    de = err[k0:k0 + m]
-    dv = vctl[k0:k0 + m] - vctl[k0 - 1]
-    v_lock = vctl[k0 - 1]
-    e_mod, dv_mod = loop.mdll_response(p, band, v_lock, fref, delta, m, err[k0 - 1], window=loop.vctl_window(fref))
-    result = loop.step_error(de, dv, e_mod, dv_mod)
-    write_series(Path(folder) / "step_series.txt", p, band, v_lock, fref, delta, err[k0 - 1], de, dv, e_mod, dv_mod,
-                 loop.vctl_window(fref))
-    for k in range(k0):
-        print(f"before the step, cycle {k - k0}: err_tr {err[k] * 1e12:8.3f} ps  vctl_tr {vctl[k] * 1e3:9.4f} mV", flush=True)
-    for k in range(m):
-        print(f"step cycle {k}: err_tr {de[k] * 1e12:8.3f} ps  err_model {e_mod[k] * 1e12:8.3f} ps  "
-              f"vctl_tr {dv[k] * 1e3:8.4f} mV  vctl_model {dv_mod[k] * 1e3:8.4f} mV", flush=True)
-    figure("step_delta_ps", delta * 1e12)
-    figure("step_prev_err_ps", err[k0 - 1] * 1e12)
-    figure("step_vctl_v", v_lock)
-    figure("step_err_e_pct", result["e"])
-    figure("step_err_v_pct", result["v"])
-    big = np.nonzero(np.abs(de - de[-1]) >= 0.05 * np.max(np.abs(de)))[0]
-    figure("step_cycles_to_5pct", int(big[-1]) + 1 if big.size else 0)
-    figure("step_err_pct", max(result["e"], result["v"]))
+    first = min(k0 for k0, _, _ in steps.values())
+    for k in range(first):
+        print(f"before the step, cycle {k - first}: err_tr {err[k] * 1e12:8.3f} ps  vctl_tr {vctl[k] * 1e3:9.4f} mV",
+              flush=True)
+
+    worst = 0.0
+    for name, (k0, periods, delta) in steps.items():
+        m = min(periods, len(err) - k0, int(np.count_nonzero(np.isfinite(vctl[k0:k0 + periods]))))
+        de = err[k0:k0 + m]
+        dv = vctl[k0:k0 + m] - vctl[k0 - 1]
+        v_lock = vctl[k0 - 1]
+        e_mod, dv_mod = loop.mdll_response(p, band, v_lock, fref, delta, m, err[k0 - 1], window=loop.vctl_window(fref))
+        result = loop.step_error(de, dv, e_mod, dv_mod)
+        write_series(Path(folder) / f"step_series_{name}.txt", p, band, v_lock, fref, delta, err[k0 - 1], de, dv,
+                     e_mod, dv_mod, loop.vctl_window(fref))
+        for k in range(m):
+            print(f"step {name} cycle {k}: err_tr {de[k] * 1e12:8.3f} ps  err_model {e_mod[k] * 1e12:8.3f} ps  "
+                  f"vctl_tr {dv[k] * 1e3:8.4f} mV  vctl_model {dv_mod[k] * 1e3:8.4f} mV", flush=True)
+        figure(f"step_{name}_delta_ps", delta * 1e12)
+        figure(f"step_{name}_prev_err_ps", err[k0 - 1] * 1e12)
+        figure(f"step_{name}_vctl_v", v_lock)
+        figure(f"step_err_{name}_e_pct", result["e"])
+        figure(f"step_err_{name}_v_pct", result["v"])
+        big = np.nonzero(np.abs(de - de[-1]) >= 0.05 * np.max(np.abs(de)))[0]
+        figure(f"step_{name}_cycles_to_5pct", int(big[-1]) + 1 if big.size else 0)
+        figure(f"step_err_{name}_pct", max(result["e"], result["v"]))
+        worst = max(worst, result["e"], result["v"])
+    figure("step_err_pct", worst)
 
 
 def write_series(path, p, band, v, fref, delta, e_prev, de, dv, e_mod, dv_mod, window):
     """The compared series and the parameters the model used, for tests/make_step_case.py."""
     head = [f"band {band}", f"vctl {v:.9g}", f"fref {fref:.9g}", f"delta {delta:.9g}", f"e_prev {e_prev:.9g}",
             f"window {window[0]:.9g},{window[1]:.9g}"]
-    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "beta", "beta_early", "beta_late",
-                                                 "clip_early", "clip_late", "v0", "mismatch", "t_on")]
+    head += [f"{k} {getattr(p, k):.9g}" for k in ("icp_mdll", "c1", "c2", "r_mdll", "share_mdll", "beta", "beta_early", "beta_late",
+                                                 "clip_early", "clip_late", "v0", "mismatch", "t_on", "lockwin")]
     head += [f"f_v0_band {p.f_v0[band]:.9g}", "curve_v " + ",".join(f"{x:.9g}" for x in p.curve_v),
              "curve_lnf " + ",".join(f"{x:.9g}" for x in p.curve_lnf)]
+    head += [f"{k} " + ",".join(f"{x:.9g}" for x in getattr(p, k)) for k in ("charge_e", "charge_mdll")
+             if getattr(p, k) is not None]
     rows = "\n".join(f"{k} {a:.6e} {b:.6e} {c:.6e} {d:.6e}" for k, (a, b, c, d) in enumerate(zip(de, dv, e_mod, dv_mod)))
     Path(path).write_text("# " + "\n# ".join(head) + "\n# cycle err_tr_s dvctl_tr_v err_model_s dvctl_model_v\n" + rows + "\n")
 

@@ -81,7 +81,7 @@ def tie(p: Params, fref, sources=SOURCES, cycles=8192, seed=1, band=None, v=None
             vn[i] = a * vn[i - 1] + math.sqrt(1 - a * a) * sig * z[i]
         dev += t_half * dlnf_dv(p, band, v) * vn       # a higher VCTL shortens the half-cycle; sign is immaterial
     g, _ = loop.mdll_g(p, band, v)
-    g_p = g * loop.kick_ratio(p, p.r_mdll, 1 / fref)
+    g_p = g * loop.mdll_kick(p, 1 / fref)
     kt8 = DIVIDE * abs(k_t(p, band, v))
     x = np.zeros(n)
     e, u, kick = 0.0, 0.0, 0.0

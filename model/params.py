@@ -37,10 +37,16 @@ class Params:
     icp_mdll: float = 296e-6                           # A, MDLL mode pump (model bench tt, from 60 ps pulses, commit aae5b96)
     mismatch: float = 0.0034                           # signed Q_pair/(Icp t_on) of the MDLL pump at the loop's VCTL (model bench); e_lock = -mismatch t_on
     t_on: float = 32e-12                               # s, the PFD's minimum pulse (both pumps on)
+    # each pump's net charge a reference period (C) at the PFD's errors charge_e (s, FB - REF, UP wider
+    # for e > 0), from the PFD's own pulses (model bench); None: Icp (e + mismatch t_on)
+    charge_e: tuple | None = None
+    charge_pll: tuple | None = None
+    charge_mdll: tuple | None = None
     r: float = 4e3                                     # ohm
     c1: float = 10e-12                                 # F
     c2: float = 0.5e-12                                # F
     r_mdll: float = 4e3 * 980 / (4e3 + 980)            # ohm, R with the MDLL bypass gate across it (0.98 k: model bench tt)
+    share_mdll: float = 1.0                            # share of the MDLL pump's charge that enters at VCTL, the rest at C1's node
     # FORCE: VCTL to VMID through the gate and VMID's source impedance
     vmid: float = 0.35                                 # V
     tau_force: float = 6.7e-9                          # s, FORCE to VMID (char_force tt: 5.3-6.7 ns; 0.59 us before review R13)

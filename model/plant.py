@@ -38,6 +38,34 @@ def injection_residual(p: Params, e):
     return e + beta * min(-e, p.clip_late)
 
 
+# ---- pump -------------------------------------------------------------------------------------------
+
+def pump_charge(p: Params, mdll, e):
+    """Q(e): the net charge (C) a reference period of the MDLL or the PLL pump at the PFD's error e, UP the
+    wider pulse for e > 0. The measured curve, straight beyond its ends; without one, Icp (e + mismatch t_on)."""
+    curve = p.charge_mdll if mdll else p.charge_pll
+    if curve is None:
+        icp = p.icp_mdll if mdll else p.icp_pll
+        return icp * (e + p.mismatch * p.t_on)
+    x, q = p.charge_e, curve
+    if e < x[0]:
+        return q[0] + (q[1] - q[0]) / (x[1] - x[0]) * (e - x[0])
+    if e > x[-1]:
+        return q[-1] + (q[-1] - q[-2]) / (x[-1] - x[-2]) * (e - x[-1])
+    return float(np.interp(e, x, q))
+
+
+def pump_on_current(p: Params, mdll, sign):
+    """The current of one switch held on (UP for sign > 0): the curve's slope at its end of that sign."""
+    curve = p.charge_mdll if mdll else p.charge_pll
+    if curve is None:
+        return p.icp_mdll if mdll else p.icp_pll
+    x, q = p.charge_e, curve
+    if sign > 0:
+        return (q[-1] - q[-2]) / (x[-1] - x[-2])
+    return (q[1] - q[0]) / (x[1] - x[0])
+
+
 # ---- ring -------------------------------------------------------------------------------------------
 
 @lru_cache(maxsize=64)
@@ -127,9 +155,11 @@ class Filter:
     def __init__(self, p: Params, vctl):
         self.p, self.vctl, self.vz = p, float(vctl), float(vctl)
 
-    def charge(self, q):
-        """Pump charge q (C) into the VCTL node; the pump cannot drive VCTL beyond its rails."""
-        self.vctl = min(max(self.vctl + q / self.p.c2, 0.0), self.p.vdd)
+    def charge(self, q, share=1.0):
+        """Pump charge q (C), its share into the VCTL node and the rest into C1's; the pump cannot drive either
+        node beyond its rails."""
+        self.vctl = min(max(self.vctl + share * q / self.p.c2, 0.0), self.p.vdd)
+        self.vz = min(max(self.vz + (1 - share) * q / self.p.c1, 0.0), self.p.vdd)
 
     def relax(self, dt, r, force=False):
         """Let the filter settle for dt; returns the mean VCTL over dt."""
@@ -231,7 +261,6 @@ class Plant:
         tr = self.k * self.T
         end = tr + self.T / 2
         r = p.r_mdll if inj_en else p.r
-        icp = p.icp_mdll if inj_en else p.icp_pll
         pump = bool(cp_en) and not force
         out = Cycle(tr, [], None, None, self.inwin, False, f.vctl, 0.0)
         ref_done = False
@@ -244,9 +273,9 @@ class Plant:
             t = t_to
 
         def pulse_end(now, sign):
-            q = sign * icp * (now - self.since) + p.mismatch * icp * p.t_on
+            q = pump_charge(p, inj_en, sign * (now - self.since))
             if pump:
-                f.charge(q)
+                f.charge(q, p.share_mdll if inj_en else 1.0)
                 out.charge += q
             self.pfd = 0
 
@@ -279,9 +308,9 @@ class Plant:
                 continue
             break
         if self.pfd:      # a pulse still on at the window's end: its charge so far
-            q = self.pfd * icp * (end - self.since)
+            q = self.pfd * pump_on_current(p, inj_en, self.pfd) * (end - self.since)
             if pump:
-                f.charge(q)
+                f.charge(q, p.share_mdll if inj_en else 1.0)
                 out.charge += q
             self.since = end
         self.t = end

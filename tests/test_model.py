@@ -7,7 +7,7 @@ import pytest
 
 from model import coldstart, loop, noise
 from model.params import TYPICAL
-from model.plant import Divider, Monitor, Plant, k_t, ring_freq
+from model.plant import Divider, Monitor, Plant, k_t, pump_charge, ring_freq
 
 
 def test_mdll_roots_of_the_plan():
@@ -49,6 +49,33 @@ def test_clipped_early_step_leaves_the_rest():
     e_clip, _ = loop.mdll_step(clipped, 8, 0.45, 500e6, -45e-12, 4)
     assert e_whole[0] == e_clip[0] == pytest.approx(45e-12)
     assert e_clip[1] - e_whole[1] == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_straight_pump_without_a_curve():
+    p = replace(TYPICAL, icp_mdll=0.3e-3)
+    assert pump_charge(p, True, 20e-12) == pytest.approx(0.3e-3 * (20e-12 + p.mismatch * p.t_on))
+    assert loop.lock_error(p, True) == pytest.approx(-p.mismatch * p.t_on)
+    assert loop.sign_current(p, True, 1) == pytest.approx(0.3e-3)
+    assert loop.sign_current(p, True, -1) == pytest.approx(0.3e-3)
+
+
+def test_measured_curve_sets_lock_point_and_each_sign():
+    errors = tuple(x * 1e-12 for x in (-50, -30, -15, 0, 15, 30, 50))
+    charge = tuple((300e-6 if x > 0 else 240e-6) * x + 1.2e-15 for x in errors)
+    p = replace(TYPICAL, charge_e=errors, charge_mdll=charge, lockwin=45e-12, r_mdll=0.0)
+    assert loop.lock_error(p, True) == pytest.approx(-5e-12)
+    assert loop.sign_current(p, True, 1) == pytest.approx(300e-6)
+    assert loop.sign_current(p, True, -1) == pytest.approx(240e-6)
+    assert pump_charge(p, True, 60e-12) == pytest.approx(300e-6 * 60e-12 + 1.2e-15)
+
+    # REF late by 40 ps: the first VCTL step is the DN side's charge at the error it leaves
+    _, dv = loop.mdll_step(p, 8, 0.45, 500e6, 40e-12, 3)
+    assert dv[0] == pytest.approx(pump_charge(p, True, -45e-12) / (p.c1 + p.c2))
+    assert at_sign_gain(p, -1) < at_sign_gain(p, 1)
+
+
+def at_sign_gain(p, sign):
+    return loop.mdll_g(loop.at_sign(p, sign), 8, 0.45)[0]
 
 
 def test_pll_crossover_near_the_design():

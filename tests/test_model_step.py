@@ -1,6 +1,6 @@
 """D11: the model's answer to a reference phase step against the transistor loop's, recorded by
 tests/make_step_case.py from model_check runs in tests/cases/step_*.txt; and the planted fault
-tests/faults/model_icp_double.patch (the model's MDLL pump current doubled) must fail that comparison."""
+tests/faults/model_icp_double.patch (the model's MDLL pump charge doubled) must fail that comparison."""
 
 import json
 import shutil
@@ -43,7 +43,8 @@ def step_error(path):
     p = replace(TYPICAL, f_v0=tuple(f_v0), curve_v=head["curve_v"], curve_lnf=head["curve_lnf"],
                 icp_mdll=head["icp_mdll"], c1=head["c1"], c2=head["c2"], r_mdll=head["r_mdll"], beta=head["beta"],
                 v0=head["v0"], mismatch=head["mismatch"], t_on=head["t_on"],
-                **{k: head[k] for k in ("beta_early", "beta_late", "clip_early", "clip_late") if k in head})
+                **{k: head[k] for k in ("beta_early", "beta_late", "clip_early", "clip_late", "lockwin", "share_mdll", "charge_e",
+                                        "charge_mdll") if k in head})
     e_mod, dv_mod = loop.mdll_response(p, band, head["vctl"], head["fref"], head["delta"], len(de), head["e_prev"],
                                        window=head["window"])
     return loop.step_error(de, dv, e_mod, dv_mod)
