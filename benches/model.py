@@ -33,6 +33,9 @@ STEP_MARGIN = 2                  # model_check: periods beyond what the model wi
 FREF_CHECK = 500e6               # model_check: the step run's reference
 PULSE_ERRORS = (15e-12, 30e-12, 50e-12)   # pump deck: the trains' errors at each sign, past every lock window
 PFD_GAP, PUMP_GAP = 1e-9, 2e-9   # REF edges of the PFD deck, and of the pump deck that replays them (a period)
+# pump deck: pairs before the trains, left out. The PLL pump's pair charge fell from 0.94 to 0.20 fC over the
+# first three pulses at ss, while the trains after them held within 0.01 fC (doc/failures.md M25).
+WARM_PAIRS = 3
 WORKERS = 3                      # ngspice runs at once
 FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
 BANDS_FMAX = 8.5e9               # bands 0-7 at VMID stay below this
@@ -45,6 +48,10 @@ BETA_INJ_AT = 4e-9               # pull_half: INJ_EN rises here, after the free 
 PULL_INJ_AT = 2.5e-9             # pull_full: INJ_EN rises here
 PULL_SIZES = {"pull_half": 0.5, "pull_full": 1.0}   # pull decks: REF steps as a share of the lock window
 PULL_GAP = 3                     # pull decks: reference periods from one step to the next
+# A step pulled to within this of its whole error is a whole pull, not a clip: the pulls at 2 ps moved by up
+# to 0.39 ps against 1 ps (doc/failures.md M23), and at ss a late step pulled 44.70 of 44.71 ps read as a
+# clip at 44.06 ps with beta_late 1.015 (M25).
+PULL_RESOLUTION = 0.5e-12
 
 
 def tran(stop, name, save, step=1e-12):
@@ -128,15 +135,16 @@ def measure_curve(run, p, band):
 
 
 def pulse_schedule(gap):
-    """REF edges `gap` apart and FB skews: 3 pairs (FB = REF), then two pulses at each of PULSE_ERRORS with
-    REF ahead and two with FB ahead; and the trains, each without its first pulse (which meets the pump's
-    state from the train before). The PFD deck takes PFD_GAP, the pump deck a reference period."""
-    skews = [0.0] * 3
-    trains = {"pair": slice(1, 3)}
-    for sign, tag in ((1, "up"), (-1, "dn")):
-        for e in PULSE_ERRORS:
-            trains[f"{tag}{e * 1e12:.0f}"] = slice(len(skews) + 1, len(skews) + 2)
-            skews += [sign * e] * 2
+    """REF edges `gap` apart and FB skews: WARM_PAIRS pairs (FB = REF), then two pulses at each of PULSE_ERRORS
+    with REF ahead, two with FB ahead and two pairs; and the trains, each without its first pulse (which
+    meets the pump's state from the train before). The PFD deck takes PFD_GAP, the pump deck a reference
+    period."""
+    skews = [0.0] * WARM_PAIRS
+    trains = {}
+    for tag, e in [(f"up{x * 1e12:.0f}", x) for x in PULSE_ERRORS] + [(f"dn{x * 1e12:.0f}", -x) for x in PULSE_ERRORS] \
+            + [("pair", 0.0)]:
+        trains[tag] = slice(len(skews) + 1, len(skews) + 2)
+        skews += [e] * 2
     return [2e-9 + k * gap for k in range(len(skews))], skews, trains
 
 
@@ -600,13 +608,14 @@ def beta_step(errs, k, t, w, per):
 
 def fit_pull(half, full):
     """Per sign, the strength from the half-window step and the clip from the whole window's: the pull is
-    beta min(|e|, clip), and a clip shows only where the larger step was pulled less than beta times it."""
+    beta min(|e|, clip), and a clip shows only where the larger step was pulled short of beta times it and of
+    its whole error by more than PULL_RESOLUTION."""
     out = {}
     for sign in ("early", "late"):
         (a, pa), (b, pb) = half[sign], full[sign]
         beta = pa / a
         check_strength(f"beta_{sign}", beta)
-        clip = abs(pb) / beta if abs(pb) < beta * abs(b) else math.inf
+        clip = abs(pb) / beta if min(beta, 1.0) * abs(b) - abs(pb) > PULL_RESOLUTION else math.inf
         out[f"beta_{sign}"] = float(beta)
         out[f"clip_{sign}"] = float(clip)
         figure(f"beta_{sign}", beta)
