@@ -346,8 +346,8 @@ them.
 |---|---|---|---|
 | ring_bands_fast, ring_bands_slow | gc_bias, gc_ring, 8 bands each at VMID | 2 × 10.6 ns | 1.47 / 2.27 ps |
 | ring_curve | the 500 MHz band at 9 VCTL levels | 11.8 ns | 2.08 ps |
-| pfd_pulses | two gc_pfd, gc_lockwin, gc_cp, gc_bias | 19 ns | 1 ps |
-| pump | two gc_cp with their gc_bias, the recorded pulses | 20 ns | 1 ps |
+| pfd_pulses | two gc_pfd, gc_lockwin, gc_cp, gc_bias, 17 REF edges 1 ns apart | 19 ns | 1 ps |
+| pump | two gc_cp with their gc_bias, the recorded pulses a reference period (2 ns) apart | 36 ns | 1 ps |
 | pump_dc | four gc_cp, DC sweep at 7 levels | op | — |
 | beta_probe | gc_bias, gc_refbuf, gc_ring, gc_div8, injection off | 4.2 ns | 2 ps |
 | pull_half, pull_full | the same, injection on, REF stepped | 24.8–24.9 ns, 16.9–18.8 ns | 2 ps |
@@ -362,6 +362,32 @@ fastest frequency they are set for (8.5, 5.5 and 6.0 GHz), and each fails when i
 The PFD-pulse and pump decks keep 1 ps, because at 2 ps the pump's ss run stopped with "Timestep too
 small" at its last time point and the pump figures at ff moved by up to 5 % (doc/failures.md M22). The
 ISF decks keep 1 ps, because at 2 ps flicker_a read 3.2 times its 1 ps value at ss (M23).
+
+### The pumps' charge
+
+Each pump is measured as the net charge it moves in a reference period against the PFD's error
+e = FB − REF at the pins, at both signs out past the lock window. The PFD deck makes the pulses with
+gc_pfd itself: three pairs at FB = REF to start, then two pulses each with REF ahead by 15, 30 and
+50 ps, two each with FB ahead by as much, and two pairs. The pump deck replays the recorded UP, UPB,
+DN and DNB a reference period apart into a PLL pump and an MDLL pump, each held at the loop's VCTL.
+The charge of a pulse is the pump's output current integrated over its reference period, and each
+train gives its second pulse, because the first meets the pump's state from the train before. The
+three pairs at the start are left out. At ss the PLL pump's pair charge fell from 0.94 to 0.20 fC
+over them (doc/failures.md M26).
+
+The model interpolates Q(e) between the seven points and continues it straight beyond the ends
+(model.plant.pump_charge). The lock point e_lock is where Q rises through zero. The current at one sign
+is the charge out to the lock window w on that side, I± = (Q(±w) − Q(0))/(±w). The MDLL step and
+response use Q itself, and the bandwidth, the PLL margins and the MDLL window are read at I+ and at
+I− and reported at the worse one. The bench prints each train's charge (charge_pll_up15_fc, ...,
+charge_mdll_pair_fc), each pump's icp_*_up_ua and icp_*_dn_ua, their mean icp_*_ua, the lock point as
+pair_offset_*_ps and a line a point with the charge beyond Q(0) as a % of Icp e.
+
+The MDLL pump puts its charge on C1's node (mdll_share_into_vctl is 6e-5 or less), and VCTL follows
+through R with the bypass across it (bypass_kohm), with tau = r_mdll C1 C2/(C1 + C2), 0.5–0.6 ns. So
+the ring sees less than the integrator's step in the period after a pulse, and VCTL read in its
+window still lags. The model holds both (model.loop.mdll_kick, kick_tail), and the cold start's plant
+puts the MDLL charge on C1's node too.
 
 ### The injection's pull
 
@@ -383,7 +409,7 @@ e_1 are read against the error just before the step.
 | pull_half_early_pull_ps, ... | the part of it that the first injection removed, e_0 − e_1 |
 | beta_early, beta_late | pull / error of the half-window steps |
 | pull_early_at_lockwin, pull_late_at_lockwin | pull / error of the lock-window steps |
-| clip_early_ps, clip_late_ps | the largest error the injection removes on that side, lock-window pull / beta of its sign; 1000 where the lock-window step was pulled by beta in full |
+| clip_early_ps, clip_late_ps | the largest error the injection removes on that side, lock-window pull / beta of its sign; 1000 where the lock-window step was pulled by beta, or whole, to within 0.5 ps |
 | beta, inj_delta_ps | the Tr/8 late step: 1 − (e_1 − e_ss)/(e_0 − e_ss), and the injected path's offset |
 
 The model's injection leaves r(e) = e − beta_early min(e, clip_early) of an error with REF early (e > 0)
@@ -426,24 +452,27 @@ one after the other:
 |---|---|---|---|
 | top_probe | the whole IP at VMID, pump and injection off (the loop bench's fit run) | 3.8 ns | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the loop bench's lock-point run, VCTL and C1's node held at the curve's estimate ± 3 mV | 9.5–9.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
-| step | the whole IP from the lock point, REF early by the lock window | 27.5–31.5 ns | the per-cycle error and VCTL |
+| step | the whole IP from the lock point, REF early by the lock window, then late by it | 45.5–53.5 ns | the per-cycle error and VCTL |
 
 The step run starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
 node are held at the lock point with a 0.1 S conductance for two reference periods and released in
 mid-period. One period later REF steps early by the lock window, which is the largest error the
-hand-over admits, on the side where SEL's opening is tightest. After the step the run lasts five
+hand-over admits, on the side where SEL's opening is tightest. Once the loop has settled, REF steps
+back, late by the lock window, so the MDLL pump's DN side carries the correction. Each step lasts five
 periods longer than the model with the corner's ring and filter and the typical pump and injection
-needs to stay within 5 % of its peak, so that it does not wait for the pump and pull decks. The model
-answers from the loop's state in the period before the step, with the measured pump, filter, curve and
-the pull at both signs, so the loop's own settling is in both series.
-tests/cases/step_*.txt record the transistor series of these runs (tests/make_step_case.py).
+needs to stay within 5 % of its peak, so that the run does not wait for the pump and pull decks. For
+each step the model answers from the loop's state in the period before it, with the measured pumps'
+charge, filter, curve and the pull at both signs, so the loop's own settling is in both series.
+step_err_pct is the worse of the two steps. tests/cases/step_<corner>_early.txt and
+step_<corner>_late.txt record the transistor series of these runs (tests/make_step_case.py).
 
 | figure | meaning |
 |---|---|
-| step_err_pct | the larger of step_err_e_pct and step_err_v_pct: the worst \|model − transistors\| over the run, as a % of the transistor series' own peak |
-| step_delta_ps | REF's step (negative: early) |
-| step_prev_err_ps, step_vctl_v | the error and VCTL in the period before the step |
-| step_cycles_run, step_cycles_model, step_cycles_to_5pct | the run's periods after the step, those the model with the measured blocks needs, and those the transistor error took to stay within 5 % of its peak |
+| step_err_pct | the worse of step_err_early_pct and step_err_late_pct |
+| step_err_early_pct, step_err_late_pct | for one step, the larger of its _e_pct and _v_pct: the worst \|model − transistors\| over the step's periods, as a % of the transistor series' own peak |
+| step_early_delta_ps, step_late_delta_ps | REF's step (negative: early) |
+| step_early_prev_err_ps, step_early_vctl_v, step_late_* | the error and VCTL in the period before the step |
+| step_early_cycles_run, step_early_cycles_model, step_early_cycles_to_5pct, step_late_* | the run's periods after the step, those the model with the measured blocks needs, and those the transistor error took to stay within 5 % of its peak |
 | lock_point_vctl_v, lock_point_err_ps, lock_point_sel_open_ps, lock_point_sel_close_ps | the lock point, the PFD-pin error there and SEL's half-supply points against the replaced edge |
 | cost_whole_ip_wall_s, cost_whole_ip_sim_ns | the three whole-IP decks |
 

@@ -1446,6 +1446,49 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Sign-off run of c6c3b01: the model bench took 9.4–10.1 min a corner (687–729 s of CPU) and
   model_check 13.8–16.3 min (1,095–1,268 s of CPU) with the machine full.
 
+### M25 model_check with REF late by the lock window (review R38)
+- Symptom: model_check at ss with REF late by the lock window (45 ps) in place of early read step_err
+  22.8 %. The error series agreed within 1.3 %, but the first period's VCTL step was −0.700 mV on
+  transistors against −0.880 mV in the model, 80 % of icp_mdll × 44 ps. The early step showed the same
+  (0.693 against 0.849 mV, run mc_base_ss on 091ec3f), and the transistor VCTL caught up in the next period
+  (0.993 against 0.970 mV).
+- Cause: mostly not the pump. Measured against the PFD's own pulses out to 50 ps at both signs, the MDLL
+  pump at ss moves 99–107 % of Icp e beyond its pair charge (233.2 µA for DN and 236.7 µA for UP out to
+  the lock window). The MDLL pump puts its charge on C1's node (mdll_share_into_vctl 5.8e-5), and VCTL
+  follows through R with the bypass across it (1.09 kΩ at ss, tau 0.62 ns). The model had folded the
+  share into r_mdll, which left 6e-5 Ω and VCTL stepping at once. So it missed the lag that VCTL's
+  window still reads and the smaller correction that the ring sees in the period after a pulse. A
+  second miss showed on the late step: the ss pull deck had removed 44.70 of a 44.71 ps late step, and
+  with beta_late 1.015 the fit read that as a clip at 44.06 ps, so the model left −3.0 ps after the
+  46.6 ps late step where the transistor loop left 0.04 ps.
+- Fix: the pump deck measures each pump's charge a reference period at errors of 0, ±15, ±30 and ±50 ps
+  (model.plant.pump_charge), and the MDLL step and response use that charge. Bandwidth and margins take
+  each sign's current out to the lock window. The model keeps R with the bypass (r_mdll) apart from the
+  MDLL pump's share at VCTL (share_mdll), and the charge on C1's node lags at VCTL
+  (model.loop.mdll_kick, kick_tail, and the plant's filter). A lock-window step pulled to within 0.5 ps
+  of its whole error is no clip (the pulls move by up to 0.39 ps between 1 and 2 ps steps, M23).
+  model_check steps REF early by the lock window and, once settled, late by it, and step_err_pct is
+  the worse of the two.
+- Result: at ss the early step read 11.90 % and the late one 17.23 % with the charge and the lag
+  (f1a3a36, run mc1_ss, the late clip still 44.06 ps). With the fit of the late pull and the pair charge
+  of M26 (d947767) the steps read STEP_RESULTS.
+- Run: `signoff sim signoff/gerbera.toml model_check --corner tt|ss|ff` on 091ec3f (mc_base_ss),
+  f1a3a36 (mc1_ss) and d947767 (mc2_tt, mc2_ss, mc2_ff); the other models were evaluated offline on the
+  series of mc_base_ss and mc1_ss.
+
+### M26 the PLL pump's pair charge read before the pump settled (pll_pump_incremental)
+- Symptom: the pump deck read the PLL pump's extra current for 20 ps more UP as 15.6 µA against 26.3 µA
+  for DN at tt, and −3.6 against 37.8 µA at ss (design runs of 8f0ec2e). In the pump deck of run
+  mc1_ss the PLL pump's pair charge was 0.935, 0.558 and 0.201 fC at the first three pulses, while the
+  UP and DN trains after them held within 0.08 fC and then within 0.01 fC.
+- Cause: the pairs came first, so they met the pump's state from its operating point, and the deck
+  took the second and third of them as the pump's charge at e = 0. Every UP current was read against a
+  pair charge too high, and every DN current against the same, so the two signs split.
+- Fix: three pairs start the deck and are left out, and the pair train comes after the DN trains.
+- Result: the PLL pump moves I+ / I− = PLL_RESULTS out to the lock window, and the pair charge at ss
+  reads −0.068 fC against 0.379 fC. The MDLL pump's pair charge moved from −0.528 to −0.561 fC at ss.
+- Run: model_check at ss on f1a3a36 (mc1_ss) and on d947767 (mc2_ss), and the model bench on d947767.
+
 ### C9 supply: the lock runs and the ripple run at the 1 ps cap (cost)
 - Symptom: in the sign-off run of 3f25dc0 a supply run took 480-490 s of CPU, most of it in the ripple
   run and the lock runs at 1 ps.
