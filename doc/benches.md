@@ -384,7 +384,7 @@ charge_mdll_pair_fc), each pump's icp_*_up_ua and icp_*_dn_ua, their mean icp_*_
 pair_offset_*_ps and a line a point with the charge beyond Q(0) as a % of Icp e.
 
 The MDLL pump puts its charge on C1's node (mdll_share_into_vctl is 6e-5 or less), and VCTL follows
-through R with the bypass across it (bypass_kohm), with tau = r_mdll C1 C2/(C1 + C2), 0.5–0.6 ns. So
+through R with the bypass across it (bypass_kohm), with tau = r_mdll C1 C2/(C1 + C2), 0.21 / 0.38 / 0.62 ns at ff / tt / ss. So
 the ring sees less than the integrator's step in the period after a pulse, and VCTL read in its
 window still lags. The model holds both (model.loop.mdll_kick, kick_tail), and the cold start's plant
 puts the MDLL charge on C1's node too.
@@ -476,17 +476,20 @@ step_<corner>_late.txt record the transistor series of these runs (tests/make_st
 | lock_point_vctl_v, lock_point_err_ps, lock_point_sel_open_ps, lock_point_sel_close_ps | the lock point, the PFD-pin error there and SEL's half-supply points against the replaced edge |
 | cost_whole_ip_wall_s, cost_whole_ip_sim_ns | the three whole-IP decks |
 
-The runs below were made on d3dd925 with `signoff sim` at a load average of 6 to 10, two model_check
-runs or a model_check and a model bench run at a time.
+The runs below were made on d947767 with `signoff sim`, one bench at a time beside other design runs.
+Each row gives a step's error and VCTL parts.
 
-| corner | step_err_pct (error / VCTL) | step_delta_ps | lock point | SEL open / close | bench_elapsed_s | cost_cpu_s |
-|---|---|---|---|---|---|---|
-| tt | 1.87 / 7.66 | −33 | 0.3452 V | −57.8 / 56.9 ps | 816 | 1,255 |
-| ss | 6.46 / 15.71 | −45 | 0.3306 V | −34.5 / 70.9 ps | 604 | 1,075 |
-| ff | 2.74 / 3.87 | −27 | 0.3655 V | −70.2 / 46.5 ps | 934 | 1,404 |
+| corner | REF early: error / VCTL | REF late: error / VCTL | step_err_pct | lock window | lock point | SEL open / close | bench_elapsed_s | cost_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.16 / 7.56 % | 3.03 / 12.40 % | 12.40 % | 33 ps | 0.3452 V | −57.8 / 56.9 ps | 705 | 1,137 |
+| ss | 4.85 / 13.46 % | 2.03 / 13.37 % | 13.46 % | 45 ps | 0.3306 V | −34.5 / 70.9 ps | 621 | 1,078 |
+| ff | 2.68 / 4.03 % | 4.89 / 12.66 % | 12.66 % | 27 ps | 0.3655 V | −70.2 / 46.5 ps | 862 | 1,315 |
 
-The three whole-IP decks are the run's longest chain, 767 / 564 / 884 s of wall time at tt / ss / ff
-(the step run alone 416 / 321 / 507 s of CPU).
+The step run is the longest deck, 435 / 501 / 629 s of CPU at ss / tt / ff for 45.5 / 53.5 / 53.5 ns
+(9 / 11 / 11 periods after each step). In the first period after each step the model's VCTL is within
+4.1 % (early) and 6.0 % (late) of the transistors' at ss, where the straight pump without the lag read 22.5 % above it (early, run mc_base_ss; doc/failures.md
+M25). Before this change model_check stepped REF early only and took 1,095–1,268 s of CPU in the
+sign-off run of c6c3b01 (924 s at ss in run mc_base_ss on 091ec3f, step deck 265 s for 27.5 ns).
 
 ## Cost
 

@@ -40,7 +40,8 @@ access are in `doc/registers.md`.
   crossover falls near the filter's zero; model bench design run of 8f0ec2e; plan ≥ 55°: pending
   `pll_margin_spread`).
 - MDLL mode (INJ_EN high): a second pump of 300 µA (30 IBN units) charges C1's node VZ directly, a gate
-  shorts R (0.70–0.95 kΩ tt), and the PLL pump is off, so R's kick is gone (review R10). Per reference
+  shorts R (0.70–0.95 kΩ tt), and the PLL pump is off, so R's kick is gone (review R10). VCTL follows VZ
+  through the shorted R with a time constant of 0.2–0.6 ns, which the model holds (doc/failures.md M25). Per reference
   cycle g = 8 K_T I_M / (C1 + C2): 0.116 tt, 0.069 ss, 0.164 ff (K_T 485 / 479 / 401 ps/V, char_ring band
   7); roots 0.881 and 0.025 at tt; crossover g·fref/2π 8.1–10.4 MHz tt. Its up/down balance is held at
   its own dump node by a resistor-loaded amplifier, not by a replica (review R12; cp_mismatch).
@@ -57,25 +58,31 @@ access are in `doc/registers.md`.
   quarter ring period ahead) the logic's hand-over came at reference period 36–95, and the error at
   the mux stayed within 3 ps from one period after it at the latest (settling run).
 
-## Model (phase-domain, from the blocks measured at each corner; model bench and model_check in the sign-off run of c6c3b01)
+## Model (phase-domain, from the blocks measured at each corner; model bench and model_check design runs of d947767)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj, 1–250 MHz, worst over fref (estimate) | 0.162 ps | 0.214 ps | 0.145 ps |
-| of which white / flicker / filter | 0.151 / 0.0003 / 0.064 ps | 0.208 / 0.0004 / 0.059 ps | 0.122 / 0.0008 / 0.083 ps |
-| worst crossover, both modes, fref and R, C ±20 % | 23.9 MHz (PLL) | 19.3 MHz (PLL) | 32.3 MHz (MDLL) |
-| PLL margin where the logic runs PLL mode: the search's pick / a hop band / a preset band | 54.1° / 45.1° / 23.7° | 55.7° / 31.2° / 58.9° | 47.9° / 42.4° / 17.6° |
-| MDLL crossover over the whole control window (drift after lock) | 35.0 MHz | 28.4 MHz | 43.4 MHz |
-| MDLL g at its worst point; largest \|root\| anywhere | 0.233; 0.986 | 0.109; 0.983 | 0.460; 0.976 |
-| cold start to lock, worst over the fine fref grid, with and without ripple | 0.791 µs | 0.830 µs | 0.766 µs |
+| rj, 1–250 MHz, worst over fref (estimate) | 0.194 ps | 0.245 ps | 0.178 ps |
+| of which white / flicker / filter | 0.151 / 0.0003 / 0.130 ps | 0.208 / 0.0004 / 0.140 ps | 0.122 / 0.0008 / 0.136 ps |
+| worst crossover, both modes and both signs of the pumps' current, fref and R, C ±20 % | 23.7 MHz (PLL) | 17.7 MHz (PLL) | 32.8 MHz (MDLL) |
+| PLL margin where the logic runs PLL mode: the search's pick / a hop band / a preset band | 53.6° / 44.5° / 23.3° | 53.9° / 29.7° / 57.3° | 47.6° / 42.0° / 17.4° |
+| MDLL crossover over the whole control window (drift after lock) | 34.7 MHz | 27.5 MHz | 43.9 MHz |
+| MDLL g at its worst point; largest \|root\| at the bands holding 8 fref | 0.233; 0.987 | 0.106; 0.984 | 0.469; 0.975 |
+| cold start to lock, worst over the fine fref grid, with and without ripple | 0.796 µs | 0.839 µs | 0.763 µs |
 | injection strength β (REF late by Tr/8), injected-path offset δ | 0.997, 0.70 ps | 1.011, −1.48 ps | 0.930, 1.81 ps |
 | pull of an error of half the lock window, REF early / late | 1.009 / 1.010 | 0.927 / 1.015 | 1.009 / 0.999 |
-| where the pull stops, REF early / late (lock window 33 / 45 / 27 ps) | none / 32.2 ps | 37.0 / 44.1 ps | none / 25.6 ps |
-| the PFD's own pulse t_on (shorter of UP and DN at FB = REF) | 33.2 ps | 44.7 ps | 26.3 ps |
-| MDLL pump Icp (the PFD's pulses, 20 ps error either side), pair mismatch at the loop's VCTL | 318 µA, −5.02 % | 242 µA, −2.53 % | 444 µA, −5.64 % |
-| model against the transistor loop, REF early by the lock window from the MDLL lock point (model_check) | 7.66 % | 15.7 % | 3.87 % |
+| where the pull stops, REF early / late (lock window 33 / 45 / 27 ps) | none / none | 37.0 ps / none | none / 25.6 ps |
+| the PFD's own pulse t_on (shorter of UP and DN at FB = REF) | 33.0 ps | 44.3 ps | 26.4 ps |
+| MDLL pump, charge a period out to the lock window: I+ / I−; lock point (FB − REF) | 317.5 / 312.3 µA; +1.57 ps | 236.7 / 233.2 µA; +1.32 ps | 453.0 / 445.9 µA; +1.46 ps |
+| PLL pump, the same: I+ / I− | 20.6 / 20.2 µA | 15.5 / 15.3 µA | 28.5 / 27.8 µA |
+| MDLL pump's path: R with the bypass across it; share of its charge at VCTL | 0.79 kΩ; 7e-7 | 1.09 kΩ; 6e-5 | 0.55 kΩ; 0 |
+| model against the transistor loop from the MDLL lock point, REF early / late by the lock window (model_check) | 7.56 / 12.40 % | 13.46 / 13.37 % | 4.03 / 12.66 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
+The MDLL pump moves 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps, so its charge
+is nearly straight at both signs. The PLL pump is too, except that at ss it moves 135 % of Icp e at
++14 ps. The filter term of rj rose from 0.059–0.083 ps once the model kept R with the bypass between VCTL
+and C1's node, where it had held the MDLL pump's share at VCTL in its place (doc/failures.md M25).
 The flicker term is small because the stage's corner lies below 1 MHz and the ISF's mean is 1/15–1/24
 of its rms (doc/failures.md M12). Before 8f0ec2e the pump deck used ideal 32 ps pulses at every corner,
 and model_check read 21.07 % at ss (M11).

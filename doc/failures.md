@@ -697,7 +697,7 @@ trees), with the corner header that signoff writes for tt and the cells' netlist
   +0.19 ps); the longer pulse's extra charge over 20 ps is Icp (MDLL 294 / 222 / 406 uA, against 296 /
   222 / 419 from isolated pulses). The same deck shows the PLL pump's UP switch far from on at the
   end of a 32 ps pair: its extra current 12.4 uA against DN's 27.3 uA at tt, and below zero at ss
-  (pending `pll_pump_incremental`).
+  (the row `pll_pump_incremental`, closed by M26: the pairs had not settled).
 - Result: model_check 14.1 % tt, 21.07 % ss, 10.7 % ff (design runs of e01037b; the sign-off run of
   b6c472b the same). ss still misses: there the transistor VCTL moves about 1.4 times the model's a
   cycle, and the step run ends with the error at 8.7 % of its peak (pending `model_agrees`).
@@ -1471,22 +1471,34 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   the worse of the two.
 - Result: at ss the early step read 11.90 % and the late one 17.23 % with the charge and the lag
   (f1a3a36, run mc1_ss, the late clip still 44.06 ps). With the fit of the late pull and the pair charge
-  of M26 (d947767) the steps read STEP_RESULTS.
+  of M26 (d947767) step_err_pct reads 12.40 / 13.46 / 12.66 % at tt / ss / ff, the worse of REF early
+  7.56 / 13.46 / 4.03 % and REF late 12.40 / 13.37 / 12.66 % (the error parts 2.16 / 4.85 / 2.68 % and
+  3.03 / 2.03 / 4.89 %). The first period's VCTL step after the late step is −0.998 / −0.791 / −1.480 mV
+  in the model against −0.963 / −0.746 / −1.414 mV on transistors. Because r_mdll now holds R with the
+  bypass, the filter term of rj rose from 0.064 / 0.059 / 0.083 to 0.130 / 0.140 / 0.136 ps, and rj_ps
+  reads 0.194 / 0.245 / 0.178 ps. loop_bw reads 23.7 / 17.7 / 32.8 MHz. model_check took 1,137 / 1,078 /
+  1,315 s of CPU and the model bench 627 / 668 / 671 s, with the step run 45.5–53.5 ns in place of
+  27.5–31.5 ns and the pump deck 36 ns in place of 20 ns.
 - Run: `signoff sim signoff/gerbera.toml model_check --corner tt|ss|ff` on 091ec3f (mc_base_ss),
-  f1a3a36 (mc1_ss) and d947767 (mc2_tt, mc2_ss, mc2_ff); the other models were evaluated offline on the
-  series of mc_base_ss and mc1_ss.
+  f1a3a36 (mc1_ss) and d947767 (mc2_tt, mc2_ss, mc2_ff), and `signoff sim signoff/gerbera.toml model
+  --corner tt|ss|ff` on d947767 (m2_tt, m2_ss, m2_ff). The other models were evaluated offline on the
+  series of mc_base_ss and mc1_ss. tests/cases/step_*_early.txt and step_*_late.txt come from the runs
+  of d947767.
 
 ### M26 the PLL pump's pair charge read before the pump settled (pll_pump_incremental)
 - Symptom: the pump deck read the PLL pump's extra current for 20 ps more UP as 15.6 µA against 26.3 µA
   for DN at tt, and −3.6 against 37.8 µA at ss (design runs of 8f0ec2e). In the pump deck of run
-  mc1_ss the PLL pump's pair charge was 0.935, 0.558 and 0.201 fC at the first three pulses, while the
-  UP and DN trains after them held within 0.08 fC and then within 0.01 fC.
+  mc1_ss the PLL pump's pair charge was 0.935, 0.558 and 0.201 fC at the first three pulses. The two
+  pulses of the first UP train after them differed by 0.08 fC, and those of every later train by 0.02 fC
+  or less.
 - Cause: the pairs came first, so they met the pump's state from its operating point, and the deck
   took the second and third of them as the pump's charge at e = 0. Every UP current was read against a
   pair charge too high, and every DN current against the same, so the two signs split.
 - Fix: three pairs start the deck and are left out, and the pair train comes after the DN trains.
-- Result: the PLL pump moves I+ / I− = PLL_RESULTS out to the lock window, and the pair charge at ss
-  reads −0.068 fC against 0.379 fC. The MDLL pump's pair charge moved from −0.528 to −0.561 fC at ss.
+- Result: out to the lock window the PLL pump moves I+ / I− = 20.6 / 20.2 µA at tt, 15.5 / 15.3 µA at ss
+  and 28.5 / 27.8 µA at ff, so its gain does not depend on the error's sign, and the row
+  pll_pump_incremental is closed. Its pair charge at ss reads −0.068 fC against 0.379 fC. The MDLL
+  pump's pair charge moved from −0.528 to −0.561 fC at ss.
 - Run: model_check at ss on f1a3a36 (mc1_ss) and on d947767 (mc2_ss), and the model bench on d947767.
 
 ### C9 supply: the lock runs and the ripple run at the 1 ps cap (cost)
