@@ -15,8 +15,10 @@ with Icp_M the MDLL pump's I+ or I- for the bandwidth. The injection leaves r(e)
     r(e) = e - beta_early min(e, clip_early)   with REF early (e > 0),
     r(e) = e + beta_late min(-e, clip_late)    with REF late,
 the clip being the largest error that SEL's window lets the mux remove on that side of the replaced edge;
-    g_p / g = R C1 (1 - exp(-Tref / tau)) / Tref,  tau = R C1 C2 / (C1 + C2),
-R being whatever resistance remains between the pump and C1 in MDLL mode (R with the bypass across it).
+    g_p / g = s R C1 (1 - exp(-Tref / tau)) / Tref - (1 - s) tau (1 - exp(-Tref / tau)) / Tref,
+    tau = R C1 C2 / (C1 + C2),
+R being whatever resistance remains between VCTL and C1 in MDLL mode (R with the bypass across it) and s
+the share of the MDLL pump's charge that enters at VCTL. The rest enters at C1's node, and VCTL lags it.
 The MDLL loop gain is L(z) = ((g + g_p) - g_p z^-1) / (z - 1); its crossover is where |L(e^{jwT})| = 1.
 """
 

@@ -435,11 +435,18 @@ The decks that did not change (pump, isf, isf_clean) took 0–6 % more CPU in th
 | ss | d3dd925 | 678 | 254 | mc2-m5-ss |
 | ff | 44bb20f | 533 | 217 | mc2-base-ff |
 | ff | d3dd925 | 704 | 269 | mc2-m5-ff |
+| tt | d947767 | 627 | 253 | m2_tt |
+| ss | d947767 | 668 | 272 | m2_ss |
+| ff | d947767 | 671 | 273 | m2_ff |
 
 The two pull decks take 178 / 230 / 227 s of CPU at tt / ss / ff, where the beta deck that pull_half
 took over cost 79 / 93 / 86 s. The lock-window and beta-probe decks at 2 ps saved 20 s at tt. The longest chain is now
 the band decks, the curve and pull_half (24.9 ns). The bench is therefore slower than before, and its
 budget of 8 minutes in the sign-off is not met (doc/failures.md M24).
+
+On d947767 the PFD deck makes its 17 pulses 1 ns apart (19 ns, 85–103 s of CPU) and the pump deck
+replays them a reference period apart (36 ns, 88–116 s), where the two took 92 s and 56 s for 19 and
+20 ns before (model_check at ss on 091ec3f).
 
 ## model_check
 
