@@ -1456,7 +1456,7 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   pump at ss moves 99–107 % of Icp e beyond its pair charge (233.2 µA for DN and 236.7 µA for UP out to
   the lock window). The MDLL pump puts its charge on C1's node (mdll_share_into_vctl 5.8e-5), and VCTL
   follows through R with the bypass across it (1.09 kΩ at ss, tau 0.62 ns). The model had folded the
-  share into r_mdll, which left 6e-5 Ω and VCTL stepping at once. So it missed the lag that VCTL's
+  share into r_mdll, which left 0.06 Ω and VCTL stepping at once. So it missed the lag that VCTL's
   window still reads and the smaller correction that the ring sees in the period after a pulse. A
   second miss showed on the late step: the ss pull deck had removed 44.70 of a 44.71 ps late step, and
   with beta_late 1.015 the fit read that as a clip at 44.06 ps, so the model left −3.0 ps after the
@@ -1483,7 +1483,8 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   f1a3a36 (mc1_ss) and d947767 (mc2_tt, mc2_ss, mc2_ff), and `signoff sim signoff/gerbera.toml model
   --corner tt|ss|ff` on d947767 (m2_tt, m2_ss, m2_ff). The other models were evaluated offline on the
   series of mc_base_ss and mc1_ss. tests/cases/step_*_early.txt and step_*_late.txt come from the runs
-  of d947767.
+  of d947767. The planted fault cp_mirror_x4, applied to a copy of 45b3241 (the same bench and model),
+  still fails loop_bw in the model bench at ss: 51.07 MHz, with the PLL pump's I+ / I− at 52.5 / 56.7 µA.
 
 ### M26 the PLL pump's pair charge read before the pump settled (pll_pump_incremental)
 - Symptom: the pump deck read the PLL pump's extra current for 20 ps more UP as 15.6 µA against 26.3 µA
