@@ -227,14 +227,14 @@ def replay(t, x, times, at):
 def measure_pump_pulses(run, v, pfd):
     """Each pump's net charge a reference period against the PFD's error, as the loop sees it. At lock every
     cycle turns UP and DN on together for the PFD's minimum pulse t_on, and an error e makes one of them e
-    longer. So the PFD itself makes the pulses (measure_pfd: pairs at FB = REF, then trains with REF and with
-    FB ahead out to PULSE_ERRORS, a reference period apart), and the recorded UP, UPB, DN and DNB drive, from
-    sources (replay), two gc_cp into VCTL and VZ held at the loop's VCTL v, INJ_EN low (PLL pump) and high
-    (MDLL pump). A train's mean net charge over a reference period (its first pulse left out) at its mean pin
-    error is one point of the pump's Q(e); t_on is the pairs' shorter half-supply width. (Isolated pulses
-    read the switches' edge charge as current and as mismatch, which a pair cancels: doc/failures.md M10;
-    pulses of a fixed 32 ps with 5 ps edges missed the PFD's own width, 42 ps at ss: M11; a straight pump
-    at the mean current of +-20 ps missed the 44 ps DN pulse by 25 % at ss: M25.)"""
+    longer. So the PFD itself makes the pulses (measure_pfd: trains with REF and with FB ahead out to
+    PULSE_ERRORS and pairs at FB = REF, see pulse_schedule), and the recorded UP, UPB, DN and DNB drive, from
+    sources a reference period apart (replay), two gc_cp into VCTL and VZ held at the loop's VCTL v, INJ_EN
+    low (PLL pump) and high (MDLL pump). A train's net charge over a reference period (its first pulse left
+    out) at its mean pin error is one point of the pump's Q(e); t_on is the pairs' shorter half-supply width.
+    (Isolated pulses read the switches' edge charge as current and as mismatch, which a pair cancels:
+    doc/failures.md M10; pulses of a fixed 32 ps with 5 ps edges missed the PFD's own width, 42 ps at ss:
+    M11; pairs read first met the PLL pump's state from its operating point: M26.)"""
     recorded = pulse_schedule(PFD_GAP)[0]
     times, _, trains = pulse_schedule(PUMP_GAP)
     gap = PUMP_GAP
