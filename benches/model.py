@@ -34,7 +34,7 @@ FREF_CHECK = 500e6               # model_check: the step run's reference
 PULSE_ERRORS = (15e-12, 30e-12, 50e-12)   # pump deck: the trains' errors at each sign, past every lock window
 PFD_GAP, PUMP_GAP = 1e-9, 2e-9   # REF edges of the PFD deck, and of the pump deck that replays them (a period)
 # pump deck: pairs before the trains, left out. The PLL pump's pair charge fell from 0.94 to 0.20 fC over the
-# first three pulses at ss, while the trains after them held within 0.01 fC (doc/failures.md M25).
+# first three pulses at ss, and later trains held within 0.02 fC from one pulse to the next (doc/failures.md M26).
 WARM_PAIRS = 3
 WORKERS = 3                      # ngspice runs at once
 FREQ_STEPS = 80                  # frequency-only decks: steps a cycle of their fastest band
