@@ -4,24 +4,31 @@
 Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and the whole
 gc_monitor, as supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's,
 and every ring stage, tap and divider flop gets a copy of its cell of its own, so that each instance
-draws its own offsets (stage-to-stage mismatch is what skews I against Q). Each seed finds its own band
-and lock VCTL (tuning curve from the nominal band at VMID, then lock runs to 0.02 %) and its REF start
-phase, because the mismatch moves the ring by up to 12 %, far outside the injection's pull.
+draws its own offsets (stage-to-stage mismatch is what skews I against Q). The mismatch moves the ring by
+up to 12 %, far outside the injection's pull, so each seed finds its own lock VCTL and REF start phase.
+The band sweep and one tuning curve run once on the nominal netlist. Each seed then runs lock runs of
+3.05 ns from the nominal lock estimate, stepping VCTL by the nominal curve, until its ring is within
+0.02 % of 8 fref. REF starts on the first replaced edge after 2 ns, counted on from the lock run's last
+edge when it lies past the run's end, and the curve deck checks that REF's edge falls inside WIN.
 
 A curve deck steps TRIM through 16, 0 and 31, each code held SETTLE and then one REF period, over which
 CLKOUT's duty (crossings at VDD/2) and its mean level are measured. The trim walk is gc_qtrim's
-(model.qtrim.walk, which the logic bench holds to the RTL), and each of its reads is the monitor on
-transistors. One chain deck a seed runs the codes the walk is expected to read, from 16 to one code past
-the curve's crossing of 50 %. At each code TRIM steps while a switch holds the averager's four nodes at
-the curve's level for that code (ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF
-period and TRACK_MORE, and SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the
-held sample in both comparator orders. A code the chain did not run gets a chain of its own. The RTL
-dwells TRIM_DWELL = 8 REF cycles a code; the chain's shorter track is enough because the averager starts
-within about 0.2 % of VDD of its end value, and every read prints VAVG's move over its last 0.5 ns.
+(model.qtrim.walk, which the logic bench holds to the RTL), and each read that decides a step is the
+monitor on transistors. A read is left to the curve when the curve's mean level lies more than
+MARGIN_TIMES read errors from the decision (cA + cB = 127); the read error is the larger of the monitor
+bench's read_err_pct and the seed's simulated reads' distance from the curve. The two last reads of a walk
+are always simulated, except at an end code where the walk stops on the sign of a read alone. A chain
+deck runs the codes that the curve leaves open, from the first of them to the curve's crossing of 50 %.
+At each code TRIM steps while a switch holds the averager's four nodes at the curve's level for that code
+(ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF period and TRACK_MORE, and
+SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the held sample in both
+comparator orders. The RTL dwells TRIM_DWELL = 8 REF cycles a code; the chain's shorter track is enough
+because the averager starts within about 0.2 % of VDD of its end value, and every read prints VAVG's
+move over its last 0.5 ns.
 
-Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns), then per seed one or two tuning
-curves (9.4 ns each), one to three lock runs (4.1 ns each), the curve deck (about 10 ns), the chain
-(2.4 ns and 2.8-3.3 ns a code) and a SAR deck (14 x 0.35 ns) a code read, 3 ngspice at once.
+Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns) and tuning curve (9.4 ns), then per
+seed two to four lock runs (3.05 ns each), the curve deck (9.6-12 ns), a chain (REF's start and 2.8-3.3 ns
+a code) and a SAR deck (14 x 0.35 ns) a simulated read, 3 ngspice at once.
 """
 
 import os
@@ -33,6 +40,7 @@ from functools import partial
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcm  # noqa: E402
@@ -51,7 +59,14 @@ SETTLE = 0.5e-9
 TRACK_MORE = 0.3e-9      # track past one REF period
 HOLD = 0.2e-9
 PRESET_R = 50            # preset switch on-resistance (ohm)
-CHAIN_MARGIN = 1         # codes past the predicted crossing in each read chain
+CHAIN_MARGIN = 0         # codes past the curve's crossing in each read chain
+MARGIN_TIMES = 3         # a read is left to the curve beyond this many read errors from the decision
+# the monitor bench's read_err_pct at each corner, the least read error a margin is taken from
+MONITOR_ERR_PCT = {"tt": 0.1562, "ss": 0.25, "ff": 0.25}
+DECIDE_PCT = dcm.read_pct(PKG.DUTY_MID2, 0)   # the read at cA + cB = DUTY_MID2
+CURVE_END_CODES = 16     # a read left to the curve keeps cA + cB this far from both end codes
+LOCK_RUNS = 5
+LOCK_STOP = gcsim.VCTL_STOP + 0.05e-9   # a lock run ends once its frequency is measured
 WORKERS = 3
 LADDER_MID = 64
 AVG_NODES = ["xmon.vavg"] + [f"xmon.xavg.{n}" for n in dcm.AVG_NODES]
@@ -99,6 +114,78 @@ def period_level(t, clk, vdd, begin, fref):
     return float(np.trapezoid(clk[inside], t[inside]) / (t[inside][-1] - t[inside][0]) / vdd * 100)
 
 
+def seed_lock(run, fref, cells, prefix, band, nominal, v_start):
+    """The held VCTL that puts a seed's free-running ring within 0.02 % of 8 fref in `band`, and its REF start
+    phase, by lock runs alone. The first run holds the nominal lock estimate v_start. The second takes the
+    nominal tuning curve scaled to the seed's measured frequency, and every later one the line through the
+    last two runs against the nominal curve's frequency (a secant that keeps the curve's bend). Returns
+    (vctl, ref_delay, runs, how REF was placed), or None when a step leaves the control window or LOCK_RUNS
+    do not lock."""
+    vdd, per, target = run.vdd, 1.0 / fref, 8 * fref
+    fit = PchipInterpolator(nominal["levels"], nominal["f"])
+    grid = np.linspace(gcsim.WINDOW, vdd - gcsim.WINDOW, 4001)
+    along = fit(grid)
+    save = [gcsim.RIG_P1, gcsim.RIG_N1, "v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
+    vctl, tried = v_start, []
+    for k in range(LOCK_RUNS):
+        t, w = gcsim.rig(run, fref=fref, band=band, vctl=vctl, ref_delay=1e-9, stop=LOCK_STOP, save=save,
+                         name=f"{prefix}lockrun_{k}", step=gcsim.TIME_STEP, cells=cells)
+        f = gcsim.ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, gcsim.RIG_P1, gcsim.RIG_N1)
+        print(f"# {prefix}lockrun_{k}: VCTL {vctl:.6f} V, ring {f / 1e9:.6f} GHz ({(f / target - 1) * 100:+.4f} %)",
+              flush=True)
+        if abs(f / target - 1) <= 2e-4:
+            break
+        tried.append((vctl, f))
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            (v1, f1), (v2, f2) = tried[-2:]
+            gain = (f2 - f1) / float(fit(v2) - fit(v1))
+            goal = float(fit(v2)) + (target - f2) / gain
+        else:
+            goal = target * float(fit(vctl)) / f
+        vctl = float(np.interp(goal, along, grid, left=np.nan, right=np.nan))
+        if not gcsim.WINDOW <= vctl <= vdd - gcsim.WINDOW:
+            return None
+    else:
+        return None
+    figure(f"{prefix}band", band)
+    figure(f"{prefix}ring_err_pct", (f / target - 1) * 100)
+    figure(f"{prefix}vctl_lock_v", vctl)
+    figure(f"{prefix}lock_runs", k + 1)
+
+    # place REF on the stage-1 B input's first replaced edge after RIG_SETTLED
+    # A run stops at LOCK_STOP, so an edge beyond it is counted on from the last one seen: eight ring cycles a
+    # REF period, from the last B input crossing at the measured frequency, which the 0.02 % bounds to 0.5 ps.
+    replaced = gcsim.replaced_edges(t, w, vdd, gcsim.RIG_SETTLED)
+    if replaced.size:
+        edge, how = replaced[0], "on a replaced edge of the lock run"
+    else:
+        seen = gcsim.replaced_edges(t, w, vdd, 0.0)
+        own = gcsim.diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+        if not seen.size:
+            raise BenchError(f"{prefix}lockrun_{k}: no ring edge inside WIN")
+        between = [int(np.count_nonzero((own > a) & (own <= b))) for a, b in zip(seen[:-1], seen[1:])]
+        if any(n != 8 for n in between):
+            raise BenchError(f"{prefix}lockrun_{k}: replaced edges {between} ring cycles apart, not 8")
+        last = int(np.argmin(np.abs(own - seen[-1])))
+        index = last + 8
+        while (own[index] if index < own.size else own[-1] + (index - own.size + 1) / f) < gcsim.RIG_SETTLED:
+            index += 8
+        if index < own.size:
+            edge, how = own[index], "on the lock run's edge in the WIN pulse open at its end"
+        else:
+            edge = own[-1] + (index - own.size + 1) / f
+            how = f"{index - own.size + 1} ring cycles past the lock run's last B input edge"
+    return vctl, edge - 7.5e-12, k + 1, how
+
+
+class Undecided(Exception):
+    """A read that the curve does not decide: the codes to simulate next."""
+
+    def __init__(self, codes):
+        super().__init__(codes)
+        self.codes = codes
+
+
 def main():
     began = time.monotonic()
     args = gcsim.arguments(__doc__.split("\n")[0], fref=True)
@@ -106,6 +193,8 @@ def main():
     run = gcsim.Runner(args)
     vdd, per, out = run.vdd, 1.0 / fref, 1.0 / (16 * fref)
     run.slots = threading.Semaphore(WORKERS)
+    if corner not in MONITOR_ERR_PCT:
+        raise BenchError(f"no monitor read error for corner {corner}")
     print(f"# corner {corner}, fref {fref / 1e6:.1f} MHz, settle {SETTLE * 1e9:.2f} ns, track "
           f"{(per + TRACK_MORE) * 1e9:.2f} ns, hold {HOLD * 1e9:.2f} ns a read", flush=True)
 
@@ -125,8 +214,11 @@ def main():
     print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistors of {', '.join(mismatched)}, seeds {SEEDS}",
           flush=True)
 
-    # the nominal band at VMID, where each seed's tuning curves start
-    start_band = gcsim.rig_band(run, fref)
+    # the nominal band and its tuning curve, where each seed's lock runs start
+    sweep, at_vctl, dwell = gcsim._rig_decks(run, fref, None)
+    nominal = {}
+    start_band, start_vctl, _ = gcsim.band_and_vctl(sweep, at_vctl, 8 * fref, vdd, gcsim.RIG_P1, gcsim.RIG_N1,
+                                                     curve=nominal, band_dwell=dwell)
 
     def curve(seed, base, ref_delay):
         segment = SETTLE + per + 1.5 * out
@@ -134,8 +226,18 @@ def main():
         steps = [(0.0 if k == 0 else starts[k], code) for k, code in enumerate(CURVE_CODES)]
         stop = starts[-1] + segment
         t, w = base(trim=steps, extra=monitor_lines("{vdd}"), stop=stop,
-                    save=["v(CLKOUT)"], name=f"curve_s{seed}", cells=cells[seed])
+                    save=["v(CLKOUT)", "v(WIN)"], name=f"curve_s{seed}", cells=cells[seed])
         clk = w["v(CLKOUT)"]
+
+        # check that REF's first edge falls inside a WIN pulse
+        opens = crossings(t, w["v(WIN)"], vdd / 2, "rise")
+        shuts = crossings(t, w["v(WIN)"], vdd / 2, "fall")
+        edge = ref_delay + 7.5e-12
+        inside = [(a, b) for a in opens for b in shuts[shuts > a][:1] if a <= edge <= b]
+        if not inside:
+            raise BenchError(f"curve_s{seed}: REF's first edge at {edge:g} s falls outside every WIN pulse")
+        print(f"# seed {seed}: REF's first edge {(edge - inside[0][0]) * 1e12:.1f} ps after WIN opens and "
+              f"{(inside[0][1] - edge) * 1e12:.1f} ps before it shuts", flush=True)
         return ({code: period_duty(t, clk, vdd, start + SETTLE, fref) for code, start in zip(CURVE_CODES, starts)},
                 {code: period_level(t, clk, vdd, start + SETTLE, fref) for code, start in zip(CURVE_CODES, starts)})
 
@@ -144,7 +246,7 @@ def main():
         then it tracks for a REF period and TRACK_MORE and holds for HOLD. Returns {code: read}."""
         track = per + TRACK_MORE
         segment = SETTLE + track + HOLD
-        starts = [ref_delay + per + k * segment for k in range(len(codes))]
+        starts = [ref_delay + k * segment for k in range(len(codes))]
         stop = starts[-1] + segment
         trim = [(0.0, codes[0])] + [(start, code) for start, code in zip(starts[1:], codes[1:])]
         preset = gcsim.pwl([(0.0, level(codes[0]) / 100 * vdd)] +
@@ -174,8 +276,15 @@ def main():
         return out_reads
 
     def seed_job(seed):
-        band, vctl, ref_delay = gcsim.rig_lock(run, fref, cells[seed], prefix=f"s{seed}_", band=start_band)
-        print(f"# seed {seed}: band {band}, VCTL {vctl:.4f} V, REF from {ref_delay * 1e9:.4f} ns", flush=True)
+        band, locked = start_band, seed_lock(run, fref, cells[seed], f"s{seed}_", start_band, nominal, start_vctl)
+        if locked:
+            vctl, ref_delay, runs, how = locked
+            how = f"{runs} lock runs from the nominal curve, REF {how}"
+        else:
+            # out of the nominal band's window: tuning curves from the nominal band, as supply does
+            band, vctl, ref_delay = gcsim.rig_lock(run, fref, cells[seed], prefix=f"s{seed}_", band=start_band)
+            how = "tuning curves and lock runs (gcsim.rig_lock)"
+        print(f"# seed {seed}: band {band}, VCTL {vctl:.4f} V, REF from {ref_delay * 1e9:.4f} ns, {how}", flush=True)
         base = partial(gcsim.rig, run, fref=fref, band=band, vctl=vctl, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
                        step=gcsim.TIME_STEP)
         duties, levels = curve(seed, base, ref_delay)
@@ -189,21 +298,27 @@ def main():
         def level(code):
             return float(np.interp(code, known, [levels[c] for c in known]))
 
-        # plan a chain from mid code to past the predicted crossing of 50 %
-        up = levels[PKG.TRIM_MID] < 50
         top = (1 << PKG.TRIM_BITS) - 1
-        side = [c for c in (range(PKG.TRIM_MID + 1, top + 1) if up else range(PKG.TRIM_MID - 1, -1, -1))]
-        past = [c for c in side if (level(c) >= 50) == up]
-        reach = side.index(past[0]) + 1 + CHAIN_MARGIN if past else len(side)
-        reads = chain(seed, base, ref_delay, [PKG.TRIM_MID] + side[:reach], level, "a")
-        extra = iter("bcdefgh")
-        sar_done = {}
+        reads, sar_done, tags = {}, {}, iter("abcdefghijklmnop")
 
-        def monitor(code):
-            if code not in reads:
-                step = 1 if code > PKG.TRIM_MID else -1
-                more = list(range(code, top + 1 if step > 0 else -1, step))[:CHAIN_MARGIN + 1]
-                reads.update(chain(seed, base, ref_delay, more, level, next(extra)))
+        def read_error():
+            return max((abs(dcm.read_pct(*sar_done[code]) - level(code)) for code in sar_done), default=0.0)
+
+        def margin():
+            return MARGIN_TIMES * max(read_error(), MONITOR_ERR_PCT[corner])
+
+        def plan(code, up):
+            """The chain from `code` along the walk's direction to CHAIN_MARGIN codes past the curve's crossing."""
+            codes, past = [], 0
+            while 0 <= code <= top and past <= CHAIN_MARGIN:
+                if code not in reads:
+                    codes.append(code)
+                if (level(code) > DECIDE_PCT) == up:
+                    past += 1
+                code += 1 if up else -1
+            return codes
+
+        def sar_read(code):
             if code not in sar_done:
                 r = reads[code]
                 sar_done[code] = dcm.sar(run, f"sar_s{seed}_c{code}", dcm.clock_source(r["true"], 16 * fref, vdd),
@@ -213,7 +328,43 @@ def main():
             r.update(a=code_a, b=code_b, valid=0 < code_a < 127 and 0 < code_b < 127)
             return code_a + code_b, r["valid"]
 
-        return duties, reads, walk(monitor)
+        # walk on simulated reads, and on the curve where it lies beyond the margin from the decision
+        # The two last reads decide the kept code by their values, so they are simulated, except at an end
+        # code where the walk stops on the sign of its read alone.
+        while True:
+            limit, by_curve, asked, used = margin(), {}, [], {}
+
+            def monitor(code):
+                asked.append(code)
+                if code in reads:
+                    used[code] = sar_read(code)[0]
+                    return sar_read(code)
+                total = round(2 * ((level(code) - 30.0) / dcm.STEP_PCT - 1.0))
+                far = abs(level(code) - DECIDE_PCT) > limit
+                if far and CURVE_END_CODES <= total / 2 <= 127 - CURVE_END_CODES:
+                    total = max(total, PKG.DUTY_MID2 + 1) if level(code) > DECIDE_PCT else min(total, PKG.DUTY_MID2 - 1)
+                    by_curve[code] = (total, level(code))
+                    used[code] = total
+                    return total, True
+                up = level(code) < DECIDE_PCT if len(asked) == 1 else code > asked[-2]
+                raise Undecided(plan(code, up))
+
+            try:
+                done = walk(monitor)
+            except Undecided as need:
+                reads.update(chain(seed, base, ref_delay, need.codes, level, next(tags)))
+                continue
+            ends = done.reads[-1] in (0, top) and done.code == done.reads[-1] and len(done.reads) > 1
+            if ends and (used[done.reads[0]] > PKG.DUTY_MID2) == (used[done.reads[-1]] > PKG.DUTY_MID2):
+                last = []
+            else:
+                last = [code for code in done.reads[-2:] if code not in reads]
+            if last:
+                reads.update(chain(seed, base, ref_delay, last, level, next(tags)))
+                continue
+            if margin() > limit:
+                continue
+            return duties, reads, done, by_curve, limit
 
     pool = ThreadPoolExecutor(len(SEEDS))
     try:
@@ -224,29 +375,44 @@ def main():
     # per seed: raw duty, the walk's reads, the kept code and its duty
     raw_err, trim_err, invalid, move, miss = 0.0, 0.0, 0, 0.0, 0.0
     low, high = [], []
-    for seed, (duties, reads, done) in results.items():
+    simulated, decided, worst_error, widest = 0, 0, 0.0, 0.0
+    for seed, (duties, reads, done, by_curve, limit) in results.items():
         raw = duties[PKG.TRIM_MID]
         raw_err = max(raw_err, abs(raw - 50))
         low.append(duties[0] - raw)
         high.append(duties[31] - raw)
+        widest = max(widest, limit)
         for code in done.reads:
+            if code in by_curve:
+                decided += 1
+                print(f"# seed {seed} read trim {code}: decided by the curve, level {by_curve[code][1]:.3f} % "
+                      f"against {DECIDE_PCT:.3f} %, margin {limit:.3f} %, cA + cB taken as {by_curve[code][0]}")
+                continue
             r = reads[code]
+            simulated += 1
             move = max(move, r["move"])
             miss = max(miss, abs(r["preset"] - r["held"]["vavg"] / vdd * 100))
-            print(f"# seed {seed} read trim {code}: cA {r['a']} cB {r['b']} sum {r['a'] + r['b']} reads "
+            worst_error = max(worst_error, abs(dcm.read_pct(r["a"], r["b"]) - r["preset"]))
+            print(f"# seed {seed} read trim {code}: simulated, cA {r['a']} cB {r['b']} sum {r['a'] + r['b']} reads "
                   f"{dcm.read_pct(r['a'], r['b']):.3f} %, true {r['true']:.3f} %, level {r['area']:.3f} %, "
-                  f"preset {r['preset']:.3f} %, held {r['held']['vavg'] / vdd * 100:.3f} %, last 0.5 ns "
+                  f"curve {r['preset']:.3f} %, held {r['held']['vavg'] / vdd * 100:.3f} %, last 0.5 ns "
                   f"{r['move'] * 1e3:.3f} mV ({r['from']}){'' if r['valid'] else ' INVALID'}")
-        kept = reads[done.code]["true"]
+        kept = reads[done.code]["true"] if done.code in reads else duties[done.code]
         trim_err = max(trim_err, abs(kept - 50))
         invalid += int(done.invalid)
-        print(f"seed {seed}: raw {raw:.3f} %, codes read {done.reads}, chosen {done.code}, duty there {kept:.3f} %"
+        print(f"seed {seed}: raw {raw:.3f} %, codes read {done.reads} "
+              f"(simulated {[c for c in done.reads if c not in by_curve]}, by the curve {sorted(by_curve)}, "
+              f"margin {limit:.3f} %), chosen {done.code}, duty there {kept:.3f} %"
               f"{' (walk stopped on an invalid read)' if done.invalid else ''}", flush=True)
     figure("trim_span_low_pct", max(low))
     figure("trim_span_high_pct", min(high))
     figure("read_move_last_half_ns_mv", move * 1e3)
     figure("read_preset_miss_pct", miss)
     figure("trim_invalid_walks", invalid)
+    figure("reads_simulated", simulated)
+    figure("reads_by_curve", decided)
+    figure("read_curve_err_pct", worst_error)
+    figure("curve_margin_pct", widest)
     figure("duty_raw_err_pct", raw_err)
     figure("duty_trim_err_pct", trim_err)
     figure("bench_elapsed_s", time.monotonic() - began)
