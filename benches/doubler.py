@@ -14,11 +14,12 @@ edge when it lies past the run's end, and the curve deck checks that REF's edge 
 A curve deck steps TRIM through 16, 0 and 31, each code held SETTLE and then one REF period, over which
 CLKOUT's duty (crossings at VDD/2) and its mean level are measured. The trim walk is gc_qtrim's
 (model.qtrim.walk, which the logic bench holds to the RTL), and each read that decides a step is the
-monitor on transistors. A read is left to the curve when the curve's mean level lies more than
-MARGIN_TIMES read errors from the decision (cA + cB = 127); the read error is the larger of the monitor
-bench's read_err_pct and the seed's simulated reads' distance from the curve. The two last reads of a walk
-are always simulated, except at an end code where the walk stops on the sign of a read alone. A chain
-deck runs the codes that the curve leaves open, from the first of them to the curve's crossing of 50 %.
+monitor on transistors. The seed's simulated reads give its mean offset from the curve's mean level. A
+read is left to the curve when the curve, moved by that offset, lies more than MARGIN_TIMES read errors
+from the decision (cA + cB = 127). The read error is the larger of the monitor bench's read_err_pct and
+the farthest simulated read from the moved curve. The two last reads of a walk are always simulated,
+except at an end code where the walk stops on the sign of a read alone. A chain deck runs the codes that
+the curve leaves open, from the first of them to the moved curve's crossing of the decision.
 At each code TRIM steps while a switch holds the averager's four nodes at the curve's level for that code
 (ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF period and TRACK_MORE, and
 SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the held sample in both
@@ -301,11 +302,18 @@ def main():
         top = (1 << PKG.TRIM_BITS) - 1
         reads, sar_done, tags = {}, {}, iter("abcdefghijklmnop")
 
+        def offset():
+            gaps = [dcm.read_pct(*sar_done[code]) - level(code) for code in sar_done]
+            return float(np.mean(gaps)) if gaps else 0.0
+
         def read_error():
-            return max((abs(dcm.read_pct(*sar_done[code]) - level(code)) for code in sar_done), default=0.0)
+            return max((abs(dcm.read_pct(*sar_done[code]) - level(code) - offset()) for code in sar_done), default=0.0)
 
         def margin():
             return MARGIN_TIMES * max(read_error(), MONITOR_ERR_PCT[corner])
+
+        def predicted(code):
+            return level(code) + offset()
 
         def plan(code, up):
             """The chain from `code` along the walk's direction to CHAIN_MARGIN codes past the curve's crossing."""
@@ -313,7 +321,7 @@ def main():
             while 0 <= code <= top and past <= CHAIN_MARGIN:
                 if code not in reads:
                     codes.append(code)
-                if (level(code) > DECIDE_PCT) == up:
+                if (predicted(code) > DECIDE_PCT) == up:
                     past += 1
                 code += 1 if up else -1
             return codes
@@ -332,21 +340,22 @@ def main():
         # The two last reads decide the kept code by their values, so they are simulated, except at an end
         # code where the walk stops on the sign of its read alone.
         while True:
-            limit, by_curve, asked, used = margin(), {}, [], {}
+            limit, shift, by_curve, asked, used = margin(), offset(), {}, [], {}
 
             def monitor(code):
                 asked.append(code)
                 if code in reads:
                     used[code] = sar_read(code)[0]
                     return sar_read(code)
-                total = round(2 * ((level(code) - 30.0) / dcm.STEP_PCT - 1.0))
-                far = abs(level(code) - DECIDE_PCT) > limit
+                expect = level(code) + shift
+                total = round(2 * ((expect - 30.0) / dcm.STEP_PCT - 1.0))
+                far = abs(expect - DECIDE_PCT) > limit
                 if far and CURVE_END_CODES <= total / 2 <= 127 - CURVE_END_CODES:
-                    total = max(total, PKG.DUTY_MID2 + 1) if level(code) > DECIDE_PCT else min(total, PKG.DUTY_MID2 - 1)
-                    by_curve[code] = (total, level(code))
+                    total = max(total, PKG.DUTY_MID2 + 1) if expect > DECIDE_PCT else min(total, PKG.DUTY_MID2 - 1)
+                    by_curve[code] = (total, level(code), expect)
                     used[code] = total
                     return total, True
-                up = level(code) < DECIDE_PCT if len(asked) == 1 else code > asked[-2]
+                up = expect < DECIDE_PCT if len(asked) == 1 else code > asked[-2]
                 raise Undecided(plan(code, up))
 
             try:
@@ -362,9 +371,9 @@ def main():
             if last:
                 reads.update(chain(seed, base, ref_delay, last, level, next(tags)))
                 continue
-            if margin() > limit:
+            if margin() != limit or offset() != shift:
                 continue
-            return duties, reads, done, by_curve, limit
+            return duties, reads, done, by_curve, limit, shift
 
     pool = ThreadPoolExecutor(len(SEEDS))
     try:
@@ -376,7 +385,7 @@ def main():
     raw_err, trim_err, invalid, move, miss = 0.0, 0.0, 0, 0.0, 0.0
     low, high = [], []
     simulated, decided, worst_error, widest = 0, 0, 0.0, 0.0
-    for seed, (duties, reads, done, by_curve, limit) in results.items():
+    for seed, (duties, reads, done, by_curve, limit, shift) in results.items():
         raw = duties[PKG.TRIM_MID]
         raw_err = max(raw_err, abs(raw - 50))
         low.append(duties[0] - raw)
@@ -386,13 +395,14 @@ def main():
             if code in by_curve:
                 decided += 1
                 print(f"# seed {seed} read trim {code}: decided by the curve, level {by_curve[code][1]:.3f} % "
-                      f"against {DECIDE_PCT:.3f} %, margin {limit:.3f} %, cA + cB taken as {by_curve[code][0]}")
+                      f"{shift:+.3f} % = {by_curve[code][2]:.3f} % against {DECIDE_PCT:.3f} %, margin {limit:.3f} %, "
+                      f"cA + cB taken as {by_curve[code][0]}")
                 continue
             r = reads[code]
             simulated += 1
             move = max(move, r["move"])
             miss = max(miss, abs(r["preset"] - r["held"]["vavg"] / vdd * 100))
-            worst_error = max(worst_error, abs(dcm.read_pct(r["a"], r["b"]) - r["preset"]))
+            worst_error = max(worst_error, abs(dcm.read_pct(r["a"], r["b"]) - r["preset"] - shift))
             print(f"# seed {seed} read trim {code}: simulated, cA {r['a']} cB {r['b']} sum {r['a'] + r['b']} reads "
                   f"{dcm.read_pct(r['a'], r['b']):.3f} %, true {r['true']:.3f} %, level {r['area']:.3f} %, "
                   f"curve {r['preset']:.3f} %, held {r['held']['vavg'] / vdd * 100:.3f} %, last 0.5 ns "
@@ -402,7 +412,7 @@ def main():
         invalid += int(done.invalid)
         print(f"seed {seed}: raw {raw:.3f} %, codes read {done.reads} "
               f"(simulated {[c for c in done.reads if c not in by_curve]}, by the curve {sorted(by_curve)}, "
-              f"margin {limit:.3f} %), chosen {done.code}, duty there {kept:.3f} %"
+              f"reads {shift:+.3f} % from the curve, margin {limit:.3f} %), chosen {done.code}, duty there {kept:.3f} %"
               f"{' (walk stopped on an invalid read)' if done.invalid else ''}", flush=True)
     figure("trim_span_low_pct", max(low))
     figure("trim_span_high_pct", min(high))
