@@ -69,21 +69,36 @@ CURVE_END_CODES = 16     # a read left to the curve keeps cA + cB this far from 
 LOCK_RUNS = 5
 LOCK_STOP = gcsim.VCTL_STOP + 0.05e-9   # a lock run ends once its frequency is measured
 WORKERS = 3
-LADDER_MID = 64
+LADDER_TAP = 0.30 + (64 + 0.5) * 0.4 / 128   # gc_dcm_ladder's VREF at code 64, a share of VDD
 AVG_NODES = ["xmon.vavg"] + [f"xmon.xavg.{n}" for n in dcm.AVG_NODES]
 AVG_SAVE = [f"v({node})" for node in AVG_NODES]
 
 
 def monitor_lines(sample, preset=None):
-    """gc_monitor on CLKOUT: SAMPLE's source, the ladder at mid code, SWAP and CK low. preset: (level PWL,
-    switch PWL) that hold the averager's four nodes at the level while the switch source is high."""
-    lines = [f"vsmp SAMPLE 0 {sample}", "vsw SWAP 0 0", "vck CK 0 0",
-             "xmon CLKOUT SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK CMP VBC VDD 0 gc_monitor"]
-    lines += [f"vd{bit} D{bit} 0 {'{vdd}' if LADDER_MID >> bit & 1 else 0}" for bit in range(7)]
-    if preset:
-        lines += [f"vpre PRESET 0 {preset[0]}", f"vpresw PRESW 0 {preset[1]}",
-                  f".model preset_sw sw vt={{vdd/2}} vh=0 ron={PRESET_R} roff=1e12"]
-        lines += [f"spre{k} PRESET {node} PRESW 0 preset_sw" for k, node in enumerate(AVG_NODES)]
+    """gc_monitor's track path on CLKOUT as instance xmon: the averager (gc_dcm_avg) and, for a read, the
+    comparator (gc_dcm_cmp) idle with SWAP and CK low. The read decks hold the averager's sample, which the
+    SAR deck converts with the whole monitor (dcm.sar); while the averager tracks, the ladder only holds the
+    comparator's other input, so an ideal source at the ladder's code-64 tap stands in for its 130
+    transistors. The curve deck measures CLKOUT alone, which sees the averager's 25 kOhm input and nothing
+    behind it, so it carries the averager only. sample: SAMPLE's source; preset: (level PWL, switch PWL)
+    that hold the averager's four nodes at the level while the switch source is high, for a read."""
+    if preset is None:
+        lines = [".subckt dbl_mon_curve CLK SAMPLE VDD VSS",
+                 "xavg CLK SAMPLE VAVG VDD VSS gc_dcm_avg",
+                 ".ends dbl_mon_curve",
+                 f"vsmp SAMPLE 0 {sample}",
+                 "xmon CLKOUT SAMPLE VDD 0 dbl_mon_curve"]
+        return lines
+    lines = [".subckt dbl_mon_read CLK SAMPLE VREF SWAP CK OUT VBC VDD VSS",
+             "xavg CLK SAMPLE VAVG VDD VSS gc_dcm_avg",
+             "xcmp VAVG VREF SWAP CK OUT VBC VDD VSS gc_dcm_cmp",
+             ".ends dbl_mon_read",
+             f"vsmp SAMPLE 0 {sample}", "vsw SWAP 0 0", "vck CK 0 0",
+             f"vref VREF 0 {{vdd*{LADDER_TAP:.7f}}}",
+             "xmon CLKOUT SAMPLE VREF SWAP CK CMP VBC VDD 0 dbl_mon_read",
+             f"vpre PRESET 0 {preset[0]}", f"vpresw PRESW 0 {preset[1]}",
+             f".model preset_sw sw vt={{vdd/2}} vh=0 ron={PRESET_R} roff=1e12"]
+    lines += [f"spre{k} PRESET {node} PRESW 0 preset_sw" for k, node in enumerate(AVG_NODES)]
     return lines
 
 
