@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Doubler duty bench
 
-Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and the whole
-gc_monitor, as supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's,
-and every ring stage, tap and divider flop gets a copy of its cell of its own, so that each instance
-draws its own offsets (stage-to-stage mismatch is what skews I against Q). The mismatch moves the ring by
-up to 12 %, far outside the injection's pull, so each seed finds its own lock VCTL and REF start phase.
-The band sweep and one tuning curve run once on the nominal netlist. Each seed then runs lock runs of
-3.05 ns from the nominal lock estimate, stepping VCTL by the nominal curve, until its ring is within
-0.02 % of 8 fref. REF starts on the first replaced edge after 2 ns, counted on from the lock run's last
-edge when it lies past the run's end, and the curve deck checks that REF's edge falls inside WIN.
+Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and gc_monitor, as
+supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's, and every ring
+stage, tap and divider flop gets a copy of its cell of its own, so that each instance draws its own offsets
+(stage-to-stage mismatch is what skews I against Q). The mismatch moves the ring by up to 12 %, far outside
+the injection's pull, so each seed finds its own lock VCTL and REF start phase. The band sweep and one tuning
+curve run once on the nominal netlist. Each seed then runs lock runs from the nominal lock estimate: the first
+holds it and then a level 3 % away, so the seed's own gain is known after one run, and later runs step VCTL by
+the secant against the nominal curve until the ring is within 0.02 % of 8 fref (seed_lock). REF starts on the
+first replaced edge after REF_FROM that is not the divider's first window after RSTB's release, and the curve
+deck checks that REF's edge falls inside WIN.
 
 A curve deck steps TRIM through 16, 0 and 31, each code held SETTLE and then one REF period, over which
 CLKOUT's duty (crossings at VDD/2) and its mean level are measured. The trim walk is gc_qtrim's
@@ -23,13 +24,15 @@ the curve leaves open, from the first of them to the moved curve's crossing of t
 At each code TRIM steps while a switch holds the averager's four nodes at the curve's level for that code
 (ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF period and TRACK_MORE, and
 SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the held sample in both
-comparator orders. The RTL dwells TRIM_DWELL = 8 REF cycles a code; the chain's shorter track is enough
-because the averager starts within about 0.2 % of VDD of its end value, and every read prints VAVG's
-move over its last 0.5 ns.
+comparator orders with the whole monitor. The RTL dwells TRIM_DWELL = 8 REF cycles a code; the chain's
+shorter track is enough because the averager starts within about 0.2 % of VDD of its end value, and every
+read prints VAVG's move over its last 0.5 ns.
 
 Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns) and tuning curve (9.4 ns), then per
-seed two to four lock runs (3.05 ns each), the curve deck (9.6-12 ns), a chain (REF's start and 2.8-3.3 ns
-a code) and a SAR deck (14 x 0.35 ns) a simulated read, 3 ngspice at once.
+seed a two-level lock run (3.05 ns, 4.3 ns at ss) and one or two more (1.85 ns, 3.05 ns at ss), the curve
+deck (REF's start and 3 x 3.0 ns at 437.5 MHz), a chain (REF's start and 2.8-3.3 ns a code) and a SAR deck
+(14 x 0.35 ns) a simulated read, 3 ngspice at once. Every rig deck first pays its operating point, an OP_TIME
+pseudo-transient at 2 ps.
 """
 
 import os
@@ -67,7 +70,17 @@ MONITOR_ERR_PCT = {"tt": 0.1562, "ss": 0.25, "ff": 0.25}
 DECIDE_PCT = dcm.read_pct(PKG.DUTY_MID2, 0)   # the read at cA + cB = DUTY_MID2
 CURVE_END_CODES = 16     # a read left to the curve keeps cA + cB this far from both end codes
 LOCK_RUNS = 5
-LOCK_STOP = gcsim.VCTL_STOP + 0.05e-9   # a lock run ends once its frequency is measured
+# Lock runs measure the ring over whole periods (gcsim.ring_freq) over LOCK_SPAN and end there, and every deck of a
+# seed finds its operating point by an OP_TIME pseudo-transient. Against the settled ring (2.2-3.0 ns after a 2 ns
+# operating point), lock runs of design runs at 437.5 MHz (the bench of 0c329d7, whole periods as in B8) read at
+# 1.0-1.8 ns after a 1 ns operating point within 0.0057 % at tt (22 runs) and 0.0026 % at ff (24 runs), against
+# the 0.02 % a lock needs, so REF may meet a replaced edge from 1.2 ns. At ss gc_bias's VBP settles slower: after
+# a 2 ns operating point 1.0-1.8 ns read up to 0.098 % and 1.2-3.0 ns 0.021 % off (after 1 ns, 0.44 %), so ss
+# keeps the 2 ns operating point, measures over 2.2-3.0 ns, and starts REF from 2.0 ns (gcsim.RIG_SETTLED). The
+# first run then steps VCTL and measures the second level after 0.4 ns (the tuning curve leaves 0.36 ns) for 0.8 ns.
+OP_TIME = {"tt": "1n", "ff": "1n", "ss": "2n"}
+LOCK_SPAN = {"tt": (1.0e-9, 1.8e-9), "ff": (1.0e-9, 1.8e-9), "ss": (2.2e-9, 3.0e-9)}
+REF_FROM = {"tt": 1.2e-9, "ff": 1.2e-9, "ss": gcsim.RIG_SETTLED}
 WORKERS = 3
 LADDER_TAP = 0.30 + (64 + 0.5) * 0.4 / 128   # gc_dcm_ladder's VREF at code 64, a share of VDD
 AVG_NODES = ["xmon.vavg"] + [f"xmon.xavg.{n}" for n in dcm.AVG_NODES]
@@ -130,35 +143,55 @@ def period_level(t, clk, vdd, begin, fref):
     return float(np.trapezoid(clk[inside], t[inside]) / (t[inside][-1] - t[inside][0]) / vdd * 100)
 
 
-def seed_lock(run, fref, cells, prefix, band, nominal, v_start):
+def seed_lock(run, fref, cells, prefix, band, nominal, v_start, corner):
     """The held VCTL that puts a seed's free-running ring within 0.02 % of 8 fref in `band`, and its REF start
-    phase, by lock runs alone. The first run holds the nominal lock estimate v_start. The second takes the
-    nominal tuning curve scaled to the seed's measured frequency, and every later one the line through the
-    last two runs against the nominal curve's frequency (a secant that keeps the curve's bend). Returns
-    (vctl, ref_delay, runs, how REF was placed), or None when a step leaves the control window or LOCK_RUNS
-    do not lock."""
-    vdd, per, target = run.vdd, 1.0 / fref, 8 * fref
+    phase, by lock runs alone, each measured over the corner's LOCK_SPAN. The first run holds the nominal lock
+    estimate v_start and then steps to a level 3 % faster on the nominal curve (slower at the window's top),
+    measured from 0.4 ns after the step for 0.8 ns, so the seed's own gain is known after one run. Every later
+    run holds one level, on the line through the last two levels against the nominal curve's frequency (a
+    secant that keeps the curve's bend). Returns (vctl, ref_delay, runs, how REF was placed), or None when a
+    step leaves the control window or LOCK_RUNS do not lock."""
+    vdd, target = run.vdd, 8 * fref
     fit = PchipInterpolator(nominal["levels"], nominal["f"])
     grid = np.linspace(gcsim.WINDOW, vdd - gcsim.WINDOW, 4001)
     along = fit(grid)
+
+    def level_for(goal):
+        return float(np.interp(goal, along, grid, left=np.nan, right=np.nan))
+
     save = [gcsim.RIG_P1, gcsim.RIG_N1, "v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
+    (lock_from, lock_to), ref_from = LOCK_SPAN[corner], REF_FROM[corner]
+    step_at = lock_to + 0.05e-9
+    second_from, second_to = step_at + 0.4e-9, step_at + 1.2e-9
     vctl, tried = v_start, []
     for k in range(LOCK_RUNS):
-        t, w = gcsim.rig(run, fref=fref, band=band, vctl=vctl, ref_delay=1e-9, stop=LOCK_STOP, save=save,
-                         name=f"{prefix}lockrun_{k}", step=gcsim.TIME_STEP, cells=cells)
-        f = gcsim.ring_freq(t, w, gcsim.VCTL_FROM, gcsim.VCTL_STOP, gcsim.RIG_P1, gcsim.RIG_N1)
+        second = None
+        if k == 0:
+            second = level_for(1.03 * float(fit(vctl)))
+            if not second == second:
+                second = level_for(0.97 * float(fit(vctl)))
+        held = vctl if second is None else [(0.0, vctl), (step_at, vctl), (step_at + 20e-12, second)]
+        stop = step_at if second is None else second_to + 0.05e-9
+        t, w = gcsim.rig(run, fref=fref, band=band, vctl=held, ref_delay=1e-9, stop=stop, save=save,
+                         name=f"{prefix}lockrun_{k}", step=gcsim.TIME_STEP, cells=cells, op_time=OP_TIME[corner])
+        f = gcsim.ring_freq(t, w, lock_from, lock_to, gcsim.RIG_P1, gcsim.RIG_N1)
         print(f"# {prefix}lockrun_{k}: VCTL {vctl:.6f} V, ring {f / 1e9:.6f} GHz ({(f / target - 1) * 100:+.4f} %)",
               flush=True)
         if abs(f / target - 1) <= 2e-4:
             break
         tried.append((vctl, f))
+        if second is not None:
+            f2 = gcsim.ring_freq(t, w, second_from, second_to, gcsim.RIG_P1, gcsim.RIG_N1)
+            print(f"# {prefix}lockrun_{k}: then VCTL {second:.6f} V, ring {f2 / 1e9:.6f} GHz "
+                  f"({(f2 / target - 1) * 100:+.4f} %)", flush=True)
+            tried.append((second, f2))
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             (v1, f1), (v2, f2) = tried[-2:]
             gain = (f2 - f1) / float(fit(v2) - fit(v1))
             goal = float(fit(v2)) + (target - f2) / gain
         else:
             goal = target * float(fit(vctl)) / f
-        vctl = float(np.interp(goal, along, grid, left=np.nan, right=np.nan))
+        vctl = level_for(goal)
         if not gcsim.WINDOW <= vctl <= vdd - gcsim.WINDOW:
             return None
     else:
@@ -168,15 +201,21 @@ def seed_lock(run, fref, cells, prefix, band, nominal, v_start):
     figure(f"{prefix}vctl_lock_v", vctl)
     figure(f"{prefix}lock_runs", k + 1)
 
-    # place REF on the stage-1 B input's first replaced edge after RIG_SETTLED
-    # A run stops at LOCK_STOP, so an edge beyond it is counted on from the last one seen: eight ring cycles a
-    # REF period, from the last B input crossing at the measured frequency, which the 0.02 % bounds to 0.5 ps.
-    replaced = gcsim.replaced_edges(t, w, vdd, gcsim.RIG_SETTLED)
+    # place REF on the stage-1 B input's first replaced edge after ref_from, from the run's edges at the held
+    # level (before the first run's step). An edge beyond them is counted on from the last one seen: eight ring
+    # cycles a REF period, from the last B input crossing at the measured frequency, which the 0.02 % bounds to
+    # 0.5 ps.
+    held_to = step_at if k == 0 else t[-1]
+    # The divider's first window after RSTB's release is left out: REF started there left the first REF period
+    # 0.27 % of duty off the steady one at tt, and REF one window later did not (doc/failures.md B9).
+    seen = gcsim.replaced_edges(t, w, vdd, 0.0)
+    seen = seen[seen < held_to]
+    replaced = seen[1:][seen[1:] >= ref_from]
     if replaced.size:
         edge, how = replaced[0], "on a replaced edge of the lock run"
     else:
-        seen = gcsim.replaced_edges(t, w, vdd, 0.0)
         own = gcsim.diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+        own = own[own < held_to]
         if not seen.size:
             raise BenchError(f"{prefix}lockrun_{k}: no ring edge inside WIN")
         between = [int(np.count_nonzero((own > a) & (own <= b))) for a, b in zip(seen[:-1], seen[1:])]
@@ -184,7 +223,7 @@ def seed_lock(run, fref, cells, prefix, band, nominal, v_start):
             raise BenchError(f"{prefix}lockrun_{k}: replaced edges {between} ring cycles apart, not 8")
         last = int(np.argmin(np.abs(own - seen[-1])))
         index = last + 8
-        while (own[index] if index < own.size else own[-1] + (index - own.size + 1) / f) < gcsim.RIG_SETTLED:
+        while (own[index] if index < own.size else own[-1] + (index - own.size + 1) / f) < ref_from:
             index += 8
         if index < own.size:
             edge, how = own[index], "on the lock run's edge in the WIN pulse open at its end"
@@ -292,17 +331,19 @@ def main():
         return out_reads
 
     def seed_job(seed):
-        band, locked = start_band, seed_lock(run, fref, cells[seed], f"s{seed}_", start_band, nominal, start_vctl)
+        band, locked = start_band, seed_lock(run, fref, cells[seed], f"s{seed}_", start_band, nominal, start_vctl, corner)
+        op_time = OP_TIME[corner]
         if locked:
             vctl, ref_delay, runs, how = locked
             how = f"{runs} lock runs from the nominal curve, REF {how}"
         else:
-            # out of the nominal band's window: tuning curves from the nominal band, as supply does
+            # out of the nominal band's window: tuning curves from the nominal band, as supply does, whose decks
+            # take the 2 ns operating point, so this seed's decks keep it too (REF's phase follows it)
             band, vctl, ref_delay = gcsim.rig_lock(run, fref, cells[seed], prefix=f"s{seed}_", band=start_band)
-            how = "tuning curves and lock runs (gcsim.rig_lock)"
+            how, op_time = "tuning curves and lock runs (gcsim.rig_lock)", "2n"
         print(f"# seed {seed}: band {band}, VCTL {vctl:.4f} V, REF from {ref_delay * 1e9:.4f} ns, {how}", flush=True)
         base = partial(gcsim.rig, run, fref=fref, band=band, vctl=vctl, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
-                       step=gcsim.TIME_STEP)
+                       step=gcsim.TIME_STEP, op_time=op_time)
         duties, levels = curve(seed, base, ref_delay)
         print(f"# seed {seed} duty against trim code: " +
               ", ".join(f"{code} {duties[code]:.3f} % (level {levels[code]:.3f} %)" for code in sorted(duties)),

@@ -180,15 +180,15 @@ def end_reached(log, stop, step):
     return bool(reached) and float(reached[-1]) >= stop - step
 
 
-def control(stop, name, save, step=1e-12, usage=False, op_step="1p"):
+def control(stop, name, save, step=1e-12, usage=False, op_step="1p", op_time="2n"):
     """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
     ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run (max step `step`), the
     end-time check and `wrdata NAME.txt` of the saved vectors, one time column. usage: print ngspice's
-    `rusage all` after the run (time points and ngspice's own timings in the deck's log). op_step: the
-    pseudo-transient's step in place of 1p."""
+    `rusage all` after the run (time points and ngspice's own timings in the deck's log). op_step, op_time: the
+    pseudo-transient's step and length in place of 1p and 2n."""
     tmax = "1p" if step == 1e-12 else f"{step:.4e}"
     return "\n".join([f".tran {tmax} {stop:.6e} 0 {tmax}", ".control", "set wr_singlescale",
-                      f"optran 0 0 0 {op_step} 2n 0", "run"]
+                      f"optran 0 0 0 {op_step} {op_time} 0", "run"]
                      + (["rusage all"] if usage else []) + [end_check(), f"wrdata {name}.txt {' '.join(save)}", ".endc"])
 
 
@@ -198,12 +198,16 @@ def diff_cross(t, a, b, direction="rise"):
 
 
 def ring_freq(t, w, t0, t1, p=P1, n=N1):
-    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1].
-    Two crossings (half a period) are the least: a slow band at ss runs at 1.3 GHz."""
+    """Mean ring frequency from stage-1 differential crossings (both directions) within [t0, t1], over whole
+    periods: an odd count of half-periods weighs the stage's rise and fall unequally, which read a mismatched
+    ring up to 0.44 % off over 1.2-3.0 ns (doc/failures.md B8). Two crossings (half a period) are the least: a
+    slow band at ss runs at 1.3 GHz."""
     both = diff_cross(t, w[p], w[n], "both")
     both = both[(both >= t0) & (both <= t1)]
     if both.size < 2:
         raise BenchError(f"ring does not oscillate between {t0:g} and {t1:g} s ({both.size} crossings)")
+    if both.size > 2 and (both.size - 1) % 2:
+        both = both[:-1]
     return (both.size - 1) / (both[-1] - both[0]) / 2
 
 
@@ -341,10 +345,11 @@ RIG_PERIOD_GROWTH = 0.13  # the slowest corner's period grows about 13 % a band 
 
 
 def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=None, vdd_scale=1.0, trim=16, extra=(), stop, save,
-        name, step=1e-12, cells=None):
+        name, step=1e-12, cells=None, op_time="2n"):
     """Run the held-VCTL rig and return (t, {vector: values}). ripple: (amplitude, frequency, start) of a sine on
     VDD; trim: a code or (time, code) steps; extra: further deck lines (loads on CLKOUT, their sources and .ic);
-    cells: another cells file (a seed's mismatch). Every deck's operating point takes TIME_STEP."""
+    cells: another cells file (a seed's mismatch). Every deck's operating point takes TIME_STEP; op_time: the
+    length of its pseudo-transient."""
     vdd, per = run.vdd, 1.0 / fref
     supply = (f"vdd VDD 0 sin({vdd * vdd_scale:.6f} {ripple[0]} {ripple[1]:.6e} {ripple[2]:.6e})" if ripple
               else f"vdd VDD 0 {vdd * vdd_scale:.6f}")
@@ -366,7 +371,7 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=None, vdd_scale
         "cload CLKOUT 0 15f",
         *extra,
         ".ic v(xring.o1p)={vdd} v(xring.o1n)=0",
-        control(stop, name, save, step, op_step=f"{TIME_STEP:.4e}"),
+        control(stop, name, save, step, op_step=f"{TIME_STEP:.4e}", op_time=op_time),
     ]
     levels = ("gc_ring", "gc_monitor") if any("gc_monitor" in line for line in extra) else ("gc_ring",)
     # a cells file with its own gc_ring (a seed's per-instance copy) takes the level file's place
