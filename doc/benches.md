@@ -132,19 +132,32 @@ each held sample moved by at most 0.001 % of VDD.
 ## doubler
 
 The doubler bench judges CLKOUT's duty before and after the trim on the supply bench's rig: gc_bias,
-gc_ring, gc_div8, gc_doubler and gc_outbuf into 15 fF, with the whole gc_monitor on CLKOUT as its real
-load. REF is ideal, VCTL is held and injection is on from the first aligned REF edge. Seeds 1–8 put
+gc_ring, gc_div8, gc_doubler and gc_outbuf into 15 fF, with gc_monitor on CLKOUT as its real load. REF is ideal, VCTL is held and injection is on from the first aligned REF edge. Seeds 1–8 put
 delvtrand N(0, 15 mV) on every transistor except gc_bias's, one cells file a seed. Every ring stage,
 tap and divider flop gets a copy of its cell of its own (gcsim.per_instance), so each instance draws its
 own offsets and the stages differ from each other as they would on silicon. Every deck runs at the
 2 ps step (gcsim.TIME_STEP).
 
-Each seed finds its own band and lock value, because the mismatch moves the free-running ring by up
-to 12 % at ss, far beyond what the injection pulls in. The bench sweeps the bands once on the nominal
-netlist. For each seed, tuning curves start in that band and step to a neighbour while 8 fref lies
-outside the control window, lock runs then refine VCTL to 0.02 % as in supply, and REF is placed on the
-seed's first replaced edge. gc_bias is left without mismatch, because a mismatched bias moves VBP and
-every band with it (doc/failures.md B1, LM1).
+Each seed finds its own lock value, because the mismatch moves the free-running ring by up to 12 % at
+ss, far beyond what the injection pulls in. The bench sweeps the bands and runs one tuning curve on the
+nominal netlist. Each seed then runs lock runs, which end once the ring's frequency has been measured over
+whole periods (doc/failures.md B8): over 1.0–1.8 ns at tt and ff, where every deck of a seed takes a 1 ns
+operating point, and over 2.2–3.0 ns at ss, where gc_bias's VBP settles slower and the decks keep the 2 ns
+one (B9). The first run holds the nominal lock estimate and then steps VCTL to a level 3 % faster on the
+nominal curve, measured from 0.4 ns after the step, so the seed's own gain is known after one run. Later
+runs follow the line through the last two levels against the nominal curve. The search stops when the ring
+is within 0.02 % of 8 fref, which took 2 or 3 runs a seed. A seed whose step leaves the control window falls
+back to its own tuning curves (gcsim.rig_lock), which no seed needed in the runs below. REF starts on the
+first replaced edge after 1.2 ns at tt and ff and after 2.0 ns at ss that is not the divider's first window
+after RSTB's release (B9). When that edge lies past the lock run's end, it is counted on eight crossings of
+the stage-1 B input from the last replaced edge (B7), and the curve deck checks that REF's first edge falls
+inside a WIN pulse. gc_bias is left without mismatch, because a mismatched bias moves VBP and every band
+with it (doc/failures.md B1, LM1).
+
+The curve deck carries the averager alone on CLKOUT, since CLKOUT sees its 25 kΩ input and nothing behind
+it. The read decks below carry the averager and the comparator, with an ideal source at the ladder's
+code-64 tap in place of the ladder, which only holds the comparator's other input while the averager
+tracks; the SAR deck converts with the whole monitor.
 
 The curve deck holds TRIM at 16, 0 and 31 in turn. Each code gets 0.5 ns to settle and then one REF
 period, over which the duty (crossings at VDD/2) and the mean level of CLKOUT are measured, so the
@@ -153,15 +166,25 @@ and the codes 0 and 31 give the trim's range at both ends (design review D10, R9
 
 The trim then walks as gc_qtrim does (model.qtrim.walk). The logic bench runs gc_qtrim on Verilator
 against the same function with nine read tables and checks that the RTL reads the same codes in the
-same order and keeps the same code. Each read is the monitor on transistors. A chain deck a seed runs
-the codes that the walk is expected to read, from 16 to one code past the curve's crossing of 50 %.
-At each code TRIM steps and a switch holds the averager's four nodes at the curve's mean level for that
-code for 0.5 ns, because ngspice's optran operating point ignores `.ic` (doc/failures.md B2). The
-averager then tracks CLKOUT for a REF period and 0.3 ns, and SAMPLE holds it for 0.2 ns. The monitor
-bench's SAR deck (benches/dcm.py) converts the held sample in both comparator orders with the seed's
-mismatch, which gives cA and cB. A read is invalid when either code is an end code. A code outside the
-chain gets a chain of its own. The chain also measures CLKOUT's duty over each code's REF period, and
-duty_trim_err_pct is the worst |duty − 50 %| of that duty at the kept code over the seeds.
+same order and keeps the same code. Each read decides one step by the sign of cA + cB − 127, and the
+last two reads also decide which of their codes is kept. A read is simulated unless the curve decides
+it with margin. The curve's mean level, linear in the code between 0, 16 and 31 and moved by the seed's
+mean read offset, must lie further from the decision than three read errors. The read error is the
+larger of the monitor bench's read_err_pct at the corner (0.156 % tt, 0.25 % ss and ff) and the
+farthest of the seed's simulated reads from the moved curve. The last two reads are always simulated,
+except when the walk stops at code 0 or 31 on the sign of a read alone. The bench repeats the walk
+until no read changes side, so every read left to the curve holds at the final margin.
+
+A chain deck runs the codes that the curve leaves open, from the first of them to the moved curve's
+crossing of the decision. At each code TRIM steps and a switch holds the averager's four nodes at the
+curve's mean level for that code for 0.5 ns, because ngspice's optran operating point ignores `.ic`
+(doc/failures.md B2). The averager then tracks CLKOUT for a REF period and 0.3 ns, and SAMPLE holds it
+for 0.2 ns. The monitor bench's SAR deck (benches/dcm.py) converts the held sample in both comparator
+orders with the seed's mismatch, which gives cA and cB. A read is invalid when either code is an end
+code. A code that the walk needs outside the chains gets a chain of its own. The chain also measures
+CLKOUT's duty over each code's REF period, and duty_trim_err_pct is the worst |duty − 50 %| of that duty
+at the kept code over the seeds (the curve deck's duty where the walk stops at code 0 or 31 on the
+curve).
 
 The RTL waits TRIM_DWELL = 8 REF cycles after each step. The chain's shorter track is enough because the
 averager starts within about 0.2 % of VDD of its end value (read_preset_miss_pct) and its slowest mode
@@ -174,28 +197,36 @@ is 2.1 ns at ss. Each read prints VAVG's move over the last 0.5 ns of its track
 | duty_trim_err_pct | worst \|duty − 50 %\| at the code the walk keeps, CLKOUT's duty at VDD/2 |
 | trim_span_low_pct, trim_span_high_pct | the smallest reach of codes 0 and 31 from code 16 over the seeds |
 | trim_invalid_walks | walks that an invalid read stopped |
+| reads_simulated, reads_by_curve | the walks' reads, simulated and decided by the curve, over the seeds |
+| read_curve_err_pct | the farthest simulated read from its seed's moved curve |
+| curve_margin_pct | the widest margin a seed's walk was decided with |
 | read_move_last_half_ns_mv | the largest move of VAVG over the last 0.5 ns of a read's track |
 | read_preset_miss_pct | the largest distance between a read's preset and its held sample, % of VDD |
-| s*k*_band, s*k*_vctl_lock_v, s*k*_ring_err_pct | seed k's band, lock value and the ring's remaining error |
+| s*k*_band, s*k*_vctl_lock_v, s*k*_ring_err_pct, s*k*_lock_runs | seed k's band, lock value, the ring's remaining error and its lock runs |
 
-Each seed prints its duty at the three codes, every read with cA, cB, the read duty, the true duty and
-the mean level, and the walk's codes, the kept code and the duty there. The seeds run in threads that
-share three ngspice processes.
+Each seed prints its duty at the three codes, every read of its walk (simulated with cA, cB, the read
+duty, the true duty and the mean level, or decided by the curve with its level, offset and margin), the
+codes read, the kept code and the duty there. The seeds run in threads that share three ngspice
+processes.
 
-| corner | fref | duty_raw_err_pct | duty_trim_err_pct | codes 0 / 31 from 16 | kept at an end code | wall | cost_cpu_s |
-|---|---|---|---|---|---|---|---|
-| tt | 437.5 MHz | 4.63 | 0.63 | −4.58 / +4.40 % | 0 of 8 | 48.4 min | 3,598 |
-| tt | 562.5 MHz | 5.09 | 0.78 | −5.92 / +5.65 % | 0 of 8 | 39.7 min | 3,142 |
-| ss | 437.5 MHz | 5.05 | 1.11 | −7.46 / +6.94 % | 0 of 8 | 39.2 min | 3,165 |
-| ss | 562.5 MHz | 6.21 | 1.69 | −9.85 / +8.69 % | 0 of 8 | 42.9 min | 2,923 |
-| ff | 437.5 MHz | 4.43 | 1.43 | −2.63 / +2.40 % | 3 of 8 | 53.0 min | 4,521 |
-| ff | 562.5 MHz | 5.20 | 1.26 | −3.44 / +3.27 % | 3 of 8 | 51.9 min | 4,154 |
+| corner | fref | duty_raw_err_pct | duty_trim_err_pct | codes 0 / 31 from 16 | kept at an end code | reads simulated / by the curve | wall | cost_cpu_s (a4a412f) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 437.5 MHz | 4.63 | 0.62 | −4.58 / +4.40 % | 0 of 8 | 17 / 35 | 10.8 min | 1,262 (3,598) |
+| tt | 562.5 MHz | 5.14 | 0.93 | −5.92 / +5.65 % | 0 of 8 | 16 / 33 | 9.7 min | 1,072 (3,142) |
+| ss | 437.5 MHz | 5.12 | 1.10 | −7.46 / +6.93 % | 0 of 8 | 18 / 24 | 7.9 min | 1,224 (3,165) |
+| ss | 562.5 MHz | 6.20 | 1.67 | −9.85 / +8.69 % | 0 of 8 | 16 / 27 | 7.4 min | 1,164 (2,923) |
+| ff | 437.5 MHz | 4.36 | 1.47 | −2.64 / +2.39 % | 3 of 8 | 17 / 55 | 11.5 min | 1,341 (4,521) |
+| ff | 562.5 MHz | 5.23 | 1.31 | −3.46 / +3.26 % | 2 of 8 | 20 / 48 | 11.5 min | 1,329 (4,154) |
 
-The runs were made on a4a412f with `signoff sim`, all six side by side (three ngspice each, a load
-of 15 to 19 on 8 cores). Seed 3 reads 54.4–56.2 % at code 16 at every point, and duty_raw misses at
-ss 562.5 MHz. At ff the trim reaches less than the raw spread, and three walks end at an end code
-(design review R9). At ss 562.5 MHz the kept codes sit 1.0–1.7 % above 50 %, because the monitor reads
-CLKOUT's mean level (doc/failures.md B4). No walk stopped on an invalid read.
+The runs were made on 88d6079 with `signoff sim`: tt and ff side by side (four runs, twelve ngspice
+processes, load about 11 on 8 cores), then ss (two runs, load about 6). "Wall" is the bench's own elapsed
+time (bench_elapsed_s). The reads that the curve decided lay at least 0.47 % (tt) and 0.75 % (ss, ff) from
+the decision. Seed 3 reads 54.6–56.2 % at code 16 at every point, and duty_raw misses at ss 562.5 MHz. At ff
+the trim reaches less than the raw spread, and the walks of seeds 3, 5 and 8 (437.5 MHz) and 3 and 8
+(562.5 MHz) end at an end code on the curve (design review R9). At ss 562.5 MHz the kept codes sit above
+50 %, because the monitor reads CLKOUT's mean level (doc/failures.md B4). No walk stopped on an invalid read.
+Against the runs of a4a412f, duty_raw moved by −0.06 to +0.07 % and duty_trimmed by −0.02 to +0.15 %: the
+lock runs now measure whole periods (B8), and at ss over 2.2–3.0 ns.
 
 ## loop
 

@@ -1719,7 +1719,20 @@ The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every 
   chain runs one code past the predicted crossing. At ss 562.5 MHz with shared draws the bench took
   3,413 s of CPU against 4,706 s. The per-seed lock search is still a quarter of the cost
   (signoff/pending, `cost_doubler`).
-- Run: as B2.
+- Fix (part 2): the walk's reads that the curve decides with margin are not simulated (doc/benches.md,
+  doubler), the lock search runs lock runs of 3.05 ns from the nominal curve in place of a tuning curve
+  and 4.1–4.6 ns lock runs a seed (B6, B7), and each chain starts at REF's first edge in place of one REF
+  period later. The first version took the read error as the reads' distance from the curve itself.
+  The reads sit 0.15–0.37 % above the curve's mean level at tt 437.5 MHz, so the margin grew to 1.14 %
+  and the walks ran 16 chain decks for 23 reads (2,031 s of CPU, cbc0292). With the curve moved by each
+  seed's mean read offset, the same walks kept the same codes from 12 chain decks and 18 reads
+  (1,699 s). The runs of d7c3926 at tt took 1,699 s (437.5 MHz) and 1,601 s (562.5 MHz) against
+  3,598 and 3,142 s, and neither was within 1,500 s. In the tt 437.5 MHz run the nominal decks took
+  87 s, the 22 lock runs 317 s, the curve decks 516 s, the chains 653 s and the 18 SAR decks the rest.
+- Fix (part 3, B9): the decks carry only the monitor's parts that act, the lock runs are shorter and
+  fewer, and at tt and ff every deck's operating point is a 1 ns pseudo-transient.
+- Run: `signoff sim signoff/gerbera.toml doubler` at every point on cbc0292 (tt 437.5 MHz only) and on
+  d7c3926.
 
 ### B4 the monitor reads CLKOUT's mean level, not its duty at VDD/2 (open)
 - Symptom: at ss 562.5 MHz (9 GHz out) every settled read sat 0.8–1.1 % below CLKOUT's duty at VDD/2,
@@ -1743,3 +1756,72 @@ The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every 
   draws. The loop-mismatch runs (make loop-mismatch) still use shared draws (doc/loop_mismatch.md).
 - Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=562.5e6` on a4a412f
   (/work/runs/dbl3-ss-562) against /work/runs/dbl2-ss-562.
+
+### B6 lock runs from the nominal curve: every seed fell back to its own tuning curves
+- Symptom: in the first design run of the lock search that starts from the nominal curve (tt,
+  562.5 MHz, seeds 1 and 4), no seed ran a lock run of its own. Both went straight to their own tuning
+  curves (s1_vctl_4, s4_vctl_4) and the old lock runs, which the bench keeps for a seed outside the
+  nominal band's window.
+- Cause: the nominal curve was fitted with one cubic through its seven levels, and that cubic did not
+  rise over the whole control window. The bench refuses a fit that does not rise, so it took the
+  fallback for every seed.
+- Fix: a monotone piecewise cubic (scipy's PchipInterpolator) through the seven levels. At the same
+  point the seeds then locked in 3 and 4 lock runs, and in 2 to 4 runs in every later run.
+- Run: `signoff sim signoff/gerbera.toml doubler --corner tt --at fref=562.5e6` on the working tree
+  before cbc0292, in a copy of the bench cut to seeds 1 and 4.
+
+### B7 REF placed from a lock run that stops at 3.05 ns
+- Symptom: design runs at tt and ss, 437.5 MHz, stopped after the lock runs with
+  `s1_lockrun_2: replaced edges [] ring cycles apart, 0 to go` (seed 2 the same at ss).
+- Cause: the lock runs now stop once the frequency is measured (3.05 ns). At 437.5 MHz the first
+  replaced edge after 2 ns came at 2.93–2.96 ns, inside a WIN pulse that was still open at the run's end.
+  gcsim.replaced_edges pairs each rise of WIN with a fall, so it did not list that edge, and eight ring
+  cycles had already passed since the last edge it listed (0.65–0.74 ns).
+- Fix: the bench counts eight crossings of the stage-1 B input on from the last listed replaced edge and
+  takes that crossing, or extrapolates at the measured frequency when it lies past the run's end. The
+  curve deck checks that REF's first edge falls inside a WIN pulse, and in the runs of cbc0292 it fell
+  80–110 ps after WIN opens.
+- Run: as B6, at tt (seeds 1, 3) and ss (seeds 2, 6), 437.5 MHz.
+
+### B8 the ring's frequency over an odd count of half-periods
+- Symptom: the same lock run read its ring frequency differently over different spans. At tt 437.5 MHz,
+  seed 4's first lock run read 0.170 % higher over 1.2–3.0 ns than over 2.0–3.0 ns, and over the 49 lock
+  runs at tt and ff 437.5 MHz the spans 1.0–2.0, 1.2–2.4, 0.8–2.0, 2.0–3.0 and 1.2–2.0 ns differed from
+  1.2–3.0 ns by up to 0.44 %, against the 0.02 % that a lock run must reach.
+- Cause: gcsim.ring_freq counted the stage-1 differential crossings of both directions and divided their
+  count less one by the span. With an odd count of half-periods it counts one more rise-to-fall than
+  fall-to-rise half-period, or the other way, and a mismatched stage's two half-periods differ by several
+  ps. So a "lock" within 0.02 % could be 0.1–0.4 % off whenever the final run's span held an odd count.
+- Fix: ring_freq drops the last crossing when the count of half-periods is odd, so it measures whole
+  periods (two crossings, half a period, stay the least for the slowest bands). The same runs then read
+  within 0.0021 % over every one of those spans. Every bench that measures a ring frequency takes the new
+  function; the nominal netlists' two half-periods are nearly equal, so their figures move little.
+- Run: the lock runs of `signoff sim signoff/gerbera.toml doubler --corner tt|ff --at fref=437.5e6` on
+  0c329d7, read again over the six spans.
+
+### B9 the doubler bench's fixed cost a deck, and REF on the divider's first window
+- Symptom: after part 2 of B3 the bench still took 1,467 s (tt 437.5 MHz) and 1,618 s (ff 437.5 MHz) of
+  CPU on 0c329d7. Of each rig deck, ngspice's own `rusage` showed 13.3 s of a 61.0 s curve deck in the
+  operating point alone (the 2 ns pseudo-transient at 2 ps), and each deck also waits 2–3.5 ns for REF.
+  The monitor's ladder (130 transistors) and comparator (42) sat in every curve deck, where nothing reads
+  them, and the ladder in every read deck.
+- Cause: the cost is the devices' evaluation at every 2 ps step, so it falls only with fewer devices,
+  fewer decks or shorter ones.
+- Fix: the curve deck carries the averager alone on CLKOUT (CLKOUT sees its 25 kOhm input and nothing
+  behind it), and the read decks the averager and the comparator with an ideal source at the ladder's
+  code-64 tap; the SAR deck still converts with the whole monitor. The first lock run holds the nominal
+  estimate and then a level 3 % away, so the secant has the seed's own gain after one run, and lock runs
+  end once the frequency has been measured over whole periods (B8). At tt and ff the operating point is a
+  1 ns pseudo-transient and the lock runs measure over 1.0–1.8 ns: 46 lock runs at 437.5 MHz read there
+  within 0.0057 % (tt) and 0.0026 % (ff) of the settled ring. At ss the ring settles slower (after 1 ns,
+  0.44 % off), so ss keeps 2 ns and measures over 2.2–3.0 ns.
+- Not taken: REF from the first replaced edge after 1.2 ns with RSTB released whole ring cycles later, so
+  that a window comes soon after 1.2 ns. That put REF on the divider's first window after its release, and
+  the first REF period then read 0.27 % of duty above the steady one (tt, seed 1: 50.454 % against
+  50.183 % from the second period on, with INJ_EN rising at 0.24, 0.45, 0.80 or 1.00 ns alike), while REF
+  on the second window read the steady duty from its first period. REF now never starts on the divider's
+  first window after the release, which lies at 0.5–0.8 ns, so it starts at the second, 2.6–3.4 ns.
+- Result: see the results table in doc/benches.md (doubler).
+- Run: `signoff sim signoff/gerbera.toml doubler --corner tt|ff --at fref=437.5e6` on 0c329d7, the
+  ngspice decks of its run folder rerun by hand with a 1 ns operating point, a 3 ps step or a constant
+  TRIM, and the design runs of 88d6079.
