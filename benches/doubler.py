@@ -1,27 +1,38 @@
 #!/usr/bin/env python3
 """Doubler duty bench
 
-Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and the whole
-gc_monitor, as supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's,
-and every ring stage, tap and divider flop gets a copy of its cell of its own, so that each instance
-draws its own offsets (stage-to-stage mismatch is what skews I against Q). Each seed finds its own band
-and lock VCTL (tuning curve from the nominal band at VMID, then lock runs to 0.02 %) and its REF start
-phase, because the mismatch moves the ring by up to 12 %, far outside the injection's pull.
+Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and gc_monitor, as
+supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's, and every ring
+stage, tap and divider flop gets a copy of its cell of its own, so that each instance draws its own offsets
+(stage-to-stage mismatch is what skews I against Q). The mismatch moves the ring by up to 12 %, far outside
+the injection's pull, so each seed finds its own lock VCTL and REF start phase. The band sweep and one tuning
+curve run once on the nominal netlist. Each seed then runs lock runs from the nominal lock estimate: the first
+holds it and then a level 3 % away, so the seed's own gain is known after one run, and later runs step VCTL by
+the secant against the nominal curve until the ring is within 0.02 % of 8 fref (seed_lock). REF starts on the
+first replaced edge after REF_FROM that is not the divider's first window after RSTB's release, and the curve
+deck checks that REF's edge falls inside WIN.
 
 A curve deck steps TRIM through 16, 0 and 31, each code held SETTLE and then one REF period, over which
 CLKOUT's duty (crossings at VDD/2) and its mean level are measured. The trim walk is gc_qtrim's
-(model.qtrim.walk, which the logic bench holds to the RTL), and each of its reads is the monitor on
-transistors. One chain deck a seed runs the codes the walk is expected to read, from 16 to one code past
-the curve's crossing of 50 %. At each code TRIM steps while a switch holds the averager's four nodes at
-the curve's level for that code (ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF
-period and TRACK_MORE, and SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the
-held sample in both comparator orders. A code the chain did not run gets a chain of its own. The RTL
-dwells TRIM_DWELL = 8 REF cycles a code; the chain's shorter track is enough because the averager starts
-within about 0.2 % of VDD of its end value, and every read prints VAVG's move over its last 0.5 ns.
+(model.qtrim.walk, which the logic bench holds to the RTL), and each read that decides a step is the
+monitor on transistors. The seed's simulated reads give its mean offset from the curve's mean level. A
+read is left to the curve when the curve, moved by that offset, lies more than MARGIN_TIMES read errors
+from the decision (cA + cB = 127). The read error is the larger of the monitor bench's read_err_pct and
+the farthest simulated read from the moved curve. The two last reads of a walk are always simulated,
+except at an end code where the walk stops on the sign of a read alone. A chain deck runs the codes that
+the curve leaves open, from the first of them to the moved curve's crossing of the decision.
+At each code TRIM steps while a switch holds the averager's four nodes at the curve's level for that code
+(ngspice's optran ignores .ic), then the averager tracks CLKOUT for a REF period and TRACK_MORE, and
+SAMPLE holds it for HOLD. The SAR deck of the monitor bench then converts the held sample in both
+comparator orders with the whole monitor. The RTL dwells TRIM_DWELL = 8 REF cycles a code; the chain's
+shorter track is enough because the averager starts within about 0.2 % of VDD of its end value, and every
+read prints VAVG's move over its last 0.5 ns.
 
-Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns), then per seed one or two tuning
-curves (9.4 ns each), one to three lock runs (4.1 ns each), the curve deck (about 10 ns), the chain
-(2.4 ns and 2.8-3.3 ns a code) and a SAR deck (14 x 0.35 ns) a code read, 3 ngspice at once.
+Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns) and tuning curve (9.4 ns), then per
+seed a two-level lock run (3.05 ns, 4.3 ns at ss) and one or two more (1.85 ns, 3.05 ns at ss), the curve
+deck (REF's start and 3 x 3.0 ns at 437.5 MHz), a chain (REF's start and 2.8-3.3 ns a code) and a SAR deck
+(14 x 0.35 ns) a simulated read, 3 ngspice at once. Every rig deck first pays its operating point, an OP_TIME
+pseudo-transient at 2 ps.
 """
 
 import os
@@ -33,6 +44,7 @@ from functools import partial
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcm  # noqa: E402
@@ -51,23 +63,55 @@ SETTLE = 0.5e-9
 TRACK_MORE = 0.3e-9      # track past one REF period
 HOLD = 0.2e-9
 PRESET_R = 50            # preset switch on-resistance (ohm)
-CHAIN_MARGIN = 1         # codes past the predicted crossing in each read chain
+CHAIN_MARGIN = 0         # codes past the curve's crossing in each read chain
+MARGIN_TIMES = 3         # a read is left to the curve beyond this many read errors from the decision
+# the monitor bench's read_err_pct at each corner, the least read error a margin is taken from
+MONITOR_ERR_PCT = {"tt": 0.1562, "ss": 0.25, "ff": 0.25}
+DECIDE_PCT = dcm.read_pct(PKG.DUTY_MID2, 0)   # the read at cA + cB = DUTY_MID2
+CURVE_END_CODES = 16     # a read left to the curve keeps cA + cB this far from both end codes
+LOCK_RUNS = 5
+# Lock runs measure the ring over whole periods (gcsim.ring_freq) over LOCK_SPAN and end there, and every deck of a
+# seed finds its operating point by an OP_TIME pseudo-transient. Against the settled ring (2.2-3.0 ns after a 2 ns
+# operating point), lock runs of design runs at 437.5 MHz (the bench of 0c329d7, whole periods as in B8) read at
+# 1.0-1.8 ns after a 1 ns operating point within 0.0057 % at tt (22 runs) and 0.0026 % at ff (24 runs), against
+# the 0.02 % a lock needs, so REF may meet a replaced edge from 1.2 ns. At ss gc_bias's VBP settles slower: after
+# a 2 ns operating point 1.0-1.8 ns read up to 0.098 % and 1.2-3.0 ns 0.021 % off (after 1 ns, 0.44 %), so ss
+# keeps the 2 ns operating point, measures over 2.2-3.0 ns, and starts REF from 2.0 ns (gcsim.RIG_SETTLED). The
+# first run then steps VCTL and measures the second level after 0.4 ns (the tuning curve leaves 0.36 ns) for 0.8 ns.
+OP_TIME = {"tt": "1n", "ff": "1n", "ss": "2n"}
+LOCK_SPAN = {"tt": (1.0e-9, 1.8e-9), "ff": (1.0e-9, 1.8e-9), "ss": (2.2e-9, 3.0e-9)}
+REF_FROM = {"tt": 1.2e-9, "ff": 1.2e-9, "ss": gcsim.RIG_SETTLED}
 WORKERS = 3
-LADDER_MID = 64
+LADDER_TAP = 0.30 + (64 + 0.5) * 0.4 / 128   # gc_dcm_ladder's VREF at code 64, a share of VDD
 AVG_NODES = ["xmon.vavg"] + [f"xmon.xavg.{n}" for n in dcm.AVG_NODES]
 AVG_SAVE = [f"v({node})" for node in AVG_NODES]
 
 
 def monitor_lines(sample, preset=None):
-    """gc_monitor on CLKOUT: SAMPLE's source, the ladder at mid code, SWAP and CK low. preset: (level PWL,
-    switch PWL) that hold the averager's four nodes at the level while the switch source is high."""
-    lines = [f"vsmp SAMPLE 0 {sample}", "vsw SWAP 0 0", "vck CK 0 0",
-             "xmon CLKOUT SAMPLE D0 D1 D2 D3 D4 D5 D6 SWAP CK CMP VBC VDD 0 gc_monitor"]
-    lines += [f"vd{bit} D{bit} 0 {'{vdd}' if LADDER_MID >> bit & 1 else 0}" for bit in range(7)]
-    if preset:
-        lines += [f"vpre PRESET 0 {preset[0]}", f"vpresw PRESW 0 {preset[1]}",
-                  f".model preset_sw sw vt={{vdd/2}} vh=0 ron={PRESET_R} roff=1e12"]
-        lines += [f"spre{k} PRESET {node} PRESW 0 preset_sw" for k, node in enumerate(AVG_NODES)]
+    """gc_monitor's track path on CLKOUT as instance xmon: the averager (gc_dcm_avg) and, for a read, the
+    comparator (gc_dcm_cmp) idle with SWAP and CK low. The read decks hold the averager's sample, which the
+    SAR deck converts with the whole monitor (dcm.sar); while the averager tracks, the ladder only holds the
+    comparator's other input, so an ideal source at the ladder's code-64 tap stands in for its 130
+    transistors. The curve deck measures CLKOUT alone, which sees the averager's 25 kOhm input and nothing
+    behind it, so it carries the averager only. sample: SAMPLE's source; preset: (level PWL, switch PWL)
+    that hold the averager's four nodes at the level while the switch source is high, for a read."""
+    if preset is None:
+        lines = [".subckt dbl_mon_curve CLK SAMPLE VDD VSS",
+                 "xavg CLK SAMPLE VAVG VDD VSS gc_dcm_avg",
+                 ".ends dbl_mon_curve",
+                 f"vsmp SAMPLE 0 {sample}",
+                 "xmon CLKOUT SAMPLE VDD 0 dbl_mon_curve"]
+        return lines
+    lines = [".subckt dbl_mon_read CLK SAMPLE VREF SWAP CK OUT VBC VDD VSS",
+             "xavg CLK SAMPLE VAVG VDD VSS gc_dcm_avg",
+             "xcmp VAVG VREF SWAP CK OUT VBC VDD VSS gc_dcm_cmp",
+             ".ends dbl_mon_read",
+             f"vsmp SAMPLE 0 {sample}", "vsw SWAP 0 0", "vck CK 0 0",
+             f"vref VREF 0 {{vdd*{LADDER_TAP:.7f}}}",
+             "xmon CLKOUT SAMPLE VREF SWAP CK CMP VBC VDD 0 dbl_mon_read",
+             f"vpre PRESET 0 {preset[0]}", f"vpresw PRESW 0 {preset[1]}",
+             f".model preset_sw sw vt={{vdd/2}} vh=0 ron={PRESET_R} roff=1e12"]
+    lines += [f"spre{k} PRESET {node} PRESW 0 preset_sw" for k, node in enumerate(AVG_NODES)]
     return lines
 
 
@@ -99,6 +143,104 @@ def period_level(t, clk, vdd, begin, fref):
     return float(np.trapezoid(clk[inside], t[inside]) / (t[inside][-1] - t[inside][0]) / vdd * 100)
 
 
+def seed_lock(run, fref, cells, prefix, band, nominal, v_start, corner):
+    """The held VCTL that puts a seed's free-running ring within 0.02 % of 8 fref in `band`, and its REF start
+    phase, by lock runs alone, each measured over the corner's LOCK_SPAN. The first run holds the nominal lock
+    estimate v_start and then steps to a level 3 % faster on the nominal curve (slower at the window's top),
+    measured from 0.4 ns after the step for 0.8 ns, so the seed's own gain is known after one run. Every later
+    run holds one level, on the line through the last two levels against the nominal curve's frequency (a
+    secant that keeps the curve's bend). Returns (vctl, ref_delay, runs, how REF was placed), or None when a
+    step leaves the control window or LOCK_RUNS do not lock."""
+    vdd, target = run.vdd, 8 * fref
+    fit = PchipInterpolator(nominal["levels"], nominal["f"])
+    grid = np.linspace(gcsim.WINDOW, vdd - gcsim.WINDOW, 4001)
+    along = fit(grid)
+
+    def level_for(goal):
+        return float(np.interp(goal, along, grid, left=np.nan, right=np.nan))
+
+    save = [gcsim.RIG_P1, gcsim.RIG_N1, "v(xring.o4n)", "v(xring.o4p)", "v(WIN)"]
+    (lock_from, lock_to), ref_from = LOCK_SPAN[corner], REF_FROM[corner]
+    step_at = lock_to + 0.05e-9
+    second_from, second_to = step_at + 0.4e-9, step_at + 1.2e-9
+    vctl, tried = v_start, []
+    for k in range(LOCK_RUNS):
+        second = None
+        if k == 0:
+            second = level_for(1.03 * float(fit(vctl)))
+            if not second == second:
+                second = level_for(0.97 * float(fit(vctl)))
+        held = vctl if second is None else [(0.0, vctl), (step_at, vctl), (step_at + 20e-12, second)]
+        stop = step_at if second is None else second_to + 0.05e-9
+        t, w = gcsim.rig(run, fref=fref, band=band, vctl=held, ref_delay=1e-9, stop=stop, save=save,
+                         name=f"{prefix}lockrun_{k}", step=gcsim.TIME_STEP, cells=cells, op_time=OP_TIME[corner])
+        f = gcsim.ring_freq(t, w, lock_from, lock_to, gcsim.RIG_P1, gcsim.RIG_N1)
+        print(f"# {prefix}lockrun_{k}: VCTL {vctl:.6f} V, ring {f / 1e9:.6f} GHz ({(f / target - 1) * 100:+.4f} %)",
+              flush=True)
+        if abs(f / target - 1) <= 2e-4:
+            break
+        tried.append((vctl, f))
+        if second is not None:
+            f2 = gcsim.ring_freq(t, w, second_from, second_to, gcsim.RIG_P1, gcsim.RIG_N1)
+            print(f"# {prefix}lockrun_{k}: then VCTL {second:.6f} V, ring {f2 / 1e9:.6f} GHz "
+                  f"({(f2 / target - 1) * 100:+.4f} %)", flush=True)
+            tried.append((second, f2))
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            (v1, f1), (v2, f2) = tried[-2:]
+            gain = (f2 - f1) / float(fit(v2) - fit(v1))
+            goal = float(fit(v2)) + (target - f2) / gain
+        else:
+            goal = target * float(fit(vctl)) / f
+        vctl = level_for(goal)
+        if not gcsim.WINDOW <= vctl <= vdd - gcsim.WINDOW:
+            return None
+    else:
+        return None
+    figure(f"{prefix}band", band)
+    figure(f"{prefix}ring_err_pct", (f / target - 1) * 100)
+    figure(f"{prefix}vctl_lock_v", vctl)
+    figure(f"{prefix}lock_runs", k + 1)
+
+    # place REF on the stage-1 B input's first replaced edge after ref_from, from the run's edges at the held
+    # level (before the first run's step). An edge beyond them is counted on from the last one seen: eight ring
+    # cycles a REF period, from the last B input crossing at the measured frequency, which the 0.02 % bounds to
+    # 0.5 ps.
+    held_to = step_at if k == 0 else t[-1]
+    # The divider's first window after RSTB's release is left out: REF started there left the first REF period
+    # 0.27 % of duty off the steady one at tt, and REF one window later did not (doc/failures.md B9).
+    seen = gcsim.replaced_edges(t, w, vdd, 0.0)
+    seen = seen[seen < held_to]
+    replaced = seen[1:][seen[1:] >= ref_from]
+    if replaced.size:
+        edge, how = replaced[0], "on a replaced edge of the lock run"
+    else:
+        own = gcsim.diff_cross(t, w["v(xring.o4n)"], w["v(xring.o4p)"])
+        own = own[own < held_to]
+        if not seen.size:
+            raise BenchError(f"{prefix}lockrun_{k}: no ring edge inside WIN")
+        between = [int(np.count_nonzero((own > a) & (own <= b))) for a, b in zip(seen[:-1], seen[1:])]
+        if any(n != 8 for n in between):
+            raise BenchError(f"{prefix}lockrun_{k}: replaced edges {between} ring cycles apart, not 8")
+        last = int(np.argmin(np.abs(own - seen[-1])))
+        index = last + 8
+        while (own[index] if index < own.size else own[-1] + (index - own.size + 1) / f) < ref_from:
+            index += 8
+        if index < own.size:
+            edge, how = own[index], "on the lock run's edge in the WIN pulse open at its end"
+        else:
+            edge = own[-1] + (index - own.size + 1) / f
+            how = f"{index - own.size + 1} ring cycles past the lock run's last B input edge"
+    return vctl, edge - 7.5e-12, k + 1, how
+
+
+class Undecided(Exception):
+    """A read that the curve does not decide: the codes to simulate next."""
+
+    def __init__(self, codes):
+        super().__init__(codes)
+        self.codes = codes
+
+
 def main():
     began = time.monotonic()
     args = gcsim.arguments(__doc__.split("\n")[0], fref=True)
@@ -106,6 +248,8 @@ def main():
     run = gcsim.Runner(args)
     vdd, per, out = run.vdd, 1.0 / fref, 1.0 / (16 * fref)
     run.slots = threading.Semaphore(WORKERS)
+    if corner not in MONITOR_ERR_PCT:
+        raise BenchError(f"no monitor read error for corner {corner}")
     print(f"# corner {corner}, fref {fref / 1e6:.1f} MHz, settle {SETTLE * 1e9:.2f} ns, track "
           f"{(per + TRACK_MORE) * 1e9:.2f} ns, hold {HOLD * 1e9:.2f} ns a read", flush=True)
 
@@ -125,8 +269,11 @@ def main():
     print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistors of {', '.join(mismatched)}, seeds {SEEDS}",
           flush=True)
 
-    # the nominal band at VMID, where each seed's tuning curves start
-    start_band = gcsim.rig_band(run, fref)
+    # the nominal band and its tuning curve, where each seed's lock runs start
+    sweep, at_vctl, dwell = gcsim._rig_decks(run, fref, None)
+    nominal = {}
+    start_band, start_vctl, _ = gcsim.band_and_vctl(sweep, at_vctl, 8 * fref, vdd, gcsim.RIG_P1, gcsim.RIG_N1,
+                                                     curve=nominal, band_dwell=dwell)
 
     def curve(seed, base, ref_delay):
         segment = SETTLE + per + 1.5 * out
@@ -134,8 +281,18 @@ def main():
         steps = [(0.0 if k == 0 else starts[k], code) for k, code in enumerate(CURVE_CODES)]
         stop = starts[-1] + segment
         t, w = base(trim=steps, extra=monitor_lines("{vdd}"), stop=stop,
-                    save=["v(CLKOUT)"], name=f"curve_s{seed}", cells=cells[seed])
+                    save=["v(CLKOUT)", "v(WIN)"], name=f"curve_s{seed}", cells=cells[seed])
         clk = w["v(CLKOUT)"]
+
+        # check that REF's first edge falls inside a WIN pulse
+        opens = crossings(t, w["v(WIN)"], vdd / 2, "rise")
+        shuts = crossings(t, w["v(WIN)"], vdd / 2, "fall")
+        edge = ref_delay + 7.5e-12
+        inside = [(a, b) for a in opens for b in shuts[shuts > a][:1] if a <= edge <= b]
+        if not inside:
+            raise BenchError(f"curve_s{seed}: REF's first edge at {edge:g} s falls outside every WIN pulse")
+        print(f"# seed {seed}: REF's first edge {(edge - inside[0][0]) * 1e12:.1f} ps after WIN opens and "
+              f"{(inside[0][1] - edge) * 1e12:.1f} ps before it shuts", flush=True)
         return ({code: period_duty(t, clk, vdd, start + SETTLE, fref) for code, start in zip(CURVE_CODES, starts)},
                 {code: period_level(t, clk, vdd, start + SETTLE, fref) for code, start in zip(CURVE_CODES, starts)})
 
@@ -144,7 +301,7 @@ def main():
         then it tracks for a REF period and TRACK_MORE and holds for HOLD. Returns {code: read}."""
         track = per + TRACK_MORE
         segment = SETTLE + track + HOLD
-        starts = [ref_delay + per + k * segment for k in range(len(codes))]
+        starts = [ref_delay + k * segment for k in range(len(codes))]
         stop = starts[-1] + segment
         trim = [(0.0, codes[0])] + [(start, code) for start, code in zip(starts[1:], codes[1:])]
         preset = gcsim.pwl([(0.0, level(codes[0]) / 100 * vdd)] +
@@ -174,10 +331,19 @@ def main():
         return out_reads
 
     def seed_job(seed):
-        band, vctl, ref_delay = gcsim.rig_lock(run, fref, cells[seed], prefix=f"s{seed}_", band=start_band)
-        print(f"# seed {seed}: band {band}, VCTL {vctl:.4f} V, REF from {ref_delay * 1e9:.4f} ns", flush=True)
+        band, locked = start_band, seed_lock(run, fref, cells[seed], f"s{seed}_", start_band, nominal, start_vctl, corner)
+        op_time = OP_TIME[corner]
+        if locked:
+            vctl, ref_delay, runs, how = locked
+            how = f"{runs} lock runs from the nominal curve, REF {how}"
+        else:
+            # out of the nominal band's window: tuning curves from the nominal band, as supply does, whose decks
+            # take the 2 ns operating point, so this seed's decks keep it too (REF's phase follows it)
+            band, vctl, ref_delay = gcsim.rig_lock(run, fref, cells[seed], prefix=f"s{seed}_", band=start_band)
+            how, op_time = "tuning curves and lock runs (gcsim.rig_lock)", "2n"
+        print(f"# seed {seed}: band {band}, VCTL {vctl:.4f} V, REF from {ref_delay * 1e9:.4f} ns, {how}", flush=True)
         base = partial(gcsim.rig, run, fref=fref, band=band, vctl=vctl, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
-                       step=gcsim.TIME_STEP)
+                       step=gcsim.TIME_STEP, op_time=op_time)
         duties, levels = curve(seed, base, ref_delay)
         print(f"# seed {seed} duty against trim code: " +
               ", ".join(f"{code} {duties[code]:.3f} % (level {levels[code]:.3f} %)" for code in sorted(duties)),
@@ -189,21 +355,34 @@ def main():
         def level(code):
             return float(np.interp(code, known, [levels[c] for c in known]))
 
-        # plan a chain from mid code to past the predicted crossing of 50 %
-        up = levels[PKG.TRIM_MID] < 50
         top = (1 << PKG.TRIM_BITS) - 1
-        side = [c for c in (range(PKG.TRIM_MID + 1, top + 1) if up else range(PKG.TRIM_MID - 1, -1, -1))]
-        past = [c for c in side if (level(c) >= 50) == up]
-        reach = side.index(past[0]) + 1 + CHAIN_MARGIN if past else len(side)
-        reads = chain(seed, base, ref_delay, [PKG.TRIM_MID] + side[:reach], level, "a")
-        extra = iter("bcdefgh")
-        sar_done = {}
+        reads, sar_done, tags = {}, {}, iter("abcdefghijklmnop")
 
-        def monitor(code):
-            if code not in reads:
-                step = 1 if code > PKG.TRIM_MID else -1
-                more = list(range(code, top + 1 if step > 0 else -1, step))[:CHAIN_MARGIN + 1]
-                reads.update(chain(seed, base, ref_delay, more, level, next(extra)))
+        def offset():
+            gaps = [dcm.read_pct(*sar_done[code]) - level(code) for code in sar_done]
+            return float(np.mean(gaps)) if gaps else 0.0
+
+        def read_error():
+            return max((abs(dcm.read_pct(*sar_done[code]) - level(code) - offset()) for code in sar_done), default=0.0)
+
+        def margin():
+            return MARGIN_TIMES * max(read_error(), MONITOR_ERR_PCT[corner])
+
+        def predicted(code):
+            return level(code) + offset()
+
+        def plan(code, up):
+            """The chain from `code` along the walk's direction to CHAIN_MARGIN codes past the curve's crossing."""
+            codes, past = [], 0
+            while 0 <= code <= top and past <= CHAIN_MARGIN:
+                if code not in reads:
+                    codes.append(code)
+                if (predicted(code) > DECIDE_PCT) == up:
+                    past += 1
+                code += 1 if up else -1
+            return codes
+
+        def sar_read(code):
             if code not in sar_done:
                 r = reads[code]
                 sar_done[code] = dcm.sar(run, f"sar_s{seed}_c{code}", dcm.clock_source(r["true"], 16 * fref, vdd),
@@ -213,7 +392,44 @@ def main():
             r.update(a=code_a, b=code_b, valid=0 < code_a < 127 and 0 < code_b < 127)
             return code_a + code_b, r["valid"]
 
-        return duties, reads, walk(monitor)
+        # walk on simulated reads, and on the curve where it lies beyond the margin from the decision
+        # The two last reads decide the kept code by their values, so they are simulated, except at an end
+        # code where the walk stops on the sign of its read alone.
+        while True:
+            limit, shift, by_curve, asked, used = margin(), offset(), {}, [], {}
+
+            def monitor(code):
+                asked.append(code)
+                if code in reads:
+                    used[code] = sar_read(code)[0]
+                    return sar_read(code)
+                expect = level(code) + shift
+                total = round(2 * ((expect - 30.0) / dcm.STEP_PCT - 1.0))
+                far = abs(expect - DECIDE_PCT) > limit
+                if far and CURVE_END_CODES <= total / 2 <= 127 - CURVE_END_CODES:
+                    total = max(total, PKG.DUTY_MID2 + 1) if expect > DECIDE_PCT else min(total, PKG.DUTY_MID2 - 1)
+                    by_curve[code] = (total, level(code), expect)
+                    used[code] = total
+                    return total, True
+                up = expect < DECIDE_PCT if len(asked) == 1 else code > asked[-2]
+                raise Undecided(plan(code, up))
+
+            try:
+                done = walk(monitor)
+            except Undecided as need:
+                reads.update(chain(seed, base, ref_delay, need.codes, level, next(tags)))
+                continue
+            ends = done.reads[-1] in (0, top) and done.code == done.reads[-1] and len(done.reads) > 1
+            if ends and (used[done.reads[0]] > PKG.DUTY_MID2) == (used[done.reads[-1]] > PKG.DUTY_MID2):
+                last = []
+            else:
+                last = [code for code in done.reads[-2:] if code not in reads]
+            if last:
+                reads.update(chain(seed, base, ref_delay, last, level, next(tags)))
+                continue
+            if margin() != limit or offset() != shift:
+                continue
+            return duties, reads, done, by_curve, limit, shift
 
     pool = ThreadPoolExecutor(len(SEEDS))
     try:
@@ -224,29 +440,45 @@ def main():
     # per seed: raw duty, the walk's reads, the kept code and its duty
     raw_err, trim_err, invalid, move, miss = 0.0, 0.0, 0, 0.0, 0.0
     low, high = [], []
-    for seed, (duties, reads, done) in results.items():
+    simulated, decided, worst_error, widest = 0, 0, 0.0, 0.0
+    for seed, (duties, reads, done, by_curve, limit, shift) in results.items():
         raw = duties[PKG.TRIM_MID]
         raw_err = max(raw_err, abs(raw - 50))
         low.append(duties[0] - raw)
         high.append(duties[31] - raw)
+        widest = max(widest, limit)
         for code in done.reads:
+            if code in by_curve:
+                decided += 1
+                print(f"# seed {seed} read trim {code}: decided by the curve, level {by_curve[code][1]:.3f} % "
+                      f"{shift:+.3f} % = {by_curve[code][2]:.3f} % against {DECIDE_PCT:.3f} %, margin {limit:.3f} %, "
+                      f"cA + cB taken as {by_curve[code][0]}")
+                continue
             r = reads[code]
+            simulated += 1
             move = max(move, r["move"])
             miss = max(miss, abs(r["preset"] - r["held"]["vavg"] / vdd * 100))
-            print(f"# seed {seed} read trim {code}: cA {r['a']} cB {r['b']} sum {r['a'] + r['b']} reads "
+            worst_error = max(worst_error, abs(dcm.read_pct(r["a"], r["b"]) - r["preset"] - shift))
+            print(f"# seed {seed} read trim {code}: simulated, cA {r['a']} cB {r['b']} sum {r['a'] + r['b']} reads "
                   f"{dcm.read_pct(r['a'], r['b']):.3f} %, true {r['true']:.3f} %, level {r['area']:.3f} %, "
-                  f"preset {r['preset']:.3f} %, held {r['held']['vavg'] / vdd * 100:.3f} %, last 0.5 ns "
+                  f"curve {r['preset']:.3f} %, held {r['held']['vavg'] / vdd * 100:.3f} %, last 0.5 ns "
                   f"{r['move'] * 1e3:.3f} mV ({r['from']}){'' if r['valid'] else ' INVALID'}")
-        kept = reads[done.code]["true"]
+        kept = reads[done.code]["true"] if done.code in reads else duties[done.code]
         trim_err = max(trim_err, abs(kept - 50))
         invalid += int(done.invalid)
-        print(f"seed {seed}: raw {raw:.3f} %, codes read {done.reads}, chosen {done.code}, duty there {kept:.3f} %"
+        print(f"seed {seed}: raw {raw:.3f} %, codes read {done.reads} "
+              f"(simulated {[c for c in done.reads if c not in by_curve]}, by the curve {sorted(by_curve)}, "
+              f"reads {shift:+.3f} % from the curve, margin {limit:.3f} %), chosen {done.code}, duty there {kept:.3f} %"
               f"{' (walk stopped on an invalid read)' if done.invalid else ''}", flush=True)
     figure("trim_span_low_pct", max(low))
     figure("trim_span_high_pct", min(high))
     figure("read_move_last_half_ns_mv", move * 1e3)
     figure("read_preset_miss_pct", miss)
     figure("trim_invalid_walks", invalid)
+    figure("reads_simulated", simulated)
+    figure("reads_by_curve", decided)
+    figure("read_curve_err_pct", worst_error)
+    figure("curve_margin_pct", widest)
     figure("duty_raw_err_pct", raw_err)
     figure("duty_trim_err_pct", trim_err)
     figure("bench_elapsed_s", time.monotonic() - began)
