@@ -70,7 +70,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - run time never budgeted
      - medium
      - each bench states simulated time × step × runs in its header and prints cost_wall_s, cost_sim_ns; the README's bench cost table is measured
-     - loop, tt, 500 MHz (481b69c): 20 ns of the whole IP in closed loop 294 s on a loaded machine; loop runs 1,110–1,774 s each; doubler 39–53 min a run (2,923–4,521 s of CPU) in design runs of a4a412f, over its 15 min (pending ``cost_doubler``)
+     - loop, tt, 500 MHz (481b69c): 20 ns of the whole IP in closed loop 294 s on a loaded machine; loop runs 1,110–1,774 s each; doubler 39–53 min a run (2,923–4,521 s of CPU) in design runs of a4a412f, over its 15 min; 1,072–1,341 s of CPU in design runs of 88d6079 (R36)
 
    * - D10
      - 16 codes cannot give ±8 % in ≤ 0.75 % steps; a fixed delay step grows 9/7 from 7 to 9 GHz
@@ -281,6 +281,79 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - low
      - the cost table counts decks and faults; the pump fault quadruples the mirror; the doubler bench's budget is 15 min. Tested by the sign-off's fault runs
      - The pump fault quadruples the mirror and is aimed at loop_bw, rerunning the model bench at every corner. The two faults took 271 s in the sign-off run of c6c3b01 (R20). The doubler bench runs its seeds side by side in three ngspice processes and took 39–53 min a run in design runs of a4a412f (B3)
+
+
+   * - R33
+     - ±5 % on the ring's head bias is not built: under delvtrand N(0, 15 mV) gc_bias's VBP moves the ring far outside any band's reach
+     - high
+     - a head bias that holds ±5 % over seeds 1–16, with the osc bench's bias-spread deck and its row, gc_bias drawn in the doubler bench and ``make loop-mismatch``. Not built (issue "A ring bias that holds under mismatch and temperature"); pending ``r33_bias_spread``, ``bias_vbp_mismatch``
+     - benches/bias_study.py on 694088f (gc_bias alone, ring at band 7, VCTL = VDD/2, seeds 1–16): the landed bias moves the ring by −34.1 to +25.4 % at ff −40 °C, −24.7 to +19.9 % at tt and −9.5 to +17.8 % at ss 125 °C. The replica head bias of doc/failures.md F16 (7b2e92d, reverted) held −5.44 to +2.28 %, −3.85 to +1.78 % and −2.70 to +1.28 %, but lost CLKOUT edges in the supply bench at ss −40 °C and 125 °C. With an ideal head current the ring's own push leaves s at +0.43 to +0.88 (F15)
+
+   * - R34
+     - the supply row is judged at one temperature a corner, and the landed compensation fails at the other ends
+     - high
+     - the supply bench at both temperature ends of every corner, and ``make crossings`` with it. Not built; pending ``r34_supply_ends``, ``r6_other_temperatures``
+     - char_ring: \|s\| 0.078 / 0.163 / 0.178 at tt 25 °C, ss 125 °C and ff −40 °C, but +3.13 at ff 125 °C, +2.37 at ss −40 °C and −0.37 at tt 125 °C (F14)
+
+   * - R35
+     - VBP's source impedance against the replica's REF-rate kick: the stage-1 period at REF's fall dips
+     - medium
+     - the loop bench prints ``ref_fall_dip_ps`` (R43's form), against 0.5 ps. The fix (a VBP that holds against the kick) waits for the new bias; pending ``r35_vbp_kick``
+     - loop, tt, 500 MHz (design run of 0c38493): ``ref_fall_dip_ps`` −1.443 ps, over the 0.5 ps aim; align 1.18 ps, settled
+
+   * - R36
+     - the doubler bench cost 2,923–4,521 s of CPU a run, about half of the sign-off's CPU
+     - medium
+     - within 1,500 s a run at its slowest point (R41), every row's meaning kept: reads that the curve decides with margin left out and printed as such, a shorter per-seed lock search. Tested by each doubler run's ``cost_cpu_s``
+     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. SIGNOFF_R36
+
+   * - R37
+     - the monitor reads CLKOUT's mean level, 0.7–1.1 % below its duty at VDD/2, and the trim's reach at ff is −2.6 / +2.4 %
+     - medium
+     - a sharpened copy of CLKOUT before the averager and a trim step that follows the ring period, after the specification is built; pending ``monitor_level_offset``, ``r9_trim_range``
+     - Doubler design runs of 88d6079: at ff codes 0 / 31 reach −2.64 / +2.39 % (437.5 MHz) and −3.46 / +3.26 % (562.5 MHz) from code 16, and five walks end at an end code; at ss 562.5 MHz the kept codes sit above 50 % (duty_trimmed 1.67 %, met)
+
+   * - R38
+     - the model's MDLL pump was linear at one current and model_check stepped REF one way: REF late by the lock window read step_err 22.8 % at ss
+     - high
+     - the model bench measures each pump's charge a reference period against the PFD's own pulse at both signs out to the lock window, and the model uses it in both modes; the MDLL pump's charge goes into C1's node with R and the bypass between it and VCTL (M25); model_check steps REF early by the lock window and, settled, late by it, and step_err is the worse. Tested by model_check at every corner, both steps, and the step cases in tests/cases/
+     - model_check, design runs of d947767: step_err early / late 7.56 / 12.40 % tt, 13.46 / 13.37 % ss, 4.03 / 12.66 % ff (limit 20). Model bench, same runs: the MDLL pump moves I+ / I− = 317.5 / 312.3 µA at tt, 236.7 / 233.2 µA at ss and 453.0 / 445.9 µA at ff out to the lock window, 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps; the PLL pump 20.6 / 20.2, 15.5 / 15.3 and 28.5 / 27.8 µA once its pair train comes after the warm-up pairs (M26; pending ``pll_pump_incremental`` closed). The doubled-charge fault fails the early and the late cases at every corner (tests/test_model_step.py)
+
+   * - R39
+     - the lock row read met from a run still moving: ``settled`` gated nothing
+     - high
+     - benches/loop.py ``lock_figure``: ``align_ps`` is printed only when run 2 and the settling run are both settled, else the reason goes to stderr and the lock rows have no figure, so they fail; ``align_max_ps`` is always printed. Tested by tests/test_loop.py with a drifting series of known answer (1.34 ps, −0.12 ps a period, drift −0.84 ps over 8 periods: not settled)
+     - pytest: the drifting series reads not settled and gives no ``align_ps``; the quiet series gives it. Loop, tt, 500 MHz (design run of 0c38493): run 2 and the settling run settled, align 1.18 ps. LOCK_R39
+
+   * - R40
+     - ±5 % on the bias alone does not keep the band search whole: with the other cells' draws the fastest band's top falls below 4.5 GHz at ss
+     - high
+     - the range's ends carry the whole seed spread (the fastest band's top at ss and the slowest band's bottom at ff at least 13 % past 4.5 and 3.5 GHz at every seed), printed by the doubler bench and ``make loop-mismatch`` with every cell drawn. Not built; pending ``r40_range_ends``
+     - —
+
+   * - R41
+     - 1,200 s of CPU a doubler run is below its floor (one curve, one lock run and the deciding reads a seed)
+     - medium
+     - the budget is 1,500 s a run; tested by each doubler run's ``cost_cpu_s``
+     - as R36
+
+   * - R42
+     - the cost table's totals missed their own limits
+     - medium
+     - the README's cost table gives each bench's CPU a run, and each issue states the ``.ci/run`` time it must hold (75 minutes for this one). Tested by the README's measured ``.ci/run``
+     - CI_R42
+
+   * - R43
+     - "within 0.5 ps of the others" counts the injected period, so a dip up to 1.09 ps passes at ff
+     - medium
+     - the period at REF's fall against the median of the six periods that end at neither REF's fall nor the injected edge (benches/loop.py ``fall_dip``, figure ``ref_fall_dip_ps``), with tests of known answer
+     - pytest passes; loop, tt, 500 MHz (design run of 0c38493): −1.443 ps (as R35)
+
+   * - R44
+     - lesser: the power budget gave PFD, pump and bias 0.2 mW, while the MDLL pump alone draws about 0.21 mW
+     - low
+     - none in the design; the budget is the plan's. The whole IP's power row stays far under its limit
+     - loop, tt, 500 MHz (design run of 0c38493): 1.470 mW against 12 mW; pending ``cp_power_budget``
 
 
 Later runs of the D rows

@@ -71,3 +71,19 @@ def test_replaced_edges_inside_win_only():
     got = gcsim.replaced_edges(t, w, vdd, 2e-9)
     assert np.allclose(got, [3.1e-9, 5.1e-9, 7.1e-9], atol=2e-13)
     assert gcsim.replaced_edges(t, {**w, "v(WIN)": np.zeros_like(t)}, vdd, 0.0).size == 0
+
+
+def test_ring_freq_counts_whole_periods():
+    """A stage whose high half-period is 150 ps and low half-period 100 ps runs at 4 GHz. Over a span that
+    holds an odd count of half-periods, counting every crossing reads it off by up to the two halves'
+    difference over the span; ring_freq drops the last crossing and reads 4 GHz (doc/failures.md B8)."""
+    import numpy as np
+    t = np.linspace(0.0, 3e-9, 300001)
+    phase = np.mod(t, 250e-12)
+    p = np.where(phase < 150e-12, 0.6, 0.1)         # high 150 ps, low 100 ps, edges at k*250 and k*250+150 ps
+    n = 0.7 - p
+    w = {"p": p, "n": n}
+    for t0, t1 in [(0.2e-9, 1.0e-9), (0.2e-9, 1.2e-9), (0.3e-9, 2.9e-9), (0.1e-9, 0.46e-9)]:
+        assert gcsim.ring_freq(t, w, t0, t1, "p", "n") == pytest.approx(4e9, rel=1e-4), (t0, t1)
+    with pytest.raises(gcsim.BenchError):
+        gcsim.ring_freq(t, w, 0.16e-9, 0.24e-9, "p", "n")

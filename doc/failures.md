@@ -1823,7 +1823,7 @@ The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every 
 - Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=562.5e6` on 64a4d98
   (/work/runs/dbl-ss-562) and on the chain bench with shared draws (/work/runs/dbl2-ss-562).
 
-### B3 doubler: 25–33 min a run against the plan's 15 (cost, open)
+### B3 doubler: 25–33 min a run against the plan's 15 (cost; within 1,500 s of CPU after B9)
 - Symptom: the read-deck bench took 25.0 / 28.1 / 33.1 min at tt 437.5 / ss 562.5 / ss 437.5 MHz with
   three ngspice at once (4,212–4,917 s of CPU).
 - Cause: the walk moves one code a read, and a code moves the duty by 0.3–0.7 %, so the eight walks read
