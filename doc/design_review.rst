@@ -299,13 +299,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - VBP's source impedance against the replica's REF-rate kick: the stage-1 period at REF's fall dips
      - medium
      - the loop bench prints ``ref_fall_dip_ps`` (R43's form), against 0.5 ps. The fix (a VBP that holds against the kick) waits for the new bias; pending ``r35_vbp_kick``
-     - loop, tt, 500 MHz (design run of 0c38493): ``ref_fall_dip_ps`` −1.443 ps, over the 0.5 ps aim; align 1.18 ps, settled
+     - loop, tt, 500 MHz (design run of 0c38493): ``ref_fall_dip_ps`` −1.443 ps, over the 0.5 ps aim. Sign-off run of 446b86e: −0.84 to −2.73 ps over the nine loop points, over 0.5 ps at every one
 
    * - R36
      - the doubler bench cost 2,923–4,521 s of CPU a run, about half of the sign-off's CPU
      - medium
      - within 1,500 s a run at its slowest point (R41), every row's meaning kept: reads that the curve decides with margin left out and printed as such, a shorter per-seed lock search. Tested by each doubler run's ``cost_cpu_s``
-     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. SIGNOFF_R36
+     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. The sign-off run of 446b86e printed the same duty, reads and trim figures at every point, with cost_cpu_s 1,302 / 1,087, 1,367 / 1,297 and 1,404 / 1,378 s (the machine full)
 
    * - R37
      - the monitor reads CLKOUT's mean level, 0.7–1.1 % below its duty at VDD/2, and the trim's reach at ff is −2.6 / +2.4 %
@@ -317,13 +317,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the model's MDLL pump was linear at one current and model_check stepped REF one way: REF late by the lock window read step_err 22.8 % at ss
      - high
      - the model bench measures each pump's charge a reference period against the PFD's own pulse at both signs out to the lock window, and the model uses it in both modes; the MDLL pump's charge goes into C1's node with R and the bypass between it and VCTL (M25); model_check steps REF early by the lock window and, settled, late by it, and step_err is the worse. Tested by model_check at every corner, both steps, and the step cases in tests/cases/
-     - model_check, design runs of d947767: step_err early / late 7.56 / 12.40 % tt, 13.46 / 13.37 % ss, 4.03 / 12.66 % ff (limit 20). Model bench, same runs: the MDLL pump moves I+ / I− = 317.5 / 312.3 µA at tt, 236.7 / 233.2 µA at ss and 453.0 / 445.9 µA at ff out to the lock window, 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps; the PLL pump 20.6 / 20.2, 15.5 / 15.3 and 28.5 / 27.8 µA once its pair train comes after the warm-up pairs (M26; pending ``pll_pump_incremental`` closed). The doubled-charge fault fails the early and the late cases at every corner (tests/test_model_step.py)
+     - model_check, design runs of d947767: step_err early / late 7.56 / 12.40 % tt, 13.46 / 13.37 % ss, 4.03 / 12.66 % ff (limit 20); sign-off run of 446b86e: 8.31 / 12.47 %, 13.27 / 13.35 %, 3.44 / 12.08 %, model_agrees 13.35 % at its worst, and the step cases in tests/cases/ regenerated from it. Model bench, same runs: the MDLL pump moves I+ / I− = 317.5 / 312.3 µA at tt, 236.7 / 233.2 µA at ss and 453.0 / 445.9 µA at ff out to the lock window, 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps; the PLL pump 20.6 / 20.2, 15.5 / 15.3 and 28.5 / 27.8 µA once its pair train comes after the warm-up pairs (M26; pending ``pll_pump_incremental`` closed). The doubled-charge fault fails the early and the late cases at every corner (tests/test_model_step.py)
 
    * - R39
      - the lock row read met from a run still moving: ``settled`` gated nothing
      - high
      - benches/loop.py ``lock_figure``: ``align_ps`` is printed only when run 2 and the settling run are both settled, else the reason goes to stderr and the lock rows have no figure, so they fail; ``align_max_ps`` is always printed. Tested by tests/test_loop.py with a drifting series of known answer (1.34 ps, −0.12 ps a period, drift −0.84 ps over 8 periods: not settled)
-     - pytest: the drifting series reads not settled and gives no ``align_ps``; the quiet series gives it. Loop, tt, 500 MHz (design run of 0c38493): run 2 and the settling run settled, align 1.18 ps. LOCK_R39
+     - pytest: the drifting series reads not settled and gives no ``align_ps``; the quiet series gives it. Loop, tt, 500 MHz (design run of 0c38493): run 2 and the settling run settled, align 1.18 ps. Sign-off run of 446b86e: run 2 and the settling run settled at all nine points, lock 1.03–1.41 ps
 
    * - R40
      - ±5 % on the bias alone does not keep the band search whole: with the other cells' draws the fastest band's top falls below 4.5 GHz at ss
@@ -341,19 +341,19 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the cost table's totals missed their own limits
      - medium
      - the README's cost table gives each bench's CPU a run, and each issue states the ``.ci/run`` time it must hold (75 minutes for this one). Tested by the README's measured ``.ci/run``
-     - CI_R42
+     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within
 
    * - R43
      - "within 0.5 ps of the others" counts the injected period, so a dip up to 1.09 ps passes at ff
      - medium
      - the period at REF's fall against the median of the six periods that end at neither REF's fall nor the injected edge (benches/loop.py ``fall_dip``, figure ``ref_fall_dip_ps``), with tests of known answer
-     - pytest passes; loop, tt, 500 MHz (design run of 0c38493): −1.443 ps (as R35)
+     - pytest passes; the loop bench prints the figure at every point (as R35)
 
    * - R44
      - lesser: the power budget gave PFD, pump and bias 0.2 mW, while the MDLL pump alone draws about 0.21 mW
      - low
      - none in the design; the budget is the plan's. The whole IP's power row stays far under its limit
-     - loop, tt, 500 MHz (design run of 0c38493): 1.470 mW against 12 mW; pending ``cp_power_budget``
+     - sign-off run of 446b86e: whole-IP power 1.48 mW at tt against 12 mW; pending ``cp_power_budget``
 
 
 Later runs of the D rows

@@ -38,11 +38,10 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of c6c3b01
-(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores). Its code differs from the
-commit you have only in cdb4e69, which merges two copies of the lock-point search into one, and the
-sign-off run of cdb4e69 printed the same figures. Status words are the rows', and `signoff/pending` gives
-each miss its figure and reason.
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 446b86e
+(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; its last line SIGNOFF OPEN).
+The commit you have differs from it only in documents. Status words are the rows', and `signoff/pending`
+gives each miss its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -50,29 +49,28 @@ each miss its figure and reason.
 | ring_fmax | ≥ 4.5 GHz | 5.49 | ss 125 °C | met, 6 of 6 |
 | band_overlap | ≥ 10 % | 67.8 | ss 125 °C | met, 6 of 6 |
 | lock_typical | ≤ 3 ps | 1.18 | tt 500 MHz | met, settled |
-| lock | ≤ 3 ps | 1.41 | ss 562.5 MHz | met and settled at all nine points: tt 1.05 / 1.18 / 1.30, ss 1.30 / 1.24 / 1.41, ff 1.13 / 1.34 / 1.40 ps at 437.5 / 500 / 562.5 MHz |
-| ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.64 dBc) and ff 562.5 MHz (−29.18); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.05) |
+| lock | ≤ 3 ps | 1.41 | ss 562.5 MHz | met and settled at all nine points (a run that has not settled gives no figure, review R39): tt 1.03 / 1.18 / 1.30, ss 1.31 / 1.24 / 1.41, ff 1.13 / 1.32 / 1.39 ps at 437.5 / 500 / 562.5 MHz |
+| ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.65 dBc) and ff 562.5 MHz (−29.16); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.004) |
 | halfrate_spur (stretch) | ≤ −30 dBc | −37.5 | ss 562.5 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.56 ps tt, 11.2 ps ss 562.5 MHz, 5.14 / 10.9 ps ff |
-| duty_raw | ≤ 6 % | 6.21 | ss 562.5 MHz | missed at 1 of 6 (seed 3); 4.63 / 5.09 % tt, 5.05 % ss 437.5 MHz, 4.43 / 5.20 % ff (design runs of a4a412f) |
-| duty_trimmed | ≤ 2 % | 1.69 | ss 562.5 MHz | met, 6 of 6: 0.63 / 0.78 % tt, 1.11 % ss 437.5 MHz, 1.43 / 1.26 % ff (design runs of a4a412f) |
+| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.59 ps tt, 11.2 ps ss 562.5 MHz, 5.14 / 10.9 ps ff |
+| duty_raw | ≤ 6 % | 6.20 | ss 562.5 MHz | missed at 1 of 6 (seed 3); 4.63 / 5.14 % tt, 5.12 % ss 437.5 MHz, 4.36 / 5.23 % ff |
+| duty_trimmed | ≤ 2 % | 1.67 | ss 562.5 MHz | met, 6 of 6: 0.62 / 0.93 % tt, 1.10 % ss 437.5 MHz, 1.47 / 1.31 % ff |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.214 | ss | met, 3 of 3, an estimate: 0.162 tt, 0.145 ff |
-| loop_bw | ≤ 40 MHz | 32.3 | ff (MDLL mode) | met, 3 of 3: 23.9 tt, 19.3 ss |
-| cold_lock | ≤ 1.5 µs | 0.830 | ss | met, 3 of 3: 0.791 tt, 0.766 ff |
-| model_agrees | ≤ 20 % | 15.7 | ss | met, 3 of 3: 7.66 tt, 3.87 ff (from the MDLL lock point, REF early by the lock window: 33 / 45 / 27 ps) |
+| rj, rj_stretch | ≤ 3 (2.5) ps | 0.245 | ss | met, 3 of 3, an estimate: 0.195 tt, 0.178 ff |
+| loop_bw | ≤ 40 MHz | 32.8 | ff (MDLL mode) | met, 3 of 3: 23.7 tt, 17.7 ss |
+| cold_lock | ≤ 1.5 µs | 0.839 | ss | met, 3 of 3: 0.793 tt, 0.766 ff |
+| model_agrees | ≤ 20 % | 13.3 | ss | met, 3 of 3, the worse of REF early and then late by the lock window (33 / 45 / 27 ps) from the MDLL lock point: early / late 8.31 / 12.47 % tt, 13.27 / 13.35 % ss, 3.44 / 12.08 % ff (review R38) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
 | band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (next issue) |
 | pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff |
 
-Both planted faults were caught. Aimed at loop_bw, the pump-mirror fault (four times the PLL mirror)
-moved it to 70.6 / 51.7 / 88.0 MHz at tt / ss / ff, and the logic bench counted the LOL slip's
-failures (19). The monitor fault (gc_dcm_cmp's swap select tied to VSS, design review D4) came after
-that run: monitor design runs on its patched copy of 4f6fd5a read 2.5 / 2.5 / 2.44 % at tt / ss / ff
-against monitor_accuracy's 1 %, and no sign-off run has run it yet.
+The three planted faults were caught (674 s). Aimed at loop_bw, the pump-mirror fault (four times the
+PLL mirror) moved it to 51.0–87.9 MHz over tt / ss / ff, the logic bench counted the LOL slip's failures
+(19), and the monitor fault (gc_dcm_cmp's swap select tied to VSS, design review D4) read monitor_accuracy
+at 2.44–2.5 % against its 1 %.
 
 The model's injection pulls an error by a strength that depends on its sign, and no further than
 SEL's window reaches. The model bench measures both signs up to the lock window. At ss the early
@@ -82,20 +80,25 @@ the late pull stops at 25.6 ps. With one strength the ss step would read 29.8 % 
 The loop bench's settling run settled at all nine points. It lasted 70–132 reference periods, the
 length that the corner's measured pump, filter, curve and lock window ask for, and handed over at
 period 36–95. Run 2 starts at the whole IP's own MDLL lock point, found with the pump enabled from the
-start as the sequencer enables it, and settled at all nine points (drift 0.01–0.26 ps over its
-measured 8 periods, doc/failures.md L24). At ss 500 and 562.5 MHz SEL opens only 34 and 13 ps before
+start as the sequencer enables it, and settled at all nine points (drift 0.008–0.26 ps over its
+measured 8 periods, doc/failures.md L24). The stage-1 period at REF's fall lies 0.84–2.73 ps short of
+the median of the six periods that end at neither REF's fall nor the injected edge (`ref_fall_dip_ps`,
+design review R43), over R35's 0.5 ps at every point (pending `r35_vbp_kick`). At ss 500 and 562.5 MHz SEL opens only 34 and 13 ps before
 the replaced edge, so the mux switches while the edge passes: the stage-1 period pattern there is
 4.32 and 10.7 ps, and the spur misses (pending `r11_sel_points`).
 
 Figures the rows do not judge, from the same run: whole-IP power 1.02–2.17 mW over the loop points
-(ff highest); stage-1 period pattern 2.44–2.74 ps at tt and at 437.5 MHz, 3.37–3.44 ps at ff 500 and
+(ff highest); stage-1 period pattern 2.42–2.74 ps at tt and at 437.5 MHz, 3.36–3.41 ps at ff 500 and
 562.5 MHz, 4.32 and 10.7 ps at ss 500 and 562.5 MHz; SEL's half-supply points against the replaced
-edge in run 2, opening −43.1 / −13.1 / −55.0 ps and closing +57.6 / +70.9 / +47.3 ps at 562.5 MHz tt /
-ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.072–0.12 tt, 0.095–0.20 ss, 0.029–0.23 ff (supply bench). The
-model bench's PLL margin at the search's pick is 54.1° / 55.7° / 47.9° tt / ss / ff, 45.1° / 31.2° /
-42.4° at a band a timeout hops to, and 23.7° / 58.9° / 17.6° at another band that holds 8·fref, against
-the plan's 55° (pending `pll_margin_spread`). Its MDLL gain at the worst point is g = 0.233 / 0.109 /
-0.460, with roots 0.767 / 0.891 / 0.540 and a second root at zero.
+edge in run 2, opening −43.1 / −13.1 / −55.1 ps and closing +57.6 / +70.9 / +47.3 ps at 562.5 MHz tt /
+ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.072–0.12 tt, 0.097–0.20 ss, 0.030–0.23 ff (supply bench). The
+model bench's PLL margin, with the PLL pump's current at both signs of the error (review R38), is
+53.6° / 53.8° / 47.6° tt / ss / ff at the search's pick, 44.5° / 29.7° / 42.1° at a band a timeout hops
+to, and 23.3° / 57.3° / 17.4° at another band that holds 8·fref, against the plan's 55° (pending
+`pll_margin_spread`). Its MDLL gain at the worst point is g = 0.234 / 0.107 / 0.469. Each pump's charge a
+reference period against the PFD's own pulse, from −50 to +50 ps of error, is 97–108 % of Icp·e beyond
+its pair charge at tt and ff and 99–107 % (MDLL) and up to 135 % (PLL, at +14 ps) at ss (model bench; the
+datasheet's model table).
 
 Plots: `doc/lock_transient.png` (the loop bench's settling run: PLL pull-in from the preset,
 hand-over at period 64, MDLL settled; tt, 500 MHz, sign-off run of 421a4ac), `doc/phase_noise.png`
@@ -144,33 +147,29 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 ## Benches and their cost
 
 Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cost_wall_s`, and its
-decks and their steps are described in doc/benches.md and doc/failures.md. The table gives the wall
-time of one run, from its start to its end, with the machine full. "Before" is the sign-off run of
-7986841 on the machine of the last landings. The other columns are sign-off runs on this machine,
-which runs the same decks about twice as fast (a 3.8 ns deck of the whole IP takes 80 s of CPU here
-against about 183 s there).
+decks and their steps are described in doc/benches.md and doc/failures.md. Budgets are CPU seconds of one
+run at its slowest point (the plan's Sign-off cost table), since a later machine may have fewer cores;
+wall time follows the machine's load. "Before" is the sign-off run of c6c3b01 (the doubler: its design
+runs of a4a412f); "now" is the sign-off run of 446b86e, with the machine full (load 9–17 on 8 cores).
 
-| bench | runs | budget a run | before | 421a4ac | c6c3b01 | CPU a run, c6c3b01 | what changed |
-|---|---|---|---|---|---|---|---|
-| loop | 9 | 25 min | 36–43 min | 16.0–19.5 min | 15.8–19.8 min | 953–1,246 s | whole-IP decks at 2 ps (L23), the pump enabled from the start (L24) |
-| model_check | 3 | 25 min | 36–45 min | 9.6–12.6 min | 13.8–16.3 min | 1,095–1,268 s | from the MDLL lock point with REF early by the lock window, and the pull decks (M20, M24) |
-| model | 3 | 8 min | 18 min | 8.2–8.6 min | 9.4–10.1 min (over) | 687–729 s | the pull decks at both signs (M24); pending `cost_model` |
-| osc | 6 | 8 min | 9–13 min | 4.5–6.2 min | 5.7–7.6 min | 308–435 s | the tuning run's two window ends side by side (C7) |
-| supply | 6 | 10 min | 19–32 min | 6.3–12.8 min | 6.0–10.6 min (over at ff 562.5 MHz) | 316–383 s | two lock runs, 2 ps operating points, REF from 2.0 ns (C11); pending `cost_supply` |
-| monitor | 3 | 8 min | 17–24 min | 5.0–7.2 min | 4.3–5.2 min | 301–306 s | SAR operating points by gmin stepping, tracking decks at 2 ps (C10) |
-| doubler | 6 | 15 min | — | — | 39–53 min in design runs of a4a412f (over) | 2,923–4,521 s | new: a read chain a seed with the averager preset (B3); pending `cost_doubler` |
-| char_cp | 3 | 3 min | about 2 min | about 1 min | 2.2–3.0 min (181 s at ff) | — | no separate op, gmin factor 1000 (C12); pending `cost_char_cp` |
-| char_lockwin | 3 | 3 min | about 2 min | about 1 min | 1.5–1.8 min | — | row `lockwin_window` |
-| logic | 1 | 1 min | 1 min | 0.8 min | 0.9 min | — | |
+| bench | runs | budget, CPU a run | CPU a run, before | CPU a run, now | wall a run, now | what changed |
+|---|---|---|---|---|---|---|
+| loop | 9 | 1,250 s | 953–1,246 s | 757–964 s | 12.3–15.7 min | — |
+| model_check | 3 | 1,500 s | 1,095–1,268 s | 1,083–1,316 s | 13.4–17.7 min | REF stepped early and then late by the lock window (R38) |
+| model | 3 | 750 s | 687–729 s | 640–657 s | 10.6–11.9 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26) |
+| osc | 6 | 600 s | 308–435 s | 194–273 s | 3.6–4.6 min | — |
+| supply | 6 | 400 s | 316–383 s | 241–307 s | 4.3–7.2 min | — |
+| monitor | 3 | 320 s | 301–306 s | 271–275 s | 5.9–6.3 min | — |
+| doubler | 6 | 1,500 s | 2,923–4,521 s | 1,087–1,404 s | 15.2–24.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9) |
+| char_cp, char_lockwin | 6 | 180 s | 90–180 s | — | — | rows `pll_icp`, `lockwin_window` |
+| logic | 1 | 60 s | — | — | 51 s | — |
 
-The whole `.ci/run` of c6c3b01 took 3,271 s (55 min) on a clean clone here: 2,992 s for the spec part
-and 271 s for the two faults, with the pump fault aimed at `loop_bw` (review R20), where it reruns the
-model bench at every corner. CI ran the landing of 44bb20f in 3,217 s. Earlier runs here took 3,074 s
-(421a4ac) and 3,435 s (b14887a), and the same decks vary by up to about 15 % of CPU between runs.
-The sign-off run of cdb4e69, with the same decks, took 3,637 s (61 min): 3,332 s for the spec part and
-296 s for the faults, with about 10 % more CPU in every bench. Its char_cp runs took 105–166 s, and
-its model runs 10.3–10.6 min and supply runs 6.4–11.7 min. The plan's 70 minutes before the doubler
-bench and the flow are met in both runs.
+The whole `.ci/run` of 446b86e took 4,292 s (71.5 min) on a clean clone here with an empty HOME: 3,610 s
+for the spec part, 674 s for the three faults and the rest for set-up and pytest, against this issue's
+75 minutes. The landing that added the doubler bench took 5,795 s, and the sign-off run of c6c3b01
+3,271 s before the doubler bench existed. The doubler's six runs now take 7,836 s of CPU in all, against
+21,500 s in its design runs of a4a412f. A run's wall time is from its start to its end (the run folder's
+first and last file); the benches' own `cost_wall_s` adds up the wall time of decks that run side by side.
 
 ## Files
 

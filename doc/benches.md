@@ -226,7 +226,9 @@ the trim reaches less than the raw spread, and the walks of seeds 3, 5 and 8 (43
 (562.5 MHz) end at an end code on the curve (design review R9). At ss 562.5 MHz the kept codes sit above
 50 %, because the monitor reads CLKOUT's mean level (doc/failures.md B4). No walk stopped on an invalid read.
 Against the runs of a4a412f, duty_raw moved by −0.06 to +0.07 % and duty_trimmed by −0.02 to +0.15 %: the
-lock runs now measure whole periods (B8), and at ss over 2.2–3.0 ns.
+lock runs now measure whole periods (B8), and at ss over 2.2–3.0 ns. The sign-off run of 446b86e printed the same duty, trim and
+read figures at every point, with cost_cpu_s 1,302 / 1,087 (tt), 1,367 / 1,297 (ss) and 1,404 / 1,378 s (ff) and
+15.2–24.4 min a run with the machine full.
 
 ## loop
 
