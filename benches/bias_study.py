@@ -4,6 +4,7 @@
 
 import argparse
 import itertools
+import os
 import re
 import subprocess
 import sys
@@ -11,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = PDK + "/asap7/models/ngspice/7nm_{}.pm"
 # process, supply, temperature, R and C scale
 POINTS = {"tt25": ("TT", 0.70, 25, 1.0), "tt-40": ("TT", 0.70, -40, 1.0), "tt125": ("TT", 0.70, 125, 1.0),
           "ss125": ("SS", 0.665, 125, 1.2), "ss-40": ("SS", 0.665, -40, 1.2),
@@ -112,7 +114,7 @@ def main():
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                         "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+                                         f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
     if args.bias:
         spread(args)
         return
