@@ -305,7 +305,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the doubler bench cost 2,923–4,521 s of CPU a run, about half of the sign-off's CPU
      - medium
      - within 1,500 s a run at its slowest point (R41), every row's meaning kept: reads that the curve decides with margin left out and printed as such, a shorter per-seed lock search. Tested by each doubler run's ``cost_cpu_s``
-     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. The sign-off run of 446b86e printed the same duty, reads and trim figures at every point, with cost_cpu_s 1,302 / 1,087, 1,367 / 1,297 and 1,404 / 1,378 s (the machine full)
+     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. The sign-off run of 446b86e printed the same duty, reads and trim figures at every point, with cost_cpu_s 1,302 / 1,087, 1,367 / 1,297 and 1,404 / 1,378 s (the machine full); the sign-off run of 73d3058, the same decks, 1,680 / 1,411, 1,695 / 1,614 and 1,729 / 1,690 s, with every bench 17–38 % slower on the same machine (pending ``cost_doubler``)
 
    * - R37
      - the monitor reads CLKOUT's mean level, 0.7–1.1 % below its duty at VDD/2, and the trim's reach at ff is −2.6 / +2.4 %
@@ -341,7 +341,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the cost table's totals missed their own limits
      - medium
      - the README's cost table gives each bench's CPU a run, and each issue states the ``.ci/run`` time it must hold (75 minutes for this one). Tested by the README's measured ``.ci/run``
-     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within
+     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``)
 
    * - R43
      - "within 0.5 ps of the others" counts the injected period, so a dip up to 1.09 ps passes at ff

@@ -166,7 +166,11 @@ runs of a4a412f); "now" is the sign-off run of 446b86e, with the machine full (l
 
 The whole `.ci/run` of 446b86e took 4,292 s (71.5 min) on a clean clone here with an empty HOME: 3,610 s
 for the spec part, 674 s for the three faults and the rest for set-up and pytest, against this issue's
-75 minutes. The landing that added the doubler bench took 5,795 s, and the sign-off run of c6c3b01
+75 minutes. A second `.ci/run`, of 73d3058 (documents, the regenerated step cases and a study script's
+kit path since 446b86e), printed the same figures in every row but took 5,210 s (86.8 min): every bench's CPU was
+17–38 % higher on the same machine with the same decks (doubler 1,411–1,729 s, over 1,500 s at five of
+six points; model 743–777 s; loop 1,013–1,332 s). So the budgets hold on the faster of the two runs
+only, and `signoff/pending` keeps `cost_doubler`, `cost_model`, `cost_loop` and `ci_time` open. The landing that added the doubler bench took 5,795 s, and the sign-off run of c6c3b01
 3,271 s before the doubler bench existed. The doubler's six runs now take 7,836 s of CPU in all, against
 21,500 s in its design runs of a4a412f. A run's wall time is from its start to its end (the run folder's
 first and last file); the benches' own `cost_wall_s` adds up the wall time of decks that run side by side.
