@@ -78,7 +78,7 @@ LOCK_RUNS = 5
 # a 2 ns operating point 1.0-1.8 ns read up to 0.098 % and 1.2-3.0 ns 0.021 % off (after 1 ns, 0.44 %), so ss
 # keeps the 2 ns operating point, measures over 2.2-3.0 ns, and starts REF from 2.0 ns (gcsim.RIG_SETTLED). The
 # first run then steps VCTL and measures the second level after 0.4 ns (the tuning curve leaves 0.36 ns) for 0.8 ns.
-OP_TIME = {"tt": "1n", "ff": "1n", "ss": "2n"}
+OP_TIME = {"tt": "1n", "ff": "1n", "ss": gcsim.OP_TIME}
 LOCK_SPAN = {"tt": (1.0e-9, 1.8e-9), "ff": (1.0e-9, 1.8e-9), "ss": (2.2e-9, 3.0e-9)}
 REF_FROM = {"tt": 1.2e-9, "ff": 1.2e-9, "ss": gcsim.RIG_SETTLED}
 WORKERS = 3
@@ -168,7 +168,7 @@ def seed_lock(run, fref, cells, prefix, band, nominal, v_start, corner):
         second = None
         if k == 0:
             second = level_for(1.03 * float(fit(vctl)))
-            if not second == second:
+            if np.isnan(second):
                 second = level_for(0.97 * float(fit(vctl)))
         held = vctl if second is None else [(0.0, vctl), (step_at, vctl), (step_at + 20e-12, second)]
         stop = step_at if second is None else second_to + 0.05e-9
@@ -340,7 +340,7 @@ def main():
             # out of the nominal band's window: tuning curves from the nominal band, as supply does, whose decks
             # take the 2 ns operating point, so this seed's decks keep it too (REF's phase follows it)
             band, vctl, ref_delay = gcsim.rig_lock(run, fref, cells[seed], prefix=f"s{seed}_", band=start_band)
-            how, op_time = "tuning curves and lock runs (gcsim.rig_lock)", "2n"
+            how, op_time = "tuning curves and lock runs (gcsim.rig_lock)", gcsim.OP_TIME
         print(f"# seed {seed}: band {band}, VCTL {vctl:.4f} V, REF from {ref_delay * 1e9:.4f} ns, {how}", flush=True)
         base = partial(gcsim.rig, run, fref=fref, band=band, vctl=vctl, ref_delay=ref_delay, inj_at=ref_delay - per / 2,
                        step=gcsim.TIME_STEP, op_time=op_time)

@@ -33,6 +33,7 @@ P1, N1 = "v(xtop.xring.o1p)", "v(xtop.xring.o1n)"
 # Timing decks of the ring with its divider or the whole IP take 2 ps: at 1 ps the cap, not the edges,
 # set every step (doc/failures.md L23).
 TIME_STEP = 2e-12
+OP_TIME = "2n"           # every deck's operating point: a pseudo-transient this long (doc/failures.md F7)
 
 
 class BenchError(RuntimeError):
@@ -180,7 +181,7 @@ def end_reached(log, stop, step):
     return bool(reached) and float(reached[-1]) >= stop - step
 
 
-def control(stop, name, save, step=1e-12, usage=False, op_step="1p", op_time="2n"):
+def control(stop, name, save, step=1e-12, usage=False, op_step="1p", op_time=OP_TIME):
     """The transient and its control block: operating point by a 2 ns pseudo-transient at 1 ps steps (optran; at
     ff the kit flops and the TSPC divider defeat gmin and source stepping), then the run (max step `step`), the
     end-time check and `wrdata NAME.txt` of the saved vectors, one time column. usage: print ngspice's
@@ -345,7 +346,7 @@ RIG_PERIOD_GROWTH = 0.13  # the slowest corner's period grows about 13 % a band 
 
 
 def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=None, vdd_scale=1.0, trim=16, extra=(), stop, save,
-        name, step=1e-12, cells=None, op_time="2n"):
+        name, step=1e-12, cells=None, op_time=OP_TIME):
     """Run the held-VCTL rig and return (t, {vector: values}). ripple: (amplitude, frequency, start) of a sine on
     VDD; trim: a code or (time, code) steps; extra: further deck lines (loads on CLKOUT, their sources and .ic);
     cells: another cells file (a seed's mismatch). Every deck's operating point takes TIME_STEP; op_time: the
