@@ -120,6 +120,9 @@ class Runner:
             done.returncode = os.waitstatus_to_exitcode(status)
             self.seconds[name] = (time.monotonic() - began, stop)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
+        wall = self.seconds[name][0]
+        print(f"deck {name}: wall {wall:7.1f} s, cpu {self.cpu[name]:7.1f} s, simulated {(stop or 0) * 1e9:8.2f} ns",
+              flush=True)
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
         if done.returncode or bad:
@@ -379,8 +382,6 @@ def rig(run, *, fref, band, vctl, ref_delay, inj_at=None, ripple=None, vdd_scale
     if cells and re.search(r"(?im)^\.subckt\s+gc_ring\s", Path(cells).read_text()):
         levels = tuple(level for level in levels if level != "gc_ring")
     run.deck(name, "\n".join(lines), stop, levels=levels, cells=cells)
-    wall, _ = run.seconds[name]
-    print(f"deck {name}: wall {wall:6.1f} s, cpu {run.cpu[name]:6.1f} s, simulated {stop * 1e9:5.2f} ns", flush=True)
     return run.table(name, save)
 
 

@@ -719,10 +719,7 @@ TYPICAL_RING = [None]
 
 
 def report_costs(run, began):
-    """Each deck's wall and CPU time, then the run's cost."""
-    for name, (wall, stop) in run.seconds.items():
-        print(f"deck {name}: wall {wall:7.1f} s, cpu {run.cpu[name]:7.1f} s, simulated {(stop or 0) * 1e9:8.1f} ns",
-              flush=True)
+    """The bench's elapsed time, then the run's cost."""
     figure("bench_elapsed_s", time.monotonic() - began)
     run.cost()
 
