@@ -1031,50 +1031,52 @@ def step_cycles(p, band, v, fref, delta):
     return int(min(N_STEP, max(MIN_STEP, big[-1] + 1 + 3)))
 
 
-def step_run(run, p, band, v_lock, ref_delay, size):
+def step_run(run, p, band, v_lock, ref_delay, name, delta):
     """The whole IP from its lock point as the loop bench's run 2 starts it (VCTL and C1's node held there
-    through the pump's first pulses, released in mid-period), then REF early by `size` from edge n_pre() on
-    and, once settled, back (late by as much). Each step lasts STEP_MARGIN periods beyond what the model
-    with this corner's ring and filter and the typical pump and injection needs, so that the run need not
-    wait for the pump and pull decks. Returns the run and STEPS' (first edge, periods, REF's move)."""
+    through the pump's first pulses, released in mid-period), then REF moved by `delta` (negative: early)
+    from edge n_pre() on. The step lasts STEP_MARGIN periods beyond what the model with this corner's ring
+    and filter and the typical pump and injection needs, so that the run need not wait for the pump and
+    pull decks. Returns the run and its step's (first edge, periods, REF's move)."""
     lb = loop_bench()
     per = 1.0 / FREF_CHECK
-    n_early, n_late = (min(N_STEP, step_cycles(p, band, v_lock, FREF_CHECK, d) + STEP_MARGIN) for d in (-size, size))
-    late = n_pre() + n_early
-    n = late + n_late + 1
+    periods = min(N_STEP, step_cycles(p, band, v_lock, FREF_CHECK, delta) + STEP_MARGIN)
+    n = n_pre() + periods + 1
     stop = ref_delay + (n - 0.5) * per
+    deck = f"step_{name}"
     body, save = lb.top_deck(run, ref_delay=ref_delay, fref=FREF_CHECK, band=band, inj_at=ref_delay - per / 2,
                              stop=stop, save=["v(xtop.REFG)", "v(xtop.FBG)", "v(VCTL)"], ic_vctl=run.vdd / 2,
                              cp_en=True, hold=([(0.0, run.vdd / 2), (lb.LEVEL_AT, v_lock)],
                                                ref_delay + (lb.N_HOLD - 0.5) * per))
 
     # swap top_deck's periodic REF (its pulse crosses half supply 10 ps after its delay) for the stepped one
-    lines = body.replace("DECKNAME", "step").split("\n")
+    lines = body.replace("DECKNAME", deck).split("\n")
     k = [i for i, line in enumerate(lines) if line.startswith("vref REF 0 pulse(")]
     if len(k) != 1:
-        raise BenchError("step: the whole-IP deck has no periodic REF source to replace")
-    offsets = [-size if n_pre() <= j < late else 0.0 for j in range(n + 1)]
+        raise BenchError(f"{deck}: the whole-IP deck has no periodic REF source to replace")
+    offsets = [delta if j >= n_pre() else 0.0 for j in range(n + 1)]
     lines[k[0]] = f"vref REF 0 {ref_pwl(run.vdd, ref_delay + 10e-12, per, offsets)}"
-    run.deck("step", "\n".join(lines), stop)
-    t, w = run.table("step", save)
-    steps = {"early": (n_pre(), n_early, -size), "late": (late, n_late, size)}
-    return dict(t=t, w=w, n=n, stop=stop, steps=steps, v_lock=v_lock)
+    run.deck(deck, "\n".join(lines), stop)
+    t, w = run.table(deck, save)
+    return dict(t=t, w=w, n=n, stop=stop, steps={name: (n_pre(), periods, delta)}, v_lock=v_lock)
 
 
 def model_check(run, pool, p, band, v, pfd, early, lockwin_job, began):
-    """The blocks the step answer uses, the whole IP's lock point, and the whole IP's answer to REF stepped
-    early by the lock window and then late by it against the model's."""
-    # the lock point first, as the step run waits for it, and the blocks beside it
+    """The blocks the step answer uses, the whole IP's lock point, and the whole IP's answers to REF stepped
+    early and late by the lock window against the model's."""
+    # the lock point first, as the step runs wait for it, and the blocks beside it
     lock_job = pool.submit(lock_point, run, p, band, early["top"])
+    step_pool = ThreadPoolExecutor(2)
     pull_jobs = [pool.submit(measure_pull, run, band, v, early["probe"], lockwin_job, name) for name in PULL_SIZES]
     pump_job = pool.submit(measure_pump, run)
     pulses_job = pool.submit(measure_pump_pulses, run, v, pfd)
 
-    # REF early by the lock window, the largest error the hand-over admits, where SEL's opening is tightest;
-    # then late by it, where the MDLL pump's DN pulse carries the correction
+    # REF early by the lock window, the largest error the hand-over admits, where SEL's opening is tightest,
+    # and late by it, where the MDLL pump's DN pulse carries the correction: two runs from the lock point at
+    # once, each settled before its step, because one run with both steps was the sign-off's last deck
     lockwin = lockwin_job.result()["lockwin"]
     v_lock, ref_delay = lock_job.result()
-    step_job = pool.submit(step_run, run, p, band, v_lock, ref_delay, lockwin)
+    step_jobs = [step_pool.submit(step_run, run, p, band, v_lock, ref_delay, name, delta)
+                 for name, delta in (("early", -lockwin), ("late", lockwin))]
 
     pump, _, _ = pump_job.result()
     r_sw, share = pump.pop("r_sw"), pump.pop("share")
@@ -1084,27 +1086,33 @@ def model_check(run, pool, p, band, v, pfd, early, lockwin_job, began):
                 **fit_pull(half, full))
     p = pump_figures(p)
     report_params(p, check=True)
-    step = step_job.result()
-    for name, (_, periods, delta) in step["steps"].items():
-        figure(f"step_{name}_cycles_run", periods)
-        needed = step_cycles(p, band, step["v_lock"], FREF_CHECK, delta)
-        figure(f"step_{name}_cycles_model", needed)
-        if needed > periods:
-            print(f"step {name}: the model with the measured blocks settles in {needed} periods, longer than the "
-                  f"run's {periods}; step_{name}_cycles_to_5pct says whether the transistor loop settled within it",
-                  file=sys.stderr)
-    evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, FREF_CHECK, step["steps"], step["n"], step["stop"])
-    whole = [run.seconds[name] for name in run.seconds if name in ("top_probe", "lock_point", "lock_point_moved", "step")]
+    worst = 0.0
+    for job in step_jobs:
+        step = job.result()
+        for name, (_, periods, delta) in step["steps"].items():
+            figure(f"step_{name}_cycles_run", periods)
+            needed = step_cycles(p, band, step["v_lock"], FREF_CHECK, delta)
+            figure(f"step_{name}_cycles_model", needed)
+            if needed > periods:
+                print(f"step {name}: the model with the measured blocks settles in {needed} periods, longer than the "
+                      f"run's {periods}; step_{name}_cycles_to_5pct says whether the transistor loop settled within it",
+                      file=sys.stderr)
+        worst = max(worst, evaluate_step(run.dir, step["t"], step["w"], run.vdd, p, band, FREF_CHECK, step["steps"],
+                                         step["n"], step["stop"]))
+    step_pool.shutdown()
+    figure("step_err_pct", worst)
+    whole = [run.seconds[name] for name in run.seconds
+             if name in ("top_probe", "lock_point", "lock_point_moved", "step_early", "step_late")]
     figure("cost_whole_ip_wall_s", sum(wall for wall, _ in whole))
     figure("cost_whole_ip_sim_ns", sum(stop for _, stop in whole) * 1e9)
     report_costs(run, began)
 
 
 def evaluate_step(folder, t, w, vdd, p, band, fref, steps, n, stop):
-    """The per-cycle FB-REF error at the PFD pins and VCTL of the whole-IP run, against the model's answer
-    to each step from the state before it (model.loop.mdll_response: the loop's own settling and the step's
-    answer together); prints the series, each step's error and step_err_pct, the worse of them, and writes
-    step_series_<step>.txt."""
+    """The per-cycle FB-REF error at the PFD pins and VCTL of a whole-IP step run, against the model's answer
+    to its step from the state before it (model.loop.mdll_response: the loop's own settling and the step's
+    answer together); prints the series and the step's error, writes step_series_<step>.txt and returns the
+    error."""
     per = 1.0 / fref
     refg = crossings(t, w["v(xtop.REFG)"], vdd / 2, "rise")
     fbg = crossings(t, w["v(xtop.FBG)"], vdd / 2, "rise")
@@ -1128,8 +1136,8 @@ def evaluate_step(folder, t, w, vdd, p, band, fref, steps, n, stop):
     err, vctl = np.array(err), np.array(vctl)
     first = min(k0 for k0, _, _ in steps.values())
     for k in range(first):
-        print(f"before the step, cycle {k - first}: err_tr {err[k] * 1e12:8.3f} ps  vctl_tr {vctl[k] * 1e3:9.4f} mV",
-              flush=True)
+        print(f"before the step {', '.join(steps)}, cycle {k - first}: err_tr {err[k] * 1e12:8.3f} ps  "
+              f"vctl_tr {vctl[k] * 1e3:9.4f} mV", flush=True)
 
     worst = 0.0
     for name, (k0, periods, delta) in steps.items():
@@ -1153,7 +1161,7 @@ def evaluate_step(folder, t, w, vdd, p, band, fref, steps, n, stop):
         figure(f"step_{name}_cycles_to_5pct", int(big[-1]) + 1 if big.size else 0)
         figure(f"step_err_{name}_pct", max(result["e"], result["v"]))
         worst = max(worst, result["e"], result["v"])
-    figure("step_err_pct", worst)
+    return worst
 
 
 def write_series(path, p, band, v, fref, delta, e_prev, de, dv, e_mod, dv_mod, window):

@@ -3,8 +3,8 @@
     python3 tests/make_step_case.py RUN_DIR CORNER COMMIT
 
 RUN_DIR is a model_check run folder (build/signoff/.../model_check/<corner>); its step_series_early.txt and
-step_series_late.txt hold the parameters the model used and, per reference cycle after REF's step early and
-then late by the lock window, the transistor loop's FB-REF error and VCTL change with the model's. A case keeps
+step_series_late.txt hold the parameters the model used and, per reference cycle after REF's step early or
+late by the lock window, the transistor loop's FB-REF error and VCTL change with the model's. A case keeps
 the transistor columns and the parameters; the model's columns are dropped, so tests/test_model_step.py
 recomputes them from the model as it is.
 """
@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-STEPS = {"early": "REF early by the lock window", "late": "REF late by the lock window, once settled after the early step"}
+STEPS = {"early": "REF early by the lock window, in a run of its own from the lock point",
+         "late": "REF late by the lock window, in a run of its own from the lock point"}
 
 
 def main(run_dir, corner, commit):

@@ -486,24 +486,29 @@ replays them a reference period apart (36 ns, 88–116 s), where the two took 92
 
 model_check (`--check`) compares the whole transistor loop's answer to a reference phase step with
 the model's (D11). It runs the band, curve, PFD, pump, lock-window, beta-probe and pull decks of the
-model bench with the same functions, and then three whole-IP decks at 500 MHz and a 2 ps max step,
-one after the other:
+model bench with the same functions, and then whole-IP decks at 500 MHz and a 2 ps max step: the probe,
+then the lock point, then two step runs at once:
 
 | deck | circuit | simulated | what it gives |
 |---|---|---|---|
 | top_probe | the whole IP at VMID, pump and injection off (the loop bench's fit run) | 3.8 ns | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the loop bench's lock-point run, VCTL and C1's node held at the curve's estimate ± 3 mV | 9.5–9.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
-| step | the whole IP from the lock point, REF early by the lock window, then late by it | 45.5–53.5 ns | the per-cycle error and VCTL |
+| step_early | the whole IP from the lock point, REF early by the lock window | 25.5–31.5 ns | the per-cycle error and VCTL |
+| step_late | the whole IP from the lock point, REF late by the lock window | 25.5–31.5 ns | the per-cycle error and VCTL |
 
-The step run starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
+Each step run starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
 node are held at the lock point with a 0.1 S conductance for two reference periods and released in
-mid-period. One period later REF steps early by the lock window, which is the largest error the
-hand-over admits, on the side where SEL's opening is tightest. Once the loop has settled, REF steps
-back, late by the lock window, so the MDLL pump's DN side carries the correction. Each step lasts five
-periods longer than the model with the corner's ring and filter and the typical pump and injection
-needs to stay within 5 % of its peak, so that the run does not wait for the pump and pull decks. For
-each step the model answers from the loop's state in the period before it, with the measured pumps'
-charge, filter, curve and the pull at both signs, so the loop's own settling is in both series.
+mid-period. One period later REF steps by the lock window. Early is the largest error the hand-over
+admits, on the side where SEL's opening is tightest. Late makes the MDLL pump's DN side carry the
+correction. Each step lasts two periods longer than the model with the corner's ring and filter and
+the typical pump and injection needs to stay within 5 % of its peak, so that the run does not wait for
+the pump and pull decks. For each step the model answers from the loop's state in the period before
+it, with the measured pumps' charge, filter, curve and the pull at both signs, so the loop's own
+settling is in both series. The two steps run at once, because one run with REF early and then, once
+settled, late was the sign-off's last deck to end: 574 s of CPU for 53.5 ns at tt (design run of
+331480f), while the two runs took 365 and 366 s for 31.5 ns each and the bench's elapsed time fell
+from 807 to 605 s, for 170 s more CPU (design run of the split, same machine and load). The late step
+read 11.73 % there against 12.47 % after the early step, and the early step the same 8.31 %.
 step_err_pct is the worse of the two steps. tests/cases/step_<corner>_early.txt and
 step_<corner>_late.txt record the transistor series of these runs (tests/make_step_case.py).
 
@@ -515,7 +520,7 @@ step_<corner>_late.txt record the transistor series of these runs (tests/make_st
 | step_early_prev_err_ps, step_early_vctl_v, step_late_* | the error and VCTL in the period before the step |
 | step_early_cycles_run, step_early_cycles_model, step_early_cycles_to_5pct, step_late_* | the run's periods after the step, those the model with the measured blocks needs, and those the transistor error took to stay within 5 % of its peak |
 | lock_point_vctl_v, lock_point_err_ps, lock_point_sel_open_ps, lock_point_sel_close_ps | the lock point, the PFD-pin error there and SEL's half-supply points against the replaced edge |
-| cost_whole_ip_wall_s, cost_whole_ip_sim_ns | the three whole-IP decks |
+| cost_whole_ip_wall_s, cost_whole_ip_sim_ns | the whole-IP decks |
 
 The runs below were made on d947767 with `signoff sim`, one bench at a time beside other design runs.
 Each row gives a step's error and VCTL parts.
@@ -526,8 +531,8 @@ Each row gives a step's error and VCTL parts.
 | ss | 4.85 / 13.46 % | 2.03 / 13.37 % | 13.46 % | 45 ps | 0.3306 V | −34.5 / 70.9 ps | 621 | 1,078 |
 | ff | 2.68 / 4.03 % | 4.89 / 12.66 % | 12.66 % | 27 ps | 0.3655 V | −70.2 / 46.5 ps | 862 | 1,315 |
 
-The step run is the longest deck, 435 / 501 / 629 s of CPU at ss / tt / ff for 45.5 / 53.5 / 53.5 ns
-(9 / 11 / 11 periods after each step). In the first period after each step the model's VCTL is within
+In those runs, with both steps in one run, the step run was the longest deck, 435 / 501 / 629 s of CPU
+at ss / tt / ff for 45.5 / 53.5 / 53.5 ns (9 / 11 / 11 periods after each step). In the first period after each step the model's VCTL is within
 4.1 % (early) and 6.0 % (late) of the transistors' at ss, where the straight pump without the lag read 22.5 % above it (early, run mc_base_ss; doc/failures.md
 M25). Before this change model_check stepped REF early only and took 1,095–1,268 s of CPU in the
 sign-off run of c6c3b01 (924 s at ss in run mc_base_ss on 091ec3f, step deck 265 s for 27.5 ns).
