@@ -1709,6 +1709,25 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
 - Sign-off run of c6c3b01: 129 / 146 / 181 s at ss / tt / ff with the machine full, against 101 / 117 /
   245 s in the run of b14887a and the 3-minute budget (pending `cost_char_cp`).
 
+### C13 the sign-off's last deck, and a 2 ps operating point in every deck (cost)
+- Symptom: the landing of issue "The doubler bench within its budget, and the model at both signs of the
+  step" took 5,106 s of `.ci/run` (85.1 min) against its 75 minutes, with the same decks that took
+  4,292 s in the sign-off run of 446b86e. Runs start in the order of the rows that read them, eight at a
+  time, so model_check's three runs start last, and each ended with one 53.5 ns step deck on one core
+  (574 s of CPU at tt) while the other cores had nothing left to run.
+- Fix: model_check's two steps are two runs from the lock point at once (doc/benches.md, model_check):
+  the bench's elapsed time fell from 807 to 605 s at tt for 170 s more CPU, and the late step read
+  11.73 % against 12.47 % after the early step (design runs of 331480f and of the split, beside each other).
+- Not taken: every deck's operating point at 2 ps steps, as the rig's, in place of 1 ps. The model
+  bench at ff and the loop at ss 562.5 MHz read the same figures (rj 0.1776 ps, loop_bw 32.77 MHz; align
+  1.408 ps, spur −19.65 dBc), but at ff 437.5 MHz the loop bench's settle_phase deck stopped with
+  "Timestep too small" at 3.36 ns (trouble with node xbias.enb), after an operating point that had
+  converged. A settling-run step of 20 ps in place of 10 ps stopped the same way at tt 500 MHz at 1.85 ns.
+- Run: `signoff sim signoff/gerbera.toml model_check --corner tt` on 331480f and on the split; `signoff
+  sim ... loop --corner ss --at fref=562.5e6`, `... loop --corner ff --at fref=437.5e6` and `... model
+  --corner ff` on the branch op-step (not merged); the settle deck of `... loop --corner tt --at
+  fref=500e6` rerun by hand at 20 ps.
+
 ## Characterisation and crossings runs (make char, make crossings; design review R22)
 - Sign-off run of c6c3b01: 4.3–5.2 min a corner with the machine full and 301–306 s of CPU, within
   the 8-minute budget (5.6–8.4 min and 401–476 s in the run of b14887a).
