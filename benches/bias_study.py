@@ -5,6 +5,7 @@
 import argparse
 import itertools
 import os
+import queue
 import re
 import subprocess
 import sys
@@ -12,13 +13,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = PDK + "/asap7/models/ngspice/7nm_{}.pm"
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/asap7"
+MODELS = PDK + "/models/ngspice/7nm_{}.pm"
 # process, supply, temperature, R and C scale
 POINTS = {"tt25": ("TT", 0.70, 25, 1.0), "tt-40": ("TT", 0.70, -40, 1.0), "tt125": ("TT", 0.70, 125, 1.0),
           "ss125": ("SS", 0.665, 125, 1.2), "ss-40": ("SS", 0.665, -40, 1.2),
           "ff-40": ("FF", 0.735, -40, 0.8), "ff125": ("FF", 0.735, 125, 0.8)}
 BAND = 7
+# the VCTL window's ends: VCTL 0.22 V and VDD - 0.22 V
+EDGE = 0.22
 
 
 def netlist(path):
@@ -32,31 +35,43 @@ def netlist(path):
     return "\n".join(out)
 
 
-def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spread_run=False):
+def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spread_run=False, cell=None, band=BAND,
+         vctl=None, diode_length="20n"):
     proc, vdd, temp, scale = POINTS[point]
     if resistor_set:
         current = f"({current}/{scale})"
     if bias is not None and spread_run:
         shift = 0.0
-    cells = "\n".join(netlist(ROOT / "spice" / f"{c}.sp") for c in ("gc_inj_mux", "gc_delay_cell", "gc_tap", "gc_ring"))
+    files = [ROOT / "spice" / f"{c}.sp" for c in ("gc_inj_mux", "gc_delay_cell", "gc_tap", "gc_ring")]
+    if cell is not None:
+        files[1] = cell
+    cells = "\n".join(netlist(f) for f in files)
     if floor_held:
         # the delay cell's floor gate on a fixed source instead of VDD
         cells = cells.replace("NMNF T VDD VSS VSS", "NMNF T vfl VSS VSS")
-    vctl = vdd / 2 if shift is not None else 0.35
+    if vctl is None:
+        vctl = vdd / 2 if shift is not None else 0.35
+    elif vctl == "top":
+        vctl = vdd - EDGE
     if bias is None:
-        head = (f"NMPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n delvtrand={shift or 0}\n"
+        head = (f"NMPD VBP VBP VDD VDD pmos_lvt nfin=1 l={diode_length} delvtrand={shift or 0}\n"
                 f"BHEAD VBP 0 I={{{current}*(1+{slope}*(v(VDD)/vdd-1))}}")
     else:
-        head = bias + "\nXBIAS VDD IBN VBP VBC VMID VDD 0 gc_bias"
-    bits = [(BAND >> k) & 1 for k in range(4)]
-    runs = [("n", 1.0)] if shift is not None else [("n", 1.0), ("lo", 0.98), ("hi", 1.02)]
+        head = bias + "\nVBIAS VDD VDDB 0\nXBIAS VDD IBN VBP VBC VMID VDDB 0 gc_bias"
+    bits = [(band >> k) & 1 for k in range(4)]
+    runs = [("n", 1.0)] if shift is not None or band != BAND else [("n", 1.0), ("lo", 0.98), ("hi", 1.02)]
+    # the slow bands make fewer periods: the range decks run 6 ns
+    stop, start = (3, 1) if band == BAND else (6, 2)
     control = []
     for k, (tag, factor) in enumerate(runs):
         if k:
             control += [f"alterparam vsc={factor}", "reset"]
         control += ["run", "let vd4 = v(xring.o4n)-v(xring.o4p)",
                     f"meas tran t{tag} trig vd4 val=0 rise=3 targ vd4 val=0 rise=7",
-                    f"meas tran vbp{tag} avg v(vbp) from=1n to=3n"]
+                    f"meas tran vbp{tag} avg v(vbp) from={start}n to={stop}n",
+                    f"meas tran iring{tag} avg i(vring) from={start}n to={stop}n"]
+        if bias is not None:
+            control.append(f"meas tran ibias{tag} avg i(vbias) from={start}n to={stop}n")
     return f"""* head bias study, {point}
 .include {MODELS.format(proc)}
 .option seed=1 method=trap rshunt=1e12 chgtol=1e-16
@@ -76,9 +91,10 @@ VB0 B0 0 {{{bits[0]}*vdd}}
 VB1 B1 0 {{{bits[1]}*vdd}}
 VB2 B2 0 {{{bits[2]}*vdd}}
 VB3 B3 0 {{{bits[3]}*vdd}}
-XRING REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDD 0 gc_ring
+VRING VDD VDDR 0
+XRING REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VDDR 0 gc_ring
 {chr(10).join(f"CL{k}{s} T{k}{s} 0 0.5f" for k in range(1, 5) for s in "PN")}
-.tran 0.5p 3n 0 1p
+.tran 0.5p {stop}n 0 1p
 .control
 {chr(10).join(control)}
 .endc
@@ -86,11 +102,19 @@ XRING REFP REFN SEL SELB VCTL VBP B0 B1 B2 B3 T1P T1N T2P T2N T3P T3N T4P T4N VD
 """
 
 
+WORKERS = queue.Queue()
+
+
 def simulate(out, name, text, need_period=True):
-    path = out / f"{name}.sp"
+    # one folder a worker
+    folder = WORKERS.get()
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=out, capture_output=True, text=True)
-    (out / f"{name}.log").write_text(result.stdout + result.stderr)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    finally:
+        WORKERS.put(folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     values = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
     if "tn" not in values and need_period:
         raise SystemExit(f"bias_study: {name} gave no period (see {path.with_suffix('.log')})")
@@ -111,10 +135,21 @@ def main():
     parser.add_argument("--bias", type=Path, help="a gc_bias file in place of the ideal bias")
     parser.add_argument("--seeds", type=int, default=0, help="with --bias: seeds 1..N of delvtrand N(0, 15 mV) on gc_bias at VCTL = VDD/2; none: s at VCTL 0.35 V")
     parser.add_argument("--floor-held", action="store_true", help="the delay cell's floor gate held at nominal VDD")
+    parser.add_argument("--cell", type=Path, help="a delay cell file in place of spice/gc_delay_cell.sp")
+    parser.add_argument("--diode-length", default="20n", help="the ideal bias diode's length (as the heads')")
+    parser.add_argument("--range", action="store_true", help="band 0 at VCTL = VDD - 0.22 V and band 15 at 0.22 V: "
+                        "the range's ends and the ring's power")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                         f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    for k in range(2):
+        folder = args.out / f"worker{k}"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                           f"osdi {PDK}/models/osdi/bsimcmg.osdi\n")
+        WORKERS.put(folder)
+    if args.range:
+        ends(args)
+        return
     if args.bias:
         spread(args)
         return
@@ -128,7 +163,9 @@ def main():
         name += "_floor" if args.floor_held else ""
         name += "_rset" if args.resistor_set else ""
         print(f"bias_study: {name} started", file=sys.stderr, flush=True)
-        return job, simulate(args.out, name, deck(point, current, slope, shift, args.floor_held, args.resistor_set))
+        name += f"_{args.cell.stem}" if args.cell else ""
+        return job, simulate(args.out, name, deck(point, current, slope, shift, args.floor_held, args.resistor_set,
+                                                  cell=args.cell, diode_length=args.diode_length))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(pool.map(one, jobs))
@@ -142,7 +179,8 @@ def main():
         else:
             v = results[(current, slope, point, None)]
             print(f"{point} I0 {current} slope {slope:g}: f_ghz {4e-9 / v['tn']:.4f} "
-                  f"s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} vbp_v {v['vbpn']:.4f}")
+                  f"s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} vbp_v {v['vbpn']:.4f} "
+                  f"ring_mw {v['iringn'] * POINTS[point][1] * 1e3:.3f}")
 
 
 def spread(args):
@@ -156,9 +194,10 @@ def spread(args):
     def one(job):
         point, seed = job
         text = nominal if seed == 0 else gcsim.with_mismatch(nominal, seed, 0.015, cells=["gc_bias"])[0]
-        name = f"{point}_{args.bias.stem}_seed{seed}"
+        name = f"{point}_{args.bias.stem}_seed{seed}" + (f"_{args.cell.stem}" if args.cell else "")
         print(f"bias_study: {name} started", file=sys.stderr, flush=True)
-        return job, simulate(args.out, name, deck(point, None, 0.0, None, False, False, bias=text, spread_run=args.seeds > 0),
+        return job, simulate(args.out, name, deck(point, None, 0.0, None, args.floor_held, False, bias=text, spread_run=args.seeds > 0,
+                                                  cell=args.cell),
                              need_period=seed == 0)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -178,7 +217,8 @@ def spread(args):
         line = f"{point} {args.bias.name}: f_ghz {f[0]:.4f} vbp_v {vbp[0]:.4f}"
         if not args.seeds:
             v = results[(point, 0)]
-            line += f" s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} (VCTL 0.35 V)"
+            line += (f" s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} (VCTL 0.35 V) ring_mw "
+                     f"{v['iringn'] * POINTS[point][1] * 1e3:.3f} bias_mw {v['ibiasn'] * POINTS[point][1] * 1e3:.3f}")
         if moved_run:
             vbp_run = [x for x in vbp[1:] if x == x]
             line += (f" spread_pct {min(moved_run):+.2f} to {max(moved_run):+.2f} vbp_v {min(vbp_run):.4f} to "
@@ -187,6 +227,39 @@ def spread(args):
             line += f" stopped_seeds {' '.join(map(str, stopped))}"
         if failed:
             line += f" no_operating_point_seeds {' '.join(map(str, failed))}"
+        print(line)
+
+
+def ends(args):
+    """Band 0 at the window's top and band 15 at its bottom, with the ideal bias (first current and slope) or gc_bias."""
+    bias = netlist(args.bias) if args.bias else None
+    settings = {"top0": (0, "top"), "bottom15": (15, EDGE)}
+    jobs = list(itertools.product(args.points, settings))
+
+    # two decks at a time
+    def one(job):
+        point, end = job
+        band, vctl = settings[end]
+        label = args.bias.stem if args.bias else f"{args.current[0]}_{args.slope[0]:g}"
+        name = f"{point}_{label}_{end}" + (f"_{args.cell.stem}" if args.cell else "")
+        name += "_floor" if args.floor_held else ""
+        name += "_rset" if args.resistor_set else ""
+        print(f"bias_study: {name} started", file=sys.stderr, flush=True)
+        text = deck(point, args.current[0], args.slope[0], None, args.floor_held, args.resistor_set, bias=bias,
+                    cell=args.cell, band=band, vctl=vctl, diode_length=args.diode_length)
+        return job, simulate(args.out, name, text)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(pool.map(one, jobs))
+
+    # one line a point
+    for point in args.points:
+        vdd = POINTS[point][1]
+        top, bottom = results[(point, "top0")], results[(point, "bottom15")]
+        line = (f"{point}: band0_top_ghz {4e-9 / top['tn']:.4f} band15_bottom_ghz {4e-9 / bottom['tn']:.4f} "
+                f"ring_mw {top['iringn'] * vdd * 1e3:.3f} (band 0 top) {bottom['iringn'] * vdd * 1e3:.3f} (band 15 bottom)")
+        if args.bias:
+            line += f" bias_mw {top['ibiasn'] * vdd * 1e3:.3f}"
         print(line)
 
 
