@@ -69,7 +69,8 @@ def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spre
         control += ["run", "let vd4 = v(xring.o4n)-v(xring.o4p)",
                     f"meas tran t{tag} trig vd4 val=0 rise=3 targ vd4 val=0 rise=7",
                     f"meas tran vbp{tag} avg v(vbp) from={start}n to={stop}n",
-                    f"meas tran iring{tag} avg i(vring) from={start}n to={stop}n"]
+                    f"meas tran iring{tag} avg i(vring) from={start}n to={stop}n",
+                    f"meas tran h{tag} avg v(xring.xc1.h) from={start}n to={stop}n"]
         if bias is not None:
             control.append(f"meas tran ibias{tag} avg i(vbias) from={start}n to={stop}n")
     return f"""* head bias study, {point}
@@ -139,9 +140,10 @@ def main():
     parser.add_argument("--diode-length", default="20n", help="the ideal bias diode's length (as the heads')")
     parser.add_argument("--range", action="store_true", help="band 0 at VCTL = VDD - 0.22 V and band 15 at 0.22 V: "
                         "the range's ends and the ring's power")
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2, 3), help="ngspice runs at once")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    for k in range(2):
+    for k in range(args.workers):
         folder = args.out / f"worker{k}"
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
@@ -156,7 +158,7 @@ def main():
     shifts = (-0.015, 0.0, 0.015) if args.shift else (None,)
     jobs = list(itertools.product(args.current, args.slope, args.points, shifts))
 
-    # two decks at a time
+    # args.workers decks at a time
     def one(job):
         current, slope, point, shift = job
         name = f"{point}_{current}_{slope:g}" + (f"_{shift * 1e3:+.0f}mV" if shift is not None else "")
@@ -167,7 +169,7 @@ def main():
         return job, simulate(args.out, name, deck(point, current, slope, shift, args.floor_held, args.resistor_set,
                                                   cell=args.cell, diode_length=args.diode_length))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         results = dict(pool.map(one, jobs))
 
     # one line a point
@@ -180,7 +182,7 @@ def main():
             v = results[(current, slope, point, None)]
             print(f"{point} I0 {current} slope {slope:g}: f_ghz {4e-9 / v['tn']:.4f} "
                   f"s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} vbp_v {v['vbpn']:.4f} "
-                  f"ring_mw {v['iringn'] * POINTS[point][1] * 1e3:.3f}")
+                  f"ring_mw {v['iringn'] * POINTS[point][1] * 1e3:.3f} h_v {v['hn']:.4f} dh_dv {(v['hhi'] - v['hlo']) / (0.04 * POINTS[point][1]):.3f}")
 
 
 def spread(args):
@@ -190,7 +192,7 @@ def spread(args):
     nominal = netlist(args.bias)
     jobs = list(itertools.product(args.points, range(args.seeds + 1)))
 
-    # two decks at a time
+    # args.workers decks at a time
     def one(job):
         point, seed = job
         text = nominal if seed == 0 else gcsim.with_mismatch(nominal, seed, 0.015, cells=["gc_bias"])[0]
@@ -200,7 +202,7 @@ def spread(args):
                                                   cell=args.cell),
                              need_period=seed == 0)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         results = dict(pool.map(one, jobs))
 
     # one line a point
@@ -236,7 +238,7 @@ def ends(args):
     settings = {"top0": (0, "top"), "bottom15": (15, EDGE)}
     jobs = list(itertools.product(args.points, settings))
 
-    # two decks at a time
+    # args.workers decks at a time
     def one(job):
         point, end = job
         band, vctl = settings[end]
@@ -249,7 +251,7 @@ def ends(args):
                     cell=args.cell, band=band, vctl=vctl, diode_length=args.diode_length)
         return job, simulate(args.out, name, text)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         results = dict(pool.map(one, jobs))
 
     # one line a point
