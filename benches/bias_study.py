@@ -140,6 +140,8 @@ def main():
     parser.add_argument("--diode-length", default="20n", help="the ideal bias diode's length (as the heads')")
     parser.add_argument("--range", action="store_true", help="band 0 at VCTL = VDD - 0.22 V and band 15 at 0.22 V: "
                         "the range's ends and the ring's power")
+    parser.add_argument("--start", action="store_true", help="with --bias: gc_bias alone on the four cells' heads, EN "
+                        "rising at 1 ns: VBP and the bias current with EN low, VBP's settling to 1 %% from EN")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2, 3), help="ngspice runs at once")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -151,6 +153,9 @@ def main():
         WORKERS.put(folder)
     if args.range:
         ends(args)
+        return
+    if args.start:
+        start(args)
         return
     if args.bias:
         spread(args)
@@ -263,6 +268,55 @@ def ends(args):
         if args.bias:
             line += f" bias_mw {top['ibiasn'] * vdd * 1e3:.3f}"
         print(line)
+
+
+def start(args):
+    """gc_bias alone with the four cells' heads on VBP (drains at the ring's H), EN rising at 1 ns."""
+    bias = netlist(args.bias)
+
+    # args.workers decks at a time
+    def one(point):
+        proc, vdd, temp, scale = POINTS[point]
+        name = f"{point}_{args.bias.stem}_start"
+        print(f"bias_study: {name} started", file=sys.stderr, flush=True)
+        heads = "\n".join(f"NMPH{k} HH VBP VDD VDD pmos_lvt nfin=80 l=20n" for k in range(1, 5))
+        text = f"""* head bias start, {point}
+.include {MODELS.format(proc)}
+.option seed=1 method=trap rshunt=1e12 chgtol=1e-16
+.temp {temp}
+.param vdd={vdd} rscale={scale} cscale={scale} cwire=0.15e-15
+{bias}
+VR VDD 0 {vdd}
+VEN EN 0 pwl(0 0 1n 0 1.02n {vdd})
+VBIAS VDD VDDB 0
+XBIAS EN IBN VBP VBC VMID VDDB 0 gc_bias
+{heads}
+VHH HH 0 {vdd - 0.05}
+.tran 10p 101n 0 10p
+.control
+run
+meas tran vbplow avg v(vbp) from=0.5n to=0.9n
+meas tran ibiaslow avg i(vbias) from=0.5n to=0.9n
+meas tran ibiashigh avg i(vbias) from=91n to=101n
+wrdata {name}.txt v(vbp)
+.endc
+.end
+"""
+        values = simulate(args.out, name, text, need_period=False)
+        folder = next(f for f in (args.out / f"worker{k}" for k in range(args.workers)) if (f / f"{name}.txt").exists())
+        rows = [tuple(map(float, line.split()[:2])) for line in (folder / f"{name}.txt").read_text().splitlines() if line.strip()]
+        final = rows[-1][1]
+        late = [t for t, v in rows if abs(v - final) > 0.01 * final]
+        return point, values, final, (late[-1] - 1e-9) * 1e9 if late else 0.0
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        results = list(pool.map(one, args.points))
+
+    # one line a point
+    for point, values, final, settle in results:
+        vdd = POINTS[point][1]
+        print(f"{point} {args.bias.name}: en_low vbp_v {values['vbplow']:.4f} bias_ua {values['ibiaslow'] * 1e6:.3f} "
+              f"en_high vbp_v {final:.4f} bias_mw {values['ibiashigh'] * vdd * 1e3:.3f} settle_1pct_ns {settle:.2f}")
 
 
 if __name__ == "__main__":
