@@ -15,12 +15,12 @@ MRN1A X A VSS VSS nmos_slvt nfin=1 l=40n   $ reference device in four lines of o
 MRN1B X A VSS VSS nmos_slvt nfin=1 l=40n   $ reference device in four lines of one fin: their offsets average, Vgs about 0.3 V across R5
 MRN1C X A VSS VSS nmos_slvt nfin=1 l=40n   $ reference device in four lines of one fin: their offsets average, Vgs about 0.3 V across R5
 MRN1D X A VSS VSS nmos_slvt nfin=1 l=40n   $ reference device in four lines of one fin: their offsets average, Vgs about 0.3 V across R5
-R5 A VSS {9.5k*rscale}                     $ sets the replica current, about 30 uA at tt; keeps band 15's bottom at ff under 3.04 GHz
+R5 A VSS {9.5k*rscale}                     $ sets the replica current as Vgs/R5; 9.5k keeps band 15's bottom at ff 125 C under 3.04 GHz
 MRN2 W X A VSS nmos_slvt nfin=16 l=20n     $ closes the reference loop; 16 fins keep X low enough that MRP2 stays saturated at ss -40 C
-MPDA W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average), 7.5 uA a fin at tt
-MPDB W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average), 7.5 uA a fin at tt
-MPDC W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average), 7.5 uA a fin at tt
-MPDD W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average), 7.5 uA a fin at tt
+MPDA W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average)
+MPDB W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average)
+MPDC W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average)
+MPDD W VBP VDD VDD pmos_lvt nfin=1 l=20n   $ replica of the heads in four lines (offsets average)
 MRP2A X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ feeds MRN1 from the heads' gate; four lines, because one line's offset moved the ring 5 % at ff -40 C
 MRP2B X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ feeds MRN1 from the heads' gate; four lines, because one line's offset moved the ring 5 % at ff -40 C
 MRP2C X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ feeds MRN1 from the heads' gate; four lines, because one line's offset moved the ring 5 % at ff -40 C

@@ -389,6 +389,75 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   (250.6 and 243.7 s of CPU); the ripple decks were plain ngspice design decks of this branch, not
   committed.
 
+### F17 a replica whose drain is held near H (ideal study, R33, R34)
+- Circuit: an ideal bias (`benches/ring_cells/bias_ideal_hold.sp`): a 1-fin pmos_lvt replica of the heads
+  on VBP, its drain on an ideal source at VDD − drop + track · (VDD − VDD0), and an ideal integrator that
+  holds its current at a reference (4 µA, or 4 µA / rscale).
+- The probe first: with the 15 µA diode bias the mean of stage 1's H is 0.648 V at tt 25 °C (VDD 0.70 V),
+  0.630 V at ss −40 °C (0.665 V) and 0.668 V at ff −40 °C (0.735 V), and it moves 0.72–0.92 V per volt
+  of VDD. The heads sit 35–67 mV below VDD, in triode: they act as switches of about 150 Ω, not as
+  current sources.
+- Figures (s at band 7, VCTL 0.35 V): drop 50 mV, track 0.5, 4 µA: −1.389 tt 25 °C, −0.511 ss −40 °C,
+  −2.155 ff 125 °C; drop 100 mV, track 0.5: −0.885, −0.344, −1.194 with the ring at 3.24 GHz at tt (VBP
+  0.32 V against 0.22 V). With 4 µA / rscale and a 50 mV drop, the seven points span −1.386 (ff −40 °C)
+  to −0.044 (ss 125 °C) at track 0.7, −0.790 to +0.220 at 0.8 and −0.188 to +0.483 at 0.9.
+- Cause: the compensation works, because the replica's current falls as its drain moves away from VDD
+  and the heads follow. But ss 125 °C needs more of it than ff −40 °C, and no tracking factor holds both
+  within 0.3 (0.67 apart at 0.9, 1.01 at 0.8). A real circuit would hold the drain 50 mV below VDD with a
+  comparator or a common-gate device, and 15 mV of offset on that 50 mV is about 30 % of head current.
+- Fix: not built. The drop would have to be set by resistors alone, or the heads would have to run in
+  saturation, which costs the range at ss.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_ideal_hold.sp --points tt25 ss-40
+  ff125` and all seven points, with the drop, tracking and current edited in place (5457eaa).
+
+### F18 a saturated replica with its drain fixed against VSS (ideal study, R34)
+- Circuit: as F17, with the replica's drain fixed at 0.30 or 0.40 V and its current 15 or 20 µA / rscale
+  (`benches/ring_cells/bias_ideal_ground.sp`), so the replica sits in saturation and a rise of VDD adds
+  to its Vsd alone.
+- Figures (s at band 7, VCTL 0.35 V, tt 25 / ss −40 / ss 125 / ff −40 / ff 125 °C): 0.40 V and 15 µA
+  +0.550, +0.769, +0.582, +0.428, +0.369; 0.30 V and 15 µA +0.582, +0.804, +0.646, +0.439, +0.402; the
+  20 µA runs read 0.04–0.09 higher. The 15 µA diode reads +0.648, +0.882, +0.744, +0.428, +0.442.
+- Cause: the replica's output conductance in saturation is small, so the loop takes 0 to 0.16 off s
+  (against a diode current that does not follow 1/R), while the heads, in triode, push as before. The small conductance is also why a 15 mV offset on
+  the drain would cost little.
+- Fix: none. The fixed drain could be kept in a real replica loop for its 0.1, and it would still leave
+  ss −40 °C near 0.8.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_ideal_ground.sp --points tt25 ss-40
+  ss125 ff-40 ff125` with the drain and current edited in place (5457eaa).
+
+### F19 a replica head bias with split reference devices (candidate, R33, R34 open)
+- Circuit (`benches/ring_cells/bias_replica.sp`, 9dae755): F16's loop without the feed-forward. A Vgs/R
+  reference (MRN1, nmos_slvt, across R5 = 9.5 kΩ) sets the current of a pmos_lvt replica of the heads,
+  and an nmos_slvt source follower drives VBP from the replica's drain. MRN1, the replica, MRP2 and the
+  follower are each four lines of one fin. The bench draws 15 mV for every line whatever its fins, so
+  four lines average their offsets by two; the design relies on that, as a device of four times the
+  area would in silicon. R5 was raised from 5 to 9.5 kΩ until band 15's bottom at ff 125 °C read under
+  3.04 GHz (3.11 GHz at 5 kΩ). The first version, with MRP2 and the follower in one line each, moved
+  the ring by −5.32 % at ff −40 °C (seed 13: MRP2 −27.1 mV, follower +25.2 mV; 5457eaa).
+- Figures (9dae755), band 7. VCTL = VDD/2, f and the spread of seeds 1–16 on gc_bias alone:
+  tt 25 °C 4.010 GHz, −1.72 to +1.04 %; ss 125 °C 2.863 GHz, −0.97 to +0.61 %; ss −40 °C 2.763 GHz,
+  −1.62 to +0.98 %; ff −40 °C 5.630 GHz, −2.78 to +1.63 %; ff 125 °C 5.473 GHz, −1.31 to +0.79 %. Every
+  seed's ring runs, VBP within 10 mV of nominal at every point.
+  s at VCTL 0.35 V: +0.808 tt 25 °C, +0.819 tt −40 °C, +0.768 tt 125 °C, +0.876 ss 125 °C, +0.991 ss
+  −40 °C, +0.670 ff −40 °C, +0.664 ff 125 °C; VBP 0.211–0.292 V; ring 0.868 mW and gc_bias 0.117 mW at
+  tt 25 °C (0.080 mW ss −40 °C, 0.177 mW ff 125 °C). Range ends: band 0 top 6.675 / 6.053 GHz at ss
+  −40 / 125 °C, band 15 bottom 2.899 / 3.000 GHz at ff −40 / 125 °C. With EN low VBP sits at VDD and
+  gc_bias draws 7.1 µA at tt, the VMID divider's current. From EN, VBP is within 1 % of its final
+  value after 0.57 ns at tt 25 °C, 0.74 ns at ss −40 °C and 0.43 ns at ff 125 °C (the four heads on
+  VBP). VBP's source impedance at tt (an AC current into VBP, heads on it) is 1.13 kΩ from 1 to
+  100 MHz against 9.5 kΩ for the landed bias, and about 1 kΩ for both at 4 GHz, where the decap rules.
+- Cause of the miss: F15. The heads sit in triode (F17), and a head current that follows 1/R without
+  a supply slope leaves the ring's own push, 0.66–0.99.
+- Fix: open. The candidate meets the seed spread, power, settling and range ends, and is not written as
+  gc_bias, because at the three judged points it reads +0.81 / +0.99 / +0.66 against the landed
+  compensation's 0.08 / 0.16 / −0.18 (F11), so the supply row would be lost as with F16. The supply
+  slope the ring needs (about −4, F15) can only come from a reference voltage, and its offsets would be
+  multiplied by about 5.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica.sp` with `--seeds 16
+  --points tt25 ss125 ss-40 ff-40 ff125`, with `--range --points ss-40 ss125 ff-40 ff125`, with
+  `--start --points tt25 ss-40 ff125`, and without either for s (9dae755); the impedance was a plain
+  ngspice AC deck of gc_bias and four heads, not committed.
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
