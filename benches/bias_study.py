@@ -22,6 +22,8 @@ POINTS = {"tt25": ("TT", 0.70, 25, 1.0), "tt-40": ("TT", 0.70, -40, 1.0), "tt125
 BAND = 7
 # the VCTL window's ends: VCTL 0.22 V and VDD - 0.22 V
 EDGE = 0.22
+# band 7 decks run this long (--stop-ns): a ring under 2.5 GHz needs more than 3 ns for 7 rises
+STOP_NS = 3
 
 
 def netlist(path):
@@ -46,6 +48,10 @@ def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spre
     if cell is not None:
         files[1] = cell
     cells = "\n".join(netlist(f) for f in files)
+    # sense the head current through a 0 V source in the cell
+    cells = re.sub(r"^(NMPH \S+ \S+) VDD", r"\1 hs", cells, count=1, flags=re.M)
+    cells = cells.replace(".subckt gc_delay_cell INP INN OUTP OUTN VCTL VBP B0 B1 B2 B3 VDD VSS",
+                          ".subckt gc_delay_cell INP INN OUTP OUTN VCTL VBP B0 B1 B2 B3 VDD VSS\nVHS VDD hs 0")
     if floor_held:
         # the delay cell's floor gate on a fixed source instead of VDD
         cells = cells.replace("NMNF T VDD VSS VSS", "NMNF T vfl VSS VSS")
@@ -61,7 +67,7 @@ def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spre
     bits = [(band >> k) & 1 for k in range(4)]
     runs = [("n", 1.0)] if shift is not None or band != BAND else [("n", 1.0), ("lo", 0.98), ("hi", 1.02)]
     # the slow bands make fewer periods: the range decks run 6 ns
-    stop, start = (3, 1) if band == BAND else (6, 2)
+    stop, start = (STOP_NS, STOP_NS / 3) if band == BAND else (6, 2)
     control = []
     for k, (tag, factor) in enumerate(runs):
         if k:
@@ -70,7 +76,8 @@ def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spre
                     f"meas tran t{tag} trig vd4 val=0 rise=3 targ vd4 val=0 rise=7",
                     f"meas tran vbp{tag} avg v(vbp) from={start}n to={stop}n",
                     f"meas tran iring{tag} avg i(vring) from={start}n to={stop}n",
-                    f"meas tran h{tag} avg v(xring.xc1.h) from={start}n to={stop}n"]
+                    f"meas tran h{tag} avg v(xring.xc1.h) from={start}n to={stop}n",
+                    f"meas tran ih{tag} avg i(v.xring.xc1.vhs) from={start}n to={stop}n"]
         if bias is not None:
             control.append(f"meas tran ibias{tag} avg i(vbias) from={start}n to={stop}n")
     return f"""* head bias study, {point}
@@ -140,10 +147,15 @@ def main():
     parser.add_argument("--diode-length", default="20n", help="the ideal bias diode's length (as the heads')")
     parser.add_argument("--range", action="store_true", help="band 0 at VCTL = VDD - 0.22 V and band 15 at 0.22 V: "
                         "the range's ends and the ring's power")
+    parser.add_argument("--ends", nargs="+", default=["top0", "bottom15"], choices=["top0", "bottom15"],
+                        help="with --range: which ends")
     parser.add_argument("--start", action="store_true", help="with --bias: gc_bias alone on the four cells' heads, EN "
                         "rising at 1 ns: VBP and the bias current with EN low, VBP's settling to 1 %% from EN")
+    parser.add_argument("--stop-ns", type=float, default=3, help="length of the band 7 decks")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2, 3), help="ngspice runs at once")
     args = parser.parse_args()
+    global STOP_NS
+    STOP_NS = args.stop_ns
     args.out.mkdir(parents=True, exist_ok=True)
     for k in range(args.workers):
         folder = args.out / f"worker{k}"
@@ -225,7 +237,9 @@ def spread(args):
         if not args.seeds:
             v = results[(point, 0)]
             line += (f" s {(v['tlo'] - v['thi']) / v['tn'] / 0.04:+.3f} (VCTL 0.35 V) ring_mw "
-                     f"{v['iringn'] * POINTS[point][1] * 1e3:.3f} bias_mw {v['ibiasn'] * POINTS[point][1] * 1e3:.3f}")
+                     f"{v['iringn'] * POINTS[point][1] * 1e3:.3f} bias_mw {v['ibiasn'] * POINTS[point][1] * 1e3:.3f} "
+                     f"h_v {v['hn']:.4f} dh_dv {(v['hhi'] - v['hlo']) / (0.04 * POINTS[point][1]):.3f} "
+                     f"head_ua {v['ihn'] * 1e6:.1f} head_slope {(v['ihhi'] - v['ihlo']) / v['ihn'] / 0.04:+.2f}")
         if moved_run:
             vbp_run = [x for x in vbp[1:] if x == x]
             line += (f" spread_pct {min(moved_run):+.2f} to {max(moved_run):+.2f} vbp_v {min(vbp_run):.4f} to "
@@ -241,6 +255,7 @@ def ends(args):
     """Band 0 at the window's top and band 15 at its bottom, with the ideal bias (first current and slope) or gc_bias."""
     bias = netlist(args.bias) if args.bias else None
     settings = {"top0": (0, "top"), "bottom15": (15, EDGE)}
+    settings = {k: v for k, v in settings.items() if k in args.ends}
     jobs = list(itertools.product(args.points, settings))
 
     # args.workers decks at a time
@@ -262,11 +277,12 @@ def ends(args):
     # one line a point
     for point in args.points:
         vdd = POINTS[point][1]
-        top, bottom = results[(point, "top0")], results[(point, "bottom15")]
-        line = (f"{point}: band0_top_ghz {4e-9 / top['tn']:.4f} band15_bottom_ghz {4e-9 / bottom['tn']:.4f} "
-                f"ring_mw {top['iringn'] * vdd * 1e3:.3f} (band 0 top) {bottom['iringn'] * vdd * 1e3:.3f} (band 15 bottom)")
-        if args.bias:
-            line += f" bias_mw {top['ibiasn'] * vdd * 1e3:.3f}"
+        line = f"{point}:"
+        for end, v in ((end, results[(point, end)]) for end in settings):
+            label = "band0_top" if end == "top0" else "band15_bottom"
+            line += f" {label}_ghz {4e-9 / v['tn']:.4f} ring_mw {v['iringn'] * vdd * 1e3:.3f} h_v {v['hn']:.4f}"
+            if args.bias:
+                line += f" bias_mw {v['ibiasn'] * vdd * 1e3:.3f}"
         print(line)
 
 
