@@ -22,7 +22,7 @@ POINTS = {"tt25": ("TT", 0.70, 25, 1.0), "tt-40": ("TT", 0.70, -40, 1.0), "tt125
 BAND = 7
 # the VCTL window's ends: VCTL 0.22 V and VDD - 0.22 V
 EDGE = 0.22
-# band 7 decks run this long (--stop-ns): a ring under 2.5 GHz needs more than 3 ns for 7 rises
+# band 7 decks run this long, the others at least 6 ns (--stop-ns): a ring under 2.5 GHz needs more than 3 ns for 7 rises
 STOP_NS = 3
 
 
@@ -67,7 +67,7 @@ def deck(point, current, slope, shift, floor_held, resistor_set, bias=None, spre
     bits = [(band >> k) & 1 for k in range(4)]
     runs = [("n", 1.0)] if shift is not None or band != BAND else [("n", 1.0), ("lo", 0.98), ("hi", 1.02)]
     # the slow bands make fewer periods: the range decks run 6 ns
-    stop, start = (STOP_NS, STOP_NS / 3) if band == BAND else (6, 2)
+    stop, start = (STOP_NS, STOP_NS / 3) if band == BAND else (max(6, STOP_NS), 2)
     control = []
     for k, (tag, factor) in enumerate(runs):
         if k:
@@ -152,6 +152,8 @@ def main():
     parser.add_argument("--start", action="store_true", help="with --bias: gc_bias alone on the four cells' heads, EN "
                         "rising at 1 ns: VBP and the bias current with EN low, VBP's settling to 1 %% from EN")
     parser.add_argument("--stop-ns", type=float, default=3, help="length of the band 7 decks")
+    parser.add_argument("--dc", action="store_true", help="with --bias: gc_bias alone at VDD -/+ 2 %%, operating points: "
+                        "the replica's Vsg and current and their supply slopes")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2, 3), help="ngspice runs at once")
     args = parser.parse_args()
     global STOP_NS
@@ -168,6 +170,9 @@ def main():
         return
     if args.start:
         start(args)
+        return
+    if args.dc:
+        replica_dc(args)
         return
     if args.bias:
         spread(args)
@@ -333,6 +338,49 @@ wrdata {name}.txt v(vbp)
         vdd = POINTS[point][1]
         print(f"{point} {args.bias.name}: en_low vbp_v {values['vbplow']:.4f} bias_ua {values['ibiaslow'] * 1e6:.3f} "
               f"en_high vbp_v {final:.4f} bias_mw {values['ibiashigh'] * vdd * 1e3:.3f} settle_1pct_ns {settle:.2f}")
+
+
+def replica_dc(args):
+    """gc_bias alone, EN high, operating points at VDD -/+ 2 %: the replica's Vsg, current and nodes."""
+    bias = netlist(args.bias)
+    # sense the replica's current through a 0 V source
+    bias = re.sub(r"^(NMPD[A-D] W VBP) VDD", r"\1 rs", bias, flags=re.M)
+    bias = bias.replace(".subckt gc_bias EN IBN VBP VBC VMID VDD VSS", ".subckt gc_bias EN IBN VBP VBC VMID VDD VSS\nVRS VDD rs 0", 1)
+    probes = ["v(vdd)-v(vbp)", "i(v.xbias.vrs)", "v(xbias.a)", "v(xbias.x)", "v(xbias.w)"]
+
+    # args.workers decks at a time
+    def one(point):
+        proc, vdd, temp, scale = POINTS[point]
+        name = f"{point}_{args.bias.stem}_dc"
+        print(f"bias_study: {name} started", file=sys.stderr, flush=True)
+        control = []
+        for tag, factor in (("lo", 0.98), ("n", 1.0), ("hi", 1.02)):
+            control += [f"alter VR dc={vdd * factor}", "op"]
+            control += [f"let {key}{tag} = {probe}" for key, probe in zip(("vsg", "irep", "a", "x", "w"), probes)]
+            control += [f"print {key}{tag}" for key in ("vsg", "irep", "a", "x", "w")]
+        text = f"""* replica bias operating points, {point}
+.include {MODELS.format(proc)}
+.temp {temp}
+.param vdd={vdd} rscale={scale} cscale={scale} cwire=0.15e-15
+{bias}
+VR VDD 0 {vdd}
+XBIAS VDD IBN VBP VBC VMID VDD 0 gc_bias
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+        return point, simulate(args.out, name, text, need_period=False)
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        results = list(pool.map(one, args.points))
+
+    # one line a point
+    for point, v in results:
+        vdd = POINTS[point][1]
+        print(f"{point} {args.bias.name}: vsg_v {v['vsgn']:.4f} dvsg_mv {(v['vsghi'] - v['vsglo']) * 1e3:+.2f} "
+              f"replica_ua {v['irepn'] * 1e6:.2f} replica_slope {(v['irephi'] - v['ireplo']) / v['irepn'] / 0.04:+.2f} "
+              f"vdd_minus_x_v {vdd - v['xn']:.3f} vdd_minus_w_v {vdd - v['wn']:.3f}")
 
 
 if __name__ == "__main__":
