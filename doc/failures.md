@@ -458,6 +458,91 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   `--start --points tt25 ss-40 ff125`, and without either for s (9dae755); the impedance was a plain
   ngspice AC deck of gc_bias and four heads, not committed.
 
+### F20 heads with fewer fins or l = 40 nm stay supply-driven (attempt, R33, R34)
+- Circuit (`benches/ring_cells/head<fins>l<length>[c20].sp`): spice/gc_delay_cell.sp with MPH at 40, 24
+  or 16 fins and l = 20 nm (F19's bias) or at 40 or 24 fins and l = 40 nm (`bias_replica40.sp`, F19's bias
+  with its replica lines at l = 40 nm). The `c20` cells add 20 fF from H to VSS, so that H holds near its
+  mean and the head stays saturated between edges.
+- Figures (band 7, VCTL 0.35 V): s +0.838 at tt 25 °C with 40 fins at l = 20 nm (3.02 GHz, H 0.585 V),
+  +0.830 / +0.700 at tt 25 / ff 125 °C with 40 fins at l = 40 nm (2.86 / 3.89 GHz), +0.778 / +0.818 at ff
+  125 °C with 24 / 16 fins at l = 20 nm. With the reservoir: 24 fins at l = 20 nm +0.897 / +1.027 / +0.795
+  at tt 25 / ss −40 / ff 125 °C, 24 fins at l = 40 nm +0.862 / +1.016 / +0.751, 40 fins at l = 40 nm
+  +0.855 / +1.039 / +0.713. H sits 0.10–0.26 V below VDD. With 24 fins the ring falls to 2.1–2.2 GHz at tt and 1.5–1.6 GHz at
+  ss −40 °C, where it made fewer than 7 rises in 3 ns, so the band 7 decks now run 5 ns.
+- Cause: the head current itself follows VDD. A sense source on stage 1's head reads (dI/I)/(dV/V)
+  +2.52 at tt 25 °C with 24 fins at l = 20 nm (168.6 µA, H 0.535 V moving 0.36 V per volt), and +1.7 to
+  +2.3 in the reservoir runs. Two parts add: VDD − VBP itself rises 5.9 mV over VDD ± 2 % at tt (F22), and
+  the head's own output conductance. A DC sweep of one pmos_lvt fin at tt reads (1/I)·dI/dVsd 2–3 /V at
+  Vsd 0.18 V and 0.7–1.0 /V at 0.3 V for Vsg 0.40–0.55 V, at l = 20 and 40 nm alike, so the 0.1–0.2 V left
+  across a head does not make a current source in this kit.
+- Fix: none in the cell alone; F22 takes the bias's part off.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica.sp --cell
+  benches/ring_cells/head24l20c20.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and the same
+  for the other cells (`bias_replica40.sp` with the l = 40 nm cells), c2211da; the 3 ns runs without the
+  reservoir (the bench of 178152e with `h_v` in its s line) were read from their
+  logs. The head-current probe and the DC sweep of one fin were plain ngspice decks; the probe is now
+  part of the bench's s line (`head_ua`, `head_slope`).
+
+### F21 the floor's gate off VDD (attempt, R34)
+- Circuit: the 40-fin, l = 40 nm heads of F20 with MNF's gate on H (`head40l40fh.sp`, and
+  `head40l40c20fh.sp` with the reservoir), or with MNF removed (`head40l40c20nf.sp`).
+- Figures (s at tt 25 / ss −40 / ff 125 °C): gate on H +0.758 / +0.894 / +0.662, with the reservoir
+  +0.799 / +0.957 / +0.680; no floor +0.590 / +0.599 / +0.559, so the floor's push on VDD is worth 0.15–0.44
+  of s. H follows VDD by 0.61–0.79 V/V, so a gate on H pushes almost as a gate on VDD does.
+- Cause: with no floor the ring stops at VCTL 0.22 V at ss −40 °C (F23), so a floor is needed, and any
+  gate that follows VDD brings its push back.
+- Run: as F20 with `bias_replica40.sp` and the cells named (c2211da).
+
+### F22 the replica's reference follows VDD (bias, R34)
+- Symptom: `--dc` on F19's bias with l = 40 nm replica lines: VDD − VBP rises 5.9 mV over VDD ± 2 % at
+  tt 25 °C (5.6 ss −40 °C, 6.9 ff 125 °C, 8.4 ss 125 °C, 4.4 ff −40 °C), and the replica current
+  (dI/I)/(dV/V) reads +0.59 to +0.92.
+- Cause: MRP2's drain X sits at V(A) + Vgs(MRN2), 0.53–0.58 V, so MRP2 keeps only 0.09–0.21 V and its
+  current, which sets MRN1's Vgs and so V(A) = I·R5, grows with VDD. The follower's load RPD carries
+  VBP/8 kΩ, so the follower's Vgs grows with VBP too and takes Vsd off the replica.
+- Fix (candidates, not in gc_bias): MRN1 at four lines of four fins, R5 7.5 kΩ and MRN2 at 48 fins put X
+  at 0.36–0.49 V and MRP2's Vsd at 0.18–0.38 V (`bias_replica_ref.sp`): replica slope +0.20 to +0.35,
+  VDD − VBP rising 2.7–5.0 mV. The follower's load from IBN instead of RPD (`bias_replica_cs.sp`, five
+  fins, about 25 µA) leaves +0.16 to +0.31 and 1.5–3.7 mV. In the ring (band 7, VCTL 0.35 V, tt 25 /
+  ss −40 / ff 125 °C) the 64-fin, l = 40 nm heads read +0.692 / +0.875 / +0.586 with the first and +0.616
+  / +0.825 / +0.483 with the second, and the head current's slope stays +1.6 to +2.3. A resistor from VDD
+  into A (30 kΩ, `RINJ`) made the replica slope −1.35 at tt but +4.53 at ff 125 °C, where it left the
+  replica 81 mV of Vsd, and 20 kΩ cut the replica current from 34 to 4.6 µA at tt: a difference of two
+  currents again (F14, F15), dropped.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --dc --points tt25
+  ss-40 ff125 ss125 ff-40` and the same for the other biases (e3008c4; first read by a plain ngspice deck
+  of the same operating points); the ring runs as F20 with `--cell benches/ring_cells/head64l40.sp`
+  (c2211da). The injector was a plain ngspice edit of `bias_replica_ref.sp`, not committed.
+
+### F23 heads that starve at band 7 cannot reach the range's top at ss (R33, R34, open)
+- Figures (`bias_replica_ref.sp` unless named): band 0 at VCTL = VDD − 0.22 V reads 3.624 GHz at ss
+  125 °C with 32 heads' fins and no floor, 4.537 / 5.027 GHz at ss 125 / −40 °C with 48 fins, 4.880 /
+  5.486 with 56 and 5.174 / 5.878 with 64 (5.140 / 5.848 with `bias_replica_cs.sp`), against 5.09 GHz.
+  The best s goes the other way: 32 fins with no floor read +0.378 / +0.413 / +0.379 (tt 25 / ss −40 /
+  ff 125 °C, `bias_replica_cs.sp`), and 64 fins with the 12-fin floor +0.616 / +0.825 / +0.483.
+  64 fins with no floor (`head64l40nf.sp`) read +0.314 / +0.315 / +0.317 and 5.054 GHz at ss 125 °C,
+  but the ring stops at band 15 and VCTL 0.22 V at ss −40 °C (49 µA of ring current). With 68 fins:
+  a 4-fin floor on VDD keeps the ring running there (0.628 GHz in a 12 ns deck) and reads +0.484 / +0.613 / +0.404 (`head68l40f4.sp`); a 12-fin lvt diode on T as the
+  floor (`head68l40fd.sp`) reads +0.339 / +0.338 / +0.333, 5.178 GHz at ss 125 °C and 1.781 GHz at band
+  15's bottom at ff 125 °C, but stops at ss −40 °C (141 µA of ring current, no period in 12 ns); an slvt
+  diode (`head68l40fds.sp`) reads +0.413 / +0.480 / +0.366 and stops there too.
+- Cause: a head only limits where the cell asks for more than its saturated current. Band 0 at the
+  window's top asks for more than band 7 at VCTL 0.35 V (0.603 against 0.509 mW of ring at ss −40 °C with
+  64 fins), so heads sized for the range's top (64 fins, 536 µA saturated at tt from the replica's 8.4 µA a fin) run at band 7 in triode (254 µA,
+  H 0.61 V), and heads that starve at band 7 (32 fins, H 0.57 V) leave band 0's top at ss 30 % short.
+  With this kit's PMOS (F20) even the starved heads read a current slope of +1.0 to +1.5.
+- Fix: open. No pair of this study meets s ≤ 0.3 at the three points judged first together with the
+  range's top at ss, so none was run for the seed spread, the bands' overlap, f against VCTL or the
+  start, and neither is written as gc_delay_cell or gc_bias. The closest, 68 fins at l = 40 nm with the
+  lvt diode floor and `bias_replica_cs.sp`, misses s by 0.03–0.04 at the three points and stops at band
+  15's bottom at ss −40 °C. The ways left are a floor that keeps the ring running at ss −40 °C without a
+  gate that follows VDD, and a head current that follows VCTL, so that the heads limit at every point of
+  the window; the second needs a head bias inside the cell or VCTL in gc_bias.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
+  benches/ring_cells/head64l40nf.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`, with `--range
+  --ends top0 --points ss125` and with `--range --ends bottom15 --points ss-40 --stop-ns 12`, and the
+  same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the rest).
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
