@@ -525,7 +525,8 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   a 4-fin floor on VDD keeps the ring running there (0.628 GHz in a 12 ns deck) and reads +0.484 / +0.613 / +0.404 (`head68l40f4.sp`); a 12-fin lvt diode on T as the
   floor (`head68l40fd.sp`) reads +0.339 / +0.338 / +0.333, 5.178 GHz at ss 125 °C and 1.781 GHz at band
   15's bottom at ff 125 °C, but stops at ss −40 °C (141 µA of ring current, no period in 12 ns); an slvt
-  diode (`head68l40fds.sp`) reads +0.413 / +0.480 / +0.366 and stops there too.
+  diode (`head68l40fds.sp`) reads +0.413 / +0.480 / +0.366 and stops there too, and 80 fins with a
+  24-fin lvt diode (`head80l40fd24.sp`) read +0.381 / +0.371 at tt 25 / ss −40 °C and stop there as well.
 - Cause: a head only limits where the cell asks for more than its saturated current. Band 0 at the
   window's top asks for more than band 7 at VCTL 0.35 V (0.603 against 0.509 mW of ring at ss −40 °C with
   64 fins), so heads sized for the range's top (64 fins, 536 µA saturated at tt from the replica's 8.4 µA a fin) run at band 7 in triode (254 µA,
@@ -541,7 +542,8 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
   benches/ring_cells/head64l40nf.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`, with `--range
   --ends top0 --points ss125` and with `--range --ends bottom15 --points ss-40 --stop-ns 12`, and the
-  same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the rest).
+  same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the 64- and
+  68-fin cells without one, the commit of this sentence for `head80l40fd24.sp`).
 
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
