@@ -543,7 +543,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   benches/ring_cells/head64l40nf.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`, with `--range
   --ends top0 --points ss125` and with `--range --ends bottom15 --points ss-40 --stop-ns 12`, and the
   same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the 64- and
-  68-fin cells without one, the commit of this sentence for `head80l40fd24.sp`).
+  68-fin cells without one, e2aee6f for `head80l40fd24.sp`).
 
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
