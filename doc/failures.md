@@ -521,7 +521,9 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   The best s goes the other way: 32 fins with no floor read +0.378 / +0.413 / +0.379 (tt 25 / ss −40 /
   ff 125 °C, `bias_replica_cs.sp`), and 64 fins with the 12-fin floor +0.616 / +0.825 / +0.483.
   64 fins with no floor (`head64l40nf.sp`) read +0.314 / +0.315 / +0.317 and 5.054 GHz at ss 125 °C,
-  but the ring stops at band 15 and VCTL 0.22 V at ss −40 °C (49 µA of ring current). With 68 fins:
+  but the ring stops at band 15 and VCTL 0.22 V at ss −40 °C (49 µA of ring current), and at the other
+  four points it reads +0.229 (tt −40 °C), +0.422 (tt 125 °C), +0.524 (ss 125 °C) and +0.124 (ff −40 °C),
+  so even with no floor the hot points miss (the four-point run on 7659c9e). With 68 fins:
   a 4-fin floor on VDD keeps the ring running there (0.628 GHz in a 12 ns deck) and reads +0.484 / +0.613 / +0.404 (`head68l40f4.sp`); a 12-fin lvt diode on T as the
   floor (`head68l40fd.sp`) reads +0.339 / +0.338 / +0.333, 5.178 GHz at ss 125 °C and 1.781 GHz at band
   15's bottom at ff 125 °C, but stops at ss −40 °C (141 µA of ring current, no period in 12 ns); an slvt
@@ -544,6 +546,60 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   --ends top0 --points ss125` and with `--range --ends bottom15 --points ss-40 --stop-ns 12`, and the
   same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the 64- and
   68-fin cells without one, e2aee6f for `head80l40fd24.sp`).
+
+### F24 a floor that keeps the ring running at ss −40 °C pushes, or does not keep it running (R34)
+- Circuit: the 68-fin, l = 40 nm heads of F23 with `bias_replica_cs.sp`, and the floor MNF replaced by
+  a 12- or 48-fin nmos_slvt on VCTL (`head68l40fv.sp`, `head68l40fv48.sp`), a resistor from T to VSS
+  (`head68l40r1k.sp`, `head68l40r2k.sp`), or no floor with the tail at 48 fins of nmos_slvt
+  (`head68ts48.sp`) or at 128 fins of l = 40 nm (`head68t40nf.sp`, and `head68t40f4.sp` with the 4-fin
+  floor on VDD).
+- Figures (band 15 at VCTL 0.22 V, ss −40 °C, 12 ns decks): the slvt floors on VCTL and the slvt tail
+  stop (67–162 µA of ring current), the 2 kΩ and 1 kΩ resistors run at 0.789 and 1.134 GHz, as the 4-fin
+  floor on VDD does at 0.628 GHz (298–340 µA). s at band 7, VCTL 0.35 V (tt 25 / ss −40 / ff 125 °C):
+  slvt floor of 12 fins +0.376 / +0.397 at tt 25 / ss −40 °C, 2 kΩ +0.471 at tt 25 °C, slvt tail
+  +0.409 at tt 25 °C, the l = 40 nm tail with no floor +0.309 / +0.291 / +0.327 and with the 4-fin floor
+  +0.480 / +0.602 / +0.409, against +0.314 / +0.315 / +0.317 for 64 fins at l = 20 nm with no floor.
+- Cause: the 4-fin floor on VDD passes about 93 µA at ss −40 °C (an operating point gives 23.2 µA a
+  fin for nmos_lvt at l = 40 nm with its gate on VDD and 0.3 V across it), but nmos_slvt at l = 40 nm
+  on VCTL 0.22 V passes only 0.40 µA a fin (12.8 µA at 0.445 V), so a floor on VCTL that matched it
+  would be about 230 fins and would take over the tail at the window's top. A resistor or a
+  device on VDD passes the supply into the pull-down, as the floor on VDD always did (F21). The tail's
+  length is not the push: at l = 40 nm the 4-fin floor cell reads within 0.011 of its l = 20 nm twin
+  (+0.484 / +0.613 / +0.404, F23). Holding the muxes' supply at nominal VDD
+  moves s at tt 25 °C from +0.309 to +0.333, so the muxes do not push either.
+- Fix: open. The push of the cell with no floor, +0.29 to +0.33, is the cell's own with its heads in
+  triode (64–68 fins, H 0.61–0.63 V) and a head gate that holds its Vsg.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
+  benches/ring_cells/<cell>.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and `--range --ends
+  bottom15 --points ss-40 --stop-ns 12` (7659c9e). The operating point and the muxes on a fixed supply
+  (the tt 25 °C deck of `head68t40nf.sp` with the muxes' VDD pins on the deck's fixed source) were
+  plain ngspice decks, not committed.
+
+### F25 a resistor feed into the replica's reference (attempt, R34)
+- Circuit (`benches/ring_cells/bias_replica_inj<R>.sp`): `bias_replica_cs.sp` with a resistor RINJ from
+  VDD (through an enable switch) into A, so that the replica current V(A)/R5 − (VDD − V(A))/RINJ falls
+  as VDD rises, and the follower at four fins a line so that the replica keeps its Vsd at ff 125 °C.
+- Figures: with the ideal bias (a 1-fin l = 40 nm pmos_lvt diode at 8.4 µA / rscale) the 68-fin cell with
+  the 4-fin floor reads s +0.342 / +0.464 / +0.282 (tt 25 / ss −40 / ff 125 °C) at a supply slope of 0
+  and −0.122 / +0.063 / −0.162 at −1.5, so a head current slope near −0.75 at every point would hold
+  |s| ≤ 0.3 there. `--dc` gives the replica slope 0.00 to −0.35 with 90 kΩ, −0.18 to −0.95 with 60 kΩ and
+  −0.41 to −1.78 with 45 kΩ over the seven points, except ff 125 °C at 45 kΩ (+3.34), and the replica
+  current falls to 17–31 µA with 60 kΩ. In the ring, 60 kΩ with the 68-fin cell and the 4-fin floor reads
+  +0.106 at tt 25 °C, +0.405 at ss −40 °C and −0.311 at ff 125 °C. MRN1 at 12 or 16 fins a line (R5 6 or
+  5.5 kΩ) to steepen the slope at ss −40 °C turned it positive at ff 125 °C (+2.16 to +3.17) and at ss
+  125 °C with 45 kΩ (+1.45, +3.46).
+- Cause: the feed's share of R5's current is set by the resistors, but the loop divides it by
+  1 + k/(gm1·R), with k MRP2's share of the replica current, gm1 MRN1's and R the two resistors in
+  parallel. The DC slopes show that divisor largest at ss −40 °C (−0.18 there, −0.95 at ff 125 °C with
+  60 kΩ), the opposite of what the ring needs (F17). The hot corners fail once MRN1 sits deep in weak
+  inversion.
+- Fix: dropped. No resistor value holds ss −40 °C and ff 125 °C together.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_inj60k.sp --dc --points
+  tt25 ss-40 ff125 ss125 ff-40 tt-40 tt125` and with 45k and 90k; `python3 benches/bias_study.py --cell
+  benches/ring_cells/head68l40f4.sp --current 8.4u --slope 0 -1.5 --resistor-set --diode-length 40n
+  --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`; the ring as F24 with `bias_replica_inj60k.sp` and
+  `head68l40f4.sp` (7659c9e). The 12- and 16-fin MRN1 runs were plain edits of `bias_replica_inj60k.sp`,
+  not committed.
 
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
