@@ -601,6 +601,18 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   `head68l40f4.sp` (7659c9e). The 12- and 16-fin MRN1 runs were plain edits of `bias_replica_inj60k.sp`,
   not committed.
 
+### F26 a small slvt floor on VDD with the resistor feed (attempt, R34)
+- Circuit: the 68-fin cell of F24 with MNF as 2 or 3 fins of nmos_slvt at l = 40 nm on VDD
+  (`head68l40fs2.sp`, `head68l40fs3.sp`), whose current follows VDD less than an lvt floor's, and
+  `bias_replica_inj60k.sp` (F25).
+- Figures (band 7, VCTL 0.35 V): 2 fins +0.075 at tt 25 °C and +0.323 at ss −40 °C, 3 fins +0.365 at
+  ss −40 °C and −0.313 at ff 125 °C. Both stop at band 15 and VCTL 0.22 V at ss −40 °C (208 µA of ring
+  current with 2 fins, no period in 12 ns).
+- Cause: F24 and F25. A floor small enough not to push does not run the ring at ss −40 °C, and the feed
+  that lowers s at tt overshoots ff 125 °C.
+- Fix: dropped.
+- Run: as F24 with `bias_replica_inj60k.sp` and the cells named (9217825).
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
