@@ -459,7 +459,8 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   ngspice AC deck of gc_bias and four heads, not committed.
 
 ### F20 heads with fewer fins or l = 40 nm stay supply-driven (attempt, R33, R34)
-- Circuit (`benches/ring_cells/head<fins>l<length>[c20].sp`): spice/gc_delay_cell.sp with MPH at 40, 24
+- Circuit (`build/ring_cells/head<fins>l<length>[c20].sp`; `python3 benches/ring_cells/cells.py` writes every
+  variant of F20-F26 there from its table of device lines): spice/gc_delay_cell.sp with MPH at 40, 24
   or 16 fins and l = 20 nm (F19's bias) or at 40 or 24 fins and l = 40 nm (`bias_replica40.sp`, F19's bias
   with its replica lines at l = 40 nm). The `c20` cells add 20 fF from H to VSS, so that H holds near its
   mean and the head stays saturated between edges.
@@ -477,7 +478,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   across a head does not make a current source in this kit.
 - Fix: none in the cell alone; F22 takes the bias's part off.
 - Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica.sp --cell
-  benches/ring_cells/head24l20c20.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and the same
+  build/ring_cells/head24l20c20.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and the same
   for the other cells (`bias_replica40.sp` with the l = 40 nm cells), c2211da; the 3 ns runs without the
   reservoir (the bench of 178152e with `h_v` in its s line) were read from their
   logs. The head-current probe and the DC sweep of one fin were plain ngspice decks; the probe is now
@@ -511,7 +512,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   currents again (F14, F15), dropped.
 - Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --dc --points tt25
   ss-40 ff125 ss125 ff-40` and the same for the other biases (e3008c4; first read by a plain ngspice deck
-  of the same operating points); the ring runs as F20 with `--cell benches/ring_cells/head64l40.sp`
+  of the same operating points); the ring runs as F20 with `--cell build/ring_cells/head64l40.sp`
   (c2211da). The injector was a plain ngspice edit of `bias_replica_ref.sp`, not committed.
 
 ### F23 heads that starve at band 7 cannot reach the range's top at ss (R33, R34, open)
@@ -542,7 +543,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   gate that follows VDD, and a head current that follows VCTL, so that the heads limit at every point of
   the window; the second needs a head bias inside the cell or VCTL in gc_bias.
 - Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
-  benches/ring_cells/head64l40nf.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`, with `--range
+  build/ring_cells/head64l40nf.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`, with `--range
   --ends top0 --points ss125` and with `--range --ends bottom15 --points ss-40 --stop-ns 12`, and the
   same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the 64- and
   68-fin cells without one, e2aee6f for `head80l40fd24.sp`).
@@ -570,7 +571,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Fix: open. The push of the cell with no floor, +0.29 to +0.33, is the cell's own with its heads in
   triode (64–68 fins, H 0.61–0.63 V) and a head gate that holds its Vsg.
 - Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
-  benches/ring_cells/<cell>.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and `--range --ends
+  build/ring_cells/<cell>.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and `--range --ends
   bottom15 --points ss-40 --stop-ns 12` (7659c9e). The operating point and the muxes on a fixed supply
   (the tt 25 °C deck of `head68t40nf.sp` with the muxes' VDD pins on the deck's fixed source) were
   plain ngspice decks, not committed.
@@ -596,7 +597,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Fix: dropped. No resistor value holds ss −40 °C and ff 125 °C together.
 - Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_inj60k.sp --dc --points
   tt25 ss-40 ff125 ss125 ff-40 tt-40 tt125` and with 45k and 90k; `python3 benches/bias_study.py --cell
-  benches/ring_cells/head68l40f4.sp --current 8.4u --slope 0 -1.5 --resistor-set --diode-length 40n
+  build/ring_cells/head68l40f4.sp --current 8.4u --slope 0 -1.5 --resistor-set --diode-length 40n
   --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`; the ring as F24 with `bias_replica_inj60k.sp` and
   `head68l40f4.sp` (7659c9e). The 12- and 16-fin MRN1 runs were plain edits of `bias_replica_inj60k.sp`,
   not committed.
