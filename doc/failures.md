@@ -389,6 +389,231 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
   (250.6 and 243.7 s of CPU); the ripple decks were plain ngspice design decks of this branch, not
   committed.
 
+### F17 a replica whose drain is held near H (ideal study, R33, R34)
+- Circuit: an ideal bias (`benches/ring_cells/bias_ideal_hold.sp`): a 1-fin pmos_lvt replica of the heads
+  on VBP, its drain on an ideal source at VDD − drop + track · (VDD − VDD0), and an ideal integrator that
+  holds its current at a reference (4 µA, or 4 µA / rscale).
+- The probe first: with the 15 µA diode bias the mean of stage 1's H is 0.648 V at tt 25 °C (VDD 0.70 V),
+  0.630 V at ss −40 °C (0.665 V) and 0.668 V at ff −40 °C (0.735 V), and it moves 0.72–0.92 V per volt
+  of VDD. The heads sit 35–67 mV below VDD, in triode: they act as switches of about 150 Ω, not as
+  current sources.
+- Figures (s at band 7, VCTL 0.35 V): drop 50 mV, track 0.5, 4 µA: −1.389 tt 25 °C, −0.511 ss −40 °C,
+  −2.155 ff 125 °C; drop 100 mV, track 0.5: −0.885, −0.344, −1.194 with the ring at 3.24 GHz at tt (VBP
+  0.32 V against 0.22 V). With 4 µA / rscale and a 50 mV drop, the seven points span −1.386 (ff −40 °C)
+  to −0.044 (ss 125 °C) at track 0.7, −0.790 to +0.220 at 0.8 and −0.188 to +0.483 at 0.9.
+- Cause: the compensation works, because the replica's current falls as its drain moves away from VDD
+  and the heads follow. But ss 125 °C needs more of it than ff −40 °C, and no tracking factor holds both
+  within 0.3 (0.67 apart at 0.9, 1.01 at 0.8). A real circuit would hold the drain 50 mV below VDD with a
+  comparator or a common-gate device, and 15 mV of offset on that 50 mV is about 30 % of head current.
+- Fix: not built. The drop would have to be set by resistors alone, or the heads would have to run in
+  saturation, which costs the range at ss.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_ideal_hold.sp --points tt25 ss-40
+  ff125` and all seven points, with the drop, tracking and current edited in place (5457eaa).
+
+### F18 a saturated replica with its drain fixed against VSS (ideal study, R34)
+- Circuit: as F17, with the replica's drain fixed at 0.30 or 0.40 V and its current 15 or 20 µA / rscale
+  (`benches/ring_cells/bias_ideal_ground.sp`), so the replica sits in saturation and a rise of VDD adds
+  to its Vsd alone.
+- Figures (s at band 7, VCTL 0.35 V, tt 25 / ss −40 / ss 125 / ff −40 / ff 125 °C): 0.40 V and 15 µA
+  +0.550, +0.769, +0.582, +0.428, +0.369; 0.30 V and 15 µA +0.582, +0.804, +0.646, +0.439, +0.402; the
+  20 µA runs read 0.04–0.09 higher. The 15 µA diode reads +0.648, +0.882, +0.744, +0.428, +0.442.
+- Cause: the replica's output conductance in saturation is small, so the loop takes 0 to 0.16 off s
+  (against a diode current that does not follow 1/R), while the heads, in triode, push as before. The small conductance is also why a 15 mV offset on
+  the drain would cost little.
+- Fix: none. The fixed drain could be kept in a real replica loop for its 0.1, and it would still leave
+  ss −40 °C near 0.8.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_ideal_ground.sp --points tt25 ss-40
+  ss125 ff-40 ff125` with the drain and current edited in place (5457eaa).
+
+### F19 a replica head bias with split reference devices (candidate, R33, R34 open)
+- Circuit (`benches/ring_cells/bias_replica.sp`, 9dae755): F16's loop without the feed-forward. A Vgs/R
+  reference (MRN1, nmos_slvt, across R5 = 9.5 kΩ) sets the current of a pmos_lvt replica of the heads,
+  and an nmos_slvt source follower drives VBP from the replica's drain. MRN1, the replica, MRP2 and the
+  follower are each four lines of one fin. The bench draws 15 mV for every line whatever its fins, so
+  four lines average their offsets by two; the design relies on that, as a device of four times the
+  area would in silicon. R5 was raised from 5 to 9.5 kΩ until band 15's bottom at ff 125 °C read under
+  3.04 GHz (3.11 GHz at 5 kΩ). The first version, with MRP2 and the follower in one line each, moved
+  the ring by −5.32 % at ff −40 °C (seed 13: MRP2 −27.1 mV, follower +25.2 mV; 5457eaa).
+- Figures (9dae755), band 7. VCTL = VDD/2, f and the spread of seeds 1–16 on gc_bias alone:
+  tt 25 °C 4.010 GHz, −1.72 to +1.04 %; ss 125 °C 2.863 GHz, −0.97 to +0.61 %; ss −40 °C 2.763 GHz,
+  −1.62 to +0.98 %; ff −40 °C 5.630 GHz, −2.78 to +1.63 %; ff 125 °C 5.473 GHz, −1.31 to +0.79 %. Every
+  seed's ring runs, VBP within 10 mV of nominal at every point.
+  s at VCTL 0.35 V: +0.808 tt 25 °C, +0.819 tt −40 °C, +0.768 tt 125 °C, +0.876 ss 125 °C, +0.991 ss
+  −40 °C, +0.670 ff −40 °C, +0.664 ff 125 °C; VBP 0.211–0.292 V; ring 0.868 mW and gc_bias 0.117 mW at
+  tt 25 °C (0.080 mW ss −40 °C, 0.177 mW ff 125 °C). Range ends: band 0 top 6.675 / 6.053 GHz at ss
+  −40 / 125 °C, band 15 bottom 2.899 / 3.000 GHz at ff −40 / 125 °C. With EN low VBP sits at VDD and
+  gc_bias draws 7.1 µA at tt, the VMID divider's current. From EN, VBP is within 1 % of its final
+  value after 0.57 ns at tt 25 °C, 0.74 ns at ss −40 °C and 0.43 ns at ff 125 °C (the four heads on
+  VBP). VBP's source impedance at tt (an AC current into VBP, heads on it) is 1.13 kΩ from 1 to
+  100 MHz against 9.5 kΩ for the landed bias, and about 1 kΩ for both at 4 GHz, where the decap rules.
+- Cause of the miss: F15. The heads sit in triode (F17), and a head current that follows 1/R without
+  a supply slope leaves the ring's own push, 0.66–0.99.
+- Fix: open. The candidate meets the seed spread, power, settling and range ends, and is not written as
+  gc_bias, because at the three judged points it reads +0.81 / +0.99 / +0.66 against the landed
+  compensation's 0.08 / 0.16 / −0.18 (F11), so the supply row would be lost as with F16. The supply
+  slope the ring needs (about −4, F15) can only come from a reference voltage, and its offsets would be
+  multiplied by about 5.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica.sp` with `--seeds 16
+  --points tt25 ss125 ss-40 ff-40 ff125`, with `--range --points ss-40 ss125 ff-40 ff125`, with
+  `--start --points tt25 ss-40 ff125`, and without either for s (9dae755); the impedance was a plain
+  ngspice AC deck of gc_bias and four heads, not committed.
+
+### F20 heads with fewer fins or l = 40 nm stay supply-driven (attempt, R33, R34)
+- Circuit (`build/ring_cells/head<fins>l<length>[c20].sp`; `python3 benches/ring_cells/cells.py` writes every
+  variant of F20-F26 there from its table of device lines): spice/gc_delay_cell.sp with MPH at 40, 24
+  or 16 fins and l = 20 nm (F19's bias) or at 40 or 24 fins and l = 40 nm (`bias_replica40.sp`, F19's bias
+  with its replica lines at l = 40 nm). The `c20` cells add 20 fF from H to VSS, so that H holds near its
+  mean and the head stays saturated between edges.
+- Figures (band 7, VCTL 0.35 V): s +0.838 at tt 25 °C with 40 fins at l = 20 nm (3.02 GHz, H 0.585 V),
+  +0.830 / +0.700 at tt 25 / ff 125 °C with 40 fins at l = 40 nm (2.86 / 3.89 GHz), +0.778 / +0.818 at ff
+  125 °C with 24 / 16 fins at l = 20 nm. With the reservoir: 24 fins at l = 20 nm +0.897 / +1.027 / +0.795
+  at tt 25 / ss −40 / ff 125 °C, 24 fins at l = 40 nm +0.862 / +1.016 / +0.751, 40 fins at l = 40 nm
+  +0.855 / +1.039 / +0.713. H sits 0.10–0.26 V below VDD. With 24 fins the ring falls to 2.1–2.2 GHz at tt and 1.5–1.6 GHz at
+  ss −40 °C, where it made fewer than 7 rises in 3 ns, so the band 7 decks now run 5 ns.
+- Cause: the head current itself follows VDD. A sense source on stage 1's head reads (dI/I)/(dV/V)
+  +2.52 at tt 25 °C with 24 fins at l = 20 nm (168.6 µA, H 0.535 V moving 0.36 V per volt), and +1.7 to
+  +2.3 in the reservoir runs. Two parts add: VDD − VBP itself rises 5.9 mV over VDD ± 2 % at tt (F22), and
+  the head's own output conductance. A DC sweep of one pmos_lvt fin at tt reads (1/I)·dI/dVsd 2–3 /V at
+  Vsd 0.18 V and 0.7–1.0 /V at 0.3 V for Vsg 0.40–0.55 V, at l = 20 and 40 nm alike, so the 0.1–0.2 V left
+  across a head does not make a current source in this kit.
+- Fix: none in the cell alone; F22 takes the bias's part off.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica.sp --cell
+  build/ring_cells/head24l20c20.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and the same
+  for the other cells (`bias_replica40.sp` with the l = 40 nm cells), c2211da; the 3 ns runs without the
+  reservoir (the bench of 178152e with `h_v` in its s line) were read from their
+  logs. The head-current probe and the DC sweep of one fin were plain ngspice decks; the probe is now
+  part of the bench's s line (`head_ua`, `head_slope`).
+
+### F21 the floor's gate off VDD (attempt, R34)
+- Circuit: the 40-fin, l = 40 nm heads of F20 with MNF's gate on H (`head40l40fh.sp`, and
+  `head40l40c20fh.sp` with the reservoir), or with MNF removed (`head40l40c20nf.sp`).
+- Figures (s at tt 25 / ss −40 / ff 125 °C): gate on H +0.758 / +0.894 / +0.662, with the reservoir
+  +0.799 / +0.957 / +0.680; no floor +0.590 / +0.599 / +0.559, so the floor's push on VDD is worth 0.15–0.44
+  of s. H follows VDD by 0.61–0.79 V/V, so a gate on H pushes almost as a gate on VDD does.
+- Cause: with no floor the ring stops at VCTL 0.22 V at ss −40 °C (F23), so a floor is needed, and any
+  gate that follows VDD brings its push back.
+- Run: as F20 with `bias_replica40.sp` and the cells named (c2211da).
+
+### F22 the replica's reference follows VDD (bias, R34)
+- Symptom: `--dc` on F19's bias with l = 40 nm replica lines: VDD − VBP rises 5.9 mV over VDD ± 2 % at
+  tt 25 °C (5.6 ss −40 °C, 6.9 ff 125 °C, 8.4 ss 125 °C, 4.4 ff −40 °C), and the replica current
+  (dI/I)/(dV/V) reads +0.59 to +0.92.
+- Cause: MRP2's drain X sits at V(A) + Vgs(MRN2), 0.53–0.58 V, so MRP2 keeps only 0.09–0.21 V and its
+  current, which sets MRN1's Vgs and so V(A) = I·R5, grows with VDD. The follower's load RPD carries
+  VBP/8 kΩ, so the follower's Vgs grows with VBP too and takes Vsd off the replica.
+- Fix (candidates, not in gc_bias): MRN1 at four lines of four fins, R5 7.5 kΩ and MRN2 at 48 fins put X
+  at 0.36–0.49 V and MRP2's Vsd at 0.18–0.38 V (`bias_replica_ref.sp`): replica slope +0.20 to +0.35,
+  VDD − VBP rising 2.7–5.0 mV. The follower's load from IBN instead of RPD (`bias_replica_cs.sp`, five
+  fins, about 25 µA) leaves +0.16 to +0.31 and 1.5–3.7 mV. In the ring (band 7, VCTL 0.35 V, tt 25 /
+  ss −40 / ff 125 °C) the 64-fin, l = 40 nm heads read +0.692 / +0.875 / +0.586 with the first and +0.616
+  / +0.825 / +0.483 with the second, and the head current's slope stays +1.6 to +2.3. A resistor from VDD
+  into A (30 kΩ, `RINJ`) made the replica slope −1.35 at tt but +4.53 at ff 125 °C, where it left the
+  replica 81 mV of Vsd, and 20 kΩ cut the replica current from 34 to 4.6 µA at tt: a difference of two
+  currents again (F14, F15), dropped.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --dc --points tt25
+  ss-40 ff125 ss125 ff-40` and the same for the other biases (e3008c4; first read by a plain ngspice deck
+  of the same operating points); the ring runs as F20 with `--cell build/ring_cells/head64l40.sp`
+  (c2211da). The injector was a plain ngspice edit of `bias_replica_ref.sp`, not committed.
+
+### F23 heads that starve at band 7 cannot reach the range's top at ss (R33, R34, open)
+- Figures (`bias_replica_ref.sp` unless named): band 0 at VCTL = VDD − 0.22 V reads 3.624 GHz at ss
+  125 °C with 32 heads' fins and no floor, 4.537 / 5.027 GHz at ss 125 / −40 °C with 48 fins, 4.880 /
+  5.486 with 56 and 5.174 / 5.878 with 64 (5.140 / 5.848 with `bias_replica_cs.sp`), against 5.09 GHz.
+  The best s goes the other way: 32 fins with no floor read +0.378 / +0.413 / +0.379 (tt 25 / ss −40 /
+  ff 125 °C, `bias_replica_cs.sp`), and 64 fins with the 12-fin floor +0.616 / +0.825 / +0.483.
+  64 fins with no floor (`head64l40nf.sp`) read +0.314 / +0.315 / +0.317 and 5.054 GHz at ss 125 °C,
+  but the ring stops at band 15 and VCTL 0.22 V at ss −40 °C (49 µA of ring current), and at the other
+  four points it reads +0.229 (tt −40 °C), +0.422 (tt 125 °C), +0.524 (ss 125 °C) and +0.124 (ff −40 °C),
+  so even with no floor the hot points miss (the four-point run on 7659c9e). With 68 fins:
+  a 4-fin floor on VDD keeps the ring running there (0.628 GHz in a 12 ns deck) and reads +0.484 / +0.613 / +0.404 (`head68l40f4.sp`); a 12-fin lvt diode on T as the
+  floor (`head68l40fd.sp`) reads +0.339 / +0.338 / +0.333, 5.178 GHz at ss 125 °C and 1.781 GHz at band
+  15's bottom at ff 125 °C, but stops at ss −40 °C (141 µA of ring current, no period in 12 ns); an slvt
+  diode (`head68l40fds.sp`) reads +0.413 / +0.480 / +0.366 and stops there too, and 80 fins with a
+  24-fin lvt diode (`head80l40fd24.sp`) read +0.381 / +0.371 at tt 25 / ss −40 °C and stop there as well.
+- Cause: a head only limits where the cell asks for more than its saturated current. Band 0 at the
+  window's top asks for more than band 7 at VCTL 0.35 V (0.603 against 0.509 mW of ring at ss −40 °C with
+  64 fins), so heads sized for the range's top (64 fins, 536 µA saturated at tt from the replica's 8.4 µA a fin) run at band 7 in triode (254 µA,
+  H 0.61 V), and heads that starve at band 7 (32 fins, H 0.57 V) leave band 0's top at ss 30 % short.
+  With this kit's PMOS (F20) even the starved heads read a current slope of +1.0 to +1.5.
+- Fix: open. No pair of this study meets s ≤ 0.3 at the three points judged first together with the
+  range's top at ss, so none was run for the seed spread, the bands' overlap, f against VCTL or the
+  start, and neither is written as gc_delay_cell or gc_bias. The closest, 68 fins at l = 40 nm with the
+  lvt diode floor and `bias_replica_cs.sp`, misses s by 0.03–0.04 at the three points and stops at band
+  15's bottom at ss −40 °C. The ways left are a floor that keeps the ring running at ss −40 °C without a
+  gate that follows VDD, and a head current that follows VCTL, so that the heads limit at every point of
+  the window; the second needs a head bias inside the cell or VCTL in gc_bias.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
+  build/ring_cells/head64l40nf.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`, with `--range
+  --ends top0 --points ss125` and with `--range --ends bottom15 --points ss-40 --stop-ns 12`, and the
+  same for the other cells named (c2211da for the 32–64-fin cells with a floor, e3008c4 for the 64- and
+  68-fin cells without one, e2aee6f for `head80l40fd24.sp`).
+
+### F24 a floor that keeps the ring running at ss −40 °C pushes, or does not keep it running (R34)
+- Circuit: the 68-fin, l = 40 nm heads of F23 with `bias_replica_cs.sp`, and the floor MNF replaced by
+  a 12- or 48-fin nmos_slvt on VCTL (`head68l40fv.sp`, `head68l40fv48.sp`), a resistor from T to VSS
+  (`head68l40r1k.sp`, `head68l40r2k.sp`), or no floor with the tail at 48 fins of nmos_slvt
+  (`head68ts48.sp`) or at 128 fins of l = 40 nm (`head68t40nf.sp`, and `head68t40f4.sp` with the 4-fin
+  floor on VDD).
+- Figures (band 15 at VCTL 0.22 V, ss −40 °C, 12 ns decks): the slvt floors on VCTL and the slvt tail
+  stop (67–162 µA of ring current), the 2 kΩ and 1 kΩ resistors run at 0.789 and 1.134 GHz, as the 4-fin
+  floor on VDD does at 0.628 GHz (298–340 µA). s at band 7, VCTL 0.35 V (tt 25 / ss −40 / ff 125 °C):
+  slvt floor of 12 fins +0.376 / +0.397 at tt 25 / ss −40 °C, 2 kΩ +0.471 at tt 25 °C, slvt tail
+  +0.409 at tt 25 °C, the l = 40 nm tail with no floor +0.309 / +0.291 / +0.327 and with the 4-fin floor
+  +0.480 / +0.602 / +0.409, against +0.314 / +0.315 / +0.317 for 64 fins at l = 20 nm with no floor.
+- Cause: the 4-fin floor on VDD passes about 93 µA at ss −40 °C (an operating point gives 23.2 µA a
+  fin for nmos_lvt at l = 40 nm with its gate on VDD and 0.3 V across it), but nmos_slvt at l = 40 nm
+  on VCTL 0.22 V passes only 0.40 µA a fin (12.8 µA at 0.445 V), so a floor on VCTL that matched it
+  would be about 230 fins and would take over the tail at the window's top. A resistor or a
+  device on VDD passes the supply into the pull-down, as the floor on VDD always did (F21). The tail's
+  length is not the push: at l = 40 nm the 4-fin floor cell reads within 0.011 of its l = 20 nm twin
+  (+0.484 / +0.613 / +0.404, F23). Holding the muxes' supply at nominal VDD
+  moves s at tt 25 °C from +0.309 to +0.333, so the muxes do not push either.
+- Fix: open. The push of the cell with no floor, +0.29 to +0.33, is the cell's own with its heads in
+  triode (64–68 fins, H 0.61–0.63 V) and a head gate that holds its Vsg.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_cs.sp --cell
+  build/ring_cells/<cell>.sp --points tt25 ss-40 ff125 --workers 3 --stop-ns 5` and `--range --ends
+  bottom15 --points ss-40 --stop-ns 12` (7659c9e). The operating point and the muxes on a fixed supply
+  (the tt 25 °C deck of `head68t40nf.sp` with the muxes' VDD pins on the deck's fixed source) were
+  plain ngspice decks, not committed.
+
+### F25 a resistor feed into the replica's reference (attempt, R34)
+- Circuit (`benches/ring_cells/bias_replica_inj<R>.sp`): `bias_replica_cs.sp` with a resistor RINJ from
+  VDD (through an enable switch) into A, so that the replica current V(A)/R5 − (VDD − V(A))/RINJ falls
+  as VDD rises, and the follower at four fins a line so that the replica keeps its Vsd at ff 125 °C.
+- Figures: with the ideal bias (a 1-fin l = 40 nm pmos_lvt diode at 8.4 µA / rscale) the 68-fin cell with
+  the 4-fin floor reads s +0.342 / +0.464 / +0.282 (tt 25 / ss −40 / ff 125 °C) at a supply slope of 0
+  and −0.122 / +0.063 / −0.162 at −1.5, so a head current slope near −0.75 at every point would hold
+  |s| ≤ 0.3 there. `--dc` gives the replica slope 0.00 to −0.35 with 90 kΩ, −0.18 to −0.95 with 60 kΩ and
+  −0.41 to −1.78 with 45 kΩ over the seven points, except ff 125 °C at 45 kΩ (+3.34), and the replica
+  current falls to 17–31 µA with 60 kΩ. In the ring, 60 kΩ with the 68-fin cell and the 4-fin floor reads
+  +0.106 at tt 25 °C, +0.405 at ss −40 °C and −0.311 at ff 125 °C. MRN1 at 12 or 16 fins a line (R5 6 or
+  5.5 kΩ) to steepen the slope at ss −40 °C turned it positive at ff 125 °C (+2.16 to +3.17) and at ss
+  125 °C with 45 kΩ (+1.45, +3.46).
+- Cause: the feed's share of R5's current is set by the resistors, but the loop divides it by
+  1 + k/(gm1·R), with k MRP2's share of the replica current, gm1 MRN1's and R the two resistors in
+  parallel. The DC slopes show that divisor largest at ss −40 °C (−0.18 there, −0.95 at ff 125 °C with
+  60 kΩ), the opposite of what the ring needs (F17). The hot corners fail once MRN1 sits deep in weak
+  inversion.
+- Fix: dropped. No resistor value holds ss −40 °C and ff 125 °C together.
+- Run: `python3 benches/bias_study.py --bias benches/ring_cells/bias_replica_inj60k.sp --dc --points
+  tt25 ss-40 ff125 ss125 ff-40 tt-40 tt125` and with 45k and 90k; `python3 benches/bias_study.py --cell
+  build/ring_cells/head68l40f4.sp --current 8.4u --slope 0 -1.5 --resistor-set --diode-length 40n
+  --points tt25 ss-40 ff125 --workers 3 --stop-ns 5`; the ring as F24 with `bias_replica_inj60k.sp` and
+  `head68l40f4.sp` (7659c9e). The 12- and 16-fin MRN1 runs were plain edits of `bias_replica_inj60k.sp`,
+  not committed.
+
+### F26 a small slvt floor on VDD with the resistor feed (attempt, R34)
+- Circuit: the 68-fin cell of F24 with MNF as 2 or 3 fins of nmos_slvt at l = 40 nm on VDD
+  (`head68l40fs2.sp`, `head68l40fs3.sp`), whose current follows VDD less than an lvt floor's, and
+  `bias_replica_inj60k.sp` (F25).
+- Figures (band 7, VCTL 0.35 V): 2 fins +0.075 at tt 25 °C and +0.323 at ss −40 °C, 3 fins +0.365 at
+  ss −40 °C and −0.313 at ff 125 °C. Both stop at band 15 and VCTL 0.22 V at ss −40 °C (208 µA of ring
+  current with 2 fins, no period in 12 ns).
+- Cause: F24 and F25. A floor small enough not to push does not run the ring at ss −40 °C, and the feed
+  that lowers s at tt overshoots ff 125 °C.
+- Fix: dropped.
+- Run: as F24 with `bias_replica_inj60k.sp` and the cells named (9217825).
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
