@@ -614,6 +614,21 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Fix: dropped.
 - Run: as F24 with `bias_replica_inj60k.sp` and the cells named (9217825).
 
+### F27 the supply row at the other temperature ends with F19's bias (R34, open)
+- Circuit: spice/gc_bias.sp replaced by `benches/ring_cells/bias_replica.sp` (F19), the landed cell.
+- Figures (supply bench, 10 mV at 100 MHz): ff 125 °C pj_pp 39.9 / 31.6 ps at 437.5 / 562.5 MHz (bands 15
+  and 12, s_ring +0.730 / +0.728), where the landed bias loses output pulses at both ends (R34); ss −40 °C
+  60.0 / 46.9 ps (bands 4 and 1, s_ring +0.981 / +0.963) against the specification's 45 ps, where the
+  landed bias reads 452 ps and loses pulses at 562.5 MHz. With F22's reference (`bias_replica_cs.sp`) ss −40 °C
+  437.5 MHz reads 56.2 ps (s_ring +0.920). The jitter follows about 61 ps × |s| at ss, as the plan's
+  budget of 63 ps × |s| at 0.665 V gives, so the row needs |s| ≤ 0.72 there.
+- Cause: F15 and F20-F24, the ring's own push with heads that cannot starve.
+- Next: a bias with a small negative supply slope. F25's resistor feed at 60 kΩ read s +0.106 / +0.405 /
+  −0.311 at tt 25 / ss −40 / ff 125 °C, inside the 0.72 that the supply row needs at all three, but its
+  seed spread and its drift over temperature (band_drift) are not measured yet.
+- Run: `signoff sim signoff/gerbera.toml supply --corner ss|ff --at fref=437.5e6|562.5e6 --at temp=-40|125`
+  on b837e89 with the bias file copied over spice/gc_bias.sp (not committed).
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
