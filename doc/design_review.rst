@@ -287,13 +287,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - ±5 % on the ring's head bias is not built: under delvtrand N(0, 15 mV) gc_bias's VBP moves the ring far outside any band's reach
      - high
      - a head bias that holds ±5 % over seeds 1–16, with the osc bench's bias-spread deck and its row, gc_bias drawn in the doubler bench and ``make loop-mismatch``. Not built (issue "A ring bias that holds under mismatch and temperature"); pending ``r33_bias_spread``, ``bias_vbp_mismatch``
-     - benches/bias_study.py on 694088f (gc_bias alone, ring at band 7, VCTL = VDD/2, seeds 1–16): the landed bias moves the ring by −34.1 to +25.4 % at ff −40 °C, −24.7 to +19.9 % at tt and −9.5 to +17.8 % at ss 125 °C. The replica head bias of doc/failures.md F16 (7b2e92d, reverted) held −5.44 to +2.28 %, −3.85 to +1.78 % and −2.70 to +1.28 %, but lost CLKOUT edges in the supply bench at ss −40 °C and 125 °C. With an ideal head current the ring's own push leaves s at +0.43 to +0.88 (F15)
+     - benches/bias_study.py on 694088f (gc_bias alone, ring at band 7, VCTL = VDD/2, seeds 1–16): the landed bias moves the ring by −34.1 to +25.4 % at ff −40 °C, −24.7 to +19.9 % at tt and −9.5 to +17.8 % at ss 125 °C. The replica head bias of doc/failures.md F16 (7b2e92d, reverted) held −5.44 to +2.28 %, −3.85 to +1.78 % and −2.70 to +1.28 %, but lost CLKOUT edges in the supply bench at ss −40 °C and 125 °C. With an ideal head current the ring's own push leaves s at +0.43 to +0.88 (F15). Its loop without the feed-forward, each setting device as four one-fin lines (F19, ``benches/ring_cells/bias_replica.sp``, not landed), holds −2.78 to +1.63 % at worst (ff −40 °C) with every seed running (benches/bias_study.py of 9dae755)
 
    * - R34
      - the supply row is judged at one temperature a corner, and the landed compensation fails at the other ends
      - high
      - the supply bench at both temperature ends of every corner, and ``make crossings`` with it. Not built; pending ``r34_supply_ends``, ``r6_other_temperatures``
-     - char_ring: \|s\| 0.078 / 0.163 / 0.178 at tt 25 °C, ss 125 °C and ff −40 °C, but +3.13 at ff 125 °C, +2.37 at ss −40 °C and −0.37 at tt 125 °C (F14)
+     - char_ring: \|s\| 0.078 / 0.163 / 0.178 at tt 25 °C, ss 125 °C and ff −40 °C, but +3.13 at ff 125 °C, +2.37 at ss −40 °C and −0.37 at tt 125 °C (F14). With F19's bias the supply bench reads 39.9 / 31.6 ps at ff 125 °C and 60.0 / 46.9 ps at ss −40 °C (437.5 / 562.5 MHz, s_ring 0.73–0.98; F27, design runs on b837e89). The study of doc/failures.md F17–F26 found no delay cell in this kit whose heads starve and still reach the range's top at ss (F23)
 
    * - R35
      - VBP's source impedance against the replica's REF-rate kick: the stage-1 period at REF's fall dips
@@ -305,7 +305,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the doubler bench cost 2,923–4,521 s of CPU a run, about half of the sign-off's CPU
      - medium
      - within 1,500 s a run at its slowest point (R41), every row's meaning kept: reads that the curve decides with margin left out and printed as such, a shorter per-seed lock search. Tested by each doubler run's ``cost_cpu_s``
-     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. The sign-off run of 446b86e printed the same duty, reads and trim figures at every point, with cost_cpu_s 1,302 / 1,087, 1,367 / 1,297 and 1,404 / 1,378 s (the machine full); the sign-off run of 73d3058, the same decks, 1,680 / 1,411, 1,695 / 1,614 and 1,729 / 1,690 s, with every bench 17–38 % slower on the same machine (pending ``cost_doubler``)
+     - Doubler design runs of 88d6079 (doc/benches.md, doubler; doc/failures.md B8, B9): cost_cpu_s 1,262 / 1,072 s at tt, 1,224 / 1,164 s at ss and 1,341 / 1,329 s at ff (437.5 / 562.5 MHz), against 3,598 / 3,142, 3,165 / 2,923 and 4,521 / 4,154 s on a4a412f. Reads simulated / decided by the curve: 17 / 35, 16 / 33, 18 / 24, 16 / 27, 17 / 55, 20 / 48, each decided read at least 0.47 % (tt) or 0.75 % (ss, ff) from the decision. duty_raw 4.63 / 5.14, 5.12 / 6.20 (missed), 4.36 / 5.23 %; duty_trimmed 0.62 / 0.93, 1.10 / 1.67, 1.47 / 1.31 %. The sign-off run of 446b86e printed the same duty, reads and trim figures at every point, with cost_cpu_s 1,302 / 1,087, 1,367 / 1,297 and 1,404 / 1,378 s (the machine full); that of 6468314 the same figures with 1,366 / 1,151, 1,423 / 1,356 and 1,474 / 1,432 s; the sign-off run of 73d3058, the same decks, 1,680 / 1,411, 1,695 / 1,614 and 1,729 / 1,690 s, with every bench 17–38 % slower on the same machine (pending ``cost_doubler``)
 
    * - R37
      - the monitor reads CLKOUT's mean level, 0.7–1.1 % below its duty at VDD/2, and the trim's reach at ff is −2.6 / +2.4 %
@@ -316,8 +316,8 @@ the specification, medium where it breaks a budget of the plan, and low where it
    * - R38
      - the model's MDLL pump was linear at one current and model_check stepped REF one way: REF late by the lock window read step_err 22.8 % at ss
      - high
-     - the model bench measures each pump's charge a reference period against the PFD's own pulse at both signs out to the lock window, and the model uses it in both modes; the MDLL pump's charge goes into C1's node with R and the bypass between it and VCTL (M25); model_check steps REF early by the lock window and, settled, late by it, and step_err is the worse. Tested by model_check at every corner, both steps, and the step cases in tests/cases/
-     - model_check, design runs of d947767: step_err early / late 7.56 / 12.40 % tt, 13.46 / 13.37 % ss, 4.03 / 12.66 % ff (limit 20); sign-off run of 446b86e: 8.31 / 12.47 %, 13.27 / 13.35 %, 3.44 / 12.08 %, model_agrees 13.35 % at its worst, and the step cases in tests/cases/ regenerated from it. Model bench, same runs: the MDLL pump moves I+ / I− = 317.5 / 312.3 µA at tt, 236.7 / 233.2 µA at ss and 453.0 / 445.9 µA at ff out to the lock window, 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps; the PLL pump 20.6 / 20.2, 15.5 / 15.3 and 28.5 / 27.8 µA once its pair train comes after the warm-up pairs (M26; pending ``pll_pump_incremental`` closed). The doubled-charge fault fails the early and the late cases at every corner (tests/test_model_step.py)
+     - the model bench measures each pump's charge a reference period against the PFD's own pulse at both signs out to the lock window, and the model uses it in both modes; the MDLL pump's charge goes into C1's node with R and the bypass between it and VCTL (M25); model_check steps REF early by the lock window and late by it, each in a run of its own from the settled lock point (C13), and step_err is the worse. Tested by model_check at every corner, both steps, and the step cases in tests/cases/
+     - model_check, design runs of d947767: step_err early / late 7.56 / 12.40 % tt, 13.46 / 13.37 % ss, 4.03 / 12.66 % ff (limit 20); sign-off run of 446b86e: 8.31 / 12.47 %, 13.27 / 13.35 %, 3.44 / 12.08 %, model_agrees 13.35 % at its worst. Sign-off run of 6468314, the two steps as two runs: 8.31 / 11.73 %, 13.27 / 14.54 %, 3.44 / 10.28 %, model_agrees 14.54 %, and the step cases in tests/cases/ regenerated from it. Model bench, same runs: the MDLL pump moves I+ / I− = 317.5 / 312.3 µA at tt, 236.7 / 233.2 µA at ss and 453.0 / 445.9 µA at ff out to the lock window, 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps; the PLL pump 20.6 / 20.2, 15.5 / 15.3 and 28.5 / 27.8 µA once its pair train comes after the warm-up pairs (M26; pending ``pll_pump_incremental`` closed). The doubled-charge fault fails the early and the late cases at every corner (tests/test_model_step.py)
 
    * - R39
      - the lock row read met from a run still moving: ``settled`` gated nothing
@@ -341,7 +341,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the cost table's totals missed their own limits
      - medium
      - the README's cost table gives each bench's CPU a run, and each issue states the ``.ci/run`` time it must hold (75 minutes for this one). Tested by the README's measured ``.ci/run``
-     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``)
+     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``). ``.ci/run`` of 6468314, with model_check's two steps at once: 4,041 s (67.3 min), spec part 3,508 s, faults 525 s, every bench within its budget (doubler 1,474 s and model_check 1,486 s at their slowest)
 
    * - R43
      - "within 0.5 ps of the others" counts the injected period, so a dip up to 1.09 ps passes at ff

@@ -38,9 +38,9 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of 446b86e
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 6468314
 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; its last line SIGNOFF OPEN).
-The commit you have differs from it only in documents. Status words are the rows', and `signoff/pending`
+The commit you have differs from it only in documents and in the step cases regenerated from that run. Status words are the rows', and `signoff/pending`
 gives each miss its figure and reason.
 
 | row | limit | worst | where | status |
@@ -60,14 +60,14 @@ gives each miss its figure and reason.
 | rj, rj_stretch | ≤ 3 (2.5) ps | 0.245 | ss | met, 3 of 3, an estimate: 0.195 tt, 0.178 ff |
 | loop_bw | ≤ 40 MHz | 32.8 | ff (MDLL mode) | met, 3 of 3: 23.7 tt, 17.7 ss |
 | cold_lock | ≤ 1.5 µs | 0.839 | ss | met, 3 of 3: 0.793 tt, 0.766 ff |
-| model_agrees | ≤ 20 % | 13.3 | ss | met, 3 of 3, the worse of REF early and then late by the lock window (33 / 45 / 27 ps) from the MDLL lock point: early / late 8.31 / 12.47 % tt, 13.27 / 13.35 % ss, 3.44 / 12.08 % ff (review R38) |
+| model_agrees | ≤ 20 % | 14.5 | ss | met, 3 of 3, the worse of REF early and REF late by the lock window (33 / 45 / 27 ps), each in a run of its own from the MDLL lock point: early / late 8.31 / 11.73 % tt, 13.27 / 14.54 % ss, 3.44 / 10.28 % ff (review R38) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
 | band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (next issue) |
 | pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff |
 
-The three planted faults were caught (674 s). Aimed at loop_bw, the pump-mirror fault (four times the
+The three planted faults were caught (525 s). Aimed at loop_bw, the pump-mirror fault (four times the
 PLL mirror) moved it to 51.0–87.9 MHz over tt / ss / ff, the logic bench counted the LOL slip's failures
 (19), and the monitor fault (gc_dcm_cmp's swap select tied to VSS, design review D4) read monitor_accuracy
 at 2.44–2.5 % against its 1 %.
@@ -150,29 +150,30 @@ Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cos
 decks and their steps are described in doc/benches.md and doc/failures.md. Budgets are CPU seconds of one
 run at its slowest point (the plan's Sign-off cost table), since a later machine may have fewer cores;
 wall time follows the machine's load. "Before" is the sign-off run of c6c3b01 (the doubler: its design
-runs of a4a412f); "now" is the sign-off run of 446b86e, with the machine full (load 9–17 on 8 cores).
+runs of a4a412f); "now" is the sign-off run of 6468314, with the machine full.
 
 | bench | runs | budget, CPU a run | CPU a run, before | CPU a run, now | wall a run, now | what changed |
 |---|---|---|---|---|---|---|
-| loop | 9 | 1,250 s | 953–1,246 s | 757–964 s | 12.3–15.7 min | — |
-| model_check | 3 | 1,500 s | 1,095–1,268 s | 1,083–1,316 s | 13.4–17.7 min | REF stepped early and then late by the lock window (R38) |
-| model | 3 | 750 s | 687–729 s | 640–657 s | 10.6–11.9 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26) |
-| osc | 6 | 600 s | 308–435 s | 194–273 s | 3.6–4.6 min | — |
-| supply | 6 | 400 s | 316–383 s | 241–307 s | 4.3–7.2 min | — |
-| monitor | 3 | 320 s | 301–306 s | 271–275 s | 5.9–6.3 min | — |
-| doubler | 6 | 1,500 s | 2,923–4,521 s | 1,087–1,404 s | 15.2–24.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9) |
+| loop | 9 | 1,250 s | 953–1,246 s | 795–1,026 s | 13.2–16.3 min | — |
+| model_check | 3 | 1,500 s | 1,095–1,268 s | 1,272–1,486 s | 12.7–16.3 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13) |
+| model | 3 | 750 s | 687–729 s | 646–688 s | 11.4–12.0 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26) |
+| osc | 6 | 600 s | 308–435 s | 199–272 s | 3.6–4.7 min | — |
+| supply | 6 | 400 s | 316–383 s | 240–316 s | 4.3–6.9 min | — |
+| monitor | 3 | 320 s | 301–306 s | 276–301 s | 6.4 min | — |
+| doubler | 6 | 1,500 s | 2,923–4,521 s | 1,151–1,474 s | 17.1–25.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9) |
 | char_cp, char_lockwin | 6 | 180 s | 90–180 s | — | — | rows `pll_icp`, `lockwin_window` |
-| logic | 1 | 60 s | — | — | 51 s | — |
+| logic | 1 | 60 s | — | — | 1.1 min | — |
 
-The whole `.ci/run` of 446b86e took 4,292 s (71.5 min) on a clean clone here with an empty HOME: 3,610 s
-for the spec part, 674 s for the three faults and the rest for set-up and pytest, against this issue's
-75 minutes. A second `.ci/run`, of 73d3058 (documents, the regenerated step cases and a study script's
-kit path since 446b86e), printed the same figures in every row but took 5,210 s (86.8 min): every bench's CPU was
-17–38 % higher on the same machine with the same decks (doubler 1,411–1,729 s, over 1,500 s at five of
-six points; model 743–777 s; loop 1,013–1,332 s). So the budgets hold on the faster of the two runs
-only, and `signoff/pending` keeps `cost_doubler`, `cost_model`, `cost_loop` and `ci_time` open. The landing that added the doubler bench took 5,795 s, and the sign-off run of c6c3b01
-3,271 s before the doubler bench existed. The doubler's six runs now take 7,836 s of CPU in all, against
-21,500 s in its design runs of a4a412f. A run's wall time is from its start to its end (the run folder's
+The whole `.ci/run` of 6468314 took 4,041 s (67.3 min) on a clean clone here with an empty HOME: 3,508 s
+for the spec part, 525 s for the three faults and the rest for set-up and pytest, against the 75 minutes
+of issue "The doubler bench within its budget, and the model at both signs of the step". Runs start in
+the order of the rows that read them, eight at a time, so model_check starts last; its two steps now run
+at once from the lock point (doc/failures.md C13), and it ended 3,508 s into the spec part. Earlier
+clean-clone runs of the same decks took 4,292 s (446b86e), 5,210 s (73d3058) and 5,106 s (the landing of
+331480f): the machine's speed varies by 17–38 % in every bench from one run to the next. In the run of
+6468314 the doubler at ff 437.5 MHz (1,474 s) and model_check at ff (1,486 s) sit within 2 % of their
+1,500 s, so on the slower of those states both would exceed their budget. The landing that added the
+doubler bench took 5,795 s, and the sign-off run of c6c3b01 3,271 s before the doubler bench existed. A run's wall time is from its start to its end (the run folder's
 first and last file); the benches' own `cost_wall_s` adds up the wall time of decks that run side by side.
 
 ## Files

@@ -58,7 +58,7 @@ access are in `doc/registers.md`.
   quarter ring period ahead) the logic's hand-over came at reference period 36–95, and the error at
   the mux stayed within 3 ps from one period after it at the latest (settling run).
 
-## Model (phase-domain, from the blocks measured at each corner; model bench design runs of d947767, model_check from the sign-off run of 446b86e)
+## Model (phase-domain, from the blocks measured at each corner; model bench design runs of d947767, model_check from the sign-off run of 6468314)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -76,7 +76,7 @@ access are in `doc/registers.md`.
 | MDLL pump, charge a period out to the lock window: I+ / I−; lock point (FB − REF) | 317.5 / 312.3 µA; +1.57 ps | 236.7 / 233.2 µA; +1.32 ps | 453.0 / 445.9 µA; +1.46 ps |
 | PLL pump, the same: I+ / I− | 20.6 / 20.2 µA | 15.5 / 15.3 µA | 28.5 / 27.8 µA |
 | MDLL pump's path: R with the bypass across it; share of its charge at VCTL | 0.79 kΩ; 7e-7 | 1.09 kΩ; 6e-5 | 0.55 kΩ; 0 |
-| model against the transistor loop from the MDLL lock point, REF early / late by the lock window (model_check) | 8.31 / 12.47 % | 13.27 / 13.35 % | 3.44 / 12.08 % |
+| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check) | 8.31 / 11.73 % | 13.27 / 14.54 % | 3.44 / 10.28 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The MDLL pump moves 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps, so its charge
