@@ -168,7 +168,7 @@ The whole `.ci/run` of 6468314 took 4,041 s (67.3 min) on a clean clone here wit
 for the spec part, 525 s for the three faults and the rest for set-up and pytest, against the 75 minutes
 of issue "The doubler bench within its budget, and the model at both signs of the step". Runs start in
 the order of the rows that read them, eight at a time, so model_check starts last; its two steps now run
-at once from the lock point (doc/failures.md C13), and it ended 3,508 s into the spec part. Earlier
+at once from the lock point (doc/failures.md C13), and it ended 3,508 s into the spec part. A second clean-clone `.ci/run`, of d28663c (documents and the step cases regenerated from the first), took 3,878 s (64.6 min): spec part 3,351 s, faults 518 s, doubler 1,034–1,357 s and model_check 1,133–1,343 s of CPU a run. Earlier
 clean-clone runs of the same decks took 4,292 s (446b86e), 5,210 s (73d3058) and 5,106 s (the landing of
 331480f): the machine's speed varies by 17–38 % in every bench from one run to the next. In the run of
 6468314 the doubler at ff 437.5 MHz (1,474 s) and model_check at ff (1,486 s) sit within 2 % of their
