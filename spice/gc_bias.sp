@@ -1,4 +1,4 @@
-* gc_bias: pump and comparator bias, ring head bias, VMID
+* gc_bias: pump, comparator and ring head bias, VMID
 .subckt gc_bias EN IBN VBP VBC VMID VDD VSS
 MIE ENB EN VSS VSS nmos_lvt nfin=1 l=20n   $ EN inverter, logic only
 MIP ENB EN VDD VDD pmos_lvt nfin=1 l=20n
@@ -10,31 +10,75 @@ MSB rb ENB VDD VDD pmos_lvt nfin=4 l=20n   $ enable switch of the VBC reference
 R2 rb VBC {31k*rscale}                     $ 10 uA at tt into the VBC diode
 MD2 VBC VBC VSS VSS nmos_lvt nfin=2 l=40n  $ VBC diode, same unit as IBN
 MO2 VBC ENB VSS VSS nmos_lvt nfin=1 l=20n  $ EN low: VBC to VSS
-* VBP: a 1-fin replica of the heads carrying a nearly supply-independent sink minus an injector that
-* grows with VDD, so the head current falls as VDD rises and cancels the ring's own supply push.
-* The sink: I = Vgs(MRN1)/R5, about 2 uA at tt
-MRN1 X A VSS VSS nmos_lvt nfin=4 l=40n     $ reference device: its Vgs (about 0.25 V) sits across R5
-R5 A VSS {120k*rscale}                     $ sets the reference current; same kind as R6 (ratio holds over spread)
-MRN2 pg X A VSS nmos_slvt nfin=16 l=20n    $ closes the loop; slvt, 16 fins: low Vgs keeps X near 0.42 V, MRP2 in saturation
-MRP1 pg pg VDD VDD pmos_lvt nfin=1 l=40n   $ PMOS mirror diode
-MRP2 X pg VDD VDD pmos_lvt nfin=1 l=40n    $ mirror output into MRN1
-CX X VSS {5f*cscale}                       $ compensation: without it the reference loop oscillates (A 0.17-0.28 V at ff); 5 fF settles it within 2.6 ns at ss
-MRPO pg EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: mirror off
-MRXO X ENB VSS VSS nmos_lvt nfin=1 l=20n   $ EN low: X to VSS (a DC path)
-MSU1 sb X VDD VDD pmos_rvt nfin=1 l=40n    $ start-up: while X is low (no current), sb high pulls pg down
-MSU2 sb X VSS VSS nmos_lvt nfin=2 l=20n    $ start-up inverter, low threshold: off once X is up
-MSU3 pg sb su VSS nmos_lvt nfin=1 l=40n    $ start-up pull-down on pg
+* VBP: a Vgs/R reference sets the current of a replica of the heads, and a source follower drives VBP
+* from the replica's drain. A resistor from VDD into the reference takes a share of R5's current that
+* grows with VDD, so the head current falls slightly as VDD rises and cancels part of the ring's push.
+* Each device that sets the current is twelve one-fin lines: the bench draws one offset a line, and the
+* lines average their offsets as a device of twelve times the area would.
+MRN1A X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference: Vgs about 0.25 V across R5; 4 fins a line keep X low, so MRP2 stays saturated at ss -40 C
+MRN1B X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1C X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1D X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1E X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1F X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1G X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1H X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1J X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1K X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1M X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+MRN1N X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
+R5 A VSS {2.5k*rscale}                     $ replica current Vgs/R5, about 100 uA at tt
+MSI ri ENB VDD VDD pmos_lvt nfin=4 l=20n   $ enable switch of the feed
+RINJ ri A {30k*rscale}                     $ feed: R5/RINJ sets the supply slope; 20 kohm (scaled) and below let MRN1 fall into weak inversion at ff 125 C
+MRN2 W X A VSS nmos_slvt nfin=144 l=20n    $ closes the reference loop; 12 fins a reference line keep X low
+MPDA W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica of the heads; l=40n follows VDD less than l=20n through its output conductance
+MPDB W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDC W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDD W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDE W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDF W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDG W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDH W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDJ W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDK W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDM W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MPDN W VBP VDD VDD pmos_lvt nfin=1 l=40n   $ replica line
+MRP2A X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror from the heads' gate into MRN1
+MRP2B X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2C X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2D X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2E X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2F X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2G X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2H X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2J X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2K X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2M X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MRP2N X VBP VDD VDD pmos_lvt nfin=1 l=40n   $ mirror line
+MNFA VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower onto VBP; 4 fins a line keep its Vgs low, so the replica keeps its Vsd at ff 125 C
+MNFB VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFC VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFD VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFE VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFF VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFG VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFH VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFJ VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFK VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFM VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MNFN VDD W VBP VSS nmos_slvt nfin=4 l=20n   $ follower line
+MPDL VBP IBN rpd VSS nmos_lvt nfin=16 l=40n $ follower load from IBN, about 80 uA at tt whatever VBP, so the follower's Vgs holds
+MPDS rpd EN VSS VSS nmos_lvt nfin=4 l=20n  $ EN low: no current in the follower
+CW W VSS {30f*cscale}                      $ dominant pole of the replica loop
+CX X VSS {5f*cscale}                       $ the reference loop's pole
+MWO W EN VDD VDD pmos_lvt nfin=1 l=20n     $ EN low: W to VDD, follower off
+MRXO X ENB VSS VSS nmos_lvt nfin=1 l=20n   $ EN low: X to VSS
+MSU1 sb X VDD VDD pmos_rvt nfin=1 l=40n    $ start-up: while X is low (no current), sb high pulls W down
+MSU2 sb X VSS VSS nmos_lvt nfin=2 l=20n    $ start-up inverter, off once X is up
+MSU3 W sb su VSS nmos_lvt nfin=1 l=40n     $ start-up pull-down on W
 MSU4 su EN VSS VSS nmos_lvt nfin=1 l=20n   $ start-up only while EN
-MNS VBP A VSS VSS nmos_lvt nfin=60 l=40n   $ sink: 15 x the reference device (~31 uA at tt); sets the diode current 9 uA and so the compensation: 64 fins gave ring |s| +0.28 tt, +0.36 ss
-* injector: (VDD - Vsg)/R6 mirrored 2:1 into VBP, grows with VDD (relative slope ~2)
-MPB pi pi VDD VDD pmos_lvt nfin=2 l=20n    $ injector diode
-R6 pi rbx {32k*rscale}                     $ sets the injector current, ~11 uA at tt; the compensation's size is R5/R6
-MRB rbx EN VSS VSS nmos_lvt nfin=4 l=20n   $ EN low: injector branch off
-MPI VBP pi VDD VDD pmos_lvt nfin=4 l=20n   $ injector: 2 x the diode branch (~22 uA at tt)
-MPD VBP VBP VDD VDD pmos_lvt nfin=1 l=20n  $ VBP diode, 1 fin at ~11 uA: VDD-VBP ~0.44 V at tt; heads are 4 x 80 fins
 MPO VBP EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: VBP to VDD (heads off)
-CD VBP VDD {20f*cscale}                   $ decap to VDD against head kickback; 20 fF (not 100): VBP settles in ~2 ns at ss (the 100 fF of the
-*                                            first design took 4 ns, and the supply bench measured the ring before that: failure F9)
+CD VBP VDD {500f*cscale}                   $ decap to VDD: holds VBP against the kick of gc_refbuf's replicas at REF's edges (R35); 20 fF left a 0.9 ps dip
 * VMID buffer (design review R13): FORCE pulls the loop filter (C1 10 pF, C2 0.5 pF) to VMID, so VMID needs a
 * low source impedance. Class-AB source-follower pair (NMOS up, PMOS down) biased by replica diodes
 * around the divider node vref: at rest both followers carry K x the replica current, VMID = vref; a
@@ -56,11 +100,8 @@ Cw_rb rb VSS {cwire}
 Cw_IBN IBN VSS {cwire}
 Cw_VBC VBC VSS {cwire}
 Cw_VBP VBP VSS {cwire}
-Cw_rbx rbx VSS {cwire}
-Cw_pi pi VSS {cwire}
 Cw_su su VSS {cwire}
 Cw_sb sb VSS {cwire}
-Cw_pg pg VSS {cwire}
 Cw_A A VSS {cwire}
 Cw_X X VSS {cwire}
 Cw_VMID VMID VSS {cwire}
@@ -68,4 +109,7 @@ Cw_vref vref VSS {cwire}
 Cw_pb pb VSS {cwire}
 Cw_gn gn VSS {cwire}
 Cw_gp gp VSS {cwire}
+Cw_W W VSS {cwire}
+Cw_rpd rpd VSS {cwire}
+Cw_ri ri VSS {cwire}
 .ends
