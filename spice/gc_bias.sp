@@ -78,7 +78,7 @@ MSU2 sb X VSS VSS nmos_lvt nfin=2 l=20n    $ start-up inverter, off once X is up
 MSU3 W sb su VSS nmos_lvt nfin=1 l=40n     $ start-up pull-down on W
 MSU4 su EN VSS VSS nmos_lvt nfin=1 l=20n   $ start-up only while EN
 MPO VBP EN VDD VDD pmos_lvt nfin=1 l=20n   $ EN low: VBP to VDD (heads off)
-CD VBP VDD {500f*cscale}                   $ decap to VDD: holds VBP against the kick of gc_refbuf's replicas at REF's edges (R35); 20 fF left a 0.9 ps dip
+CD VBP VDD {20f*cscale}                    $ decap to VDD against the heads' kickback; 20 fF keeps VBP within 1 % of its final value 1 ns after EN at ss -40 C (500 fF took 12 ns)
 * VMID buffer (design review R13): FORCE pulls the loop filter (C1 10 pF, C2 0.5 pF) to VMID, so VMID needs a
 * low source impedance. Class-AB source-follower pair (NMOS up, PMOS down) biased by replica diodes
 * around the divider node vref: at rest both followers carry K x the replica current, VMID = vref; a
