@@ -27,7 +27,7 @@ MRN1J X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
 MRN1K X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
 MRN1M X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
 MRN1N X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line
-R5 A VSS {2.5k*rscale}                     $ replica current Vgs/R5, about 100 uA at tt
+R5 A VSS {2.5k*rscale}                     $ carries the replica current and the feed's: about 81 + 15 uA at tt
 MSI ri ENB VDD VDD pmos_lvt nfin=4 l=20n   $ enable switch of the feed
 RINJ ri A {30k*rscale}                     $ feed: R5/RINJ sets the supply slope; 20 kohm (scaled) and below let MRN1 fall into weak inversion at ff 125 C
 MRN2 W X A VSS nmos_slvt nfin=144 l=20n    $ closes the reference loop; 12 fins a reference line keep X low
