@@ -37,10 +37,11 @@ SPREAD_BAND = 7
 SPREAD_SEEDS = range(1, 17)
 SPREAD_SIGMA = 0.015
 # Each deck takes a 1 ns operating point and reads 1.0-2.5 ns, all at a 2 ps step, so the window opens
-# 2 ns after the bias starts. With bias_replica.sp run to 3 ns (ff -40 C, ss -40 C, ss 125 C, seeds 0-3)
-# this read within 0.002 % of a 2 ns operating point, any 0.5 ns from 0.5 ns agreed to 0.005 %, and a
-# 2 ps step moved a seed's offset by at most 0.003 % against 1 ps. The slowest point, ss -40 C at
-# 2.76 GHz, makes four periods in the window. A deck costs 5-7 s of CPU (18 s at 1 ps and 4 ns).
+# 2 ns after the bias starts. With bias_replica.sp run to 3 ns (seeds 0-3 at ff and ss -40 C, 0-1 at ss
+# 125 C) this read within 0.002 % of a 2 ns operating point and any 0.5 ns from 0.5 ns on agreed to
+# 0.011 %. A 2 ps step moved seeds 1-3's offsets by at most 0.003 % against 1 ps at ff -40 C. The
+# slowest point, ss -40 C at 2.76 GHz, makes four periods in the window. The 17 decks took 96-134 s of
+# CPU a run with the machine loaded (ss -40 C to ff -40 C), where one 4 ns deck at 1 ps took 18 s.
 SPREAD_SETTLE = 1.0e-9
 SPREAD_STOP = 2.5e-9
 SPREAD_STEP = 2e-12

@@ -52,6 +52,15 @@ deck at 2 ps. It steps every chosen band at the low end and then in reverse at t
 first high-end level gets 1.2 ns to settle. Two decks saved 4–10 s of wall time there in a trial run
 but cost 25–30 s more ngspice time, because every deck pays about 15 s for its operating point.
 
+The bias-spread check (design review R33) runs the ring of four with gc_bias alone, at band 7 with
+VCTL held at VDD/2 and 0.5 fF on each tap. It runs the nominal netlist and then seeds 1–16 with
+delvtrand N(0, 15 mV) written on gc_bias's transistors only, every other cell nominal, two decks at
+once. Each deck finds its operating point by a 1 ns pseudo-transient at 2 ps and reads the ring over
+1.0–2.5 ns at 2 ps, so the window opens 2 ns after the bias starts, about twice the time VBP needs
+to settle. A seed whose ring stops, or makes fewer than two periods in the window, counts as −100 %, and
+the run log says so for that seed. A deck that fails stops the bench. The 17 decks cost 96–134 s of
+CPU a run with the machine loaded.
+
 | figure | meaning |
 |---|---|
 | f_b*k*_lo_ghz, f_b*k*_hi_ghz | band k at the window's low and high end |
@@ -60,6 +69,8 @@ but cost 25–30 s more ngspice time, because every deck pays about 15 s for its
 | span_min_pct | least band span (f_hi / f_lo − 1) |
 | vctl_3g5_v, vctl_4g5_v | VCTL for 3.5 and 4.5 GHz in the band that holds each nearest its window's middle |
 | drift_margin_pct | least margin of 3.5, 4.0 and 4.5 GHz inside the chosen bands' windows after the drift to the other temperature and supply end (a second tuning run of the chosen bands only) |
+| bias_spread_pct | largest \|f_seed / f_nominal − 1\| over seeds 1–16 with offsets on gc_bias alone, in % (a stopped seed counts as 100) |
+| bias_spread_min_pct, bias_spread_max_pct | the seeds' least and greatest signed offsets |
 
 ## supply
 
