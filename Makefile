@@ -81,12 +81,14 @@ $(CHAR_OUT)/%.log:
 
 # The corners' crossings (signoff/crossings.toml.in): each block's shortest bench once at each crossing,
 # then every figure into doc/crossings.md: make crossings
-# osc and monitor run two ngspice processes of their own, so their runs go one at a time in one queue and the
-# decks one at a time in another, three processes in all. The decks in CROSS_LATE follow osc and monitor in
-# the first queue to even out the two.
-CROSS_BENCHES := osc monitor char_ring char_cp char_cp_mdll char_div8 char_pfd char_lockwin char_doubler char_monitor char_force
+# A bench run at one reference frequency is named BENCH-FREF (supply-437.5e6).
+# osc, monitor and supply run two ngspice processes of their own, so their runs go one at a time in one queue
+# and the decks one at a time in another, three processes in all. The decks in CROSS_LATE follow them in the
+# first queue to even out the two.
+CROSS_BENCHES := osc monitor supply-437.5e6 supply-562.5e6 char_ring char_cp char_cp_mdll char_div8 char_pfd \
+  char_lockwin char_doubler char_monitor char_force
 CROSS_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
-CROSS_PAIRS := osc monitor
+CROSS_PAIRS := osc monitor supply-437.5e6 supply-562.5e6
 CROSS_LATE := char_monitor char_force
 CROSS_OUT ?= build/crossings
 cross_runs = $(foreach bench,$(1),$(foreach corner,$(CROSS_CORNERS),$(CROSS_OUT)/$(bench).$(corner).log))
@@ -111,11 +113,15 @@ crossings-first:
 crossings-second:
 	$(MAKE) -j1 $(CROSS_SECOND_RUNS)
 
-# osc judges its rows at both temperature ends; at a crossing it runs at the crossing's own temperature
+# osc and supply judge rows at both temperature ends; at a crossing they run at the crossing's own temperature
+cross_bench = $(firstword $(subst -, ,$(basename $*)))
+cross_fref = $(word 2,$(subst -, ,$(basename $*)))
+cross_corner = $(subst .,,$(suffix $*))
 $(CROSS_OUT)/%.log:
-	@echo "crossings: $(basename $*) at $(subst .,,$(suffix $*))"
-	signoff sim $(CROSS_OUT)/gerbera-crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
-	  $(if $(filter osc,$(basename $*)),--at temp=$(temp_$(subst .,,$(suffix $*)))) --out $(CROSS_OUT)/$* > $@.part 2>&1; \
+	@echo "crossings: $(basename $*) at $(cross_corner)"
+	signoff sim $(CROSS_OUT)/gerbera-crossings.toml $(cross_bench) --corner $(cross_corner) \
+	  $(if $(filter osc supply,$(cross_bench)),--at temp=$(temp_$(cross_corner))) $(if $(cross_fref),--at fref=$(cross_fref)) \
+	  --out $(CROSS_OUT)/$* > $@.part 2>&1; \
 	echo "signoff_exit = $$?" >> $@.part
 	mv $@.part $@
 

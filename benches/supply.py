@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcsim  # noqa: E402
 from measure.wave import WaveError  # noqa: E402
 from gcsim import BenchError, figure, ring_freq  # noqa: E402
-from measure.edges import crossings  # noqa: E402
+from measure.edges import bad_edges, crossings  # noqa: E402
 from measure.jitter import tie_jitter  # noqa: E402
 
 RIPPLE_V, RIPPLE_F, RIPPLE_AT = 10e-3, 100e6, 6e-9
@@ -57,13 +57,28 @@ def main():
     figure("s_ring", s)
     figure("abs_s_ring", abs(s))
 
-    # measure CLKOUT's TIE under the ripple
+    # count CLKOUT's bad edges under the ripple
     t, w = ripple.result()
-    clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
-    clk = clk[clk >= ripple_at + 0.05 / RIPPLE_F]
-    jit = tie_jitter(clk, period=1.0 / (16 * fref))
-    figure("pj_pp_ps", jit.pkpk_s * 1e12)
-    figure("pj_rms_ps", jit.rms_s * 1e12)
+    judged, period = ripple_at + 0.05 / RIPPLE_F, 1.0 / (16 * fref)
+    bad = bad_edges(t, w["v(CLKOUT)"], vdd, period, start=judged)
+    for edge in bad:
+        print(f"CLKOUT {edge.kind} edge at {edge.time_s * 1e9:.4f} ns", flush=True)
+    count = {kind: sum(edge.kind == kind for edge in bad) for kind in ("lost", "doubled", "runt")}
+    for kind, n in count.items():
+        figure(f"clkout_{kind}_edges", n)
+    figure("clkout_bad_edges", len(bad))
+
+    # measure CLKOUT's TIE under the ripple
+    # A lost or doubled edge leaves no period to measure TIE against, so the jitter figures are left
+    # out and the jitter rows fail for want of them.
+    if count["lost"] or count["doubled"]:
+        print(f"supply: pj_pp_ps and pj_rms_ps not measured: CLKOUT has {count['lost']} lost and "
+              f"{count['doubled']} doubled edges from {judged * 1e9:.3f} ns", flush=True)
+    else:
+        clk = crossings(t, w["v(CLKOUT)"], vdd / 2, "rise")
+        jit = tie_jitter(clk[clk >= judged], period=period)
+        figure("pj_pp_ps", jit.pkpk_s * 1e12)
+        figure("pj_rms_ps", jit.rms_s * 1e12)
     pool.shutdown()
     figure("bench_elapsed_s", time.monotonic() - began)
     run.cost()

@@ -1,4 +1,6 @@
-"""Edge times by linear interpolation of threshold crossings; periods of edge sequences."""
+"""Edge times by linear interpolation of threshold crossings; periods of edge sequences; a clock's bad edges."""
+
+from typing import NamedTuple
 
 import numpy as np
 
@@ -8,6 +10,8 @@ from .wave import MAX_SPAN_S, MAX_VOLTS, WaveError, check_finite, check_time, ch
 REGULAR = 0.5
 # Shortest period taken as seconds (10 THz); shorter means other units.
 MIN_PERIOD_S = 1e-13
+# A runt is a high phase that stays below 80 % of VDD, or a low phase above 20 %, between two VDD/2 crossings.
+RUNT_HIGH, RUNT_LOW = 0.8, 0.2
 
 
 def crossings(t, v, level, direction="rise", vmax=MAX_VOLTS):
@@ -126,3 +130,59 @@ def frequency(t, v, level, cycles=None):
     check_edges(up, least=2, name="rising crossings")
     check_tail(np.asarray(t, float), np.asarray(v, float), up, level, "rising crossing")
     return (up.size - 1) / (up[-1] - up[0])
+
+
+class BadEdge(NamedTuple):
+    time_s: float  # the rising crossing, or where a lost one was due
+    kind: str      # lost, doubled or runt
+
+
+def bad_edges(t, v, vdd, period, start=None, stop=None):
+    """Bad edges of a clock against its expected period over [start, stop] (default: the whole run),
+    sorted by time. Lost: an interval between rising crossings of vdd/2 longer than 1.5 periods, one
+    for each period that it misses; the gaps from start to the first rise and from the last rise to
+    stop count too, so a clock with no edge reads lost over the whole window. Doubled: an interval
+    shorter than half a period. Runt: a high phase that stays below 80 % of vdd, or a low phase that
+    stays above 20 %, between two crossings of vdd/2."""
+    t = check_time(t)
+    v = check_finite(t, v)
+    check_volts(v)
+    vdd, period = float(vdd), float(period)
+    if not (np.isfinite(vdd) and 0 < vdd <= MAX_VOLTS):
+        raise WaveError(f"supply {vdd:g} V is not a positive voltage up to {MAX_VOLTS:g} V (given in mV? wrong units)")
+    if not (np.isfinite(period) and MIN_PERIOD_S <= period <= MAX_SPAN_S):
+        raise WaveError(f"period {period:g} is not a time in seconds (wrong units?)")
+    start = float(t[0] if start is None else start)
+    stop = float(t[-1] if stop is None else stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise WaveError(f"window {start:g} to {stop:g} s lies outside the run, {t[0]:g} to {t[-1]:g} s")
+    if stop - start < 2 * period:
+        raise WaveError(f"window of {(stop - start) * 1e12:.4g} ps holds less than two periods (too few periods)")
+    level = vdd / 2
+    rises = crossings(t, v, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    found = []
+
+    # lost: long gaps, the window's ends included
+    bounds = np.concatenate(([start], rises, [stop]))
+    for k in range(bounds.size - 1):
+        gap = bounds[k + 1] - bounds[k]
+        if gap <= (1 + REGULAR) * period:
+            continue
+        between_edges = 0 < k < bounds.size - 2
+        missed = max(1, round(gap / period) - 1) if between_edges else int(gap // period)
+        found += [BadEdge(float(bounds[k] + j * gap / (missed + 1)), "lost") for j in range(1, missed + 1)]
+
+    # doubled: short intervals
+    short = np.nonzero(np.diff(rises) < (1 - REGULAR) * period)[0]
+    found += [BadEdge(float(rises[k + 1]), "doubled") for k in short]
+
+    # runt: phases that fall short of 80 % or 20 % of vdd
+    falls = crossings(t, v, level, "fall")
+    falls = falls[(falls >= start) & (falls <= stop)]
+    marks = sorted([(float(x), True) for x in rises] + [(float(x), False) for x in falls])
+    for (begin, high), (end, _) in zip(marks, marks[1:]):
+        inside = v[np.searchsorted(t, begin, "right"):np.searchsorted(t, end, "left")]
+        if not inside.size or (np.max(inside) < RUNT_HIGH * vdd if high else np.min(inside) > RUNT_LOW * vdd):
+            found.append(BadEdge(begin, "runt"))
+    return sorted(found)

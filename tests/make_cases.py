@@ -40,7 +40,22 @@ MODULATED = {
 RATIO = 16
 REF_PERIODS = 3
 
-KNOWN = {**SQUARE, **MODULATED}
+# name: a 7 GHz trapezoid clock of CLOCK_PERIODS periods with one fault at rising edge CLOCK_FAULT
+#   lost:    that edge's pulse left out
+#   doubled: a second whole pulse in the low phase after it (0.6 to 0.75 of a period)
+#   runt:    its high phase peaks at 60 % of VDD
+CLOCK = {
+    "clk_clean": dict(fault=None),
+    "clk_lost": dict(fault="lost"),
+    "clk_doubled": dict(fault="doubled"),
+    "clk_runt": dict(fault="runt"),
+}
+CLOCK_F = 7e9
+CLOCK_PERIODS = 16
+CLOCK_FAULT = 8
+CLOCK_T0 = 20e-12
+
+KNOWN = {**SQUARE, **MODULATED, **CLOCK}
 
 
 def _line(*values):
@@ -120,6 +135,27 @@ def modulated(p):
     return rows
 
 
+def clock_rise(n):
+    """Time of the clock's n-th rising crossing of VDD/2 (the middle of its ramp)."""
+    return CLOCK_T0 + n / CLOCK_F
+
+
+def clock(fault):
+    """Corners of a trapezoid clock (duty 50 %) with the named fault at edge CLOCK_FAULT."""
+    period, h = 1 / CLOCK_F, TR_TRAP / 2
+    rows = [(0.0, 0.0)]
+    for n in range(CLOCK_PERIODS):
+        r = clock_rise(n)
+        top = 0.6 * VDD if fault == "runt" and n == CLOCK_FAULT else VDD
+        if not (fault == "lost" and n == CLOCK_FAULT):
+            rows += [(r - h, 0.0), (r + h, top), (r + period / 2 - h, top), (r + period / 2 + h, 0.0)]
+        if fault == "doubled" and n == CLOCK_FAULT:
+            rows += [(r + 0.6 * period - h, 0.0), (r + 0.6 * period + h, VDD),
+                     (r + 0.75 * period - h, VDD), (r + 0.75 * period + h, 0.0)]
+    rows.append((clock_rise(CLOCK_PERIODS) - h, 0.0))
+    return rows
+
+
 def build():
     """{file name: text} of every case."""
     cases = {}
@@ -132,6 +168,12 @@ def build():
                 "half": lambda: f"half-rate TIE +-{p['amp'] * 1e12:g} ps"}[p["kind"]]()
         cases[name + ".txt"] = _text(f"{p['f'] / 1e9:g} GHz = {RATIO}*fref, {REF_PERIODS} reference periods, " + what,
                                      modulated(p))
+    for name, p in CLOCK.items():
+        what = {None: "no fault", "lost": f"rising edge {CLOCK_FAULT} left out",
+                "doubled": f"a second pulse after rising edge {CLOCK_FAULT}",
+                "runt": f"the high phase after rising edge {CLOCK_FAULT} peaks at 60 % of VDD"}[p["fault"]]
+        cases[name + ".txt"] = _text(f"clock {CLOCK_F / 1e9:g} GHz, {CLOCK_PERIODS} periods, 0-{VDD} V, " + what,
+                                     clock(p["fault"]))
     # garbled input
     base = square(8e9, 0.5, 3)
     cases["bad_empty.txt"] = _text("no samples", [])

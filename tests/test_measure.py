@@ -16,6 +16,7 @@ sys.path.insert(0, HERE)
 
 import make_cases as mc  # noqa: E402
 from measure.duty import duty  # noqa: E402
+from measure.edges import bad_edges as clock_bad_edges  # noqa: E402
 from measure.edges import edges, fit_period, frequency, periods  # noqa: E402
 from measure.jitter import band_rms, integrated_jitter, period_jitter, tie, tie_jitter  # noqa: E402
 from measure.spur import line_spectrum, ref_spur, ref_spur_wave, whole_ref_periods  # noqa: E402
@@ -265,6 +266,55 @@ def test_runt_is_refused():
     v[high[len(high) // 2]] = 0.0  # a glitch low inside a high phase
     with pytest.raises(WaveError, match="irregular"):
         duty(t, v, vdd=VDD)
+
+
+# ---- a clock's bad edges ----
+
+CLOCK_BAD = {
+    "clk_clean": [],
+    "clk_lost": [(mc.clock_rise(mc.CLOCK_FAULT), "lost")],
+    "clk_doubled": [(mc.clock_rise(mc.CLOCK_FAULT + 1), "doubled")],
+    "clk_runt": [(mc.clock_rise(mc.CLOCK_FAULT), "runt")],
+}
+
+
+@pytest.mark.parametrize("name", sorted(mc.CLOCK))
+def test_bad_edges_known(name):
+    t, v = load(name + ".txt")
+    found = clock_bad_edges(t, v, VDD, 1 / mc.CLOCK_F)
+    assert [edge.kind for edge in found] == [kind for _, kind in CLOCK_BAD[name]]
+    for edge, (when, _) in zip(found, CLOCK_BAD[name]):
+        assert abs(edge.time_s - when) <= 5e-12
+
+
+def test_bad_edges_window():
+    t, v = load("clk_lost.txt")
+    period = 1 / mc.CLOCK_F
+    assert clock_bad_edges(t, v, VDD, period, start=mc.clock_rise(mc.CLOCK_FAULT + 1)) == []
+    assert [edge.kind for edge in clock_bad_edges(t, v, VDD, period, start=mc.clock_rise(2))] == ["lost"]
+
+
+def test_bad_edges_stopped_clock():
+    """A clock that stops, or never crosses VDD/2, reads lost edges over the window: never none."""
+    t, v = load("bad_clipped.txt")
+    found = clock_bad_edges(t, v, VDD, 1 / 8e9)
+    assert [edge.kind for edge in found] == ["lost"] * 8
+    t, v = load("bad_never_crossing.txt")
+    found = clock_bad_edges(t, v, VDD, 1 / 8e9)
+    assert [edge.kind for edge in found] == ["lost"] * 7
+
+
+def test_bad_edges_garbled():
+    t, v = load("clk_clean.txt")
+    period = 1 / mc.CLOCK_F
+    with pytest.raises(WaveError, match="wrong units"):
+        clock_bad_edges(t, v, VDD * 1e3, period)
+    with pytest.raises(WaveError, match="wrong units"):
+        clock_bad_edges(t, v, VDD, period * 1e12)
+    with pytest.raises(WaveError, match="outside the run"):
+        clock_bad_edges(t, v, VDD, period, start=t[-1] + period)
+    with pytest.raises(WaveError, match="too few periods"):
+        clock_bad_edges(t, v, VDD, period, start=t[-1] - period)
 
 
 # ---- garbled edge sequences ----

@@ -82,9 +82,20 @@ supply sensitivity comes from two free-running runs at 1 ps at VDD − 2 % and +
 the ripple run on a second ngspice process. Every deck finds its operating point by the 2 ns
 pseudo-transient at a 2 ps step, which leaves VBP and the lock figure as the 1 ps one does.
 
+Before the jitter is measured, CLKOUT's edges over the same span are checked against the expected
+period T = 1/(16 fref), and each bad edge is printed with its time and kind. An interval between
+rising crossings of VDD/2 longer than 1.5 T counts as lost edges, one for each period it misses, and
+one shorter than 0.5 T as a doubled edge. The span's start and end count as edges, so a clock that
+stops reads as lost edges to the end of the run. A runt is a high phase that stays below 80 % of VDD,
+or a low phase that stays above 20 %, between two VDD/2 crossings. With a lost or doubled edge the TIE
+has no period to be measured against, so pj_pp_ps and pj_rms_ps are not printed and the jitter rows
+fail for want of a figure.
+
 | figure | meaning |
 |---|---|
 | pj_pp_ps, pj_rms_ps | TIE of CLKOUT's rising edges against the ideal 16 fref clock over two ripple periods |
+| clkout_lost_edges, clkout_doubled_edges, clkout_runt_edges | CLKOUT's lost, doubled and runt edges over the same span |
+| clkout_bad_edges | the sum of the three |
 | s_ring, abs_s_ring | (df/f)/(dV/V) of the free-running ring with VCTL held |
 | band, vctl_lock_v, ring_err_pct | the chosen band, the lock value and the ring's remaining error |
 
@@ -632,9 +643,10 @@ writes every figure to doc/characterisation.md.
 
 `make crossings` runs each block's shortest bench once at the four crossings of
 signoff/crossings.toml.in, and doc/crossings.py writes every figure and every missed row to
-doc/crossings.md. osc and monitor run two ngspice processes each, so they go one at a time in one
-queue, followed by char_monitor and char_force. The other decks go one at a time in a second queue,
-which keeps the run at three ngspice processes. osc runs at the crossing's own temperature.
+doc/crossings.md. osc, monitor and supply run two ngspice processes each, so they go one at a time in
+one queue, followed by char_monitor and char_force. The other decks go one at a time in a second queue,
+which keeps the run at three ngspice processes. osc and supply run at the crossing's own temperature,
+and supply runs once at 437.5 MHz and once at 562.5 MHz (the runs supply-437.5e6 and supply-562.5e6).
 
 A run that gives no figure is listed in the generated file with its reason, and the make target
 then fails. The wall times below are from the run folders' file times, with the machine shared by
@@ -644,6 +656,7 @@ other design runs (load average 7 to 12 on 8 cores).
 |---|---|---|---|
 | osc | ring, bias, taps and loads | sign-off bench | 161–222 s (cost_cpu_s 229–294) |
 | monitor | duty-cycle monitor | sign-off bench | 166–245 s (cost_cpu_s 280–377) |
+| supply | ring, bias, divider, doubler and output buffer under supply ripple | sign-off bench | not in that run |
 | char_ring | ring and bias | 58–65 s | 69–111 s |
 | char_cp | PLL-mode pump, FORCE, R bypass | sign-off bench | 70–193 s, and 1,189 s for the failed run at ss_cold (doc/failures.md X1) |
 | char_cp_mdll | MDLL-mode pump | 87–105 s | 94–131 s |
