@@ -13,7 +13,7 @@ MO2 VBC ENB VSS VSS nmos_lvt nfin=1 l=20n  $ EN low: VBC to VSS
 * VBP: a Vgs/R reference sets the current of a replica of the heads, and a source follower drives VBP
 * from the replica's drain. A resistor from VDD into the reference takes a share of R5's current that
 * grows with VDD, so the head current falls slightly as VDD rises and cancels part of the ring's push.
-* Each device that sets the current is twelve one-fin lines: the bench draws one offset a line, and the
+* Each device that sets the current is twelve lines: the bench draws one offset a line, and the
 * lines average their offsets as a device of twelve times the area would.
 MRN1A X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference: Vgs about 0.25 V across R5; 4 fins a line keep X low, so MRP2 stays saturated at ss -40 C
 MRN1B X A VSS VSS nmos_slvt nfin=4 l=40n   $ reference line

@@ -629,6 +629,74 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run: `signoff sim signoff/gerbera.toml supply --corner ss|ff --at fref=437.5e6|562.5e6 --at temp=-40|125`
   on b837e89 with the bias file copied over spice/gc_bias.sp (not committed).
 
+### F28 the resistor feed in the replica loop, attempts toward the landed bias (R33, R34)
+- Circuits: variants of `bias_replica_inj<R>.sp` (F25) on the landed delay cell (80 head fins at l = 20 nm,
+  12-fin floor), and F19's bias with a feed, a held floor or another follower. Each was a plain edit of
+  the study's bias file, not committed.
+- Figures (s at band 7, VCTL 0.35 V, tt 25 / ss −40 / ff 125 °C; spread over seeds 1–16 on gc_bias alone at
+  VCTL = VDD/2):
+  - F25's loop with the replica lines at l = 20 nm: +0.059 / +0.458 / +1.624 with 60 kΩ, and +1.48 to +1.59 at
+    ff 125 °C with 45 and 90 kΩ, because the replica leaves MRN1 in weak inversion there.
+  - F25's loop with l = 40 nm replica lines: 45 kΩ +0.292 / +0.704 / +1.621 (weak inversion again at ff
+    125 °C), 50 kΩ +0.375 / +0.739 / +0.629, 60 kΩ +0.469 / +0.781 / +0.038, 90 kΩ +0.573 / +0.834 / +0.307.
+    Seed spread with 60 kΩ −5.07 to +12.13 % at ff 125 °C. With 90 kΩ −5.60 to +4.08 % at ff 125 °C, −7.79 to
+    +3.74 % at ff −40 °C and −5.45 to +2.60 % at tt 25 °C, seed 15 the worst at each.
+  - The same with each setting device in eight lines (R5 3.75 kΩ, RINJ 45 kΩ): −6.57 to +3.37 % at ff 125 °C.
+  - F19 with a feed of 60 or 120 kΩ: +0.755 / +0.930 / +0.644 and +0.787 / +0.968 / +0.656, because F19's
+    reference follows VDD (F22) and its loop takes the feed back. F19's follower as nmos_lvt or nmos_rvt
+    (the replica nearer triode): +0.835 / +1.027 / +0.670. F19 with the cell's floor held at nominal VDD:
+    +0.705 / +0.808 / +0.610, and +0.796 at ss 125 °C.
+  - F19 in the supply bench at the judged points: 47.5 ps at tt 25 °C and 50.6 ps at ss 125 °C (437.5 MHz,
+    s_ring 0.824 / 0.827), where the landed bias met 45 ps, so F19 alone would have lost two points of the
+    locked row.
+- Cause: the feed lowers s only where the loop passes it on (F25), so F19's loop cannot use it. With F22's
+  loop it lowers s at every point but multiplies the reference's offsets by the share of R5's current it
+  replaces. An operating-point sensitivity run (15 mV on one line, ff −40 °C, four heads on VBP) gave
+  2.12 % of head current a replica line and 1.24 % a reference line with 90 kΩ, against 1.39 and 0.55 %
+  for F19, so four lines are not enough.
+- Fix: the landed bias (F29) takes F22's loop with 90 kΩ's share of feed and twelve lines for every
+  device that sets the current.
+- Run: `python3 benches/bias_study.py --bias <file> --points tt25 ss-40 ff125` and `--seeds 16`, on d92c6f6's
+  tree; the sensitivity run was a plain ngspice operating-point script over the bias's device lines. The
+  supply runs were `signoff sim signoff/gerbera.toml supply --corner tt|ss --at fref=437.5e6` with F19's file
+  copied over spice/gc_bias.sp (b704660).
+
+### F29 the landed head bias: twelve-line replica loop with a resistor feed (R33, R34)
+- Circuit (spice/gc_bias.sp, d92c6f6): a Vgs/R reference (MRN1, nmos_slvt, across R5 = 2.5 kΩ) sets the
+  current of a pmos_lvt replica of the heads at l = 40 nm, and an nmos_slvt source follower drives VBP from
+  the replica's drain. RINJ (30 kΩ) from VDD into the reference takes about 15 µA of R5's current at tt, a
+  share that grows with VDD, so the replica current falls slightly as VDD rises. MRN1, the replica, MRP2
+  and the follower are each twelve lines of one fin (four for MRN1 and the follower), so the bench's
+  per-line offsets average over twelve.
+- Figures (benches/bias_study.py on d92c6f6's circuit):
+  - s at band 7, VCTL 0.35 V: +0.567 tt 25 °C, +0.604 tt −40 °C, +0.462 tt 125 °C, +0.831 ss −40 °C,
+    +0.653 ss 125 °C, +0.397 ff −40 °C, +0.293 ff 125 °C. The replica current's supply slope is −0.16 /
+    0.00 / −0.36 at tt 25 / ss −40 / ff 125 °C (`--dc`), 81 µA in the twelve lines at tt.
+  - Seeds 1–16 on gc_bias alone: −2.41 to +3.23 % at ff −40 °C and −2.84 to +3.93 % at ff 125 °C; every
+    seed's ring runs. Sensitivity (15 mV on one line, ff −40 °C): 0.72 % of head current a replica line,
+    0.41 % a reference line.
+  - Range ends: band 0 top 7.06 / 6.01 GHz at ss −40 / 125 °C, band 15 bottom 2.91 / 2.89 GHz at ff −40 /
+    125 °C. gc_bias 0.210 mW at tt 25 °C (0.161 ss −40 °C, 0.272 ff 125 °C, 0.293 ff −40 °C). From EN, VBP
+    within 1 % of its final value after 0.73 / 1.00 / 0.49 ns at tt 25 / ss −40 / ff 125 °C.
+- Still open: s is above the plan's 0.3 at every point but ff 125 °C. The heads sit in triode (F17), so
+  the ring's own push is +0.6 to +1.0 with a constant head current (F19), and the feed takes off what its
+  mismatch allows. The supply row needs about |s| ≤ 0.72 at ss (F27), which ss −40 °C misses.
+- Run: `python3 benches/bias_study.py --bias spice/gc_bias.sp` with `--points`, `--seeds 16 --points ff-40
+  ff125`, `--range --points ss-40 ss125 ff-40 ff125`, `--start --points tt25 ss-40 ff125` and `--dc`
+  (d92c6f6's circuit; the s, seed and range runs on the same circuit before its comments were written).
+
+### F30 a larger VBP decap against the replica's kick (R35)
+- Symptom: with F19's follower the loop at ff 500 MHz read ref_fall_dip_ps −0.909 (spur −42.18 dBc),
+  against −2.73 ps with the landed bias of 446b86e; 200 fF on VBP gave −0.573 ps (−42.06 dBc), still over
+  0.5 ps.
+- Attempt: 500 fF with the landed bias stopped every bench: VBP took 12 ns from EN to settle within 1 % at
+  ss −40 °C, and the benches start the ring after about 1 ns ("ring does not oscillate", supply at ss and
+  the loop at ff, d92c6f6's parent 006a2a8).
+- Fix: the decap is back at 20 fF. The kick waits for a VBP leg of the replica's own in gc_refbuf (R35's
+  other way), which changes gc_bias's ports.
+- Run: `signoff sim signoff/gerbera.toml loop --corner ff --at fref=500e6` with F19's file over
+  spice/gc_bias.sp at 20 and 200 fF (b704660), and supply and loop on 006a2a8.
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
