@@ -2,12 +2,14 @@
 """Doubler duty bench
 
 Ring, div8, doubler and output buffer with VCTL held and injection on, CLKOUT into 15 fF and gc_monitor, as
-supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor except gc_bias's, and every ring
+supply.py's rig. Seeds 1-8 put delvtrand N(0, 15 mV) on every transistor, gc_bias's included, and every ring
 stage, tap and divider flop gets a copy of its cell of its own, so that each instance draws its own offsets
-(stage-to-stage mismatch is what skews I against Q). The mismatch moves the ring by up to 12 %, far outside
-the injection's pull, so each seed finds its own lock VCTL and REF start phase. The band sweep and one tuning
-curve run once on the nominal netlist. Each seed then runs lock runs from the nominal lock estimate: the first
-holds it and then a level 3 % away, so the seed's own gain is known after one run, and later runs step VCTL by
+(stage-to-stage mismatch is what skews I against Q). The other cells' draws alone move the ring by up to 12 %,
+far outside the injection's pull, so each seed finds its own lock VCTL and REF start phase. At each seed the
+free-running ring is also measured at the range's ends, band 0 at VCTL = VDD - WINDOW at ss and band 15 at
+VCTL = WINDOW at ff, each in a short deck of its own. The band sweep and one tuning curve run once on the
+nominal netlist. Each seed then runs lock runs from the nominal lock estimate: the first holds it and then a
+level 3 % away, so the seed's own gain is known after one run, and later runs step VCTL by
 the secant against the nominal curve until the ring is within 0.02 % of 8 fref (seed_lock). REF starts on the
 first replaced edge after REF_FROM that is not the divider's first window after RSTB's release, and the curve
 deck checks that REF's edge falls inside WIN.
@@ -29,10 +31,11 @@ shorter track is enough because the averager starts within about 0.2 % of VDD of
 read prints VAVG's move over its last 0.5 ns.
 
 Cost a run at gcsim.TIME_STEP (2 ps): the nominal band sweep (14.5 ns) and tuning curve (9.4 ns), then per
-seed a two-level lock run (3.05 ns, 4.3 ns at ss) and one or two more (1.85 ns, 3.05 ns at ss), the curve
-deck (REF's start and 3 x 3.0 ns at 437.5 MHz), a chain (REF's start and 2.8-3.3 ns a code) and a SAR deck
-(14 x 0.35 ns) a simulated read, 3 ngspice at once. Every rig deck first pays its operating point, an OP_TIME
-pseudo-transient at 2 ps.
+seed a range deck at ss (0.85 ns) or ff (1.45 ns) after a 1 ns operating point, a two-level lock run (3.05 ns,
+4.3 ns at ss) and one or two more (1.85 ns, 3.05 ns at ss), the curve deck (REF's start and 3 x 3.0 ns at
+437.5 MHz), a chain (REF's start and 2.8-3.3 ns a code) and a SAR deck (14 x 0.35 ns) a simulated read, 3
+ngspice at once. Every rig deck first pays its operating point, a pseudo-transient at 2 ps (OP_TIME,
+RANGE_OP_TIME).
 """
 
 import os
@@ -82,6 +85,13 @@ OP_TIME = {"tt": "1n", "ff": "1n", "ss": gcsim.OP_TIME}
 LOCK_SPAN = {"tt": (1.0e-9, 1.8e-9), "ff": (1.0e-9, 1.8e-9), "ss": (2.2e-9, 3.0e-9)}
 REF_FROM = {"tt": 1.2e-9, "ff": 1.2e-9, "ss": gcsim.RIG_SETTLED}
 WORKERS = 3
+# the range's ends each corner measures: its rows judge the fastest band's top at ss and the slowest band's bottom at ff
+RANGE_ENDS = {"tt": (), "ss": ("top",), "ff": ("bottom",)}
+# Range decks take a 1 ns operating point at every corner and measure from 0.4 ns, two periods or more at the
+# slowest end. At ss, with benches/ring_cells/bias_replica.sp as gc_bias (b704660), band 0's top over 0.4-0.8 ns
+# read within 0.014 % of the same seed over 2.2-3.0 ns, after a 1 or a 2 ns operating point.
+RANGE_OP_TIME = "1n"
+RANGE_SPAN = {"top": (0.4e-9, 0.8e-9), "bottom": (0.4e-9, 1.4e-9)}
 LADDER_TAP = 0.30 + (64 + 0.5) * 0.4 / 128   # gc_dcm_ladder's VREF at code 64, a share of VDD
 AVG_NODES = ["xmon.vavg"] + [f"xmon.xavg.{n}" for n in dcm.AVG_NODES]
 AVG_SAVE = [f"v({node})" for node in AVG_NODES]
@@ -233,6 +243,23 @@ def seed_lock(run, fref, cells, prefix, band, nominal, v_start, corner):
     return vctl, edge - 7.5e-12, k + 1, how
 
 
+def range_end(run, fref, cells, prefix, end, corner):
+    """The seed's free-running ring at one end of the range, band 0 at VCTL = VDD - WINDOW ("top") or band 15 at
+    VCTL = WINDOW ("bottom"), measured over whole periods in RANGE_SPAN: (band, VCTL, Hz)."""
+    band, vctl = (0, run.vdd - gcsim.WINDOW) if end == "top" else (gcsim.BANDS - 1, gcsim.WINDOW)
+    span_from, span_to = RANGE_SPAN[end]
+    t, w = gcsim.rig(run, fref=fref, band=band, vctl=vctl, ref_delay=1e-9, stop=span_to + 0.05e-9,
+                     save=[gcsim.RIG_P1, gcsim.RIG_N1], name=f"{prefix}range_{end}", step=gcsim.TIME_STEP, cells=cells,
+                     op_time=RANGE_OP_TIME)
+    f = gcsim.ring_freq(t, w, span_from, span_to, gcsim.RIG_P1, gcsim.RIG_N1)
+
+    # check the step against the ring's frequency
+    if f * gcsim.TIME_STEP * gcsim.RIG_STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{prefix}range_{end}: {f / 1e9:.3f} GHz gets fewer than {gcsim.RIG_STEPS_PER_CYCLE} steps "
+                         f"a cycle at {gcsim.TIME_STEP:g} s")
+    return band, vctl, f
+
+
 class Undecided(Exception):
     """A read that the curve does not decide: the codes to simulate next."""
 
@@ -253,20 +280,17 @@ def main():
     print(f"# corner {corner}, fref {fref / 1e6:.1f} MHz, settle {SETTLE * 1e9:.2f} ns, track "
           f"{(per + TRACK_MORE) * 1e9:.2f} ns, hold {HOLD * 1e9:.2f} ns a read", flush=True)
 
-    # one cells file a seed, gc_bias left nominal
-    # A mismatched gc_bias moves VBP and with it every band: at ss, seeds 1 and 2 left the fastest band at
-    # 2.98 and 2.43 GHz at VMID, short of 8 fref, so no band search could lock them.
+    # one cells file a seed, every cell drawn
     # Give each ring stage, tap and divider flop its own copy of its cell, so that each draws its own offsets.
     net_text = gcsim.per_instance(Path(run.cells).read_text() + "\n" + (run.levels / "gc_ring.sp").read_text(),
                                   ("gc_ring", "gc_div8"))
-    names = {line.split()[1] for line in net_text.splitlines() if line.lower().startswith(".subckt")}
-    mismatched = tuple(sorted(name for name in names if not name.startswith("gc_bias")))
+    names = sorted(line.split()[1] for line in net_text.splitlines() if line.lower().startswith(".subckt"))
     cells = {}
     for seed in SEEDS:
-        text, devices = gcsim.with_mismatch(net_text, seed, SIGMA, cells=mismatched)
+        text, devices = gcsim.with_mismatch(net_text, seed, SIGMA)
         cells[seed] = run.dir / f"cells_seed{seed}.spice"
         cells[seed].write_text(text)
-    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistors of {', '.join(mismatched)}, seeds {SEEDS}",
+    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistors of {', '.join(names)}, seeds {SEEDS}",
           flush=True)
 
     # the nominal band and its tuning curve, where each seed's lock runs start
@@ -331,6 +355,13 @@ def main():
         return out_reads
 
     def seed_job(seed):
+        # the range's ends at this seed
+        range_hz = {}
+        for end in RANGE_ENDS[corner]:
+            end_band, end_vctl, range_hz[end] = range_end(run, fref, cells[seed], f"s{seed}_", end, corner)
+            print(f"# seed {seed}: band {end_band} at VCTL {end_vctl:.3f} V, the range's {end}, runs at "
+                  f"{range_hz[end] / 1e9:.4f} GHz", flush=True)
+
         band, locked = start_band, seed_lock(run, fref, cells[seed], f"s{seed}_", start_band, nominal, start_vctl, corner)
         op_time = OP_TIME[corner]
         if locked:
@@ -429,7 +460,7 @@ def main():
                 continue
             if margin() != limit or offset() != shift:
                 continue
-            return duties, reads, done, by_curve, limit, shift
+            return duties, reads, done, by_curve, limit, shift, range_hz
 
     pool = ThreadPoolExecutor(len(SEEDS))
     try:
@@ -441,7 +472,7 @@ def main():
     raw_err, trim_err, invalid, move, miss = 0.0, 0.0, 0, 0.0, 0.0
     low, high = [], []
     simulated, decided, worst_error, widest = 0, 0, 0.0, 0.0
-    for seed, (duties, reads, done, by_curve, limit, shift) in results.items():
+    for seed, (duties, reads, done, by_curve, limit, shift, _) in results.items():
         raw = duties[PKG.TRIM_MID]
         raw_err = max(raw_err, abs(raw - 50))
         low.append(duties[0] - raw)
@@ -481,6 +512,20 @@ def main():
     figure("curve_margin_pct", widest)
     figure("duty_raw_err_pct", raw_err)
     figure("duty_trim_err_pct", trim_err)
+
+    # the range's ends over the seeds
+    labels = {"top": "band0_top", "bottom": "band15_bottom"}
+    for seed, result in results.items():
+        range_hz = result[-1]
+        print(f"seed {seed}: " + ", ".join(f"{labels[end]} {range_hz[end] / 1e9:.4f} GHz" for end in RANGE_ENDS[corner]),
+              flush=True)
+        for end in RANGE_ENDS[corner]:
+            figure(f"s{seed}_{labels[end]}_ghz", range_hz[end] / 1e9)
+    if "top" in RANGE_ENDS[corner]:
+        figure("band0_top_min_ghz", min(result[-1]["top"] for result in results.values()) / 1e9)
+    if "bottom" in RANGE_ENDS[corner]:
+        figure("band15_bottom_max_ghz", max(result[-1]["bottom"] for result in results.values()) / 1e9)
+    figure("range_cpu_s", sum(cpu for name, cpu in run.cpu.items() if "_range_" in name))
     figure("bench_elapsed_s", time.monotonic() - began)
     run.cost()
 
