@@ -282,16 +282,20 @@ def main():
 
     # one cells file a seed, every cell drawn
     # Give each ring stage, tap and divider flop its own copy of its cell, so that each draws its own offsets.
+    # gc_bias draws from a stream of its own, seeded as benches/bias_study.py --seeds seeds it, because drawn in
+    # file order its lines would shift every other cell's draws away from those of the runs before it took any.
     net_text = gcsim.per_instance(Path(run.cells).read_text() + "\n" + (run.levels / "gc_ring.sp").read_text(),
                                   ("gc_ring", "gc_div8"))
-    names = sorted(line.split()[1] for line in net_text.splitlines() if line.lower().startswith(".subckt"))
+    names = {line.split()[1] for line in net_text.splitlines() if line.lower().startswith(".subckt")}
+    others = tuple(sorted(name for name in names if not name.startswith("gc_bias")))
     cells = {}
     for seed in SEEDS:
-        text, devices = gcsim.with_mismatch(net_text, seed, SIGMA)
+        text, devices = gcsim.with_mismatch(net_text, seed, SIGMA, cells=others)
+        text, bias_devices = gcsim.with_mismatch(text, seed, SIGMA, cells=("gc_bias",))
         cells[seed] = run.dir / f"cells_seed{seed}.spice"
         cells[seed].write_text(text)
-    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistors of {', '.join(names)}, seeds {SEEDS}",
-          flush=True)
+    print(f"# delvtrand N(0, {SIGMA * 1e3:.0f} mV) on {devices} transistors of {', '.join(others)} and {bias_devices} of "
+          f"gc_bias, seeds {SEEDS}", flush=True)
 
     # the nominal band and its tuning curve, where each seed's lock runs start
     sweep, at_vctl, dwell = gcsim._rig_decks(run, fref, None)
