@@ -133,7 +133,9 @@ each held sample moved by at most 0.001 % of VDD.
 
 The doubler bench judges CLKOUT's duty before and after the trim on the supply bench's rig: gc_bias,
 gc_ring, gc_div8, gc_doubler and gc_outbuf into 15 fF, with gc_monitor on CLKOUT as its real load. REF is ideal, VCTL is held and injection is on from the first aligned REF edge. Seeds 1–8 put
-delvtrand N(0, 15 mV) on every transistor except gc_bias's, one cells file a seed. Every ring stage,
+delvtrand N(0, 15 mV) on every transistor, one cells file a seed. gc_bias draws from a stream of its own,
+seeded as `benches/bias_study.py --seeds` seeds it, so every other cell keeps the draws it had before gc_bias
+took any. Every ring stage,
 tap and divider flop gets a copy of its cell of its own (gcsim.per_instance), so each instance draws its
 own offsets and the stages differ from each other as they would on silicon. Every deck runs at the
 2 ps step (gcsim.TIME_STEP).
@@ -151,8 +153,15 @@ back to its own tuning curves (gcsim.rig_lock), which no seed needed in the runs
 first replaced edge after 1.2 ns at tt and ff and after 2.0 ns at ss that is not the divider's first window
 after RSTB's release (B9). When that edge lies past the lock run's end, it is counted on eight crossings of
 the stage-1 B input from the last replaced edge (B7), and the curve deck checks that REF's first edge falls
-inside a WIN pulse. gc_bias is left without mismatch, because a mismatched bias moves VBP and every band
-with it (doc/failures.md B1, LM1).
+inside a WIN pulse.
+
+Each seed also measures the free-running ring at the range's ends, in a deck of its own with a 1 ns
+operating point: band 0 at VCTL = VDD − 0.22 V at ss, over 0.4–0.8 ns, and band 15 at VCTL = 0.22 V at ff,
+over 0.4–1.4 ns. band0_top_min_ghz is the least top over the seeds and band15_bottom_max_ghz the largest
+bottom, which the rows range_top_seeds (at least 4.5 GHz at ss) and range_bottom_seeds (at most 3.5 GHz at
+ff) judge (design review R40). tt measures neither end, to save its CPU. With the landed gc_bias drawn, the
+ring stops at band 0's top at ss at four of the eight seeds and runs under 4.5 GHz at two more, so the bench
+stops there until a head bias that holds under its draws lands (doc/failures.md B1).
 
 The curve deck carries the averager alone on CLKOUT, since CLKOUT sees its 25 kΩ input and nothing behind
 it. The read decks below carry the averager and the comparator, with an ideal source at the ladder's
@@ -203,6 +212,9 @@ is 2.1 ns at ss. Each read prints VAVG's move over the last 0.5 ns of its track
 | read_move_last_half_ns_mv | the largest move of VAVG over the last 0.5 ns of a read's track |
 | read_preset_miss_pct | the largest distance between a read's preset and its held sample, % of VDD |
 | s*k*_band, s*k*_vctl_lock_v, s*k*_ring_err_pct, s*k*_lock_runs | seed k's band, lock value, the ring's remaining error and its lock runs |
+| band0_top_min_ghz, s*k*_band0_top_ghz | band 0 at VCTL = VDD − 0.22 V, least over the seeds and at seed k (ss) |
+| band15_bottom_max_ghz, s*k*_band15_bottom_ghz | band 15 at VCTL = 0.22 V, largest over the seeds and at seed k (ff) |
+| range_cpu_s | the CPU seconds of the range decks, part of cost_cpu_s |
 
 Each seed prints its duty at the three codes, every read of its walk (simulated with cA, cB, the read
 duty, the true duty and the mean level, or decided by the curve with its level, offset and margin), the
@@ -229,6 +241,22 @@ Against the runs of a4a412f, duty_raw moved by −0.06 to +0.07 % and duty_trimm
 lock runs now measure whole periods (B8), and at ss over 2.2–3.0 ns. The sign-off run of 446b86e printed the same duty, trim and
 read figures at every point, with cost_cpu_s 1,302 / 1,087 (tt), 1,367 / 1,297 (ss) and 1,404 / 1,378 s (ff) and
 15.2–24.4 min a run with the machine full.
+
+With gc_bias drawn and the candidate replica bias (`benches/ring_cells/bias_replica.sp`, doc/failures.md
+F19) copied over spice/gc_bias.sp, design runs of a1a4298 read as follows. Every seed locked, in 2 or 3 lock
+runs.
+
+| corner | fref | duty_raw_err_pct | duty_trim_err_pct | range end over seeds 1–8 | range_cpu_s | cost_cpu_s |
+|---|---|---|---|---|---|---|
+| ss | 562.5 MHz | 5.37 | 1.41 | band 0 top 5.809–6.112 GHz | 53 | 1,312 |
+| ff | 437.5 MHz | 3.80 | 1.17 | band 15 bottom 2.795–2.972 GHz | 80 | 1,794 |
+
+Seed 3 still reads 55.4 % at code 16 at ss 562.5 MHz, since the other cells keep their draws. At ff the walks
+of seeds 5 and 8 end at codes 0 and 31, and seed 3's at code 1. The ff run is 294 s over the bench's 1,500 s. Its band sweep
+took 81.9 s of CPU in the run and 67.5 s when rerun alone afterwards (66.0 s with the landed gc_bias), so
+the machine was slower during that run, but the point sat at 1,474 s before the range decks. Over 0.4–0.8 ns
+(ss) and 0.4–1.4 ns (ff) after the 1 ns operating point, the range decks read within 0.014 % and 0.004 % of
+the same seeds over 2.2–3.0 ns.
 
 ## loop
 

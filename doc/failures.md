@@ -2065,6 +2065,13 @@ The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every 
   the ring by up to 12 % (signoff/pending, `bias_mismatch_bands`).
 - Run: `signoff sim signoff/gerbera.toml doubler --corner ss --at fref=437.5e6` on the working tree
   before 64a4d98 (seeds 1–3), and decks of seed 1 run by hand in that folder.
+- Since a1a4298 the bench draws gc_bias too, from a stream of its own seeded as `benches/bias_study.py
+  --seeds` seeds it, so the other cells keep their draws. With the landed gc_bias and those draws, band 0
+  at VCTL = VDD − 0.22 V at ss read 2.75 and 4.10 GHz at seeds 1 and 6, and the ring stopped at seeds 2, 5,
+  7 and 8 (the bench's range decks run by hand with a 2 ns operating point and 3.05 ns, a1a4298's draws).
+  The bench therefore stops at ss until a head bias that holds under its draws lands. With F19's candidate
+  copied in as gc_bias, every seed locked at ss 562.5 MHz and ff 437.5 MHz (doubler design runs of
+  a1a4298, doc/benches.md).
 
 ### B2 the read deck's averager did not settle
 - Symptom: a read deck started the averager's nodes with `.ic` at the curve's level (318 mV at ss,
