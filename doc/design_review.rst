@@ -286,20 +286,20 @@ the specification, medium where it breaks a budget of the plan, and low where it
    * - R33
      - ±5 % on the ring's head bias is not built: under delvtrand N(0, 15 mV) gc_bias's VBP moves the ring far outside any band's reach
      - high
-     - a head bias that holds ±5 % over seeds 1–16, with the osc bench's bias-spread deck and its row, gc_bias drawn in the doubler bench and ``make loop-mismatch``. Not built (issue "A ring bias that holds under mismatch and temperature"); pending ``r33_bias_spread``, ``bias_vbp_mismatch``
-     - benches/bias_study.py on 694088f (gc_bias alone, ring at band 7, VCTL = VDD/2, seeds 1–16): the landed bias moves the ring by −34.1 to +25.4 % at ff −40 °C, −24.7 to +19.9 % at tt and −9.5 to +17.8 % at ss 125 °C. The replica head bias of doc/failures.md F16 (7b2e92d, reverted) held −5.44 to +2.28 %, −3.85 to +1.78 % and −2.70 to +1.28 %, but lost CLKOUT edges in the supply bench at ss −40 °C and 125 °C. With an ideal head current the ring's own push leaves s at +0.43 to +0.88 (F15). Its loop without the feed-forward, each setting device as four one-fin lines (F19, ``benches/ring_cells/bias_replica.sp``, not landed), holds −2.78 to +1.63 % at worst (ff −40 °C) with every seed running (benches/bias_study.py of 9dae755)
+     - gc_bias's head bias is a Vgs/R reference that sets a replica of the heads, with a source follower onto VBP and each current-setting device in twelve lines (doc/failures.md F29). The osc bench's bias-spread deck (seeds 1–16 on gc_bias alone, band 7, VCTL = VDD/2) and its row bias_spread at 5 %, at both temperature ends of every corner; gc_bias drawn in the doubler bench (a stream of its own) and in ``make loop-mismatch``
+     - benches/bias_study.py on d92c6f6's circuit: −2.41 to +3.23 % at ff −40 °C and −2.84 to +3.93 % at ff 125 °C, every seed running; 0.210 mW at tt. The sign-off run of 29f4da4 gives the row at all six points. ``make loop-mismatch`` on d92c6f6: six of eight seeds run to the end (seeds 1 and 6 stop in the settling run, LM4), none for VBP; doubler at ss 562.5 MHz with gc_bias drawn (design run of cf2c863): every seed locks, duty_raw 5.48 %, duty_trimmed 1.49 %
 
    * - R34
      - the supply row is judged at one temperature a corner, and the landed compensation fails at the other ends
      - high
-     - the supply bench at both temperature ends of every corner, and ``make crossings`` with it. Not built; pending ``r34_supply_ends``, ``r6_other_temperatures``
-     - char_ring: \|s\| 0.078 / 0.163 / 0.178 at tt 25 °C, ss 125 °C and ff −40 °C, but +3.13 at ff 125 °C, +2.37 at ss −40 °C and −0.37 at tt 125 °C (F14). With F19's bias the supply bench reads 39.9 / 31.6 ps at ff 125 °C and 60.0 / 46.9 ps at ss −40 °C (437.5 / 562.5 MHz, s_ring 0.73–0.98; F27, design runs on b837e89). The study of doc/failures.md F17–F26 found no delay cell in this kit whose heads starve and still reach the range's top at ss (F23)
+     - the supply bench at both temperature ends of every corner (rows supply_jitter_ends_cold and _hot beside the locked row, fourteen runs) with CLKOUT's lost, doubled and runt edges counted (supply_edges rows), and ``make crossings`` with the supply bench. A feed from VDD into the bias's reference lowers the ring's s (F28, F29); |s| ≤ 0.3 is not reached (F17–F29)
+     - s at band 7, VCTL 0.35 V (bias_study, d92c6f6's circuit): +0.567 tt 25 °C, +0.604 tt −40 °C, +0.462 tt 125 °C, +0.831 ss −40 °C, +0.653 ss 125 °C, +0.397 ff −40 °C, +0.293 ff 125 °C. Supply design runs of d92c6f6 at 437.5 MHz: 39.2 ps at ss 125 °C (met), 53.9 ps at ss −40 °C (missed, pending ``supply_jitter_ends_cold``); the first bias read 452 ps there. The twelve points are in the sign-off run of 29f4da4
 
    * - R35
      - VBP's source impedance against the replica's REF-rate kick: the stage-1 period at REF's fall dips
      - medium
-     - the loop bench prints ``ref_fall_dip_ps`` (R43's form), against 0.5 ps. The fix (a VBP that holds against the kick) waits for the new bias; pending ``r35_vbp_kick``
-     - loop, tt, 500 MHz (design run of 0c38493): ``ref_fall_dip_ps`` −1.443 ps, over the 0.5 ps aim. Sign-off run of 446b86e: −0.84 to −2.73 ps over the nine loop points, over 0.5 ps at every one
+     - VBP from a source follower (about 1 kΩ or less against 9.5 kΩ), tested by the loop bench's ``ref_fall_dip_ps``. A 500 fF decap held VBP 12 ns from EN and stopped the benches (F30); the decap stays at 20 fF
+     - loop at ff 500 MHz (design run of d92c6f6): ``ref_fall_dip_ps`` −0.27 ps, spur −42.04 dBc; ss 562.5 MHz (``make loop-mismatch``, nominal): −0.33 ps, −33.62 dBc, against −2.73 and −0.84 ps in the sign-off run of 446b86e. The nine points are in the sign-off run of 29f4da4
 
    * - R36
      - the doubler bench cost 2,923–4,521 s of CPU a run, about half of the sign-off's CPU
@@ -328,8 +328,8 @@ the specification, medium where it breaks a budget of the plan, and low where it
    * - R40
      - ±5 % on the bias alone does not keep the band search whole: with the other cells' draws the fastest band's top falls below 4.5 GHz at ss
      - high
-     - the range's ends carry the whole seed spread (the fastest band's top at ss and the slowest band's bottom at ff at least 13 % past 4.5 and 3.5 GHz at every seed), printed by the doubler bench and ``make loop-mismatch`` with every cell drawn. Not built; pending ``r40_range_ends``
-     - —
+     - the doubler bench measures band 0's top at ss and band 15's bottom at ff at every seed with every cell drawn (rows range_top_seeds ≥ 4.5 GHz and range_bottom_seeds ≤ 3.5 GHz)
+     - doubler design run of cf2c863 at ss 562.5 MHz: band 0 top 5.78 GHz at its worst seed. With F19's bias (design runs of a1a4298): 5.809–6.112 GHz at ss, band 15 bottom 2.795–2.972 GHz at ff 437.5 MHz. bias_study on d92c6f6's circuit, nominal: 6.01 / 7.06 GHz (ss 125 / −40 °C), 2.89 / 2.91 GHz (ff 125 / −40 °C)
 
    * - R41
      - 1,200 s of CPU a doubler run is below its floor (one curve, one lock run and the deciding reads a seed)

@@ -26,7 +26,7 @@ SPICE, measurement and model in Python.
    ▼                ▼              ▼
  gc_div8 (CK = T4N; self-correcting): SEL/SELB tapered for the mux load (INJ_EN), WIN (gates FB), DIV
                     gc_doubler (TRIM[4:0]) ─▶ gc_outbuf ─▶ CLKOUT (15 fF) ─▶ gc_monitor
- gc_bias: IBN (pumps), VBP (supply-compensated ring head bias), VBC, VMID (class-AB follower)
+ gc_bias: IBN (pumps), VBP (replica head bias with a supply feed), VBC, VMID (class-AB follower)
  gc_logic: gc_seq, gc_band_search, gc_freq_count, gc_lock_det, gc_dcm_read, gc_qtrim, gc_selftest,
            gc_regs; constants in gc_pkg (BAND, TRIM, INJ_EN, CP_EN, FORCE, RSTB, DCM_* ◀─ INWIN, CMP, DIV)
 ```

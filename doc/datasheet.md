@@ -97,13 +97,13 @@ at tt, ss and ff, and doc/characterisation.md lists every figure they printed in
 | ring (char_ring, 682579c) | stage (mux + cell), band 7, VCTL 0.35 V | 33.6 ps (3.72 GHz) |
 | | ring power (cells, muxes, taps) | 0.79 mW tt, 0.56 ss, 1.14 ff |
 | | band span over the window | 43–46 % tt, 26–59 % over corners |
-| gc_bias (char_ring, 43cae4f) | |s| of the ring, VCTL held, band 7, 0.35 V | 0.078 tt, 0.163 ss 125 °C, 0.178 ff −40 °C; not held at the other temperature ends (+3.13 ff 125 °C, F14) |
-| | bias power | 91.6 µW tt, 68.9 ss, 129.8 ff |
-| | |s| in the supply bench (43cae4f) | 0.079 / 0.021 tt, 0.126 / 0.145 ss, 0.078 / 0.261 ff at 437.5 / 562.5 MHz (ss 562.5 MHz a design run of the bench script) |
-| | VBP to 1 mV from EN (char_force, 43cae4f) | 1.9 ns tt, 3.4 ss, 1.3 ff |
+| gc_bias, replica head bias (bias_study, d92c6f6) | ring s, VCTL held, band 7, 0.35 V | +0.567 tt 25 °C, +0.604 tt −40 °C, +0.462 tt 125 °C, +0.653 ss 125 °C, +0.831 ss −40 °C, +0.397 ff −40 °C, +0.293 ff 125 °C (plan: ≤ 0.3; F29) |
+| | bias power | 0.210 mW tt 25 °C, 0.161 ss −40 °C, 0.272 ff 125 °C, 0.293 ff −40 °C |
+| | VBP within 1 % of its final value from EN | 0.73 ns tt 25 °C, 1.00 ss −40 °C, 0.49 ff 125 °C |
+| | ring at band 7, VCTL = VDD/2, seeds 1–16 on gc_bias alone | −2.41 … +3.23 % ff −40 °C, −2.84 … +3.93 % ff 125 °C, every seed running (the osc bench's row bias_spread at every corner and temperature end) |
+| | range ends, nominal | band 0 top 7.06 / 6.01 GHz ss −40 / 125 °C, band 15 bottom 2.91 / 2.89 GHz ff −40 / 125 °C |
 | | VMID − VDD/2 (char_force, 43cae4f) | −9.0 mV tt, −13.7 ss, −5.2 ff |
 | | FORCE: VCTL and VZ to VMID ± 5 mV (char_force, 43cae4f) | 18.3 ns tt, 32.3 ss, 9.8 ff (time constant ≤ 6.7 / 12.5 / 3.3 ns) |
-| | ring at band 7, VCTL = VDD/2, seeds 1–16 on gc_bias alone (bias_study, 694088f) | −34.1 … +25.4 % ff −40 °C, −24.7 … +19.9 % tt, −9.5 … +17.8 % ss 125 °C over the seeds whose ring runs; 6 / 8 / 9 seeds make fewer than 7 rises in 3 ns, 3 more at ff have no operating point (F16) |
 | gc_cp (char_cp, bef0921) | PLL Iup/Idn mismatch over 0.22 V..VDD−0.22 V | ≤ 0.34 % tt, ≤ 0.99 % ss, ≤ 0.20 % ff |
 | gc_cp MDLL pump (char_cp_mdll, bef0921) | Iup / Idn at 0.35 V | 332 / 296 µA tt, 301 / 292 ss, 324 / 299 ff |
 | | static offset of a 30 ps up+down pair over the window | −1.18 … +1.94 ps tt |

@@ -697,6 +697,23 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run: `signoff sim signoff/gerbera.toml loop --corner ff --at fref=500e6` with F19's file over
   spice/gc_bias.sp at 20 and 200 fF (b704660), and supply and loop on 006a2a8.
 
+### F31 the replica head bias in the loop and osc benches: run 2 drifts, a 3 ps deck stops (open)
+- Symptom: with the bias of F29 (d92c6f6) the loop bench's run 2, which starts at the whole IP's MDLL lock
+  point, does not settle. At ff 500 MHz its align falls from 1.64 to 0.89 ps over its 8 periods (drift 0.66
+  ps against the 0.5 ps bar); at ss 562.5 MHz (make loop-mismatch, nominal devices) align_max reads 11.8 ps
+  and the drift 1.46 ps. The settling run settles at both (align 1.00 / 1.12 ps), the stage-1 period at
+  REF's fall is −0.27 / −0.33 ps from the median of the six others (R35's 0.5 ps met), and the spur reads
+  −42.04 / −33.62 dBc, against −30.05 / −19.64 dBc with the first bias (sign-off run of c6c3b01). The osc
+  bench's low-end tuning deck at ff −40 °C stopped with "Timestep too small" at gc_bias's ENB (3 ps step),
+  and kept stopping with ENB's wire at 2 fF, a 4-fin EN inverter, the feed's switch removed, CW at 100 fF
+  or CX at 20 fF; at 2 ps it ran to its end.
+- Cause: run 2's start is not analysed yet. VBP itself settles within 1–2 ns of EN at every point (start
+  decks of F29), so the drift belongs to the lock-point search (L22, L24) with this bias, not to VBP.
+- Fix: the osc bench's low-end deck takes the 2 ps step of the high end. The lock rows stay pending.
+- Run: `signoff sim signoff/gerbera.toml loop --corner ff --at fref=500e6` on d92c6f6; `make
+  loop-mismatch` on d92c6f6 (nominal); the osc deck rerun by hand from the ff −40 °C run's folder with the
+  edits named.
+
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
 Design runs named "dev" were plain ngspice decks of the block's circuit at the named corner, on the
@@ -2116,6 +2133,15 @@ The loop bench at ss 562.5 MHz on the cells with delvtrand N(0, 15 mV) on every 
 - Cause: not analysed yet. Run 2 starts at the lock point where the pump's net charge a period is zero
   (L22, L24), so a large pair offset is already part of the start.
 - Run: make loop-mismatch on 61d625b.
+
+### LM4 the loop under mismatch with gc_bias drawn (d92c6f6)
+- Result: seeds 2, 3, 4, 5, 7 and 8 ran to the end and met ref_spur (−36.97 to −46.20 dBc, stage-1
+  pattern 2.33–3.41 ps), every one with run 2 unsettled (F31). The nominal run reads −33.62 dBc and 3.14 ps.
+  LM1's stopped rings at seeds 4 and 5 are gone, because gc_bias's own draws no longer move VBP far.
+- Seed 1: the settling run's transient operating point failed ("Timestep too small", initial timepoint).
+  Seed 6: the settling run found only 59 reference edges with a ring edge near them, as in LM2.
+- Run: `make loop-mismatch` on d92c6f6 (run three and five at a time), `make loop-mismatch-doc`;
+  doc/loop_mismatch.md.
 
 ## Doubler bench (benches/doubler.py; branch dbl)
 
