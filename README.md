@@ -38,67 +38,46 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of 6468314
-(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; its last line SIGNOFF OPEN).
-The commit you have differs from it only in documents and in the step cases regenerated from that run. Status words are the rows', and `signoff/pending`
-gives each miss its figure and reason.
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 29f4da4
+(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; the run had not ended when this was written, so rows it had not printed yet say so). Status words
+are the rows', and `signoff/pending` gives each miss its figure and reason. The ring's head bias is
+the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mismatch and temperature").
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| ring_fmin | ≤ 3.5 GHz | 2.82 | ff −40 °C | met, 6 of 6 |
-| ring_fmax | ≥ 4.5 GHz | 5.49 | ss 125 °C | met, 6 of 6 |
-| band_overlap | ≥ 10 % | 67.8 | ss 125 °C | met, 6 of 6 |
-| lock_typical | ≤ 3 ps | 1.18 | tt 500 MHz | met, settled |
-| lock | ≤ 3 ps | 1.41 | ss 562.5 MHz | met and settled at all nine points (a run that has not settled gives no figure, review R39): tt 1.03 / 1.18 / 1.30, ss 1.31 / 1.24 / 1.41, ff 1.13 / 1.32 / 1.39 ps at 437.5 / 500 / 562.5 MHz |
-| ref_spur | ≤ −30 dBc | −19.6 | ss 562.5 MHz | missed at ss 500 and 562.5 MHz (−29.55, −19.65 dBc) and ff 562.5 MHz (−29.16); met at tt (−34.5 / −33.3 / −33.0), ss 437.5 (−36.0), ff 437.5 and 500 MHz (−33.2, −30.004) |
-| halfrate_spur (stretch) | ≤ −30 dBc | −37.5 | ss 562.5 MHz | met, 9 of 9 |
-| power (stretch ≤ 9) | ≤ 12 mW | 1.48 | tt 562.5 MHz | met, and the stretch |
-| supply_jitter | ≤ 45 ps | 17.6 | ss 437.5 MHz | met, 6 of 6: 10.9 / 7.59 ps tt, 11.2 ps ss 562.5 MHz, 5.14 / 10.9 ps ff |
-| duty_raw | ≤ 6 % | 6.20 | ss 562.5 MHz | missed at 1 of 6 (seed 3); 4.63 / 5.14 % tt, 5.12 % ss 437.5 MHz, 4.36 / 5.23 % ff |
-| duty_trimmed | ≤ 2 % | 1.67 | ss 562.5 MHz | met, 6 of 6: 0.62 / 0.93 % tt, 1.10 % ss 437.5 MHz, 1.47 / 1.31 % ff |
+| ring_fmin | ≤ 3.5 GHz | 2.91 | ff −40 °C | met, 6 of 6 |
+| ring_fmax | ≥ 4.5 GHz | 6.01 | ss 125 °C | met, 6 of 6 |
+| band_overlap | ≥ 10 % | 73.0 | ss 125 °C | met, 6 of 6 |
+| lock_typical | ≤ 3 ps | 0.72 | tt 500 MHz | missed: run 2 settled at tt 500 MHz only (drift 1.24 / 1.73 ps at 437.5 / 562.5 MHz, doc/failures.md F31) |
+| lock | ≤ 3 ps | — | — | missed: run 2 settled at tt 500 MHz (0.72 ps) and ss 500 MHz (0.56 ps) only; at the other seven points it drifts 0.66–1.73 ps over its 8 periods while the settling run settles (F31) |
+| ref_spur | ≤ −30 dBc | −33.1 | ss 500 MHz | met, 9 of 9: −38.1 / −42.1 / −50.2 tt, −51.8 / −33.1 / −33.6 ss, −51.0 / −42.0 / −34.9 ff at 437.5 / 500 / 562.5 MHz (−19.6 dBc at ss 562.5 MHz with the first bias) |
+| halfrate_spur (stretch) | ≤ −30 dBc | −47.6 | ss 500 MHz | met, 9 of 9 |
+| power (stretch ≤ 9) | ≤ 12 mW | 1.65 | tt 562.5 MHz | met, and the stretch (2.43 mW at ff) |
+| supply_jitter | ≤ 45 ps | 39.2 | ss 437.5 MHz | met, 6 of 6 at each corner's own temperature: 33.99 / 25.40 ps tt, 39.24 / 29.86 ps ss 125 °C, 33.98 / 17.69 ps ff −40 °C, no bad CLKOUT edge |
+| supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (supply design run of d92c6f6); the sign-off run's eight end points had not ended when this was written |
+| duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met at the three points printed when this was written: 4.20 / 4.73 % tt, 5.48 % ss 562.5 MHz (gc_bias drawn; 6.20 % with the first bias and gc_bias nominal) |
+| duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met at the same three: 0.59 / 0.91 % tt, 1.49 % ss 562.5 MHz |
+| range_top_seeds (project) | ≥ 4.5 GHz | 5.78 | ss 562.5 MHz | met at every seed at ss 562.5 MHz |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
-| rj, rj_stretch | ≤ 3 (2.5) ps | 0.245 | ss | met, 3 of 3, an estimate: 0.195 tt, 0.178 ff |
-| loop_bw | ≤ 40 MHz | 32.8 | ff (MDLL mode) | met, 3 of 3: 23.7 tt, 17.7 ss |
-| cold_lock | ≤ 1.5 µs | 0.839 | ss | met, 3 of 3: 0.793 tt, 0.766 ff |
-| model_agrees | ≤ 20 % | 14.5 | ss | met, 3 of 3, the worse of REF early and REF late by the lock window (33 / 45 / 27 ps), each in a run of its own from the MDLL lock point: early / late 8.31 / 11.73 % tt, 13.27 / 14.54 % ss, 3.44 / 10.28 % ff (review R38) |
+| rj, loop_bw, cold_lock, model_agrees | | — | — | the model benches had not ended when this was written; in the sign-off run of 6468314, with the first bias, all were met (rj 0.245 ps, loop_bw 32.8 MHz, cold_lock 0.839 µs, model_agrees 14.5 %) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
-| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3: 35 ps tt |
-| band_drift (project) | ≥ 0 % | −8.13 | ff −40 °C | missed at 4 of 6 points: tt −40 °C −4.40, ss −40 °C −2.36, ss 125 °C −0.47 % (next issue) |
-| pll_icp (project) | 10–40 µA | 19.2 | ss | met: 19.6 / 19.2 / 19.8 µA tt / ss / ff |
+| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | gc_bias's IBN and VBC are unchanged; 28–47 ps in the sign-off run of 6468314 |
+| band_drift (project) | ≥ 0 % | −2.34 | ff −40 °C | missed at 1 of 6 points: tt −40 °C +1.97, tt 125 °C +9.64, ss −40 °C +6.93, ss 125 °C +8.76, ff 125 °C +15.6 % (−8.13 % at ff −40 °C with the first bias) |
+| bias_spread (project) | ≤ 5 % | 3.93 | ff 125 °C | met, 6 of 6: 2.26 / 2.97 % tt, 1.36 / 1.90 % ss, 3.22 / 3.93 % ff at −40 / 125 °C |
+| pll_icp (project) | 10–40 µA | 19.2 | ss | IBN unchanged; 19.2–19.8 µA in the sign-off run of 6468314 |
 
-The three planted faults were caught (525 s). Aimed at loop_bw, the pump-mirror fault (four times the
-PLL mirror) moved it to 51.0–87.9 MHz over tt / ss / ff, the logic bench counted the LOL slip's failures
-(19), and the monitor fault (gc_dcm_cmp's swap select tied to VSS, design review D4) read monitor_accuracy
-at 2.44–2.5 % against its 1 %.
+The three planted faults run after the rows; in the sign-off run of 6468314 all three were caught.
 
-The model's injection pulls an error by a strength that depends on its sign, and no further than
-SEL's window reaches. The model bench measures both signs up to the lock window. At ss the early
-pull is 0.927 and stops at 37.0 ps, because SEL opens only 34.5 ps before the replaced edge. At ff
-the late pull stops at 25.6 ps. With one strength the ss step would read 29.8 % (doc/failures.md M21).
+With the replica head bias the stage-1 period at REF's fall lies 0.24–0.37 ps short of the median of the
+six periods that end at neither REF's fall nor the injected edge at every loop point (`ref_fall_dip_ps`,
+design review R35 and R43, 0.5 ps), against 0.84–2.73 ps with the first bias, and the stage-1 pattern is
+0.71–3.14 ps. The settling run settled at all nine points. Run 2, which starts at the whole IP's MDLL
+lock point, settled only at tt and ss 500 MHz, so the lock rows miss (doc/failures.md F31).
 
-The loop bench's settling run settled at all nine points. It lasted 70–132 reference periods, the
-length that the corner's measured pump, filter, curve and lock window ask for, and handed over at
-period 36–95. Run 2 starts at the whole IP's own MDLL lock point, found with the pump enabled from the
-start as the sequencer enables it, and settled at all nine points (drift 0.008–0.26 ps over its
-measured 8 periods, doc/failures.md L24). The stage-1 period at REF's fall lies 0.84–2.73 ps short of
-the median of the six periods that end at neither REF's fall nor the injected edge (`ref_fall_dip_ps`,
-design review R43), over R35's 0.5 ps at every point (pending `r35_vbp_kick`). At ss 500 and 562.5 MHz SEL opens only 34 and 13 ps before
-the replaced edge, so the mux switches while the edge passes: the stage-1 period pattern there is
-4.32 and 10.7 ps, and the spur misses (pending `r11_sel_points`).
-
-Figures the rows do not judge, from the same run: whole-IP power 1.02–2.17 mW over the loop points
-(ff highest); stage-1 period pattern 2.42–2.74 ps at tt and at 437.5 MHz, 3.36–3.41 ps at ff 500 and
-562.5 MHz, 4.32 and 10.7 ps at ss 500 and 562.5 MHz; SEL's half-supply points against the replaced
-edge in run 2, opening −43.1 / −13.1 / −55.1 ps and closing +57.6 / +70.9 / +47.3 ps at 562.5 MHz tt /
-ss / ff (±Tr/4 = ±55.6 ps); ring |s| 0.072–0.12 tt, 0.097–0.20 ss, 0.030–0.23 ff (supply bench). The
-model bench's PLL margin, with the PLL pump's current at both signs of the error (review R38), is
-53.6° / 53.8° / 47.6° tt / ss / ff at the search's pick, 44.5° / 29.7° / 42.1° at a band a timeout hops
-to, and 23.3° / 57.3° / 17.4° at another band that holds 8·fref, against the plan's 55° (pending
-`pll_margin_spread`). Its MDLL gain at the worst point is g = 0.234 / 0.107 / 0.469. Each pump's charge a
-reference period against the PFD's own pulse, from −50 to +50 ps of error, is 97–108 % of Icp·e beyond
-its pair charge at tt and ff and 99–107 % (MDLL) and up to 135 % (PLL, at +14 ps) at ss (model bench; the
-datasheet's model table).
+Figures the rows do not judge, from the same run: whole-IP power 1.16–2.43 mW over the loop points (ff
+highest); ring s in the supply bench 0.55–0.63 at tt, 0.60–0.63 at ss 125 °C and 0.40–0.62 at ff −40 °C. gc_bias draws 0.210 mW at tt (benches/bias_study.py on
+d92c6f6's circuit).
 
 Plots: `doc/lock_transient.png` (the loop bench's settling run: PLL pull-in from the preset,
 hand-over at period 64, MDLL settled; tt, 500 MHz, sign-off run of 421a4ac), `doc/phase_noise.png`
@@ -163,6 +142,13 @@ runs of a4a412f); "now" is the sign-off run of 6468314, with the machine full.
 | doubler | 6 | 1,500 s | 2,923–4,521 s | 1,151–1,474 s | 17.1–25.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9) |
 | char_cp, char_lockwin | 6 | 180 s | 90–180 s | — | — | rows `pll_icp`, `lockwin_window` |
 | logic | 1 | 60 s | — | — | 1.1 min | — |
+
+The `.ci/run` of 29f4da4 (the replica head bias, the bias-spread deck, fourteen supply runs and the
+range decks) had not ended 70 minutes after it started, with the model benches still running, against
+the 85 minutes of issue "A ring bias that holds under mismatch and temperature". Its runs so far took, in
+CPU a run with the machine full: osc 487–620 s (600), loop 1,173–1,455 s (1,250), supply 381–525 s (400),
+monitor 352–363 s (320) and doubler 1,726–2,013 s (1,500), so several benches exceed their budget on this
+run (pending `cost_budgets`, `ci_time`).
 
 The whole `.ci/run` of 6468314 took 4,041 s (67.3 min) on a clean clone here with an empty HOME: 3,508 s
 for the spec part, 525 s for the three faults and the rest for set-up and pytest, against the 75 minutes
