@@ -55,11 +55,12 @@ the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mis
 | power (stretch ≤ 9) | ≤ 12 mW | 1.65 | tt 562.5 MHz | met, and the stretch (2.43 mW at ff) |
 | supply_jitter | ≤ 45 ps | 39.2 | ss 437.5 MHz | met, 6 of 6 at each corner's own temperature: 33.99 / 25.40 ps tt, 39.24 / 29.86 ps ss 125 °C, 33.98 / 17.69 ps ff −40 °C, no bad CLKOUT edge |
 | supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (supply design run of d92c6f6); the sign-off run's eight end points had not ended when this was written |
-| duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met at the three points printed when this was written: 4.20 / 4.73 % tt, 5.48 % ss 562.5 MHz (gc_bias drawn; 6.20 % with the first bias and gc_bias nominal) |
-| duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met at the same three: 0.59 / 0.91 % tt, 1.49 % ss 562.5 MHz |
-| range_top_seeds (project) | ≥ 4.5 GHz | 5.78 | ss 562.5 MHz | met at every seed at ss 562.5 MHz |
+| duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met, 6 of 6 with gc_bias drawn: 4.20 / 4.73 % tt, 4.63 / 5.48 % ss, 3.48 / 4.66 % ff (6.20 % at ss 562.5 MHz with the first bias, gc_bias nominal) |
+| duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met, 6 of 6: 0.59 / 0.91 % tt, 0.95 / 1.49 % ss, 0.83 / 0.68 % ff |
+| range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed: band 0 top at ss 5.78 GHz, band 15 bottom at ff 2.96 GHz at the worst seed |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
-| rj, loop_bw, cold_lock, model_agrees | | — | — | the model benches had not ended when this was written; in the sign-off run of 6468314, with the first bias, all were met (rj 0.245 ps, loop_bw 32.8 MHz, cold_lock 0.839 µs, model_agrees 14.5 %) |
+| rj, loop_bw, cold_lock | ≤ 3 ps, ≤ 40 MHz, ≤ 1.5 µs | 0.23, 36.2, 0.86 | ss, ff, ss | met where printed when this was written: rj 0.18 / 0.23 ps tt / ss, loop_bw 26.1 / 19.8 / 36.2 MHz tt / ss / ff, cold_lock 0.82 / 0.86 µs tt / ss |
+| model_agrees | ≤ 20 % | — | — | model_check had not ended when this was written (14.5 % at ss in the sign-off run of 6468314, first bias) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | gc_bias's IBN and VBC are unchanged; 28–47 ps in the sign-off run of 6468314 |
@@ -147,7 +148,7 @@ The `.ci/run` of 29f4da4 (the replica head bias, the bias-spread deck, fourteen 
 range decks) had not ended 70 minutes after it started, with the model benches still running, against
 the 85 minutes of issue "A ring bias that holds under mismatch and temperature". Its runs so far took, in
 CPU a run with the machine full: osc 487–620 s (600), loop 1,173–1,455 s (1,250), supply 381–525 s (400),
-monitor 352–363 s (320) and doubler 1,726–2,013 s (1,500), so several benches exceed their budget on this
+monitor 352–363 s (320) and doubler 1,726–2,308 s (1,500), model 876–932 s (750), so several benches exceed their budget on this
 run (pending `cost_budgets`, `ci_time`).
 
 The whole `.ci/run` of 6468314 took 4,041 s (67.3 min) on a clean clone here with an empty HOME: 3,508 s
