@@ -54,7 +54,7 @@ the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mis
 | halfrate_spur (stretch) | ≤ −30 dBc | −47.6 | ss 500 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.65 | tt 562.5 MHz | met, and the stretch (2.43 mW at ff) |
 | supply_jitter | ≤ 45 ps | 39.2 | ss 437.5 MHz | met, 6 of 6 at each corner's own temperature: 33.99 / 25.40 ps tt, 39.24 / 29.86 ps ss 125 °C, 33.98 / 17.69 ps ff −40 °C, no bad CLKOUT edge |
-| supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (53.90 ps, s 0.88), met at ss −40 °C 562.5 MHz (38.46 ps), no bad CLKOUT edge; tt −40 / 125 °C and ff 125 °C had not ended when this was written |
+| supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (53.90 ps, s 0.88), met at ss −40 °C 562.5 MHz (38.46 ps) and at tt −40 / 125 °C 437.5 MHz (36.66 / 28.34 ps), no bad CLKOUT edge; tt 562.5 MHz and ff 125 °C had not ended when this was written |
 | duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met, 6 of 6 with gc_bias drawn: 4.20 / 4.73 % tt, 4.63 / 5.48 % ss, 3.48 / 4.66 % ff (6.20 % at ss 562.5 MHz with the first bias, gc_bias nominal) |
 | duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met, 6 of 6: 0.59 / 0.91 % tt, 0.95 / 1.49 % ss, 0.83 / 0.68 % ff |
 | range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed: band 0 top at ss 5.78 GHz, band 15 bottom at ff 2.96 GHz at the worst seed |
