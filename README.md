@@ -60,7 +60,7 @@ the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mis
 | range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed: band 0 top at ss 5.78 GHz, band 15 bottom at ff 2.96 GHz at the worst seed |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
 | rj, loop_bw, cold_lock | ≤ 3 ps, ≤ 40 MHz, ≤ 1.5 µs | 0.23, 36.2, 0.86 | ss, ff, ss | met where printed when this was written: rj 0.18 / 0.23 ps tt / ss, loop_bw 26.1 / 19.8 / 36.2 MHz tt / ss / ff, cold_lock 0.82 / 0.86 µs tt / ss |
-| model_agrees | ≤ 20 % | — | — | model_check had not ended when this was written (14.5 % at ss in the sign-off run of 6468314, first bias) |
+| model_agrees | ≤ 20 % | 21.1 | ff | missed at ff (21.14 %), met at tt 10.34 % and ss 15.79 %; this row alone failed the spec part of the sign-off run of 29f4da4, now on `signoff/pending` |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | gc_bias's IBN and VBC are unchanged; 28–47 ps in the sign-off run of 6468314 |
