@@ -22,14 +22,21 @@ sys.path.insert(0, str(ROOT))
 import model.params  # noqa: E402,F401  (the package, before benches/model.py can shadow it)
 
 # Simulated time a run, max step in brackets: ring alone about 29 ns (2 ps), whole IP at VMID about 4 ns,
-# one lock-point run of about 1.5 ns + 2 N_LOCK Tref and run 2 of about 1.5 ns + (N_RUN2 + 1) Tref (all
+# one lock-point run of about 1.5 ns + sum(N_LOCK) Tref and run 2 of about 1.5 ns + (N_RUN2 + 1) Tref (all
 # three at WHOLE_STEP), beside the settling run of its estimated length (10 ps).
-N_RUN2, N_MEAS = 10, 8  # whole IP from its lock point: reference periods, of which the last N_MEAS are measured
+# whole IP from its lock point: reference periods, of which the last N_MEAS are measured. The 4 before them
+# carry the hold (N_HOLD) and the injection's start from REF's first edge, which at ss 562.5 MHz still reads
+# 6.4 / 1.7 / 0.46 ps at edges 2 / 3 / 4 from the lock point (F31)
+N_RUN2, N_MEAS = 12, 8
 N_HOLD = 2             # run 2: periods with VCTL held at the lock point while the pump's first pulses pass (L17)
 G_HOLD = 0.1           # run 2: the hold's conductance (S): 0.3 mA of MDLL pump moves VCTL by 3 mV, 5 ps with C2
 START_AFTER = 2.5e-9   # settling run: the first REF edge comes after the bias and pump have settled
 LOCK_START = 1.5e-9    # whole IP (lock-point runs and run 2): the first REF edge comes after this
-N_LOCK = 2             # lock-point run: reference edges at each VCTL level; the last one is measured
+# lock-point run: reference edges at each VCTL level; the last one is measured. Each edge keeps part of the
+# previous edge's error from its steady value, 0.13-0.5 of it at ss 562.5 MHz (F31: 47.5, 21.7, 1.4, -3.2,
+# -3.8, -3.85 ps at a held VCTL), so the reading needs about 4 edges after the first REF edge's 36-48 ps and 2
+# after level 1's step in mid-period, whose first edge starts about half the step's move from its steady value.
+N_LOCK = (5, 3)
 LOCK_DV = 0.003        # lock-point run: VCTL levels v_est -+ LOCK_DV
 RST_RELEASE = 100e-12
 TRIM_MID = 16          # doubler trim code before calibration
@@ -567,12 +574,12 @@ def replaced_shift(refp, own, sel_up, sel_dn, delay, per):
 def lock_point_run(run, name, levels, delay, fref, band):
     """The whole IP with the injection on from the first REF edge (placed on the replaced edge) and the pump
     enabled from the start, VCTL and C1's node held by ideal sources: at VMID until LEVEL_AT (as in the fit), then at
-    levels[0] for N_LOCK reference edges and at levels[1] (stepped in mid-period) for N_LOCK more. Per level,
+    levels[0] for N_LOCK[0] reference edges and at levels[1] (stepped in mid-period) for N_LOCK[1] more. Per level,
     from its last edge: the pump's net charge over that reference period (what the two sources take in), the
     PFD-pin error, SEL's half-supply points against the own edge at mux B, and the tap's delay."""
     vdd, per = run.vdd, 1.0 / fref
-    t_step = delay + (N_LOCK - 0.5) * per
-    stop = delay + (2 * N_LOCK - 0.5) * per + 0.05e-9
+    t_step = delay + (N_LOCK[0] - 0.5) * per
+    stop = delay + (sum(N_LOCK) - 0.5) * per + 0.05e-9
     save = ["v(xtop.REFP)", "v(xtop.REFN)", "v(xtop.xring.o4p)", "v(xtop.xring.o4n)", "v(xtop.t4n)", "v(xtop.REFG)",
             "v(xtop.FBG)", "v(xtop.SEL)", "i(vctl)", "i(vhz)"]
     steps = [(0.0, vdd / 2), (LEVEL_AT, float(levels[0])), (t_step, float(levels[1]))]
@@ -591,14 +598,16 @@ def lock_point_run(run, name, levels, delay, fref, band):
         raise StartPhaseMiss(shift)
     index = np.rint((rows[:, 0] - delay) / per).astype(int)   # the REF edge each row belongs to (0 = the first)
     current = w["i(vctl)"] + w["i(vhz)"]
-    out = dict(err_first=[], e_ss=[], charge=[], sel_open=[], sel_close=[], d_tap=[])
+    out = dict(err_first=[], errs=[], e_ss=[], charge=[], sel_open=[], sel_close=[], d_tap=[])
     for lv in range(2):
-        k = (lv + 1) * N_LOCK - 1
+        k = sum(N_LOCK[:lv + 1]) - 1
         if not np.any(index == k):
             raise BenchError(f"{name}: REF edge {k} has no own edge and FBG edge near it (edges found: {index.tolist()})")
         row = rows[int(np.nonzero(index == k)[0][0])]
-        first = rows[index == lv * N_LOCK, 2]
+        first = rows[index == sum(N_LOCK[:lv]), 2]
         out["err_first"].append(float(first[0]) if first.size else float("nan"))
+        out["errs"].append([float(rows[index == j, 2][0]) if np.any(index == j) else float("nan")
+                            for j in range(sum(N_LOCK[:lv]), k + 1)])
         out["e_ss"].append(float(row[2]))
         # the charge from half a period before the edge; 20 ps short of the step before level 1
         lo, hi = delay + (k - 0.5) * per, delay + (k + 0.5) * per - (20e-12 if lv == 0 else 0.0)
@@ -610,7 +619,7 @@ def lock_point_run(run, name, levels, delay, fref, band):
         end = t_step if lv == 0 else stop
         out["d_tap"].append(tap_delay(t, w, vdd, row[0] - per / 2, end, "v(xtop.xring.o4p)", "v(xtop.xring.o4n)",
                                       "v(xtop.t4n)"))
-    return dict(err_first=out["err_first"], e_ss=out["e_ss"], charge=out["charge"],
+    return dict(err_first=out["err_first"], errs=out["errs"], e_ss=out["e_ss"], charge=out["charge"],
                 sel_open=float(np.mean(out["sel_open"])), sel_close=float(np.mean(out["sel_close"])),
                 d_tap=float(np.mean(out["d_tap"])))
 
@@ -631,6 +640,9 @@ def find_lock_point(run, held, delay, fref, band):
         if np.isfinite(point["err_first"][k]):
             figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
         figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
+        for j, e in enumerate(point["errs"][k]):  # every edge of the level: how fast the injection forgets
+            if np.isfinite(e):
+                figure(f"lock_point_{k}_edge_{j}_err_ps", e * 1e12)
         figure(f"lock_point_{k}_charge_fc", point["charge"][k] * 1e15)
     (q1, q2), (e1, e2) = point["charge"], point["e_ss"]
     if abs(e2 - e1) < 0.2e-12 or q1 == q2:

@@ -697,7 +697,7 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run: `signoff sim signoff/gerbera.toml loop --corner ff --at fref=500e6` with F19's file over
   spice/gc_bias.sp at 20 and 200 fF (b704660), and supply and loop on 006a2a8.
 
-### F31 the replica head bias in the loop and osc benches: run 2 drifts, a 3 ps deck stops (open)
+### F31 the replica head bias in the loop and osc benches: run 2 drifts, a 3 ps deck stops
 - Symptom: with the bias of F29 (d92c6f6) the loop bench's run 2, which starts at the whole IP's MDLL lock
   point, does not settle. At ff 500 MHz its align falls from 1.64 to 0.89 ps over its 8 periods (drift 0.66
   ps against the 0.5 ps bar); at ss 562.5 MHz (make loop-mismatch, nominal devices) align_max reads 11.8 ps
@@ -713,6 +713,31 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Run: `signoff sim signoff/gerbera.toml loop --corner ff --at fref=500e6` on d92c6f6; `make
   loop-mismatch` on d92c6f6 (nominal); the osc deck rerun by hand from the ff −40 °C run's folder with the
   edits named.
+- Cause, found after fb5d380: the lock-point run read each level at its second reference edge, before the
+  injection had forgotten the first edge's error. REF's first edge meets FBG 36–59 ps off at every point,
+  and each edge keeps part of the previous edge's distance from its steady error: about −0.04 of it at tt
+  437.5 MHz (45.95, 3.73, 5.77, 5.73, 5.73 ps at a held VCTL) and 0.13–0.5 of it at ss 562.5 MHz (47.52,
+  21.68, 1.41, −3.17, −3.77, −3.85, −3.86 ps). Level 0's reading was 2.0 ps (tt 437.5 MHz) and 5.3 ps (ss
+  562.5 MHz) from its steady value, which put the lock point 0.42 mV (tt) and 2.2 mV (ss) off, and run 2
+  started that far from lock.
+- Fix: the lock-point run holds level 0 for 5 reference edges and level 1 for 3 (N_LOCK = (5, 3)); every
+  edge of each level is printed (`lock_point_K_edge_J_err_ps`). Run 2 then began at lock, but at ss
+  562.5 MHz its own start from REF's first edge still read 6.41 / 1.66 / 0.46 ps at the first three
+  measured edges (drift 4.49 ps), so run 2 runs 12 reference periods and measures the last 8 (N_RUN2 =
+  12). Design runs on fb5d380's tree with N_LOCK = (5, 3) and N_RUN2 = 10: run 2 settled at the other
+  eight points, align 0.63–0.99 ps, drift 0.03–0.20 ps; with N_RUN2 = 12 at ss 562.5 MHz: align 0.46 ps,
+  drift 0.32 ps, settled.
+- What the fix showed: at the lock point, ss 562.5 MHz's stage-1 period that ends at the injected edge is
+  8.3 ps shorter than the other seven (214.9 against 223.1–223.7 ps) and ref_spur reads −22.74 dBc
+  (−30 dBc limit); the −33.62 dBc recorded above was read while run 2 drifted 2 mV away from lock. This
+  is the injected period's own offset of design review R24 (SEL's fixed-delay window), which waits until
+  the specification is built, so ref_spur goes on `signoff/pending`.
+- Cost: the two extra lock-point edges and run 2's two extra periods add about 90 s and 130 s of wall
+  to those decks at ss 562.5 MHz (lock point 231 s, run 2 355 s with three benches at once); the loop
+  run took 1,476 s of CPU there against the plan's 1,250 s (pending `cost_budgets`).
+- Run: `signoff sim signoff/gerbera.toml loop --corner C --at fref=F` at the nine points on fb5d380's
+  tree with N_LOCK = (3, 3), then (5, 3); ss 562.5 MHz and ss 500 MHz again with N_RUN2 = 12; the ss
+  562.5 MHz lock-point deck rerun by hand with level 0 held for 6 edges (`ngspice -b`, its run folder).
 
 ## Injection path (gc_div8, gc_refbuf, gc_inj_mux; char_div8 and the inject bench)
 
