@@ -48,6 +48,10 @@ BETA_INJ_AT = 4e-9               # pull_half: INJ_EN rises here, after the free 
 PULL_INJ_AT = 2.5e-9             # pull_full: INJ_EN rises here
 PULL_SIZES = {"pull_half": 0.5, "pull_full": 1.0}   # pull decks: REF steps as a share of the lock window
 PULL_GAP = 3                     # pull decks: reference periods from one step to the next
+# pull decks: the first step's edge, counted from the first injected one. Each step is read against the error
+# one edge before it, so that error must be steady: at ff the first injection leaves -4.19 ps one edge later
+# against a steady -0.21 ps, which read a half-window pull of 13.98 for 13.66 ps (beta_early 0.79 for 1.02; doc/failures.md M27)
+PULL_FIRST = 3
 # A step pulled to within this of its whole error is a whole pull, not a clip: the pulls at 2 ps moved by up
 # to 0.39 ps against 1 ps (doc/failures.md M23), and at ss a late step pulled 44.70 of 44.71 ps read as a
 # clip at 44.06 ps with beta_late 1.015 (M25).
@@ -572,12 +576,12 @@ def measure_pull(run, band, v, probe_job, lockwin_job, name):
     bench uses it (beta_step)."""
     probe, lockwin = probe_job.result(), lockwin_job.result()["lockwin"]
     size = PULL_SIZES[name] * lockwin
-    steps = {2: -size, 2 + PULL_GAP: size}
+    steps = {PULL_FIRST: -size, PULL_FIRST + PULL_GAP: size}
     if name == "pull_half":
-        steps[2 + 2 * PULL_GAP] = 1.0 / TYPICAL_RING[0](band, v) / 8
+        steps[PULL_FIRST + 2 * PULL_GAP] = 1.0 / TYPICAL_RING[0](band, v) / 8
     inj_at = BETA_INJ_AT if name == "pull_half" else PULL_INJ_AT
     errs, edges, delay, t, w = injection_errors(run, name, band, v, probe, steps, inj_at)
-    first = min(edges) - 2
+    first = min(edges) - PULL_FIRST
     for k in sorted(errs):
         print(f"{name}: cycle {k - first}: own - REF {errs[k] * 1e12:8.3f} ps", flush=True)
     out = {}

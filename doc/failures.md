@@ -1910,6 +1910,27 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   pump's pair charge moved from −0.528 to −0.561 fC at ss.
 - Run: model_check at ss on f1a3a36 (mc1_ss) and on d947767 (mc2_ss), and the model bench on d947767.
 
+### M27 the half-window pull read against the first injection's residual (ff, model_agrees)
+- Symptom: model_agrees missed at ff, step_err 21.14 % (sign-off run of 29f4da4) and 21.06 % (model_check
+  design run on fb5d380's tree with the lock-point repair of F31), while tt and ss read 10.34 / 15.79 %.
+  REF stepped early by the lock window: the transistor loop's error one period after the step read
+  −6.10 ps, the model's −0.15 ps. beta_early read 0.79 at ff against 1.02 for the whole-window step.
+- Cause: the pull decks step REF at the second injected edge and read each step against the error one
+  edge before it. At ff the first injection leaves −4.19 ps at that edge against a steady −0.21 ps
+  (pull_half cycles 0–4: 61.07, −4.19, 13.45, −0.53, −0.21 ps), so the half-window step read an error of
+  17.64 ps pulled by 13.98 ps, in place of 13.66 ps pulled by 13.98 ps. With beta_early 0.79 the model
+  left 21 % of the step's error for the next edge, which cancelled the VCTL move's −6 ps. At ss the first
+  injection settles in one edge (−2.445 against −2.447 ps), so ss read right; the same slow start as F31.
+- Fix: the first step comes at the third injected edge (PULL_FIRST = 3), one reference period more in
+  each pull deck.
+- Result (design runs on 6d63023's tree with the fix, six benches at once): beta_early 1.019 / 0.971 /
+  1.024 at tt / ss / ff; step_err 11.33 / 15.93 / 5.38 %, so model_agrees is met at every corner. The model
+  bench's rows: rj 0.182 / 0.232 / 0.198 ps, loop_bw 26.14 / 19.75 / 36.23 MHz, cold_lock 0.823 / 0.856 /
+  0.753 µs. model_check took 1,909–2,196 s and the model bench 988–1,075 s of CPU a run with the machine
+  full (pending `cost_budgets`).
+- Run: `signoff sim signoff/gerbera.toml model_check --corner C` and `... model --corner C` at tt, ss and
+  ff on fb5d380's tree (ff, N_LOCK (3, 3)) and on 6d63023's tree with PULL_FIRST = 3.
+
 ### C9 supply: the lock runs and the ripple run at the 1 ps cap (cost)
 - Symptom: in the sign-off run of 3f25dc0 a supply run took 480-490 s of CPU, most of it in the ripple
   run and the lock runs at 1 ps.
