@@ -256,13 +256,13 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - run 2 started at the free-running curve's VCTL misses the MDLL lock point by the injected path's offset (12 ps at ss 562.5 MHz)
      - high
      - start at the whole IP's own MDLL lock point: one whole-IP run with the injection and pump on and VCTL and C1's node held at two levels, interpolated to zero net charge a period (the plan's interpolation to the pump-pair offset left run 2 drifting, L22); run 2 held there through two periods. Tested by loop run 2 at every point
-     - Sign-off run of 3f25dc0: run 2 (10 periods, the last 8 measured) settled at all nine points (drift 0.01–0.26 ps, PFD-pin error at the lock point 0.16–1.36 ps). The lock point is found with the pump enabled from the start: enabled together with the injection, the MDLL pump's balance loop started from off and moved the held run's lock point to −10 to −16 ps at ss, where the free loop then drifted (L24)
+     - Sign-off run of 3f25dc0: run 2 (10 periods, the last 8 measured) settled at all nine points (drift 0.01–0.26 ps, PFD-pin error at the lock point 0.16–1.36 ps). The lock point is found with the pump enabled from the start: enabled together with the injection, the MDLL pump's balance loop started from off and moved the held run's lock point to −10 to −16 ps at ss, where the free loop then drifted (L24). With the replica head bias run 2 drifted at seven points (F31): each level was read at its second edge, before the injection had forgotten the first edge's 36–59 ps. The lock-point run now holds level 0 for 5 edges and level 1 for 3, and run 2 runs 12 periods and measures the last 8; in the sign-off run of da779fd run 2 settled at all nine points (align 0.40–0.98 ps, drift 0.004–0.32 ps), and ref_spur misses at ss 562.5 MHz (−22.74 dBc), where the injected stage-1 period is 8.3 ps short (R24)
 
    * - R29
      - one β and a run started in lock hide the ss hand-over: SEL opens 21 ps before the replaced edge, so a REF edge 21–47 ps early is pulled part of the way
      - high
      - the injection's pull measured at both signs up to the lock window, held by the stand-in and the model; model_check steps REF early by the lock window. Tested by model_check; the model bench's pull at both signs
-     - Built (M19–M21): two pull decks step REF early and late by half the lock window and by the whole of it. The model's injection leaves r(e) = e − β_sign·min(\|e\|, clip_sign) of an error, with each sign's strength from the half-window step and its clip from the whole-window one. At ss the early half-window pull is 0.927 and the early pull stops at 36.97 ps, where SEL opens 34.5 ps before the replaced edge. At ff the late pull stops at 25.62 ps. The model bench prints both signs at every corner. model_check with REF early by the lock window reads step_err 7.66 / 15.71 / 3.87 % at tt / ss / ff (design runs of d3dd925). With one strength the ss case reads 29.8 %, and with both signs but no clips 21.5 %. The old beta deck had read its steady state before the first injection at tt and ff (M19)
+     - Built (M19–M21): two pull decks step REF early and late by half the lock window and by the whole of it. The model's injection leaves r(e) = e − β_sign·min(\|e\|, clip_sign) of an error, with each sign's strength from the half-window step and its clip from the whole-window one. At ss the early half-window pull is 0.927 and the early pull stops at 36.97 ps, where SEL opens 34.5 ps before the replaced edge. At ff the late pull stops at 25.62 ps. The model bench prints both signs at every corner. model_check with REF early by the lock window reads step_err 7.66 / 15.71 / 3.87 % at tt / ss / ff (design runs of d3dd925). With one strength the ss case reads 29.8 %, and with both signs but no clips 21.5 %. The old beta deck had read its steady state before the first injection at tt and ff (M19). With the replica head bias the half-window step, at the second injected edge, was read against the first injection's residual at ff (−4.19 against a steady −0.21 ps), so beta_early read 0.79 and step_err 21.14 %; the pull decks now step at the third injected edge (M27), and step_err reads 11.33 / 15.93 / 5.38 % at tt / ss / ff (sign-off run of da779fd)
 
    * - R30
      - model_check cannot fit 15 min: its step run alone is 35–41 ns

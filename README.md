@@ -38,8 +38,8 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of 29f4da4
-(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; the run had not ended when this was written, so rows it had not printed yet say so). Status words
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of da779fd
+(`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; verdict SIGNOFF OPEN). Status words
 are the rows', and `signoff/pending` gives each miss its figure and reason. The ring's head bias is
 the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mismatch and temperature").
 
@@ -48,33 +48,34 @@ the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mis
 | ring_fmin | ≤ 3.5 GHz | 2.91 | ff −40 °C | met, 6 of 6 |
 | ring_fmax | ≥ 4.5 GHz | 6.01 | ss 125 °C | met, 6 of 6 |
 | band_overlap | ≥ 10 % | 73.0 | ss 125 °C | met, 6 of 6 |
-| lock_typical | ≤ 3 ps | 0.72 | tt 500 MHz | missed: run 2 settled at tt 500 MHz only (drift 1.24 / 1.73 ps at 437.5 / 562.5 MHz, doc/failures.md F31) |
-| lock | ≤ 3 ps | — | — | missed: run 2 settled at tt 500 MHz (0.72 ps) and ss 500 MHz (0.56 ps) only; at the other seven points it drifts 0.66–1.73 ps over its 8 periods while the settling run settles (F31) |
-| ref_spur | ≤ −30 dBc | −33.1 | ss 500 MHz | met, 9 of 9: −38.1 / −42.1 / −50.2 tt, −51.8 / −33.1 / −33.6 ss, −51.0 / −42.0 / −34.9 ff at 437.5 / 500 / 562.5 MHz (−19.6 dBc at ss 562.5 MHz with the first bias) |
-| halfrate_spur (stretch) | ≤ −30 dBc | −47.6 | ss 500 MHz | met, 9 of 9 |
+| lock_typical | ≤ 3 ps | 0.74 | tt 500 MHz | met |
+| lock | ≤ 3 ps | 0.98 | ff 562.5 MHz | met, 9 of 9: run 2 settled at every point (0.40–0.98 ps, drift 0.004–0.32 ps over its 8 periods) once the lock point is read after the injection's start has passed (doc/failures.md F31) |
+| ref_spur | ≤ −30 dBc | −22.7 | ss 562.5 MHz | missed at ss 562.5 MHz, met at the other eight: −44.9 / −41.8 / −39.0 tt, −40.7 / −32.3 / −22.7 ss, −53.4 / −43.3 / −40.1 ff at 437.5 / 500 / 562.5 MHz. At the lock point the injected stage-1 period is 8.3 ps short at ss 562.5 MHz (review R24's offset, after the specification is built); the −33.6 dBc of 29f4da4 was read off lock (F31) |
+| halfrate_spur (stretch) | ≤ −30 dBc | −40.6 | ss 562.5 MHz | met, 9 of 9 |
 | power (stretch ≤ 9) | ≤ 12 mW | 1.65 | tt 562.5 MHz | met, and the stretch (2.43 mW at ff) |
 | supply_jitter | ≤ 45 ps | 39.2 | ss 437.5 MHz | met, 6 of 6 at each corner's own temperature: 33.99 / 25.40 ps tt, 39.24 / 29.86 ps ss 125 °C, 33.98 / 17.69 ps ff −40 °C, no bad CLKOUT edge |
-| supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (53.90 ps, s 0.88), met at ss −40 °C 562.5 MHz (38.46 ps) and at tt −40 / 125 °C 437.5 MHz (36.66 / 28.34 ps), no bad CLKOUT edge; tt 562.5 MHz and ff 125 °C had not ended when this was written |
-| duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met, 6 of 6 with gc_bias drawn: 4.20 / 4.73 % tt, 4.63 / 5.48 % ss, 3.48 / 4.66 % ff (6.20 % at ss 562.5 MHz with the first bias, gc_bias nominal) |
+| supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (53.90 ps), met at the other seven: 38.46 ps ss −40 °C 562.5 MHz, 36.66 / 26.17 ps tt −40 °C, 28.34 / 21.13 ps tt 125 °C, 20.86 / 14.20 ps ff 125 °C; no bad CLKOUT edge at any of the eight |
+| duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met, 6 of 6 with gc_bias drawn: 4.20 / 4.73 % tt, 4.63 / 5.48 % ss, 3.48 / 4.66 % ff |
 | duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met, 6 of 6: 0.59 / 0.91 % tt, 0.95 / 1.49 % ss, 0.83 / 0.68 % ff |
-| range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed: band 0 top at ss 5.78 GHz, band 15 bottom at ff 2.96 GHz at the worst seed |
+| range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed |
 | monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
-| rj, loop_bw, cold_lock | ≤ 3 ps, ≤ 40 MHz, ≤ 1.5 µs | 0.23, 36.2, 0.86 | ss, ff, ss | met where printed when this was written: rj 0.18 / 0.23 ps tt / ss, loop_bw 26.1 / 19.8 / 36.2 MHz tt / ss / ff, cold_lock 0.82 / 0.86 µs tt / ss |
-| model_agrees | ≤ 20 % | 21.1 | ff | missed at ff (21.14 %), met at tt 10.34 % and ss 15.79 %; this row alone failed the spec part of the sign-off run of 29f4da4, now on `signoff/pending` |
+| rj | ≤ 3 ps (stretch 2.5) | 0.23 | ss | met, 3 of 3: 0.18 / 0.23 / 0.20 ps tt / ss / ff |
+| loop_bw | ≤ 40 MHz | 36.2 | ff | met, 3 of 3: 26.1 / 19.8 / 36.2 MHz |
+| cold_lock | ≤ 1.5 µs | 0.86 | ss | met, 3 of 3: 0.82 / 0.86 / 0.75 µs |
+| model_agrees | ≤ 20 % | 15.9 | ss | met, 3 of 3: 11.33 / 15.93 / 5.38 % tt / ss / ff (21.14 % at ff in 29f4da4, whose pull deck read ff's injection strength against the first injection's residual, M27) |
 | logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
-| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | gc_bias's IBN and VBC are unchanged; 28–47 ps in the sign-off run of 6468314 |
-| band_drift (project) | ≥ 0 % | −2.34 | ff −40 °C | missed at 1 of 6 points: tt −40 °C +1.97, tt 125 °C +9.64, ss −40 °C +6.93, ss 125 °C +8.76, ff 125 °C +15.6 % (−8.13 % at ff −40 °C with the first bias) |
+| lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (35 ps tt) |
+| band_drift (project) | ≥ 0 % | −2.34 | ff −40 °C | missed at 1 of 6 points: tt −40 °C +1.97, tt 125 °C +9.64, ss −40 °C +6.93, ss 125 °C +8.76, ff 125 °C +15.6 % |
 | bias_spread (project) | ≤ 5 % | 3.93 | ff 125 °C | met, 6 of 6: 2.26 / 2.97 % tt, 1.36 / 1.90 % ss, 3.22 / 3.93 % ff at −40 / 125 °C |
-| pll_icp (project) | 10–40 µA | 19.2 | ss | IBN unchanged; 19.2–19.8 µA in the sign-off run of 6468314 |
+| pll_icp (project) | 10–40 µA | 19.2 | ss | met, 3 of 3: 19.63 / 19.21 / 19.80 µA |
 
-The three planted faults run after the rows; in the sign-off run of 6468314 all three were caught.
+The three planted faults run after the rows; in the sign-off run of da779fd all three were caught.
 
-With the replica head bias the stage-1 period at REF's fall lies 0.24–0.37 ps short of the median of the
+With the replica head bias the stage-1 period at REF's fall lies 0.24–0.38 ps short of the median of the
 six periods that end at neither REF's fall nor the injected edge at every loop point (`ref_fall_dip_ps`,
-design review R35 and R43, 0.5 ps), against 0.84–2.73 ps with the first bias, and the stage-1 pattern is
-0.71–3.14 ps. The settling run settled at all nine points. Run 2, which starts at the whole IP's MDLL
-lock point, settled only at tt and ss 500 MHz, so the lock rows miss (doc/failures.md F31).
+design review R35 and R43, 0.5 ps), and the stage-1 pattern is 0.47–3.05 ps, except 7.47 ps at ss 562.5
+MHz, where the injected period is short (R24). The settling run and run 2 settled at all nine points.
 
 Figures the rows do not judge, from the same run: whole-IP power 1.16–2.43 mW over the loop points (ff
 highest); ring s in the supply bench 0.55–0.63 at tt, 0.60–0.63 at ss 125 °C and 0.40–0.62 at ff −40 °C. gc_bias draws 0.210 mW at tt (benches/bias_study.py on
@@ -130,26 +131,25 @@ Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cos
 decks and their steps are described in doc/benches.md and doc/failures.md. Budgets are CPU seconds of one
 run at its slowest point (the plan's Sign-off cost table), since a later machine may have fewer cores;
 wall time follows the machine's load. "Before" is the sign-off run of c6c3b01 (the doubler: its design
-runs of a4a412f); "now" is the sign-off run of 6468314, with the machine full.
+runs of a4a412f); "now" is the sign-off run of da779fd, with the machine full (wall: 6468314's).
 
 | bench | runs | budget, CPU a run | CPU a run, before | CPU a run, now | wall a run, now | what changed |
 |---|---|---|---|---|---|---|
-| loop | 9 | 1,250 s | 953–1,246 s | 795–1,026 s | 13.2–16.3 min | — |
-| model_check | 3 | 1,500 s | 1,095–1,268 s | 1,272–1,486 s | 12.7–16.3 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13) |
-| model | 3 | 750 s | 687–729 s | 646–688 s | 11.4–12.0 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26) |
-| osc | 6 | 600 s | 308–435 s | 199–272 s | 3.6–4.7 min | — |
-| supply | 6 | 400 s | 316–383 s | 240–316 s | 4.3–6.9 min | — |
-| monitor | 3 | 320 s | 301–306 s | 276–301 s | 6.4 min | — |
-| doubler | 6 | 1,500 s | 2,923–4,521 s | 1,151–1,474 s | 17.1–25.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9) |
+| loop | 9 | 1,250 s | 953–1,246 s | 1,065–1,351 s | 13.2–16.3 min | lock point read at the fifth and eighth edge, run 2 of 12 periods (F31) |
+| model_check | 3 | 1,500 s | 1,095–1,268 s | 1,579–1,880 s | 12.7–16.3 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13); the lock point of F31 and one more period in each pull deck (M27) |
+| model | 3 | 750 s | 687–729 s | 772–831 s | 11.4–12.0 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26); one more period in each pull deck (M27) |
+| osc | 6 | 600 s | 308–435 s | 398–511 s | 3.6–4.7 min | the bias-spread deck (R33) |
+| supply | 14 | 400 s | 316–383 s | 278–389 s | 4.3–6.9 min | both temperature ends of every corner (R34) |
+| monitor | 3 | 320 s | 301–306 s | 275–292 s | 6.4 min | — |
+| doubler | 6 | 1,500 s | 2,923–4,521 s | 1,272–1,870 s | 17.1–25.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9); gc_bias drawn and the range decks (R40) |
 | char_cp, char_lockwin | 6 | 180 s | 90–180 s | — | — | rows `pll_icp`, `lockwin_window` |
 | logic | 1 | 60 s | — | — | 1.1 min | — |
 
-The `.ci/run` of 29f4da4 (the replica head bias, the bias-spread deck, fourteen supply runs and the
-range decks) had not ended 70 minutes after it started, with the model benches still running, against
-the 85 minutes of issue "A ring bias that holds under mismatch and temperature". Its runs so far took, in
-CPU a run with the machine full: osc 487–620 s (600), loop 1,173–1,455 s (1,250), supply 381–525 s (400),
-monitor 352–363 s (320) and doubler 1,726–2,308 s (1,500), model 876–932 s (750), so several benches exceed their budget on this
-run (pending `cost_budgets`, `ci_time`).
+The whole `.ci/run` of da779fd took 5,276 s (87.9 min) on a clean clone here with an empty HOME: 4,629 s
+for the spec part, 639 s for the three faults and the rest for set-up and pytest, against the 85 minutes
+of issue "A ring bias that holds under mismatch and temperature" (pending `ci_time`). Loop, model_check,
+model and doubler runs exceed their CPU budget on this run (pending `cost_budgets`). The `.ci/run` of
+7685ee8 took 6,084 s (spec part 5,280 s, faults 794 s) with the lock point of before F31.
 
 The whole `.ci/run` of 6468314 took 4,041 s (67.3 min) on a clean clone here with an empty HOME: 3,508 s
 for the spec part, 525 s for the three faults and the rest for set-up and pytest, against the 75 minutes

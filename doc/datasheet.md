@@ -49,14 +49,14 @@ access are in `doc/registers.md`.
   19.5 ns ss, 5.9 ns ff (char_force, 43cae4f). The logic waits FORCE_SETTLE = 40 REF cycles (≥ 5
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
-- Locked (loop bench, sign-off run of 3f25dc0): the own edge at the stage-1 mux within 1.05–1.41 ps
-  of REF at every corner over 437.5–562.5 MHz, settled (drift at most 0.26 ps over 8 periods). The
-  PFD-pin error at the MDLL lock point is 0.72–0.83 ps at tt, 0.16–0.51 ps at ss and 0.78–1.36 ps at
-  ff. The reference spur is −33.0 to −34.5 dBc at tt, and −19.6 dBc at its worst (ss 562.5 MHz, where
-  SEL opens only 13 ps before the replaced edge; pending `ref_spur`, `r11_sel_points`). Whole-IP power
-  1.43–1.48 mW at tt, 1.02–1.09 mW at ss, 1.95–2.17 mW at ff. From the preset (VCTL at VMID, REF a
-  quarter ring period ahead) the logic's hand-over came at reference period 36–95, and the error at
-  the mux stayed within 3 ps from one period after it at the latest (settling run).
+- Locked (loop bench, sign-off run of da779fd): the own edge at the stage-1 mux within 0.40–0.98 ps
+  of REF at every corner over 437.5–562.5 MHz, settled (drift at most 0.32 ps over 8 periods of run 2,
+  which starts at the whole IP's MDLL lock point, doc/failures.md F31). The reference spur is −39.0 to
+  −44.9 dBc at tt, −40.1 to −53.4 dBc at ff, −40.7 / −32.3 dBc at ss 437.5 / 500 MHz, and −22.7 dBc at
+  ss 562.5 MHz, where the injected stage-1 period is 8.3 ps short (design review R24; pending `ref_spur`).
+  Whole-IP power 1.16–2.43 mW over the nine points (ff highest). From the preset (VCTL at VMID, REF a
+  quarter ring period ahead) the settling run's hand-over counter handed over and the error at the mux
+  settled within 3 ps at all nine points.
 
 ## Model (phase-domain, from the blocks measured at each corner; model bench design runs of d947767, model_check from the sign-off run of 6468314)
 
@@ -76,7 +76,7 @@ access are in `doc/registers.md`.
 | MDLL pump, charge a period out to the lock window: I+ / I−; lock point (FB − REF) | 317.5 / 312.3 µA; +1.57 ps | 236.7 / 233.2 µA; +1.32 ps | 453.0 / 445.9 µA; +1.46 ps |
 | PLL pump, the same: I+ / I− | 20.6 / 20.2 µA | 15.5 / 15.3 µA | 28.5 / 27.8 µA |
 | MDLL pump's path: R with the bypass across it; share of its charge at VCTL | 0.79 kΩ; 7e-7 | 1.09 kΩ; 6e-5 | 0.55 kΩ; 0 |
-| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check) | 8.31 / 11.73 % | 13.27 / 14.54 % | 3.44 / 10.28 % |
+| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check, sign-off run of da779fd) | 7.86 / 11.33 % | 15.93 / 13.91 % | 5.38 / 4.56 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The MDLL pump moves 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps, so its charge

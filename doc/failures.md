@@ -735,6 +735,8 @@ writes (tt, ss 125 °C, ff −40 °C), outside signoff, on the working tree of t
 - Cost: the two extra lock-point edges and run 2's two extra periods add about 90 s and 130 s of wall
   to those decks at ss 562.5 MHz (lock point 231 s, run 2 355 s with three benches at once); the loop
   run took 1,476 s of CPU there against the plan's 1,250 s (pending `cost_budgets`).
+- Sign-off run of da779fd: row lock met at all nine points (align 0.40–0.98 ps, drift 0.004–0.32 ps),
+  ref_spur −22.74 dBc at ss 562.5 MHz and −32.27 to −53.41 dBc at the other eight.
 - Run: `signoff sim signoff/gerbera.toml loop --corner C --at fref=F` at the nine points on fb5d380's
   tree with N_LOCK = (3, 3), then (5, 3); ss 562.5 MHz and ss 500 MHz again with N_RUN2 = 12; the ss
   562.5 MHz lock-point deck rerun by hand with level 0 held for 6 edges (`ngspice -b`, its run folder).
@@ -1928,6 +1930,8 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   bench's rows: rj 0.182 / 0.232 / 0.198 ps, loop_bw 26.14 / 19.75 / 36.23 MHz, cold_lock 0.823 / 0.856 /
   0.753 µs. model_check took 1,909–2,196 s and the model bench 988–1,075 s of CPU a run with the machine
   full (pending `cost_budgets`).
+- Sign-off run of da779fd: the same figures (step_err 11.33 / 15.93 / 5.38 %), model_check 1,579–1,880 s
+  and the model bench 772–831 s of CPU a run.
 - Run: `signoff sim signoff/gerbera.toml model_check --corner C` and `... model --corner C` at tt, ss and
   ff on fb5d380's tree (ff, N_LOCK (3, 3)) and on 6d63023's tree with PULL_FIRST = 3.
 
