@@ -30,9 +30,9 @@ def rows():
 def points(row):
     """The points a row is judged at, as signoff names them: 'tt fref=500000000.0'."""
     combos = [[]]
-    for key, values in row.get("at", {}).items():
+    for key, values in sorted(row.get("at", {}).items()):  # signoff names the keys in this order
         values = values if isinstance(values, list) else [values]
-        combos = [c + [f"{key}={float(v)}"] for c in combos for v in values]
+        combos = [c + [f"{key}={v}"] for c in combos for v in values]  # as the toml writes it: 500e6 -> 500000000.0, -40 -> -40
     return [" ".join([corner] + c) for corner in row.get("corners", CORNERS) for c in combos]
 
 
@@ -55,7 +55,7 @@ def main():
         wanted = points(row)
         got = [(seen[(name, where)], where) for where in wanted if (name, where) in seen]
         if not got:
-            print(f"| {name} | {limit} {unit} | — | not run | 0 of {len(wanted)} | not built (signoff/pending) |")
+            print(f"| {name} | {limit} {unit} | — | no value | 0 of {len(wanted)} | no value in these runs |")
             continue
         value, where = max(got, key=lambda v: v[0] if "max" in row else -v[0])
         ok = all(("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"]) for v, _ in got)
