@@ -34,7 +34,7 @@ START_AFTER = 2.5e-9   # settling run: the first REF edge comes after the bias a
 LOCK_START = 1.5e-9    # whole IP (lock-point runs and run 2): the first REF edge comes after this
 # lock-point run: reference edges at each VCTL level; the last one is measured. Each edge keeps part of the
 # previous edge's error from its steady value, 0.13-0.5 of it at ss 562.5 MHz (F31: 47.5, 21.7, 1.4, -3.2,
-# -3.8, -3.85 ps at a held VCTL), so the reading needs about 4 edges after the first REF edge's 36-48 ps and 2
+# -3.8, -3.85 ps at a held VCTL), so the reading needs about 4 edges after the first REF edge's 36-59 ps and 2
 # after level 1's step in mid-period, whose first edge starts about half the step's move from its steady value.
 N_LOCK = (5, 3)
 LOCK_DV = 0.003        # lock-point run: VCTL levels v_est -+ LOCK_DV
@@ -598,14 +598,12 @@ def lock_point_run(run, name, levels, delay, fref, band):
         raise StartPhaseMiss(shift)
     index = np.rint((rows[:, 0] - delay) / per).astype(int)   # the REF edge each row belongs to (0 = the first)
     current = w["i(vctl)"] + w["i(vhz)"]
-    out = dict(err_first=[], errs=[], e_ss=[], charge=[], sel_open=[], sel_close=[], d_tap=[])
+    out = dict(errs=[], e_ss=[], charge=[], sel_open=[], sel_close=[], d_tap=[])
     for lv in range(2):
         k = sum(N_LOCK[:lv + 1]) - 1
         if not np.any(index == k):
             raise BenchError(f"{name}: REF edge {k} has no own edge and FBG edge near it (edges found: {index.tolist()})")
         row = rows[int(np.nonzero(index == k)[0][0])]
-        first = rows[index == sum(N_LOCK[:lv]), 2]
-        out["err_first"].append(float(first[0]) if first.size else float("nan"))
         out["errs"].append([float(rows[index == j, 2][0]) if np.any(index == j) else float("nan")
                             for j in range(sum(N_LOCK[:lv]), k + 1)])
         out["e_ss"].append(float(row[2]))
@@ -619,7 +617,7 @@ def lock_point_run(run, name, levels, delay, fref, band):
         end = t_step if lv == 0 else stop
         out["d_tap"].append(tap_delay(t, w, vdd, row[0] - per / 2, end, "v(xtop.xring.o4p)", "v(xtop.xring.o4n)",
                                       "v(xtop.t4n)"))
-    return dict(err_first=out["err_first"], errs=out["errs"], e_ss=out["e_ss"], charge=out["charge"],
+    return dict(errs=out["errs"], e_ss=out["e_ss"], charge=out["charge"],
                 sel_open=float(np.mean(out["sel_open"])), sel_close=float(np.mean(out["sel_close"])),
                 d_tap=float(np.mean(out["d_tap"])))
 
@@ -637,8 +635,8 @@ def find_lock_point(run, held, delay, fref, band):
         point = lock_point_run(run, "lock_point_moved", held, delay, fref, band)
     for k, lv in enumerate(held):
         figure(f"lock_point_{k}_vctl_v", lv)
-        if np.isfinite(point["err_first"][k]):
-            figure(f"lock_point_{k}_first_err_ps", point["err_first"][k] * 1e12)
+        if np.isfinite(point["errs"][k][0]):
+            figure(f"lock_point_{k}_first_err_ps", point["errs"][k][0] * 1e12)
         figure(f"lock_point_{k}_err_ps", point["e_ss"][k] * 1e12)
         for j, e in enumerate(point["errs"][k]):  # every edge of the level: how fast the injection forgets
             if np.isfinite(e):
