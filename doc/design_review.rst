@@ -232,7 +232,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - SEL's window is a fixed delay, not a share of Tr: it opens 28 ps before the replaced edge at ss 4.5 GHz against 55.6
      - high
      - take the window from a ring phase; after the specification is built. Tested by char_div8 at 3.5 and 4.5 GHz; loop sel_open_ps
-     - not built yet; SEL opened 22.5 ps before the replaced edge at ss 562.5 MHz in the design run of f405e40 (pending ``r11_sel_points``)
+     - not built yet; SEL opened 22.5 ps before the replaced edge at ss 562.5 MHz in the design run of f405e40 (pending ``r11_sel_points``). In the sign-off run of da779fd, with run 2 settled at the lock point (F31), SEL opens 16.7 ps before the replaced edge at ss 562.5 MHz (sel_open_ps −16.65), the stage-1 period that ends at the injected edge is 8.3 ps shorter than the other seven (pattern_ps 7.47) and ref_spur reads −22.74 dBc against −30 (pending ``ref_spur``)
 
    * - R25
      - the model's rj counts the ring and the filter only (the reference and output paths are left out)
