@@ -1,12 +1,17 @@
 """Command-bench runner"""
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
+import threading
 import time
-from contextlib import nullcontext
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +43,211 @@ OP_TIME = "2n"           # every deck's operating point: a pseudo-transient this
 
 class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a figure that could not be measured."""
+
+
+class CoreSlots:
+    """At most one ngspice run a core on the whole machine, shared by every bench process (a sign-off runs eight
+    benches at once, each with two or three decks in threads). Past one run a core each run's CPU seconds grow:
+    on this machine one whole-IP deck took 8.7 s of CPU alone, 11.9 s as one of eight at once and 15.1 s as one of
+    sixteen, about 20 % slower at sixteen than at eight, though the machine's own load moved a later try by as much
+    (doc/failures.md C15). Waiting decks take
+    a core in the order they asked for one (a ticket file each in a queue folder); a core is a lock on a slot file,
+    which the kernel frees when its process ends, however it ends. GERBERA_NGSPICE_CORES sets the count."""
+
+    POLL = 0.1   # seconds between looks at the queue
+
+    def __init__(self, count=None, folder=None):
+        self.count = max(1, int(count or os.environ.get("GERBERA_NGSPICE_CORES") or len(os.sched_getaffinity(0))))
+        self.folder = Path(folder or Path(tempfile.gettempdir()) / f"gerbera-ngspice-cores-{os.getuid()}")
+        (self.folder / "queue").mkdir(parents=True, exist_ok=True)
+
+    @staticmethod
+    def _alive(pid):
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            return False
+        except PermissionError:
+            return True
+        return True
+
+    def _head(self, ticket):
+        """True when `ticket` is the oldest live ticket; drops tickets whose process has ended."""
+        for entry in sorted(os.listdir(self.folder / "queue")):
+            if entry == ticket.name:
+                return True
+            try:
+                pid = int(entry.split("-")[1])
+            except (IndexError, ValueError):
+                pid = -1
+            if pid <= 0 or not self._alive(pid):
+                (self.folder / "queue" / entry).unlink(missing_ok=True)
+                continue
+            return False
+        return False
+
+    @contextmanager
+    def take(self):
+        """Wait for a core; yields the seconds waited."""
+        began = time.monotonic()
+        ticket = self.folder / "queue" / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        ticket.touch()
+        held = None
+        try:
+            while held is None:
+                if self._head(ticket):
+                    for k in range(self.count):
+                        handle = open(self.folder / f"core{k}", "a")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        held = handle
+                        break
+                if held is None:
+                    time.sleep(self.POLL)
+        finally:
+            ticket.unlink(missing_ok=True)
+        try:
+            yield time.monotonic() - began
+        finally:
+            held.close()
+
+
+CORES = CoreSlots()
+
+
+class SharedDecks:
+    """Decks that two runs of one sign-off would simulate alike, simulated once. The model and model_check
+    runs of a corner measure the same blocks in the same decks, and the loop's three runs of a corner the same
+    ring sweep, pump pairs and lock window. A deck's key is the SHA-256 of what ngspice reads: the deck with every
+    .include written in, comments and the output file's name left out, and a `.param` that nothing reads (the
+    header's fref, where the deck has no REF at fref) left out, and of the subcircuits only those the deck
+    instantiates, so that two benches whose cells files list other cells beside them (supply's and the doubler's)
+    share their decks too; then .spiceinit and the OSDI model's bytes. The
+    first run to ask for a key simulates it while holding the key's lock, and stores its log, its output and its
+    cost; a run that asks later waits on the lock and copies them. A deck that failed is stored by nobody, so each
+    run that needs it simulates it itself. The store is a folder of the sign-off's own output, which every sign-off
+    run empties first, beside the benches' run folders (GERBERA_DECK_STORE names another; "off" turns it off).
+    A planted fault's rerun (signoff's OUT/faults/<fault>/run/spec/<bench>/<point>) keeps its decks in the store of
+    the sign-off's own spec part (OUT/spec/shared-decks): a deck that reaches the patched cell has a key of its
+    own and is simulated, and a deck that does not reach it is the same deck that the spec part simulated."""
+
+    INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)\s*$")
+    PARAM = re.compile(r"(?i)^\s*\.param\s+(\w+)\s*=\s*\S+\s*$")
+
+    def __init__(self, run_dir):
+        where = os.environ.get("GERBERA_DECK_STORE")
+        if where == "off" or (not where and not os.environ.get("SIGNOFF_CORNER")):
+            self.folder = None
+        else:
+            # signoff runs each bench point in OUT/<part>/<bench>/<point>: the store sits in OUT/<part>
+            self.folder = Path(where) if where else self.default_folder(run_dir)
+            self.folder.mkdir(parents=True, exist_ok=True)
+
+    @staticmethod
+    def default_folder(run_dir):
+        """OUT/<part>/shared-decks for a run in OUT/<part>/<bench>/<point>; for a fault's rerun in
+        OUT/faults/<fault>/run/<part>/<bench>/<point>, OUT/<part>/shared-decks where the spec part made it."""
+        run_dir = Path(run_dir).resolve()
+        own = run_dir.parents[1] / "shared-decks"
+        up = run_dir.parents
+        if len(up) > 5 and up[2].name == "run" and up[4].name == "faults":
+            clean = up[5] / up[1].name / "shared-decks"
+            if clean.is_dir():
+                return clean
+        return own
+
+    @classmethod
+    def _expanded(cls, path, seen=()):
+        lines = []
+        for line in Path(path).read_text(errors="replace").splitlines():
+            match = cls.INCLUDE.match(line)
+            if match and Path(match[1]).resolve() not in seen:
+                target = Path(match[1]).resolve()
+                lines += cls._expanded(target, (*seen, target))
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line.rstrip())
+        return lines
+
+    @staticmethod
+    def _instanced(line):
+        """The subcircuit an X line instantiates (its last word that is not a parameter), else None."""
+        words = re.split(r"\s\$|;", line, maxsplit=1)[0].split()   # an inline comment starts at " $" or ";"
+        if not words or words[0][0].lower() != "x":
+            return None
+        names = [word for word in words[1:] if "=" not in word]
+        return names[-1].lower() if names else None
+
+    def key(self, deck, name):
+        lines = []
+        for line in self._expanded(deck):   # continuation lines joined to their line
+            if line.lstrip().startswith("+") and lines:
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line)
+        lines = [re.sub(rf"(?i)\bwrdata\s+{re.escape(name)}\.txt\b", "wrdata DECK.txt", line) for line in lines]
+        # subcircuits by name, and the lines outside them; only the subcircuits the deck reaches count
+        blocks, top, inside = {}, [], None
+        for line in lines:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                inside = words[1].lower()
+                blocks[inside] = [line]
+            elif inside is not None:
+                blocks[inside].append(line)
+                if words and words[0].lower() == ".ends":
+                    inside = None
+            else:
+                top.append(line)
+        reached, waiting = set(), [self._instanced(line) for line in top]
+        while waiting:
+            cell = waiting.pop()
+            if cell in blocks and cell not in reached:
+                reached.add(cell)
+                waiting += [self._instanced(line) for line in blocks[cell][1:]]
+        kept = top + [line for cell in sorted(reached) for line in blocks[cell]]
+        text = "\n".join(kept)
+        digest = hashlib.sha256()
+        for line in kept:
+            param = self.PARAM.match(line)
+            if param and len(re.findall(rf"(?i)\b{re.escape(param[1])}\b", text)) == 1:
+                continue
+            digest.update(line.encode() + b"\n")
+        digest.update((Path(deck).parent / ".spiceinit").read_bytes())
+        digest.update(OSDI.read_bytes())
+        return digest.hexdigest()
+
+    @contextmanager
+    def entry(self, deck, name):
+        """Yields (the stored entry's folder or None, whether it is already complete) while holding its lock."""
+        if self.folder is None:
+            yield None, False
+            return
+        key = self.key(deck, name)
+        place = self.folder / key
+        with open(self.folder / f"{key}.lock", "a") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            yield place, (place / "done").exists()
+
+    @staticmethod
+    def store(place, run_dir, name, cpu, wall):
+        place.mkdir(parents=True, exist_ok=True)
+        for suffix in (".txt", ".log"):
+            if (run_dir / f"{name}{suffix}").exists():
+                shutil.copyfile(run_dir / f"{name}{suffix}", place / f"out{suffix}")
+        (place / "made").write_text(f"{run_dir / name}\n{cpu:.3f}\n{wall:.3f}\n")
+        (place / "done").write_text("")
+
+    @staticmethod
+    def fetch(place, run_dir, name):
+        """Copy a stored entry into the run's folder; returns (the deck it came from, its CPU seconds)."""
+        for suffix in (".txt", ".log"):
+            if (place / f"out{suffix}").exists():
+                shutil.copyfile(place / f"out{suffix}", run_dir / f"{name}{suffix}")
+        made, cpu, _ = (place / "made").read_text().splitlines()
+        return made, float(cpu)
 
 
 def arguments(description, fref=False, flags=None):
@@ -79,7 +289,9 @@ class Runner:
         self.count = 0
         self.seconds = {}  # deck name: (wall seconds, simulated seconds)
         self.cpu = {}      # deck name: ngspice's user + system seconds
+        self.waited = {}   # deck name: seconds it waited for a core (CoreSlots)
         self.slots = None  # a semaphore that bounds the ngspice runs at once, for benches that run decks in threads
+        self.shared = SharedDecks(self.dir)
 
     def _cells(self, netlist, stand_in, tag="stand_in"):
         if not stand_in:
@@ -112,21 +324,37 @@ class Runner:
         deck.write_text(f"* gerbera-clock {name}\n.include {header or self.header}\n.include {cells or self.cells}\n{includes}"
                         f".options method=trap rshunt=1e12 chgtol=1e-16\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
-        with self.slots or nullcontext(), open(log, "w") as out:
-            began = time.monotonic()
-            done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
-            # Reap the child here for its own rusage, because ngspice's timing lines are wall time.
-            _, status, usage = os.wait4(done.pid, 0)
-            done.returncode = os.waitstatus_to_exitcode(status)
-            self.seconds[name] = (time.monotonic() - began, stop)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
-        wall = self.seconds[name][0]
-        print(f"deck {name}: wall {wall:7.1f} s, cpu {self.cpu[name]:7.1f} s, simulated {(stop or 0) * 1e9:8.2f} ns",
-              flush=True)
+        with self.shared.entry(deck, name) as (place, ready):
+            if ready:
+                made, cpu_there = self.shared.fetch(place, self.dir, name)
+                self.seconds[name], self.cpu[name], self.waited[name] = (0.0, stop), 0.0, 0.0
+                print(f"deck {name}: simulated {(stop or 0) * 1e9:8.2f} ns, shared: the same deck as {made}, "
+                      f"{cpu_there:.1f} s of CPU there", flush=True)
+                return self._checked(deck, log, stop, body, 0)
+            with self.slots or nullcontext(), CORES.take() as waited, open(log, "w") as out:
+                began = time.monotonic()
+                done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+                # Reap the child here for its own rusage, because ngspice's timing lines are wall time.
+                _, status, usage = os.wait4(done.pid, 0)
+                done.returncode = os.waitstatus_to_exitcode(status)
+                self.seconds[name] = (time.monotonic() - began, stop)
+            self.cpu[name] = usage.ru_utime + usage.ru_stime
+            self.waited[name] = waited
+            wall = self.seconds[name][0]
+            print(f"deck {name}: wall {wall:7.1f} s, cpu {self.cpu[name]:7.1f} s, simulated {(stop or 0) * 1e9:8.2f} ns, "
+                  f"waited {waited:6.1f} s for a core", flush=True)
+            text = self._checked(deck, log, stop, body, done.returncode)
+            if place is not None:
+                self.shared.store(place, self.dir, name, self.cpu[name], wall)
+            return text
+
+    @staticmethod
+    def _checked(deck, log, stop, body, returncode):
+        """The deck's log, once it shows no error and the transient's end."""
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if ERROR.match(line.strip())]
-        if done.returncode or bad:
-            raise BenchError(f"{deck.name}: ngspice {'exit ' + str(done.returncode) if done.returncode else bad[0]}; see {log}")
+        if returncode or bad:
+            raise BenchError(f"{deck.name}: ngspice {'exit ' + str(returncode) if returncode else bad[0]}; see {log}")
         if stop is not None and not end_reached(text, stop, max_step(body)):
             raise BenchError(f"{deck.name}: the transient stopped before {stop:g} s; see {log}")
         return text
@@ -136,6 +364,7 @@ class Runner:
         figure("cost_wall_s", sum(wall for wall, _ in self.seconds.values()))
         figure("cost_cpu_s", sum(self.cpu.values()))
         figure("cost_sim_ns", sum(stop or 0 for _, stop in self.seconds.values()) * 1e9)
+        figure("cost_core_wait_s", sum(self.waited.values()))
 
     def table(self, name, names):
         """The vectors a deck wrote with `set wr_singlescale` and `wrdata NAME.txt ...`: (t, {name: values})."""

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Logic bench: gc_logic's cocotb cases on Verilator around the model's plant (tests/logic/logic_cases.py),
 the shared counter and self-test on Verilator (tests/logic/selftest_cases.py), gc_qtrim against the
-doubler bench's trim walk on Verilator (tests/logic/qtrim_cases.py), and a reset test of
+doubler bench's trim walk on Verilator (tests/logic/qtrim_cases.py), gc_dcm_read on Icarus against the
+transistor monitor's decisions in both comparator orders (tests/logic/dcm_read_cases.py), and a reset test of
 gc_logic on Icarus that fails on any X or Z output (tests/logic/reset_cases.py). Before them: Verilator
 lint (-Wall) and the Yosys synthesis with its latch check (rtl/synth.ys); each is one more case.
 
@@ -128,6 +129,7 @@ LOGIC_CASES = ["cold_437", "cold_500", "cold_562", "boundary_5_6", "boundary_7_8
                "lol_during_selftest", "restart_during_search", "monitor_offset_cancels", "monitor_offset_clips"]
 SELFTEST_CASES = ["freq_ok_at_8fref", "freq_low_3pct", "freq_high_3pct", "freq_within_1p5pct", "freq_div_dead"]
 RESET_CASES = ["reset_no_x_or_z"]
+DCM_READ_CASES = ["dcm_read_transistor_sense", "dcm_read_monitor_bench"]
 QTRIM_CASES = ["qtrim_rising_from_low", "qtrim_rising_from_high", "qtrim_falling", "qtrim_saturates_low",
                "qtrim_saturates_high", "qtrim_invalid_read", "qtrim_invalid_first_read", "qtrim_exactly_mid",
                "qtrim_reaches_mid"]
@@ -145,6 +147,8 @@ def main():
     cocotb_run("verilator", "gc_logic", "logic_cases", rtl, LOGIC_CASES, "logic")
     cocotb_run("verilator", "tb_selftest", "selftest_cases", rtl + [TESTS / "tb_selftest.sv"], SELFTEST_CASES, "selftest")
     cocotb_run("icarus", "gc_logic", "reset_cases", rtl, RESET_CASES, "reset")
+    cocotb_run("icarus", "gc_dcm_read", "dcm_read_cases", [RTL / "gc_pkg.sv", RTL / "gc_dcm_read.sv"], DCM_READ_CASES,
+               "dcm_read")
     cocotb_run("verilator", "gc_qtrim", "qtrim_cases", [RTL / "gc_pkg.sv", RTL / "gc_qtrim.sv"], QTRIM_CASES, "qtrim")
     if figs.exists():
         for line in figs.read_text().splitlines():

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,6 +50,14 @@ SETTLED_PS, DRIFT_PS = 3.0, 0.5
 G_SKIP = 2             # settle_g: periods after the hand-over left out (the injection's transient)
 G_MIN_SPAN = 0.3e-12   # below this error span after the hand-over, no decay is measurable
 LOCK_COUNT_DEFAULT = 32
+# The monitor's ladder and comparator idle in every whole-IP deck (ladder code 0, SWAP, CMPCK and SAMPLE low): their
+# 172 transistors are a sixth of gerbera_top's 997 and reach no loop node (the comparator's inputs are the held
+# average and the ladder tap, its bias VBC feeds nothing else), so the whole-IP decks take their
+# spice/behavioural/ stand-ins, and the two cells' idle draw, measured alone (monitor_idle), is added to power.
+# The averager stays on transistors, as CLKOUT's load.
+IDLE_MONITOR = ("gc_dcm_ladder", "gc_dcm_cmp")
+IDLE_STOP = 0.2e-9     # monitor_idle: the run after its operating point, of which the second half is read
+TOP_OP_STEP = "2p"     # whole-IP decks: the operating point's pseudo-transient step (1 ps elsewhere; C13, C16)
 RING = ["v(xtop.xring.o1p)", "v(xtop.xring.o1n)"]
 
 
@@ -246,8 +255,41 @@ def top_deck(run, *, ref_delay, fref, band, vctl=None, cp_en=True, inj_at=None, 
     if vctl is None:
         ic += [f"v(VCTL)={ic_vctl:.6f}", f"v(xtop.VZ)={ic_vctl:.6f}"]
     lines.append(".ic " + " ".join(ic))
-    lines.append(control(stop, "DECKNAME", save, step))
+    lines.append(control(stop, "DECKNAME", save, step, op_step=TOP_OP_STEP))
     return "\n".join(lines), save
+
+
+def top_cells(run):
+    """The run's cells with the idle monitor's ladder and comparator as stand-ins (IDLE_MONITOR), for the
+    whole-IP decks. Decks run in threads, so each writes its own copy and moves it into place whole."""
+    path = run.dir / "cells_top.spice"
+    made = run.cells_with(list(IDLE_MONITOR), f"top_{os.getpid()}_{threading.get_ident()}")
+    os.replace(made, path)
+    return path
+
+
+def monitor_idle(run):
+    """The idle draw (W) of the monitor's ladder and comparator that the whole-IP decks hold as stand-ins: the
+    two transistor cells on a supply of their own with gerbera_top's idle inputs (ladder code 0, SWAP and the
+    comparator's clock low, its bias VBC from gc_bias, its held input at half supply)."""
+    lines = ["vdd VDD 0 {vdd}", "vddm VDDM 0 {vdd}", "vin VIN 0 {vdd/2}",
+             "xbias VDD IBN VBP VBC VMID VDD 0 gc_bias",
+             "xlad 0 0 0 0 0 0 0 VREF VDDM 0 gc_dcm_ladder",
+             "xcmp VIN VREF 0 0 CMP VBC VDDM 0 gc_dcm_cmp",
+             control(IDLE_STOP, "monitor_idle", ["i(vddm)"], WHOLE_STEP)]
+    run.deck("monitor_idle", "\n".join(lines), IDLE_STOP)
+    t, w = run.table("monitor_idle", ["i(vddm)"])
+    idle = -float(np.mean(w["i(vddm)"][t >= IDLE_STOP / 2])) * run.vdd
+    figure("power_monitor_idle_mw", idle * 1e3)
+    return idle
+
+
+def whole_ip_curve(curve, f_probe, vdd, target):
+    """The ring alone's tuning curve (band_and_vctl's) scaled to the whole IP by its probe at VMID (f_probe):
+    (levels, frequencies, the scale, and the level for `target` Hz, the lock point's estimate)."""
+    ratio = f_probe / float(np.interp(vdd / 2, curve["levels"], curve["f"]))
+    levels, f_fit = curve["levels"], curve["f"] * ratio
+    return levels, f_fit, ratio, float(np.interp(target, f_fit, levels))
 
 
 def _cp_en(cp_en):
@@ -260,7 +302,7 @@ def _cp_en(cp_en):
 
 def run_top(run, name, stop, **kw):
     body, save = top_deck(run, stop=stop, **kw)
-    run.deck(name, body.replace("DECKNAME", name), stop)
+    run.deck(name, body.replace("DECKNAME", name), stop, cells=top_cells(run))
     return run.table(name, save)
 
 
@@ -672,6 +714,7 @@ def main():
     def pump_and_window():
         return pump_pairs(run, vdd / 2), blocks.measure_lockwin(run)["lockwin"]
     side = pool.submit(pump_and_window)
+    idle = pool.submit(monitor_idle, run)
     filt = blocks.filter_values(run.cells, run.header)
 
     curve, vmid_hz, ip_runs = {}, [], {}
@@ -705,9 +748,7 @@ def main():
         ip_runs[band] = pool.submit(fit_ip, band)
     t, w = ip_runs[band].result()
     f_probe = ring_freq(t, w, 1.2e-9, probe_end)
-    ratio = f_probe / np.interp(vdd / 2, curve["levels"], curve["f"])
-    levels, f_fit = curve["levels"], curve["f"] * ratio
-    v_est = float(np.interp(target, f_fit, levels))
+    levels, f_fit, ratio, v_est = whole_ip_curve(curve, f_probe, vdd, target)
 
     def f_of_v(v):
         return float(np.interp(v, levels, f_fit))
@@ -785,7 +826,7 @@ def main():
     settled_run1 = settle_report(run, t, w, rows, per, n_settle, vdd, corner, fref, t_pll)
 
     t, w = whole.result()
-    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock, settled_run1)
+    whole_ip_report(run, t, w, per, stop2, vdd, fref, e_lock, settled_run1, idle.result())
     wall, sim = run.seconds["whole_ip"]
     figure("cost_run2_wall_s", wall)
     figure("cost_whole_ip_wall_s", lock_wall + wall)
@@ -928,7 +969,9 @@ def lock_figure(worst, settled_run2, settled_run1):
           f"{N_MEAS} periods), so align_ps is not given and the lock rows fail", file=sys.stderr, flush=True)
 
 
-def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock, settled_run1):
+def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock, settled_run1, idle_w):
+    """Run 2's figures; power is the whole-IP deck's supply draw over the measured span and the idle monitor's
+    ladder and comparator (monitor_idle), which the deck holds as stand-ins."""
     meas_from = stop - N_MEAS * per
     refp = diff_cross(t, w["v(xtop.REFP)"], w["v(xtop.REFN)"])
     fbmux = diff_cross(t, w["v(xtop.xring.o4n)"], w["v(xtop.xring.o4p)"])
@@ -988,7 +1031,8 @@ def whole_ip_report(run, t, w, per, stop, vdd, fref, e_lock, settled_run1):
     figure("sel_open_ps", np.max(opens) * 1e12)
     figure("sel_close_ps", np.min(closes) * 1e12)
     figure("quarter_ring_ps", per / 32 * 1e12)
-    figure("power_mw", power * 1e3)
+    figure("power_whole_ip_deck_mw", power * 1e3)
+    figure("power_mw", (power + idle_w) * 1e3)
     figure("vctl_v", float(np.mean(w["v(VCTL)"][sel])))
     figure("vctl_drift_mv", dv * 1e3)
     # the pump's net charge is zero at the pair offset, so the correction is judged against it

@@ -994,21 +994,23 @@ def top_probe(run, band):
     return dict(band=band, f_top=ring_freq(t, w, 1.2e-9, end, *lb.RING), delay=delay, fb_edge=fb_edge)
 
 
-def lock_point(run, p, band, top_job):
-    """The whole IP's MDLL lock point, found as the loop bench finds it: injection and pump on, VCTL and C1's
-    node held at two levels around the curve's estimate, and the level where the pump's net charge a period
-    is zero. Returns that level and the step run's REF delay."""
+def lock_point(run, band, top_job):
+    """The whole IP's MDLL lock point, found as the loop bench finds it at 500 MHz, from the loop's own tuning
+    curve of the band (its vctl deck) scaled by the whole IP's start-phase probe: injection and pump on, VCTL and
+    C1's node held at two levels around that estimate, and the level where the pump's net charge a period is
+    zero. The decks are the loop bench's, so a sign-off simulates them once for both. Returns that level and the
+    step run's REF delay."""
     lb = loop_bench()
+    curve = {}
+    gcsim.band_and_vctl(None, lambda name, stop, b, steps: lb.ring_rig(run, name, stop, b, steps, lb.FIT_STEP),
+                        DIVIDE * FREF_CHECK, run.vdd, curve=curve, band=band)
     top = top_job.result()
-    ratio = top["f_top"] / _ring(p, band, run.vdd / 2)
-    v_est = loop.vctl_for(p, band, DIVIDE * FREF_CHECK / ratio)
-    if v_est is None:
-        raise BenchError(f"the whole IP's band {band} does not hold 4 GHz inside the control window")
+    levels, f_fit, ratio, v_est = lb.whole_ip_curve(curve, top["f_top"], run.vdd, DIVIDE * FREF_CHECK)
     figure("top_over_ring_alone", ratio)
     figure("lock_point_est_vctl_v", v_est)
 
     def f_of_v(x):
-        return ratio * _ring(p, band, x)
+        return float(np.interp(x, levels, f_fit))
 
     held = (v_est - lb.LOCK_DV, v_est + lb.LOCK_DV)
     delay = lb.predicted_delay(top["delay"], top["fb_edge"], top["f_top"], f_of_v(held[0]), lb.LEVEL_AT)
@@ -1059,7 +1061,7 @@ def step_run(run, p, band, v_lock, ref_delay, name, delta):
         raise BenchError(f"{deck}: the whole-IP deck has no periodic REF source to replace")
     offsets = [delta if j >= n_pre() else 0.0 for j in range(n + 1)]
     lines[k[0]] = f"vref REF 0 {ref_pwl(run.vdd, ref_delay + 10e-12, per, offsets)}"
-    run.deck(deck, "\n".join(lines), stop)
+    run.deck(deck, "\n".join(lines), stop, cells=lb.top_cells(run))
     t, w = run.table(deck, save)
     return dict(t=t, w=w, n=n, stop=stop, steps={name: (n_pre(), periods, delta)}, v_lock=v_lock)
 
@@ -1068,7 +1070,7 @@ def model_check(run, pool, p, band, v, pfd, early, lockwin_job, began):
     """The blocks the step answer uses, the whole IP's lock point, and the whole IP's answers to REF stepped
     early and late by the lock window against the model's."""
     # the lock point first, as the step runs wait for it, and the blocks beside it
-    lock_job = pool.submit(lock_point, run, p, band, early["top"])
+    lock_job = pool.submit(lock_point, run, band, early["top"])
     step_pool = ThreadPoolExecutor(2)
     pull_jobs = [pool.submit(measure_pull, run, band, v, early["probe"], lockwin_job, name) for name in PULL_SIZES]
     pump_job = pool.submit(measure_pump, run)

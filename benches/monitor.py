@@ -21,7 +21,9 @@ SIGMA = 0.015
 T_SAMPLE = 7e-9        # from the input's mean level the averager's slowest mode (2.1 ns at ss) leaves 0.2 mV
 T_HOLD = 7.5e-9
 TRACK_STEP = 2e-12      # held sample within 10 uV of the 1 ps run (doc/failures.md C10)
-WORKERS = 2             # ngspice runs at once, one thread each
+# ngspice runs at once, one thread each. gcsim's core slots keep the sign-off at one ngspice a core, so more
+# runs here only shorten the monitor fault's rerun, which runs its corners beside few other decks.
+WORKERS = 4
 
 
 def average_ic(duty, vdd):

@@ -42,6 +42,12 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - gc_dcm_ladder 30–70 % at 7 bits; monitor bench reads 44/50/56 % at 7 and 9 GHz, seeds 1–6, and fails an end code; the planted fault ``monitor_swap_mux`` (tests/faults) must fail monitor_accuracy at every corner
      - monitor, seeds 1–6 (481b69c): read error 0.156 % tt, 0.156 % ss, 0.25 % ff (≤ 1 %); no read hit an end code. Sign-off run of b6c472b (SAR transients at a 2 ps step, L13): the same 0.156 / 0.156 / 0.25 %, every code as at 1 ps. The planted fault ``monitor_swap_mux`` (gc_dcm_cmp's swap select tied to VSS, so both SAR passes read the same order) fails monitor_accuracy at every corner: monitor design runs on the patched copy of 4f6fd5a read 2.5 % tt, 2.5 % ss and 2.44 % ff, with cA = cB in every read, no end code, and seeds 1 and 6 over 1 % at each corner (2.44–2.5 % and 1.5–1.81 %).
 
+   * - D4b
+     - gc_dcm_read inverted CMP in order 1, so every duty read was invalid and the trim never moved
+     - high
+     - read CMP as it is; logic cases ``dcm_read_transistor_sense``, ``dcm_read_monitor_bench``
+     - logic, tt (f49f230): 38 of 38 pass; 11 failed on 66f2454
+
    * - D5
      - FREQ_OK compared with 8·W
      - medium
@@ -160,7 +166,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - pump balance rests on thresholds (−70 … +78 %)
      - medium
      - MDLL pump balanced at its own dump node by a resistor-loaded amplifier (no replica); ``cp_mismatch`` bench, seeds 1–8 of delvtrand N(0, 15 mV) on every gc_cp device; ``make loop-mismatch``: the loop bench at ss 562.5 MHz with seeds 1–8 of delvtrand N(0, 15 mV) on every transistor, and on the nominal devices (doc/loop_mismatch.md)
-     - cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending ``r12_window_bottom``). make loop-mismatch (seeds on 61d625b, nominal on 70b46a0, the same bench and cells): 5 of 8 seeds ran to the end. Spur −39.74 / −39.79 / −22.33 / −21.44 / −28.25 dBc at seeds 1 / 2 / 3 / 7 / 8, missing −30 dBc at 3, 7 and 8, against −19.64 dBc nominal. Stage-1 pattern 1.56 / 1.85 / 7.56 / 8.60 / 4.08 ps (10.66 nominal), MDLL pair offset −17.3 / −23.4 / −9.1 / −4.9 / −17.1 ps (−7.6 nominal), PLL pair offset −23.0 to −36.7 ps (−33.7 nominal). The pattern follows how early SEL opens before the replaced edge (−41.2 to −13.1 ps), not the pump's offset. Run 2 did not settle at seeds 1, 2 and 8. Seeds 4 and 5 stop in the band sweep because gc_bias's VBP moves to 0.517 / 0.475 V (failures LM1), and seed 6 stops in the settling run (LM2). The pump balance trim is not built, and the runs without and with it are still to be compared (pending ``r12_loop_runs``, ``bias_vbp_mismatch``)
+     - cp_mismatch design runs (bef0921): old PLL pump Iup/Idn −36 … +78 % tt; MDLL pair offset at 0.35 V −3.5 … +3.2 ps tt, −1.9 … +4.0 ss, −8.3 … +4.4 ff; at VZ = 0.22 V one seed in 8 at tt and three at ff lose the balance (−26 to −55 ps; pending ``r12_window_bottom``). make loop-mismatch (seeds on 61d625b, nominal on 70b46a0, the same bench and cells): 5 of 8 seeds ran to the end. Spur −39.74 / −39.79 / −22.33 / −21.44 / −28.25 dBc at seeds 1 / 2 / 3 / 7 / 8, missing −30 dBc at 3, 7 and 8, against −19.64 dBc nominal. Stage-1 pattern 1.56 / 1.85 / 7.56 / 8.60 / 4.08 ps (10.66 nominal), MDLL pair offset −17.3 / −23.4 / −9.1 / −4.9 / −17.1 ps (−7.6 nominal), PLL pair offset −23.0 to −36.7 ps (−33.7 nominal). The pattern follows how early SEL opens before the replaced edge (−41.2 to −13.1 ps), not the pump's offset. Run 2 did not settle at seeds 1, 2 and 8. Seeds 4 and 5 stop in the band sweep because gc_bias's VBP moves to 0.517 / 0.475 V (failures LM1), and seed 6 stops in the settling run (LM2). The pump balance trim is not built, and the runs without and with it are still to be compared (pending ``r12_loop_runs``; LM1, the stopped rings, closed by R33)
 
    * - R13
      - VMID 100 k/100 k: FORCE τ 0.59 µs
@@ -256,7 +262,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - run 2 started at the free-running curve's VCTL misses the MDLL lock point by the injected path's offset (12 ps at ss 562.5 MHz)
      - high
      - start at the whole IP's own MDLL lock point: one whole-IP run with the injection and pump on and VCTL and C1's node held at two levels, interpolated to zero net charge a period (the plan's interpolation to the pump-pair offset left run 2 drifting, L22); run 2 held there through two periods. Tested by loop run 2 at every point
-     - Sign-off run of 3f25dc0: run 2 (10 periods, the last 8 measured) settled at all nine points (drift 0.01–0.26 ps, PFD-pin error at the lock point 0.16–1.36 ps). The lock point is found with the pump enabled from the start: enabled together with the injection, the MDLL pump's balance loop started from off and moved the held run's lock point to −10 to −16 ps at ss, where the free loop then drifted (L24). With the replica head bias run 2 drifted at seven points (F31): each level was read at its second edge, before the injection had forgotten the first edge's 36–59 ps. The lock-point run now holds level 0 for 5 edges and level 1 for 3, and run 2 runs 12 periods and measures the last 8; in the sign-off run of da779fd run 2 settled at all nine points (align 0.40–0.98 ps, drift 0.004–0.32 ps), and ref_spur misses at ss 562.5 MHz (−22.74 dBc), where the injected stage-1 period is 8.3 ps short (R24)
+     - Sign-off run of 3f25dc0: run 2 (10 periods, the last 8 measured) settled at all nine points (drift 0.01–0.26 ps, PFD-pin error at the lock point 0.16–1.36 ps). The lock point is found with the pump enabled from the start: enabled together with the injection, the MDLL pump's balance loop started from off and moved the held run's lock point to −10 to −16 ps at ss, where the free loop then drifted (L24). With the replica head bias run 2 drifted at seven points (F31): each level was read at its second edge, before the injection had forgotten the first edge's 36–59 ps. The lock-point run now holds level 0 for 5 edges and level 1 for 3, and run 2 runs 12 periods and measures the last 8; in the sign-off run of da779fd run 2 settled at all nine points (align 0.40–0.98 ps, drift 0.004–0.32 ps), and ref_spur misses at ss 562.5 MHz (−22.74 dBc), where the injected stage-1 period is 8.3 ps short (R24) Sign-off run of 7119e4b: run 2 settled at all nine points, align 0.40–0.98 ps, drift 0.004–0.32 ps. The lock point is the zero of the pump's net charge a period, not the plan's pump-pair offset: kept as the plan's deviation
 
    * - R29
      - one β and a run started in lock hide the ss hand-over: SEL opens 21 ps before the replaced edge, so a REF edge 21–47 ps early is pulled part of the way
@@ -287,19 +293,19 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - ±5 % on the ring's head bias is not built: under delvtrand N(0, 15 mV) gc_bias's VBP moves the ring far outside any band's reach
      - high
      - gc_bias's head bias is a Vgs/R reference that sets a replica of the heads, with a source follower onto VBP and each current-setting device in twelve lines (doc/failures.md F29). The osc bench's bias-spread deck (seeds 1–16 on gc_bias alone, band 7, VCTL = VDD/2) and its row bias_spread at 5 %, at both temperature ends of every corner; gc_bias drawn in the doubler bench (a stream of its own) and in ``make loop-mismatch``
-     - benches/bias_study.py on d92c6f6's circuit: −2.41 to +3.23 % at ff −40 °C and −2.84 to +3.93 % at ff 125 °C, every seed running; 0.210 mW at tt. The sign-off run of 29f4da4 gives the row at all six points. ``make loop-mismatch`` on d92c6f6: six of eight seeds run to the end (seeds 1 and 6 stop in the settling run, LM4), none for VBP; doubler at ss 562.5 MHz with gc_bias drawn (design run of cf2c863): every seed locks, duty_raw 5.48 %, duty_trimmed 1.49 %
+     - benches/bias_study.py on d92c6f6's circuit: −2.41 to +3.23 % at ff −40 °C and −2.84 to +3.93 % at ff 125 °C, every seed running; 0.210 mW at tt. The sign-off run of 29f4da4 gives the row at all six points. ``make loop-mismatch`` on d92c6f6: six of eight seeds run to the end (seeds 1 and 6 stop in the settling run, LM4), none for VBP; doubler at ss 562.5 MHz with gc_bias drawn (design run of cf2c863): every seed locks, duty_raw 5.48 %, duty_trimmed 1.49 % VBP over seeds 1–16 at ff −40 °C (benches/bias_study.py on d92c6f6's circuit) 0.267–0.290 V with every seed's ring running, so LM1's stopped rings are gone. Sign-off run of 7119e4b: bias_spread 1.36–3.93 % at the six points. The two loop-mismatch seeds that stop (LM4) stay under pending ``r12_loop_runs``
 
    * - R34
      - the supply row is judged at one temperature a corner, and the landed compensation fails at the other ends
      - high
-     - the supply bench at both temperature ends of every corner (rows supply_jitter_ends_cold and _hot beside the locked row, fourteen runs) with CLKOUT's lost, doubled and runt edges counted (supply_edges rows), and ``make crossings`` with the supply bench. A feed from VDD into the bias's reference lowers the ring's s (F28, F29); |s| ≤ 0.3 is not reached (F17–F29)
+     - the supply bench at both temperature ends of every corner (rows supply_jitter_ends_cold and _hot beside the locked row, fourteen runs) with CLKOUT's lost, doubled and runt edges counted (supply_edges rows), and ``make crossings`` with the supply bench. A feed from VDD into the bias's reference lowers the ring's s (F28, F29); \|s\| ≤ 0.3 is not reached (F17–F29)
      - s at band 7, VCTL 0.35 V (bias_study, d92c6f6's circuit): +0.567 tt 25 °C, +0.604 tt −40 °C, +0.462 tt 125 °C, +0.831 ss −40 °C, +0.653 ss 125 °C, +0.397 ff −40 °C, +0.293 ff 125 °C. Supply design runs of d92c6f6 at 437.5 MHz: 39.2 ps at ss 125 °C (met), 53.9 ps at ss −40 °C (missed, pending ``supply_jitter_ends_cold``); the first bias read 452 ps there. The twelve points are in the sign-off run of 29f4da4
 
    * - R35
      - VBP's source impedance against the replica's REF-rate kick: the stage-1 period at REF's fall dips
      - medium
      - VBP from a source follower (about 1 kΩ or less against 9.5 kΩ), tested by the loop bench's ``ref_fall_dip_ps``. A 500 fF decap held VBP 12 ns from EN and stopped the benches (F30); the decap stays at 20 fF
-     - loop at ff 500 MHz (design run of d92c6f6): ``ref_fall_dip_ps`` −0.27 ps, spur −42.04 dBc; ss 562.5 MHz (``make loop-mismatch``, nominal): −0.33 ps, −33.62 dBc, against −2.73 and −0.84 ps in the sign-off run of 446b86e. The nine points are in the sign-off run of 29f4da4
+     - loop at ff 500 MHz (design run of d92c6f6): ``ref_fall_dip_ps`` −0.27 ps, spur −42.04 dBc; ss 562.5 MHz (``make loop-mismatch``, nominal): −0.33 ps, −33.62 dBc, against −2.73 and −0.84 ps in the sign-off run of 446b86e. The nine points are in the sign-off run of 29f4da4 Sign-off run of 7119e4b: ``ref_fall_dip_ps`` −0.24 to −0.38 ps at the nine points (0.5 ps). The injected period's own offset (R24) stays pending under ``ref_spur``
 
    * - R36
      - the doubler bench cost 2,923–4,521 s of CPU a run, about half of the sign-off's CPU
@@ -341,7 +347,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the cost table's totals missed their own limits
      - medium
      - the README's cost table gives each bench's CPU a run, and each issue states the ``.ci/run`` time it must hold (75 minutes for this one). Tested by the README's measured ``.ci/run``
-     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``). ``.ci/run`` of 6468314, with model_check's two steps at once: 4,041 s (67.3 min), spec part 3,508 s, faults 525 s, every bench within its budget (doubler 1,474 s and model_check 1,486 s at their slowest)
+     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``). ``.ci/run`` of 6468314, with model_check's two steps at once: 4,041 s (67.3 min), spec part 3,508 s, faults 525 s, every bench within its budget (doubler 1,474 s and model_check 1,486 s at their slowest). ``.ci/run`` of 70fa960, one ngspice run a core and decks shared between runs (doc/failures.md C15), on the slower state of the machine (C14): 9,518 s (158.6 min), spec part 8,255 s, faults 1,246 s, over the 120-minute cut; every bench over its budget (pending ``ci_time``, ``cost_budgets``). ``.ci/run`` of 8ae69f0, with the faults' reruns taking the spec part's decks, the idle monitor's stand-ins in whole-IP decks and model_check's lock point from the loop's curve (C16): 9,083 s (151.4 min), spec part 7,876 s, faults 1,189 s, still over the cut
 
    * - R43
      - "within 0.5 ps of the others" counts the injected period, so a dip up to 1.09 ps passes at ff

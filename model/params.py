@@ -66,7 +66,7 @@ class Params:
     flicker_a: float = 0.0                             # s^2/Hz at 1 MHz: one-sided PSD of a half-cycle's flicker deviation
     temp_k: float = 298.15                             # K, for the filter's kT/C
     # monitor
-    cmp_offset: float = 0.0                            # V, comparator input offset (positive: INP side)
+    cmp_offset: float = 0.0                            # V, comparator offset behind the swap (positive: the average reads high in order 0)
 
     def with_corner_spread(self, rs, cs):
         """The same record with R scaled by rs and both capacitors by cs."""

@@ -192,12 +192,16 @@ def inwin(p: Params, err):
 
 class Monitor:
     """gc_dcm_*: the averager gives duty x VDD; the ladder gives VDD (0.30 + 0.40 (code + 0.5)/128) (7 bits,
-    gc_dcm_ladder's taps);
-    the comparator decides INP - INN + offset > 0, with SWAP exchanging its inputs.
+    gc_dcm_ladder's taps); the comparator gc_dcm_cmp decides at CMPCK's rise.
 
-    swap 0: INP = average, INN = ladder; swap 1: INP = ladder, INN = average. So a SAR that keeps a
-    code while `above(..)` is true reads cA = D + off in order 0 and cB = D - off in order 1; an end
-    code (0 or 127) in either order marks the read invalid (D4)."""
+    gc_dcm_cmp's SWAP exchanges its inputs in front of the preamp (order 0: the latch compares the average
+    against the tap; order 1: the tap against the average) and its output mux takes the other latch rail
+    in order 1, so CMP is high when the average is above the tap in both orders. The offset (cmp_offset)
+    sits behind the swap: it adds to the average in order 0 and subtracts from it in order 1 (char_monitor:
+    delvtrand +15 mV on MPA puts the threshold at -15 mV in order 0 and +15 mV in order 1). A SAR that
+    keeps a code while CMP is high (gc_dcm_read) reads cA = D + off in order 0 and cB = D - off in order 1; an end code
+    (0 or 127) in either order marks the read invalid (D4). tests/cases/cmp_sense.txt holds the transistor
+    comparator's CMP in both orders at tt, ss and ff, which tests/test_model.py holds this model to."""
 
     CODES = 128
 
@@ -210,14 +214,14 @@ class Monitor:
         return self.p.vdd * (0.30 + 0.40 * (code + 0.5) / self.CODES)
 
     def cmp(self, duty, code, swap):
-        """CMP as the comparator drives it (1 or 0)."""
+        """CMP as gc_dcm_cmp drives it (1 or 0): the average above the tap, the offset's sign set by SWAP."""
         avg, lad = duty * self.p.vdd, self.ladder(code)
-        inp, inn = (lad, avg) if swap else (avg, lad)
-        return int(inp - inn + self.p.cmp_offset > 0)
+        off = -self.p.cmp_offset if swap else self.p.cmp_offset
+        return int(avg - lad + off > 0)
 
     def above(self, duty, code, swap):
-        """The average reads above the ladder tap in this order (CMP, inverted when swapped)."""
-        return self.cmp(duty, code, swap) ^ int(bool(swap))
+        """The average reads above the ladder tap in this order, as gc_dcm_read takes it: CMP itself."""
+        return self.cmp(duty, code, swap)
 
 
 # ---- the plant, one reference period a call ---------------------------------------------------------

@@ -1,9 +1,11 @@
 // gc_dcm_read: one duty read of the monitor (D4). SAMPLE tracks the clock's average for DCM_SAMPLE
 // cycles and then holds it; a 7-bit SAR runs once in each comparator input order (SWAP 0, then 1).
 // The comparator decides at CMPCK's rise and its latch holds CMP; CMP reaches here through the top's
-// two-flop synchroniser, so a decision is read three cycles after CMPCK. In order 1 the inputs are
-// exchanged, so "average above the tap" is CMP inverted. cA = D + off and cB = D - off; the read is
-// cA + cB (half codes). An end code (0 or 127) in either order makes the read invalid.
+// two-flop synchroniser, so a decision is read three cycles after CMPCK. CMP is high when the average
+// is above the ladder tap in both orders: gc_dcm_cmp exchanges its inputs in front of the preamp and
+// its output mux takes the other latch rail, so only the offset changes sign with SWAP. cA = D + off
+// and cB = D - off; the read is cA + cB (half codes). An end code (0 or 127) in either order makes
+// the read invalid.
 module gc_dcm_read
   import gc_pkg::*;
 (
@@ -31,7 +33,7 @@ module gc_dcm_read
   logic [DCM_BITS-1:0]  code, code_a;
   logic                 above;
 
-  assign above = cmp ^ swap;
+  assign above = cmp;                        // the average above the tap, in either order
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -57,9 +57,10 @@ package gc_pkg;
   // ---- duty monitor and trim (gc_dcm_read, gc_qtrim, D4, D10) ----
   // Ladder code D (7 bits) sets VREF = VDD x (0.30 + 0.40 (D + 0.5) / 128) (gc_dcm_ladder): 0.3125 %
   // a code, 50 % between codes 63 and 64.
-  // A read is cA + cB (one SAR code per comparator input order), in half codes: 50 % is 127.
+  // A read is cA + cB (one SAR code per comparator input order), in half codes; it reads
+  // 30 % + (cA + cB + 2) x 0.15625 %, so 50 % reads 126 and 127 is 50.16 %.
   localparam int DCM_BITS = 7;
-  localparam int DUTY_MID2 = 127;      // cA + cB at 50 %
+  localparam int DUTY_MID2 = 127;      // the trim's aim, cA + cB: 50.16 %
   // DUTY_OK: |cA + cB - 127| <= 19 half codes (2.97 %), i.e. within 50 +- 3 %.
   localparam int DUTY_TOL2 = 19;
   // Averager settles < 10 ns (gc_dcm_avg): SAMPLE high 8 REF cycles (>= 14.2 ns).

@@ -1,6 +1,7 @@
 """The phase-domain model's parts against what their equations and the RTL's rules say."""
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -105,6 +106,19 @@ def test_divider_divides_by_8_and_resets():
     assert wins == 3                                       # review R17: the plain twisted ring
     bad.clock(rstb=0)
     assert bad.legal
+
+
+def test_monitor_cmp_as_the_transistors():
+    """Monitor.cmp gives CMP as gc_monitor's transistors gave it in both SWAP orders at tt, ss and ff
+    (tests/cases/cmp_sense.txt, from the rig cmp_sense)."""
+    path = Path(__file__).resolve().parent / "cases" / "cmp_sense.txt"
+    rows = [l.split() for l in path.read_text().splitlines() if l and not l.startswith("#")]
+    assert len(rows) == 48
+    for corner, vdd, tap, level, vavg, k, order, cmp in rows:
+        m = Monitor(replace(TYPICAL, vdd=float(vdd)))
+        assert m.ladder(64) == pytest.approx(float(tap), abs=0.5e-3)
+        got = m.cmp(float(vavg) / float(vdd), 64, int(order))
+        assert got == int(cmp), f"{corner} {level} decision {k} (order {order}): model {got}, transistors {cmp}"
 
 
 def test_monitor_orders_cancel_the_offset():

@@ -38,10 +38,16 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of da779fd
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 8ae69f0
 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; verdict SIGNOFF OPEN). Status words
 are the rows', and `signoff/pending` gives each miss its figure and reason. The ring's head bias is
 the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mismatch and temperature").
+Its spec part ended OPEN with six misses, all pending, and logic_bench 0 of 38 cases failing on the
+repaired duty read. Its whole-IP decks hold the idle monitor's ladder and comparator as stand-ins (doc/benches.md,
+loop). Against the run of 70fa960 that moved lock by 0.01 ps at most, the spurs by 0.2 dB (the half-rate
+spur by 0.9 dB), power by 0.5 % and model_agrees by 0.2 points of 20; every other row printed the figure of
+the runs of 70fa960 and da779fd. Its `.ci/run` took longer than CI's 120
+minutes on the slower state of this machine (see "Benches and their cost").
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -49,21 +55,21 @@ the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mis
 | ring_fmax | ≥ 4.5 GHz | 6.01 | ss 125 °C | met, 6 of 6 |
 | band_overlap | ≥ 10 % | 73.0 | ss 125 °C | met, 6 of 6 |
 | lock_typical | ≤ 3 ps | 0.74 | tt 500 MHz | met |
-| lock | ≤ 3 ps | 0.98 | ff 562.5 MHz | met, 9 of 9: run 2 settled at every point (0.40–0.98 ps, drift 0.004–0.32 ps over its 8 periods) once the lock point is read after the injection's start has passed (doc/failures.md F31) |
-| ref_spur | ≤ −30 dBc | −22.7 | ss 562.5 MHz | missed at ss 562.5 MHz, met at the other eight: −44.9 / −41.8 / −39.0 tt, −40.7 / −32.3 / −22.7 ss, −53.4 / −43.3 / −40.1 ff at 437.5 / 500 / 562.5 MHz. At the lock point the injected stage-1 period is 8.3 ps short at ss 562.5 MHz (review R24's offset, after the specification is built); the −33.6 dBc of 29f4da4 was read off lock (F31) |
+| lock | ≤ 3 ps | 0.98 | ff 562.5 MHz | met, 9 of 9: run 2 settled at every point (0.39–0.98 ps, drift 0.01–0.32 ps over its 8 periods) once the lock point is read after the injection's start has passed (doc/failures.md F31) |
+| ref_spur | ≤ −30 dBc | −22.7 | ss 562.5 MHz | missed at ss 562.5 MHz, met at the other eight: −44.9 / −41.8 / −39.0 tt, −40.7 / −32.3 / −22.7 ss, −53.2 / −43.4 / −40.1 ff at 437.5 / 500 / 562.5 MHz. At the lock point the injected stage-1 period is 8.3 ps short at ss 562.5 MHz (review R24's offset, after the specification is built); the −33.6 dBc of 29f4da4 was read off lock (F31) |
 | halfrate_spur (stretch) | ≤ −30 dBc | −40.6 | ss 562.5 MHz | met, 9 of 9 |
-| power (stretch ≤ 9) | ≤ 12 mW | 1.65 | tt 562.5 MHz | met, and the stretch (2.43 mW at ff) |
+| power (stretch ≤ 9) | ≤ 12 mW | 1.66 | tt 562.5 MHz | met, and the stretch (2.44 mW at ff) |
 | supply_jitter | ≤ 45 ps | 39.2 | ss 437.5 MHz | met, 6 of 6 at each corner's own temperature: 33.99 / 25.40 ps tt, 39.24 / 29.86 ps ss 125 °C, 33.98 / 17.69 ps ff −40 °C, no bad CLKOUT edge |
 | supply_jitter_ends_cold, _hot (project) | ≤ 45 ps | 53.9 | ss −40 °C 437.5 MHz | missed at ss −40 °C 437.5 MHz (53.90 ps), met at the other seven: 38.46 ps ss −40 °C 562.5 MHz, 36.66 / 26.17 ps tt −40 °C, 28.34 / 21.13 ps tt 125 °C, 20.86 / 14.20 ps ff 125 °C; no bad CLKOUT edge at any of the eight |
 | duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met, 6 of 6 with gc_bias drawn: 4.20 / 4.73 % tt, 4.63 / 5.48 % ss, 3.48 / 4.66 % ff |
-| duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met, 6 of 6: 0.59 / 0.91 % tt, 0.95 / 1.49 % ss, 0.83 / 0.68 % ff |
+| duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met, 6 of 6: 0.59 / 0.91 % tt, 0.95 / 1.49 % ss, 0.83 / 0.68 % ff. The bench's reads keep a code while CMP is high in both orders, as gc_dcm_read does (logic case dcm_read_monitor_bench), and its walk is gc_qtrim's (the qtrim cases) |
 | range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed |
-| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt |
+| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt. gc_dcm_read fed the decisions of all 108 transistor reads (monitor design runs of d1261fd, the same 0.156 / 0.25 / 0.25 %) returns cA + cB for each, so the logic's DUTY_CODE reads within the same 0.156 / 0.25 / 0.25 % (logic case dcm_read_monitor_bench) |
 | rj | ≤ 3 ps (stretch 2.5) | 0.23 | ss | met, 3 of 3: 0.18 / 0.23 / 0.20 ps tt / ss / ff |
 | loop_bw | ≤ 40 MHz | 36.2 | ff | met, 3 of 3: 26.1 / 19.8 / 36.2 MHz |
 | cold_lock | ≤ 1.5 µs | 0.86 | ss | met, 3 of 3: 0.82 / 0.86 / 0.75 µs |
-| model_agrees | ≤ 20 % | 15.9 | ss | met, 3 of 3: 11.33 / 15.93 / 5.38 % tt / ss / ff (21.14 % at ff in 29f4da4, whose pull deck read ff's injection strength against the first injection's residual, M27) |
-| logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes |
+| model_agrees | ≤ 20 % | 15.7 | ss | met, 3 of 3: 11.55 / 15.70 / 5.32 % tt / ss / ff (21.14 % at ff in 29f4da4, whose pull deck read ff's injection strength against the first injection's residual, M27) |
+| logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes (38 cases; design run of f49f230) |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (35 ps tt) |
 | band_drift (project) | ≥ 0 % | −2.34 | ff −40 °C | missed at 1 of 6 points: tt −40 °C +1.97, tt 125 °C +9.64, ss −40 °C +6.93, ss 125 °C +8.76, ff 125 °C +15.6 % |
@@ -77,7 +83,7 @@ six periods that end at neither REF's fall nor the injected edge at every loop p
 design review R35 and R43, 0.5 ps), and the stage-1 pattern is 0.47–3.05 ps, except 7.47 ps at ss 562.5
 MHz, where the injected period is short (R24). The settling run and run 2 settled at all nine points.
 
-Figures the rows do not judge, from the same run: whole-IP power 1.16–2.43 mW over the loop points (ff
+Figures the rows do not judge, from the same run: whole-IP power 1.17–2.44 mW over the loop points (ff
 highest); ring s in the supply bench 0.55–0.63 at tt, 0.60–0.63 at ss 125 °C and 0.40–0.62 at ff −40 °C. gc_bias draws 0.210 mW at tt (benches/bias_study.py on
 d92c6f6's circuit).
 
@@ -99,8 +105,9 @@ Two commands do all the set-up on a fresh machine of this project's kind and the
 reference frequency want `signoff sim signoff/gerbera.toml loop --corner tt --at fref=500e6`).
 `make rig RIG=inject CORNER=ss FREF=562.5e6` runs a design rig that no row reads
 (`signoff/rigs.toml.in`), kept out of the sign-off run for its cost. The rigs are inject (the injection
-pattern at the MDLL lock point) and loop_logic (the loop bench with gc_logic's RTL in the settling run
-in place of the hand-over counter).
+pattern at the MDLL lock point), loop_logic (the loop bench with gc_logic's RTL in the settling run
+in place of the hand-over counter) and cmp_sense (CMP in both SWAP orders on the transistor monitor, about
+a minute a corner, which `tests/make_cmp_sense.py` turns into `tests/cases/cmp_sense.txt`).
 `make char` runs the characterisation decks that no row reads (`signoff/char.toml.in`) at tt, ss and
 ff, two runs at once, and writes every figure they print, with its run, to `doc/characterisation.md`
 (generated by `doc/characterisation.py`). It took 35 minutes at 44bb20f.
@@ -130,20 +137,44 @@ off**; `SIGNOFF OPEN` means every failure is on the pending list, `signoff/pendi
 Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cost_wall_s`, and its
 decks and their steps are described in doc/benches.md and doc/failures.md. Budgets are CPU seconds of one
 run at its slowest point (the plan's Sign-off cost table), since a later machine may have fewer cores;
-wall time follows the machine's load. "Before" is the sign-off run of c6c3b01 (the doubler: its design
-runs of a4a412f); "now" is the sign-off run of da779fd, with the machine full (wall: 6468314's).
+wall time follows the machine's load. "da779fd" is the sign-off run of da779fd, with the machine full, on
+its earlier state; "now" is the sign-off run of 8ae69f0 on the slower state of doc/failures.md C14, with one
+ngspice run a core and decks shared between runs (doc/benches.md, "Cores and shared decks"; C15, C16). A run
+that takes a shared deck does not count its CPU; the run that simulated it does, so model and model_check
+share their block decks' cost in whichever order they ran.
 
-| bench | runs | budget, CPU a run | CPU a run, before | CPU a run, now | wall a run, now | what changed |
+| bench | runs | budget, CPU a run | CPU a run, da779fd | CPU a run, now | wall a run, now | what changed |
 |---|---|---|---|---|---|---|
-| loop | 9 | 1,250 s | 953–1,246 s | 1,065–1,351 s | 13.2–16.3 min | lock point read at the fifth and eighth edge, run 2 of 12 periods (F31) |
-| model_check | 3 | 1,500 s | 1,095–1,268 s | 1,579–1,880 s | 12.7–16.3 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13); the lock point of F31 and one more period in each pull deck (M27) |
-| model | 3 | 750 s | 687–729 s | 772–831 s | 11.4–12.0 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26); one more period in each pull deck (M27) |
-| osc | 6 | 600 s | 308–435 s | 398–511 s | 3.6–4.7 min | the bias-spread deck (R33) |
-| supply | 14 | 400 s | 316–383 s | 278–389 s | 4.3–6.9 min | both temperature ends of every corner (R34) |
-| monitor | 3 | 320 s | 301–306 s | 275–292 s | 6.4 min | — |
-| doubler | 6 | 1,500 s | 2,923–4,521 s | 1,272–1,870 s | 17.1–25.4 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9); gc_bias drawn and the range decks (R40) |
-| char_cp, char_lockwin | 6 | 180 s | 90–180 s | — | — | rows `pll_icp`, `lockwin_window` |
-| logic | 1 | 60 s | — | — | 1.1 min | — |
+| loop | 9 | 1,250 s | 1,065–1,351 s | 1,521–2,514 s | 22.6–35.2 min | lock point read at the fifth and eighth edge, run 2 of 12 periods (F31); ring sweep, pump pairs and lock window shared by the three runs of a corner (C15); the idle monitor's ladder and comparator as stand-ins in whole-IP decks, their operating point at 2 ps (C16) |
+| model_check | 3 | 1,500 s | 1,579–1,880 s | 923–1,618 s | 9.9–17.2 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13); the model bench's block decks shared (C15); the lock point from the loop's tuning curve, its deck the loop's (C16) |
+| model | 3 | 750 s | 772–831 s | 1,428–1,797 s | 19.5–21.4 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26); one more period in each pull deck (M27) |
+| osc | 6 | 600 s | 398–511 s | 667–883 s | 9.6–16.1 min | the bias-spread deck (R33) |
+| supply | 14 | 400 s | 278–389 s | 620–814 s | 11.4–23.4 min | both temperature ends of every corner (R34); the nominal band sweep and curve shared with the doubler at a corner's own temperature (C15) |
+| monitor | 3 | 320 s | 275–292 s | 512–554 s | 21.0–22.6 min | four SAR decks at once (C16) |
+| doubler | 6 | 1,500 s | 1,272–1,870 s | 2,278–3,371 s | 36.8–56.9 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9); gc_bias drawn and the range decks (R40) |
+| char_cp, char_lockwin | 6 | 180 s | 90–180 s (c6c3b01) | — | char_cp 2.1–4.2 min, char_lockwin 1.5–1.8 min (signoff runs these decks itself) | rows `pll_icp`, `lockwin_window` |
+| logic | 1 | 60 s | — | — | 1.2 min | gc_dcm_read against the transistor monitor's decisions (two cases on Icarus) |
+
+The whole `.ci/run` of 8ae69f0 took 9,083 s (151.4 min) on a clean clone here with an empty HOME: 7,876 s
+for the spec part and 1,189 s for the three faults (all caught), over the sign-off's 80 minutes (85 with the flow) and CI's 120-minute cut; its verdict was
+SIGNOFF OPEN, every failing row pending. Its spec part's decks took 59,081 s of CPU, and 77 decks were taken
+from another run (8,907 s of CPU simulated once), against 63,844 s and 64 decks in the run of 70fa960
+(9,518 s; spec part 8,255 s, faults 1,246 s). The pump fault's model reruns took 31 of their 43 decks, those that do not
+reach gc_cp from the spec part, but each still ran its PFD-pulse deck and then the pump deck that replays
+it, 9–11 minutes at tt and ss and again at ff, which starts when one of them ends (doc/failures.md
+C16); the monitor fault's reruns ended in 7 minutes (11 in the run of 70fa960). The doubler at ff took 54–57
+of its 60 minutes. Pending `ci_time`, `cost_budgets`.
+
+The whole `.ci/run` of 7119e4b took 11,359 s (189 min) on a clean clone here with an empty HOME: 10,067 s
+for the spec part and 1,271 s for the three faults (all caught), over CI's 120-minute cut, and its verdict
+was SIGNOFF FAIL. On that state of the machine every bench took 2.0–2.3 times the CPU a run of da779fd's
+on the same circuits (loop 2,373–2,937 s, model_check 3,473–4,101 s, model 1,747–1,865 s, osc 758–1,010 s,
+supply 605–899 s, monitor 537–624 s, doubler 2,710–3,672 s at tt and ss), and the doubler runs at ff
+437.5 and 562.5 MHz were stopped at the bench's 60 minutes (tt took 40–44 min, ss 51–59 min). Run alone
+afterwards (design runs on the tree of 1b0b807, the two points at once), the doubler at ff took 21 min
+and 2,972–3,113 s of CPU a run and printed da779fd's figures: duty_raw 3.48 / 4.66 %, duty_trimmed
+0.83 / 0.68 %, band 15's bottom 2.957 GHz at 437.5 / 562.5 MHz (doc/failures.md C14). Pending
+`ci_time`, `cost_budgets`.
 
 The whole `.ci/run` of da779fd took 5,276 s (87.9 min) on a clean clone here with an empty HOME: 4,629 s
 for the spec part, 639 s for the three faults and the rest for set-up and pytest, against the 85 minutes

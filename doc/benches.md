@@ -17,6 +17,36 @@ Every run prints `cost_wall_s` (the wall seconds of its ngspice runs, added up),
 CPU seconds) and `cost_sim_ns`.
 The osc tuning run's two decks run at once, so its run takes less wall time than `cost_wall_s`.
 
+## Cores and shared decks
+
+A sign-off runs eight benches at once, and most of them run two or three decks in threads, so up to twenty
+ngspice runs asked for the machine's eight cores. Every deck now waits for a core of its own
+(gcsim.CoreSlots): a lock on one of eight slot files in the temporary folder, which the kernel frees when
+the holder ends however it ends, taken in the order the decks asked for one. Each deck prints the seconds it
+waited (`waited ... s for a core`) and each run their sum, `cost_core_wait_s`. The wall time a deck prints
+is its simulation's alone, not its wait.
+
+Within one sign-off run a deck that another run simulates alike is simulated once (gcsim.SharedDecks).
+Its key is the SHA-256 of what ngspice reads: the deck with every `.include` written in, without comments,
+the output file's name, a `.param` that nothing reads (the header's `fref` where the deck has no REF at
+fref) and the subcircuits that the deck does not instantiate, and then the run folder's `.spiceinit` and the
+OSDI model's bytes. The first run that asks for a key simulates it while it holds the key's lock and stores
+the log and the output table beside the run folders (`spec/shared-decks/` of the sign-off's output, which
+every sign-off run empties first); a run that asks later waits on the lock and copies them, and prints
+`shared: the same deck as RUN/DECK, N s of CPU there`. A deck that failed is stored by nobody, so every run
+that needs it simulates it and reports its own failure. The decks so shared are the model bench's block decks
+of a corner that model_check repeats (ring bands and curve, the injection probe, lock window, PFD pulses,
+pull and pump decks), the loop's ring sweep, pump pairs and lock window, which are the same at its three
+reference frequencies, and the nominal band sweep and tuning curve that the supply and doubler runs at a
+corner's own temperature both take. A shared deck adds nothing to the run's `cost_cpu_s`; the run that
+simulated it counts it. A planted fault's rerun (`faults/FAULT/run/spec/...` of the output) keeps its decks
+in the same store as the spec part: a deck that reaches the patched cell has its own key and is simulated
+again, and one that does not reach it is the spec part's deck. So the pump fault's model reruns simulate the
+decks that hold gc_cp (pump, PFD pulses, pump DC point and FORCE) and take the ring, injection, ISF and
+pull decks from the spec part; the monitor fault, whose comparator is in every monitor deck, takes none.
+`GERBERA_DECK_STORE` names another store for design runs, and `off` turns it off; outside a
+sign-off the store is off unless named.
+
 ## Time steps
 
 Trap integration is used everywhere. A deck whose figure is a time (an edge, a jitter) runs at a
@@ -32,7 +62,8 @@ run's low-end deck takes 3 ps, because a band runs there at about two thirds of 
 frequency, so its fastest band (5.73 GHz at ff, −40 °C) gets the same 58 steps a cycle. The monitor's SAR
 trials run at 2 ps, since a trial's figure is a decision, not an edge time (L13). Every deck finds its operating point by a 2 ns pseudo-transient at 1 ps steps (optran), because
 the kit's flops and the TSPC divider defeat gmin and source stepping at ff. The supply bench's decks run it at
-2 ps (C11).
+2 ps (C11), and so do the whole-IP decks of the loop bench and model_check (C16); the settling run keeps 1 ps,
+because its probe deck stopped with "Timestep too small" at ff 437.5 MHz after a 2 ps one (C13).
 
 ## osc
 
@@ -289,10 +320,19 @@ are the following, in the order they run:
 |---|---|---|---|
 | band_sweep, vctl_*b* | gc_ring and gc_bias, every band at VMID, then a 7-level tuning curve of the chosen band | 2 ps | the band the search picks and the ring's curve |
 | pump_pairs, lockwin | gc_pfd, both pumps and gc_lockwin (beside the sweep) | 1 ps | Icp of both modes, their pair offset, the lock window |
+| monitor_idle | gc_bias, and the monitor's ladder and comparator on a supply of their own with gerbera_top's idle inputs (beside the sweep) | 2 ps | their idle draw, which power adds |
 | fit_ip_*b* | the whole IP at VMID, pump and injection off | 2 ps | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
 | lock_point | the whole IP, injection on, pump on from the start, VCTL and C1's node held by ideal sources at two levels 6 mV apart | 2 ps | the MDLL lock point, SEL's points and the tap's delay |
 | settle_phase, settle | gc_bias, gc_refbuf, gc_pfd, gc_cp, gc_lpf and gc_lockwin on transistors around the phase-domain ring and divider (spice/behavioural/gc_ring.sp, gc_div8.sp) and the hand-over counter (spice/behavioural/gc_handover.sp) | 10 ps | run 1: PLL pull-in from the preset, the hand-over and MDLL settling |
 | whole_ip | the whole IP from its lock point (beside run 1) | 2 ps | run 2: the rows' figures |
+
+In every whole-IP deck (fit_ip, lock_point, whole_ip, and model_check's) the monitor idles: ladder code 0,
+SWAP, CMPCK and SAMPLE low. Its ladder and comparator, 172 of gerbera_top's 997 transistors, reach no node
+of the loop (the comparator's inputs are the held average and the ladder's tap, and its bias VBC feeds
+nothing else), so these decks take their stand-ins from spice/behavioural/ (a tap that follows the code, an
+ideal comparator) and run about a sixth faster. The averager stays on transistors as CLKOUT's load.
+power_mw is run 2's supply draw over its measured periods (power_whole_ip_deck_mw) plus the two cells' idle
+draw from monitor_idle (power_monitor_idle_mw: 0.035 mW at tt).
 
 The lock point is the level where the charge that the two holding sources take in over one
 reference period is zero, interpolated between the two levels. It is read at each level's second
@@ -537,16 +577,20 @@ replays them a reference period apart (36 ns, 88–116 s), where the two took 92
 model_check (`--check`) compares the whole transistor loop's answer to a reference phase step with
 the model's (D11). It runs the band, curve, PFD, pump, lock-window, beta-probe and pull decks of the
 model bench with the same functions, and then whole-IP decks at 500 MHz and a 2 ps max step: the probe,
-then the lock point, then two step runs at once:
+then the lock point, then two step runs at once (simulated lengths from the sign-off run of 8ae69f0):
 
 | deck | circuit | simulated | what it gives |
 |---|---|---|---|
 | top_probe | the whole IP at VMID, pump and injection off (the loop bench's fit run) | 3.8 ns | the whole IP's frequency against the ring alone's, and where its FBG edge falls |
-| lock_point | the loop bench's lock-point run, VCTL and C1's node held at the curve's estimate ± 3 mV | 9.5–9.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
-| step_early | the whole IP from the lock point, REF early by the lock window | 25.5–31.5 ns | the per-cycle error and VCTL |
-| step_late | the whole IP from the lock point, REF late by the lock window | 25.5–31.5 ns | the per-cycle error and VCTL |
+| vctl_*b* | the loop bench's tuning curve of the band (gc_ring and gc_bias) | 9.4 ns | the curve the lock point's estimate comes from |
+| lock_point | the loop bench's lock-point run at 500 MHz, VCTL and C1's node held at the estimate ± 3 mV | 17.5–17.6 ns | the MDLL lock point, where the pump's net charge a period is zero |
+| step_early | the whole IP from the lock point, REF early by the lock window | 27.5–39.4 ns | the per-cycle error and VCTL |
+| step_late | the whole IP from the lock point, REF late by the lock window | 27.5–39.4 ns | the per-cycle error and VCTL |
 
-Each step run starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
+The lock point is found as the loop bench finds it at 500 MHz, from the loop's tuning curve of the band
+scaled by the probe, so its decks (vctl_*b*, top_probe as fit_ip_*b*, lock_point) are the loop run's own and
+a sign-off simulates each once for both benches (see "Cores and shared decks"). Each step run
+starts as the loop bench's run 2. The pump is enabled from the start, and VCTL and C1's
 node are held at the lock point with a 0.1 S conductance for two reference periods and released in
 mid-period. One period later REF steps by the lock window. Early is the largest error the hand-over
 admits, on the side where SEL's opening is tightest. Late makes the MDLL pump's DN side carry the
@@ -682,7 +726,7 @@ writes every figure to doc/characterisation.md.
 
 `make crossings` runs each block's shortest bench once at the four crossings of
 signoff/crossings.toml.in, and doc/crossings.py writes every figure and every missed row to
-doc/crossings.md. osc, monitor and supply run two ngspice processes each, so they go one at a time in
+doc/crossings.md. osc and supply run two ngspice processes each and monitor four, so they go one at a time in
 one queue, followed by char_monitor and char_force. The other decks go one at a time in a second queue,
 which keeps the run at three ngspice processes. osc and supply run at the crossing's own temperature,
 and supply runs once at 437.5 MHz and once at 562.5 MHz (the runs supply-437.5e6 and supply-562.5e6).

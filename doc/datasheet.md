@@ -22,7 +22,8 @@ built, with the figure.
 | CP_EN, FORCE | in | pump on; FORCE ties VCTL to VMID (band search) |
 | RSTB | in | low resets the divider |
 | SAMPLE, D6..D0, SWAP, CMPCK | in | duty monitor: sample the averager, ladder code, input order, comparator clock |
-| DIV, INWIN, CMP | out | ring/8 to the frequency counter, lock-window flag, comparator output |
+| DIV, INWIN | out | ring/8 to the frequency counter, lock-window flag |
+| CMP | out | duty monitor's comparator, latched at CMPCK's rise: high when the averaged CLKOUT is above the ladder tap, in both SWAP orders (SWAP changes only the sign of the comparator's offset) |
 | VCTL | analog | control voltage (test) |
 
 gc_refbuf's ports grew VCTL VBP B0..B3 against the plan's table (its REF drive is a replica of the
@@ -49,12 +50,13 @@ access are in `doc/registers.md`.
   19.5 ns ss, 5.9 ns ff (char_force, 43cae4f). The logic waits FORCE_SETTLE = 40 REF cycles (≥ 5
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
-- Locked (loop bench, sign-off run of da779fd): the own edge at the stage-1 mux within 0.40–0.98 ps
+- Locked (loop bench, sign-off run of 8ae69f0): the own edge at the stage-1 mux within 0.39–0.98 ps
   of REF at every corner over 437.5–562.5 MHz, settled (drift at most 0.32 ps over 8 periods of run 2,
   which starts at the whole IP's MDLL lock point, doc/failures.md F31). The reference spur is −39.0 to
-  −44.9 dBc at tt, −40.1 to −53.4 dBc at ff, −40.7 / −32.3 dBc at ss 437.5 / 500 MHz, and −22.7 dBc at
+  −44.9 dBc at tt, −40.1 to −53.2 dBc at ff, −40.7 / −32.3 dBc at ss 437.5 / 500 MHz, and −22.7 dBc at
   ss 562.5 MHz, where the injected stage-1 period is 8.3 ps short (design review R24; pending `ref_spur`).
-  Whole-IP power 1.16–2.43 mW over the nine points (ff highest). From the preset (VCTL at VMID, REF a
+  Whole-IP power 1.17–2.44 mW over the nine points (ff highest), of which the idle monitor's ladder and
+  comparator draw 0.035 mW at tt (measured alone; the whole-IP decks hold them as stand-ins). From the preset (VCTL at VMID, REF a
   quarter ring period ahead) the settling run's hand-over counter handed over and the error at the mux
   settled within 3 ps at all nine points.
 
@@ -76,7 +78,7 @@ access are in `doc/registers.md`.
 | MDLL pump, charge a period out to the lock window: I+ / I−; lock point (FB − REF) | 317.5 / 312.3 µA; +1.57 ps | 236.7 / 233.2 µA; +1.32 ps | 453.0 / 445.9 µA; +1.46 ps |
 | PLL pump, the same: I+ / I− | 20.6 / 20.2 µA | 15.5 / 15.3 µA | 28.5 / 27.8 µA |
 | MDLL pump's path: R with the bypass across it; share of its charge at VCTL | 0.79 kΩ; 7e-7 | 1.09 kΩ; 6e-5 | 0.55 kΩ; 0 |
-| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check, sign-off run of da779fd) | 7.86 / 11.33 % | 15.93 / 13.91 % | 5.38 / 4.56 % |
+| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check, sign-off run of 8ae69f0) | 8.10 / 11.55 % | 15.70 / 13.91 % | 5.32 / 4.33 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The MDLL pump moves 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps, so its charge

@@ -1012,6 +1012,30 @@ Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerber
   RTL of 0ae1de7 read logic_bench = 15 (of 23 cases); the patch applied to a copy of 5cd9659 and
   `signoff sim ... logic --corner tt` run there: logic_bench missed, 19 of 27 cases failed.
 
+- **The duty read took CMP inverted in order 1, so the trim never ran** (issue "The duty read takes CMP
+  inverted in the second comparator order, so the trim never runs"). Symptom: gc_logic around a plant
+  whose comparator acts as the transistors do kept TRIM at 16 at every frequency, with STATUS.TRIM_INVALID
+  set and DUTY_OK false. Cause: gc_dcm_cmp's output mux takes the other latch rail when SWAP is high, so
+  CMP is high when the average is above the tap in both orders (rig cmp_sense at tt, ss and ff, design
+  runs of d1261fd: 1 in both orders 10 mV above the code-64 tap, 0 in both 10 mV below); gc_dcm_read
+  read "above" as CMP xor SWAP, so order 1 ran to an end code and every read was invalid. The model's
+  comparator (model.plant.Monitor.cmp) swapped its inputs without the mux's inversion, so the logic bench
+  agreed with the RTL; the monitor and doubler benches run their SAR in ngspice and keep a code on OUT
+  high, so they agreed with the transistors, and no bench put the two together. Shown by: the model's
+  comparator set to the transistors' (held to tests/cases/cmp_sense.txt by tests/test_model.py) and two
+  new Icarus cases feeding gc_dcm_read the transistors' decisions (dcm_read_transistor_sense;
+  dcm_read_monitor_bench, the 108 reads of the monitor design runs of d1261fd): the logic bench on the
+  RTL of 66f2454 failed 11 of 38 cases (cold_437, cold_500, cold_562, boundary_5_6, boundary_7_8,
+  divider_illegal_start with DUTY_CODE 0 and trim 16; trim_end_low, trim_end_high,
+  monitor_offset_cancels; tt 50 % summed to 190 against 126; monitor bench seed 1, tt, 50 % 7 GHz to 198,
+  invalid, against cA 71 + cB 56). Fix: `above = cmp` (f49f230); the offset still cancels, since it sits
+  behind the swap. The logic bench on f49f230 passed 38 of 38: the cold starts trim to DUTY_CODE 126
+  (cold_437: code 9 from a raw 53.35 %), and gc_dcm_read returns cA + cB for all 108 transistor reads,
+  whose worst errors are the monitor bench's 0.156 / 0.25 / 0.25 % at tt / ss / ff.
+  doc/registers.md gave DUTY_CODE's duty as 30 % + (SUM + 1) x 0.15625 %, a half code below the
+  reading the monitor bench uses (SUM + 2); with it the same reads give 0.25 % at tt. Corrected there
+  and in rtl/gc_pkg.sv's comment (DUTY_MID2 = 127 is 50.16 %).
+
 ## Phase-domain model and its benches (model, model_check; branch sys)
 
 Design runs of `benches/model.py` at tt on branch sys (commits 0800ef6 to dd0bd1c and their working
@@ -2102,6 +2126,91 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   sim ... loop --corner ss --at fref=562.5e6`, `... loop --corner ff --at fref=437.5e6` and `... model
   --corner ff` on the branch op-step (not merged); the settle deck of `... loop --corner tt --at
   fref=500e6` rerun by hand at 20 ps.
+
+### C14 the sign-off run of 7119e4b: the doubler at ff stopped at 60 minutes (cost, open)
+- Symptom: the clean-clone `.ci/run` of 7119e4b took 11,359 s (spec part 10,067 s, faults 1,271 s) and
+  ended SIGNOFF FAIL: the doubler runs at ff 437.5 and 562.5 MHz were stopped at the bench's 60 minutes
+  (6 and 13 SAR decks done), so duty_raw, duty_trimmed and range_bottom_seeds had no ff figure. Every row
+  that ran printed the same figure as the run of da779fd.
+- Cause: the machine, not the decks. No circuit or transistor bench changed since da779fd, and every
+  bench took 2.0-2.3 times its CPU a run (loop 2,373-2,937 s against 1,065-1,351 s, osc 758-1,010 s against
+  398-511 s, monitor 537-624 s against 275-292 s). Alone, with four ngspice processes on eight cores, the
+  doubler at ff still took 2,972-3,113 s of CPU a run against 1,272-1,870 s in the run of da779fd, so a
+  CPU-second here is about half as fast as then; with the sign-off's sixteen processes the ff runs took
+  over 60 minutes of wall time (tt 40-44, ss 51-59).
+- Fix: none here. The benches' CPU budgets (pending `cost_budgets`) and the CI time (`ci_time`) stay open.
+- Run: the `.ci/run` of 7119e4b on a clean clone with an empty HOME; then `signoff sim signoff/gerbera.toml
+  doubler --corner ff --at fref=437.5e6` and `--at fref=562.5e6` at once on the tree of 1b0b807 (21 min,
+  duty_raw 3.48 / 4.66 %, duty_trimmed 0.83 / 0.68 %, band 15's bottom 2.957 GHz).
+
+### C15 sixteen to twenty ngspice runs on eight cores, and decks simulated twice (cost, open)
+- Symptom: the submission of 2dc6946 did not land: CI stopped it at 7,200 s. Here the monitor bench at tt
+  took 511 s of CPU alone (a design run on the tree of 2dc6946), against 275–292 s in the sign-off run of
+  da779fd and 537–624 s in that of 7119e4b, so the machine was still in the slow state of C14.
+- Cause, part 1: the sign-off runs eight benches at once and most run two or three decks in threads, so
+  sixteen to twenty ngspice processes shared eight cores. One whole-IP deck (the loop's lock-point deck at
+  tt 562.5 MHz cut to its operating point, a plain `ngspice -b` run) took 8.7 s of CPU alone, 11.9 s as one
+  of eight processes and 15.1 s as one of sixteen: at sixteen the machine did the same work about 20 %
+  slower than at eight. A second try a few minutes later read 13.1 / 12.0 / 11.5 / 12.7 s as one of four,
+  six, eight and ten, so the machine's own load moves these figures by as much.
+- Cause, part 2: decks that two runs simulate alike. model_check repeats the model bench's block decks
+  of its corner (1,340 s of CPU at tt in a design run of 2dc6946's tree, 39 % of that run: lock window, ring
+  bands and curve, injection probe, PFD pulses, pull and pump decks), and the loop's three runs of a corner
+  each run the same ring sweep, pump pairs and lock window (365 s at tt).
+- Fix: every deck waits for a core of its own, in the order asked (gcsim.CoreSlots), and a deck that
+  another run of the same sign-off simulates alike is simulated once (gcsim.SharedDecks; doc/benches.md,
+  "Cores and shared decks"). Neither changes a deck: a shared deck's log and output are the other run's.
+- Not enough: the circuits' decks themselves are what cost (BSIM-CMG's evaluation is three quarters of
+  ngspice's time in `perf`, and a whole-IP deck at a 3 or 4 ps step in place of 2 ps took 6,135 or 5,479
+  time points against 8,143 but only 9 % less CPU, because each step then took more Newton iterations).
+  The kit's model compiled again with the OpenVAF on this machine ran no faster (9.8 s against 8.7 s).
+- Run: the `.ci/run` of 70fa960 on a clean clone with an empty HOME: 9,518 s (spec part 8,255 s, faults
+  1,246 s, SIGNOFF OPEN, every row at da779fd's figure), against 11,359 s (spec part 10,067 s) for 7119e4b.
+  64 decks were taken from another run (7,321 s of CPU simulated once), and the spec part's decks took
+  63,844 s of CPU. The timing decks are plain `ngspice -b` runs of the loop bench's lock-point deck (a
+  design run on the tree of 2dc6946, tt 562.5 MHz) in copies side by side, and the model and model_check
+  figures come from design runs at tt on the same tree; `perf record` on one of them.
+
+### C16 the faults' reruns, the idle monitor in whole-IP decks, and model_check's second lock point (cost, open)
+- Symptom: after C15 the `.ci/run` of 70fa960 still took 9,518 s. Its faults took 1,246 s: the pump fault
+  reran the model bench at three corners, two at a time, 621–627 s each. 33 of the fault's 45 decks do not
+  reach gc_cp. They were the spec part's decks over again, about 1,000 s of CPU a corner. The monitor
+  fault's reruns took 264–408 s each, with two SAR decks at a time. Every whole-IP deck (fit_ip, lock_point,
+  whole_ip, and model_check's probe, lock point and steps: 17,700 s of CPU in that run) carried the idle
+  monitor's ladder and comparator. Those are 172 of gerbera_top's 997 transistors. model_check estimated its
+  lock point from the model's ring fit, 0.5 mV from the loop's estimate at 500 MHz. So the same
+  lock-point run was simulated twice at every corner, 1,240 s of CPU, and 412 s more where it moved REF.
+- Cause: what the decks simulate, not the circuits. The faults' reruns and model_check's lock point were
+  each a second simulation of a deck that already existed. The ladder and comparator reach no loop node.
+- Fix: a fault's rerun keeps its decks in the spec part's store (gcsim.SharedDecks.default_folder). A deck
+  that reaches the patched cell gets a key of its own and is simulated. The others are the spec part's decks.
+  The monitor bench runs four SAR decks at once; gcsim.CoreSlots still keeps the sign-off at one a core. The
+  whole-IP decks take the ladder's and comparator's stand-ins, with their idle draw measured alone
+  (monitor_idle, 0.035 mW at tt) and added to power. Their operating point's pseudo-transient runs at 2 ps,
+  and the settling run keeps 1 ps (C13). model_check takes the loop's tuning curve of the band (the vctl
+  deck), so its lock-point deck is the loop's 500 MHz one. Against the sign-off run of 70fa960, the loop's
+  figures moved by 0.01 ps of align, 0.2 dB of spur and 0.9 dB of the half-rate spur at most: align 0.7446 / 0.3925 / 0.4558 ps (was
+  0.7447 / 0.4016 / 0.4575) and spur -41.78 / -53.23 / -22.74 dBc (was -41.78 / -53.41 / -22.74) at tt
+  500, ff 437.5 and ss 562.5 MHz. Power read 1.642 / 2.108 / 1.253 mW (was 1.635 / 2.097 / 1.249).
+  model_check at tt read step_err 11.55 % (was 11.33 %), from a lock point 0.03 mV away.
+- Measured, not taken: ngspice's KLU solver. Beside Sparse, it took 206 against 224 s on an 8 ns cut of
+  run 2 (six runs at once), 50.2 against 51.0 s on the 2 ns operating point, and 85.4 against 88.1 s on a
+  30 ns cut of the settling run. That is within this machine's spread, as the plan found. Looser
+  tolerances (reltol 2e-3, or vntol 1e-5 with abstol 1e-10) took 4–5 % fewer Newton iterations. The 2 ns
+  operating point of a whole-IP deck took 51 s of CPU at 1 ps and 30 s at 2 ps. Run 2 takes 3.8 Newton
+  iterations a time point, and model evaluation is 90 % of its time (`rusage`).
+- Not enough: the `.ci/run` of 8ae69f0 took 9,083 s (spec part 7,876 s, faults 1,189 s, SIGNOFF OPEN, all three
+  faults caught). The spec part's decks took 59,081 s of CPU against 63,844 s, and 77 decks were shared
+  against 64. The pump fault's reruns took 31 of their 43 decks from the spec part. But each still
+  simulated the PFD-pulse deck and then the pump deck that replays its pulses (264 and 299–305 s of CPU
+  at tt and ss), so they took 544–660 s each. The ff rerun starts only when tt or ss has ended, so the
+  faults still took 1,189 s. The monitor fault's reruns took 154–262 s (264–408 s before). Apart from lock,
+  spur, power and model_agrees, every row printed the figures of 70fa960's run. Those four moved as the
+  design runs did: lock 0.39–0.98 ps, power 1.661 mW at tt 562.5 MHz, model_agrees 15.70 %.
+- Run: design runs of 8ae69f0's tree (`signoff sim ... loop --corner tt --at fref=500e6`, `ff` at 437.5 MHz,
+  `ss` at 562.5 MHz, and model_check at tt, all four with one store), against the sign-off run of 70fa960.
+  Then the `.ci/run` of 8ae69f0 on a clean clone with an empty HOME. The solver and step timings are
+  plain `ngspice -b` runs of the loop's run-2 and settling decks from the sign-off run of 70fa960 (tt 500 MHz).
 
 ## Characterisation and crossings runs (make char, make crossings; design review R22)
 - Sign-off run of c6c3b01: 4.3–5.2 min a corner with the machine full and 301–306 s of CPU, within

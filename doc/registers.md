@@ -31,7 +31,7 @@ MDLL_ACQ → LOCKED → TRIM → READY, with no register access.
 | | | 2 | FREQ_VALID | RO | 0 | the frequency count finished |
 | | | 3 | DUTY_VALID | RO | 0 | the duty read was valid (no end code in either order) |
 | | | 4 | DUTY_DONE | RO | 0 | a duty read finished (valid or not) |
-| 5 | DUTY_CODE | 7:0 | SUM | RO | 0 | cA + cB of the kept read, in half ladder codes: duty = 30 % + (SUM + 1) × 0.15625 %, 127 ≈ 50 % |
+| 5 | DUTY_CODE | 7:0 | SUM | RO | 0 | cA + cB of the kept read, in half ladder codes: duty = 30 % + (SUM + 2) × 0.15625 % (each code's reading is the midpoint between its tap and the next), 126 = 50 % |
 | | | 8 | VALID | RO | 0 | as SELFTEST.DUTY_VALID |
 | 6 | FREQ_COUNT | 9:0 | COUNT | RO | 0 | the self-test's DIV count (256 in lock) |
 
