@@ -46,7 +46,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - gc_dcm_read inverted CMP in order 1, so every duty read was invalid and the trim never moved
      - high
      - read CMP as it is; logic cases ``dcm_read_transistor_sense``, ``dcm_read_monitor_bench``
-     - logic, tt (f49f230): 38 of 38 pass; 11 failed on 66f2454
+     - logic, tt (sign-off run of 4fda049): 38 of 38 pass; 11 fail with the read of before the repair (a design run on a copy of 4fda049)
 
    * - D5
      - FREQ_OK compared with 8·W
@@ -347,7 +347,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - the cost table's totals missed their own limits
      - medium
      - the README's cost table gives each bench's CPU a run, and each issue states the ``.ci/run`` time it must hold (75 minutes for this one). Tested by the README's measured ``.ci/run``
-     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``). ``.ci/run`` of 6468314, with model_check's two steps at once: 4,041 s (67.3 min), spec part 3,508 s, faults 525 s, every bench within its budget (doubler 1,474 s and model_check 1,486 s at their slowest). ``.ci/run`` of 70fa960, one ngspice run a core and decks shared between runs (doc/failures.md C15), on the slower state of the machine (C14): 9,518 s (158.6 min), spec part 8,255 s, faults 1,246 s, over the 120-minute cut; every bench over its budget (pending ``ci_time``, ``cost_budgets``). ``.ci/run`` of 8ae69f0, with the faults' reruns taking the spec part's decks, the idle monitor's stand-ins in whole-IP decks and model_check's lock point from the loop's curve (C16): 9,083 s (151.4 min), spec part 7,876 s, faults 1,189 s, still over the cut
+     - ``.ci/run`` of 446b86e on a clean clone: 4,292 s (71.5 min), against 75 minutes; the README's cost table gives each bench's CPU a run against its budget, all within. ``.ci/run`` of 73d3058: 5,210 s (86.8 min), every bench 17–38 % slower (pending ``ci_time``). ``.ci/run`` of 6468314, with model_check's two steps at once: 4,041 s (67.3 min), spec part 3,508 s, faults 525 s, every bench within its budget (doubler 1,474 s and model_check 1,486 s at their slowest). ``.ci/run`` of 70fa960, one ngspice run a core and decks shared between runs (doc/failures.md C15), on the slower state of the machine (C14): 9,518 s (158.6 min), spec part 8,255 s, faults 1,246 s, over the 120-minute cut; every bench over its budget (pending ``ci_time``, ``cost_budgets``). ``.ci/run`` of 8ae69f0, with the faults' reruns taking the spec part's decks, the idle monitor's stand-ins in whole-IP decks and model_check's lock point from the loop's curve (C16): 9,083 s (151.4 min), spec part 7,876 s, faults 1,189 s, still over the cut. ``.ci/run`` of 4fda049 (the same decks; 70fa960 and 8ae69f0 did not land) with the machine in its faster state: 5,260 s (87.7 min), spec part 4,575 s, faults 674 s, within the cut and over the sign-off's 80 minutes
 
    * - R43
      - "within 0.5 ps of the others" counts the injected period, so a dip up to 1.09 ps passes at ff

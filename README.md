@@ -38,16 +38,14 @@ ports and budgets: the plan (architecture); one subcircuit a file in `spice/`; l
 
 ## Results
 
-Sign-off rows, worst over every point each row is judged at, from the sign-off run of 8ae69f0
+Sign-off rows, worst over every point each row is judged at, from the sign-off run of 4fda049
 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores; verdict SIGNOFF OPEN). Status words
 are the rows', and `signoff/pending` gives each miss its figure and reason. The ring's head bias is
 the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mismatch and temperature").
 Its spec part ended OPEN with six misses, all pending, and logic_bench 0 of 38 cases failing on the
 repaired duty read. Its whole-IP decks hold the idle monitor's ladder and comparator as stand-ins (doc/benches.md,
-loop). Against the run of 70fa960 that moved lock by 0.01 ps at most, the spurs by 0.2 dB (the half-rate
-spur by 0.9 dB), power by 0.5 % and model_agrees by 0.2 points of 20; every other row printed the figure of
-the runs of 70fa960 and da779fd. Its `.ci/run` took longer than CI's 120
-minutes on the slower state of this machine (see "Benches and their cost").
+loop). Its `.ci/run` took 87.7 minutes, within CI's 120 and over the sign-off's 80 (see "Benches and
+their cost").
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -64,19 +62,20 @@ minutes on the slower state of this machine (see "Benches and their cost").
 | duty_raw | ≤ 6 % | 5.48 | ss 562.5 MHz | met, 6 of 6 with gc_bias drawn: 4.20 / 4.73 % tt, 4.63 / 5.48 % ss, 3.48 / 4.66 % ff |
 | duty_trimmed | ≤ 2 % | 1.49 | ss 562.5 MHz | met, 6 of 6: 0.59 / 0.91 % tt, 0.95 / 1.49 % ss, 0.83 / 0.68 % ff. The bench's reads keep a code while CMP is high in both orders, as gc_dcm_read does (logic case dcm_read_monitor_bench), and its walk is gc_qtrim's (the qtrim cases) |
 | range_top_seeds, range_bottom_seeds (project) | ≥ 4.5 / ≤ 3.5 GHz | 5.78 / 2.96 | ss / ff | met at every seed |
-| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt. gc_dcm_read fed the decisions of all 108 transistor reads (monitor design runs of d1261fd, the same 0.156 / 0.25 / 0.25 %) returns cA + cB for each, so the logic's DUTY_CODE reads within the same 0.156 / 0.25 / 0.25 % (logic case dcm_read_monitor_bench) |
+| monitor_accuracy | ≤ 1 % | 0.25 | ss, ff | met, 3 of 3: 0.156 % tt. gc_dcm_read fed the decisions of all 108 transistor reads (`tests/cases/monitor_codes.txt`, from the monitor runs of the sign-off run of 4fda049, the same 0.156 / 0.25 / 0.25 %) returns cA + cB for each, so the logic's DUTY_CODE reads within the same 0.156 / 0.25 / 0.25 % (logic case dcm_read_monitor_bench) |
 | rj | ≤ 3 ps (stretch 2.5) | 0.23 | ss | met, 3 of 3: 0.18 / 0.23 / 0.20 ps tt / ss / ff |
 | loop_bw | ≤ 40 MHz | 36.2 | ff | met, 3 of 3: 26.1 / 19.8 / 36.2 MHz |
 | cold_lock | ≤ 1.5 µs | 0.86 | ss | met, 3 of 3: 0.82 / 0.86 / 0.75 µs |
 | model_agrees | ≤ 20 % | 15.7 | ss | met, 3 of 3: 11.55 / 15.70 / 5.32 % tt / ss / ff (21.14 % at ff in 29f4da4, whose pull deck read ff's injection strength against the first injection's residual, M27) |
-| logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes (38 cases; design run of f49f230) |
+| logic_bench | 0 | 0 | tt | met: lint clean, no latch, every cocotb case passes (38 cases; sign-off run of 4fda049; 11 fail with the read of before the repair, `above = cmp ^ swap`, in a design run on a copy of 4fda049) |
 | logic_setup, logic_hold, logic_drc | | — | — | not built (the flow issue) |
 | lockwin_window (project) | 25–55 ps | 28 / 47 | ff / ss | met, 3 of 3 (35 ps tt) |
 | band_drift (project) | ≥ 0 % | −2.34 | ff −40 °C | missed at 1 of 6 points: tt −40 °C +1.97, tt 125 °C +9.64, ss −40 °C +6.93, ss 125 °C +8.76, ff 125 °C +15.6 % |
 | bias_spread (project) | ≤ 5 % | 3.93 | ff 125 °C | met, 6 of 6: 2.26 / 2.97 % tt, 1.36 / 1.90 % ss, 3.22 / 3.93 % ff at −40 / 125 °C |
 | pll_icp (project) | 10–40 µA | 19.2 | ss | met, 3 of 3: 19.63 / 19.21 / 19.80 µA |
 
-The three planted faults run after the rows; in the sign-off run of da779fd all three were caught.
+The three planted faults run after the rows; in the sign-off run of 4fda049 all three were caught (logic_bench 19
+failures, monitor_accuracy 2.44–2.5 %, loop_bw 55.8–95.8 MHz; 674 s).
 
 With the replica head bias the stage-1 period at REF's fall lies 0.24–0.38 ps short of the median of the
 six periods that end at neither REF's fall nor the injected edge at every loop point (`ref_fall_dip_ps`,
@@ -138,34 +137,38 @@ Each bench prints `cost_cpu_s` (the CPU seconds of its ngspice runs) beside `cos
 decks and their steps are described in doc/benches.md and doc/failures.md. Budgets are CPU seconds of one
 run at its slowest point (the plan's Sign-off cost table), since a later machine may have fewer cores;
 wall time follows the machine's load. "da779fd" is the sign-off run of da779fd, with the machine full, on
-its earlier state; "now" is the sign-off run of 8ae69f0 on the slower state of doc/failures.md C14, with one
+its earlier state; "now" is the sign-off run of 4fda049, with the machine back in that faster state, with one
 ngspice run a core and decks shared between runs (doc/benches.md, "Cores and shared decks"; C15, C16). A run
 that takes a shared deck does not count its CPU; the run that simulated it does, so model and model_check
 share their block decks' cost in whichever order they ran.
 
 | bench | runs | budget, CPU a run | CPU a run, da779fd | CPU a run, now | wall a run, now | what changed |
 |---|---|---|---|---|---|---|
-| loop | 9 | 1,250 s | 1,065–1,351 s | 1,521–2,514 s | 22.6–35.2 min | lock point read at the fifth and eighth edge, run 2 of 12 periods (F31); ring sweep, pump pairs and lock window shared by the three runs of a corner (C15); the idle monitor's ladder and comparator as stand-ins in whole-IP decks, their operating point at 2 ps (C16) |
-| model_check | 3 | 1,500 s | 1,579–1,880 s | 923–1,618 s | 9.9–17.2 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13); the model bench's block decks shared (C15); the lock point from the loop's tuning curve, its deck the loop's (C16) |
-| model | 3 | 750 s | 772–831 s | 1,428–1,797 s | 19.5–21.4 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26); one more period in each pull deck (M27) |
-| osc | 6 | 600 s | 398–511 s | 667–883 s | 9.6–16.1 min | the bias-spread deck (R33) |
-| supply | 14 | 400 s | 278–389 s | 620–814 s | 11.4–23.4 min | both temperature ends of every corner (R34); the nominal band sweep and curve shared with the doubler at a corner's own temperature (C15) |
-| monitor | 3 | 320 s | 275–292 s | 512–554 s | 21.0–22.6 min | four SAR decks at once (C16) |
-| doubler | 6 | 1,500 s | 1,272–1,870 s | 2,278–3,371 s | 36.8–56.9 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9); gc_bias drawn and the range decks (R40) |
-| char_cp, char_lockwin | 6 | 180 s | 90–180 s (c6c3b01) | — | char_cp 2.1–4.2 min, char_lockwin 1.5–1.8 min (signoff runs these decks itself) | rows `pll_icp`, `lockwin_window` |
-| logic | 1 | 60 s | — | — | 1.2 min | gc_dcm_read against the transistor monitor's decisions (two cases on Icarus) |
+| loop | 9 | 1,250 s | 1,065–1,351 s | 862–1,290 s | 12.7–18.4 min | lock point read at the fifth and eighth edge, run 2 of 12 periods (F31); ring sweep, pump pairs and lock window shared by the three runs of a corner (C15); the idle monitor's ladder and comparator as stand-ins in whole-IP decks, their operating point at 2 ps (C16) |
+| model_check | 3 | 1,500 s | 1,579–1,880 s | 621–1,050 s | 6.9–10.1 min | REF stepped early and late by the lock window (R38), in two runs at once from the lock point (C13); the model bench's block decks shared (C15); the lock point from the loop's tuning curve, its deck the loop's (C16) |
+| model | 3 | 750 s | 772–831 s | 879–1,036 s | 10.9–13.6 min | warm-up pairs, the pump trains out to ±50 ps (M25, M26); one more period in each pull deck (M27) |
+| osc | 6 | 600 s | 398–511 s | 390–543 s | 5.6–13.4 min | the bias-spread deck (R33) |
+| supply | 14 | 400 s | 278–389 s | 334–482 s | 6.0–9.8 min | both temperature ends of every corner (R34); the nominal band sweep and curve shared with the doubler at a corner's own temperature (C15) |
+| monitor | 3 | 320 s | 275–292 s | 324–355 s | 13.1–13.8 min | four SAR decks at once (C16) |
+| doubler | 6 | 1,500 s | 1,272–1,870 s | 1,433–2,098 s | 21.8–36.2 min | the monitor's acting parts only, shorter and fewer lock runs, 1 ns operating points at tt and ff (B8, B9); gc_bias drawn and the range decks (R40) |
+| char_cp, char_lockwin | 6 | 180 s | 90–180 s (c6c3b01) | — | char_cp 1.5–2.6 min, char_lockwin 1.0–1.3 min (signoff runs these decks itself) | rows `pll_icp`, `lockwin_window` |
+| logic | 1 | 60 s | — | — | 1.0 min | gc_dcm_read against the transistor monitor's decisions (two cases on Icarus) |
 
-The whole `.ci/run` of 8ae69f0 took 9,083 s (151.4 min) on a clean clone here with an empty HOME: 7,876 s
-for the spec part and 1,189 s for the three faults (all caught), over the sign-off's 80 minutes (85 with the flow) and CI's 120-minute cut; its verdict was
-SIGNOFF OPEN, every failing row pending. Its spec part's decks took 59,081 s of CPU, and 77 decks were taken
-from another run (8,907 s of CPU simulated once), against 63,844 s and 64 decks in the run of 70fa960
-(9,518 s; spec part 8,255 s, faults 1,246 s). The pump fault's model reruns took 31 of their 43 decks, those that do not
-reach gc_cp from the spec part, but each still ran its PFD-pulse deck and then the pump deck that replays
-it, 9–11 minutes at tt and ss and again at ff, which starts when one of them ends (doc/failures.md
-C16); the monitor fault's reruns ended in 7 minutes (11 in the run of 70fa960). The doubler at ff took 54–57
-of its 60 minutes. Pending `ci_time`, `cost_budgets`.
+The whole `.ci/run` of 4fda049 took 5,260 s (87.7 min) on a clean clone here with an empty HOME: 4,575 s
+for the spec part and 674 s for the three faults (all caught), within CI's 120-minute cut and over the
+sign-off's 80 minutes (85 with the flow); its verdict was SIGNOFF OPEN, every failing row pending. Its spec
+part's decks took 34,768 s of CPU, and 76 decks were taken from another run. Eight runs go at once in the
+order of the rows, and the last spec runs (supply at the temperature ends, char_cp) ended 76 minutes in.
+The loop, model, supply and monitor runs at their slowest points and five of the six doubler runs exceed
+their CPU budgets (pending `cost_budgets`, `ci_time`).
 
-The whole `.ci/run` of 7119e4b took 11,359 s (189 min) on a clean clone here with an empty HOME: 10,067 s
+The same decks, committed as 8ae69f0 in a session whose submission did not land, took 9,083 s (151.4 min;
+spec part 7,876 s and 59,081 s of CPU, faults 1,189 s) on the slower state of doc/failures.md C14: loop
+1,521–2,514 s, model_check 923–1,618 s, model 1,428–1,797 s, osc 667–883 s, supply 620–814 s, monitor
+512–554 s and doubler 2,278–3,371 s of CPU a run, the doubler at ff within 54–57 of its 60 minutes
+(doc/failures.md C16). Every row printed the same figure in both runs.
+
+The whole `.ci/run` of 7119e4b (also of a submission that did not land) took 11,359 s (189 min) on a clean clone here with an empty HOME: 10,067 s
 for the spec part and 1,271 s for the three faults (all caught), over CI's 120-minute cut, and its verdict
 was SIGNOFF FAIL. On that state of the machine every bench took 2.0–2.3 times the CPU a run of da779fd's
 on the same circuits (loop 2,373–2,937 s, model_check 3,473–4,101 s, model 1,747–1,865 s, osc 758–1,010 s,

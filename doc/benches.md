@@ -577,7 +577,7 @@ replays them a reference period apart (36 ns, 88–116 s), where the two took 92
 model_check (`--check`) compares the whole transistor loop's answer to a reference phase step with
 the model's (D11). It runs the band, curve, PFD, pump, lock-window, beta-probe and pull decks of the
 model bench with the same functions, and then whole-IP decks at 500 MHz and a 2 ps max step: the probe,
-then the lock point, then two step runs at once (simulated lengths from the sign-off run of 8ae69f0):
+then the lock point, then two step runs at once (simulated lengths from the sign-off run of 4fda049):
 
 | deck | circuit | simulated | what it gives |
 |---|---|---|---|

@@ -50,7 +50,7 @@ access are in `doc/registers.md`.
   19.5 ns ss, 5.9 ns ff (char_force, 43cae4f). The logic waits FORCE_SETTLE = 40 REF cycles (≥ 5
   measured time constants at every corner) before its first count.
 - Hand-over: INJ_EN rises after LOCK_COUNT = 32 reference cycles in a row with INWIN high (rtl/gc_pkg.sv).
-- Locked (loop bench, sign-off run of 8ae69f0): the own edge at the stage-1 mux within 0.39–0.98 ps
+- Locked (loop bench, sign-off run of 4fda049): the own edge at the stage-1 mux within 0.39–0.98 ps
   of REF at every corner over 437.5–562.5 MHz, settled (drift at most 0.32 ps over 8 periods of run 2,
   which starts at the whole IP's MDLL lock point, doc/failures.md F31). The reference spur is −39.0 to
   −44.9 dBc at tt, −40.1 to −53.2 dBc at ff, −40.7 / −32.3 dBc at ss 437.5 / 500 MHz, and −22.7 dBc at
@@ -78,7 +78,7 @@ access are in `doc/registers.md`.
 | MDLL pump, charge a period out to the lock window: I+ / I−; lock point (FB − REF) | 317.5 / 312.3 µA; +1.57 ps | 236.7 / 233.2 µA; +1.32 ps | 453.0 / 445.9 µA; +1.46 ps |
 | PLL pump, the same: I+ / I− | 20.6 / 20.2 µA | 15.5 / 15.3 µA | 28.5 / 27.8 µA |
 | MDLL pump's path: R with the bypass across it; share of its charge at VCTL | 0.79 kΩ; 7e-7 | 1.09 kΩ; 6e-5 | 0.55 kΩ; 0 |
-| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check, sign-off run of 8ae69f0) | 8.10 / 11.55 % | 15.70 / 13.91 % | 5.32 / 4.33 % |
+| model against the transistor loop from the MDLL lock point, REF early / late by the lock window, a run each (model_check, sign-off run of 4fda049) | 8.10 / 11.55 % | 15.70 / 13.91 % | 5.32 / 4.33 % |
 | stage flicker: slope of the excess over white; corner | 1.000 dec/dec; 0.42 MHz | 1.002; 0.27 MHz | 1.000; 0.57 MHz |
 
 The MDLL pump moves 98–107 % of Icp e beyond its pair charge at every point out to ±50 ps, so its charge

@@ -4,6 +4,10 @@ Each: symptom, cause, fix, and the run that showed it. Runs named "dev" were des
 bench script outside signoff (`python3 benches/<bench>.py --dir ... --header ... --netlist ...`),
 at tt unless named, on the working tree of the commit that fixed them.
 
+Commits named below that are not in this history (f49f230, 66f2454, d1261fd, 7119e4b, 1b0b807,
+2dc6946, 70fa960, 8ae69f0) were made in sessions whose submissions did not land. Their tree is
+carried by 4fda049 (the duty read's repair, the shared decks and the idle monitor's stand-ins).
+
 ## F1 ss corner: "Timestep too small" on a single inverter
 - Symptom: a two-inverter deck driven by an ideal 5 ps pulse stopped at 15 ps with "Timestep too
   small … trouble with node vinn#branch" at ss (0.665 V, 125 °C); tt ran.
@@ -2211,6 +2215,9 @@ against 1,069 s here, so a wall time here is about 1.4 times that run's.
   `ss` at 562.5 MHz, and model_check at tt, all four with one store), against the sign-off run of 70fa960.
   Then the `.ci/run` of 8ae69f0 on a clean clone with an empty HOME. The solver and step timings are
   plain `ngspice -b` runs of the loop's run-2 and settling decks from the sign-off run of 70fa960 (tt 500 MHz).
+- Later: the `.ci/run` of 4fda049, the same decks, took 5,260 s (spec part 4,575 s and 34,768 s of CPU,
+  faults 674 s) with the machine back in the faster state of da779fd's run (osc 390-543 s of CPU a run against
+  667-883 s). Every row printed the same figure as the run of 8ae69f0.
 
 ## Characterisation and crossings runs (make char, make crossings; design review R22)
 - Sign-off run of c6c3b01: 4.3–5.2 min a corner with the machine full and 301–306 s of CPU, within
