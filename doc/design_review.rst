@@ -46,7 +46,7 @@ the specification, medium where it breaks a budget of the plan, and low where it
      - gc_dcm_read inverted CMP in order 1, so every duty read was invalid and the trim never moved
      - high
      - read CMP as it is; logic cases ``dcm_read_transistor_sense``, ``dcm_read_monitor_bench``
-     - logic, tt (sign-off run of 4fda049): 38 of 38 pass; 11 fail with the read of before the repair (a design run on a copy of 4fda049)
+     - logic (4fda049): 38 of 38 pass; 11 fail on the old read
 
    * - D5
      - FREQ_OK compared with 8·W
