@@ -11,24 +11,16 @@ The comparator here is not the model's: its answers come from transistor runs.
   read must be cA + cB, valid unless an end code, and its duty must carry the bench's read error.
 """
 
-import json
-import os
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
+
+from unit import fig, reset
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
 TOP = 127
 CAP = 400            # cycles a read may take (8 sample + 14 x 5 SAR)
-
-
-def fig(case, **kw):
-    path = os.environ.get("LOGIC_FIGS")
-    if path:
-        with open(path, "a") as f:
-            f.write(json.dumps({"case": case, **kw}) + "\n")
 
 
 def tap(vdd, code):
@@ -47,15 +39,7 @@ def rows(name):
 
 
 async def start(dut):
-    cocotb.start_soon(Clock(dut.clk, 2, "ns").start())
-    dut.rst_n.value = 0
-    dut.clear.value = 0
-    dut.start.value = 0
-    dut.cmp.value = 0
-    for _ in range(3):
-        await RisingEdge(dut.clk)
-    dut.rst_n.value = 1
-    await RisingEdge(dut.clk)
+    await reset(dut, ["clear", "start", "cmp"])
 
 
 async def one_read(dut, answer):

@@ -4,9 +4,7 @@ Each case is one cocotb test; a failed check fails its case and the case stays i
 each case measured go to the file named by $LOGIC_FIGS (one JSON object a line) for benches/logic.py.
 """
 
-import json
 import math
-import os
 from dataclasses import replace
 
 import cocotb
@@ -14,15 +12,9 @@ import cocotb
 from model.pkg import PKG
 from model.plant import ring_freq
 from rig import A_BAND, A_CTRL, A_DUTY, A_FREQ, A_SELFTEST, A_STATUS, A_TRIM, PARAMS, STATES, Rig
+from unit import fig
 
 COLD_CAP = 8000            # reference periods a cold start may take in the bench (about 14-18 us)
-
-
-def fig(case, **kw):
-    path = os.environ.get("LOGIC_FIGS")
-    if path:
-        with open(path, "a") as f:
-            f.write(json.dumps({"case": case, **kw}) + "\n")
 
 
 class Checks:

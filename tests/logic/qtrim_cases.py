@@ -5,15 +5,12 @@ from its table of cA + cB against the code in place. The case fails unless the R
 codes walk() reads, in order, and keeps the same code with the same INVALID and kept read.
 """
 
-import json
-import os
-
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from model.pkg import PKG
 from model.qtrim import walk
+from unit import fig, reset
 
 MID = PKG.DUTY_MID2
 TOP = (1 << PKG.TRIM_BITS) - 1
@@ -21,26 +18,9 @@ READ_CYCLES = 5      # a read's latency, cycles from rd_start to rd_done
 CAP = 2000           # cycles a walk may take
 
 
-def fig(case, **kw):
-    path = os.environ.get("LOGIC_FIGS")
-    if path:
-        with open(path, "a") as f:
-            f.write(json.dumps({"case": case, **kw}) + "\n")
-
-
 async def rtl_walk(dut, table):
     """Run one walk on the RTL; table[code] = (cA + cB, valid). Returns (code, reads, invalid, best_sum)."""
-    cocotb.start_soon(Clock(dut.clk, 2, "ns").start())
-    dut.rst_n.value = 0
-    dut.clear.value = 0
-    dut.start.value = 0
-    dut.rd_done.value = 0
-    dut.rd_sum.value = 0
-    dut.rd_valid.value = 0
-    for _ in range(3):
-        await RisingEdge(dut.clk)
-    dut.rst_n.value = 1
-    await RisingEdge(dut.clk)
+    await reset(dut, ["clear", "start", "rd_done", "rd_sum", "rd_valid"])
     await FallingEdge(dut.clk)
     dut.start.value = 1
     reads, wait = [], None

@@ -1,12 +1,10 @@
 """FREQ_OK (D5): the shared counter and gc_selftest, DIV at 8 fref / 8 and 3 % off either way (W_ST window)."""
 
-import json
-import os
-
 import cocotb
 from cocotb.triggers import Timer
 
 from model.pkg import PKG
+from unit import fig
 
 T_PS = 2000     # REF 500 MHz
 
@@ -44,10 +42,7 @@ async def measure(dut, ratio):
 
 async def case(dut, name, ratio, want_ok):
     ok, valid, count = await measure(dut, ratio)
-    path = os.environ.get("LOGIC_FIGS")
-    if path:
-        with open(path, "a") as f:
-            f.write(json.dumps({"case": name, "ratio": ratio, "count": count, "freq_ok": ok}) + "\n")
+    fig(name, ratio=ratio, count=count, freq_ok=ok)
     dut._log.info("DIV %.3f x fref: count %d of W_ST %d, FREQ_OK %d", ratio, count, PKG.W_ST, ok)
     assert valid == 1, "count finished"
     assert ok == want_ok, f"FREQ_OK {ok}, wanted {want_ok} (count {count})"
