@@ -1039,6 +1039,10 @@ Runs: `python3 benches/logic.py` (the `logic` bench; `signoff sim signoff/gerber
   doc/registers.md gave DUTY_CODE's duty as 30 % + (SUM + 1) x 0.15625 %, a half code below the
   reading the monitor bench uses (SUM + 2); with it the same reads give 0.25 % at tt. Corrected there
   and in rtl/gc_pkg.sv's comment (DUTY_MID2 = 127 is 50.16 %).
+  Again on 4fda049, which carries that tree: its sign-off run's logic bench passed 38 of 38, the read of
+  before the repair on a copy of 4fda049 failed the same 11 (a design run), and tests/cases/cmp_sense.txt
+  and tests/cases/monitor_codes.txt, generated again from the rig cmp_sense and that run's monitor runs, are
+  the same but for the commit they name.
 
 ## Phase-domain model and its benches (model, model_check; branch sys)
 
