@@ -45,7 +45,8 @@ the replica bias of doc/failures.md F29 (issue "A ring bias that holds under mis
 Its spec part ended OPEN with six misses, all pending, and logic_bench 0 of 38 cases failing on the
 repaired duty read. Its whole-IP decks hold the idle monitor's ladder and comparator as stand-ins (doc/benches.md,
 loop). Its `.ci/run` took 87.7 minutes, within CI's 120 and over the sign-off's 80 (see "Benches and
-their cost").
+their cost"). The `.ci/run` of 30b74d7 (the logic cases' shared reset and figure line) printed every row
+the same in 92.0 minutes.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -161,6 +162,10 @@ part's decks took 34,768 s of CPU, and 76 decks were taken from another run. Eig
 order of the rows, and the last spec runs (supply at the temperature ends, char_cp) ended 76 minutes in.
 The loop, model, supply and monitor runs at their slowest points and five of the six doubler runs exceed
 their CPU budgets (pending `cost_budgets`, `ci_time`).
+The `.ci/run` of 30b74d7, whose decks are the same, took 5,521 s (92.0 min; spec part 4,852 s and
+36,434 s of CPU, faults 656 s, all three caught) on a clean clone with an empty HOME, every row as in the
+run of 4fda049. Its decks took 5 % more CPU in all, and its first runs up to 38 % more (osc 478–747 s a
+run against 390–543 s): the machine's speed, not the decks.
 
 The same decks, committed as 8ae69f0 in a session whose submission did not land, took 9,083 s (151.4 min;
 spec part 7,876 s and 59,081 s of CPU, faults 1,189 s) on the slower state of doc/failures.md C14: loop
