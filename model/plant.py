@@ -219,10 +219,6 @@ class Monitor:
         off = -self.p.cmp_offset if swap else self.p.cmp_offset
         return int(avg - lad + off > 0)
 
-    def above(self, duty, code, swap):
-        """The average reads above the ladder tap in this order, as gc_dcm_read takes it: CMP itself."""
-        return self.cmp(duty, code, swap)
-
 
 # ---- the plant, one reference period a call ---------------------------------------------------------
 

@@ -127,7 +127,7 @@ def test_monitor_orders_cancel_the_offset():
         code = 0
         for bit in range(6, -1, -1):
             trial = code | (1 << bit)
-            if m.above(duty, trial, swap):
+            if m.cmp(duty, trial, swap):   # gc_dcm_read keeps a code while CMP is high
                 code = trial
         return code
     a, b = sar(0.53, 0), sar(0.53, 1)
