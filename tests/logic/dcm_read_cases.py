@@ -11,11 +11,14 @@ The comparator here is not the model's: its answers come from transistor runs.
   read must be cA + cB, valid unless an end code, and its duty must carry the bench's read error.
 """
 
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
+from model.params import TYPICAL
+from model.plant import Monitor
 from unit import fig, reset
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
@@ -24,8 +27,8 @@ CAP = 400            # cycles a read may take (8 sample + 14 x 5 SAR)
 
 
 def tap(vdd, code):
-    """gc_dcm_ladder's tap of a code (V)."""
-    return vdd * (0.30 + 0.40 * (code + 0.5) / 128)
+    """gc_dcm_ladder's tap of a code (V), as the model gives it."""
+    return Monitor(replace(TYPICAL, vdd=vdd)).ladder(code)
 
 
 def read_pct(total):
