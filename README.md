@@ -46,7 +46,7 @@ Its spec part ended OPEN with six misses, all pending, and logic_bench 0 of 38 c
 repaired duty read. Its whole-IP decks hold the idle monitor's ladder and comparator as stand-ins (doc/benches.md,
 loop). Its `.ci/run` took 87.7 minutes, within CI's 120 and over the sign-off's 80 (see "Benches and
 their cost"). The `.ci/run` of 30b74d7 (the logic cases' shared reset and figure line) printed every row
-the same in 92.0 minutes.
+the same in 92.0 minutes, and that of 396fe06 (documents only after it) in 80.1 minutes.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
